@@ -47,9 +47,9 @@ XMt4n cas4 code4 vcas vss sg13_lv_nmos w=0.5u l=0.13u
 XMt4p cas4 code4_b vcas vdd sg13_lv_pmos w=0.5u l=0.13u
 XMo4 cas4 code4_b vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* PMOS diode and mirror into Mb, 1:8
+* PMOS diode and mirror into Mb, 1:10
 XMpd sum sum vdd vdd sg13_lv_pmos w=20u l=0.3u ng=4      ; VSG near 0.55 V at ss_hot
-XMpm vb sum vdd vdd sg13_lv_pmos w=160u l=0.3u ng=32     ; 8x Mpd, VDSAT 0.2 V at 0.5 mA
+XMpm vb sum vdd vdd sg13_lv_pmos w=200u l=0.3u ng=40     ; 10x Mpd, VDSAT 0.2 V at 0.6 mA
 XMpu sum en_a vdd vdd sg13_lv_pmos w=1u l=0.13u          ; mirror off when disabled
 
 * VB pull-down

@@ -6,78 +6,78 @@
 * mismatch draw. The gain-stage unit is 4 um at L = 0.13 um (two fingers).
 
 * M1a, 35 units: 140 um, about 7 mA at gm/Id 7.4
-XM1a_1 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1a_2 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1a_3 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1a_4 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1a_5 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1a_6 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1a_7 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1a_8 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1a_9 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1a_10 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1a_11 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1a_12 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1a_13 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1a_14 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1a_15 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1a_16 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1a_17 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1a_18 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1a_19 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1a_20 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1a_21 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1a_22 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1a_23 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1a_24 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1a_25 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1a_26 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1a_27 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1a_28 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1a_29 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1a_30 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1a_31 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1a_32 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1a_33 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1a_34 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1a_35 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2
+XM1a_1 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1a_2 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1a_3 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1a_4 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1a_5 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1a_6 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1a_7 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1a_8 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1a_9 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1a_10 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1a_11 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1a_12 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1a_13 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1a_14 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1a_15 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1a_16 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1a_17 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1a_18 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1a_19 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1a_20 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1a_21 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1a_22 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1a_23 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1a_24 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1a_25 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1a_26 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1a_27 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1a_28 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1a_29 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1a_30 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1a_31 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1a_32 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1a_33 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1a_34 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1a_35 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
 
 * M1b, 35 units
-XM1b_1 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1b_2 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1b_3 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1b_4 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1b_5 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1b_6 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1b_7 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1b_8 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1b_9 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1b_10 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1b_11 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1b_12 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1b_13 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1b_14 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1b_15 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1b_16 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1b_17 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1b_18 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1b_19 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1b_20 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1b_21 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1b_22 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1b_23 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1b_24 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1b_25 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1b_26 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1b_27 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1b_28 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1b_29 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1b_30 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1b_31 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1b_32 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1b_33 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1b_34 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1b_35 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2
+XM1b_1 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1b_2 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1b_3 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1b_4 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1b_5 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1b_6 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1b_7 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1b_8 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1b_9 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1b_10 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1b_11 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1b_12 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1b_13 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1b_14 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1b_15 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1b_16 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1b_17 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1b_18 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1b_19 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1b_20 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1b_21 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1b_22 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1b_23 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1b_24 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1b_25 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1b_26 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1b_27 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1b_28 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1b_29 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1b_30 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1b_31 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1b_32 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1b_33 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1b_34 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+XM1b_35 dn gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
 
 * Mb, 2 units: gm about 3 mS, so C_VB/gm_Mb stays near 4 ns
 XMb_1 vb vb vss vss sg13_lv_nmos w=4u l=0.13u ng=2

@@ -2,12 +2,12 @@
 * The kit has no inductor model, so the coil and transformer models come with the schematic.
 .include coil.sp
 .include transformer.sp
-.subckt gain_stage dp dn sp sn outp outn vdd vss lsdeg=125p lp=2n lsec=1n ktr=0.7 ctw=8u csw=10u
+.subckt gain_stage dp dn sp sn outp outn vdd vss lsdeg=225p lp=3.2n lsec=1n ktr=0.7 ctw=3.6u csw=9u
 
 * cascodes, gate at VDD
 * 1.5 times M1's width, so VGS(M2) leaves M1 about 0.35 V of VDS at ss_cold
-XM2a xdp vdd dp vss sg13_lv_nmos w=210u l=0.13u ng=70
-XM2b xdn vdd dn vss sg13_lv_nmos w=210u l=0.13u ng=70
+XM2a xdp vdd dp vss sg13_lv_nmos w=210u l=0.13u ng=70 rfmode=1
+XM2b xdn vdd dn vss sg13_lv_nmos w=210u l=0.13u ng=70 rfmode=1
 
 * source degeneration, wT*Ls = 50 ohm at the calibrated gm
 Xlsp sp vss coil l={lsdeg}

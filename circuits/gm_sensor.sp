@@ -3,7 +3,7 @@
 .subckt gm_sensor r1d r2d r2s cmp_p cmp_n sense_en sense_en_b vdd vss
 
 * Source degeneration of R2
-XRs r2s vss vss rppd w=10u l=2.55u  ; 73 ohm at tt, pair gm 52 mS at balance
+XRs r2s vss vss rppd w=10u l=2.2u  ; 64 ohm at tt, pair gm 57 mS at balance
 
 * Header
 XMsw vs sense_en_b vdd vdd sg13_lv_pmos w=480u l=0.13u ng=96  ; about 20 mV at 3.6 mA, ss_hot

@@ -6,8 +6,8 @@
 + clk_d en_d dec_d code0_d code1_d code2_d code3_d code4_d done_d cmp_en_d sense_en_d
 
 * input network and gain path
-Xinput inp inn vb vss input_network
-Xcore inp inn dp dn sp sn vb r1d r2d r2s iref dac_base dac0 dac1 dac2 dac3 dac4 vss core
+Xinput inp inn gp gn vb vss input_network
+Xcore gp gn dp dn sp sn vb r1d r2d r2s iref dac_base dac0 dac1 dac2 dac3 dac4 vss core
 Xgain dp dn sp sn outp outn vdd vss gain_stage
 
 * bias and calibration
@@ -29,6 +29,9 @@ Xio clk en code0 code1 code2 code3 code4 done
 * wide Metal5 per side.
 Cwire_inp inp vss 30f
 Cwire_inn inn vss 30f
+* series gate section to the core's gate spines
+Cwire_gp gp vss 30f
+Cwire_gn gn vss 30f
 * pair drain to cascode, short and wide
 Cwire_dp dp vss 15f
 Cwire_dn dn vss 15f
