@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl chain test unit signoff sweep record-driver-load record-mismatch clean
+.PHONY: all rtl layout layout-png chain test unit signoff sweep record-driver-load record-mismatch clean
 
 all: rtl
 
@@ -14,6 +14,20 @@ build/rtl/sar_cal.vvp: rtl/sar_cal.sv rtl/sar_cal_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s sar_cal_cosim -o $@ rtl/sar_cal.sv rtl/sar_cal_cosim.sv
 
+# the drawn core, from the kit's device generators
+MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
+	test -s $@
+
+PYTHON_EXE ?= python3
+layout-png: layout
+	$(PYTHON_EXE) doc/plot_layout.py build/layout/core.gds doc/core-layout.png
+
 # whole circuit at tt: DONE, CODE and the gain of an 8 GHz tone
 chain: rtl
 	$(SIGNOFF) sim signoff/inabsorb.toml chain --corner tt
@@ -21,7 +35,7 @@ chain: rtl
 unit: rtl
 	tclsh tests/all.tcl
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(RUNS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \

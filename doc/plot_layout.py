@@ -1,0 +1,23 @@
+"""PNG of a GDS with the kit's layer colours, drawn without a display."""
+import os
+import sys
+
+import klayout.lay as lay
+
+gds, png = sys.argv[1], sys.argv[2]
+width = int(sys.argv[3]) if len(sys.argv) > 3 else 900
+lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                   "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+view.load_layout(gds, True)
+view.load_layer_props(lyp)
+view.max_hier()
+view.zoom_fit()
+
+box = view.box()
+height = int(width * box.height() / box.width())
+view.save_image(png, width, height)

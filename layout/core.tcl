@@ -1,0 +1,582 @@
+# inabsorb core: gain pair, bias diode, replicas and DAC units
+
+# unit devices (total width in um, as in circuits/core.sp)
+set unit_w 4.0
+set unit_l 0.13
+set unit_ng 2
+set dac_w 2.0
+set dac_l 4.0
+set dac_ng 1
+
+# unit counts
+set m1_units 35
+set m1_rows 4
+set mb_units 2
+set r1_units 8
+set r2_units 32
+set dac_groups {dac_base 16 dac0 1 dac1 2 dac2 4 dac3 8 dac4 16}
+
+set gds_out build/layout/core.gds
+
+# A failed step must stop Magic with an error, not leave it at its prompt
+if {[catch {
+    # All coordinates are in Magic internal units of 5 nm.
+    units internal
+    proc iu {um} {expr {int(round($um * 200.0))}}
+
+    # 0 draws the lower half as it is, 1 turns it 180 degrees about the centre
+    set flip 0
+
+    proc rect {layer x1 y1 x2 y2} {
+        if {$::flip} {
+            lassign [list [expr {-$x2}] [expr {-$y2}] [expr {-$x1}] [expr {-$y1}]] x1 y1 x2 y2
+        }
+        box values $x1 $y1 $x2 $y2
+        paint $layer
+    }
+
+    proc place {cell x y} {
+        if {$::flip} {
+            box values [expr {-$x}] [expr {-$y}] [expr {-$x}] [expr {-$y}]
+            getcell $cell 180 child 0 0 parent [expr {-$x}] [expr {-$y}]
+        } else {
+            box values $x $y $x $y
+            getcell $cell child 0 0 parent $x $y
+        }
+    }
+
+    proc port_label {name index layer x1 y1 x2 y2} {
+        box values $x1 $y1 $x2 $y2
+        label $name c $layer
+        select clear
+        select area label
+        port make $index
+        select clear
+    }
+
+    # Metal stack between two layers over one area, each via inset by 10 units
+    proc stack {from to x1 y1 x2 y2} {
+        set metals {m1 m2 m3 m4 m5}
+        set vias {via1 via2 via3 via4}
+        for {set k [expr {$from - 1}]} {$k < $to - 1} {incr k} {
+            rect [lindex $metals $k] $x1 $y1 $x2 $y2
+            rect [lindex $metals [expr {$k + 1}]] $x1 $y1 $x2 $y2
+            rect [lindex $vias $k] [expr {$x1 + 10}] [expr {$y1 + 10}] [expr {$x2 - 10}] [expr {$y2 - 10}]
+        }
+    }
+
+    # Unit cells from the kit's generator, measured after drawing
+    proc make_unit {name w l ng extra} {
+        load $name -silent
+        box values 0 0 0 0
+        set p [dict merge [sg13g2::sg13_lv_nmos_defaults] \
+            [list w [expr {$w / $ng}] l $l nf $ng m 1 viasrc 0 viadrn 0 doports 0] $extra]
+        sg13g2::sg13_lv_nmos_draw $p
+
+        # The generator leaves the fingers' gate pads 0.08 um apart on Metal1, so join them
+        select top cell
+        select clear
+        select area pc
+        lassign [select bbox] x1 y1 x2 y2
+        box values [expr {$x1 - 27}] [expr {$y1 - 5}] [expr {$x2 + 27}] [expr {$y2 + 5}]
+        paint m1
+        select top cell
+        set geo [dict create cell [box values]]
+        foreach type {ndc pc} {
+            select clear
+            select area $type
+            dict set geo $type [select bbox]
+        }
+        select clear
+        lassign [dict get $geo ndc] x1 y1 x2 y2
+        set pitch [expr {($x2 - $x1 - 32) / $ng}]
+        set strips {}
+        for {set k 0} {$k <= $ng} {incr k} {
+            lappend strips [expr {$x1 + 16 + $k * $pitch}]
+        }
+        dict set geo strips $strips
+        dict set geo sy [list $y1 $y2]
+        dict set geo ng $ng
+        return $geo
+    }
+
+    set ugeo [make_unit core_unit $unit_w $unit_l $unit_ng {topc 1 botc 0 viagate 100}]
+    make_unit core_blank $unit_w $unit_l $unit_ng {topc 1 botc 0 viagate 0}
+    set dgeo [make_unit core_dac_unit $dac_w $dac_l $dac_ng {topc 0 botc 1 viagate 100}]
+    make_unit core_dac_blank $dac_w $dac_l $dac_ng {topc 0 botc 1 viagate 0}
+
+    load core -silent
+    box values 0 0 0 0
+
+    # Unit geometry, relative to the unit origin
+    lassign [dict get $ugeo cell] ux1 uy1 ux2 uy2
+    lassign [dict get $ugeo sy] sy1 sy2
+    lassign [dict get $ugeo pc] px1 py1 px2 py2
+    set strips [dict get $ugeo strips]
+    set hw $ux2
+    set gy1 [expr {$py1 - 13}]
+    set gy2 [expr {$py2 + 13}]
+    set pad_y2 [expr {$py2 + 5}]
+    set pitch_x [expr {$ux2 - $ux1 + 56}]
+    set pitch_y [expr {$uy2 - $uy1 + 70}]
+    set mid [expr {($sy1 + $sy2) / 2}]
+
+    # source vias in the upper part of each strip, drain vias in the lower part
+    set src_via [list [expr {$mid + 28}] [expr {min($sy2 - 12, $gy1 - 52)}]]
+    set drn_via [list [expr {$sy1 + 12}] [expr {$mid - 28}]]
+    set src_rail [list [expr {[lindex $src_via 0] - 2}] [expr {[lindex $src_via 1] + 2}]]
+    # wide Metal2 lines need 0.24 um beside the gate lines
+    set drn_rail [list [expr {$gy2 - $pitch_y + 50}] [expr {[lindex $drn_via 1] + 2}]]
+
+    # Gate and source strips of each finger: even strips are drains
+    proc strip_role {k} {expr {$k % 2 == 0 ? "d" : "s"}}
+
+    proc strip_vias {x y which range} {
+        lassign $range v1 v2
+        set k 0
+        foreach sx $::strips {
+            if {$which eq "all" || [strip_role $k] eq $which} {
+                rect via1 [expr {$x + $sx - 20}] [expr {$y + $v1}] [expr {$x + $sx + 20}] [expr {$y + $v2}]
+            }
+            incr k
+        }
+    }
+
+    # m1 from the top of the chosen strips up into the gate pads
+    proc strip_bridge {x y which} {
+        set k 0
+        foreach sx $::strips {
+            if {[strip_role $k] eq $which} {
+                rect m1 [expr {$x + $sx - 26}] [expr {$y + $::sy2 - 10}] [expr {$x + $sx + 26}] [expr {$y + $::pad_y2}]
+            }
+            incr k
+        }
+    }
+
+    # Edge dummy: strips and gate pads shorted on m1
+    proc dummy_bar {x y} {
+        set s0 [lindex $::strips 0]
+        set s1 [lindex $::strips end]
+        rect m1 [expr {$x + $s0 - 26}] [expr {$y + $::sy2 - 10}] [expr {$x + $s1 + 26}] [expr {$y + $::pad_y2}]
+    }
+
+    # Array plan
+    if {$mb_units % 2 || $r1_units % 2 || $r2_units % 2} {
+        error "Mb, R1 and R2 need even unit counts, half in each half of the array"
+    }
+    set cols [expr {($m1_units + $m1_rows - 1) / $m1_rows}]
+    set half_mb [expr {$mb_units / 2}]
+    set half_r1 [expr {$r1_units / 2}]
+    set half_r2 [expr {$r2_units / 2}]
+    set r1_rows [expr {($half_mb + $half_r1 + $cols - 1) / $cols}]
+    set r2_rows [expr {($half_r2 + $cols - 1) / $cols}]
+
+    # Slots of one row, filled from the centre column outward
+    proc centre_order {n} {
+        set c [expr {($n - 1) / 2}]
+        set order [list $c]
+        for {set d 1} {[llength $order] < $n} {incr d} {
+            if {$n % 2 == 0 && $c + $d < $n} {lappend order [expr {$c + $d}]}
+            if {$c - $d >= 0} {lappend order [expr {$c - $d}]}
+            if {$n % 2 == 1 && $c + $d < $n} {lappend order [expr {$c + $d}]}
+        }
+        return [lrange $order 0 [expr {$n - 1}]]
+    }
+
+    # A row of n units in cols slots, symmetric: spare slots at both ends and one at the centre if odd
+    proc symmetric_row {n cols role} {
+        set row [lrepeat $cols fill]
+        set spare [expr {$cols - $n}]
+        set skip {}
+        if {$spare % 2} {lappend skip [expr {($cols - 1) / 2}]}
+        for {set k 0} {$k < $spare / 2} {incr k} {
+            lappend skip $k [expr {$cols - 1 - $k}]
+        }
+        for {set c 0} {$c < $cols} {incr c} {
+            if {$c ni $skip} {lset row $c $role}
+        }
+        return $row
+    }
+
+    # Lower half, rows from the centre outward: {kind slots}
+    set plan {}
+    set queue [concat [lrepeat $half_mb diode] [lrepeat $half_r1 unit]]
+    for {set r 0} {$r < $r1_rows} {incr r} {
+        set slots [lrepeat $cols fill]
+        foreach c [centre_order $cols] {
+            if {[llength $queue]} {
+                lset slots $c [lindex $queue 0]
+                set queue [lrange $queue 1 end]
+            }
+        }
+        lappend plan [list r1mb $slots]
+    }
+    set left $half_r2
+    for {set r 0} {$r < $r2_rows} {incr r} {
+        set n [expr {min($left, $cols)}]
+        incr left -$n
+        lappend plan [list r2 [symmetric_row $n $cols unit]]
+    }
+    set base [expr {$m1_units / $m1_rows}]
+    set extra [expr {$m1_units % $m1_rows}]
+    for {set r 0} {$r < $m1_rows} {incr r} {
+        set side [expr {$r % 4 == 0 || $r % 4 == 3 ? "A" : "B"}]
+        set n [expr {$base + ($r >= $m1_rows - $extra ? 1 : 0)}]
+        lappend plan [list pair$side [symmetric_row $n $cols unit]]
+    }
+    lappend plan [list dummy [lrepeat $cols fill]]
+
+    proc col_x {c} {expr {($c - ($::cols - 1) / 2.0) * $::pitch_x}}
+    proc row_y {j} {expr {-($::pitch_y / 2 + $j * $::pitch_y)}}
+
+    set x_units [expr {int([col_x [expr {$cols - 1}]]) + $hw}]
+    set x_dummy [expr {int([col_x $cols]) + $hw}]
+    set x_spine [expr {$x_dummy + 60}]
+    set x_ring [expr {$x_spine + 80 + 60}]
+    set last_row [expr {[llength $plan] - 1}]
+    set y_ring [expr {-[row_y $last_row] - $uy1 + 60}]
+    set x_out [expr {$x_ring + 88 + 200}]
+
+    # Drain and source trunks on Metal5, 4.2 um each: A source, A drain, B drain, B source
+    set trunk_w [iu 4.2]
+    set trunk_gap 100
+    set trunk_span [expr {4 * $trunk_w + 3 * $trunk_gap}]
+    set trunks {}
+    for {set k 0} {$k < 4} {incr k} {
+        set t1 [expr {-$trunk_span / 2 + $k * ($trunk_w + $trunk_gap)}]
+        lappend trunks [list $t1 [expr {$t1 + $trunk_w}]]
+    }
+    set x_rails [expr {max($x_units, min(-[lindex $trunks 0 0] - $trunk_w / 2, $x_spine - 42))}]
+
+    # Replica verticals on Metal3 and their exits on Metal4
+    set band_x {vb 0 r1d -120 vss -240 r2d -360 r2s -480}
+    set strap_y [dict create]
+
+    proc draw_half {nets} {
+        global plan cols strips src_via drn_via src_rail drn_rail gy1 gy2 hw sy1 uy1
+        global x_rails x_spine x_ring y_ring x_out trunks band_x last_row
+        set band_rails {}
+        set spine_low {A 0 B 0}
+        set j 0
+        foreach row $plan {
+            lassign $row kind slots
+            set y [expr {int([row_y $j])}]
+            switch -glob $kind {
+                r1mb {lassign {vb vss r1d} gate src drn}
+                r2 {lassign {vb r2s r2d} gate src drn}
+                pair* {
+                    set side [string index $kind end]
+                    set gate [dict get $nets g$side]
+                    set src [dict get $nets s$side]
+                    set drn [dict get $nets d$side]
+                }
+            }
+
+            # units and their vias
+            for {set c 0} {$c < $cols} {incr c} {
+                set x [expr {int([col_x $c])}]
+                set role [lindex $slots $c]
+                if {$kind eq "dummy"} {
+                    place core_blank $x $y
+                    dummy_bar $x $y
+                    rect m1 [expr {$x + [lindex $strips 0] - 26}] [expr {-$y_ring - 20}] [expr {$x + [lindex $strips 0] + 26}] [expr {$y + $sy1 + 10}]
+                    continue
+                }
+                switch $role {
+                    unit {
+                        place core_unit $x $y
+                        strip_vias $x $y s $src_via
+                        strip_vias $x $y d $drn_via
+                    }
+                    diode {
+                        place core_unit $x $y
+                        strip_vias $x $y s $src_via
+                        strip_bridge $x $y d
+                    }
+                    fill {
+                        place core_blank $x $y
+                        strip_vias $x $y all $src_via
+                        strip_bridge $x $y s
+                    }
+                }
+            }
+
+            # edge dummies, tied to the ring
+            foreach c [list -1 $cols] {
+                set x [expr {int([col_x $c])}]
+                place core_blank $x $y
+                dummy_bar $x $y
+                if {$kind eq "dummy"} {
+                    rect m1 [expr {$x + [lindex $strips 0] - 26}] [expr {-$y_ring - 20}] [expr {$x + [lindex $strips 0] + 26}] [expr {$y + $sy1 + 10}]
+                } elseif {$c < 0} {
+                    rect m1 [expr {-$x_ring - 20}] [expr {$y + $::sy2 - 10}] [expr {$x - $hw + 10}] [expr {$y + $::pad_y2}]
+                } else {
+                    rect m1 [expr {$x + $hw - 10}] [expr {$y + $::sy2 - 10}] [expr {$x_ring + 20}] [expr {$y + $::pad_y2}]
+                }
+            }
+            if {$kind eq "dummy"} {incr j; continue}
+
+            # rails and gate line
+            set sr [list [expr {$y + [lindex $src_rail 0]}] [expr {$y + [lindex $src_rail 1]}]]
+            set dr [list [expr {$y + [lindex $drn_rail 0]}] [expr {$y + [lindex $drn_rail 1]}]]
+            set gl [list [expr {$y + $gy1}] [expr {$y + $gy2}]]
+            set xr [expr {[string match pair* $kind] ? $x_rails : $::x_units}]
+            foreach r [list $sr $dr] {
+                rect m2 -$xr [lindex $r 0] $xr [lindex $r 1]
+            }
+            set x_first [expr {int([col_x 0]) - $hw}]
+            set x_last [expr {int([col_x [expr {$cols - 1}]]) + $hw}]
+            if {[string match pair* $kind]} {
+                # Metal3 over both rails for the pair's current
+                foreach r [list $sr $dr] {
+                    rect m3 -$xr [lindex $r 0] $xr [lindex $r 1]
+                    rect via2 [expr {-$xr + 10}] [expr {[lindex $r 0] + 10}] [expr {$xr - 10}] [expr {[lindex $r 1] - 10}]
+                }
+                # gate line to this side's spine
+                set xs [expr {$side eq "A" ? -$x_spine - 40 : $x_spine + 40}]
+                if {$side eq "A"} {
+                    rect m2 [expr {$xs - 40}] [lindex $gl 0] $x_last [lindex $gl 1]
+                } else {
+                    rect m2 $x_first [lindex $gl 0] [expr {$xs + 40}] [lindex $gl 1]
+                }
+                set gc [expr {([lindex $gl 0] + [lindex $gl 1]) / 2}]
+                rect via2 [expr {$xs - 20}] [expr {$gc - 20}] [expr {$xs + 20}] [expr {$gc + 20}]
+                dict set spine_low $side [expr {min([dict get $spine_low $side], [lindex $gl 0])}]
+                # rails up to the trunks
+                set roles [expr {$side eq "A" ? [list 0 $sr 1 $dr] : [list 3 $sr 2 $dr]}]
+                foreach {t r} $roles {
+                    lassign [lindex $trunks $t] t1 t2
+                    set o1 [expr {max($t1, -$xr)}]
+                    set o2 [expr {min($t2, $xr)}]
+                    if {$o2 - $o1 < 200} {error "rail of row $j reaches trunk $t over [expr {$o2 - $o1}] units only"}
+                    stack 3 5 $o1 [lindex $r 0] $o2 [lindex $r 1]
+                }
+            } else {
+                rect m2 $x_first [lindex $gl 0] $x_last [lindex $gl 1]
+                foreach {net r} [list $src $sr $drn $dr $gate $gl] {
+                    dict lappend band_rails $net $r
+                }
+            }
+            incr j
+        }
+
+        # gate spines, down from the centre to the lowest row of each side, and the exit at the centre
+        foreach side {A B} {
+            set xs [expr {$side eq "A" ? -$x_spine - 40 : $x_spine + 40}]
+            rect m3 [expr {$xs - 40}] [dict get $spine_low $side] [expr {$xs + 40}] 0
+        }
+        rect m3 [expr {-$x_out}] -30 [expr {-$x_spine - 40}] 30
+
+        # replica verticals join the lower rails and the turned copies above; exits to the left edge
+        foreach {net xv} $band_x {
+            set low 0
+            foreach r [dict get $band_rails $net] {
+                lassign $r r1 r2
+                set rc [expr {($r1 + $r2) / 2}]
+                foreach yc [list $rc [expr {-$rc}]] {
+                    rect via2 [expr {$xv - 20}] [expr {$yc - 20}] [expr {$xv + 20}] [expr {$yc + 20}]
+                }
+                set low [expr {min($low, $r1)}]
+            }
+            rect m3 [expr {$xv - 30}] $low [expr {$xv + 30}] [expr {-$low}]
+            set r [lindex [dict get $band_rails $net] 0]
+            set ys [expr {([lindex $r 0] + [lindex $r 1]) / 2}]
+            set x_end [expr {$net eq "vss" ? -$x_ring - 44 : -$x_out}]
+            rect m4 $x_end [expr {$ys - 30}] [expr {$xv + 30}] [expr {$ys + 30}]
+            if {!$::flip} {dict set ::strap_y $net $ys}
+            rect via3 [expr {$xv - 20}] [expr {$ys - 20}] [expr {$xv + 20}] [expr {$ys + 20}]
+        }
+        # vss exit down to the ring
+        set r [lindex [dict get $band_rails vss] 0]
+        set ys [expr {([lindex $r 0] + [lindex $r 1]) / 2}]
+        stack 1 4 [expr {-$x_ring - 84}] [expr {$ys - 40}] [expr {-$x_ring - 4}] [expr {$ys + 40}]
+
+        # trunks from the bottom edge to the centre
+        foreach t $trunks {
+            rect m5 [lindex $t 0] [expr {-$y_ring - 88}] [lindex $t 1] 0
+        }
+    }
+
+    # Pair and replica array: the upper half is the lower half turned 180 degrees
+    # with the two sides swapped, so M1b's wiring is a copy of M1a's
+    set flip 0
+    draw_half {gA gp sA sp dA dp gB gn sB sn dB dn}
+    set flip 1
+    draw_half {gA gn sA sn dA dn gB gp sB sp dB dp}
+    set flip 0
+
+    # substrate ring
+    proc ring {x1 y1 x2 y2} {
+        foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 88}] $x1 [expr {$y2 - 88}] $x2 $y2 \
+                               $x1 $y1 [expr {$x1 + 88}] $y2 [expr {$x2 - 88}] $y1 $x2 $y2] {
+            rect psd $a $b $c $d
+            rect m1 $a $b $c $d
+        }
+        foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 88}] $x1 [expr {$y2 - 88}] $x2 $y2 \
+                               $x1 $y1 [expr {$x1 + 88}] $y2 [expr {$x2 - 88}] $y1 $x2 $y2] {
+            rect psc [expr {$a + 28}] [expr {$b + 28}] [expr {$c - 28}] [expr {$d - 28}]
+        }
+    }
+    ring [expr {-$x_ring - 88}] [expr {-$y_ring - 88}] [expr {$x_ring + 88}] [expr {$y_ring + 88}]
+
+    # DAC unit array, below the pair
+    lassign [dict get $dgeo cell] dx1 dy1 dx2 dy2
+    lassign [dict get $dgeo sy] dsy1 dsy2
+    lassign [dict get $dgeo pc] dpx1 dpy1 dpx2 dpy2
+    set dstrips [dict get $dgeo strips]
+    set dhw $dx2
+    set dgy2 [expr {$dpy2 + 13}]
+    set dac_nets {}
+    set dac_total 0
+    foreach {net n} $dac_groups {
+        lappend dac_nets $net
+        incr dac_total $n
+    }
+    set grid 1
+    while {$grid * $grid < $dac_total} {incr grid 2}
+    set dpitch_x [expr {$dx2 - $dx1 + 64}]
+    set track_pitch 92
+    set track0 [expr {$dgy2 + 44}]
+    set ntracks [llength $dac_nets]
+    set track_top [expr {$track0 + ($ntracks - 1) * $track_pitch + 48}]
+    set tap_y1 [expr {$track_top + 46}]
+    set tap_y2 [expr {$tap_y1 + 88}]
+    set dpitch_y [expr {$tap_y2 - $dy1 + 80}]
+
+    # DAC slots: the centre and point-symmetric pairs, handed out in proportion to what each bit still lacks
+    set centre [expr {($grid - 1) / 2}]
+    set pairs {}
+    for {set i 0} {$i < $grid} {incr i} {
+        for {set c 0} {$c < $grid} {incr c} {
+            set di [expr {$i - $centre}]
+            set dc [expr {$c - $centre}]
+            if {$di < 0 || ($di == 0 && $dc < 0)} {
+                lappend pairs [list [expr {$di * $di + $dc * $dc}] $i $c]
+            }
+        }
+    }
+    set pairs [lsort -integer -index 0 $pairs]
+    set assign [dict create]
+    set need [dict create]
+    foreach {net n} $dac_groups {
+        if {$n % 2} {
+            dict set assign "$centre $centre" $net
+            incr n -1
+        }
+        dict set need $net $n
+    }
+    foreach p $pairs {
+        lassign $p d i c
+        set best ""
+        set best_score 0
+        foreach {net n} $dac_groups {
+            set left [dict get $need $net]
+            if {$left > 0 && double($left) / $n > $best_score} {
+                set best $net
+                set best_score [expr {double($left) / $n}]
+            }
+        }
+        if {$best eq ""} {set best fill} else {dict incr need $best -2}
+        dict set assign "$i $c" $best
+        dict set assign "[expr {2 * $centre - $i}] [expr {2 * $centre - $c}]" $best
+    }
+    if {![dict exists $assign "$centre $centre"]} {dict set assign "$centre $centre" fill}
+
+    set y_dac_top [expr {-$y_ring - 88}]
+    set dy0 [expr {$y_dac_top + 88 - $tap_y2 - int(($grid + 1) / 2.0 * $dpitch_y)}]
+    proc dac_x {c} {expr {int(($c - $::centre) * $::dpitch_x)}}
+    proc dac_y {i} {expr {$::dy0 + int(($i - $::centre) * $::dpitch_y)}}
+    set dx_ring [expr {[dac_x $grid] + $dhw + 80}]
+    set dy_ring_low [expr {[dac_y -1] + $dy1 - 80}]
+    set x_col0 [expr {$dx_ring + 88 + 100}]
+    set x_bias [expr {-$dx_ring - 88 - 160}]
+    set y_dac_out [expr {$dy_ring_low - 88 - 200}]
+
+    set dd0 [lindex $dstrips 0]
+    set dd1 [lindex $dstrips end]
+    for {set i -1} {$i <= $grid} {incr i} {
+        set y [dac_y $i]
+        set active [expr {$i >= 0 && $i < $grid}]
+        for {set c -1} {$c <= $grid} {incr c} {
+            set x [dac_x $c]
+            set net fill
+            if {$active && $c >= 0 && $c < $grid} {set net [dict get $assign "$i $c"]}
+            # source strip up to this row's substrate tie
+            rect m1 [expr {$x + $dd1 - 26}] [expr {$y + $dsy2 - 10}] [expr {$x + $dd1 + 26}] [expr {$y + $tap_y1 + 10}]
+            if {$net eq "fill"} {
+                place core_dac_blank $x $y
+                rect m1 [expr {$x + $dd0 - 26}] [expr {$y + $dpy1 - 5}] [expr {$x + $dd1 + 26}] [expr {$y + $dsy1 + 10}]
+                continue
+            }
+            place core_dac_unit $x $y
+            set k [lsearch $dac_nets $net]
+            set t1 [expr {$y + $track0 + $k * $track_pitch}]
+            rect m1 [expr {$x + $dd0 - 26}] [expr {$y + $dsy2 - 10}] [expr {$x + $dd0 + 26}] [expr {max($y + $dsy2, $t1 + 54)}]
+            rect via1 [expr {$x + $dd0 - 20}] [expr {$t1 + 4}] [expr {$x + $dd0 + 20}] [expr {$t1 + 44}]
+        }
+
+        # substrate tie across the row
+        rect psd [expr {-$dx_ring}] [expr {$y + $tap_y1}] $dx_ring [expr {$y + $tap_y2}]
+        rect m1 [expr {-$dx_ring}] [expr {$y + $tap_y1}] $dx_ring [expr {$y + $tap_y2}]
+        rect psc [expr {-$dx_ring}] [expr {$y + $tap_y1 + 28}] $dx_ring [expr {$y + $tap_y2 - 28}]
+        if {!$active} continue
+
+        # tracks to the collectors, gate line to the bias spine
+        for {set k 0} {$k < $ntracks} {incr k} {
+            set t1 [expr {$y + $track0 + $k * $track_pitch}]
+            set xc [expr {$x_col0 + $k * 120}]
+            rect m2 [expr {[dac_x 0] - $dhw}] $t1 [expr {$xc + 40}] [expr {$t1 + 48}]
+            rect via2 [expr {$xc - 20}] [expr {$t1 + 4}] [expr {$xc + 20}] [expr {$t1 + 44}]
+        }
+        rect m2 [expr {$x_bias - 40}] [expr {$y + $dpy1 - 13}] [expr {[dac_x [expr {$grid - 1}]] + $dpx2}] [expr {$y + $dgy2}]
+        set gc [expr {$y + ($dpy1 + $dpy2) / 2}]
+        rect via2 [expr {$x_bias - 20}] [expr {$gc - 20}] [expr {$x_bias + 20}] [expr {$gc + 20}]
+    }
+    set y_top_track [expr {[dac_y [expr {$grid - 1}]] + $track_top}]
+    for {set k 0} {$k < $ntracks} {incr k} {
+        set xc [expr {$x_col0 + $k * 120}]
+        rect m3 [expr {$xc - 30}] $y_dac_out [expr {$xc + 30}] $y_top_track
+    }
+    rect m3 [expr {$x_bias - 40}] $y_dac_out [expr {$x_bias + 40}] [expr {[dac_y [expr {$grid - 1}]] + $dgy2}]
+    ring [expr {-$dx_ring - 88}] [expr {$dy_ring_low - 88}] [expr {$dx_ring + 88}] [expr {[dac_y $grid] + $tap_y2}]
+
+    # Ports, in the order of the schematic
+    set x_label [expr {$x_out - 60}]
+    port_label gp 1 m3 [expr {-$x_out}] -30 [expr {-$x_label}] 30
+    port_label gn 2 m3 $x_label -30 $x_out 30
+    set y_top [expr {$y_ring + 88}]
+    set index 3
+    foreach {net k} {dp 1 dn 2 sp 0 sn 3} {
+        lassign [lindex $trunks $k] t1 t2
+        port_label $net $index m5 $t1 [expr {$y_top - 60}] $t2 $y_top
+        incr index
+    }
+    foreach net {vb r1d r2d r2s} {
+        set ys [dict get $strap_y $net]
+        port_label $net $index m4 [expr {-$x_out}] [expr {$ys - 30}] [expr {-$x_label}] [expr {$ys + 30}]
+        incr index
+    }
+    port_label nbias $index m3 [expr {$x_bias - 40}] $y_dac_out [expr {$x_bias + 40}] [expr {$y_dac_out + 60}]
+    incr index
+    for {set k 0} {$k < $ntracks} {incr k} {
+        set xc [expr {$x_col0 + $k * 120}]
+        port_label [lindex $dac_nets $k] $index m3 [expr {$xc - 30}] $y_dac_out [expr {$xc + 30}] [expr {$y_dac_out + 60}]
+        incr index
+    }
+    port_label vss $index m1 [expr {-$x_ring - 88}] $y_ring [expr {-$x_ring}] [expr {$y_ring + 88}]
+
+    # Summary: size and each group's centroid from the array centre
+    proc um {v} {format %.2f [expr {$v / 200.0}]}
+    select top cell
+    lassign [box values] bx1 by1 bx2 by2
+    puts "core: [um [expr {$bx2 - $bx1}]] x [um [expr {$by2 - $by1}]] um"
+    puts "pair array: $cols columns, [llength $plan] rows a half, dummies included"
+    puts "DAC array: $grid x $grid units, dummies around"
+
+    file mkdir [file dirname $gds_out]
+    gds write $gds_out
+} err]} {
+    puts stderr "layout/core.tcl: $err"
+    exit 1
+}
+quit -noprompt
