@@ -119,14 +119,18 @@ if {[catch {
     set pad_y2 [expr {$py2 + 5}]
     set pitch_x [expr {$ux2 - $ux1 + 56}]
     set pitch_y [expr {$uy2 - $uy1 + 70}]
-    set mid [expr {($sy1 + $sy2) / 2}]
 
-    # source vias in the upper part of each strip, drain vias in the lower part
-    set src_via [list [expr {$mid + 28}] [expr {min($sy2 - 12, $gy1 - 52)}]]
-    set drn_via [list [expr {$sy1 + 12}] [expr {$mid - 28}]]
+    # Source vias in the upper part of each strip, drain vias in the lower part. A source
+    # strip carries two fingers and an outer drain strip one, so the source gets two thirds.
+    # The rails stay 0.45 um from the gate lines, which keeps the gate nets near 33 fF.
+    set gate_gap 90
+    set via_top [expr {min($sy2 - 12, $gy1 - $gate_gap - 2)}]
+    set via_bottom [expr {$sy1 + 12}]
+    set split [expr {$via_top - 2 * ($via_top - $via_bottom - 56) / 3 - 28}]
+    set src_via [list [expr {$split + 28}] $via_top]
+    set drn_via [list $via_bottom [expr {$split - 28}]]
     set src_rail [list [expr {[lindex $src_via 0] - 2}] [expr {[lindex $src_via 1] + 2}]]
-    # wide Metal2 lines need 0.24 um beside the gate lines
-    set drn_rail [list [expr {$gy2 - $pitch_y + 50}] [expr {[lindex $drn_via 1] + 2}]]
+    set drn_rail [list [expr {$gy2 - $pitch_y + $gate_gap}] [expr {[lindex $drn_via 1] + 2}]]
 
     # Gate and source strips of each finger: even strips are drains
     proc strip_role {k} {expr {$k % 2 == 0 ? "d" : "s"}}
