@@ -16,8 +16,9 @@ view.set_config("text-visible", "true")
 view.load_layout(gds, True)
 view.load_layer_props(lyp)
 view.max_hier()
-view.zoom_fit()
 
-box = view.box()
+# a small margin around the top cell, and an image of the same shape
+box = view.active_cellview().cell.dbbox().enlarged(1.0, 1.0)
 height = int(width * box.height() / box.width())
+view.zoom_box(box)
 view.save_image(png, width, height)

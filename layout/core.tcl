@@ -255,6 +255,7 @@ if {[catch {
     # Replica verticals on Metal3 and their exits on Metal4
     set band_x {vb 0 r1d -120 vss -240 r2d -360 r2s -480}
     set strap_y [dict create]
+    set placed [dict create]
 
     proc draw_half {nets} {
         global plan cols strips src_via drn_via src_rail drn_rail gy1 gy2 hw sy1 uy1
@@ -280,6 +281,15 @@ if {[catch {
             for {set c 0} {$c < $cols} {incr c} {
                 set x [expr {int([col_x $c])}]
                 set role [lindex $slots $c]
+                if {$role ne "fill" && $kind ne "dummy"} {
+                    switch -glob $kind {
+                        pair* {set group [expr {$gate eq "gp" ? "M1a" : "M1b"}]}
+                        r1mb {set group [expr {$role eq "diode" ? "Mb" : "R1"}]}
+                        r2 {set group R2}
+                    }
+                    set sign [expr {$::flip ? -1 : 1}]
+                    dict lappend ::placed $group [list [expr {$sign * $x}] [expr {$sign * $y}]]
+                }
                 if {$kind eq "dummy"} {
                     place core_blank $x $y
                     dummy_bar $x $y
@@ -513,6 +523,7 @@ if {[catch {
                 continue
             }
             place core_dac_unit $x $y
+            dict lappend placed $net [list $x [expr {$y - $dy0}]]
             set k [lsearch $dac_nets $net]
             set t1 [expr {$y + $track0 + $k * $track_pitch}]
             rect m1 [expr {$x + $dd0 - 26}] [expr {$y + $dsy2 - 10}] [expr {$x + $dd0 + 26}] [expr {max($y + $dsy2, $t1 + 54)}]
@@ -576,6 +587,21 @@ if {[catch {
     puts "core: [um [expr {$bx2 - $bx1}]] x [um [expr {$by2 - $by1}]] um"
     puts "pair array: $cols columns, [llength $plan] rows a half, dummies included"
     puts "DAC array: $grid x $grid units, dummies around"
+    puts "pitch [um $pitch_x] x [um $pitch_y] um, DAC [um $dpitch_x] x [um $dpitch_y] um"
+    puts "pair rails: source [um [expr {[lindex $src_rail 1] - [lindex $src_rail 0]}]] um,\
+        drain [um [expr {[lindex $drn_rail 1] - [lindex $drn_rail 0]}]] um, Metal2 and Metal3,\
+        trunks [um $trunk_w] um on Metal5"
+    dict for {group points} $placed {
+        set sx 0
+        set sy 0
+        foreach p $points {
+            lassign $p px py
+            set sx [expr {$sx + $px}]
+            set sy [expr {$sy + $py}]
+        }
+        set n [llength $points]
+        puts "$group: $n units, centroid ([um [expr {double($sx) / $n}]], [um [expr {double($sy) / $n}]]) um"
+    }
 
     file mkdir [file dirname $gds_out]
     gds write $gds_out
