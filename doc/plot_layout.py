@@ -5,7 +5,7 @@ import sys
 import klayout.lay as lay
 
 gds, png = sys.argv[1], sys.argv[2]
-width = int(sys.argv[3]) if len(sys.argv) > 3 else 900
+width = int(sys.argv[3]) if len(sys.argv) > 3 else 700
 lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                    "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
