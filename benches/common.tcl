@@ -221,25 +221,65 @@ proc bench::db_list {values} {
 }
 
 # Current sources whose VDS - VDSAT sets the headroom, below the analog top
-# The sensor is off after DONE, so its devices are not among them.
+# The sensor is off after DONE, so its devices are not among them. The extraction
+# renumbers the core's devices, so those are named by their drain, gate and source.
 namespace eval bench {
-    variable headroom_devices {
-        xcore.xm1a_1 nmos xcore.xm1b_1 nmos xgain.xm2a nmos xgain.xm2b nmos
-        xcore.xmu_base_1 nmos xdac.xmc_base nmos xdac.xmpm pmos
+    variable headroom_core {dp gp sp nmos dn gn sn nmos dac_base nbias vss nmos}
+    variable headroom_fixed {xgain.xm2a nmos xgain.xm2b nmos xdac.xmc_base nmos xdac.xmpm pmos}
+}
+
+# Name of the first device of subcircuit core between drain and source, either
+# way round, with its gate on gate
+proc bench::core_device {netlist drain gate source} {
+    set inside 0
+    foreach line [split $netlist \n] {
+        set fields [string tolower [regexp -all -inline {\S+} $line]]
+        if {[lindex $fields 0] eq ".subckt"} { set inside [expr {[lindex $fields 1] eq "core"}] }
+        if {[lindex $fields 0] eq ".ends"} { set inside 0 }
+        if {!$inside || ![string match x* [lindex $fields 0]] || [llength $fields] < 6} { continue }
+        lassign $fields name d g s
+        if {$g eq $gate && (($d eq $drain && $s eq $source) || ($d eq $source && $s eq $drain))} {
+            return $name
+        }
     }
-    variable headroom_probe ""
-    foreach {device kind} $headroom_devices {
+    error "bench: no device of core between $drain and $source with its gate on $gate"
+}
+
+# The cells' netlist that signoff gives the bench
+proc bench::netlist {} {
+    set path [bench::env SIGNOFF_NETLIST]
+    if {![file readable $path]} { error "bench: cannot read $path" }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Devices and kinds for the headroom, found in the netlist that the bench simulates
+proc bench::headroom_devices {netlist} {
+    variable headroom_core
+    variable headroom_fixed
+    set devices {}
+    foreach {drain gate source kind} $headroom_core {
+        lappend devices xcore.[bench::core_device $netlist $drain $gate $source] $kind
+    }
+    return [concat $devices $headroom_fixed]
+}
+
+proc bench::headroom_probe {devices} {
+    set lines ""
+    foreach {device kind} $devices {
         set path "@n.xdut.$device.nsg13_lv_$kind"
-        append headroom_probe "print ${path}\[vds\] ${path}\[vdss\]\n"
+        append lines "print ${path}\[vds\] ${path}\[vdss\]\n"
     }
+    return $lines
 }
 
 # Least |VDS| - |VDSAT| in mV over the devices printed in an ngspice log
-proc bench::headroom {log} {
-    variable headroom_devices
+proc bench::headroom {log devices} {
     set least ""
     set number {[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?}
-    foreach {device kind} $headroom_devices {
+    foreach {device kind} $devices {
         set found {}
         foreach quantity {vds vdss} {
             set pattern "@n\\.xdut\\.[string map {. \\.} $device]\\.nsg13_lv_$kind\\\[$quantity\\\] = ($number)\\s*$"

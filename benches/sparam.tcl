@@ -4,9 +4,10 @@ source [file join [file dirname [info script]] common.tcl]
 set state [bench::calibrate]
 bench::require_calibration $state sparam
 set code [dict get $state code]
+set devices [bench::headroom_devices [bench::netlist]]
 
 foreach {suffix held done} [list "" $code 1 "_uncal" 16 0] {
-    set s [bench::two_port sparam$suffix $held $done "lin 79 0.5e9 20e9" $bench::headroom_probe]
+    set s [bench::two_port sparam$suffix $held $done "lin 79 0.5e9 20e9" [bench::headroom_probe $devices]]
     set f [dict get $s frequency]
     set s11 [bench::db_list [dict get $s s11]]
     set s21 [bench::db_list [dict get $s s21]]
@@ -15,6 +16,6 @@ foreach {suffix held done} [list "" $code 1 "_uncal" 16 0] {
     puts "s11_wide${suffix}_db = [format %.3f [band::worst $f $s11 0.5e9 16e9 max]]"
     puts "s11_ultra${suffix}_db = [format %.3f [band::worst $f $s11 0.5e9 20e9 max]]"
     if {$suffix eq ""} {
-        puts "headroom_mv = [format %.1f [bench::headroom [dict get $s log]]]"
+        puts "headroom_mv = [format %.1f [bench::headroom [dict get $s log] $devices]]"
     }
 }

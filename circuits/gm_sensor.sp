@@ -3,14 +3,14 @@
 .subckt gm_sensor r1d r2d r2s cmp_p cmp_n sense_en sense_en_b vdd vss
 
 * Source degeneration of R2
-XRs r2s vss vss rppd w=10u l=2.2u  ; 64 ohm at tt, pair gm 57 mS at balance
+XRs r2s vss vss rppd w=15u l=2.2u  ; 43 ohm at tt for 48 units of R2, pair gm 57 mS at balance
 
 * Header
-XMsw vs sense_en_b vdd vdd sg13_lv_pmos w=480u l=0.13u ng=96  ; about 20 mV at 3.6 mA, ss_hot
+XMsw vs sense_en_b vdd vdd sg13_lv_pmos w=720u l=0.13u ng=144  ; about 20 mV at 6.5 mA, ss_hot
 XMoff vs sense_en_b vss vss sg13_lv_nmos w=0.5u l=0.13u        ; defines the mirror when off
 
-* Mirror diode on R1, eight instances so that the length draws average
-XMd_1 r1d r1d vs vdd sg13_lv_pmos w=24u l=0.13u ng=6  ; 192 um in all, VSG 0.6 V at 1.8 mA at ss_hot
+* Mirror diode on R1, twelve instances so that the length draws average
+XMd_1 r1d r1d vs vdd sg13_lv_pmos w=24u l=0.13u ng=6  ; 288 um in all, VSG 0.6 V at 2.7 mA at ss_hot
 XMd_2 r1d r1d vs vdd sg13_lv_pmos w=24u l=0.13u ng=6
 XMd_3 r1d r1d vs vdd sg13_lv_pmos w=24u l=0.13u ng=6
 XMd_4 r1d r1d vs vdd sg13_lv_pmos w=24u l=0.13u ng=6
@@ -18,6 +18,10 @@ XMd_5 r1d r1d vs vdd sg13_lv_pmos w=24u l=0.13u ng=6
 XMd_6 r1d r1d vs vdd sg13_lv_pmos w=24u l=0.13u ng=6
 XMd_7 r1d r1d vs vdd sg13_lv_pmos w=24u l=0.13u ng=6
 XMd_8 r1d r1d vs vdd sg13_lv_pmos w=24u l=0.13u ng=6
+XMd_9 r1d r1d vs vdd sg13_lv_pmos w=24u l=0.13u ng=6
+XMd_10 r1d r1d vs vdd sg13_lv_pmos w=24u l=0.13u ng=6
+XMd_11 r1d r1d vs vdd sg13_lv_pmos w=24u l=0.13u ng=6
+XMd_12 r1d r1d vs vdd sg13_lv_pmos w=24u l=0.13u ng=6
 
 * Mirror output on R2
 XMm_1 r2d r1d vs vdd sg13_lv_pmos w=24u l=0.13u ng=6  ; same as the diode
@@ -28,6 +32,10 @@ XMm_5 r2d r1d vs vdd sg13_lv_pmos w=24u l=0.13u ng=6
 XMm_6 r2d r1d vs vdd sg13_lv_pmos w=24u l=0.13u ng=6
 XMm_7 r2d r1d vs vdd sg13_lv_pmos w=24u l=0.13u ng=6
 XMm_8 r2d r1d vs vdd sg13_lv_pmos w=24u l=0.13u ng=6
+XMm_9 r2d r1d vs vdd sg13_lv_pmos w=24u l=0.13u ng=6
+XMm_10 r2d r1d vs vdd sg13_lv_pmos w=24u l=0.13u ng=6
+XMm_11 r2d r1d vs vdd sg13_lv_pmos w=24u l=0.13u ng=6
+XMm_12 r2d r1d vs vdd sg13_lv_pmos w=24u l=0.13u ng=6
 
 * Comparator feed
 * R2's drain is a high-impedance node and R1's is a diode, so the StrongARM

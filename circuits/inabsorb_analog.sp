@@ -24,8 +24,8 @@ Xio clk en code0 code1 code2 code3 code4 done
 + code4_a code4_a_b en_a en_a_b sense_en sense_en_b cmp_clk vdd vss logic_io
 
 * estimated wire loads
-* Plain capacitors stand for routing, which extraction will replace once the
-* core is drawn. Input pad to gate and to the R_zl branch, about 200 um of
+* Plain capacitors stand for the routes between blocks. Nets inside the core
+* come from its extraction. Input pad to gate and to the R_zl branch, about 200 um of
 * wide Metal5 per side.
 Cwire_inp inp vss 30f
 Cwire_inn inn vss 30f
@@ -38,8 +38,9 @@ Cwire_dn dn vss 15f
 * transformer secondary to the output pads
 Cwire_outp outp vss 20f
 Cwire_outn outn vss 20f
-* VB runs to the pair, the replicas, Mb and the mirror device
-Cwire_vb vb vss 50f
+* VB from the core's edge to the mirror device and the R_zl branches; the
+* core's own VB wiring comes from its extraction
+Cwire_vb vb vss 20f
 * sensor to comparator
 Cwire_cmp_p cmp_p vss 10f
 Cwire_cmp_n cmp_n vss 10f

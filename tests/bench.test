@@ -63,9 +63,12 @@ test bench-1.9 {a missing pin vector is refused} -body {
 
 # Headroom from printed VDS and VDSAT
 
+set devices {xcore.xm1a_1 nmos xcore.xm1b_1 nmos xgain.xm2a nmos xgain.xm2b nmos
+    xcore.xmu_base_1 nmos xdac.xmc_base nmos xdac.xmpm pmos}
+
 proc headroom_log {margins} {
     set log "Doing analysis at TEMP = 27.000000\n"
-    foreach {device kind} $::bench::headroom_devices margin $margins {
+    foreach {device kind} $::devices margin $margins {
         set sign [expr {$kind eq "pmos" ? -1 : 1}]
         set vdsat 0.200
         set vds [expr {$vdsat + $margin / 1000.0}]
@@ -76,29 +79,59 @@ proc headroom_log {margins} {
 }
 
 test bench-2.1 {the least margin, found first in the list} -body {
-    bench::headroom [headroom_log {60 300 250 240 230 220 210}]
+    bench::headroom [headroom_log {60 300 250 240 230 220 210}] $devices
 } -match within -result {60.0 1e-9}
 
 test bench-2.2 {the least margin, found last in the list, on the PMOS mirror} -body {
-    bench::headroom [headroom_log {300 250 240 230 220 210 75}]
+    bench::headroom [headroom_log {300 250 240 230 220 210 75}] $devices
 } -match within -result {75.0 1e-9}
 
 test bench-2.3 {a PMOS prints negative VDS and VDSAT, and its margin stays positive} -body {
     set log [headroom_log {300 300 300 300 300 300 120}]
-    list [regexp {xmpm\.nsg13_lv_pmos\[vds\] = -} $log] [bench::headroom $log]
+    list [regexp {xmpm\.nsg13_lv_pmos\[vds\] = -} $log] [bench::headroom $log $devices]
 } -match within -result {{1 120.0} 1e-9}
 
 test bench-2.4 {a device that printed nothing fails} -body {
     set log [headroom_log {60 300 250 240 230 220 210}]
     regsub -all {[^\n]*xm2b[^\n]*\n} $log "" log
-    bench::headroom $log
+    bench::headroom $log $devices
 } -returnCodes error -result "bench: no vds printed for xgain.xm2b"
 
 test bench-2.5 {a garbled value fails} -body {
     set log [headroom_log {60 300 250 240 230 220 210}]
     regsub {(xm2a\.nsg13_lv_nmos\[vdss\] = )\S+} $log {\1nan} log
-    bench::headroom $log
+    bench::headroom $log $devices
 } -returnCodes error -result "bench: no vdss printed for xgain.xm2a"
+
+# Core devices by their nets, since the extraction renumbers them
+
+set netlist {* cells
+.subckt gain_stage dp dn sp sn outp outn vdd vss
+XM2a xdp vdd dp vss sg13_lv_nmos w=210u l=0.13u ng=70
+.ends gain_stage
+.subckt core gp gn dp dn sp sn vb r1d r2d r2s nbias dac_base dac0 dac1 dac2 dac3 dac4 vss
+X0 vss nbias dac1 vss sg13_lv_nmos ad=0.68p w=2u l=4u
+X7 dp gp sp vss sg13_lv_nmos w=2u l=0.13u rfmode=1
+X12 sn gn dn vss sg13_lv_nmos w=2u l=0.13u rfmode=1
+X3 dac_base nbias vss vss sg13_lv_nmos w=2u l=4u
+.ends core
+}
+
+test bench-2.6 {a core device is found by drain, gate and source} -body {
+    bench::core_device $netlist dp gp sp
+} -result x7
+
+test bench-2.7 {a device drawn with drain and source swapped is found too} -body {
+    list [bench::core_device $netlist dn gn sn] [bench::core_device $netlist dac_base nbias vss]
+} -result {x12 x3}
+
+test bench-2.8 {a device outside the core is not taken} -body {
+    bench::core_device $netlist xdp vdd dp
+} -returnCodes error -result "bench: no device of core between xdp and dp with its gate on vdd"
+
+test bench-2.9 {the headroom list names the found core devices and the fixed ones} -body {
+    bench::headroom_devices $netlist
+} -result {xcore.x7 nmos xcore.x12 nmos xcore.x3 nmos xgain.xm2a nmos xgain.xm2b nmos xdac.xmc_base nmos xdac.xmpm pmos}
 
 # SPICE numbers
 

@@ -1,21 +1,21 @@
-# Device sweep of sg13_lv_nmos at L = 0.13 um
+# Device sweep of the pair's finger at L = 0.13 um
 
-We sized the gain pair from the kit's own data before drawing anything. `tclsh benches/device_sweep.tcl` (also `make sweep`) runs a DC sweep of one 10 um device (ng = 5) at VDS = 0.6 V at each of the four corners and prints the table below. fT is gm / (2π (Cgg + Cgsol + Cgdol)), because the PSP model reports the overlap capacitances apart from the intrinsic Cgg and at L = 0.13 um they are larger than it. The figures here were printed by that script on this schematic level, with no wiring.
+We size the gain pair from the kit's own data. `tclsh benches/device_sweep.tcl` (also `make sweep`) sweeps one 2 um finger of `sg13_lv_nmos` at VDS = 0.45 V at each corner, on the plain model and on the RF model (`rfmode=1`). The finger is what the extraction of the drawn core gives for every unit, one device a finger with no `ng`. Cgg is Im(Yg)/ω at 1 GHz with the drain grounded for AC, and fT is |h21| times the frequency at 8 GHz, so the RF card's gate network and non-quasi-static charge are in both. The table was printed by that script on this machine.
 
-| corner | VGS (V) | gm/Id (1/V) | fT (GHz) | Id/W (uA/um) | VDSAT (V) |
-|---|---|---|---|---|---|
-| tt | 0.65 | 8.6 | 34.6 | 33.6 | 0.21 |
-| tt | 0.70 | 7.4 | 43.1 | 50.1 | 0.24 |
-| ss_hot | 0.70 | 7.1 | 35.7 | 40.5 | 0.24 |
-| ss_hot | 0.75 | 6.1 | 41.6 | 56.4 | 0.27 |
-| ss_cold | 0.75 | 8.6 | 39.6 | 38.9 | 0.21 |
-| ss_cold | 0.80 | 7.3 | 48.5 | 57.8 | 0.24 |
-| ff_cold | 0.65 | 8.5 | 40.2 | 42.3 | 0.22 |
-| ff_cold | 0.70 | 7.3 | 50.0 | 62.7 | 0.25 |
+| corner | model | VGS (V) | gm/Id (1/V) | fT (GHz) | Id/W (uA/um) | Cgg (fF/um) | VDSAT (V) |
+|---|---|---|---|---|---|---|---|
+| tt | plain | 0.70 | 7.52 | 33.1 | 46.7 | 1.699 | 0.240 |
+| tt | RF | 0.65 | 8.82 | 23.3 | 31.1 | 1.893 | 0.212 |
+| tt | RF | 0.70 | 7.52 | 28.8 | 46.7 | 1.952 | 0.240 |
+| tt | RF | 0.75 | 6.45 | 34.0 | 66.2 | 2.007 | 0.268 |
+| ss_hot | RF | 0.75 | 6.24 | 27.8 | 52.8 | 1.901 | 0.264 |
+| ss_hot | RF | 0.80 | 5.37 | 31.0 | 70.5 | 1.953 | 0.289 |
+| ss_cold | RF | 0.75 | 8.80 | 26.5 | 36.4 | 1.939 | 0.205 |
+| ss_cold | RF | 0.80 | 7.39 | 32.3 | 54.5 | 1.994 | 0.234 |
+| ff_cold | RF | 0.70 | 7.36 | 33.2 | 58.9 | 2.087 | 0.249 |
 
 ## What we took from it
 
-- The kit's fT is better than the plan assumed (about 35 to 43 GHz at gm/Id of 7.4 to 8.6 at tt, against 20 to 35 GHz in the plan), so the pair runs at about 50 uA/um, gm/Id of 7.4.
-- The pair is 140 um per side (35 units of 4 um, ng = 2) at about 7 mA, for gm of about 50 mS. Its Cgs with overlap is about 128 fF, which puts the crossover 1/(2π R Cgs) near 25 GHz, and its Cgd of about 62 fF (overlap dominated, 4.4 fF per 10 um) is the Miller shunt that limits the match above 16 GHz.
-- Holding gm at a fixed value needs about 0.5 mA per 10 um at tt, about 0.7 mA at ss_hot, and about 0.45 mA at both cold corners before the rppd spread of Rs is counted. The replica sweep in its own note counts it and sets the DAC range.
-- VDSAT is at most 0.25 V at the pair's density at every corner, so the cascode leaves M1 about 0.1 V of margin at 1.08 V.
+- The RF card has the plain model's DC, but a one-finger device carries 15% more gate charge (1.95 against 1.70 fF/um at tt) and its fT at 8 GHz is 13% lower. A device of three or more fingers gets back to about 1.50 fF/um in the schematic, but the extraction splits every finger apart, so the drawn pair always sees the one-finger figure. We therefore keep the schematic's unit at two fingers of 2 um, whose RF Cgg (1.90 fF/um) is within 3% of the extracted one.
+- At the pair's operating point (VGS near 0.75 V at tt after calibration, about 60 uA/um) the effective gate capacitance gm/ωT of one side is near 340 fF. With R = 50 ohm that puts L_zl = R²·Cgs near 850 pH, and ωT·Ls = R needs Ls near 270 pH. The values in `circuits/input_network.sp` and `circuits/gain_stage.sp` were then set on the extracted core and sit a little below these, where gain and match balance.
+- VDSAT is at most 0.31 V at every corner at the pair's density, so at 1.08 V the cascode with its gate at VDD leaves M1 about 0.1 V of margin.
