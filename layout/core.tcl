@@ -8,12 +8,12 @@ set dac_w 2.0
 set dac_l 4.0
 set dac_ng 1
 
-# unit counts
+# unit counts, the pair's for each side
 set m1_units 35
 set m1_rows 4
 set mb_units 2
-set r1_units 8
-set r2_units 32
+set r1_units 12
+set r2_units 48
 set dac_groups {dac_base 16 dac0 1 dac1 2 dac2 4 dac3 8 dac4 16}
 
 set gds_out build/layout/core.gds
@@ -65,6 +65,22 @@ if {[catch {
         }
     }
 
+    # p+ substrate tie with Metal1 over it, contacts last so that no later paint covers them
+    proc tap {boxes} {
+        foreach {x1 y1 x2 y2} $boxes {
+            rect psd $x1 $y1 $x2 $y2
+            rect m1 $x1 $y1 $x2 $y2
+        }
+        foreach {x1 y1 x2 y2} $boxes {
+            rect psc [expr {$x1 + 28}] [expr {$y1 + 28}] [expr {$x2 - 28}] [expr {$y2 - 28}]
+        }
+    }
+
+    proc ring {x1 y1 x2 y2} {
+        tap [list $x1 $y1 $x2 [expr {$y1 + 88}] $x1 [expr {$y2 - 88}] $x2 $y2 \
+                 $x1 $y1 [expr {$x1 + 88}] $y2 [expr {$x2 - 88}] $y1 $x2 $y2]
+    }
+
     # Unit cells from the kit's generator, measured after drawing
     proc make_unit {name w l ng extra} {
         load $name -silent
@@ -96,7 +112,6 @@ if {[catch {
         }
         dict set geo strips $strips
         dict set geo sy [list $y1 $y2]
-        dict set geo ng $ng
         return $geo
     }
 
@@ -119,11 +134,12 @@ if {[catch {
     set pad_y2 [expr {$py2 + 5}]
     set pitch_x [expr {$ux2 - $ux1 + 56}]
     set pitch_y [expr {$uy2 - $uy1 + 70}]
+    if {$pitch_x % 2} {incr pitch_x}
 
     # Source vias in the upper part of each strip, drain vias in the lower part. A source
     # strip carries two fingers and an outer drain strip one, so the source gets two thirds.
-    # The rails stay 0.45 um from the gate lines, which keeps the gate nets near 33 fF.
-    set gate_gap 90
+    # The rails stay 0.6 um from the gate lines, which keeps the gate nets near 30 fF.
+    set gate_gap 120
     set via_top [expr {min($sy2 - 12, $gy1 - $gate_gap - 2)}]
     set via_bottom [expr {$sy1 + 12}]
     set split [expr {$via_top - 2 * ($via_top - $via_bottom - 56) / 3 - 28}]
@@ -132,320 +148,226 @@ if {[catch {
     set src_rail [list [expr {[lindex $src_via 0] - 2}] [expr {[lindex $src_via 1] + 2}]]
     set drn_rail [list [expr {$gy2 - $pitch_y + $gate_gap}] [expr {[lindex $drn_via 1] + 2}]]
 
-    # Gate and source strips of each finger: even strips are drains
-    proc strip_role {k} {expr {$k % 2 == 0 ? "d" : "s"}}
-
+    # Vias on the drain (even) or source (odd) strips of a unit
     proc strip_vias {x y which range} {
         lassign $range v1 v2
         set k 0
         foreach sx $::strips {
-            if {$which eq "all" || [strip_role $k] eq $which} {
+            if {$k % 2 == ($which eq "s")} {
                 rect via1 [expr {$x + $sx - 20}] [expr {$y + $v1}] [expr {$x + $sx + 20}] [expr {$y + $v2}]
             }
             incr k
         }
     }
 
-    # m1 from the top of the chosen strips up into the gate pads
-    proc strip_bridge {x y which} {
+    # Diode: Metal1 from the top of each drain strip up into the gate pads
+    proc drain_to_gate {x y} {
         set k 0
         foreach sx $::strips {
-            if {[strip_role $k] eq $which} {
+            if {$k % 2 == 0} {
                 rect m1 [expr {$x + $sx - 26}] [expr {$y + $::sy2 - 10}] [expr {$x + $sx + 26}] [expr {$y + $::pad_y2}]
             }
             incr k
         }
     }
 
-    # Edge dummy: strips and gate pads shorted on m1
-    proc dummy_bar {x y} {
-        set s0 [lindex $::strips 0]
-        set s1 [lindex $::strips end]
-        rect m1 [expr {$x + $s0 - 26}] [expr {$y + $::sy2 - 10}] [expr {$x + $s1 + 26}] [expr {$y + $::pad_y2}]
-    }
-
-    # Array plan
+    # Array plan, one half from the centre outward. Each row holds one kind of unit,
+    # centred, with dummies from its last unit out to the edge of the array.
     if {$mb_units % 2 || $r1_units % 2 || $r2_units % 2} {
         error "Mb, R1 and R2 need even unit counts, half in each half of the array"
     }
     set cols [expr {($m1_units + $m1_rows - 1) / $m1_rows}]
-    set half_mb [expr {$mb_units / 2}]
-    set half_r1 [expr {$r1_units / 2}]
-    set half_r2 [expr {$r2_units / 2}]
-    set r1_rows [expr {($half_mb + $half_r1 + $cols - 1) / $cols}]
-    set r2_rows [expr {($half_r2 + $cols - 1) / $cols}]
-
-    # Slots of one row, filled from the centre column outward
-    proc centre_order {n} {
-        set c [expr {($n - 1) / 2}]
-        set order [list $c]
-        for {set d 1} {[llength $order] < $n} {incr d} {
-            if {$n % 2 == 0 && $c + $d < $n} {lappend order [expr {$c + $d}]}
-            if {$c - $d >= 0} {lappend order [expr {$c - $d}]}
-            if {$n % 2 == 1 && $c + $d < $n} {lappend order [expr {$c + $d}]}
-        }
-        return [lrange $order 0 [expr {$n - 1}]]
+    proc row_sizes {n} {
+        set sizes {}
+        for {} {$n > 0} {incr n -$::cols} {lappend sizes [expr {min($n, $::cols)}]}
+        return $sizes
     }
-
-    # A row of n units in cols slots, symmetric: spare slots at both ends and one at the centre if odd
-    proc symmetric_row {n cols role} {
-        set row [lrepeat $cols fill]
-        set spare [expr {$cols - $n}]
-        set skip {}
-        if {$spare % 2} {lappend skip [expr {($cols - 1) / 2}]}
-        for {set k 0} {$k < $spare / 2} {incr k} {
-            lappend skip $k [expr {$cols - 1 - $k}]
-        }
-        for {set c 0} {$c < $cols} {incr c} {
-            if {$c ni $skip} {lset row $c $role}
-        }
-        return $row
-    }
-
-    # Lower half, rows from the centre outward: {kind slots}
     set plan {}
-    set queue [concat [lrepeat $half_mb diode] [lrepeat $half_r1 unit]]
-    for {set r 0} {$r < $r1_rows} {incr r} {
-        set slots [lrepeat $cols fill]
-        foreach c [centre_order $cols] {
-            if {[llength $queue]} {
-                lset slots $c [lindex $queue 0]
-                set queue [lrange $queue 1 end]
-            }
-        }
-        lappend plan [list r1mb $slots]
+    set diodes [expr {$mb_units / 2}]
+    foreach n [row_sizes [expr {$diodes + $r1_units / 2}]] {
+        if {($n - $diodes) % 2} {error "Mb does not sit on the centre line of its row"}
+        set roles [lrepeat $n unit]
+        for {set k 0} {$k < $diodes} {incr k} {lset roles [expr {($n - $diodes) / 2 + $k}] diode}
+        lappend plan [list r1mb $roles]
+        set diodes 0
     }
-    set left $half_r2
-    for {set r 0} {$r < $r2_rows} {incr r} {
-        set n [expr {min($left, $cols)}]
-        incr left -$n
-        lappend plan [list r2 [symmetric_row $n $cols unit]]
+    foreach n [row_sizes [expr {$r2_units / 2}]] {
+        lappend plan [list r2 [lrepeat $n unit]]
     }
-    set base [expr {$m1_units / $m1_rows}]
+    # ABBA outward, the short rows nearest the centre
     set extra [expr {$m1_units % $m1_rows}]
     for {set r 0} {$r < $m1_rows} {incr r} {
-        set side [expr {$r % 4 == 0 || $r % 4 == 3 ? "A" : "B"}]
-        set n [expr {$base + ($r >= $m1_rows - $extra ? 1 : 0)}]
-        lappend plan [list pair$side [symmetric_row $n $cols unit]]
+        set n [expr {$m1_units / $m1_rows + ($r >= $m1_rows - $extra)}]
+        lappend plan [list pair[expr {$r % 4 == 0 || $r % 4 == 3 ? "A" : "B"}] [lrepeat $n unit]]
     }
-    lappend plan [list dummy [lrepeat $cols fill]]
+    lappend plan [list dummy [lrepeat [expr {$cols + 2}] dummy]]
 
-    proc col_x {c} {expr {($c - ($::cols - 1) / 2.0) * $::pitch_x}}
-    proc row_y {j} {expr {-($::pitch_y / 2 + $j * $::pitch_y)}}
+    # Unit i of a centred row of n, in internal units from the centre line
+    proc slot_x {n i} {expr {int(round(($i - ($n - 1) / 2.0) * $::pitch_x))}}
 
-    set x_units [expr {int([col_x [expr {$cols - 1}]]) + $hw}]
-    set x_dummy [expr {int([col_x $cols]) + $hw}]
-    set x_spine [expr {$x_dummy + 60}]
+    set x_units [expr {[slot_x $cols [expr {$cols - 1}]] + $hw}]
+    set x_spine [expr {[slot_x $cols $cols] + $hw + 60}]
     set x_ring [expr {$x_spine + 80 + 60}]
-    set last_row [expr {[llength $plan] - 1}]
-    set y_ring [expr {-[row_y $last_row] - $uy1 + 60}]
+    set y_ring [expr {$pitch_y / 2 + ([llength $plan] - 1) * $pitch_y - $uy1 + 60}]
     set x_out [expr {$x_ring + 88 + 200}]
+    set bar_y [list [expr {$sy2 - 10}] $pad_y2]
 
     # Drain and source trunks on Metal5, 4.2 um each: A source, A drain, B drain, B source
     set trunk_w [iu 4.2]
     set trunk_gap 100
-    set trunk_span [expr {4 * $trunk_w + 3 * $trunk_gap}]
     set trunks {}
     for {set k 0} {$k < 4} {incr k} {
-        set t1 [expr {-$trunk_span / 2 + $k * ($trunk_w + $trunk_gap)}]
+        set t1 [expr {-(4 * $trunk_w + 3 * $trunk_gap) / 2 + $k * ($trunk_w + $trunk_gap)}]
         lappend trunks [list $t1 [expr {$t1 + $trunk_w}]]
     }
     set x_rails [expr {max($x_units, min(-[lindex $trunks 0 0] - $trunk_w / 2, $x_spine - 42))}]
 
-    # Replica verticals on Metal3 and their exits on Metal4
+    # Replica verticals on Metal3 near the centre line, with their exits on Metal4
     set band_x {vb 0 r1d -120 vss -240 r2d -360 r2s -480}
     set strap_y [dict create]
     set placed [dict create]
 
-    proc draw_half {nets} {
-        global plan cols strips src_via drn_via src_rail drn_rail gy1 gy2 hw sy1 uy1
-        global x_rails x_spine x_ring y_ring x_out trunks band_x last_row
+    # Pair and replica array: the upper half is the lower half turned 180 degrees
+    # with the two sides swapped, so M1b's wiring is a copy of M1a's
+    foreach flip {0 1} nets {
+        {gA gp sA sp dA dp gB gn sB sn dB dn}
+        {gA gn sA sn dA dn gB gp sB sp dB dp}
+    } {
+        set sign [expr {$flip ? -1 : 1}]
         set band_rails {}
         set spine_low {A 0 B 0}
-        set j 0
+        set y [expr {$pitch_y - $pitch_y / 2}]
         foreach row $plan {
-            lassign $row kind slots
-            set y [expr {int([row_y $j])}]
-            switch -glob $kind {
+            lassign $row kind roles
+            incr y -$pitch_y
+            set n [llength $roles]
+            set side [string index $kind end]
+            switch $kind {
                 r1mb {lassign {vb vss r1d} gate src drn}
                 r2 {lassign {vb r2s r2d} gate src drn}
-                pair* {
-                    set side [string index $kind end]
-                    set gate [dict get $nets g$side]
-                    set src [dict get $nets s$side]
-                    set drn [dict get $nets d$side]
-                }
+                dummy {}
+                default {foreach net {gate src drn} key {g s d} {set $net [dict get $nets $key$side]}}
             }
 
-            # units and their vias
-            for {set c 0} {$c < $cols} {incr c} {
-                set x [expr {int([col_x $c])}]
-                set role [lindex $slots $c]
-                if {$role ne "fill" && $kind ne "dummy"} {
-                    switch -glob $kind {
-                        pair* {set group [expr {$gate eq "gp" ? "M1a" : "M1b"}]}
-                        r1mb {set group [expr {$role eq "diode" ? "Mb" : "R1"}]}
-                        r2 {set group R2}
-                    }
-                    set sign [expr {$::flip ? -1 : 1}]
-                    dict lappend ::placed $group [list [expr {$sign * $x}] [expr {$sign * $y}]]
-                }
-                if {$kind eq "dummy"} {
+            # units
+            for {set i 0} {$i < $n} {incr i} {
+                set x [slot_x $n $i]
+                set role [lindex $roles $i]
+                if {$role eq "dummy"} {
                     place core_blank $x $y
-                    dummy_bar $x $y
-                    rect m1 [expr {$x + [lindex $strips 0] - 26}] [expr {-$y_ring - 20}] [expr {$x + [lindex $strips 0] + 26}] [expr {$y + $sy1 + 10}]
                     continue
                 }
-                switch $role {
-                    unit {
-                        place core_unit $x $y
-                        strip_vias $x $y s $src_via
-                        strip_vias $x $y d $drn_via
-                    }
-                    diode {
-                        place core_unit $x $y
-                        strip_vias $x $y s $src_via
-                        strip_bridge $x $y d
-                    }
-                    fill {
-                        place core_blank $x $y
-                        strip_vias $x $y all $src_via
-                        strip_bridge $x $y s
-                    }
+                place core_unit $x $y
+                strip_vias $x $y s $src_via
+                if {$role eq "diode"} {drain_to_gate $x $y} else {strip_vias $x $y d $drn_via}
+                switch $kind {
+                    r1mb {set group [expr {$role eq "diode" ? "Mb" : "R1"}]}
+                    r2 {set group R2}
+                    default {set group [expr {$gate eq "gp" ? "M1a" : "M1b"}]}
                 }
+                dict lappend placed $group [list [expr {$sign * $x}] [expr {$sign * $y}]]
             }
 
-            # edge dummies, tied to the ring
-            foreach c [list -1 $cols] {
-                set x [expr {int([col_x $c])}]
-                place core_blank $x $y
-                dummy_bar $x $y
-                if {$kind eq "dummy"} {
-                    rect m1 [expr {$x + [lindex $strips 0] - 26}] [expr {-$y_ring - 20}] [expr {$x + [lindex $strips 0] + 26}] [expr {$y + $sy1 + 10}]
-                } elseif {$c < 0} {
-                    rect m1 [expr {-$x_ring - 20}] [expr {$y + $::sy2 - 10}] [expr {$x - $hw + 10}] [expr {$y + $::pad_y2}]
-                } else {
-                    rect m1 [expr {$x + $hw - 10}] [expr {$y + $::sy2 - 10}] [expr {$x_ring + 20}] [expr {$y + $::pad_y2}]
-                }
+            # Dummies on from the last unit, every terminal and the ring joined by one Metal1 bar a side
+            set x_dummy [slot_x $n $n]
+            for {set i $n} {[slot_x $n $i] <= [slot_x $cols $cols]} {incr i} {
+                place core_blank [slot_x $n $i] $y
+                place core_blank [expr {-[slot_x $n $i]}] $y
             }
-            if {$kind eq "dummy"} {incr j; continue}
+            lassign $bar_y b1 b2
+            if {$kind eq "dummy"} {
+                rect m1 [expr {-$x_ring - 20}] [expr {$y + $b1}] [expr {$x_ring + 20}] [expr {$y + $b2}]
+                continue
+            }
+            rect m1 [expr {$x_dummy + [lindex $strips 0] - 26}] [expr {$y + $b1}] [expr {$x_ring + 20}] [expr {$y + $b2}]
+            rect m1 [expr {-$x_ring - 20}] [expr {$y + $b1}] [expr {-$x_dummy + [lindex $strips end] + 26}] [expr {$y + $b2}]
 
             # rails and gate line
             set sr [list [expr {$y + [lindex $src_rail 0]}] [expr {$y + [lindex $src_rail 1]}]]
             set dr [list [expr {$y + [lindex $drn_rail 0]}] [expr {$y + [lindex $drn_rail 1]}]]
             set gl [list [expr {$y + $gy1}] [expr {$y + $gy2}]]
-            set xr [expr {[string match pair* $kind] ? $x_rails : $::x_units}]
-            foreach r [list $sr $dr] {
-                rect m2 -$xr [lindex $r 0] $xr [lindex $r 1]
-            }
-            set x_first [expr {int([col_x 0]) - $hw}]
-            set x_last [expr {int([col_x [expr {$cols - 1}]]) + $hw}]
-            if {[string match pair* $kind]} {
-                # Metal3 over both rails for the pair's current
-                foreach r [list $sr $dr] {
-                    rect m3 -$xr [lindex $r 0] $xr [lindex $r 1]
-                    rect via2 [expr {-$xr + 10}] [expr {[lindex $r 0] + 10}] [expr {$xr - 10}] [expr {[lindex $r 1] - 10}]
+            if {$kind in {r1mb r2}} {
+                foreach r [list $sr $dr $gl] {
+                    rect m2 -$x_units [lindex $r 0] $x_units [lindex $r 1]
                 }
-                # gate line to this side's spine
-                set xs [expr {$side eq "A" ? -$x_spine - 40 : $x_spine + 40}]
-                if {$side eq "A"} {
-                    rect m2 [expr {$xs - 40}] [lindex $gl 0] $x_last [lindex $gl 1]
-                } else {
-                    rect m2 $x_first [lindex $gl 0] [expr {$xs + 40}] [lindex $gl 1]
-                }
-                set gc [expr {([lindex $gl 0] + [lindex $gl 1]) / 2}]
-                rect via2 [expr {$xs - 20}] [expr {$gc - 20}] [expr {$xs + 20}] [expr {$gc + 20}]
-                dict set spine_low $side [expr {min([dict get $spine_low $side], [lindex $gl 0])}]
-                # rails up to the trunks
-                set roles [expr {$side eq "A" ? [list 0 $sr 1 $dr] : [list 3 $sr 2 $dr]}]
-                foreach {t r} $roles {
-                    lassign [lindex $trunks $t] t1 t2
-                    set o1 [expr {max($t1, -$xr)}]
-                    set o2 [expr {min($t2, $xr)}]
-                    if {$o2 - $o1 < 200} {error "rail of row $j reaches trunk $t over [expr {$o2 - $o1}] units only"}
-                    stack 3 5 $o1 [lindex $r 0] $o2 [lindex $r 1]
-                }
-            } else {
-                rect m2 $x_first [lindex $gl 0] $x_last [lindex $gl 1]
-                foreach {net r} [list $src $sr $drn $dr $gate $gl] {
+                foreach net [list $src $drn $gate] r [list $sr $dr $gl] {
                     dict lappend band_rails $net $r
                 }
+                continue
             }
-            incr j
+
+            # pair rails on Metal2 and Metal3, up to the trunks
+            foreach r [list $sr $dr] {
+                rect m2 -$x_rails [lindex $r 0] $x_rails [lindex $r 1]
+                rect m3 -$x_rails [lindex $r 0] $x_rails [lindex $r 1]
+                rect via2 [expr {-$x_rails + 10}] [expr {[lindex $r 0] + 10}] [expr {$x_rails - 10}] [expr {[lindex $r 1] - 10}]
+            }
+            foreach {t r} [expr {$side eq "A" ? [list 0 $sr 1 $dr] : [list 3 $sr 2 $dr]}] {
+                lassign [lindex $trunks $t] t1 t2
+                set o1 [expr {max($t1, -$x_rails)}]
+                set o2 [expr {min($t2, $x_rails)}]
+                if {$o2 - $o1 < 200} {error "a rail of row $kind reaches trunk $t over [expr {$o2 - $o1}] units only"}
+                stack 3 5 $o1 [lindex $r 0] $o2 [lindex $r 1]
+            }
+
+            # gate line from the far unit to this side's spine
+            set x_far [expr {[slot_x $n [expr {$n - 1}]] + $hw}]
+            set xs [expr {$side eq "A" ? -$x_spine - 40 : $x_spine + 40}]
+            if {$side eq "A"} {
+                rect m2 [expr {$xs - 40}] [lindex $gl 0] $x_far [lindex $gl 1]
+            } else {
+                rect m2 -$x_far [lindex $gl 0] [expr {$xs + 40}] [lindex $gl 1]
+            }
+            set gc [expr {([lindex $gl 0] + [lindex $gl 1]) / 2}]
+            rect via2 [expr {$xs - 20}] [expr {$gc - 20}] [expr {$xs + 20}] [expr {$gc + 20}]
+            dict set spine_low $side [expr {min([dict get $spine_low $side], [lindex $gl 0])}]
         }
 
-        # gate spines, down from the centre to the lowest row of each side, and the exit at the centre
-        foreach side {A B} {
-            set xs [expr {$side eq "A" ? -$x_spine - 40 : $x_spine + 40}]
+        # gate spines from the lowest row of each side up to the centre, gate exit at the centre
+        foreach side {A B} xs [list [expr {-$x_spine - 40}] [expr {$x_spine + 40}]] {
             rect m3 [expr {$xs - 40}] [dict get $spine_low $side] [expr {$xs + 40}] 0
         }
         rect m3 [expr {-$x_out}] -30 [expr {-$x_spine - 40}] 30
 
-        # replica verticals join the lower rails and the turned copies above; exits to the left edge
+        # replica verticals join the lower rails and their turned copies above; exits to the left edge
         foreach {net xv} $band_x {
             set low 0
             foreach r [dict get $band_rails $net] {
-                lassign $r r1 r2
-                set rc [expr {($r1 + $r2) / 2}]
+                set rc [expr {([lindex $r 0] + [lindex $r 1]) / 2}]
                 foreach yc [list $rc [expr {-$rc}]] {
                     rect via2 [expr {$xv - 20}] [expr {$yc - 20}] [expr {$xv + 20}] [expr {$yc + 20}]
                 }
-                set low [expr {min($low, $r1)}]
+                set low [expr {min($low, [lindex $r 0])}]
             }
             rect m3 [expr {$xv - 30}] $low [expr {$xv + 30}] [expr {-$low}]
-            set r [lindex [dict get $band_rails $net] 0]
-            set ys [expr {([lindex $r 0] + [lindex $r 1]) / 2}]
+            set ys [expr {[tcl::mathop::+ {*}[lindex [dict get $band_rails $net] 0]] / 2}]
             set x_end [expr {$net eq "vss" ? -$x_ring - 44 : -$x_out}]
             rect m4 $x_end [expr {$ys - 30}] [expr {$xv + 30}] [expr {$ys + 30}]
-            if {!$::flip} {dict set ::strap_y $net $ys}
             rect via3 [expr {$xv - 20}] [expr {$ys - 20}] [expr {$xv + 20}] [expr {$ys + 20}]
+            if {!$flip} {dict set strap_y $net $ys}
         }
         # vss exit down to the ring
-        set r [lindex [dict get $band_rails vss] 0]
-        set ys [expr {([lindex $r 0] + [lindex $r 1]) / 2}]
+        set ys [dict get $strap_y vss]
         stack 1 4 [expr {-$x_ring - 84}] [expr {$ys - 40}] [expr {-$x_ring - 4}] [expr {$ys + 40}]
 
-        # trunks from the bottom edge to the centre
+        # trunks from the edge to the centre
         foreach t $trunks {
             rect m5 [lindex $t 0] [expr {-$y_ring - 88}] [lindex $t 1] 0
         }
     }
-
-    # Pair and replica array: the upper half is the lower half turned 180 degrees
-    # with the two sides swapped, so M1b's wiring is a copy of M1a's
     set flip 0
-    draw_half {gA gp sA sp dA dp gB gn sB sn dB dn}
-    set flip 1
-    draw_half {gA gn sA sn dA dn gB gp sB sp dB dp}
-    set flip 0
-
-    # substrate ring
-    proc ring {x1 y1 x2 y2} {
-        foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 88}] $x1 [expr {$y2 - 88}] $x2 $y2 \
-                               $x1 $y1 [expr {$x1 + 88}] $y2 [expr {$x2 - 88}] $y1 $x2 $y2] {
-            rect psd $a $b $c $d
-            rect m1 $a $b $c $d
-        }
-        foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 88}] $x1 [expr {$y2 - 88}] $x2 $y2 \
-                               $x1 $y1 [expr {$x1 + 88}] $y2 [expr {$x2 - 88}] $y1 $x2 $y2] {
-            rect psc [expr {$a + 28}] [expr {$b + 28}] [expr {$c - 28}] [expr {$d - 28}]
-        }
-    }
     ring [expr {-$x_ring - 88}] [expr {-$y_ring - 88}] [expr {$x_ring + 88}] [expr {$y_ring + 88}]
 
     # DAC unit array, below the pair
     lassign [dict get $dgeo cell] dx1 dy1 dx2 dy2
     lassign [dict get $dgeo sy] dsy1 dsy2
     lassign [dict get $dgeo pc] dpx1 dpy1 dpx2 dpy2
-    set dstrips [dict get $dgeo strips]
+    set dd0 [lindex [dict get $dgeo strips] 0]
+    set dd1 [lindex [dict get $dgeo strips] end]
     set dhw $dx2
     set dgy2 [expr {$dpy2 + 13}]
-    set dac_nets {}
-    set dac_total 0
-    foreach {net n} $dac_groups {
-        lappend dac_nets $net
-        incr dac_total $n
-    }
+    set dac_nets [dict keys $dac_groups]
+    set dac_total [tcl::mathop::+ {*}[dict values $dac_groups]]
     set grid 1
     while {$grid * $grid < $dac_total} {incr grid 2}
     set dpitch_x [expr {$dx2 - $dx1 + 64}]
@@ -469,35 +391,29 @@ if {[catch {
             }
         }
     }
-    set pairs [lsort -integer -index 0 $pairs]
-    set assign [dict create]
+    set assign [dict create "$centre $centre" fill]
     set need [dict create]
     foreach {net n} $dac_groups {
-        if {$n % 2} {
-            dict set assign "$centre $centre" $net
-            incr n -1
-        }
-        dict set need $net $n
+        if {$n % 2} {dict set assign "$centre $centre" $net}
+        dict set need $net [expr {$n - $n % 2}]
     }
-    foreach p $pairs {
+    foreach p [lsort -integer -index 0 $pairs] {
         lassign $p d i c
-        set best ""
+        set best fill
         set best_score 0
         foreach {net n} $dac_groups {
-            set left [dict get $need $net]
-            if {$left > 0 && double($left) / $n > $best_score} {
+            set score [expr {double([dict get $need $net]) / $n}]
+            if {$score > $best_score} {
                 set best $net
-                set best_score [expr {double($left) / $n}]
+                set best_score $score
             }
         }
-        if {$best eq ""} {set best fill} else {dict incr need $best -2}
+        if {$best ne "fill"} {dict incr need $best -2}
         dict set assign "$i $c" $best
         dict set assign "[expr {2 * $centre - $i}] [expr {2 * $centre - $c}]" $best
     }
-    if {![dict exists $assign "$centre $centre"]} {dict set assign "$centre $centre" fill}
 
-    set y_dac_top [expr {-$y_ring - 88}]
-    set dy0 [expr {$y_dac_top + 88 - $tap_y2 - int(($grid + 1) / 2.0 * $dpitch_y)}]
+    set dy0 [expr {-$y_ring - $tap_y2 - int(($grid + 1) / 2.0 * $dpitch_y)}]
     proc dac_x {c} {expr {int(($c - $::centre) * $::dpitch_x)}}
     proc dac_y {i} {expr {$::dy0 + int(($i - $::centre) * $::dpitch_y)}}
     set dx_ring [expr {[dac_x $grid] + $dhw + 80}]
@@ -506,8 +422,6 @@ if {[catch {
     set x_bias [expr {-$dx_ring - 88 - 160}]
     set y_dac_out [expr {$dy_ring_low - 88 - 200}]
 
-    set dd0 [lindex $dstrips 0]
-    set dd1 [lindex $dstrips end]
     for {set i -1} {$i <= $grid} {incr i} {
         set y [dac_y $i]
         set active [expr {$i >= 0 && $i < $grid}]
@@ -524,16 +438,13 @@ if {[catch {
             }
             place core_dac_unit $x $y
             dict lappend placed $net [list $x [expr {$y - $dy0}]]
-            set k [lsearch $dac_nets $net]
-            set t1 [expr {$y + $track0 + $k * $track_pitch}]
+            set t1 [expr {$y + $track0 + [lsearch $dac_nets $net] * $track_pitch}]
             rect m1 [expr {$x + $dd0 - 26}] [expr {$y + $dsy2 - 10}] [expr {$x + $dd0 + 26}] [expr {max($y + $dsy2, $t1 + 54)}]
             rect via1 [expr {$x + $dd0 - 20}] [expr {$t1 + 4}] [expr {$x + $dd0 + 20}] [expr {$t1 + 44}]
         }
 
         # substrate tie across the row
-        rect psd [expr {-$dx_ring}] [expr {$y + $tap_y1}] $dx_ring [expr {$y + $tap_y2}]
-        rect m1 [expr {-$dx_ring}] [expr {$y + $tap_y1}] $dx_ring [expr {$y + $tap_y2}]
-        rect psc [expr {-$dx_ring}] [expr {$y + $tap_y1 + 28}] $dx_ring [expr {$y + $tap_y2 - 28}]
+        tap [list [expr {-$dx_ring}] [expr {$y + $tap_y1}] $dx_ring [expr {$y + $tap_y2}]]
         if {!$active} continue
 
         # tracks to the collectors, gate line to the bias spine
@@ -573,14 +484,15 @@ if {[catch {
     }
     port_label nbias $index m3 [expr {$x_bias - 40}] $y_dac_out [expr {$x_bias + 40}] [expr {$y_dac_out + 60}]
     incr index
-    for {set k 0} {$k < $ntracks} {incr k} {
-        set xc [expr {$x_col0 + $k * 120}]
-        port_label [lindex $dac_nets $k] $index m3 [expr {$xc - 30}] $y_dac_out [expr {$xc + 30}] [expr {$y_dac_out + 60}]
+    set xc $x_col0
+    foreach net $dac_nets {
+        port_label $net $index m3 [expr {$xc - 30}] $y_dac_out [expr {$xc + 30}] [expr {$y_dac_out + 60}]
+        incr xc 120
         incr index
     }
     port_label vss $index m1 [expr {-$x_ring - 88}] $y_ring [expr {-$x_ring}] [expr {$y_ring + 88}]
 
-    # Summary: size and each group's centroid from the array centre
+    # Summary: size, pitches and each group's centroid from the array centre
     proc um {v} {format %.2f [expr {$v / 200.0}]}
     select top cell
     lassign [box values] bx1 by1 bx2 by2
@@ -592,14 +504,9 @@ if {[catch {
         drain [um [expr {[lindex $drn_rail 1] - [lindex $drn_rail 0]}]] um, Metal2 and Metal3,\
         trunks [um $trunk_w] um on Metal5"
     dict for {group points} $placed {
-        set sx 0
-        set sy 0
-        foreach p $points {
-            lassign $p px py
-            set sx [expr {$sx + $px}]
-            set sy [expr {$sy + $py}]
-        }
         set n [llength $points]
+        set sx [tcl::mathop::+ {*}[lmap p $points {lindex $p 0}]]
+        set sy [tcl::mathop::+ {*}[lmap p $points {lindex $p 1}]]
         puts "$group: $n units, centroid ([um [expr {double($sx) / $n}]], [um [expr {double($sy) / $n}]]) um"
     }
 
