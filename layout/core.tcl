@@ -45,6 +45,16 @@ if {[catch {
         }
     }
 
+    # One via of 0.2 um centred on a point
+    proc cut {layer x y} {
+        rect $layer [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]
+    }
+
+    # Rectangle over a band of y given relative to a row at y
+    proc hrect {layer x1 x2 y band} {
+        rect $layer $x1 [expr {$y + [lindex $band 0]}] $x2 [expr {$y + [lindex $band 1]}]
+    }
+
     proc port_label {name index layer x1 y1 x2 y2} {
         box values $x1 $y1 $x2 $y2
         label $name c $layer
@@ -208,9 +218,11 @@ if {[catch {
     set x_units [expr {[slot_x $cols [expr {$cols - 1}]] + $hw}]
     set x_spine [expr {[slot_x $cols $cols] + $hw + 60}]
     set x_ring [expr {$x_spine + 80 + 60}]
+    set spine_x [dict create A [expr {-$x_spine - 40}] B [expr {$x_spine + 40}]]
     set y_ring [expr {$pitch_y / 2 + ([llength $plan] - 1) * $pitch_y - $uy1 + 60}]
     set x_out [expr {$x_ring + 88 + 200}]
     set bar_y [list [expr {$sy2 - 10}] $pad_y2]
+    set gate_y [list $gy1 $gy2]
 
     # Drain and source trunks on Metal5, 4.2 um each: A source, A drain, B drain, B source
     set trunk_w [iu 4.2]
@@ -274,57 +286,45 @@ if {[catch {
                 place core_blank [slot_x $n $i] $y
                 place core_blank [expr {-[slot_x $n $i]}] $y
             }
-            lassign $bar_y b1 b2
             if {$kind eq "dummy"} {
-                rect m1 [expr {-$x_ring - 20}] [expr {$y + $b1}] [expr {$x_ring + 20}] [expr {$y + $b2}]
+                hrect m1 [expr {-$x_ring - 20}] [expr {$x_ring + 20}] $y $bar_y
                 continue
             }
-            rect m1 [expr {$x_dummy + [lindex $strips 0] - 26}] [expr {$y + $b1}] [expr {$x_ring + 20}] [expr {$y + $b2}]
-            rect m1 [expr {-$x_ring - 20}] [expr {$y + $b1}] [expr {-$x_dummy + [lindex $strips end] + 26}] [expr {$y + $b2}]
+            hrect m1 [expr {$x_dummy + [lindex $strips 0] - 26}] [expr {$x_ring + 20}] $y $bar_y
+            hrect m1 [expr {-$x_ring - 20}] [expr {-$x_dummy + [lindex $strips end] + 26}] $y $bar_y
 
-            # rails and gate line
-            set sr [list [expr {$y + [lindex $src_rail 0]}] [expr {$y + [lindex $src_rail 1]}]]
-            set dr [list [expr {$y + [lindex $drn_rail 0]}] [expr {$y + [lindex $drn_rail 1]}]]
-            set gl [list [expr {$y + $gy1}] [expr {$y + $gy2}]]
+            # replica rails and gate line, joined later by the verticals
             if {$kind in {r1mb r2}} {
-                foreach r [list $sr $dr $gl] {
-                    rect m2 -$x_units [lindex $r 0] $x_units [lindex $r 1]
-                }
-                foreach net [list $src $drn $gate] r [list $sr $dr $gl] {
-                    dict lappend band_rails $net $r
+                foreach net [list $src $drn $gate] band [list $src_rail $drn_rail $gate_y] {
+                    hrect m2 -$x_units $x_units $y $band
+                    dict lappend band_rails $net [list [expr {$y + [lindex $band 0]}] [expr {$y + [lindex $band 1]}]]
                 }
                 continue
             }
 
-            # pair rails on Metal2 and Metal3, up to the trunks
-            foreach r [list $sr $dr] {
-                rect m2 -$x_rails [lindex $r 0] $x_rails [lindex $r 1]
-                rect m3 -$x_rails [lindex $r 0] $x_rails [lindex $r 1]
-                rect via2 [expr {-$x_rails + 10}] [expr {[lindex $r 0] + 10}] [expr {$x_rails - 10}] [expr {[lindex $r 1] - 10}]
-            }
-            foreach {t r} [expr {$side eq "A" ? [list 0 $sr 1 $dr] : [list 3 $sr 2 $dr]}] {
+            # pair rails on Metal2 and Metal3, each up to its trunk
+            foreach band [list $src_rail $drn_rail] t [expr {$side eq "A" ? {0 1} : {3 2}}] {
+                hrect m2 -$x_rails $x_rails $y $band
+                hrect m3 -$x_rails $x_rails $y $band
+                hrect via2 [expr {-$x_rails + 10}] [expr {$x_rails - 10}] $y [list [expr {[lindex $band 0] + 10}] [expr {[lindex $band 1] - 10}]]
                 lassign [lindex $trunks $t] t1 t2
                 set o1 [expr {max($t1, -$x_rails)}]
                 set o2 [expr {min($t2, $x_rails)}]
                 if {$o2 - $o1 < 200} {error "a rail of row $kind reaches trunk $t over [expr {$o2 - $o1}] units only"}
-                stack 3 5 $o1 [lindex $r 0] $o2 [lindex $r 1]
+                stack 3 5 $o1 [expr {$y + [lindex $band 0]}] $o2 [expr {$y + [lindex $band 1]}]
             }
 
             # gate line from the far unit to this side's spine
             set x_far [expr {[slot_x $n [expr {$n - 1}]] + $hw}]
-            set xs [expr {$side eq "A" ? -$x_spine - 40 : $x_spine + 40}]
-            if {$side eq "A"} {
-                rect m2 [expr {$xs - 40}] [lindex $gl 0] $x_far [lindex $gl 1]
-            } else {
-                rect m2 -$x_far [lindex $gl 0] [expr {$xs + 40}] [lindex $gl 1]
-            }
-            set gc [expr {([lindex $gl 0] + [lindex $gl 1]) / 2}]
-            rect via2 [expr {$xs - 20}] [expr {$gc - 20}] [expr {$xs + 20}] [expr {$gc + 20}]
-            dict set spine_low $side [expr {min([dict get $spine_low $side], [lindex $gl 0])}]
+            set xs [dict get $spine_x $side]
+            hrect m2 [expr {min($xs - 40, -$x_far)}] [expr {max($xs + 40, $x_far)}] $y $gate_y
+            set gc [expr {$y + ($gy1 + $gy2) / 2}]
+            cut via2 $xs $gc
+            dict set spine_low $side [expr {min([dict get $spine_low $side], $y + $gy1)}]
         }
 
         # gate spines from the lowest row of each side up to the centre, gate exit at the centre
-        foreach side {A B} xs [list [expr {-$x_spine - 40}] [expr {$x_spine + 40}]] {
+        dict for {side xs} $spine_x {
             rect m3 [expr {$xs - 40}] [dict get $spine_low $side] [expr {$xs + 40}] 0
         }
         rect m3 [expr {-$x_out}] -30 [expr {-$x_spine - 40}] 30
@@ -335,7 +335,7 @@ if {[catch {
             foreach r [dict get $band_rails $net] {
                 set rc [expr {([lindex $r 0] + [lindex $r 1]) / 2}]
                 foreach yc [list $rc [expr {-$rc}]] {
-                    rect via2 [expr {$xv - 20}] [expr {$yc - 20}] [expr {$xv + 20}] [expr {$yc + 20}]
+                    cut via2 $xv $yc
                 }
                 set low [expr {min($low, [lindex $r 0])}]
             }
@@ -343,7 +343,7 @@ if {[catch {
             set ys [expr {[tcl::mathop::+ {*}[lindex [dict get $band_rails $net] 0]] / 2}]
             set x_end [expr {$net eq "vss" ? -$x_ring - 44 : -$x_out}]
             rect m4 $x_end [expr {$ys - 30}] [expr {$xv + 30}] [expr {$ys + 30}]
-            rect via3 [expr {$xv - 20}] [expr {$ys - 20}] [expr {$xv + 20}] [expr {$ys + 20}]
+            cut via3 $xv $ys
             if {!$flip} {dict set strap_y $net $ys}
         }
         # vss exit down to the ring
@@ -456,7 +456,7 @@ if {[catch {
         }
         rect m2 [expr {$x_bias - 40}] [expr {$y + $dpy1 - 13}] [expr {[dac_x [expr {$grid - 1}]] + $dpx2}] [expr {$y + $dgy2}]
         set gc [expr {$y + ($dpy1 + $dpy2) / 2}]
-        rect via2 [expr {$x_bias - 20}] [expr {$gc - 20}] [expr {$x_bias + 20}] [expr {$gc + 20}]
+        cut via2 $x_bias $gc
     }
     set y_top_track [expr {[dac_y [expr {$grid - 1}]] + $track_top}]
     for {set k 0} {$k < $ntracks} {incr k} {
