@@ -1,7 +1,7 @@
 inabsorb core: gm of the pair halves against replica R1
 
 * units of M1a (and of M1b) over units of R1, as in the core's schematic
-.param w_ratio={35/8}
+.param w_ratio={35/12}
 * drains one cascode VGS below the supply, near where M1 sits under M2
 .param vdrain={vdd-0.7}
 

@@ -52,8 +52,8 @@ test exists yet, the entry says so and the item stands in ``signoff/pending``.
    * - 5
      - Replica mismatch three times the budget.
      - medium
-     - R1 is 8 units (32 um, W_M1/4.4) and R2 32 units, each its own
-       instance, and the sensor runs at about 3 mA during the search only.
+     - R1 is 12 units (48 um, W_M1/2.9) and R2 48 units, each its own
+       instance, and the sensor runs during the search only.
      - The gain_8g_mismatch rows over 10 fixed seeds and the mismatch spread
        goal, and ``make record-mismatch`` over 50 seeds, where the calibrated
        gain has a sigma of 0.17 dB (``doc/notes/mismatch-50.md``).
