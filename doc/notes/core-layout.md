@@ -1,49 +1,49 @@
 # Core layout
 
-The core is drawn by `layout/core.tcl` (`make layout`), which places the kit's generated units (`sg13g2::sg13_lv_nmos_draw`) and wires them, and writes `build/layout/core.gds`. The unit devices and the unit counts sit at the top of the script, so a re-sized pair needs only those lines and a matching `circuits/core.sp`. The core holds two arrays, each with a ring of dummies inside a p+ substrate ring (0.44 um, with Metal1 over it). The pair and replica array sits on top, and the DAC unit array below it. `make layout-png` draws `doc/core-layout.png` from the GDS.
+The core is drawn by `layout/core.tcl` (`make layout`), which places the kit's generated units (`sg13g2::sg13_lv_nmos_draw`) and wires them, and writes `build/layout/core.gds`. The unit devices and the unit counts sit at the top of the script, so a re-sized pair or replica needs only those lines and a matching `circuits/core.sp`. The core holds two arrays, each with dummies on every edge inside a p+ substrate ring (0.44 um, with Metal1 over it). The pair and replica array sits on top, and the DAC unit array below it. `make layout-png` draws `doc/core-layout.png` from the GDS.
 
 ![core layout](../core-layout.png)
 
 ## Pair and replica array
 
-Every slot holds one unit of 4 um in two fingers at L = 0.13 um, and no two units share diffusion. Slots are 1.6 um wide and 2.9 um tall. With the current counts (35 units a side) the array is 11 columns by 16 rows, which is 9 columns of units with a dummy column on each side, and 14 rows with a dummy row at the top and bottom. With its substrate ring it is 20.2 um wide and 47.5 um tall.
+Every slot holds one unit of 4 um in two fingers at L = 0.13 um, and no two units share diffusion. Slots are 1.6 um wide and 2.9 um tall. With the current counts (35 units a side, R1 12, R2 48, Mb 2) the array is 9 columns of units with a dummy on each end of every row, and 16 rows of units with a row of dummies at the top and bottom. With the gate spines and the substrate ring it is 20.2 um wide and 53.3 um tall.
 
 Each row holds one kind of unit, so it has one gate line, one source rail and one drain rail. From the bottom the rows are:
 
-| Rows | Contents |
+| Row | Contents |
 |---|---|
 | 1 | dummies |
-| 2 to 5 | pair rows M1a, M1b, M1b, M1a |
-| 6, 7 | R2 |
-| 8, 9 | R1 and Mb |
-| 10, 11 | R2 |
-| 12 to 15 | pair rows M1b, M1a, M1a, M1b |
-| 16 | dummies |
+| 2 to 5 | M1a 9, M1b 9, M1b 9, M1a 8 |
+| 6 to 8 | R2 6, R2 9, R2 9 |
+| 9, 10 | R1 3, Mb 1, R1 3 |
+| 11 to 13 | R2 9, R2 9, R2 6 |
+| 14 to 17 | M1b 8, M1a 9, M1a 9, M1b 9 |
+| 18 | dummies |
 
-The upper half is the lower half turned 180 degrees about the array centre, with M1a and M1b exchanged. M1b's units, gate comb, rails and trunks are therefore an exact copy of M1a's, turned about the centre, and the two gate nets extract to the same capacitance. The pair rows read ABBA outward from the centre in each half. M1a and M1b are interleaved in one direction only, so each side's gate comb has one line per row.
+The upper half is the lower half turned 180 degrees about the array centre, with M1a and M1b exchanged. M1b's units, gate comb, rails and trunks are therefore an exact copy of M1a's, turned about the centre, and the two gate nets extract to the same capacitance. The pair rows read ABBA outward from the centre in each half, so M1a and M1b are interleaved in one direction only and each side's gate comb has one line per row.
 
-Mb's two units sit on the centre line, one in each R1 and Mb row. R1's eight units sit two on each side of Mb in the same rows, and the other four slots of those rows hold fillers. R2's 32 units fill the four R2 rows, leaving one slot free at each end of the outer R2 rows. 35 units a side do not fill four rows of 9, so the innermost pair row of each half has 8 units and a free slot on the centre line. The script prints each group's centroid (`make layout`):
+The units of every row are centred on the array's vertical centre line. A row with fewer units than columns is filled with dummies from its last unit out to the edge, and where the count is even against 9 columns (the pair rows of 8 and the R2 rows of 6) the whole row sits half a slot over. No slot inside a row is left empty, so every dummy is at a row end and is tied to vss. Mb's two units sit on the centre line, one in each R1 and Mb row, with three R1 units on each side. The script prints each group's centroid (`make layout`):
 
 | Group | Units | Centroid from the array centre (um) |
 |---|---|---|
-| M1a | 35 | (0, +0.29) |
-| M1b | 35 | (0, −0.29) |
-| R1, R2, Mb | 8, 32, 2 | (0, 0) |
+| M1a | 35 | (0, +0.37) |
+| M1b | 35 | (0, −0.37) |
+| R1, R2, Mb | 12, 48, 2 | (0, 0) |
 
-The mean of the two halves, which is what the match row compares with R1, has its centroid at the centre. A count that divides by four rows, such as 24 or 28, puts M1a and M1b at the centre too.
+The mean of the two halves, which is what the match row compares with R1, has its centroid at the centre. 35 units in four rows of 9 leave the innermost pair row of each half one unit short, and its offset grows with the number of replica rows between the two halves (four a half now, three before), so M1a and M1b are 0.74 um apart against 0.58 um with 8 and 32 replica units. A pair count that divides by four rows, such as 24 or 28, puts M1a and M1b at the centre too.
 
-Every edge dummy has its drains, source and gate shorted on Metal1 and tied to the substrate ring, which is vss. A free slot inside the array holds a filler unit whose terminals are shorted to the source rail of its row (sp, sn, r2s or vss), so LVS drops it as a shorted dummy.
+Every dummy has its drains, source and gate shorted by one Metal1 bar across the top of the unit, which runs on to the substrate ring, so LVS drops it as a shorted dummy on vss. No dummy is tied to sp, sn or r2s (see the note on the free slots of the core layout).
 
 ## Wiring of the pair
 
 | Net | Metal |
 |---|---|
-| gp, gn | one Metal2 gate line (0.29 um) over each row's poly contacts, one Metal3 spine (0.4 um) per side just outside the dummy column, gp on the left and gn on the right, leaving the array at mid-height on Metal3 |
-| sp, sn | a 0.82 um source rail in each pair row, Metal2 with Metal3 over it |
-| dp, dn | a 0.63 um drain rail in each pair row, Metal2 with Metal3 over it |
+| gp, gn | one Metal2 gate line (0.29 um) over each row's poly contacts, one Metal3 spine (0.4 um) per side just outside the dummies, gp on the left and gn on the right, leaving the array at mid-height on Metal3 |
+| sp, sn | a 0.72 um source rail in each pair row, Metal2 with Metal3 over it |
+| dp, dn | a 0.43 um drain rail in each pair row, Metal2 with Metal3 over it |
 | trunks | four Metal5 trunks of 4.2 um, in the order sp, dp, dn, sn from left to right and 0.5 um apart, over the full height of the array. Each one takes up its rails through Via3 and Via4 where it crosses them, and the ports are at the top end. |
 
-The source rail lies next to the gate line because gate-to-source coupling adds only to Cgs, while gate-to-drain coupling is multiplied by the Miller effect. Each rail stays 0.45 um from the nearest gate line, its own and the next row's. At 0.25 um, just above the kit's 0.24 um for wide Metal2, the gate nets came out at 42.7 fF each. At ss_hot (8.4 mA over 35 units a side) the source rail of a pair row carries at most 1.7 mA on its way to the trunk, about 1 mA per um of Metal2 and Metal3 together. Each trunk carries a whole side's 8.4 mA, or 2 mA per um.
+The source rail lies next to the gate line because gate-to-source coupling adds only to Cgs, while gate-to-drain coupling is multiplied by the Miller effect. Each rail stays 0.6 um from the nearest gate line, its own and the next row's. Every source strip still takes two Via1 cuts and every drain strip one. At ss_hot (8.4 mA over 35 units a side) a source rail carries at most 1.9 mA (eight units) where it meets its trunk, 1.3 mA per um of Metal2 and Metal3 together, and a drain rail at most 1.1 mA, 1.3 mA per um. That is under the 2 mA per um of the trunks, each of which carries a whole side's 8.4 mA.
 
 The replica nets run on Metal2 rails in their rows, with Metal3 verticals near the centre line that join the lower and upper halves. Metal4 straps take vb, r1d, r2d and r2s to the left edge, where the ports are, and to the right edge for symmetry. vss goes down to the ring.
 
@@ -53,32 +53,32 @@ The 47 DAC units (2 um / 4 um, one finger) fill a 7 by 7 grid at 5.0 um by 4.125
 
 ## Extracted figures
 
-`signoff run signoff/core.toml --only drc,lvs,pex` passes DRC, LVS and extraction, and gives `core.wiring_fF` = 875.9 fF and `core.area_um2` = 4375 (51.1 by 85.7 um). The gate net capacitances below are the sums of the extracted capacitors on each net in `build/extracted/core.spice`, which is written by `signoff extract signoff/core.toml core`:
+`signoff run signoff/core.toml` passes DRC, LVS and extraction, and gives `core.wiring_fF` = 902.6 fF and `core.area_um2` = 4671 (51.1 by 91.5 um). The net capacitances below are the sums of the extracted capacitors on each net in `build/extracted/core.spice`, which is written by `signoff extract signoff/core.toml core`:
 
 | Net | Total (fF) | Largest parts (fF) |
 |---|---|---|
-| gp | 32.68 | sp 10.79, vss 9.76, dp 4.88, dn 3.56, r2d 1.62, gn 0.81 |
-| gn | 32.68 | sn 10.79, vss 9.76, dn 4.88, dp 3.56, r2d 1.62, gp 0.81 |
-| dp, dn | 76.0 | sp or sn 49.6, the other drain 6.75, vss 6.3 |
-| sp, sn | 70.8 | dp or dn 49.6, gp or gn 10.79 |
+| gp | 30.17 | vss 10.57, sp 9.29, dp 4.55, dn 3.01, r2d 1.18, gn 0.50 |
+| gn | 30.17 | vss 10.57, sn 9.29, dn 4.55, dp 3.01, r2d 1.18, gp 0.50 |
+| dp, dn | 75.4 | sp or sn 49.3, the other drain 7.07, vss 6.3 |
+| sp, sn | 69.0 | dp or dn 49.3, gp or gn 9.29, vss 5.1 |
 
-The two gate nets agree to better than 0.01 fF. Every unit is extracted as one device per finger (w=2u, l=0.13u, no ng), so the pair is 70 devices a side. Where the schematic's pair units carry `rfmode=1`, the extracted pair devices carry it as well, so they are simulated as one-finger RF devices.
+The two gate nets agree to better than 0.01 fF, and so do dp with dn and sp with sn. Every unit is extracted as one device per finger (w=2u, l=0.13u, no ng), so the pair is 70 devices a side. Where the schematic's pair units carry `rfmode=1`, the extracted pair devices carry it as well, so they are simulated as one-finger RF devices.
 
-On scratch copies with other pair counts, and a schematic to match, DRC and LVS passed, and the gate nets came out at 26.97 fF (24 units, 6 columns), 29.32 fF (28 units), 29.93 fF (30 units) and 32.78 fF (24 units of 6 um in three fingers). With 7 or fewer columns the R2 rows need one more row in each half.
+With the earlier floor plan (R1 8, R2 32, rails 0.45 um from the gate lines), scratch copies with other pair counts and a schematic to match passed DRC and LVS, and their gate nets came out at 26.97 fF (24 units, 6 columns), 29.32 fF (28 units), 29.93 fF (30 units) and 32.78 fF (24 units of 6 um in three fingers).
 
 ## Match row
 
-`signoff run signoff/core.toml` passes, with the fault below caught. The match bench (`benches/match.sp`) ties the gates of the pair, the replicas and Mb to one node and feeds Mb 0.462 mA, the calibrated Mb current at tt. It holds every drain at VDD − 0.7 V and the sources sp and sn at VSS, and takes gm from a central difference of ±10 uA in that current. Over the 10 fixed seeds of that run, the pair-to-replica gm ratio error was:
+`signoff run signoff/core.toml` passes, with the fault below caught. The match bench (`benches/match.sp`) ties the gates of the pair, the replicas and Mb to one node and feeds Mb 0.462 mA, the calibrated Mb current at tt. It holds every drain at VDD − 0.7 V and the sources sp and sn at VSS, and takes gm from a central difference of ±10 uA in that current. The pair's gm is compared with 35/12 times R1's. Over the 10 fixed seeds of that run, the pair-to-replica gm ratio error was:
 
 | Corner | Mean (%) | σ (%) | Mean − 3σ to mean + 3σ (%) |
 |---|---|---|---|
-| tt | 0.35 | 0.93 | −2.45 to 3.15 |
-| ss_hot | 0.29 | 0.85 | −2.25 to 2.83 |
-| ss_cold | 0.35 | 0.95 | −2.49 to 3.19 |
-| ff_cold | 0.37 | 0.99 | −2.60 to 3.33 |
+| tt | 0.01 | 0.77 | −2.31 to 2.33 |
+| ss_hot | 0.00 | 0.62 | −1.84 to 1.85 |
+| ss_cold | 0.01 | 0.79 | −2.37 to 2.39 |
+| ff_cold | 0.01 | 0.89 | −2.65 to 2.67 |
 
-The limit is ±4%. R1's eight units set most of the spread, so a smaller pair will move it little.
+The limit is ±4%. Without mismatch (`signoff sim signoff/core.toml match --corner tt --samples 0`) the error is below 1e-6 %, so the spread is all mismatch, and most of it is R1's.
 
 ## Planted fault
 
-`tests/faults/dac_unit_open.patch` leaves out the drain via of the DAC unit in the bottom-left corner of the active grid. LVS then finds one device group and one net more in the layout than in the schematic, with an unmatched source/drain net at (−17.34, −55.555) um.
+`tests/faults/dac_unit_open.patch` leaves out the drain via of the DAC unit in the bottom-left corner of the active grid. LVS then finds one device group and one net more in the layout than in the schematic, with an unmatched source/drain net at (−17.34, −58.455) um.
