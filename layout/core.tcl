@@ -195,7 +195,7 @@ if {[catch {
     set plan {}
     set diodes [expr {$mb_units / 2}]
     foreach n [row_sizes [expr {$diodes + $r1_units / 2}]] {
-        if {($n - $diodes) % 2} {error "Mb does not sit on the centre line of its row"}
+        if {$diodes && ($n - $diodes) % 2} {error "Mb does not sit on the centre line of its row"}
         set roles [lrepeat $n unit]
         for {set k 0} {$k < $diodes} {incr k} {lset roles [expr {($n - $diodes) / 2 + $k}] diode}
         lappend plan [list r1mb $roles]
@@ -248,7 +248,8 @@ if {[catch {
         set sign [expr {$flip ? -1 : 1}]
         set band_rails {}
         set spine_low {A 0 B 0}
-        set y [expr {$pitch_y - $pitch_y / 2}]
+        # the first row half a pitch below the centre line
+        set y [expr {$pitch_y / 2}]
         foreach row $plan {
             lassign $row kind roles
             incr y -$pitch_y
