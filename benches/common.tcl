@@ -8,11 +8,70 @@ foreach library [lsort [glob -directory [file join $bench_root benches lib] *.tc
 namespace eval bench {
     variable root $::bench_root
     variable bits {code0 code1 code2 code3 code4}
+
+    # temperature and supply of the bench's own decks, empty for the corner's
+    variable point {}
+
+    # cells swapped in the top levels, each as {cell replacement file}
+    variable swaps {}
+
+    # A 1 kohm resistor of 1000 ppm/K about 0 C, fed 1 mA, reads 1 V + 1 mV/K.
+    # It is a device, so it shows the temperature that the devices were given.
+    variable probe_lines {
+.model temperature_probe_tc r (tc1=1e-3 tnom=0)
+Itemperature_probe 0 temperature_probe 1m
+Rtemperature_probe temperature_probe 0 temperature_probe_tc r=1k}
 }
 
 proc bench::env {name} {
     if {![info exists ::env($name)]} { error "bench: $name is not set; run the bench through signoff" }
     return $::env($name)
+}
+
+# Later decks run at this temperature (C) and supply (V) in place of the corner's
+proc bench::set_point {temp vdd} {
+    variable point
+    foreach value [list $temp $vdd] {
+        if {![string is double -strict $value]} { error "bench: '$value' is not a temperature or supply" }
+    }
+    set point [dict create temp $temp vdd $vdd]
+}
+
+proc bench::supply {} {
+    variable point
+    if {[dict size $point]} { return [dict get $point vdd] }
+    return [bench::env SIGNOFF_VDD]
+}
+
+# Temperature in C from the probe's voltage
+proc bench::probe_temperature {volts} {
+    if {![string is double -strict $volts]} { error "bench: probe voltage '$volts' is not a number" }
+    return [expr {($volts - 1.0) * 1e3}]
+}
+
+# Temperature and supply that a held-code run printed in its log
+proc bench::printed_point {log} {
+    set number {[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?}
+    foreach {key vector} {temp temperature_probe vdd vdd} {
+        set pattern "^v\\($vector\\) = ($number)\\s*\$"
+        set found [regexp -all -inline -line $pattern $log]
+        if {[llength $found] != 2} {
+            error "bench: the log holds [expr {[llength $found] / 2}] values of v($vector), not one"
+        }
+        dict set result $key [lindex $found 1]
+    }
+    dict set result temp [bench::probe_temperature [dict get $result temp]]
+    return $result
+}
+
+# Stops the bench when a run's temperature or supply is not the one asked for
+proc bench::check_point {asked used} {
+    foreach {key tolerance unit} {temp 0.01 C vdd 1e-4 V} {
+        set difference [expr {[dict get $used $key] - [dict get $asked $key]}]
+        if {abs($difference) > $tolerance} {
+            error "bench: ngspice ran at [dict get $used $key] $unit where [dict get $asked $key] $unit was asked"
+        }
+    }
 }
 
 # Reads a circuit file with $ROOT put in, because ngspice itself never expands it
@@ -28,19 +87,57 @@ proc bench::circuit_text {relative} {
 
 # A deck on the configuration's models and cells, with the project's top levels
 proc bench::write_deck {name title body {tops {circuits/inabsorb_analog.sp}}} {
+    variable point
+    variable probe_lines
+    variable swaps
     set folder [bench::env SIGNOFF_DIR]
     set deck [open [file join $folder $name.sp] w]
     puts $deck $title
     puts $deck ".include [bench::env SIGNOFF_HEADER]"
+
+    # The last .temp and .param of a deck win, while an .options temp= after the
+    # header's .temp is ignored by ngspice 45.
+    if {[dict size $point]} {
+        puts $deck "* temperature and supply of this deck"
+        puts $deck ".temp [dict get $point temp]"
+        puts $deck ".param vdd=[dict get $point vdd]"
+        puts $deck [string trim $probe_lines]
+    }
     puts $deck ".include [bench::env SIGNOFF_NETLIST]"
+    set text ""
     foreach top $tops {
-        puts $deck "* $top"
-        puts $deck [bench::circuit_text $top]
+        append text "* $top\n" [bench::circuit_text $top] "\n"
+    }
+    puts -nonewline $deck [bench::swap_text $text]
+    foreach swap $swaps {
+        set file [lindex $swap 2]
+        puts $deck "* $file"
+        puts $deck [bench::circuit_text $file]
     }
     puts $deck $body
     puts $deck ".end"
     close $deck
     return [file join $folder $name.sp]
+}
+
+# Later decks instantiate a bench's own cell from file in place of cell
+proc bench::swap_cell {cell replacement file} {
+    variable swaps
+    lappend swaps [list $cell $replacement $file]
+}
+
+# Instance lines that end in a swapped cell's name, or in its name and parameters,
+# name the replacement instead. A swap that finds no instance stops the bench.
+proc bench::swap_text {text} {
+    variable swaps
+    foreach swap $swaps {
+        lassign $swap cell replacement
+        set pattern "^(\[xX+\].*\\s)${cell}((?:\\s+\\S+=\\S+)*\\s*)\$"
+        if {[regsub -all -line -nocase $pattern $text "\\1$replacement\\2" text] == 0} {
+            error "bench: no instance of $cell to replace with $replacement"
+        }
+    }
+    return $text
 }
 
 # Runs one deck in the run folder; any ngspice error stops the bench
@@ -116,7 +213,7 @@ proc bench::calibrated {state} {
 }
 
 # Whole circuit from power-up through calibration, with no tone
-proc bench::calibrate {{stop 790n} {saves {}}} {
+proc bench::calibrate {{stop 790n} {saves {}} {name calibration}} {
     set vectors [concat {v(done) v(code0) v(code1) v(code2) v(code3) v(code4)} $saves]
     set body [bench::circuit_text circuits/inabsorb.sp]
     append body "\n" [bench::circuit_text circuits/cal_logic.sp]
@@ -127,12 +224,12 @@ save $vectors
 tran 1n $stop
 set wr_singlescale
 set wr_vecnames
-wrdata calibration.dat $vectors
+wrdata $name.dat $vectors
 .endc"
-    set deck [bench::write_deck calibration "inabsorb calibration transient" $body]
+    set deck [bench::write_deck $name "inabsorb calibration transient" $body]
     bench::run $deck
-    set record [table::read [file join [bench::env SIGNOFF_DIR] calibration.dat] [concat time $vectors]]
-    set state [bench::logic_state $record [expr {[bench::number $stop] - 1e-9}] [bench::env SIGNOFF_VDD]]
+    set record [table::read [file join [bench::env SIGNOFF_DIR] $name.dat] [concat time $vectors]]
+    set state [bench::logic_state $record [expr {[bench::number $stop] - 1e-9}] [bench::supply]]
     dict set state record $record
     return $state
 }
@@ -146,8 +243,8 @@ proc bench::number {value} {
 }
 
 # Stops the bench with no figure when calibration failed
-proc bench::require_calibration {state name} {
-    puts "code = [dict get $state code]"
+proc bench::require_calibration {state name {figure code}} {
+    puts "$figure = [dict get $state code]"
     if {![bench::calibrated $state]} {
         puts "$name: calibration failed ([dict get $state why]), so no figure is printed"
         exit 1

@@ -142,4 +142,114 @@ test bench-4.5 {a missing deck fails} -body {
     bench::deck_param /nonexistent/run.sp vtone
 } -returnCodes error -result "bench: cannot read /nonexistent/run.sp"
 
+# Temperature and supply of a deck, read back from ngspice
+
+proc point_folder {} {
+    set folder [new_folder]
+    set ::env(SIGNOFF_DIR) $folder
+    set ::env(SIGNOFF_HEADER) [file join $folder header.spice]
+    set ::env(SIGNOFF_NETLIST) [file join $folder cells.spice]
+    set channel [open $::env(SIGNOFF_HEADER) w]
+    puts $channel ".temp 27\n.param vdd=1.2"
+    close $channel
+    set channel [open $::env(SIGNOFF_NETLIST) w]
+    puts $channel "* no cells"
+    close $channel
+    return $folder
+}
+
+# Writes a deck at a point on a header at 27 C and 1.2 V, runs it and reads its log
+proc point_run {temp vdd} {
+    point_folder
+    bench::set_point $temp $vdd
+    set deck [bench::write_deck point "point test" \
+        "Vsupply vdd 0 {vdd}\nRload vdd 0 1k\n.control\nop\nprint v(temperature_probe) v(vdd)\n.endc" {}]
+    set bench::point {}
+    set folder [run_text point.sp [read_text $deck]]
+    return [bench::printed_point [read_text [file join $folder ngspice.log]]]
+}
+
+test bench-5.1 {a deck at 105 C and 1.08 V on a header at 27 C and 1.2 V runs there} -body {
+    set used [point_run 105 1.08]
+    list [dict get $used temp] [dict get $used vdd]
+} -match within -result {{105 1.08} 1e-6}
+
+test bench-5.2 {a deck at -40 C and 1.32 V} -body {
+    set used [point_run -40 1.32]
+    list [dict get $used temp] [dict get $used vdd]
+} -match within -result {{-40 1.32} 1e-6}
+
+test bench-5.3 {an .options temp= after the header's .temp is ignored, so decks use .temp} -body {
+    set text "options test\n.temp 27\n.options temp=105\n$bench::probe_lines\n"
+    append text "Vsupply vdd 0 1.2\n.control\nop\nprint v(temperature_probe) v(vdd)\n.endc\n.end\n"
+    set folder [run_text options.sp $text]
+    dict get [bench::printed_point [read_text [file join $folder ngspice.log]]] temp
+} -match within -result {27 1e-6}
+
+test bench-5.4 {the probe reads 1 V at 0 C and 1 mV/K} -body {
+    list [bench::probe_temperature 1.105] [bench::probe_temperature 0.96]
+} -match within -result {{105 -40} 1e-9}
+
+test bench-5.5 {a log without the supply fails} -body {
+    bench::printed_point "v(temperature_probe) = 1.105\n"
+} -returnCodes error -result "bench: the log holds 0 values of v(vdd), not one"
+
+test bench-5.6 {a garbled probe value fails} -body {
+    bench::printed_point "v(temperature_probe) = nan\nv(vdd) = 1.08\n"
+} -returnCodes error -result "bench: the log holds 0 values of v(temperature_probe), not one"
+
+test bench-5.7 {a log with two probe values fails} -body {
+    bench::printed_point "v(temperature_probe) = 1.105\nv(temperature_probe) = 1.027\nv(vdd) = 1.08\n"
+} -returnCodes error -result "bench: the log holds 2 values of v(temperature_probe), not one"
+
+test bench-5.8 {a set point with a garbled value fails} -body {
+    bench::set_point 105C 1.08
+} -returnCodes error -result "bench: '105C' is not a temperature or supply"
+
+# Point check
+
+test bench-6.1 {a run at the point asked for passes} -body {
+    bench::check_point {temp 105 vdd 1.08} {temp 105.004 vdd 1.08005}
+} -result {}
+
+test bench-6.2 {a run 1 K off either way fails} -body {
+    list [catch {bench::check_point {temp 105 vdd 1.08} {temp 104 vdd 1.08}} message] $message \
+        [catch {bench::check_point {temp -40 vdd 1.08} {temp -39 vdd 1.08}} message] $message
+} -result {1 {bench: ngspice ran at 104 C where 105 C was asked} 1 {bench: ngspice ran at -39 C where -40 C was asked}}
+
+test bench-6.3 {a run at the corner's temperature under another name fails} -body {
+    bench::check_point {temp -40 vdd 1.32} {temp 27 vdd 1.32}
+} -returnCodes error -result "bench: ngspice ran at 27 C where -40 C was asked"
+
+test bench-6.4 {a run at the wrong supply fails} -body {
+    bench::check_point {temp 27 vdd 1.08} {temp 27 vdd 1.2}
+} -returnCodes error -result "bench: ngspice ran at 1.2 V where 1.08 V was asked"
+
+# Cell swap
+
+proc swapped {text} {
+    set bench::swaps {{input_network input_network_noabs benches/input_network_noabs.sp}}
+    try {
+        return [bench::swap_text $text]
+    } finally {
+        set bench::swaps {}
+    }
+}
+
+test bench-7.1 {an instance line that ends in the cell names the replacement} -body {
+    swapped "Xinput inp inn vb vss input_network\nXcore inp inn dp dn core\n"
+} -result "Xinput inp inn vb vss input_network_noabs\nXcore inp inn dp dn core\n"
+
+test bench-7.2 {parameters after the cell are kept, and a continuation line is swapped} -body {
+    swapped "Xa inp inn vb vss input_network lzl=400p\nXb inp inn\n+ vb vss INPUT_NETWORK\n"
+} -result "Xa inp inn vb vss input_network_noabs lzl=400p\nXb inp inn\n+ vb vss input_network_noabs\n"
+
+test bench-7.3 {comments, the definition and longer names are left alone} -body {
+    swapped "* input_network\n.subckt input_network inp inn vb vss\nXc a b c d input_network_old\nXinput a b c d input_network\n"
+} -result "* input_network\n.subckt input_network inp inn vb vss\nXc a b c d input_network_old\nXinput a b c d input_network_noabs\n"
+
+test bench-7.4 {a text without an instance of the cell fails} -body {
+    swapped "Xcore inp inn dp dn core\n"
+} -returnCodes error -result "bench: no instance of input_network to replace with input_network_noabs"
+
 finish
