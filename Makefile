@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl chain test unit signoff sweep record-driver-load record-mismatch clean
+.PHONY: all rtl chain test unit signoff sweep record-driver-load record-mismatch record-drift clean
 
 all: rtl
 
@@ -40,6 +40,14 @@ record-driver-load: rtl
 # 50 fixed-seed mismatch samples of the calibrated gain at tt
 record-mismatch: rtl
 	$(SIGNOFF) sim signoff/inabsorb.toml sparam --corner tt --samples 50
+
+# held-code gain over temperature and supply from both calibration points of every corner
+DRIFT_RUNS := build/signoff/inabsorb.sim.drift/spec/drift
+record-drift: rtl
+	@for corner in tt ss_hot ss_cold ff_cold; do \
+		$(SIGNOFF) sim signoff/inabsorb.toml drift --corner $$corner --samples 0 --at drift_sweep=1 || exit 1; \
+		cat $(DRIFT_RUNS)/$${corner}_drift_sweep_1.0/command.log || exit 1; \
+	done
 
 clean:
 	rm -rf build

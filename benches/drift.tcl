@@ -1,0 +1,107 @@
+# Gain at 8 GHz with a calibrated code held while temperature and supply move
+source [file join [file dirname [info script]] common.tcl]
+
+set temp_range {-40 105}
+set vdd_range {1.08 1.32}
+
+# Recalibration window, chosen from the held-code sweep of every corner
+# (design note "Recalibration window")
+set window_temp 40
+set window_vdd 0.06
+
+# Calibration transient at one point, with the temperature and supply read back
+proc calibrate_at {name temp vdd figure} {
+    bench::set_point $temp $vdd
+    set state [bench::calibrate 790n {v(temperature_probe) v(vsupply)} $name]
+    set record [dict get $state record]
+    set t_end [lindex [dict get $record time] end]
+    set used [dict create \
+        temp [bench::probe_temperature [bench::sample $record v(temperature_probe) $t_end]] \
+        vdd [bench::sample $record v(vsupply) $t_end]]
+    puts [format "%s: asked %g C %g V, ngspice ran at %.3f C %.4f V, code %d" \
+        $name $temp $vdd [dict get $used temp] [dict get $used vdd] [dict get $state code]]
+    bench::check_point [dict create temp $temp vdd $vdd] $used
+    bench::require_calibration $state drift $figure
+    return [dict get $state code]
+}
+
+# Held code at one point, with its temperature and supply read back
+# The AC run takes 8 GHz and one point either side, because ngspice 45 gives
+# a single point for "lin 2" and the reader needs two rows.
+proc held_gain {name code found temp vdd} {
+    bench::set_point $temp $vdd
+    set s [bench::two_port $name $code 1 "lin 3 7.9e9 8.1e9" "print v(temperature_probe) v(vdd)"]
+    set used [bench::printed_point [dict get $s log]]
+    set gain [band::at [dict get $s frequency] [bench::db_list [dict get $s s21]] 8e9]
+    puts [format "%s: code %d found at %s, held at %g C %g V, ngspice ran at %.3f C %.4f V, gain %.3f dB" \
+        $name $code $found $temp $vdd [dict get $used temp] [dict get $used vdd] $gain]
+    bench::check_point [dict create temp $temp vdd $vdd] $used
+    return $gain
+}
+
+# calibration points: the corner's own and the far ends of both ranges
+set own_temp [bench::env SIGNOFF_TEMP]
+set own_vdd [bench::env SIGNOFF_VDD]
+set calibrations [list \
+    own $own_temp $own_vdd code \
+    opposite [drift::far_end $own_temp {*}$temp_range] [drift::far_end $own_vdd {*}$vdd_range] code_opposite]
+
+set held {}
+foreach {label temp vdd figure} $calibrations {
+    set code [calibrate_at calibration_$label $temp $vdd $figure]
+    lappend held $label $code $temp $vdd
+}
+
+# record mode: every step of temperature and of supply from each calibration point,
+# ahead of the bench's own points
+if {[info exists env(SIGNOFF_DRIFT_SWEEP)]} {
+    set run 0
+    foreach {label code temp vdd} $held {
+        set found [format "%g C %g V" $temp $vdd]
+        foreach point [drift::grid $temp 10 {*}$temp_range] {
+            held_gain sweep_[incr run] $code $found $point $vdd
+        }
+        foreach point [drift::grid $vdd 0.02 {*}$vdd_range] {
+            if {abs($point - $vdd) > 1e-6} { held_gain sweep_[incr run] $code $found $temp $point }
+        }
+    }
+}
+
+set edge_gains {}
+set far_gains {}
+foreach {label code temp vdd} $held {
+    set found [format "%g C %g V" $temp $vdd]
+
+    # the calibration point itself, which must give the calibrated gain
+    set gain [held_gain held_${label}_calibrated $code $found $temp $vdd]
+    puts "gain_cal[expr {$label eq "own" ? "" : "_$label"}]_db = [format %.3f $gain]"
+
+    # far ends of temperature, of supply, and of both
+    set far_temp [drift::far_end $temp {*}$temp_range]
+    set far_vdd [drift::far_end $vdd {*}$vdd_range]
+    set index 0
+    foreach {point_temp point_vdd} [list $far_temp $vdd $temp $far_vdd $far_temp $far_vdd] {
+        lappend far_gains [held_gain held_${label}_far_[incr index] $code $found $point_temp $point_vdd]
+    }
+
+    # window edges, and its corners where temperature and supply have both moved
+    set edge_temps [drift::edges $temp $window_temp {*}$temp_range]
+    set edge_vdds [drift::edges $vdd $window_vdd {*}$vdd_range]
+    set points {}
+    foreach point $edge_temps { lappend points $point $vdd }
+    foreach point $edge_vdds { lappend points $temp $point }
+    foreach point_temp $edge_temps {
+        foreach point_vdd $edge_vdds { lappend points $point_temp $point_vdd }
+    }
+    set index 0
+    foreach {point_temp point_vdd} $points {
+        lappend edge_gains [held_gain held_${label}_edge_[incr index] $code $found $point_temp $point_vdd]
+    }
+}
+
+puts "window_temp_c = $window_temp"
+puts "window_vdd_v = $window_vdd"
+puts "gain_edge_min_db = [format %.3f [tcl::mathfunc::min {*}$edge_gains]]"
+puts "gain_edge_max_db = [format %.3f [tcl::mathfunc::max {*}$edge_gains]]"
+puts "gain_far_min_db = [format %.3f [tcl::mathfunc::min {*}$far_gains]]"
+puts "gain_far_max_db = [format %.3f [tcl::mathfunc::max {*}$far_gains]]"
