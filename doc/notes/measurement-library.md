@@ -30,6 +30,9 @@ The scale of an AC run is written as its real part only. Without `wr_singlescale
 | `stability::mu_min sdict freqs f_lo f_hi` | least μ in the band (other keys of sdict are ignored) | missing S-parameter, length mismatch, no point in the band |
 | `tone::amplitude times values freq t_start t_stop` | peak amplitude of the tone | window outside the record or shorter than a period, fewer than 20 points per period, any step longer than a tenth of a period |
 | `tone::power_dbm amplitude r_load` | power of a differential sine of that peak into r_load, in dBm | a value that is not positive |
+| `drift::far_end value low high` | the end of the range farther from value, the low end at a tie (1.2 V in 1.08 to 1.32 V gives 1.08 V) | value outside the range, a reversed range, text |
+| `drift::edges value step low high` | value − step and value + step clipped to the range, without value itself | as above, and a step that is not positive |
+| `drift::grid value step low high` | value and every whole step from it within the range, with both ends, rising | as for `drift::edges` |
 
 ## Conventions
 
@@ -52,3 +55,4 @@ The S-parameter procs assume that each driven port sees an open-circuit source o
 | 50 ohm rppd at 27 C (`rppd_noise.sp`) | open-circuit density² = 4kTR within 5%, R from its own operating point | `noise-2.*` |
 | 8 GHz tones on uneven steps, in Tcl and from a transient (`tone_tran.sp`) | 0.3 V and 0.15 V within 0.5% | `tone-1.*`, `tone-2.*` |
 | Garbled wrdata files (`wrdata_*.dat`) | each refused with a message naming the file | `table-2.*` |
+| Hand cases on the temperature and supply ranges | far end 105 C from 27 C, edges 7 and 47 C for ±20 K, 1.14 and 1.26 V for ±0.06 V | `drift-*` |
