@@ -36,6 +36,8 @@ Figures come from the schematic with estimated wire loads, from the CI run of `s
 
 Over 10 fixed mismatch seeds at tt the calibrated gain lies from 8.88 to 9.33 dB. The gain spread is 1.98 dB over corners and over corners with mismatch, against 2.5 dB, where the reset code alone would spread it by 2.56 dB. The rows are judged on the schematic until the core is drawn, and the rows of the model, the logic bench and the logic's flow are not built. `signoff/pending` lists each of them with its reason, and the stretch row to 20 GHz is missed by 0.06 dB at ss_cold.
 
+After DONE the code is held, so the gain moves with the die. Calibrated at any point and then held, the gain stays within the calibrated range of 7.82 to 9.81 dB while the die stays within 40 C and 0.06 V of where it was calibrated, and the window's edges lie from 8.12 to 9.65 dB over the four corners. At the far ends of both ranges a held code gives 6.77 to 10.87 dB. These figures come from the drift bench at each corner (`signoff sim signoff/inabsorb.toml drift --corner CORNER --samples 0`, on the schematic), and the window is chosen from the record in the design note on the recalibration window. With the resistive branch removed and the gates biased through 10 kohm, the input reflection from 0.5 to 16 GHz is -0.10 dB at tt (`signoff sim signoff/inabsorb.toml noabs --corner tt --samples 0`), against -11.3 dB with it.
+
 The whole-circuit transient (1 us, with the logic in Icarus) takes about 140 s of CPU on one thread. The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 10 to 11 minutes on 8 cores, about 50 CPU minutes, in each of its three runs.
 
 ## Use
@@ -62,7 +64,7 @@ The IP needs ngspice 45 with its d_cosim code model and Icarus support (ivlng), 
 | DONE | output | high once calibration has ended |
 | CODE[4:0] | output | bias code, 10000 in reset, the trial code during the search, the result after DONE |
 
-EN must stay low until VDD is within 1.08 to 1.32 V and CLK has run for two cycles, because the logic has no power-on reset. DONE rises 11 to 12 clock cycles after EN (561 ns at tt). Toggling EN recalibrates. Without CLK the search never starts and the amplifier runs at the reset code.
+EN must stay low until VDD is within 1.08 to 1.32 V and CLK has run for two cycles, because the logic has no power-on reset. DONE rises 11 to 12 clock cycles after EN (561 ns at tt). Toggling EN recalibrates, and it must be toggled once the die has moved more than 40 C or 0.06 V of supply from where it was calibrated, because the code found is held. Without CLK the search never starts and the amplifier runs at the reset code.
 
 ## Layout of the repository
 
