@@ -69,7 +69,8 @@ proc bench::check_point {asked used} {
     foreach {key tolerance unit} {temp 0.01 C vdd 1e-4 V} {
         set difference [expr {[dict get $used $key] - [dict get $asked $key]}]
         if {abs($difference) > $tolerance} {
-            error "bench: ngspice ran at [dict get $used $key] $unit where [dict get $asked $key] $unit was asked"
+            error [format "bench: ngspice ran at %g %s where %g %s was asked" \
+                [dict get $used $key] $unit [dict get $asked $key] $unit]
         }
     }
 }

@@ -221,7 +221,11 @@ test bench-6.3 {a run at the corner's temperature under another name fails} -bod
     bench::check_point {temp -40 vdd 1.32} {temp 27 vdd 1.32}
 } -returnCodes error -result "bench: ngspice ran at 27 C where -40 C was asked"
 
-test bench-6.4 {a run at the wrong supply fails} -body {
+test bench-6.4 {a probe's rounding is not printed} -body {
+    bench::check_point {temp 105 vdd 1.08} {temp 26.999999999999915 vdd 1.08}
+} -returnCodes error -result "bench: ngspice ran at 27 C where 105 C was asked"
+
+test bench-6.5 {a run at the wrong supply fails} -body {
     bench::check_point {temp 27 vdd 1.08} {temp 27 vdd 1.2}
 } -returnCodes error -result "bench: ngspice ran at 1.2 V where 1.08 V was asked"
 
