@@ -2,14 +2,16 @@
 * The kit has no inductor model, so the coil and transformer models come with the schematic.
 .include coil.sp
 .include transformer.sp
-.subckt gain_stage dp dn sp sn outp outn vdd vss lsdeg=225p lp=3.2n lsec=1n ktr=0.7 ctw=3.6u csw=9u
+.subckt gain_stage dp dn sp sn outp outn vdd vss lsdeg=325p lp=3.2n lsec=1n ktr=0.7 ctw=3.6u csw=9u
 
 * cascodes, gate at VDD
 * 1.5 times M1's width, so VGS(M2) leaves M1 about 0.35 V of VDS at ss_cold
 XM2a xdp vdd dp vss sg13_lv_nmos w=210u l=0.13u ng=70 rfmode=1
 XM2b xdn vdd dn vss sg13_lv_nmos w=210u l=0.13u ng=70 rfmode=1
 
-* source degeneration, wT*Ls = 50 ohm at the calibrated gm
+* source degeneration
+* wT*Ls = 50 ohm needs about 270 pH on the extracted RF pair. 325 pH degenerates
+* further, which brings the corner spread from 2.2 to 1.6 dB for 1.6 dB of gain.
 Xlsp sp vss coil l={lsdeg}
 Xlsn sn vss coil l={lsdeg}
 
@@ -17,8 +19,9 @@ Xlsn sn vss coil l={lsdeg}
 Xtr xdp xdn vdd outp outn vss transformer lp={lp} ls={lsec} k={ktr}
 * primary and secondary both tuned, so the gain is flat near 8 GHz and
 * a 10% MIM or device capacitance shift moves it little
-* 96 fF across the primary, with the cascodes' drain capacitance
+* about 20 fF across the primary, where the cascodes' drain capacitance sets most
+* of the tuning, and 3.2 nH puts the peak at 8 GHz
 XCtune xdp xdn cap_cmim w={ctw} l={ctw}
-* 150 fF across the secondary
+* about 120 fF across the secondary
 XCsec outp outn cap_cmim w={csw} l={csw}
 .ends gain_stage

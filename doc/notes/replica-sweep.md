@@ -12,8 +12,8 @@ The deck, with the substitutions per corner below:
 
 ```
 * replica gm sweep
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_@MOS@
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_@RES@
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_@MOS@
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_@RES@
 .temp @TEMP@
 
 * R1: 8 core units, drain at the sensor's diode voltage
