@@ -1,7 +1,8 @@
 * Start-up and calibration stimulus of the whole circuit
-* VDD ramps in 100 ns with EN low, CLK runs from 10 ns, and EN rises at 200 ns,
-* after VDD is in range and CLK has run two cycles.  DONE rises near 760 ns.
-.param ten=200n ttone=800n cdriver=5p
+* VDD ramps in 100 ns with EN low, CLK runs from 10 ns, and EN rises at 150 ns,
+* after VDD is in range and CLK has run two cycles.  DONE rises near 711 ns.
+* EN comes 10 ns before a CLK edge, so the search starts on that edge.
+.param ten=150n ttone=750n cdriver=5p
 
 * supply through its source resistance
 Vsupply vsupply 0 PWL(0 0 100n {vdd})

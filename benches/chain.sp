@@ -9,7 +9,7 @@ inabsorb chain: start-up, calibration, then an 8 GHz tone at -30 dBm
 
 .control
 save v(outp) v(outn) v(done) v(code0) v(code1) v(code2) v(code3) v(code4)
-tran 1n 815n
+tran 1n 765n
 set wr_singlescale
 set wr_vecnames
 wrdata chain.dat v(outp) v(outn) v(done) v(code0) v(code1) v(code2) v(code3) v(code4)

@@ -8,7 +8,8 @@ set record [table::read [file join $folder chain.dat] $columns]
 
 # state just before the tone starts
 set times [dict get $record time]
-set state [bench::logic_state $record 795e-9 $vdd]
+set ttone [bench::deck_param [file join $bench::root benches calibration.inc] ttone]
+set state [bench::logic_state $record [expr {$ttone - 5e-9}] $vdd]
 puts "done = [dict get $state done]"
 puts "code = [dict get $state code]"
 if {[dict get $state done_ns] ne ""} {
@@ -20,12 +21,12 @@ if {![bench::calibrated $state]} {
     exit 0
 }
 
-# tone window, 24 whole periods from 12 ns after the tone starts at 800 ns
+# tone window, 24 whole periods from 12 ns after the tone starts
 set vout {}
 foreach p [dict get $record v(outp)] n [dict get $record v(outn)] {
     lappend vout [expr {$p - $n}]
 }
-set amplitude [tone::amplitude $times $vout 8e9 812e-9 815e-9]
+set amplitude [tone::amplitude $times $vout 8e9 [expr {$ttone + 12e-9}] [expr {$ttone + 15e-9}]]
 set emf [bench::deck_param [file join $folder run.sp] vtone]
 puts "vout_mv = [format %.3f [expr {$amplitude * 1e3}]]"
 puts "gain_db = [format %.3f [expr {20.0 * log10(2.0 * $amplitude / $emf)}]]"

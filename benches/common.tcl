@@ -214,7 +214,7 @@ proc bench::calibrated {state} {
 }
 
 # Whole circuit from power-up through calibration, with no tone
-proc bench::calibrate {{stop 790n} {saves {}} {name calibration}} {
+proc bench::calibrate {{stop 740n} {saves {}} {name calibration}} {
     set vectors [concat {v(done) v(code0) v(code1) v(code2) v(code3) v(code4)} $saves]
     set body [bench::circuit_text circuits/inabsorb.sp]
     append body "\n" [bench::circuit_text circuits/cal_logic.sp]

@@ -12,7 +12,7 @@ set window_vdd 0.06
 # Calibration transient at one point, with the temperature and supply read back
 proc calibrate_at {name temp vdd figure} {
     bench::set_point $temp $vdd
-    set state [bench::calibrate 790n {v(temperature_probe) v(vsupply)} $name]
+    set state [bench::calibrate 740n {v(temperature_probe) v(vsupply)} $name]
     set record [dict get $state record]
     set t_end [lindex [dict get $record time] end]
     set used [dict create \

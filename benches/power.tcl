@@ -2,11 +2,12 @@
 source [file join [file dirname [info script]] common.tcl]
 
 set vdd [bench::env SIGNOFF_VDD]
-set state [bench::calibrate 900n i(vsupply)]
+set stop 850e-9
+set state [bench::calibrate 850n i(vsupply)]
 bench::require_calibration $state power
 set record [dict get $state record]
 set start [expr {[dict get $state done_ns] * 1e-9 + 50e-9}]
-set current [band::mean [dict get $record time] [dict get $record i(vsupply)] $start 900e-9]
+set current [band::mean [dict get $record time] [dict get $record i(vsupply)] $start $stop]
 puts "p_mw = [format %.3f [expr {-$vdd * $current * 1e3}]]"
 
 # reset code 10000 held, as with no CLK

@@ -5,6 +5,10 @@ The plan was reviewed before design work by reviewers who had only the
 requirements and the plan, working concrete cases by hand. The table keeps
 each fault they showed, what was changed, and what covers it now. Where no
 test exists yet, the entry says so and the item stands in ``signoff/pending``.
+Findings 12 and 13 are the two cases of a second reading of the plan against
+the specification, and both held. Finding 14 came from the first landed
+circuit run on the kit's RF model, and findings 15 to 18 from a review of the
+changed plan.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +45,7 @@ test exists yet, the entry says so and the item stands in ``signoff/pending``.
      - The pair was sized from the kit's gm/Id data at gm/Id of 7.4, 35
        units of 4 um per side.
      - The device sweep in ``doc/notes/device-sweep.md``, and the s11_band
-       and s11_wide rows at every corner (schematic until the core is drawn).
+       and s11_wide rows at every corner on the extracted core.
    * - 4
      - Calibration holds gm against rppd, so wT*Ls follows 1/R while R_zl
        follows R, and the match moves at ss_hot and ff_cold.
@@ -91,7 +95,8 @@ test exists yet, the entry says so and the item stands in ``signoff/pending``.
      - A swapped comparator could pass function_tt at code 31.
      - medium
      - A railed code is a failed calibration and the chain prints no gain.
-     - ``bench::logic_state``. The planted fault is not built yet.
+     - ``bench::logic_state``, and the planted fault ``swapped_comparator``,
+       which fails function_tt.
    * - 11
      - A 2 ps step over the whole calibration transient costs about 50 CPU
        minutes a run.
@@ -99,3 +104,71 @@ test exists yet, the entry says so and the item stands in ``signoff/pending``.
      - Every transient leaves the step to error control, with a 1 ns
        print step, and the 8 GHz tone forces fine steps only in its window.
      - The CPU time of the chain run, recorded in the README.
+   * - 12
+     - Mismatch was run at tt alone, inside the corner extremes. Adding the
+       plan's own terms gives 2.15 dB before mismatch, and a low part at
+       ss_hot with a high part at ff_cold spreads 2.6 to 3.5 dB. The first
+       cut measured 2.42 dB with 10 seeds at ss_hot and ff_cold.
+     - high
+     - The locked mismatch rows run 10 seeds at every corner, R1 is 12 units
+       and R2 48, and the corner spread was brought down at its causes by
+       stronger degeneration (``doc/notes/gain-spread-terms.md``).
+     - gain_8g_mismatch, gain_8g_mismatch_top and the goal
+       gain_spread_mismatch_db at every corner on the extracted core, and
+       replica_match in the core's own configuration.
+   * - 13
+     - A code found at a cold start is held while the die warms up, so the
+       current stays at the cold corner's while the hot corner needs more.
+       Held codes spread the gain by about 3 dB and DONE still reads high.
+     - medium
+     - The datasheet and the README give a recalibration window in
+       temperature and supply, measured with the code held, and EN must be
+       toggled beyond it.
+     - The drift bench at every corner, its rows drift_edge_min and
+       drift_edge_max and the goals on the window's edges, and
+       ``make record-drift`` (``doc/notes/drift-window.md``).
+   * - 14
+     - The first cut was centred on the plain MOS model. On the RF model its
+       match failed at every corner (s11_band -8.6 to -8.9 dB) and its gain
+       at ss_hot fell to 6.09 dB.
+     - high
+     - The pair and cascodes carry ``rfmode=1``, and the design was centred
+       on the extracted core, whose fingers the RF card sees one by one.
+     - Every transistor row at every corner on the extracted core, and the
+       RF device sweep in ``doc/notes/device-sweep.md``.
+   * - 15
+     - Re-matching on the RF model does not win back the gain, because the
+       gate branch's loss depends on Cgs once gm is held.
+     - high
+     - The series gate section absorbs the Miller and wiring shunt, L_zl and
+       Ls were re-centred for the extracted RF pair, the load went to 3.2 nH
+       with both windings tuned at 8 GHz, and the mirror into Mb went to
+       1:10 with Rs lowered, for about 14% more gm.
+     - gain_8g, s11_band and s11_wide at every corner on the extracted core.
+   * - 16
+     - The drift bench could not reach a fast part calibrated hot, since no
+       locked corner holds one.
+     - medium
+     - Each drift run calibrates at its corner's own point and again at the
+       far ends of temperature and supply, and holds both codes, with the
+       temperature and supply of every ngspice run read back.
+     - The drift bench, which fails when a run's read-back differs from the
+       point asked for.
+   * - 17
+     - The RF model on every core unit more than doubles the time of a
+       calibrated run, and mismatch at every corner adds 30 runs.
+     - medium
+     - The replicas, Mb and the DAC units stay on the plain model, because
+       their DC is the same and VB carries no RF.
+     - The CPU time of the chain run and of the whole CI, recorded in the
+       README.
+   * - 18
+     - An array interleaved in both directions needs 30 to 40 fF of gate
+       wiring per side, against the 15 fF first planned.
+     - medium
+     - The pair is interleaved in one direction only, in rows of ABBA with
+       one gate spine per side, and the gate wiring is budgeted from the
+       drawn core.
+     - The core's wiring_fF and its gate nets from extraction
+       (``doc/notes/core-layout.md``), and s11_band and s11_wide on the
+       extracted core.
