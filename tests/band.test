@@ -75,6 +75,10 @@ test band-3.6 {lists of different length} -body {
     band::at {1e9 2e9 3e9} {1 2} 1.5e9
 } -returnCodes error -result "band::at: 3 frequencies but 2 values"
 
+test band-3.7 {a record of one point fails, even at that point} -body {
+    band::at {8e9} {-12} 8e9
+} -returnCodes error -result "band::at: 1 points, at least 2 are needed"
+
 
 # Time average
 

@@ -46,7 +46,7 @@ proc ::band::worst {freqs values f_lo f_hi which} {
 proc ::band::at {freqs values f} {
     check_lists band::at $freqs $values
     set count [llength $freqs]
-    if {$count < 1} {
+    if {$count < 2} {
         error "band::at: $count points, at least 2 are needed"
     }
     for {set index 1} {$index < $count} {incr index} {

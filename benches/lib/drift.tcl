@@ -37,12 +37,16 @@ proc ::drift::far_end {value low high} {
     return $low
 }
 
+proc ::drift::check_step {caller step} {
+    if {![string is double -strict $step] || $step <= 0} {
+        error "$caller: step '$step' is not a positive number"
+    }
+}
+
 # value - step and value + step clipped to the range, leaving out value itself
 proc ::drift::edges {value step low high} {
     check_range drift::edges $value $low $high
-    if {![string is double -strict $step] || $step <= 0} {
-        error "drift::edges: step '$step' is not a positive number"
-    }
+    check_step drift::edges $step
     set slack [expr {1e-9 * ($high - $low)}]
     set result {}
     foreach edge [list [expr {max($low, $value - $step)}] [expr {min($high, $value + $step)}]] {
@@ -56,9 +60,7 @@ proc ::drift::edges {value step low high} {
 # value and every step from it either way within the range, with both ends, rising
 proc ::drift::grid {value step low high} {
     check_range drift::grid $value $low $high
-    if {![string is double -strict $step] || $step <= 0} {
-        error "drift::grid: step '$step' is not a positive number"
-    }
+    check_step drift::grid $step
     set slack [expr {1e-9 * ($high - $low)}]
     set first [expr {int(ceil(($low - $value) / double($step)))}]
     set last [expr {int(floor(($high - $value) / double($step)))}]
