@@ -9,6 +9,8 @@ inabsorb chain: start-up, calibration, then an 8 GHz tone at -30 dBm
 
 .control
 save v(outp) v(outn) v(done) v(code0) v(code1) v(code2) v(code3) v(code4)
+* 10 Gohm from every node to ground, as in the command benches' calibration
+option rshunt=1e10
 tran 1n 765n
 set wr_singlescale
 set wr_vecnames

@@ -214,6 +214,8 @@ proc bench::calibrated {state} {
 }
 
 # Whole circuit from power-up through calibration, with no tone
+# 10 Gohm from every node to ground lets the ramp through half supply converge,
+# where one mismatch draw stopped with 'Timestep too small' on the CLK input.
 proc bench::calibrate {{stop 740n} {saves {}} {name calibration}} {
     set vectors [concat {v(done) v(code0) v(code1) v(code2) v(code3) v(code4)} $saves]
     set body [bench::circuit_text circuits/inabsorb.sp]
@@ -222,6 +224,7 @@ proc bench::calibrate {{stop 740n} {saves {}} {name calibration}} {
     append body "
 .control
 save $vectors
+option rshunt=1e10
 tran 1n $stop
 set wr_singlescale
 set wr_vecnames

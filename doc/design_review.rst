@@ -58,9 +58,10 @@ changed plan.
      - medium
      - R1 is 12 units (48 um, W_M1/2.9) and R2 48 units, each its own
        instance, and the sensor runs during the search only.
-     - The gain_8g_mismatch rows over 10 fixed seeds and the mismatch spread
-       goal, and ``make record-mismatch`` over 50 seeds, where the calibrated
-       gain has a sigma of 0.17 dB (``doc/notes/mismatch-50.md``).
+     - The gain_8g_mismatch rows over 10 fixed seeds at every corner and the
+       mismatch spread goal, and replica_match in the core's configuration.
+       ``make record-mismatch`` over 50 seeds was run on the first cut's
+       schematic at tt only (sigma 0.17 dB, ``doc/notes/mismatch-50.md``).
    * - 6
      - With its source resistors at the corner temperature the noise bench
        reads 0.77 of the excess noise at 105 C.
@@ -115,7 +116,9 @@ changed plan.
        stronger degeneration (``doc/notes/gain-spread-terms.md``).
      - gain_8g_mismatch, gain_8g_mismatch_top and the goal
        gain_spread_mismatch_db at every corner on the extracted core, and
-       replica_match in the core's own configuration.
+       replica_match in the core's own configuration. A 50-seed record at
+       ss_hot and ff_cold was not run on this design, because on the
+       extracted core it costs about 11 CPU hours.
    * - 13
      - A code found at a cold start is held while the die warms up, so the
        current stays at the cold corner's while the hot corner needs more.
