@@ -7,7 +7,7 @@
 * The pair carries the RF card. Two fingers keep its gate charge within 3% of
 * the extraction, which splits every finger into a device of its own.
 
-* M1a, 35 units: 140 um, about 8.4 mA at gm/Id 6.5
+* M1a, 35 units: 140 um, about 8.4 mA at gm/Id 6.8
 XM1a_1 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
 XM1a_2 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
 XM1a_3 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
