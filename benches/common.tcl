@@ -75,14 +75,18 @@ proc bench::check_point {asked used} {
     }
 }
 
-# Reads a circuit file with $ROOT put in, because ngspice itself never expands it
-proc bench::circuit_text {relative} {
-    variable root
-    set path [file join $root $relative]
+proc bench::file_text {path} {
     if {![file readable $path]} { error "bench: cannot read $path" }
     set channel [open $path]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# Reads a circuit file with $ROOT put in, because ngspice itself never expands it
+proc bench::circuit_text {relative} {
+    variable root
+    set text [bench::file_text [file join $root $relative]]
     return [string map [list {$ROOT} $root] $text]
 }
 
@@ -348,12 +352,7 @@ proc bench::core_device {netlist drain gate source} {
 
 # The cells' netlist that signoff gives the bench
 proc bench::netlist {} {
-    set path [bench::env SIGNOFF_NETLIST]
-    if {![file readable $path]} { error "bench: cannot read $path" }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [bench::file_text [bench::env SIGNOFF_NETLIST]]
 }
 
 # Devices and kinds for the headroom, found in the netlist that the bench simulates
@@ -397,10 +396,7 @@ proc bench::headroom {log devices} {
 
 # Value of a top-level .param as a deck sets it, the last setting winning as in ngspice
 proc bench::deck_param {deck name} {
-    if {![file readable $deck]} { error "bench: cannot read $deck" }
-    set channel [open $deck]
-    set text [read $channel]
-    close $channel
+    set text [bench::file_text $deck]
     set value ""
     foreach line [split $text \n] {
         if {[regexp -nocase "^\\.param\\s+(?:.*\\s)?$name\\s*=\\s*(\\S+)" $line -> found]} {
