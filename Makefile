@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout layout-png chain test unit signoff sweep record-driver-load record-mismatch record-drift clean
+.PHONY: all rtl layout layout-png chain test unit signoff sweep record-driver-load record-mismatch record-drift record-calibration-card clean
 
 all: rtl
 
@@ -61,6 +61,15 @@ record-drift: rtl
 	@for corner in tt ss_hot ss_cold ff_cold; do \
 		$(SIGNOFF) sim signoff/inabsorb.toml drift --corner $$corner --samples 0 --at drift_sweep=1 || exit 1; \
 		cat $(DRIFT_RUNS)/$${corner}_drift_sweep_1.0/command.log || exit 1; \
+	done
+
+# codes of the sparam calibration transients on the plain card against the RF card, every corner and seed
+CARD_RUNS := build/record/calibration-card
+JOBS ?= $(shell nproc)
+record-calibration-card: rtl layout
+	@for corner in tt ss_hot ss_cold ff_cold; do \
+		$(SIGNOFF) sim signoff/inabsorb.toml sparam --corner $$corner --samples 10 --out $(CARD_RUNS)/$$corner || exit 1; \
+		ls $(CARD_RUNS)/$$corner/spec/sparam | xargs -P $(JOBS) -I{} tclsh benches/calibration_card.tcl $(CARD_RUNS)/$$corner {} || exit 1; \
 	done
 
 clean:

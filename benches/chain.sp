@@ -10,8 +10,11 @@ inabsorb chain: start-up, calibration, then an 8 GHz tone at -30 dBm
 .control
 save v(outp) v(outn) v(done) v(code0) v(code1) v(code2) v(code3) v(code4)
 * 10 Gohm from every node to ground, as in the command benches' calibration
-option rshunt=1e10
-tran 1n 765n
+* The trapezoidal rule holds the 8 GHz tank's amplitude where the configuration's
+* gear method damps it at these steps (design note "Calibration transient on the
+* plain card").
+option rshunt=1e10 method=trap reltol=3e-4
+tran 1n 756n
 set wr_singlescale
 set wr_vecnames
 wrdata chain.dat v(outp) v(outn) v(done) v(code0) v(code1) v(code2) v(code3) v(code4)

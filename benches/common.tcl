@@ -91,7 +91,7 @@ proc bench::circuit_text {relative} {
 }
 
 # A deck on the configuration's models and cells, with the project's top levels
-proc bench::write_deck {name title body {tops {circuits/inabsorb_analog.sp}}} {
+proc bench::write_deck {name title body {tops {circuits/inabsorb_analog.sp}} {netlist {}}} {
     variable point
     variable probe_lines
     variable swaps
@@ -108,7 +108,8 @@ proc bench::write_deck {name title body {tops {circuits/inabsorb_analog.sp}}} {
         puts $deck ".param vdd=[dict get $point vdd]"
         puts $deck [string trim $probe_lines]
     }
-    puts $deck ".include [bench::env SIGNOFF_NETLIST]"
+    if {$netlist eq ""} { set netlist [bench::env SIGNOFF_NETLIST] }
+    puts $deck ".include $netlist"
     set text ""
     foreach top $tops {
         append text "* $top\n" [bench::circuit_text $top] "\n"
@@ -217,9 +218,28 @@ proc bench::calibrated {state} {
     return [expr {[dict get $state why] eq ""}]
 }
 
-# Whole circuit from power-up through calibration, with no tone
+# The cells' netlist with every device of the kit's RF card put on its plain card
+# The two cards have one DC, and the search reads the sensor 50 ns after each step
+# of the code, so the calibration transient finds the same code on either, in about
+# a third of the time (design note "Calibration transient on the plain card").
+proc bench::plain_card_text {netlist} {
+    regsub -all -nocase {\mrfmode\s*=\s*1\M} $netlist rfmode=0 text
+    return $text
+}
+
+proc bench::plain_card_netlist {} {
+    set path [file join [bench::env SIGNOFF_DIR] cells_plain_card.spice]
+    set channel [open $path w]
+    puts -nonewline $channel [bench::plain_card_text [bench::netlist]]
+    close $channel
+    return $path
+}
+
+# Whole circuit from power-up through calibration, with no tone, on the plain card
 # 10 Gohm from every node to ground lets the ramp through half supply converge,
 # where one mismatch draw stopped with 'Timestep too small' on the CLK input.
+# reltol=1e-3 halves the time steps and found the same code on every sample tried
+# (design note "Calibration transient on the plain card").
 proc bench::calibrate {{stop 740n} {saves {}} {name calibration}} {
     set vectors [concat {v(done) v(code0) v(code1) v(code2) v(code3) v(code4)} $saves]
     set body [bench::circuit_text circuits/inabsorb.sp]
@@ -228,13 +248,14 @@ proc bench::calibrate {{stop 740n} {saves {}} {name calibration}} {
     append body "
 .control
 save $vectors
-option rshunt=1e10
+option rshunt=1e10 reltol=1e-3
 tran 1n $stop
 set wr_singlescale
 set wr_vecnames
 wrdata $name.dat $vectors
 .endc"
-    set deck [bench::write_deck $name "inabsorb calibration transient" $body]
+    set deck [bench::write_deck $name "inabsorb calibration transient" $body \
+        {circuits/inabsorb_analog.sp} [bench::plain_card_netlist]]
     bench::run $deck
     set record [table::read [file join [bench::env SIGNOFF_DIR] $name.dat] [concat time $vectors]]
     set state [bench::logic_state $record [expr {[bench::number $stop] - 1e-9}] [bench::supply]]

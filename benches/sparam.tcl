@@ -6,7 +6,11 @@ bench::require_calibration $state sparam
 set code [dict get $state code]
 set devices [bench::headroom_devices [bench::netlist]]
 
-foreach {suffix held done} [list "" $code 1 "_uncal" 16 0] {
+# the reset-code twin is judged on the nominal draw alone, so a mismatch sample skips it
+set runs [list "" $code 1]
+if {[bench::env SIGNOFF_SEED] eq ""} { lappend runs _uncal 16 0 }
+
+foreach {suffix held done} $runs {
     set s [bench::two_port sparam$suffix $held $done "lin 79 0.5e9 20e9" [bench::headroom_probe $devices]]
     set f [dict get $s frequency]
     set s11 [bench::db_list [dict get $s s11]]

@@ -289,4 +289,14 @@ test bench-7.4 {a text without an instance of the cell fails} -body {
     swapped "Xcore inp inn dp dn core\n"
 } -returnCodes error -result "bench: no instance of input_network to replace with input_network_noabs"
 
+# Plain card for the calibration transient
+
+test bench-8.1 {every RF device goes onto the plain card, and nothing else changes} -body {
+    bench::plain_card_text "X2 dp gp sp vss sg13_lv_nmos w=2u l=0.13u pre_layout=0 rfmode=1\nX3 r2s vb r2d vss sg13_lv_nmos w=2u\nX4 sp gp dp vss sg13_lv_nmos RFMODE = 1 w=2u\n"
+} -result "X2 dp gp sp vss sg13_lv_nmos w=2u l=0.13u pre_layout=0 rfmode=0\nX3 r2s vb r2d vss sg13_lv_nmos w=2u\nX4 sp gp dp vss sg13_lv_nmos rfmode=0 w=2u\n"
+
+test bench-8.2 {a value that only starts with 1, and another parameter ending in rfmode, are left alone} -body {
+    bench::plain_card_text "X5 a b c d sg13_lv_nmos rfmode=10 xrfmode=1\n"
+} -result "X5 a b c d sg13_lv_nmos rfmode=10 xrfmode=1\n"
+
 finish
