@@ -14,7 +14,7 @@ save v(outp) v(outn) v(done) v(code0) v(code1) v(code2) v(code3) v(code4)
 * gear method damps it at these steps (design note "Calibration transient on the
 * plain card").
 option rshunt=1e10 method=trap reltol=3e-4
-tran 1n 756n
+tran 5n 754.5n
 set wr_singlescale
 set wr_vecnames
 wrdata chain.dat v(outp) v(outn) v(done) v(code0) v(code1) v(code2) v(code3) v(code4)

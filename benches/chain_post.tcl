@@ -21,12 +21,12 @@ if {![bench::calibrated $state]} {
     exit 0
 }
 
-# tone window, 24 whole periods from 3 ns after the tone starts
+# tone window, 24 whole periods from 1.5 ns after the tone starts
 set vout {}
 foreach p [dict get $record v(outp)] n [dict get $record v(outn)] {
     lappend vout [expr {$p - $n}]
 }
-set amplitude [tone::amplitude $times $vout 8e9 [expr {$ttone + 3e-9}] [expr {$ttone + 6e-9}]]
+set amplitude [tone::amplitude $times $vout 8e9 [expr {$ttone + 1.5e-9}] [expr {$ttone + 4.5e-9}]]
 set emf [bench::deck_param [file join $folder run.sp] vtone]
 puts "vout_mv = [format %.3f [expr {$amplitude * 1e3}]]"
 puts "gain_db = [format %.3f [expr {20.0 * log10(2.0 * $amplitude / $emf)}]]"

@@ -221,7 +221,9 @@ proc bench::calibrated {state} {
 # The cells' netlist with every device of the kit's RF card put on its plain card
 # The two cards have one DC, and the search reads the sensor 50 ns after each step
 # of the code, so the calibration transient finds the same code on either, in about
-# a third of the time (design note "Calibration transient on the plain card").
+# a third of the time. The RF devices draw other mismatch on the plain card, but
+# they are the pair and cascodes, outside the search's loop (design note
+# "Calibration transient on the plain card").
 proc bench::plain_card_text {netlist} {
     regsub -all -nocase {\mrfmode\s*=\s*1\M} $netlist rfmode=0 text
     return $text
@@ -238,8 +240,9 @@ proc bench::plain_card_netlist {} {
 # Whole circuit from power-up through calibration, with no tone, on the plain card
 # 10 Gohm from every node to ground lets the ramp through half supply converge,
 # where one mismatch draw stopped with 'Timestep too small' on the CLK input.
-# reltol=1e-3 halves the time steps and found the same code on every sample tried
-# (design note "Calibration transient on the plain card").
+# reltol=1e-3, the trapezoidal rule and a 5 ns step limit take far fewer steps,
+# and found the same code on every sample tried (design note "Calibration
+# transient on the plain card").
 proc bench::calibrate {{stop 740n} {saves {}} {name calibration}} {
     set vectors [concat {v(done) v(code0) v(code1) v(code2) v(code3) v(code4)} $saves]
     set body [bench::circuit_text circuits/inabsorb.sp]
@@ -248,8 +251,8 @@ proc bench::calibrate {{stop 740n} {saves {}} {name calibration}} {
     append body "
 .control
 save $vectors
-option rshunt=1e10 reltol=1e-3
-tran 1n $stop
+option rshunt=1e10 reltol=1e-3 method=trap
+tran 5n $stop
 set wr_singlescale
 set wr_vecnames
 wrdata $name.dat $vectors

@@ -162,9 +162,13 @@ changed plan.
        calibrated run, and mismatch at every corner adds 30 runs.
      - medium
      - The replicas, Mb and the DAC units stay on the plain model, because
-       their DC is the same and VB carries no RF.
+       their DC is the same and VB carries no RF. The command benches also
+       run their calibration transients with the pair and cascodes on the
+       plain card, and every row after it on the RF card
+       (``doc/notes/calibration-transient-cost.md``).
      - The CPU time of the chain run and of the whole CI, recorded in the
-       README.
+       README, and ``make record-calibration-card``, which runs the 44
+       sparam calibration decks again on the RF card.
    * - 18
      - An array interleaved in both directions needs 30 to 40 fF of gate
        wiring per side, against the 15 fF first planned.

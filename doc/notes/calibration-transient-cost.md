@@ -6,7 +6,7 @@ Almost all of that time is the kit's RF card. Its model card switches on PSP's n
 
 ## What the benches do now
 
-The command benches run their calibration transient on a copy of the extracted netlist in which every `rfmode=1` reads `rfmode=0`, at `reltol=1e-3`. The two cards share one DC model, and the search strobes the comparator 50 ns after each code step, long after VB and the sensor have settled, so the search sees the same decisions on either card. Mismatch draws are unchanged, because the kit's RF and plain branches draw the same four parameters for each device and the deck expands the devices in the same order. Every AC, noise and held-code run that follows, and so every row, stays on the RF card. The power row is the supply current of the calibration transient after DONE, which is a DC figure.
+The command benches run their calibration transient on a copy of the extracted netlist in which every `rfmode=1` reads `rfmode=0`, at `reltol=1e-3`. The two cards share one DC model, and the search strobes the comparator 50 ns after each code step, long after VB and the sensor have settled, so the search sees the same decisions on either card. Every device on its own plain card draws the same mismatch in both decks: `@n...[delvto]` printed from an operating point of tt seed 3 agreed to every digit on the replicas, R1, Mb's mirror, a DAC unit, the sensor's mirror and the comparator's input pair. The RF devices themselves draw other values on the plain card, but they are the pair and the cascodes, which sit outside the search's loop. Every AC, noise and held-code run that follows, and so every row, stays on the RF card. The power row is the supply current of the calibration transient after DONE, which is a DC figure.
 
 The chain run is the whole circuit on the RF card throughout, because it carries the tone. ngspice keeps a deck's `reltol` from the start of the transient, and the option given at a `stop` and `resume` changed nothing, so one setting has to serve the search and the tone. Under the configuration's gear method the tone lost amplitude at large steps, which is the method's damping of the 8 GHz tank. The trapezoidal rule does not damp it. At tt the chain bench printed these gains, the gear runs with the earlier 15 ns tone and window and the trap runs with the 6 ns tone below:
 
