@@ -1,5 +1,5 @@
-# Code of one sparam calibration transient against the same deck on the RF card at
-# the configuration's reltol, in one run folder of a signoff sim
+# Code of one sparam calibration transient against the same deck as it ran on the
+# RF card, in one run folder of a signoff sim
 source [file join [file dirname [info script]] common.tcl]
 
 if {[llength $argv] != 2} { error "usage: tclsh benches/calibration_card.tcl SIM_FOLDER RUN" }
@@ -23,11 +23,13 @@ proc final_state {folder data} {
 set folder [file dirname $deck]
 set text [bench::file_text $deck]
 
-# the deck as it ran before: every device on its own card, no reltol of its own
+# the deck as it ran before: every device on its own card, the configuration's
+# gear method and reltol, and a 1 ns step limit
 set edits [regsub {cells_plain_card\.spice} $text cells.spice text]
-incr edits [regsub -line {^(option rshunt=1e10) reltol=1e-3$} $text {\1} text]
+incr edits [regsub -line {^(option rshunt=1e10) reltol=1e-3 method=trap$} $text {\1} text]
+incr edits [regsub -line {^tran 5n (\S+)$} $text {tran 1n \1} text]
 incr edits [regsub {wrdata calibration\.dat} $text {wrdata reference.dat} text]
-if {$edits != 3} { error "calibration_card: $deck is not a calibration deck of this bench" }
+if {$edits != 4} { error "calibration_card: $deck is not a calibration deck of this bench" }
 set channel [open [file join $folder reference.sp] w]
 puts -nonewline $channel $text
 close $channel

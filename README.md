@@ -20,12 +20,12 @@ The core (the pair, Mb, both replicas and the DAC units) is drawn by `layout/cor
 
 ## Results
 
-Figures come from the run of `.ci/run` (which calls `signoff run` on `signoff/core.toml` and `signoff/inabsorb.toml`) on a clean clone of commit 36a9091 with an empty HOME, at the corners tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). Every bench simulates the core from its extracted netlist and the other blocks on the schematic, so the gain, match and stability rows are taken on the extracted core. The noise figure is an estimate from .noise, taken on the same netlist. signoff prints these rows as "on the schematic", because the six blocks around the core have no layout, which the specification does not ask of them. No figure here comes from the model, which does not exist yet.
+Figures come from the run of `.ci/run` (which calls `signoff run` on `signoff/core.toml` and `signoff/inabsorb.toml`) on a clean clone of commit f22d16e with an empty HOME, pinned to two cores, at the corners tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). Every bench simulates the core from its extracted netlist and the other blocks on the schematic, so the gain, match and stability rows are taken on the extracted core. The noise figure is an estimate from .noise, taken on the same netlist. signoff prints these rows as "on the schematic", because the six blocks around the core have no layout, which the specification does not ask of them. No figure here comes from the model, which does not exist yet.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Whole circuit, gain of an 8 GHz tone after DONE (dB) | at least 6 | 8.60 | 7.48 | 8.44 | 9.12 |
-| DONE after power-up (ns) | none | 711.4 | 711.8 | 711.8 | 711.3 |
+| Whole circuit, gain of an 8 GHz tone after DONE (dB) | at least 6 | 8.61 | 7.50 | 8.45 | 9.14 |
+| DONE after power-up (ns) | none | 711.5 | 711.8 | 711.9 | 711.3 |
 | Code found by the search | target 3 to 28 | 16 | 21 | 16 | 14 |
 | Transducer gain at 8 GHz (dB) | at least 6 | 8.63 | 7.54 | 8.49 | 9.15 |
 | Gain at 8 GHz at the reset code 10000 (dB) | none | 8.63 | 7.42 | 8.49 | 9.27 |
@@ -37,15 +37,15 @@ Figures come from the run of `.ci/run` (which calls `signoff run` on `signoff/co
 | Least stability factor mu, 0.1 to 50 GHz | at least 1 | 1.0079 | 1.0067 | 1.0067 | 1.0096 |
 | Least VDS - VDSAT of the current sources (mV) | target 50 | 125 | 63.9 | 91.5 | 154.5 |
 
-The gain spread over the four corners is 1.61 dB, against 2.5 dB, and 1.85 dB at the reset code. Over the 10 fixed mismatch seeds at each corner the calibrated gain lies from 8.48 to 8.77 dB at tt (seed 9 from the run after the fix below), 7.50 to 7.57 dB at ss_hot (σ 0.022 dB, 3σ 0.07 dB), 8.35 to 8.53 dB at ss_cold and 9.05 to 9.32 dB at ff_cold (σ 0.088 dB, 3σ 0.26 dB), so the spread over corners and mismatch is 1.83 dB. The heavy degeneration makes the gain follow the pair's gm only weakly, which is why calibration narrows the spread by just 0.24 dB here and why mismatch moves the gain so little. The terms of the spread are in `doc/notes/gain-spread-terms.md`. One mismatch seed at ss_hot leaves 45.7 mV of VDS - VDSAT on the pair at 1.08 V, under the 50 mV that the plan aims at, and the other 43 samples keep 50 mV or more.
+The gain spread over the four corners is 1.61 dB, against 2.5 dB, and 1.85 dB at the reset code. Over the 10 fixed mismatch seeds at each corner the calibrated gain lies from 8.48 to 8.77 dB at tt, 7.50 to 7.57 dB at ss_hot (σ 0.022 dB, 3σ 0.07 dB), 8.35 to 8.53 dB at ss_cold and 9.05 to 9.32 dB at ff_cold (σ 0.088 dB, 3σ 0.26 dB), so the spread over corners and mismatch is 1.83 dB. The heavy degeneration makes the gain follow the pair's gm only weakly, which is why calibration narrows the spread by just 0.24 dB here and why mismatch moves the gain so little. The terms of the spread are in `doc/notes/gain-spread-terms.md`. One mismatch seed at ss_hot leaves 45.7 mV of VDS - VDSAT on the pair at 1.08 V, under the 50 mV that the plan aims at, and the other 43 samples keep 50 mV or more.
 
 The drawn core has 903 fF of extracted wiring capacitance (`core.wiring_fF` of `signoff run signoff/core.toml` in the same CI run) on 4671 um². Each gate net of the pair carries 30.2 fF of wiring, and the two sides agree within 0.01 fF, against the budget of 30 to 40 fF per side equal within 2 fF. The extracted pair's devices carry about 281 fF of gate capacitance per side at the pair's operating point (1.95 to 2.01 fF/um on the RF card's one-finger devices, `doc/notes/device-sweep.md`), 6% over the 266 fF of the schematic's two-finger units and inside the 20% the budget allows. In the core's own configuration, replica_match lies within ±2.67% at 3σ over 10 seeds at every corner, against ±4%.
 
 After DONE the code is held, so the gain moves with the die. Calibrated at any point and then held, the gain stays within the calibrated range of 7.54 to 9.15 dB while the die stays within 40 C and 0.06 V of where it was calibrated. The drift bench in the same CI run gives 7.92 to 9.03 dB at the window's edges and corners over the four corners, and 7.08 to 9.68 dB at the far ends of both ranges. The record that sets the window is in `doc/notes/drift-window.md`. With the resistive branch removed and the gates biased through 10 kohm, the input reflection from 0.5 to 16 GHz is -0.11 dB at tt (the noabs bench), against -19.4 dB with it.
 
-That run ended SIGNOFF FAIL on one item: the calibration transient of one mismatch seed (tt, seed 9) stopped with 'Timestep too small' on the supply ramp, so gain_8g_mismatch and the spread goal over mismatch had no value there. Every calibration transient now puts 10 Gohm from every node to ground (`doc/notes/ramp-timestep.md`). With that change, `signoff sim signoff/inabsorb.toml sparam --corner tt --samples 10` ran the nominal run and all ten seeds without error, and every run but seed 9 gave the same code and gain as before, to the last digit printed. Seed 9 ends at code 14 and 8.48 dB. The supply ramp of each of the 44 sparam calibration decks of the CI run was also run again to 130 ns with the change, all without error. The whole CI was not run again after the change. The rows of the model, the logic bench and the logic's flow are not built, and `signoff/pending` lists each of them with its reason.
+In that run `signoff/core.toml` ended SIGNOFF PASS and `signoff/inabsorb.toml` SIGNOFF OPEN, with every failed item listed in `signoff/pending`: the rows of the model, the logic bench and the logic's flow, which are not built. The planted fault swapped_comparator was caught. Every calibration transient puts 10 Gohm from every node to ground, which let one mismatch seed's supply ramp converge (`doc/notes/ramp-timestep.md`).
 
-One calibrated run takes about twice the CPU time on the extracted core that it took on the schematic, because the extraction gives the RF card 70 one-finger devices a side: the chain run at tt (the 765 ns whole-circuit transient with the logic in Icarus) took about 18 minutes (1082 s, `signoff sim signoff/inabsorb.toml chain --corner tt --samples 0`) of CPU on one thread while other runs shared the machine. The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 70 min 45 s of wall time and 425 CPU minutes on 8 cores, above the 30 minutes the project aims at.
+The calibration transients of the command benches put the pair and cascodes on the kit's plain card, with the trapezoidal rule at reltol=1e-3 and a 5 ns step limit, and the chain run keeps the RF card with the trapezoidal rule at reltol=3e-4 and a 4.5 ns tone (`doc/notes/calibration-transient-cost.md`). Pinned to two cores, the CI run above took 82 min 47 s of wall time and about 155 CPU minutes, of which the spec check of `signoff/inabsorb.toml` took 4356 s and its faults check 522 s. A calibrated sparam run of a mismatch seed took 64 to 140 s, a chain run 8 minutes at tt and 16 at ss_hot, and a drift run 5 to 8 minutes. Before this change a CI run took 425 CPU minutes on 8 cores (36a9091), and the project's CI did not finish one within its two hours. On two cores the run is still above the 30 minutes the project aims at, and it was not timed on more cores.
 
 ## Use
 

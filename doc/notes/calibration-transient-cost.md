@@ -2,13 +2,24 @@
 
 The first CI run on the extracted core did not finish within its two hours. Every command bench calibrates before it measures, so the configuration runs 62 calibration transients (44 sparam, 8 drift, 4 noise, 4 stab, one power and one noabs) and five chain runs (four corners and the planted fault). On the extracted core one calibration transient at tt took 600 s of CPU for 6199 time points, and a chain run 1398 s, both while other runs shared the machine.
 
-Almost all of that time is the kit's RF card. Its model card switches on PSP's non-quasi-static charge with five collocation points (`swnqs = rfmode * 5`), and the extraction gives that card 142 one-finger devices. The same deck with every device on the plain card took 163 s for 6236 points, the same number of steps at a third of the cost each. With `reltol=1e-3` in place of the configuration's 1e-4 it took 65 s and 3275 points. `trtol=20` or `trtol=50` and `itl4=40` left the number of points unchanged, and deleting the 158 dummy devices saved 5%. These runs also shared the machine, so only their ratios carry over.
+Almost all of that time is the kit's RF card. Its model card switches on PSP's non-quasi-static charge with five collocation points (`swnqs = rfmode * 5`), and the extraction gives that card 142 one-finger devices. The same deck with every device on the plain card took the same number of Newton iterations at a third of the cost each. The options then cut the iterations, which is where the time goes (device loading was 73 of 80 s of analysis):
+
+| Card | Method | reltol | Step limit | Time points | Iterations | CPU (s) |
+|---|---|---|---|---|---|---|
+| RF | gear | 1e-4 | 1 ns | 6199 | 19651 | 600 |
+| plain | gear | 1e-4 | 1 ns | 6236 | 19753 | 163 |
+| plain | gear | 1e-3 | 1 ns | 3275 | 10944 | 65 |
+| plain | trap | 1e-3 | 1 ns | 2635 | 9195 | |
+| plain | gear | 1e-3 | 5 ns | 2910 | 10305 | |
+| plain | trap | 1e-3 | 5 ns | 2162 | 8104 | |
+
+These runs shared the machine with others, so the CPU times are a guide only and the later rows have none. `trtol=20` or `trtol=50` and `itl4=40` left the number of points unchanged, and deleting the 158 dummy devices saved 5% on the RF card.
 
 ## What the benches do now
 
-The command benches run their calibration transient on a copy of the extracted netlist in which every `rfmode=1` reads `rfmode=0`, at `reltol=1e-3`. The two cards share one DC model, and the search strobes the comparator 50 ns after each code step, long after VB and the sensor have settled, so the search sees the same decisions on either card. Every device on its own plain card draws the same mismatch in both decks: `@n...[delvto]` printed from an operating point of tt seed 3 agreed to every digit on the replicas, R1, Mb's mirror, a DAC unit, the sensor's mirror and the comparator's input pair. The RF devices themselves draw other values on the plain card, but they are the pair and the cascodes, which sit outside the search's loop. Every AC, noise and held-code run that follows, and so every row, stays on the RF card. The power row is the supply current of the calibration transient after DONE, which is a DC figure.
+The command benches run their calibration transient on a copy of the extracted netlist in which every `rfmode=1` reads `rfmode=0`, with the trapezoidal rule at `reltol=1e-3` and a 5 ns step limit, the last row of the table. The two cards share one DC model, and the search strobes the comparator 50 ns after each code step, long after VB and the sensor have settled, so the search sees the same decisions on either card. Every device on its own plain card draws the same mismatch in both decks: `@n...[delvto]` printed from an operating point of tt seed 3 agreed to every digit on the replicas, R1, Mb's mirror, a DAC unit, the sensor's mirror and the comparator's input pair. The RF devices themselves draw other values on the plain card, but they are the pair and the cascodes, which sit outside the search's loop. Every AC, noise and held-code run that follows, and so every row, stays on the RF card. The power row is the supply current of the calibration transient after DONE, which is a DC figure.
 
-The chain run is the whole circuit on the RF card throughout, because it carries the tone. ngspice keeps a deck's `reltol` from the start of the transient, and the option given at a `stop` and `resume` changed nothing, so one setting has to serve the search and the tone. Under the configuration's gear method the tone lost amplitude at large steps, which is the method's damping of the 8 GHz tank. The trapezoidal rule does not damp it. At tt the chain bench printed these gains, the gear runs with the earlier 15 ns tone and window and the trap runs with the 6 ns tone below:
+The chain run is the whole circuit on the RF card throughout, because it carries the tone. ngspice keeps a deck's `reltol` from the start of the transient, and the option given at a `stop` and `resume` changed nothing, so one setting has to serve the search and the tone. Under the configuration's gear method the tone lost amplitude at large steps, which is the method's damping of the 8 GHz tank. The trapezoidal rule does not damp it. At tt the chain bench printed these gains, the gear runs with the earlier 15 ns tone and window, the trap runs with a 6 ns tone and the window from 3 to 6 ns:
 
 | Method | reltol | Time points | Points a period in the window | Gain (dB) |
 |---|---|---|---|---|
@@ -18,10 +29,12 @@ The chain run is the whole circuit on the RF card throughout, because it carries
 | trap | 3e-4 | 4365 | 32 | 8.611 |
 | trap | 1e-4 | 6029 | 48 | 8.615 |
 
-The chain now runs `method=trap` at `reltol=3e-4`, which found the same code at the same DONE time and leaves the tone fit 32 points a period, above the 20 it asks for. The sparam bench gives 8.633 dB at the same code. The tone's envelope settles within 1 ns, so the tone now lasts 6 ns and its amplitude is taken from 3 to 6 ns after it starts, in place of 12 to 15 ns.
+The chain now runs `method=trap` at `reltol=3e-4` with a 5 ns step limit, which found the same code at the same DONE time and leaves the tone fit 32 points a period, above the 20 it asks for. The sparam bench gives 8.633 dB at the same code. The tone's envelope settles within 1 ns, so the tone now lasts 4.5 ns and its amplitude is taken from 1.5 to 4.5 ns after it starts, in place of 12 to 15 ns.
+
+With a 1 ns step limit the trapezoidal chain at ss_cold stopped on the supply ramp, with `Timestep too small` at 85.6 ns, in the CI run of commit 3451274. With the 5 ns limit the same deck ran through. So did the first 150 ns of every corner's chain deck at `reltol` 2.5e-4 and 3.5e-4, and of every corner's calibration deck at 0.8e-3 and 1.2e-3, so the limit does not pass by a narrow margin. With the 1 ns limit, `xmu=0.45` also ran through.
 
 A mismatch sample of the sparam bench also skips the reset-code twin, whose rows are taken at the nominal draw alone.
 
 ## Check
 
-`make record-calibration-card` runs the sparam bench with 10 seeds at every corner and then runs each of its 44 calibration decks again as it ran before, on the RF card at the configuration's `reltol=1e-4`, printing both codes.
+`make record-calibration-card` runs the sparam bench with 10 seeds at every corner and then runs each of its 44 calibration decks again as it ran before, on the RF card with the configuration's gear method and `reltol=1e-4` and a 1 ns step limit, printing both codes. Its first form was run on commit 3451274, whose decks used the gear method at `reltol=1e-3` on the plain card, and all 44 codes agreed with the RF card's, with DONE within 0.1 ns. The same 44 decks were then run with the trapezoidal rule and the 5 ns limit, and gave the same 44 codes, as did the 44 sparam runs of the CI run of commit f22d16e, which use these settings. At every corner the least and greatest gain over the seeds, and σ at ss_hot and ff_cold, equal what the README gave from the CI run of 36a9091, to the digits given there.
