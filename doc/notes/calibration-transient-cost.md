@@ -2,7 +2,7 @@
 
 The first CI run on the extracted core did not finish within its two hours. Every command bench calibrates before it measures, so the configuration runs 62 calibration transients (44 sparam, 8 drift, 4 noise, 4 stab, one power and one noabs) and five chain runs (four corners and the planted fault). On the extracted core one calibration transient at tt took 600 s of CPU for 6199 time points, and a chain run 1398 s, both while other runs shared the machine.
 
-Almost all of that time is the kit's RF card. Its model card switches on PSP's non-quasi-static charge with five collocation points (`swnqs = rfmode * 5`), and the extraction gives that card 142 one-finger devices. The same deck with every device on the plain card took the same number of Newton iterations at a third of the cost each. The options then cut the iterations, which is where the time goes (device loading was 73 of 80 s of analysis):
+Almost all of that time is the kit's RF card. Its model card switches on PSP's non-quasi-static charge with five collocation points (`swnqs = rfmode * 5`), and the extraction gives that card 142 one-finger devices. The same deck with every device on the plain card took the same number of Newton iterations at 27% of the cost each. The options then cut the iterations, which is where the time goes (device loading was 73 of 80 s of analysis):
 
 | Card | Method | reltol | Step limit | Time points | Iterations | CPU (s) |
 |---|---|---|---|---|---|---|
@@ -37,4 +37,4 @@ A mismatch sample of the sparam bench also skips the reset-code twin, whose rows
 
 ## Check
 
-`make record-calibration-card` runs the sparam bench with 10 seeds at every corner and then runs each of its 44 calibration decks again as it ran before, on the RF card with the configuration's gear method and `reltol=1e-4` and a 1 ns step limit, printing both codes. Its first form was run on commit 3451274, whose decks used the gear method at `reltol=1e-3` on the plain card, and all 44 codes agreed with the RF card's, with DONE within 0.1 ns. The same 44 decks were then run with the trapezoidal rule and the 5 ns limit, and gave the same 44 codes, as did the 44 sparam runs of the CI run of commit f22d16e, which use these settings. At every corner the least and greatest gain over the seeds, and σ at ss_hot and ff_cold, equal what the README gave from the CI run of 36a9091, to the digits given there.
+`make record-calibration-card` runs the sparam bench with 10 seeds at every corner and then runs each of its 44 calibration decks again as it ran before, on the RF card with the configuration's gear method and `reltol=1e-4` and a 1 ns step limit, printing both codes. The target itself was not run through make. Its script, in a first form, was run on `signoff sim` runs of the sparam bench at commit 3451274, whose decks used the gear method at `reltol=1e-3` on the plain card, and all 44 codes agreed with the RF card's, with DONE within 0.1 ns. The script in its present form was run on the tt deck of the CI run of f22d16e, with the same code on both cards. The same 44 decks were then run with the trapezoidal rule and the 5 ns limit, and gave the same 44 codes, as did the 44 sparam runs of the CI run of commit f22d16e, which use these settings. At every corner the least and greatest gain over the seeds, and σ at ss_hot and ff_cold, equal what the README gave from the CI run of 36a9091, to the digits given there.
