@@ -37,4 +37,10 @@ A mismatch sample of the sparam bench also skips the reset-code twin, whose rows
 
 ## Check
 
-`make record-calibration-card` runs the sparam bench with 10 seeds at every corner and then runs each of its 44 calibration decks again as it ran before, on the RF card with the configuration's gear method and `reltol=1e-4` and a 1 ns step limit, printing both codes. The target itself was not run through make. Its script, in a first form, was run on `signoff sim` runs of the sparam bench at commit 3451274, whose decks used the gear method at `reltol=1e-3` on the plain card, and all 44 codes agreed with the RF card's, with DONE within 0.1 ns. The script in its present form was run on the tt deck of the CI run of f22d16e, with the same code on both cards. The same 44 decks were then run with the trapezoidal rule and the 5 ns limit, and gave the same 44 codes, as did the 44 sparam runs of the CI run of commit f22d16e, which use these settings. At every corner the least and greatest gain over the seeds, and σ at ss_hot and ff_cold, equal what the README gave from the CI run of 36a9091, to the digits given there.
+`make record-calibration-card` runs the sparam bench with 10 seeds at every corner and then runs each of its 44 calibration decks again as it ran before, on the RF card with the configuration's gear method and `reltol=1e-4` and a 1 ns step limit, printing both codes. The target itself was not run through make, and its parts were run as follows:
+
+- The script, in a first form, was run on `signoff sim` runs of the sparam bench at commit 3451274, whose decks used the gear method at `reltol=1e-3` on the plain card. All 44 codes agreed with the RF card's, with DONE within 0.1 ns.
+- Those 44 decks were then run with the trapezoidal rule and the 5 ns limit, and gave the same 44 codes. So did the 44 sparam runs of the CI run of commit f22d16e, which use these settings.
+- The script in its present form was run on the tt deck of the CI run of f22d16e, with the same code on both cards.
+
+At every corner the least and greatest gain over the seeds, and σ at ss_hot and ff_cold, equal what the README gave from the CI run of 36a9091, to the digits given there.
