@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout layout-png chain test unit signoff sweep record-driver-load record-mismatch record-drift record-calibration-card clean
+.PHONY: all rtl layout layout-png chain logic flow test unit signoff sweep record-driver-load record-mismatch record-drift record-calibration-card clean
 
 all: rtl
 
@@ -31,6 +31,13 @@ layout-png: layout
 # whole circuit at tt: DONE, CODE and the gain of an 8 GHz tone
 chain: rtl
 	$(SIGNOFF) sim signoff/inabsorb.toml chain --corner tt
+
+# the calibration logic's testbench and reset test in Icarus, and its OpenROAD flow to GDS
+logic:
+	$(SIGNOFF) sim signoff/inabsorb.toml logic --corner tt
+
+flow:
+	$(SIGNOFF) sim signoff/inabsorb.toml flow --corner tt
 
 unit: rtl
 	tclsh tests/all.tcl
