@@ -12,8 +12,19 @@ if {![info exists env(FLOW_HOME)] || ![file exists [file join $env(FLOW_HOME) Ma
     puts stderr "flow: FLOW_HOME does not hold the OpenROAD flow"
     exit 1
 }
-if {[string first [file normalize $env(FLOW_HOME)] $work] == 0} {
-    puts stderr "flow: the work folder $work lies inside FLOW_HOME"
+
+# The folder is emptied first, so it must be one of the project's build folders
+# or the bench's own run folder.
+proc inside {path folder} {
+    set folder [file normalize $folder]
+    return [expr {[string first $folder/ $path/] == 0 && $path ne $folder}]
+}
+set allowed [inside $work [file join $project_dir build]]
+if {[info exists env(SIGNOFF_DIR)] && [inside $work $env(SIGNOFF_DIR)]} {
+    set allowed 1
+}
+if {!$allowed || [inside $work $env(FLOW_HOME)]} {
+    puts stderr "flow: the work folder $work lies outside build/ and the bench's run folder"
     exit 1
 }
 

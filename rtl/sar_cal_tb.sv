@@ -14,7 +14,7 @@ module sar_cal_tb;
     localparam logic [4:0] RESET_CODE = 5'b10000;
 
     // checks per part, so that a part that stops early shows in the count
-    localparam int SEARCH_CHECKS = 2 * 32 * (7 + HOLD_CYCLES);
+    localparam int SEARCH_CHECKS = 2 * 32 * (8 + HOLD_CYCLES);
     localparam int ABORT_CHECKS = 4 * STEPS * 2 * 4;
     localparam int STOP_CHECKS = 2 * STEPS * 2 * 4;
     localparam int EXPECTED_CHECKS = SEARCH_CHECKS + ABORT_CHECKS + STOP_CHECKS;
@@ -49,15 +49,16 @@ module sar_cal_tb;
     always @(posedge CLK)
         edges++;
 
-    // Sensor and StrongARM. The comparator fires when CLK falls with CMP_EN high.
-    // The decision is unknown from a change of code until the comparator has fired
-    // on it, so a decision read at the wrong cycle turns the code unknown.
+    // Sensor and StrongARM. The comparator fires when CLK falls with CMP_EN high,
+    // and only with the sensor on. The decision is unknown from a change of code
+    // until the comparator has fired on it, so a decision read at the wrong cycle,
+    // or with the sensor off, turns the code unknown.
     always @(CODE or posedge CMP_EN)
         if (!dec_noise)
             DEC = 1'bx;
 
     always @(negedge CLK)
-        if (!dec_noise && CMP_EN === 1'b1)
+        if (!dec_noise && CMP_EN === 1'b1 && SENSE_EN === 1'b1)
             DEC <= #2 (CODE > threshold);
 
     // a decision line that toggles after DONE, which the logic must ignore
@@ -144,6 +145,7 @@ module sar_cal_tb;
         real done_time;
         logic [4:0] last;
         bit in_order;
+        bit enables_right;
 
         threshold = target;
         expected_codes(target);
@@ -153,9 +155,14 @@ module sar_cal_tb;
         seen_count = 1;
         seen[0] = CODE;
         last = CODE;
+        enables_right = 1'b1;
         for (int step = 0; step < DONE_EDGE + 4 && DONE !== 1'b1; step++) begin
             @(posedge CLK);
             #1;
+            // the sensor is on from the synchroniser's second edge until DONE, and
+            // the comparator in the second cycle of every bit
+            enables_right &= SENSE_EN === (step >= 1 && step < DONE_EDGE - 1);
+            enables_right &= CMP_EN === (step >= 2 && step % 2 == 0 && step < DONE_EDGE - 1);
             if (CODE !== last && seen_count < 6) begin
                 seen[seen_count] = CODE;
                 seen_count++;
@@ -169,6 +176,7 @@ module sar_cal_tb;
         for (int index = 0; index < code_count && in_order; index++)
             in_order = seen[index] == codes[index];
         check(in_order, "codes on the way differ from the search's");
+        check(enables_right, "SENSE_EN or CMP_EN wrong on the way");
         check(DONE === 1'b1, $sformatf("DONE low after %0d edges", taken));
         check(CODE === target[4:0], $sformatf("ends at %b", CODE));
         check(taken == DONE_EDGE, $sformatf("DONE after %0d edges", taken));

@@ -6,16 +6,16 @@ source [file join $project_root benches logic.tcl]
 # Summary lines
 
 test logic-bench-1.1 {counts of a testbench's summary} -body {
-    set log "FAIL at 2276.0 ns, threshold 0: ends at 11111\nchecks = 1632\nfailures = 3\n"
+    set log "FAIL at 2276.0 ns, threshold 0: ends at 11111\nchecks = 1696\nfailures = 3\n"
     list [logic_bench::summary $log checks] [logic_bench::summary $log failures]
-} -result {1632 3}
+} -result {1696 3}
 
 test logic-bench-1.2 {a count with leading zeros reads in decimal} -body {
     logic_bench::summary "unknowns = 010\n" unknowns
 } -result 10
 
 test logic-bench-1.3 {a missing summary line fails} -body {
-    logic_bench::summary "checks = 1632\n" failures
+    logic_bench::summary "checks = 1696\n" failures
 } -returnCodes error -result {logic bench: 0 lines of failures, not one}
 
 test logic-bench-1.4 {a summary line given twice fails} -body {
@@ -31,10 +31,10 @@ test logic-bench-1.5 {garbled counts fail} -body {
 } -result {1 1 1 1 1}
 
 test logic-bench-1.6 {a count below or above the plan fails} -body {
-    list [catch {logic_bench::expect_count "checks = 1631\n" checks 1632} problem] $problem \
-        [catch {logic_bench::expect_count "checks = 1633\n" checks 1632}] \
-        [logic_bench::expect_count "checks = 1632\n" checks 1632]
-} -result {1 {logic bench: checks = 1631 where 1632 are planned} 1 1632}
+    list [catch {logic_bench::expect_count "checks = 1695\n" checks 1696} problem] $problem \
+        [catch {logic_bench::expect_count "checks = 1697\n" checks 1696}] \
+        [logic_bench::expect_count "checks = 1696\n" checks 1696]
+} -result {1 {logic bench: checks = 1695 where 1696 are planned} 1 1696}
 
 # Runs
 
@@ -44,7 +44,7 @@ test logic-bench-2.1 {the project's logic passes every check of both testbenches
     set reset [logic_bench::simulate $folder reset sar_cal_reset_tb {rtl/sar_cal.sv rtl/sar_cal_reset_tb.sv}]
     list [logic_bench::summary $bench checks] [logic_bench::summary $bench failures] \
         [logic_bench::summary $reset samples] [logic_bench::summary $reset unknowns]
-} -result {1632 0 4500 0}
+} -result {1696 0 4500 0}
 
 test logic-bench-2.2 {a compile error fails the run} -body {
     set folder [new_folder]

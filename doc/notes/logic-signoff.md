@@ -4,26 +4,27 @@ The calibration logic (`rtl/sar_cal.sv`) is signed off by two command benches of
 
 ## Testbench
 
-`rtl/sar_cal_tb.sv` puts the logic next to a model of the gm sensor and the StrongARM. The comparator fires when CLK falls with CMP_EN high and gives a decision of 1 when the code under trial is above a threshold, so a correct search ends at the threshold itself. From a change of code until the comparator has fired on it, the decision is x, so a decision read in the wrong cycle turns the code unknown and fails the checks.
+`rtl/sar_cal_tb.sv` puts the logic next to a model of the gm sensor and the StrongARM. The comparator fires when CLK falls with CMP_EN and SENSE_EN high and gives a decision of 1 when the code under trial is above a threshold, so a correct search ends at the threshold itself. From a change of code until the comparator has fired on it, the decision is x, so a decision read in the wrong cycle, or with the sensor off, turns the code unknown and fails the checks.
 
 | Part | What it does | Checks |
 |---|---|---|
-| Search | every threshold from 0 to 31, with EN rising 10 ns before a clock edge and 1 ns after one | the codes on the way, CODE equal to the threshold, DONE at the 12th rising edge and 11 to 12 periods after EN, sensor and comparator enables low after DONE, and DONE and CODE unchanged for 8 cycles while DEC toggles every 7 ns |
+| Search | every threshold from 0 to 31, with EN rising 10 ns before a clock edge and 1 ns after one | the codes on the way, SENSE_EN high from the synchroniser's second edge until DONE, CMP_EN high in the second cycle of every bit, CODE equal to the threshold, DONE at the 12th rising edge and 11 to 12 periods after EN, sensor and comparator enables low after DONE, and DONE and CODE unchanged for 8 cycles while DEC toggles every 7 ns |
 | EN low | EN falls after 0 to 13 rising edges, 5 ns into the cycle (CLK high) and 30 ns into it (CLK low), at thresholds 0, 31, 10 and 21 | every output at reset 1 ns after EN falls with no clock edge in between, still at reset three cycles later, and a new search from there ends at the threshold |
 | CLK stopped | CLK stops high and low for 20 periods after 0 to 13 rising edges, at thresholds 5 and 26 (at step 0 it stops before EN rises) | no output moves while CLK is stopped, and the search then ends at the threshold 12 rising edges after EN |
 
-The testbench counts its checks and prints `checks = N` and `failures = N`. It plans 1632 checks, and a run with a different count adds a failure and prints an error. The bench also holds the count to 1632, so a testbench that stops early cannot pass. A watchdog stops a run that hangs with `$fatal`, which makes vvp exit with 1.
+The testbench counts its checks and prints `checks = N` and `failures = N`. It plans 1696 checks, and a run with a different count adds a failure and prints an error. The bench also holds the count to 1696, so a testbench that stops early cannot pass. A watchdog stops a run that hangs with `$fatal`, which makes vvp exit with 1.
 
 The reset test (`rtl/sar_cal_reset_tb.sv`) starts three copies of the logic with every register unknown, as Icarus leaves them at time zero. In the first, EN and CLK are both unknown and CLK starts only once EN has fallen. In the second, EN is held high through power-up with CLK running, which is the case of the design review's finding on reset at power-up, and EN falls while CLK is low. In the third, EN is unknown with CLK running and falls while CLK is high. Every output bit of each copy is sampled each nanosecond for 1.5 µs after EN falls, through ten cycles of reset and a whole search against a threshold of 12. The test prints `samples = 4500`, which the bench holds to that number, and `unknowns = N`, the count of output bits that were x or z.
 
-Before the benches were committed, the testbench was run by hand (iverilog and vvp in a scratch folder) on four edits of the logic. Each edit failed checks:
+The testbench was also run by hand (iverilog and vvp in a scratch folder) on five edits of the logic. Each edit failed checks:
 
 | Edit | failures |
 |---|---|
 | DEC ignored, so the bit under trial is never cleared (the planted fault) | 760 |
 | synchronous reset of the search registers | 88 |
 | search not stopped by DONE | 576 |
-| DONE one decision early | 692 |
+| DONE one decision early | 756 |
+| SENSE_EN on from EN rather than from the synchroniser | 68 |
 
 The planted fault `search_never_clears` is that first edit, as a patch on `rtl/sar_cal.sv`. It needs no build step, because the logic bench compiles the patched RTL itself. Applied to a copy of the project, `signoff sim signoff/inabsorb.toml logic --corner tt` in that copy printed `failures=760` and missed logic_bench, and logic_reset was met.
 
@@ -51,14 +52,14 @@ The bench counts as violations the detailed router's DRC report (whose entries m
 | Figure | Value | Command |
 |---|---|---|
 | logic.failures | 0 | `signoff sim signoff/inabsorb.toml logic --corner tt` |
-| logic.checks | 1632 | same run |
+| logic.checks | 1696 | same run |
 | logic.unknowns | 0 | same run |
 | logic.samples | 4500 | same run |
 | flow.violations | 0 (route 0, antenna 0, electrical 0) | `signoff sim signoff/inabsorb.toml flow --corner tt` |
 | flow.slack_slow_ns | 0.3966 (setup 9.0144, hold 0.3966) | same run |
 | flow.slack_fast_ns | 0.1356 (setup 9.589, hold 0.1356) | same run |
 
-The logic bench took 2.1 s. The flow bench took 2 min 2 s of wall time and 101 s of user and 31 s of system CPU time with NUM_CORES=2, on a machine that other runs were sharing. The worst setup slack at both corners is on the 10 ns bound of EN to a reset pin, and the worst clocked setup path (DEC to CODE) has 18.7 ns at the slow corner. The worst hold path is from trial[4] to CODE[4] at the fast corner.
+The logic bench took 2.1 s. In two runs the flow bench took 1 min 44 s and 2 min 2 s of wall time, and 118 s and 132 s of CPU time (user and system), with NUM_CORES=2 on a machine that other runs were sharing. Both gave the same figures. The worst setup slack at both corners is on the 10 ns bound of EN to a reset pin, and the worst clocked setup path (DEC to CODE) has 18.7 ns at the slow corner. The worst hold path is from trial[4] to CODE[4] at the fast corner.
 
 ## Failures met on the way
 
