@@ -5,18 +5,43 @@ inabsorb chain: start-up, calibration, then an 8 GHz tone at -30 dBm
 
 * 28.3 mV peak emf behind 100 ohm is -30 dBm available
 .param vtone=28.28m
+.csparam emf={vtone}
 .include $ROOT/benches/calibration.inc
 
 .control
-save v(outp) v(outn) v(done) v(code0) v(code1) v(code2) v(code3) v(code4)
+save v(outp) v(outn) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(en) v(clk) v(xdut.xanalog.vb)
 * 10 Gohm from every node to ground, as in the command benches' calibration
 * The trapezoidal rule holds the 8 GHz tank's amplitude where the configuration's
 * gear method damps it at these steps (design note "Calibration transient on the
 * plain card").
 option rshunt=1e10 method=trap reltol=3e-4
 tran 5n 754.5n
+
+* tone amplitude from 1.5 to 4.5 ns after the tone starts at 750 ns, 24 periods
+* The output is projected on cos and sin of 8 GHz, each scaled by its own
+* integral on the same time points. fourier would interpolate the record onto
+* its own grid, which loses 0.3% linearly at 32 points a period and gave wild
+* values at higher degrees (design note "Figures from ngspice's own analyses").
+let vout = v(outp) - v(outn)
+let tone_cos = cos(2 * pi * 8e9 * time)
+let tone_sin = sin(2 * pi * 8e9 * time)
+let vout_cos = vout * tone_cos
+let vout_sin = vout * tone_sin
+let cos_cos = tone_cos * tone_cos
+let sin_sin = tone_sin * tone_sin
+meas tran vout_cos_area integ vout_cos from=751.5n to=754.5n
+meas tran vout_sin_area integ vout_sin from=751.5n to=754.5n
+meas tran cos_cos_area integ cos_cos from=751.5n to=754.5n
+meas tran sin_sin_area integ sin_sin from=751.5n to=754.5n
+* signoff judges every value printed under a row's name, so these carry other
+* names, and the post prints the gain only once the calibration has held
+let tone_mv = 1e3 * sqrt((vout_cos_area / cos_cos_area)^2 + (vout_sin_area / sin_sin_area)^2)
+let tone_gain_db = 20 * log10(2e-3 * tone_mv / emf)
+print tone_mv
+print tone_gain_db
+
 set wr_singlescale
 set wr_vecnames
-wrdata chain.dat v(outp) v(outn) v(done) v(code0) v(code1) v(code2) v(code3) v(code4)
+wrdata chain.dat v(outp) v(outn) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(en) v(clk) v(xdut.xanalog.vb)
 .endc
 .end

@@ -3,11 +3,10 @@ source [file join [file dirname [info script]] common.tcl]
 
 set folder $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
-set columns {time v(outp) v(outn) v(done) v(code0) v(code1) v(code2) v(code3) v(code4)}
+set columns {time v(done) v(code0) v(code1) v(code2) v(code3) v(code4)}
 set record [table::read [file join $folder chain.dat] $columns]
 
 # state just before the tone starts
-set times [dict get $record time]
 set ttone [bench::deck_param [file join $bench::root benches calibration.inc] ttone]
 set state [bench::logic_state $record [expr {$ttone - 5e-9}] $vdd]
 puts "done = [dict get $state done]"
@@ -21,12 +20,9 @@ if {![bench::calibrated $state]} {
     exit 0
 }
 
-# tone window, 24 whole periods from 1.5 ns after the tone starts
-set vout {}
-foreach p [dict get $record v(outp)] n [dict get $record v(outn)] {
-    lappend vout [expr {$p - $n}]
-}
-set amplitude [tone::amplitude $times $vout 8e9 [expr {$ttone + 1.5e-9}] [expr {$ttone + 4.5e-9}]]
-set emf [bench::deck_param [file join $folder run.sp] vtone]
-puts "vout_mv = [format %.3f [expr {$amplitude * 1e3}]]"
-puts "gain_db = [format %.3f [expr {20.0 * log10(2.0 * $amplitude / $emf)}]]"
+# tone amplitude and gain that the deck measured, 24 periods from 1.5 ns after the tone starts
+tone::check_sampling [dict get $record time] 8e9 [expr {$ttone + 1.5e-9}] [expr {$ttone + 4.5e-9}]
+set names {vout_cos_area vout_sin_area cos_cos_area sin_sin_area tone_mv tone_gain_db}
+set figures [meas::read [bench::file_text [file join $folder run.log]] $names]
+puts "vout_mv = [format %.3f [dict get $figures tone_mv]]"
+puts "gain_db = [format %.3f [dict get $figures tone_gain_db]]"

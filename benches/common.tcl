@@ -242,8 +242,8 @@ proc bench::plain_card_netlist {} {
 # where one mismatch draw stopped with 'Timestep too small' on the CLK input.
 # reltol=1e-3, the trapezoidal rule and a 5 ns step limit take far fewer steps,
 # and found the same code on every sample tried (design note "Calibration
-# transient on the plain card").
-proc bench::calibrate {{stop 740n} {saves {}} {name calibration}} {
+# transient on the plain card"). Control lines given run after the transient.
+proc bench::calibrate {{stop 740n} {saves {}} {name calibration} {control {}}} {
     set vectors [concat {v(done) v(code0) v(code1) v(code2) v(code3) v(code4)} $saves]
     set body [bench::circuit_text circuits/inabsorb.sp]
     append body "\n" [bench::circuit_text circuits/cal_logic.sp]
@@ -253,16 +253,18 @@ proc bench::calibrate {{stop 740n} {saves {}} {name calibration}} {
 save $vectors
 option rshunt=1e10 reltol=1e-3 method=trap
 tran 5n $stop
+$control
 set wr_singlescale
 set wr_vecnames
 wrdata $name.dat $vectors
 .endc"
     set deck [bench::write_deck $name "inabsorb calibration transient" $body \
         {circuits/inabsorb_analog.sp} [bench::plain_card_netlist]]
-    bench::run $deck
+    set log [bench::run $deck]
     set record [table::read [file join [bench::env SIGNOFF_DIR] $name.dat] [concat time $vectors]]
     set state [bench::logic_state $record [expr {[bench::number $stop] - 1e-9}] [bench::supply]]
     dict set state record $record
+    dict set state log $log
     return $state
 }
 
@@ -305,40 +307,53 @@ proc bench::held_circuit {code done} {
     return $text
 }
 
-# Two AC runs of the differential two-port, 100 ohm floating ports on both sides
-# Run A drives the input with port 2 terminated, run B drives the output.
-proc bench::two_port {name code done sweep {op_lines {}}} {
+# Ports of the differential two-port for the sp analysis, 100 ohm and floating
+# on both sides. A port source puts its z0 in series with itself in every
+# analysis, so the input port takes no DC from VB.
+proc bench::port_lines {{input {inp inn}} {output {outp outn}}} {
+    foreach nodes [list $input $output] {
+        if {[llength $nodes] != 2} { error "bench: a port needs two nodes, not '$nodes'" }
+    }
+    return "Vport1 [join $input] dc 0 portnum 1 z0 100\nVport2 [join $output] dc 0 portnum 2 z0 100"
+}
+
+# wrdata lines for a table of vectors with a header line naming its columns
+proc bench::table_lines {file vectors} {
+    return "set wr_singlescale\nset wr_vecnames\nwrdata $file [join $vectors]"
+}
+
+# The held circuit between the two ports through op and the sp analysis, with
+# op_lines after the operating point and control after sp; returns the log
+proc bench::sp_run {name code done sweep {op_lines {}} {control {}}} {
     set body [bench::held_circuit $code $done]
     append body "
-* port 1, floating 100 ohm
-Vport1 port1p port1n dc 0 ac 1
-Rport1p port1p inp 50
-Rport1n port1n inn 50
-* port 2, floating 100 ohm
-Vport2 port2p port2n dc 0 ac 0
-Rport2p port2p outp 50
-Rport2n port2n outn 50
+* ports, floating 100 ohm
+[bench::port_lines]
 .control
 op
 $op_lines
-ac $sweep
-set wr_singlescale
-set wr_vecnames
-wrdata ${name}_a.dat v(inp,inn) v(outp,outn)
-alter @vport1\[acmag\] = 0
-alter @vport2\[acmag\] = 1
-ac $sweep
-wrdata ${name}_b.dat v(inp,inn) v(outp,outn)
+sp $sweep
+$control
 .endc"
-    set deck [bench::write_deck $name "inabsorb two-port at code $code" $body]
-    set log [bench::run $deck]
-    set folder [bench::env SIGNOFF_DIR]
-    set columns {frequency v(inp,inn) v(outp,outn)}
-    set a [table::read [file join $folder ${name}_a.dat] $columns]
-    set b [table::read [file join $folder ${name}_b.dat] $columns]
-    set s [sparam::from_runs [dict get $a v(inp,inn)] [dict get $a v(outp,outn)] \
-        [dict get $b v(inp,inn)] [dict get $b v(outp,outn)]]
-    dict set s frequency [dict get $a frequency]
+    return [bench::run [bench::write_deck $name "inabsorb two-port at code $code" $body]]
+}
+
+# The four S-parameters of an sp run in a table, read back as complex lists
+proc bench::sp_table {file} {
+    return [bench::table_lines $file {s_1_1 s_2_1 s_1_2 s_2_2}]
+}
+
+proc bench::sp_read {path} {
+    set record [table::read $path {frequency s_1_1 s_2_1 s_1_2 s_2_2}]
+    return [dict create frequency [dict get $record frequency] \
+        s11 [dict get $record s_1_1] s21 [dict get $record s_2_1] \
+        s12 [dict get $record s_1_2] s22 [dict get $record s_2_2]]
+}
+
+# S-parameters of the held circuit from one sp run
+proc bench::two_port {name code done sweep {op_lines {}}} {
+    set log [bench::sp_run $name $code $done $sweep $op_lines [bench::sp_table $name.dat]]
+    set s [bench::sp_read [file join [bench::env SIGNOFF_DIR] $name.dat]]
     dict set s log $log
     return $s
 }

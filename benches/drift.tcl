@@ -26,16 +26,18 @@ proc calibrate_at {name temp vdd figure} {
 }
 
 # Held code at one point, with its temperature and supply read back
-# The AC run takes 8 GHz and one point either side, because ngspice 45 gives
-# a single point for "lin 2" and the reader needs two rows.
+# The sp run takes 8 GHz and one point either side, because ngspice 45 gives
+# a single point for "lin 2" (design note "A two-point AC sweep gives one point").
 proc held_gain {name code found temp vdd} {
     bench::set_point $temp $vdd
-    set s [bench::two_port $name $code 1 "lin 3 7.9e9 8.1e9" "print v(temperature_probe) v(vdd)"]
-    set used [bench::printed_point [dict get $s log]]
-    set gain [band::at [dict get $s frequency] [bench::db_list [dict get $s s21]] 8e9]
+    set log [bench::sp_run $name $code 1 "lin 3 7.9e9 8.1e9" "print v(temperature_probe) v(vdd)" \
+        "meas sp gain_db find vdb(s_2_1) at=8e9"]
+    set used [bench::printed_point $log]
+    set gain [dict get [meas::read $log gain_db] gain_db]
     puts [format "%s: code %d found at %s, held at %g C %g V, ngspice ran at %.3f C %.4f V, gain %.3f dB" \
-        $name $code $found $temp $vdd [dict get $used temp] [dict get $used vdd] $gain]
+        $name $code [format "%g C %g V" {*}$found] $temp $vdd [dict get $used temp] [dict get $used vdd] $gain]
     bench::check_point [dict create temp $temp vdd $vdd] $used
+    lappend ::gain_rows [list $name $code {*}$found $temp $vdd [format %.3f $gain]]
     return $gain
 }
 
@@ -46,6 +48,7 @@ set calibrations [list \
     own $own_temp $own_vdd code \
     opposite [drift::far_end $own_temp {*}$temp_range] [drift::far_end $own_vdd {*}$vdd_range] code_opposite]
 
+set gain_rows {}
 set held {}
 foreach {label temp vdd figure} $calibrations {
     set code [calibrate_at calibration_$label $temp $vdd $figure]
@@ -57,7 +60,7 @@ foreach {label temp vdd figure} $calibrations {
 if {[info exists env(SIGNOFF_DRIFT_SWEEP)]} {
     set run 0
     foreach {label code temp vdd} $held {
-        set found [format "%g C %g V" $temp $vdd]
+        set found [list $temp $vdd]
         foreach point [drift::grid $temp 10 {*}$temp_range] {
             held_gain sweep_[incr run] $code $found $point $vdd
         }
@@ -70,7 +73,7 @@ if {[info exists env(SIGNOFF_DRIFT_SWEEP)]} {
 set edge_gains {}
 set far_gains {}
 foreach {label code temp vdd} $held {
-    set found [format "%g C %g V" $temp $vdd]
+    set found [list $temp $vdd]
 
     # the calibration point itself, which must give the calibrated gain
     set gain [held_gain held_${label}_calibrated $code $found $temp $vdd]
@@ -98,6 +101,12 @@ foreach {label code temp vdd} $held {
         lappend edge_gains [held_gain held_${label}_edge_[incr index] $code $found $point_temp $point_vdd]
     }
 }
+
+# every held-code gain of the run, for the datasheet
+set channel [open [file join [bench::env SIGNOFF_DIR] drift_gains.dat] w]
+puts $channel "run code cal_temp_c cal_vdd_v temp_c vdd_v gain_db"
+foreach row $gain_rows { puts $channel [join $row " "] }
+close $channel
 
 puts "window_temp_c = $window_temp"
 puts "window_vdd_v = $window_vdd"

@@ -11,7 +11,11 @@ bench::require_calibration $state noise
 # source is put at 290 K with dtemp against the corner temperature instead
 set dtemp [expr {16.85 - [bench::env SIGNOFF_TEMP]}]
 
+# 0.5 to 16 GHz in 0.25 GHz steps, with 8 GHz on the grid
+set sweep "lin 63 0.5e9 16e9"
+
 foreach {suffix held done} [list "" [dict get $state code] 1 "_uncal" 16 0] {
+    set names [list nf${suffix}_db source_share${suffix}_pct]
     set body [bench::held_circuit $held $done]
     append body "
 * floating 100 ohm source at 290 K, noiseless 100 ohm load
@@ -21,18 +25,14 @@ Rport1n port1n inn 50 dtemp=$dtemp
 Rload outp outn 100 noisy=0
 .control
 op
-noise v(outp,outn) Vport1 lin 3 7.9e9 8.1e9
+noise v(outp,outn) Vport1 $sweep
 setplot noise1
-set wr_singlescale
-set wr_vecnames
-wrdata noise$suffix.dat inoise_spectrum onoise_spectrum
+[noise::nf_lines 100.0]
+[bench::table_lines noise${suffix}_nf.dat {nf_db source_share_pct}]
+[noise::at_lines noise1 $sweep [list [list [lindex $names 0] nf_db] [list [lindex $names 1] source_share_pct]] 8e9]
 .endc"
-    set deck [bench::write_deck noise$suffix "inabsorb noise at code $held" $body]
-    bench::run $deck
-    set record [table::read [file join [bench::env SIGNOFF_DIR] noise$suffix.dat] \
-        {frequency inoise_spectrum onoise_spectrum}]
-    set inoise [band::at [dict get $record frequency] [dict get $record inoise_spectrum] 8e9]
-    set nf [noise::nf_db $inoise 100.0]
-    puts "nf${suffix}_db = [format %.3f $nf]"
-    puts "source_share${suffix}_pct = [format %.1f [expr {100.0 * pow(10.0, -$nf / 10.0)}]]"
+    set log [bench::run [bench::write_deck noise$suffix "inabsorb noise at code $held" $body]]
+    set figures [meas::read $log $names]
+    puts "[lindex $names 0] = [format %.3f [dict get $figures [lindex $names 0]]]"
+    puts "[lindex $names 1] = [format %.1f [dict get $figures [lindex $names 1]]]"
 }

@@ -2,13 +2,17 @@
 source [file join [file dirname [info script]] common.tcl]
 
 set vdd [bench::env SIGNOFF_VDD]
-set stop 850e-9
-set state [bench::calibrate 850n i(vsupply)]
+
+# from 50 ns after DONE rises to the end of the calibration transient
+set control "meas tran done_at when v(done)=[expr {$vdd / 2.0}] rise=1
+let window_start = done_at + 50n
+meas tran supply_current avg i(vsupply) from=\$&window_start to=850n
+let p_mw = -$vdd * supply_current * 1e3
+print p_mw"
+set state [bench::calibrate 850n i(vsupply) calibration $control]
 bench::require_calibration $state power
-set record [dict get $state record]
-set start [expr {[dict get $state done_ns] * 1e-9 + 50e-9}]
-set current [band::mean [dict get $record time] [dict get $record i(vsupply)] $start $stop]
-puts "p_mw = [format %.3f [expr {-$vdd * $current * 1e3}]]"
+set figures [meas::read [dict get $state log] {done_at supply_current p_mw}]
+puts "p_mw = [format %.3f [dict get $figures p_mw]]"
 
 # reset code 10000 held, as with no CLK
 set body [bench::held_circuit 16 0]
@@ -16,11 +20,10 @@ append body "
 .control
 save i(vsupply)
 tran 0.5n 200n
-set wr_singlescale
-set wr_vecnames
-wrdata power_uncal.dat i(vsupply)
+meas tran supply_current avg i(vsupply) from=100n to=200n
+let p_uncal_mw = -$vdd * supply_current * 1e3
+print p_uncal_mw
 .endc"
-bench::run [bench::write_deck power_uncal "inabsorb power at the reset code" $body]
-set record [table::read [file join [bench::env SIGNOFF_DIR] power_uncal.dat] {time i(vsupply)}]
-set current [band::mean [dict get $record time] [dict get $record i(vsupply)] 100e-9 200e-9]
-puts "p_uncal_mw = [format %.3f [expr {-$vdd * $current * 1e3}]]"
+set log [bench::run [bench::write_deck power_uncal "inabsorb power at the reset code" $body]]
+set figures [meas::read $log {supply_current p_uncal_mw}]
+puts "p_uncal_mw = [format %.3f [dict get $figures p_uncal_mw]]"

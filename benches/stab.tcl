@@ -3,6 +3,10 @@ source [file join [file dirname [info script]] common.tcl]
 
 set state [bench::calibrate]
 bench::require_calibration $state stab
-set s [bench::two_port stab [dict get $state code] 1 "dec 40 0.1e9 50e9"]
-set f [dict get $s frequency]
-puts "mu_min = [format %.4f [stability::mu_min $s $f 0.1e9 50e9]]"
+
+# 0.1 GHz steps, so both band edges are on the grid
+# A decade sweep of the sp analysis steps by 10^(1/40) from the start and ends at
+# 47.3 GHz, short of the band edge where mu is least.
+set log [bench::sp_run stab [dict get $state code] 1 "lin 500 0.1e9 50e9" {} \
+    [stability::mu_lines mu_min 0.1e9 50e9]]
+puts "mu_min = [format %.4f [meas::worst $log mu_min 0.1e9 50e9]]"

@@ -1,10 +1,10 @@
-# Complex arithmetic on {re im} pairs
+# Complex numbers as {re im} pairs
 
 package require Tcl 8.6
 package provide inabsorb::complex 1.0
 
 namespace eval ::complex {
-    namespace export check re im add sub mul div conj scale mag db20
+    namespace export check re im mag db20
 }
 
 proc ::complex::check {z} {
@@ -18,45 +18,6 @@ proc ::complex::check {z} {
 proc ::complex::re {z} { return [lindex [check $z] 0] }
 
 proc ::complex::im {z} { return [lindex [check $z] 1] }
-
-proc ::complex::add {a b} {
-    lassign [check $a] ar ai
-    lassign [check $b] br bi
-    return [list [expr {$ar + $br}] [expr {$ai + $bi}]]
-}
-
-proc ::complex::sub {a b} {
-    lassign [check $a] ar ai
-    lassign [check $b] br bi
-    return [list [expr {$ar - $br}] [expr {$ai - $bi}]]
-}
-
-proc ::complex::mul {a b} {
-    lassign [check $a] ar ai
-    lassign [check $b] br bi
-    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
-}
-
-proc ::complex::div {a b} {
-    lassign [check $a] ar ai
-    lassign [check $b] br bi
-    set denominator [expr {$br * $br + $bi * $bi}]
-    if {$denominator == 0.0} {
-        error "complex::div: division by zero"
-    }
-    return [list [expr {($ar * $br + $ai * $bi) / $denominator}] \
-        [expr {($ai * $br - $ar * $bi) / $denominator}]]
-}
-
-proc ::complex::conj {z} {
-    lassign [check $z] re im
-    return [list $re [expr {-$im}]]
-}
-
-proc ::complex::scale {z factor} {
-    lassign [check $z] re im
-    return [list [expr {$re * $factor}] [expr {$im * $factor}]]
-}
 
 proc ::complex::mag {z} {
     lassign [check $z] re im

@@ -1,6 +1,6 @@
 # Measurement library
 
-The command benches turn ngspice output into figures with the Tcl procs in `benches/lib/`. Every bench runs ngspice, writes its vectors with `wrdata` after `set wr_singlescale` and `set wr_vecnames`, reads them back with `table::read` and hands the lists to the procs below. Each file is one package (`inabsorb::table`, `inabsorb::sparam` and so on) and can be sourced on its own in any order, and `package require inabsorb::measure` loads them all once `benches/lib` is on `auto_path`.
+The command benches take their figures from ngspice's own analyses (sp, noise, meas, let and fourier, design note "Figures from ngspice's own analyses"), and the Tcl procs in `benches/lib/` write the control lines for them and read what ngspice printed. Tables of vectors are written with `wrdata` after `set wr_singlescale` and `set wr_vecnames` and read back with `table::read`. Each file is one package (`inabsorb::table`, `inabsorb::meas` and so on), and `package require inabsorb::measure` loads them all once `benches/lib` is on `auto_path`.
 
 Complex numbers are two-element lists `{re im}` throughout. Every proc raises a Tcl error with a message that names the proc (and the file, for `table::read`) rather than returning a doubtful figure, so a bench that catches nothing fails loudly.
 
@@ -20,27 +20,26 @@ The scale of an AC run is written as its real part only. Without `wr_singlescale
 | Proc | Returns | Fails on |
 |---|---|---|
 | `table::read path columns` | dict of name to list, complex vectors as `{re im}` pairs | missing or empty file, missing column, non-numeric field (nan, inf, text), wrong field count, last row without a line end, blank line inside the data, repeated scale, no header, fewer than 2 rows |
-| `sparam::from_runs v1a v2a v1b v2b` | dict `s11 s21 s12 s22` of complex lists | lists of different length, values that are not pairs |
-| `sparam::s11_from_port v1` | list of complex S11 | empty list |
-| `complex::add`, `sub`, `mul`, `div`, `conj`, `scale z k`, `re`, `im`, `mag`, `db20` | pair or number | a value that is not a pair, division by zero, `db20` of zero |
-| `band::worst freqs values f_lo f_hi which` | largest (`max`) or least (`min`) value with f_lo ≤ f ≤ f_hi | no point in the band, lists of different length, `which` not max or min |
+| `meas::read log names` | dict of name to the value that meas or print gave | a failed meas, a name printed not exactly once, a value that is not a plain number, a window that ends before it starts |
+| `meas::worst log name low high` | value of a max or min meas | as above, and a point found outside low to high (a band with no point gives 0 at 0) |
+| `meas::fourier log vector harmonic f` | magnitude of one harmonic from the fourier table of vector | no table or more than one, a garbled or missing row, a harmonic that is not at f within 1 ppm |
+| `stability::mu_lines name f_lo f_hi` | control lines that set `mu` from the sp plot's S-parameters and measure its least value as name | a reversed band, a name ngspice cannot take |
+| `noise::nf_lines r_source` | control lines that set `nf_db` and `source_share_pct` in the noise plot | a resistance that is not positive |
+| `noise::at_lines plot sweep measures f` | control lines that carry noise vectors into an AC plot of the same sweep and measure each at f | an empty or malformed list of measures |
+| `complex::re`, `im`, `mag`, `db20` | number | a value that is not a pair, `db20` of zero |
 | `band::at freqs values f` | value linearly interpolated at f | f outside the sweep, frequencies that do not rise |
-| `noise::nf_db inoise_density r_source` | noise figure in dB | a density or resistance that is not positive |
-| `stability::mu s11 s12 s21 s22` | Edwards-Sinsky μ at one frequency | zero denominator |
-| `stability::mu_min sdict freqs f_lo f_hi` | least μ in the band (other keys of sdict are ignored) | missing S-parameter, length mismatch, no point in the band |
-| `tone::amplitude times values freq t_start t_stop` | peak amplitude of the tone | window outside the record or shorter than a period, fewer than 20 points per period, any step longer than a tenth of a period |
-| `tone::power_dbm amplitude r_load` | power of a differential sine of that peak into r_load, in dBm | a value that is not positive |
+| `tone::check_sampling times freq t_start t_stop` | nothing | fewer than 20 points per period in the window, any step longer than a tenth of a period, a window outside the record |
 | `drift::far_end value low high` | the end of the range farther from value, the low end at a tie (1.2 V in 1.08 to 1.32 V gives 1.08 V) | value outside the range, a reversed range, text |
 | `drift::edges value step low high` | value − step and value + step clipped to the range, without value itself | as above, and a step that is not positive |
 | `drift::grid value step low high` | value and every whole step from it within the range, with both ends, rising | as for `drift::edges` |
 
 ## Conventions
 
-The S-parameter procs assume that each driven port sees an open-circuit source of 1 V behind R0 and every other port is terminated in R0, with the same R0 everywhere. The incident wave is then 1/2, so S11 = 2·v1 − 1 and S21 = 2·v2 from the port voltages. In our benches R0 is 100 ohm differential, driven by a floating source between two 50 ohm resistors, and run B zeroes the first source with `alter @vport1[acmag] = 0`.
+The S-parameters come from ngspice's sp analysis, with one port source of `z0=100` between the two input pins and one between the two output pins (`bench::port_lines`). `bench::two_port` writes `s_1_1`, `s_2_1`, `s_1_2` and `s_2_2` with `wrdata` and returns them as complex lists under `s11`, `s21`, `s12` and `s22`, with `frequency`.
 
-`noise::nf_db` computes F = inoise²/(4k·290 K·r_source). It is the standard noise figure only when the bench holds its source resistor at 290 K and its load is noiseless (`noisy=0`). The source resistor must be set with `dtemp`, not `temp` (see the note on resistor instance temperature). KLU must not be selected for `.noise`.
+meas in ngspice 45 reads only tran, ac, dc and sp plots, so `noise::at_lines` runs an AC analysis of the same sweep and copies the noise plot's vectors into it. A max, min, avg or integ over a window that holds no point prints a value and no failure, which is why `meas::worst` checks where the value was found and `meas::read` checks the printed window.
 
-`tone::amplitude` fits dc + a·cos + b·sin by least squares, with every product integrated by the trapezoid rule over the uneven steps of the record. The window runs from t_start over the largest whole number of periods that fits before t_stop, and its ends are interpolated. A transient for it should set its maximum step to a twentieth of a period or less inside the window.
+`noise::nf_lines` computes F = inoise²/(4k·290 K·r_source). It is the standard noise figure only when the bench holds its source resistor at 290 K and its load is noiseless (`noisy=0`). The source resistor must be set with `dtemp`, not `temp` (see the note on resistor instance temperature). KLU must not be selected for `.noise`.
 
 ## Tests
 
@@ -49,10 +48,13 @@ The S-parameter procs assume that each driven port sees an open-circuit source o
 | Case | Known answer | Test |
 |---|---|---|
 | 150 ohm differential load on 100 ohm (`diff_load_150.sp`) | S11 = +0.2, −13.98 dB over the band | `sparam-1.*` |
-| Pi pad of voltage ratio 1/2 on 100 ohm differential, runs A and B (`pad_6db.sp`) | S21 = S12 = −6.02 dB, S11 and S22 below −40 dB, μ = 4.00 | `sparam-2.*` |
-| Hand cases on `stability::mu` | 3.333 unilateral, 0.4 potentially unstable, 4 matched pad | `stability-1.*` |
+| 150 ohm behind 0.5 nH and behind 0.5 pF (`reactive_loads.sp`) | worst S11 at the top of the band, worst S22 at its bottom | `sparam-2.*` |
+| Pi pad of voltage ratio 1/2 on 100 ohm differential (`pad_6db.sp`) | S21 = S12 = −6.02 dB, S11 and S22 below −40 dB, μ = 4.00 | `sparam-3.*` |
+| Bridged-T networks matched at every frequency (`bridged_t.sp`) | μ = \|1 + Z1/100\|², least at the start of the sweep for one bridge and at its end for the other | `sparam-4.*` |
 | 3 dB pad at 105 C with its source at 290 K and at 105 C (`pad_3db_noise.sp`) | NF = 3.62 dB, and 3.01 dB for total over source noise with a hot source | `noise-1.*` |
+| Hand-made meas and print lines, failed, missing, doubled and garbled | each value, or a refusal that names the result | `meas-1.*`, `meas-2.*` |
 | 50 ohm rppd at 27 C (`rppd_noise.sp`) | open-circuit density² = 4kTR within 5%, R from its own operating point | `noise-2.*` |
-| 8 GHz tones on uneven steps, in Tcl and from a transient (`tone_tran.sp`) | 0.3 V and 0.15 V within 0.5% | `tone-1.*`, `tone-2.*` |
+| 8 GHz tones on uneven steps from a transient (`tone_tran.sp`), through fourier over 24 periods | 0.3 V and 0.15 V within 0.1%, and garbled tables refused | `meas-3.*` |
+| Records sampled at 12.5 and 40 points a period, and with one long step | refused, passed and refused | `tone-*` |
 | Garbled wrdata files (`wrdata_*.dat`) | each refused with a message naming the file | `table-2.*` |
 | Hand cases on the temperature and supply ranges | far end 105 C from 27 C, edges 7 and 47 C for ±20 K, 1.14 and 1.26 V for ±0.06 V | `drift-*` |
