@@ -1,6 +1,6 @@
 # Measurement library
 
-The command benches take their figures from ngspice's own analyses (sp, noise, meas, let and fourier, design note "Figures from ngspice's own analyses"), and the Tcl procs in `benches/lib/` write the control lines for them and read what ngspice printed. Tables of vectors are written with `wrdata` after `set wr_singlescale` and `set wr_vecnames` and read back with `table::read`. Each file is one package (`inabsorb::table`, `inabsorb::meas` and so on), and `package require inabsorb::measure` loads them all once `benches/lib` is on `auto_path`.
+The command benches take their figures from ngspice's own analyses (sp, noise, meas and let, design note "Figures from ngspice's own analyses"), and the Tcl procs in `benches/lib/` write the control lines for them and read what ngspice printed. Tables of vectors are written with `wrdata` after `set wr_singlescale` and `set wr_vecnames` and read back with `table::read`. Each file is one package (`inabsorb::table`, `inabsorb::meas` and so on), and `package require inabsorb::measure` loads them all once `benches/lib` is on `auto_path`.
 
 Complex numbers are two-element lists `{re im}` throughout. Every proc raises a Tcl error with a message that names the proc (and the file, for `table::read`) rather than returning a doubtful figure, so a bench that catches nothing fails loudly.
 
@@ -22,7 +22,6 @@ The scale of an AC run is written as its real part only. Without `wr_singlescale
 | `table::read path columns` | dict of name to list, complex vectors as `{re im}` pairs | missing or empty file, missing column, non-numeric field (nan, inf, text), wrong field count, last row without a line end, blank line inside the data, repeated scale, no header, fewer than 2 rows |
 | `meas::read log names` | dict of name to the value that meas or print gave | a failed meas, a name printed not exactly once, a value that is not a plain number, a window that ends before it starts |
 | `meas::worst log name low high` | value of a max or min meas | as above, and a point found outside low to high (a band with no point gives 0 at 0) |
-| `meas::fourier log vector harmonic f` | magnitude of one harmonic from the fourier table of vector | no table or more than one, a garbled or missing row, a harmonic that is not at f within 1 ppm |
 | `stability::mu_lines name f_lo f_hi` | control lines that set `mu` from the sp plot's S-parameters and measure its least value as name | a reversed band, a name ngspice cannot take |
 | `noise::nf_lines r_source` | control lines that set `nf_db` and `source_share_pct` in the noise plot | a resistance that is not positive |
 | `noise::at_lines plot sweep measures f` | control lines that carry noise vectors into an AC plot of the same sweep and measure each at f | an empty or malformed list of measures |
@@ -54,7 +53,7 @@ meas in ngspice 45 reads only tran, ac, dc and sp plots, so `noise::at_lines` ru
 | 3 dB pad at 105 C with its source at 290 K and at 105 C (`pad_3db_noise.sp`) | NF = 3.62 dB, and 3.01 dB for total over source noise with a hot source | `noise-1.*` |
 | Hand-made meas and print lines, failed, missing, doubled and garbled | each value, or a refusal that names the result | `meas-1.*`, `meas-2.*` |
 | 50 ohm rppd at 27 C (`rppd_noise.sp`) | open-circuit density² = 4kTR within 5%, R from its own operating point | `noise-2.*` |
-| 8 GHz tones on uneven steps from a transient (`tone_tran.sp`), through fourier over 24 periods | 0.3 V and 0.15 V within 0.1%, and garbled tables refused | `meas-3.*` |
-| Records sampled at 12.5 and 40 points a period, and with one long step | refused, passed and refused | `tone-*` |
+| Records sampled at 12.5 and 40 points a period, and with one long step | refused, passed and refused | `tone-1.*`, `tone-2.*` |
+| The chain deck's own tone lines on a differential 8 GHz tone of 0.3 V and 0.15 V from 750 ns (`chain_tone.sp`) | 300 mV and 15.56 dB, 150 mV and 9.54 dB against an emf of 0.1 V | `tone-3.*` |
 | Garbled wrdata files (`wrdata_*.dat`) | each refused with a message naming the file | `table-2.*` |
 | Hand cases on the temperature and supply ranges | far end 105 C from 27 C, edges 7 and 47 C for ±20 K, 1.14 and 1.26 V for ±0.06 V | `drift-*` |

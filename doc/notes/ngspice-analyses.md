@@ -81,9 +81,9 @@ CPU time (user and system) of each `signoff sim`, which includes the extraction 
 | noabs | 85.7 | 78.5 |
 | power | 106.9 | 99.2 |
 | drift | 410.1 | 276.7 |
-| chain | 520.9 | 455.0 |
+| chain | 520.9 | 419.9 |
 
-The power and chain benches run the same simulations as before, with `meas` in place of the Tcl arithmetic, and still took 7% and 13% less, which is the spread between these runs on the shared machine. The before runs shared it with more of their own kind. The stab bench's single sp run of 500 points cost less than the two AC runs of 108 points that it replaces.
+The power and chain benches run the same simulations as before, with `meas` in place of the Tcl arithmetic, and still took 7% and 19% less, which is the spread between these runs on the shared machine. The before runs shared it with more of their own kind, and an earlier chain run of this change took 455.0 s. The stab bench's single sp run of 500 points cost less than the two AC runs of 108 points that it replaces.
 
 ## Tables for the datasheet
 
