@@ -22,7 +22,7 @@ Both ports of the sp runs are port sources of `z0=100`, one floating between INP
 - The sp analysis steps a decade sweep by 10^(1/N) from its start and stops short of the stop frequency, where the AC analysis spreads the same number of points to end on it. `dec 40 0.1e9 50e9` therefore ends at 47.3 GHz under sp, where mu is 1.0100, and misses the band edge at 50 GHz, where mu is least. The stab bench sweeps 0.1 to 50 GHz in 0.1 GHz steps, which puts both edges on the grid and cost 2.4 s more than the decade sweep in a run of the stab deck alone.
 - `fourier` interpolates the record onto its own grid. Linear interpolation (`polydegree=1`) read the chain's tone 0.33% low at its 32 points a period (37.983 mV against 38.108 mV from the same record), and higher degrees gave 34232 V at degree 2 and 1.6e8 V at degree 3 on the chain's record, with no error, because the polynomial is fitted in absolute time near 750 ns. The chain deck projects the output on cos and sin of 8 GHz with `meas integ` on ngspice's own time points instead, each scaled by the integral of its own square over the same points, which read the same record as 38.095 mV.
 - `meas` prints six decimals in exponent form, so a figure that the bench rounds again to three decimals can move by one step. S11 at 7 GHz is -19.4195029 dB in both runs at tt, which the earlier benches printed as -19.420 and `meas` prints as -1.941950e+01, which the bench now prints as -19.419.
-- signoff judges every value that a deck prints under a row's name, whatever its post says. The chain deck therefore prints its tone as `tone_mv` and `tone_gain_db`, and the post prints them as `vout_mv` and `gain_db` only after it has read DONE and CODE from `chain.dat` and found the calibration held, as before.
+- signoff judges every value that a deck prints under a row's name, whatever its post says. The chain deck therefore prints its tone as `tone_mv` and `tone_gain_db`, and the post prints them as `vout_mv` and `gain_db` only after it has read DONE and CODE from `chain.dat` and found the calibration held, as before. Under the planted fault swapped_comparator the search ends at code 0, and the deck printed `tone_gain_db = 6.76`, which would have met the function row's 6 dB. The row failed as it must, with no `gain_db` printed (the fault's own chain run at tt in `signoff run signoff/inabsorb.toml --only faults`, stopped once that run had ended because the check goes on to run the whole clean configuration).
 - A `.param` named `z0` is taken as the port keyword on a source line, so the pad deck of the tests names its resistance `r0`.
 
 ## Figures at tt before and after
@@ -70,6 +70,8 @@ with at most three at a time on a machine shared with other work.
 | chain | gain_db | 8.611 | 8.608 |
 
 Every calibration at tt ends at the reset code 16, so the `_uncal` runs repeat the calibrated ones here. The 19 held-code gains that the drift bench printed agree to the last digit. The S11 figures moved by the rounding step described above. The chain's tone moved by 0.013 mV (0.003 dB) on the same simulated record, because the earlier least-squares fit solved for the offset, the cos and the sin together, where the projection scales cos and sin each on its own and leaves out their small overlap with each other and the offset on uneven steps. No other figure moved.
+
+The port sources come after the held circuit in the sp decks, so the devices draw the same mismatch as before. Two samples of the sparam bench (`signoff sim signoff/inabsorb.toml sparam --corner tt --samples 2 -j 1`, from the copy of 5254536 and from this change) printed the same figures to the last digit in both: code 16 and 15, gain 8.670 and 8.631 dB, S11 -19.359 and -19.328 dB and headroom 117.1 and 131.6 mV.
 
 CPU time (user and system) of each `signoff sim`, which includes the extraction of the core:
 
