@@ -1,6 +1,6 @@
 # Figures from ngspice's own analyses
 
-The benches take their figures from ngspice's own analyses. The S-parameters come from the sp analysis, every figure read off a sweep or a transient comes from `meas`, and the arithmetic on top (dB, mu, the noise figure, power and the tone's amplitude) is done with `let` in the same control section. Tcl is left with the calibrate-then-hold sequence, reading the logic state from the pins, the operating points of the drift bench and the worst over separate ngspice runs. It writes the control lines and reads what ngspice printed, strictly: a result that is missing, printed twice, not a plain number or reported as failed stops the bench (`meas::read`).
+The benches take their figures from ngspice's own analyses. The S-parameters come from the sp analysis, every figure read off a sweep or a transient comes from `meas`, and the arithmetic on top (dB, mu, the noise figure, power and the tone's amplitude) is done with `let` in the same control section. Tcl is left with the calibrate-then-hold sequence, reading the logic state from the pins, the operating points of the drift bench and the worst over separate ngspice runs. The headroom also stays as it was, the least of seven device margins that ngspice prints from the operating point, because the core's devices are found by name in the extracted netlist in Tcl anyway. It writes the control lines and reads what ngspice printed, strictly: a result that is missing, printed twice, not a plain number or reported as failed stops the bench (`meas::read`).
 
 ## Where each figure comes from
 
@@ -20,9 +20,9 @@ Both ports of the sp runs are port sources of `z0=100`, one floating between INP
 - `meas` reads only tran, ac, dc and sp plots. It refuses the noise plot, so the noise bench runs an AC analysis of the same sweep after `.noise` and copies `nf_db` and `source_share_pct` into it (`noise::at_lines`). The extra AC run does not show in the CPU times below.
 - A failed `find` or `when` prints "failed" and keeps an older vector of the same name, which the reader looks for. A `max` or `min` over a band that holds no point prints 0 at 0 with no failure, so `meas::worst` requires the printed `at=` inside the band. An `avg` over an empty window prints a window that ends before it starts, and an `integ` prints `from= nan`, and `meas::read` refuses both.
 - The sp analysis steps a decade sweep by 10^(1/N) from its start and stops short of the stop frequency, where the AC analysis spreads the same number of points to end on it. `dec 40 0.1e9 50e9` therefore ends at 47.3 GHz under sp, where mu is 1.0100, and misses the band edge at 50 GHz, where mu is least. The stab bench sweeps 0.1 to 50 GHz in 0.1 GHz steps, which puts both edges on the grid and cost 2.4 s more than the decade sweep in a run of the stab deck alone.
-- `fourier` interpolates the record onto its own grid. Linear interpolation (`polydegree=1`) read the chain's tone 0.33% low at its 32 points a period (37.983 mV against 38.108 mV from the same record), and higher degrees gave 34232 V at degree 2 and 1.6e8 V at degree 3 on the chain's record, with no error, because the polynomial is fitted in absolute time near 750 ns. The chain deck projects the output on cos and sin of 8 GHz with `meas integ` on ngspice's own time points instead, each scaled by the integral of its own square over the same points, which read the same record as 38.095 mV.
+- `fourier` interpolates the record onto its own grid. Linear interpolation (`polydegree=1`) read the chain's tone 0.33% low at its 32 points a period (37.983 mV against 38.108 mV from the same record), and higher degrees gave 1.6e8 V at degree 3 in a chain run and 34232 V at degree 2 on its record loaded back into ngspice, with no error, because the polynomial is fitted in absolute time near 750 ns. The chain deck projects the output on cos and sin of 8 GHz with `meas integ` on ngspice's own time points instead, each scaled by the integral of its own square over the same points, which read the same record as 38.095 mV.
 - `meas` prints six decimals in exponent form, so a figure that the bench rounds again to three decimals can move by one step. S11 at 7 GHz is -19.4195029 dB in both runs at tt, which the earlier benches printed as -19.420 and `meas` prints as -1.941950e+01, which the bench now prints as -19.419.
-- signoff judges every value that a deck prints under a row's name, whatever its post says. The chain deck therefore prints its tone as `tone_mv` and `tone_gain_db`, and the post prints them as `vout_mv` and `gain_db` only after it has read DONE and CODE from `chain.dat` and found the calibration held, as before. Under the planted fault swapped_comparator the search ends at code 0, and the deck printed `tone_gain_db = 6.76`, which would have met the function row's 6 dB. The row failed as it must, with no `gain_db` printed (the fault's own chain run at tt in `signoff run signoff/inabsorb.toml --only faults`, stopped once that run had ended because the check goes on to run the whole clean configuration).
+- signoff judges every value that a deck prints under a row's name, whatever its post says. The chain deck therefore prints its tone as `tone_mv` and `tone_gain_db`, and the post prints them as `vout_mv` and `gain_db` only after it has read DONE and CODE from `chain.dat` and found the calibration held, as before. Under the planted fault swapped_comparator the search ends at code 0, and the deck printed `tone_gain_db = 6.76`, which would have met the function row's 6 dB. The row failed as it must, with no `gain_db` printed (the fault's own chain run at tt in `signoff run signoff/inabsorb.toml --only faults`, which was stopped after that run because the check goes on to run the whole clean configuration).
 - A `.param` named `z0` is taken as the port keyword on a source line, so the pad deck of the tests names its resistance `r0`.
 
 ## Figures at tt before and after
@@ -85,7 +85,7 @@ CPU time (user and system) of each `signoff sim`, which includes the extraction 
 | drift | 410.1 | 276.7 |
 | chain | 520.9 | 419.9 |
 
-The power and chain benches run the same simulations as before, with `meas` in place of the Tcl arithmetic, and still took 7% and 19% less, which is the spread between these runs on the shared machine. The before runs shared it with more of their own kind, and an earlier chain run of this change took 455.0 s. The stab bench's single sp run of 500 points cost less than the two AC runs of 108 points that it replaces.
+The power and chain benches run the same simulations as before, with `meas` in place of the Tcl arithmetic, and still took 7% and 19% less, which is the spread between these runs on the shared machine. The before runs shared it with more of their own kind, and an earlier chain run of this change took 455.0 s. With one sp run of 500 points in place of two AC runs of 108 points, the stab bench as a whole still took less.
 
 ## Tables for the datasheet
 
@@ -105,4 +105,4 @@ In `chain.dat`, EN and CLK are the pins behind their 50 ohm drivers and `v(xdut.
 
 ## Library and tests
 
-The Tcl arithmetic that these analyses replace is gone: the S-parameters from port voltages (`sparam::from_runs`, `sparam::s11_from_port`), `stability::mu` and `stability::mu_min`, complex sums, products and quotients, `band::worst`, `band::mean`, `noise::nf_db` and the tone fit with `tone::power_dbm`, with their tests. `table::read`, `band::at`, `complex::re`, `im`, `mag` and `db20`, `drift::*` and `bench::two_port` stay with their tests. The tests of the new code run its control lines in ngspice on networks of known answer (`tests/sparam.test`, `tests/noise.test`, `tests/tone.test`) and feed the readers hand-made logs (`tests/meas.test`).
+The Tcl arithmetic that these analyses replace is gone: the S-parameters from port voltages (`sparam::from_runs`, `sparam::s11_from_port`), `stability::mu` and `stability::mu_min`, complex sums, products and quotients, `band::worst`, `band::mean`, `noise::nf_db` and the tone fit with `tone::power_dbm`, with their tests. `table::read`, `band::at`, `complex::re`, `im`, `mag` and `db20` and `drift::*` stay with their tests, and so does the sampling check of the tone fit, now `tone::check_sampling` in the chain's post. `bench::two_port` stays, and its port lines, sp table and reader are tested on the 150 ohm load and the pad (`sparam-1.2`, `sparam-3.*`). The tests of the new code run its control lines in ngspice on networks of known answer (`tests/sparam.test`, `tests/noise.test`, `tests/tone.test`) and feed the readers hand-made logs (`tests/meas.test`).
