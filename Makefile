@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout layout-png chain test unit signoff sweep record-driver-load record-mismatch record-drift record-calibration-card clean
+.PHONY: all rtl layout model layout-png chain test unit signoff sweep record-model record-driver-load record-mismatch record-drift record-calibration-card clean
 
 all: rtl
 
@@ -24,6 +24,13 @@ build/layout/core.gds: layout/core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
 	test -s $@
 
+# Verilog-A model of the amplifier, loaded by every simulation through [spice] osdi
+model: build/model/inabsorb.osdi
+
+build/model/inabsorb.osdi: model/inabsorb.va
+	mkdir -p build/model
+	openvaf model/inabsorb.va -o $@
+
 PYTHON_EXE ?= python3
 layout-png: layout
 	$(PYTHON_EXE) doc/plot_layout.py build/layout/core.gds doc/core-layout.png
@@ -35,7 +42,7 @@ chain: rtl
 unit: rtl
 	tclsh tests/all.tcl
 
-signoff: rtl layout
+signoff: rtl layout model
 	@for config in $(RUNS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
@@ -70,6 +77,14 @@ record-calibration-card: rtl layout
 	@for corner in tt ss_hot ss_cold ff_cold; do \
 		$(SIGNOFF) sim signoff/inabsorb.toml sparam --corner $$corner --samples 10 --out $(CARD_RUNS)/$$corner || exit 1; \
 		ls $(CARD_RUNS)/$$corner/spec/sparam | xargs -P $(JOBS) -I{} tclsh benches/calibration_card.tcl $(CARD_RUNS)/$$corner {} || exit 1; \
+	done
+
+# model records at every corner: gain and S11 from 0.1 to 30 GHz at every code,
+# compression and two-tone intercept at 8 GHz, and gain against code
+MODEL_RUNS := build/record/model
+record-model: rtl layout model
+	@for corner in tt ss_hot ss_cold ff_cold; do \
+		$(SIGNOFF) sim signoff/inabsorb.toml model --corner $$corner --samples 0 --at model_record=1 --out $(MODEL_RUNS)/$$corner || exit 1; \
 	done
 
 clean:

@@ -1,0 +1,414 @@
+# Verilog-A model of inabsorb against the transistors, parameters from block runs at the corner
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches common.tcl]
+source [file join $root model extract.tcl]
+
+foreach name {SIGNOFF_DIR SIGNOFF_VDD} {
+    if {![info exists env($name)]} { error "model: $name is not set; run the bench through signoff" }
+}
+set folder $env(SIGNOFF_DIR)
+set vdd $env(SIGNOFF_VDD)
+set record [expr {[info exists env(SIGNOFF_MODEL_RECORD)] && $env(SIGNOFF_MODEL_RECORD) != 0}]
+set bits {code0 code1 code2 code3 code4}
+set codes {}
+for {set code 0} {$code < 32} {incr code} { lappend codes $code }
+
+proc circuit {name} {
+    set channel [open [file join $::root circuits $name]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc show {name value {format %.4g}} {
+    puts "$name = [format $format $value]"
+}
+
+# Decks of the bench's own, on the configuration's models and cells only
+proc own_deck {name title body} {
+    return [bench::write_deck $name $title $body {}]
+}
+
+# Calibration and the transistors' gain at the code
+set state [bench::calibrate]
+bench::require_calibration $state model
+set code_cal [dict get $state code]
+
+# The block runs take the code law from five codes and the calibrated one, because
+# an operating point of the extracted RF pair costs seconds.
+set fit_codes [lsort -integer -unique [list 0 8 16 24 31 $code_cal]]
+
+set s [bench::two_port model_transistors $code_cal 1 "lin 5 7.8e9 8.2e9"]
+set gain_transistors [band::at [dict get $s frequency] [bench::db_list [dict get $s s21]] 8e9]
+
+# Bias at every code, from the DAC, the core and the gain stage
+# The sensor is off after DONE, so the replicas' drains are left at VSS here.
+set body "Vsupply vdd 0 {vdd}\nIreference 0 iref 50u\nVenable en_a 0 {vdd}\nVenable_b en_a_b 0 0\n"
+foreach bit $bits {
+    append body "V$bit $bit 0 0\nV${bit}_b ${bit}_b 0 {vdd}\n"
+}
+append body "Xdac iref vb dac_base dac0 dac1 dac2 dac3 dac4 code0 code1 code2 code3 code4
++ code0_b code1_b code2_b code3_b code4_b en_a en_a_b vdd 0 bias_dac
+Xcore gp gn dp dn sp sn vb 0 0 0 iref dac_base dac0 dac1 dac2 dac3 dac4 0 core
+Xinput inp inn gp gn vb 0 input_network
+Xgain dp dn sp sn outp outn vdd 0 gain_stage
+"
+set control ""
+foreach code $fit_codes {
+    set weight 1
+    foreach bit $bits {
+        set high [expr {($code & $weight) != 0}]
+        append control "alter @v$bit\[dc\] = [expr {$high ? $vdd : 0}]\n"
+        append control "alter @v${bit}_b\[dc\] = [expr {$high ? 0 : $vdd}]\n"
+        set weight [expr {$weight * 2}]
+    }
+    append control "op\n"
+    append control "let bias_vb = v(vb)\nlet bias_vd = v(dp)\nlet bias_vs = v(sp)\nlet bias_vx = v(xgain.xdp)\n"
+    append control "echo bias $code \$&bias_vb \$&bias_vd \$&bias_vs \$&bias_vx\n"
+}
+set log [bench::run [own_deck model_bias "inabsorb bias at every code" "$body.control\n$control.endc"]]
+set bias [model::rows $log bias 4]
+foreach code $fit_codes {
+    if {![dict exists $bias $code]} { error "model: no bias printed at code $code" }
+}
+
+# Pair from the extracted core and cascode from the gain stage, each terminal
+# driven in turn at 1 and 8 GHz with the others held at their bias
+set cascode [model::instance [circuit gain_stage.sp] gain_stage XM2a]
+set body "
+* pair, side p, with side n driven opposite for the DC transfer
+Vcm gcm 0 dc 0.7
+Vpg gp gcm dc 0 ac 0
+Eng gn gcm gp gcm -1
+Vpd dp 0 dc 0.4 ac 0
+Vnd dn 0 dc 0.4
+Vps sp 0 dc 0 ac 0
+Vns sn 0 dc 0
+Xcore gp gn dp dn sp sn gcm 0 0 0 0 0 0 0 0 0 0 0 core
+* cascode of the gain stage
+Vcd cd 0 dc {vdd} ac 0
+Vcg cg 0 dc {vdd}
+Vcs cs 0 dc 0.4 ac 0
+[lindex $cascode 0] cd cg cs 0 [lrange $cascode 5 end]
+"
+set drives {g {vpg} d {vpd vcd} s {vps vcs}}
+set currents_ac {i(vpg) i(vpd) i(vps) i(vcd) i(vcs)}
+set control "set wr_singlescale\nset wr_vecnames\n"
+foreach code $fit_codes {
+    lassign [dict get $bias $code] vb vd vs vx
+    append control "alter @vcm\[dc\] = $vb\nalter @vpd\[dc\] = $vd\nalter @vnd\[dc\] = $vd\n"
+    append control "alter @vps\[dc\] = $vs\nalter @vns\[dc\] = $vs\n"
+    append control "alter @vcd\[dc\] = $vx\nalter @vcs\[dc\] = $vd\n"
+    append control "op\nlet pair_id = -i(vpd)\nlet cascode_id = -i(vcd)\n"
+    append control "echo current $code \$&pair_id \$&cascode_id\n"
+    foreach {terminal sources} $drives {
+        foreach source $sources { append control "alter @$source\[acmag\] = 1\n" }
+        append control "ac lin 3 1e9 8e9\nwrdata model_y_${code}_$terminal.dat $currents_ac\n"
+        foreach source $sources { append control "alter @$source\[acmag\] = 0\n" }
+    }
+}
+lassign [dict get $bias $code_cal] vb vd vs vx
+append control "alter @vcm\[dc\] = $vb\nalter @vpd\[dc\] = $vd\nalter @vnd\[dc\] = $vd\n"
+append control "alter @vps\[dc\] = $vs\nalter @vns\[dc\] = $vs\n"
+append control "dc vpg -0.8 0.8 0.02\n"
+append control "let idiff = i(vnd) - i(vpd)\nwrdata model_transfer.dat idiff\n"
+append control "alter @vcs\[dc\] = $vd\ndc vcd [format %.3f $vd] [format %.3f $vx] 0.01\n"
+append control "let icascode = -i(vcd)\nwrdata model_knee.dat icascode\n"
+set log [bench::run [own_deck model_devices "inabsorb pair and cascode at every code" "$body.control\n$control.endc"]]
+set currents [model::rows $log current 2]
+
+# Y at 8 GHz, the last of the three frequencies, per code and device; each file
+# holds the currents of one AC run, which drives one terminal. The RF card's
+# substrate network makes the drain capacitance and loss depend on frequency, so
+# the parameters are taken where the model is judged.
+set omega [expr {2 * $model::pi * 1e9}]
+set omega_high [expr {2 * $model::pi * 8e9}]
+foreach code $fit_codes {
+    foreach device {pair cascode} { set y($device) [dict create]; set y_high($device) [dict create] }
+    foreach terminal {g d s} {
+        set run [table::read [file join $folder model_y_${code}_$terminal.dat] [concat frequency $currents_ac]]
+        if {[lmap f [dict get $run frequency] {expr {round($f)}}] ne {1000000000 4500000000 8000000000}} {
+            error "model: model_y_${code}_$terminal.dat is not at 1, 4.5 and 8 GHz"
+        }
+        foreach {device row} {pair g pair d pair s cascode d cascode s} {
+            if {$device eq "pair"} { set vector i(vp$row) } else { set vector i(vc$row) }
+            if {$device eq "cascode" && $terminal eq "g"} { continue }
+            lassign [dict get $run $vector] low middle high
+            dict set y($device) $row$terminal [list [expr {-[lindex $low 0]}] [expr {-[lindex $low 1]}]]
+            dict set y_high($device) $row$terminal [list [expr {-[lindex $high 0]}] [expr {-[lindex $high 1]}]]
+        }
+    }
+    set pair($code) [model::device $y_high(pair) $omega_high]
+    set cas($code) [model::cascode $y_high(cascode) $omega_high]
+}
+
+# Current law of the code, the pair's current being base + code in DAC steps
+set id_list {}
+set gm_list {}
+set cgs_list {}
+foreach code $fit_codes {
+    lappend id_list [lindex [dict get $currents $code] 0]
+    lappend gm_list [dict get $pair($code) gm]
+    lappend cgs_list [dict get $pair($code) cgs]
+}
+lassign [model::fit_line $fit_codes $id_list] id_step id_zero
+if {$id_step <= 0} { error "model: the pair's current does not rise with the code" }
+set base [expr {$id_zero / $id_step}]
+set gm_exp [model::power_exponent $id_list $gm_list]
+set cgs_exp [model::power_exponent $id_list $cgs_list]
+set law_error 0.0
+set gm_cal [dict get $pair($code_cal) gm]
+foreach code $fit_codes gm $gm_list {
+    set law [expr {$gm_cal * pow(($base + $code) / ($base + $code_cal), $gm_exp)}]
+    set law_error [expr {max($law_error, abs($law / $gm - 1) * 100)}]
+}
+
+# Large-signal transfer at the code, per side: half the differential current
+set transfer [table::read [file join $folder model_transfer.dat] {v-sweep idiff}]
+set halves {}
+foreach value [dict get $transfer idiff] { lappend halves [expr {$value / 2.0}] }
+set compression [model::fit_compression [dict get $transfer v-sweep] $halves]
+
+# Knee of the cascode's current against its drain voltage, source held at the code's bias
+set knee_run [table::read [file join $folder model_knee.dat] {v-sweep icascode}]
+set knee [model::fit_knee [dict get $knee_run v-sweep] [dict get $knee_run icascode]]
+
+# Passive blocks: transformer and tuning capacitors of the gain stage, R_zl branch
+set gain_text [circuit gain_stage.sp]
+set transformer [model::instance $gain_text gain_stage Xtr]
+set tune [model::instance $gain_text gain_stage XCtune]
+set secondary [model::instance $gain_text gain_stage XCsec]
+set network [model::subckt_defaults [circuit input_network.sp] input_network]
+set body "
+* transformer, one winding driven by 1 A at a time
+Xtransformer p1 p2 0 s1 s2 0 [lrange $transformer 7 end]
+Ipri p2 p1 dc 0 ac 1
+Isec s2 s1 dc 0 ac 0
+* tuning capacitors, driven by 1 V
+Vtune ct 0 dc 0 ac 1
+[lindex $tune 0] ct 0 [lrange $tune 3 end]
+Vsec cs 0 dc 0 ac 1
+[lindex $secondary 0] cs 0 [lrange $secondary 3 end]
+* resistive branches of the input network, 1 V across the input, VB held
+Vnetwork inp inn dc 1
+Vvb vb 0 dc 0.7
+Xinput inp inn gp gn vb 0 input_network
+.control
+op
+let network_i = i(vnetwork)
+echo branch 1 \$&network_i
+set wr_singlescale
+set wr_vecnames
+ac lin 3 1e9 8e9
+wrdata model_primary.dat v(p1,p2) v(s1,s2) i(vtune) i(vsec)
+alter @ipri\[acmag\] = 0
+alter @isec\[acmag\] = 1
+ac lin 3 1e9 8e9
+wrdata model_secondary.dat v(s1,s2)
+.endc"
+set log [bench::run [own_deck model_passives "inabsorb transformer, tuning and R_zl branch" $body]]
+set branch [dict get [model::rows $log branch 1] 1]
+set primary [table::read [file join $folder model_primary.dat] {frequency v(p1,p2) v(s1,s2) i(vtune) i(vsec)}]
+set secondary [table::read [file join $folder model_secondary.dat] {frequency v(s1,s2)}]
+foreach run [list $primary $secondary] {
+    if {round([lindex [dict get $run frequency] end]) != 8000000000} { error "model: the passive runs do not end at 8 GHz" }
+}
+set winding [model::transformer [lindex [dict get $primary v(p1,p2)] end] [lindex [dict get $primary v(s1,s2)] end] \
+    [lindex [dict get $secondary v(s1,s2)] end] $omega_high]
+set ctune [expr {-[lindex [dict get $primary i(vtune)] end 1] / $omega_high}]
+set csec [expr {-[lindex [dict get $primary i(vsec)] end 1] / $omega_high}]
+
+# The branch current runs through L_in, L_zl and R_zl of both sides.
+set coil_text [circuit coil.sp]
+set lin [dict get $network lin]
+set lzl [dict get $network lzl]
+set rin [model::coil_loss $coil_text $lin]
+set rlzl [model::coil_loss $coil_text $lzl]
+set rzl [expr {1.0 / (2.0 * abs($branch)) - $rin - $rlzl}]
+set ls [dict get [model::subckt_defaults $gain_text gain_stage] lsdeg]
+set rls [model::coil_loss $coil_text $ls]
+
+# Wire loads of the analog top
+set top [circuit inabsorb_analog.sp]
+set cpad [model::element_value $top Cwire_inp]
+set cwire [model::element_value $top Cwire_gp]
+set cwire_d [model::element_value $top Cwire_dp]
+set cout [model::element_value $top Cwire_outp]
+
+# Model instance at a code
+set vx_cal [lindex [dict get $bias $code_cal] 3]
+set p $pair($code_cal)
+set c $cas($code_cal)
+set common [list code_cal=$code_cal base=$base gm_exp=$gm_exp cgs_exp=$cgs_exp \
+    gm_cal=[dict get $p gm] gmb=[dict get $p gmb] gds=[dict get $p gds] cds=[dict get $p cds] cs=[dict get $p cs] tau_gm=[expr {max(0.0, [dict get $p tau])}] \
+    cgs_cal=[dict get $p cgs] cgd=[dict get $p cgd] cgx=[dict get $p cgx] rg=[dict get $p rg] \
+    cd=[expr {[dict get $p cd] + [dict get $c cs] + $cwire_d}] gs_cas=[dict get $c gs] \
+    vk=[dict get $compression knee] linear_part=[dict get $compression share] \
+    gcas_cal=[dict get $c g] tau_cas=[expr {max(0.0, [dict get $c tau])}] gds_cas=[dict get $c gds] cds_cas=[dict get $c cds] cx=[dict get $c cx] gx=[dict get $c gx] \
+    id0=[lindex [dict get $currents $code_cal] 1] vx0=$vx_cal vfloor=[dict get $knee floor] vwidth=[dict get $knee width] \
+    cpad=$cpad lin=$lin rin=$rin cwire=$cwire lzl=$lzl rlzl=$rlzl rzl=$rzl ls=$ls rls=$rls \
+    lpri=[dict get $winding lpri] rpri=[dict get $winding rpri] lsec=[dict get $winding lsec] \
+    rsec=[dict get $winding rsec] kcoup=[dict get $winding kcoup] ctune=$ctune csec=$csec cout=$cout]
+set card ".model inabsorb_model inabsorb [join $common]"
+
+# Floating 100 ohm source and load around one model instance
+proc amplifier {name code source} {
+    return "V$name ${name}_sp ${name}_sn $source
+R${name}_p ${name}_sp ${name}_inp 50
+R${name}_n ${name}_sn ${name}_inn 50
+N$name ${name}_inp ${name}_inn ${name}_outp ${name}_outn inabsorb_model code=$code
+R${name}_load ${name}_outp ${name}_outn 100
+"
+}
+
+# Model gain at 8 GHz at every code
+set body "$card\n"
+foreach code $codes { append body [amplifier code$code $code "dc 0 ac 1"] }
+set vectors {}
+foreach code $codes { lappend vectors v(code${code}_outp,code${code}_outn) }
+set control "ac lin 3 7.9e9 8.1e9\nset wr_singlescale\nset wr_vecnames\nwrdata model_gain.dat $vectors\n"
+bench::run [own_deck model_gain "inabsorb model gain at every code" "$body.control\n$control.endc"]
+set run [table::read [file join $folder model_gain.dat] [concat frequency $vectors]]
+set model_gains [dict create]
+set data [open [file join $folder model_gain_code.dat] w]
+puts $data "code gain_db"
+foreach code $codes vector $vectors {
+    set gain [band::at [dict get $run frequency] [lmap v [dict get $run $vector] {expr {20 * log10(2 * hypot([lindex $v 0], [lindex $v 1]))}}] 8e9]
+    dict set model_gains $code $gain
+    puts $data "$code [format %.4f $gain]"
+}
+close $data
+set gain_model [dict get $model_gains $code_cal]
+
+# Compression: an 8 GHz tone at rising power, 16 periods after 4 ns of settling
+set powers {}
+for {set level -40} {$level <= 24} {incr level 2} { lappend powers $level }
+set body "$card\n"
+set index 0
+foreach power $powers {
+    set amplitude [expr {sqrt(8.0 * 100.0 * 1e-3 * pow(10.0, $power / 10.0))}]
+    append body [amplifier tone$index $code_cal "dc 0 sin(0 $amplitude 8e9)"]
+    incr index
+}
+set vectors {}
+for {set index 0} {$index < [llength $powers]} {incr index} { lappend vectors v(tone${index}_outp,tone${index}_outn) }
+set control "tran 1p 6n 4n 2p\nlinearize\nset wr_singlescale\nset wr_vecnames\nwrdata model_tone.dat $vectors\n"
+bench::run [own_deck model_tone "inabsorb model compression at 8 GHz" "$body.control\n$control.endc"]
+set tone [table::read [file join $folder model_tone.dat] [concat time $vectors]]
+set gains {}
+set index 0
+foreach power $powers vector $vectors {
+    set amplitude [expr {sqrt(8.0 * 100.0 * 1e-3 * pow(10.0, $power / 10.0))}]
+    set output [model::tone_amplitude [dict get $tone time] [dict get $tone $vector] 8e9]
+    lappend gains [expr {20 * log10(2 * $output / $amplitude)}]
+}
+set p1db [model::p1db $powers $gains]
+
+# Figures
+show gain_transistors_db $gain_transistors %.3f
+show gain_model_db $gain_model %.3f
+show gain_error_signed_db [expr {$gain_model - $gain_transistors}] %.3f
+show gain_error_db [expr {abs($gain_model - $gain_transistors)}] %.3f
+show p1db_dbm $p1db %.2f
+show tone_gain_small_db [lindex $gains 0] %.3f
+show pair_gm_ms [expr {[dict get $p gm] * 1e3}]
+show pair_cgs_ff [expr {[dict get $p cgs] * 1e15}]
+show pair_cgd_ff [expr {[dict get $p cgd] * 1e15}]
+show pair_cgx_ff [expr {[dict get $p cgx] * 1e15}]
+show pair_ft_ghz [expr {[dict get $p ft] * 1e-9}]
+show pair_rg_ohm [dict get $p rg]
+show wt_ls_ohm [expr {2 * $model::pi * [dict get $p ft] * $ls}]
+show pair_id_ma [expr {[lindex [dict get $currents $code_cal] 0] * 1e3}]
+show dac_base_codes $base
+show gm_exponent $gm_exp
+show gm_law_error_pct $law_error
+show cgs_exponent $cgs_exp
+show cascode_g_ms [expr {[dict get $c g] * 1e3}]
+show cascode_tau_ps [expr {[dict get $c tau] * 1e12}]
+show pair_tau_ps [expr {[dict get $p tau] * 1e12}]
+show pair_gmb_ms [expr {[dict get $p gmb] * 1e3}]
+show pair_gds_ms [expr {[dict get $p gds] * 1e3}]
+show drain_node_ff [expr {([dict get $p cd] + [dict get $c cs] + $cwire_d) * 1e15}]
+show cascode_drain_ff [expr {[dict get $c cx] * 1e15}]
+show cascode_cds_ff [expr {[dict get $c cds] * 1e15}]
+show cascode_drain_loss_ms [expr {[dict get $c gx] * 1e3}]
+show cascode_source_loss_ms [expr {[dict get $c gs] * 1e3}]
+show transformer_k [dict get $winding kcoup]
+show transformer_lpri_nh [expr {[dict get $winding lpri] * 1e9}]
+show transformer_lsec_nh [expr {[dict get $winding lsec] * 1e9}]
+show ctune_ff [expr {$ctune * 1e15}]
+show csec_ff [expr {$csec * 1e15}]
+show rzl_ohm $rzl
+show compression_knee_v [dict get $compression knee]
+show compression_linear_part [dict get $compression share]
+show compression_fit_error [dict get $compression rms]
+show knee_floor_v [dict get $knee floor]
+show knee_width_v [dict get $knee width]
+show knee_fit_error [dict get $knee rms]
+show cascode_drain_v $vx_cal
+
+# Records too long for CI, with model_record=1
+if {!$record} { exit 0 }
+
+# Gain and S11 from 0.1 to 30 GHz at every code
+set body "$card\n"
+foreach code $codes { append body [amplifier code$code $code "dc 0 ac 1"] }
+set vectors {}
+foreach code $codes { lappend vectors v(code${code}_inp,code${code}_inn) v(code${code}_outp,code${code}_outn) }
+set control "ac dec 100 0.1e9 30e9\nset wr_singlescale\nset wr_vecnames\nwrdata model_wide.dat $vectors\n"
+bench::run [own_deck model_wide "inabsorb model from 0.1 to 30 GHz at every code" "$body.control\n$control.endc"]
+set wide [table::read [file join $folder model_wide.dat] [concat frequency $vectors]]
+set frequencies [dict get $wide frequency]
+set data [open [file join $folder model_wide_code.dat] w]
+puts $data "frequency code gain_db s11_db"
+foreach code $codes {
+    set gain_list {}
+    set s11_list {}
+    foreach v1 [dict get $wide v(code${code}_inp,code${code}_inn)] v2 [dict get $wide v(code${code}_outp,code${code}_outn)] f $frequencies {
+        lassign [model::s_from_port1 $v1 $v2] s11 s21
+        lappend gain_list [model::db20 $s21]
+        lappend s11_list [model::db20 $s11]
+        puts $data [format "%.6g %d %.4f %.4f" $f $code [lindex $gain_list end] [lindex $s11_list end]]
+    }
+    set worst_band -1e9
+    set worst_wide -1e9
+    set worst_all -1e9
+    set peak -1e9
+    foreach f $frequencies gain $gain_list s11 $s11_list {
+        if {$f >= 7e9 && $f <= 9e9} { set worst_band [expr {max($worst_band, $s11)}] }
+        if {$f >= 0.5e9 && $f <= 16e9} { set worst_wide [expr {max($worst_wide, $s11)}] }
+        set worst_all [expr {max($worst_all, $s11)}]
+        if {$gain > $peak} { set peak $gain; set peak_f $f }
+    }
+    puts [format "record_code %d gain_8g_db %.3f peak_db %.3f peak_ghz %.2f gain_0p1_db %.2f gain_30_db %.2f s11_7_9_db %.2f s11_0p5_16_db %.2f s11_0p1_30_db %.2f" \
+        $code [dict get $model_gains $code] $peak [expr {$peak_f * 1e-9}] [lindex $gain_list 0] [lindex $gain_list end] \
+        $worst_band $worst_wide $worst_all]
+}
+close $data
+
+# Two tones at 7.95 and 8.05 GHz, 20 ns after 4 ns of settling, whole periods of
+# both tones and of the products at 7.85 and 8.15 GHz
+set tone_powers {-40 -35 -30}
+set body "$card\n"
+set vectors {}
+foreach power $tone_powers index {0 1 2} {
+    set amplitude [expr {sqrt(8.0 * 100.0 * 1e-3 * pow(10.0, $power / 10.0))}]
+    append body [amplifier two$index $code_cal "dc 0 sin(0 $amplitude 7.95e9)"]
+    append body "Vtwo${index}_second two${index}_sn two${index}_sm dc 0 sin(0 $amplitude 8.05e9)\n"
+    lappend vectors v(two${index}_outp,two${index}_outn)
+}
+regsub -all {Rtwo([0-9])_n two([0-9])_sn} $body {Rtwo\1_n two\2_sm} body
+set control "tran 1p 24n 4n 2p\nlinearize\nset wr_singlescale\nset wr_vecnames\nwrdata model_two_tone.dat $vectors\n"
+bench::run [own_deck model_two_tone "inabsorb model two-tone at 8 GHz" "$body.control\n$control.endc"]
+set two [table::read [file join $folder model_two_tone.dat] [concat time $vectors]]
+foreach power $tone_powers vector $vectors {
+    set fundamental [model::tone_amplitude [dict get $two time] [dict get $two $vector] 8.05e9]
+    set product [model::tone_amplitude [dict get $two time] [dict get $two $vector] 8.15e9]
+    set to_dbm [list apply {{a} { expr {10 * log10($a * $a / 200.0 / 1e-3)} }}]
+    set intercept [model::iip3 $power [{*}$to_dbm $fundamental] [{*}$to_dbm $product]]
+    puts [format "record_two_tone pin_dbm %.1f fundamental_dbm %.2f product_dbm %.2f iip3_dbm %.2f" \
+        $power [{*}$to_dbm $fundamental] [{*}$to_dbm $product] $intercept]
+}
+foreach power $powers gain $gains {
+    puts [format "record_tone pin_dbm %.1f gain_db %.3f" $power $gain]
+}

@@ -1,0 +1,382 @@
+# Parameter extraction and measurements of the inabsorb model
+# Complex numbers are {re im} lists, as in the benches' measurement library.
+
+package require Tcl 8.6
+
+namespace eval ::model {
+    variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    variable pi 3.14159265358979
+}
+
+# SPICE number with an optional scale suffix (1.6u, 30f, 3.2n, 2meg)
+proc ::model::number {text} {
+    variable number
+    set scales {meg 6 f -15 p -12 n -9 u -6 m -3 k 3 g 9 t 12}
+    if {![regexp -nocase "^($number)(meg|\[fpnumkgt\])?\[a-z\]*\$" [string trim $text] -> mantissa suffix]} {
+        error "model: '$text' is not a SPICE number"
+    }
+    if {$suffix eq ""} { return [expr {double($mantissa)}] }
+    # the exponent is written out, so that 3.2n reads exactly as 3.2e-9
+    set exponent [dict get $scales [string tolower $suffix]]
+    if {[regexp {^(.*)[eE]([-+]?[0-9]+)$} $mantissa -> digits power]} {
+        return [expr {double("${digits}e[expr {$power + $exponent}]")}]
+    }
+    return [expr {double("${mantissa}e$exponent")}]
+}
+
+# Lines of a SPICE file with continuation lines joined and comments dropped
+proc ::model::spice_lines {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} { continue }
+        regsub {\s;.*$} $line "" line
+        if {[string index $line 0] eq "+" && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string trim [string range $line 1 end]]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+# Parameter defaults on the .subckt line of cell, as numbers
+proc ::model::subckt_defaults {text cell} {
+    foreach line [model::spice_lines $text] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $fields 0]] ne ".subckt" || [string tolower [lindex $fields 1]] ne [string tolower $cell]} {
+            continue
+        }
+        set defaults [dict create]
+        foreach field [lrange $fields 2 end] {
+            if {[regexp {^([A-Za-z_]\w*)=(\S+)$} $field -> name value]} {
+                dict set defaults [string tolower $name] [model::number $value]
+            }
+        }
+        return $defaults
+    }
+    error "model: no .subckt $cell"
+}
+
+# Fields of one instance line inside cell, with {name} put in from the cell's defaults
+proc ::model::instance {text cell name} {
+    set defaults [model::subckt_defaults $text $cell]
+    set inside 0
+    foreach line [model::spice_lines $text] {
+        set fields [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $fields 0]]
+        if {$first eq ".subckt"} { set inside [expr {[string tolower [lindex $fields 1]] eq [string tolower $cell]}] }
+        if {$first eq ".ends"} { set inside 0 }
+        if {!$inside || $first ne [string tolower $name]} { continue }
+        set result {}
+        foreach field $fields {
+            while {[regexp {\{([A-Za-z_]\w*)\}} $field -> parameter]} {
+                set key [string tolower $parameter]
+                if {![dict exists $defaults $key]} { error "model: $name uses {$parameter}, which $cell does not set" }
+                regsub {\{[A-Za-z_]\w*\}} $field [dict get $defaults $key] field
+            }
+            lappend result $field
+        }
+        return $result
+    }
+    error "model: no instance $name in $cell"
+}
+
+# Value of a two-terminal element, such as Cwire_inp, anywhere in the text
+proc ::model::element_value {text name} {
+    set found {}
+    foreach line [model::spice_lines $text] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $fields 0]] eq [string tolower $name]} { lappend found [lindex $fields 3] }
+    }
+    if {[llength $found] != 1} { error "model: [llength $found] elements named $name, not one" }
+    return [model::number [lindex $found 0]]
+}
+
+# Series loss of a coil as the coil model sets it, 2*pi*f0*L/Q
+proc ::model::coil_loss {coil_text inductance} {
+    variable pi
+    set defaults [model::subckt_defaults $coil_text coil]
+    return [expr {2 * $pi * [dict get $defaults f0] * $inductance / [dict get $defaults q]}]
+}
+
+# Rows that an ngspice echo printed as "tag key value value ...", one per key,
+# each with exactly count numbers; a missing, repeated or garbled row fails
+proc ::model::rows {log tag count} {
+    variable number
+    set rows [dict create]
+    foreach line [split $log \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[lindex $fields 0] ne $tag} { continue }
+        set key [lindex $fields 1]
+        set values [lrange $fields 2 end]
+        if {[llength $values] != $count} {
+            error "model: row '$tag $key' holds [llength $values] values, not $count"
+        }
+        foreach value $values {
+            if {![regexp "^$number\$" $value]} { error "model: row '$tag $key' holds '$value', not a number" }
+        }
+        if {[dict exists $rows $key]} { error "model: row '$tag $key' is printed twice" }
+        dict set rows $key $values
+    }
+    if {![dict size $rows]} { error "model: the log holds no row '$tag'" }
+    return $rows
+}
+
+# Least-squares line through the points, as {slope intercept}
+proc ::model::fit_line {xs ys} {
+    set n [llength $xs]
+    if {$n < 2 || $n != [llength $ys]} { error "model: fit_line needs two or more points, one y for each x" }
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach x $xs y $ys {
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set denominator [expr {$n * $sxx - $sx * $sx}]
+    if {$denominator == 0} { error "model: fit_line points share one x" }
+    set slope [expr {($n * $sxy - $sx * $sy) / $denominator}]
+    return [list $slope [expr {($sy - $slope * $sx) / $n}]]
+}
+
+# Exponent of y against x in a power law, from a line in log-log
+proc ::model::power_exponent {xs ys} {
+    set lx {}; set ly {}
+    foreach x $xs y $ys {
+        if {$x <= 0 || $y <= 0} { error "model: power_exponent needs positive values, not $x and $y" }
+        lappend lx [expr {log($x)}]
+        lappend ly [expr {log($y)}]
+    }
+    return [lindex [model::fit_line $lx $ly] 0]
+}
+
+# The pair's signal current against its signal vgs, the model's law
+proc ::model::transfer {v gm knee share} {
+    return [expr {$gm * ((1 - $share) * $knee * tanh($v / $knee) + $share * $v)}]
+}
+
+# Knee and linear part of the pair's large-signal transfer
+# The current is first divided by the slope at zero. For each knee the linear
+# part is the least-squares answer, kept within 0 to 1, and the knee with the
+# least residual on a log grid from 10 mV to 10 V wins.
+proc ::model::fit_compression {vs currents} {
+    if {[llength $vs] < 5 || [llength $vs] != [llength $currents]} {
+        error "model: fit_compression needs five or more points, one current for each voltage"
+    }
+    set slope [model::slope_at_zero $vs $currents]
+    set best {}
+    for {set step 0} {$step <= 600} {incr step} {
+        set knee [expr {0.01 * pow(10.0, 3.0 * $step / 600.0)}]
+        set ab 0.0; set bb 0.0
+        foreach v $vs i $currents {
+            set y [expr {$i / $slope}]
+            set a [expr {$y - $knee * tanh($v / $knee)}]
+            set b [expr {$v - $knee * tanh($v / $knee)}]
+            set ab [expr {$ab + $a * $b}]
+            set bb [expr {$bb + $b * $b}]
+        }
+        set share [expr {$bb > 0 ? $ab / $bb : 0.0}]
+        set share [expr {min(1.0, max(0.0, $share))}]
+        set residual 0.0
+        foreach v $vs i $currents {
+            set error [expr {$i / $slope - [model::transfer $v 1.0 $knee $share]}]
+            set residual [expr {$residual + $error * $error}]
+        }
+        if {$best eq "" || $residual < [lindex $best 2]} { set best [list $knee $share $residual] }
+    }
+    lassign $best knee share residual
+    set span [expr {max(abs([lindex $vs 0]), abs([lindex $vs end]))}]
+    return [dict create knee $knee share $share slope $slope \
+        rms [expr {sqrt($residual / [llength $vs]) / $span}]]
+}
+
+# Slope at v = 0 from the two points either side of it
+proc ::model::slope_at_zero {vs currents} {
+    set count [llength $vs]
+    for {set index 1} {$index < $count} {incr index} {
+        set v0 [lindex $vs $index-1]
+        set v1 [lindex $vs $index]
+        if {$v1 <= $v0} { error "model: voltages do not rise at point $index" }
+        if {$v0 < 0 && $v1 > 0} {
+            return [expr {([lindex $currents $index] - [lindex $currents $index-1]) / ($v1 - $v0)}]
+        }
+        if {$v1 == 0 && $index + 1 < $count} {
+            return [expr {([lindex $currents $index+1] - [lindex $currents $index-1]) / ([lindex $vs $index+1] - $v0)}]
+        }
+    }
+    error "model: the sweep does not pass through 0 V"
+}
+
+# Amplitude of the tone freq in uniformly sampled values spanning whole periods
+proc ::model::tone_amplitude {times values freq} {
+    variable pi
+    set count [llength $times]
+    if {$count < 16 || $count != [llength $values]} {
+        error "model: tone_amplitude needs 16 or more samples, one value for each time"
+    }
+    set step [expr {([lindex $times end] - [lindex $times 0]) / ($count - 1)}]
+    for {set index 1} {$index < $count} {incr index} {
+        set gap [expr {[lindex $times $index] - [lindex $times $index-1]}]
+        if {abs($gap - $step) > 1e-3 * $step} { error "model: samples are not uniform at point $index" }
+    }
+    # the last sample repeats the first period's start, so it is left out
+    set span [expr {$step * ($count - 1)}]
+    set periods [expr {$span * $freq}]
+    if {abs($periods - round($periods)) > 1e-3 || round($periods) < 1} {
+        error "model: the record spans $periods periods of $freq Hz, not a whole number"
+    }
+    set re 0.0; set im 0.0
+    set t0 [lindex $times 0]
+    foreach t [lrange $times 0 end-1] v [lrange $values 0 end-1] {
+        set phase [expr {2 * $pi * $freq * ($t - $t0)}]
+        set re [expr {$re + $v * cos($phase)}]
+        set im [expr {$im + $v * sin($phase)}]
+    }
+    return [expr {2.0 * hypot($re, $im) / ($count - 1)}]
+}
+
+# Available power in dBm of a source of peak open-circuit voltage amplitude into r
+proc ::model::available_dbm {amplitude r} {
+    return [expr {10 * log10($amplitude * $amplitude / (8.0 * $r) / 1e-3)}]
+}
+
+# Input power where the gain has fallen 1 dB below its value at the lowest power
+proc ::model::p1db {powers gains} {
+    if {[llength $powers] < 2 || [llength $powers] != [llength $gains]} {
+        error "model: p1db needs two or more powers, one gain for each"
+    }
+    set target [expr {[lindex $gains 0] - 1.0}]
+    for {set index 1} {$index < [llength $powers]} {incr index} {
+        set p0 [lindex $powers $index-1]
+        set p1 [lindex $powers $index]
+        if {$p1 <= $p0} { error "model: powers do not rise at point $index" }
+        set g0 [lindex $gains $index-1]
+        set g1 [lindex $gains $index]
+        if {$g1 <= $target} {
+            return [expr {$p0 + ($p1 - $p0) * ($g0 - $target) / ($g0 - $g1)}]
+        }
+    }
+    error "model: the gain never falls 1 dB up to [lindex $powers end] dBm"
+}
+
+# Input third-order intercept from one tone's input power and the output powers
+# of a fundamental and its third-order product, all in dBm
+proc ::model::iip3 {pin fundamental product} {
+    if {$product >= $fundamental} { error "model: the third-order product is not below the fundamental" }
+    return [expr {$pin + ($fundamental - $product) / 2.0}]
+}
+
+# Coupled windings from open-circuit Z at angular frequency omega
+proc ::model::transformer {z11 z21 z22 omega} {
+    lassign $z11 r11 x11
+    lassign $z21 r21 x21
+    lassign $z22 r22 x22
+    set l1 [expr {$x11 / $omega}]
+    set l2 [expr {$x22 / $omega}]
+    if {$l1 <= 0 || $l2 <= 0} { error "model: a winding's reactance is not inductive" }
+    return [dict create lpri $l1 rpri $r11 lsec $l2 rsec $r22 \
+        kcoup [expr {$x21 / $omega / sqrt($l1 * $l2)}]]
+}
+
+# S11 and S21 from a run driving port 1 with 1 V behind the port resistance and
+# port 2 terminated in the same resistance: S11 = 2 V1 - 1, S21 = 2 V2
+proc ::model::s_from_port1 {v1 v2} {
+    lassign $v1 r1 i1
+    lassign $v2 r2 i2
+    return [list [list [expr {2 * $r1 - 1}] [expr {2 * $i1}]] [list [expr {2 * $r2}] [expr {2 * $i2}]]]
+}
+
+proc ::model::db20 {z} {
+    lassign $z re im
+    set magnitude [expr {hypot($re, $im)}]
+    if {$magnitude <= 0} { error "model: zero has no level in dB" }
+    return [expr {20 * log10($magnitude)}]
+}
+
+proc ::model::complex_divide {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set d [expr {$br * $br + $bi * $bi}]
+    if {$d == 0} { error "model: division by zero" }
+    return [list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]]
+}
+
+# Small-signal parameters of the pair from its Y matrix at angular frequency omega
+# y holds Y(row,col) as {re im} under keys gg, gd, ... Each column comes from one
+# AC run that drives that terminal alone with the others held at signal ground,
+# the bulk at ground. The channel current from drain to source is
+#   gm (1 - j omega tau) vgs + gmb vbs + (gds + j omega Cds) vds
+# beside Cgs, Cgd, and Cgx, Cd, Cs from gate, drain and source to ground.
+proc ::model::device {y omega} {
+    foreach key {gg gd gs dg dd ds sd ss} {
+        if {![dict exists $y $key]} { error "model: Y($key) is missing" }
+    }
+    foreach key [dict keys $y] { lassign [dict get $y $key] g($key) b($key) }
+    set cgs [expr {-$b(gs) / $omega}]
+    set cgd [expr {-$b(gd) / $omega}]
+    set cgg [expr {$b(gg) / $omega}]
+    set gm [expr {$g(dg) - $g(gd)}]
+    if {$gm <= 0 || $cgg <= 0} { error "model: the device has no gain or no gate capacitance" }
+    set tau [expr {-($b(dg) - $b(gd)) / ($gm * $omega)}]
+    set gds [expr {-$g(sd)}]
+    set cds [expr {-$b(sd) / $omega}]
+    set gmb [expr {-$g(ds) - $gm - $gds}]
+    set zg [model::complex_divide {1 0} [dict get $y gg]]
+    return [dict create gm $gm gmb $gmb gds $gds cds $cds tau $tau cgs $cgs cgd $cgd cgg $cgg \
+        cgx [expr {$cgg - $cgs - $cgd}] cd [expr {($b(dd) + $b(gd) + $b(sd)) / $omega}] \
+        cs [expr {($b(ss) + $b(gs) + $b(sd)) / $omega + $gm * $tau}] rg [lindex $zg 0] \
+        ft [expr {$gm / ($cgg * 2 * 3.14159265358979)}]]
+}
+
+# Common-gate device with gate and bulk at signal ground, from Y between drain and
+# source at angular frequency omega, as gds + j omega Cds between them, a transfer
+# g (1 - j omega tau) from source to drain, and gx + j omega Cx, gs + j omega Cs
+# to ground at drain and source (the RF card's substrate network):
+#   Y(sd) = -(gds + j omega Cds)    Y(dd) = gds + j omega Cds + gx + j omega Cx
+#   Y(ds) = Y(sd) - g (1 - j omega tau)
+#   Y(ss) = gs + j omega Cs - Y(ds)
+proc ::model::cascode {y omega} {
+    foreach key {dd ds sd ss} {
+        if {![dict exists $y $key]} { error "model: Y($key) is missing" }
+    }
+    lassign [dict get $y dd] gdd bdd
+    lassign [dict get $y ds] gds_s bds
+    lassign [dict get $y sd] gsd bsd
+    lassign [dict get $y ss] gss bss
+    set g [expr {$gsd - $gds_s}]
+    if {$g <= 0} { error "model: the cascode has no gain" }
+    return [dict create g $g tau [expr {($bds - $bsd) / ($g * $omega)}] \
+        gds [expr {-$gsd}] cds [expr {-$bsd / $omega}] \
+        gx [expr {$gdd + $gsd}] cx [expr {($bdd + $bsd) / $omega}] \
+        gs [expr {$gss + $gds_s}] cs [expr {($bss + $bds) / $omega}]]
+}
+
+# Output knee of the cascode: its current against drain voltage, as
+# I(v) = I(top) tanh((v - floor) / width) / tanh((top - floor) / width)
+# with top the last, highest voltage of the sweep, fitted on a grid
+proc ::model::fit_knee {voltages currents} {
+    if {[llength $voltages] < 5 || [llength $voltages] != [llength $currents]} {
+        error "model: fit_knee needs five or more points, one current for each voltage"
+    }
+    set top [lindex $voltages end]
+    set top_current [lindex $currents end]
+    if {$top_current <= 0} { error "model: the cascode carries no current at $top V" }
+    set best {}
+    for {set i 0} {$i <= 120} {incr i} {
+        set floor [expr {-0.6 + ($top + 0.6) * $i / 120.0}]
+        for {set j 0} {$j <= 120} {incr j} {
+            set width [expr {0.01 * pow(100.0, $j / 120.0)}]
+            set scale [expr {tanh(($top - $floor) / $width)}]
+            if {$scale <= 0} { continue }
+            set residual 0.0
+            foreach v $voltages current $currents {
+                set error [expr {$current / $top_current - tanh(($v - $floor) / $width) / $scale}]
+                set residual [expr {$residual + $error * $error}]
+            }
+            if {$best eq "" || $residual < [lindex $best 2]} { set best [list $floor $width $residual] }
+        }
+    }
+    lassign $best floor width residual
+    return [dict create floor $floor width $width rms [expr {sqrt($residual / [llength $voltages])}]]
+}

@@ -1,0 +1,202 @@
+// inabsorb behavioural model: constant-resistance input, degenerated pair, cascode and transformer load
+`include "constants.vams"
+`include "disciplines.vams"
+
+module inabsorb(inp, inn, outp, outn);
+    inout inp, inn, outp, outn;
+    electrical inp, inn, outp, outn;
+
+    // gate, R_zl tap, inner gate, source, drain and primary of each side
+    electrical gp, gn, zp, zn, ip, in_, sp, sn, dp, dn, xp, xn;
+
+    // bias code and the pair's current law
+    (*type="instance"*) parameter real code = 16 from [0:31];
+    parameter real code_cal = 16 from [0:31];
+    parameter real base = 16 from (-1e3:inf);
+    parameter real gm_exp = 0.5 from [0:2];
+    parameter real cgs_exp = 0.2 from [-2:2];
+
+    // pair, per side, at code_cal
+    parameter real gm_cal = 50m from (0:inf);
+    parameter real gmb = 7m from [0:inf);
+    parameter real gds = 4m from [0:inf);
+    parameter real cds = 50f from [-1p:1p);
+    parameter real cs = 30f from [-1p:1p);
+    parameter real tau_gm = 1p from [0:inf);
+    parameter real cgs_cal = 200f from (0:inf);
+    parameter real cgd = 40f from [0:inf);
+    parameter real cgx = 30f from [0:inf);
+    parameter real rg = 1 from (0:inf);
+    parameter real cd = 50f from [0:inf);
+
+    // large-signal transfer of the pair
+    parameter real vk = 0.3 from (0:inf);
+    parameter real linear_part = 0.5 from [0:1];
+
+    // cascode, per side, at code_cal
+    parameter real gcas_cal = 60m from (0:inf);
+    parameter real tau_cas = 10p from [0:inf);
+    parameter real gds_cas = 1m from [0:inf);
+    parameter real cds_cas = 100f from [0:inf);
+    parameter real cx = 300f from [0:inf);
+    parameter real gx = 8m from [0:inf);
+    parameter real gs_cas = 1m from [0:inf);
+
+    // output knee: pair current, drain bias and the cascode's current law
+    // I(v) = I(vx0) tanh((v - vfloor) / vwidth) / tanh((vx0 - vfloor) / vwidth)
+    parameter real id0 = 8m from (0:inf);
+    parameter real vx0 = 1.1 from (-inf:inf);
+    parameter real vfloor = 0.5 from (-inf:inf);
+    parameter real vwidth = 0.2 from (0:inf);
+
+    // input network, per side
+    parameter real cpad = 30f from [0:inf);
+    parameter real lin = 250p from [0:inf);
+    parameter real rin = 1 from [0:inf);
+    parameter real cwire = 30f from [0:inf);
+    parameter real lzl = 700p from [0:inf);
+    parameter real rlzl = 3.5 from [0:inf);
+    parameter real rzl = 48 from (0:inf);
+    parameter real ls = 325p from [0:inf);
+    parameter real rls = 1.6 from [0:inf);
+
+    // transformer, differential windings, and its tuning
+    parameter real lpri = 3.2n from (0:inf);
+    parameter real rpri = 16 from [0:inf);
+    parameter real lsec = 1n from (0:inf);
+    parameter real rsec = 5 from [0:inf);
+    parameter real kcoup = 0.7 from [-1:1];
+    parameter real ctune = 20f from [0:inf);
+    parameter real csec = 120f from [0:inf);
+    parameter real cout = 20f from [0:inf);
+
+    // The windings are differential branches alone, so 1 nS to ground gives
+    // their nodes a DC level without loading them.
+    parameter real gfloat = 1n from (0:inf);
+
+    // Each coil current is carried as the voltage of a node of its own, 1 V for
+    // 1 mA, because OpenVAF's transient of V(b) <+ ddt(L * I(b)) stops with
+    // 'Timestep too small' once the current is a few mA.
+    electrical fin_p, fin_n, fzl_p, fzl_n, fls_p, fls_n, fpri, fsec;
+    parameter real rscale = 1k from (0:inf);
+
+    real ratio, ratio_gm, gm, cgs, gcas, mutual, idc, slope, u0;
+    real vgs_p, vgs_n;
+    real iin_p, iin_n, izl_p, izl_n, ils_p, ils_n, ipri, isec;
+
+    // pair's signal current, gm at small signal and linear_part of it at large
+    // cascode current at drain voltage v against its value at the bias vx0
+    analog function real headroom;
+        input v, v0, bottom, width;
+        real v, v0, bottom, width;
+        begin
+            headroom = tanh((v - bottom) / width) / tanh((v0 - bottom) / width);
+        end
+    endfunction
+
+    analog function real transfer;
+        input v, g, knee, share;
+        real v, g, knee, share;
+        begin
+            transfer = g * ((1 - share) * knee * tanh(v / knee) + share * v);
+        end
+    endfunction
+
+    analog begin
+        // code dependence: current base + code, gm, gmb, the cascode's g and Cgs by power laws in it
+        ratio = (base + code) / (base + code_cal);
+        ratio_gm = pow(ratio, gm_exp);
+        gm = gm_cal * ratio_gm;
+        cgs = cgs_cal * pow(ratio, cgs_exp);
+        gcas = gcas_cal * ratio_gm;
+        mutual = kcoup * sqrt(lpri * lsec);
+
+        // coil currents
+        iin_p = V(fin_p) / rscale;
+        iin_n = V(fin_n) / rscale;
+        izl_p = V(fzl_p) / rscale;
+        izl_n = V(fzl_n) / rscale;
+        ils_p = V(fls_p) / rscale;
+        ils_n = V(fls_n) / rscale;
+        ipri = V(fpri) / rscale;
+        isec = V(fsec) / rscale;
+
+        // pad and series gate section
+        I(inp) <+ ddt(cpad * V(inp));
+        I(inn) <+ ddt(cpad * V(inn));
+        I(inp, gp) <+ iin_p;
+        I(inn, gn) <+ iin_n;
+        I(fin_p) <+ (V(inp, gp) - rin * iin_p - ddt(lin * iin_p)) / rscale;
+        I(fin_n) <+ (V(inn, gn) - rin * iin_n - ddt(lin * iin_n)) / rscale;
+        I(gp) <+ ddt(cwire * V(gp));
+        I(gn) <+ ddt(cwire * V(gn));
+
+        // resistive branch L_zl + R_zl, VB being a virtual ground for the difference
+        I(gp, zp) <+ izl_p;
+        I(gn, zn) <+ izl_n;
+        I(fzl_p) <+ (V(gp, zp) - rlzl * izl_p - ddt(lzl * izl_p)) / rscale;
+        I(fzl_n) <+ (V(gn, zn) - rlzl * izl_n - ddt(lzl * izl_n)) / rscale;
+        I(zp) <+ V(zp) / rzl;
+        I(zn) <+ V(zn) / rzl;
+
+        // gate branch: gate resistance, Cgs, gate to ground, Miller Cgd, Ls
+        I(gp, ip) <+ V(gp, ip) / rg;
+        I(gn, in_) <+ V(gn, in_) / rg;
+        I(gp) <+ ddt(cgx * V(gp));
+        I(gn) <+ ddt(cgx * V(gn));
+        I(ip, sp) <+ ddt(cgs * V(ip, sp));
+        I(in_, sn) <+ ddt(cgs * V(in_, sn));
+        I(ip, dp) <+ ddt(cgd * V(ip, dp));
+        I(in_, dn) <+ ddt(cgd * V(in_, dn));
+        I(sp) <+ ils_p;
+        I(sn) <+ ils_n;
+        I(fls_p) <+ (V(sp) - rls * ils_p - ddt(ls * ils_p)) / rscale;
+        I(fls_n) <+ (V(sn) - rls * ils_n - ddt(ls * ils_n)) / rscale;
+
+        // pair, its gm delayed by tau_gm
+        vgs_p = V(ip, sp);
+        vgs_n = V(in_, sn);
+        I(dp, sp) <+ transfer(vgs_p, gm, vk, linear_part) - gm * tau_gm * ddt(vgs_p);
+        I(dn, sn) <+ transfer(vgs_n, gm, vk, linear_part) - gm * tau_gm * ddt(vgs_n);
+        I(dp, sp) <+ -gmb * ratio_gm * V(sp) + gds * V(dp, sp) + ddt(cds * V(dp, sp));
+        I(dn, sn) <+ -gmb * ratio_gm * V(sn) + gds * V(dn, sn) + ddt(cds * V(dn, sn));
+        I(dp) <+ ddt(cd * V(dp));
+        I(dn) <+ ddt(cd * V(dn));
+        I(sp) <+ ddt(cs * V(sp));
+        I(sn) <+ ddt(cs * V(sn));
+
+        // cascode, gate and bulk at signal ground, its g delayed by tau_cas,
+        // and the losses of its substrate network at drain and source
+        // The stack's current follows the cascode's law against its drain
+        // voltage. Its slope at the bias is taken out again, because gds_cas
+        // already holds it, so the law adds only the compression of a large swing.
+        idc = id0 * ratio;
+        u0 = (vx0 - vfloor) / vwidth;
+        slope = (1 - tanh(u0) * tanh(u0)) / (vwidth * tanh(u0));
+        I(xp, dp) <+ (idc - gcas * (V(dp) - tau_cas * ddt(V(dp)))) * headroom(vx0 + V(xp), vx0, vfloor, vwidth)
+            - idc - idc * slope * V(xp);
+        I(xn, dn) <+ (idc - gcas * (V(dn) - tau_cas * ddt(V(dn)))) * headroom(vx0 + V(xn), vx0, vfloor, vwidth)
+            - idc - idc * slope * V(xn);
+        I(xp, dp) <+ gds_cas * V(xp, dp) + ddt(cds_cas * V(xp, dp));
+        I(xn, dn) <+ gds_cas * V(xn, dn) + ddt(cds_cas * V(xn, dn));
+        I(xp) <+ gx * V(xp) + ddt(cx * V(xp));
+        I(xn) <+ gx * V(xn) + ddt(cx * V(xn));
+        I(dp) <+ gs_cas * V(dp);
+        I(dn) <+ gs_cas * V(dn);
+
+        // tuned transformer into the output
+        I(xp, xn) <+ ddt(ctune * V(xp, xn));
+        I(xp, xn) <+ ipri;
+        I(outp, outn) <+ isec;
+        I(fpri) <+ (V(xp, xn) - rpri * ipri - ddt(lpri * ipri + mutual * isec)) / rscale;
+        I(fsec) <+ (V(outp, outn) - rsec * isec - ddt(mutual * ipri + lsec * isec)) / rscale;
+        I(outp, outn) <+ ddt(csec * V(outp, outn));
+        I(outp) <+ ddt(cout * V(outp));
+        I(outn) <+ ddt(cout * V(outn));
+
+        I(xp) <+ gfloat * V(xp);
+        I(xn) <+ gfloat * V(xn);
+        I(outp) <+ gfloat * V(outp);
+        I(outn) <+ gfloat * V(outn);
+    end
+endmodule

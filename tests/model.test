@@ -1,0 +1,315 @@
+# Parameter extraction and measurements of the inabsorb model
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set project_root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $project_root model extract.tcl]
+
+proc close_to {expected actual} {
+    lassign $expected values tolerance
+    if {[llength $values] != [llength $actual]} { return 0 }
+    foreach value $values got $actual {
+        if {![string is double -strict $got] || abs($got - $value) > $tolerance} { return 0 }
+    }
+    return 1
+}
+customMatch within close_to
+
+proc case_text {name} {
+    set channel [open [file join $::project_root tests cases $name]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+set pi 3.14159265358979
+set omega [expr {2 * $pi * 8e9}]
+
+# numbers and circuit files
+
+test model-1.1 {SPICE numbers with their scale} -body {
+    list [model::number 30f] [model::number 3.2n] [model::number 2meg] [model::number 1.6u] [model::number -4e-3]
+} -match within -result {{30e-15 3.2e-9 2e6 1.6e-6 -4e-3} 1e-20}
+
+test model-1.2 {a word is not a number} -body {
+    model::number nan
+} -returnCodes error -match glob -result {*not a SPICE number*}
+
+test model-1.3 {defaults on a .subckt line continued on the next} -body {
+    set defaults [model::subckt_defaults [case_text model_stage.sp] stage]
+    list [dict get $defaults lp] [dict get $defaults ktr] [dict get $defaults ctw]
+} -match within -result {{3.2e-9 0.7 3.6e-6} 1e-15}
+
+test model-1.4 {a cell that the file lacks} -body {
+    model::subckt_defaults [case_text model_stage.sp] nocell
+} -returnCodes error -match glob -result {*no .subckt nocell*}
+
+test model-1.5 {an instance with the cell's defaults put in} -body {
+    model::instance [case_text model_stage.sp] stage Xtr
+} -result {Xtr xdp xdn vdd outp outn vss transformer lp=3.2e-9 ls=1e-9 k=0.7}
+
+test model-1.6 {an instance whose parameter the cell does not set} -body {
+    model::instance [case_text model_stage.sp] stage Xbad
+} -returnCodes error -match glob -result {*uses {lnone}*}
+
+test model-1.7 {an instance outside the cell is not found} -body {
+    model::instance [case_text model_stage.sp] stage Xoutside
+} -returnCodes error -match glob -result {*no instance Xoutside*}
+
+test model-1.8 {a wire load by name} -body {
+    model::element_value [case_text model_stage.sp] Cwire_inp
+} -match within -result {30e-15 1e-20}
+
+test model-1.9 {a wire load given twice} -body {
+    model::element_value [case_text model_stage.sp] Cwire_twice
+} -returnCodes error -match glob -result {*2 elements*}
+
+test model-1.10 {coil loss at the coil's own Q and frequency} -body {
+    model::coil_loss [case_text model_stage.sp] 325e-12
+} -match within -result {1.6336 1e-3}
+
+# printed rows
+
+test model-2.1 {rows by key} -body {
+    set rows [model::rows "x\nbias 0 0.71 4.1e-01\nbias 1 0.72 0.42\nother 3" bias 2]
+    list {*}[dict get $rows 0] {*}[dict get $rows 1]
+} -match within -result {{0.71 0.41 0.72 0.42} 1e-12}
+
+test model-2.2 {a row with a value missing} -body {
+    model::rows "bias 0 0.71 0.41\nbias 1 0.72" bias 2
+} -returnCodes error -match glob -result {*holds 1 values, not 2*}
+
+test model-2.3 {a row holding nan} -body {
+    model::rows "bias 0 0.71 nan" bias 2
+} -returnCodes error -match glob -result {*'nan', not a number*}
+
+test model-2.4 {no row at all} -body {
+    model::rows "Error: no such vector" bias 2
+} -returnCodes error -match glob -result {*no row 'bias'*}
+
+test model-2.5 {a row printed twice} -body {
+    model::rows "bias 0 1 2\nbias 0 1 2" bias 2
+} -returnCodes error -match glob -result {*printed twice*}
+
+# fits
+
+test model-3.1 {line through y = 2x + 1} -body {
+    model::fit_line {0 1 2 3} {1 3 5 7}
+} -match within -result {{2 1} 1e-12}
+
+test model-3.2 {falling line keeps its sign} -body {
+    model::fit_line {0 1 2 3} {7 5 3 1}
+} -match within -result {{-2 7} 1e-12}
+
+test model-3.3 {square-root law} -body {
+    model::power_exponent {1 2 4 8} {3 4.2426407 6 8.4852814}
+} -match within -result {0.5 1e-6}
+
+test model-3.4 {power law of a negative value} -body {
+    model::power_exponent {1 2} {1 -2}
+} -returnCodes error -match glob -result {*positive*}
+
+proc transfer_sweep {gm knee share} {
+    set vs {}
+    set currents {}
+    for {set step -40} {$step <= 40} {incr step} {
+        set v [expr {$step * 0.01}]
+        lappend vs $v
+        lappend currents [model::transfer $v $gm $knee $share]
+    }
+    return [list $vs $currents]
+}
+
+test model-3.5 {compression fit finds the knee, the linear part and the slope} -body {
+    lassign [transfer_sweep 0.05 0.3 0.4] vs currents
+    set fit [model::fit_compression $vs $currents]
+    list [dict get $fit knee] [dict get $fit share] [expr {[dict get $fit slope] * 10}]
+} -match within -result {{0.3 0.4 0.5} 0.01}
+
+test model-3.6 {a softer knee is told apart} -body {
+    lassign [transfer_sweep 0.05 0.15 0.4] vs currents
+    dict get [model::fit_compression $vs $currents] knee
+} -match within -result {0.15 0.005}
+
+test model-3.7 {a sweep that misses 0 V} -body {
+    model::fit_compression {0.1 0.2 0.3 0.4 0.5} {1 2 3 4 5}
+} -returnCodes error -match glob -result {*does not pass through 0 V*}
+
+# tones and compression
+
+proc tone {amplitude phase {periods 16} {points 2001}} {
+    set times {}
+    set values {}
+    set span [expr {$periods / 8e9}]
+    for {set index 0} {$index < $points} {incr index} {
+        set t [expr {$span * $index / ($points - 1)}]
+        lappend times $t
+        lappend values [expr {$amplitude * sin(2 * $::pi * 8e9 * $t + $phase) + 0.2 * sin(2 * $::pi * 24e9 * $t)}]
+    }
+    return [list $times $values]
+}
+
+test model-4.1 {amplitude of a tone beside its third harmonic} -body {
+    lassign [tone 0.7 0.3] times values
+    model::tone_amplitude $times $values 8e9
+} -match within -result {0.7 1e-4}
+
+test model-4.2 {amplitude of the harmonic alone} -body {
+    lassign [tone 0.7 0.3] times values
+    model::tone_amplitude $times $values 24e9
+} -match within -result {0.2 1e-4}
+
+test model-4.3 {a record of part of a period} -body {
+    lassign [tone 0.7 0 15.5] times values
+    model::tone_amplitude $times $values 8e9
+} -returnCodes error -match glob -result {*not a whole number*}
+
+test model-4.4 {samples that are not uniform} -body {
+    lassign [tone 0.7 0] times values
+    lset times 5 [expr {[lindex $times 5] + 1e-14}]
+    model::tone_amplitude $times $values 8e9
+} -returnCodes error -match glob -result {*not uniform*}
+
+test model-4.5 {0 dBm from a 100 ohm source} -body {
+    model::available_dbm [expr {sqrt(0.8)}] 100
+} -match within -result {0 1e-9}
+
+test model-4.6 {1 dB point between two powers} -body {
+    model::p1db {-30 -20 -10 0 10} {10 10 10 9.5 8.5}
+} -match within -result {5 1e-9}
+
+test model-4.7 {a gain that never falls 1 dB} -body {
+    model::p1db {-30 -20 -10} {10 9.8 9.5}
+} -returnCodes error -match glob -result {*never falls 1 dB*}
+
+test model-4.8 {third-order intercept} -body {
+    model::iip3 -30 -20 -60
+} -match within -result {-10 1e-12}
+
+test model-4.9 {a product above the fundamental} -body {
+    model::iip3 -30 -60 -20
+} -returnCodes error -match glob -result {*not below*}
+
+# small-signal parameters
+
+test model-5.1 {transformer from its Z} -body {
+    set m [expr {0.7 * sqrt(3.2e-9 * 1e-9)}]
+    set winding [model::transformer [list 16 [expr {$omega * 3.2e-9}]] [list 0 [expr {$omega * $m}]] \
+        [list 5 [expr {$omega * 1e-9}]] $omega]
+    list [expr {[dict get $winding lpri] * 1e9}] [dict get $winding rpri] \
+        [expr {[dict get $winding lsec] * 1e9}] [dict get $winding rsec] [dict get $winding kcoup]
+} -match within -result {{3.2 16 1 5 0.7} 1e-9}
+
+test model-5.2 {a winding reversed gives a negative coupling} -body {
+    set m [expr {-0.35 * sqrt(3.2e-9 * 1e-9)}]
+    set winding [model::transformer [list 16 [expr {$omega * 3.2e-9}]] [list 0 [expr {$omega * $m}]] \
+        [list 5 [expr {$omega * 1e-9}]] $omega]
+    dict get $winding kcoup
+} -match within -result {-0.35 1e-9}
+
+test model-5.3 {a capacitive winding} -body {
+    model::transformer {16 -100} {0 10} {5 50} $omega
+} -returnCodes error -match glob -result {*not inductive*}
+
+test model-5.4 {S11 and S21 from the port voltages} -body {
+    lassign [model::s_from_port1 {0.5 0.1} {-0.25 0.5}] s11 s21
+    concat $s11 $s21
+} -match within -result {{0 0.2 -0.5 1} 1e-12}
+
+# Y of a pair with gm 50 mS lagging 1 ps, gmb 7 mS, gds 4 mS with 60 fF, Cgs 200 fF,
+# Cgd 40 fF, 30 fF gate, 100 fF drain and 20 fF source to ground, at omega
+proc pair_y {omega} {
+    set w $omega
+    set gm 0.05; set tau 1e-12; set gmb 0.007; set gds 0.004
+    set cds 60e-15; set cgs 200e-15; set cgd 40e-15; set cgx 30e-15; set cd 100e-15; set cs 20e-15
+    set y [dict create]
+    dict set y gg [list 0 [expr {$w * ($cgs + $cgd + $cgx)}]]
+    dict set y gd [list 0 [expr {-$w * $cgd}]]
+    dict set y gs [list 0 [expr {-$w * $cgs}]]
+    dict set y dg [list $gm [expr {-$w * ($gm * $tau + $cgd)}]]
+    dict set y dd [list $gds [expr {$w * ($cgd + $cds + $cd)}]]
+    dict set y ds [list [expr {-$gm - $gmb - $gds}] [expr {$w * ($gm * $tau - $cds)}]]
+    dict set y sd [list [expr {-$gds}] [expr {-$w * $cds}]]
+    dict set y ss [list [expr {$gm + $gmb + $gds}] [expr {$w * ($cgs + $cds + $cs - $gm * $tau)}]]
+    return $y
+}
+
+test model-5.5 {pair from its Y matrix} -body {
+    set p [model::device [pair_y $omega] $omega]
+    list [expr {[dict get $p gm] * 1e3}] [expr {[dict get $p tau] * 1e12}] [expr {[dict get $p gmb] * 1e3}] \
+        [expr {[dict get $p gds] * 1e3}] [expr {[dict get $p cds] * 1e15}] [expr {[dict get $p cgs] * 1e15}] \
+        [expr {[dict get $p cgd] * 1e15}] [expr {[dict get $p cgx] * 1e15}] [expr {[dict get $p cd] * 1e15}] \
+        [expr {[dict get $p cs] * 1e15}]
+} -match within -result {{50 1 7 4 60 200 40 30 100 20} 1e-6}
+
+# with 2 ohm in series the 270 fF gate reads as 269.8 fF, so fT is 29.495 GHz
+test model-5.6 {gate resistance and fT of the pair} -body {
+    set y [pair_y $omega]
+    dict set y gg [model::complex_divide {1 0} [list 2 [expr {-1 / ($omega * 270e-15)}]]]
+    set p [model::device $y $omega]
+    list [dict get $p rg] [expr {[dict get $p ft] * 1e-9}]
+} -match within -result {{2 29.495} 1e-3}
+
+test model-5.7 {pair with a Y entry missing} -body {
+    model::device [dict remove [pair_y $omega] gs] $omega
+} -returnCodes error -match glob -result {*Y(gs) is missing*}
+
+test model-5.8 {pair whose gain has the wrong sign} -body {
+    set y [pair_y $omega]
+    dict set y dg [list -0.05 0]
+    model::device $y $omega
+} -returnCodes error -match glob -result {*no gain*}
+
+# cascode of g 60 mS lagging 10 ps, gds 2 mS with Cds 200 fF, drain 80 fF and 3 mS,
+# source 140 fF and 4 mS to ground
+proc cascode_y {omega} {
+    set w $omega
+    set sd [list -0.002 [expr {-$w * 200e-15}]]
+    set ds [list [expr {[lindex $sd 0] - 0.06}] [expr {[lindex $sd 1] + 0.06 * $w * 10e-12}]]
+    return [dict create sd $sd ds $ds \
+        dd [list [expr {0.002 + 0.003}] [expr {$w * (200e-15 + 80e-15)}]] \
+        ss [list [expr {0.004 - [lindex $ds 0]}] [expr {$w * 140e-15 - [lindex $ds 1]}]]]
+}
+
+test model-5.9 {cascode from its Y between drain and source} -body {
+    set c [model::cascode [cascode_y $omega] $omega]
+    list [expr {[dict get $c g] * 1e3}] [expr {[dict get $c tau] * 1e12}] [expr {[dict get $c gds] * 1e3}] \
+        [expr {[dict get $c cds] * 1e15}] [expr {[dict get $c cx] * 1e15}] [expr {[dict get $c gx] * 1e3}] \
+        [expr {[dict get $c cs] * 1e15}] [expr {[dict get $c gs] * 1e3}]
+} -match within -result {{60 10 2 200 80 3 140 4} 1e-6}
+
+test model-5.10 {cascode with drain and source swapped has no gain} -body {
+    set y [cascode_y $omega]
+    model::cascode [dict create dd [dict get $y ss] ss [dict get $y dd] ds [dict get $y sd] sd [dict get $y ds]] $omega
+} -returnCodes error -match glob -result {*no gain*}
+
+# output knee
+
+proc knee_sweep {bottom width} {
+    set voltages {}
+    set currents {}
+    for {set step 0} {$step <= 64} {incr step} {
+        set v [expr {0.5 + 0.01 * $step}]
+        lappend voltages $v
+        lappend currents [expr {8e-3 * tanh(($v - $bottom) / $width) / tanh((1.14 - $bottom) / $width)}]
+    }
+    return [list $voltages $currents]
+}
+
+test model-6.1 {knee of a cascode's current against drain voltage} -body {
+    lassign [knee_sweep 0.45 0.3] voltages currents
+    set knee [model::fit_knee $voltages $currents]
+    list [dict get $knee floor] [dict get $knee width]
+} -match within -result {{0.45 0.3} 0.02}
+
+test model-6.2 {a knee twice as wide is told apart} -body {
+    lassign [knee_sweep 0.45 0.15] voltages currents
+    dict get [model::fit_knee $voltages $currents] width
+} -match within -result {0.15 0.01}
+
+test model-6.3 {a sweep whose last current is negative} -body {
+    model::fit_knee {0.5 0.6 0.7 0.8 0.9} {0 -1 -2 -3 -4}
+} -returnCodes error -match glob -result {*no current*}
+
+cleanupTests
