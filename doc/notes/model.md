@@ -1,0 +1,107 @@
+# Verilog-A model
+
+`model/inabsorb.va` is a small-signal and large-signal model of the whole amplifier, compiled by OpenVAF into `build/model/inabsorb.osdi` (`make model`) and loaded into every simulation through `[spice] osdi` in `signoff/inabsorb.toml`. It has the pins of the RF path only, so a bench drives it exactly as it drives the transistors: a floating 100 ohm differential source between INP and INN and 100 ohm between OUTP and OUTN.
+
+| Pin | Function |
+|---|---|
+| INP, INN | differential input, DC path to ground through R_zl of each side |
+| OUTP, OUTN | differential output, the transformer secondary |
+
+Every node carries the signal alone. VB, VDD and the secondary's centre tap are signal grounds for the difference, and the model has no DC bias of its own, so a DC operating point of the model is all zeros. The instance parameter `code` sets the bias code, and every other parameter is a model parameter written by the model bench from block runs at its corner. The defaults in the Verilog-A file only let it compile and are never used.
+
+## Equations
+
+The model is the differential half circuit drawn twice. Per side, from the pin inwards:
+
+- Pad and series gate section: C_pad to ground at the pin, then L_in with its loss R_in to the gate node g, which carries C_wire to ground.
+- Resistive branch: L_zl with its loss R_lzl, then R_zl to VB.
+- Gate branch: R_g from g to the inner gate, C_gs to the source, C_gd to the drain, C_gx from g to ground (gate wiring and gate-to-bulk), and L_s with its loss R_ls from the source to ground.
+- Pair: the channel current from drain to source is
+
+  i = gm·[(1 − a)·V_k·tanh(v_gs/V_k) + a·v_gs] − gm·τ_gm·dv_gs/dt − gmb·v_s + (g_ds + C_ds·d/dt)·v_ds
+
+  with C_d and C_s from drain and source to ground. At small signal this is gm·(1 − jωτ_gm)·v_gs, and its real part at the input is the familiar ωT·Ls.
+- Cascode, gate and bulk at signal ground: a transfer g_cas·(1 − jωτ_cas) from its source (the pair's drain) to its drain x, g_ds,cas and C_ds,cas between x and the pair's drain, and g_x, C_x at x and g_s,cas at the source to ground (the RF card's substrate network).
+- Output knee: the stack current I_0 + i_cas is scaled by h(V_x0 + v_x)/h(V_x0) with h(v) = tanh((v − V_floor)/V_width), less its slope at the bias, so it adds nothing at small signal and compresses the gain as the primary swings the cascode towards triode.
+- Transformer: C_tune across the primary, the coupled windings
+
+  V_1 = R_1·I_1 + d/dt(L_1·I_1 + M·I_2), V_2 = R_2·I_2 + d/dt(M·I_1 + L_2·I_2), M = k·√(L_1·L_2)
+
+  C_sec across the secondary and C_out from each output pin to ground.
+
+The code moves the bias. The pair's current is taken as proportional to (base + code), and gm, gmb and g_cas follow (base + code)^n_gm, C_gs follows (base + code)^n_cgs, each against its value at the calibrated code. At the calibrated code the model therefore holds exactly the values that the block runs gave.
+
+Each coil current is the voltage of an internal node (1 V for 1 mA). OpenVAF compiles the textbook `V(b) <+ ddt(L * I(b))`, but its transient stops with 'Timestep too small' once the coil current reaches a few mA (a one-coil module at 2.8 V of drive showed it), while AC is right.
+
+## Where each parameter comes from
+
+`benches/model.tcl` runs at the corner that signoff gives it, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so the core is the extracted one. It first calibrates as the circuit would (`bench::calibrate`, on the plain card as every command bench does), then runs these blocks.
+
+| Parameters | Block run |
+|---|---|
+| code_cal | calibration transient of the whole circuit |
+| transistors' gain | `bench::two_port` of the held circuit at code_cal, 7.8 to 8.2 GHz |
+| V_B, V(dp), V(sp), V_x0 at a code | DC operating point of `bias_dac`, `core`, `input_network` and `gain_stage` with the bits held, at codes 0, 8, 16, 24, 31 and code_cal |
+| gm, τ_gm, gmb, g_ds, C_ds, C_gs, C_gd, C_gx, C_d, C_s, R_g, ωT | 8 GHz Y matrix of the extracted pair (side p of `core`), each terminal driven in turn with the others at their bias |
+| base, n_gm, n_cgs | line of the pair's current against the code, and power laws of gm and C_gs against that current, over the same codes |
+| V_k, a | DC transfer of the extracted pair, gates driven ±0.8 V about V_B in opposite directions, drains and sources held |
+| g_cas, τ_cas, g_ds,cas, C_ds,cas, C_x, g_x, g_s,cas | 8 GHz Y matrix of the cascode instance `XM2a` of `gain_stage.sp` at its bias |
+| I_0, V_floor, V_width | DC sweep of that cascode's drain from V(dp) to V_x0 |
+| L_1, R_1, L_2, R_2, k | open-circuit Z at 8 GHz of the `Xtr` instance of `gain_stage.sp`, with the parameters that `gain_stage` gives it |
+| C_tune, C_sec | AC of the `XCtune` and `XCsec` MIM instances of `gain_stage.sp` |
+| R_zl | DC current of `input_network` with 1 V across its inputs and V_B held, less the coil losses |
+| L_in, L_zl, L_s, R_in, R_lzl, R_ls | defaults of `input_network.sp` and `gain_stage.sp`, losses from the coil model's Q and f0 in `coil.sp` |
+| C_pad, C_wire, C_out, the 15 fF on the drain | wire loads of `inabsorb_analog.sp` |
+
+The Y matrices and the transformer are taken at 8 GHz, where the model is judged. The RF card's substrate network makes the cascode's drain capacitance and loss depend on frequency: at tt its Im(Y_dd)/ω reads 525 fF at 1 GHz and 318 fF at 8 GHz. The wide records below are therefore less exact away from 8 GHz. Operating points of the extracted RF pair take about 4 s each, so the block runs use five codes and the calibrated one, and the bench prints the worst error of the gm law at those codes (`gm_law_error_pct`, 3.1 to 4.4%).
+
+## Bench
+
+`signoff sim signoff/inabsorb.toml model --corner C` prints these figures among the block parameters.
+
+| Figure | Meaning | Row |
+|---|---|---|
+| gain_error_db | magnitude of gain_model_db − gain_transistors_db at 8 GHz | model_gain, at most 0.5 dB |
+| gain_error_signed_db | the same with its sign | |
+| gain_transistors_db, gain_model_db | transducer gain at 8 GHz at code_cal | |
+| p1db_dbm | input power (available from the 100 ohm source) where the model's gain at 8 GHz is 1 dB below its value at −40 dBm | p1db_in, stretch, above −20 dBm |
+| tone_gain_small_db | the model's gain from the tone at −40 dBm, which must agree with gain_model_db | |
+
+It also writes `model_gain_code.dat` in `$SIGNOFF_DIR`, the model's gain at 8 GHz at every code 0 to 31, with the header line `code gain_db`, for the datasheet's gain against code. The compression comes from a transient of the model with an 8 GHz tone from −40 to +24 dBm in 2 dB steps, read over 16 periods after 4 ns. Any failed ngspice run, missing or garbled row, or a gain that never falls 1 dB stops the bench with a non-zero exit. The parsing and the fits are tested in `tests/model.test`.
+
+## Results at the four corners
+
+From `signoff sim signoff/inabsorb.toml model --corner C --samples 0 --out build/corner/C` on commit cfe0d65 (the model, bench and extraction as committed there).
+
+| Corner | Code | Transistors (dB) | Model (dB) | gain_error_db | p1db_dbm | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 16 | 8.633 | 8.727 | 0.094 | −5.61 | 118 |
+| ss_hot | 21 | 7.539 | 7.655 | 0.116 | −4.69 | 120 |
+| ss_cold | 16 | 8.489 | 8.593 | 0.104 | −4.78 | 126 |
+| ff_cold | 14 | 9.154 | 9.225 | 0.071 | −6.33 | 126 |
+
+The model reads 0.07 to 0.12 dB high at every corner. The CPU time (user plus system of the signoff command, one thread) is about 2 minutes a corner. At tt the calibration transient took 64 s of wall time, the two-port 11 s, the bias points 6 s, the pair and cascode runs 26 s and the model runs 7 s. The transistors' gain matches the sparam bench's gain_db of the CI run in the README within 0.01 dB.
+
+The compression is set by the output knee, not by the pair. The pseudo-differential pair on the kit's card is nearly linear: at tt its DC transfer gives 94% of the small-signal gm at ±0.4 V per side and 90% at ±0.8 V, so the pair alone would not compress by 1 dB below +24 dBm. The knee comes from the cascode's own current against its drain voltage with its source held at the pair's drain bias, which leaves out the pair's own drain moving once the cascode is in triode, so p1db_dbm is an estimate.
+
+## Records
+
+`make record-model` runs the model bench at the four corners with `model_record=1`, which adds the gain and S11 from 0.1 to 30 GHz at every code (`model_wide_code.dat`, columns `frequency code gain_db s11_db`), a two-tone run at 7.95 and 8.05 GHz at −40, −35 and −30 dBm per tone (third-order product at 8.15 GHz, 20 ns after 4 ns), and the gain of every step of the compression sweep.
+
+RECORDS
+
+## Transformer coupling fault
+
+`tests/faults/transformer_coupling.patch` enters the coupling of `gain_stage.sp` as 0.35 in place of 0.7. It was applied to a copy of the project in `build/fault/project`, and `signoff sim signoff/inabsorb.toml sparam --corner ss_hot --samples 0` there gave gain_db = 5.527 dB (7.54 dB without it), so gain_8g fails at ss_hot. The model bench on the same copy at ss_hot read the coupling as 0.35 from its transformer block run and gave gain_model_db = 5.609 dB against 7.655 dB without the patch, with gain_error_db = 0.081 dB. The whole faults check of `signoff run` was not run, because it reruns the chain at tt as well.
+
+## Development record
+
+These runs of the bench's decks were made on the tt run folder `build/sim-model` of the first bench run (code 16, transistors 8.633 dB), reusing its calibration transient, before the commit above.
+
+| Attempt | Model at tt | Cause | Fix |
+|---|---|---|---|
+| Cascode from its 1 GHz Y as a plain conductance and capacitance | −0.54 dB | its drain capacitance read 525 fF at 1 GHz, putting the model's peak at 5.2 GHz | take every Y matrix at 8 GHz, with the substrate losses as conductances |
+| Y at 8 GHz, cascode with g_ds only between drain and source | 1.77 dB | the 238 fF between the cascode's drain and source, most of Im(Y_sd), was missing, so the feedback from the primary was wrong | full two-port of the cascode, then the same for the pair (C_ds, C_s, gmb, τ_gm) |
+| Full two-ports | 8.727 dB (error 0.094 dB) | | kept |
+
+The compression transient first stopped with 'Timestep too small' at the +10 dBm step, which a one-coil test module traced to OpenVAF's coil form (see Equations). With the pair's transfer alone the gain never fell 1 dB up to +24 dBm, and the bench stopped without a figure until the output knee was added. In ngspice 45, `ac lin 2 1e9 8e9` gave a single point, so the block runs use `lin 3`.
