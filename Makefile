@@ -85,6 +85,7 @@ MODEL_RUNS := build/record/model
 record-model: rtl layout model
 	@for corner in tt ss_hot ss_cold ff_cold; do \
 		$(SIGNOFF) sim signoff/inabsorb.toml model --corner $$corner --samples 0 --at model_record=1 --out $(MODEL_RUNS)/$$corner || exit 1; \
+		cat $(MODEL_RUNS)/$$corner/spec/model/*/command.log || exit 1; \
 	done
 
 clean:

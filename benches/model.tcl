@@ -73,22 +73,22 @@ foreach code $fit_codes {
 }
 
 # Pair from the extracted core and cascode from the gain stage, each terminal
-# driven in turn at 1 and 8 GHz with the others held at their bias
+# driven in turn with the others held at their bias, which is set per code below
 set cascode [model::instance [circuit gain_stage.sp] gain_stage XM2a]
 set body "
 * pair, side p, with side n driven opposite for the DC transfer
-Vcm gcm 0 dc 0.7
+Vcm gcm 0 dc 0
 Vpg gp gcm dc 0 ac 0
 Eng gn gcm gp gcm -1
-Vpd dp 0 dc 0.4 ac 0
-Vnd dn 0 dc 0.4
+Vpd dp 0 dc 0 ac 0
+Vnd dn 0 dc 0
 Vps sp 0 dc 0 ac 0
 Vns sn 0 dc 0
 Xcore gp gn dp dn sp sn gcm 0 0 0 0 0 0 0 0 0 0 0 core
 * cascode of the gain stage
 Vcd cd 0 dc {vdd} ac 0
 Vcg cg 0 dc {vdd}
-Vcs cs 0 dc 0.4 ac 0
+Vcs cs 0 dc 0 ac 0
 [lindex $cascode 0] cd cg cs 0 [lrange $cascode 5 end]
 "
 set drives {g {vpg} d {vpd vcd} s {vps vcs}}
@@ -121,10 +121,9 @@ set currents [model::rows $log current 2]
 # holds the currents of one AC run, which drives one terminal. The RF card's
 # substrate network makes the drain capacitance and loss depend on frequency, so
 # the parameters are taken where the model is judged.
-set omega [expr {2 * $model::pi * 1e9}]
-set omega_high [expr {2 * $model::pi * 8e9}]
+set omega [expr {2 * $model::pi * 8e9}]
 foreach code $fit_codes {
-    foreach device {pair cascode} { set y($device) [dict create]; set y_high($device) [dict create] }
+    foreach device {pair cascode} { set y($device) [dict create] }
     foreach terminal {g d s} {
         set run [table::read [file join $folder model_y_${code}_$terminal.dat] [concat frequency $currents_ac]]
         if {[lmap f [dict get $run frequency] {expr {round($f)}}] ne {1000000000 4500000000 8000000000}} {
@@ -133,13 +132,12 @@ foreach code $fit_codes {
         foreach {device row} {pair g pair d pair s cascode d cascode s} {
             if {$device eq "pair"} { set vector i(vp$row) } else { set vector i(vc$row) }
             if {$device eq "cascode" && $terminal eq "g"} { continue }
-            lassign [dict get $run $vector] low middle high
-            dict set y($device) $row$terminal [list [expr {-[lindex $low 0]}] [expr {-[lindex $low 1]}]]
-            dict set y_high($device) $row$terminal [list [expr {-[lindex $high 0]}] [expr {-[lindex $high 1]}]]
+            lassign [lindex [dict get $run $vector] end] re im
+            dict set y($device) $row$terminal [list [expr {-$re}] [expr {-$im}]]
         }
     }
-    set pair($code) [model::device $y_high(pair) $omega_high]
-    set cas($code) [model::cascode $y_high(cascode) $omega_high]
+    set pair($code) [model::device $y(pair) $omega]
+    set cas($code) [model::cascode $y(cascode) $omega]
 }
 
 # Current law of the code, the pair's current being base + code in DAC steps
@@ -191,7 +189,7 @@ Vsec cs 0 dc 0 ac 1
 [lindex $secondary 0] cs 0 [lrange $secondary 3 end]
 * resistive branches of the input network, 1 V across the input, VB held
 Vnetwork inp inn dc 1
-Vvb vb 0 dc 0.7
+Vvb vb 0 dc [lindex [dict get $bias $code_cal] 0]
 Xinput inp inn gp gn vb 0 input_network
 .control
 op
@@ -214,9 +212,9 @@ foreach run [list $primary $secondary] {
     if {round([lindex [dict get $run frequency] end]) != 8000000000} { error "model: the passive runs do not end at 8 GHz" }
 }
 set winding [model::transformer [lindex [dict get $primary v(p1,p2)] end] [lindex [dict get $primary v(s1,s2)] end] \
-    [lindex [dict get $secondary v(s1,s2)] end] $omega_high]
-set ctune [expr {-[lindex [dict get $primary i(vtune)] end 1] / $omega_high}]
-set csec [expr {-[lindex [dict get $primary i(vsec)] end 1] / $omega_high}]
+    [lindex [dict get $secondary v(s1,s2)] end] $omega]
+set ctune [expr {-[lindex [dict get $primary i(vtune)] end 1] / $omega}]
+set csec [expr {-[lindex [dict get $primary i(vsec)] end 1] / $omega}]
 
 # The branch current runs through L_in, L_zl and R_zl of both sides.
 set coil_text [circuit coil.sp]

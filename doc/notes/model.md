@@ -80,7 +80,7 @@ From `signoff sim signoff/inabsorb.toml model --corner C --samples 0 --out build
 | ss_cold | 16 | 8.489 | 8.593 | 0.104 | −4.78 | 126 |
 | ff_cold | 14 | 9.154 | 9.225 | 0.071 | −6.33 | 126 |
 
-The model reads 0.07 to 0.12 dB high at every corner. The CPU time (user plus system of the signoff command, one thread) is about 2 minutes a corner. At tt the calibration transient took 64 s of wall time, the two-port 11 s, the bias points 6 s, the pair and cascode runs 26 s and the model runs 7 s. The transistors' gain matches the sparam bench's gain_db of the CI run in the README within 0.01 dB.
+The model reads 0.07 to 0.12 dB high at every corner. After the last change to the bench (V_B of the R_zl run taken from the bias run, and unused 1 GHz values dropped), the tt run was repeated (`--out build/corner/tt-check`) and gave the same figures to the last printed digit, in 125 s of CPU. The CPU time (user plus system of the signoff command, one thread) is about 2 minutes a corner. At tt the calibration transient took 64 s of wall time, the two-port 11 s, the bias points 6 s, the pair and cascode runs 26 s and the model runs 7 s. The transistors' gain matches the sparam bench's gain_db of the CI run in the README within 0.01 dB.
 
 The compression is set by the output knee, not by the pair. The pseudo-differential pair on the kit's card is nearly linear: at tt its DC transfer gives 94% of the small-signal gm at ±0.4 V per side and 90% at ±0.8 V, so the pair alone would not compress by 1 dB below +24 dBm. The knee comes from the cascode's own current against its drain voltage with its source held at the pair's drain bias, which leaves out the pair's own drain moving once the cascode is in triode, so p1db_dbm is an estimate.
 
@@ -88,7 +88,16 @@ The compression is set by the output knee, not by the pair. The pseudo-different
 
 `make record-model` runs the model bench at the four corners with `model_record=1`, which adds the gain and S11 from 0.1 to 30 GHz at every code (`model_wide_code.dat`, columns `frequency code gain_db s11_db`), a two-tone run at 7.95 and 8.05 GHz at −40, −35 and −30 dBm per tone (third-order product at 8.15 GHz, 20 ns after 4 ns), and the gain of every step of the compression sweep.
 
-RECORDS
+The figures below are from one `make record-model` with the model and bench of commit cfe0d65, whose runs are in `build/record/model/C`. The gain and S11 columns are the model's at the calibrated code, the gain range and the worst S11 are over every code 0 to 31, and the intercept is the one from −40 dBm per tone (the −35 and −30 dBm steps agree within 0.1 dB).
+
+| Corner | Code | Gain at 8 GHz, codes 0 to 31 (dB) | Peak gain (dB at GHz) | Gain at 0.1 / 30 GHz (dB) | Worst S11 7 to 9 GHz (dB) | Worst S11 0.5 to 16 GHz (dB) | Worst S11 0.1 to 30 GHz (dB) | IIP3 (dBm) | p1db (dBm) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 16 | 6.49 to 9.50 | 9.33 at 8.82 | −35.8 / −10.9 | −19.8 | −19.8 | −11.3 | −0.3 | −5.61 |
+| ss_hot | 21 | 5.03 to 8.24 | 8.10 at 8.62 | −37.0 / −12.6 | −18.1 | −18.1 | −11.2 | +1.3 | −4.69 |
+| ss_cold | 16 | 6.36 to 9.41 | 9.07 at 8.62 | −36.2 / −12.2 | −18.0 | −18.0 | −11.7 | +1.6 | −4.78 |
+| ff_cold | 14 | 7.37 to 9.91 | 10.02 at 8.82 | −35.2 / −9.2 | −20.3 | −18.3 | −11.7 | −1.2 | −6.33 |
+
+The peak frequencies fall on the record's grid of 100 points a decade. The gain at 8 GHz rises by 3.0 to 3.2 dB from code 0 to code 31 at every corner, so one code moves the gain by about 0.1 dB near the middle of the range. The worst S11 over 0.1 to 30 GHz lies at the ends of the sweep, where the model's parameters, taken at 8 GHz, are least exact. The model reads 0.07 to 0.12 dB above the transistors at 8 GHz, and no transistor run of the wide sweep or of the two tones was made to compare with. The intercept lies only 5 to 6 dB above p1db, because the output knee compresses more sharply than a pure third-order term.
 
 ## Transformer coupling fault
 
