@@ -97,7 +97,16 @@ The figures below are from one `make record-model` with the model and bench of c
 | ss_cold | 16 | 6.36 to 9.41 | 9.07 at 8.62 | −36.2 / −12.2 | −18.0 | −18.0 | −11.7 | +1.6 | −4.78 |
 | ff_cold | 14 | 7.37 to 9.91 | 10.02 at 8.82 | −35.2 / −9.2 | −20.3 | −18.3 | −11.7 | −1.2 | −6.33 |
 
-The peak frequencies fall on the record's grid of 100 points a decade. The gain at 8 GHz rises by 3.0 to 3.2 dB from code 0 to code 31 at every corner, so one code moves the gain by about 0.1 dB near the middle of the range. The worst S11 over 0.1 to 30 GHz lies at the ends of the sweep, where the model's parameters, taken at 8 GHz, are least exact. The model reads 0.07 to 0.12 dB above the transistors at 8 GHz, and no transistor run of the wide sweep or of the two tones was made to compare with. The intercept lies only 5 to 6 dB above p1db, because the output knee compresses more sharply than a pure third-order term.
+The peak frequencies fall on the record's grid of 100 points a decade. The model's gain at 8 GHz against the code, from the same runs' `model_gain_code.dat`, is in dB:
+
+| Corner | 0 | 4 | 8 | 12 | 16 | 20 | 24 | 28 | 31 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 6.49 | 7.31 | 7.92 | 8.38 | 8.73 | 9.00 | 9.22 | 9.39 | 9.50 |
+| ss_hot | 5.03 | 5.78 | 6.38 | 6.86 | 7.26 | 7.58 | 7.86 | 8.09 | 8.24 |
+| ss_cold | 6.36 | 7.17 | 7.77 | 8.23 | 8.59 | 8.88 | 9.11 | 9.30 | 9.41 |
+| ff_cold | 7.37 | 8.13 | 8.68 | 9.07 | 9.36 | 9.57 | 9.73 | 9.84 | 9.91 |
+
+From code 0 to 31 the gain rises by 2.5 dB at ff_cold and by 3.0 to 3.2 dB at the other corners, and near the calibrated codes one code moves it by 0.07 to 0.1 dB. Away from the six codes of the block runs the gain rests on the model's power laws. The worst S11 over 0.1 to 30 GHz lies at the ends of the sweep, where the model's parameters, taken at 8 GHz, are least exact. The model reads 0.07 to 0.12 dB above the transistors at 8 GHz, and no transistor run of the wide sweep or of the two tones was made to compare with. The intercept lies only 5 to 6 dB above p1db, because the output knee compresses more sharply than a pure third-order term.
 
 ## Transformer coupling fault
 
