@@ -7,7 +7,7 @@
 | INP, INN | differential input, DC path to ground through R_zl of each side |
 | OUTP, OUTN | differential output, the transformer secondary |
 
-Every node carries the signal alone. VB, VDD and the secondary's centre tap are signal grounds for the difference, and the model has no DC bias of its own, so a DC operating point of the model is all zeros. The instance parameter `code` sets the bias code, and every other parameter is a model parameter written by the model bench from block runs at its corner. The defaults in the Verilog-A file only let it compile and are never used.
+Every node carries the signal alone. VB, VDD and the secondary's centre tap are signal grounds for the difference, and the model has no DC bias of its own, so a DC operating point of the model is all zeros. The instance parameter `code` sets the bias code, and every other parameter is a model parameter written by the model bench from block runs at its corner. The defaults in the Verilog-A file only let it compile. The two numerical constants gfloat (1 nS that gives the floating windings a DC level) and rscale (the 1 V for 1 mA of the coil currents) are the only ones the bench leaves at their defaults.
 
 ## Equations
 
@@ -29,7 +29,7 @@ The model is the differential half circuit drawn twice. Per side, from the pin i
 
   C_sec across the secondary and C_out from each output pin to ground.
 
-The code moves the bias. The pair's current is taken as proportional to (base + code), and gm, gmb and g_cas follow (base + code)^n_gm, C_gs follows (base + code)^n_cgs, each against its value at the calibrated code. At the calibrated code the model therefore holds exactly the values that the block runs gave.
+The code moves the bias. The pair's current is taken as proportional to (base + code), so the stack current I_0 follows it, gm, gmb and g_cas follow (base + code)^n_gm and C_gs follows (base + code)^n_cgs, each against its value at the calibrated code. The other small-signal parameters keep their values at the calibrated code. At the calibrated code the model therefore holds exactly the values that the block runs gave.
 
 Each coil current is the voltage of an internal node (1 V for 1 mA). OpenVAF compiles the textbook `V(b) <+ ddt(L * I(b))`, but its transient stops with 'Timestep too small' once the coil current reaches a few mA (a one-coil module at 2.8 V of drive showed it), while AC is right.
 
@@ -106,7 +106,7 @@ The peak frequencies fall on the record's grid of 100 points a decade. The model
 | ss_cold | 6.36 | 7.17 | 7.77 | 8.23 | 8.59 | 8.88 | 9.11 | 9.30 | 9.41 |
 | ff_cold | 7.37 | 8.13 | 8.68 | 9.07 | 9.36 | 9.57 | 9.73 | 9.84 | 9.91 |
 
-From code 0 to 31 the gain rises by 2.5 dB at ff_cold and by 3.0 to 3.2 dB at the other corners, and near the calibrated codes one code moves it by 0.07 to 0.1 dB. Away from the six codes of the block runs the gain rests on the model's power laws. The worst S11 over 0.1 to 30 GHz lies at the ends of the sweep, where the model's parameters, taken at 8 GHz, are least exact. The model reads 0.07 to 0.12 dB above the transistors at 8 GHz, and no transistor run of the wide sweep or of the two tones was made to compare with. The intercept lies only 5 to 6 dB above p1db, because the output knee compresses more sharply than a pure third-order term.
+From code 0 to 31 the gain rises by 2.5 dB at ff_cold and by 3.0 to 3.2 dB at the other corners, and near the calibrated codes one code moves it by 0.07 to 0.1 dB. Away from the six codes of the block runs the gain rests on the model's power laws. The worst S11 over 0.1 to 30 GHz lies between 23 and 30 GHz, far from 8 GHz where the model's parameters are taken, so it is the least exact figure here. The model reads 0.07 to 0.12 dB above the transistors at 8 GHz, and no transistor run of the wide sweep or of the two tones was made to compare with. The intercept lies only 5.2 to 6.4 dB above p1db, because the output knee compresses more sharply than a pure third-order term.
 
 ## Transformer coupling fault
 
