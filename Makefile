@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout model layout-png chain logic flow test unit signoff sweep record-model record-driver-load record-mismatch record-drift record-calibration-card clean
+.PHONY: all rtl layout model layout-png chain logic flow test unit signoff sweep record-model record-driver-load record-mismatch record-drift record-calibration-card datasheet-plots clean
 
 all: rtl
 
@@ -34,6 +34,12 @@ build/model/inabsorb.osdi: model/inabsorb.va
 PYTHON_EXE ?= python3
 layout-png: layout
 	$(PYTHON_EXE) doc/plot_layout.py build/layout/core.gds doc/core-layout.png
+
+# the datasheet's curves, from the run folders of the last signoff run (needs matplotlib)
+PLOT_PYTHON ?= python3
+SPEC_RUNS ?= build/signoff/inabsorb/spec
+datasheet-plots:
+	$(PLOT_PYTHON) doc/plot_datasheet.py $(SPEC_RUNS) doc/datasheet
 
 # whole circuit at tt: DONE, CODE and the gain of an 8 GHz tone
 chain: rtl

@@ -37,8 +37,11 @@ changed plan.
        and EN low resets every register at once.
      - The chain bench ramps VDD with EN low and raises EN at 200 ns, and
        ``tests/logic.test`` drops EN in the middle of a search in ngspice and
-       checks that every output returns to reset. The logic bench and its
-       reset test in Icarus are not built yet.
+       checks that every output returns to reset. The logic bench
+       (``rtl/sar_cal_tb.sv``, row logic_bench) drops EN at every step of
+       the search, and the reset test (``rtl/sar_cal_reset_tb.sv``, row
+       logic_reset) holds EN high through power-up with every register
+       unknown and fails on any unknown output after EN falls.
    * - 3
      - The crossover was budgeted far above the kit's fT.
      - high

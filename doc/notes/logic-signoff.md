@@ -16,7 +16,7 @@ The testbench counts its checks and prints `checks = N` and `failures = N`. It p
 
 The reset test (`rtl/sar_cal_reset_tb.sv`) starts three copies of the logic with every register unknown, as Icarus leaves them at time zero. In the first, EN and CLK are both unknown and CLK starts only once EN has fallen. In the second, EN is held high through power-up with CLK running, which is the case of the design review's finding on reset at power-up, and EN falls while CLK is low. In the third, EN is unknown with CLK running and falls while CLK is high. Every output bit of each copy is sampled each nanosecond for 1.5 µs after EN falls, through ten cycles of reset and a whole search against a threshold of 12. The test prints `samples = 4500`, which the bench holds to that number, and `unknowns = N`, the count of output bits that were x or z.
 
-The testbench was also run by hand (iverilog and vvp in a scratch folder) on five edits of the logic. Each edit failed checks:
+The testbench was also run directly (iverilog and vvp in a scratch folder) on five edits of the logic. Each edit failed checks:
 
 | Edit | failures |
 |---|---|

@@ -27,7 +27,7 @@ Both ports of the sp runs are port sources of `z0=100`, one floating between INP
 
 ## Figures at tt before and after
 
-Before: the benches of commit 5254536. sparam, noise, stab, drift and the chain's simulation ran in this worktree on that commit, and noabs and power in a copy of it (`git archive HEAD` into `build/orig`). The worktree's chain post had already changed when the chain run ended, so the earlier post was run again by hand from the copy on the same run folder (`SIGNOFF_DIR=build/before/chain/spec/chain/tt SIGNOFF_VDD=1.2 tclsh benches/chain_post.tcl`). After: the benches of this change. Every run was
+Before: the benches of commit 5254536. sparam, noise, stab, drift and the chain's simulation ran in a working copy on that commit, and noabs and power in a copy of it (`git archive HEAD` into `build/orig`). The working copy's chain post had already changed when the chain run ended, so the earlier post was run again from the archived copy on the same run folder (`SIGNOFF_DIR=build/before/chain/spec/chain/tt SIGNOFF_VDD=1.2 tclsh benches/chain_post.tcl`). After: the benches of this change. Every run was
 
 ```
 signoff sim signoff/inabsorb.toml BENCH --corner tt --samples 0 --out build/before/BENCH

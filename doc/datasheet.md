@@ -1,0 +1,147 @@
+# inabsorb datasheet
+
+inabsorb is an 8 GHz IF amplifier for IHP SG13G2 with a constant-resistance input. A passive mixer ahead of it sees close to 50 ohm on each side from 0.5 to 16 GHz, so the mixer's out-of-band products are absorbed in the amplifier's input resistors instead of being reflected back into the mixer. A start-up search sets the bias of the gain pair so that its transconductance matches an on-chip rppd resistor, which holds the gain and the real part of the input over process, supply and temperature. The search runs once after EN rises, takes under 1 µs and raises DONE when it has finished.
+
+## Block diagram
+
+```
+  INP ── L_in ──┬── L_zl ── R_zl ──┐                         VDD
+                │                  ├── VB ◄── Mb ◄── PMOS mirror ◄── 5-bit DAC ◄── IREF
+  INN ── L_in ──┼─┬─ L_zl ── R_zl ─┘    │                                ▲ CODE
+                │ │                     └── replicas R1, R2 ── gm sensor ── StrongARM ── SAR logic ◄── CLK, EN
+               M1a M1b ── cascodes M2 ── transformer, both windings tuned ── OUTP, OUTN        └──► DONE, CODE
+                │ │
+               Ls Ls
+                │ │
+               VSS VSS
+```
+
+Each input side has two branches. The resistive branch is L_zl in series with a 50 ohm rppd resistor R_zl to the gate bias VB. The gate branch is the degenerated gate of the pair, whose real part is ωT·Ls. With ωT·Ls = R_zl and L_zl = R_zl²·Cgs the two sum to R_zl at every frequency, so the match needs no resonance. The short series gate section L_in absorbs the pair's Miller and wiring shunt. The gain pair is a cascoded differential common-source pair of sg13_lv_nmos with inductive degeneration and a transformer load tuned at 8 GHz.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| INP, INN | input | 100 ohm differential IF input, DC-coupled and floating, with its common mode at VB (0.65 to 0.85 V) set inside through R_zl. The driver must have no DC path to either rail and may add at most 5 pF per side to VSS. |
+| OUTP, OUTN | output | 100 ohm differential output from the transformer secondary, DC-isolated |
+| VDD, VSS | supply | 1.2 V nominal |
+| IREF | input | 50 uA reference current driven into the pin, which sits at an NMOS diode voltage |
+| CLK | input | 20 MHz clock, CMOS levels |
+| EN | input | High enables the amplifier and starts calibration. Low powers it down and resets the logic at once. |
+| DONE | output | High once calibration has ended and CODE is final |
+| CODE[4:0] | output | Bias code: 10000 in reset, the trial code during the search, the result after DONE |
+
+## Operating conditions
+
+| Parameter | Minimum | Typical | Maximum | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.08 | 1.2 | 1.32 | V |
+| Junction temperature | -40 | 27 | 105 | C |
+| Reference current IREF | | 50 | | uA |
+| Clock CLK | | 20 | | MHz |
+| Source and load impedance, differential | | 100 | | ohm |
+| Driver capacitance to VSS, per input side | | | 5 | pF |
+
+The electrical characteristics below are taken at four corners of process, supply and temperature, which bound the range above:
+
+| Corner | Process | VDD (V) | Temperature (C) | Resistors, capacitors |
+|---|---|---|---|---|
+| tt | typical | 1.2 | 27 | typical |
+| ss_hot | slow | 1.08 | 105 | worst case |
+| ss_cold | slow | 1.08 | -40 | worst case |
+| ff_cold | fast | 1.32 | -40 | best case |
+
+## Calibration sequence
+
+EN must stay low until VDD is within 1.08 to 1.32 V and CLK has run for two cycles, because the logic has no power-on reset of its own. With EN low the DAC is off, VB is pulled to VSS, the sensor and comparator draw no current and the logic is held in reset with CODE at 10000.
+
+A rising EN is synchronised to CLK by two flops. The search then decides one bit of CODE every two clock cycles, from the MSB down. In the first cycle of a bit VB and the sensor settle at the trial code, and in the second the StrongARM fires while CLK is low. A decision of 1 means that the replica's gm is above its target, and clears the bit under trial. DONE rises at the 12th rising CLK edge after EN, 11 to 12 periods after EN depending on where EN falls in the cycle. After DONE the code is held, the sensor is switched off and the comparator's clock is gated, so the search costs no power once it has finished.
+
+| Event | Time |
+|---|---|
+| EN to the first trial code | 2 CLK edges (synchroniser) |
+| One bit | 2 CLK periods (100 ns at 20 MHz) |
+| EN to DONE | 12 rising CLK edges, 561 ns in the benches, whose EN comes 10 ns before an edge |
+| EN low to reset | at once, with no clock edge |
+
+A search that ends at 00000 or 11111 has reached the end of the DAC's range and has not calibrated. Every corner lands within codes 3 to 28, so this does not occur in the operating range. Without CLK the search never starts, DONE stays low and the amplifier runs at the reset code 10000, which is centred for the typical corner (the columns "at the reset code" below).
+
+## Recalibration window
+
+After DONE the code and IREF are held, so the pair's current no longer follows the die. The gain then falls by about 1 dB from -40 C to 105 C and by 0.3 to 0.4 dB for each 0.1 V less supply. As long as the die stays within 40 C and 0.06 V of the point where it was calibrated, the held gain stays within the range that calibration gives over the corners. Beyond that, EN must be toggled to recalibrate, which takes under 1 µs.
+
+| Corner | Calibrated gain (dB) | Held gain at the window's edges (dB) | Held gain at the far ends (dB) |
+|---|---|---|---|
+| tt | 8.63 | 8.03 to 9.03 | 7.51 to 9.60 |
+| ss_hot | 7.54 | 7.92 to 8.80 | 7.08 to 9.62 |
+| ss_cold | 8.49 | 8.19 to 8.81 | 7.42 to 9.38 |
+| ff_cold | 9.15 | 8.17 to 9.02 | 7.53 to 9.68 |
+
+Each corner is calibrated twice, at its own point and at the opposite ends of both ranges, and each code is then held at the edges and corners of the window and at the far ends. Over the four corners the held gain at the window's edges stays between 7.92 and 9.03 dB, inside the calibrated range of 7.54 to 9.15 dB, with 0.13 dB to spare at the top and 0.38 dB at the bottom. At the far ends of both ranges a held code still gives more than 6 dB, but the gain then leaves the calibrated range.
+
+## Electrical characteristics
+
+Every figure below comes from one run of `signoff run signoff/inabsorb.toml` on commit 714abff, on the four corners above. The transistor figures (source "extracted core") are simulated with the drawn core from its extracted netlist and the blocks around it on the schematic with estimated wire loads, and every row is taken after calibration. The typical value is the tt corner's. Where a row is also run over mismatch (10 fixed seeds at every corner), the minimum and maximum include the seeds. The noise figure is an estimate from `.noise` at the held operating point, because ngspice has no periodic noise analysis.
+
+| Parameter | Limit | Minimum | Typical | Maximum | Unit | Source |
+|---|---|---|---|---|---|---|
+| Transducer gain at 8 GHz | at least 6 | 7.54 | 8.63 | 9.15 | dB | extracted core |
+| Transducer gain at 8 GHz, over mismatch | at least 6 | 7.50 | | 9.32 | dB | extracted core, 10 seeds a corner |
+| Gain spread over corners and mismatch | at most 2.5 | | | 1.83 | dB | extracted core |
+| Gain of an 8 GHz tone at -30 dBm, whole circuit after DONE | at least 6 | 7.50 | 8.61 | 9.13 | dB | extracted core, transient with the logic |
+| Input reflection, worst from 7 to 9 GHz | at most -10 | -20.3 | -19.4 | -17.8 | dB | extracted core |
+| Input reflection, worst from 0.5 to 16 GHz | at most -8 | -20.3 | -19.4 | -17.8 | dB | extracted core |
+| Input reflection, worst from 0.5 to 20 GHz | at most -10 (stretch) | -20.2 | -19.4 | -17.8 | dB | extracted core |
+| Input reflection, 0.5 to 16 GHz, resistive branch removed | none | | -0.11 | | dB | extracted core |
+| Noise figure at 8 GHz | at most 7 | 4.00 | 4.87 | 6.02 | dB | extracted core, estimate from .noise |
+| Supply power after DONE, no signal | at most 25 | | 20.3 | | mW | extracted core |
+| Least stability factor mu, 0.1 to 50 GHz | at least 1 | 1.0067 | 1.0079 | 1.0096 | | extracted core |
+| Bias code found | none (3 to 28 planned) | 14 | 16 | 21 | | extracted core |
+| Least VDS - VDSAT of the pair and current sources | none (50 mV planned) | 45.7 | 125 | | mV | extracted core, least over corners and mismatch |
+| Input 1 dB compression point | above -20 (stretch) | -6.3 | -5.6 | -4.7 | dBm | model |
+| Input third-order intercept | none | -1.2 | -0.3 | 1.6 | dBm | model, record |
+| Model gain at 8 GHz against the transistors | at most 0.5 | 0.07 | 0.09 | 0.12 | dB | model and extracted core |
+
+At the reset code 10000, with no calibration, the gain is 7.42 to 9.27 dB over the corners, a spread of 1.85 dB against 1.62 dB after calibration. The heavy degeneration of the pair makes the gain follow gm only weakly, which is why calibration narrows the spread by only 0.24 dB, and why mismatch moves the gain so little (σ of 0.02 dB at ss_hot and 0.09 dB at ff_cold). The IIP3 comes from the model's two-tone record (`make record-model`), not from the sign-off run.
+
+The calibration logic is signed off on its own:
+
+| Parameter | Limit | Value | Source |
+|---|---|---|---|
+| Failed checks of the self-checking testbench (1696 checks) | at most 0 | 0 | Icarus |
+| Unknown output bits after EN falls, from an unknown power-up state | at most 0 | 0 | Icarus |
+| Routing, antenna and electrical violations | at most 0 | 0 | stock OpenROAD flow |
+| Worst setup or hold slack at the slow Liberty corner (1.08 V, 125 C), 5% derate | at least 0 | 0.397 ns | stock OpenROAD flow |
+| Worst setup or hold slack at the fast Liberty corner (1.32 V, -40 C), 5% derate | at least 0 | 0.136 ns | stock OpenROAD flow |
+
+## Curves
+
+Every curve is drawn by `doc/plot_datasheet.py` (`make datasheet-plots`) from the run folders of the sign-off run above.
+
+Gain and input reflection at the calibrated code at the four corners. The dashed and dotted lines are the limits of -10 dB (7 to 9 GHz) and -8 dB (0.5 to 16 GHz).
+
+![Gain and input reflection](datasheet/gain-s11.png)
+
+Input reflection at tt with the resistive branch removed and the gates biased through 10 kohm, against the full input. Without the branch almost all of the signal is reflected below 7 GHz, and above it the degenerated gate alone matches no better than -9 dB.
+
+![Input reflection with and without the resistive branch](datasheet/s11-absorption.png)
+
+Noise figure against frequency at the four corners. Below about 2 GHz the resistive branch carries most of the signal current and the noise figure rises steeply.
+
+![Noise figure](datasheet/nf.png)
+
+Gain at 8 GHz against the bias code from the model, with the transistors' gain at the code that the search finds at each corner as dots.
+
+![Gain against code](datasheet/gain-code.png)
+
+Gain with the code held after calibration, against the die temperature and the supply. Solid lines hold the code found at the corner's own point, and dotted lines the code found at the opposite ends of both ranges. Only the points that the drift bench simulates are drawn: the calibration point, the window's edges at ±40 C and ±0.06 V, and the far ends.
+
+![Held-code drift](datasheet/drift.png)
+
+The search at tt in the whole-circuit run: EN rises at 150 ns, CODE steps through its trial codes one bit every 100 ns, VB follows the code, and DONE rises at 711.5 ns with the code 10000 (16).
+
+![Calibration search](datasheet/search.png)
+
+The drawn core (the pair, Mb, both replicas and the DAC units), 4671 um², from `layout/core.tcl`.
+
+![Core layout](core-layout.png)
