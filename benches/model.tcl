@@ -288,16 +288,17 @@ foreach power $powers {
     append body [amplifier tone$index $code_cal "dc 0 sin(0 $amplitude 8e9)"]
     incr index
 }
-set vectors {}
-for {set index 0} {$index < [llength $powers]} {incr index} { lappend vectors v(tone${index}_outp,tone${index}_outn) }
-set control "tran 1p 6n 4n 2p\nlinearize\nset wr_singlescale\nset wr_vecnames\nwrdata model_tone.dat $vectors\n"
-bench::run [own_deck model_tone "inabsorb model compression at 8 GHz" "$body.control\n$control.endc"]
-set tone [table::read [file join $folder model_tone.dat] [concat time $vectors]]
+set control "tran 1p 6n 4n 2p\nlinearize\n"
+set names {}
+for {set index 0} {$index < [llength $powers]} {incr index} {
+    append control [tone::projection_lines tone${index}_out v(tone${index}_outp,tone${index}_outn) 8e9 4e-9 6e-9] \n
+    lappend names tone${index}_out
+}
+set log [bench::run [own_deck model_tone "inabsorb model compression at 8 GHz" "$body.control\n$control.endc"]]
 set gains {}
-set index 0
-foreach power $powers vector $vectors {
+foreach power $powers name $names {
     set amplitude [expr {sqrt(8.0 * 100.0 * 1e-3 * pow(10.0, $power / 10.0))}]
-    set output [model::tone_amplitude [dict get $tone time] [dict get $tone $vector] 8e9]
+    set output [dict get [meas::read $log [tone::projection_names $name]] $name]
     lappend gains [expr {20 * log10(2 * $output / $amplitude)}]
 }
 set p1db [model::p1db $powers $gains]
@@ -364,8 +365,8 @@ foreach code $codes {
     set s11_list {}
     foreach v1 [dict get $wide v(code${code}_inp,code${code}_inn)] v2 [dict get $wide v(code${code}_outp,code${code}_outn)] f $frequencies {
         lassign [model::s_from_port1 $v1 $v2] s11 s21
-        lappend gain_list [model::db20 $s21]
-        lappend s11_list [model::db20 $s11]
+        lappend gain_list [complex::db20 $s21]
+        lappend s11_list [complex::db20 $s11]
         puts $data [format "%.6g %d %.4f %.4f" $f $code [lindex $gain_list end] [lindex $s11_list end]]
     }
     set worst_band -1e9
@@ -388,20 +389,23 @@ close $data
 # both tones and of the products at 7.85 and 8.15 GHz
 set tone_powers {-40 -35 -30}
 set body "$card\n"
-set vectors {}
+# The record is put on a uniform grid before the projections, because on the
+# solver's own uneven steps the 8.05 GHz tone leaked into the product's projection
+# at about -75 dBc (IIP3 -2.44 dBm at -40 dBm a tone, against -0.26 dBm).
+set control "tran 1p 24n 4n 2p\nlinearize\n"
 foreach power $tone_powers index {0 1 2} {
     set amplitude [expr {sqrt(8.0 * 100.0 * 1e-3 * pow(10.0, $power / 10.0))}]
     append body [amplifier two$index $code_cal "dc 0 sin(0 $amplitude 7.95e9)"]
     append body "Vtwo${index}_second two${index}_sn two${index}_sm dc 0 sin(0 $amplitude 8.05e9)\n"
-    lappend vectors v(two${index}_outp,two${index}_outn)
+    set vector v(two${index}_outp,two${index}_outn)
+    append control [tone::projection_lines two${index}_fundamental $vector 8.05e9 4e-9 24e-9] \n
+    append control [tone::projection_lines two${index}_product $vector 8.15e9 4e-9 24e-9] \n
 }
 regsub -all {Rtwo([0-9])_n two([0-9])_sn} $body {Rtwo\1_n two\2_sm} body
-set control "tran 1p 24n 4n 2p\nlinearize\nset wr_singlescale\nset wr_vecnames\nwrdata model_two_tone.dat $vectors\n"
-bench::run [own_deck model_two_tone "inabsorb model two-tone at 8 GHz" "$body.control\n$control.endc"]
-set two [table::read [file join $folder model_two_tone.dat] [concat time $vectors]]
-foreach power $tone_powers vector $vectors {
-    set fundamental [model::tone_amplitude [dict get $two time] [dict get $two $vector] 8.05e9]
-    set product [model::tone_amplitude [dict get $two time] [dict get $two $vector] 8.15e9]
+set log [bench::run [own_deck model_two_tone "inabsorb model two-tone at 8 GHz" "$body.control\n$control.endc"]]
+foreach power $tone_powers index {0 1 2} {
+    set fundamental [dict get [meas::read $log [tone::projection_names two${index}_fundamental]] two${index}_fundamental]
+    set product [dict get [meas::read $log [tone::projection_names two${index}_product]] two${index}_product]
     set to_dbm [list apply {{a} { expr {10 * log10($a * $a / 200.0 / 1e-3)} }}]
     set intercept [model::iip3 $power [{*}$to_dbm $fundamental] [{*}$to_dbm $product]]
     puts [format "record_two_tone pin_dbm %.1f fundamental_dbm %.2f product_dbm %.2f iip3_dbm %.2f" \

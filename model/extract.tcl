@@ -208,34 +208,6 @@ proc ::model::slope_at_zero {vs currents} {
     error "model: the sweep does not pass through 0 V"
 }
 
-# Amplitude of the tone freq in uniformly sampled values spanning whole periods
-proc ::model::tone_amplitude {times values freq} {
-    variable pi
-    set count [llength $times]
-    if {$count < 16 || $count != [llength $values]} {
-        error "model: tone_amplitude needs 16 or more samples, one value for each time"
-    }
-    set step [expr {([lindex $times end] - [lindex $times 0]) / ($count - 1)}]
-    for {set index 1} {$index < $count} {incr index} {
-        set gap [expr {[lindex $times $index] - [lindex $times $index-1]}]
-        if {abs($gap - $step) > 1e-3 * $step} { error "model: samples are not uniform at point $index" }
-    }
-    # the last sample repeats the first period's start, so it is left out
-    set span [expr {$step * ($count - 1)}]
-    set periods [expr {$span * $freq}]
-    if {abs($periods - round($periods)) > 1e-3 || round($periods) < 1} {
-        error "model: the record spans $periods periods of $freq Hz, not a whole number"
-    }
-    set re 0.0; set im 0.0
-    set t0 [lindex $times 0]
-    foreach t [lrange $times 0 end-1] v [lrange $values 0 end-1] {
-        set phase [expr {2 * $pi * $freq * ($t - $t0)}]
-        set re [expr {$re + $v * cos($phase)}]
-        set im [expr {$im + $v * sin($phase)}]
-    }
-    return [expr {2.0 * hypot($re, $im) / ($count - 1)}]
-}
-
 # Available power in dBm of a source of peak open-circuit voltage amplitude into r
 proc ::model::available_dbm {amplitude r} {
     return [expr {10 * log10($amplitude * $amplitude / (8.0 * $r) / 1e-3)}]
@@ -285,13 +257,6 @@ proc ::model::s_from_port1 {v1 v2} {
     lassign $v1 r1 i1
     lassign $v2 r2 i2
     return [list [list [expr {2 * $r1 - 1}] [expr {2 * $i1}]] [list [expr {2 * $r2}] [expr {2 * $i2}]]]
-}
-
-proc ::model::db20 {z} {
-    lassign $z re im
-    set magnitude [expr {hypot($re, $im)}]
-    if {$magnitude <= 0} { error "model: zero has no level in dB" }
-    return [expr {20 * log10($magnitude)}]
 }
 
 proc ::model::complex_divide {a b} {

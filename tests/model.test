@@ -138,39 +138,6 @@ test model-3.7 {a sweep that misses 0 V} -body {
 
 # tones and compression
 
-proc tone {amplitude phase {periods 16} {points 2001}} {
-    set times {}
-    set values {}
-    set span [expr {$periods / 8e9}]
-    for {set index 0} {$index < $points} {incr index} {
-        set t [expr {$span * $index / ($points - 1)}]
-        lappend times $t
-        lappend values [expr {$amplitude * sin(2 * $::pi * 8e9 * $t + $phase) + 0.2 * sin(2 * $::pi * 24e9 * $t)}]
-    }
-    return [list $times $values]
-}
-
-test model-4.1 {amplitude of a tone beside its third harmonic} -body {
-    lassign [tone 0.7 0.3] times values
-    model::tone_amplitude $times $values 8e9
-} -match within -result {0.7 1e-4}
-
-test model-4.2 {amplitude of the harmonic alone} -body {
-    lassign [tone 0.7 0.3] times values
-    model::tone_amplitude $times $values 24e9
-} -match within -result {0.2 1e-4}
-
-test model-4.3 {a record of part of a period} -body {
-    lassign [tone 0.7 0 15.5] times values
-    model::tone_amplitude $times $values 8e9
-} -returnCodes error -match glob -result {*not a whole number*}
-
-test model-4.4 {samples that are not uniform} -body {
-    lassign [tone 0.7 0] times values
-    lset times 5 [expr {[lindex $times 5] + 1e-14}]
-    model::tone_amplitude $times $values 8e9
-} -returnCodes error -match glob -result {*not uniform*}
-
 test model-4.5 {0 dBm from a 100 ohm source} -body {
     model::available_dbm [expr {sqrt(0.8)}] 100
 } -match within -result {0 1e-9}

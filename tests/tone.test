@@ -91,4 +91,41 @@ test tone-3.2 {half the amplitude gives half and 6.02 dB less} -body {
     list [dict get $figures tone_mv] [dict get $figures tone_gain_db]
 } -match within -result {{150.0 9.542} 0.015}
 
+
+# The projection lines on two tones of known amplitude
+
+proc projection {lines names} {
+    set text [read_text [file join $::case_root tone_projection.sp]]
+    regsub {\n\.endc} $text "\n$lines\n.endc" text
+    set folder [run_text tone_projection.sp $text]
+    return [meas::read [read_text [file join $folder ngspice.log]] $names]
+}
+
+test tone-4.1 {0.3 V at 8 GHz and 0.15 V at 8.15 GHz, read apart} -body {
+    set lines [tone::projection_lines main v(outp,outn) 8e9 4e-9 24e-9]
+    append lines \n [tone::projection_lines side v(outp,outn) 8.15e9 4e-9 24e-9]
+    set figures [projection $lines [concat [tone::projection_names main] [tone::projection_names side]]]
+    list [dict get $figures main] [dict get $figures side]
+} -match within -result {{0.3 0.15} 0.0015}
+
+test tone-4.2 {a window that lies outside the record stops ngspice} -body {
+    projection [tone::projection_lines late v(outp,outn) 8e9 30e-9 40e-9] [tone::projection_names late]
+} -returnCodes error -match glob -result "ngspice reported an error on tone_projection.sp: *"
+
+test tone-4.3 {the area that such a window prints is refused} -body {
+    meas::read "late_vcos_area      =  0.00000e+00 from=  nan to=  2.40000e-08\n" late_vcos_area
+} -returnCodes error -match glob -result "meas::read: cannot read *"
+
+test tone-4.4 {a reversed window} -body {
+    tone::projection_lines main v(outp,outn) 8e9 24e-9 4e-9
+} -returnCodes error -result "tone::projection_lines: window 24e-9 to 4e-9 is empty or reversed"
+
+test tone-4.5 {a frequency that is not positive} -body {
+    tone::projection_lines main v(outp,outn) -8e9 4e-9 24e-9
+} -returnCodes error -result "tone::projection_lines: frequency is '-8e9', must be positive"
+
+test tone-4.6 {a name that is not a vector name} -body {
+    tone::projection_lines 2main v(outp,outn) 8e9 4e-9 24e-9
+} -returnCodes error -result "tone::projection_lines: '2main' is not a vector name"
+
 finish

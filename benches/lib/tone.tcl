@@ -2,9 +2,10 @@
 
 package require Tcl 8.6
 package provide inabsorb::tone 1.0
+package require inabsorb::meas 1.0
 
 namespace eval ::tone {
-    namespace export check_sampling
+    namespace export check_sampling projection_lines
 
     # sampling that ngspice's fourier needs to hold a tone's amplitude, in points per period
     variable min_points_per_period 20
@@ -56,4 +57,44 @@ proc ::tone::check_sampling {times freq t_start t_stop} {
     if {$longest > $max_step_fraction * $period} {
         error "tone::check_sampling: a step of $longest s in the window is longer than $max_step_fraction of a period"
     }
+}
+
+# Control lines, after a transient, that set name to the amplitude of the tone
+# freq in vector from t_start to t_stop and print it. The vector is projected on
+# cos and sin of the tone, each scaled by its own integral on ngspice's time
+# points, which holds a tone's own amplitude on uneven steps. A product far below
+# another tone needs the record linearized first. The window must hold whole
+# periods of the tone and of any other tone in the record.
+proc ::tone::projection_lines {name vector freq t_start t_stop} {
+    meas::check_name tone::projection_lines $name
+    if {![string is double -strict $freq] || !($freq > 0.0)} {
+        error "tone::projection_lines: frequency is '$freq', must be positive"
+    }
+    foreach time [list $t_start $t_stop] {
+        if {![string is double -strict $time]} {
+            error "tone::projection_lines: '$time' is not a time in seconds"
+        }
+    }
+    if {$t_start >= $t_stop} {
+        error "tone::projection_lines: window $t_start to $t_stop is empty or reversed"
+    }
+    set window "from=$t_start to=$t_stop"
+    return [join [list \
+        "let ${name}_cos = cos(2 * pi * $freq * time)" \
+        "let ${name}_sin = sin(2 * pi * $freq * time)" \
+        "let ${name}_vcos = ($vector) * ${name}_cos" \
+        "let ${name}_vsin = ($vector) * ${name}_sin" \
+        "let ${name}_cos2 = ${name}_cos * ${name}_cos" \
+        "let ${name}_sin2 = ${name}_sin * ${name}_sin" \
+        "meas tran ${name}_vcos_area integ ${name}_vcos $window" \
+        "meas tran ${name}_vsin_area integ ${name}_vsin $window" \
+        "meas tran ${name}_cos2_area integ ${name}_cos2 $window" \
+        "meas tran ${name}_sin2_area integ ${name}_sin2 $window" \
+        "let $name = sqrt((${name}_vcos_area / ${name}_cos2_area)^2 + (${name}_vsin_area / ${name}_sin2_area)^2)" \
+        "print $name"] \n]
+}
+
+# Names of the measures that projection_lines prints for name, the amplitude last
+proc ::tone::projection_names {name} {
+    return [list ${name}_vcos_area ${name}_vsin_area ${name}_cos2_area ${name}_sin2_area $name]
 }

@@ -123,3 +123,6 @@ These runs of the bench's decks were made on the tt run folder `build/sim-model`
 | Full two-ports | 8.727 dB (error 0.094 dB) | | kept |
 
 The compression transient first stopped with 'Timestep too small' at the +10 dBm step, which a one-coil test module traced to OpenVAF's coil form (see Equations). With the pair's transfer alone the gain never fell 1 dB up to +24 dBm, and the bench stopped without a figure until the output knee was added. In ngspice 45, `ac lin 2 1e9 8e9` gave a single point, so the block runs use `lin 3`.
+
+The bench's tone amplitudes were first read by a Tcl Fourier sum over the linearized record. They now come from ngspice's own `meas integ` projections (`tone::projection_lines`, as in the chain deck). On the solver's uneven time points the two-tone run at tt then read the third-order product at −106.3 dBm at −40 dBm a tone, so that the intercept came out at −2.44, −0.76 and −0.42 dBm at the three powers, because the 8.05 GHz tone leaked into the 8.15 GHz projection at about −75 dBc. With the record linearized before the projections, `signoff sim signoff/inabsorb.toml model --corner tt --samples 0 --at model_record=1` gave −0.26, −0.27 and −0.31 dBm, p1db −5.61 dBm and the small-signal tone gain 8.735 dB, the same as the Fourier sum.
+
