@@ -1,22 +1,14 @@
 # Calibration logic through the stock OpenROAD flow: routing violations and worst slack at each Liberty corner
 
+source [file join [file dirname [info script]] common.tcl]
+
 namespace eval flow_bench {
-    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable root $bench::root
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     variable corners {
         slow sg13g2_stdcell_slow_1p08V_125C.lib
         fast sg13g2_stdcell_fast_1p32V_m40C.lib
     }
-}
-
-proc flow_bench::read_text {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "flow bench: $path is missing"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # The one value of a line "prefix N" (or "prefix = N"), which must appear exactly once
@@ -84,7 +76,7 @@ proc flow_bench::corner_slack {log} {
 
 proc flow_bench::run {command log} {
     if {[catch {exec {*}$command >& $log < /dev/null} problem]} {
-        set lines [split [flow_bench::read_text $log] \n]
+        set lines [split [bench::file_text $log] \n]
         error "flow bench: [lindex $command 0] failed ($problem):\n[join [lrange $lines end-30 end] \n]"
     }
 }
@@ -113,10 +105,10 @@ proc flow_bench::main {} {
         }
     }
 
-    set route [flow_bench::route_violations [flow_bench::read_text [file join $reports 5_route_drc.rpt]] \
-        [flow_bench::read_text [file join $logs 5_2_route.log]]]
-    set antenna [flow_bench::antenna_violations [flow_bench::read_text [file join $logs 5_2_route.log]]]
-    set electrical [flow_bench::electrical_violations [flow_bench::read_text [file join $reports 6_finish.rpt]]]
+    set route [flow_bench::route_violations [bench::file_text [file join $reports 5_route_drc.rpt]] \
+        [bench::file_text [file join $logs 5_2_route.log]]]
+    set antenna [flow_bench::antenna_violations [bench::file_text [file join $logs 5_2_route.log]]]
+    set electrical [flow_bench::electrical_violations [bench::file_text [file join $reports 6_finish.rpt]]]
     puts "route_drc_violations = $route"
     puts "antenna_violations = $antenna"
     puts "electrical_violations = $electrical"
@@ -129,7 +121,7 @@ proc flow_bench::main {} {
         set ::env(TIMING_LIB) [file join $::env(FLOW_HOME) platforms ihp-sg13g2 lib $library]
         set log [file join $::env(SIGNOFF_DIR) timing_$corner.log]
         flow_bench::run [list openroad -exit -no_init [file join $root flow timing.tcl]] $log
-        set slack [flow_bench::corner_slack [flow_bench::read_text $log]]
+        set slack [flow_bench::corner_slack [bench::file_text $log]]
         puts "setup_slack_${corner}_ns = [dict get $slack setup]"
         puts "hold_slack_${corner}_ns = [dict get $slack hold]"
         puts "slack_${corner}_ns = [dict get $slack worst]"

@@ -1,23 +1,15 @@
 # Calibration logic in Icarus: the self-checking testbench and the reset test, built from rtl/ at every run
 
+source [file join [file dirname [info script]] common.tcl]
+
 namespace eval logic_bench {
-    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable root $bench::root
 
     # name, top, sources, and the summary lines with the count that each must show
     variable runs {
         testbench sar_cal_tb {rtl/sar_cal.sv rtl/sar_cal_tb.sv} {checks 1696}
         reset sar_cal_reset_tb {rtl/sar_cal.sv rtl/sar_cal_reset_tb.sv} {samples 4500}
     }
-}
-
-proc logic_bench::read_text {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "logic bench: $path is missing"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # The count on the one line "name = N" of a log
@@ -52,9 +44,9 @@ proc logic_bench::run {folder log command} {
         cd $here
     }
     if {$status} {
-        error "logic bench: [lindex $command 0] failed ($problem):\n[logic_bench::read_text [file join $folder $log]]"
+        error "logic bench: [lindex $command 0] failed ($problem):\n[bench::file_text [file join $folder $log]]"
     }
-    return [logic_bench::read_text [file join $folder $log]]
+    return [bench::file_text [file join $folder $log]]
 }
 
 # Compiles and runs one testbench in folder and returns its log

@@ -27,8 +27,8 @@ test flow-1.4 {a log without the router's count fails} -body {
 } -returnCodes error -match glob -result {*holds no count of violations}
 
 test flow-1.5 {a missing report fails} -body {
-    flow_bench::read_text [file join $case_root flow_no_such.rpt]
-} -returnCodes error -match glob -result {*flow_no_such.rpt is missing}
+    bench::file_text [file join $case_root flow_no_such.rpt]
+} -returnCodes error -match glob -result {bench: cannot read *flow_no_such.rpt}
 
 # Antenna violations
 
