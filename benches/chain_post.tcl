@@ -21,8 +21,20 @@ if {![bench::calibrated $state]} {
 }
 
 # tone amplitude and gain that the deck measured, 24 periods from 1.5 ns after the tone starts
-tone::check_sampling [dict get $record time] 8e9 [expr {$ttone + 1.5e-9}] [expr {$ttone + 4.5e-9}]
+set window [list [expr {$ttone + 1.5e-9}] [expr {$ttone + 4.5e-9}]]
+tone::check_sampling [dict get $record time] 8e9 {*}$window
+set log [bench::file_text [file join $folder run.log]]
 set names {vout_cos_area vout_sin_area cos_cos_area sin_sin_area tone_mv tone_gain_db}
-set figures [meas::read [bench::file_text [file join $folder run.log]] $names]
+set figures [meas::read $log $names]
+
+# the deck writes its window as numbers, so it must be the one that ttone gives
+foreach name [lrange $names 0 3] {
+    set fields [meas::fields $log $name]
+    foreach key {from to} edge $window {
+        if {![dict exists $fields $key] || abs([dict get $fields $key] - $edge) > 1e-12} {
+            error "chain: $name was integrated with $key=[expr {[dict exists $fields $key] ? [dict get $fields $key] : {none}}], not $edge"
+        }
+    }
+}
 puts "vout_mv = [format %.3f [dict get $figures tone_mv]]"
 puts "gain_db = [format %.3f [dict get $figures tone_gain_db]]"
