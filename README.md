@@ -51,7 +51,7 @@ The calibration logic passes its own testbench (1696 checks, 0 failed) and reset
 
 In that run `signoff/inabsorb.toml` ended SIGNOFF PASS, and the planted faults swapped_comparator, search_never_clears and transformer_coupling were each caught. Every calibration transient puts 10 Gohm from every node to ground, which let one mismatch seed's supply ramp converge (`doc/notes/ramp-timestep.md`). The benches take their figures from ngspice's own sp, noise and meas analyses (`doc/notes/ngspice-analyses.md`).
 
-The calibration transients of the command benches put the pair and cascodes on the kit's plain card, with the trapezoidal rule at reltol=1e-3 and a 5 ns step limit, and the chain run keeps the RF card with the trapezoidal rule at reltol=3e-4 and a 4.5 ns tone (`doc/notes/calibration-transient-cost.md`). The run above took 28 min 27 s of wall time on seven cores and 152 CPU minutes, of which the spec check took 1310 s and the faults check 396 s. `.ci/run` on a clean clone of 27faf4f with an empty HOME, on eight cores, then gave the same value for every row and corner in 30 min 45 s of wall time and 171 CPU minutes, with both configurations at SIGNOFF PASS. In that CI run a chain run took 9 to 10 minutes of wall time (16 at ss_hot), a drift run 4.5 to 5.5 minutes, a model run 133 to 146 s, the flow 120 s and a calibrated sparam run 71 to 129 s.
+The calibration transients of the command benches put the pair and cascodes on the kit's plain card, with the trapezoidal rule at reltol=1e-3 and a 5 ns step limit, and the chain run keeps the RF card with the trapezoidal rule at reltol=3e-4 and a 4.5 ns tone (`doc/notes/calibration-transient-cost.md`). The run above took 28 min 27 s of wall time on seven cores and 152 CPU minutes, of which the spec check took 1310 s and the faults check 396 s. `.ci/run` on a clean clone of b3215bd with an empty HOME, on eight cores, then gave the same value for every row and corner in 29 min 57 s of wall time and 174 CPU minutes, with both configurations at SIGNOFF PASS. In that CI run a chain run took 10 minutes of wall time (17 at ss_hot), a drift run 4.5 to 5.5 minutes, a model run 141 to 157 s, the flow 132 s and a calibrated sparam run 84 to 142 s.
 
 ## Use
 
