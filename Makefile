@@ -41,21 +41,26 @@ SPEC_RUNS ?= build/signoff/inabsorb/spec
 datasheet-plots:
 	$(PLOT_PYTHON) doc/plot_datasheet.py $(SPEC_RUNS) doc/datasheet
 
+# Whole-circuit benches simulate the drawn core and load the model and the logic.
+# signoff also loads the model into the logic and flow runs, and stops them when
+# it is missing.
+CIRCUIT_BUILDS := rtl layout model
+
 # whole circuit at tt: DONE, CODE and the gain of an 8 GHz tone
-chain: rtl
+chain: $(CIRCUIT_BUILDS)
 	$(SIGNOFF) sim signoff/inabsorb.toml chain --corner tt
 
 # the calibration logic's testbench and reset test in Icarus, and its OpenROAD flow to GDS
-logic:
+logic: model
 	$(SIGNOFF) sim signoff/inabsorb.toml logic --corner tt
 
-flow:
+flow: model
 	$(SIGNOFF) sim signoff/inabsorb.toml flow --corner tt
 
 unit: rtl
 	tclsh tests/all.tcl
 
-signoff: rtl layout model
+signoff: $(CIRCUIT_BUILDS)
 	@for config in $(RUNS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
@@ -64,20 +69,21 @@ signoff: rtl layout model
 test: unit signoff
 
 # records, not part of CI
+# the device sweep runs on the kit's models alone and needs no build
 sweep:
 	tclsh benches/device_sweep.tcl
 
 # the search at ff_cold with and without the driver's 5 pF per side
-record-driver-load: rtl
+record-driver-load: $(CIRCUIT_BUILDS)
 	$(SIGNOFF) sim signoff/inabsorb.toml chain --corner ff_cold --at cdriver=1f,5p
 
 # 50 fixed-seed mismatch samples of the calibrated gain at tt
-record-mismatch: rtl
+record-mismatch: $(CIRCUIT_BUILDS)
 	$(SIGNOFF) sim signoff/inabsorb.toml sparam --corner tt --samples 50
 
 # held-code gain over temperature and supply from both calibration points of every corner
 DRIFT_RUNS := build/signoff/inabsorb.sim.drift/spec/drift
-record-drift: rtl
+record-drift: $(CIRCUIT_BUILDS)
 	@for corner in tt ss_hot ss_cold ff_cold; do \
 		$(SIGNOFF) sim signoff/inabsorb.toml drift --corner $$corner --samples 0 --at drift_sweep=1 || exit 1; \
 		cat $(DRIFT_RUNS)/$${corner}_drift_sweep_1.0/command.log || exit 1; \
@@ -86,7 +92,7 @@ record-drift: rtl
 # codes of the sparam calibration transients on the plain card against the RF card, every corner and seed
 CARD_RUNS := build/record/calibration-card
 JOBS ?= $(shell nproc)
-record-calibration-card: rtl layout
+record-calibration-card: $(CIRCUIT_BUILDS)
 	@for corner in tt ss_hot ss_cold ff_cold; do \
 		$(SIGNOFF) sim signoff/inabsorb.toml sparam --corner $$corner --samples 10 --out $(CARD_RUNS)/$$corner || exit 1; \
 		ls $(CARD_RUNS)/$$corner/spec/sparam | xargs -P $(JOBS) -I{} tclsh benches/calibration_card.tcl $(CARD_RUNS)/$$corner {} || exit 1; \
@@ -95,7 +101,7 @@ record-calibration-card: rtl layout
 # model records at every corner: gain and S11 from 0.1 to 30 GHz at every code,
 # compression and two-tone intercept at 8 GHz, and gain against code
 MODEL_RUNS := build/record/model
-record-model: rtl layout model
+record-model: $(CIRCUIT_BUILDS)
 	@for corner in tt ss_hot ss_cold ff_cold; do \
 		$(SIGNOFF) sim signoff/inabsorb.toml model --corner $$corner --samples 0 --at model_record=1 --out $(MODEL_RUNS)/$$corner || exit 1; \
 		cat $(MODEL_RUNS)/$$corner/spec/model/*/command.log || exit 1; \

@@ -1,0 +1,51 @@
+# Builds that each simulating make target runs first, read from make -n -B
+
+source [file join [file dirname [file normalize [info script]]] support.tcl]
+
+# A parent make's flags would reach this one through the environment.
+foreach name {MAKEFLAGS MFLAGS MAKELEVEL} {
+    unset -nocomplain env($name)
+}
+
+set recipes {
+    layout {^magic\s.*\slayout/core\.tcl\M}
+    model {^openvaf\s+model/inabsorb\.va\M}
+    rtl {^iverilog\s.*\s-o\s+build/rtl/sar_cal\.vvp\M}
+}
+
+# Builds that the target needs and make would not run
+proc missing_builds {target needs} {
+    set plan [exec make -n -B -C $::project_root $target]
+    set missing {}
+    foreach build $needs {
+        if {![regexp -line [dict get $::recipes $build] $plan]} {
+            lappend missing $build
+        }
+    }
+    return $missing
+}
+
+set number 0
+foreach {target needs} {
+    chain {layout model rtl}
+    logic {model}
+    flow {model}
+    unit {rtl}
+    signoff {layout model rtl}
+    test {layout model rtl}
+    record-driver-load {layout model rtl}
+    record-mismatch {layout model rtl}
+    record-drift {layout model rtl}
+    record-calibration-card {layout model rtl}
+    record-model {layout model rtl}
+} {
+    test make-1.[incr number] "make $target first builds [join $needs {, }]" -body {
+        missing_builds $target $needs
+    } -result {}
+}
+
+test make-2.1 {a build dropped from a target is reported} -body {
+    missing_builds sweep {layout model rtl}
+} -result {layout model rtl}
+
+finish

@@ -58,13 +58,16 @@ The calibration transients of the command benches put the pair and cascodes on t
 `signoff` is a tool that this project needs: it runs the benches at every corner and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that what failed is all listed in `signoff/pending`.
 
 ```
-make chain    # builds the logic and runs the whole circuit at tt, printing DONE, CODE and gain
+make chain    # the whole circuit at tt, printing DONE, CODE and gain
 make layout   # draws the core in Magic into build/layout/core.gds
 make model    # compiles the Verilog-A model with OpenVAF into build/model/inabsorb.osdi
+make rtl      # compiles the logic with Icarus into build/rtl/sar_cal.vvp for d_cosim
 make logic    # the logic's testbench and reset test in Icarus
 make flow     # the logic through the stock OpenROAD flow, with its slacks
 make test     # measurement tests, then signoff run on each configuration in signoff/
 ```
+
+Each target that simulates first builds what its runs load, so it works on a fresh clone. `make chain`, every `record-*` target, `make signoff` and `make test` build the core's layout, the model and the logic. `make logic` and `make flow` build the model, because signoff loads it into every run of the configuration, and `make unit` builds the logic. The device sweep runs on the kit alone. `tests/make.test` holds each target to its list.
 
 `signoff/core.toml` signs off the drawn core alone (DRC, LVS, extraction, its replica_match row and the open-DAC-unit fault), and `signoff/inabsorb.toml` the whole circuit with the core extracted. The records too long for CI are make targets: `make sweep` (device sweep), `make record-drift` (held-code sweep), `make record-mismatch`, `make record-calibration-card` (the sparam calibration decks run again on the RF card) and `make record-model` (the model's gain and S11 from 0.1 to 30 GHz at every code, compression and IIP3). `make datasheet-plots` draws the datasheet's curves from the run folders of the last `signoff run` (it needs matplotlib, for example in a virtual environment given as `PLOT_PYTHON`).
 
