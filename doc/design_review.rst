@@ -8,7 +8,11 @@ test exists yet, the entry says so and the item stands in ``signoff/pending``.
 Findings 12 and 13 are the two cases of a second reading of the plan against
 the specification, and both held. Finding 14 came from the first landed
 circuit run on the kit's RF model, and findings 15 to 18 from a review of the
-changed plan.
+changed plan. Findings 19 to 23 came from a review of the plan's section on
+work beyond the specification, by reading and hand calculation, and finding 19
+was then run on the landed design with the mixed corners added. Findings 20 to
+23 concern blocks and modes that have not landed, so their entries name the
+test that will cover each one once it does.
 
 .. list-table::
    :header-rows: 1
@@ -182,3 +186,81 @@ changed plan.
      - The core's wiring_fF and its gate nets from extraction
        (``doc/notes/core-layout.md``), and s11_band and s11_wide on the
        extracted core.
+   * - 19
+     - The lock tied slow MOS to worst-case passives and fast MOS to
+       best-case ones, but the sensor's rppd varies apart from the MOS. A
+       best-case rppd raises the gm target by about 9% and the current by
+       about 19%. On the landed design the search ends at 31 at ss and at tt
+       with 1.08 V, 105 C and bcs, so no figure is printed, and ff at -40 C
+       and 1.32 V with wcs lands at code 6. With IREF raised to 66 uA,
+       ss_hot_bcs lands at code 27, where the pair and the PMOS mirror into
+       Mb leave saturation (-15 and -22 mV of VDS - VDSAT) and the gain is
+       6.91 dB.
+     - high
+     - The lock holds the five corners that bound the box (tt, ss_hot,
+       ss_hot_bcs, ss_cold_hv and ff_cold_wcs). The gain path's headroom at
+       about 12 mA a side at 1.08 V, or the gm target's dependence on the
+       rppd corner, is changed at its cause, and the DAC's base and unit are
+       then re-chosen so that every corner and seed lands within codes 3 to
+       28 with IREF anywhere within 10% of its nominal value.
+     - Every locked row at the five corners of the lock, cal_code among
+       them, and headroom_mv from the sparam bench. The sizes are being
+       re-chosen for these corners.
+   * - 20
+     - The landed chain takes 10 minutes (17 at ss_hot). Drawn with their 70
+       RF fingers a side, the cascodes would double the RF devices and take
+       ss_hot to about 31 minutes, and a whole-circuit tracking run of the
+       search and 8 updates would take about 70 minutes at tt.
+     - high
+     - The cascodes are drawn with as few fingers as their gate resistance
+       allows, because their gate is an AC ground. Tracking's sequences are
+       proven by the logic's own testbench in Icarus, and the transistor
+       check in CI runs one update from the calibrated code and one from a
+       code two steps off, on a logic build with an 8-cycle interval.
+       Convergence from a far-end code and a tone across an update are
+       make-target records.
+     - The drawn cascodes and tracking come later. They will be covered by
+       the CPU time of every bench, recorded at each landing, and by CI
+       within 45 minutes on 8 cores.
+   * - 21
+     - Powering the sensor raises the replica drains from VSS to about
+       0.6 V and puts about 100 fC onto VB. On about 2.1 pF VB jumps by
+       about 48 mV, against 4.6 mV for one code, so the pair's current steps
+       by 5 to 33% for a few ns at every tracking update. The search runs
+       with no signal, which hid it.
+     - medium
+     - The sensor's switching moves VB by at most 1 mV, either because the
+       header ramps over about 50 ns or because the replica drains are held
+       near their operating point while the sensor is off.
+     - Tracking comes later. It will be covered by a transistor run at tt
+       with an 8 GHz tone across one update, whose output amplitude must
+       step by at most 0.1 dB.
+   * - 22
+     - The IF side of a DC-coupled passive mixer sits at VB (0.78 V at
+       ss_cold and ss_hot), so NMOS switches need a gate bias of 1.13 to
+       1.33 V with body effect, above the 1.08 V supply. A fixed bias gives
+       a duty of 43 to 57% at a 0.45 V LO peak, and with EN low VB falls to
+       VSS while the gates still swing to about 1.8 V.
+     - high
+     - Either PMOS switches biased a PMOS threshold below VB from a replica
+       at VB, with their width and the LO budget worked again, or NMOS switches
+       with their gate bias at VDD and an LO swing that turns them on at
+       ss_hot and 1.08 V. Every device stays within its rated voltage, with
+       EN low too.
+     - The mixer comes later. It will be covered by the mixer bench's
+       conversion gain at every corner, and by a bias check of every mixer
+       device's terminal voltages with EN low and with EN high.
+   * - 23
+     - Block rows planned before the devices landed cannot be met. The
+       comparator's offset over 30 seeds has a sigma of 1.25 mV (4.2 mV at
+       3 sigma) against the 3 mV first planned, the sensor mirror's 12 and
+       12 devices give about 2.5% at 3 sigma against 1%, and R_zl is drawn
+       at 48.4 ohm, so a band about 50 ohm fails at bcs.
+     - medium
+     - Each block's row comes from its own budget line: the comparator's
+       offset within 6 mV at 3 sigma (2 mV at 1 sigma in the matching
+       budget), the sensor mirror within 3% at 3 sigma, the input network
+       judged on the capacitance that its layout adds at the coil ports and
+       at VB, and the DAC on monotonic steps.
+     - The drawn blocks come later. Each will be covered by its own row in
+       its analog configuration.
