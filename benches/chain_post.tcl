@@ -3,6 +3,10 @@ source [file join [file dirname [info script]] common.tcl]
 
 set folder $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
+set log_path [file join $folder run.log]
+set log [bench::file_text $log_path]
+bench::require_logic $log chain.sp $log_path
+
 set columns {time v(done) v(code0) v(code1) v(code2) v(code3) v(code4)}
 set record [table::read [file join $folder chain.dat] $columns]
 
@@ -23,7 +27,6 @@ if {![bench::calibrated $state]} {
 # tone amplitude and gain that the deck measured, 24 periods from 1.5 ns after the tone starts
 set window [list [expr {$ttone + 1.5e-9}] [expr {$ttone + 4.5e-9}]]
 tone::check_sampling [dict get $record time] 8e9 {*}$window
-set log [bench::file_text [file join $folder run.log]]
 set names {vout_cos_area vout_sin_area cos_cos_area sin_sin_area tone_mv tone_gain_db}
 set figures [meas::read $log $names]
 

@@ -90,6 +90,42 @@ proc bench::circuit_text {relative} {
     return [string map [list {$ROOT} $root] $text]
 }
 
+# The logic's subcircuit for a deck that ngspice runs in folder
+# ngspice folds a .model line to lower case, the sim_args path among them, so an
+# absolute path through a folder with capitals never opens. The .vvp is copied
+# into the run folder and named from there, as signoff does for its plain decks.
+proc bench::logic_text {folder} {
+    variable root
+    set built build/rtl/sar_cal.vvp
+    set vvp [file join $root $built]
+    if {![file readable $vvp]} { error "bench: $vvp is missing; build it with make rtl" }
+    file copy -force $vvp [file join $folder [file tail $built]]
+
+    set text [bench::file_text [file join $root circuits cal_logic.sp]]
+    set named "\$ROOT/$built"
+    if {[string first $named $text] < 0} { error "bench: circuits/cal_logic.sp does not load $named" }
+    return [string map [list $named ./[file tail $built] {$ROOT} $root] $text]
+}
+
+# True when a line of ngspice's output says that the logic did not load
+# d_cosim then leaves every output at 0 V, so a calibration would otherwise read
+# as one in which DONE never rose.
+proc bench::logic_unloaded {line} {
+    foreach message {{Unable to open input file} {d_cosim failed to load} {mismatched XSPICE/co-simulator}} {
+        if {[string first $message $line] >= 0} { return 1 }
+    }
+    return 0
+}
+
+# Stops the bench when a log shows that the logic did not load
+proc bench::require_logic {text deck log} {
+    foreach line [split $text \n] {
+        if {[bench::logic_unloaded $line]} {
+            error "bench: the calibration logic did not load in $deck, ngspice printed '[string trim $line]' (see $log)"
+        }
+    }
+}
+
 # A deck on the configuration's models and cells, with the project's top levels
 proc bench::write_deck {name title body {tops {circuits/inabsorb_analog.sp}} {netlist {}}} {
     variable point
@@ -147,13 +183,29 @@ proc bench::swap_text {text} {
 }
 
 # Runs one deck in the run folder; any ngspice error stops the bench
+# The output is read as it comes, because a run whose logic did not load mostly
+# hangs at its first time step, so ngspice is stopped at the message.
 proc bench::run {deck} {
-    set folder [file dirname $deck]
     set log [file rootname $deck].log
-    set status [catch {exec sh -c "cd '$folder' && ngspice -b '[file tail $deck]'" >& $log} message]
-    set channel [open $log]
-    set text [read $channel]
+    set here [pwd]
+    cd [file dirname $deck]
+    set status [catch {open |[list ngspice -b [file tail $deck] < /dev/null 2>@1] r} pipe]
+    cd $here
+    if {$status} { error "bench: ngspice did not start on [file tail $deck]: $pipe" }
+
+    set channel [open $log w]
+    set text ""
+    while {[gets $pipe line] >= 0} {
+        puts $channel $line
+        append text $line \n
+        if {[bench::logic_unloaded $line]} {
+            exec kill {*}[pid $pipe]
+            break
+        }
+    }
     close $channel
+    set status [catch {close $pipe} message]
+    bench::require_logic $text [file tail $deck] $log
     if {$status} { error "bench: ngspice failed on [file tail $deck]: $message (see $log)" }
     foreach pattern {{Error} {error:} {Simulation interrupted} {Timestep too small} {singular matrix}} {
         if {[string first $pattern $text] >= 0} {
@@ -246,7 +298,7 @@ proc bench::plain_card_netlist {} {
 proc bench::calibrate {{stop 740n} {saves {}} {name calibration} {control {}}} {
     set vectors [concat {v(done) v(code0) v(code1) v(code2) v(code3) v(code4)} $saves]
     set body [bench::circuit_text circuits/inabsorb.sp]
-    append body "\n" [bench::circuit_text circuits/cal_logic.sp]
+    append body "\n" [bench::logic_text [bench::env SIGNOFF_DIR]]
     append body "\n.param vtone=0\n" [bench::circuit_text benches/calibration.inc]
     append body "
 .control

@@ -8,8 +8,10 @@ Acal_in [dec_d en_d clk_d] [dec_dig en_dig clk_dig] cal_adc
 .model cal_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p)
 
 * search, vector bits in MSB first
-* signoff replaces $ROOT by the project's root. The .vvp must be built beforehand,
-* as Calibration logic in ngspice, section Build, describes.
+* ngspice folds this line to lower case, path included, so a root with capitals
+* would not open. signoff links the .vvp (make rtl) into the run folder of a plain
+* deck and names it from there, and the command benches copy it there
+* (bench::logic_text).
 Acal_search [dec_dig en_dig clk_dig]
 + [sense_en_dig cmp_en_dig done_dig code4_dig code3_dig code2_dig code1_dig code0_dig]
 + cal_search

@@ -299,4 +299,32 @@ test bench-8.2 {a value that only starts with 1, and another parameter ending in
     bench::plain_card_text "X5 a b c d sg13_lv_nmos rfmode=10 xrfmode=1\n"
 } -result "X5 a b c d sg13_lv_nmos rfmode=10 xrfmode=1\n"
 
+# Runs, and logs of a logic that did not load
+
+test bench-9.1 {a deck runs in its own folder and its log is kept beside it} -body {
+    set folder [new_folder]
+    set deck [write_run $folder run.sp "run test\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n"]
+    set log [bench::run $deck]
+    list [regexp -line {^v\(a\) = 1} $log] [string equal $log [read_text [file join $folder run.log]]]
+} -result {1 1}
+
+test bench-9.2 {every message of a logic that did not load stops the bench, with the line} -body {
+    set results {}
+    foreach line {
+        {./sar_cal.vvp: Unable to open input file.}
+        {Instance: xlogic.acal_search   Message: d_cosim failed to load simulation binary.}
+        {Instance: xlogic.acal_search   Message: Warning: mismatched XSPICE/co-simulator input counts: 3/0.}
+    } {
+        catch {bench::require_logic "Circuit: run\n$line\nNo. of Data Rows : 1006\n" deck.sp deck.log} problem
+        lappend results $problem
+    }
+    join $results \n
+} -result "bench: the calibration logic did not load in deck.sp, ngspice printed './sar_cal.vvp: Unable to open input file.' (see deck.log)
+bench: the calibration logic did not load in deck.sp, ngspice printed 'Instance: xlogic.acal_search   Message: d_cosim failed to load simulation binary.' (see deck.log)
+bench: the calibration logic did not load in deck.sp, ngspice printed 'Instance: xlogic.acal_search   Message: Warning: mismatched XSPICE/co-simulator input counts: 3/0.' (see deck.log)"
+
+test bench-9.3 {a log of a logic that loaded passes} -body {
+    bench::require_logic "Circuit: run\nReducing trtol to 1 for xspice 'A' devices\nNo. of Data Rows : 1006\n" deck.sp deck.log
+} -result {}
+
 finish

@@ -1,23 +1,16 @@
 # The calibration logic under d_cosim with its interface buffers, at tt
 
 source [file join [file dirname [file normalize [info script]]] support.tcl]
+source [file join $project_root benches common.tcl]
 
-# Runs the logic deck with $ROOT put in and returns its log
-# ngspice expands nothing in an included file, so the circuits are put in whole.
+# Runs the logic deck with its circuits put in as the benches do, and returns its log
 proc logic_run {} {
-    set vvp [file join $::project_root build rtl sar_cal.vvp]
-    if {![file exists $vvp]} {
-        error "$vvp is missing; build it with make rtl"
-    }
-    set text ""
-    foreach line [split [read_text [file join $::case_root logic_cosim.sp]] \n] {
-        if {[regexp {^\.include \$ROOT/(\S+)$} $line -> relative]} {
-            set line [read_text [file join $::project_root $relative]]
-        }
-        append text [string map [list {$ROOT} $::project_root] $line] \n
-    }
-    set folder [run_text logic_cosim.sp $text psp103.osdi]
-    return [read_text [file join $folder ngspice.log]]
+    set folder [new_folder]
+    set text [bench_deck_text [file join $::case_root logic_cosim.sp] $folder]
+    run_text logic_cosim.sp $text psp103.osdi $folder
+    set log [read_text [file join $folder ngspice.log]]
+    bench::require_logic $log logic_cosim.sp [file join $folder ngspice.log]
+    return $log
 }
 
 proc figure {log name} {

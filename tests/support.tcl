@@ -45,8 +45,8 @@ customMatch within within
 # .spiceinit, so neither HOME nor the checkout is read or written by ngspice.
 set run_folders {}
 
-proc new_folder {} {
-    set channel [file tempfile name [file join [temporary_root] inabsorb_test_]]
+proc new_folder {{prefix inabsorb_test_}} {
+    set channel [file tempfile name [file join [temporary_root] $prefix]]
     close $channel
     file delete $name
     file mkdir $name
@@ -72,27 +72,16 @@ proc run_deck {deck {osdi {}}} {
     return [run_text $deck [read_text $source] $osdi]
 }
 
-# The same for a deck given as text, written under the name deck
-proc run_text {deck text {osdi {}}} {
+# The same for a deck given as text, written under the name deck, in folder
+# or in a new one
+proc run_text {deck text {osdi {}} {folder {}}} {
     if {[auto_execok ngspice] eq ""} {
         error "ngspice is not on PATH"
     }
-    set folder [new_folder]
-    set channel [open [file join $folder $deck] w]
-    puts -nonewline $channel $text
-    close $channel
-
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1"
-    foreach model $osdi {
-        set path [file join $::kit_root osdi $model]
-        if {![file exists $path]} {
-            close $channel
-            error "OSDI model $path is missing"
-        }
-        puts $channel "osdi $path"
+    if {$folder eq ""} {
+        set folder [new_folder]
     }
-    close $channel
+    write_run $folder $deck $text $osdi
 
     set here [pwd]
     cd $folder
@@ -111,6 +100,44 @@ proc run_text {deck text {osdi {}}} {
         }
     }
     return $folder
+}
+
+# A deck and its .spiceinit, on one thread with the kit's OSDI models given
+proc write_run {folder deck text {osdi {}}} {
+    set channel [open [file join $folder $deck] w]
+    puts -nonewline $channel $text
+    close $channel
+
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1"
+    foreach model $osdi {
+        set path [file join $::kit_root osdi $model]
+        if {![file exists $path]} {
+            close $channel
+            error "OSDI model $path is missing"
+        }
+        puts $channel "osdi $path"
+    }
+    close $channel
+    return [file join $folder $deck]
+}
+
+# Text of a deck whose .include $ROOT/... lines are put in whole, as the benches
+# write them. The logic comes through bench::logic_text for a run in folder, so
+# the calling test must have sourced benches/common.tcl.
+proc bench_deck_text {path folder} {
+    set text ""
+    foreach line [split [read_text $path] \n] {
+        if {[regexp {^\.include \$ROOT/(\S+)$} $line -> relative]} {
+            if {$relative eq "circuits/cal_logic.sp"} {
+                set line [bench::logic_text $folder]
+            } else {
+                set line [bench::circuit_text $relative]
+            }
+        }
+        append text $line \n
+    }
+    return $text
 }
 
 # One run per deck and test file, shared by the tests that read it. A failed

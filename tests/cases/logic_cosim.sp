@@ -2,7 +2,7 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-* tests/logic.test puts the project root in for $ROOT and the included circuits in whole
+* tests/logic.test puts the included circuits in whole, as the benches write them
 .include $ROOT/circuits/logic_io.sp
 .include $ROOT/circuits/cal_logic.sp
 

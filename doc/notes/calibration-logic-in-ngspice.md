@@ -52,16 +52,18 @@ The subcircuit `cal_logic` holds the three parts below. Its analog ports are `cl
 | Part | Setting | Reason |
 |---|---|---|
 | adc_bridge | threshold vdd/2 for both levels, 100 ps rise and fall delay | no unknown state reaches Icarus |
-| d_cosim | `simulation="ivlng"`, `sim_args=["$ROOT/build/rtl/sar_cal.vvp"]`, 100 ps delay | signoff replaces `$ROOT` by the project's root |
+| d_cosim | `simulation="ivlng"`, `sim_args=["$ROOT/build/rtl/sar_cal.vvp"]`, 100 ps delay | each run opens a link or copy in its own run folder (below) |
 | dac_bridge | 0 V to vdd, 200 ps edges, vdd/2 when unknown | |
 
 Both RTL files carry `timescale 1ns / 1ps`. Without a timescale Icarus counts time in seconds and the outputs never move. Every bridge delay and edge is given, because XSPICE defaults to 1 ns.
+
+ngspice folds every `.model` line to lower case, its strings included, so the .vvp must never be named through a folder with capitals, or it will not open in a clone under such a path. For a plain deck such as `benches/chain.sp`, signoff links the .vvp into the run folder under a lower-case name and rewrites `sim_args` to that link. The command benches write their own decks, so `bench::logic_text` copies the .vvp into the run folder and names it `./sar_cal.vvp`, which ngspice opens from the run folder where `bench::run` starts it. `tests/logic_load.test` runs the logic this way in a copy of the project under a path with capitals.
 
 Three behaviours of the set-up are worth knowing:
 
 - At the operating point the dac_bridge outputs are 0 V, so CODE reads 00000 there. Icarus applies the EN-low reset at time zero, and the reset code 10000 appears 0.2 ns into the transient.
 - The dac_bridge drives from the global ground, so `vss` of `cal_logic` must be that node.
-- A missing .vvp does not stop ngspice. It prints `Unable to open input file` and runs with every output at 0 V, which the deck below reports as eleven failures.
+- A .vvp that does not open does not stop ngspice. It prints `Unable to open input file` and then either runs with every output at 0 V or hangs at the first time step, which it did in 24 of 28 runs of a short deck. `bench::run` reads ngspice's output as it comes and stops ngspice at that line, and both it and the chain post then stop the bench with an error that quotes the line, so such a run never reads as a calibration in which DONE never rose. signoff itself refuses a plain deck whose .vvp is missing.
 
 ## Interface buffers
 
@@ -117,7 +119,7 @@ The deck `tests/cases/logic_cosim.sp` runs both subcircuits at tt (1.2 V, 27 C, 
 
 The run took 12.0 s of user CPU time (ngspice's own analysis time 12.3 s) with a 200 ps print step. With a 50 ps print step it took 30 s and every figure above agreed within 20 ps, and with 1 ns it took 6.8 s and still agreed. So we left the step at 200 ps.
 
-Two faults were run on copies to see the deck fail. An RTL search that never clears the bit under trial ends at 31 with four failed checks, and a missing .vvp gives eleven.
+Two faults were run on copies to see the deck fail. An RTL search that never clears the bit under trial ends at 31 with four failed checks, and a missing .vvp gave eleven. `tests/logic.test` now stops on a missing .vvp before ngspice starts.
 
 The edges of the interface buffers were also checked at every corner by a separate deck that drives `logic_io` alone, with an ideal 200 ps pulse in place of the bridge, 1 pF on CODE0 and 50 fF on `cmp_clk`. That deck is not in the project.
 
