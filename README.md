@@ -98,6 +98,6 @@ EN must stay low until VDD is within 1.08 to 1.32 V and CLK has run for two cycl
 | `flow/` | the OpenROAD flow configuration, its constraints and its script |
 | `layout/` | the Magic Tcl script of the drawn core |
 | `benches/` | the chain deck, the command benches (the model, logic and flow benches among them) and the measurement library in `benches/lib/` |
-| `tests/` | tcltest tests of the measurement code, with their inputs in `tests/cases/` |
+| `tests/` | tcltest tests of the measurement code, of the builds that each make target runs and of the logic loaded from a path with capitals, with their inputs in `tests/cases/` |
 | `signoff/` | the two configurations, the locked limits and the list of open items |
 | `doc/` | the datasheet and its curves, the design review table, the design notes, and the plotting scripts |
