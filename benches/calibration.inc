@@ -2,7 +2,7 @@
 * VDD ramps in 100 ns with EN low, CLK runs from 10 ns, and EN rises at 150 ns,
 * after VDD is in range and CLK has run two cycles.  DONE rises near 711 ns.
 * EN comes 10 ns before a CLK edge, so the search starts on that edge.
-.param ten=150n ttone=750n cdriver=5p
+.param ten=150n ttone=750n cdriver=5p iref=50u
 
 * supply through its source resistance
 Vsupply vsupply 0 PWL(0 0 100n {vdd})
@@ -17,7 +17,7 @@ Venable enable 0 PWL(0 0 {ten} 0 {ten+1n} {vdd})
 Renable enable en 50
 
 * 50 uA reference into the pin, 1 Mohm output resistance
-Ireference 0 iref 50u
+Ireference 0 iref {iref}
 Rreference iref 0 1meg
 
 * floating 100 ohm differential source with 5 pF per side to VSS

@@ -37,6 +37,16 @@ proc bench::set_point {temp vdd} {
     set point [dict create temp $temp vdd $vdd]
 }
 
+# Reference current into IREF, 50 uA unless a record sets it (--at iref=45u)
+proc bench::iref {} {
+    if {![info exists ::env(SIGNOFF_IREF)]} { return 50u }
+    set value $::env(SIGNOFF_IREF)
+    if {[catch {bench::number $value} amps] || $amps <= 0 || $amps > 1e-3} {
+        error "bench: SIGNOFF_IREF '$value' is not a reference current"
+    }
+    return $value
+}
+
 proc bench::supply {} {
     variable point
     if {[dict size $point]} { return [dict get $point vdd] }
@@ -300,6 +310,7 @@ proc bench::calibrate {{stop 740n} {saves {}} {name calibration} {control {}}} {
     set body [bench::circuit_text circuits/inabsorb.sp]
     append body "\n" [bench::logic_text [bench::env SIGNOFF_DIR]]
     append body "\n.param vtone=0\n" [bench::circuit_text benches/calibration.inc]
+    append body "\n.param iref=[bench::iref]\n"
     append body "
 .control
 save $vectors
@@ -341,7 +352,7 @@ proc bench::require_calibration {state name {figure code}} {
 # Calibrated: the code found and DONE high.  Reset: 10000 with DONE low, as with no CLK.
 proc bench::held_circuit {code done} {
     variable bits
-    set text "Vsupply vdd 0 {vdd}\nIreference 0 iref 50u\nRreference iref 0 1meg\n"
+    set text "Vsupply vdd 0 {vdd}\nIreference 0 iref [bench::iref]\nRreference iref 0 1meg\n"
     append text "Vclock clk 0 0\nVenable en 0 {vdd}\n"
     set weight 1
     foreach bit $bits {
@@ -417,11 +428,13 @@ proc bench::db_list {values} {
 }
 
 # Current sources whose VDS - VDSAT sets the headroom, below the analog top
-# The sensor is off after DONE, so its devices are not among them. The extraction
-# renumbers the core's devices, so those are named by their drain, gate and source.
+# The sensor is off after DONE, so its devices are not among them, and a bit that
+# is off has no current in its unit or cascode. The extraction renumbers the core's
+# devices, so those are named by their drain, gate and source.
 namespace eval bench {
     variable headroom_core {dp gp sp nmos dn gn sn nmos dac_base nbias vss nmos}
-    variable headroom_fixed {xgain.xm2a nmos xgain.xm2b nmos xdac.xmc_base nmos xdac.xmpm pmos}
+    variable headroom_fixed {xgain.xm2a nmos xgain.xm2b nmos xdac.xmc_base nmos xdac.xmpm pmos
+        xdac.xmxn nmos xdac.xmpy pmos}
 }
 
 # Name of the first device of subcircuit core between drain and source, either
@@ -446,15 +459,25 @@ proc bench::netlist {} {
     return [bench::file_text [bench::env SIGNOFF_NETLIST]]
 }
 
-# Devices and kinds for the headroom, found in the netlist that the bench simulates
-proc bench::headroom_devices {netlist} {
+# Devices and kinds for the headroom at a code, found in the netlist that the bench
+# simulates: one unit and the cascode of every bit that is on
+proc bench::headroom_devices {netlist code} {
     variable headroom_core
     variable headroom_fixed
+    if {![string is integer -strict $code] || $code < 0 || $code > 31} {
+        error "bench: '$code' is not a code of 0 to 31"
+    }
     set devices {}
     foreach {drain gate source kind} $headroom_core {
         lappend devices xcore.[bench::core_device $netlist $drain $gate $source] $kind
     }
-    return [concat $devices $headroom_fixed]
+    lappend devices {*}$headroom_fixed
+    for {set bit 0} {$bit < 5} {incr bit} {
+        if {$code & (1 << $bit)} {
+            lappend devices xcore.[bench::core_device $netlist dac$bit nbias vss] nmos xdac.xmc$bit nmos
+        }
+    }
+    return $devices
 }
 
 proc bench::headroom_probe {devices} {
@@ -468,7 +491,13 @@ proc bench::headroom_probe {devices} {
 
 # Least |VDS| - |VDSAT| in mV over the devices printed in an ngspice log
 proc bench::headroom {log devices} {
+    return [lindex [bench::headroom_least $log $devices] 0]
+}
+
+# The least margin in mV and the device that has it
+proc bench::headroom_least {log devices} {
     set least ""
+    set worst ""
     set number {[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?}
     foreach {device kind} $devices {
         set found {}
@@ -480,9 +509,13 @@ proc bench::headroom {log devices} {
             lappend found [expr {abs($value)}]
         }
         set margin [expr {([lindex $found 0] - [lindex $found 1]) * 1e3}]
-        if {$least eq "" || $margin < $least} { set least $margin }
+        if {$least eq "" || $margin < $least} {
+            set least $margin
+            set worst $device
+        }
     }
-    return $least
+    if {$least eq ""} { error "bench: no devices for the headroom" }
+    return [list $least $worst]
 }
 
 # Value of a top-level .param as a deck sets it, the last setting winning as in ngspice

@@ -13,10 +13,10 @@ Vr1 r1d 0 {vdrain}
 Vr2 r2d 0 {vdrain}
 Vratio ratio 0 {w_ratio}
 
-* Mb as a diode sets the gate voltage from the calibrated Mb current at tt (0.462 mA);
+* Mb as a diode sets the gate voltage from the calibrated Mb current at tt (0.40 mA);
 * the sweep steps it by 10 uA either side for a central difference
-Ib 0 g 0.462m
-.dc Ib 0.452m 0.472m 10u
+Ib 0 g 0.40m
+.dc Ib 0.39m 0.41m 10u
 * the central difference takes 0.1 mA out of 7 mA, so the currents are solved well below reltol=1e-3
 .options reltol=1e-6 abstol=1e-15
 * without it the operating point at ss_cold can settle with the gate node at 1e11 V

@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] common.tcl]
 set state [bench::calibrate]
 bench::require_calibration $state sparam
 set code [dict get $state code]
-set devices [bench::headroom_devices [bench::netlist]]
+set devices [bench::headroom_devices [bench::netlist] $code]
 
 # the reset-code twin is judged on the nominal draw alone, so a mismatch sample skips it
 set runs [list "" $code 1]
@@ -25,6 +25,8 @@ meas sp s11_ultra${suffix}_db max s11_db from=0.5e9 to=20e9
         puts "$name = [format %.3f [meas::worst $log $name $low $high]]"
     }
     if {$suffix eq ""} {
-        puts "headroom_mv = [format %.1f [bench::headroom $log $devices]]"
+        lassign [bench::headroom_least $log $devices] margin device
+        puts "headroom_mv = [format %.1f $margin]"
+        puts "least headroom on $device"
     }
 }

@@ -7,21 +7,23 @@
 * IREF diode
 * The DAC units in core take their gates from the pin node itself, so the pin
 * sits at one NMOS diode voltage and nbias is the iref net.
-XMref iref iref vss vss sg13_lv_nmos w=54u l=4u ng=27  ; 27 DAC units, Iu = IREF/27 puts tt mid-range
+XMref iref iref vss vss sg13_lv_nmos w=54u l=4u ng=27  ; 27 DAC units, Iu = IREF/27
 
 * Cascode gate bias
 * vcas is one cascode VGS plus Ix*Rb. The rppd drop sets the DAC units' VDS and
 * holds it over temperature better than a VGS difference would.
 XMxn xb iref xs vss sg13_lv_nmos w=8u l=4u ng=4       ; 4 DAC units, Ix = 4 Iu
 XMxe xs en_a vss vss sg13_lv_nmos w=1u l=0.13u         ; enable, a few mV at 7 uA
-XMpx xb xb vdd vdd sg13_lv_pmos w=2u l=1u              ; long L for a 1:1 copy
-XMpy vcas xb vdd vdd sg13_lv_pmos w=2u l=1u            ; same as Mpx
+XMpx xb xb vdd vdd sg13_lv_pmos w=8u l=1u ng=2         ; long L for a 1:1 copy, wide for 100 mV at ss_hot
+XMpy vcas xb vdd vdd sg13_lv_pmos w=8u l=1u ng=2       ; same as Mpx
 XMcb vcas vcas cb vss sg13_lv_nmos w=4u l=0.3u ng=4    ; cascode density at 4 Iu
-XRb cb vss vss rppd w=0.5u l=80u                       ; 42 kohm, Ix*Rb about 0.30 V
+* Ix*Rb sets the units' VDS, and it moves with IREF and the rppd corner alike, so
+* it is 0.36 V nominal to leave 50 mV at IREF 45 uA with a best-case rppd
+XRb cb vss vss rppd w=0.5u l=95u                       ; 48 kohm
 XMco vcas en_a_b vss vss sg13_lv_nmos w=0.5u l=0.13u   ; holds vcas low when off
 
 * Cascodes, one per group, one 1 um finger per unit current
-XMc_base sum vcas dac_base vss sg13_lv_nmos w=16u l=0.3u ng=16  ; 16 units
+XMc_base sum vcas dac_base vss sg13_lv_nmos w=6u l=0.3u ng=6    ; 6 units
 XMc0 sum cas0 dac0 vss sg13_lv_nmos w=1u l=0.3u ng=1            ; 1 unit
 XMc1 sum cas1 dac1 vss sg13_lv_nmos w=2u l=0.3u ng=2            ; 2 units
 XMc2 sum cas2 dac2 vss sg13_lv_nmos w=4u l=0.3u ng=4            ; 4 units
@@ -47,9 +49,14 @@ XMt4n cas4 code4 vcas vss sg13_lv_nmos w=0.5u l=0.13u
 XMt4p cas4 code4_b vcas vdd sg13_lv_pmos w=0.5u l=0.13u
 XMo4 cas4 code4_b vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* PMOS diode and mirror into Mb, 1:10
-XMpd sum sum vdd vdd sg13_lv_pmos w=20u l=0.3u ng=4      ; VSG near 0.55 V at ss_hot
-XMpm vb sum vdd vdd sg13_lv_pmos w=200u l=0.3u ng=40     ; 10x Mpd, VDSAT 0.2 V at 0.6 mA
+* PMOS diode and mirror into Mb, 6:76
+* I(Mb) = 12.7 Iu (6 + code). The corners, mismatch and IREF within 10% need 9.5
+* to 32.5 units, which lands every case within codes 3 to 28 (design note
+* "Calibration over the five corners"). L = 0.5 um for less channel-length
+* modulation, because VDD - VB runs from 0.25 V at ss_hot_bcs to 0.68 V at
+* ff_cold_wcs and would otherwise widen the range the codes must cover.
+XMpd sum sum vdd vdd sg13_lv_pmos w=36u l=0.5u ng=6      ; VSG leaves the cascodes 100 mV at ss_hot
+XMpm vb sum vdd vdd sg13_lv_pmos w=456u l=0.5u ng=76     ; 76 fingers of Mpd's 6 um, 80 mV at 0.6 mA and 1.08 V
 XMpu sum en_a vdd vdd sg13_lv_pmos w=1u l=0.13u          ; mirror off when disabled
 
 * VB pull-down

@@ -151,23 +151,13 @@ XR2_47 r2d vb r2s vss sg13_lv_nmos w=4u l=0.13u ng=2
 XR2_48 r2d vb r2s vss sg13_lv_nmos w=4u l=0.13u ng=2
 
 * DAC units, 2u/4u: Iu = IREF/27 in weak inversion, sigma(Iu) near 3 % by the kit Avt
-* base, 16 units
+* base, 6 units
 XMu_base_1 dac_base nbias vss vss sg13_lv_nmos w=2u l=4u ng=1
 XMu_base_2 dac_base nbias vss vss sg13_lv_nmos w=2u l=4u ng=1
 XMu_base_3 dac_base nbias vss vss sg13_lv_nmos w=2u l=4u ng=1
 XMu_base_4 dac_base nbias vss vss sg13_lv_nmos w=2u l=4u ng=1
 XMu_base_5 dac_base nbias vss vss sg13_lv_nmos w=2u l=4u ng=1
 XMu_base_6 dac_base nbias vss vss sg13_lv_nmos w=2u l=4u ng=1
-XMu_base_7 dac_base nbias vss vss sg13_lv_nmos w=2u l=4u ng=1
-XMu_base_8 dac_base nbias vss vss sg13_lv_nmos w=2u l=4u ng=1
-XMu_base_9 dac_base nbias vss vss sg13_lv_nmos w=2u l=4u ng=1
-XMu_base_10 dac_base nbias vss vss sg13_lv_nmos w=2u l=4u ng=1
-XMu_base_11 dac_base nbias vss vss sg13_lv_nmos w=2u l=4u ng=1
-XMu_base_12 dac_base nbias vss vss sg13_lv_nmos w=2u l=4u ng=1
-XMu_base_13 dac_base nbias vss vss sg13_lv_nmos w=2u l=4u ng=1
-XMu_base_14 dac_base nbias vss vss sg13_lv_nmos w=2u l=4u ng=1
-XMu_base_15 dac_base nbias vss vss sg13_lv_nmos w=2u l=4u ng=1
-XMu_base_16 dac_base nbias vss vss sg13_lv_nmos w=2u l=4u ng=1
 * bit 0, 1 unit
 XMu_b0_1 dac0 nbias vss vss sg13_lv_nmos w=2u l=4u ng=1
 * bit 1, 2 units

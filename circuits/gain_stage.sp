@@ -2,7 +2,7 @@
 * The kit has no inductor model, so the coil and transformer models come with the schematic.
 .include coil.sp
 .include transformer.sp
-.subckt gain_stage dp dn sp sn outp outn vdd vss lsdeg=325p lp=3.2n lsec=1n ktr=0.7 ctw=3.6u csw=9u
+.subckt gain_stage dp dn sp sn outp outn vdd vss lsdeg=300p lp=3.2n lsec=1n ktr=0.7 ctw=3.6u csw=9u
 
 * cascodes, gate at VDD
 * 1.5 times M1's width, so VGS(M2) leaves M1 about 0.35 V of VDS at ss_cold
@@ -10,8 +10,8 @@ XM2a xdp vdd dp vss sg13_lv_nmos w=210u l=0.13u ng=70 rfmode=1
 XM2b xdn vdd dn vss sg13_lv_nmos w=210u l=0.13u ng=70 rfmode=1
 
 * source degeneration
-* wT*Ls = 50 ohm needs about 270 pH on the extracted RF pair. 325 pH degenerates
-* further, which brings the corner spread from 2.2 to 1.6 dB for 1.6 dB of gain.
+* 300 pH holds the spread over the five corners and mismatch near 1.9 dB while
+* the worst part keeps about 7 dB (design note "Calibration over the five corners")
 Xlsp sp vss coil l={lsdeg}
 Xlsn sn vss coil l={lsdeg}
 

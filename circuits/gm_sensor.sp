@@ -3,7 +3,10 @@
 .subckt gm_sensor r1d r2d r2s cmp_p cmp_n sense_en sense_en_b vdd vss
 
 * Source degeneration of R2
-XRs r2s vss vss rppd w=15u l=2.2u  ; 43 ohm at tt for 48 units of R2, pair gm 57 mS at balance
+* 52 ohm at tt for 48 units of R2. The gm target sits 18% below the 43 ohm of
+* the first cut, so that a best-case rppd at 105 C and 1.08 V asks for about
+* 8 mA a side, which the pair and cascode carry with 50 mV to spare.
+XRs r2s vss vss rppd w=15u l=2.75u
 
 * Header
 XMsw vs sense_en_b vdd vdd sg13_lv_pmos w=720u l=0.13u ng=144  ; about 20 mV at 6.5 mA, ss_hot

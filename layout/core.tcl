@@ -14,7 +14,7 @@ set m1_rows 4
 set mb_units 2
 set r1_units 12
 set r2_units 48
-set dac_groups {dac_base 16 dac0 1 dac1 2 dac2 4 dac3 8 dac4 16}
+set dac_groups {dac_base 6 dac0 1 dac1 2 dac2 4 dac3 8 dac4 16}
 
 set gds_out build/layout/core.gds
 
@@ -224,8 +224,10 @@ if {[catch {
     set bar_y [list [expr {$sy2 - 10}] $pad_y2]
     set gate_y [list $gy1 $gy2]
 
-    # Drain and source trunks on Metal5, 4.2 um each: A source, A drain, B drain, B source
-    set trunk_w [iu 4.2]
+    # Drain and source trunks on Metal5: A source, A drain, B drain, B source
+    # 4.5 um carries 9 mA at the kit's 2 mA/um for 105 C, above the 8.5 mA of the
+    # highest calibrated seed at ss_hot_bcs
+    set trunk_w [iu 4.5]
     set trunk_gap 100
     set trunks {}
     for {set k 0} {$k < 4} {incr k} {

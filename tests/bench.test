@@ -97,6 +97,19 @@ test bench-2.4 {a device that printed nothing fails} -body {
     bench::headroom $log $devices
 } -returnCodes error -result "bench: no vds printed for xgain.xm2b"
 
+test bench-2.10 {the device with the least margin, first or last in the list} -body {
+    set result {}
+    foreach margins {{60 300 250 240 230 220 210} {300 250 240 230 220 210 75}} {
+        lassign [bench::headroom_least [headroom_log $margins] $devices] margin device
+        lappend result [format %.1f $margin] $device
+    }
+    set result
+} -result {60.0 xcore.xm1a_1 75.0 xdac.xmpm}
+
+test bench-2.11 {an empty device list fails} -body {
+    bench::headroom_least "Doing analysis at TEMP = 27.000000\n" {}
+} -returnCodes error -result "bench: no devices for the headroom"
+
 test bench-2.5 {a garbled value fails} -body {
     set log [headroom_log {60 300 250 240 230 220 210}]
     regsub {(xm2a\.nsg13_lv_nmos\[vdss\] = )\S+} $log {\1nan} log
@@ -114,6 +127,7 @@ X0 vss nbias dac1 vss sg13_lv_nmos ad=0.68p w=2u l=4u
 X7 dp gp sp vss sg13_lv_nmos w=2u l=0.13u rfmode=1
 X12 sn gn dn vss sg13_lv_nmos w=2u l=0.13u rfmode=1
 X3 dac_base nbias vss vss sg13_lv_nmos w=2u l=4u
+X5 dac4 nbias vss vss sg13_lv_nmos w=2u l=4u
 .ends core
 }
 
@@ -129,9 +143,25 @@ test bench-2.8 {a device outside the core is not taken} -body {
     bench::core_device $netlist xdp vdd dp
 } -returnCodes error -result "bench: no device of core between xdp and dp with its gate on vdd"
 
-test bench-2.9 {the headroom list names the found core devices and the fixed ones} -body {
-    bench::headroom_devices $netlist
-} -result {xcore.x7 nmos xcore.x12 nmos xcore.x3 nmos xgain.xm2a nmos xgain.xm2b nmos xdac.xmc_base nmos xdac.xmpm pmos}
+set fixed {xcore.x7 nmos xcore.x12 nmos xcore.x3 nmos xgain.xm2a nmos xgain.xm2b nmos xdac.xmc_base nmos xdac.xmpm pmos
+    xdac.xmxn nmos xdac.xmpy pmos}
+
+test bench-2.9 {at code 0 the headroom list names the found core devices and the fixed ones} -body {
+    bench::headroom_devices $netlist 0
+} -result [list {*}$fixed]
+
+test bench-2.12 {a bit that is on adds its unit and its cascode, one that is off adds nothing} -body {
+    list [lrange [bench::headroom_devices $netlist 2] 18 end] [lrange [bench::headroom_devices $netlist 16] 18 end] \
+        [lrange [bench::headroom_devices $netlist 18] 18 end]
+} -result {{xcore.x0 nmos xdac.xmc1 nmos} {xcore.x5 nmos xdac.xmc4 nmos} {xcore.x0 nmos xdac.xmc1 nmos xcore.x5 nmos xdac.xmc4 nmos}}
+
+test bench-2.13 {a bit whose unit is missing from the core fails} -body {
+    bench::headroom_devices $netlist 1
+} -returnCodes error -result "bench: no device of core between dac0 and vss with its gate on nbias"
+
+test bench-2.14 {a code outside 0 to 31 fails} -body {
+    list [catch {bench::headroom_devices $netlist 32} one] $one [catch {bench::headroom_devices $netlist x} two] $two
+} -result {1 {bench: '32' is not a code of 0 to 31} 1 {bench: 'x' is not a code of 0 to 31}}
 
 # SPICE numbers
 
@@ -326,5 +356,27 @@ bench: the calibration logic did not load in deck.sp, ngspice printed 'Instance:
 test bench-9.3 {a log of a logic that loaded passes} -body {
     bench::require_logic "Circuit: run\nReducing trtol to 1 for xspice 'A' devices\nNo. of Data Rows : 1006\n" deck.sp deck.log
 } -result {}
+
+# Reference current of a record run
+
+test bench-10.1 {the reference current is 50 uA unless a run sets it} -body {
+    unset -nocomplain ::env(SIGNOFF_IREF)
+    set nominal [bench::iref]
+    set ::env(SIGNOFF_IREF) 45u
+    list $nominal [bench::iref]
+} -cleanup {
+    unset -nocomplain ::env(SIGNOFF_IREF)
+} -result {50u 45u}
+
+test bench-10.2 {a reference current that is not one fails} -body {
+    set result {}
+    foreach value {abc -5u 0 2m} {
+        set ::env(SIGNOFF_IREF) $value
+        lappend result [catch {bench::iref}]
+    }
+    set result
+} -cleanup {
+    unset -nocomplain ::env(SIGNOFF_IREF)
+} -result {1 1 1 1}
 
 finish
