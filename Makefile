@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout model layout-png chain logic flow test unit signoff sweep record-model record-driver-load record-mismatch record-drift record-calibration-card datasheet-plots clean
+.PHONY: all rtl layout model layout-png chain logic flow test unit signoff sweep record-model record-driver-load record-mismatch record-drift record-range record-calibration-card datasheet-plots clean
 
 all: rtl
 
@@ -69,13 +69,14 @@ signoff: $(CIRCUIT_BUILDS)
 test: unit signoff
 
 # records, not part of CI
+CORNERS := tt ss_hot ss_hot_bcs ss_cold_hv ff_cold_wcs
 # the device sweep runs on the kit's models alone and needs no build
 sweep:
 	tclsh benches/device_sweep.tcl
 
-# the search at ff_cold with and without the driver's 5 pF per side
+# the search at ff_cold_wcs, the lowest current, with and without the driver's 5 pF per side
 record-driver-load: $(CIRCUIT_BUILDS)
-	$(SIGNOFF) sim signoff/inabsorb.toml chain --corner ff_cold --at cdriver=1f,5p
+	$(SIGNOFF) sim signoff/inabsorb.toml chain --corner ff_cold_wcs --at cdriver=1f,5p
 
 # 50 fixed-seed mismatch samples of the calibrated gain at tt
 record-mismatch: $(CIRCUIT_BUILDS)
@@ -84,16 +85,26 @@ record-mismatch: $(CIRCUIT_BUILDS)
 # held-code gain over temperature and supply from both calibration points of every corner
 DRIFT_RUNS := build/signoff/inabsorb.sim.drift/spec/drift
 record-drift: $(CIRCUIT_BUILDS)
-	@for corner in tt ss_hot ss_cold ff_cold; do \
+	@for corner in $(CORNERS); do \
 		$(SIGNOFF) sim signoff/inabsorb.toml drift --corner $$corner --samples 0 --at drift_sweep=1 || exit 1; \
 		cat $(DRIFT_RUNS)/$${corner}_drift_sweep_1.0/command.log || exit 1; \
 	done
+
+# calibrated code, gain and headroom at every corner and seed with IREF 10% low and high
+RANGE_RUNS := build/record/range
+# A corner whose run fails still gets its line in the table, and the target fails after it.
+record-range: $(CIRCUIT_BUILDS)
+	@failed=0; \
+	for corner in $(CORNERS); do \
+		$(SIGNOFF) sim signoff/inabsorb.toml sparam --corner $$corner --samples 10 --at iref=45u,55u --out $(RANGE_RUNS)/$$corner || failed=1; \
+	done; \
+	tclsh benches/range_table.tcl $(RANGE_RUNS) && test $$failed = 0
 
 # codes of the sparam calibration transients on the plain card against the RF card, every corner and seed
 CARD_RUNS := build/record/calibration-card
 JOBS ?= $(shell nproc)
 record-calibration-card: $(CIRCUIT_BUILDS)
-	@for corner in tt ss_hot ss_cold ff_cold; do \
+	@for corner in $(CORNERS); do \
 		$(SIGNOFF) sim signoff/inabsorb.toml sparam --corner $$corner --samples 10 --out $(CARD_RUNS)/$$corner || exit 1; \
 		ls $(CARD_RUNS)/$$corner/spec/sparam | xargs -P $(JOBS) -I{} tclsh benches/calibration_card.tcl $(CARD_RUNS)/$$corner {} || exit 1; \
 	done
@@ -102,7 +113,7 @@ record-calibration-card: $(CIRCUIT_BUILDS)
 # compression and two-tone intercept at 8 GHz, and gain against code
 MODEL_RUNS := build/record/model
 record-model: $(CIRCUIT_BUILDS)
-	@for corner in tt ss_hot ss_cold ff_cold; do \
+	@for corner in $(CORNERS); do \
 		$(SIGNOFF) sim signoff/inabsorb.toml model --corner $$corner --samples 0 --at model_record=1 --out $(MODEL_RUNS)/$$corner || exit 1; \
 		cat $(MODEL_RUNS)/$$corner/spec/model/*/command.log || exit 1; \
 	done

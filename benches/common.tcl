@@ -480,6 +480,20 @@ proc bench::headroom_devices {netlist code} {
     return $devices
 }
 
+# What a device of the headroom list is, for the log: the core's devices by the
+# net that tells them apart, the others by their instance
+proc bench::headroom_role {netlist device} {
+    if {![regexp {^xcore\.(\S+)$} $device -> name]} { return $device }
+    foreach {drain gate source role} {dp gp sp {pair M1a} dn gn sn {pair M1b} dac_base nbias vss {DAC base unit}
+            dac0 nbias vss {DAC bit 0 unit} dac1 nbias vss {DAC bit 1 unit} dac2 nbias vss {DAC bit 2 unit}
+            dac3 nbias vss {DAC bit 3 unit} dac4 nbias vss {DAC bit 4 unit}} {
+        if {![catch {bench::core_device $netlist $drain $gate $source} found] && $found eq $name} {
+            return "$device ($role)"
+        }
+    }
+    error "bench: $device is no device of the headroom list"
+}
+
 proc bench::headroom_probe {devices} {
     set lines ""
     foreach {device kind} $devices {

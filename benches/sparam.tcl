@@ -27,6 +27,6 @@ meas sp s11_ultra${suffix}_db max s11_db from=0.5e9 to=20e9
     if {$suffix eq ""} {
         lassign [bench::headroom_least $log $devices] margin device
         puts "headroom_mv = [format %.1f $margin]"
-        puts "least headroom on $device"
+        puts "least headroom on [bench::headroom_role [bench::netlist] $device]"
     }
 }

@@ -159,6 +159,15 @@ test bench-2.13 {a bit whose unit is missing from the core fails} -body {
     bench::headroom_devices $netlist 1
 } -returnCodes error -result "bench: no device of core between dac0 and vss with its gate on nbias"
 
+test bench-2.15 {a core device of the list is named by its role, any other by its instance} -body {
+    list [bench::headroom_role $netlist xcore.x7] [bench::headroom_role $netlist xcore.x12] \
+        [bench::headroom_role $netlist xcore.x5] [bench::headroom_role $netlist xdac.xmpm]
+} -result {{xcore.x7 (pair M1a)} {xcore.x12 (pair M1b)} {xcore.x5 (DAC bit 4 unit)} xdac.xmpm}
+
+test bench-2.16 {a core device that is on no list fails} -body {
+    bench::headroom_role $netlist xcore.x99
+} -returnCodes error -result "bench: xcore.x99 is no device of the headroom list"
+
 test bench-2.14 {a code outside 0 to 31 fails} -body {
     list [catch {bench::headroom_devices $netlist 32} one] $one [catch {bench::headroom_devices $netlist x} two] $two
 } -result {1 {bench: '32' is not a code of 0 to 31} 1 {bench: 'x' is not a code of 0 to 31}}

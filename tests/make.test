@@ -36,6 +36,7 @@ foreach {target needs} {
     record-driver-load {layout model rtl}
     record-mismatch {layout model rtl}
     record-drift {layout model rtl}
+    record-range {layout model rtl}
     record-calibration-card {layout model rtl}
     record-model {layout model rtl}
 } {
