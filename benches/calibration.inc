@@ -25,6 +25,11 @@ Rreference iref 0 1meg
 * through R_zl as a driver's capacitance does while the 8 GHz tone still sees
 * a 100 ohm source.  At the pins it would short the tone (4 ohm at 8 GHz).
 Vsignal sigp sign SIN(0 {vtone} 8e9 {ttone})
+* The corner at ttone is a breakpoint, so the time step starts small where the
+* tone does. Without it one run at ss_hot stepped from 749.5 to 754.5 ns and left
+* the tone window without a point.
+Vtone_start tone_start 0 PWL(0 0 {ttone} 0 {ttone+10p} 1)
+Rtone_start tone_start 0 1k
 Cdriverp sigp 0 {cdriver}
 Cdrivern sign 0 {cdriver}
 Rsourcep sigp inp 50

@@ -13,8 +13,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
-COLOURS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_cold": "tab:green"}
+CORNERS = ["tt", "ss_hot", "ss_hot_bcs", "ss_cold_hv", "ff_cold_wcs"]
+COLOURS = {"tt": "black", "ss_hot": "tab:red", "ss_hot_bcs": "tab:orange", "ss_cold_hv": "tab:blue", "ff_cold_wcs": "tab:green"}
 CODE_PINS = ["v(code0)", "v(code1)", "v(code2)", "v(code3)", "v(code4)"]
 
 
