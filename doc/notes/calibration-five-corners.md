@@ -56,6 +56,32 @@ The first two rows ran with Rb at 45 kohm and the last two at 48 kohm. The first
 
 The step of one code is now about 5% of the current at the two corners that set the spread, against 3% before. The search ends on the code below the balance, so a seed can sit up to one step low. With the lighter degeneration the gain follows the current at about 2 to 2.5 dB per unit of ln(I), so a step moves the gain by about 0.12 dB, and the code steps and mismatch together spread each corner's seeds over 0.25 to 0.36 dB.
 
+## The tank, and a fast part at 105 C
+
+The drift bench calibrates each corner's part at the far ends of both ranges as well, so the ff_cold_wcs run calibrates a fast part at 105 C and 1.08 V. With the sizes above (Ls 300 pH, primary 3.2 nH) that part calibrated at code 9 with 7.04 dB, below ss_hot's 7.26 dB, so ss_hot no longer held the lowest gain in the operating range. The pair's calibrated gm was the same at both (41.7 and 41.3 mS a side), so the difference lies in the rest of the gain path, not in the sensor. Its window edge at 1.14 V gave 7.24 dB, under the least calibrated gain of the five corners, and the goal drift_margin_bottom_db failed by 0.019 dB in the sign-off run of f0abbe6 (where the chain at ss_hot and ff_cold_wcs also failed, see the note "Chain tone window without a point").
+
+A scan of the input network and the load at fixed codes showed which parts move that difference:
+
+| Change from Ls 300 pH, primary 3.2 nH | Fast part at 105 C, 1.14 V, less ss_hot (dB) | ss_cold_hv less ss_hot (dB) |
+|---|---|---|
+| none | −0.017 | 1.71 |
+| Ls 280 or 325 pH | −0.007, −0.028 | 1.80, 1.61 |
+| L_zl 650 or 750 pH | −0.015, −0.019 | 1.68, 1.75 |
+| L_in 200 or 300 pH | −0.017, −0.018 | 1.73, 1.70 |
+| primary 3.0 or 3.4 nH | +0.072, −0.105 | 1.54, 1.89 |
+
+Only the tank moves it. The cascodes' drain capacitance sets most of the tuning, and a smaller primary puts the peak above 8 GHz, where the gain moves less with the corner. A second scan over the primary and Ls gave:
+
+| Primary (nH) | Ls (pH) | ss_hot (dB) | ss_cold_hv (dB) | Spread (dB) | Fast part at 105 C, 1.14 V, margin (dB) |
+|---|---|---|---|---|---|
+| 2.9 | 270 | 7.15 | 8.73 | 1.58 | +0.13 |
+| 3.0 | 270 | 7.32 | 8.99 | 1.67 | +0.09 |
+| 3.0 | 280 | 7.21 | 8.83 | 1.62 | +0.08 |
+| 3.1 | 270 | 7.46 | 9.22 | 1.76 | +0.04 |
+| 3.1 | 280 | 7.36 | 9.07 | 1.71 | +0.04 |
+
+The design takes 3.0 nH and 270 pH, which raises the least corner gain by 0.06 dB and lowers the spread by 0.05 dB against 3.2 nH and 300 pH, and puts the peak at 8.1 GHz at ss_hot and 8.2 GHz at tt. The fast part calibrated at 105 C and 1.08 V gives 7.20 dB, still below ss_hot's 7.33 dB, but its window now stays 0.085 dB above the least corner. The lowest calibrated gain in the operating range is therefore that of a fast part at 105 C and 1.08 V, which no locked corner holds, and the drift bench is where it shows.
+
 ## What moved with it
 
 - The pair carries about 8.5 mA a side on the highest seed at ss_hot_bcs, against 8.4 mA at ss_hot before, so the drain and source trunks of the core went from 4.2 to 4.5 um of Metal5 (9 mA at 2 mA/um for 105 C).
