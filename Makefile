@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout model layout-png chain logic flow test unit signoff sweep record-model record-driver-load record-mismatch record-drift record-range record-calibration-card datasheet-plots clean
+.PHONY: all rtl layout model layout-png chain logic flow test unit signoff sweep record-model record-driver-load record-mismatch record-drift record-range record-calibration-card record-replica datasheet-plots clean
 
 all: rtl
 
@@ -108,6 +108,14 @@ record-calibration-card: $(CIRCUIT_BUILDS)
 		$(SIGNOFF) sim signoff/inabsorb.toml sparam --corner $$corner --samples 10 --out $(CARD_RUNS)/$$corner || exit 1; \
 		ls $(CARD_RUNS)/$$corner/spec/sparam | xargs -P $(JOBS) -I{} tclsh benches/calibration_card.tcl $(CARD_RUNS)/$$corner {} || exit 1; \
 	done
+
+# R1 gm against current and the static search of the analog top at every corner,
+# IREF and mismatch seed, on the core as extracted from the layout
+REPLICA_RUNS := build/replica_sweep
+REPLICA_JOBS ?= 6
+record-replica: layout
+	$(SIGNOFF) extract signoff/core.toml core --out $(REPLICA_RUNS)/extract
+	tclsh benches/replica_sweep.tcl $(REPLICA_RUNS) --jobs $(REPLICA_JOBS)
 
 # model records at every corner: gain and S11 from 0.1 to 30 GHz at every code,
 # compression and two-tone intercept at 8 GHz, and gain against code

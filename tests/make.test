@@ -11,6 +11,7 @@ set recipes {
     layout {^magic\s.*\slayout/core\.tcl\M}
     model {^openvaf\s+model/inabsorb\.va\M}
     rtl {^iverilog\s.*\s-o\s+build/rtl/sar_cal\.vvp\M}
+    extract {^signoff\s+extract\s+signoff/core\.toml\s+core\M}
 }
 
 # Builds that the target needs and make would not run
@@ -39,6 +40,7 @@ foreach {target needs} {
     record-range {layout model rtl}
     record-calibration-card {layout model rtl}
     record-model {layout model rtl}
+    record-replica {layout extract}
 } {
     test make-1.[incr number] "make $target first builds [join $needs {, }]" -body {
         missing_builds $target $needs
