@@ -147,6 +147,9 @@ proc replica_sweep::cells {core blocks} {
 # currents and voltages printed at each
 proc replica_sweep::search_deck {path corner iref seed spice cells} {
     set vdd [dict get $corner vdd]
+
+    # 1 Tohm from every node to ground defines any floating node and loads the
+    # sensor's R2 drain by under 1 pA
     set control "option rshunt=1e12\n"
     for {set code 0} {$code < 32} {incr code} {
         for {set bit 0} {$bit < 5} {incr bit} {
@@ -333,7 +336,8 @@ proc replica_sweep::child {pipe deck} {
     if {![eof $pipe]} { return }
     fconfigure $pipe -blocking 1
     if {[catch {close $pipe} message]} {
-        lappend failures "[file tail $deck]: [string trim $output($pipe)] $message"
+        set text [string trim $output($pipe)]
+        lappend failures "[file tail $deck]: [expr {$text eq "" ? $message : $text}]"
     }
     unset output($pipe)
     incr running -1

@@ -234,4 +234,14 @@ test replica-7.11 {a count of jobs below 1 is refused} -body {
         [catch {replica_sweep::options {--jobs 0}} message] $message
 } -result {{build/replica_sweep 6} {out 3} 1 {replica sweep: --jobs takes a count of 1 to 64, not '0'}}
 
+# Parallel runs
+
+test replica-8.1 {a deck that ngspice refuses fails the runs, and a good one beside it does not} -body {
+    set folder [new_folder]
+    set good [write_run $folder good.sp "good\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n"]
+    set bad [write_run $folder bad.sp "bad\nV1 a 0 1\nX1 a 0 no_such_cell\n.control\nop\n.endc\n.end\n"]
+    list [catch {replica_sweep::run_decks [list $good $bad] 2} message] [lindex [split $message \n] 0] \
+        [string match "bad.sp: *" [lindex [split $message \n] 1]] [file exists [file join $folder good.log]]
+} -result {1 {replica sweep: 1 of 2 runs failed} 1 1}
+
 finish
