@@ -26,7 +26,7 @@ set text [bench::file_text $deck]
 # the deck as it ran before: every device on its own card, the configuration's
 # gear method and reltol, and a 1 ns step limit
 set edits [regsub {cells_plain_card\.spice} $text cells.spice text]
-incr edits [regsub -line {^(option rshunt=1e10) reltol=1e-3 method=trap$} $text {\1} text]
+incr edits [regsub -line {^(option rshunt=1e10) reltol=1e-3 method=trap xmu=0.45$} $text {\1} text]
 incr edits [regsub -line {^tran 5n (\S+)$} $text {tran 1n \1} text]
 incr edits [regsub {wrdata calibration\.dat} $text {wrdata reference.dat} text]
 if {$edits != 4} { error "calibration_card: $deck is not a calibration deck of this bench" }

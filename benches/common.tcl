@@ -304,7 +304,10 @@ proc bench::plain_card_netlist {} {
 # where one mismatch draw stopped with 'Timestep too small' on the CLK input.
 # reltol=1e-3, the trapezoidal rule and a 5 ns step limit take far fewer steps,
 # and found the same code on every sample tried (design note "Calibration
-# transient on the plain card"). Control lines given run after the transient.
+# transient on the plain card"). xmu=0.45 damps the trapezoidal rule a little,
+# because one draw stopped with 'Timestep too small' in a comparator decision
+# (design note "Comparator decision stops the trapezoidal rule"). Control lines
+# given run after the transient.
 proc bench::calibrate {{stop 740n} {saves {}} {name calibration} {control {}}} {
     set vectors [concat {v(done) v(code0) v(code1) v(code2) v(code3) v(code4)} $saves]
     set body [bench::circuit_text circuits/inabsorb.sp]
@@ -314,7 +317,7 @@ proc bench::calibrate {{stop 740n} {saves {}} {name calibration} {control {}}} {
     append body "
 .control
 save $vectors
-option rshunt=1e10 reltol=1e-3 method=trap
+option rshunt=1e10 reltol=1e-3 method=trap xmu=0.45
 tran 5n $stop
 $control
 set wr_singlescale

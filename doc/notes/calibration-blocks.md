@@ -1,5 +1,7 @@
 # Calibration analog blocks
 
+This note records the blocks as they were first sized and tested on the first lock's four corners. For the five corners of the present lock the sensor's Rs, the DAC's base and PMOS mirror, and the cascode bias (Rb, Mpx and Mpy) were re-sized, as the design note "Calibration over the five corners" describes, so the sizes and figures below are those of the first cut.
+
 The calibration holds the pair's gm against the rppd resistor Rs. A bias DAC sets VB through the diode Mb, the gm sensor compares the replica R1 with the degenerated replica R2, and the StrongARM turns the sign of their current difference into DEC for the search logic. The matched devices (the pair, Mb, R1, R2 and the DAC units) are all in `core`.
 
 ## Blocks

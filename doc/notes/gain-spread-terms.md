@@ -1,5 +1,7 @@
 # Terms of the calibrated gain spread
 
+The terms below were taken on the first lock's four corners with Ls of 225 and 325 pH. The design note "Calibration over the five corners" records the spread of the present sizes (Ls 270 pH, primary 3.0 nH) over the five corners of the present lock.
+
 The spread of the calibrated gain is set by whatever the search cannot see. We split it into its terms by moving one corner setting at a time away from tt (27 C, 1.2 V, typical MOS, resistors and capacitors) and running the static search and the 8 GHz gain at each point.
 
 ## How it was run
