@@ -198,14 +198,17 @@ test that will cover each one once it does.
        6.91 dB.
      - high
      - The lock holds the five corners that bound the box (tt, ss_hot,
-       ss_hot_bcs, ss_cold_hv and ff_cold_wcs). The gain path's headroom at
-       about 12 mA a side at 1.08 V, or the gm target's dependence on the
-       rppd corner, is changed at its cause, and the DAC's base and unit are
-       then re-chosen so that every corner and seed lands within codes 3 to
-       28 with IREF anywhere within 10% of its nominal value.
+       ss_hot_bcs, ss_cold_hv and ff_cold_wcs). The gm target is 18% lower
+       (Rs 52 ohm), so ss_hot_bcs asks for about 8 mA a side, and Ls and
+       the primary were re-centred for the gain. The DAC gives Mb
+       12.7 Iu (6 + code) through a PMOS mirror at L = 0.5 um, with the
+       cascode bias re-sized for IREF 10% low with a best-case rppd.
      - Every locked row at the five corners of the lock, cal_code among
-       them, and headroom_mv from the sparam bench. The sizes are being
-       re-chosen for these corners.
+       them, and headroom_mv from the sparam bench over 10 seeds a corner.
+       ``make record-range`` calibrates every corner and seed with IREF at
+       45 and 55 uA and counts the codes outside 3 to 28, and
+       ``make record-replica`` does the same by a static search. The
+       attempts are in the design note "Calibration over the five corners".
    * - 20
      - The landed chain takes 10 minutes (17 at ss_hot). Drawn with their 70
        RF fingers a side, the cascodes would double the RF devices and take

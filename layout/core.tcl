@@ -225,7 +225,7 @@ if {[catch {
     set gate_y [list $gy1 $gy2]
 
     # Drain and source trunks on Metal5: A source, A drain, B drain, B source
-    # 4.5 um carries 9 mA at the kit's 2 mA/um for 105 C, above the 8.5 mA of the
+    # 4.5 um carries 9 mA at the kit's 2 mA/um for 105 C, above the 8.6 mA of the
     # highest calibrated seed at ss_hot_bcs
     set trunk_w [iu 4.5]
     set trunk_gap 100

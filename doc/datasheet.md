@@ -25,7 +25,7 @@ Each input side has two branches. The resistive branch is L_zl in series with a 
 | INP, INN | input | 100 ohm differential IF input, DC-coupled and floating, with its common mode at VB (0.65 to 0.85 V) set inside through R_zl. The driver must have no DC path to either rail and may add at most 5 pF per side to VSS. |
 | OUTP, OUTN | output | 100 ohm differential output from the transformer secondary, DC-isolated |
 | VDD, VSS | supply | 1.2 V nominal |
-| IREF | input | 50 uA reference current driven into the pin, which sits at an NMOS diode voltage |
+| IREF | input | 50 uA reference current, within ±10%, driven into the pin, which sits at an NMOS diode voltage |
 | CLK | input | 20 MHz clock, CMOS levels |
 | EN | input | High enables the amplifier and starts calibration. Low powers it down and resets the logic at once. |
 | DONE | output | High once calibration has ended and CODE is final |
@@ -37,19 +37,22 @@ Each input side has two branches. The resistive branch is L_zl in series with a 
 |---|---|---|---|---|
 | Supply VDD | 1.08 | 1.2 | 1.32 | V |
 | Junction temperature | -40 | 27 | 105 | C |
-| Reference current IREF | | 50 | | uA |
+| Reference current IREF | 45 | 50 | 55 | uA |
 | Clock CLK | | 20 | | MHz |
 | Source and load impedance, differential | | 100 | | ohm |
 | Driver capacitance to VSS, per input side | | | 5 | pF |
 
-The electrical characteristics below are taken at four corners of process, supply and temperature, which bound the range above:
+The electrical characteristics below are taken at five corners of process, supply, temperature and passives. The rppd resistor that sets the calibration's gm target varies apart from the MOS, so the passives' corner is chosen on its own:
 
-| Corner | Process | VDD (V) | Temperature (C) | Resistors, capacitors |
-|---|---|---|---|---|
-| tt | typical | 1.2 | 27 | typical |
-| ss_hot | slow | 1.08 | 105 | worst case |
-| ss_cold | slow | 1.08 | -40 | worst case |
-| ff_cold | fast | 1.32 | -40 | best case |
+| Corner | Process | VDD (V) | Temperature (C) | Resistors, capacitors | Bounds |
+|---|---|---|---|---|---|
+| tt | typical | 1.2 | 27 | typical | the typical figures |
+| ss_hot | slow | 1.08 | 105 | worst case | the lowest gain and highest noise figure of the five |
+| ss_hot_bcs | slow | 1.08 | 105 | best case | the highest code and pair current, the least headroom |
+| ss_cold_hv | slow | 1.32 | -40 | best case | the highest gain |
+| ff_cold_wcs | fast | 1.32 | -40 | worst case | the lowest code and current |
+
+A fast part at 105 C and 1.08 V with worst-case passives, which none of the five holds, calibrates 0.13 dB lower than ss_hot (7.20 dB against 7.33 dB, from the drift bench's calibration at the far end of ff_cold_wcs), so the lowest calibrated gain of the operating range lies there.
 
 ## Calibration sequence
 
@@ -64,45 +67,46 @@ A rising EN is synchronised to CLK by two flops. The search then decides one bit
 | EN to DONE | 12 rising CLK edges, 561 ns in the benches, whose EN comes 10 ns before an edge |
 | EN low to reset | at once, with no clock edge |
 
-A search that ends at 00000 or 11111 has reached the end of the DAC's range and has not calibrated. Every corner lands within codes 3 to 28, so this does not occur in the operating range. Without CLK the search never starts, DONE stays low and the amplifier runs at the reset code 10000, which is centred for the typical corner (the columns "at the reset code" below).
+A search that ends at 00000 or 11111 has reached the end of the DAC's range and has not calibrated. Every corner and mismatch seed, with IREF anywhere from 45 to 55 uA, lands within codes 3 to 28 (codes 3 to 27 over 165 calibrations), so this does not occur in the operating range. Without CLK the search never starts, DONE stays low and the amplifier runs at the reset code 10000, which gives the pair about 30% more current than the typical corner calibrates to (code 11), and more gain and power (the rows "at the reset code" below).
 
 ## Recalibration window
 
-After DONE the code and IREF are held, so the pair's current no longer follows the die. The gain then falls by about 1 dB from -40 C to 105 C and by 0.3 to 0.4 dB for each 0.1 V less supply. As long as the die stays within 40 C and 0.06 V of the point where it was calibrated, the held gain stays within the range that calibration gives over the corners. Beyond that, EN must be toggled to recalibrate, which takes under 1 µs.
+After DONE the code and IREF are held, so the pair's current no longer follows the die. The gain then falls by 1.0 to 1.2 dB from -40 C to 105 C and by 0.3 to 0.45 dB for each 0.1 V less supply. As long as the die stays within 40 C and 0.06 V of the point where it was calibrated, the held gain stays within the range that calibration gives over the five corners. Beyond that, EN must be toggled to recalibrate, which takes under 1 µs.
 
-| Corner | Calibrated gain (dB) | Held gain at the window's edges (dB) | Held gain at the far ends (dB) |
-|---|---|---|---|
-| tt | 8.63 | 8.03 to 9.03 | 7.51 to 9.60 |
-| ss_hot | 7.54 | 7.92 to 8.80 | 7.08 to 9.62 |
-| ss_cold | 8.49 | 8.19 to 8.81 | 7.42 to 9.38 |
-| ff_cold | 9.15 | 8.17 to 9.02 | 7.53 to 9.68 |
+| Corner | Calibrated gain (dB) | Codes held | Held gain at the window's edges (dB) | Held gain at the far ends (dB) |
+|---|---|---|---|---|
+| tt | 8.20 | 11, 14 | 7.67 to 8.63 | 7.07 to 9.35 |
+| ss_hot | 7.33 | 13, 8 | 7.61 to 8.22 | 6.38 to 9.33 |
+| ss_hot_bcs | 7.55 | 21, 14 | 7.92 to 8.84 | 7.03 to 9.70 |
+| ss_cold_hv | 9.00 | 14, 21 | 7.92 to 8.84 | 7.03 to 9.70 |
+| ff_cold_wcs | 8.18 | 6, 9 | 7.41 to 8.01 | 6.42 to 8.93 |
 
-Each corner is calibrated twice, at its own point and at the opposite ends of both ranges, and each code is then held at the edges and corners of the window and at the far ends. Over the four corners the held gain at the window's edges stays between 7.92 and 9.03 dB, inside the calibrated range of 7.54 to 9.15 dB, with 0.13 dB to spare at the top and 0.38 dB at the bottom. At the far ends of both ranges a held code still gives more than 6 dB, but the gain then leaves the calibrated range.
+Each corner is calibrated twice, at its own point and at the opposite ends of both ranges, and each code is then held at the edges and corners of the window and at the far ends. ss_hot_bcs and ss_cold_hv are the same part calibrated at opposite ends, so their rows agree. Over the five corners the held gain at the window's edges stays between 7.41 and 8.84 dB, inside the calibrated range of 7.33 to 9.00 dB, with 0.16 dB to spare at the top and 0.085 dB at the bottom. The tightest edge belongs to a fast part calibrated at 105 C and 1.08 V (7.20 dB there) and held at 1.14 V. At the far ends of both ranges a held code still gives more than 6 dB (6.38 dB at the least), but the gain then leaves the calibrated range.
 
 ## Electrical characteristics
 
-Every figure below comes from one run of `signoff run signoff/inabsorb.toml` on commit 714abff, on the four corners above. The transistor figures (source "extracted core") are simulated with the drawn core from its extracted netlist and the blocks around it on the schematic with estimated wire loads, and every row is taken after calibration. The typical value is the tt corner's. Where a row is also run over mismatch (10 fixed seeds at every corner), the minimum and maximum include the seeds. The noise figure is an estimate from `.noise` at the held operating point, because ngspice has no periodic noise analysis.
+Every figure below comes from `.ci/run` on a clean clone of 92f2b14 (`signoff run signoff/inabsorb.toml`), on the five corners above. The transistor figures (source "extracted core") are simulated with the drawn core from its extracted netlist and the blocks around it on the schematic with estimated wire loads, and every row is taken after calibration. The typical value is the tt corner's. Where a row is also run over mismatch (10 fixed seeds at every corner), the minimum and maximum include the seeds. The noise figure is an estimate from `.noise` at the held operating point, because ngspice has no periodic noise analysis.
 
 | Parameter | Limit | Minimum | Typical | Maximum | Unit | Source |
 |---|---|---|---|---|---|---|
-| Transducer gain at 8 GHz | at least 6 | 7.54 | 8.63 | 9.15 | dB | extracted core |
-| Transducer gain at 8 GHz, over mismatch | at least 6 | 7.50 | | 9.32 | dB | extracted core, 10 seeds a corner |
-| Gain spread over corners and mismatch | at most 2.5 | | | 1.83 | dB | extracted core |
-| Gain of an 8 GHz tone at -30 dBm, whole circuit after DONE | at least 6 | 7.50 | 8.61 | 9.13 | dB | extracted core, transient with the logic |
-| Input reflection, worst from 7 to 9 GHz | at most -10 | -20.3 | -19.4 | -17.8 | dB | extracted core |
-| Input reflection, worst from 0.5 to 16 GHz | at most -8 | -20.3 | -19.4 | -17.8 | dB | extracted core |
-| Input reflection, worst from 0.5 to 20 GHz | at most -10 (stretch) | -20.2 | -19.4 | -17.8 | dB | extracted core |
-| Input reflection, 0.5 to 16 GHz, resistive branch removed | none | | -0.11 | | dB | extracted core |
-| Noise figure at 8 GHz | at most 7 | 4.00 | 4.87 | 6.02 | dB | extracted core, estimate from .noise |
-| Supply power after DONE, no signal | at most 25 | | 20.3 | | mW | extracted core |
-| Least stability factor mu, 0.1 to 50 GHz | at least 1 | 1.0067 | 1.0079 | 1.0096 | | extracted core |
-| Bias code found | none (3 to 28 planned) | 14 | 16 | 21 | | extracted core |
-| Least VDS - VDSAT of the pair and current sources | none (50 mV planned) | 45.7 | 125 | | mV | extracted core, least over corners and mismatch |
-| Input 1 dB compression point | above -20 (stretch) | -6.3 | -5.6 | -4.7 | dBm | model |
-| Input third-order intercept | none | -1.2 | -0.3 | 1.6 | dBm | model, record |
+| Transducer gain at 8 GHz | at least 6 | 7.33 | 8.20 | 9.00 | dB | extracted core |
+| Transducer gain at 8 GHz, over mismatch | at least 6 | 7.16 | | 9.03 | dB | extracted core, 10 seeds a corner |
+| Gain spread over corners and mismatch | at most 2.5 | | | 1.87 | dB | extracted core |
+| Gain of an 8 GHz tone at -30 dBm, whole circuit after DONE | at least 6 | 7.30 | 8.18 | 9.03 | dB | extracted core, transient with the logic |
+| Input reflection, worst from 7 to 9 GHz | at most -10 | -19.8 | -18.9 | -17.4 | dB | extracted core |
+| Input reflection, worst from 0.5 to 16 GHz | at most -8 | -19.8 | -18.9 | -17.4 | dB | extracted core |
+| Input reflection, worst from 0.5 to 20 GHz | at most -10 (stretch) | -19.8 | -18.9 | -17.4 | dB | extracted core |
+| Input reflection, 0.5 to 16 GHz, resistive branch removed | none | | -0.10 | | dB | extracted core |
+| Noise figure at 8 GHz | at most 7 | 4.23 | 5.14 | 6.23 | dB | extracted core, estimate from .noise |
+| Supply power after DONE, no signal | at most 25 | | 15.1 | | mW | extracted core |
+| Least stability factor mu, 0.1 to 50 GHz | at least 1 | 1.0069 | 1.0082 | 1.0100 | | extracted core |
+| Bias code found | none (3 to 28 planned) | 4 | 11 | 23 | | extracted core, over mismatch |
+| Bias code found with IREF at 45 or 55 uA | none (3 to 28 planned) | 3 | | 27 | | extracted core, `make record-range` on 336dcb1 |
+| Least VDS - VDSAT of the pair and current sources | none (50 mV planned) | 54.8 | 192.7 | | mV | extracted core, least over corners and mismatch |
+| Input 1 dB compression point | above -20 (stretch) | -5.6 | -4.4 | -2.4 | dBm | model |
 | Model gain at 8 GHz against the transistors | at most 0.5 | 0.07 | 0.09 | 0.12 | dB | model and extracted core |
 
-At the reset code 10000, with no calibration, the gain is 7.42 to 9.27 dB over the corners, a spread of 1.85 dB against 1.62 dB after calibration. The heavy degeneration of the pair makes the gain follow gm only weakly, which is why calibration narrows the spread by only 0.24 dB, and why mismatch moves the gain so little (σ of 0.02 dB at ss_hot and 0.09 dB at ff_cold). The IIP3 comes from the model's two-tone record (`make record-model`), not from the sign-off run.
+At the reset code 10000, with no calibration, the gain is 7.24 to 9.94 dB over the corners, a spread of 2.70 dB against 1.67 dB after calibration. The rppd corner of Rs still moves the calibrated gm by about ±10%, and temperature and supply move the gain with it, which sets most of the calibrated spread. Mismatch moves the gain by 0.12 to 0.72 dB over the seeds of a corner, because a seed's code lands up to one step (about 5% of the current) below the sensor's balance and the gain follows the current at 2 to 2.5 dB per unit of ln(I). The model record of the earlier sizes gave an IIP3 of -1.2 to +1.6 dBm (`make record-model`), which was not run again on these sizes.
 
 The calibration logic is signed off on its own:
 
@@ -116,9 +120,9 @@ The calibration logic is signed off on its own:
 
 ## Curves
 
-Every curve is drawn by `doc/plot_datasheet.py` (`make datasheet-plots`) from the run folders of the sign-off run above.
+Every curve is drawn by `doc/plot_datasheet.py` (`make datasheet-plots`) from the run folders of the CI run above.
 
-Gain and input reflection at the calibrated code at the four corners. The dashed and dotted lines are the limits of -10 dB (7 to 9 GHz) and -8 dB (0.5 to 16 GHz).
+Gain and input reflection at the calibrated code at the five corners. The dashed and dotted lines are the limits of -10 dB (7 to 9 GHz) and -8 dB (0.5 to 16 GHz).
 
 ![Gain and input reflection](datasheet/gain-s11.png)
 
@@ -126,7 +130,7 @@ Input reflection at tt with the resistive branch removed and the gates biased th
 
 ![Input reflection with and without the resistive branch](datasheet/s11-absorption.png)
 
-Noise figure against frequency at the four corners. Below about 2 GHz the resistive branch carries most of the signal current and the noise figure rises steeply.
+Noise figure against frequency at the five corners. Below about 2 GHz the resistive branch carries most of the signal current and the noise figure rises steeply.
 
 ![Noise figure](datasheet/nf.png)
 
@@ -138,7 +142,7 @@ Gain with the code held after calibration, against the die temperature and the s
 
 ![Held-code drift](datasheet/drift.png)
 
-The search at tt in the whole-circuit run: EN rises at 150 ns, CODE steps through its trial codes one bit every 100 ns, VB follows the code, and DONE rises at 711.5 ns with the code 10000 (16).
+The search at tt in the whole-circuit run: EN rises at 150 ns, CODE steps through its trial codes one bit every 100 ns, VB follows the code, and DONE rises at 711.4 ns with the code 01011 (11).
 
 ![Calibration search](datasheet/search.png)
 

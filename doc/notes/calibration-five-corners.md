@@ -84,7 +84,7 @@ The design takes 3.0 nH and 270 pH, which raises the least corner gain by 0.06 d
 
 ## What moved with it
 
-- The pair carries about 8.5 mA a side on the highest seed at ss_hot_bcs, against 8.4 mA at ss_hot before, so the drain and source trunks of the core went from 4.2 to 4.5 um of Metal5 (9 mA at 2 mA/um for 105 C).
+- The pair carries up to 8.6 mA a side on the highest seed at ss_hot_bcs (`make record-replica`), against 8.4 mA at ss_hot before, so the drain and source trunks of the core went from 4.2 to 4.5 um of Metal5 (9 mA at 2 mA/um for 105 C).
 - Mb carries 0.40 mA at tt, against 0.46 mA, and the match bench of the core feeds that current.
 - At ff_cold_wcs Mb carries about 0.30 mA, so VB settles more slowly on its 10 pF of driver allowance. The chain and sparam benches calibrate through the 5 pF per side of the driver at every corner.
 - The reset code 10000 now gives more current than typical needs (tt calibrates at code 11), so the uncalibrated rows at tt print a higher gain and power than the calibrated ones.

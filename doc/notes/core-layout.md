@@ -41,26 +41,26 @@ Every dummy has its drains, source and gate shorted by one Metal1 bar across the
 | gp, gn | one Metal2 gate line (0.29 um) over each row's poly contacts, one Metal3 spine (0.4 um) per side just outside the dummies, gp on the left and gn on the right, leaving the array at mid-height on Metal3 |
 | sp, sn | a 0.72 um source rail in each pair row, Metal2 with Metal3 over it |
 | dp, dn | a 0.43 um drain rail in each pair row, Metal2 with Metal3 over it |
-| trunks | four Metal5 trunks of 4.2 um, in the order sp, dp, dn, sn from left to right and 0.5 um apart, over the full height of the array. Each one takes up its rails through Via3 and Via4 where it crosses them, and the ports are at the top end. |
+| trunks | four Metal5 trunks of 4.5 um, in the order sp, dp, dn, sn from left to right and 0.5 um apart, over the full height of the array. Each one takes up its rails through Via3 and Via4 where it crosses them, and the ports are at the top end. |
 
-The source rail lies next to the gate line because gate-to-source coupling adds only to Cgs, while gate-to-drain coupling is multiplied by the Miller effect. Each rail stays 0.6 um from the nearest gate line, its own and the next row's. Every source strip still takes two Via1 cuts and every drain strip one. At ss_hot (8.4 mA over 35 units a side) a source rail carries at most 1.9 mA (eight units) where it meets its trunk, 1.3 mA per um of Metal2 and Metal3 together, and a drain rail at most 1.1 mA, 1.3 mA per um. That is under the 2 mA per um of the trunks, each of which carries a whole side's 8.4 mA.
+The source rail lies next to the gate line because gate-to-source coupling adds only to Cgs, while gate-to-drain coupling is multiplied by the Miller effect. Each rail stays 0.6 um from the nearest gate line, its own and the next row's. Every source strip still takes two Via1 cuts and every drain strip one. On the highest seed at ss_hot_bcs (8.6 mA over 35 units a side) a source rail carries at most 2.0 mA (eight units) where it meets its trunk, 1.4 mA per um of Metal2 and Metal3 together, and a drain rail at most 1.1 mA, 1.3 mA per um. Each trunk carries a whole side's 8.6 mA, 1.9 mA per um, and all of them stay under the kit's 2 mA per um at 105 C.
 
 The replica nets run on Metal2 rails in their rows, with Metal3 verticals near the centre line that join the lower and upper halves. Metal4 straps take vb, r1d, r2d and r2s to the left edge, where the ports are, and to the right edge for symmetry. vss goes down to the ring.
 
 ## DAC unit array
 
-The 47 DAC units (2 um / 4 um, one finger) fill a 7 by 7 grid at 5.0 um by 4.125 um. dac0 takes the centre slot, and every other bit takes slots in pairs turned 180 degrees about the centre, so every bit's centroid is at the centre. The pairs are handed out in proportion to what each bit still lacks, so every bit spreads over the whole grid. The last pair (two opposite corners) holds fillers tied to vss. A ring of dummies makes it 9 by 9. Each row has six Metal2 tracks over the units, one per output (dac_base, dac0 to dac4), which end at Metal3 collectors outside the right side of the ring. It also has a p+ substrate tie strip above the units, which takes the sources and holds every unit within the 20 um latch-up distance. The nbias gate lines run to a Metal3 spine on the left. The ports of the DAC are at the bottom ends of the spine and the collectors.
+The 37 DAC units (2 um / 4 um, one finger: 6 base units and 1, 2, 4, 8 and 16 for the bits) fill a 7 by 7 grid at 5.0 um by 4.125 um. dac0 takes the centre slot, and every other bit takes slots in pairs turned 180 degrees about the centre, so every bit's centroid is at the centre. The pairs are handed out in proportion to what each bit still lacks, so every bit spreads over the whole grid. The six pairs left over hold fillers tied to vss. A ring of dummies makes it 9 by 9. Each row has six Metal2 tracks over the units, one per output (dac_base, dac0 to dac4), which end at Metal3 collectors outside the right side of the ring. It also has a p+ substrate tie strip above the units, which takes the sources and holds every unit within the 20 um latch-up distance. The nbias gate lines run to a Metal3 spine on the left. The ports of the DAC are at the bottom ends of the spine and the collectors.
 
 ## Extracted figures
 
-`signoff run signoff/core.toml` passes DRC, LVS and extraction, and gives `core.wiring_fF` = 902.6 fF and `core.area_um2` = 4671 (51.1 by 91.5 um). The net capacitances below are the sums of the extracted capacitors on each net in `build/extracted/core.spice`, which is written by `signoff extract signoff/core.toml core`:
+`signoff run signoff/core.toml` passes DRC, LVS and extraction, and gives `core.wiring_fF` = 889.6 fF and `core.area_um2` = 4671 (51.1 by 91.5 um), with the 4.5 um trunks and the 37 DAC units of the present sizes. The net capacitances below are the sums of the extracted capacitors on each net in `build/extracted/core.spice`, which is written by `signoff extract signoff/core.toml core`:
 
 | Net | Total (fF) | Largest parts (fF) |
 |---|---|---|
-| gp | 30.17 | vss 10.57, sp 9.29, dp 4.55, dn 3.01, r2d 1.18, gn 0.50 |
-| gn | 30.17 | vss 10.57, sn 9.29, dn 4.55, dp 3.01, r2d 1.18, gp 0.50 |
-| dp, dn | 75.4 | sp or sn 49.3, the other drain 7.07, vss 6.3 |
-| sp, sn | 69.0 | dp or dn 49.3, gp or gn 9.29, vss 5.1 |
+| gp | 30.55 | vss 10.47, sp 9.59, dp 4.63, dn 3.11, r2d 1.18, gn 0.50 |
+| gn | 30.55 | vss 10.47, sn 9.59, dn 4.63, dp 3.11, r2d 1.18, gp 0.50 |
+| dp, dn | 77.7 | sp or sn 50.7, the other drain 7.15, vss 6.6 |
+| sp, sn | 71.4 | dp or dn 50.7, gp or gn 9.59, vss 5.6 |
 
 The two gate nets agree to better than 0.01 fF, and so do dp with dn and sp with sn. Every unit is extracted as one device per finger (w=2u, l=0.13u, no ng), so the pair is 70 devices a side. Where the schematic's pair units carry `rfmode=1`, the extracted pair devices carry it as well, so they are simulated as one-finger RF devices.
 
@@ -68,14 +68,17 @@ With the earlier floor plan (R1 8, R2 32, rails 0.45 um from the gate lines), sc
 
 ## Match row
 
-`signoff run signoff/core.toml` passes, with the fault below caught. The match bench (`benches/match.sp`) ties the gates of the pair, the replicas and Mb to one node and feeds Mb 0.462 mA, the calibrated Mb current at tt. It holds every drain at VDD − 0.7 V and the sources sp and sn at VSS, and takes gm from a central difference of ±10 uA in that current. The pair's gm is compared with 35/12 times R1's. Over the 10 fixed seeds of that run, the pair-to-replica gm ratio error was:
+`signoff run signoff/core.toml` passes, with the fault below caught. The match bench (`benches/match.sp`) ties the gates of the pair, the replicas and Mb to one node and feeds Mb 0.40 mA, the calibrated Mb current at tt. It holds every drain at VDD − 0.7 V and the sources sp and sn at VSS, and takes gm from a central difference of ±10 uA in that current. The pair's gm is compared with 35/12 times R1's. Over the 10 fixed seeds of the CI run named in the README, the pair-to-replica gm ratio error was:
 
 | Corner | Mean (%) | σ (%) | Mean − 3σ to mean + 3σ (%) |
 |---|---|---|---|
-| tt | 0.01 | 0.77 | −2.31 to 2.33 |
-| ss_hot | 0.00 | 0.62 | −1.84 to 1.85 |
-| ss_cold | 0.01 | 0.79 | −2.37 to 2.39 |
-| ff_cold | 0.01 | 0.89 | −2.65 to 2.67 |
+| tt | 0.02 | 0.85 | −2.52 to 2.56 |
+| ss_hot | 0.01 | 0.68 | −2.03 to 2.05 |
+| ss_hot_bcs | 0.01 | 0.68 | −2.03 to 2.05 |
+| ss_cold_hv | 0.02 | 0.86 | −2.55 to 2.59 |
+| ff_cold_wcs | 0.02 | 0.96 | −2.86 to 2.90 |
+
+The bench holds the gates' currents and the drains' voltages, so the passives' corner does not reach it, and ss_hot and ss_hot_bcs give the same figures.
 
 The limit is ±4%. Without mismatch (`signoff sim signoff/core.toml match --corner tt --samples 0`) the error is below 1e-6 %, so the spread is all mismatch, and most of it is R1's.
 

@@ -35,3 +35,11 @@ The window must hold wherever the die is within it, so the bench checks the edge
 |---|---|---|---|
 | ss_cold | 16, 16 | 8.185 to 8.805 | 7.421 to 9.377 |
 | ff_cold | 14, 26 | 8.172 to 9.024 | 7.533 to 9.682 |
+
+## The five corners
+
+The lock now holds five corners, and the sizes changed for them (design note "Calibration over the five corners"). The window stays at ±40 C and ±0.06 V. In the CI run of 92f2b14 the drift bench gave, at the window's edges and corners over the five corners, 7.41 to 8.84 dB, inside the calibrated range of 7.33 dB (ss_hot) to 9.00 dB (ss_cold_hv), so drift_margin_bottom_db is 0.085 dB and drift_margin_top_db 0.156 dB. At the far ends a held code gives 6.38 to 9.70 dB.
+
+The tightest edge is no longer a locked corner's own. The ff_cold_wcs run calibrates a fast part at 105 C and 1.08 V as its far end, which finds code 9 and 7.20 dB, below ss_hot, and that code held at 1.14 V gives the least edge, 7.41 dB. With the primary at 3.2 nH and Ls at 300 pH this edge fell 0.019 dB under the calibrated range, and the primary at 3.0 nH took it back inside.
+
+`make record-drift` was not run again on these sizes, so the window is shown only at the bench's own points, and no wider window is claimed.
