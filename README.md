@@ -75,7 +75,7 @@ The calibration logic passes its own testbench (1696 checks, 0 failed) and reset
 
 In that run both configurations ended SIGNOFF PASS, and the planted faults swapped_comparator, search_never_clears, transformer_coupling and dac_unit_open were each caught. Every calibration transient puts 10 Gohm from every node to ground, which let one mismatch seed's supply ramp converge (`doc/notes/ramp-timestep.md`). The benches take their figures from ngspice's own sp, noise and meas analyses (`doc/notes/ngspice-analyses.md`).
 
-The calibration transients of the command benches put the pair and cascodes on the kit's plain card, with the trapezoidal rule at reltol=1e-3, xmu=0.45 and a 5 ns step limit (`doc/notes/comparator-decision-timestep.md`), and the chain run keeps the RF card with the trapezoidal rule at reltol=3e-4, a breakpoint where its 4.5 ns tone starts (`doc/notes/chain-tone-window.md`). `.ci/run` on that clean clone, on eight cores, took 32 min 28 s of wall time and 185 CPU minutes, of which the spec check of `signoff/inabsorb.toml` took 1374 s and its faults check 505 s. In that run a chain run took 8.3 to 9.3 minutes of wall time on one thread, a drift run 4.2 to 5.1 minutes, a model run 129 to 151 s and a calibrated sparam run 63 to 107 s. `make record-range` took 50 minutes of wall time and 151 CPU minutes, beside another CI run on the same machine.
+The calibration transients of the command benches put the pair and cascodes on the kit's plain card, with the trapezoidal rule at reltol=1e-3, xmu=0.45 and a 5 ns step limit (`doc/notes/comparator-decision-timestep.md`), and the chain run keeps the RF card with the trapezoidal rule at reltol=3e-4, a breakpoint where its 4.5 ns tone starts (`doc/notes/chain-tone-window.md`). `.ci/run` on that clean clone, on eight cores, took 32 min 28 s of wall time and 185 CPU minutes, of which the spec check of `signoff/inabsorb.toml` took 1374 s and its faults check 505 s. In that run a chain run took 8.3 to 9.3 minutes of wall time on one thread, a drift run 4.2 to 5.1 minutes, a model run 129 to 151 s and a calibrated sparam run 63 to 107 s. `make record-range` took 50 minutes of wall time and 151 CPU minutes, beside another CI run on the same machine. `.ci/run` on a clean clone of 52c3daf, whose changes after 92f2b14 are in the documents and one comment of `layout/core.tcl`, gave the same value for every row, corner and seed, with both configurations at SIGNOFF PASS, in 34 min 37 s of wall time and 202 CPU minutes.
 
 ## Use
 
