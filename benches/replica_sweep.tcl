@@ -10,8 +10,6 @@ namespace eval replica_sweep {
     variable seeds {1 2 3 4 5 6 7 8 9 10}
     variable reference 50u
     variable gates {0.60 0.65 0.70 0.75 0.80 0.85 0.90}
-    variable lowest 3
-    variable highest 28
 
     # printed at every code of a search run
     variable quantities {diff mirror pair bias drain drop}
@@ -368,8 +366,6 @@ proc replica_sweep::options {arguments} {
 # Nominal code, least and greatest code over the seeds, the pair and Mb current
 # over all the searches, and how many of them land outside the codes allowed
 proc replica_sweep::summary {nominal sampled} {
-    variable lowest
-    variable highest
     if {[llength $sampled] == 0} { error "replica sweep: no seeds to summarize" }
     set codes [lmap case $sampled {dict get $case code}]
     set row [dict create nominal [dict get $nominal code] \
@@ -382,7 +378,7 @@ proc replica_sweep::summary {nominal sampled} {
     }
     foreach case $group {
         set code [dict get $case code]
-        if {$code < $lowest || $code > $highest} { dict incr row outside }
+        if {$code < $range::low || $code > $range::high} { dict incr row outside }
     }
     return $row
 }
@@ -449,8 +445,6 @@ proc replica_sweep::print_cases {cases} {
 proc replica_sweep::print_summary {corners cases} {
     variable currents
     variable seeds
-    variable lowest
-    variable highest
     puts "Codes over nominal and [llength $seeds] seeds, with the pair and Mb current over the same"
     puts [format "%-11s %4s %7s %5s %8s %15s %13s" corner IREF nominal least greatest pair_mA Mb_mA]
     set outside 0
@@ -468,7 +462,7 @@ proc replica_sweep::print_summary {corners cases} {
         }
     }
     puts ""
-    puts "cases outside codes $lowest to $highest: $outside of [llength $cases]"
+    puts "cases outside codes $range::low to $range::high: $outside of [llength $cases]"
     return $outside
 }
 

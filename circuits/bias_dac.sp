@@ -14,7 +14,7 @@ XMref iref iref vss vss sg13_lv_nmos w=54u l=4u ng=27  ; 27 DAC units, Iu = IREF
 * holds it over temperature better than a VGS difference would.
 XMxn xb iref xs vss sg13_lv_nmos w=8u l=4u ng=4       ; 4 DAC units, Ix = 4 Iu
 XMxe xs en_a vss vss sg13_lv_nmos w=1u l=0.13u         ; enable, a few mV at 7 uA
-XMpx xb xb vdd vdd sg13_lv_pmos w=8u l=1u ng=2         ; long L for a 1:1 copy, wide for 100 mV at ss_hot
+XMpx xb xb vdd vdd sg13_lv_pmos w=8u l=1u ng=2         ; long L for a 1:1 copy, wide for 100 mV at ss_hot (57 mV with IREF 10% high)
 XMpy vcas xb vdd vdd sg13_lv_pmos w=8u l=1u ng=2       ; same as Mpx
 XMcb vcas vcas cb vss sg13_lv_nmos w=4u l=0.3u ng=4    ; cascode density at 4 Iu
 * Ix*Rb sets the units' VDS, and it moves with IREF and the rppd corner alike, so
@@ -56,7 +56,7 @@ XMo4 cas4 code4_b vss vss sg13_lv_nmos w=0.3u l=0.13u
 * modulation, because VDD - VB runs from 0.25 V at ss_hot_bcs to 0.68 V at
 * ff_cold_wcs and would otherwise widen the range the codes must cover.
 XMpd sum sum vdd vdd sg13_lv_pmos w=36u l=0.5u ng=6      ; VSG leaves the cascodes 100 mV at ss_hot
-XMpm vb sum vdd vdd sg13_lv_pmos w=456u l=0.5u ng=76     ; 76 fingers of Mpd's 6 um, 80 mV at 0.6 mA and 1.08 V
+XMpm vb sum vdd vdd sg13_lv_pmos w=456u l=0.5u ng=76     ; 76 fingers of Mpd's 6 um, 90 mV at 0.6 mA at ss_hot_bcs
 XMpu sum en_a vdd vdd sg13_lv_pmos w=1u l=0.13u          ; mirror off when disabled
 
 * VB pull-down
