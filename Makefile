@@ -23,6 +23,7 @@ build/layout/core.gds: layout/core.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
 	test -s $@
+	test -s build/layout/core.lef
 
 # Verilog-A model of the amplifier, loaded by every simulation through [spice] osdi
 model: build/model/inabsorb.osdi

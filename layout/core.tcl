@@ -515,6 +515,9 @@ if {[catch {
 
     file mkdir [file dirname $gds_out]
     gds write $gds_out
+
+    # abstract for placing the core, pins from the labelled ports
+    lef write [file rootname $gds_out].lef -hide
 } err]} {
     puts stderr "layout/core.tcl: $err"
     exit 1

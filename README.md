@@ -83,7 +83,7 @@ The calibration transients of the command benches put the pair and cascodes on t
 
 ```
 make chain    # the whole circuit at tt, printing DONE, CODE and gain
-make layout   # draws the core in Magic into build/layout/core.gds
+make layout   # draws the core in Magic into build/layout/core.gds, with its LEF abstract core.lef
 make model    # compiles the Verilog-A model with OpenVAF into build/model/inabsorb.osdi
 make rtl      # compiles the logic with Icarus into build/rtl/sar_cal.vvp for d_cosim
 make logic    # the logic's testbench and reset test in Icarus
@@ -93,7 +93,7 @@ make test     # measurement tests, then signoff run on each configuration in sig
 
 Each target that simulates first builds what its runs load, so it works on a fresh clone. `make chain`, every other `record-*` target, `make signoff` and `make test` build the core's layout, the model and the logic, and `make record-replica` builds the layout and extracts the core from it. `make logic` and `make flow` build the model, because signoff loads it into every run of the configuration, and `make unit` builds the logic. The device sweep runs on the kit alone. `tests/make.test` holds each target to its list.
 
-`signoff/core.toml` signs off the drawn core alone (DRC, LVS, extraction, its replica_match row and the open-DAC-unit fault), and `signoff/inabsorb.toml` the whole circuit with the core extracted. The records too long for CI are make targets: `make sweep` (device sweep), `make record-drift` (held-code sweep), `make record-mismatch`, `make record-calibration-card` (the sparam calibration decks run again on the RF card), `make record-replica` (R1's gm against current and the static search at every corner, reference current and seed), `make record-range` (the sparam bench's calibration at every corner and seed with IREF at 45 and 55 uA) and `make record-model` (the model's gain and S11 from 0.1 to 30 GHz at every code, compression and IIP3). `make datasheet-plots` draws the datasheet's curves from the run folders of the last `signoff run` (it needs matplotlib, for example in a virtual environment given as `PLOT_PYTHON`).
+`signoff/core.toml` signs off the drawn core alone (DRC, LVS, extraction, its LEF abstract, its replica_match row and the open-DAC-unit fault), and `signoff/inabsorb.toml` the whole circuit with the core extracted. The records too long for CI are make targets: `make sweep` (device sweep), `make record-drift` (held-code sweep), `make record-mismatch`, `make record-calibration-card` (the sparam calibration decks run again on the RF card), `make record-replica` (R1's gm against current and the static search at every corner, reference current and seed), `make record-range` (the sparam bench's calibration at every corner and seed with IREF at 45 and 55 uA) and `make record-model` (the model's gain and S11 from 0.1 to 30 GHz at every code, compression and IIP3). `make datasheet-plots` draws the datasheet's curves from the run folders of the last `signoff run` (it needs matplotlib, for example in a virtual environment given as `PLOT_PYTHON`).
 
 The IP needs ngspice 45 with its d_cosim code model and Icarus support (ivlng), Icarus Verilog, OpenVAF, Tcl 8.6 with tcllib, Magic and KLayout, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the ihp-sg13g2 kit under `$PDK_ROOT`. `.ci/run` installs the Debian packages and runs `make test`.
 

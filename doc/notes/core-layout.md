@@ -1,6 +1,6 @@
 # Core layout
 
-The core is drawn by `layout/core.tcl` (`make layout`), which places the kit's generated units (`sg13g2::sg13_lv_nmos_draw`) and wires them, and writes `build/layout/core.gds`. The unit devices and the unit counts sit at the top of the script, so a re-sized pair or replica needs only those lines and a matching `circuits/core.sp`. The core holds two arrays, each with dummies on every edge inside a p+ substrate ring (0.44 um, with Metal1 over it). The pair and replica array sits on top, and the DAC unit array below it. `make layout-png` draws `doc/core-layout.png` from the GDS.
+The core is drawn by `layout/core.tcl` (`make layout`), which places the kit's generated units (`sg13g2::sg13_lv_nmos_draw`) and wires them, and writes `build/layout/core.gds` and a LEF abstract, `build/layout/core.lef`. Magic writes the abstract with `lef write -hide`, so each pin is the labelled port's metal and the rest of the cell is one obstruction, and signoff's lef check holds it to the layout. The unit devices and the unit counts sit at the top of the script, so a re-sized pair or replica needs only those lines and a matching `circuits/core.sp`. The core holds two arrays, each with dummies on every edge inside a p+ substrate ring (0.44 um, with Metal1 over it). The pair and replica array sits on top, and the DAC unit array below it. `make layout-png` draws `doc/core-layout.png` from the GDS.
 
 ![core layout](../core-layout.png)
 

@@ -7,3 +7,7 @@ After the DAC's base went from 16 to 6 units, `signoff run signoff/core.toml` pa
 ## Fix
 
 The patch now leaves out the drain via of the first unit that the script places in the active array (the lowest row, from the left), whatever the unit counts are, so it always opens a real unit. LVS fails on it again (`signoff run signoff/core.toml --only faults`, 1 of 1 caught).
+
+## The circuit faults after the resize
+
+In the same sign-off run the transformer_coupling fault could not be planted: its patch carried the old first line of `circuits/gain_stage.sp` (Ls 325 pH, primary 3.2 nH) as context, and patch rejected it, which signoff counts as an error, not a catch. The swapped_comparator patch still applied, 11 lines off. Both patches were written again from the resized files, and all four apply with no offset.
