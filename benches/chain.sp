@@ -43,5 +43,6 @@ print tone_gain_db
 set wr_singlescale
 set wr_vecnames
 wrdata chain.dat v(outp) v(outn) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(en) v(clk) v(xdut.xanalog.vb)
+shell tclsh $ROOT/benches/cpu_time.tcl chain.cpu
 .endc
 .end

@@ -23,6 +23,21 @@ Itemperature_probe 0 temperature_probe 1m
 Rtemperature_probe temperature_probe 0 temperature_probe_tc r=1k}
 }
 
+# CPU seconds of a command bench, for the record of CI's cost
+# On leaving, a bench run writes its own CPU time and that of every process it
+# waited for (ngspice, Icarus, the flow) to bench.cpu in its run folder. Tcl
+# ends every script through the exit command, after an error too.
+if {[info commands bench::leave] eq ""} { rename exit bench::leave }
+proc exit {{status 0}} {
+    if {[info exists ::env(SIGNOFF_DIR)] && [file isdirectory $::env(SIGNOFF_DIR)]} {
+        set seconds [cpu::seconds [cpu::stat_text self] [cpu::ticks_per_second] 1]
+        set channel [open [file join $::env(SIGNOFF_DIR) bench.cpu] w]
+        puts $channel [format %.2f $seconds]
+        close $channel
+    }
+    bench::leave $status
+}
+
 proc bench::env {name} {
     if {![info exists ::env($name)]} { error "bench: $name is not set; run the bench through signoff" }
     return $::env($name)

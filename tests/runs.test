@@ -1,0 +1,66 @@
+# Figures and CPU time of run folders, and the comparison of two runs
+
+source [file join [file dirname [file normalize [info script]]] support.tcl]
+package require inabsorb::runs 1.0
+
+# Figures of one output
+
+test runs-1.1 {figure lines in order, text lines left out, a repeated name numbered} -body {
+    runs::figures "code = 11\ngain_db = 8.199\nleast headroom on xcore.x176 (DAC bit 3 unit)\n  mu_min = 1.0082 \ngain_db = -1.5e-2\n"
+} -result {code 11 gain_db 8.199 mu_min 1.0082 gain_db#2 -1.5e-2}
+
+test runs-1.2 {a figure line without a number fails, and an empty output has no figure} -body {
+    list [catch {runs::figures "code = 11\ngain_db = nan\n"} one] $one [runs::figures "sparam: calibration failed\n"]
+} -result {1 {runs::figures: 'gain_db = nan' gives no number} {}}
+
+# Tolerances
+
+test runs-2.1 {dB, mV, codes and the rest} -body {
+    lmap name {gain_db s11_band_uncal_db#2 headroom_mv code code_opposite done done_ns p_mw} { runs::tolerance $name }
+} -result {{absolute 0.02} {absolute 0.02} {absolute 0.1} {exact 0} {exact 0} {exact 0} {relative 1e-3} {relative 1e-3}}
+
+# Comparison
+
+proc run_of {args} { return $args }
+
+test runs-3.1 {figures within their tolerance give no line, either way round} -body {
+    set before [dict create sparam/tt [run_of code 11 gain_db 8.199 headroom_mv 192.7 done_ns 711.4]]
+    set after [dict create sparam/tt [run_of code 11 gain_db 8.219 headroom_mv 192.6 done_ns 712.1]]
+    list [runs::compare $before $after] [runs::compare $after $before]
+} -result {{} {}}
+
+test runs-3.2 {a step past each tolerance is a moved figure, either way round} -body {
+    set before [dict create sparam/tt [run_of code 11 gain_db 8.199 headroom_mv 192.7 p_mw 15.05]]
+    set after [dict create sparam/tt [run_of code 12 gain_db 8.2195 headroom_mv 192.81 p_mw 15.0349]]
+    list [runs::compare $before $after] [llength [runs::compare $after $before]]
+} -result {{{sparam/tt code 11 12 moved} {sparam/tt gain_db 8.199 8.2195 moved} {sparam/tt headroom_mv 192.7 192.81 moved} {sparam/tt p_mw 15.05 15.0349 moved}} 4}
+
+test runs-3.3 {a figure or a run on one side only} -body {
+    set before [dict create sparam/tt [run_of code 11 gain_db 8.2] sparam/tt_sample_1 [run_of code 9]]
+    set after [dict create sparam/tt [run_of code 11 s11_band_db -18.9] chain/tt [run_of gain_db 8.18]]
+    runs::compare $before $after
+} -result {{chain/tt - - - added} {sparam/tt gain_db 8.2 - missing} {sparam/tt s11_band_db - -18.9 added} {sparam/tt_sample_1 - - - missing}}
+
+# CPU time of a folder
+
+proc cpu_folder {files} {
+    set folder [new_folder]
+    foreach {name text} $files {
+        set channel [open [file join $folder $name] w]
+        puts $channel $text
+        close $channel
+    }
+    return $folder
+}
+
+test runs-4.1 {every *.cpu file of a folder is summed} -body {
+    runs::folder_seconds [cpu_folder {chain.cpu 512.25 bench.cpu 0.75 run.log 99}]
+} -result 513.0
+
+test runs-4.2 {a folder without one, or with a garbled or negative one, fails} -body {
+    list [catch {runs::folder_seconds [cpu_folder {run.log 1}]}] \
+        [catch {runs::folder_seconds [cpu_folder {bench.cpu 1.5s}]} two] [string match {*holds '1.5s'*} $two] \
+        [catch {runs::folder_seconds [cpu_folder {bench.cpu -3}]}]
+} -result {1 1 1 1}
+
+finish
