@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout model layout-png chain logic flow test unit signoff sweep record-model record-driver-load record-mismatch record-drift record-range record-calibration-card record-replica datasheet-plots clean
+.PHONY: all rtl layout model layout-png chain logic flow test unit signoff sweep record-model record-driver-load record-mismatch record-drift record-range record-calibration-card record-replica record-cost datasheet-plots clean
 
 all: rtl
 
@@ -117,6 +117,16 @@ REPLICA_JOBS ?= 6
 record-replica: layout
 	$(SIGNOFF) extract signoff/core.toml core --out $(REPLICA_RUNS)/extract
 	tclsh benches/replica_sweep.tcl $(REPLICA_RUNS) --jobs $(REPLICA_JOBS)
+
+# every printed figure of one signoff run of the whole circuit against the table of
+# the run before the cuts of the design note "Cost of CI", and the CPU time of every
+# run. The table comes from ci_record.tcl figures on that run's folders.
+COST_RUNS := build/signoff/inabsorb
+COST_TABLE := doc/notes/ci-cost-figures.txt
+record-cost: $(CIRCUIT_BUILDS)
+	@$(SIGNOFF) run signoff/inabsorb.toml; status=$$?; \
+	tclsh benches/ci_record.tcl cpu $(COST_RUNS) && \
+	tclsh benches/ci_record.tcl compare $(COST_TABLE) $(COST_RUNS) && test $$status = 0
 
 # model records at every corner: gain and S11 from 0.1 to 30 GHz at every code,
 # compression and two-tone intercept at 8 GHz, and gain against code

@@ -9,13 +9,67 @@ inabsorb chain: start-up, calibration, then an 8 GHz tone at -30 dBm
 .include $ROOT/benches/calibration.inc
 
 .control
+* Stops where trtol changes, ahead of the save so that they are entries 1 to 11:
+* the edges of each period in which the comparator works, then 5 ns before the
+* tone starts
+stop when time > 2.59e-07
+stop when time > 3.12e-07
+stop when time > 3.59e-07
+stop when time > 4.12e-07
+stop when time > 4.59e-07
+stop when time > 5.12e-07
+stop when time > 5.59e-07
+stop when time > 6.12e-07
+stop when time > 6.59e-07
+stop when time > 7.12e-07
+stop when time > 7.45e-07
 save v(outp) v(outn) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(en) v(clk) v(xdut.xanalog.vb)
 * 10 Gohm from every node to ground, as in the command benches' calibration
 * The trapezoidal rule holds the 8 GHz tank's amplitude where the configuration's
 * gear method damps it at these steps (design note "Calibration transient on the
 * plain card").
 option rshunt=1e10 method=trap reltol=3e-4
+* ngspice tightens trtol from SPICE's 7 to 1 for the whole circuit once it holds
+* an XSPICE device, here the logic's bridges. The search runs at 7 and the
+* comparator's periods at 1, because the latch can stall near balance under the
+* looser error control. From 745 ns trtol is 1 again, so that the tone window is
+* sampled as before (design note "Cost of CI"). ngspice reports each stop as
+* a transient interrupted without convergence, and resume goes on from there.
+set xtrtol=7
 tran 5n 754.5n
+delete 1
+set xtrtol=1
+resume
+delete 2
+set xtrtol=7
+resume
+delete 3
+set xtrtol=1
+resume
+delete 4
+set xtrtol=7
+resume
+delete 5
+set xtrtol=1
+resume
+delete 6
+set xtrtol=7
+resume
+delete 7
+set xtrtol=1
+resume
+delete 8
+set xtrtol=7
+resume
+delete 9
+set xtrtol=1
+resume
+delete 10
+set xtrtol=7
+resume
+delete 11
+set xtrtol=1
+resume
 
 * tone amplitude from 1.5 to 4.5 ns after the tone starts at 750 ns, 24 periods
 * The output is projected on cos and sin of 8 GHz, each scaled by its own

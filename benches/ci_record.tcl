@@ -19,13 +19,22 @@ proc run_folders {runs} {
     }
     if {[llength $folders] == 0} { error "ci_record: $spec holds no run folder" }
     foreach fault [lsort [glob -nocomplain -types d -directory [file join $runs faults] *]] {
-        foreach run [glob -nocomplain -types d -directory $fault * */*] {
-            if {[llength [glob -nocomplain -directory $run *.cpu]] == 0} { continue }
+        foreach run [cpu_folders $fault] {
             set relative [string range $run [string length $fault/] end]
             lappend folders faults/[file tail $fault]/$relative $run
         }
     }
     return $folders
+}
+
+# Folders below folder that hold a CPU time, at any depth, in order
+proc cpu_folders {folder} {
+    set found {}
+    if {[llength [glob -nocomplain -directory $folder *.cpu]]} { lappend found $folder }
+    foreach child [lsort [glob -nocomplain -types d -directory $folder *]] {
+        lappend found {*}[cpu_folders $child]
+    }
+    return $found
 }
 
 # The output that holds a run's figures: a command bench's, or a deck's post

@@ -76,17 +76,43 @@ proc bench::probe_temperature {volts} {
 
 # Temperature and supply that a held-code run printed in its log
 proc bench::printed_point {log} {
+    return [lindex [bench::printed_points $log 1] 0]
+}
+
+# Temperatures and supplies of count points that one run printed in turn
+proc bench::printed_points {log count} {
     set number {[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?}
     foreach {key vector} {temp temperature_probe vdd vdd} {
         set pattern "^v\\($vector\\) = ($number)\\s*\$"
-        set found [regexp -all -inline -line $pattern $log]
-        if {[llength $found] != 2} {
-            error "bench: the log holds [expr {[llength $found] / 2}] values of v($vector), not one"
+        set found {}
+        foreach {-> value} [regexp -all -inline -line $pattern $log] { lappend found $value }
+        if {[llength $found] != $count} {
+            set wanted [expr {$count == 1 ? "one" : $count}]
+            error "bench: the log holds [llength $found] values of v($vector), not $wanted"
         }
-        dict set result $key [lindex $found 1]
+        dict set values $key $found
     }
-    dict set result temp [bench::probe_temperature [dict get $result temp]]
+    set result {}
+    foreach probe [dict get $values temp] vdd [dict get $values vdd] {
+        lappend result [dict create temp [bench::probe_temperature $probe] vdd $vdd]
+    }
     return $result
+}
+
+# Control lines that move a run of the held circuit to another temperature and
+# supply: option temp for the devices, which in a control block reaches them
+# where a deck's .options temp= does not, and alter for every source at {vdd}
+proc bench::move_lines {circuit temp vdd} {
+    foreach value [list $temp $vdd] {
+        if {![string is double -strict $value]} { error "bench: '$value' is not a temperature or supply" }
+    }
+    set lines "option temp=$temp\n"
+    set sources [regexp -all -inline -line {^V\S+(?=\s+\S+\s+\S+\s+\{vdd\}\s*$)} $circuit]
+    if {[llength $sources] == 0} { error "bench: the circuit holds no source at {vdd}" }
+    foreach source $sources {
+        append lines "alter @[string tolower $source]\[dc\] = $vdd\n"
+    }
+    return $lines
 }
 
 # Stops the bench when a run's temperature or supply is not the one asked for
@@ -323,7 +349,11 @@ proc bench::plain_card_netlist {} {
 # because one draw stopped with 'Timestep too small' in a comparator decision
 # (design note "Comparator decision stops the trapezoidal rule"). Control lines
 # given run after the transient.
-proc bench::calibrate {{stop 740n} {saves {}} {name calibration} {control {}}} {
+# The run stops 8 ns after DONE, which rises near 711.5 ns at every corner. The
+# search itself keeps ngspice's trtol of 1, because any change of its time steps
+# moves the code of a draw whose last decision lies within the integration error
+# of balance (design note "Cost of CI").
+proc bench::calibrate {{stop 720n} {saves {}} {name calibration} {control {}}} {
     set vectors [concat {v(done) v(code0) v(code1) v(code2) v(code3) v(code4)} $saves]
     set body [bench::circuit_text circuits/inabsorb.sp]
     append body "\n" [bench::logic_text [bench::env SIGNOFF_DIR]]
@@ -347,6 +377,25 @@ wrdata $name.dat $vectors
     dict set state record $record
     dict set state log $log
     return $state
+}
+
+# Edges in seconds of the periods in which the comparator works, each from 1 ns
+# before the CLK edge that enables it to 2 ns after the edge that reads it, for
+# the chain's tolerance by phase
+# EN comes 10 ns before a CLK edge, the synchroniser takes two edges, and each of
+# the five bits takes two periods of 50 ns, the comparator deciding while CLK is
+# low in the second. At trtol 7 the latch can stall near balance, because the
+# looser error control takes long steps there and damps its regeneration
+# (design note "Cost of CI").
+proc bench::comparator_periods {} {
+    variable root
+    set enable [bench::deck_param [file join $root benches calibration.inc] ten]
+    set windows {}
+    for {set bit 0} {$bit < 5} {incr bit} {
+        set enabled [expr {$enable + 110e-9 + 100e-9 * $bit}]
+        lappend windows [expr {$enabled - 1e-9}] [expr {$enabled + 52e-9}]
+    }
+    return $windows
 }
 
 proc bench::number {value} {
@@ -405,12 +454,16 @@ proc bench::table_lines {file vectors} {
 
 # The held circuit between the two ports through op and the sp analysis, with
 # op_lines after the operating point and control after sp; returns the log
+# Newton from zero never finds the held circuit's operating point, so each op
+# (and the one that sp runs first) goes straight to gmin stepping (noopiter),
+# which saves about 100 iterations an op.
 proc bench::sp_run {name code done sweep {op_lines {}} {control {}}} {
     set body [bench::held_circuit $code $done]
     append body "
 * ports, floating 100 ohm
 [bench::port_lines]
 .control
+option noopiter
 op
 $op_lines
 sp $sweep

@@ -12,7 +12,7 @@ set window_vdd 0.06
 # Calibration transient at one point, with the temperature and supply read back
 proc calibrate_at {name temp vdd figure} {
     bench::set_point $temp $vdd
-    set state [bench::calibrate 740n {v(temperature_probe) v(vsupply)} $name]
+    set state [bench::calibrate 720n {v(temperature_probe) v(vsupply)} $name]
     set record [dict get $state record]
     set t_end [lindex [dict get $record time] end]
     set used [dict create \
@@ -25,20 +25,43 @@ proc calibrate_at {name temp vdd figure} {
     return [dict get $state code]
 }
 
-# Held code at one point, with its temperature and supply read back
-# The sp run takes 8 GHz and one point either side, because ngspice 45 gives
-# a single point for "lin 2" (design note "A two-point AC sweep gives one point").
-proc held_gain {name code found temp vdd} {
+# Held code at a list of points, each a name, temperature and supply, in one run
+# that moves from point to point, so that the kit's models are read once. Each
+# point's temperature and supply are read back. The sp run takes 8 GHz and one
+# point either side, because ngspice 45 gives a single point for "lin 2"
+# (design note "A two-point AC sweep gives one point").
+proc held_gains {label code found points} {
+    lassign [lindex $points 0] name temp vdd
     bench::set_point $temp $vdd
-    set log [bench::sp_run $name $code 1 "lin 3 7.9e9 8.1e9" "print v(temperature_probe) v(vdd)" \
-        "meas sp gain_db find vdb(s_2_1) at=8e9"]
-    set used [bench::printed_point $log]
-    set gain [dict get [meas::read $log gain_db] gain_db]
-    puts [format "%s: code %d found at %s, held at %g C %g V, ngspice ran at %.3f C %.4f V, gain %.3f dB" \
-        $name $code [format "%g C %g V" {*}$found] $temp $vdd [dict get $used temp] [dict get $used vdd] $gain]
-    bench::check_point [dict create temp $temp vdd $vdd] $used
-    lappend ::gain_rows [list $name $code {*}$found $temp $vdd [format %.3f $gain]]
-    return $gain
+    set circuit [bench::held_circuit $code 1]
+    set control "option noopiter\n"
+    set index 0
+    foreach point $points {
+        lassign $point name temp vdd
+        if {$index > 0} { append control [bench::move_lines $circuit $temp $vdd] }
+        incr index
+        append control "op\nprint v(temperature_probe) v(vdd)\nsp lin 3 7.9e9 8.1e9\n"
+        append control "meas sp gain_${index}_db find vdb(s_2_1) at=8e9\n"
+    }
+    set body "$circuit
+* ports, floating 100 ohm
+[bench::port_lines]
+.control
+$control.endc"
+    set log [bench::run [bench::write_deck held_$label "inabsorb held code $code from $label" $body]]
+    set used [bench::printed_points $log [llength $points]]
+    set gains {}
+    set index 0
+    foreach point $points at $used {
+        lassign $point name temp vdd
+        set gain [dict get [meas::read $log gain_[incr index]_db] gain_${index}_db]
+        puts [format "%s: code %d found at %s, held at %g C %g V, ngspice ran at %.3f C %.4f V, gain %.3f dB" \
+            $name $code [format "%g C %g V" {*}$found] $temp $vdd [dict get $at temp] [dict get $at vdd] $gain]
+        bench::check_point [dict create temp $temp vdd $vdd] $at
+        lappend ::gain_rows [list $name $code {*}$found $temp $vdd [format %.3f $gain]]
+        lappend gains $gain
+    }
+    return $gains
 }
 
 # calibration points: the corner's own and the far ends of both ranges
@@ -61,12 +84,14 @@ if {[info exists env(SIGNOFF_DRIFT_SWEEP)]} {
     set run 0
     foreach {label code temp vdd} $held {
         set found [list $temp $vdd]
+        set points {}
         foreach point [drift::grid $temp 10 {*}$temp_range] {
-            held_gain sweep_[incr run] $code $found $point $vdd
+            lappend points [list sweep_[incr run] $point $vdd]
         }
         foreach point [drift::grid $vdd 0.02 {*}$vdd_range] {
-            if {abs($point - $vdd) > 1e-6} { held_gain sweep_[incr run] $code $found $temp $point }
+            if {abs($point - $vdd) > 1e-6} { lappend points [list sweep_[incr run] $temp $point] }
         }
+        held_gains sweep_$label $code $found $points
     }
 }
 
@@ -76,30 +101,35 @@ foreach {label code temp vdd} $held {
     set found [list $temp $vdd]
 
     # the calibration point itself, which must give the calibrated gain
-    set gain [held_gain held_${label}_calibrated $code $found $temp $vdd]
-    puts "gain_cal[expr {$label eq "own" ? "" : "_$label"}]_db = [format %.3f $gain]"
+    set points [list [list held_${label}_calibrated $temp $vdd]]
 
     # far ends of temperature, of supply, and of both
     set far_temp [drift::far_end $temp {*}$temp_range]
     set far_vdd [drift::far_end $vdd {*}$vdd_range]
     set index 0
     foreach {point_temp point_vdd} [list $far_temp $vdd $temp $far_vdd $far_temp $far_vdd] {
-        lappend far_gains [held_gain held_${label}_far_[incr index] $code $found $point_temp $point_vdd]
+        lappend points [list held_${label}_far_[incr index] $point_temp $point_vdd]
     }
+    set far_count $index
 
     # window edges, and its corners where temperature and supply have both moved
     set edge_temps [drift::edges $temp $window_temp {*}$temp_range]
     set edge_vdds [drift::edges $vdd $window_vdd {*}$vdd_range]
-    set points {}
-    foreach point $edge_temps { lappend points $point $vdd }
-    foreach point $edge_vdds { lappend points $temp $point }
+    set edges {}
+    foreach point $edge_temps { lappend edges $point $vdd }
+    foreach point $edge_vdds { lappend edges $temp $point }
     foreach point_temp $edge_temps {
-        foreach point_vdd $edge_vdds { lappend points $point_temp $point_vdd }
+        foreach point_vdd $edge_vdds { lappend edges $point_temp $point_vdd }
     }
     set index 0
-    foreach {point_temp point_vdd} $points {
-        lappend edge_gains [held_gain held_${label}_edge_[incr index] $code $found $point_temp $point_vdd]
+    foreach {point_temp point_vdd} $edges {
+        lappend points [list held_${label}_edge_[incr index] $point_temp $point_vdd]
     }
+
+    set gains [held_gains $label $code $found $points]
+    puts "gain_cal[expr {$label eq "own" ? "" : "_$label"}]_db = [format %.3f [lindex $gains 0]]"
+    lappend far_gains {*}[lrange $gains 1 $far_count]
+    lappend edge_gains {*}[lrange $gains [expr {$far_count + 1}] end]
 }
 
 # every held-code gain of the run, for the datasheet

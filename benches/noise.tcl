@@ -24,6 +24,7 @@ Rport1p port1p inp 50 dtemp=$dtemp
 Rport1n port1n inn 50 dtemp=$dtemp
 Rload outp outn 100 noisy=0
 .control
+option noopiter
 op
 noise v(outp,outn) Vport1 $sweep
 setplot noise1

@@ -18,6 +18,7 @@ puts "p_mw = [format %.3f [dict get $figures p_mw]]"
 set body [bench::held_circuit 16 0]
 append body "
 .control
+option noopiter
 save i(vsupply)
 tran 0.5n 200n
 meas tran supply_current avg i(vsupply) from=100n to=200n

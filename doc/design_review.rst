@@ -12,7 +12,9 @@ changed plan. Findings 19 to 23 came from a review of the plan's section on
 work beyond the specification, by reading and hand calculation, and finding 19
 was then run on the landed design with the mixed corners added. Findings 20 to
 23 concern blocks and modes that have not landed, so their entries name the
-test that will cover each one once it does.
+test that will cover each one once it does. Findings 24 to 28 came from a review
+of the plan for the IP macro, by reading the plan, the landed netlists and notes
+and by hand calculation, and all but finding 25 concern parts still to come.
 
 .. list-table::
    :header-rows: 1
@@ -267,3 +269,62 @@ test that will cover each one once it does.
        at VB, and the DAC on monotonic steps.
      - The drawn blocks come later. Each will be covered by its own row in
        its analog configuration.
+   * - 24
+     - Once the sensor is drawn, the benches simulate its extraction, so a
+       swapped comparator planted in ``gm_sensor.sp`` alone either leaves the
+       extracted sensor as it was or fails the extraction's match, and
+       neither is a catch.
+     - high
+     - A fault on a drawn block is planted in its schematic and its layout
+       script alike, with a build that redraws the layout, so that LVS still
+       matches and the railed search fails function_tt.
+     - The drawn sensor comes later. It will be covered by the faults check
+       of ``signoff/inabsorb.toml`` with the sensor drawn.
+   * - 25
+     - The landed CI takes 202 CPU minutes on the developers' machine, and the
+       drawn blocks, the macro, the mixer cases and the track bench add about
+       55 more, which puts CI past 120 minutes on a machine of 2 cores.
+     - high
+     - The landed runs give up CPU time at its cause: the held circuit's
+       operating points go straight to gmin stepping, the drift bench reads
+       the kit's models once for each calibration point, the chain keeps
+       trtol 1 only in the comparator's periods and in its tone, and the
+       calibration transient stops 8 ns after DONE. Its search keeps its
+       time steps, because any change of them moved a code (design note
+       "Cost of CI"). The track bench runs on the plain card in one
+       transient per corner, and each new part has its budget in the plan's
+       CPU table.
+     - ``make record-cost``, whose run holds every figure of every bench to
+       the run before the cuts and gives the CPU time of every bench run, and
+       the CPU time of CI recorded at each landing.
+   * - 26
+     - Override can hold code 31, which at ss_hot_bcs with IREF 10% high
+       gives about 12.3 mA a side, against the 9 mA that the 4.5 um Metal5
+       trunks carry at 105 C.
+     - medium
+     - The trunks, the drain and source routes and the ring are rated for
+       code 31 at IREF 55 uA and 105 C, about 12.3 mA a side and 25 mA in the
+       ring.
+     - The macro comes later. It will be covered by its route table against
+       the kit's electromigration rules, in the core-layout note.
+   * - 27
+     - The extraction is capacitance only, so no bench sees the IR drop of
+       about 4 mV on each trunk, which takes the pair at ss_hot_bcs under the
+       50 mV headroom target while the bench prints 54.8 mV.
+     - medium
+     - The trunks are taken out at both ends, the macro's drain and source
+       routes run on TopMetal1 or TopMetal2, and the drop from the cascode
+       gates' VDD tie to the Ls pins is at most 3 mV at the highest
+       calibrated current, counted in the headroom target.
+     - The macro comes later. It will be covered by the computed drop in the
+       core-layout note, beside headroom_mv on the extracted macro.
+   * - 28
+     - With the routed logic as a block beside the macro, the nets between
+       the logic interface and the logic are joined by name in the benches,
+       so two crossed code bits would pass DRC, LVS and every row.
+     - medium
+     - The macro places the routed logic's GDS and straps it to the logic
+       interface, and its schematic holds the logic's gate-level netlist as
+       the kit's standard-cell subcircuits.
+     - The macro comes later. It will be covered by the macro's LVS and its
+       function row on the extracted macro.

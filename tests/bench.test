@@ -278,6 +278,31 @@ test bench-5.8 {a set point with a garbled value fails} -body {
     bench::set_point 105C 1.08
 } -returnCodes error -result "bench: '105C' is not a temperature or supply"
 
+test bench-5.9 {one run moved from 27 C and 1.2 V to 105 C and 1.08 V, then to -40 C and 1.32 V, runs at each} -body {
+    point_folder
+    set circuit "Vsupply vdd 0 {vdd}\nVenable en 0 {vdd}\nRload vdd 0 1k\nRenable en 0 1k\n"
+    set control "op\nprint v(temperature_probe) v(vdd)\n"
+    append control [bench::move_lines $circuit 105 1.08] "op\nprint v(temperature_probe) v(vdd)\nprint v(en)\n"
+    append control [bench::move_lines $circuit -40 1.32] "op\nprint v(temperature_probe) v(vdd)\n"
+    bench::set_point 27 1.2
+    set deck [bench::write_deck moved "moved point test" "$circuit.control\n$control.endc" {}]
+    set bench::point {}
+    set folder [run_text moved.sp [read_text $deck]]
+    set log [read_text [file join $folder ngspice.log]]
+    regexp -line {^v\(en\) = (\S+)} $log -> enable
+    set points [bench::printed_points $log 3]
+    list {*}[lmap point $points { list [dict get $point temp] [dict get $point vdd] }] $enable
+} -match within -result {{{27 1.2} {105 1.08} {-40 1.32} 1.08} 1e-6}
+
+test bench-5.10 {a run that printed fewer points than asked fails} -body {
+    bench::printed_points "v(temperature_probe) = 1.105\nv(vdd) = 1.08\n" 2
+} -returnCodes error -result "bench: the log holds 1 values of v(temperature_probe), not 2"
+
+test bench-5.11 {a circuit with no source at the supply, or a garbled point, fails} -body {
+    list [catch {bench::move_lines "Vsupply vdd 0 1.2\n" 105 1.08} one] $one \
+        [catch {bench::move_lines "Vsupply vdd 0 {vdd}\n" 105C 1.08}]
+} -result {1 {bench: the circuit holds no source at {vdd}} 1}
+
 # Point check
 
 test bench-6.1 {a run at the point asked for passes} -body {

@@ -41,6 +41,7 @@ foreach {target needs} {
     record-calibration-card {layout model rtl}
     record-model {layout model rtl}
     record-replica {layout extract}
+    record-cost {layout model rtl}
 } {
     test make-1.[incr number] "make $target first builds [join $needs {, }]" -body {
         missing_builds $target $needs

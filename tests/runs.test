@@ -5,19 +5,28 @@ package require inabsorb::runs 1.0
 
 # Figures of one output
 
-test runs-1.1 {figure lines in order, text lines left out, a repeated name numbered} -body {
-    runs::figures "code = 11\ngain_db = 8.199\nleast headroom on xcore.x176 (DAC bit 3 unit)\n  mu_min = 1.0082 \ngain_db = -1.5e-2\n"
+test runs-1.1 {figure lines in order, a repeated name numbered} -body {
+    runs::figures "code = 11\ngain_db = 8.199\n  mu_min = 1.0082 \ngain_db = -1.5e-2\n"
 } -result {code 11 gain_db 8.199 mu_min 1.0082 gain_db#2 -1.5e-2}
 
-test runs-1.2 {a figure line without a number fails, and an empty output has no figure} -body {
-    list [catch {runs::figures "code = 11\ngain_db = nan\n"} one] $one [runs::figures "sparam: calibration failed\n"]
-} -result {1 {runs::figures: 'gain_db = nan' gives no number} {}}
+test runs-1.2 {a figure line without a number fails} -body {
+    list [catch {runs::figures "code = 11\ngain_db = nan\n"} one] $one
+} -result {1 {runs::figures: 'gain_db = nan' gives no number}}
+
+test runs-1.3 {each number of a text line, a run time left out and a path put as PATH} -body {
+    runs::figures "held_own_far_1: code 11 found at 27 C, gain 7.513 dB\nleast headroom on xcore.x176 (DAC bit 3 unit)\nflow: RTL to GDS in 123.5 s, log in /work/x/flow.log\n"
+} -result {{held_own_far_1: code @1 found at @2 C, gain @3 dB @1} 11 {held_own_far_1: code @1 found at @2 C, gain @3 dB @2} 27 {held_own_far_1: code @1 found at @2 C, gain @3 dB @3} 7.513 {least headroom on xcore.x176 (DAC bit @1 unit) @1} 3 {flow: RTL to GDS in # s, log in PATH} 1}
 
 # Tolerances
 
 test runs-2.1 {dB, mV, codes and the rest} -body {
     lmap name {gain_db s11_band_uncal_db#2 headroom_mv code code_opposite done done_ns p_mw} { runs::tolerance $name }
 } -result {{absolute 0.02} {absolute 0.02} {absolute 0.1} {exact 0} {exact 0} {exact 0} {relative 1e-3} {relative 1e-3}}
+
+test runs-2.2 {a text line's numbers by the word after or before them} -body {
+    set line "held_own_far_1: code 11 found at 27 C, gain 7.513 dB, margin 54.8 mV"
+    lmap {name value} [runs::figures $line] { runs::tolerance $name }
+} -result {{exact 0} {relative 1e-3} {absolute 0.02} {absolute 0.1}}
 
 # Comparison
 
@@ -35,7 +44,13 @@ test runs-3.2 {a step past each tolerance is a moved figure, either way round} -
     list [runs::compare $before $after] [llength [runs::compare $after $before]]
 } -result {{{sparam/tt code 11 12 moved} {sparam/tt gain_db 8.199 8.2195 moved} {sparam/tt headroom_mv 192.7 192.81 moved} {sparam/tt p_mw 15.05 15.0349 moved}} 4}
 
-test runs-3.3 {a figure or a run on one side only} -body {
+test runs-3.3 {a text line whose gain moved, or whose device changed} -body {
+    set before [dict create drift/tt [runs::figures "held_own_far_1: code 11 found at 27 C, gain 7.513 dB\nleast headroom on xcore.x176 (DAC bit 3 unit)"]]
+    set after [dict create drift/tt [runs::figures "held_own_far_1: code 11 found at 27 C, gain 7.540 dB\nleast headroom on xcore.x2 (pair M1a)"]]
+    lmap line [runs::compare $before $after] { lrange $line 2 4 }
+} -result {{7.513 7.540 moved} {3 - missing} {- 1 added}}
+
+test runs-3.4 {a figure or a run on one side only} -body {
     set before [dict create sparam/tt [run_of code 11 gain_db 8.2] sparam/tt_sample_1 [run_of code 9]]
     set after [dict create sparam/tt [run_of code 11 s11_band_db -18.9] chain/tt [run_of gain_db 8.18]]
     runs::compare $before $after

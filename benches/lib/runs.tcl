@@ -13,26 +13,78 @@ namespace eval ::runs {
 # Figures printed as "name = number", in order, as a list of name and value
 # A name printed again gets #2, #3 and so on, so that every line is kept. A line
 # of that form whose value is no number fails, because it would hide a figure.
+# Every other line is a figure too: its name is its text with each number put as
+# @1, @2 and so on, one entry a number, or an entry of value 1 for a line that
+# holds none. A number followed by s is a run time and is left out, and a path
+# reads as PATH, because neither belongs to the design.
 proc ::runs::figures {text} {
     variable number
     set result {}
     set count [dict create]
     foreach line [split $text \n] {
-        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$} $line -> name value]} { continue }
-        if {![regexp "^$number\$" $value]} {
-            error "runs::figures: '[string trim $line]' gives no number"
+        if {[string trim $line] eq ""} { continue }
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$} $line -> name value]} {
+            if {![regexp "^$number\$" $value]} {
+                error "runs::figures: '[string trim $line]' gives no number"
+            }
+            set entries [list $name $value]
+        } else {
+            set entries [text_figures $line]
         }
-        dict incr count $name
-        if {[dict get $count $name] > 1} { append name #[dict get $count $name] }
-        lappend result $name $value
+        foreach {name value} $entries {
+            dict incr count $name
+            if {[dict get $count $name] > 1} { append name #[dict get $count $name] }
+            lappend result $name $value
+        }
     }
     return $result
 }
 
+# Entries of one text line, as figures gives them
+proc ::runs::text_figures {line} {
+    variable number
+    set words [regexp -all -inline {\S+} $line]
+    set shape {}
+    set values {}
+    set index 0
+    foreach word $words next [concat [lrange $words 1 end] {{}}] {
+        regexp {^(.*?)([,:;)]*)$} $word -> core tail
+        set time [expr {[string trimright $next ",:;)"] eq "s"}]
+        if {[string first / $core] >= 0} {
+            lappend shape PATH$tail
+        } elseif {[regexp "^$number\$" $core] && !$time} {
+            lappend shape @[incr index]$tail
+            lappend values $core
+        } elseif {[regexp "^$number\$" $core]} {
+            lappend shape #$tail
+        } else {
+            lappend shape $word
+        }
+    }
+    set shape [join $shape]
+    if {$index == 0} { return [list $shape 1] }
+    set entries {}
+    for {set position 1} {$position <= $index} {incr position} {
+        lappend entries "$shape @$position" [lindex $values $position-1]
+    }
+    return $entries
+}
+
 # How far a figure may move, from its name: dB and mV by an amount, a code or a
-# flag not at all, and anything else by 0.1% of its value
+# flag not at all, and anything else by 0.1% of its value. A number of a text
+# line is judged by the word after it (dB, mV) or before it (code).
 proc ::runs::tolerance {name} {
     set base [lindex [split $name #] 0]
+    if {[regexp {^(.*) @([0-9]+)$} $base -> shape position]} {
+        set words [split $shape " "]
+        set at [lsearch -regexp $words "^@$position\\M"]
+        set before [lindex $words $at-1]
+        set after [string trimright [lindex $words $at+1] ",:;)"]
+        if {$after eq "dB"} { return {absolute 0.02} }
+        if {$after eq "mV"} { return {absolute 0.1} }
+        if {$before eq "code"} { return {exact 0} }
+        return {relative 1e-3}
+    }
     switch -regexp -- $base {
         {_db$} { return {absolute 0.02} }
         {_mv$} { return {absolute 0.1} }

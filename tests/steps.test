@@ -1,0 +1,119 @@
+# Truncation error tolerance by phase: control lines, and the switches a log shows
+
+source [file join [file dirname [file normalize [info script]]] support.tcl]
+package require inabsorb::steps 1.0
+
+# Control lines
+
+test steps-1.1 {stops ahead of the save, then 7 outside each window and 1 inside} -body {
+    steps::control_lines {4e-8 8e-8 1.2e-7} "tran 5n 160n"
+} -result {{stop when time > 4e-08
+stop when time > 8e-08
+stop when time > 1.2e-07
+} {set xtrtol=7
+tran 5n 160n
+delete 1
+set xtrtol=1
+resume
+delete 2
+set xtrtol=7
+resume
+delete 3
+set xtrtol=1
+resume
+}}
+
+test steps-1.2 {no window, edges that do not rise, or an edge that is no number fail} -body {
+    list [catch {steps::control_lines {} "tran 5n 1u"} one] $one \
+        [catch {steps::control_lines {8e-8 4e-8} "tran 5n 1u"}] \
+        [catch {steps::control_lines {4e-8 80n} "tran 5n 1u"}]
+} -result {1 {steps::control_lines: no window is given} 1 1}
+
+# Switches of a log
+
+set two_windows "Override trtol to 7 for xspice 'A' devices
+1 : condition met: stop  when time > 4e-08
+doAnalyses: Too many iterations without convergence
+Override trtol to 1 for xspice 'A' devices
+2 : condition met: stop  when time > 8e-08
+Override trtol to 7 for xspice 'A' devices
+"
+
+test steps-2.1 {the first trtol, then each stop with the trtol after it} -body {
+    steps::switches $two_windows
+} -result {7 4e-08 1 8e-08 7}
+
+test steps-2.2 {a log whose overrides and stops do not pair fails} -body {
+    list [catch {steps::switches "Reducing trtol to 1 for xspice 'A' devices\n"} one] $one \
+        [catch {steps::switches "$two_windows\n3 : condition met: stop  when time > 1.2e-07\n"} two] $two
+} -result {1 {steps::switches: the log sets trtol 0 times for 0 stops} 1 {steps::switches: the log sets trtol 3 times for 3 stops}}
+
+test steps-3.1 {a log that switched as asked passes} -body {
+    steps::check $two_windows {4e-8 8e-8}
+} -result {}
+
+test steps-3.2 {a moved edge, a missing window or swapped tolerances fail} -body {
+    set swapped [string map {{to 7 for} {to 9 for}} $two_windows]
+    set swapped [string map {{to 1 for} {to 7 for}} $swapped]
+    set swapped [string map {{to 9 for} {to 1 for}} $swapped]
+    list [catch {steps::check $two_windows {4e-8 8.1e-8}} one] $one \
+        [catch {steps::check $two_windows {4e-8 8e-8 1.2e-7}} two] $two \
+        [catch {steps::check $swapped {4e-8 8e-8}}]
+} -result {1 {steps::check: the log switches trtol as '7 4e-08 1 8e-08 7', not as '7 4e-8 1 8.1e-8 7'} 1 {steps::check: the log switches trtol 2 times, not 3} 1}
+
+# A run in ngspice: a clocked RC behind an XSPICE bridge takes more points in
+# each window at trtol 1 than in the same stretch of the clock at 7
+
+proc step_run {windows} {
+    lassign [steps::control_lines $windows "tran 5n 160n"] stops run
+    set deck "trtol by phase on a clocked RC
+Vclock clock 0 PULSE(0 1 1n 2n 2n 8n 20n)
+Rclock clock node 1k
+Cnode node 0 2p
+Abridge \[node\] \[digital\] bridge
+.model bridge adc_bridge(in_low=0.5 in_high=0.5)
+.control
+${stops}save v(node)
+${run}set wr_singlescale
+wrdata steps.dat v(node)
+.endc
+.end
+"
+    set folder [run_text steps.sp $deck]
+    steps::check [read_text [file join $folder ngspice.log]] $windows
+    set counts {0 0 0 0}
+    foreach line [lrange [split [string trim [read_text [file join $folder steps.dat]]] \n] 0 end] {
+        set time [lindex $line 0]
+        set part [expr {min(3, int($time / 40e-9))}]
+        lset counts $part [expr {[lindex $counts $part] + 1}]
+    }
+    return $counts
+}
+
+test steps-4.1 {windows from 40 to 80 ns and from 120 ns take more points than 0 to 40 and 80 to 120 ns} -body {
+    lassign [step_run {4e-8 8e-8 1.2e-7}] outside_1 inside_1 outside_2 inside_2
+    list [expr {$inside_1 > 1.1 * $outside_1}] [expr {$inside_2 > 1.1 * $outside_2}]
+} -result {1 1}
+
+test steps-4.2 {the windows moved by 40 ns take the points with them} -body {
+    lassign [step_run {4e-9 4e-8 8e-8 1.2e-7}] inside_1 outside_1 inside_2 outside_2
+    list [expr {$inside_1 > 1.1 * $outside_1}] [expr {$inside_2 > 1.1 * $outside_2}]
+} -result {1 1}
+
+# The chain deck's stops against the calibration's windows
+
+test steps-5.1 {the chain stops at the edges of every comparator period and 5 ns before the tone} -body {
+    source [file join $project_root benches common.tcl]
+    set text [read_text [file join $project_root benches chain.sp]]
+    set stops {}
+    foreach {-> time} [regexp -all -inline -line {^stop when time > (\S+)$} $text] { lappend stops $time }
+    set ttone [bench::deck_param [file join $project_root benches calibration.inc] ttone]
+    set expected [concat [bench::comparator_periods] [expr {$ttone - 5e-9}]]
+    set far {}
+    foreach stop $stops want $expected {
+        if {$stop eq "" || $want eq "" || abs($stop - $want) > 1e-12} { lappend far $stop $want }
+    }
+    list [llength $stops] $far
+} -result {11 {}}
+
+finish

@@ -35,6 +35,8 @@ With a 1 ns step limit the trapezoidal chain at ss_cold stopped on the supply ra
 
 A mismatch sample of the sparam bench also skips the reset-code twin, whose rows are taken at the nominal draw alone.
 
+The calibration transient now stops at 720 ns in place of 740 ns, and the chain sets trtol by phase, 7 outside the comparator's periods and 1 inside them and in its tone (design note "Cost of CI").
+
 ## Check
 
 `make record-calibration-card` runs the sparam bench with 10 seeds at every corner and then runs each of its 44 calibration decks again as it ran before, on the RF card with the configuration's gear method and `reltol=1e-4` and a 1 ns step limit, printing both codes. The target itself was not run through make, and its parts were run as follows:
