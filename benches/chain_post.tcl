@@ -24,7 +24,7 @@ if {![bench::calibrated $state]} {
     exit 0
 }
 
-# trtol 1 in each comparator decision and from 5 ns before the tone, 7 elsewhere
+# trtol 1 in each comparator period and from 5 ns before the tone, 7 elsewhere
 steps::check $log [concat [bench::comparator_periods] [expr {$ttone - 5e-9}]]
 
 # tone amplitude and gain that the deck measured, 24 periods from 1.5 ns after the tone starts

@@ -31,6 +31,11 @@ The scale of an AC run is written as its real part only. Without `wr_singlescale
 | `drift::far_end value low high` | the end of the range farther from value, the low end at a tie (1.2 V in 1.08 to 1.32 V gives 1.08 V) | value outside the range, a reversed range, text |
 | `drift::edges value step low high` | value − step and value + step clipped to the range, without value itself | as above, and a step that is not positive |
 | `drift::grid value step low high` | value and every whole step from it within the range, with both ends, rising | as for `drift::edges` |
+| `steps::control_lines windows tran` | the stops that must precede any save, and the lines in place of the tran line that run trtol 1 inside each window and 7 outside | no window, edges that do not rise or are no number |
+| `steps::switches log`, `steps::check log windows` | the first trtol and each stop with the trtol after it, and nothing once the log matches the windows | overrides and stops that do not pair, a moved edge, a missing window |
+| `cpu::fields text`, `cpu::seconds text ticks ?children?` | a /proc stat line's pid, name, parent and tick counts, and its CPU seconds with or without the children waited for | a line without its name in parentheses, too few fields, a count that is no number, a tick rate that is not positive |
+| `cpu::ancestor name` | the stat line of the nearest process of that name above this one | no such process, a loop among the parents |
+| `runs::figures text`, `runs::compare before after`, `runs::folder_seconds folder` | every printed figure, text lines by their numbers; the figures that moved past their tolerance, or that one run lacks; the CPU seconds of a run folder | a figure line without a number, a folder without a CPU time or with a garbled one |
 
 ## Conventions
 
@@ -57,3 +62,6 @@ meas in ngspice 45 reads only tran, ac, dc and sp plots, so `noise::at_lines` ru
 | The chain deck's own tone lines on a differential 8 GHz tone of 0.3 V and 0.15 V from 750 ns (`chain_tone.sp`) | 300 mV and 15.56 dB, 150 mV and 9.54 dB against an emf of 0.1 V | `tone-3.*` |
 | Garbled wrdata files (`wrdata_*.dat`) | each refused with a message naming the file | `table-2.*` |
 | Hand cases on the temperature and supply ranges | far end 105 C from 27 C, edges 7 and 47 C for ±20 K, 1.14 and 1.26 V for ±0.06 V | `drift-*` |
+| A clocked RC behind an XSPICE bridge, run with trtol windows at 40 to 80 ns and from 120 ns, and moved 40 ns earlier | more than 1.1 times the points in each window than in the same stretch of the clock outside it | `steps-4.*` |
+| A busy deck whose shell line writes its ngspice's CPU time, and a bench that burns CPU in itself and in a child and then fails | the written time within 0.1 s and 10% of what this process saw its children take | `cpu-4.*` |
+| Hand-made figure lines, text lines and folders of CPU files | each figure and tolerance, every move past a tolerance in both orders, refusals | `runs-*` |

@@ -1,0 +1,103 @@
+# Cost of CI
+
+CI must fit a machine of two cores within its 120 minutes, and the drawn blocks, the macro, the mixer cases and the track bench are still to come. Their budgets in the plan's CPU table sum to 255 CPU minutes against 220, so the runs that have landed have to give up about 35. This note records where the landed runs spend their time, what was cut and what was tried and dropped, and the record that holds every figure to the run before the cuts.
+
+Every bench run now writes its CPU time into its run folder. A command bench writes `bench.cpu` as it leaves, with its own time and that of every process it waited for (ngspice with Icarus inside it, or the flow), and the chain deck ends with a shell line that writes `chain.cpu` for its ngspice. `tclsh benches/ci_record.tcl cpu RUNS` sums them for every run of a signoff run, the faults check included.
+
+## Where the time goes
+
+The CPU time of every bench, summed over its runs, from `signoff run signoff/inabsorb.toml` on a clean clone of f8836f0 (the run before the cuts with only the CPU records added, which printed every figure as a1404ed did). It ran on 4 of the 8 cores, beside the run after the cuts on the other 4, so that the two saw the same load. Runs of the same deck differ by up to 10% in CPU time on this machine, so a single run's time is a guide and the sums are the figures.
+
+| Bench | Runs | CPU (s) | Share |
+|---|---|---|---|
+| sparam | 55 | 3899 | 39% |
+| chain | 5 | 2562 | 25% |
+| drift | 5 | 1240 | 12% |
+| faults (one chain, five sparam runs, the logic) | 7 | 910 | 9% |
+| model | 5 | 568 | 6% |
+| stab | 5 | 357 | 4% |
+| noise | 5 | 342 | 3% |
+| flow | 1 | 98 | 1% |
+| power | 1 | 74 | 1% |
+| noabs | 1 | 51 | 1% |
+| logic | 1 | 0.3 | 0% |
+| all | | 10103 | |
+
+The time of every run is in `doc/notes/ci-cost-cpu-before.txt`. The signoff command took 10139 s of CPU and 48 min 41 s of wall time in all.
+
+The calibration transient is the largest part. Every command bench runs one before it measures (87 in a CI run), and it takes about 80% of a sparam run. The nominal tt deck of the run before the cuts was run again with `rusage` (beside other runs, so its times are a guide):
+
+| Phase | Time (ns) | Accepted points |
+|---|---|---|
+| Supply ramp | 0 to 100 | 133 |
+| Before EN, CLK running | 100 to 150 | 74 |
+| Synchroniser and search | 150 to 711 | 1332 |
+| After DONE | 711 to 740 | 100 |
+
+It took 2196 time points, of which 557 were rejected, and 8671 Newton iterations, and the device load was 90% of the analysis time. Of the 1332 points of the search, 653 lie within 5 ns after a rising CLK edge, where the logic moves the code and the DAC switches, and 448 within 5 ns after a falling edge, where the StrongARM decides. It saves six vectors, so the saved data costs nothing. KLU in place of Sparse 1.3 took 1634 points and 8640 iterations and saved no time that the load on the machine would let us see, and it moves the time steps.
+
+The cause of the point count is a tolerance that ngspice sets on its own. Once a circuit holds an XSPICE device (here the logic's bridges and d_cosim), ngspice lowers the truncation error tolerance trtol from SPICE's 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices" in every log). This is why `trtol=20` and `trtol=50` changed nothing in the design note "Calibration transient on the plain card". The control variable `xtrtol` sets trtol instead (whole numbers only, so 1 is the least), and it can be changed between a `stop` and a `resume`, where reltol cannot. At 7 the same deck took 819 points and 4481 iterations, about half the CPU time.
+
+## The search keeps its time steps
+
+A change of the search's time steps moves codes, so every such change was dropped. These are the three recorded attempts, each on the 55 calibration decks of the sparam bench (5 corners, nominal and 10 seeds) of the run before the cuts:
+
+| Attempt | Points (tt) | Codes that moved |
+|---|---|---|
+| trtol 7 throughout | 819 | 16 of 55, each by one |
+| trtol 1 from 1 ns before each CLK fall with the comparator enabled to 27 ns after it, 7 elsewhere | 1207 | 1 (tt seed 7, 10 to 11) |
+| trtol 1 over each whole period in which the comparator is enabled, 7 elsewhere | 1300 | 1 (tt seed 3, 13 to 12) |
+
+The first attempt ran to 740 ns and the other two to 720 ns, against 1639 points to 740 ns before.
+
+At trtol 7 the StrongARM stalls near balance. The looser error control takes long steps while the latch sits near its metastable point, and the trapezoidal rule with xmu damps the regeneration away. At tt seed 2 the last decision, at −2.2 mV, resolved in 2.2 ns at trtol 1 and at 7 only at the CLK edge that reads it, 24.5 ns later, and it went the other way.
+
+With the decisions kept at 1 the stall is gone, but the decisions that moved still sat within the integration error of balance: −0.36 mV at tt seed 7 and +1.27 mV at tt seed 3, both against the comparator's own offset for that draw. The two inputs agreed within 0.03 µV between the runs, and the latch still went the other way. The same decks on the gear rule at reltol=1e-4 with a 1 ns step limit gave 10 and 13, the codes of the run before the cuts, as did the trapezoidal rule at reltol=1e-4 for seed 7. Any change of the steps before the last decision moves such a draw, so the search keeps ngspice's trtol of 1 and its steps as they were.
+
+What is cut is the end of the transient. It stops at 720 ns in place of 740 ns, 8 ns after DONE, which rises near 711.5 ns at every corner. The time points of tt seed 7 are the same to the last digit up to 712 ns (1577 of 1577 rows), so no decision can move.
+
+## Cuts
+
+| Cut | Cause | Effect on one run |
+|---|---|---|
+| Held circuits' operating points go straight to gmin stepping (`option noopiter` in every sp, noise and power deck at a held code) | Newton from zero never finds the held circuit's operating point, and about 100 iterations are spent on it before ngspice steps gmin, once for the op and once for the op that sp runs first | a drift point from 364 to 164 iterations and from 10.0 to 6.7 s, the gain the same to seven digits |
+| The drift bench runs each calibration point's held points in one ngspice run (`bench::move_lines`: `option temp` and an alter of every source at the supply) | each of the 19 held points read and expanded the kit's models (about 80,000 lines) in a run of its own, about 4 s each | 2 held runs in place of 19 at every corner, each point's temperature and supply still read back from the probe |
+| The chain runs at trtol 1 in the comparator's periods and from 745 ns, and at 7 elsewhere (`benches/lib/steps.tcl`, checked by the chain's post) | the trtol of 1 that ngspice sets for XSPICE devices | 3137 points in place of 3623 at tt, 1205 of them from 745 ns against 1202, gain 8.18392 against 8.18393 dB |
+| The calibration transient stops at 720 ns | 29 ns after DONE that no bench reads | 40 points fewer at tt seed 7 (1616 against 1656) |
+
+The chain's codes come from its own RF-card transient, so they are held by the record like every other figure. Its tone window keeps trtol 1 from 5 ns before the tone starts, and it took the same number of points in the window (793) as before. In a control block, `option temp` reaches the devices where a deck's `.options temp=` after the header's `.temp` does not, which `tests/bench.test` checks on the probe at three points.
+
+## Record
+
+`make record-cost` runs `signoff run signoff/inabsorb.toml` and then `tclsh benches/ci_record.tcl` on its folders: the CPU time of every run, and every figure that every run printed against `doc/notes/ci-cost-figures.txt`, the table that `ci_record.tcl figures` wrote from the spec check of `.ci/run` on a clean clone of a1404ed. A code or a flag must be equal, a figure in dB within 0.02 dB, one in mV within 0.1 mV and any other within 0.1%. The numbers in the text lines (the drift bench's held points, the device with the least headroom) are held in the same way, by the word beside them.
+
+`make record-cost` ran on a clean clone of b2188f8 with an empty HOME, on 4 of the 8 cores beside the run before the cuts. It ended SIGNOFF PASS with every planted fault caught, and every figure of the 84 runs lay within its tolerance of the table. Every code of every corner and seed is the one of the run before, and of the 1397 figures only one printed value moved: the chain's tone at ss_cold_hv, from 39.970 to 39.971 mV.
+
+## CPU time before and after
+
+The runs on the two halves of the machine, summed over each bench (`doc/notes/ci-cost-cpu-before.txt` and `doc/notes/ci-cost-cpu-after.txt`):
+
+| Bench | Runs | Before (s) | After (s) | Change |
+|---|---|---|---|---|
+| sparam | 55 | 3899 | 3838 | −2% |
+| chain | 5 | 2562 | 2284 | −11% |
+| drift | 5 | 1240 | 895 | −28% |
+| faults | 7 | 910 | 720 | −21% |
+| model | 5 | 568 | 519 | −9% |
+| stab | 5 | 357 | 276 | −23% |
+| noise | 5 | 342 | 290 | −15% |
+| flow | 1 | 98 | 102 | +4% |
+| power | 1 | 74 | 64 | −14% |
+| noabs | 1 | 51 | 58 | +14% |
+| logic | 1 | 0.3 | 0.2 | |
+| all | | 10103 | 9046 | −10% |
+
+The signoff command took 9079 s of CPU and 43 min 20 s of wall time after the cuts, against 10139 s and 48 min 41 s, so 17.7 CPU minutes came out. The sparam bench gained least, because its calibration transient, 80% of each run, keeps its search, and the one-run figures of flow and noabs moved by the machine's own spread.
+
+## Whole CI
+
+`.ci/run` on a clean clone of b2188f8 with an empty HOME, on eight cores with nothing else running, took 26 min 19 s of wall time and 159.4 CPU minutes (9447 s user and 116 s system). Its spec check took 1183 s and its faults check 329 s, both configurations ended SIGNOFF PASS with every planted fault caught, and every figure of its 84 runs lay within its tolerance of the table. Of its CPU time the unit tests take 33 s, the builds 3 s and `signoff run signoff/core.toml` 174 s (each run again on its own on the same commit), and the whole circuit's configuration the rest. The bench runs sum to 9349 s (`tclsh benches/ci_record.tcl cpu` on its folders).
+
+Before the cuts, `.ci/run` on a clean clone of a1404ed took 31 min 33 s and 170.9 CPU minutes, with a spec check of 1330 s and a faults check of 484 s. That run shared the machine with other runs for about its first half, so its CPU time reads a few percent high, which is why the figures of the cuts above come from the two runs side by side.
+
+CI is now within 165 CPU minutes and within 30 minutes on eight cores. The plan asked about 35 CPU minutes of the landed runs, counted on a machine where the same CI took 202, and 17.7 came out of the signoff run here. With the parts still to come at their budgets in the plan's CPU table (55 CPU minutes in all), CI would take about 215 CPU minutes on this machine, within the 220 of the plan, and at least 108 minutes on two cores. The calibration transient's search, 80% of every command bench, is where more would have to come from, and it cannot change its steps without moving codes (above).
