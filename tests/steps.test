@@ -102,7 +102,7 @@ test steps-4.2 {the windows moved by 40 ns take the points with them} -body {
 
 # The chain deck's stops against the calibration's windows
 
-test steps-5.1 {the chain stops at the edges of every comparator period and 5 ns before the tone} -body {
+test steps-5.1 {the chain stops at the edges of every comparator period and 5 ns before the tone, with the lines that control_lines writes} -body {
     source [file join $project_root benches common.tcl]
     set text [read_text [file join $project_root benches chain.sp]]
     set stops {}
@@ -113,7 +113,8 @@ test steps-5.1 {the chain stops at the edges of every comparator period and 5 ns
     foreach stop $stops want $expected {
         if {$stop eq "" || $want eq "" || abs($stop - $want) > 1e-12} { lappend far $stop $want }
     }
-    list [llength $stops] $far
-} -result {11 {}}
+    lassign [steps::control_lines $expected "tran 5n 754.5n"] stop_lines run_lines
+    list [llength $stops] $far [string first $stop_lines $text] [expr {[string first $run_lines $text] > 0}]
+} -match glob -result {11 {} [1-9]* 1}
 
 finish

@@ -30,9 +30,10 @@ proc ::steps::check_windows {caller windows} {
     }
 }
 
-# Control lines around a transient, for window edges in seconds: the stops, which must come before any save
-# so that they are the entries numbered 1 and up, and the lines that replace
-# the tran line, with trtol 1 inside each window and 7 outside
+# Control lines around a transient, for window edges in seconds: the stops,
+# which must come before any save so that they are the entries numbered 1 and
+# up, and the lines that replace the tran line, with trtol 1 inside each window
+# and 7 outside. The chain deck holds these lines as text.
 proc ::steps::control_lines {windows tran} {
     variable loose
     variable tight
