@@ -100,4 +100,4 @@ The signoff command took 9079 s of CPU and 43 min 20 s of wall time after the cu
 
 Before the cuts, `.ci/run` on a clean clone of a1404ed took 31 min 33 s and 170.9 CPU minutes, with a spec check of 1330 s and a faults check of 484 s. That run shared the machine with other runs for about its first half, so its CPU time reads a few percent high, which is why the figures of the cuts above come from the two runs side by side.
 
-CI is now within 165 CPU minutes and within 30 minutes on eight cores. The plan asked about 35 CPU minutes of the landed runs, counted on a machine where the same CI took 202, and 17.7 came out of the signoff run here. With the parts still to come at their budgets in the plan's CPU table (55 CPU minutes in all), CI would take about 215 CPU minutes on this machine, within the 220 of the plan, and at least 108 minutes on two cores. The calibration transient's search, 80% of every command bench, is where more would have to come from, and it cannot change its steps without moving codes (above).
+`.ci/run` on a clean clone of 7684495, whose changes after b2188f8 are in the documents, one comment and one test, took 24 min 54 s and 143.8 CPU minutes in the same way, with a spec check of 1034 s and a faults check of 398 s, and every figure again within its tolerance. The two runs of nearly the same tree differ by 10% in CPU time, the machine's own spread. CI is now within 165 CPU minutes and within 30 minutes on eight cores. The plan asked about 35 CPU minutes of the landed runs, counted on a machine where the same CI took 202, and 17.7 came out of the signoff run here. With the parts still to come at their budgets in the plan's CPU table (55 CPU minutes in all), CI would take about 215 CPU minutes on this machine, within the 220 of the plan, and at least 108 minutes on two cores. The calibration transient's search, 80% of every command bench, is where more would have to come from, and it cannot change its steps without moving codes (above).
