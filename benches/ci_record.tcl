@@ -84,12 +84,13 @@ proc command_figures {runs} {
 }
 
 proc command_compare {table runs} {
-    set lines [runs::compare [read_table $table] [spec_figures $runs]]
+    set before [read_table $table]
+    set lines [runs::compare $before [spec_figures $runs]]
     foreach line $lines {
         lassign $line run name before after verdict
         puts [format "%-8s %-32s %-28s %14s %14s" $verdict $run $name $before $after]
     }
-    set compared [dict size [read_table $table]]
+    set compared [dict size $before]
     if {[llength $lines]} {
         puts "[llength $lines] figures moved, missing or added, over $compared runs"
         exit 1
@@ -103,8 +104,7 @@ proc command_cpu {runs} {
     foreach {run folder} [run_folders $runs] {
         set seconds [runs::folder_seconds $folder]
         puts [format "%-44s %9.1f" $run $seconds]
-        set parts [split $run /]
-        set group [expr {[lindex $parts 0] eq "faults" ? "faults" : [lindex $parts 0]}]
+        set group [lindex [split $run /] 0]
         dict incr runs_of $group
         dict set totals $group [expr {[dict exists $totals $group] ? [dict get $totals $group] + $seconds : $seconds}]
     }

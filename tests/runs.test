@@ -28,6 +28,11 @@ test runs-2.2 {a text line's numbers by the word after or before them} -body {
     lmap {name value} [runs::figures $line] { runs::tolerance $name }
 } -result {{exact 0} {relative 1e-3} {absolute 0.02} {absolute 0.1}}
 
+test runs-2.3 {a text line's numbers after a run time, and a repeated line, keep their units} -body {
+    set line "flow: done in 12.5 s, gain 7.513 dB, margin 54.8 mV"
+    lmap {name value} [runs::figures "$line\n$line"] { runs::tolerance $name }
+} -result {{absolute 0.02} {absolute 0.1} {absolute 0.02} {absolute 0.1}}
+
 # Comparison
 
 proc run_of {args} { return $args }

@@ -74,7 +74,7 @@ proc ::runs::text_figures {line} {
 # flag not at all, and anything else by 0.1% of its value. A number of a text
 # line is judged by the word after it (dB, mV) or before it (code).
 proc ::runs::tolerance {name} {
-    set base [lindex [split $name #] 0]
+    regsub {#[0-9]+$} $name {} base
     if {[regexp {^(.*) @([0-9]+)$} $base -> shape position]} {
         set words [split $shape " "]
         set at [lsearch -regexp $words "^@$position\\M"]
