@@ -16,14 +16,21 @@ build/rtl/sar_cal.vvp: rtl/sar_cal.sv rtl/sar_cal_cosim.sv
 
 # the drawn core, from the kit's device generators
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-layout: build/layout/core.gds
+# Every drawn block: layout/BLOCK.tcl writes build/layout/BLOCK.gds and its LEF.
+# Magic leaves EXTBlock out of its IHP output, so the blocks with rppd resistors
+# get it added by layout/extblock.py.
+BLOCKS := core input_network gain_stage bias_dac gm_sensor strongarm logic_io
+RESISTOR_BLOCKS := input_network bias_dac gm_sensor
+DRAWN := $(foreach b,$(BLOCKS),$(if $(wildcard layout/$(b).tcl),$(b)))
+layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/core.gds: layout/core.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p build/layout
-	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
+	rm -f $@ build/layout/$*.lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null
 	test -s $@
-	test -s build/layout/core.lef
+	test -s build/layout/$*.lef
+	$(if $(filter $*,$(RESISTOR_BLOCKS)),$(PYTHON_EXE) layout/extblock.py $@)
 
 # Verilog-A model of the amplifier, loaded by every simulation through [spice] osdi
 model: build/model/inabsorb.osdi

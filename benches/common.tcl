@@ -500,21 +500,25 @@ proc bench::db_list {values} {
 
 # Current sources whose VDS - VDSAT sets the headroom, below the analog top
 # The sensor is off after DONE, so its devices are not among them, and a bit that
-# is off has no current in its unit or cascode. The extraction renumbers the core's
-# devices, so those are named by their drain, gate and source.
+# is off has no current in its unit or cascode. An extraction renumbers a drawn
+# block's devices, so each is named by its block, drain, gate and source.
 namespace eval bench {
-    variable headroom_core {dp gp sp nmos dn gn sn nmos dac_base nbias vss nmos}
-    variable headroom_fixed {xgain.xm2a nmos xgain.xm2b nmos xdac.xmc_base nmos xdac.xmpm pmos
-        xdac.xmxn nmos xdac.xmpy pmos}
+    variable headroom_nets {
+        core dp gp sp nmos core dn gn sn nmos core dac_base nbias vss nmos
+        gain_stage xdp vdd dp nmos gain_stage xdn vdd dn nmos
+        bias_dac sum vcas dac_base nmos bias_dac vb sum vdd pmos
+        bias_dac xb iref xs nmos bias_dac vcas xb vdd pmos
+    }
+    variable block_instance {core xcore gain_stage xgain bias_dac xdac}
 }
 
-# Name of the first device of subcircuit core between drain and source, either
+# Name of the first device of subcircuit cell between drain and source, either
 # way round, with its gate on gate
-proc bench::core_device {netlist drain gate source} {
+proc bench::cell_device {netlist cell drain gate source} {
     set inside 0
     foreach line [split $netlist \n] {
         set fields [string tolower [regexp -all -inline {\S+} $line]]
-        if {[lindex $fields 0] eq ".subckt"} { set inside [expr {[lindex $fields 1] eq "core"}] }
+        if {[lindex $fields 0] eq ".subckt"} { set inside [expr {[lindex $fields 1] eq $cell}] }
         if {[lindex $fields 0] eq ".ends"} { set inside 0 }
         if {!$inside || ![string match x* [lindex $fields 0]] || [llength $fields] < 6} { continue }
         lassign $fields name d g s
@@ -522,7 +526,11 @@ proc bench::core_device {netlist drain gate source} {
             return $name
         }
     }
-    error "bench: no device of core between $drain and $source with its gate on $gate"
+    error "bench: no device of $cell between $drain and $source with its gate on $gate"
+}
+
+proc bench::core_device {netlist drain gate source} {
+    return [bench::cell_device $netlist core $drain $gate $source]
 }
 
 # The cells' netlist that signoff gives the bench
@@ -533,19 +541,19 @@ proc bench::netlist {} {
 # Devices and kinds for the headroom at a code, found in the netlist that the bench
 # simulates: one unit and the cascode of every bit that is on
 proc bench::headroom_devices {netlist code} {
-    variable headroom_core
-    variable headroom_fixed
+    variable headroom_nets
+    variable block_instance
     if {![string is integer -strict $code] || $code < 0 || $code > 31} {
         error "bench: '$code' is not a code of 0 to 31"
     }
     set devices {}
-    foreach {drain gate source kind} $headroom_core {
-        lappend devices xcore.[bench::core_device $netlist $drain $gate $source] $kind
+    foreach {cell drain gate source kind} $headroom_nets {
+        lappend devices [dict get $block_instance $cell].[bench::cell_device $netlist $cell $drain $gate $source] $kind
     }
-    lappend devices {*}$headroom_fixed
     for {set bit 0} {$bit < 5} {incr bit} {
         if {$code & (1 << $bit)} {
-            lappend devices xcore.[bench::core_device $netlist dac$bit nbias vss] nmos xdac.xmc$bit nmos
+            lappend devices xcore.[bench::core_device $netlist dac$bit nbias vss] nmos \
+                xdac.[bench::cell_device $netlist bias_dac sum cas$bit dac$bit] nmos
         }
     }
     return $devices

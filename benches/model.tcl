@@ -24,6 +24,20 @@ proc show {name value {format %.4g}} {
     puts "$name = [format $format $value]"
 }
 
+# Instances of the analog top as it wires them, with its parameters put in and
+# VSS as node 0, so that the block runs hold the coils and blocks of the circuit
+set top [circuit inabsorb_analog.sp]
+proc top_lines {names} {
+    set lines ""
+    foreach name $names {
+        set fields [lmap field [model::instance $::top inabsorb_analog $name] {
+            expr {[string tolower $field] eq "vss" ? 0 : $field}
+        }]
+        append lines [join $fields] \n
+    }
+    return $lines
+}
+
 # Decks of the bench's own, on the configuration's models and cells only
 proc own_deck {name title body} {
     return [bench::write_deck $name $title $body {}]
@@ -50,9 +64,7 @@ foreach bit $bits {
 append body "Xdac iref vb dac_base dac0 dac1 dac2 dac3 dac4 code0 code1 code2 code3 code4
 + code0_b code1_b code2_b code3_b code4_b en_a en_a_b vdd 0 bias_dac
 Xcore gp gn dp dn sp sn vb 0 0 0 iref dac_base dac0 dac1 dac2 dac3 dac4 0 core
-Xinput inp inn gp gn vb 0 input_network
-Xgain dp dn sp sn outp outn vdd 0 gain_stage
-"
+[top_lines {Xlinp Xlinn Xlzlp Xlzln Xinput Xlsp Xlsn Xgain Xtr}]"
 set control ""
 foreach code $fit_codes {
     set weight 1
@@ -63,7 +75,7 @@ foreach code $fit_codes {
         set weight [expr {$weight * 2}]
     }
     append control "op\n"
-    append control "let bias_vb = v(vb)\nlet bias_vd = v(dp)\nlet bias_vs = v(sp)\nlet bias_vx = v(xgain.xdp)\n"
+    append control "let bias_vb = v(vb)\nlet bias_vd = v(dp)\nlet bias_vs = v(sp)\nlet bias_vx = v(xdp)\n"
     append control "echo bias $code \$&bias_vb \$&bias_vd \$&bias_vs \$&bias_vx\n"
 }
 set log [bench::run [own_deck model_bias "inabsorb bias at every code" "$body.control\n$control.endc"]]
@@ -173,10 +185,10 @@ set knee [model::fit_knee [dict get $knee_run v-sweep] [dict get $knee_run icasc
 
 # Passive blocks: transformer and tuning capacitors of the gain stage, R_zl branch
 set gain_text [circuit gain_stage.sp]
-set transformer [model::instance $gain_text gain_stage Xtr]
+set transformer [model::instance $top inabsorb_analog Xtr]
 set tune [model::instance $gain_text gain_stage XCtune]
 set secondary [model::instance $gain_text gain_stage XCsec]
-set network [model::subckt_defaults [circuit input_network.sp] input_network]
+set network [model::subckt_defaults $top inabsorb_analog]
 set body "
 * transformer, one winding driven by 1 A at a time
 Xtransformer p1 p2 0 s1 s2 0 [lrange $transformer 7 end]
@@ -190,8 +202,7 @@ Vsec cs 0 dc 0 ac 1
 * resistive branches of the input network, 1 V across the input, VB held
 Vnetwork inp inn dc 1
 Vvb vb 0 dc [lindex [dict get $bias $code_cal] 0]
-Xinput inp inn gp gn vb 0 input_network
-.control
+[top_lines {Xlinp Xlinn Xlzlp Xlzln Xinput}].control
 op
 let network_i = i(vnetwork)
 echo branch 1 \$&network_i
@@ -223,11 +234,10 @@ set lzl [dict get $network lzl]
 set rin [model::coil_loss $coil_text $lin]
 set rlzl [model::coil_loss $coil_text $lzl]
 set rzl [expr {1.0 / (2.0 * abs($branch)) - $rin - $rlzl}]
-set ls [dict get [model::subckt_defaults $gain_text gain_stage] lsdeg]
+set ls [dict get $network lsdeg]
 set rls [model::coil_loss $coil_text $ls]
 
 # Wire loads of the analog top
-set top [circuit inabsorb_analog.sp]
 set cpad [model::element_value $top Cwire_inp]
 set cwire [model::element_value $top Cwire_gp]
 set cwire_d [model::element_value $top Cwire_dp]

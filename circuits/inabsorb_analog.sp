@@ -4,11 +4,28 @@
 * names to lower case (code0 is the pin, code0_a the DAC's bit).
 .subckt inabsorb_analog inp inn outp outn vdd vss iref clk en done code0 code1 code2 code3 code4
 + clk_d en_d dec_d code0_d code1_d code2_d code3_d code4_d done_d cmp_en_d sense_en_d
++ lin=250p lzl=700p lsdeg=270p lp=3.0n lsec=1n ktr=0.7
 
-* input network and gain path
-Xinput inp inn gp gn vb vss input_network
+* input network: series gate section, L_zl and the drawn R_zl branches
+* 250 pH per side with the pad wiring and the pair's Miller and gate wiring
+* shunt forms a low-pass section near 50 ohm, which holds the match above 10 GHz
+Xlinp inp gp coil l={lin}
+Xlinn inn gn coil l={lin}
+* R^2*Cgs is about 850 pH for the extracted RF pair (gm/wT near 340 fF); 700 pH
+* trades 0.4 dB of gain for 0.3 dB less spread over the corners
+Xlzlp gp xp coil l={lzl}
+Xlzln gn xn coil l={lzl}
+Xinput xp xn vb vss input_network
+
+* gain path: pair in the core, source degeneration, drawn cascodes, transformer load
 Xcore gp gn dp dn sp sn vb r1d r2d r2s iref dac_base dac0 dac1 dac2 dac3 dac4 vss core
-Xgain dp dn sp sn outp outn vdd vss gain_stage
+* 270 pH sets the trade between the least gain and the spread over the corners,
+* about 0.4 dB of spread for each dB of gain
+Xlsp sp vss coil l={lsdeg}
+Xlsn sn vss coil l={lsdeg}
+Xgain dp dn xdp xdn outp outn vdd vss gain_stage
+* primary centre tap at VDD, secondary centre tap at VSS
+Xtr xdp xdn vdd outp outn vss transformer lp={lp} ls={lsec} k={ktr}
 
 * bias and calibration
 Xdac iref vb dac_base dac0 dac1 dac2 dac3 dac4

@@ -1,19 +1,9 @@
-* Constant-resistance input network
-* The kit has no inductor model, so the coil model comes with the schematic.
-.include coil.sp
-.subckt input_network inp inn gp gn vb vss lzl=700p lin=250p
+* Constant-resistance input network: the drawn resistive branches and VB's capacitor
+* The coils L_in and L_zl sit outside the drawn block, in the analog top, because
+* the kit has no inductor model; xp and xn are the ports where L_zl meets R_zl.
+.subckt input_network xp xn vb vss
 
-* series gate section
-* 250 pH per side with the pad wiring and the pair's Miller and gate wiring
-* shunt forms a low-pass section near 50 ohm, which holds the match above 10 GHz
-Xlinp inp gp coil l={lin}
-Xlinn inn gn coil l={lin}
-
-* resistive branches, L_zl + R_zl per side
-* R^2*Cgs is about 850 pH for the extracted RF pair (gm/wT near 340 fF); 700 pH
-* trades 0.4 dB of gain for 0.3 dB less spread over the corners
-Xlzlp gp xp coil l={lzl}
-Xlzln gn xn coil l={lzl}
+* resistive branches, R_zl per side, each with L_zl in series in the top
 * 48.4 ohm of rppd plus the coil loss make the 50 ohm of each side
 XRzlp xp vb vss rppd w=10u l=1.6u
 XRzln xn vb vss rppd w=10u l=1.6u
