@@ -20,9 +20,10 @@ set gds_out build/layout/core.gds
 
 # A failed step must stop Magic with an error, not leave it at its prompt
 if {[catch {
-    # All coordinates are in Magic internal units of 5 nm.
+    # All coordinates are in Magic internal units of 5 nm. The shared helpers
+    # paint through rect, which is redefined here to turn the upper half.
+    source layout/draw.tcl
     units internal
-    proc iu {um} {expr {int(round($um * 200.0))}}
 
     # 0 draws the lower half as it is, 1 turns it 180 degrees about the centre
     set flip 0
@@ -45,50 +46,9 @@ if {[catch {
         }
     }
 
-    # One via of 0.2 um centred on a point
-    proc cut {layer x y} {
-        rect $layer [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]
-    }
-
     # Rectangle over a band of y given relative to a row at y
     proc hrect {layer x1 x2 y band} {
         rect $layer $x1 [expr {$y + [lindex $band 0]}] $x2 [expr {$y + [lindex $band 1]}]
-    }
-
-    proc port_label {name index layer x1 y1 x2 y2} {
-        box values $x1 $y1 $x2 $y2
-        label $name c $layer
-        select clear
-        select area label
-        port make $index
-        select clear
-    }
-
-    # Metal stack between two layers over one area, each via inset by 10 units
-    proc stack {from to x1 y1 x2 y2} {
-        set metals {m1 m2 m3 m4 m5}
-        set vias {via1 via2 via3 via4}
-        for {set k [expr {$from - 1}]} {$k < $to - 1} {incr k} {
-            rect [lindex $metals $k] $x1 $y1 $x2 $y2
-            rect [lindex $metals [expr {$k + 1}]] $x1 $y1 $x2 $y2
-            rect [lindex $vias $k] [expr {$x1 + 10}] [expr {$y1 + 10}] [expr {$x2 - 10}] [expr {$y2 - 10}]
-        }
-    }
-
-    # p+ substrate tie with Metal1 over it, contacts last so that no later paint covers them
-    proc tap {boxes} {
-        foreach {x1 y1 x2 y2} $boxes {
-            rect psd $x1 $y1 $x2 $y2
-            rect m1 $x1 $y1 $x2 $y2
-        }
-        foreach {x1 y1 x2 y2} $boxes {
-            rect psc [expr {$x1 + 28}] [expr {$y1 + 28}] [expr {$x2 - 28}] [expr {$y2 - 28}]
-        }
-    }
-
-    proc ring {x1 y1 x2 y2} {
-        tap [list $x1 $y1 $x2 [expr {$y1 + 88}] $x1 [expr {$y2 - 88}] $x2 $y2 \
-                 $x1 $y1 [expr {$x1 + 88}] $y2 [expr {$x2 - 88}] $y1 $x2 $y2]
     }
 
     # Unit cells from the kit's generator, measured after drawing
