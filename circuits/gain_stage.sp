@@ -8,8 +8,11 @@
 * 1.5 times M1's width, so VGS(M2) leaves M1 about 70 mV over its VDSAT at
 * ss_hot_bcs, where the pair carries 8 mA a side. Wider cascodes detune the tank
 * (design note "Calibration over the five corners").
-XM2a xdp vdd dp vss sg13_lv_nmos w=210u l=0.13u ng=70 rfmode=1
-XM2b xdn vdd dn vss sg13_lv_nmos w=210u l=0.13u ng=70 rfmode=1
+* 20 fingers of 10.5 um as drawn. The gate is an AC ground, and every extracted
+* RF finger is simulated as a device of its own, so the fingers are as few as a
+* gate resistance of about 2.7 ohm a device allows (both ends contacted).
+XM2a xdp vdd dp vss sg13_lv_nmos w=210u l=0.13u ng=20 rfmode=1
+XM2b xdn vdd dn vss sg13_lv_nmos w=210u l=0.13u ng=20 rfmode=1
 
 * primary and secondary both tuned, so the gain is flat near 8 GHz and
 * a 10% MIM or device capacitance shift moves it little
@@ -17,7 +20,9 @@ XM2b xdn vdd dn vss sg13_lv_nmos w=210u l=0.13u ng=70 rfmode=1
 * of the tuning. 3.0 nH puts the peak at 8.1 to 8.2 GHz, where the gain moves
 * less with the corner than at the 8 GHz peak of 3.2 nH (0.05 dB less spread) and
 * a fast part at 105 C and 1.08 V no longer falls below ss_hot
-XCtune xdp xdn cap_cmim w=3.6u l=3.6u
+* 3.48 um gives the extracted block the 77.7 fF across the primary at tt that the
+* tank was centred on with 70 fingers and 3.6 um (design note "Gain stage layout")
+XCtune xdp xdn cap_cmim w=3.48u l=3.48u
 * about 120 fF across the secondary
 XCsec outp outn cap_cmim w=9u l=9u
 .ends gain_stage

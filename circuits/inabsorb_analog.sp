@@ -1,4 +1,4 @@
-* inabsorb analog top: the blocks joined, with estimated wire loads
+* inabsorb analog top: the drawn blocks and the coils joined, with estimated wire loads between blocks
 * The logic side (clk_d to sense_en_d) is where the calibration logic connects.
 * Pin nets and analog nets must differ by more than case, because ngspice folds
 * names to lower case (code0 is the pin, code0_a the DAC's bit).
@@ -41,24 +41,24 @@ Xio clk en code0 code1 code2 code3 code4 done
 + code4_a code4_a_b en_a en_a_b sense_en sense_en_b cmp_clk vdd vss logic_io
 
 * estimated wire loads
-* Plain capacitors stand for the routes between blocks. Nets inside the core
-* come from its extraction. Input pad to gate and to the R_zl branch, about 200 um of
-* wide Metal5 per side.
+* Every block's own wiring comes from its extraction, so these capacitors stand
+* only for the routes between blocks until the blocks are placed in one macro.
+* Input pad to the series gate section and to the R_zl branch, about 200 um of
+* wide Metal5 per side
 Cwire_inp inp vss 30f
 Cwire_inn inn vss 30f
 * series gate section to the core's gate spines
 Cwire_gp gp vss 30f
 Cwire_gn gn vss 30f
-* pair drain to cascode, short and wide
+* the core's drain trunks to the cascodes' sources, short and wide
 Cwire_dp dp vss 15f
 Cwire_dn dn vss 15f
 * transformer secondary to the output pads
 Cwire_outp outp vss 20f
 Cwire_outn outn vss 20f
-* VB from the core's edge to the mirror device and the R_zl branches; the
-* core's own VB wiring comes from its extraction
+* VB from the core's edge to the mirror device and the input network
 Cwire_vb vb vss 20f
-* sensor to comparator
+* sensor feed to the comparator inputs
 Cwire_cmp_p cmp_p vss 10f
 Cwire_cmp_n cmp_n vss 10f
 .ends inabsorb_analog
