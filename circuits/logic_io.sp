@@ -72,8 +72,9 @@ Xdone1 done_d done_b vdd vss io_inv wn=1u wp=2u
 Xdone2 done_b DONE vdd vss io_inv wn=6u wp=12u ng=4
 
 * sensor enable
-* enable switches of the gm sensor, about 50 fF each way
-Xsense1 sense_en_d sense_en_b vdd vss io_inv wn=2u wp=4u
+* sense_en_b drives the header's 720 um of gate, about 0.84 pF through a full
+* swing, so it takes the pin driver's size to settle within 2 ns at ss_hot
+Xsense1 sense_en_d sense_en_b vdd vss io_inv wn=6u wp=12u ng=4
 Xsense2 sense_en_b sense_en vdd vss io_inv wn=2u wp=4u
 
 * comparator clock, high while CLK is low and CMP_EN is high

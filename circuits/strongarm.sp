@@ -3,27 +3,30 @@
 .subckt strongarm inp inn clk dec vdd vss
 
 * Clock inverter
-XMci_p clkb clk vdd vdd sg13_lv_pmos w=2u l=0.13u   ; drives tail and resets, about 30 fF
-XMci_n clkb clk vss vss sg13_lv_nmos w=1u l=0.13u
+* one finger of each device in each half of the layout
+XMci_p clkb clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2   ; drives tail and resets, about 30 fF
+XMci_n clkb clk vss vss sg13_lv_nmos w=1u l=0.13u ng=2
 
 * Tail, on while clk is high
 * A weak tail keeps the input pair near weak inversion, so the pair has more
 * gain before the NMOS latch turns on. With a strong tail, 0.4 of the NMOS
 * latch's VT offset reached the input. The decision still takes about 3 ns
 * at ss_cold.
-XMtail tail clkb vdd vdd sg13_lv_pmos w=2u l=0.5u  ; weak on purpose
+XMtail tail clkb vdd vdd sg13_lv_pmos w=2u l=0.5u ng=2  ; weak on purpose, one finger a half
 
 * Input pair
 XMinp xp inp tail vdd sg13_lv_pmos w=24u l=0.5u ng=8   ; 12 um2, sigma(VT) 0.64 mV each
 XMinn xn inn tail vdd sg13_lv_pmos w=24u l=0.5u ng=8   ; same as XMinp
 
 * Cross-coupled inverters
+* Each device is four unit fingers, two in each half of the layout, so that
+* the latch is in common centroid with the input pair.
 * The side whose input is lower charges first and wins, so outn rises
 * when inp is above inn.
-XMlp_p outp outn xp vdd sg13_lv_pmos w=4u l=0.3u   ; 0.1 of its VT offset reaches the input
-XMlp_n outn outp xn vdd sg13_lv_pmos w=4u l=0.3u
-XMln_p outp outn vss vss sg13_lv_nmos w=2u l=0.3u   ; 0.1 of its VT offset reaches the input
-XMln_n outn outp vss vss sg13_lv_nmos w=2u l=0.3u
+XMlp_p outp outn xp vdd sg13_lv_pmos w=4u l=0.3u ng=4   ; 0.1 of its VT offset reaches the input
+XMlp_n outn outp xn vdd sg13_lv_pmos w=4u l=0.3u ng=4
+XMln_p outp outn vss vss sg13_lv_nmos w=2u l=0.3u ng=4   ; 0.1 of its VT offset reaches the input
+XMln_n outn outp vss vss sg13_lv_nmos w=2u l=0.3u ng=4
 
 * Reset to VSS while clk is low
 XMr_op outp clkb vss vss sg13_lv_nmos w=0.5u l=0.13u

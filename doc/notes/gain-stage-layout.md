@@ -99,3 +99,17 @@ The extraction is capacitance only, so we estimated the drop on a scratch copy o
 ## CPU time
 
 A full `taskset -c 6,7 signoff run signoff/gain_stage.toml` (DRC, LVS, extraction, LEF and the row at five corners) took 45 s of CPU and 29 s of wall time.
+
+## Finger count against CPU time
+
+Fewer fingers would cut the whole circuit's run time, because every extracted RF finger is a device of its own in every AC, noise and tone run. We measured the chain at ss_hot (`signoff sim signoff/inabsorb.toml chain --corner ss_hot`, CPU time from the run's `chain.cpu`) with only the gain stage drawn besides the core. The 20- and 10-finger runs went side by side on one core each, on scratch copies of the project built from the same sources. The 20-finger run used a first draw of the block (59 fF of drain-to-source coupling where the final draw has 68.6 fF).
+
+| Cascodes | RF devices in the gain stage | Chain CPU at ss_hot (s) | Gain of the 8 GHz tone (dB) |
+|---|---|---|---|
+| schematic, one device of 70 fingers a side | 2 | 414.6 | 7.30 |
+| drawn, 20 fingers of 10.5 um | 40 | 684.6 | 9.32 |
+| drawn, 10 fingers of 21 um | 20 | 518.5 | 9.20 |
+
+The schematic run is from a quieter moment of the machine and is not side by side with the others. Ten fingers would save about a quarter of the chain's time for 0.1 dB of gain and about 10 ohm of gate resistance, but each inner source strip would then carry 2.46 mA at 12.3 mA a side, against 0.36 mA on its Metal1 and 0.6 mA on each of Metal2 and Metal3 (the table above). Even at the highest calibrated current (8.6 mA a side) it would carry 1.72 mA and overload the strips. So the electromigration of the source strips sets the finger count at 20, not the gate resistance. The chain's extra cost is counted in the CI table of the design note "Cost of CI".
+
+The gain rose by about 2 dB against the schematic's cascodes. The schematic's single device of 70 fingers of 3 um carries the RF card's substrate and drain network for narrow fingers, and its source-side loss (4.4 mS at tt in the model bench) takes about a tenth of the pair's signal current. The drawn fingers of 10.5 um, simulated one at a time, have less of it.
