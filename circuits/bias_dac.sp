@@ -19,7 +19,10 @@ XMpy vcas xb vdd vdd sg13_lv_pmos w=8u l=1u ng=2       ; same as Mpx
 XMcb vcas vcas cb vss sg13_lv_nmos w=4u l=0.3u ng=4    ; cascode density at 4 Iu
 * Ix*Rb sets the units' VDS, and it moves with IREF and the rppd corner alike, so
 * it is 0.36 V nominal to leave 50 mV at IREF 45 uA with a best-case rppd
-XRb cb vss vss rppd w=0.5u l=95u                       ; 48 kohm
+* Rb is two straight segments in series. Each is 0.13 um shorter than half of
+* 95 um, which takes back the second pair of head resistances (2 x 70 ohm).
+XRb_1 cb rbm vss rppd w=0.5u l=47.37u                  ; 48 kohm with XRb_2
+XRb_2 rbm vss vss rppd w=0.5u l=47.37u
 XMco vcas en_a_b vss vss sg13_lv_nmos w=0.5u l=0.13u   ; holds vcas low when off
 
 * Cascodes, one per group, one 1 um finger per unit current

@@ -9,7 +9,9 @@
 XRs r2s vss vss rppd w=15u l=2.75u
 
 * Header
-XMsw vs sense_en_b vdd vdd sg13_lv_pmos w=720u l=0.13u ng=144  ; about 20 mV at 6.5 mA, ss_hot
+* 36 fingers of 20 um rather than 144 of 5 um: the gate is a static enable, and
+* the extraction simulates every finger as a device of its own
+XMsw vs sense_en_b vdd vdd sg13_lv_pmos w=720u l=0.13u ng=36  ; about 20 mV at 6.5 mA, ss_hot
 XMoff vs sense_en_b vss vss sg13_lv_nmos w=0.5u l=0.13u        ; defines the mirror when off
 
 * Mirror diode on R1, twelve instances so that the length draws average
