@@ -349,22 +349,23 @@ proc bench::plain_card_netlist {} {
 # because one draw stopped with 'Timestep too small' in a comparator decision
 # (design note "Comparator decision stops the trapezoidal rule"). Control lines
 # given run after the transient.
-# The run stops 8 ns after DONE, which rises near 711.5 ns at every corner. The
-# search itself keeps ngspice's trtol of 1, because any change of its time steps
-# moves the code of a draw whose last decision lies within the integration error
-# of balance (design note "Cost of CI").
+# The run stops 8 ns after DONE, which rises near 711.5 ns at every corner.
+# The comparator's periods run at ngspice's trtol of 1 for XSPICE devices, where
+# a looser error control stalls the latch near balance, and the rest at SPICE's
+# 7, as in the chain (design note "Cost of CI").
 proc bench::calibrate {{stop 720n} {saves {}} {name calibration} {control {}}} {
     set vectors [concat {v(done) v(code0) v(code1) v(code2) v(code3) v(code4)} $saves]
+    set windows [bench::comparator_periods]
+    lassign [steps::control_lines $windows "tran 5n $stop"] stops run
     set body [bench::circuit_text circuits/inabsorb.sp]
     append body "\n" [bench::logic_text [bench::env SIGNOFF_DIR]]
     append body "\n.param vtone=0\n" [bench::circuit_text benches/calibration.inc]
     append body "\n.param iref=[bench::iref]\n"
     append body "
 .control
-save $vectors
+${stops}save $vectors
 option rshunt=1e10 reltol=1e-3 method=trap xmu=0.45
-tran 5n $stop
-$control
+${run}$control
 set wr_singlescale
 set wr_vecnames
 wrdata $name.dat $vectors
@@ -372,6 +373,7 @@ wrdata $name.dat $vectors
     set deck [bench::write_deck $name "inabsorb calibration transient" $body \
         {circuits/inabsorb_analog.sp} [bench::plain_card_netlist]]
     set log [bench::run $deck]
+    steps::check $log $windows
     set record [table::read [file join [bench::env SIGNOFF_DIR] $name.dat] [concat time $vectors]]
     set state [bench::logic_state $record [expr {[bench::number $stop] - 1e-9}] [bench::supply]]
     dict set state record $record
@@ -379,21 +381,21 @@ wrdata $name.dat $vectors
     return $state
 }
 
-# Edges in seconds of the periods in which the comparator works, each from 1 ns
-# before the CLK edge that enables it to 2 ns after the edge that reads it, for
-# the chain's tolerance by phase
+# Edges in seconds of the comparator's decisions, each from 1 ns before the CLK
+# fall that clocks the latch to 2 ns after the CLK rise that reads it, for the
+# tolerance by phase of the calibration transient and the chain
 # EN comes 10 ns before a CLK edge, the synchroniser takes two edges, and each of
 # the five bits takes two periods of 50 ns, the comparator deciding while CLK is
-# low in the second. At trtol 7 the latch can stall near balance, because the
-# looser error control takes long steps there and damps its regeneration
-# (design note "Cost of CI").
+# low in the second. CLK falls 25 ns after it rises. At trtol 7 the latch can
+# stall near balance, because the looser error control takes long steps there
+# and damps its regeneration (design note "Cost of CI").
 proc bench::comparator_periods {} {
     variable root
     set enable [bench::deck_param [file join $root benches calibration.inc] ten]
     set windows {}
     for {set bit 0} {$bit < 5} {incr bit} {
         set enabled [expr {$enable + 110e-9 + 100e-9 * $bit}]
-        lappend windows [expr {$enabled - 1e-9}] [expr {$enabled + 52e-9}]
+        lappend windows [expr {$enabled + 24e-9}] [expr {$enabled + 52e-9}]
     }
     return $windows
 }

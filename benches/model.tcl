@@ -84,9 +84,10 @@ foreach code $fit_codes {
     if {![dict exists $bias $code]} { error "model: no bias printed at code $code" }
 }
 
-# Pair from the extracted core and cascode from the gain stage, each terminal
-# driven in turn with the others held at their bias, which is set per code below
-set cascode [model::instance [circuit gain_stage.sp] gain_stage XM2a]
+# Pair from the extracted core and cascode M2a from the gain stage as the
+# configuration gives it, each terminal driven in turn with the others held at
+# their bias, which is set per code below. Side n's drain and source are held
+# too, so Ctune and the coupling between the sides reach ground there.
 set body "
 * pair, side p, with side n driven opposite for the DC transfer
 Vcm gcm 0 dc 0
@@ -97,11 +98,13 @@ Vnd dn 0 dc 0
 Vps sp 0 dc 0 ac 0
 Vns sn 0 dc 0
 Xcore gp gn dp dn sp sn gcm 0 0 0 0 0 0 0 0 0 0 0 core
-* cascode of the gain stage
+* cascode of the gain stage, side p driven and side n held
 Vcd cd 0 dc {vdd} ac 0
 Vcg cg 0 dc {vdd}
 Vcs cs 0 dc 0 ac 0
-[lindex $cascode 0] cd cg cs 0 [lrange $cascode 5 end]
+Vcdn cdn 0 dc {vdd}
+Vcsn csn 0 dc 0
+Xcascode cs csn cd cdn 0 0 cg 0 gain_stage
 "
 set drives {g {vpg} d {vpd vcd} s {vps vcs}}
 set currents_ac {i(vpg) i(vpd) i(vps) i(vcd) i(vcs)}
@@ -111,6 +114,7 @@ foreach code $fit_codes {
     append control "alter @vcm\[dc\] = $vb\nalter @vpd\[dc\] = $vd\nalter @vnd\[dc\] = $vd\n"
     append control "alter @vps\[dc\] = $vs\nalter @vns\[dc\] = $vs\n"
     append control "alter @vcd\[dc\] = $vx\nalter @vcs\[dc\] = $vd\n"
+    append control "alter @vcdn\[dc\] = $vx\nalter @vcsn\[dc\] = $vd\n"
     append control "op\nlet pair_id = -i(vpd)\nlet cascode_id = -i(vcd)\n"
     append control "echo current $code \$&pair_id \$&cascode_id\n"
     foreach {terminal sources} $drives {
@@ -124,7 +128,8 @@ append control "alter @vcm\[dc\] = $vb\nalter @vpd\[dc\] = $vd\nalter @vnd\[dc\]
 append control "alter @vps\[dc\] = $vs\nalter @vns\[dc\] = $vs\n"
 append control "dc vpg -0.8 0.8 0.02\n"
 append control "let idiff = i(vnd) - i(vpd)\nwrdata model_transfer.dat idiff\n"
-append control "alter @vcs\[dc\] = $vd\ndc vcd [format %.3f $vd] [format %.3f $vx] 0.01\n"
+append control "alter @vcs\[dc\] = $vd\nalter @vcsn\[dc\] = $vd\nalter @vcdn\[dc\] = $vx\n"
+append control "dc vcd [format %.3f $vd] [format %.3f $vx] 0.01\n"
 append control "let icascode = -i(vcd)\nwrdata model_knee.dat icascode\n"
 set log [bench::run [own_deck model_devices "inabsorb pair and cascode at every code" "$body.control\n$control.endc"]]
 set currents [model::rows $log current 2]
@@ -243,6 +248,11 @@ set cwire [model::element_value $top Cwire_gp]
 set cwire_d [model::element_value $top Cwire_dp]
 set cout [model::element_value $top Cwire_outp]
 
+# The cascode's drain reached ground through Ctune while side n was held, and the
+# model puts Ctune across the primary, so it comes off the drain's capacitance
+set cx [expr {[dict get $cas($code_cal) cx] - $ctune}]
+if {$cx <= 0} { error "model: the cascode's drain capacitance less Ctune is not positive" }
+
 # Model instance at a code
 set vx_cal [lindex [dict get $bias $code_cal] 3]
 set p $pair($code_cal)
@@ -252,7 +262,7 @@ set common [list code_cal=$code_cal base=$base gm_exp=$gm_exp cgs_exp=$cgs_exp \
     cgs_cal=[dict get $p cgs] cgd=[dict get $p cgd] cgx=[dict get $p cgx] rg=[dict get $p rg] \
     cd=[expr {[dict get $p cd] + [dict get $c cs] + $cwire_d}] gs_cas=[dict get $c gs] \
     vk=[dict get $compression knee] linear_part=[dict get $compression share] \
-    gcas_cal=[dict get $c g] tau_cas=[expr {max(0.0, [dict get $c tau])}] gds_cas=[dict get $c gds] cds_cas=[dict get $c cds] cx=[dict get $c cx] gx=[dict get $c gx] \
+    gcas_cal=[dict get $c g] tau_cas=[expr {max(0.0, [dict get $c tau])}] gds_cas=[dict get $c gds] cds_cas=[dict get $c cds] cx=$cx gx=[dict get $c gx] \
     id0=[lindex [dict get $currents $code_cal] 1] vx0=$vx_cal vfloor=[dict get $knee floor] vwidth=[dict get $knee width] \
     cpad=$cpad lin=$lin rin=$rin cwire=$cwire lzl=$lzl rlzl=$rlzl rzl=$rzl ls=$ls rls=$rls \
     lpri=[dict get $winding lpri] rpri=[dict get $winding rpri] lsec=[dict get $winding lsec] \
@@ -338,7 +348,7 @@ show pair_tau_ps [expr {[dict get $p tau] * 1e12}]
 show pair_gmb_ms [expr {[dict get $p gmb] * 1e3}]
 show pair_gds_ms [expr {[dict get $p gds] * 1e3}]
 show drain_node_ff [expr {([dict get $p cd] + [dict get $c cs] + $cwire_d) * 1e15}]
-show cascode_drain_ff [expr {[dict get $c cx] * 1e15}]
+show cascode_drain_ff [expr {$cx * 1e15}]
 show cascode_cds_ff [expr {[dict get $c cds] * 1e15}]
 show cascode_drain_loss_ms [expr {[dict get $c gx] * 1e3}]
 show cascode_source_loss_ms [expr {[dict get $c gs] * 1e3}]

@@ -16,7 +16,7 @@ XMxn xb iref xs vss sg13_lv_nmos w=8u l=4u ng=4       ; 4 DAC units, Ix = 4 Iu
 XMxe xs en_a vss vss sg13_lv_nmos w=1u l=0.13u         ; enable, a few mV at 7 uA
 XMpx xb xb vdd vdd sg13_lv_pmos w=8u l=1u ng=2         ; long L for a 1:1 copy, wide for 100 mV at ss_hot (57 mV with IREF 10% high)
 XMpy vcas xb vdd vdd sg13_lv_pmos w=8u l=1u ng=2       ; same as Mpx
-XMcb vcas vcas cb vss sg13_lv_nmos w=4u l=0.3u ng=4    ; cascode density at 4 Iu
+XMcb vcas vcas cb vss sg13_lv_nmos w=4u l=0.3u ng=2    ; cascode density at 4 Iu, the cascodes' 2 um finger
 * Ix*Rb sets the units' VDS, and it moves with IREF and the rppd corner alike, so
 * it is 0.36 V nominal to leave 50 mV at IREF 45 uA with a best-case rppd
 * Rb is two straight segments in series. Each is 0.13 um shorter than half of
@@ -25,13 +25,14 @@ XRb_1 cb rbm vss rppd w=0.5u l=47.37u                  ; 48 kohm with XRb_2
 XRb_2 rbm vss vss rppd w=0.5u l=47.37u
 XMco vcas en_a_b vss vss sg13_lv_nmos w=0.5u l=0.13u   ; holds vcas low when off
 
-* Cascodes, one per group, one 1 um finger per unit current
-XMc_base sum vcas dac_base vss sg13_lv_nmos w=6u l=0.3u ng=6    ; 6 units
+* Cascodes, one per group, 1 um per unit current in 2 um fingers (Mc0 in one
+* of 1 um), so the current density stays that of Mcb
+XMc_base sum vcas dac_base vss sg13_lv_nmos w=6u l=0.3u ng=3    ; 6 units
 XMc0 sum cas0 dac0 vss sg13_lv_nmos w=1u l=0.3u ng=1            ; 1 unit
-XMc1 sum cas1 dac1 vss sg13_lv_nmos w=2u l=0.3u ng=2            ; 2 units
-XMc2 sum cas2 dac2 vss sg13_lv_nmos w=4u l=0.3u ng=4            ; 4 units
-XMc3 sum cas3 dac3 vss sg13_lv_nmos w=8u l=0.3u ng=8            ; 8 units
-XMc4 sum cas4 dac4 vss sg13_lv_nmos w=16u l=0.3u ng=16          ; 16 units
+XMc1 sum cas1 dac1 vss sg13_lv_nmos w=2u l=0.3u ng=1            ; 2 units
+XMc2 sum cas2 dac2 vss sg13_lv_nmos w=4u l=0.3u ng=2            ; 4 units
+XMc3 sum cas3 dac3 vss sg13_lv_nmos w=8u l=0.3u ng=4            ; 8 units
+XMc4 sum cas4 dac4 vss sg13_lv_nmos w=16u l=0.3u ng=8           ; 16 units
 
 * Bit switches
 * Each bit switches its cascode gate between vcas and VSS, so no switch sits in
@@ -58,8 +59,8 @@ XMo4 cas4 code4_b vss vss sg13_lv_nmos w=0.3u l=0.13u
 * "Calibration over the five corners"). L = 0.5 um for less channel-length
 * modulation, because VDD - VB runs from 0.25 V at ss_hot_bcs to 0.68 V at
 * ff_cold_wcs and would otherwise widen the range the codes must cover.
-XMpd sum sum vdd vdd sg13_lv_pmos w=36u l=0.5u ng=6      ; VSG leaves the cascodes 100 mV at ss_hot
-XMpm vb sum vdd vdd sg13_lv_pmos w=456u l=0.5u ng=76     ; 76 fingers of Mpd's 6 um, 90 mV at 0.6 mA at ss_hot_bcs
+XMpd sum sum vdd vdd sg13_lv_pmos w=36u l=0.5u ng=3      ; VSG leaves the cascodes 100 mV at ss_hot
+XMpm vb sum vdd vdd sg13_lv_pmos w=456u l=0.5u ng=38     ; 38 fingers of Mpd's 12 um, 90 mV at 0.6 mA at ss_hot_bcs
 XMpu sum en_a vdd vdd sg13_lv_pmos w=1u l=0.13u          ; mirror off when disabled
 
 * VB pull-down

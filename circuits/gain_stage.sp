@@ -17,11 +17,9 @@ XM2b xdn vdd dn vss sg13_lv_nmos w=210u l=0.13u ng=20 rfmode=1
 * primary and secondary both tuned, so the gain is flat near 8 GHz and
 * a 10% MIM or device capacitance shift moves it little
 * about 20 fF across the primary, where the cascodes' drain capacitance sets most
-* of the tuning. 3.0 nH puts the peak at 8.1 to 8.2 GHz, where the gain moves
-* less with the corner than at the 8 GHz peak of 3.2 nH (0.05 dB less spread) and
-* a fast part at 105 C and 1.08 V no longer falls below ss_hot
-* 3.48 um gives the extracted block the 77.7 fF across the primary at tt that the
-* tank was centred on with 70 fingers and 3.6 um (design note "Gain stage layout")
+* of the tuning. 3.48 um gives the extracted block the 77.7 fF across the primary
+* at tt that the tank was centred on with 70 fingers and 3.6 um (design note
+* "Gain stage layout"); the primary's inductance in the analog top sets the peak
 XCtune xdp xdn cap_cmim w=3.48u l=3.48u
 * about 120 fF across the secondary
 XCsec outp outn cap_cmim w=9u l=9u

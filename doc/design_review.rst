@@ -10,9 +10,10 @@ the specification, and both held. Finding 14 came from the first landed
 circuit run on the kit's RF model, and findings 15 to 18 from a review of the
 changed plan. Findings 19 to 23 came from a review of the plan's section on
 work beyond the specification, by reading and hand calculation, and finding 19
-was then run on the landed design with the mixed corners added. Findings 20 to
-23 concern blocks and modes that have not landed, so their entries name the
-test that will cover each one once it does. Findings 24 to 28 came from a review
+was then run on the landed design with the mixed corners added. Every analog
+block is now drawn, so findings 20, 23 and 24 name the checks that cover the
+drawn blocks, and the parts of findings 20 and 21 that concern the modes name
+the test that will cover them once the modes land. Findings 24 to 28 came from a review
 of the plan for the IP macro, by reading the plan, the landed netlists and notes
 and by hand calculation, and all but finding 25 concern parts still to come.
 
@@ -224,9 +225,13 @@ and by hand calculation, and all but finding 25 concern parts still to come.
        code two steps off, on a logic build with an 8-cycle interval.
        Convergence from a far-end code and a tone across an update are
        make-target records.
-     - The drawn cascodes and tracking come later. They will be covered by
-       the CPU time of every bench, recorded at each landing, and by CI
-       within 45 minutes on 8 cores.
+     - The cascodes are drawn as 20 fingers of 10.5 um a side, 40 RF devices
+       against 140. Ten fingers would overload the source strips at the
+       override current, so electromigration sets the count. The chain at
+       ss_hot took 684.6 s against 414.6 s with the schematic's single device
+       (design note "Gain stage layout"), and every bench's CPU time at this
+       landing is in the design note "Cost of CI". Tracking comes later and
+       will be covered by CI within 45 minutes on 8 cores.
    * - 21
      - Powering the sensor raises the replica drains from VSS to about
        0.6 V and puts about 100 fC onto VB. On about 2.1 pF VB jumps by
@@ -267,8 +272,11 @@ and by hand calculation, and all but finding 25 concern parts still to come.
        budget), the sensor mirror within 3% at 3 sigma, the input network
        judged on the capacitance that its layout adds at the coil ports and
        at VB, and the DAC on monotonic steps.
-     - The drawn blocks come later. Each will be covered by its own row in
-       its analog configuration.
+     - Each drawn block's own configuration: comparator_offset in
+       ``signoff/strongarm.toml``, mirror_ratio in ``signoff/gm_sensor.toml``,
+       the network_port and network_vb rows in ``signoff/input_network.toml``,
+       dac_monotonic in ``signoff/bias_dac.toml``, primary_cap in
+       ``signoff/gain_stage.toml`` and io_edges in ``signoff/logic_io.toml``.
    * - 24
      - Once the sensor is drawn, the benches simulate its extraction, so a
        swapped comparator planted in ``gm_sensor.sp`` alone either leaves the
@@ -278,8 +286,9 @@ and by hand calculation, and all but finding 25 concern parts still to come.
      - A fault on a drawn block is planted in its schematic and its layout
        script alike, with a build that redraws the layout, so that LVS still
        matches and the railed search fails function_tt.
-     - The drawn sensor comes later. It will be covered by the faults check
-       of ``signoff/inabsorb.toml`` with the sensor drawn.
+     - The faults check of ``signoff/inabsorb.toml`` with the sensor drawn.
+       The swapped_comparator patch changes ``circuits/gm_sensor.sp`` and
+       ``layout/gm_sensor.tcl`` alike, and its build redraws the layout.
    * - 25
      - The landed CI takes 202 CPU minutes on the developers' machine, and the
        drawn blocks, the macro, the mixer cases and the track bench add about

@@ -2,38 +2,43 @@
 
 source layout/draw.tcl
 
-# Mpd's three drain strips among the mirror row's 41 (Mpm has the other 38)
-set mpd_drains {10 20 30}
-
 # Rb in two series segments. Each joint adds two head resistances (2 x 70 ohm at
 # w = 0.5 um), so each segment is 0.13 um shorter than half of 95 um.
 set rb_length 47.37
 
 # Devices: row, name, kind, finger width, l, fingers, even strips, odd strips, gate
 # (widths and lengths as in circuits/bias_dac.sp). Mref is drawn in two rows of 14
-# and 13 fingers, which LVS merges into the schematic's one device. Mpd and Mpm
-# share one diffusion of 82 fingers between two dummies, each drain strip serving
-# two fingers, and Mpd takes the strips in mpd_drains.
+# and 13 fingers, and Mpm in two mirrored halves of 19 fingers either side of Mpd,
+# which LVS merges into the schematic's devices. Mpd's three fingers cannot share
+# a diffusion with Mpm, because an odd count leaves one of its drain strips
+# serving a finger of each device.
 set devices {
     A Mco nmos 0.5 0.13 1 vss vcas en_a_b
     A Mxe nmos 1 0.13 1 vss xs en_a
     A Mvb nmos 2 0.13 1 vss vb en_a_b
-    B Mcb nmos 1 0.3 4 cb vcas vcas
-    B Mc_base nmos 1 0.3 6 dac_base sum vcas
+    B Mcb nmos 2 0.3 2 cb vcas vcas
+    B Mc_base nmos 2 0.3 3 dac_base sum vcas
     C1 Mref_a nmos 2 4 14 vss iref iref
     C2 Mref_b nmos 2 4 13 vss iref iref
     C2 Mxn nmos 2 4 4 xs xb iref
     D Mpx pmos 4 1 2 vdd xb xb
     D Mpy pmos 4 1 2 vdd vcas xb
     D Mpu pmos 1 0.13 1 vdd sum en_a
-    E Mdl pmos 6 0.5 2 vdd vdd vdd
-    E Mpdm pmos 6 0.5 82 vdd drains sum
-    E Mdr pmos 6 0.5 2 vdd vdd vdd
+    E Mdl pmos 12 0.5 1 vdd vdd vdd
+    E Mpm_a pmos 12 0.5 19 vdd vb sum
+    E Mpd pmos 12 0.5 3 vdd sum sum
+    E Mpm_b pmos 12 0.5 19 vb vdd sum
+    E Mdr pmos 12 0.5 1 vdd vdd vdd
 }
 for {set k 0} {$k < 5} {incr k} {
     lappend devices A Mo$k nmos 0.3 0.13 1 vss cas$k code${k}_b
     lappend devices A Mt${k}n nmos 0.5 0.13 1 cas$k vcas code$k
-    lappend devices B Mc$k nmos 1 0.3 [expr {1 << $k}] dac$k sum cas$k
+    # two units to a 2 um finger, bit 0 in one of 1 um
+    if {$k == 0} {
+        lappend devices B Mc0 nmos 1 0.3 1 dac0 sum cas0
+    } else {
+        lappend devices B Mc$k nmos 2 0.3 [expr {1 << ($k - 1)}] dac$k sum cas$k
+    }
     lappend devices D Mt${k}p pmos 0.5 0.13 1 cas$k vcas code${k}_b
 }
 
@@ -51,7 +56,7 @@ for {set k 0} {$k < 5} {incr k} {
     lappend columns bit$k [list code$k code${k}_b dac$k cas$k] \
         [list A [list Mo$k Mt${k}n] B [list Mc$k] D [list Mt${k}p]]
 }
-set full_rows {C1 {Mref_a} C2 {Mref_b Mxn} E {Mdl Mpdm Mdr}}
+set full_rows {C1 {Mref_a} C2 {Mref_b Mxn} E {Mdl Mpm_a Mpd Mpm_b Mdr}}
 set rows {A B C1 C2 D E}
 set pmos_rows {D E}
 
@@ -111,13 +116,7 @@ if {[catch {
         set geo [device bd_[string tolower $name] $kind $w $l $nf]
         set nets {}
         for {set k 0} {$k <= $nf} {incr k} {
-            if {$k % 2 == 0} {
-                lappend nets $even
-            } elseif {$odd eq "drains"} {
-                lappend nets [expr {($k - 1) / 2 in $mpd_drains ? "sum" : "vb"}]
-            } else {
-                lappend nets $odd
-            }
+            lappend nets [expr {$k % 2 == 0 ? $even : $odd}]
         }
         dict set dev $name [dict create row $row kind $kind geo $geo nets $nets gate $gate]
     }

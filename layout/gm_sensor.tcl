@@ -66,9 +66,9 @@ if {[catch {
     }
 
     # cells
-    set unit [device gms_unit sg13_lv_pmos {w 4 l 0.13 nf 6 viagate 100}]
-    set dummy [device gms_dummy sg13_lv_pmos {w 4 l 0.13 nf 2 viagate 0}]
-    set header [device gms_header sg13_lv_pmos {w 20 l 0.13 nf 18 viagate 100}]
+    set unit [device gms_unit sg13_lv_pmos {w 6 l 0.13 nf 4 viagate 100}]
+    set dummy [device gms_dummy sg13_lv_pmos {w 6 l 0.13 nf 1 viagate 0}]
+    set header [device gms_header sg13_lv_pmos {w 30 l 0.13 nf 12 viagate 100}]
     set moff [device gms_moff sg13_lv_nmos {w 0.5 l 0.13 nf 1 viagate 100}]
     load gms_rs -silent
     box values 0 0 0 0

@@ -1,17 +1,17 @@
 # Bias DAC layout
 
-The bias DAC is drawn by `layout/bias_dac.tcl` (`make build/layout/bias_dac.gds`) from the kit's generators, and `signoff/bias_dac.toml` judges it on its own. Its devices sit in six rows, NMOS at the bottom and PMOS in one n-well at the top, with Rb above them and a substrate ring round the block. The block is 85.04 by 60.43 um. `signoff run signoff/bias_dac.toml` gives `bias_dac.area_um2` = 5145.1 and `bias_dac.wiring_fF` = 386.0.
+The bias DAC is drawn by `layout/bias_dac.tcl` (`make build/layout/bias_dac.gds`) from the kit's generators, and `signoff/bias_dac.toml` judges it on its own. Its devices sit in six rows, NMOS at the bottom and PMOS in one n-well at the top, with Rb above them and a substrate ring round the block. The block is 82.06 by 67.43 um. `signoff run signoff/bias_dac.toml` gives `bias_dac.area_um2` = 5539.8 and `bias_dac.wiring_fF` = 351.7.
 
 | Row | Contents, from the left |
 |---|---|
 | A | Mco, Mxe and Mvb, then each bit's Mo and Mtn (Mo0 and Mt0n for bit 0) under its cascode |
-| B | Mcb and Mc_base, then Mc0 to Mc4 in bit order |
+| B | Mcb and Mc_base, then Mc0 to Mc4 in bit order, in 2 um fingers (Mc0 in one of 1 um) |
 | C1 | Mref, 14 fingers |
 | C2 | Mref, 13 fingers, and Mxn |
 | D (n-well) | Mpx, Mpy and Mpu, then each bit's Mtp (Mt0p for bit 0) above its cascode |
-| E (n-well) | a dummy of two fingers, Mpd and Mpm in one diffusion of 82 fingers, a dummy of two fingers |
+| E (n-well) | a one-finger dummy, Mpm's left half (19 fingers), Mpd (3 fingers), Mpm's right half (19 fingers), a one-finger dummy |
 
-Mref is the schematic's one device of 27 fingers, drawn in two rows that LVS merges.
+Mref is the schematic's one device of 27 fingers, drawn in two rows that LVS merges, and Mpm is drawn the same way in two halves.
 
 ## Columns and wiring
 
@@ -28,7 +28,21 @@ Every device's strips drop on Metal1 to Metal2 tracks below its row, and its joi
 
 ## Mirror into Mb
 
-Mpd (6 fingers) and Mpm (76 fingers) are 6 um fingers at L = 0.5 um in one diffusion, sources on the even strips and drains on the 41 odd strips. Each drain strip serves two fingers, so Mpd takes three of them, strips 10, 20 and 30 counted from the left, and Mpm takes the other 38. Both centroids are then on strip 20, the centre of the row. The two-finger dummies at each end have every terminal on vdd, and LVS drops them. The extraction keeps their four fingers as devices.
+Mpd (3 fingers) and Mpm (38 fingers) are 12 um fingers at L = 0.5 um, so the 6:76 ratio of the schematic is kept as 3:38 of the same finger. Mpd sits in the centre of the row in a diffusion of its own, with Mpm's two halves of 19 fingers either side of it as mirror images (drains on the strips nearest Mpd, sources at the outer ends), so both centroids are at the centre of the row. Mpd cannot share a diffusion with Mpm as before, because in a shared diffusion each drain strip serves two fingers and an odd count always leaves one of Mpd's drains serving a finger of Mpm. The gaps leave Mpd's fingers and the inner fingers of Mpm next to a diffusion edge, which the extraction does not model. The one-finger dummies at each end have every terminal on vdd, and LVS drops them. The extraction keeps their two fingers as devices.
+
+## Finger counts
+
+Every extracted finger is a device of its own in every whole-circuit run, and the calibration transients of the command benches pay for each of them. We therefore draw the wide devices in the widest fingers that keep their matching, with every W and L unchanged:
+
+| Device | Before | Now |
+|---|---|---|
+| Mpd | 6 fingers of 6 um | 3 fingers of 12 um |
+| Mpm | 76 fingers of 6 um | 38 fingers of 12 um |
+| Mc_base, Mc1 to Mc4 | 6, 2, 4, 8 and 16 fingers of 1 um | 3, 1, 2, 4 and 8 fingers of 2 um |
+| Mcb | 4 fingers of 1 um | 2 fingers of 2 um |
+| Mirror-row dummies | 2 of two 6 um fingers | 2 of one 12 um finger |
+
+Every cascode still carries one unit current per um, and Mcb, which sets their gate voltage, takes the same 2 um finger, so its VGS stays that of the cascodes. Mc0 stays one finger of 1 um. Mref (27 fingers of 2 um, matched to the core's DAC units), Mxn, Mpx, Mpy and the switches are unchanged. `signoff extract signoff/bias_dac.toml bias_dac` now gives 120 devices in the block's subcircuit (X lines of `build/extracted/bias_dac.spice`), against 183 before.
 
 ## Rb
 
@@ -55,14 +69,16 @@ The row `dac_monotonic` takes `dac_steps.step_min_pct` from `benches/dac_steps.s
 
 | Corner | Least step, worst sample (%) | Into code | Greatest least step (%) | Code 0 (uA) | Code 31 (uA) |
 |---|---|---|---|---|---|
-| tt | 82.19 (sample 7) | 24 | 94.11 | 143.4 to 150.6 | 840.2 to 867.5 |
-| ss_hot | 84.68 (sample 7) | 24 | 90.37 | 140.8 to 146.7 | 805.2 to 824.9 |
-| ss_hot_bcs | 84.60 (sample 7) | 24 | 90.71 | 138.5 to 144.4 | 793.2 to 812.9 |
-| ss_cold_hv | 78.44 (sample 7) | 24 | 93.85 | 138.1 to 146.5 | 809.6 to 840.7 |
-| ff_cold_wcs | 78.13 (sample 7) | 24 | 93.84 | 151.4 to 160.5 | 888.6 to 922.7 |
+| tt | 80.41 (sample 4) | 16 | 95.84 | 142.0 to 148.7 | 841.2 to 862.3 |
+| ss_hot | 84.51 (sample 4) | 16 | 91.00 | 139.9 to 145.1 | 806.9 to 822.1 |
+| ss_hot_bcs | 84.54 (sample 4) | 16 | 91.40 | 137.7 to 142.8 | 795.0 to 810.1 |
+| ss_cold_hv | 76.75 (sample 4) | 16 | 96.00 | 136.3 to 144.3 | 810.0 to 834.8 |
+| ff_cold_wcs | 76.19 (sample 4) | 16 | 95.58 | 149.3 to 158.2 | 888.7 to 915.9 |
 
-The least step is the one into code 24 (bit 3 on, bits 0 to 2 off) in 23 of the 50 runs, and otherwise the one into code 16, 28, 30 or 31. No run needed gmin stepping.
+The least step is the one into code 24 (bit 3 on, bits 0 to 2 off) in 16 of the 50 runs, into code 30 in 14, into code 16 in 12 and into code 31 in 8. No run needed gmin stepping.
+
+With the earlier finger counts the same run gave a least step of 82.19, 84.68, 84.60, 78.44 and 78.13% in the order above, all in sample 7 and into code 24. The fewer fingers change the order in which ngspice draws the mismatch, so the samples are not the same draws as before.
 
 ## CPU time
 
-The full `signoff run signoff/bias_dac.toml` took 366 s of user and 8 s of system time (`/usr/bin/time -v`, two cores, 3 min 15 s of wall time). Almost all of it is the row's 50 runs, about 6.7 s each. A run spends about 2 s reading the netlists and the kit's models. It spends about 3 s evaluating some 350 PSP devices (169 of them from the core's schematic, 70 on the RF card) over the 32 operating points, about 18 iterations each, and about 1.3 s setting each point up. A DC sweep through the codes with the bits from B sources took more iterations (28 a point, 55 in Gray-code order), so the loop of operating points stays.
+The full `signoff run signoff/bias_dac.toml` took 330 s of user and 9 s of system time (`/usr/bin/time -v`, two cores, 3 min 10 s of wall time), against 367 s and 8 s with the earlier finger counts on the same machine. Almost all of it is the row's 50 runs, about 6 s each. With the earlier finger counts a run spent about 2 s reading the netlists and the kit's models, about 3 s evaluating some 350 PSP devices (169 of them from the core's schematic, 70 on the RF card) over the 32 operating points, about 18 iterations each, and about 1.3 s setting each point up. The DAC's own MOS devices are now 118 rather than 181, and a run takes about 0.7 s less. A DC sweep through the codes with the bits from B sources took more iterations (28 a point, 55 in Gray-code order), so the loop of operating points stays.

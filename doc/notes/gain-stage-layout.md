@@ -112,4 +112,20 @@ Fewer fingers would cut the whole circuit's run time, because every extracted RF
 
 The schematic run is from a quieter moment of the machine and is not side by side with the others. Ten fingers would save about a quarter of the chain's time for 0.1 dB of gain and about 10 ohm of gate resistance, but each inner source strip would then carry 2.46 mA at 12.3 mA a side, against 0.36 mA on its Metal1 and 0.6 mA on each of Metal2 and Metal3 (the table above). Even at the highest calibrated current (8.6 mA a side) it would carry 1.72 mA and overload the strips. So the electromigration of the source strips sets the finger count at 20, not the gate resistance. The chain's extra cost is counted in the CI table of the design note "Cost of CI".
 
-The gain rose by about 2 dB against the schematic's cascodes. The schematic's single device of 70 fingers of 3 um carries the RF card's substrate and drain network for narrow fingers, and its source-side loss (4.4 mS at tt in the model bench) takes about a tenth of the pair's signal current. The drawn fingers of 10.5 um, simulated one at a time, have less of it.
+## The tank on the extracted block
+
+With the extracted gain stage in the whole circuit and the primary still at 3.0 nH, the gain's peak moved from about 8.2 GHz to 9 GHz and the gain at 8 GHz rose by about 1.5 dB. The gain stage's schematic with 20 fingers, in a run where every block is on its schematic (`signoff sim signoff/inabsorb.toml sparam --corner tt --samples 0 --schematic`), still peaks at 8.25 GHz with 8.11 dB at 8 GHz. So the move comes from the extraction, not from the finger count. The primary_cap bench, whose cascode sources are ideal sinks, gives the extracted block the design value, so the move is in how the pair's drain node and the 68.6 fF of drain-to-source coupling load the tank in the circuit. We did not take that apart further.
+
+The primary was re-centred on the whole circuit instead, with Ctune kept at the design value of the block's own row. Calibrated sparam runs at tt (`signoff sim signoff/inabsorb.toml sparam --corner tt --samples 0`, scratch copies with the gain stage, input network, core and the schematic blocks of that moment) gave:
+
+| Primary (nH) | Peak of the gain (GHz) | Gain at 8 GHz (dB) |
+|---|---|---|
+| 3.0 | 9.0 | 9.71 |
+| 3.3 | 8.75 | 10.82 |
+| 3.6 | 8.35 | 11.71 |
+| 3.75 | 8.2 | 12.04 |
+| 3.9 | 8.1 | 12.28 |
+
+The primary is now 3.8 nH, which puts the peak near 8.2 GHz as the landed design had it.
+
+The model bench fits the cascode of the configuration it runs on. On the extracted block at tt it gives a transfer g of 61.0 mS, 0.20 mS of loss at the drain and 0.48 mS at the source (`signoff sim signoff/inabsorb.toml model --corner tt --samples 0`). On the schematic's single device of 20 fingers the same bench gave 41 mS, 2.65 mS and 4.27 mS, and with 70 fingers 41.4 mS, 2.70 mS and 4.44 mS. The RF card thus puts far more loss on one device of many fingers than on the same fingers simulated one at a time, and the gain of the drawn block follows from that. The bench takes the cascode from the gain stage cell as the configuration gives it, with side n's drain and source held, and takes Ctune off the drain's capacitance because the model puts Ctune across the primary.
