@@ -45,8 +45,8 @@ Each coil current is the voltage of an internal node (1 V for 1 mA). OpenVAF com
 | gm, τ_gm, gmb, g_ds, C_ds, C_gs, C_gd, C_gx, C_d, C_s, R_g, ωT | 8 GHz Y matrix of the extracted pair (side p of `core`), each terminal driven in turn with the others at their bias |
 | base, n_gm, n_cgs | line of the pair's current against the code, and power laws of gm and C_gs against that current, over the same codes |
 | V_k, a | DC transfer of the extracted pair, gates driven ±0.8 V about V_B in opposite directions, drains and sources held |
-| g_cas, τ_cas, g_ds,cas, C_ds,cas, C_x, g_x, g_s,cas | 8 GHz Y matrix of the cascode instance `XM2a` of `gain_stage.sp` at its bias |
-| I_0, V_floor, V_width | DC sweep of that cascode's drain from V(dp) to V_x0 |
+| g_cas, τ_cas, g_ds,cas, C_ds,cas, C_x, g_x, g_s,cas | 8 GHz Y matrix of side p of the gain stage cell as the configuration gives it (its extraction), at its bias, with side n's drain and source held; C_x less Ctune, which the model puts across the primary |
+| I_0, V_floor, V_width | DC sweep of that side's drain from V(dp) to V_x0 |
 | L_1, R_1, L_2, R_2, k | open-circuit Z at 8 GHz of the `Xtr` instance of `gain_stage.sp`, with the parameters that `gain_stage` gives it |
 | C_tune, C_sec | AC of the `XCtune` and `XCsec` MIM instances of `gain_stage.sp` |
 | R_zl | DC current of `input_network` with 1 V across its inputs and V_B held, less the coil losses |
@@ -125,4 +125,8 @@ These runs of the bench's decks were made on the tt run folder `build/sim-model`
 The compression transient first stopped with 'Timestep too small' at the +10 dBm step, which a one-coil test module traced to OpenVAF's coil form (see Equations). With the pair's transfer alone the gain never fell 1 dB up to +24 dBm, and the bench stopped without a figure until the output knee was added. In ngspice 45, `ac lin 2 1e9 8e9` gave a single point, so the block runs use `lin 3`.
 
 The bench's tone amplitudes were first read by a Tcl Fourier sum over the linearized record. They now come from ngspice's own `meas integ` projections (`tone::projection_lines`, as in the chain deck). On the solver's uneven time points the two-tone run at tt then read the third-order product at −106.3 dBm at −40 dBm a tone, so that the intercept came out at −2.44, −0.76 and −0.42 dBm at the three powers, because the 8.05 GHz tone leaked into the 8.15 GHz projection at about −75 dBc. With the record linearized before the projections, `signoff sim signoff/inabsorb.toml model --corner tt --samples 0 --at model_record=1` gave −0.26, −0.27 and −0.31 dBm, p1db −5.61 dBm and the small-signal tone gain 8.735 dB, the same as the Fourier sum.
+
+## Cascode from the drawn gain stage
+
+Once the gain stage was drawn, the bench still took its cascode from the schematic's instance `XM2a`, one device of 20 fingers, while the transistor runs simulate the extraction's 20 one-finger devices with the block's wiring. At tt the model then read 2.59 dB below the transistors (12.13 dB), against the row's 0.5 dB. The schematic's device carries far more substrate loss (2.65 mS at the drain and 4.27 mS at the source, against 0.20 and 0.48 mS for the extracted block), and it lacks the 68.6 fF of drain-to-source wiring. The bench now drives side p of the gain stage cell itself, with side n's drain and source held, so that Ctune reaches ground at side n. The fit's C_x then holds Ctune once, and Ctune is taken off it because the model puts Ctune across the primary. The model then read 0.155 dB high at tt (`signoff sim signoff/inabsorb.toml model --corner tt --samples 0`).
 
