@@ -10,17 +10,17 @@ inabsorb chain: start-up, calibration, then an 8 GHz tone at -30 dBm
 
 .control
 * Stops where trtol changes, ahead of the save so that they are entries 1 to 11:
-* the edges of each period in which the comparator works, then 5 ns before the
-* tone starts
-stop when time > 2.59e-07
+* the edges of each of the comparator's decisions, then 5 ns before the tone
+* starts
+stop when time > 2.84e-07
 stop when time > 3.12e-07
-stop when time > 3.59e-07
+stop when time > 3.84e-07
 stop when time > 4.12e-07
-stop when time > 4.59e-07
+stop when time > 4.84e-07
 stop when time > 5.12e-07
-stop when time > 5.59e-07
+stop when time > 5.84e-07
 stop when time > 6.12e-07
-stop when time > 6.59e-07
+stop when time > 6.84e-07
 stop when time > 7.12e-07
 stop when time > 7.45e-07
 save v(outp) v(outn) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(en) v(clk) v(xdut.xanalog.vb)
@@ -31,7 +31,7 @@ save v(outp) v(outn) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(en) 
 option rshunt=1e10 method=trap reltol=3e-4
 * ngspice tightens trtol from SPICE's 7 to 1 for the whole circuit once it holds
 * an XSPICE device, here the logic's bridges. The search runs at 7 and the
-* comparator's periods at 1, because the latch can stall near balance under the
+* comparator's decisions at 1, because the latch can stall near balance under the
 * looser error control. From 745 ns trtol is 1 again, so that the tone window is
 * sampled as before (design note "Cost of CI"). ngspice reports each stop as
 * a transient interrupted without convergence, and resume goes on from there.

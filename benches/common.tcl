@@ -381,33 +381,39 @@ wrdata $name.dat $vectors
     return $state
 }
 
-# Edges in seconds of the periods in which the comparator works, each from 1 ns
-# before the CLK edge that enables it to 2 ns after the edge that reads it, for
-# the tolerance by phase of the chain and the calibration transient
+# Edges in seconds of the comparator's decisions, each from 1 ns before the CLK
+# fall that clocks the latch to 2 ns after the CLK rise that reads it, for the
+# chain's tolerance by phase
 # EN comes 10 ns before a CLK edge, the synchroniser takes two edges, and each of
 # the five bits takes two periods of 50 ns, the comparator deciding while CLK is
-# low in the second. At trtol 7 the latch can stall near balance, because the
-# looser error control takes long steps there and damps its regeneration
-# (design note "Cost of CI").
+# low in the second. CLK falls 25 ns after it rises. At trtol 7 the latch can
+# stall near balance, because the looser error control takes long steps there
+# and damps its regeneration (design note "Cost of CI").
 proc bench::comparator_periods {} {
     variable root
     set enable [bench::deck_param [file join $root benches calibration.inc] ten]
     set windows {}
     for {set bit 0} {$bit < 5} {incr bit} {
         set enabled [expr {$enable + 110e-9 + 100e-9 * $bit}]
-        lappend windows [expr {$enabled - 1e-9}] [expr {$enabled + 52e-9}]
+        lappend windows [expr {$enabled + 24e-9}] [expr {$enabled + 52e-9}]
     }
     return $windows
 }
 
-# The calibration transient's windows: the comparator's periods, the first of
-# them opened from 1 ns before the first trial code. On the plain card a step
-# rejected just after that edge at trtol 7 took ngspice back behind the time
-# that Icarus had reached, which d_cosim reports as a time reversal.
+# The calibration transient's windows, wider than the chain's: each bit's whole
+# comparator period, from 1 ns before the CLK edge that enables it, and the first
+# from 1 ns before the first trial code. On the plain card a step rejected just
+# after those edges at trtol 7 took ngspice back behind the time that Icarus had
+# reached, which d_cosim reports as a time reversal.
 proc bench::calibration_windows {} {
     variable root
     set enable [bench::deck_param [file join $root benches calibration.inc] ten]
-    return [lreplace [bench::comparator_periods] 0 0 [expr {$enable + 59e-9}]]
+    set windows {}
+    for {set bit 0} {$bit < 5} {incr bit} {
+        set enabled [expr {$enable + 110e-9 + 100e-9 * $bit}]
+        lappend windows [expr {$bit ? $enabled - 1e-9 : $enable + 59e-9}] [expr {$enabled + 52e-9}]
+    }
+    return $windows
 }
 
 proc bench::number {value} {

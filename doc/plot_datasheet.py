@@ -68,7 +68,7 @@ def gain_and_match(spec, folder):
         gain.plot(ghz, table["s21_db"], color=COLOURS[corner], label=corner)
         match.plot(ghz, table["s11_db"], color=COLOURS[corner], label=corner)
     gain.set_ylabel("S21 (dB)")
-    gain.set_ylim(-10, 12)
+    gain.set_ylim(-10, 16)
     gain.legend(fontsize=8, ncol=4)
     match.set_ylabel("S11 (dB)")
     match.set_xlabel("frequency (GHz)")

@@ -119,12 +119,12 @@ test steps-5.1 {the chain stops at the edges of every comparator period and 5 ns
 
 # Windows of the calibration transient
 
-test steps-6.1 {the comparator's periods run from 1 ns before each enabling edge to 2 ns after the edge that reads it} -body {
+test steps-6.1 {the comparator's decisions run from 1 ns before each CLK fall that clocks the latch to 2 ns after the rise that reads it} -body {
     source [file join $project_root benches common.tcl]
     lmap edge [bench::comparator_periods] {format %.1f [expr {$edge * 1e9}]}
-} -result {259.0 312.0 359.0 412.0 459.0 512.0 559.0 612.0 659.0 712.0}
+} -result {284.0 312.0 384.0 412.0 484.0 512.0 584.0 612.0 684.0 712.0}
 
-test steps-6.2 {the calibration opens its first window 1 ns before the first trial code and keeps the others} -body {
+test steps-6.2 {the calibration runs each whole comparator period at trtol 1, the first from 1 ns before the first trial code} -body {
     source [file join $project_root benches common.tcl]
     lmap edge [bench::calibration_windows] {format %.1f [expr {$edge * 1e9}]}
 } -result {209.0 312.0 359.0 412.0 459.0 512.0 559.0 612.0 659.0 712.0}
