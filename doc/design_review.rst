@@ -288,7 +288,8 @@ and by hand calculation, and all but finding 25 concern parts still to come.
        matches and the railed search fails function_tt.
      - The faults check of ``signoff/inabsorb.toml`` with the sensor drawn.
        The swapped_comparator patch changes ``circuits/gm_sensor.sp`` and
-       ``layout/gm_sensor.tcl`` alike, and its build redraws the layout.
+       ``layout/gm_sensor.tcl`` alike, and its build redraws the layout. In
+       the CI run of dcfa875 it failed function_tt.
    * - 25
      - The landed CI takes 202 CPU minutes on the developers' machine, and the
        drawn blocks, the macro, the mixer cases and the track bench add about

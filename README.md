@@ -20,7 +20,7 @@ Every analog block is drawn in Magic by its own Tcl script `layout/BLOCK.tcl` fr
 
 ## Results
 
-Figures come from `make record-cost` on a clean clone of b2188f8 with an empty HOME, whose `signoff run signoff/inabsorb.toml` ended SIGNOFF PASS at the five corners of the lock. Every figure equals that of the run before the CI cost cuts to the digits below (design note "Cost of CI").
+Figures come from `.ci/run` on a clean clone of dcfa875 with an empty HOME, whose `signoff run signoff/inabsorb.toml` ran every row at the five corners of the lock on the drawn blocks. Every row was met. Of the planted faults, swapped_comparator, search_never_clears and transformer_coupling_band were caught, and the miss of transformer_coupling on gain_8g stands in `signoff/pending` (design note "Halved transformer coupling no longer lowers the gain at 8 GHz"), so its verdict is SIGNOFF OPEN. The core and the six blocks each ended SIGNOFF PASS on their own configuration.
 
 | Corner | MOS | VDD (V) | Temperature (C) | Passives | Bounds |
 |---|---|---|---|---|---|
@@ -32,22 +32,25 @@ Figures come from `make record-cost` on a clean clone of b2188f8 with an empty H
 
 | Row | Limit | tt | ss_hot | ss_hot_bcs | ss_cold_hv | ff_cold_wcs |
 |---|---|---|---|---|---|---|
-| Whole circuit, gain of an 8 GHz tone after DONE (dB) | at least 6 | 8.18 | 7.30 | 7.53 | 9.03 | 8.27 |
-| DONE after power-up (ns) | none | 711.4 | 711.8 | 711.8 | 711.5 | 711.3 |
+| Whole circuit, gain of an 8 GHz tone after DONE (dB) | at least 6 | 12.12 | 11.20 | 11.63 | 12.82 | 12.29 |
+| DONE after power-up (ns) | none | 711.5 | 711.7 | 711.8 | 711.4 | 711.3 |
 | Code found by the search | target 3 to 28 | 11 | 13 | 21 | 14 | 6 |
-| Code over the nominal draw and 10 seeds | target 3 to 28 | 9 to 13 | 11 to 14 | 19 to 23 | 12 to 14 | 4 to 7 |
-| Transducer gain at 8 GHz (dB) | at least 6 | 8.20 | 7.33 | 7.55 | 9.00 | 8.18 |
-| Gain over the nominal draw and 10 seeds (dB) | at least 6 | 7.98 to 8.51 | 7.16 to 7.42 | 7.48 to 7.60 | 8.69 to 9.03 | 7.76 to 8.48 |
-| Gain at 8 GHz at the reset code 10000 (dB) | none | 8.91 | 7.65 | 7.24 | 9.24 | 9.94 |
-| Input reflection 7 to 9 GHz (dB) | at most -10 | -18.9 | -17.4 | -19.7 | -19.8 | -17.4 |
-| Input reflection 0.5 to 16 GHz (dB) | at most -8 | -18.9 | -17.4 | -19.7 | -19.8 | -17.4 |
-| Input reflection 0.5 to 20 GHz (dB), stretch | at most -10 | -18.9 | -17.4 | -19.7 | -19.8 | -17.4 |
-| Noise figure at 8 GHz (dB), estimated from .noise | at most 7 | 5.14 | 6.23 | 6.17 | 4.23 | 4.38 |
-| Supply power after DONE (mW) | at most 25 | 15.1 |  |  |  |  |
-| Least stability factor mu, 0.1 to 50 GHz | at least 1 | 1.0082 | 1.0069 | 1.0100 | 1.0099 | 1.0070 |
-| Least VDS - VDSAT of the pair and current sources over the seeds (mV) | target 50 | 180.2 | 95.4 | 54.8 | 175.2 | 274.6 |
-| Model gain at 8 GHz against the transistors (dB) | at most 0.5 | 0.089 | 0.119 | 0.103 | 0.091 | 0.069 |
-| Input 1 dB compression from the model (dBm), stretch | above -20 | -4.4 | -3.8 | -2.7 | -2.4 | -5.6 |
+| Code over the nominal draw and 10 seeds | target 3 to 28 | 9 to 13 | 11 to 14 | 20 to 23 | 12 to 15 | 4 to 7 |
+| Transducer gain at 8 GHz (dB) | at least 6 | 12.13 | 11.22 | 11.64 | 12.78 | 12.21 |
+| Gain over the nominal draw and 10 seeds (dB) | at least 6 | 11.88 to 12.23 | 11.02 to 11.27 | 11.62 to 11.66 | 12.62 to 12.81 | 11.78 to 12.21 |
+| Least gain from 7 to 9 GHz (dB) | at least 6 | 9.67 | 9.35 | 9.01 | 9.75 | 10.00 |
+| Gain at 8 GHz at the reset code 10000 (dB) | none | 12.65 | 11.50 | 11.38 | 12.94 | 13.49 |
+| Input reflection 7 to 9 GHz (dB) | at most -10 | -22.7 | -20.5 | -22.9 | -22.3 | -21.2 |
+| Input reflection 0.5 to 16 GHz (dB) | at most -8 | -20.5 | -20.5 | -19.3 | -18.0 | -21.2 |
+| Input reflection 0.5 to 20 GHz (dB), stretch | at most -10 | -18.0 | -19.4 | -17.0 | -16.1 | -20.7 |
+| Noise figure at 8 GHz (dB), estimated from .noise | at most 7 | 4.82 | 5.81 | 5.75 | 3.97 | 4.08 |
+| Supply power after DONE (mW) | at most 25 | 15.2 |  |  |  |  |
+| Least stability factor mu, 0.1 to 50 GHz | at least 1 | 1.0056 | 1.0049 | 1.0066 | 1.0066 | 1.0048 |
+| Least VDS - VDSAT of the pair and current sources over the seeds (mV) | target 50 | 168.2 | 90.8 | 68.1 | 160.3 | 263.7 |
+| Model gain at 8 GHz against the transistors (dB) | at most 0.5 | 0.155 | 0.206 | 0.156 | 0.125 | 0.156 |
+| Input 1 dB compression from the model (dBm), stretch | above -20 | -6.3 | -7.8 | -2.4 | -1.7 | -9.4 |
+
+The gain spreads by 1.55 dB over the five corners and by 1.79 dB over corners and mismatch, against 2.5 dB.
 
 The transistor rows are taken on the extracted blocks with the pair and cascodes on the kit's RF model (`rfmode=1`), except the code and the supply power, which come from calibration transients on the kit's plain card with the same DC. The noise figure is an estimate from .noise, and the compression point comes from the Verilog-A model alone. Which device and corner bound each figure, the records too long for CI and the runs behind them are in `doc/notes/run-history.md`.
 

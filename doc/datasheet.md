@@ -52,7 +52,7 @@ The electrical characteristics below are taken at five corners of process, suppl
 | ss_cold_hv | slow | 1.32 | -40 | best case | the highest gain |
 | ff_cold_wcs | fast | 1.32 | -40 | worst case | the lowest code and current |
 
-A fast part at 105 C and 1.08 V with worst-case passives, which none of the five holds, calibrates 0.13 dB lower than ss_hot (7.20 dB against 7.33 dB, from the drift bench's calibration at the far end of ff_cold_wcs), so the lowest calibrated gain of the operating range lies there.
+A fast part at 105 C and 1.08 V with worst-case passives, which none of the five holds, calibrates 0.10 dB lower than ss_hot (11.12 dB against 11.22 dB, from the drift bench's calibration at the far end of ff_cold_wcs), so the lowest calibrated gain of the operating range lies there.
 
 ## Calibration sequence
 
@@ -71,42 +71,42 @@ A search that ends at 00000 or 11111 has reached the end of the DAC's range and 
 
 ## Recalibration window
 
-After DONE the code and IREF are held, so the pair's current no longer follows the die. The gain then falls by 1.0 to 1.2 dB from -40 C to 105 C and by 0.3 to 0.45 dB for each 0.1 V less supply. As long as the die stays within 40 C and 0.06 V of the point where it was calibrated, the held gain stays within the range that calibration gives over the five corners. Beyond that, EN must be toggled to recalibrate, which takes under 1 µs.
+After DONE the code and IREF are held, so the pair's current no longer follows the die. The gain then falls by 0.95 to 1.25 dB from -40 C to 105 C and by 0.21 to 0.27 dB for each 0.1 V less supply. As long as the die stays within 40 C and 0.06 V of the point where it was calibrated, the held gain stays within the range that calibration gives over the five corners. Beyond that, EN must be toggled to recalibrate, which takes under 1 µs.
 
 | Corner | Calibrated gain (dB) | Codes held | Held gain at the window's edges (dB) | Held gain at the far ends (dB) |
 |---|---|---|---|---|
-| tt | 8.20 | 11, 14 | 7.67 to 8.63 | 7.07 to 9.35 |
-| ss_hot | 7.33 | 13, 8 | 7.61 to 8.22 | 6.38 to 9.33 |
-| ss_hot_bcs | 7.55 | 21, 14 | 7.92 to 8.84 | 7.03 to 9.70 |
-| ss_cold_hv | 9.00 | 14, 21 | 7.92 to 8.84 | 7.03 to 9.70 |
-| ff_cold_wcs | 8.18 | 6, 9 | 7.41 to 8.01 | 6.42 to 8.93 |
+| tt | 12.13 | 11, 14 | 11.66 to 12.51 | 11.13 to 13.06 |
+| ss_hot | 11.22 | 13, 8 | 11.42 to 12.19 | 10.43 to 12.98 |
+| ss_hot_bcs | 11.64 | 21, 14 | 11.87 to 12.68 | 11.22 to 13.24 |
+| ss_cold_hv | 12.78 | 14, 21 | 11.87 to 12.68 | 11.22 to 13.24 |
+| ff_cold_wcs | 12.21 | 6, 9 | 11.27 to 12.09 | 10.48 to 12.75 |
 
-Each corner is calibrated twice, at its own point and at the opposite ends of both ranges, and each code is then held at the edges and corners of the window and at the far ends. ss_hot_bcs and ss_cold_hv are the same part calibrated at opposite ends, so their rows agree. Over the five corners the held gain at the window's edges stays between 7.41 and 8.84 dB, inside the calibrated range of 7.33 to 9.00 dB, with 0.16 dB to spare at the top and 0.085 dB at the bottom. The tightest edge belongs to a fast part calibrated at 105 C and 1.08 V (7.20 dB there) and held at 1.14 V. At the far ends of both ranges a held code still gives more than 6 dB (6.38 dB at the least), but the gain then leaves the calibrated range.
+Each corner is calibrated twice, at its own point and at the opposite ends of both ranges, and each code is then held at the edges and corners of the window and at the far ends. ss_hot_bcs and ss_cold_hv are the same part calibrated at opposite ends, so their rows agree. Over the five corners the held gain at the window's edges stays between 11.27 and 12.68 dB, inside the calibrated range of 11.22 to 12.78 dB, with 0.096 dB to spare at the top and 0.051 dB at the bottom. The tightest edge belongs to a fast part calibrated at 105 C and 1.08 V (11.12 dB there) and held at 1.14 V. At the far ends of both ranges a held code still gives more than 6 dB (10.43 dB at the least), but the gain then leaves the calibrated range.
 
 ## Electrical characteristics
 
-Every figure below comes from `.ci/run` on a clean clone of 92f2b14 (`signoff run signoff/inabsorb.toml`), on the five corners above. The transistor figures (source "extracted core") are simulated with the drawn core from its extracted netlist and the blocks around it on the schematic with estimated wire loads, and every row is taken after calibration. The typical value is the tt corner's. Where a row is also run over mismatch (10 fixed seeds at every corner), the minimum and maximum include the seeds. The noise figure is an estimate from `.noise` at the held operating point, because ngspice has no periodic noise analysis.
+Every figure below comes from `.ci/run` on a clean clone of dcfa875 (`signoff run signoff/inabsorb.toml`), on the five corners above. The transistor figures (source "extracted") are simulated with every block from its extracted netlist and the coils and transformer as lumped models, and every row is taken after calibration. The typical value is the tt corner's. Where a row is also run over mismatch (10 fixed seeds at every corner), the minimum and maximum include the seeds. The noise figure is an estimate from `.noise` at the held operating point, because ngspice has no periodic noise analysis.
 
 | Parameter | Limit | Minimum | Typical | Maximum | Unit | Source |
 |---|---|---|---|---|---|---|
-| Transducer gain at 8 GHz | at least 6 | 7.33 | 8.20 | 9.00 | dB | extracted core |
-| Transducer gain at 8 GHz, over mismatch | at least 6 | 7.16 | | 9.03 | dB | extracted core, 10 seeds a corner |
-| Gain spread over corners and mismatch | at most 2.5 | | | 1.87 | dB | extracted core |
-| Gain of an 8 GHz tone at -30 dBm, whole circuit after DONE | at least 6 | 7.30 | 8.18 | 9.03 | dB | extracted core, transient with the logic |
-| Input reflection, worst from 7 to 9 GHz | at most -10 | -19.8 | -18.9 | -17.4 | dB | extracted core |
-| Input reflection, worst from 0.5 to 16 GHz | at most -8 | -19.8 | -18.9 | -17.4 | dB | extracted core |
-| Input reflection, worst from 0.5 to 20 GHz | at most -10 (stretch) | -19.8 | -18.9 | -17.4 | dB | extracted core |
-| Input reflection, 0.5 to 16 GHz, resistive branch removed | none | | -0.10 | | dB | extracted core |
-| Noise figure at 8 GHz | at most 7 | 4.23 | 5.14 | 6.23 | dB | extracted core, estimate from .noise |
-| Supply power after DONE, no signal | at most 25 | | 15.1 | | mW | extracted core |
-| Least stability factor mu, 0.1 to 50 GHz | at least 1 | 1.0069 | 1.0082 | 1.0100 | | extracted core |
-| Bias code found | none (3 to 28 planned) | 4 | 11 | 23 | | extracted core, over mismatch |
-| Bias code found with IREF at 45 or 55 uA | none (3 to 28 planned) | 3 | | 27 | | extracted core, `make record-range` on 336dcb1 |
-| Least VDS - VDSAT of the pair and current sources | none (50 mV planned) | 54.8 | 192.7 | | mV | extracted core, least over corners and mismatch |
-| Input 1 dB compression point | above -20 (stretch) | -5.6 | -4.4 | -2.4 | dBm | model |
-| Model gain at 8 GHz against the transistors | at most 0.5 | 0.07 | 0.09 | 0.12 | dB | model and extracted core |
+| Transducer gain at 8 GHz | at least 6 | 11.22 | 12.13 | 12.78 | dB | extracted |
+| Transducer gain at 8 GHz, over mismatch | at least 6 | 11.02 | | 12.81 | dB | extracted, 10 seeds a corner |
+| Least gain from 7 to 9 GHz | at least 6 (own row) | 8.97 | 9.67 | | dB | extracted, over mismatch |
+| Gain spread over corners and mismatch | at most 2.5 | | | 1.79 | dB | extracted |
+| Gain of an 8 GHz tone at -30 dBm, whole circuit after DONE | at least 6 | 11.20 | 12.12 | 12.82 | dB | extracted, transient with the logic |
+| Input reflection, worst from 7 to 9 GHz | at most -10 | -22.9 | -22.7 | -20.5 | dB | extracted |
+| Input reflection, worst from 0.5 to 16 GHz | at most -8 | -21.2 | -20.5 | -18.0 | dB | extracted |
+| Input reflection, worst from 0.5 to 20 GHz | at most -10 (stretch) | -20.7 | -18.0 | -16.1 | dB | extracted |
+| Input reflection, 0.5 to 16 GHz, resistive branch removed | none | | -0.11 | | dB | extracted |
+| Noise figure at 8 GHz | at most 7 | 3.97 | 4.82 | 5.81 | dB | extracted, estimate from .noise |
+| Supply power after DONE, no signal | at most 25 | | 15.2 | | mW | extracted |
+| Least stability factor mu, 0.1 to 50 GHz | at least 1 | 1.0048 | 1.0056 | 1.0066 | | extracted |
+| Bias code found | none (3 to 28 planned) | 4 | 11 | 23 | | extracted, over mismatch |
+| Least VDS - VDSAT of the pair and current sources | none (50 mV planned) | 68.1 | 186.9 | | mV | extracted, least over corners and mismatch |
+| Input 1 dB compression point | above -20 (stretch) | -9.4 | -6.3 | -1.7 | dBm | model |
+| Model gain at 8 GHz against the transistors | at most 0.5 | 0.125 | 0.155 | 0.206 | dB | model and extracted |
 
-At the reset code 10000, with no calibration, the gain is 7.24 to 9.94 dB over the corners, a spread of 2.70 dB against 1.67 dB after calibration. The rppd corner of Rs still moves the calibrated gm by about ±10%, and temperature and supply move the gain with it, which sets most of the calibrated spread. Mismatch moves the gain by 0.12 to 0.72 dB over the seeds of a corner, because a seed's code lands up to one step (about 5% of the current) below the sensor's balance and the gain follows the current at 2 to 2.5 dB per unit of ln(I). The model record of the earlier sizes gave an IIP3 of -1.2 to +1.6 dBm (`make record-model`), which was not run again on these sizes.
+At the reset code 10000, with no calibration, the gain is 11.38 to 13.49 dB over the corners, a spread of 2.10 dB against 1.55 dB after calibration. The rppd corner of Rs still moves the calibrated gm by about ±10%, and temperature and supply move the gain with it, which sets most of the calibrated spread. Mismatch moves the gain by 0.05 to 0.43 dB over the seeds of a corner, because a seed's code lands up to one step below the sensor's balance. The least headroom is on a DAC bit-0 unit at ss_hot_bcs with one seed. The gain's peak lies near 8.2 GHz with the 3.8 nH primary (design note "Gain stage layout"). The IIP3 of the model record was last taken on earlier sizes (`make record-model`, -1.2 to +1.6 dBm then) and has not been run again on these.
 
 The calibration logic is signed off on its own:
 
@@ -126,7 +126,7 @@ Gain and input reflection at the calibrated code at the five corners. The dashed
 
 ![Gain and input reflection](datasheet/gain-s11.png)
 
-Input reflection at tt with the resistive branch removed and the gates biased through 10 kohm, against the full input. Without the branch almost all of the signal is reflected below 7 GHz, and above it the degenerated gate alone matches no better than -9 dB.
+Input reflection at tt with the resistive branch removed and the gates biased through 10 kohm, against the full input. Without the branch almost all of the signal is reflected below 7 GHz, and above it the degenerated gate alone matches no better than -7.8 dB.
 
 ![Input reflection with and without the resistive branch](datasheet/s11-absorption.png)
 
@@ -142,10 +142,30 @@ Gain with the code held after calibration, against the die temperature and the s
 
 ![Held-code drift](datasheet/drift.png)
 
-The search at tt in the whole-circuit run: EN rises at 150 ns, CODE steps through its trial codes one bit every 100 ns, VB follows the code, and DONE rises at 711.4 ns with the code 01011 (11).
+The search at tt in the whole-circuit run: EN rises at 150 ns, CODE steps through its trial codes one bit every 100 ns, VB follows the code, and DONE rises at 711.5 ns with the code 01011 (11).
 
 ![Calibration search](datasheet/search.png)
 
-The drawn core (the pair, Mb, both replicas and the DAC units), 4671 um², from `layout/core.tcl`.
+## Layout
+
+Every analog block is drawn in Magic from the kit's device generators by its own script in `layout/`, and each is signed off on its own configuration with DRC, LVS, extraction, a LEF abstract and one row on the block alone, at the five corners. The coils and the transformer are not drawn, because the kit has no inductor model, and they connect at the blocks' ports.
+
+| Block | Size (um) | Area (um²) | Extracted wiring (fF) | Its own row, worst over the five corners |
+|---|---|---|---|---|
+| Core: pair, Mb, replicas, DAC units | 51.06 x 91.45 | 4671 | 889.6 | pair-to-replica gm ratio error 2.90% at 3σ (within ±4%) |
+| Input network: R_zl, C_VB | 31.08 x 36.39 | 1135 | 31.7 | 7.15 fF at each coil port (at most 11.2), equal within 0 fF (2), 1141 fF at VB (1200) |
+| Gain stage: cascodes, Ctune, Csec | 36.76 x 37.32 | 1376 | 216.6 | 80.6 fF across the primary at 8 GHz (69.9 to 85.5) |
+| Bias DAC | 82.06 x 67.43 | 5540 | 351.7 | least step of Mb's current 76.2% of the mean step (above 0) |
+| gm sensor | 59.28 x 86.02 | 5108 | 401.1 | mirror ratio error -2.78% at 3σ (within ±3%) |
+| Comparator | 19.70 x 24.90 | 493 | 112.8 | input offset -2.94 mV at 3σ (within ±6 mV) |
+| Logic interface | 54.37 x 10.64 | 580 | 114.4 | every output within 10% of its rail 1.16 ns after its input edge (2 ns) |
+
+The figures come from each block's own `signoff run` in the CI run above, with 10 mismatch seeds at every corner where the row has them.
+
+The drawn core (the pair, Mb, both replicas and the DAC units), from `layout/core.tcl`:
 
 ![Core layout](core-layout.png)
+
+The six blocks around it, from left to right the input network, the gain stage, the bias DAC, the gm sensor, the comparator and the logic interface, drawn to one scale by `make layout-png`:
+
+![Block layouts](blocks-layout.png)

@@ -101,3 +101,51 @@ The signoff command took 9079 s of CPU and 43 min 20 s of wall time after the cu
 Before the cuts, `.ci/run` on a clean clone of a1404ed took 31 min 33 s and 170.9 CPU minutes, with a spec check of 1330 s and a faults check of 484 s. That run shared the machine with other runs for about its first half, so its CPU time reads a few percent high, which is why the figures of the cuts above come from the two runs side by side.
 
 `.ci/run` on a clean clone of 7684495, whose changes after b2188f8 are in the documents, one comment and one test, took 24 min 54 s and 143.8 CPU minutes in the same way, with a spec check of 1034 s and a faults check of 398 s, and every figure again within its tolerance. The two runs of nearly the same tree differ by 10% in CPU time, the machine's own spread. CI is now within 165 CPU minutes and within 30 minutes on eight cores. The plan asked about 35 CPU minutes of the landed runs, counted on a machine where the same CI took 202, and 17.7 came out of the signoff run here. With the parts still to come at their budgets in the plan's CPU table (55 CPU minutes in all), CI would take about 215 CPU minutes on this machine, within the 220 of the plan, and at least 108 minutes on two cores. The calibration transient's search, 80% of every command bench, is where more would have to come from, and it cannot change its steps without moving codes (above).
+
+## Every block drawn
+
+Once every block is drawn, every bench simulates each block from its extraction, and the extraction gives every MOS finger as a device of its own. A whole-circuit run then holds about 950 devices where it held about 630 with the blocks on their schematics (the X lines of each block in a sparam run's `cells.spice` of the CI run below):
+
+| Block | Schematic | Extracted |
+|---|---|---|
+| core | 469 (extracted before) | 469 |
+| input_network | 3 and the coils | 5 |
+| gain_stage | 2 MOS, 2 MIM and the coils | 42 (40 RF fingers) |
+| bias_dac | 33 | 120 |
+| gm_sensor | 31 | 134 |
+| strongarm | 23 | 62 |
+| logic_io | 58 | 114 |
+
+The first whole run with every block drawn (the tree of 09bd852 with every layout key, on a machine shared with other runs) took 14897 s of CPU in the spec check alone, against 9046 s for the whole signoff run before (`doc/notes/ci-cost-cpu-after.txt`). The seven of its sparam runs that were read took 114 to 150 s, against 52 to 91 s before, and its chain runs 731 to 850 s, against 411 to 502 s. A profile of its tt calibration deck (`rusage all` after the transient) gave 7400 iterations and 96 s of device load, 92% of the analysis. Dropping the 196 devices shorted on one net (the dummies) from a copy of that deck took only 4% off the load.
+
+Two cuts were made at that cause:
+
+| Cut | Effect |
+|---|---|
+| The sensor's mirror units in 4 fingers of 6 um and its header in 24 of 30 um, the DAC's PMOS diode and mirror in fingers of 12 um and its cascodes in fingers of 2 um (design notes "gm sensor layout" and "Bias DAC layout") | the sensor from 202 to 134 devices, the DAC from 183 to 120, each row still met |
+| The calibration transient at trtol 7 outside each bit's comparator period, as the chain runs (`bench::calibration_windows`) | 1138 points at tt in place of 1344 |
+
+Fewer cascode fingers would cut the chain further, but the source strips set the count (design note "Gain stage layout"). The calibration was first run at trtol 1 over the comparator's decisions alone, from the CLK fall to 2 ns after the rise that reads it, as the chain now runs. In 6 of its 55 sparam calibrations (seeds 3, 4 and 6 at ss_hot and ss_hot_bcs) ngspice then rejected a step just after a CLK rise and went back behind the time that Icarus had reached, which d_cosim reports as "time reversal in Icarus Shim VPI", and the bench stopped on the error. Each bit's whole comparator period, and the first bit's from the first trial code, now runs at trtol 1, and no calibration of the CI run below reported it. The chain on the RF card showed no time reversal with the shorter windows in any corner, so it keeps them.
+
+`.ci/run` on a clean clone of dcfa875 with an empty HOME, alone on eight cores, took 44 min 52 s of wall time and 253.7 CPU minutes, with both cuts in and the chain still at the wider windows. Its benches, summed (`doc/notes/ci-cost-cpu-drawn.txt`):
+
+| Bench | Runs | Before the blocks were drawn (s) | Every block drawn (s) |
+|---|---|---|---|
+| sparam | 55 | 3838 | 5158 |
+| chain | 5 | 2284 | 3839 |
+| faults | 12 | 720 | 1689 |
+| drift | 5 | 895 | 1325 |
+| model | 5 | 519 | 831 |
+| noise | 5 | 290 | 544 |
+| stab | 5 | 276 | 472 |
+| power | 1 | 64 | 131 |
+| flow | 1 | 102 | 127 |
+| noabs | 1 | 58 | 93 |
+| all | | 9046 | 14208 |
+
+The faults check gained a fifth fault entry of five sparam runs (design note "Halved transformer coupling no longer lowers the gain at 8 GHz") and the swapped comparator's chain. The six block configurations took about 12 CPU minutes, against the 10 planned, most of it the DAC's 55 runs of 32 operating points each over the core's 469 devices. The chain at the shorter windows of the commit after dcfa875 took 606 to 723 s a corner in an earlier whole run of the same circuit, about 530 s less over the five.
+
+CI is therefore within its 45 minutes on eight cores, but 34 CPU minutes over the 220 allowed, and on two cores it would take over 120 minutes. With the chain's shorter windows it comes to about 244 CPU minutes, still about 24 over. The open cuts, each at its cause, are:
+- the cascodes in fewer fingers with source strips widened for the override current, which took the chain at ss_hot from 685 s to 519 s in a scratch run at 10 fingers;
+- the model bench's cascode fitted at the calibrated code alone, where it now takes the extracted gain stage's 40 RF devices through every code of the law;
+- fewer fingers in the logic interface's pin drivers and the comparator's dummies.

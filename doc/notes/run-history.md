@@ -1,10 +1,29 @@
 # Runs behind the figures
 
-The README's table gives each row at the five corners, and this note keeps what lies behind it: which device and corner bound each figure, the records that the table does not show, and the runs that made them with their times. Unless a paragraph names another run, its figures come from `.ci/run` on a clean clone of 92f2b14 with an empty HOME. The CI runs of 52c3daf and a1404ed and the record of the cost cuts on b2188f8 gave every figure again, the last within the tolerances of the design note "Cost of CI".
+The README's table gives each row at the five corners, and this note keeps what lies behind it: which device and corner bound each figure, the records that the table does not show, and the runs that made them with their times. Unless a paragraph names another run, its figures come from `.ci/run` on a clean clone of dcfa875 with an empty HOME, where every block is simulated from its extracted netlist.
+
+## Drawn blocks against the schematics
+
+Before every block was drawn, only the core was simulated from its extraction, with the cascodes at 70 fingers a side, Ctune 3.6 um square and a 3.0 nH primary. Those figures are from `.ci/run` on a clean clone of a1404ed, which the CI runs of 7684495 and 1b54c40 gave again within the tolerances of the design note "Cost of CI". The drawn blocks and their re-centred tank (20 fingers a side, Ctune 3.48 um, 3.8 nH, design note "Gain stage layout") give:
+
+| Corner | Code | Gain (dB) | s11_band (dB) | s11_wide (dB) | s11_ultra (dB) | NF (dB) | mu | Least headroom (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt, drawn | 11 | 12.126 | -22.68 | -20.52 | -17.96 | 4.82 | 1.0056 | 186.9 |
+| tt, schematic blocks | 11 | 8.199 | -18.92 | -18.92 | -18.92 | 5.14 | 1.0082 | 192.7 |
+| ss_hot, drawn | 13 | 11.223 | -20.55 | -20.49 | -19.41 | 5.81 | 1.0049 | 103.5 |
+| ss_hot, schematic blocks | 13 | 7.327 | -17.44 | -17.44 | -17.44 | 6.23 | 1.0069 | 105.3 |
+| ss_hot_bcs, drawn | 21 | 11.641 | -22.92 | -19.25 | -17.04 | 5.75 | 1.0066 | 84.6 |
+| ss_hot_bcs, schematic blocks | 21 | 7.550 | -19.74 | -19.74 | -19.74 | 6.17 | 1.0100 | 72.2 |
+| ss_cold_hv, drawn | 14 | 12.777 | -22.34 | -18.01 | -16.08 | 3.97 | 1.0066 | 189.1 |
+| ss_cold_hv, schematic blocks | 14 | 9.000 | -19.81 | -19.81 | -19.81 | 4.23 | 1.0099 | 188.2 |
+| ff_cold_wcs, drawn | 6 | 12.208 | -21.17 | -21.17 | -20.68 | 4.08 | 1.0048 | 289.2 |
+| ff_cold_wcs, schematic blocks | 6 | 8.178 | -17.39 | -17.39 | -17.39 | 4.38 | 1.0070 | 288.7 |
+
+Every code is unchanged. The gain spreads by 1.55 dB over the corners and 1.79 dB over corners and mismatch, against 1.67 and 1.87 dB before. The headroom in this table is the nominal draw's; over the seeds the least is 68.1 mV (a DAC bit-0 unit at ss_hot_bcs, seed 5), against 54.8 mV on the pair before. About 1.5 dB of the gain's rise came with the extracted gain stage at 3.0 nH, whose cascodes carry far less of the RF card's substrate loss than the schematic's single device of many fingers, and the rest with the primary re-centred at 3.8 nH for the peak near 8.2 GHz.
 
 ## Corners, headroom and spread
 
-The device with the least headroom is a DAC base unit at tt, ss_cold_hv and ff_cold_wcs, the bit-0 DAC cascode at ss_hot and the pair (M1a) at ss_hot_bcs. The gain spread over the five corners is 1.67 dB, against 2.5 dB, and 1.87 dB over corners and mismatch. At the reset code it is 2.70 dB, so calibration now takes out more than a third of it. With the gm target held against rppd, the pair's gm follows the rppd corner of Rs by about ±10%, and that, temperature and supply are most of what remains (`doc/notes/calibration-five-corners.md`). The lowest calibrated gain in the operating range belongs to a fast part at 105 C and 1.08 V, which no locked corner holds: the drift bench calibrates one as the far end of ff_cold_wcs and gives 7.20 dB.
+The device with the least headroom is a DAC bit-0 unit at tt and ss_hot_bcs, the base cascode Mc_base of the DAC at ss_hot, a bit-3 unit at ss_cold_hv and a bit-2 unit at ff_cold_wcs (nominal draws). At the reset code the gain spreads by 2.10 dB, so calibration takes out about a quarter of it. With the gm target held against rppd, the pair's gm follows the rppd corner of Rs by about ±10%, and that, temperature and supply are most of what remains (`doc/notes/calibration-five-corners.md`). The lowest calibrated gain in the operating range belongs to a fast part at 105 C and 1.08 V, which no locked corner holds: the drift bench calibrates one as the far end of ff_cold_wcs and gives 11.12 dB.
 
 ## Reference current range
 
@@ -20,23 +39,37 @@ The device with the least headroom is a DAC base unit at tt, ss_cold_hv and ff_c
 
 The lowest code is 3, on one seed at ff_cold_wcs with IREF 10% high, and the highest 27, on one seed at ss_hot_bcs with IREF 10% low. `make record-replica` finds codes from a static search of every code, which agree with these within one code (`doc/notes/replica-sweep.md`).
 
-## Drawn core
+## Drawn blocks
 
-The drawn core has 889.6 fF of extracted wiring capacitance (`core.wiring_fF` of `signoff run signoff/core.toml` in the same CI run) on 4671 um². Each gate net of the pair carries 30.55 fF of wiring (`signoff extract signoff/core.toml core`), and the two sides agree within 0.01 fF, against the budget of 30 to 40 fF per side equal within 2 fF. The drain and source trunks are 4.5 um of Metal5, which carries 9 mA at the kit's 2 mA/um for 105 C, against up to 8.6 mA a side over every seed and IREF at ss_hot_bcs in `make record-replica`. In that core configuration's run, replica_match lies within ±2.90% at 3σ over 10 seeds at every corner, against ±4%.
+Each block is signed off on its own configuration in the same CI run, at the five corners, with DRC, LVS, extraction (capacitance only), its LEF and one row on the block alone. Sizes are those that each layout script prints, and area and wiring are signoff's `BLOCK.area_um2` and `BLOCK.wiring_fF`.
+
+| Block | Size (um) | Area (um²) | Wiring (fF) | Own row | Worst figure over the corners |
+|---|---|---|---|---|---|
+| core | 51.06 x 91.45 | 4671 | 889.6 | pair-to-replica gm ratio within ±4% at 3σ | 2.90% |
+| input_network | 31.08 x 36.39 | 1135 | 31.7 | added capacitance at each coil port, VB | 7.15 fF a port (at most 11.2), 0 fF apart, VB 1140.6 fF (at most 1200) |
+| gain_stage | 36.76 x 37.32 | 1376 | 216.6 | capacitance across the primary within 10% of 77.7 fF | 80.60 fF at ss_hot (69.9 to 85.5) |
+| bias_dac | 82.06 x 67.43 | 5540 | 351.7 | least step of Mb's current, share of the mean step | 76.2% (above 0) |
+| gm_sensor | 59.28 x 86.02 | 5108 | 401.1 | mirror ratio error within ±3% at 3σ | -2.78% at ff_cold_wcs |
+| strongarm | 19.70 x 24.90 | 493 | 112.8 | input offset within ±6 mV at 3σ | -2.94 mV at ss_hot |
+| logic_io | 54.37 x 10.64 | 580 | 114.4 | every output within 10% of its rail 2 ns after its input edge | 1.159 ns at ss_hot |
+
+The pair's gate nets carry 30.55 fF of wiring each in the core (`signoff extract signoff/core.toml core`), equal within 0.01 fF. The drain and source trunks are 4.5 um of Metal5, rated 9 mA at the kit's 2 mA/um for 105 C. The cascodes' drain and source paths are rated for 12.3 mA a side (design note "Gain stage layout"), and the macro that joins the blocks is still to come.
 
 ## Held code and the absorbing input
 
-After DONE the code is held, so the gain moves with the die. Calibrated at any point and then held, the gain stays within the calibrated range of 7.33 to 9.00 dB of the five corners while the die stays within 40 C and 0.06 V of where it was calibrated. The drift bench in the same run gives 7.41 to 8.84 dB at the window's edges and corners over the five corners, which leaves 0.085 dB to the bottom of that range and 0.156 dB to its top, and 6.38 to 9.70 dB at the far ends of both ranges. The record that sets the window is in `doc/notes/drift-window.md`. With the resistive branch removed and the gates biased through 10 kohm, the input reflection from 0.5 to 16 GHz is -0.10 dB at tt (the noabs bench), against -18.9 dB with it.
+After DONE the code is held, so the gain moves with the die. Calibrated at any point and then held, the gain stays within the calibrated range of 11.22 to 12.78 dB of the five corners while the die stays within 40 C and 0.06 V of where it was calibrated. The drift bench in the same run gives 11.27 to 12.68 dB at the window's edges and corners over the five corners, which leaves 0.051 dB to the bottom of that range and 0.096 dB to its top, and 10.43 to 13.24 dB at the far ends of both ranges. The record that set the window on earlier sizes is in `doc/notes/drift-window.md`. With the resistive branch removed and the gates biased through 10 kohm, the input reflection from 0.5 to 16 GHz is -0.11 dB at tt (the noabs bench), against -20.5 dB with it.
 
 ## Logic and model
 
-The calibration logic passes its own testbench (1696 checks, 0 failed) and reset test (0 unknown output bits) in Icarus, and the stock OpenROAD flow routes it with no violation, with a worst slack of 0.397 ns at the slow Liberty corner and 0.136 ns at the fast one under a 5% derate (`doc/notes/logic-signoff.md`). The model reads 0.07 to 0.12 dB above the transistors at 8 GHz at every corner (`doc/notes/model.md`).
+The calibration logic passes its own testbench (1696 checks, 0 failed) and reset test (0 unknown output bits) in Icarus, and the stock OpenROAD flow routes it with no violation, with a worst slack of 0.397 ns at the slow Liberty corner and 0.136 ns at the fast one under a 5% derate (`doc/notes/logic-signoff.md`). The model reads 0.125 to 0.206 dB above the transistors at 8 GHz at every corner, with its cascode now fitted on the extracted gain stage (`doc/notes/model.md`).
 
 ## Sign-off and simulator settings
 
-In that run both configurations ended SIGNOFF PASS, and the planted faults swapped_comparator, search_never_clears, transformer_coupling and dac_unit_open were each caught. Every calibration transient puts 10 Gohm from every node to ground, which let one mismatch seed's supply ramp converge (`doc/notes/ramp-timestep.md`). The benches take their figures from ngspice's own sp, noise and meas analyses (`doc/notes/ngspice-analyses.md`).
+In that run the core and the six blocks ended SIGNOFF PASS on their own configurations, with the open-DAC-unit fault caught in the core's. `signoff/inabsorb.toml` met every row and goal and ended SIGNOFF OPEN, because of its planted faults swapped_comparator (now planted in the sensor's schematic and layout alike), search_never_clears and transformer_coupling_band were caught and transformer_coupling was not: the halved coupling keeps the gain at 8 GHz above 6 dB on the drawn gain stage, which `signoff/pending` lists (design note "Halved transformer coupling no longer lowers the gain at 8 GHz"). Every calibration transient puts 10 Gohm from every node to ground, which let one mismatch seed's supply ramp converge (`doc/notes/ramp-timestep.md`). The benches take their figures from ngspice's own sp, noise and meas analyses (`doc/notes/ngspice-analyses.md`).
 
 ## CI time
+
+`.ci/run` on a clean clone of dcfa875 with an empty HOME, alone on eight cores, took 44 min 52 s of wall time and 253.7 CPU minutes (15050 s user and 173 s system). Its spec check of `signoff/inabsorb.toml` took 1766 s and its faults check 709 s, and the bench runs sum to 14208 s (`tclsh benches/ci_record.tcl cpu` on its folders). In that run a chain run took 688 to 854 s of CPU on one thread and a calibrated sparam run 80 to 113 s. That is over the 220 CPU minutes that CI may take, and the design note "Cost of CI" gives the cause and the cuts made and still open. The runs before the blocks were drawn are below.
 
 The calibration transients of the command benches put the pair and cascodes on the kit's plain card, with the trapezoidal rule at reltol=1e-3, xmu=0.45 and a 5 ns step limit (`doc/notes/comparator-decision-timestep.md`), and the chain run keeps the RF card with the trapezoidal rule at reltol=3e-4, a breakpoint where its 4.5 ns tone starts (`doc/notes/chain-tone-window.md`). `.ci/run` on that clean clone, on eight cores, took 32 min 28 s of wall time and 185 CPU minutes, of which the spec check of `signoff/inabsorb.toml` took 1374 s and its faults check 505 s. In that run a chain run took 8.3 to 9.3 minutes of wall time on one thread, a drift run 4.2 to 5.1 minutes, a model run 129 to 151 s and a calibrated sparam run 63 to 107 s. `make record-range` took 50 minutes of wall time and 151 CPU minutes, beside another CI run on the same machine. `.ci/run` on a clean clone of 52c3daf, whose changes after 92f2b14 are in the documents and one comment of `layout/core.tcl`, gave the same value for every row, corner and seed, with both configurations at SIGNOFF PASS, in 34 min 37 s of wall time and 202 CPU minutes.
 
