@@ -86,7 +86,7 @@ Each row holds at the five corners. Every target that simulates first builds wha
 | `make unit` | the measurement tests alone |
 | `make sweep` | the kit's gm/Id and fT sweep |
 | `make record-drift`, `record-mismatch`, `record-range`, `record-replica`, `record-calibration-card`, `record-driver-load`, `record-model` | the records too long for CI (held code, 50 seeds, IREF at ±10%, static search, RF card, driver load, model from 0.1 to 30 GHz) |
-| `make record-cost` | a whole `signoff run` of the whole circuit, with the CPU time of every run and every figure held to the run before the cost cuts |
+| `make record-cost` | a whole `signoff run` of the whole circuit, with the CPU time of every run and every figure compared with the run before the cost cuts, which the drawn blocks have since moved |
 | `make datasheet-plots` | the datasheet's curves from the last `signoff run` (needs matplotlib, given as `PLOT_PYTHON`) |
 
 The IP needs ngspice 45 with its d_cosim code model and Icarus support (ivlng), Icarus Verilog, OpenVAF, Tcl 8.6 with tcllib, Magic and KLayout, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the ihp-sg13g2 kit under `$PDK_ROOT`. `.ci/run` installs the Debian packages and runs `make test`.

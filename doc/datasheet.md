@@ -67,7 +67,7 @@ A rising EN is synchronised to CLK by two flops. The search then decides one bit
 | EN to DONE | 12 rising CLK edges, 561 ns in the benches, whose EN comes 10 ns before an edge |
 | EN low to reset | at once, with no clock edge |
 
-A search that ends at 00000 or 11111 has reached the end of the DAC's range and has not calibrated. Every corner and mismatch seed, with IREF anywhere from 45 to 55 uA, lands within codes 3 to 28 (codes 3 to 27 over 165 calibrations), so this does not occur in the operating range. Without CLK the search never starts, DONE stays low and the amplifier runs at the reset code 10000, which gives the pair about 30% more current than the typical corner calibrates to (code 11), and more gain and power (the rows "at the reset code" below).
+A search that ends at 00000 or 11111 has reached the end of the DAC's range and has not calibrated. Every corner and mismatch seed, with IREF anywhere from 45 to 55 uA, lands within codes 3 to 28 (codes 3 to 27 over the 165 calibrations of the CI run and `make record-range`), so this does not occur in the operating range. Without CLK the search never starts, DONE stays low and the amplifier runs at the reset code 10000, which gives the pair about 30% more current than the typical corner calibrates to (code 11), and more gain and power (the rows "at the reset code" below).
 
 ## Recalibration window
 
@@ -102,11 +102,12 @@ Every figure below comes from `.ci/run` on a clean clone of dcfa875 (`signoff ru
 | Supply power after DONE, no signal | at most 25 | | 15.2 | | mW | extracted |
 | Least stability factor mu, 0.1 to 50 GHz | at least 1 | 1.0048 | 1.0056 | 1.0066 | | extracted |
 | Bias code found | none (3 to 28 planned) | 4 | 11 | 23 | | extracted, over mismatch |
+| Bias code found with IREF at 45 or 55 uA | none (3 to 28 planned) | 3 | | 27 | | extracted, `make record-range` on 4a0939a |
 | Least VDS - VDSAT of the pair and current sources | none (50 mV planned) | 68.1 | 186.9 | | mV | extracted, least over corners and mismatch |
 | Input 1 dB compression point | above -20 (stretch) | -9.4 | -6.3 | -1.7 | dBm | model |
 | Model gain at 8 GHz against the transistors | at most 0.5 | 0.125 | 0.155 | 0.206 | dB | model and extracted |
 
-At the reset code 10000, with no calibration, the gain is 11.38 to 13.49 dB over the corners, a spread of 2.10 dB against 1.55 dB after calibration. The rppd corner of Rs still moves the calibrated gm by about ±10%, and temperature and supply move the gain with it, which sets most of the calibrated spread. Mismatch moves the gain by 0.05 to 0.43 dB over the seeds of a corner, because a seed's code lands up to one step below the sensor's balance. The least headroom is on a DAC bit-0 unit at ss_hot_bcs with one seed. The gain's peak lies near 8.2 GHz with the 3.8 nH primary (design note "Gain stage layout"). The IIP3 of the model record was last taken on earlier sizes (`make record-model`, -1.2 to +1.6 dBm then) and has not been run again on these.
+At the reset code 10000, with no calibration, the gain is 11.38 to 13.49 dB over the corners, a spread of 2.10 dB against 1.55 dB after calibration. The rppd corner of Rs still moves the calibrated gm by about ±10%, and temperature and supply move the gain with it, which sets most of the calibrated spread. Mismatch moves the gain by 0.05 to 0.43 dB over the seeds of a corner, because a seed's code lands up to one step below the sensor's balance. The least headroom is on a DAC bit-0 unit at ss_hot_bcs with one seed. The gain's peak lies near 8.2 GHz with the 3.8 nH primary (design note "Gain stage layout"). The model's IIP3 at 8 GHz, from two tones at 7.95 and 8.05 GHz, is -5.4 to -4.0 dBm over the five corners (`make record-model` on 4a0939a, whose circuits are those of the run above).
 
 The calibration logic is signed off on its own:
 

@@ -110,7 +110,7 @@ Fewer fingers would cut the whole circuit's run time, because every extracted RF
 | drawn, 20 fingers of 10.5 um | 40 | 684.6 | 9.32 |
 | drawn, 10 fingers of 21 um | 20 | 518.5 | 9.20 |
 
-The schematic run is from a quieter moment of the machine and is not side by side with the others. Ten fingers would save about a quarter of the chain's time for 0.1 dB of gain and about 10 ohm of gate resistance, but each inner source strip would then carry 2.46 mA at 12.3 mA a side, against 0.36 mA on its Metal1 and 0.6 mA on each of Metal2 and Metal3 (the table above). Even at the highest calibrated current (8.6 mA a side) it would carry 1.72 mA and overload the strips. So the electromigration of the source strips sets the finger count at 20, not the gate resistance. The chain's extra cost is counted in the CI table of the design note "Cost of CI".
+The schematic run is from a quieter moment of the machine and is not side by side with the others. A calibrated sparam run at ss_hot with the first draw took 69.7 s of CPU, against 68.3 s for a run at tt with the schematic cascodes earlier on the same machine, because its calibration transient runs every device on the plain card and its two-port is short. Ten fingers would save about a quarter of the chain's time for 0.1 dB of gain and about 10 ohm of gate resistance, but each inner source strip would then carry 2.46 mA at 12.3 mA a side, against 0.36 mA on its Metal1 and 0.6 mA on each of Metal2 and Metal3 (the table above). Even at the highest calibrated current (8.6 mA a side) it would carry 1.72 mA and overload the strips. So the electromigration of the source strips sets the finger count at 20, not the gate resistance. The chain's extra cost is counted in the CI table of the design note "Cost of CI".
 
 ## The tank on the extracted block
 

@@ -86,6 +86,20 @@ The compression is set by the output knee, not by the pair. The pseudo-different
 
 ## Records
 
+`make record-model` on 4a0939a, whose circuits are those of the CI run of dcfa875 in the README, gave at the five corners (runs in `build/record/model/CORNER`, on a machine shared with the range record). The gain and S11 columns are the model's, the gain range and the worst S11 over every code 0 to 31, and the intercept the one from −40 dBm per tone, which the −35 and −30 dBm steps give within 0.15 dB.
+
+| Corner | Code | Gain at 8 GHz, codes 0 to 31 (dB) | Peak gain at the code (dB at GHz) | Gain at 0.1 / 30 GHz (dB) | Worst S11 7 to 9 GHz (dB) | Worst S11 0.5 to 16 GHz (dB) | Worst S11 0.1 to 30 GHz (dB) | IIP3 (dBm) | p1db (dBm) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 11 | 8.57 to 14.04 | 12.40 at 8.23 | −35.2 / −15.3 | −21.3 | −16.9 | −8.7 | −5.2 | −6.34 |
+| ss_hot | 13 | 7.13 to 13.23 | 11.43 at 8.04 | −36.0 / −17.4 | −19.3 | −19.1 | −9.1 | −4.0 | −7.85 |
+| ss_hot_bcs | 21 | 6.27 to 12.58 | 12.06 at 8.42 | −35.7 / −13.9 | −21.4 | −18.4 | −9.1 | −4.4 | −2.38 |
+| ss_cold_hv | 14 | 9.25 to 13.99 | 13.41 at 8.42 | −34.6 / −13.4 | −20.5 | −15.7 | −8.5 | −4.0 | −1.73 |
+| ff_cold_wcs | 6 | 10.10 to 14.77 | 12.38 at 8.04 | −35.2 / −16.9 | −19.9 | −16.8 | −8.6 | −5.4 | −9.37 |
+
+The rest of this section is the record of earlier sizes, kept for its method.
+
+### Record of earlier sizes
+
 `make record-model` runs the model bench at the four corners with `model_record=1`, which adds the gain and S11 from 0.1 to 30 GHz at every code (`model_wide_code.dat`, columns `frequency code gain_db s11_db`), a two-tone run at 7.95 and 8.05 GHz at −40, −35 and −30 dBm per tone (third-order product at 8.15 GHz, 20 ns after 4 ns), and the gain of every step of the compression sweep.
 
 The figures below are from one `make record-model` with the model and bench of commit cfe0d65, whose runs are in `build/record/model/C`. The gain and S11 columns are the model's at the calibrated code, the gain range and the worst S11 are over every code 0 to 31, and the intercept is the one from −40 dBm per tone (the −35 and −30 dBm steps agree within 0.1 dB).

@@ -27,17 +27,17 @@ The device with the least headroom is a DAC bit-0 unit at tt and ss_hot_bcs, the
 
 ## Reference current range
 
-`make record-range` runs the sparam bench with IREF at 45 and 55 uA at every corner and seed, and in its run on 336dcb1, whose circuits are those of 92f2b14 and whose calibration transients differ only in xmu (every row, corner and seed of the two commits' CI runs gave the same value, bar one seed that 336dcb1's run lost, `doc/notes/comparator-decision-timestep.md`) every one of the 110 calibrations landed within codes 3 to 28:
+`make record-range` runs the sparam bench with IREF at 45 and 55 uA at every corner and seed. In its run on 4a0939a, whose circuits and calibration are those of dcfa875, every one of the 110 calibrations landed within codes 3 to 28:
 
-| Corner | Codes at 45 uA | Codes at 50 uA (the CI run of 92f2b14) | Codes at 55 uA | Least headroom at 45 or 55 uA (mV) |
+| Corner | Codes at 45 uA | Codes at 50 uA (the CI run of dcfa875) | Codes at 55 uA | Least headroom at 45 or 55 uA (mV) |
 |---|---|---|---|---|
-| tt | 11 to 15 | 9 to 13 | 8 to 11 | 156.7, a DAC base unit |
-| ss_hot | 13 to 16 | 11 to 14 | 9 to 12 | 56.7, Mpy of the cascode bias |
-| ss_hot_bcs | 22 to 27 | 19 to 23 | 16 to 20 | 51.6, the pair |
-| ss_cold_hv | 14 to 17 | 12 to 14 | 10 to 12 | 153.3, a DAC base unit |
-| ff_cold_wcs | 5 to 9 | 4 to 7 | 3 to 6 | 245.7, a DAC base unit |
+| tt | 11 to 15 | 9 to 13 | 8 to 11 | 144.9, a DAC bit-0 unit |
+| ss_hot | 13 to 17 | 11 to 14 | 10 to 12 | 61.5, Mpy of the cascode bias |
+| ss_hot_bcs | 23 to 27 | 20 to 23 | 17 to 21 | 64.6, a DAC bit-0 unit |
+| ss_cold_hv | 14 to 18 | 12 to 15 | 10 to 13 | 138.7, a DAC bit-0 unit |
+| ff_cold_wcs | 6 to 9 | 4 to 7 | 3 to 6 | 235.0, a DAC bit-0 unit |
 
-The lowest code is 3, on one seed at ff_cold_wcs with IREF 10% high, and the highest 27, on one seed at ss_hot_bcs with IREF 10% low. `make record-replica` finds codes from a static search of every code, which agree with these within one code (`doc/notes/replica-sweep.md`).
+The lowest code is 3, on one seed at ff_cold_wcs with IREF 10% high, and the highest 27, at ss_hot_bcs with IREF 10% low. The gain stays within 11.02 to 12.81 dB over all of them, inside the range of the CI run (11.02 to 12.81 dB over corners and seeds at 50 uA). `make record-replica` found codes from a static search of every code on earlier sizes, which agreed with the record of those sizes within one code (`doc/notes/replica-sweep.md`).
 
 ## Drawn blocks
 
