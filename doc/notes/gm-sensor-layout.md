@@ -53,7 +53,7 @@ R1 is 12 of the pair's 35 units at the same current density. At the pair's 12.3 
 
 ## Feeds and the planted fault
 
-The list `feeds` at the top of the script names the nets into Rip and Rin (r2d and r1d). Both straps run under both resistors, so each resistor takes its input from whichever strap its net names. The planted fault `swapped_comparator` (`tests/faults/swapped_comparator.patch`) changes that one line and the two resistor lines of `circuits/gm_sensor.sp` together. It was proved on a copy of the tree without `build/`, under `/tmp`, and proved again the same way after the finger counts changed. There, `patch -p1`, `make build/layout/gm_sensor.gds` and `signoff run signoff/gm_sensor.toml --only drc,lvs` passed DRC and LVS, and the extraction gave Rip on r1d and Rin on r2d. The patched schematic against the unpatched layout failed the extraction's match ("devices wired differently"), as the plan's finding on planted faults expects of a schematic-only patch. The fault's build in the whole-circuit configuration must therefore redraw the sensor.
+The list `feeds` at the top of the script names the nets into Rip and Rin (r2d and r1d). Both straps run under both resistors, so each resistor takes its input from whichever strap its net names. The planted fault `swapped_comparator` (`tests/faults/swapped_comparator.patch`) changes that one line and the two resistor lines of `circuits/gm_sensor.sp` together. It was proved on a copy of the tree without `build/`, under `/tmp`, and proved again the same way after the finger counts changed. There, `patch -p1`, `make build/layout/gm_sensor.gds` and `signoff run signoff/gm_sensor.toml --only drc,lvs` passed DRC and LVS, and the extraction gave Rip on r1d and Rin on r2d. The patched schematic against the unpatched layout failed the extraction's match ("devices wired differently"), as the design review's section "Review of the IP macro" expects of a schematic-only patch. The fault's build in the whole-circuit configuration must therefore redraw the sensor.
 
 cmp_p and cmp_n extract to 7.17 and 7.18 fF, 6.0 fF of it to vss and 1.05 fF to each other. r1d extracts to 138.5 fF and r2d to 88.7 fF, because r1d also carries the gate lines. Most of both is coupling to vs (86.4 and 51.3 fF), and they couple to each other by 24.0 fF.
 
