@@ -409,9 +409,8 @@ proc bench::calibration_windows {} {
     variable root
     set enable [bench::deck_param [file join $root benches calibration.inc] ten]
     set windows {}
-    for {set bit 0} {$bit < 5} {incr bit} {
-        set enabled [expr {$enable + 110e-9 + 100e-9 * $bit}]
-        lappend windows [expr {$bit ? $enabled - 1e-9 : $enable + 59e-9}] [expr {$enabled + 52e-9}]
+    foreach {start end} [bench::comparator_periods] {
+        lappend windows [expr {[llength $windows] ? $end - 53e-9 : $enable + 59e-9}] $end
     }
     return $windows
 }

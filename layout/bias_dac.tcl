@@ -69,17 +69,6 @@ set port_order {iref vb dac_base dac0 dac1 dac2 dac3 dac4 code0 code1 code2 code
 if {[catch {
     units internal
 
-    # n+ well tie with Metal1 over it, contacts last
-    proc ntap {boxes} {
-        foreach {x1 y1 x2 y2} $boxes {
-            rect nsd $x1 $y1 $x2 $y2
-            rect m1 $x1 $y1 $x2 $y2
-        }
-        foreach {x1 y1 x2 y2} $boxes {
-            rect nsc [expr {$x1 + 28}] [expr {$y1 + 28}] [expr {$x2 - 28}] [expr {$y2 - 28}]
-        }
-    }
-
     # MOS subcell from the kit's generator with its gate pads joined on Metal1
     proc device {name kind w l nf} {
         load $name -silent
@@ -100,11 +89,7 @@ if {[catch {
         select area [expr {$kind eq "pmos" ? "pdc" : "ndc"}]
         lassign [select bbox] x1 y1 x2 y2
         select clear
-        set pitch [expr {$nf ? ($x2 - $x1 - 32) / $nf : 0}]
-        set strips {}
-        for {set k 0} {$k <= $nf} {incr k} {
-            lappend strips [expr {$x1 + 16 + $k * $pitch}]
-        }
+        set strips [strip_centres $x1 $x2 $nf]
         dict set geo strips $strips
         dict set geo sy [list $y1 $y2]
         return $geo

@@ -33,15 +33,30 @@ proc stack {from to x1 y1 x2 y2} {
     }
 }
 
-# p+ substrate tie with Metal1 over it, contacts last so that no later paint covers them
-proc tap {boxes} {
+# Diffusion tie with Metal1 over it, contacts last so that no later paint covers them
+proc tie {diffusion contact boxes} {
     foreach {x1 y1 x2 y2} $boxes {
-        rect psd $x1 $y1 $x2 $y2
+        rect $diffusion $x1 $y1 $x2 $y2
         rect m1 $x1 $y1 $x2 $y2
     }
     foreach {x1 y1 x2 y2} $boxes {
-        rect psc [expr {$x1 + 28}] [expr {$y1 + 28}] [expr {$x2 - 28}] [expr {$y2 - 28}]
+        rect $contact [expr {$x1 + 28}] [expr {$y1 + 28}] [expr {$x2 - 28}] [expr {$y2 - 28}]
     }
+}
+
+# p+ substrate tie and n+ well tie
+proc tap {boxes} { tie psd psc $boxes }
+proc ntap {boxes} { tie nsd nsc $boxes }
+
+# Centres of the source and drain strips of a device of nf fingers whose
+# contacts span x1 to x2, less an offset (one strip where nf is 0)
+proc strip_centres {x1 x2 nf {offset 0}} {
+    set pitch [expr {$nf ? ($x2 - $x1 - 32) / $nf : 0}]
+    set strips {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend strips [expr {$x1 + 16 + $k * $pitch - $offset}]
+    }
+    return $strips
 }
 
 # substrate ring of 0.44 um inside the given outline

@@ -11,17 +11,6 @@ set mirror_rows {ABBAAB BAABBA ABBAAB BAABBA}
 if {[catch {
     units internal
 
-    # n+ well tie with Metal1 over it, contacts last
-    proc ntap {boxes} {
-        foreach {x1 y1 x2 y2} $boxes {
-            rect nsd $x1 $y1 $x2 $y2
-            rect m1 $x1 $y1 $x2 $y2
-        }
-        foreach {x1 y1 x2 y2} $boxes {
-            rect nsc [expr {$x1 + 28}] [expr {$y1 + 28}] [expr {$x2 - 28}] [expr {$y2 - 28}]
-        }
-    }
-
     # MOS subcell from the kit's generator with its gate pads joined on Metal1
     proc device {name kind params} {
         load $name -silent
@@ -43,11 +32,7 @@ if {[catch {
         select area $contact
         lassign [select bbox] x1 y1 x2 y2
         select clear
-        set pitch [expr {($x2 - $x1 - 32) / $nf}]
-        set strips {}
-        for {set k 0} {$k <= $nf} {incr k} {
-            lappend strips [expr {$x1 + 16 + $k * $pitch}]
-        }
+        set strips [strip_centres $x1 $x2 $nf]
         dict set geo strips $strips
         dict set geo sy [list $y1 $y2]
         dict set geo active [list [expr {$x1 - 14}] [expr {$x2 + 14}]]

@@ -50,11 +50,7 @@ if {[catch {
         select clear
         set xc [expr {($x1 + $x2) / 2}]
         set yc [expr {($y1 + $y2) / 2}]
-        set pitch [expr {($x2 - $x1 - 32) / $nf}]
-        set strips {}
-        for {set k 0} {$k <= $nf} {incr k} {
-            lappend strips [expr {$x1 + 16 + $k * $pitch - $xc}]
-        }
+        set strips [strip_centres $x1 $x2 $nf $xc]
         return [dict create name $name origin [list $xc $yc] strips $strips sy [expr {($y2 - $y1) / 2}] \
             pad [list [expr {$py1 - $yc}] [expr {$py2 - $yc}]]]
     }

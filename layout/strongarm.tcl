@@ -32,10 +32,7 @@ if {[catch {
         set xc [expr {($x1 + $x2) / 2}]
         set yc [expr {($y1 + $y2) / 2}]
         set pitch [expr {($x2 - $x1 - 32) / $nf}]
-        set strips {}
-        for {set k 0} {$k <= $nf} {incr k} {
-            lappend strips [expr {$x1 + 16 + $k * $pitch - $xc}]
-        }
+        set strips [strip_centres $x1 $x2 $nf $xc]
         return [dict create name $name origin [list $xc $yc] strips $strips \
             sy [expr {($y2 - $y1) / 2}] pad_w [expr {($px2 - $px1 - ($nf - 1) * $pitch) / 2 + 10}] \
             bottom [list [expr {$py1 - $yc}] [expr {$py1 + 32 - $yc}]] \
@@ -119,13 +116,6 @@ if {[catch {
         rect m1 [expr {$x - 26}] [expr {$::ring_top - 20}] [expr {$x + 26}] $::y_row2
     }
 
-    # n+ well tie with Metal1 over it
-    proc ntap {x1 y1 x2 y2} {
-        rect nsd $x1 $y1 $x2 $y2
-        rect m1 $x1 $y1 $x2 $y2
-        rect nsc [expr {$x1 + 28}] [expr {$y1 + 28}] [expr {$x2 - 28}] [expr {$y2 - 28}]
-    }
-
     # Devices
     units internal
     # The pair is one row of 18 fingers of 3 um: a dummy, the groups, a dummy.
@@ -184,7 +174,7 @@ if {[catch {
         }
 
         # Well tie between the pair and the PMOS row
-        ntap -1760 [lindex $ntap_y 0] 1760 [lindex $ntap_y 1]
+        ntap [list -1760 [lindex $ntap_y 0] 1760 [lindex $ntap_y 1]]
 
         # Latch columns, PMOS unit over NMOS unit
         lassign [dict get $latch_p strips] s d
