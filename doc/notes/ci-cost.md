@@ -145,7 +145,7 @@ Fewer cascode fingers would cut the chain further, but the source strips set the
 
 The faults check gained a fifth fault entry of five sparam runs (design note "Halved transformer coupling no longer lowers the gain at 8 GHz") and the swapped comparator's chain. The six block configurations took about 12 CPU minutes, against the 10 planned, most of it the DAC's 55 runs of 32 operating points each over the core's 469 devices. The chain at the shorter windows of the commit after dcfa875 took 606 to 723 s a corner in an earlier whole run of the same circuit, about 530 s less over the five.
 
-CI is therefore within its 45 minutes on eight cores, but 34 CPU minutes over the 220 allowed, and on two cores it would take over 120 minutes. `.ci/run` on a clean clone of c1e15e8, with the chain's shorter windows, took 39 min 25 s and 231.6 CPU minutes, its chain 3532 s and its benches 11821 s in all (every figure as before but the chain's DONE at ss_hot, 0.1 ns later), still about 12 CPU minutes over. The open cuts, each at its cause, are:
+CI is therefore within its 45 minutes on eight cores, but 34 CPU minutes over the 220 allowed, and on two cores it would take over 120 minutes. `.ci/run` on a clean clone of c1e15e8, with the chain's shorter windows, took 39 min 25 s and 231.6 CPU minutes, its chain 3532 s and its bench runs 12932 s in all (every figure as before but the chain's DONE at ss_hot, 0.1 ns later), still about 12 CPU minutes over. The open cuts, each at its cause, are:
 - the cascodes in fewer fingers with source strips widened for the override current, which took the chain at ss_hot from 685 s to 519 s in a scratch run at 10 fingers;
 - the model bench's cascode fitted at the calibrated code alone, where it now takes the extracted gain stage's 40 RF devices through every code of the law;
 - fewer fingers in the logic interface's pin drivers and the comparator's dummies.
