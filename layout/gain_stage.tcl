@@ -5,35 +5,58 @@ source layout/draw.tcl
 # cascode per side, as in circuits/gain_stage.sp
 set cascode_w 210.0
 set cascode_l 0.13
-set cascode_nf 20
+set cascode_nf 10
 
 # MIM sides in um
-set ctune_side 3.48
+set ctune_side 3.54
 set csec_side 9.0
 
-# Source strips run the whole finger on Metal1 to Metal3 and leave downward into
-# the source plate. Drain strips are Metal1 only and are taken up at three
-# Metal4 and Metal5 straps, so the drain and source metal meet only on Metal1
-# and in short Metal2 and Metal3 pads. At the 12.3 mA a side of code 31 at 105 C
-# an inner source strip carries 1.23 mA, 0.32 mA of it on Metal1, and a drain
-# strap 4.1 mA.
-set source_w 60
-set drain_straps 3
+# Source strips run the whole finger on Metal1 to Metal3 and leave at both ends,
+# downward into the source plate and upward into a second plate that a source
+# bus on the centre side takes down to the first. Drain strips are Metal1 only
+# and are taken up at four Metal4 and Metal5 straps, so the drain and source
+# metal meet only on Metal1 and in short Metal2 and Metal3 pads. At the 12.3 mA
+# a side of code 31 at 105 C an inner strip carries 2.46 mA. The bus makes the
+# upper path the longer one, so about 63% of it leaves at the lower end.
+# Beside the drain pads a source strip is 0.38 um, the widest that still takes
+# the 0.21 um spacing, and the pads are 0.22 um.
+set source_w 76
+set pad_w 44
+set source_wide 120
+set drain_straps 4
 set strap_h 260
 set bus_w 440
 set bus_gap 60
 
-# Source plate height, set by its via count. Its three via levels drop about
-# 0.8 mV at 8.6 mA a side at 6 um, and 0.4 mV less at 12 um.
+# Source plate height, set by its via count. Its via levels drop about 0.5 mV
+# at 8.6 mA a side.
 set source_plate_h 1200
+set upper_plate_h 320
 set drain_plate_h 480
+
+# Gap from the upper source plate to the drain plate, which keeps Ctune's
+# bottom plate clear of the source bus
+set drain_gap 160
+
+# Half gap between the two cascodes' gate rings. It holds the gate feed, and
+# the source bus over it is 3.1 um wide, because a narrower bus sends more of
+# the source current out at the strips' lower ends.
+set centre_gap 600
 
 # Edge of the primary's plates nearest the centre line, clear of Ctune's top plate
 set plate_inner 680
 
+# TopMetal1 over Metal5 with TopVia1 between, for the plates and buses
+proc top_stack {x1 y1 x2 y2} {
+    rect m5 $x1 $y1 $x2 $y2
+    rect m6 $x1 $y1 $x2 $y2
+    rect via5 [expr {$x1 + 64}] [expr {$y1 + 64}] [expr {$x2 - 64}] [expr {$y2 - 64}]
+}
+
 if {[catch {
     # Cascode with its strips, straps and plates, origin at the device centre.
-    # The drain bus is on the left, the outer side once placed.
+    # The drain bus is on the left, the outer side once placed, and the source
+    # bus on the right.
     start gain_stage_cascode
     set finger [expr {$cascode_w / $cascode_nf}]
     sg13g2::sg13_lv_nmos_draw [dict merge [sg13g2::sg13_lv_nmos_defaults] [list \
@@ -49,18 +72,15 @@ if {[catch {
     select area pc
     lassign [select bbox] px1 py1 px2 py2
     select clear
-    set pitch [expr {($cx2 - $cx1 - 32) / $cascode_nf}]
-    set strips {}
-    for {set k 0} {$k <= $cascode_nf} {incr k} {
-        lappend strips [expr {$cx1 + 16 + $k * $pitch}]
-    }
+    set strips [strip_centres $cx1 $cx2 $cascode_nf]
     set x_last [expr {[lindex $strips end] + 26}]
 
     # Gate ring, its bars grown outward and its sides 1 um wide, so every gate head
-    # is fed from both ends at low resistance. The lower bar is Metal1 only, because
-    # the source strips cross it. The generator's ring sides sit 0.2 um from the end
-    # strips, under the 0.22 um that a long run beside a strip needs, so their inner
-    # part is erased.
+    # is fed from both ends at low resistance. The ring is Metal1 only, because the
+    # source strips cross both bars and the source bus runs over the inner side,
+    # and Metal2 on the sides added 9 fF from dp to vdd for 0.3 ohm of gate
+    # resistance. The generator's ring sides sit 0.2 um from the end strips, under
+    # the 0.22 um that a long run beside a strip needs, so their inner part is erased.
     set side_in [expr {$x_last + 48}]
     set ring_out [expr {$side_in + 200}]
     set bar_in [expr {$py2 - 32}]
@@ -68,47 +88,54 @@ if {[catch {
     foreach sign {-1 1} {
         box values [expr {min($sign * $x_last, $sign * $side_in)}] -$bar_in [expr {max($sign * $x_last, $sign * $side_in)}] $bar_in
         erase m1
+        rect m1 -$ring_out [expr {$sign * $bar_in}] $ring_out [expr {$sign * $bar_y}]
     }
-    rect m1 -$ring_out $bar_in $ring_out $bar_y
-    rect m2 -$ring_out $bar_in $ring_out $bar_y
-    rect via1 [expr {20 - $ring_out}] [expr {$py2 + 10}] [expr {$ring_out - 20}] [expr {$bar_y - 20}]
-    rect m1 -$ring_out -$bar_y $ring_out -$bar_in
+    rect m1 -$ring_out -$bar_y -$side_in $bar_y
+    rect m1 $side_in -$bar_y $ring_out $bar_y
 
-    # drain straps at a sixth, a half and five sixths of the finger
+    # drain straps at an eighth, three eighths, five eighths and seven eighths of the finger
     set length [expr {$cy2 - $cy1}]
     set drain_x2 [expr {-$ring_out - $bus_gap}]
     set drain_x1 [expr {$drain_x2 - $bus_w}]
+    set strap_x2 [expr {[lindex $strips end-1] + 26}]
     set bands {}
     for {set j 0} {$j < $drain_straps} {incr j} {
         set yc [expr {$cy1 + int(round(($j + 0.5) * $length / $drain_straps))}]
         lappend bands [list [expr {$yc - $strap_h / 2}] [expr {$yc + $strap_h / 2}]]
     }
     set drain_low [lindex $bands 0 0]
+    set drain_high [lindex $bands end 1]
     foreach band $bands {
         lassign $band y1 y2
-        rect m4 $drain_x1 $y1 [expr {[lindex $strips end-1] + 26}] $y2
-        rect m5 $drain_x1 $y1 [expr {[lindex $strips end-1] + 26}] $y2
-        rect via4 [expr {$drain_x1 + 10}] [expr {$y1 + 10}] [expr {[lindex $strips end-1] + 16}] [expr {$y2 - 10}]
+        rect m4 $drain_x1 $y1 $strap_x2 $y2
+        rect m5 $drain_x1 $y1 $strap_x2 $y2
+        rect via4 [expr {$drain_x1 + 10}] [expr {$y1 + 10}] [expr {$strap_x2 - 10}] [expr {$y2 - 10}]
     }
 
-    # Strips. A source strip widens to 0.6 um below the lowest drain strap, where
-    # no drain pad sits beside it, for the current that it takes out of the device.
+    # Strips. An inner source strip widens to 0.6 um outside the outermost drain
+    # straps, where no drain pad sits beside it, because that is where it carries
+    # most of its current. The end strips carry half as much and stay narrow.
     set plate_y1 [expr {-$bar_y - 40}]
-    set wide_y [expr {$drain_low - 48}]
+    set upper_y1 [expr {$bar_y + 40}]
+    set wide_low [expr {$drain_low - 48}]
+    set wide_high [expr {$drain_high + 48}]
     set k 0
     foreach sx $strips {
         if {$k % 2 == 0} {
             rect via1 [expr {$sx - 20}] [expr {$cy1 + 20}] [expr {$sx + 20}] [expr {$cy2 - 20}]
             rect via2 [expr {$sx - 20}] [expr {$cy1 + 20}] [expr {$sx + 20}] [expr {$cy2 - 20}]
             foreach metal {m2 m3} {
-                rect $metal [expr {$sx - $source_w / 2}] $plate_y1 [expr {$sx + $source_w / 2}] $cy2
-                rect $metal [expr {$sx - 60}] $plate_y1 [expr {$sx + 60}] $wide_y
+                rect $metal [expr {$sx - $source_w / 2}] $plate_y1 [expr {$sx + $source_w / 2}] $upper_y1
+                if {$k > 0 && $k < $cascode_nf} {
+                    rect $metal [expr {$sx - $source_wide / 2}] $plate_y1 [expr {$sx + $source_wide / 2}] $wide_low
+                    rect $metal [expr {$sx - $source_wide / 2}] $wide_high [expr {$sx + $source_wide / 2}] $upper_y1
+                }
             }
         } else {
             foreach band $bands {
                 lassign $band y1 y2
-                rect m2 [expr {$sx - 26}] $y1 [expr {$sx + 26}] $y2
-                rect m3 [expr {$sx - 26}] $y1 [expr {$sx + 26}] $y2
+                rect m2 [expr {$sx - $pad_w / 2}] $y1 [expr {$sx + $pad_w / 2}] $y2
+                rect m3 [expr {$sx - $pad_w / 2}] $y1 [expr {$sx + $pad_w / 2}] $y2
                 foreach via {via1 via2 via3} {
                     rect $via [expr {$sx - 20}] [expr {$y1 + 10}] [expr {$sx + 20}] [expr {$y2 - 10}]
                 }
@@ -117,35 +144,27 @@ if {[catch {
         incr k
     }
 
-    # ring sides on Metal1 and Metal2, the Metal2 clear of the widened source strips
-    set side_low [expr {$wide_y + 60}]
-    foreach sign {-1 1} {
-        set xa [expr {$sign * $side_in}]
-        set xb [expr {$sign * $ring_out}]
-        set xm [expr {$sign * ($side_in + 10)}]
-        rect m1 $xa -$bar_y $xb $bar_y
-        rect m2 $xm $side_low $xb $bar_y
-        rect via1 [expr {min($xm, $xb) + 20}] [expr {$side_low + 20}] [expr {max($xm, $xb) - 20}] [expr {$bar_y - 20}]
-    }
-
-    # TopMetal1 over Metal5 with TopVia1 between, for the plates and buses
-    proc top_stack {x1 y1 x2 y2} {
-        rect m5 $x1 $y1 $x2 $y2
-        rect m6 $x1 $y1 $x2 $y2
-        rect via5 [expr {$x1 + 64}] [expr {$y1 + 64}] [expr {$x2 - 64}] [expr {$y2 - 64}]
-    }
-
     # drain bus up the outer side to the drain plate above the device
-    set drain_y1 [expr {$bar_y + 40}]
+    set upper_y2 [expr {$upper_y1 + $upper_plate_h}]
+    set drain_y1 [expr {$upper_y2 + $drain_gap}]
     set drain_y2 [expr {$drain_y1 + $drain_plate_h}]
     rect m4 $drain_x1 $drain_low $drain_x2 $drain_y2
     rect via4 [expr {$drain_x1 + 10}] [expr {$drain_low + 10}] [expr {$drain_x2 - 10}] [expr {$drain_y2 - 10}]
     top_stack $drain_x1 $drain_low $drain_x2 $drain_y2
 
-    # source plate under the device, Metal2 to TopMetal1
+    # Source plate under the device, Metal2 to TopMetal1, the upper source plate
+    # on Metal2 to Metal4, and the source bus between them down the centre side
+    # over the gate ring. The bus's Metal2 and Metal3 keep 0.24 um from the end
+    # strip and its TopMetal1 keeps 1.64 um from the drain plate and Ctune.
+    set bus_x1 $side_in
+    set bus_x2 [expr {$ring_out + $centre_gap - 180}]
     set plate_y2 [expr {$plate_y1 - $source_plate_h}]
-    stack 2 5 $drain_x1 $plate_y2 $ring_out $plate_y1
-    top_stack $drain_x1 $plate_y2 $ring_out $plate_y1
+    stack 2 5 $drain_x1 $plate_y2 $bus_x2 $plate_y1
+    top_stack $drain_x1 $plate_y2 $bus_x2 $plate_y1
+    stack 2 4 -$ring_out $upper_y1 $bus_x2 $upper_y2
+    stack 2 5 [expr {[lindex $strips end] + $source_w / 2 + 48}] $plate_y1 $bus_x2 $upper_y2
+    stack 4 5 $bus_x1 $plate_y2 $bus_x2 $upper_y2
+    top_stack $bus_x1 $plate_y2 $bus_x2 [expr {$drain_y1 - 360}]
 
     # MIM capacitors, each in its own cell with the origin at its centre
     foreach {cell side} [list gain_stage_ctune $ctune_side gain_stage_csec $csec_side] {
@@ -160,32 +179,37 @@ if {[catch {
     # Floor plan: the cascodes either side of the centre line, Ctune between the
     # drain plates, Csec above them on the centre line
     start gain_stage
-    set xc [expr {$ring_out + 300}]
+    set xc [expr {$ring_out + $centre_gap}]
     place gain_stage_cascode -$xc 0
     place gain_stage_cascode $xc 0 h
     set x_drain [expr {$xc - $drain_x1}]
     set x_drain_in [expr {$xc - $drain_x2}]
     set x_source [expr {$xc - $ring_out}]
-    set drain_mid [expr {($drain_y1 + $drain_y2) / 2}]
 
-    # drain plates to the centre, then Ctune: top plate to xdp on TopMetal1, bottom plate to xdn on Metal5
+    # Drain plates to the centre, then Ctune: top plate to xdp on TopMetal1, bottom
+    # plate to xdn on Metal5. Ctune's bottom plate is taller than the drain plates
+    # and starts just below them, so it clears the source buses.
     foreach sign {-1 1} {
         set x1 [expr {$sign * $x_drain_in}]
         set x2 [expr {$sign * $plate_inner}]
         top_stack [expr {min($x1, $x2)}] $drain_y1 [expr {max($x1, $x2)}] $drain_y2
     }
-    place gain_stage_ctune 0 $drain_mid
+    set ct_y [expr {$drain_y1 - 60 + $ct_m5}]
+    place gain_stage_ctune 0 $ct_y
     rect m6 -$plate_inner $drain_y1 [expr {40 - $ct_top}] $drain_y2
     rect m5 [expr {$ct_m5 - 40}] $drain_y1 $plate_inner $drain_y2
     if {$plate_inner - 120 < $ct_m5} {error "Ctune's bottom plate is too close to the xdp plate"}
+    if {$ct_y - $ct_top > $drain_y2 - 200} {error "Ctune's top plate overlaps the xdp plate by less than 1 um"}
 
-    # gate feed: the inner ring sides joined across the centre, and a Metal2 strap down
+    # Gate feed: the inner ring sides joined across the centre on Metal1, and a
+    # Metal2 strap down. The feed's Metal2 stays on the centre line, clear of the
+    # source buses.
     rect m1 -$x_source -100 $x_source 100
-    rect m2 -$x_source -100 $x_source 100
-    rect via1 [expr {20 - $x_source}] -80 [expr {$x_source - 20}] 80
+    rect m2 -120 -100 120 100
+    rect via1 -100 -80 100 80
 
     # Csec above Ctune and the drain plates
-    set cs_y [expr {max($drain_y2, $drain_mid + $ct_m5) + 120 + $cs_m5}]
+    set cs_y [expr {max($drain_y2, $ct_y + $ct_m5) + 120 + $cs_m5}]
     place gain_stage_csec 0 $cs_y
     set y_top [expr {$cs_y + $cs_top + 740}]
 

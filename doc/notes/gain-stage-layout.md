@@ -1,86 +1,103 @@
 # Gain stage layout
 
-The gain stage is drawn by `layout/gain_stage.tcl` (`make build/layout/gain_stage.gds`) from the kit's generators and signed off on its own by `signoff/gain_stage.toml`. It holds the cascodes M2a and M2b, Ctune across the primary and Csec across the secondary. The two cascodes are one cell placed twice, M2b as the mirror image of M2a about the centre line, with dp on the left and dn on the right. Ctune sits on the centre line between the two drain plates, and Csec on the centre line above them. A p+ substrate ring runs round the whole block. The block is 36.76 by 37.32 um (1376.3 um²).
+The gain stage is drawn by `layout/gain_stage.tcl` (`make build/layout/gain_stage.gds`) from the kit's generators and signed off on its own by `signoff/gain_stage.toml`. It holds the cascodes M2a and M2b, Ctune across the primary and Csec across the secondary. The two cascodes are one cell placed twice, M2b as the mirror image of M2a about the centre line, with dp on the left and dn on the right. Ctune sits on the centre line between the two drain plates, and Csec on the centre line above them. A p+ substrate ring runs round the whole block. The block is 29.56 by 51.12 um (1516.0 um²).
 
 ## Cascodes
 
-Each cascode is one device of 20 fingers of 10.5 um at L = 0.13 um, 210 um in all as before. The gate is an AC ground, so we took the fewest fingers that keep the gate resistance at a few ohms. The extraction simulates every RF finger as a device of its own, so the block adds 40 RF devices to a whole-circuit run, where the schematic's 70 fingers a side would have added 140.
+Each cascode is one device of 10 fingers of 21 um at L = 0.13 um, 210 um in all as before. The extraction simulates every RF finger as a device of its own, so the block adds 20 RF devices to every whole-circuit run, where 20 fingers of 10.5 um added 40 and the schematic's 70 fingers a side would add 140. The gate is an AC ground, so we accept the higher gate resistance of the long fingers. The finger count is held by the electromigration of the source strips, which meet their limits at 10 fingers because every strip is taken out at both ends.
 
 The gate resistance was computed from the kit's process specification. Salicided n+ gate poly is 7.0 ohm/sq (6.2 to 7.8), and a Metal1 contact on it is 15 ohm (20 at most). Every finger has one poly contact at each end, and the generator's gate ring joins all heads at both ends. For one cascode:
 
 | Part | Computation | Ohm |
 |---|---|---|
-| Poly of the fingers | 7.0 · 10.5 / 0.13 = 565 ohm a finger end to end, R/12 when fed from both ends, 20 in parallel | 2.36 |
-| Poly contacts | 15 ohm, two a finger in parallel, 20 fingers in parallel | 0.38 |
-| Gate ring and feed | bars 0.51 um tall (Metal1 and Metal2 on top, Metal1 below), sides 1 um of Metal1 and Metal2, fed at mid-height from the centre bar | about 0.5 |
-| Total | | about 3.2 |
+| Poly of the fingers | 7.0 · 21 / 0.13 = 1131 ohm a finger end to end, R/12 when fed from both ends, 10 in parallel | 9.42 |
+| Poly contacts | 15 ohm, two a finger in parallel, 10 fingers in parallel | 0.75 |
+| Gate ring and feed | all Metal1 at 0.11 ohm/sq: bars 0.51 um tall fed from the inner side (0.22), the inner side 1 um wide fed at mid-height (0.62), the feed 1 um tall and 3 um long to the centre line (0.33) | about 1.2 |
+| Total | | about 11.3 |
 
-The ring is fed from a Metal1 and Metal2 bar across the centre line, which is a virtual ground for the differential signal, and a Metal2 strap takes it to the vdd port at the bottom edge. Sixteen fingers would give about 4.7 ohm and 24 about 2.5 ohm.
+The ring is fed from a Metal1 bar across the centre line, which is a virtual ground for the differential signal, and a Metal2 strap takes the centre of that bar to the vdd port at the bottom edge. The ring carries no Metal2, because the source strips cross both bars and the source bus runs over its inner side.
 
-Source and drain strips alternate, with the sources on the 11 outer and even strips. Source strips carry Metal1 to Metal3 over the whole finger, with Via1 and Via2 all along, and leave downward over the lower gate bar into a source plate under the device. Drain strips are Metal1 only and are taken up through a Via1 to Via3 stack at three straps of Metal4 and Metal5, at a sixth, a half and five sixths of the finger, which run out to a drain bus on the outer side. The drain bus rises to a drain plate above the device, which runs to Ctune and out to the xdp port. Drain and source metal therefore meet only on Metal1 and at the short drain pads in the strap bands.
+Source and drain strips alternate, with the sources on the 6 outer and even strips. Source strips carry Metal1 to Metal3 over the whole finger, with Via1 and Via2 all along. Their Metal2 and Metal3 are 0.38 um wide beside the drain pads and between the straps, the widest that keeps 0.21 um to a 0.22 um pad without the wide-metal spacing, and widen to 0.6 um on the inner strips between the outermost straps and the finger ends, where no pad sits beside them. Every strip leaves at both ends, downward over the lower gate bar into the source plate under the device (Metal2 to TopMetal1, 6 um tall) and upward over the upper gate bar into an upper source plate (Metal2 to Metal4, 1.6 um tall). A source bus on the centre side, 3.1 um wide on Metal2 to Metal5 and on TopMetal1 as far as its 1.64 um spacing to the drain plate allows, runs over the inner side of the gate ring and joins the upper plate to the lower one.
+
+Drain strips are Metal1 only. They are taken up through 0.22 um Metal2 and Metal3 pads, with three cuts each of Via1, Via2 and Via3, at four straps of Metal4 and Metal5, 1.3 um tall, at an eighth, three eighths, five eighths and seven eighths of the finger. The straps run out to a drain bus on the outer side, which rises past the upper source plate to a drain plate above the device. The drain plate runs to Ctune and out to the xdp port. Drain and source metal therefore meet only on Metal1 and at the short drain pads in the strap bands, as with 20 fingers.
+
+The two ends of a source strip do not carry half its current each. The upper path runs through the upper plate's vias and 24 um of bus, so 63% of the source current leaves at the lower ends and 37% at the upper ends. These figures and the split between stacked layers come from a scratch resistor mesh (not part of the project) of the source and drain nets as traced in the GDS. Its grid is 0.0425 by 0.1 um, it holds every metal and via level of the net, and it spreads each finger's current over the finger's contacts. It was solved with each of the typical, high and low resistance sets of Magic's extraction deck, and the table gives the largest current of the three on each path. A split by sheet conductance alone would put at most 0.23 of a narrow strip's current on its Metal1 and 0.40 on its Metal2. Where a strip widens, Metal1 has handed most of its current to the layers above, so the mesh finds less on Metal1 and more on Metal2 there. For the 20-finger draw the same mesh with the typical set gives 0.57 mA on the 0.3 um Metal2 of an inner source strip (94% of its limit), where the split by conductance gave 0.46 mA.
 
 Every path was sized for 12.3 mA a side (code 31 with IREF at 55 uA, 105 C) against the kit's limits for 105 C (Metal1 0.36 mA up to 0.36 um and 1 mA/um above, Metal2 to Metal5 0.6 mA up to 0.3 um and 2 mA/um above, TopMetal1 15 mA/um, 0.4 mA a Via1 to Via4 cut, 1.4 mA a TopVia1 cut, 0.3 mA a contact):
 
 | Path | Drawn | Current | Limit |
 |---|---|---|---|
-| Inner source strip at the device's lower edge | Metal1 0.26 um, Metal2 and Metal3 0.3 um each | 1.23 mA, of which 0.32 mA on Metal1 and 0.46 mA on each of the others | 0.36 and 0.6 mA |
-| Source strip below the device | Metal2 and Metal3, 0.6 um | 1.23 mA | 2.4 mA |
-| Contacts of an inner source strip | 31 | 0.04 mA each | 0.3 mA |
-| Drain strip between straps | Metal1 0.26 um | 0.13 mA at most | 0.36 mA |
-| Drain stack at one strap | 3 cuts each of Via1, Via2 and Via3 | 0.41 mA | 1.2 mA |
-| Drain strap | Metal4 and Metal5, 1.3 um | 4.1 mA | 5.2 mA |
-| Drain bus | Metal4, Metal5 and TopMetal1, 2.2 um, 104 Via4 and 28 TopVia1 cuts | 12.3 mA | 33 mA on TopMetal1, 39 mA in TopVia1 |
-| Source plate | Metal2 to TopMetal1, 6 um tall, 384 Via3, 384 Via4 and 102 TopVia1 cuts | 12.3 mA | over 140 mA at each level |
-| Ports dp, xdp | TopMetal1, 15.4 um and 2.4 um wide | 12.3 mA | 36 mA at least |
+| Metal1 of an inner source strip | 0.26 um | 0.20 mA at most | 0.36 mA |
+| Inner source strip beside the pads and between the straps | Metal2 and Metal3, 0.38 um | at most 0.68 mA on Metal2 and 0.59 mA on Metal3, beside the lowest strap | 0.76 mA |
+| Inner source strip outside the outermost straps and over the gate bars | Metal2 and Metal3, 0.6 um | about 1.5 mA at the lower end, at most 0.88 mA on Metal2 and 0.69 mA on Metal3 | 1.2 mA |
+| End source strip | Metal1 0.26 um, Metal2 and Metal3 0.38 um | 1.23 mA in all, at most 0.13 mA on Metal1 and 0.47 mA on Metal2 | 0.36 and 0.76 mA |
+| Contacts of an inner source strip | 61 | 0.04 mA each | 0.3 mA |
+| Via1 and Via2 along a source strip | 50 cuts each | 0.09 mA a cut at most | 0.4 mA |
+| Upper source plate | Metal2 to Metal4, 1.6 um tall, 63 cuts each of Via2 and Via3 | 4.6 mA into the bus, at most 2.3 mA on each of Metal2 and Metal3 | 3.2 mA a layer |
+| Source bus | Metal2 and Metal3 3.04 um, Metal4, Metal5 and TopMetal1 3.1 um, 282 cuts each of Via2 to Via4 and 78 TopVia1 | 4.6 mA | 6.1 mA on any one layer |
+| Source plate | Metal2 to TopMetal1, 12.44 by 6 um, 312 cuts each of Via2 to Via4 and 84 TopVia1 | 12.3 mA, at most 0.12 mA a TopVia1 cut | 24.9 mA a layer, 1.4 mA a cut |
+| Drain strip between straps | Metal1 0.26 um | 0.30 mA at most | 0.36 mA |
+| Drain stack at one strap | 3 cuts each of Via1, Via2 and Via3 | 0.65 mA, 0.22 mA a cut at most | 0.4 mA a cut |
+| Drain strap | Metal4 and Metal5, 1.3 um | 3.2 mA, at most 1.8 mA on Metal4 | 2.6 mA a layer |
+| Drain bus | Metal4, Metal5 and TopMetal1, 2.2 um, 204 Via4 and 56 TopVia1 cuts | 12.3 mA, at most 0.28 mA a TopVia1 cut | 33 mA on TopMetal1, 1.4 mA a cut |
+| Drain plate | Metal5 and TopMetal1, 2.4 um tall | 12.3 mA | 36 mA on TopMetal1 |
+| Ports dp, xdp | TopMetal1, 10.34 um and 2.4 um wide | 12.3 mA | 36 mA at least |
+
+The closest is Metal2 beside the lowest strap at 89% of its limit with the high resistance set. Moving the straps up would lower it, but the drain current favours the upper straps, which are nearer the drain plate, and the drain strips between them would then reach their own limit.
 
 ## Floor plan and ports
 
 | Port | Metal | Where |
 |---|---|---|
-| dp, dn | TopMetal1 | bottom edge, the full width of each source plate (x from ±1.5 to ±16.9 um) |
+| dp, dn | TopMetal1 | bottom edge, under each source plate (x from ±3.0 to ±13.34 um) |
 | xdp, xdn | TopMetal1 | left and right edges, at the drain plates |
 | outp, outn | TopMetal1 | top edge, each side of the centre line (outn reaches it from Csec's bottom plate through Metal5 and TopVia1) |
 | vdd | Metal2 | bottom edge, on the centre line between dp and dn |
 | vss | Metal1 | the substrate ring, labelled on its left side |
 
-Ctune's top plate is xdp on TopMetal1 and its bottom plate is xdn on Metal5, as the schematic orders them. Both drain plates carry TopMetal1 over Metal5, so the two sides differ only in which plate of Ctune they meet. The extraction shows that difference as 0.17 fF more on xdn to vss and 0.12 fF more on xdn to vdd.
+Ctune's top plate is xdp on TopMetal1 and its bottom plate is xdn on Metal5, as the schematic orders them. Both drain plates carry TopMetal1 over Metal5, so the two sides differ only in which plate of Ctune they meet. Ctune's bottom plate is 4.74 um tall against the drain plates' 2.4 um, so its lower edge is placed 0.3 um below the drain plates, and the drain plates sit 0.8 um above the upper source plates to keep it clear of the source buses. The extraction shows the difference between the sides as 0.18 fF more on xdn to vss and 0.18 fF more from xdn to dp than from xdp to dn.
 
 ## Capacitance across the primary
 
 The tank was centred on the schematic as it landed, with 70 fingers a side and Ctune 3.6 um square. The primary_cap bench on that schematic, with the new ports, gives 77.694 fF at tt (`signoff sim signoff/gain_stage.toml primary_cap --corner tt --schematic`), and that is the design value. The bench biases each cascode with an ideal 7 mA sink at its source, holds xdp and xdn at VDD from the sources that carry a 1 V differential drive, and loads outp and outn with 50 ohm each. It takes C = Im(Y)/ω at 8 GHz from the differential admittance between xdp and xdn.
 
-The drawn block carries more capacitance on the drains than the schematic, mostly the coupling of the drain to the source and gate metal, so Ctune was re-centred on the extracted block. With Ctune 3.48 um square the extracted block gives 77.683 fF at tt. The schematic with 20 fingers and Ctune 3.48 um gives 79.48 fF at tt, because the extracted devices are simulated one finger each with `pre_layout=0`, which changes the card's charge length and fringe terms.
+The drawn block carries more capacitance on the drains than the schematic, mostly the coupling of the drain to the source and gate metal, so Ctune was re-centred on the extracted block. With Ctune 3.54 um square the extracted block gives 77.709 fF at tt, and one step of the MIM grid (0.01 um) moves it by about 0.11 fF. The schematic with 10 fingers and Ctune 3.54 um gives 82.414 fF at tt, because the extracted devices are simulated one finger each with `pre_layout=0`, which changes the card's charge length and fringe terms.
 
 The row holds the extracted block to 69.925 to 85.463 fF, 0.9 to 1.1 times the design value. In `signoff run signoff/gain_stage.toml`, which ends SIGNOFF PASS:
 
 | Corner | primary_cap (fF) | Differential conductance at 8 GHz (uS) |
 |---|---|---|
-| tt | 77.683 | −180 |
-| ss_hot | 80.601 | −188 |
-| ss_hot_bcs | 76.967 | −188 |
-| ss_cold_hv | 74.844 | −187 |
-| ff_cold_wcs | 78.867 | −183 |
+| tt | 77.709 | −171 |
+| ss_hot | 80.767 | −181 |
+| ss_hot_bcs | 77.007 | −181 |
+| ss_cold_hv | 74.788 | −180 |
+| ff_cold_wcs | 78.898 | −171 |
 
-The conductance is printed beside the figure and is not judged. It is negative on the extracted block (+790 uS on the schematic at tt), because the drain-to-source coupling returns current through the cascode's source. The level above sees it as a little less loss across the primary.
+The conductance is printed beside the figure and is not judged. It is negative on the extracted block (+650 uS on the schematic at tt), because the drain-to-source coupling returns current through the cascode's source. The level above sees it as a little less loss across the primary.
 
 ## Extracted figures
 
-`signoff extract signoff/gain_stage.toml gain_stage` gives 216.6 fF of wiring capacitance (`gain_stage.wiring_fF`). The largest parts are below, and every dp figure equals its dn mirror within 0.02 fF.
+`signoff extract signoff/gain_stage.toml gain_stage` gives 220.3 fF of wiring capacitance (`gain_stage.wiring_fF`). The largest parts are below. Every dp figure equals its dn mirror within 0.1 fF, apart from the xdn figures that Ctune's bottom plate adds (above).
 
 | Between | fF |
 |---|---|
-| xdp and dp | 68.62 |
-| dp and vdd | 12.96 |
-| dp and vss | 7.00 |
-| xdp and vdd | 4.14 |
-| xdp and vss | 3.33 |
-| vdd and vss | 17.27 |
-| xdp and xdn, besides Ctune | 0.73 |
+| xdp and dp | 63.89 |
+| dp and vdd | 16.82 |
+| dp and vss | 8.83 |
+| dp and dn | 4.91 |
+| xdp and vdd | 2.96 |
+| xdp and vss | 3.90 |
+| vdd and vss | 16.07 |
+| xdp and xdn, besides Ctune | 0.66 |
 | outp and outn, besides Csec | 1.08 |
+
+The drain-to-source coupling is 63.9 fF a side against 68.6 fF with 20 fingers. The length of strip beside strip is the same, and the strap bands hold 20 drain pads in place of 30. dp and dn now face each other along the two source buses, 1.8 um apart on the centre line, which gives the 4.9 fF between them (0.7 fF with 20 fingers).
 
 ## IR drop
 
-The extraction is capacitance only, so we estimated the drop on a scratch copy of the configuration with `parasitics = "rc"` (not part of the project), with the kit's typical sheet, via and contact resistances from Magic's extraction deck (9 ohm a Via1 to Via4 cut, 2.2 ohm a TopVia1 cut, 17 ohm a diffusion contact). With 8.6 mA a side at 105 C, the highest calibrated current, a DC run put the cascodes' source terminals 1.7 to 2.7 mV above the dp port, and their drain terminals 4.9 to 5.4 mV below the xdp port. About 0.5 mV of the source figure is the diffusion contacts. The source plate's three via levels take about 0.8 mV, because a source plate of 12 um instead of 6 um lowered the figure by 0.4 mV. The rest is the strips, where Magic puts each finger's current in at one point, so the distributed drop is lower than it shows. The source side counts against the 3 mV from the cascode gates' VDD tie to the Ls pins, and the drain side only against the cascode's own VDS, which is about 0.66 V in the primary_cap bench at tt and at ss_hot.
+The extraction is capacitance only, so we estimated the drop on a scratch copy of the configuration with `parasitics = "rc"` (not part of the project), with the kit's typical sheet, via and contact resistances from Magic's extraction deck (9 ohm a Via1 to Via4 cut, 2.2 ohm a TopVia1 cut, 17 ohm a diffusion contact). With 8.6 mA a side at 105 C, the highest calibrated current, a DC run put the cascodes' source terminals 2.3 to 3.7 mV above the dp port (1.7 to 2.7 mV with 20 fingers), and their drain terminals 6.3 to 6.5 mV below the xdp port (4.9 to 5.4 mV). Magic puts each source strip's terminal at the upper end of the strip, so that figure is mostly the upper path through the upper plate and the bus, and misses how the current spreads along the strips.
+
+The resistor mesh of the Cascodes section, with the same typical resistances and 8.6 mA a side, gives the better estimate. It puts the metal under an inner source strip's contacts 1.5 mV above dp on average and under the end strips 1.1 to 1.2 mV, and the diffusion contacts add 0.48 mV on an inner strip, so an inner finger's source sits about 2.0 mV above dp. The same mesh of the 20-finger draw gives 1.5 to 1.6 mV on the metal and 0.47 mV on the contacts, so the source side is no worse than before. The source plate's via levels take about 0.5 mV of it. On the drain side the mesh gives 5.4 mV on the metal and 0.48 mV on the contacts (4.3 and 0.47 mV with 20 fingers). Most of it is in the three-cut via stacks of the drain pads, which carry 0.43 mA each against 0.29 mA with 20 fingers. The source side counts against the 3 mV from the cascode gates' VDD tie to the Ls pins, and the drain side only against the cascode's own VDS, which is about 0.65 V in the primary_cap bench at tt and at ss_hot.
 
 ## Design runs that failed
 
@@ -91,14 +108,20 @@ The extraction is capacitance only, so we estimated the drop on a scratch copy o
 | Six alternating straps | Coupling down to 59 fF, and 46 fF with 0.6 um gaps, but 3.6 to 5.2 mV of source drop at 8.6 mA in the scratch rc run | Each source strip reached its straps through only three Via1 and three Via2 cuts at each crossing | Sources as full strips down to the source plate, which took the drop to 1.7 to 2.7 mV for 68.6 fF of coupling |
 | DRC | M1.e, 4 markers | The generator leaves its gate ring sides 0.2 um from the end strips, and a run of over 1 um beside a strip needs 0.22 um | The inner part of each ring side is erased and drawn again 0.24 um from the strip |
 | DRC | TV1.a and TV1.b, 8 markers each | The drain plate's TopVia1 area in the top cell overlapped the drain bus's in the cascode cell, and the two cut grids clashed | The plate starts at the bus's inner edge |
+| Ten fingers with both ends taken out, source strips 0.34 um beside 0.26 um pads and a 2.1 um bus on Metal3 to Metal5 | In the mesh, 66% of an inner strip's current left at the lower end and put 0.60 mA on the 0.34 um Metal2 beside the lowest strap, against 0.68 mA, and 0.70 mA if Metal1 carried none | The upper path runs through the upper plate's vias and the long bus, so the lower end takes more than half | Pads of 0.22 um and source strips of 0.38 um beside them (0.76 mA), and a bus with Metal2 and 3.1 um wide, which took the lower end to 63% |
+| Gate ring sides on Metal1 and Metal2 | dp to vdd 24.1 fF a side (13.0 fF with 20 fingers) | The source bus over the inner side and the end strips beside the outer side faced the ring's Metal2 over the whole finger | Ring on Metal1 only, for about 0.3 ohm more gate resistance |
+| Source bus joined to the end source strip on Metal3 | DRC: M3.e, 8 markers | The end strip's edge became part of the wide bus, 0.21 um from the last drain strip's pads, where a wide line needs 0.24 um | The bus's Metal2 and Metal3 start 0.24 um from the end strip |
+| Source bus widened over the end strip to the strap ends | xdp to dp coupling 65.2 fF (63.7 fF without) | The bus's Metal4 and Metal5 came within 0.24 um of the ends of the drain straps | The bus stays over the ring and was widened toward the centre line instead, which made the block 2 um wider |
+| TopMetal1 source sheet over the device from the upper plate to the lower one | xdp to dp coupling 69.1 fF (64.8 fF without), while the lower end's share fell only from 62% to 59% | The sheet lies over the Metal5 drain straps | Not used |
+| Straps moved 0.64 um toward the upper end, for less source current beside the lowest strap | 0.35 mA on the Metal1 of a drain strip between straps, against 0.36 mA | The drain current favours the upper straps, which are nearer the drain plate | Straps kept at the eighths |
 
 ## Changes to the schematic
 
-`circuits/gain_stage.sp` now has XM2a and XM2b at `w=210u l=0.13u ng=20 rfmode=1` (from `ng=70`) and XCtune at `w=3.48u l=3.48u` (from 3.6 um). Ports, their order and net names are unchanged.
+`circuits/gain_stage.sp` now has XM2a and XM2b at `w=210u l=0.13u ng=10 rfmode=1` (`ng=70` when the tank was centred, 20 in the first drawn block) and XCtune at `w=3.54u l=3.54u` (3.6 um when the tank was centred, 3.48 um with 20 fingers). Ports, their order and net names are unchanged.
 
 ## CPU time
 
-A full `taskset -c 6,7 signoff run signoff/gain_stage.toml` (DRC, LVS, extraction, LEF and the row at five corners) took 45 s of CPU and 29 s of wall time.
+A full `taskset -c 6,7 signoff run signoff/gain_stage.toml` (DRC, LVS, extraction, LEF and the row at five corners) took 41 s of CPU and 26 s of wall time, about as much as the 20-finger draw (43 s and 26 s) run just before it on the same machine.
 
 ## Finger count against CPU time
 

@@ -13,3 +13,21 @@ The planted fault transformer_coupling enters the transformer's coupling as 0.35
 The design's figures in the last column are from the spec check of the same run. The drawn cascodes carry far less substrate loss than the schematic's single device (design note "Gain stage layout"), so the double-tuned load now has a high Q. Halving the coupling then splits the response into a narrow peak of 15.3 dB near 8.75 GHz at tt, and 8 GHz lies on its lower skirt with about as much gain as the design gives there. The fault's stability (mu of 1.0018 to 1.0021) and noise figure stayed within their rows in scratch runs of the patched tree (`signoff sim signoff/inabsorb.toml stab --samples 0`, and the same for noise).
 
 No row of the specification judged the band's shape, so the project now has its own row gain_band, the least gain from 7 to 9 GHz (the band of s11_band), held to the 6 dB floor of gain_8g. The sparam bench takes it from the same two-port sweep. A second fault entry, transformer_coupling_band, plants the same patch and must fail gain_band. The entry against gain_8g stays in, and its miss is listed in `signoff/pending`.
+
+## Three attempts at catching it on gain_8g
+
+With the coupling halved, the secondary reflects a quarter of the load into the primary, so the primary's parallel resistance rises about fourfold and its band narrows about fourfold. The response then peaks near the primary's own resonance, with more gain there than the design has, and gain_8g can catch the fault only where that resonance lies far enough from 8 GHz. We tried three ways of putting it there without losing gain at 8 GHz. Each was a calibrated `signoff sim signoff/inabsorb.toml sparam --corner tt --samples 0` on a scratch copy of the tree of 13ab53e (cascodes of 20 fingers), with the patch applied and without it.
+
+| Attempt | Design, gain at 8 GHz / least from 7 to 9 GHz (dB) | Fault, gain at 8 GHz / least from 7 to 9 GHz (dB) | Fault's peak |
+|---|---|---|---|
+| As landed, primary 3.8 nH | 12.13 / 9.67 | 11.23 / 4.66 | 15.3 dB at 8.75 GHz |
+| 1. Primary 3.2 nH | 10.47 / 7.49 | 6.66 / 1.93 | 15.2 dB at 9.5 GHz |
+| 1. Primary 4.4 nH | 12.46 / 9.82 | 15.15 / 7.75 | 15.2 dB at 8.0 GHz |
+| 2. Primary 3.2 nH, 60 fF more across the secondary | 10.68 / 8.41 | 7.67 / 2.88 | 14.1 dB at 9.5 GHz |
+| 2. Primary 3.2 nH, 120 fF more across the secondary | 10.25 / 8.86 | 8.38 / 3.80 | 13.0 dB at 9.6 GHz |
+| 3. Secondary 0.7 nH | 13.27 / 9.08 | 10.69 / 3.34 | 15.8 dB at 8.75 GHz |
+| 3. Secondary 1.4 nH | 10.70 / 9.39 | 10.89 / 5.37 | 14.5 dB at 8.75 GHz |
+
+The first attempt moved the primary's own resonance. A larger primary brings the fault's peak onto 8 GHz, where it gains. A smaller primary puts the peak higher, but even at 3.2 nH the fault keeps 6.66 dB at 8 GHz, and the design's own peak has then moved to 8.75 GHz and lost 1.7 dB at 8 GHz. The second tried to pull the design back to 8 GHz with more capacitance across the secondary while the primary stayed at 3.2 nH. The design's peak came back, but the heavier secondary also broadened the fault's response, and the fault gained at 8 GHz. The third changed the secondary's inductance, which moved the design's gain by up to 1.1 dB but left the fault's peak at 8.75 GHz and its gain at 8 GHz above 10 dB.
+
+So no tuning that keeps the design's peak near 8 GHz takes the fault below 6 dB at 8 GHz. Only a lossier primary would, because a primary whose losses outweigh the reflected load passes less to the secondary as the coupling falls, and that is how the schematic's single cascode device caught it. That would be a weaker design. The entry against gain_8g therefore stays in as a listed miss, and gain_band catches the fault.
