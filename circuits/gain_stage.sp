@@ -19,10 +19,10 @@ XM2b xdn vdd dn vss sg13_lv_nmos w=210u l=0.13u ng=10 rfmode=1
 * primary and secondary both tuned, so the gain is flat near 8 GHz and
 * a 10% MIM or device capacitance shift moves it little
 * about 20 fF across the primary, where the cascodes' drain capacitance sets most
-* of the tuning. 3.54 um gives the extracted block the 77.7 fF across the primary
+* of the tuning. 3.56 um gives the extracted block the 77.7 fF across the primary
 * at tt that the tank was centred on with 70 fingers and 3.6 um (design note
 * "Gain stage layout"); the primary's inductance in the analog top sets the peak
-XCtune xdp xdn cap_cmim w=3.54u l=3.54u
+XCtune xdp xdn cap_cmim w=3.56u l=3.56u
 * about 120 fF across the secondary
 XCsec outp outn cap_cmim w=9u l=9u
 .ends gain_stage

@@ -8,7 +8,7 @@ set cascode_l 0.13
 set cascode_nf 10
 
 # MIM sides in um
-set ctune_side 3.54
+set ctune_side 3.56
 set csec_side 9.0
 
 # Source strips run the whole finger on Metal1 to Metal3 and leave at both ends,
@@ -17,14 +17,18 @@ set csec_side 9.0
 # and are taken up at four Metal4 and Metal5 straps, so the drain and source
 # metal meet only on Metal1 and in short Metal2 and Metal3 pads. At the 12.3 mA
 # a side of code 31 at 105 C an inner strip carries 2.46 mA. The bus makes the
-# upper path the longer one, so about 63% of it leaves at the lower end.
+# upper path the longer one, so about 64% of it leaves at the lower end.
 # Beside the drain pads a source strip is 0.38 um, the widest that still takes
-# the 0.21 um spacing, and the pads are 0.22 um.
+# the 0.21 um spacing, and the pads are 0.22 um. The pads face the source strips
+# on two levels and set most of the drain-to-source coupling, so they are only
+# 0.8 um tall, with two cuts a level, in the middle of the 1.3 um straps.
 set source_w 76
 set pad_w 44
 set source_wide 120
 set drain_straps 4
 set strap_h 260
+set pad_h 160
+set m3_setback 20
 set bus_w 440
 set bus_gap 60
 
@@ -105,6 +109,7 @@ if {[catch {
     }
     set drain_low [lindex $bands 0 0]
     set drain_high [lindex $bands end 1]
+    set pad_inset [expr {($strap_h - $pad_h) / 2}]
     foreach band $bands {
         lassign $band y1 y2
         rect m4 $drain_x1 $y1 $strap_x2 $y2
@@ -113,12 +118,12 @@ if {[catch {
     }
 
     # Strips. An inner source strip widens to 0.6 um outside the outermost drain
-    # straps, where no drain pad sits beside it, because that is where it carries
-    # most of its current. The end strips carry half as much and stay narrow.
+    # pads, where no pad sits beside it, because that is where it carries most of
+    # its current. The end strips carry half as much and stay narrow.
     set plate_y1 [expr {-$bar_y - 40}]
     set upper_y1 [expr {$bar_y + 40}]
-    set wide_low [expr {$drain_low - 48}]
-    set wide_high [expr {$drain_high + 48}]
+    set wide_low [expr {$drain_low + $pad_inset - 48}]
+    set wide_high [expr {$drain_high - $pad_inset + 48}]
     set k 0
     foreach sx $strips {
         if {$k % 2 == 0} {
@@ -131,9 +136,22 @@ if {[catch {
                     rect $metal [expr {$sx - $source_wide / 2}] $wide_high [expr {$sx + $source_wide / 2}] $upper_y1
                 }
             }
+
+            # Metal3 and Via2 stop short of the upper three drain bands. The strip
+            # carries at most about 0.7 mA there, which Metal1 and Metal2 take alone,
+            # and the Metal3 beside the pads added about 3 fF of drain-to-source
+            # coupling a band.
+            foreach band [lrange $bands 1 end] {
+                lassign $band y1 y2
+                box values [expr {$sx - $source_wide / 2}] [expr {$y1 - $m3_setback}] [expr {$sx + $source_wide / 2}] [expr {$y2 + $m3_setback}]
+                erase via2
+                erase m3
+            }
         } else {
             foreach band $bands {
                 lassign $band y1 y2
+                set y1 [expr {$y1 + $pad_inset}]
+                set y2 [expr {$y2 - $pad_inset}]
                 rect m2 [expr {$sx - $pad_w / 2}] $y1 [expr {$sx + $pad_w / 2}] $y2
                 rect m3 [expr {$sx - $pad_w / 2}] $y1 [expr {$sx + $pad_w / 2}] $y2
                 foreach via {via1 via2 via3} {

@@ -146,6 +146,25 @@ Fewer cascode fingers would cut the chain further, but the source strips set the
 The faults check gained a fifth fault entry of five sparam runs (design note "Halved transformer coupling no longer lowers the gain at 8 GHz") and the swapped comparator's chain. The six block configurations took about 12 CPU minutes, against the 10 planned, most of it the DAC's 55 runs of 32 operating points each over the core's 469 devices. The chain at the shorter windows of the commit after dcfa875 took 606 to 723 s a corner in an earlier whole run of the same circuit, about 530 s less over the five.
 
 CI is therefore within its 45 minutes on eight cores, but 34 CPU minutes over the 220 allowed, and on two cores it would take over 120 minutes. `.ci/run` on a clean clone of c1e15e8, with the chain's shorter windows, took 39 min 25 s and 231.6 CPU minutes, its chain 3532 s and its bench runs 12932 s in all (every figure as before but the chain's DONE at ss_hot, 0.1 ns later), still about 12 CPU minutes over. The open cuts, each at its cause, are:
-- the cascodes in fewer fingers with source strips widened for the override current, which took the chain at ss_hot from 685 s to 519 s in a scratch run at 10 fingers;
 - the model bench's cascode fitted at the calibrated code alone, where it now takes the extracted gain stage's 40 RF devices through every code of the law;
 - fewer fingers in the logic interface's pin drivers and the comparator's dummies.
+
+### Ten fingers tried
+
+The cascodes were drawn as 10 fingers of 21 um with their source strips leaving at both ends, which meets electromigration at the override current (design note "Gain stage layout", section "Ten fingers and the stability row"). `.ci/run` on a clean clone of that tree (30d2b97) took 32 min 56 s and 200.8 CPU minutes up to the end of the whole circuit's configuration. That configuration failed the stability row at ss_cold_hv, so the input network, interface and comparator configurations after it did not run. Its benches, against the CI run of c1e15e8:
+
+| Bench | 20 fingers (s) | 10 fingers (s) |
+|---|---|---|
+| chain | 3532 | 2569 |
+| sparam | 4786 | 4416 |
+| model | not recorded | 708 |
+| drift | not recorded | 1131 |
+| noise | not recorded | 505 |
+| stab | not recorded | 443 |
+
+The cut lies in the runs on the RF card. The calibration transient on the plain card took 80.7 s with the 10-finger block and 81.7 s with the 20-finger one, in two tt decks run side by side on one core each, because its device load is set by the rest of the circuit. The final draw keeps 10 fingers with the drain-to-source coupling down from 63.9 to 49.8 fF a side, which the stability row needed.
+
+### Where the calibration's time goes
+
+The calibration transient is most of every whole-circuit bench but the chain. A tt deck run alone on one core with `rusage all` took 1243 time points, 1000 of them accepted, and 5075 iterations, with 44 of its 48 s of analysis in device load. The points lie mostly in the comparator periods, about 104 in each of the five, where the comparator regenerates and the clock edges fall. In scratch copies where the parallel fingers of one block were merged into one device each, run five at a time on separate cores, the deck took 28 s with the core merged, 44 s with the sensor merged and about 50 s with the comparator or the interface merged, against 50.6 and 53.5 s for two runs of the deck as it is. So the core's 469 devices (140 pair fingers, 120 replica fingers, 39 DAC units and 168 dummies) carry about half of every calibration. The merged decks were for locating the cost only, because the core's fingers are its matched layout.
+

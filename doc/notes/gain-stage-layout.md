@@ -1,10 +1,10 @@
 # Gain stage layout
 
-The gain stage is drawn by `layout/gain_stage.tcl` (`make build/layout/gain_stage.gds`) from the kit's generators and signed off on its own by `signoff/gain_stage.toml`. It holds the cascodes M2a and M2b, Ctune across the primary and Csec across the secondary. The two cascodes are one cell placed twice, M2b as the mirror image of M2a about the centre line, with dp on the left and dn on the right. Ctune sits on the centre line between the two drain plates, and Csec on the centre line above them. A p+ substrate ring runs round the whole block. The block is 29.56 by 51.12 um (1516.0 um²).
+The gain stage is drawn by `layout/gain_stage.tcl` (`make build/layout/gain_stage.gds`) from the kit's generators and signed off on its own by `signoff/gain_stage.toml`. It holds the cascodes M2a and M2b, Ctune across the primary and Csec across the secondary. The two cascodes are one cell placed twice, M2b as the mirror image of M2a about the centre line, with dp on the left and dn on the right. Ctune sits on the centre line between the two drain plates, and Csec on the centre line above them. A p+ substrate ring runs round the whole block. The block is 29.56 by 51.14 um (1516.5 um²).
 
 ## Cascodes
 
-Each cascode is one device of 10 fingers of 21 um at L = 0.13 um, 210 um in all as before. The extraction simulates every RF finger as a device of its own, so the block adds 20 RF devices to every whole-circuit run, where 20 fingers of 10.5 um added 40 and the schematic's 70 fingers a side would add 140. The gate is an AC ground, so we accept the higher gate resistance of the long fingers. The finger count is held by the electromigration of the source strips, which meet their limits at 10 fingers because every strip is taken out at both ends.
+Each cascode is one device of 10 fingers of 21 um at L = 0.13 um, 210 um in all as before. The extraction simulates every RF finger as a device of its own, so the block adds 20 RF devices to every whole-circuit run, where 20 fingers of 10.5 um added 40 and the schematic's 70 fingers a side would add 140. The gate is an AC ground, so we accept the higher gate resistance of the long fingers. The finger count is held by the electromigration of the source strips, which meet their limits at 10 fingers because every strip is taken out at both ends. With fewer fingers the cascode has less junction loss, so the drain-to-source coupling of its wiring, which is a feedback path around the cascode, matters more for the stability of the whole circuit. The strips and pads are drawn to keep that coupling near 50 fF a side (Extracted figures).
 
 The gate resistance was computed from the kit's process specification. Salicided n+ gate poly is 7.0 ohm/sq (6.2 to 7.8), and a Metal1 contact on it is 15 ohm (20 at most). Every finger has one poly contact at each end, and the generator's gate ring joins all heads at both ends. For one cascode:
 
@@ -17,33 +17,34 @@ The gate resistance was computed from the kit's process specification. Salicided
 
 The ring is fed from a Metal1 bar across the centre line, which is a virtual ground for the differential signal, and a Metal2 strap takes the centre of that bar to the vdd port at the bottom edge. The ring carries no Metal2, because the source strips cross both bars and the source bus runs over its inner side.
 
-Source and drain strips alternate, with the sources on the 6 outer and even strips. Source strips carry Metal1 to Metal3 over the whole finger, with Via1 and Via2 all along. Their Metal2 and Metal3 are 0.38 um wide beside the drain pads and between the straps, the widest that keeps 0.21 um to a 0.22 um pad without the wide-metal spacing, and widen to 0.6 um on the inner strips between the outermost straps and the finger ends, where no pad sits beside them. Every strip leaves at both ends, downward over the lower gate bar into the source plate under the device (Metal2 to TopMetal1, 6 um tall) and upward over the upper gate bar into an upper source plate (Metal2 to Metal4, 1.6 um tall). A source bus on the centre side, 3.1 um wide on Metal2 to Metal5 and on TopMetal1 as far as its 1.64 um spacing to the drain plate allows, runs over the inner side of the gate ring and joins the upper plate to the lower one.
+Source and drain strips alternate, with the sources on the 6 outer and even strips. Source strips carry Metal1 and Metal2 over the whole finger with Via1 all along, and Metal3 with Via2 everywhere except in the upper three strap bands, where the Metal3 and Via2 stop 0.1 um short of the strap. A strip carries at most about 0.7 mA there, which its Metal1 and Metal2 take alone. Their Metal2 and Metal3 are 0.38 um wide beside the drain pads and between the straps, the widest that keeps 0.21 um to a 0.22 um pad without the wide-metal spacing, and widen to 0.6 um on the inner strips from 0.24 um outside the outermost pads to the finger ends, where no pad sits beside them. Every strip leaves at both ends, downward over the lower gate bar into the source plate under the device (Metal2 to TopMetal1, 6 um tall) and upward over the upper gate bar into an upper source plate (Metal2 to Metal4, 1.6 um tall). A source bus on the centre side, 3.1 um wide on Metal2 to Metal5 and on TopMetal1 as far as its 1.64 um spacing to the drain plate allows, runs over the inner side of the gate ring and joins the upper plate to the lower one.
 
-Drain strips are Metal1 only. They are taken up through 0.22 um Metal2 and Metal3 pads, with three cuts each of Via1, Via2 and Via3, at four straps of Metal4 and Metal5, 1.3 um tall, at an eighth, three eighths, five eighths and seven eighths of the finger. The straps run out to a drain bus on the outer side, which rises past the upper source plate to a drain plate above the device. The drain plate runs to Ctune and out to the xdp port. Drain and source metal therefore meet only on Metal1 and at the short drain pads in the strap bands, as with 20 fingers.
+Drain strips are Metal1 only. They are taken up through Metal2 and Metal3 pads 0.22 um wide and 0.8 um tall, with two cuts each of Via1, Via2 and Via3, in the middle of four straps of Metal4 and Metal5, 1.3 um tall, at an eighth, three eighths, five eighths and seven eighths of the finger. The pads are kept short because they face the source strips on two levels at 0.21 um, and they set most of the coupling. The straps run out to a drain bus on the outer side, which rises past the upper source plate to a drain plate above the device. The drain plate runs to Ctune and out to the xdp port. Drain and source metal therefore meet only on Metal1 and at the short drain pads in the strap bands, as with 20 fingers.
 
-The two ends of a source strip do not carry half its current each. The upper path runs through the upper plate's vias and 24 um of bus, so 63% of the source current leaves at the lower ends and 37% at the upper ends. These figures and the split between stacked layers come from a scratch resistor mesh (not part of the project) of the source and drain nets as traced in the GDS. Its grid is 0.0425 by 0.1 um, it holds every metal and via level of the net, and it spreads each finger's current over the finger's contacts. It was solved with each of the typical, high and low resistance sets of Magic's extraction deck, and the table gives the largest current of the three on each path. A split by sheet conductance alone would put at most 0.23 of a narrow strip's current on its Metal1 and 0.40 on its Metal2. Where a strip widens, Metal1 has handed most of its current to the layers above, so the mesh finds less on Metal1 and more on Metal2 there. For the 20-finger draw the same mesh with the typical set gives 0.57 mA on the 0.3 um Metal2 of an inner source strip (94% of its limit), where the split by conductance gave 0.46 mA.
+The two ends of a source strip do not carry half its current each. The upper path runs through the upper plate's vias and 24 um of bus, so 64% of the source current leaves at the lower ends and 36% at the upper ends. The point where a strip's current changes direction therefore lies near the third strap band, and the strip carries about a quarter of its current at the second and fourth bands, which is why those bands can do without Metal3. These figures and the split between stacked layers come from a scratch resistor mesh (not part of the project) of the source and drain nets as traced in the GDS. Its grid is 0.0425 by 0.1 um, it holds every metal and via level of the net, and it spreads each finger's current over the finger's contacts. It was solved with each of the typical, high and low resistance sets of Magic's extraction deck, and the table gives the largest current of the three on each path. A split by sheet conductance alone would put at most 0.23 of a narrow strip's current on its Metal1 and 0.40 on its Metal2. Where a strip widens, Metal1 has handed most of its current to the layers above, so the mesh finds less on Metal1 and more on Metal2 there. For the 20-finger draw the same mesh with the typical set gives 0.57 mA on the 0.3 um Metal2 of an inner source strip (94% of its limit), where the split by conductance gave 0.46 mA.
 
 Every path was sized for 12.3 mA a side (code 31 with IREF at 55 uA, 105 C) against the kit's limits for 105 C (Metal1 0.36 mA up to 0.36 um and 1 mA/um above, Metal2 to Metal5 0.6 mA up to 0.3 um and 2 mA/um above, TopMetal1 15 mA/um, 0.4 mA a Via1 to Via4 cut, 1.4 mA a TopVia1 cut, 0.3 mA a contact):
 
 | Path | Drawn | Current | Limit |
 |---|---|---|---|
-| Metal1 of an inner source strip | 0.26 um | 0.20 mA at most | 0.36 mA |
-| Inner source strip beside the pads and between the straps | Metal2 and Metal3, 0.38 um | at most 0.68 mA on Metal2 and 0.59 mA on Metal3, beside the lowest strap | 0.76 mA |
-| Inner source strip outside the outermost straps and over the gate bars | Metal2 and Metal3, 0.6 um | about 1.5 mA at the lower end, at most 0.88 mA on Metal2 and 0.69 mA on Metal3 | 1.2 mA |
-| End source strip | Metal1 0.26 um, Metal2 and Metal3 0.38 um | 1.23 mA in all, at most 0.13 mA on Metal1 and 0.47 mA on Metal2 | 0.36 and 0.76 mA |
+| Metal1 of an inner source strip | 0.26 um | 0.25 mA at most | 0.36 mA |
+| Inner source strip beside the pads and between the straps | Metal2 and Metal3, 0.38 um | at most 0.73 mA on Metal2 just below the lowest pads and 0.53 mA on Metal3 | 0.76 mA |
+| Inner source strip at the upper three bands, without Metal3 | Metal2 0.38 um | 0.67 mA at most, at the fourth band | 0.76 mA |
+| Inner source strip outside the outermost pads and over the gate bars | Metal2 and Metal3, 0.6 um | about 1.6 mA at the lower end, at most 0.99 mA on Metal2 and 0.67 mA on Metal3 | 1.2 mA |
+| End source strip | Metal1 0.26 um, Metal2 and Metal3 0.38 um | at most 0.15 mA on Metal1 and 0.51 mA on Metal2 | 0.36 and 0.76 mA |
 | Contacts of an inner source strip | 61 | 0.04 mA each | 0.3 mA |
-| Via1 and Via2 along a source strip | 50 cuts each | 0.09 mA a cut at most | 0.4 mA |
+| Via1 and Via2 along a source strip | 50 cuts of Via1 and 39 of Via2 | 0.09 mA a cut at most | 0.4 mA |
 | Upper source plate | Metal2 to Metal4, 1.6 um tall, 63 cuts each of Via2 and Via3 | 4.6 mA into the bus, at most 2.3 mA on each of Metal2 and Metal3 | 3.2 mA a layer |
 | Source bus | Metal2 and Metal3 3.04 um, Metal4, Metal5 and TopMetal1 3.1 um, 282 cuts each of Via2 to Via4 and 78 TopVia1 | 4.6 mA | 6.1 mA on any one layer |
 | Source plate | Metal2 to TopMetal1, 12.44 by 6 um, 312 cuts each of Via2 to Via4 and 84 TopVia1 | 12.3 mA, at most 0.12 mA a TopVia1 cut | 24.9 mA a layer, 1.4 mA a cut |
-| Drain strip between straps | Metal1 0.26 um | 0.30 mA at most | 0.36 mA |
-| Drain stack at one strap | 3 cuts each of Via1, Via2 and Via3 | 0.65 mA, 0.22 mA a cut at most | 0.4 mA a cut |
+| Drain strip between straps and into the pads | Metal1 0.26 um | 0.32 mA at most, at the edge of the highest pad | 0.36 mA |
+| Drain stack at one pad | 0.8 um tall, 2 cuts each of Via1, Via2 and Via3 | 0.64 mA, 0.32 mA a cut at most | 0.4 mA a cut |
 | Drain strap | Metal4 and Metal5, 1.3 um | 3.2 mA, at most 1.8 mA on Metal4 | 2.6 mA a layer |
 | Drain bus | Metal4, Metal5 and TopMetal1, 2.2 um, 204 Via4 and 56 TopVia1 cuts | 12.3 mA, at most 0.28 mA a TopVia1 cut | 33 mA on TopMetal1, 1.4 mA a cut |
 | Drain plate | Metal5 and TopMetal1, 2.4 um tall | 12.3 mA | 36 mA on TopMetal1 |
 | Ports dp, xdp | TopMetal1, 10.34 um and 2.4 um wide | 12.3 mA | 36 mA at least |
 
-The closest is Metal2 beside the lowest strap at 89% of its limit with the high resistance set. Moving the straps up would lower it, but the drain current favours the upper straps, which are nearer the drain plate, and the drain strips between them would then reach their own limit.
+The closest is Metal2 just below the lowest pads, at 96% of its limit with the high resistance set, where it was at 89% with Metal3 over the whole strip. With Metal3 gone from the second band, the Metal3 between the first and second bands is fed only through its own Via2 cuts, which cost most in the high set, so Metal2 takes a larger share at the lowest band. Moving the straps up would lower it, but the drain current favours the upper straps, which are nearer the drain plate, and the drain strips between them would then reach their own limit.
 
 ## Floor plan and ports
 
@@ -61,43 +62,68 @@ Ctune's top plate is xdp on TopMetal1 and its bottom plate is xdn on Metal5, as 
 
 The tank was centred on the schematic as it landed, with 70 fingers a side and Ctune 3.6 um square. The primary_cap bench on that schematic, with the new ports, gives 77.694 fF at tt (`signoff sim signoff/gain_stage.toml primary_cap --corner tt --schematic`), and that is the design value. The bench biases each cascode with an ideal 7 mA sink at its source, holds xdp and xdn at VDD from the sources that carry a 1 V differential drive, and loads outp and outn with 50 ohm each. It takes C = Im(Y)/ω at 8 GHz from the differential admittance between xdp and xdn.
 
-The drawn block carries more capacitance on the drains than the schematic, mostly the coupling of the drain to the source and gate metal, so Ctune was re-centred on the extracted block. With Ctune 3.54 um square the extracted block gives 77.709 fF at tt, and one step of the MIM grid (0.01 um) moves it by about 0.11 fF. The schematic with 10 fingers and Ctune 3.54 um gives 82.414 fF at tt, because the extracted devices are simulated one finger each with `pre_layout=0`, which changes the card's charge length and fringe terms.
+The drawn block carries more capacitance on the drains than the schematic, mostly the coupling of the drain to the source and gate metal, so Ctune was re-centred on the extracted block. With Ctune 3.56 um square the extracted block gives 77.655 fF at tt, and one step of the MIM grid (0.01 um) moves it by about 0.11 fF. The schematic with 10 fingers and Ctune 3.54 um gave 82.414 fF at tt, because the extracted devices are simulated one finger each with `pre_layout=0`, which changes the card's charge length and fringe terms.
 
 The row holds the extracted block to 69.925 to 85.463 fF, 0.9 to 1.1 times the design value. In `signoff run signoff/gain_stage.toml`, which ends SIGNOFF PASS:
 
 | Corner | primary_cap (fF) | Differential conductance at 8 GHz (uS) |
 |---|---|---|
-| tt | 77.709 | −171 |
-| ss_hot | 80.767 | −181 |
-| ss_hot_bcs | 77.007 | −181 |
-| ss_cold_hv | 74.788 | −180 |
-| ff_cold_wcs | 78.898 | −171 |
+| tt | 77.655 | −116 |
+| ss_hot | 80.684 | −122 |
+| ss_hot_bcs | 76.881 | −122 |
+| ss_cold_hv | 74.724 | −126 |
+| ff_cold_wcs | 78.881 | −118 |
 
 The conductance is printed beside the figure and is not judged. It is negative on the extracted block (+650 uS on the schematic at tt), because the drain-to-source coupling returns current through the cascode's source. The level above sees it as a little less loss across the primary.
 
 ## Extracted figures
 
-`signoff extract signoff/gain_stage.toml gain_stage` gives 220.3 fF of wiring capacitance (`gain_stage.wiring_fF`). The largest parts are below. Every dp figure equals its dn mirror within 0.1 fF, apart from the xdn figures that Ctune's bottom plate adds (above).
+`signoff extract signoff/gain_stage.toml gain_stage` gives 191.7 fF of wiring capacitance (`gain_stage.wiring_fF`). The largest parts are below. Every dp figure equals its dn mirror within 0.1 fF, apart from the xdn figures that Ctune's bottom plate adds (above).
 
 | Between | fF |
 |---|---|
-| xdp and dp | 63.89 |
-| dp and vdd | 16.82 |
-| dp and vss | 8.83 |
+| xdp and dp | 49.82 |
+| dp and vdd | 16.77 |
+| dp and vss | 8.58 |
 | dp and dn | 4.91 |
-| xdp and vdd | 2.96 |
-| xdp and vss | 3.90 |
+| xdp and vdd | 2.95 |
+| xdp and vss | 3.95 |
 | vdd and vss | 16.07 |
-| xdp and xdn, besides Ctune | 0.66 |
+| xdp and xdn, besides Ctune | 0.67 |
 | outp and outn, besides Csec | 1.08 |
 
-The drain-to-source coupling is 63.9 fF a side against 68.6 fF with 20 fingers. The length of strip beside strip is the same, and the strap bands hold 20 drain pads in place of 30. dp and dn now face each other along the two source buses, 1.8 um apart on the centre line, which gives the 4.9 fF between them (0.7 fF with 20 fingers).
+The drain-to-source coupling is 49.8 fF a side (49.9 fF on the xdn side), against 63.9 fF for the first 10-finger draw with 1.3 um pads and Metal3 over the whole source strip, and 68.6 fF with 20 fingers. It is a feedback path around the cascode, and the whole circuit's stability at ss_cold_hv depends on it. Changing only that capacitor in the extracted netlist of the first 10-finger draw moved the in-band Edwards-Sinsky mu at ss_cold_hv from 1.13 at 45 fF through 1.05 at 55 fF to 0.95 at 68.6 fF.
+
+Most of the coupling sits in the strap bands, where the drain pads face the source strips' Metal2 and Metal3 at 0.21 um. We found this by extracting variants of the first 10-finger draw that change one feature at a time (not all of them pass DRC or LVS):
+
+| Variant of the first 10-finger draw (63.9 fF) | xdp to dp (fF) |
+|---|---|
+| Pads 0.8 um tall in place of 1.3 um | 55.4 |
+| Straps (Metal4 and Metal5) 0.8 um tall, pads 1.3 um | 63.4 |
+| Straps on Metal5 only, Metal4 only at the pads | 63.9 |
+| No source Metal3 in any strap band | 52.6 |
+| No source Metal3 in the upper three bands | 55.4 |
+| Source Metal2 and Metal3 0.26 um everywhere | 56.9 |
+| Source strips without the 0.6 um widening | 63.6 |
+| Pads 0.8 um tall and no source Metal3 in the upper three bands | 49.8 |
+
+The straps themselves add little, because Metal4 lies well above the source Metal3. Narrower source Metal2 and Metal3 along the finger would save about 7 fF, but the strips carry most of their current on those levels. dp and dn now face each other along the two source buses, 1.8 um apart on the centre line, which gives the 4.9 fF between them (0.7 fF with 20 fingers).
+
+With this draw the stability row of the whole circuit (`signoff sim signoff/inabsorb.toml stab`) gives:
+
+| Corner | mu, whole sweep | Frequency (GHz) | mu, 6 to 10 GHz | Frequency (GHz) |
+|---|---|---|---|---|
+| ss_cold_hv | 1.0068 | 50 | 1.094 | 8.9 |
+| tt | 1.0058 | 50 | 1.151 | 6.0 |
+| ss_hot | 1.0050 | 50 | 1.171 | 6.0 |
+
+The minimum over the whole sweep is at its top end and does not come from the gain stage's coupling. With the coupling set to 30 fF in the netlist, ss_cold_hv still gave 1.0070 at 50 GHz, and the 20-finger draw gave 1.0066.
 
 ## IR drop
 
-The extraction is capacitance only, so we estimated the drop on a scratch copy of the configuration with `parasitics = "rc"` (not part of the project), with the kit's typical sheet, via and contact resistances from Magic's extraction deck (9 ohm a Via1 to Via4 cut, 2.2 ohm a TopVia1 cut, 17 ohm a diffusion contact). With 8.6 mA a side at 105 C, the highest calibrated current, a DC run put the cascodes' source terminals 2.3 to 3.7 mV above the dp port (1.7 to 2.7 mV with 20 fingers), and their drain terminals 6.3 to 6.5 mV below the xdp port (4.9 to 5.4 mV). Magic puts each source strip's terminal at the upper end of the strip, so that figure is mostly the upper path through the upper plate and the bus, and misses how the current spreads along the strips.
+The extraction is capacitance only, so we estimated the drop on a scratch copy of the configuration with `parasitics = "rc"` (not part of the project), with the kit's typical sheet, via and contact resistances from Magic's extraction deck (9 ohm a Via1 to Via4 cut, 2.2 ohm a TopVia1 cut, 17 ohm a diffusion contact). With 8.6 mA a side at 105 C, the highest calibrated current, a DC run on the first 10-finger draw (1.3 um drain pads) put the cascodes' source terminals 2.3 to 3.7 mV above the dp port (1.7 to 2.7 mV with 20 fingers), and their drain terminals 6.3 to 6.5 mV below the xdp port (4.9 to 5.4 mV). Magic puts each source strip's terminal at the upper end of the strip, so that figure is mostly the upper path through the upper plate and the bus, and misses how the current spreads along the strips.
 
-The resistor mesh of the Cascodes section, with the same typical resistances and 8.6 mA a side, gives the better estimate. It puts the metal under an inner source strip's contacts 1.5 mV above dp on average and under the end strips 1.1 to 1.2 mV, and the diffusion contacts add 0.48 mV on an inner strip, so an inner finger's source sits about 2.0 mV above dp. The same mesh of the 20-finger draw gives 1.5 to 1.6 mV on the metal and 0.47 mV on the contacts, so the source side is no worse than before. The source plate's via levels take about 0.5 mV of it. On the drain side the mesh gives 5.4 mV on the metal and 0.48 mV on the contacts (4.3 and 0.47 mV with 20 fingers). Most of it is in the three-cut via stacks of the drain pads, which carry 0.43 mA each against 0.29 mA with 20 fingers. The source side counts against the 3 mV from the cascode gates' VDD tie to the Ls pins, and the drain side only against the cascode's own VDS, which is about 0.65 V in the primary_cap bench at tt and at ss_hot.
+The resistor mesh of the Cascodes section, with the same typical resistances and 8.6 mA a side, gives the better estimate. It puts the metal under an inner source strip's contacts 1.6 to 1.65 mV above dp on average and under the end strips 1.2 to 1.3 mV, and the diffusion contacts add 0.48 mV on an inner strip, so an inner finger's source sits about 2.1 mV above dp (2.0 mV with 1.3 um pads and Metal3 over the whole strip). The same mesh of the 20-finger draw gives 1.5 to 1.6 mV on the metal and 0.47 mV on the contacts, so the source side is about 0.1 mV worse than before. The source plate's via levels take about 0.5 mV of it. On the drain side the mesh gives 7.3 mV on the metal and 0.48 mV on the contacts (5.4 mV on the metal with three-cut pads, 4.3 and 0.47 mV with 20 fingers). Most of it is in the two-cut via stacks of the drain pads, which carry 0.44 mA each against 0.29 mA in the three-cut stacks of the 20-finger draw. The source side counts against the 3 mV from the cascode gates' VDD tie to the Ls pins, and the drain side only against the cascode's own VDS, which is about 0.65 V in the primary_cap bench at tt and at ss_hot.
 
 ## Design runs that failed
 
@@ -114,10 +140,14 @@ The resistor mesh of the Cascodes section, with the same typical resistances and
 | Source bus widened over the end strip to the strap ends | xdp to dp coupling 65.2 fF (63.7 fF without) | The bus's Metal4 and Metal5 came within 0.24 um of the ends of the drain straps | The bus stays over the ring and was widened toward the centre line instead, which made the block 2 um wider |
 | TopMetal1 source sheet over the device from the upper plate to the lower one | xdp to dp coupling 69.1 fF (64.8 fF without), while the lower end's share fell only from 62% to 59% | The sheet lies over the Metal5 drain straps | Not used |
 | Straps moved 0.64 um toward the upper end, for less source current beside the lowest strap | 0.35 mA on the Metal1 of a drain strip between straps, against 0.36 mA | The drain current favours the upper straps, which are nearer the drain plate | Straps kept at the eighths |
+| Ten fingers with 1.3 um drain pads of three cuts a level and source Metal3 over the whole finger | Whole circuit at ss_cold_hv: mu 0.977 at 8.7 GHz, against at least 1 | 63.9 fF of drain-to-source coupling a side, a feedback path around the cascode, with less junction loss than 20 fingers give | Pads 0.8 um tall and source Metal3 left out of the upper three strap bands, which took the coupling to 49.8 fF |
+| Fourteen fingers of 15 um | Whole circuit at ss_cold_hv: mu 0.953 | The extra strips raised the coupling to 73.4 fF | Ten fingers kept |
+| Source Metal2 and Via1 left out of the second band in place of Metal3, to even out Metal2 and Metal3 at the lowest band | In the mesh, 0.34 mA on the Metal1 of an inner strip at the second band with the typical set, against 0.36 mA, and the low set puts more on Metal1 | Metal1 alone carries the strip's current there up to Metal3 | Metal3 left out of all three upper bands, which keeps Metal2 below the lowest pads at 96% in the high set |
+| Ctune 3.56 um in the layout only | Extraction: XCtune area 12.532 um² in the schematic and 12.674 um² in the layout | The schematic still had 3.54 um | The schematic's XCtune follows the layout |
 
 ## Changes to the schematic
 
-`circuits/gain_stage.sp` now has XM2a and XM2b at `w=210u l=0.13u ng=10 rfmode=1` (`ng=70` when the tank was centred, 20 in the first drawn block) and XCtune at `w=3.54u l=3.54u` (3.6 um when the tank was centred, 3.48 um with 20 fingers). Ports, their order and net names are unchanged.
+`circuits/gain_stage.sp` now has XM2a and XM2b at `w=210u l=0.13u ng=10 rfmode=1` (`ng=70` when the tank was centred, 20 in the first drawn block) and XCtune at `w=3.56u l=3.56u` (3.6 um when the tank was centred, 3.48 um with 20 fingers, 3.54 um with the first 10-finger draw). Ports, their order and net names are unchanged.
 
 ## CPU time
 
@@ -133,7 +163,34 @@ Fewer fingers would cut the whole circuit's run time, because every extracted RF
 | drawn, 20 fingers of 10.5 um | 40 | 684.6 | 9.32 |
 | drawn, 10 fingers of 21 um | 20 | 518.5 | 9.20 |
 
-The schematic run is from a quieter moment of the machine and is not side by side with the others. A calibrated sparam run at ss_hot with the first draw took 69.7 s of CPU, against 68.3 s for a run at tt with the schematic cascodes earlier on the same machine, because its calibration transient runs every device on the plain card and its two-port is short. Ten fingers would save about a quarter of the chain's time for 0.1 dB of gain and about 10 ohm of gate resistance, but each inner source strip would then carry 2.46 mA at 12.3 mA a side, against 0.36 mA on its Metal1 and 0.6 mA on each of Metal2 and Metal3 (the table above). Even at the highest calibrated current (8.6 mA a side) it would carry 1.72 mA and overload the strips. So the electromigration of the source strips sets the finger count at 20, not the gate resistance. The chain's extra cost is counted in the CI table of the design note "Cost of CI".
+The schematic run is from a quieter moment of the machine and is not side by side with the others. A calibrated sparam run at ss_hot with the first draw took 69.7 s of CPU, against 68.3 s for a run at tt with the schematic cascodes earlier on the same machine, because its calibration transient runs every device on the plain card and its two-port is short. With the source strips leaving only downward, 10 fingers would put 2.46 mA on an inner source strip at 12.3 mA a side, so the block was first drawn with 20. Taking the strips out at both ends made 10 fingers meet electromigration (the current-path table above).
+
+## Ten fingers and the stability row
+
+The first 10-finger draw had 1.3 um drain pads and source Metal3 over the whole finger, with 63.9 fF from xdp to dp. Its `.ci/run` on a clean clone (30d2b97) took 32 min 56 s and 200.8 CPU minutes up to the end of the whole circuit's configuration, and the chain's five runs took 2569 s against 3532 s with 20 fingers. But the whole circuit failed the stability row at ss_cold_hv, with mu at 0.9773 at 8.7 GHz (1.0050 to 1.0068 at the other corners). At 8.7 GHz the output reflects almost everything (S22 of −0.85 dB) and S12 is −31.8 dB, so |S22| plus |S12·S21| passes 1.
+
+We took the cause apart on that run's stab deck at ss_cold_hv, with the gain stage's extracted subcircuit swapped in scratch copies:
+
+| Gain stage in the deck | mu, least from 0.1 to 50 GHz | Least from 7 to 10 GHz |
+|---|---|---|
+| 10 fingers, first draw (63.9 fF from xdp to dp) | 0.9773 at 8.7 GHz | the same |
+| 20-finger devices with the first 10-finger draw's wiring | 1.0066 at 50 GHz | 1.052 at 8.9 GHz |
+| 10-finger devices with the 20-finger draw's wiring (68.6 fF) | 0.9544 at 8.7 GHz | the same |
+| 10 fingers, xdp-to-dp coupling set to 55 fF | 1.0068 at 50 GHz | 1.048 at 8.8 GHz |
+| 10 fingers, xdp-to-dp coupling set to 45 fF | 1.0068 at 50 GHz | 1.133 at 9.2 GHz |
+| 14 fingers drawn with the same script (73.4 fF, Ctune 3.50 um), the whole bench | 0.9526 | not read |
+
+Two things set the margin: the finger count and the drain-to-source wiring coupling, which feeds the primary's swing back around the cascode. Synthetic gain stages of 10 to 20 one-finger devices with the first draw's wiring, with each finger's junction perimeter as the extraction gives it (the width plus 0.38 um), rose from 0.978 in band at 10 fingers through 1.006 at 12 and 1.025 at 14 to 1.057 at 20. With twice the width as perimeter every count gave 1.0066 to 1.0067 from 0.1 to 50 GHz, and S22 fell from −0.85 to −1.09 dB at 10 fingers. So the output's damping follows the junction perimeter that the card counts, and fewer fingers remove some of it. We did not trace which element of the card carries that loss.
+
+The final draw therefore keeps 10 fingers and takes the coupling down to 49.8 fF, with drain pads 0.8 um tall and source Metal3 left out of the upper three strap bands (the coupling table above). The whole circuit's stability then comes out as below (`signoff sim signoff/inabsorb.toml stab --corner CORNER`, scratch copies of the final draw). The least mu at every corner lies at 50 GHz, where the gain stage does not set it, because setting both couplings to 30 fF in the ss_cold_hv netlist left it at 1.0070.
+
+| Corner | mu, least from 0.1 to 50 GHz | Least from 6 to 10 GHz |
+|---|---|---|
+| tt | 1.0058 at 50 GHz | 1.151 at 6.0 GHz |
+| ss_hot | 1.0050 at 50 GHz | 1.171 at 6.0 GHz |
+| ss_hot_bcs | 1.0069 at 50 GHz | 1.157 at 6.0 GHz |
+| ss_cold_hv | 1.0068 at 50 GHz | 1.094 at 8.9 GHz |
+| ff_cold_wcs | 1.0050 at 50 GHz | 1.129 at 8.9 GHz |
 
 ## The tank on the extracted block
 
@@ -150,5 +207,15 @@ The primary was re-centred on the whole circuit instead, with Ctune kept at the 
 | 3.9 | 8.1 | 12.28 |
 
 The primary is now 3.8 nH, which puts the peak near 8.2 GHz as the landed design had it.
+
+With the final 10-finger draw (49.8 fF from drain to source, Ctune 3.56 um) and every block drawn, the same runs gave:
+
+| Primary (nH) | Peak of the gain (GHz) | Gain at 8 GHz (dB) | Least gain from 7 to 9 GHz (dB) |
+|---|---|---|---|
+| 3.6 | 8.35 | 11.52 | 8.91 |
+| 3.8 | 8.15 | 11.91 | 9.60 |
+| 4.0 | 8.0 | 12.16 | 10.26 |
+
+The primary stays at 3.8 nH, with the peak about where it was. A larger primary would raise the band's lower edge, but it also raises the load's impedance, and we ran no stability check at 4.0 nH.
 
 The model bench fits the cascode of the configuration it runs on. On the extracted block at tt it gives a transfer g of 61.0 mS, 0.20 mS of loss at the drain and 0.48 mS at the source (`signoff sim signoff/inabsorb.toml model --corner tt --samples 0`). On the schematic's single device of 20 fingers the same bench gave 41 mS, 2.65 mS and 4.27 mS, and with 70 fingers 41.4 mS, 2.70 mS and 4.44 mS. The RF card thus puts far more loss on one device of many fingers than on the same fingers simulated one at a time, and the gain of the drawn block follows from that. The bench takes the cascode from the gain stage cell as the configuration gives it, with side n's drain and source held, and takes Ctune off the drain's capacitance because the model puts Ctune across the primary.
