@@ -225,13 +225,14 @@ and by hand calculation, and all but finding 25 concern parts still to come.
        code two steps off, on a logic build with an 8-cycle interval.
        Convergence from a far-end code and a tone across an update are
        make-target records.
-     - The cascodes are drawn as 20 fingers of 10.5 um a side, 40 RF devices
-       against 140. Ten fingers would overload the source strips at the
-       override current, so electromigration sets the count. The chain at
-       ss_hot took 684.6 s against 414.6 s with the schematic's single device
-       (design note "Gain stage layout"), and every bench's CPU time at this
-       landing is in the design note "Cost of CI". Tracking comes later and
-       will be covered by CI within 45 minutes on 8 cores.
+     - The cascodes are drawn as 10 fingers of 21 um a side, 20 RF devices
+       against 140. Their source strips leave at both ends, so they meet
+       electromigration at the override current, and their drain-to-source
+       coupling is 49.8 fF a side, because the first 10-finger draw's
+       63.9 fF failed the stability row at ss_cold_hv (design note "Gain
+       stage layout"). Every bench's CPU time at this landing is in the
+       design note "Cost of CI". Tracking comes later and will be covered by
+       CI within 45 minutes on 8 cores.
    * - 21
      - Powering the sensor raises the replica drains from VSS to about
        0.6 V and puts about 100 fC onto VB. On about 2.1 pF VB jumps by

@@ -67,47 +67,47 @@ A rising EN is synchronised to CLK by two flops. The search then decides one bit
 | EN to DONE | 12 rising CLK edges, 561 ns in the benches, whose EN comes 10 ns before an edge |
 | EN low to reset | at once, with no clock edge |
 
-A search that ends at 00000 or 11111 has reached the end of the DAC's range and has not calibrated. Every corner and mismatch seed, with IREF anywhere from 45 to 55 uA, lands within codes 3 to 28 (codes 3 to 27 over the 165 calibrations of the CI run and `make record-range`), so this does not occur in the operating range. Without CLK the search never starts, DONE stays low and the amplifier runs at the reset code 10000, which gives the pair about 30% more current than the typical corner calibrates to (code 11), and more gain and power (the rows "at the reset code" below).
+A search that ends at 00000 or 11111 has reached the end of the DAC's range and has not calibrated. Every corner and mismatch seed, with IREF anywhere from 45 to 55 uA, lands within codes 3 to 28 (codes 3 to 26 over the 165 calibrations of the CI run and `make record-range`), so this does not occur in the operating range. Without CLK the search never starts, DONE stays low and the amplifier runs at the reset code 10000, which gives the pair about 30% more current than the typical corner calibrates to (code 11), and more gain and power (the rows "at the reset code" below).
 
 ## Recalibration window
 
-After DONE the code and IREF are held, so the pair's current no longer follows the die. The gain then falls by 0.95 to 1.25 dB from -40 C to 105 C and by 0.21 to 0.27 dB for each 0.1 V less supply. As long as the die stays within 40 C and 0.06 V of the point where it was calibrated, the held gain stays within the range that calibration gives over the five corners. Beyond that, EN must be toggled to recalibrate, which takes under 1 µs.
+After DONE the code and IREF are held, so the pair's current no longer follows the die. The gain then falls by 1.04 to 1.25 dB from -40 C to 105 C and by 0.22 to 0.27 dB for each 0.1 V less supply (`make record-drift` on 748e91d). As long as the die stays within 40 C and 0.06 V of the point where it was calibrated, the held gain stays within the range that calibration gives over the five corners. Beyond that, EN must be toggled to recalibrate, which takes under 1 µs.
 
 | Corner | Calibrated gain (dB) | Codes held | Held gain at the window's edges (dB) | Held gain at the far ends (dB) |
 |---|---|---|---|---|
-| tt | 12.13 | 11, 14 | 11.66 to 12.51 | 11.13 to 13.06 |
-| ss_hot | 11.22 | 13, 8 | 11.42 to 12.19 | 10.43 to 12.98 |
-| ss_hot_bcs | 11.64 | 21, 14 | 11.87 to 12.68 | 11.22 to 13.24 |
-| ss_cold_hv | 12.78 | 14, 21 | 11.87 to 12.68 | 11.22 to 13.24 |
-| ff_cold_wcs | 12.21 | 6, 9 | 11.27 to 12.09 | 10.48 to 12.75 |
+| tt | 11.91 | 11, 14 | 11.44 to 12.30 | 10.90 to 12.90 |
+| ss_hot | 11.01 | 13, 8 | 11.21 to 11.92 | 10.16 to 12.79 |
+| ss_hot_bcs | 11.51 | 21, 14 | 11.73 to 12.49 | 10.99 to 13.13 |
+| ss_cold_hv | 12.60 | 14, 21 | 11.73 to 12.49 | 10.99 to 13.13 |
+| ff_cold_wcs | 11.95 | 6, 9 | 11.04 to 11.82 | 10.21 to 12.54 |
 
-Each corner is calibrated twice, at its own point and at the opposite ends of both ranges, and each code is then held at the edges and corners of the window and at the far ends. ss_hot_bcs and ss_cold_hv are the same part calibrated at opposite ends, so their rows agree. Over the five corners the held gain at the window's edges stays between 11.27 and 12.68 dB, inside the calibrated range of 11.22 to 12.78 dB, with 0.096 dB to spare at the top and 0.051 dB at the bottom. The tightest edge belongs to a fast part calibrated at 105 C and 1.08 V (11.12 dB there) and held at 1.14 V. At the far ends of both ranges a held code still gives more than 6 dB (10.43 dB at the least), but the gain then leaves the calibrated range.
+Each corner is calibrated twice, at its own point and at the opposite ends of both ranges, and each code is then held at the edges and corners of the window and at the far ends. ss_hot_bcs and ss_cold_hv are the same part calibrated at opposite ends, so their rows agree. Over the five corners the held gain at the window's edges stays between 11.04 and 12.49 dB, inside the calibrated range of 11.01 to 12.60 dB, with 0.103 dB to spare at the top and 0.030 dB at the bottom. The tightest edge belongs to a fast part calibrated at 105 C and 1.08 V (10.89 dB there) and held at 1.14 V. At the far ends of both ranges a held code still gives more than 6 dB (10.16 dB at the least), but the gain then leaves the calibrated range.
 
 ## Electrical characteristics
 
-Every figure below comes from `.ci/run` on a clean clone of dcfa875 (`signoff run signoff/inabsorb.toml`), on the five corners above. The transistor figures (source "extracted") are simulated with every block from its extracted netlist and the coils and transformer as lumped models, and every row is taken after calibration. The typical value is the tt corner's. Where a row is also run over mismatch (10 fixed seeds at every corner), the minimum and maximum include the seeds. The noise figure is an estimate from `.noise` at the held operating point, because ngspice has no periodic noise analysis.
+Every figure below comes from `.ci/run` on a clean clone of 748e91d (`signoff run signoff/inabsorb.toml`), on the five corners above. The transistor figures (source "extracted") are simulated with every block from its extracted netlist and the coils and transformer as lumped models, and every row is taken after calibration. The typical value is the tt corner's. Where a row is also run over mismatch (10 fixed seeds at every corner), the minimum and maximum include the seeds. The noise figure is an estimate from `.noise` at the held operating point, because ngspice has no periodic noise analysis.
 
 | Parameter | Limit | Minimum | Typical | Maximum | Unit | Source |
 |---|---|---|---|---|---|---|
-| Transducer gain at 8 GHz | at least 6 | 11.22 | 12.13 | 12.78 | dB | extracted |
-| Transducer gain at 8 GHz, over mismatch | at least 6 | 11.02 | | 12.81 | dB | extracted, 10 seeds a corner |
-| Least gain from 7 to 9 GHz | at least 6 (own row) | 8.97 | 9.67 | | dB | extracted, over mismatch |
-| Gain spread over corners and mismatch | at most 2.5 | | | 1.79 | dB | extracted |
-| Gain of an 8 GHz tone at -30 dBm, whole circuit after DONE | at least 6 | 11.20 | 12.12 | 12.82 | dB | extracted, transient with the logic |
-| Input reflection, worst from 7 to 9 GHz | at most -10 | -22.9 | -22.7 | -20.5 | dB | extracted |
-| Input reflection, worst from 0.5 to 16 GHz | at most -8 | -21.2 | -20.5 | -18.0 | dB | extracted |
-| Input reflection, worst from 0.5 to 20 GHz | at most -10 (stretch) | -20.7 | -18.0 | -16.1 | dB | extracted |
+| Transducer gain at 8 GHz | at least 6 | 11.01 | 11.91 | 12.60 | dB | extracted |
+| Transducer gain at 8 GHz, over mismatch | at least 6 | 10.81 | | 12.64 | dB | extracted, 10 seeds a corner |
+| Least gain from 7 to 9 GHz | at least 6 (own row) | 8.92 | 9.60 | | dB | extracted, over mismatch |
+| Gain spread over corners and mismatch | at most 2.5 | | | 1.83 | dB | extracted |
+| Gain of an 8 GHz tone at -30 dBm, whole circuit after DONE | at least 6 | 10.99 | 11.91 | 12.63 | dB | extracted, transient with the logic |
+| Input reflection, worst from 7 to 9 GHz | at most -10 | -22.8 | -22.6 | -20.6 | dB | extracted |
+| Input reflection, worst from 0.5 to 16 GHz | at most -8 | -21.1 | -20.9 | -18.4 | dB | extracted |
+| Input reflection, worst from 0.5 to 20 GHz | at most -10 (stretch) | -21.1 | -18.4 | -16.5 | dB | extracted |
 | Input reflection, 0.5 to 16 GHz, resistive branch removed | none | | -0.11 | | dB | extracted |
-| Noise figure at 8 GHz | at most 7 | 3.97 | 4.82 | 5.81 | dB | extracted, estimate from .noise |
-| Supply power after DONE, no signal | at most 25 | | 15.2 | | mW | extracted |
-| Least stability factor mu, 0.1 to 50 GHz | at least 1 | 1.0048 | 1.0056 | 1.0066 | | extracted |
-| Bias code found | none (3 to 28 planned) | 4 | 11 | 23 | | extracted, over mismatch |
-| Bias code found with IREF at 45 or 55 uA | none (3 to 28 planned) | 3 | | 27 | | extracted, `make record-range` on 4a0939a |
-| Least VDS - VDSAT of the pair and current sources | none (50 mV planned) | 68.1 | 186.9 | | mV | extracted, least over corners and mismatch |
-| Input 1 dB compression point | above -20 (stretch) | -9.4 | -6.3 | -1.7 | dBm | model |
-| Model gain at 8 GHz against the transistors | at most 0.5 | 0.125 | 0.155 | 0.206 | dB | model and extracted |
+| Noise figure at 8 GHz | at most 7 | 4.01 | 4.87 | 5.87 | dB | extracted, estimate from .noise |
+| Supply power after DONE, no signal | at most 25 | | 15.3 | | mW | extracted |
+| Least stability factor mu, 0.1 to 50 GHz | at least 1 | 1.0050 | 1.0058 | 1.0069 | | extracted |
+| Bias code found | none (3 to 28 planned) | 5 | 11 | 23 | | extracted, over mismatch |
+| Bias code found with IREF at 45 or 55 uA | none (3 to 28 planned) | 3 | | 26 | | extracted, `make record-range` on 748e91d |
+| Least VDS - VDSAT of the pair and current sources | none (50 mV planned) | 77.7 | 186.9 | | mV | extracted, least over corners and mismatch |
+| Input 1 dB compression point | above -20 (stretch) | -10.8 | -9.0 | -5.2 | dBm | model |
+| Model gain at 8 GHz against the transistors | at most 0.5 | 0.113 | 0.151 | 0.209 | dB | model and extracted |
 
-At the reset code 10000, with no calibration, the gain is 11.38 to 13.49 dB over the corners, a spread of 2.10 dB against 1.55 dB after calibration. The rppd corner of Rs still moves the calibrated gm by about ±10%, and temperature and supply move the gain with it, which sets most of the calibrated spread. Mismatch moves the gain by 0.05 to 0.43 dB over the seeds of a corner, because a seed's code lands up to one step below the sensor's balance. The least headroom is on a DAC bit-0 unit at ss_hot_bcs with one seed. The gain's peak lies near 8.2 GHz with the 3.8 nH primary (design note "Gain stage layout"). The model's IIP3 at 8 GHz, from two tones at 7.95 and 8.05 GHz, is -5.4 to -4.0 dBm over the five corners (`make record-model` on 4a0939a, whose circuits are those of the run above).
+At the reset code 10000, with no calibration, the gain is 11.19 to 13.36 dB over the corners, a spread of 2.17 dB against 1.58 dB after calibration. The rppd corner of Rs still moves the calibrated gm by about ±10%, and temperature and supply move the gain with it, which sets most of the calibrated spread. Mismatch moves the gain by 0.14 to 0.53 dB over the seeds of a corner, because a seed's code lands up to one step below the sensor's balance. The least headroom is on a DAC bit-0 unit at ss_hot_bcs with one seed. The gain's peak lies near 8.15 GHz with the 3.8 nH primary (design note "Gain stage layout"). The model's IIP3 at 8 GHz, from two tones at 7.95 and 8.05 GHz, is -5.5 to -4.4 dBm over the five corners (`make record-model` on 748e91d, the run above).
 
 The calibration logic is signed off on its own:
 
@@ -155,7 +155,7 @@ Every analog block is drawn in Magic from the kit's device generators by its own
 |---|---|---|---|---|
 | Core: pair, Mb, replicas, DAC units | 51.06 x 91.45 | 4671 | 889.6 | pair-to-replica gm ratio error 2.90% at 3σ (within ±4%) |
 | Input network: R_zl, C_VB | 31.08 x 36.39 | 1135 | 31.7 | 7.15 fF at each coil port (at most 11.2), equal within 0 fF (2), 1141 fF at VB (1200) |
-| Gain stage: cascodes, Ctune, Csec | 36.76 x 37.32 | 1376 | 216.6 | 80.6 fF across the primary at 8 GHz (69.9 to 85.5) |
+| Gain stage: cascodes, Ctune, Csec | 29.56 x 51.14 | 1517 | 191.7 | 80.7 fF across the primary at 8 GHz (69.9 to 85.5) |
 | Bias DAC | 82.06 x 67.43 | 5540 | 351.7 | least step of Mb's current 76.2% of the mean step (above 0) |
 | gm sensor | 59.28 x 86.02 | 5108 | 401.1 | mirror ratio error -2.78% at 3σ (within ±3%) |
 | Comparator | 19.70 x 24.90 | 493 | 112.8 | input offset -2.94 mV at 3σ (within ±6 mV) |

@@ -145,24 +145,27 @@ Fewer cascode fingers would cut the chain further, but the source strips set the
 
 The faults check gained a fifth fault entry of five sparam runs (design note "Halved transformer coupling no longer lowers the gain at 8 GHz") and the swapped comparator's chain. The six block configurations took about 12 CPU minutes, against the 10 planned, most of it the DAC's 55 runs of 32 operating points each over the core's 469 devices. The chain at the shorter windows of the commit after dcfa875 took 606 to 723 s a corner in an earlier whole run of the same circuit, about 530 s less over the five.
 
-CI is therefore within its 45 minutes on eight cores, but 34 CPU minutes over the 220 allowed, and on two cores it would take over 120 minutes. `.ci/run` on a clean clone of c1e15e8, with the chain's shorter windows, took 39 min 25 s and 231.6 CPU minutes, its chain 3532 s and its bench runs 12932 s in all (every figure as before but the chain's DONE at ss_hot, 0.1 ns later), still about 12 CPU minutes over. The open cuts, each at its cause, are:
-- the model bench's cascode fitted at the calibrated code alone, where it now takes the extracted gain stage's 40 RF devices through every code of the law;
-- fewer fingers in the logic interface's pin drivers and the comparator's dummies.
+CI is therefore within its 45 minutes on eight cores, but 34 CPU minutes over the 220 allowed, and on two cores it would take over 120 minutes. `.ci/run` on a clean clone of c1e15e8, with the chain's shorter windows, took 39 min 25 s and 231.6 CPU minutes, its chain 3532 s and its bench runs 12932 s in all (every figure as before but the chain's DONE at ss_hot, 0.1 ns later), still about 12 CPU minutes over. The cut that brought it within the budget was the cascodes in 10 fingers (below). Cuts still open, each at its cause, are:
+- the model bench's cascode fitted at the calibrated code alone, where it takes the extracted gain stage's RF devices through every code of the law;
+- fewer fingers in the logic interface's pin drivers and the comparator's dummies;
+- the calibration transient, where the core's devices carry about half of the load (below).
 
-### Ten fingers tried
+### Cascodes in 10 fingers
 
-The cascodes were drawn as 10 fingers of 21 um with their source strips leaving at both ends, which meets electromigration at the override current (design note "Gain stage layout", section "Ten fingers and the stability row"). `.ci/run` on a clean clone of that tree (30d2b97) took 32 min 56 s and 200.8 CPU minutes up to the end of the whole circuit's configuration. That configuration failed the stability row at ss_cold_hv, so the input network, interface and comparator configurations after it did not run. Its benches, against the CI run of c1e15e8:
+The cascodes are drawn as 10 fingers of 21 um with their source strips leaving at both ends, which meets electromigration at the override current (design note "Gain stage layout", section "Ten fingers and the stability row"). A first draw with 63.9 fF from drain to source (30d2b97) failed the stability row at ss_cold_hv. Its `.ci/run` on a clean clone took 32 min 56 s and 200.8 CPU minutes up to the end of the whole circuit's configuration, where it stopped, so the input network, interface and comparator configurations after it did not run. The final draw takes that coupling to 49.8 fF a side. Its `.ci/run` on a clean clone of 748e91d with an empty HOME, alone on eight cores, took 32 min 12 s and 194.2 CPU minutes (11511 s user and 143 s system) and ran every configuration, with every row met (`doc/notes/ci-cost-cpu-ten-fingers.txt`):
 
-| Bench | 20 fingers (s) | 10 fingers (s) |
-|---|---|---|
-| chain | 3532 | 2569 |
-| sparam | 4786 | 4416 |
-| model | not recorded | 708 |
-| drift | not recorded | 1131 |
-| noise | not recorded | 505 |
-| stab | not recorded | 443 |
+| Bench | Runs | 20 fingers, c1e15e8 (s) | First 10-finger draw, 30d2b97 (s) | Final 10-finger draw, 748e91d (s) |
+|---|---|---|---|---|
+| chain | 5 | 3532 | 2564 | 2334 |
+| sparam | 55 | 4786 | 4361 | 4310 |
+| faults | 12 | not recorded | not recorded | 1311 |
+| drift | 5 | not recorded | 1126 | 969 |
+| model | 5 | not recorded | 703 | 670 |
+| noise | 5 | not recorded | 500 | 453 |
+| stab | 5 | not recorded | 438 | 414 |
+| all | | 12932 | 10349 | 10756 |
 
-The cut lies in the runs on the RF card. The calibration transient on the plain card took 80.7 s with the 10-finger block and 81.7 s with the 20-finger one, in two tt decks run side by side on one core each, because its device load is set by the rest of the circuit. The final draw keeps 10 fingers with the drain-to-source coupling down from 63.9 to 49.8 fF a side, which the stability row needed.
+The cut lies in the runs on the RF card. The calibration transient on the plain card took 80.7 s with the first 10-finger block and 81.7 s with the 20-finger one, in two tt decks run side by side on one core each, because its device load is set by the rest of the circuit. On two cores at the same speed the 194.2 CPU minutes would take about 100 minutes, within CI's 120, but the parts still to come (mixer, tracking and macro, 40 CPU minutes in the architecture's budget) would not fit without the cuts above.
 
 ### Where the calibration's time goes
 

@@ -155,7 +155,7 @@ A full `taskset -c 6,7 signoff run signoff/gain_stage.toml` (DRC, LVS, extractio
 
 ## Finger count against CPU time
 
-Fewer fingers would cut the whole circuit's run time, because every extracted RF finger is a device of its own in every AC, noise and tone run. We measured the chain at ss_hot (`signoff sim signoff/inabsorb.toml chain --corner ss_hot`, CPU time from the run's `chain.cpu`) with only the gain stage drawn besides the core. The 20- and 10-finger runs went side by side on one core each, on scratch copies of the project built from the same sources. The 20-finger run used a first draw of the block (59 fF of drain-to-source coupling where the final draw has 68.6 fF).
+Fewer fingers would cut the whole circuit's run time, because every extracted RF finger is a device of its own in every AC, noise and tone run. We measured the chain at ss_hot (`signoff sim signoff/inabsorb.toml chain --corner ss_hot`, CPU time from the run's `chain.cpu`) with only the gain stage drawn besides the core. The 20- and 10-finger runs went side by side on one core each, on scratch copies of the project built from the same sources. The 20-finger run used a first draw of the block (59 fF of drain-to-source coupling where the landed 20-finger draw had 68.6 fF).
 
 | Cascodes | RF devices in the gain stage | Chain CPU at ss_hot (s) | Gain of the 8 GHz tone (dB) |
 |---|---|---|---|
@@ -167,7 +167,7 @@ The schematic run is from a quieter moment of the machine and is not side by sid
 
 ## Ten fingers and the stability row
 
-The first 10-finger draw had 1.3 um drain pads and source Metal3 over the whole finger, with 63.9 fF from xdp to dp. Its `.ci/run` on a clean clone (30d2b97) took 32 min 56 s and 200.8 CPU minutes up to the end of the whole circuit's configuration, and the chain's five runs took 2569 s against 3532 s with 20 fingers. But the whole circuit failed the stability row at ss_cold_hv, with mu at 0.9773 at 8.7 GHz (1.0050 to 1.0068 at the other corners). At 8.7 GHz the output reflects almost everything (S22 of −0.85 dB) and S12 is −31.8 dB, so |S22| plus |S12·S21| passes 1.
+The first 10-finger draw had 1.3 um drain pads and source Metal3 over the whole finger, with 63.9 fF from xdp to dp. Its `.ci/run` on a clean clone (30d2b97) took 32 min 56 s and 200.8 CPU minutes up to the end of the whole circuit's configuration, and the chain's five runs took 2564 s against 3532 s with 20 fingers. But the whole circuit failed the stability row at ss_cold_hv, with mu at 0.9773 at 8.7 GHz (1.0050 to 1.0068 at the other corners). At 8.7 GHz the output reflects almost everything (S22 of −0.85 dB) and S12 is −31.8 dB, so |S22| plus |S12·S21| passes 1.
 
 We took the cause apart on that run's stab deck at ss_cold_hv, with the gain stage's extracted subcircuit swapped in scratch copies:
 
@@ -191,6 +191,8 @@ The final draw therefore keeps 10 fingers and takes the coupling down to 49.8 fF
 | ss_hot_bcs | 1.0069 at 50 GHz | 1.157 at 6.0 GHz |
 | ss_cold_hv | 1.0068 at 50 GHz | 1.094 at 8.9 GHz |
 | ff_cold_wcs | 1.0050 at 50 GHz | 1.129 at 8.9 GHz |
+
+In the CI run of 748e91d, on the final draw, the stability row gave the same figures at every corner, the chain's five runs took 2334 s of CPU (424 to 493 s each, against 3532 s for the five with 20 fingers) and the whole of CI 194.2 CPU minutes (design note "Cost of CI").
 
 ## The tank on the extracted block
 
@@ -218,4 +220,4 @@ With the final 10-finger draw (49.8 fF from drain to source, Ctune 3.56 um) and 
 
 The primary stays at 3.8 nH, with the peak about where it was. A larger primary would raise the band's lower edge, but it also raises the load's impedance, and we ran no stability check at 4.0 nH.
 
-The model bench fits the cascode of the configuration it runs on. On the extracted block at tt it gives a transfer g of 61.0 mS, 0.20 mS of loss at the drain and 0.48 mS at the source (`signoff sim signoff/inabsorb.toml model --corner tt --samples 0`). On the schematic's single device of 20 fingers the same bench gave 41 mS, 2.65 mS and 4.27 mS, and with 70 fingers 41.4 mS, 2.70 mS and 4.44 mS. The RF card thus puts far more loss on one device of many fingers than on the same fingers simulated one at a time, and the gain of the drawn block follows from that. The bench takes the cascode from the gain stage cell as the configuration gives it, with side n's drain and source held, and takes Ctune off the drain's capacitance because the model puts Ctune across the primary.
+The model bench fits the cascode of the configuration it runs on. On the extracted 20-finger block at tt it gave a transfer g of 61.0 mS, 0.20 mS of loss at the drain and 0.48 mS at the source (`signoff sim signoff/inabsorb.toml model --corner tt --samples 0`), and on the final 10-finger block 61.5 mS, 0.35 mS and 0.87 mS (the model run at tt of the CI run of 748e91d). On the schematic's single device of 20 fingers the same bench gave 41 mS, 2.65 mS and 4.27 mS, and with 70 fingers 41.4 mS, 2.70 mS and 4.44 mS. The RF card thus puts far more loss on one device of many fingers than on the same fingers simulated one at a time, and the gain of the drawn block follows from that. The bench takes the cascode from the gain stage cell as the configuration gives it, with side n's drain and source held, and takes Ctune off the drain's capacitance because the model puts Ctune across the primary.

@@ -53,7 +53,7 @@ Each coil current is the voltage of an internal node (1 V for 1 mA). OpenVAF com
 | L_in, L_zl, L_s, R_in, R_lzl, R_ls | defaults of `input_network.sp` and `gain_stage.sp`, losses from the coil model's Q and f0 in `coil.sp` |
 | C_pad, C_wire, C_out, the 15 fF on the drain | wire loads of `inabsorb_analog.sp` |
 
-The Y matrices and the transformer are taken at 8 GHz, where the model is judged. The RF card's substrate network makes the cascode's drain capacitance and loss depend on frequency: at tt its Im(Y_dd)/ω reads 525 fF at 1 GHz and 318 fF at 8 GHz. The wide records below are therefore less exact away from 8 GHz. Operating points of the extracted RF pair take about 4 s each, so the block runs use five codes and the calibrated one, and the bench prints the worst error of the gm law at those codes (`gm_law_error_pct`, 3.1 to 4.4%).
+The Y matrices and the transformer are taken at 8 GHz, where the model is judged. The RF card's substrate network makes the cascode's drain capacitance and loss depend on frequency: at tt its Im(Y_dd)/ω reads 525 fF at 1 GHz and 318 fF at 8 GHz. The wide records below are therefore less exact away from 8 GHz. Operating points of the extracted RF pair take about 4 s each, so the block runs use five codes and the calibrated one, and the bench prints the worst error of the gm law at those codes (`gm_law_error_pct`, 8.3 to 12.9% at the five corners in the CI run of 748e91d, worst at ss_hot).
 
 ## Bench
 
@@ -86,15 +86,15 @@ The compression is set by the output knee, not by the pair. The pseudo-different
 
 ## Records
 
-`make record-model` on 4a0939a, whose circuits are those of the CI run of dcfa875 in the README, gave at the five corners (runs in `build/record/model/CORNER`, on a machine shared with the range record). The gain and S11 columns are the model's, the gain range and the worst S11 over every code 0 to 31, and the intercept the one from −40 dBm per tone, which the −35 and −30 dBm steps give within 0.15 dB.
+`make record-model` on 748e91d, the CI run in the README, gave at the five corners (its five corners run side by side in `build/record/model/CORNER`, on a machine shared with the range and drift records). The gain and S11 columns are the model's, the gain range and the worst S11 over every code 0 to 31, and the intercept the one from −40 dBm per tone, which the −35 and −30 dBm steps give within 0.15 dB.
 
 | Corner | Code | Gain at 8 GHz, codes 0 to 31 (dB) | Peak gain at the code (dB at GHz) | Gain at 0.1 / 30 GHz (dB) | Worst S11 7 to 9 GHz (dB) | Worst S11 0.5 to 16 GHz (dB) | Worst S11 0.1 to 30 GHz (dB) | IIP3 (dBm) | p1db (dBm) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 11 | 8.57 to 14.04 | 12.40 at 8.23 | −35.2 / −15.3 | −21.3 | −16.9 | −8.7 | −5.2 | −6.34 |
-| ss_hot | 13 | 7.13 to 13.23 | 11.43 at 8.04 | −36.0 / −17.4 | −19.3 | −19.1 | −9.1 | −4.0 | −7.85 |
-| ss_hot_bcs | 21 | 6.27 to 12.58 | 12.06 at 8.42 | −35.7 / −13.9 | −21.4 | −18.4 | −9.1 | −4.4 | −2.38 |
-| ss_cold_hv | 14 | 9.25 to 13.99 | 13.41 at 8.42 | −34.6 / −13.4 | −20.5 | −15.7 | −8.5 | −4.0 | −1.73 |
-| ff_cold_wcs | 6 | 10.10 to 14.77 | 12.38 at 8.04 | −35.2 / −16.9 | −19.9 | −16.8 | −8.6 | −5.4 | −9.37 |
+| tt | 11 | 8.38 to 13.79 | 12.20 at 8.23 | −35.2 / −14.7 | −21.3 | −17.2 | −9.1 | −5.5 | −8.99 |
+| ss_hot | 13 | 6.91 to 13.02 | 11.23 at 8.04 | −36.0 / −16.8 | −19.3 | −19.1 | −9.5 | −4.4 | −9.12 |
+| ss_hot_bcs | 21 | 6.09 to 12.43 | 11.95 at 8.42 | −35.7 / −13.3 | −21.4 | −18.6 | −9.4 | −4.9 | −5.97 |
+| ss_cold_hv | 14 | 9.08 to 13.76 | 13.24 at 8.62 | −34.6 / −12.8 | −20.4 | −16.0 | −8.9 | −4.4 | −5.20 |
+| ff_cold_wcs | 6 | 9.86 to 14.47 | 12.12 at 8.23 | −35.2 / −16.2 | −19.9 | −17.0 | −9.0 | −5.4 | −10.80 |
 
 The rest of this section is the record of earlier sizes, kept for its method.
 
@@ -142,5 +142,5 @@ The bench's tone amplitudes were first read by a Tcl Fourier sum over the linear
 
 ## Cascode from the drawn gain stage
 
-Once the gain stage was drawn, the bench still took its cascode from the schematic's instance `XM2a`, one device of 20 fingers, while the transistor runs simulate the extraction's 20 one-finger devices with the block's wiring. At tt the model then read 2.59 dB below the transistors (12.13 dB), against the row's 0.5 dB. The schematic's device carries far more substrate loss (2.65 mS at the drain and 4.27 mS at the source, against 0.20 and 0.48 mS for the extracted block), and it lacks the 68.6 fF of drain-to-source wiring. The bench now drives side p of the gain stage cell itself, with side n's drain and source held, so that Ctune reaches ground at side n. The fit's C_x then holds Ctune once, and Ctune is taken off it because the model puts Ctune across the primary. The model then read 0.155 dB high at tt (`signoff sim signoff/inabsorb.toml model --corner tt --samples 0`).
+Once the gain stage was drawn, the bench still took its cascode from the schematic's instance `XM2a`, one device of 20 fingers, while the transistor runs simulate the extraction's 20 one-finger devices with the block's wiring. At tt the model then read 2.59 dB below the transistors (12.13 dB), against the row's 0.5 dB. The schematic's device carries far more substrate loss (2.65 mS at the drain and 4.27 mS at the source, against 0.20 and 0.48 mS for the extracted block), and it lacks the 68.6 fF of drain-to-source wiring. The bench now drives side p of the gain stage cell itself, with side n's drain and source held, so that Ctune reaches ground at side n. The fit's C_x then holds Ctune once, and Ctune is taken off it because the model puts Ctune across the primary. The model then read 0.155 dB high at tt (`signoff sim signoff/inabsorb.toml model --corner tt --samples 0`). With the cascodes redrawn in 10 fingers, the model bench of the CI run of 748e91d fits 56.5 to 69.8 mS of transfer, 0.35 to 0.37 mS of loss at the drain and 0.84 to 0.94 mS at the source over the five corners, and the model reads 0.113 to 0.209 dB high.
 

@@ -1,43 +1,43 @@
 # Runs behind the figures
 
-The README's table gives each row at the five corners, and this note keeps what lies behind it: which device and corner bound each figure, the records that the table does not show, and the runs that made them with their times. Unless a paragraph names another run, its figures come from `.ci/run` on a clean clone of dcfa875 with an empty HOME, where every block is simulated from its extracted netlist.
+The README's table gives each row at the five corners, and this note keeps what lies behind it: which device and corner bound each figure, the records that the table does not show, and the runs that made them with their times. Unless a paragraph names another run, its figures come from `.ci/run` on a clean clone of 748e91d with an empty HOME, where every block is simulated from its extracted netlist.
 
 ## Drawn blocks against the schematics
 
-Before every block was drawn, only the core was simulated from its extraction, with the cascodes at 70 fingers a side, Ctune 3.6 um square and a 3.0 nH primary. Those figures are from `.ci/run` on a clean clone of a1404ed, which the CI runs of 7684495 and 1b54c40 gave again within the tolerances of the design note "Cost of CI". The drawn blocks and their re-centred tank (20 fingers a side, Ctune 3.48 um, 3.8 nH, design note "Gain stage layout") give:
+Before every block was drawn, only the core was simulated from its extraction, with the cascodes at 70 fingers a side, Ctune 3.6 um square and a 3.0 nH primary. Those figures are from `.ci/run` on a clean clone of a1404ed, which the CI runs of 7684495 and 1b54c40 gave again within the tolerances of the design note "Cost of CI". The drawn blocks and their re-centred tank (10 fingers a side, Ctune 3.56 um, 3.8 nH, design note "Gain stage layout") give:
 
 | Corner | Code | Gain (dB) | s11_band (dB) | s11_wide (dB) | s11_ultra (dB) | NF (dB) | mu | Least headroom (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt, drawn | 11 | 12.126 | -22.68 | -20.52 | -17.96 | 4.82 | 1.0056 | 186.9 |
+| tt, drawn | 11 | 11.913 | -22.60 | -20.91 | -18.45 | 4.87 | 1.0058 | 186.9 |
 | tt, schematic blocks | 11 | 8.199 | -18.92 | -18.92 | -18.92 | 5.14 | 1.0082 | 192.7 |
-| ss_hot, drawn | 13 | 11.223 | -20.55 | -20.49 | -19.41 | 5.81 | 1.0049 | 103.5 |
+| ss_hot, drawn | 13 | 11.014 | -20.60 | -20.53 | -19.79 | 5.87 | 1.0050 | 103.5 |
 | ss_hot, schematic blocks | 13 | 7.327 | -17.44 | -17.44 | -17.44 | 6.23 | 1.0069 | 105.3 |
-| ss_hot_bcs, drawn | 21 | 11.641 | -22.92 | -19.25 | -17.04 | 5.75 | 1.0066 | 84.6 |
+| ss_hot_bcs, drawn | 21 | 11.508 | -22.81 | -19.46 | -17.36 | 5.78 | 1.0069 | 84.6 |
 | ss_hot_bcs, schematic blocks | 21 | 7.550 | -19.74 | -19.74 | -19.74 | 6.17 | 1.0100 | 72.2 |
-| ss_cold_hv, drawn | 14 | 12.777 | -22.34 | -18.01 | -16.08 | 3.97 | 1.0066 | 189.1 |
+| ss_cold_hv, drawn | 14 | 12.595 | -22.25 | -18.36 | -16.51 | 4.01 | 1.0068 | 189.1 |
 | ss_cold_hv, schematic blocks | 14 | 9.000 | -19.81 | -19.81 | -19.81 | 4.23 | 1.0099 | 188.2 |
-| ff_cold_wcs, drawn | 6 | 12.208 | -21.17 | -21.17 | -20.68 | 4.08 | 1.0048 | 289.2 |
+| ff_cold_wcs, drawn | 6 | 11.945 | -21.13 | -21.13 | -21.13 | 4.13 | 1.0050 | 289.2 |
 | ff_cold_wcs, schematic blocks | 6 | 8.178 | -17.39 | -17.39 | -17.39 | 4.38 | 1.0070 | 288.7 |
 
-Every code is unchanged. The gain spreads by 1.55 dB over the corners and 1.79 dB over corners and mismatch, against 1.67 and 1.87 dB before. The headroom in this table is the nominal draw's; over the seeds the least is 68.1 mV (a DAC bit-0 unit at ss_hot_bcs, seed 5), against 54.8 mV on the pair before. About 1.5 dB of the gain's rise came with the extracted gain stage at 3.0 nH, whose cascodes carry far less of the RF card's substrate loss than the schematic's single device of many fingers, and the rest with the primary re-centred at 3.8 nH for the peak near 8.2 GHz.
+Every code is unchanged. The gain spreads by 1.58 dB over the corners and 1.83 dB over corners and mismatch, against 1.67 and 1.87 dB before. The headroom in this table is the nominal draw's. Over the seeds the least is 77.7 mV (a DAC bit-0 unit at ss_hot_bcs, seed 7), against 54.8 mV on the pair before. About 1.5 dB of the gain's rise came with the extracted gain stage at 3.0 nH, whose cascodes carry far less of the RF card's substrate loss than the schematic's single device of many fingers, and the rest with the primary re-centred at 3.8 nH for the peak near 8.2 GHz. With the cascodes at 10 fingers and 49.8 fF from drain to source the peak sits near 8.15 GHz, and the gain is 0.13 to 0.26 dB below the 20-finger draw's (CI run of dcfa875).
 
 ## Corners, headroom and spread
 
-The device with the least headroom is a DAC bit-0 unit at tt and ss_hot_bcs, the base cascode Mc_base of the DAC at ss_hot, a bit-3 unit at ss_cold_hv and a bit-2 unit at ff_cold_wcs (nominal draws). At the reset code the gain spreads by 2.10 dB, so calibration takes out about a quarter of it. With the gm target held against rppd, the pair's gm follows the rppd corner of Rs by about ±10%, and that, temperature and supply are most of what remains (`doc/notes/calibration-five-corners.md`). The lowest calibrated gain in the operating range belongs to a fast part at 105 C and 1.08 V, which no locked corner holds: the drift bench calibrates one as the far end of ff_cold_wcs and gives 11.12 dB.
+The device with the least headroom is a DAC bit-0 unit at tt and ss_hot_bcs, the base cascode Mc_base of the DAC at ss_hot, a bit-3 unit at ss_cold_hv and a bit-2 unit at ff_cold_wcs (nominal draws). At the reset code the gain spreads by 2.17 dB, so calibration takes out about a quarter of it. With the gm target held against rppd, the pair's gm follows the rppd corner of Rs by about ±10%, and that, temperature and supply are most of what remains (`doc/notes/calibration-five-corners.md`). The lowest calibrated gain in the operating range belongs to a fast part at 105 C and 1.08 V, which no locked corner holds: the drift bench calibrates one as the far end of ff_cold_wcs and gives 10.89 dB.
 
 ## Reference current range
 
-`make record-range` runs the sparam bench with IREF at 45 and 55 uA at every corner and seed. In its run on 4a0939a, whose circuits and calibration are those of dcfa875, every one of the 110 calibrations landed within codes 3 to 28:
+`make record-range` runs the sparam bench with IREF at 45 and 55 uA at every corner and seed. In its run on 748e91d, the CI run above, every one of the 110 calibrations landed within codes 3 to 28:
 
-| Corner | Codes at 45 uA | Codes at 50 uA (the CI run of dcfa875) | Codes at 55 uA | Least headroom at 45 or 55 uA (mV) |
+| Corner | Codes at 45 uA | Codes at 50 uA (the CI run of 748e91d) | Codes at 55 uA | Least headroom at 45 or 55 uA (mV) |
 |---|---|---|---|---|
-| tt | 11 to 15 | 9 to 13 | 8 to 11 | 144.9, a DAC bit-0 unit |
-| ss_hot | 13 to 17 | 11 to 14 | 10 to 12 | 61.5, Mpy of the cascode bias |
-| ss_hot_bcs | 23 to 27 | 20 to 23 | 17 to 21 | 64.6, a DAC bit-0 unit |
-| ss_cold_hv | 14 to 18 | 12 to 15 | 10 to 13 | 138.7, a DAC bit-0 unit |
-| ff_cold_wcs | 6 to 9 | 4 to 7 | 3 to 6 | 235.0, a DAC bit-0 unit |
+| tt | 11 to 14 | 10 to 12 | 8 to 10 | 155.0, a DAC bit-0 unit |
+| ss_hot | 13 to 16 | 11 to 14 | 10 to 12 | 59.7, Mpy of the cascode bias |
+| ss_hot_bcs | 23 to 26 | 20 to 23 | 17 to 20 | 66.8, a DAC bit-0 unit |
+| ss_cold_hv | 14 to 17 | 12 to 15 | 10 to 13 | 154.8, a DAC bit-0 unit |
+| ff_cold_wcs | 6 to 8 | 5 to 7 | 3 to 5 | 245.5, a DAC bit-0 unit |
 
-The lowest code is 3, on one seed at ff_cold_wcs with IREF 10% high, and the highest 27, at ss_hot_bcs with IREF 10% low. The gain stays within 11.02 to 12.81 dB over all of them, inside the range of the CI run (11.02 to 12.81 dB over corners and seeds at 50 uA). `make record-replica` found codes from a static search of every code on earlier sizes, which agreed with the record of those sizes within one code (`doc/notes/replica-sweep.md`).
+The lowest code is 3, at ff_cold_wcs with IREF 10% high, and the highest 26, at ss_hot_bcs with IREF 10% low. The gain stays within 10.76 to 12.64 dB over all of them, inside the range of the CI run (10.81 to 12.64 dB over corners and seeds at 50 uA) but for 0.05 dB at ss_hot with IREF high. `make record-replica` found codes from a static search of every code on earlier sizes, which agreed with the record of those sizes within one code (`doc/notes/replica-sweep.md`).
 
 ## Drawn blocks
 
@@ -57,11 +57,11 @@ The pair's gate nets carry 30.55 fF of wiring each in the core (`signoff extract
 
 ## Held code and the absorbing input
 
-After DONE the code is held, so the gain moves with the die. Calibrated at any point and then held, the gain stays within the calibrated range of 11.22 to 12.78 dB of the five corners while the die stays within 40 C and 0.06 V of where it was calibrated. The drift bench in the same run gives 11.27 to 12.68 dB at the window's edges and corners over the five corners, which leaves 0.051 dB to the bottom of that range and 0.096 dB to its top, and 10.43 to 13.24 dB at the far ends of both ranges. The record that set the window on earlier sizes is in `doc/notes/drift-window.md`. With the resistive branch removed and the gates biased through 10 kohm, the input reflection from 0.5 to 16 GHz is -0.11 dB at tt (the noabs bench), against -20.5 dB with it.
+After DONE the code is held, so the gain moves with the die. Calibrated at any point and then held, the gain stays within the calibrated range of 11.01 to 12.60 dB of the five corners while the die stays within 40 C and 0.06 V of where it was calibrated. The drift bench in the same run gives 11.04 to 12.49 dB at the window's edges and corners over the five corners, which leaves 0.030 dB to the bottom of that range and 0.103 dB to its top, and 10.16 to 13.13 dB at the far ends of both ranges. The record that set the window on earlier sizes is in `doc/notes/drift-window.md`. With the resistive branch removed and the gates biased through 10 kohm, the input reflection from 0.5 to 16 GHz is -0.11 dB at tt (the noabs bench), against -20.9 dB with it.
 
 ## Logic and model
 
-The calibration logic passes its own testbench (1696 checks, 0 failed) and reset test (0 unknown output bits) in Icarus, and the stock OpenROAD flow routes it with no violation, with a worst slack of 0.397 ns at the slow Liberty corner and 0.136 ns at the fast one under a 5% derate (`doc/notes/logic-signoff.md`). The model reads 0.125 to 0.206 dB above the transistors at 8 GHz at every corner, with its cascode now fitted on the extracted gain stage (`doc/notes/model.md`).
+The calibration logic passes its own testbench (1696 checks, 0 failed) and reset test (0 unknown output bits) in Icarus, and the stock OpenROAD flow routes it with no violation, with a worst slack of 0.397 ns at the slow Liberty corner and 0.136 ns at the fast one under a 5% derate (`doc/notes/logic-signoff.md`). The model reads 0.113 to 0.209 dB above the transistors at 8 GHz at every corner, with its cascode now fitted on the extracted gain stage (`doc/notes/model.md`).
 
 ## Sign-off and simulator settings
 
@@ -69,7 +69,7 @@ In that run the core and the six blocks ended SIGNOFF PASS on their own configur
 
 ## CI time
 
-`.ci/run` on a clean clone of dcfa875 with an empty HOME, alone on eight cores, took 44 min 52 s of wall time and 253.7 CPU minutes (15050 s user and 173 s system). Its spec check of `signoff/inabsorb.toml` took 1766 s and its faults check 709 s, and the bench runs sum to 14208 s (`tclsh benches/ci_record.tcl cpu` on its folders). In that run a chain run took 688 to 854 s of CPU on one thread and a calibrated sparam run 80 to 113 s. `.ci/run` on a clean clone of c1e15e8, whose chain runs at trtol 1 over the comparator's decisions alone and whose other changes leave every GDS and run as it was, took 39 min 25 s and 231.6 CPU minutes (13736 s user and 158 s system), with its bench runs summing to 12932 s, every figure the same and only the chain's DONE at ss_hot moved by 0.1 ns. Both are over the 220 CPU minutes that CI may take, and the design note "Cost of CI" gives the cause and the cuts made and still open. The runs before the blocks were drawn are below.
+`.ci/run` on a clean clone of dcfa875 with an empty HOME, alone on eight cores, took 44 min 52 s of wall time and 253.7 CPU minutes (15050 s user and 173 s system). Its spec check of `signoff/inabsorb.toml` took 1766 s and its faults check 709 s, and the bench runs sum to 14208 s (`tclsh benches/ci_record.tcl cpu` on its folders). In that run a chain run took 688 to 854 s of CPU on one thread and a calibrated sparam run 80 to 113 s. `.ci/run` on a clean clone of c1e15e8, whose chain runs at trtol 1 over the comparator's decisions alone and whose other changes leave every GDS and run as it was, took 39 min 25 s and 231.6 CPU minutes (13736 s user and 158 s system), with its bench runs summing to 12932 s, every figure the same and only the chain's DONE at ss_hot moved by 0.1 ns. Both are over the 220 CPU minutes that CI may take, and the design note "Cost of CI" gives the cause and the cuts made. `.ci/run` on a clean clone of 748e91d, with the cascodes at 10 fingers, alone on eight cores, took 32 min 12 s and 194.2 CPU minutes (11511 s user and 143 s system), within the 220. Its spec check of `signoff/inabsorb.toml` took 1274 s and its faults check 466 s, its bench runs sum to 10756 s, a chain run took 424 to 493 s of CPU and a calibrated sparam run 65 to 91 s. The runs before the blocks were drawn are below.
 
 The calibration transients of the command benches put the pair and cascodes on the kit's plain card, with the trapezoidal rule at reltol=1e-3, xmu=0.45 and a 5 ns step limit (`doc/notes/comparator-decision-timestep.md`), and the chain run keeps the RF card with the trapezoidal rule at reltol=3e-4, a breakpoint where its 4.5 ns tone starts (`doc/notes/chain-tone-window.md`). `.ci/run` on that clean clone, on eight cores, took 32 min 28 s of wall time and 185 CPU minutes, of which the spec check of `signoff/inabsorb.toml` took 1374 s and its faults check 505 s. In that run a chain run took 8.3 to 9.3 minutes of wall time on one thread, a drift run 4.2 to 5.1 minutes, a model run 129 to 151 s and a calibrated sparam run 63 to 107 s. `make record-range` took 50 minutes of wall time and 151 CPU minutes, beside another CI run on the same machine. `.ci/run` on a clean clone of 52c3daf, whose changes after 92f2b14 are in the documents and one comment of `layout/core.tcl`, gave the same value for every row, corner and seed, with both configurations at SIGNOFF PASS, in 34 min 37 s of wall time and 202 CPU minutes.
 
