@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout model layout-png chain logic flow test unit signoff sweep record-model record-driver-load record-mismatch record-drift record-range record-calibration-card record-replica record-cost datasheet-plots clean
+.PHONY: all rtl layout pex model layout-png chain logic flow test unit signoff sweep record-model record-driver-load record-mismatch record-drift record-range record-calibration-card record-replica record-cost datasheet-plots clean
 
 all: rtl
 
@@ -26,11 +26,24 @@ layout: $(DRAWN:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p build/layout
-	rm -f $@ build/layout/$*.lef
+	rm -f $@ build/layout/$*.lef build/pex/magic/$*.spice build/pex/$*.spice
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null
 	test -s $@
 	test -s build/layout/$*.lef
 	$(if $(filter $*,$(RESISTOR_BLOCKS)),$(PYTHON_EXE) layout/extblock.py $@)
+
+# Post-layout netlist of every drawn block, one device per drawn instance:
+# the GDS, Magic's netlist (signoff extract) and the written netlist in order.
+# signoff extract writes no netlist for a layout that fails its match, so a
+# layout fault that breaks LVS stops here. Redrawing a block removes both of its
+# netlists first, so no netlist of an older GDS is ever simulated.
+pex: $(DRAWN:%=build/pex/%.spice)
+
+build/pex/%.spice: build/layout/%.gds circuits/%.sp layout/pex.tcl signoff/%.toml
+	mkdir -p build/pex/magic
+	rm -f $@ build/pex/magic/$*.spice
+	$(SIGNOFF) extract -D pex= signoff/$*.toml $* --to build/pex/magic --out build/pex/log/$*
+	tclsh layout/pex.tcl $*
 
 # Verilog-A model of the amplifier, loaded by every simulation through [spice] osdi
 model: build/model/inabsorb.osdi
@@ -55,7 +68,7 @@ datasheet-plots:
 # Whole-circuit benches simulate the drawn core and load the model and the logic.
 # signoff also loads the model into the logic and flow runs, and stops them when
 # it is missing.
-CIRCUIT_BUILDS := rtl layout model
+CIRCUIT_BUILDS := rtl pex model
 
 # whole circuit at tt: DONE, CODE and the gain of an 8 GHz tone
 chain: $(CIRCUIT_BUILDS)
@@ -68,7 +81,7 @@ logic: model
 flow: model
 	$(SIGNOFF) sim signoff/inabsorb.toml flow --corner tt
 
-unit: rtl
+unit: rtl pex
 	tclsh tests/all.tcl
 
 signoff: $(CIRCUIT_BUILDS)

@@ -153,8 +153,12 @@ if {[catch {
         set hits [dict create]
 
         # Input pair: every source and drain strip goes down to its track here
-        # and up in the other half, so both halves of each drain net meet on it
-        put $pair 0 0
+        # and up in the other half, so both halves of each drain net meet on it.
+        # The row is symmetric about the centre, so it is placed once and the
+        # second half only wires it.
+        if {!$flip} {
+            put $pair 0 0
+        }
         set strips [dict get $pair strips]
         set sy [dict get $pair sy]
         for {set j 0} {$j < [llength $strips]} {incr j} {

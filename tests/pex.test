@@ -1,0 +1,124 @@
+# Post-layout netlist writer, layout/pex.tcl, on hand-written netlists
+
+source [file join [file dirname [info script]] support.tcl]
+source [file join $project_root layout pex.tcl]
+
+set pex_cases [file join $case_root pex]
+
+proc pex_case {block {magic ""} {hierarchy ""}} {
+    if {$magic eq ""} {set magic $block}
+    if {$hierarchy eq ""} {set hierarchy $block}
+    set magic_text [pex::read_file [file join $::pex_cases $magic.magic.spice] "Magic's netlist"]
+    set hierarchy_text [pex::read_file [file join $::pex_cases $hierarchy.hier.spice] "the hierarchy"]
+    lindex [pex::write $block $magic_text $hierarchy_text] 0
+}
+
+# device lines of a written netlist: name -> {nets model params}
+proc pex_devices {text} {
+    set result {}
+    foreach line [split $text \n] {
+        if {[string match X* $line]} {
+            set tokens [regexp -all -inline {\S+} $line]
+            set params {}
+            foreach token [lrange $tokens 6 end] {
+                lassign [split $token =] key value
+                dict set params $key $value
+            }
+            dict set result [lindex $tokens 0] [list [lrange $tokens 1 4] [lindex $tokens 5] $params]
+        }
+    }
+    return $result
+}
+
+proc pex_param {text device key} {
+    pex::number [dict get [lindex [dict get [pex_devices $text] $device] 2] $key]
+}
+
+test pex-both-orientations {fingers listed either way round make one device with the drain side's sums} -body {
+    set text [pex_case unit]
+    set device [dict get [pex_devices $text] Xpair_unit_0]
+    list [lindex $device 0] [pex_param $text Xpair_unit_0 ng] \
+        [format %.3g [expr {[pex_param $text Xpair_unit_0 w] * 1e6}]] \
+        [format %.3g [expr {[pex_param $text Xpair_unit_0 ad] * 1e12}]] \
+        [format %.3g [expr {[pex_param $text Xpair_unit_0 as] * 1e12}]] \
+        [format %.3g [expr {[pex_param $text Xpair_unit_0 pd] * 1e6}]] \
+        [format %.3g [expr {[pex_param $text Xpair_unit_0 ps] * 1e6}]]
+} -result {{d g s vss} 2.0 4 1.36 0.76 9.36 4.76}
+
+test pex-copies-parameters {every parameter but the sums is copied, pre_layout among them} -body {
+    dict get [lindex [dict get [pex_devices [pex_case unit]] Xpair_unit_0] 2] pre_layout
+} -result 0
+
+test pex-dummies-out {devices with every terminal on one net are left out, MOS and resistor alike} -body {
+    set text [pex_case unit]
+    list [dict keys [pex_devices $text]] [regexp -line {vss vss vss} $text]
+} -result {{Xpair_unit_0 X4} 0}
+
+test pex-capacitors-kept {every capacitor and other element of Magic's netlist is kept as it was} -body {
+    set text [pex_case unit]
+    list [regexp -line {^Cw0 d g 1.5e-15$} $text] [regexp -line {^Cw1 g vss 2.25e-15$} $text] \
+        [regexp -line {^X4 d vss cap_cmim l=9u w=9u$} $text]
+} -result {1 1 1}
+
+test pex-ports {the subcircuit keeps the port order of Magic's netlist} -body {
+    regexp -line -inline {^\.subckt .*$} [pex_case unit]
+} -result {{.subckt unit d g s vss}}
+
+test pex-ten-finger-rf {ten RF fingers become one device of ng=10 with rfmode kept} -body {
+    set text [pex_case cascode]
+    set device [dict get [pex_devices $text] Xcascode_device_0]
+    list [dict size [pex_devices $text]] [lindex $device 0] [dict get [lindex $device 2] rfmode] \
+        [pex_param $text Xcascode_device_0 ng] \
+        [format %.4g [expr {[pex_param $text Xcascode_device_0 w] * 1e6}]] \
+        [format %.4g [expr {[pex_param $text Xcascode_device_0 ad] * 1e12}]] \
+        [format %.4g [expr {[pex_param $text Xcascode_device_0 as] * 1e12}]]
+} -result {1 {dp vdd xdp vss} 1 10.0 210 46.2 39.9}
+
+test pex-instances-apart {two instances on the same nets stay two devices} -body {
+    set text [pex_case units]
+    set devices [pex_devices $text]
+    list [lsort [dict keys $devices]] [pex_param $text Xpair_unit_0 ng] [pex_param $text Xpair_unit_1 ng] \
+        [format %.3g [expr {[pex_param $text Xpair_unit_1 ad] * 1e12}]]
+} -result {{Xpair_unit_0 Xpair_unit_1} 2.0 2.0 1.36}
+
+test pex-instances-by-junctions {instances of other sizes on the same nets take the fingers of their own junctions} -body {
+    set text [pex_case twins]
+    list [pex_param $text Xtwo_0 ng] [pex_param $text Xthree_0 ng] \
+        [format %.3g [expr {[pex_param $text Xtwo_0 ad] * 1e12}]] \
+        [format %.3g [expr {[pex_param $text Xthree_0 ad] * 1e12}]] \
+        [format %.3g [expr {[pex_param $text Xthree_0 as] * 1e12}]]
+} -result {2.0 3.0 1.36 1.5 0.9}
+
+test pex-garbled-line {a line that cannot be parsed stops the writer with its line number} -body {
+    pex_case unit garbled unit
+} -returnCodes error -match glob -result {pex: Magic's netlist of unit line 4: cannot parse*}
+
+test pex-stray-finger {a finger that fits no drawn instance stops the writer} -body {
+    pex_case unit stray unit
+} -returnCodes error -match glob -result {pex: unit: *cannot be placed*}
+
+test pex-top-finger {a finger drawn in the top cell, outside any device cell, stops the writer} -body {
+    pex_case unit unit top_finger
+} -returnCodes error -match glob -result {pex: finger X9 is drawn in the top cell*}
+
+test pex-missing-netlist {a missing Magic's netlist stops the writer and fails its command} -body {
+    set folder [makeDirectory pex_missing]
+    set status [catch {exec tclsh [file join $project_root layout pex.tcl] nosuch 2>@1} output]
+    list $status $output
+} -setup {
+    set here [pwd]
+    cd [makeDirectory pex_missing]
+} -cleanup {
+    cd $here
+    removeDirectory pex_missing
+} -match glob -result {1 {*Magic's netlist build/pex/magic/nosuch.spice is missing*}}
+
+test pex-number {SPICE numbers with their suffixes} -body {
+    list [pex::number 7.14p] [pex::number 3.33629m] [pex::number 2.1e-4] [pex::number 1Meg]
+} -result {7.14e-12 0.00333629 0.00021 1000000.0}
+
+test pex-number-garbled {a number that is not one fails} -body {
+    pex::number 4.2x
+} -returnCodes error -result {not a number: 4.2x}
+
+cleanupTests
