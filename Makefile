@@ -83,7 +83,7 @@ test: unit signoff
 CORNERS := tt ss_hot ss_hot_bcs ss_cold_hv ff_cold_wcs
 # the device sweep runs on the kit's models alone and needs no build
 sweep:
-	tclsh benches/device_sweep.tcl
+	tclsh records/device_sweep.tcl
 
 # the search at ff_cold_wcs, the lowest current, with and without the driver's 5 pF per side
 record-driver-load: $(CIRCUIT_BUILDS)
@@ -109,7 +109,7 @@ record-range: $(CIRCUIT_BUILDS)
 	for corner in $(CORNERS); do \
 		$(SIGNOFF) sim signoff/inabsorb.toml sparam --corner $$corner --samples 10 --at iref=45u,55u --out $(RANGE_RUNS)/$$corner || failed=1; \
 	done; \
-	tclsh benches/range_table.tcl $(RANGE_RUNS) && test $$failed = 0
+	tclsh records/range_table.tcl $(RANGE_RUNS) && test $$failed = 0
 
 # codes of the sparam calibration transients on the plain card against the RF card, every corner and seed
 CARD_RUNS := build/record/calibration-card
@@ -117,7 +117,7 @@ JOBS ?= $(shell nproc)
 record-calibration-card: $(CIRCUIT_BUILDS)
 	@for corner in $(CORNERS); do \
 		$(SIGNOFF) sim signoff/inabsorb.toml sparam --corner $$corner --samples 10 --out $(CARD_RUNS)/$$corner || exit 1; \
-		ls $(CARD_RUNS)/$$corner/spec/sparam | xargs -P $(JOBS) -I{} tclsh benches/calibration_card.tcl $(CARD_RUNS)/$$corner {} || exit 1; \
+		ls $(CARD_RUNS)/$$corner/spec/sparam | xargs -P $(JOBS) -I{} tclsh records/calibration_card.tcl $(CARD_RUNS)/$$corner {} || exit 1; \
 	done
 
 # R1 gm against current and the static search of the analog top at every corner,
@@ -126,7 +126,7 @@ REPLICA_RUNS := build/replica_sweep
 REPLICA_JOBS ?= 6
 record-replica: layout
 	$(SIGNOFF) extract signoff/core.toml core --out $(REPLICA_RUNS)/extract
-	tclsh benches/replica_sweep.tcl $(REPLICA_RUNS) --jobs $(REPLICA_JOBS)
+	tclsh records/replica_sweep.tcl $(REPLICA_RUNS) --jobs $(REPLICA_JOBS)
 
 # every printed figure of one signoff run of the whole circuit against the table of
 # the run before the cuts of the design note "Cost of CI", and the CPU time of every
@@ -135,8 +135,8 @@ COST_RUNS := build/signoff/inabsorb
 COST_TABLE := doc/notes/ci-cost-figures.txt
 record-cost: $(CIRCUIT_BUILDS)
 	@$(SIGNOFF) run signoff/inabsorb.toml; status=$$?; \
-	tclsh benches/ci_record.tcl cpu $(COST_RUNS) && \
-	tclsh benches/ci_record.tcl compare $(COST_TABLE) $(COST_RUNS) && test $$status = 0
+	tclsh records/ci_record.tcl cpu $(COST_RUNS) && \
+	tclsh records/ci_record.tcl compare $(COST_TABLE) $(COST_RUNS) && test $$status = 0
 
 # model records at every corner: gain and S11 from 0.1 to 30 GHz at every code,
 # compression and two-tone intercept at 8 GHz, and gain against code

@@ -1,7 +1,7 @@
 # The replica sweep's readings: the search from the sensor's signs, printed values, the balance and the summary
 
 source [file join [file dirname [file normalize [info script]]] support.tcl]
-source [file join $project_root benches replica_sweep.tcl]
+source [file join $project_root records replica_sweep.tcl]
 
 # DEC over the codes: 0 below flip, 1 from flip on
 proc stepped {flip} {

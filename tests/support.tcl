@@ -6,7 +6,7 @@ namespace import ::tcltest::*
 set test_root [file dirname [file normalize [info script]]]
 set project_root [file dirname $test_root]
 set case_root [file join $test_root cases]
-lappend auto_path [file join $project_root benches lib]
+lappend auto_path [file join $project_root benches lib] [file join $project_root records lib]
 package require inabsorb::measure 1.0
 
 set kit_root /opt/pdk/ihp-sg13g2/libs.tech/ngspice

@@ -1,9 +1,11 @@
 #!/usr/bin/env tclsh
 # Calibrated codes, gain and headroom of the range record, one line per corner and IREF
-# Run from the project root: tclsh benches/range_table.tcl build/record/range
-source [file join [file dirname [info script]] common.tcl]
+# Run from the project root: tclsh records/range_table.tcl build/record/range
+set record_root [file dirname [file normalize [info script]]]
+source [file join $record_root .. benches common.tcl]
+source [file join $record_root lib range.tcl]
 
-if {[llength $argv] != 1} { error "usage: tclsh benches/range_table.tcl RECORD_FOLDER" }
+if {[llength $argv] != 1} { error "usage: tclsh records/range_table.tcl RECORD_FOLDER" }
 set record [lindex $argv 0]
 
 set rows {}

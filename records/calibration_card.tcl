@@ -1,8 +1,8 @@
 # Code of one sparam calibration transient against the same deck as it ran on the
 # RF card, in one run folder of a signoff sim
-source [file join [file dirname [info script]] common.tcl]
+source [file join [file dirname [file normalize [info script]]] .. benches common.tcl]
 
-if {[llength $argv] != 2} { error "usage: tclsh benches/calibration_card.tcl SIM_FOLDER RUN" }
+if {[llength $argv] != 2} { error "usage: tclsh records/calibration_card.tcl SIM_FOLDER RUN" }
 lassign $argv out run
 set out [file normalize $out]
 

@@ -1,8 +1,10 @@
 #!/usr/bin/env tclsh
 # Replica gm against current, and the static search of the analog top over corners, IREF and mismatch
-# Run from the project root: tclsh benches/replica_sweep.tcl [folder] [--jobs N]
+# Run from the project root: tclsh records/replica_sweep.tcl [folder] [--jobs N]
 
-source [file join [file dirname [info script]] common.tcl]
+set record_root [file dirname [file normalize [info script]]]
+source [file join $record_root .. benches common.tcl]
+source [file join $record_root lib range.tcl]
 
 namespace eval replica_sweep {
     variable script [file normalize [info script]]
@@ -353,12 +355,12 @@ proc replica_sweep::options {arguments} {
                 error "replica sweep: --jobs takes a count of 1 to 64, not '$jobs'"
             }
         } elseif {[string match -* $argument]} {
-            error "usage: tclsh benches/replica_sweep.tcl \[folder\] \[--jobs N\]"
+            error "usage: tclsh records/replica_sweep.tcl \[folder\] \[--jobs N\]"
         } else {
             lappend folders $argument
         }
     }
-    if {[llength $folders] > 1} { error "usage: tclsh benches/replica_sweep.tcl \[folder\] \[--jobs N\]" }
+    if {[llength $folders] > 1} { error "usage: tclsh records/replica_sweep.tcl \[folder\] \[--jobs N\]" }
     if {[llength $folders]} { set folder [lindex $folders 0] }
     return [list $folder $jobs]
 }
@@ -538,7 +540,7 @@ proc replica_sweep::main {arguments} {
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     if {[lindex $argv 0] eq "--deck"} {
-        if {[llength $argv] != 2} { puts stderr "usage: tclsh benches/replica_sweep.tcl --deck DECK"; exit 1 }
+        if {[llength $argv] != 2} { puts stderr "usage: tclsh records/replica_sweep.tcl --deck DECK"; exit 1 }
         set status [catch {bench::run [lindex $argv 1]} problem]
     } else {
         set status [catch {replica_sweep::main $argv} problem]

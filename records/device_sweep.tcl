@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # gm/Id, fT, gate capacitance and current density of the pair's finger at L = 0.13 um
-# Run from the project root: tclsh benches/device_sweep.tcl [folder]
+# Run from the project root: tclsh records/device_sweep.tcl [folder]
 
 set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]/ihp-sg13g2
 set models $pdk/libs.tech/ngspice/models

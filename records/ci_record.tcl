@@ -1,7 +1,7 @@
 # Figures and CPU time of the run folders of one signoff run of a configuration
-#   tclsh benches/ci_record.tcl figures RUNS         every printed figure, a line each
-#   tclsh benches/ci_record.tcl compare TABLE RUNS   figures against a table that figures wrote
-#   tclsh benches/ci_record.tcl cpu RUNS             CPU seconds of every run and of every bench
+#   tclsh records/ci_record.tcl figures RUNS         every printed figure, a line each
+#   tclsh records/ci_record.tcl compare TABLE RUNS   figures against a table that figures wrote
+#   tclsh records/ci_record.tcl cpu RUNS             CPU seconds of every run and of every bench
 # RUNS is signoff's folder of the configuration, such as build/signoff/inabsorb.
 lappend auto_path [file join [file dirname [file normalize [info script]]] lib]
 package require inabsorb::runs 1.0
@@ -118,7 +118,7 @@ proc command_cpu {runs} {
     puts [format "%-12s %9s %9.1f s" all "" $sum]
 }
 
-set usage "usage: tclsh benches/ci_record.tcl figures RUNS | compare TABLE RUNS | cpu RUNS"
+set usage "usage: tclsh records/ci_record.tcl figures RUNS | compare TABLE RUNS | cpu RUNS"
 switch -- [lindex $argv 0]/$argc {
     figures/2 { command_figures [lindex $argv 1] }
     compare/3 { command_compare [lindex $argv 1] [lindex $argv 2] }

@@ -2,7 +2,7 @@
 
 CI must fit a machine of two cores within its 120 minutes, and the drawn blocks, the macro, the mixer cases and the track bench are still to come. Their budgets in the plan's CPU table sum to 255 CPU minutes against 220, so the runs that have landed have to give up about 35. This note records where the landed runs spend their time, what was cut and what was tried and dropped, and the record that holds every figure to the run before the cuts.
 
-Every bench run now writes its CPU time into its run folder. A command bench writes `bench.cpu` as it leaves, with its own time and that of every process it waited for (ngspice with Icarus inside it, or the flow), and the chain deck ends with a shell line that writes `chain.cpu` for its ngspice. `tclsh benches/ci_record.tcl cpu RUNS` sums them for every run of a signoff run, the faults check included.
+Every bench run now writes its CPU time into its run folder. A command bench writes `bench.cpu` as it leaves, with its own time and that of every process it waited for (ngspice with Icarus inside it, or the flow), and the chain deck ends with a shell line that writes `chain.cpu` for its ngspice. `tclsh records/ci_record.tcl cpu RUNS` sums them for every run of a signoff run, the faults check included.
 
 ## Where the time goes
 
@@ -69,7 +69,7 @@ The chain's codes come from its own RF-card transient, so they are held by the r
 
 ## Record
 
-`make record-cost` runs `signoff run signoff/inabsorb.toml` and then `tclsh benches/ci_record.tcl` on its folders: the CPU time of every run, and every figure that every run printed against `doc/notes/ci-cost-figures.txt`, the table that `ci_record.tcl figures` wrote from the spec check of `.ci/run` on a clean clone of a1404ed. A code or a flag must be equal, a figure in dB within 0.02 dB, one in mV within 0.1 mV and any other within 0.1%. The numbers in the text lines (the drift bench's held points, the device with the least headroom) are held in the same way, by the word beside them.
+`make record-cost` runs `signoff run signoff/inabsorb.toml` and then `tclsh records/ci_record.tcl` on its folders: the CPU time of every run, and every figure that every run printed against `doc/notes/ci-cost-figures.txt`, the table that `ci_record.tcl figures` wrote from the spec check of `.ci/run` on a clean clone of a1404ed. A code or a flag must be equal, a figure in dB within 0.02 dB, one in mV within 0.1 mV and any other within 0.1%. The numbers in the text lines (the drift bench's held points, the device with the least headroom) are held in the same way, by the word beside them.
 
 `make record-cost` ran on a clean clone of b2188f8 with an empty HOME, on 4 of the 8 cores beside the run before the cuts. It ended SIGNOFF PASS with every planted fault caught, and every figure of the 84 runs lay within its tolerance of the table. Every code of every corner and seed is the one of the run before, and of the 1397 figures only one printed value moved: the chain's tone at ss_cold_hv, from 39.970 to 39.971 mV.
 
@@ -96,7 +96,7 @@ The signoff command took 9079 s of CPU and 43 min 20 s of wall time after the cu
 
 ## Whole CI
 
-`.ci/run` on a clean clone of b2188f8 with an empty HOME, on eight cores with nothing else running, took 26 min 19 s of wall time and 159.4 CPU minutes (9447 s user and 116 s system). Its spec check took 1183 s and its faults check 329 s, both configurations ended SIGNOFF PASS with every planted fault caught, and every figure of its 84 runs lay within its tolerance of the table. Of its CPU time the unit tests take 33 s, the builds 3 s and `signoff run signoff/core.toml` 174 s (each run again on its own on the same commit), and the whole circuit's configuration the rest. The bench runs sum to 9349 s (`tclsh benches/ci_record.tcl cpu` on its folders).
+`.ci/run` on a clean clone of b2188f8 with an empty HOME, on eight cores with nothing else running, took 26 min 19 s of wall time and 159.4 CPU minutes (9447 s user and 116 s system). Its spec check took 1183 s and its faults check 329 s, both configurations ended SIGNOFF PASS with every planted fault caught, and every figure of its 84 runs lay within its tolerance of the table. Of its CPU time the unit tests take 33 s, the builds 3 s and `signoff run signoff/core.toml` 174 s (each run again on its own on the same commit), and the whole circuit's configuration the rest. The bench runs sum to 9349 s (`tclsh records/ci_record.tcl cpu` on its folders).
 
 Before the cuts, `.ci/run` on a clean clone of a1404ed took 31 min 33 s and 170.9 CPU minutes, with a spec check of 1330 s and a faults check of 484 s. That run shared the machine with other runs for about its first half, so its CPU time reads a few percent high, which is why the figures of the cuts above come from the two runs side by side.
 

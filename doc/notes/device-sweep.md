@@ -1,6 +1,6 @@
 # Device sweep of the pair's finger at L = 0.13 um
 
-We size the gain pair from the kit's own data. `tclsh benches/device_sweep.tcl` (also `make sweep`) sweeps one 2 um finger of `sg13_lv_nmos` at VDS = 0.45 V at each corner, on the plain model and on the RF model (`rfmode=1`). The finger is what the extraction of the drawn core gives for every unit, one device a finger with no `ng`. Cgg is Im(Yg)/ω at 1 GHz with the drain grounded for AC, and fT is |h21| times the frequency at 8 GHz, so the RF card's gate network and non-quasi-static charge are in both. The table was printed by that script on this machine.
+We size the gain pair from the kit's own data. `tclsh records/device_sweep.tcl` (also `make sweep`) sweeps one 2 um finger of `sg13_lv_nmos` at VDS = 0.45 V at each corner, on the plain model and on the RF model (`rfmode=1`). The finger is what the extraction of the drawn core gives for every unit, one device a finger with no `ng`. Cgg is Im(Yg)/ω at 1 GHz with the drain grounded for AC, and fT is |h21| times the frequency at 8 GHz, so the RF card's gate network and non-quasi-static charge are in both. The table was printed by that script on this machine.
 
 | corner | model | VGS (V) | gm/Id (1/V) | fT (GHz) | Id/W (uA/um) | Cgg (fF/um) | VDSAT (V) |
 |---|---|---|---|---|---|---|---|

@@ -37,6 +37,8 @@ The scale of an AC run is written as its real part only. Without `wr_singlescale
 | `cpu::ancestor name` | the stat line of the nearest process of that name above this one | no such process, a loop among the parents |
 | `runs::figures text`, `runs::compare before after`, `runs::folder_seconds folder` | every printed figure, text lines by their numbers; the figures that moved past their tolerance, or that one run lacks; the CPU seconds of a run folder | a figure line without a number, a folder without a CPU time or with a garbled one |
 
+The records read their runs with two packages of their own, `runs` for the cost record and `range` for the range record and the replica sweep. Because no bench uses them, they sit in `records/lib/`, which the tests put on `auto_path` beside `benches/lib`.
+
 ## Conventions
 
 The S-parameters come from ngspice's sp analysis, with one port source of `z0=100` between the two input pins and one between the two output pins (`bench::port_lines`). `bench::two_port` writes `s_1_1`, `s_2_1`, `s_1_2` and `s_2_2` with `wrdata` and returns them as complex lists under `s11`, `s21`, `s12` and `s22`, with `frequency`.

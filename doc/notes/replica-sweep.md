@@ -6,7 +6,7 @@ This record shows where R1's gm meets the target at each corner and where the se
 
 ## Method
 
-`make record-replica` draws the layout, extracts the core with `signoff extract signoff/core.toml core` and runs `benches/replica_sweep.tcl`, which writes its decks and logs into `build/replica_sweep`. The decks load the kit's models as signoff does for each corner of the lock, with the configuration's simulator options. A mismatch sample uses the `_mismatch` sections of the MOS, RES, CAP and HBT libraries with `.option seed=N`, for seeds 1 to 10. Every device is on the kit's plain card, whose DC is that of the RF card, and each ngspice run uses one thread. The run below used four runs at a time (`REPLICA_JOBS=4`) and took 34 minutes of wall time on a shared machine.
+`make record-replica` draws the layout, extracts the core with `signoff extract signoff/core.toml core` and runs `records/replica_sweep.tcl`, which writes its decks and logs into `build/replica_sweep`. The decks load the kit's models as signoff does for each corner of the lock, with the configuration's simulator options. A mismatch sample uses the `_mismatch` sections of the MOS, RES, CAP and HBT libraries with `.option seed=N`, for seeds 1 to 10. Every device is on the kit's plain card, whose DC is that of the RF card, and each ngspice run uses one thread. The run below used four runs at a time (`REPLICA_JOBS=4`) and took 34 minutes of wall time on a shared machine.
 
 The static search runs the analog top with the logic's outputs held by sources at the logic_io buffers, as the benches' held circuit does, with DONE high and the sensor enable held at VDD. The inputs float on 1 Gohm and the output carries 100 ohm. The script sets each code from 0 to 31 by altering the code sources, solves the operating point, and takes DEC from the sign of v(cmp_p) − v(cmp_n). The successive-approximation rule applied to those 32 decisions gives the code where the search ends. It reads only its five trial codes, as the logic does, so a sensor that is not monotonic would end where the trials lead, not at its first change of sign. The Mb current (the drain current of the PMOS mirror into Mb) and the current of one cascode of the pair are read at that code.
 

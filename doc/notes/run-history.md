@@ -69,7 +69,7 @@ In that run the core and the six blocks ended SIGNOFF PASS on their own configur
 
 ## CI time
 
-`.ci/run` on a clean clone of dcfa875 with an empty HOME, alone on eight cores, took 44 min 52 s of wall time and 253.7 CPU minutes (15050 s user and 173 s system). Its spec check of `signoff/inabsorb.toml` took 1766 s and its faults check 709 s, and the bench runs sum to 14208 s (`tclsh benches/ci_record.tcl cpu` on its folders). In that run a chain run took 688 to 854 s of CPU on one thread and a calibrated sparam run 80 to 113 s. `.ci/run` on a clean clone of c1e15e8, whose chain runs at trtol 1 over the comparator's decisions alone and whose other changes leave every GDS and run as it was, took 39 min 25 s and 231.6 CPU minutes (13736 s user and 158 s system), with its bench runs summing to 12932 s, every figure the same and only the chain's DONE at ss_hot moved by 0.1 ns. Both are over the 220 CPU minutes that CI may take, and the design note "Cost of CI" gives the cause and the cuts made. `.ci/run` on a clean clone of 748e91d, with the cascodes at 10 fingers, alone on eight cores, took 32 min 12 s and 194.2 CPU minutes (11511 s user and 143 s system), within the 220. Its spec check of `signoff/inabsorb.toml` took 1274 s and its faults check 466 s, its bench runs sum to 10756 s, a chain run took 424 to 493 s of CPU and a calibrated sparam run 65 to 91 s. The runs before the blocks were drawn are below.
+`.ci/run` on a clean clone of dcfa875 with an empty HOME, alone on eight cores, took 44 min 52 s of wall time and 253.7 CPU minutes (15050 s user and 173 s system). Its spec check of `signoff/inabsorb.toml` took 1766 s and its faults check 709 s, and the bench runs sum to 14208 s (`tclsh records/ci_record.tcl cpu` on its folders). In that run a chain run took 688 to 854 s of CPU on one thread and a calibrated sparam run 80 to 113 s. `.ci/run` on a clean clone of c1e15e8, whose chain runs at trtol 1 over the comparator's decisions alone and whose other changes leave every GDS and run as it was, took 39 min 25 s and 231.6 CPU minutes (13736 s user and 158 s system), with its bench runs summing to 12932 s, every figure the same and only the chain's DONE at ss_hot moved by 0.1 ns. Both are over the 220 CPU minutes that CI may take, and the design note "Cost of CI" gives the cause and the cuts made. `.ci/run` on a clean clone of 748e91d, with the cascodes at 10 fingers, alone on eight cores, took 32 min 12 s and 194.2 CPU minutes (11511 s user and 143 s system), within the 220. Its spec check of `signoff/inabsorb.toml` took 1274 s and its faults check 466 s, its bench runs sum to 10756 s, a chain run took 424 to 493 s of CPU and a calibrated sparam run 65 to 91 s. The runs before the blocks were drawn are below.
 
 The calibration transients of the command benches put the pair and cascodes on the kit's plain card, with the trapezoidal rule at reltol=1e-3, xmu=0.45 and a 5 ns step limit (`doc/notes/comparator-decision-timestep.md`), and the chain run keeps the RF card with the trapezoidal rule at reltol=3e-4, a breakpoint where its 4.5 ns tone starts (`doc/notes/chain-tone-window.md`). `.ci/run` on that clean clone, on eight cores, took 32 min 28 s of wall time and 185 CPU minutes, of which the spec check of `signoff/inabsorb.toml` took 1374 s and its faults check 505 s. In that run a chain run took 8.3 to 9.3 minutes of wall time on one thread, a drift run 4.2 to 5.1 minutes, a model run 129 to 151 s and a calibrated sparam run 63 to 107 s. `make record-range` took 50 minutes of wall time and 151 CPU minutes, beside another CI run on the same machine. `.ci/run` on a clean clone of 52c3daf, whose changes after 92f2b14 are in the documents and one comment of `layout/core.tcl`, gave the same value for every row, corner and seed, with both configurations at SIGNOFF PASS, in 34 min 37 s of wall time and 202 CPU minutes.
 
