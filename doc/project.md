@@ -1,0 +1,48 @@
+# Configurations, make targets and folders
+
+`signoff/inabsorb.toml` signs off the whole circuit. Each drawn block also has a configuration of its own, which holds its DRC, LVS, extraction, LEF abstract and one row on the block alone:
+
+| Configuration | Its own row |
+|---|---|
+| `signoff/core.toml` | pair-to-replica gm ratio within ±4% at 3σ over 10 seeds, and the open-DAC-unit fault |
+| `signoff/input_network.toml` | capacitance that the network adds at each coil port (at most 10 fF, the two within 2 fF) and at VB (at most 1.2 pF in all) |
+| `signoff/gain_stage.toml` | capacitance across the primary at 8 GHz within 10% of the tank's 77.7 fF |
+| `signoff/bias_dac.toml` | Mb's current rises at every step of the code over 10 seeds |
+| `signoff/gm_sensor.toml` | mirror ratio error within ±3% at 3σ over 10 seeds |
+| `signoff/strongarm.toml` | input offset within ±6 mV at 3σ over 10 seeds |
+| `signoff/logic_io.toml` | every output within 10% of its rail 2 ns after its input edge |
+
+Each row holds at the five corners.
+
+## Make targets
+
+`make chain` and `make test` are the two everyday commands. Every target that simulates first builds what its runs load, so it works on a fresh clone. The other targets are:
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws every block into `build/layout/BLOCK.gds`, with its LEF abstract `BLOCK.lef` |
+| `make pex` | builds, in order, each drawn block's GDS, Magic's netlist of it and its post-layout netlist `build/pex/BLOCK.spice` |
+| `make layout-png` | the layout plots `doc/core-layout.png` and `doc/blocks-layout.png` from the built GDS |
+| `make model`, `make rtl` | compile the Verilog-A model with OpenVAF and the logic with Icarus |
+| `make logic`, `make flow` | the logic's testbench and reset test, and the stock OpenROAD flow with its slacks |
+| `make unit` | the measurement tests alone |
+| `make sweep` | the kit's gm/Id and fT sweep |
+| `make record-drift`, `record-mismatch`, `record-range`, `record-replica`, `record-calibration-card`, `record-driver-load`, `record-model` | the records too long for CI (held code, 50 seeds, IREF at ±10%, static search, RF card, driver load, model from 0.1 to 30 GHz) |
+| `make record-views` | the noise figure and the supply power on the schematic view at the five corners |
+| `make record-clock` | the calibration at both ends of the verified CLK range at the five corners |
+| `make record-cost` | a whole `signoff run` of the whole circuit, with the CPU time of every run and every figure compared with the run before the cost cuts, which the drawn blocks have since moved |
+| `make datasheet-plots` | the datasheet's curves from the last `signoff run` (needs matplotlib, given as `PLOT_PYTHON`) |
+
+## Folders
+
+| Folder | Holds |
+|---|---|
+| `circuits/` | one block a file, the analog top `inabsorb_analog.sp`, the top with the logic `inabsorb.sp`, and the coil and transformer models |
+| `rtl/`, `flow/` | the calibration logic with its testbench and reset test, and its OpenROAD flow |
+| `model/` | the Verilog-A model |
+| `layout/` | the Magic Tcl script of every drawn block, their shared drawing helpers, the EXTBlock step for rppd resistors, and `pex.tcl`, which writes the post-layout netlists |
+| `benches/` | what signoff runs: the block and chain decks, the chain's post and CPU reader, the command benches and the measurement library in `benches/lib/` |
+| `records/` | the scripts of the records too long for CI (the replica sweep, the range table, the device sweep, the calibration card and the cost record), and in `records/lib/` the readers that only they use |
+| `tests/` | tcltest tests of the measurement code, the records' readers and the make targets, with their inputs in `tests/cases/` |
+| `signoff/` | the whole circuit's configuration and each block's, the locked limits, the blocks' corners and the list of open items |
+| `doc/` | the datasheet and its curves, the design review table, the design notes and the plotting scripts |
