@@ -16,6 +16,10 @@ drawn blocks, and the parts of findings 20 and 21 that concern the modes name
 the test that will cover them once the modes land. Findings 24 to 28 came from a review
 of the plan for the IP macro, by reading the plan, the landed netlists and notes
 and by hand calculation, and all but finding 25 concern parts still to come.
+Findings 29 to 34 came from a review of the plan's section "Post-layout
+netlists" by reading the plan, the specification, signoff's help and the kit's
+MOS cards, with the landed design's figures from calibrated sparam runs at tt on
+scratch copies of 726ff91, and those of finding 34 from calibrated stab runs.
 
 .. list-table::
    :header-rows: 1
@@ -114,7 +118,8 @@ and by hand calculation, and all but finding 25 concern parts still to come.
      - medium
      - Every transient leaves the step to error control, with a 1 ns
        print step, and the 8 GHz tone forces fine steps only in its window.
-     - The CPU time of the chain run, recorded in the README.
+     - The CPU time of the chain run, recorded in the design note "Runs
+       behind the figures".
    * - 12
      - Mismatch was run at tt alone, inside the corner extremes. Adding the
        plan's own terms gives 2.15 dB before mismatch, and a low part at
@@ -177,7 +182,8 @@ and by hand calculation, and all but finding 25 concern parts still to come.
        plain card, and every row after it on the RF card
        (``doc/notes/calibration-transient-cost.md``).
      - The CPU time of the chain run and of the whole CI, recorded in the
-       README, and ``make record-calibration-card``, which runs the 44
+       design note "Runs behind the figures", and
+       ``make record-calibration-card``, which runs the 44
        sparam calibration decks again on the RF card.
    * - 18
      - An array interleaved in both directions needs 30 to 40 fF of gate
@@ -339,3 +345,92 @@ and by hand calculation, and all but finding 25 concern parts still to come.
        the kit's standard-cell subcircuits.
      - The macro comes later. It will be covered by the macro's LVS and its
        function row on the extracted macro.
+   * - 29
+     - The planted fault leaves one DAC unit of the core open. A netlist
+       writer that matched each extracted device to a schematic instance by
+       its nets would find the open unit's fingers on a net that no instance
+       has and stop, so the fault's build would fail before LVS runs and the
+       faults check would see a failed build, not a catch.
+     - high
+     - The writer takes each instance's fingers from the layout's hierarchy,
+       since every device is drawn in a subcell of its own, and checks no
+       nets, which stay LVS's job. It stops only on a line that it cannot
+       parse or on a finger that it cannot place in an instance.
+     - The core's faults check, in which the open DAC unit must still fail
+       lvs, and the writer's test of a garbled netlist line, which must stop
+       it (``tests/pex.test``).
+   * - 30
+     - Nothing that signoff runs checks the parameters that the writer
+       emits. Its match compares W and L after merging parallel devices and
+       its capacitance check asks for half of Magic's, so a joined cascode
+       that lost pre_layout=0 (1.1 dB less gain, the tank about 0.5 GHz low)
+       or one written with ng=1 as a single finger 210 um wide would pass.
+     - high
+     - The writer copies every parameter except ng, w and the junction areas
+       and perimeters, which it sums per instance, and a finger listed with
+       drain and source swapped adds its areas to the other side. A deck
+       compares every block's DC branch currents at tt on Magic's netlist
+       and on the written one, within 0.1%.
+     - The writer's tests in ``tests/pex.test``, and the DC branch-current
+       comparison of every block on Magic's netlist and the written one
+       (``tests/pex_dc.test``, run by ``make test``).
+   * - 31
+     - The card draws length and width mismatch once per instance as
+       absolute values (2 nm and 4 nm), so the pair's 35 units joined into
+       one device would keep the 1.5% length error of one 0.13 um device,
+       where separate units average it to 0.26%. The RF card also gives each
+       instance one 40 ohm gate contact and scales its substrate resistance
+       and outer fringe with its fingers. The pair joined into one instance
+       of 70 fingers gave 9.40 dB and s11_wide -14.2 dB, against 12.22 dB
+       and -17.9 dB with units of 2.
+     - high
+     - The writer joins the fingers of one drawn instance only, and keeps
+       separate instances apart even where they share every net.
+     - The writer's test of two instances on the same nets, which must stay
+       apart (``tests/pex.test``), and the core's replica_match and the
+       sparam mismatch rows, taken on the written netlist.
+   * - 32
+     - A listed parent is simulated from its own extraction, so the macro's
+       function row would run on Magic's netlist, every finger a device and
+       the dummies kept. That is 0.3 dB and 5 dB of in-band match away from
+       the blocks' own netlists and about 2.5 times as long.
+     - medium
+     - The macro's ``extracted`` key names its own post-layout netlist,
+       written by the same script with the standard cells left as Magic
+       gives them, and the route capacitances of ``inabsorb_analog.sp`` are
+       written from it by net name by a committed generator.
+     - Not covered yet. The macro's function row and that row's CPU time
+       against the budget table come with the macro, and each will stand in
+       ``signoff/pending`` until it is met.
+   * - 33
+     - The specification takes the noise figure from .noise on the schematic
+       and the supply power on the schematic, while every row is signed off
+       on the drawn blocks. At the same sizes the schematic view lies 2.6 dB
+       lower in gain, with its tank 0.6 GHz lower.
+     - medium
+     - CI keeps both rows on the drawn blocks, which hold the wiring that the
+       schematic's estimates stood for. A make-target record takes the noise
+       figure and the supply power on the schematic view at the five
+       corners, and the datasheet gives both views side by side with the
+       cause of their difference.
+     - ``make record-views`` and its figures in the design note "Gain stage
+       layout".
+   * - 34
+     - With the cascode as the one 10-finger instance that it is drawn as,
+       mu at ss_cold_hv is 0.877 at 8.3 GHz (1.0068 as signed off), and with
+       the pair's units as instances of 2 as well, 0.893 at ss_cold_hv and
+       0.921 at ff_cold_wcs. The pair's units alone change nothing. The card
+       gives the instance about 44 ohm of gate resistance, against 8.5 ohm
+       for ten one-finger devices and about 11 ohm for the drawn poly and
+       contacts, so the signed-off margin of 0.005 depends on which view
+       models the gate.
+     - high
+     - The amplifier is made stable at its cause on the post-layout netlist
+       at every corner, with margin against that spread of gate resistance,
+       by the kit's RF PCell for the cascode, by several instances each with
+       its own gate contacts or by resistive damping of the tank paid for by
+       the excess gain (an ideal 1.5 kohm across the primary gave mu 1.0077 and
+       10.44 dB at ss_cold_hv).
+     - The stability row at every corner on the post-layout netlist, and
+       stab on Magic's netlist beside it in the design note "Stability on
+       the post-layout netlist".
