@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout pex model layout-png chain logic flow test unit signoff sweep record-model record-driver-load record-mismatch record-drift record-range record-calibration-card record-replica record-cost datasheet-plots clean
+.PHONY: all rtl layout pex model layout-png chain logic flow test unit signoff sweep record-model record-driver-load record-mismatch record-drift record-range record-calibration-card record-replica record-cost record-views datasheet-plots clean
 
 all: rtl
 
@@ -134,11 +134,10 @@ record-calibration-card: $(CIRCUIT_BUILDS)
 	done
 
 # R1 gm against current and the static search of the analog top at every corner,
-# IREF and mismatch seed, on the core as extracted from the layout
+# IREF and mismatch seed, on the core's post-layout netlist
 REPLICA_RUNS := build/replica_sweep
 REPLICA_JOBS ?= 6
-record-replica: layout
-	$(SIGNOFF) extract signoff/core.toml core --out $(REPLICA_RUNS)/extract
+record-replica: pex
 	tclsh records/replica_sweep.tcl $(REPLICA_RUNS) --jobs $(REPLICA_JOBS)
 
 # every printed figure of one signoff run of the whole circuit against the table of
@@ -158,6 +157,19 @@ record-model: $(CIRCUIT_BUILDS)
 	@for corner in $(CORNERS); do \
 		$(SIGNOFF) sim signoff/inabsorb.toml model --corner $$corner --samples 0 --at model_record=1 --out $(MODEL_RUNS)/$$corner || exit 1; \
 		cat $(MODEL_RUNS)/$$corner/spec/model/*/command.log || exit 1; \
+	done
+
+# noise figure and supply power on the schematic view at every corner, the view
+# that the specification names for both rows, beside the drawn figures of CI
+VIEWS_RUNS := build/record/views
+record-views: rtl model
+	@for corner in $(CORNERS); do \
+		for bench in noise power; do \
+			$(SIGNOFF) sim signoff/inabsorb.toml $$bench --corner $$corner --samples 0 --schematic \
+				--out $(VIEWS_RUNS)/$$bench/$$corner || exit 1; \
+			grep -h '^nf_db\|^p_mw\|^source_share_pct' $(VIEWS_RUNS)/$$bench/$$corner/spec/$$bench/*/command.log \
+				| sed "s/^/$$corner schematic: /" || exit 1; \
+		done; \
 	done
 
 clean:

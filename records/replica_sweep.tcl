@@ -129,12 +129,12 @@ proc replica_sweep::held {iref} {
     return [string map [list $off "Vhold_sense sense_en_d 0 {vdd}\n"] $text]
 }
 
-# The extracted core and the schematic blocks around it, every device on the plain card
+# The core's post-layout netlist and the schematic blocks around it, every device on the plain card
 # The cards have one DC, and an op of the whole top takes well under half the
 # time on the plain card. The blocks' own includes are dropped, because the
 # header includes the coil and transformer models from the configuration.
 proc replica_sweep::cells {core blocks} {
-    set text "* core, extracted\n[bench::file_text $core]\n"
+    set text "* core, post-layout netlist\n[bench::file_text $core]\n"
     foreach block $blocks {
         set block_text [bench::circuit_text circuits/$block.sp]
         regsub -all -line {^\.include\s.*$} $block_text "" block_text
@@ -476,9 +476,9 @@ proc replica_sweep::main {arguments} {
     set root $bench::root
 
     # inputs
-    set core [file join $root build extracted core.spice]
+    set core [file join $root build pex core.spice]
     if {![file readable $core]} {
-        error "replica sweep: $core is missing; signoff extract signoff/core.toml core writes it"
+        error "replica sweep: $core is missing; make pex writes it"
     }
     if {[auto_execok ngspice] eq ""} { error "replica sweep: ngspice is not on PATH" }
     set corners [replica_sweep::corners [bench::file_text [file join $root signoff inabsorb.limits.toml]]]
