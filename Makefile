@@ -20,7 +20,7 @@ MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # Magic leaves EXTBlock out of its IHP output, so the blocks with rppd resistors
 # get it added by layout/extblock.py.
 BLOCKS := core input_network gain_stage bias_dac gm_sensor strongarm logic_io
-RESISTOR_BLOCKS := input_network bias_dac gm_sensor
+RESISTOR_BLOCKS := input_network gain_stage bias_dac gm_sensor
 DRAWN := $(foreach b,$(BLOCKS),$(if $(wildcard layout/$(b).tcl),$(b)))
 layout: $(DRAWN:%=build/layout/%.gds)
 

@@ -193,6 +193,7 @@ set gain_text [circuit gain_stage.sp]
 set transformer [model::instance $top inabsorb_analog Xtr]
 set tune [model::instance $gain_text gain_stage XCtune]
 set secondary [model::instance $gain_text gain_stage XCsec]
+set damping [model::instance $gain_text gain_stage XRdamp]
 set network [model::subckt_defaults $top inabsorb_analog]
 set body "
 * transformer, one winding driven by 1 A at a time
@@ -204,6 +205,9 @@ Vtune ct 0 dc 0 ac 1
 [lindex $tune 0] ct 0 [lrange $tune 3 end]
 Vsec cs 0 dc 0 ac 1
 [lindex $secondary 0] cs 0 [lrange $secondary 3 end]
+* damping resistor, one end and the substrate held
+Vdamp cr 0 dc 0 ac 1
+[lindex $damping 0] cr 0 0 [lrange $damping 4 end]
 * resistive branches of the input network, 1 V across the input, VB held
 Vnetwork inp inn dc 1
 Vvb vb 0 dc [lindex [dict get $bias $code_cal] 0]
@@ -214,7 +218,7 @@ echo branch 1 \$&network_i
 set wr_singlescale
 set wr_vecnames
 ac lin 3 1e9 8e9
-wrdata model_primary.dat v(p1,p2) v(s1,s2) i(vtune) i(vsec)
+wrdata model_primary.dat v(p1,p2) v(s1,s2) i(vtune) i(vsec) i(vdamp)
 alter @ipri\[acmag\] = 0
 alter @isec\[acmag\] = 1
 ac lin 3 1e9 8e9
@@ -222,7 +226,7 @@ wrdata model_secondary.dat v(s1,s2)
 .endc"
 set log [bench::run [own_deck model_passives "inabsorb transformer, tuning and R_zl branch" $body]]
 set branch [dict get [model::rows $log branch 1] 1]
-set primary [table::read [file join $folder model_primary.dat] {frequency v(p1,p2) v(s1,s2) i(vtune) i(vsec)}]
+set primary [table::read [file join $folder model_primary.dat] {frequency v(p1,p2) v(s1,s2) i(vtune) i(vsec) i(vdamp)}]
 set secondary [table::read [file join $folder model_secondary.dat] {frequency v(s1,s2)}]
 foreach run [list $primary $secondary] {
     if {round([lindex [dict get $run frequency] end]) != 8000000000} { error "model: the passive runs do not end at 8 GHz" }
@@ -231,6 +235,8 @@ set winding [model::transformer [lindex [dict get $primary v(p1,p2)] end] [linde
     [lindex [dict get $secondary v(s1,s2)] end] $omega]
 set ctune [expr {-[lindex [dict get $primary i(vtune)] end 1] / $omega}]
 set csec [expr {-[lindex [dict get $primary i(vsec)] end 1] / $omega}]
+set gdamp [expr {-[lindex [dict get $primary i(vdamp)] end 0]}]
+if {$gdamp <= 0} { error "model: the damping resistor's conductance is not positive" }
 
 # The branch current runs through L_in, L_zl and R_zl of both sides.
 set coil_text [circuit coil.sp]
@@ -253,6 +259,11 @@ set cout [model::element_value $top Cwire_outp]
 set cx [expr {[dict get $cas($code_cal) cx] - $ctune}]
 if {$cx <= 0} { error "model: the cascode's drain capacitance less Ctune is not positive" }
 
+# Rdamp reached ground the same way, but across the primary it loads each side
+# with twice its conductance for the differential signal, so the model's drain
+# loss takes it once more
+set gx [expr {[dict get $cas($code_cal) gx] + $gdamp}]
+
 # Model instance at a code
 set vx_cal [lindex [dict get $bias $code_cal] 3]
 set p $pair($code_cal)
@@ -262,7 +273,7 @@ set common [list code_cal=$code_cal base=$base gm_exp=$gm_exp cgs_exp=$cgs_exp \
     cgs_cal=[dict get $p cgs] cgd=[dict get $p cgd] cgx=[dict get $p cgx] rg=[dict get $p rg] \
     cd=[expr {[dict get $p cd] + [dict get $c cs] + $cwire_d}] gs_cas=[dict get $c gs] \
     vk=[dict get $compression knee] linear_part=[dict get $compression share] \
-    gcas_cal=[dict get $c g] tau_cas=[expr {max(0.0, [dict get $c tau])}] gds_cas=[dict get $c gds] cds_cas=[dict get $c cds] cx=$cx gx=[dict get $c gx] \
+    gcas_cal=[dict get $c g] tau_cas=[expr {max(0.0, [dict get $c tau])}] gds_cas=[dict get $c gds] cds_cas=[dict get $c cds] cx=$cx gx=$gx \
     id0=[lindex [dict get $currents $code_cal] 1] vx0=$vx_cal vfloor=[dict get $knee floor] vwidth=[dict get $knee width] \
     cpad=$cpad lin=$lin rin=$rin cwire=$cwire lzl=$lzl rlzl=$rlzl rzl=$rzl ls=$ls rls=$rls \
     lpri=[dict get $winding lpri] rpri=[dict get $winding rpri] lsec=[dict get $winding lsec] \
@@ -356,6 +367,7 @@ show transformer_k [dict get $winding kcoup]
 show transformer_lpri_nh [expr {[dict get $winding lpri] * 1e9}]
 show transformer_lsec_nh [expr {[dict get $winding lsec] * 1e9}]
 show ctune_ff [expr {$ctune * 1e15}]
+show rdamp_ohm [expr {1.0 / $gdamp}]
 show csec_ff [expr {$csec * 1e15}]
 show rzl_ohm $rzl
 show compression_knee_v [dict get $compression knee]

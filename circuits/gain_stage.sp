@@ -23,6 +23,15 @@ XM2b xdn vdd dn vss sg13_lv_nmos w=210u l=0.13u ng=10 rfmode=1
 * at tt that the tank was centred on with 70 fingers and 3.6 um (design note
 * "Gain stage layout"); the primary's inductance in the analog top sets the peak
 XCtune xdp xdn cap_cmim w=3.56u l=3.56u
+
+* Damping across the primary, so that the tank's swing fed back through the
+* cascodes' gate resistance cannot become negative resistance near resonance
+* (design note "Stability on the post-layout netlist"). About 2.5 kohm holds mu
+* at 1.13 or more from 6 to 12 GHz with twice the card's gate resistance, for
+* about 2 dB of the excess gain. It is 2 um wide for the RF current at the
+* compression point.
+XRdamp xdp xdn vss rppd w=2u l=19u
+
 * about 120 fF across the secondary
 XCsec outp outn cap_cmim w=9u l=9u
 .ends gain_stage

@@ -4,7 +4,7 @@
 * names to lower case (code0 is the pin, code0_a the DAC's bit).
 .subckt inabsorb_analog inp inn outp outn vdd vss iref clk en done code0 code1 code2 code3 code4
 + clk_d en_d dec_d code0_d code1_d code2_d code3_d code4_d done_d cmp_en_d sense_en_d
-+ lin=250p lzl=700p lsdeg=270p lp=3.8n lsec=1n ktr=0.7
++ lin=250p lzl=700p lsdeg=270p lp=3.5n lsec=1n ktr=0.7
 
 * input network: series gate section, L_zl and the drawn R_zl branches
 * 250 pH per side with the pad wiring and the pair's Miller and gate wiring
@@ -25,9 +25,10 @@ Xlsp sp vss coil l={lsdeg}
 Xlsn sn vss coil l={lsdeg}
 Xgain dp dn xdp xdn outp outn vdd vss gain_stage
 * primary centre tap at VDD, secondary centre tap at VSS
-* 3.8 nH puts the gain's peak at about 8.2 GHz, where the gain moves less with the
-* corner than at an 8 GHz peak. With the extracted gain stage 3.0 nH peaked at
-* 9 GHz, against 8.25 GHz on its schematic (design note "Gain stage layout").
+* 3.5 nH puts the gain's peak at about 8.1 GHz at tt on the post-layout netlist,
+* where 3.8 nH peaked at 7.9 GHz (design note "Stability on the post-layout
+* netlist"). On Magic's netlist 3.8 nH peaked near 8.2 GHz, and with the
+* extracted gain stage 3.0 nH peaked at 9 GHz (design note "Gain stage layout").
 Xtr xdp xdn vdd outp outn vss transformer lp={lp} ls={lsec} k={ktr}
 
 * bias and calibration

@@ -1,4 +1,4 @@
-# inabsorb gain stage: cascodes M2a and M2b, Ctune across the primary, Csec across the secondary
+# inabsorb gain stage: cascodes M2a and M2b, Ctune and Rdamp across the primary, Csec across the secondary
 
 source layout/draw.tcl
 
@@ -10,6 +10,10 @@ set cascode_nf 10
 # MIM sides in um
 set ctune_side 3.56
 set csec_side 9.0
+
+# Rdamp, rppd in um, as in circuits/gain_stage.sp
+set rdamp_w 2.0
+set rdamp_l 19.0
 
 # Source strips run the whole finger on Metal1 to Metal3 and leave at both ends,
 # downward into the source plate and upward into a second plate that a source
@@ -194,6 +198,16 @@ if {[catch {
     set cs_m5 [expr {[iu $csec_side] / 2 + 120}]
     set cs_top [expr {[iu $csec_side] / 2 - 40}]
 
+    # Rdamp in its own cell, the body along y with a Metal2 head at each end
+    start gain_stage_rdamp
+    sg13g2::rppd_draw [dict merge [sg13g2::rppd_defaults] [list w $rdamp_w l $rdamp_l nx 1 guard 0 bar 0 doports 0]]
+    select top cell
+    lassign [box values] rx1 ry1 rx2 ry2
+    select clear
+    select area m2
+    lassign [select bbox] hx1 hy1 hx2 hy2
+    select clear
+
     # Floor plan: the cascodes either side of the centre line, Ctune between the
     # drain plates, Csec above them on the centre line
     start gain_stage
@@ -218,6 +232,19 @@ if {[catch {
     rect m5 [expr {$ct_m5 - 40}] $drain_y1 $plate_inner $drain_y2
     if {$plate_inner - 120 < $ct_m5} {error "Ctune's bottom plate is too close to the xdp plate"}
     if {$ct_y - $ct_top > $drain_y2 - 200} {error "Ctune's top plate overlaps the xdp plate by less than 1 um"}
+
+    # Rdamp turned across the block under the drain plates and Ctune, each head
+    # taken up to its own side's plate on Metal2 to Metal5. Nothing but the plates
+    # and Ctune lies over that band, and the cascodes' poly ends about 3 um below it.
+    set rd_y [expr {($drain_y1 + $drain_y2) / 2}]
+    if {$ry2 > $x_drain_in || $rx2 > ($drain_y2 - $drain_y1) / 2} {error "Rdamp does not fit under the drain plates"}
+    place gain_stage_rdamp 0 $rd_y 90
+    set head_in [expr {$hy2 - 74}]
+    foreach sign {-1 1} {
+        set x1 [expr {$sign * $head_in}]
+        set x2 [expr {$sign * ($hy2 + 80)}]
+        stack 2 5 [expr {min($x1, $x2)}] [expr {$rd_y + $hx1}] [expr {max($x1, $x2)}] [expr {$rd_y + $hx2}]
+    }
 
     # Gate feed: the inner ring sides joined across the centre on Metal1, and a
     # Metal2 strap down. The feed's Metal2 stays on the centre line, clear of the

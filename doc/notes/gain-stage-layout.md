@@ -1,6 +1,6 @@
 # Gain stage layout
 
-The gain stage is drawn by `layout/gain_stage.tcl` (`make build/layout/gain_stage.gds`) from the kit's generators and signed off on its own by `signoff/gain_stage.toml`. It holds the cascodes M2a and M2b, Ctune across the primary and Csec across the secondary. The two cascodes are one cell placed twice, M2b as the mirror image of M2a about the centre line, with dp on the left and dn on the right. Ctune sits on the centre line between the two drain plates, and Csec on the centre line above them. A p+ substrate ring runs round the whole block. The block is 29.56 by 51.14 um (1516.5 um²).
+The gain stage is drawn by `layout/gain_stage.tcl` (`make build/layout/gain_stage.gds`) from the kit's generators and signed off on its own by `signoff/gain_stage.toml`. It holds the cascodes M2a and M2b, Ctune and the damping resistor Rdamp across the primary, and Csec across the secondary. The two cascodes are one cell placed twice, M2b as the mirror image of M2a about the centre line, with dp on the left and dn on the right. Ctune sits on the centre line between the two drain plates, and Csec on the centre line above them. A p+ substrate ring runs round the whole block. The block is 29.56 by 51.14 um (1516.5 um²).
 
 ## Cascodes
 
@@ -57,6 +57,10 @@ The closest is Metal2 just below the lowest pads, at 96% of its limit with the h
 | vss | Metal1 | the substrate ring, labelled on its left side |
 
 Ctune's top plate is xdp on TopMetal1 and its bottom plate is xdn on Metal5, as the schematic orders them. Both drain plates carry TopMetal1 over Metal5, so the two sides differ only in which plate of Ctune they meet. Ctune's bottom plate is 4.74 um tall against the drain plates' 2.4 um, so its lower edge is placed 0.3 um below the drain plates, and the drain plates sit 0.8 um above the upper source plates to keep it clear of the source buses. The extraction shows the difference between the sides as 0.18 fF more on xdn to vss and 0.18 fF more from xdn to dp than from xdp to dn.
+
+## Damping resistor
+
+Rdamp is an rppd 2 um wide and 19 um long from xdp to xdn, which keeps the amplifier stable on the post-layout netlist (design note "Stability on the post-layout netlist"). It lies across the block under the two drain plates and Ctune, where nothing else is drawn below Metal5, with its body 3 um above the cascodes' poly. Each head is taken up to its own side's drain plate by a Metal2 to Metal5 stack beside it, so the resistor adds no wiring of its own and the block's outline stays as it was. Magic extracts the body as a floating net with 5 fF to vss and under 0.5 fF to each drain, which `signoff extract` ties down with its usual 1e15 ohm.
 
 ## Capacitance across the primary
 

@@ -45,10 +45,10 @@ Each coil current is the voltage of an internal node (1 V for 1 mA). OpenVAF com
 | gm, τ_gm, gmb, g_ds, C_ds, C_gs, C_gd, C_gx, C_d, C_s, R_g, ωT | 8 GHz Y matrix of the extracted pair (side p of `core`), each terminal driven in turn with the others at their bias |
 | base, n_gm, n_cgs | line of the pair's current against the code, and power laws of gm and C_gs against that current, over the same codes |
 | V_k, a | DC transfer of the extracted pair, gates driven ±0.8 V about V_B in opposite directions, drains and sources held |
-| g_cas, τ_cas, g_ds,cas, C_ds,cas, C_x, g_x, g_s,cas | 8 GHz Y matrix of side p of the gain stage cell as the configuration gives it (its extraction), at its bias, with side n's drain and source held; C_x less Ctune, which the model puts across the primary |
+| g_cas, τ_cas, g_ds,cas, C_ds,cas, C_x, g_x, g_s,cas | 8 GHz Y matrix of side p of the gain stage cell as the configuration gives it (its extraction), at its bias, with side n's drain and source held; C_x less Ctune, which the model puts across the primary, and g_x with Rdamp's conductance added once more |
 | I_0, V_floor, V_width | DC sweep of that side's drain from V(dp) to V_x0 |
 | L_1, R_1, L_2, R_2, k | open-circuit Z at 8 GHz of the `Xtr` instance of `gain_stage.sp`, with the parameters that `gain_stage` gives it |
-| C_tune, C_sec | AC of the `XCtune` and `XCsec` MIM instances of `gain_stage.sp` |
+| C_tune, C_sec, G_damp | AC of the `XCtune` and `XCsec` MIM instances and of the `XRdamp` rppd of `gain_stage.sp`, the last with one end and its substrate held |
 | R_zl | DC current of `input_network` with 1 V across its inputs and V_B held, less the coil losses |
 | L_in, L_zl, L_s, R_in, R_lzl, R_ls | defaults of `input_network.sp` and `gain_stage.sp`, losses from the coil model's Q and f0 in `coil.sp` |
 | C_pad, C_wire, C_out, the 15 fF on the drain | wire loads of `inabsorb_analog.sp` |
@@ -144,3 +144,7 @@ The bench's tone amplitudes were first read by a Tcl Fourier sum over the linear
 
 Once the gain stage was drawn, the bench still took its cascode from the schematic's instance `XM2a`, one device of 20 fingers, while the transistor runs simulate the extraction's 20 one-finger devices with the block's wiring. At tt the model then read 2.59 dB below the transistors (12.13 dB), against the row's 0.5 dB. The schematic's device carries far more substrate loss (2.65 mS at the drain and 4.27 mS at the source, against 0.20 and 0.48 mS for the extracted block), and it lacks the 68.6 fF of drain-to-source wiring. The bench now drives side p of the gain stage cell itself, with side n's drain and source held, so that Ctune reaches ground at side n. The fit's C_x then holds Ctune once, and Ctune is taken off it because the model puts Ctune across the primary. The model then read 0.155 dB high at tt (`signoff sim signoff/inabsorb.toml model --corner tt --samples 0`). With the cascodes redrawn in 10 fingers, the model bench of the CI run of 748e91d fits 56.5 to 69.8 mS of transfer, 0.35 to 0.37 mS of loss at the drain and 0.84 to 0.94 mS at the source over the five corners, and the model reads 0.113 to 0.209 dB high.
 
+
+## Damping resistor across the primary
+
+With Rdamp across the primary (design note "Stability on the post-layout netlist") the model read 0.949 dB above the transistors at tt (11.183 against 10.235 dB), against the row's 0.5 dB. With side n held, Rdamp reaches ground at side n like Ctune, so the fit's drain loss held its conductance once (1.931 mS against 1.531 mS without it). Across the primary a resistor loads each side with twice its conductance for the differential signal, so the model saw half the damping. The bench now runs `XRdamp` alone with one end and its substrate held, reads its conductance at 8 GHz and adds it to g_x once more, and it prints the resistor as `rdamp_ohm`. The model then read 0.149 to 0.247 dB high over the five corners (`signoff sim signoff/inabsorb.toml model --corner CORNER --samples 0` on the post-layout netlist), for rdamp_ohm of 2225 at ss_cold_hv to 2774 at ss_hot.
