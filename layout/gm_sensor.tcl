@@ -6,7 +6,7 @@ source layout/draw.tcl
 set feeds {r2d r1d}
 
 # mirror array, bottom row first: A is a diode Md, B an output Mm
-set mirror_rows {ABBAAB BAABBA ABBAAB BAABBA}
+set mirror_rows {ABBAABBAABBA BAABBAABBAAB ABBAABBAABBA BAABBAABBAAB ABBAABBAABBA BAABBAABBAAB ABBAABBAABBA BAABBAABBAAB}
 
 if {[catch {
     units internal
@@ -51,8 +51,10 @@ if {[catch {
     }
 
     # cells
-    set unit [device gms_unit sg13_lv_pmos {w 6 l 0.13 nf 4 viagate 100}]
-    set dummy [device gms_dummy sg13_lv_pmos {w 6 l 0.13 nf 1 viagate 0}]
+    # Mirror units of one 6.4 um finger at L = 0.14 um, each its own instance, so
+    # that the kit's length draw of an instance averages over 48 a side
+    set unit [device gms_unit sg13_lv_pmos {w 6.4 l 0.14 nf 1 viagate 100}]
+    set dummy [device gms_dummy sg13_lv_pmos {w 6.4 l 0.14 nf 1 viagate 0}]
     set header [device gms_header sg13_lv_pmos {w 30 l 0.13 nf 12 viagate 100}]
     set moff [device gms_moff sg13_lv_nmos {w 0.5 l 0.13 nf 1 viagate 100}]
     load gms_rs -silent
