@@ -18,10 +18,10 @@ The writer compares no nets with the schematic, which is LVS's job. It stops on 
 | input network | 0 | 0 | 0 |
 | gain stage | 20 | 0 | 2 |
 | bias DAC | 118 | 2 | 34 |
-| gm sensor | 129 | 8 | 27 |
+| gm sensor | 137 | 16 | 99 |
 | comparator | 62 | 8 | 39 |
 | logic interface | 114 | 0 | 60 |
-| all | 912 | 186 | 331 |
+| all | 920 | 194 | 403 |
 
 The two dummy resistors at the ends of R_zl are left out as well.
 
