@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout pex model layout-png chain logic flow test unit signoff sweep record-model record-driver-load record-mismatch record-drift record-range record-calibration-card record-replica record-cost record-views datasheet-plots clean
+.PHONY: all rtl layout pex model layout-png chain logic flow test unit signoff sweep record-model record-driver-load record-mismatch record-drift record-range record-calibration-card record-replica record-cost record-views record-clock datasheet-plots clean
 
 all: rtl
 
@@ -123,6 +123,18 @@ record-range: $(CIRCUIT_BUILDS)
 		$(SIGNOFF) sim signoff/inabsorb.toml sparam --corner $$corner --samples 10 --at iref=45u,55u --out $(RANGE_RUNS)/$$corner || failed=1; \
 	done; \
 	tclsh records/range_table.tcl $(RANGE_RUNS) && test $$failed = 0
+
+# code and DONE of the calibration at every corner with CLK at both ends of its
+# verified range, 20 and 33 MHz. A run that fails still gets its line in the
+# table, and the target fails after it.
+CLOCK_RUNS := build/record/clock
+CLOCK_PERIODS := 50n,30n
+record-clock: $(CIRCUIT_BUILDS)
+	@failed=0; \
+	for corner in $(CORNERS); do \
+		$(SIGNOFF) sim signoff/inabsorb.toml power --corner $$corner --samples 0 --at tclk=$(CLOCK_PERIODS) --out $(CLOCK_RUNS)/$$corner || failed=1; \
+	done; \
+	tclsh records/clock_table.tcl $(CLOCK_RUNS) && test $$failed = 0
 
 # codes of the sparam calibration transients on the plain card against the RF card, every corner and seed
 CARD_RUNS := build/record/calibration-card

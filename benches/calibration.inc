@@ -1,15 +1,17 @@
 * Start-up and calibration stimulus of the whole circuit
 * VDD ramps in 100 ns with EN low, CLK runs from 10 ns, and EN rises at 150 ns,
-* after VDD is in range and CLK has run two cycles.  DONE rises near 711 ns.
-* EN comes 10 ns before a CLK edge, so the search starts on that edge.
-.param ten=150n ttone=750n cdriver=5p iref=50u
+* after VDD is in range and CLK has run two cycles.  DONE rises near 711 ns
+* at 20 MHz.
+* EN comes 10 ns before a CLK edge, so the search starts on that edge. A record
+* sets another CLK period tclk, which must divide ten for that to hold.
+.param ten=150n ttone=750n cdriver=5p iref=50u tclk=50n
 
 * supply through its source resistance
 Vsupply vsupply 0 PWL(0 0 100n {vdd})
 Rsupply vsupply vdd 0.2
 
-* 20 MHz clock, 1 ns edges, 50 ohm driver
-Vclock clock 0 PULSE(0 {vdd} 10n 1n 1n 24n 50n)
+* CLK of period tclk, 20 MHz unless a record sets it, 1 ns edges, 50 ohm driver
+Vclock clock 0 PULSE(0 {vdd} 10n 1n 1n {tclk/2-1n} {tclk})
 Rclock clock clk 50
 
 * enable, 50 ohm driver

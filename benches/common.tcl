@@ -349,18 +349,21 @@ proc bench::plain_card_netlist {} {
 # because one draw stopped with 'Timestep too small' in a comparator decision
 # (design note "Comparator decision stops the trapezoidal rule"). Control lines
 # given run after the transient.
-# The run stops 8 ns after DONE, which rises near 711.5 ns at every corner.
+# The run stops 8 ns after DONE, which rises near 711.5 ns at every corner at
+# 20 MHz.
 # The comparator's periods run at ngspice's trtol of 1 for XSPICE devices, where
 # a looser error control stalls the latch near balance, and the rest at SPICE's
-# 7, as in the chain (design note "Cost of CI").
+# 7, as in the chain (design notes "Cost of CI" and "Time reversal in the
+# calibration transient").
 proc bench::calibrate {{stop 720n} {saves {}} {name calibration} {control {}}} {
     set vectors [concat {v(done) v(code0) v(code1) v(code2) v(code3) v(code4)} $saves]
-    set windows [bench::calibration_windows]
+    set windows [bench::comparator_periods]
     lassign [steps::control_lines $windows "tran 5n $stop"] stops run
     set body [bench::circuit_text circuits/inabsorb.sp]
     append body "\n" [bench::logic_text [bench::env SIGNOFF_DIR]]
     append body "\n.param vtone=0\n" [bench::circuit_text benches/calibration.inc]
     append body "\n.param iref=[bench::iref]\n"
+    if {[info exists ::env(SIGNOFF_TCLK)]} { append body ".param tclk=$::env(SIGNOFF_TCLK)\n" }
     append body "
 .control
 ${stops}save $vectors
@@ -383,36 +386,44 @@ wrdata $name.dat $vectors
 
 # Edges in seconds of the comparator's decisions, each from 1 ns before the CLK
 # fall that clocks the latch to 2 ns after the CLK rise that reads it, for the
-# chain's tolerance by phase
+# tolerance by phase of the chain and the calibration transient
 # EN comes 10 ns before a CLK edge, the synchroniser takes two edges, and each of
-# the five bits takes two periods of 50 ns, the comparator deciding while CLK is
-# low in the second. CLK falls 25 ns after it rises. At trtol 7 the latch can
+# the five bits takes two CLK periods, the comparator deciding while CLK is low
+# in the second. CLK falls half a period after it rises. At trtol 7 the latch can
 # stall near balance, because the looser error control takes long steps there
 # and damps its regeneration (design note "Cost of CI").
 proc bench::comparator_periods {} {
     variable root
     set enable [bench::deck_param [file join $root benches calibration.inc] ten]
+    set period [bench::clock_period]
     set windows {}
     for {set bit 0} {$bit < 5} {incr bit} {
-        set enabled [expr {$enable + 110e-9 + 100e-9 * $bit}]
-        lappend windows [expr {$enabled + 24e-9}] [expr {$enabled + 52e-9}]
+        set enabled [expr {$enable + 10e-9 + (2 + 2 * $bit) * $period}]
+        lappend windows [expr {$enabled + $period / 2 - 1e-9}] [expr {$enabled + $period + 2e-9}]
     }
     return $windows
 }
 
-# The calibration transient's windows, wider than the chain's: each bit's whole
-# comparator period, from 1 ns before the CLK edge that enables it, and the first
-# from 1 ns before the first trial code. On the plain card a step rejected just
-# after those edges at trtol 7 took ngspice back behind the time that Icarus had
-# reached, which d_cosim reports as a time reversal.
-proc bench::calibration_windows {} {
+# CLK period in seconds, the deck's unless a record sets one (--at tclk=25n)
+# EN comes 10 ns before a CLK edge only when the period divides its time.
+proc bench::clock_period {} {
     variable root
-    set enable [bench::deck_param [file join $root benches calibration.inc] ten]
-    set windows {}
-    foreach {start end} [bench::comparator_periods] {
-        lappend windows [expr {[llength $windows] ? $end - 53e-9 : $enable + 59e-9}] $end
+    set stimulus [file join $root benches calibration.inc]
+    set enable [bench::deck_param $stimulus ten]
+    if {[info exists ::env(SIGNOFF_TCLK)]} {
+        set value $::env(SIGNOFF_TCLK)
+        if {[catch {bench::number $value} period]} {
+            error "bench: SIGNOFF_TCLK '$value' is not a CLK period"
+        }
+    } else {
+        set period [bench::deck_param $stimulus tclk]
     }
-    return $windows
+    if {$period < 4e-9} { error "bench: a CLK period of [format %g $period] s leaves no time between its 1 ns edges" }
+    set cycles [expr {$enable / $period}]
+    if {abs($cycles - round($cycles)) > 1e-6} {
+        error "bench: a CLK period of [format %g $period] s does not divide the EN time of [format %g $enable] s"
+    }
+    return $period
 }
 
 proc bench::number {value} {

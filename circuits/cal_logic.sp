@@ -18,6 +18,21 @@ Acal_search [dec_dig en_dig clk_dig]
 .model cal_search d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_cal.vvp"]
 + delay=100p
 
+* breakpoints 10 ps after every rising CLK with EN high and every EN edge
+* Icarus cannot go back in time. When the outputs change more than d_cosim's
+* delay before the end of a step, d_cosim has the step redone to just past the
+* change, and a rejection of that shorter step went back behind Icarus (design
+* note "Time reversal in the calibration transient"). Only a rising CLK with EN
+* high and a falling EN move the outputs, so a step that ends 10 ps after each
+* keeps every change within its step. The marks' ramps last 1 s, so that their
+* ends set no breakpoints within a run.
+Acal_clock_mark en_dig en_dig clk_dig NULL NULL clk_mark NULL cal_toggle
+.model cal_toggle d_jkff(clk_delay=5p rise_delay=5p fall_delay=5p)
+Acal_enable_mark en_dig en_mark cal_follow
+.model cal_follow d_buffer(rise_delay=10p fall_delay=10p)
+Acal_mark [clk_mark en_mark] [clk_mark_a en_mark_a] cal_mark
+.model cal_mark dac_bridge(out_low=0 out_high=1 t_rise=1 t_fall=1)
+
 * outputs
 * The bridge drives from the global ground, so vss must be that node.
 Acal_out [sense_en_dig cmp_en_dig done_dig code4_dig code3_dig code2_dig code1_dig code0_dig]

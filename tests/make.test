@@ -42,6 +42,7 @@ foreach {target needs} {
     record-model {layout model rtl}
     record-replica {layout extract}
     record-cost {layout model rtl}
+    record-clock {layout model rtl}
 } {
     test make-1.[incr number] "make $target first builds [join $needs {, }]" -body {
         missing_builds $target $needs

@@ -117,16 +117,32 @@ test steps-5.1 {the chain stops at the edges of every comparator period and 5 ns
     list [llength $stops] $far [string first $stop_lines $text] [expr {[string first $run_lines $text] > 0}]
 } -match glob -result {11 {} [1-9]* 1}
 
-# Windows of the calibration transient
+# Windows of the chain and the calibration transient
 
 test steps-6.1 {the comparator's decisions run from 1 ns before each CLK fall that clocks the latch to 2 ns after the rise that reads it} -body {
     source [file join $project_root benches common.tcl]
     lmap edge [bench::comparator_periods] {format %.1f [expr {$edge * 1e9}]}
 } -result {284.0 312.0 384.0 412.0 484.0 512.0 584.0 612.0 684.0 712.0}
 
-test steps-6.2 {the calibration runs each whole comparator period at trtol 1, the first from 1 ns before the first trial code} -body {
+test steps-6.2 {at 40 MHz the decisions follow the CLK period that a record sets} -setup {
+    set env(SIGNOFF_TCLK) 25n
+} -body {
     source [file join $project_root benches common.tcl]
-    lmap edge [bench::calibration_windows] {format %.1f [expr {$edge * 1e9}]}
-} -result {209.0 312.0 359.0 412.0 459.0 512.0 559.0 612.0 659.0 712.0}
+    lmap edge [bench::comparator_periods] {format %.1f [expr {$edge * 1e9}]}
+} -cleanup {
+    unset env(SIGNOFF_TCLK)
+} -result {221.5 237.0 271.5 287.0 321.5 337.0 371.5 387.0 421.5 437.0}
+
+test steps-6.3 {a CLK period that EN does not come 10 ns before an edge of, or a garbled one, stops the bench} -body {
+    source [file join $project_root benches common.tcl]
+    set result {}
+    foreach period {20n 2n 25x} {
+        set env(SIGNOFF_TCLK) $period
+        lappend result [catch {bench::comparator_periods} message] $message
+    }
+    set result
+} -cleanup {
+    unset -nocomplain env(SIGNOFF_TCLK)
+} -result {1 {bench: a CLK period of 2e-08 s does not divide the EN time of 1.5e-07 s} 1 {bench: a CLK period of 2e-09 s leaves no time between its 1 ns edges} 1 {bench: SIGNOFF_TCLK '25x' is not a CLK period}}
 
 finish

@@ -1,6 +1,6 @@
 # Packages that only the records use
 
-foreach part {range runs} {
+foreach part {clock range runs} {
     package ifneeded inabsorb::$part 1.0 [list source [file join $dir $part.tcl]]
 }
 unset part
