@@ -26,7 +26,7 @@ Each input side has two branches. The resistive branch is L_zl in series with a 
 | OUTP, OUTN | output | 100 ohm differential output from the transformer secondary, DC-isolated |
 | VDD, VSS | supply | 1.2 V nominal |
 | IREF | input | 50 uA reference current, within ±10%, driven into the pin, which sits at an NMOS diode voltage |
-| CLK | input | 20 MHz clock, CMOS levels |
+| CLK | input | 20 to 33 MHz clock, CMOS levels |
 | EN | input | High enables the amplifier and starts calibration. Low powers it down and resets the logic at once. |
 | DONE | output | High once calibration has ended and CODE is final |
 | CODE[4:0] | output | Bias code: 10000 in reset, the trial code during the search, the result after DONE |
@@ -38,7 +38,7 @@ Each input side has two branches. The resistive branch is L_zl in series with a 
 | Supply VDD | 1.08 | 1.2 | 1.32 | V |
 | Junction temperature | -40 | 27 | 105 | C |
 | Reference current IREF | 45 | 50 | 55 | uA |
-| Clock CLK | | 20 | | MHz |
+| Clock CLK | 20 | 20 | 33 | MHz |
 | Source and load impedance, differential | | 100 | | ohm |
 | Driver capacitance to VSS, per input side | | | 5 | pF |
 
@@ -58,13 +58,13 @@ A fast part at 105 C and 1.08 V with worst-case passives, which none of the five
 
 EN must stay low until VDD is within 1.08 to 1.32 V and CLK has run for two cycles, because the logic has no power-on reset of its own. With EN low the DAC is off, VB is pulled to VSS, the sensor and comparator draw no current and the logic is held in reset with CODE at 10000.
 
-A rising EN is synchronised to CLK by two flops. The search then decides one bit of CODE every two clock cycles, from the MSB down. In the first cycle of a bit VB and the sensor settle at the trial code, and in the second the StrongARM fires while CLK is low. A decision of 1 means that the replica's gm is above its target, and clears the bit under trial. DONE rises at the 12th rising CLK edge after EN, 11 to 12 periods after EN depending on where EN falls in the cycle. After DONE the code is held, the sensor is switched off and the comparator's clock is gated, so the search costs no power once it has finished.
+A rising EN is synchronised to CLK by two flops. The search then decides one bit of CODE every two clock cycles, from the MSB down. In the first cycle of a bit VB and the sensor settle at the trial code, and in the second the StrongARM fires while CLK is low. A decision of 1 means that the replica's gm is above its target, and clears the bit under trial. DONE rises at the 12th rising CLK edge after EN, 11 to 12 periods after EN depending on where EN falls in the cycle. After DONE the code is held, the sensor is switched off and the comparator's clock is gated, so the search costs no power once it has finished. From 20 to 33 MHz the search finds at every corner the code that it finds at 20 MHz (`make record-clock`). At 40 MHz VB and the sensor have not settled by the strobe that follows a step of the code, and ss_hot and ss_cold_hv calibrate one code low.
 
 | Event | Time |
 |---|---|
 | EN to the first trial code | 2 CLK edges (synchroniser) |
 | One bit | 2 CLK periods (100 ns at 20 MHz) |
-| EN to DONE | 12 rising CLK edges, 561 ns in the benches, whose EN comes 10 ns before an edge |
+| EN to DONE | 12 rising CLK edges, 561 ns at 20 MHz in the benches, whose EN comes 10 ns before an edge |
 | EN low to reset | at once, with no clock edge |
 
 A search that ends at 00000 or 11111 has reached the end of the DAC's range and has not calibrated. Every corner and mismatch seed, with IREF anywhere from 45 to 55 uA, lands within codes 3 to 28 (codes 3 to 26 over the 165 calibrations of the CI run and `make record-range`), so this does not occur in the operating range. Without CLK the search never starts, DONE stays low and the amplifier runs at the reset code 10000, which gives the pair about 30% more current than the typical corner calibrates to (code 11), and more gain and power (the rows "at the reset code" below).

@@ -47,13 +47,14 @@ mkdir -p build/rtl && iverilog -g2012 -s sar_cal_cosim -o build/rtl/sar_cal.vvp 
 | output 3 | `pins_out[5]` | DONE |
 | outputs 4 to 8 | `pins_out[4:0]` | CODE[4] to CODE[0] |
 
-The subcircuit `cal_logic` holds the three parts below. Its analog ports are `clk_d en_d dec_d code0_d code1_d code2_d code3_d code4_d done_d cmp_en_d sense_en_d vdd vss`.
+The subcircuit `cal_logic` holds the parts below. Its analog ports are `clk_d en_d dec_d code0_d code1_d code2_d code3_d code4_d done_d cmp_en_d sense_en_d vdd vss`.
 
 | Part | Setting | Reason |
 |---|---|---|
 | adc_bridge | threshold vdd/2 for both levels, 100 ps rise and fall delay | no unknown state reaches Icarus |
 | d_cosim | `simulation="ivlng"`, `sim_args=["$ROOT/build/rtl/sar_cal.vvp"]`, 100 ps delay | each run opens a link or copy in its own run folder (below) |
 | dac_bridge | 0 V to vdd, 200 ps edges, vdd/2 when unknown | |
+| d_jkff, d_buffer and a dac_bridge into two unloaded nodes | a mark 10 ps after every rising CLK with EN high and every EN edge, 1 s ramps | a breakpoint there, so that no time step has to be redone behind Icarus (design note "Time reversal in the calibration transient") |
 
 Both RTL files carry `timescale 1ns / 1ps`. Without a timescale Icarus counts time in seconds and the outputs never move. Every bridge delay and edge is given, because XSPICE defaults to 1 ns.
 

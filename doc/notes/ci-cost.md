@@ -125,7 +125,7 @@ Two cuts were made at that cause:
 | The sensor's mirror units in 4 fingers of 6 um and its header in 24 of 30 um, the DAC's PMOS diode and mirror in fingers of 12 um and its cascodes in fingers of 2 um (design notes "gm sensor layout" and "Bias DAC layout") | the sensor from 202 to 134 devices, the DAC from 183 to 120, each row still met |
 | The calibration transient at trtol 7 outside each bit's comparator period, as the chain runs (`bench::calibration_windows`) | 1138 points at tt in place of 1344 |
 
-Fewer cascode fingers would cut the chain further, but the source strips set the count (design note "Gain stage layout"). The calibration was first run at trtol 1 over the comparator's decisions alone, from the CLK fall to 2 ns after the rise that reads it, as the chain now runs. In 6 of its 55 sparam calibrations (seeds 3, 4 and 6 at ss_hot and ss_hot_bcs) ngspice then rejected a step just after a CLK rise and went back behind the time that Icarus had reached, which d_cosim reports as "time reversal in Icarus Shim VPI", and the bench stopped on the error. Each bit's whole comparator period, and the first bit's from the first trial code, now runs at trtol 1, and no calibration of the CI run below reported it. The chain on the RF card showed no time reversal with the shorter windows in any corner, so it keeps them.
+Fewer cascode fingers would cut the chain further, but the source strips set the count (design note "Gain stage layout"). The calibration was first run at trtol 1 over the comparator's decisions alone, from the CLK fall to 2 ns after the rise that reads it, as the chain now runs. In 6 of its 55 sparam calibrations (seeds 3, 4 and 6 at ss_hot and ss_hot_bcs) ngspice then rejected a step just after a CLK rise and went back behind the time that Icarus had reached, which d_cosim reports as "time reversal in Icarus Shim VPI", and the bench stopped on the error. Each bit's whole comparator period, and the first bit's from the first trial code, now runs at trtol 1, and no calibration of the CI run below reported it. The chain on the RF card showed no time reversal with the shorter windows in any corner, so it keeps them. The logic now puts a breakpoint after each input edge that moves its outputs, which removes the cause, and the calibration is back at trtol 1 over the decisions alone (design note "Time reversal in the calibration transient").
 
 `.ci/run` on a clean clone of dcfa875 with an empty HOME, alone on eight cores, took 44 min 52 s of wall time and 253.7 CPU minutes, with both cuts in and the chain still at the wider windows. Its benches, summed (`doc/notes/ci-cost-cpu-drawn.txt`):
 

@@ -36,8 +36,9 @@ The scale of an AC run is written as its real part only. Without `wr_singlescale
 | `cpu::fields text`, `cpu::seconds text ticks ?children?` | a /proc stat line's pid, name, parent and tick counts, and its CPU seconds with or without the children waited for | a line without its name in parentheses, too few fields, a count that is no number, a tick rate that is not positive |
 | `cpu::ancestor name` | the stat line of the nearest process of that name above this one | no such process, a loop among the parents |
 | `runs::figures text`, `runs::compare before after`, `runs::folder_seconds folder` | every printed figure, text lines by their numbers; the figures that moved past their tolerance, or that one run lacks; the CPU seconds of a run folder | a figure line without a number, a folder without a CPU time or with a garbled one |
+| `clock_record::run_name name`, `clock_record::seconds period`, `clock_record::failure text`, `clock_record::summary rows enable` | a run folder's corner and CLK period; a period such as 25n in seconds; the line that a stopped run ended with, or none; the table's lines corner by corner from the slowest CLK up, with DONE in periods after EN and whether each code is the slowest CLK's | a folder of another record, a garbled, zero or negative period |
 
-The records read their runs with two packages of their own, `runs` for the cost record and `range` for the range record and the replica sweep. Because no bench uses them, they sit in `records/lib/`, which the tests put on `auto_path` beside `benches/lib`.
+The records read their runs with packages of their own, `runs` for the cost record, `range` for the range record and the replica sweep, and `clock` for the clock record. Because no bench uses them, they sit in `records/lib/`, which the tests put on `auto_path` beside `benches/lib`.
 
 ## Conventions
 
@@ -67,3 +68,4 @@ meas in ngspice 45 reads only tran, ac, dc and sp plots, so `noise::at_lines` ru
 | A clocked RC behind an XSPICE bridge, run with trtol windows at 40 to 80 ns and from 120 ns, and moved 40 ns earlier | more than 1.1 times the points in each window than in the same stretch of the clock outside it | `steps-4.*` |
 | A busy deck whose shell line writes its ngspice's CPU time, and a bench that burns CPU in itself and in a child and then fails | the written time within 0.1 s and 10% of what this process saw its children take | `cpu-4.*` |
 | Hand-made figure lines, text lines and folders of CPU files | each figure and tolerance, every move past a tolerance in both orders, refusals | `runs-*` |
+| Hand-made run names, command logs and records of two and three calibrations | each corner, period, stop line and code, DONE in CLK periods after EN (11.23 at 20 MHz from 711.41 ns), the same table from the runs in either order, a failed run counted and the table stopped on a missing record | `clock-*` |
