@@ -11,7 +11,8 @@ set recipes {
     layout {^magic\s.*\slayout/core\.tcl\M}
     model {^openvaf\s+model/inabsorb\.va\M}
     rtl {^iverilog\s.*\s-o\s+build/rtl/sar_cal\.vvp\M}
-    extract {^signoff\s+extract\s+signoff/core\.toml\s+core\M}
+    extract {^signoff\s+extract\s+-D\s+pex=\s+signoff/core\.toml\s+core\M}
+    pex {^tclsh\s+layout/pex\.tcl\s+core\M}
 }
 
 # Builds that the target needs and make would not run
@@ -28,21 +29,22 @@ proc missing_builds {target needs} {
 
 set number 0
 foreach {target needs} {
-    chain {layout model rtl}
+    chain {layout extract pex model rtl}
     logic {model}
     flow {model}
-    unit {rtl}
-    signoff {layout model rtl}
-    test {layout model rtl}
-    record-driver-load {layout model rtl}
-    record-mismatch {layout model rtl}
-    record-drift {layout model rtl}
-    record-range {layout model rtl}
-    record-calibration-card {layout model rtl}
-    record-model {layout model rtl}
-    record-replica {layout extract}
-    record-cost {layout model rtl}
-    record-clock {layout model rtl}
+    unit {rtl layout extract pex}
+    signoff {layout extract pex model rtl}
+    test {layout extract pex model rtl}
+    record-driver-load {layout extract pex model rtl}
+    record-mismatch {layout extract pex model rtl}
+    record-drift {layout extract pex model rtl}
+    record-range {layout extract pex model rtl}
+    record-calibration-card {layout extract pex model rtl}
+    record-model {layout extract pex model rtl}
+    record-replica {layout extract pex}
+    record-cost {layout extract pex model rtl}
+    record-clock {layout extract pex model rtl}
+    record-views {model rtl}
 } {
     test make-1.[incr number] "make $target first builds [join $needs {, }]" -body {
         missing_builds $target $needs
