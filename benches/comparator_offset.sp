@@ -3,8 +3,8 @@ inabsorb comparator: input offset of the StrongARM by a search of single decisio
 * Common mode from a PMOS diode like one unit of the sensor's mirror diode, at its
 * share of the sensor's 2.7 mA at ss_hot, so that it follows VDD less a PMOS VSG
 Vdd vdd 0 {vdd}
-XMcm cm cm vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6
-Icm cm 0 225u
+XMcm cm cm vdd vdd sg13_lv_pmos w=6.4u l=0.14u
+Icm cm 0 56.25u
 
 * Differential input split evenly about the common mode, each side through the
 * sensor's feed of about 1 kohm of rppd and 1 pF of MIM

@@ -52,7 +52,7 @@ With en_a low, vcas is held at VSS (all cascodes off), the PMOS diode is pulled 
 
 ### gm sensor
 
-The sensor mirror is eight diode instances on R1 and eight output instances on R2 (each 24u/0.13u), so that their length draws average. A 480 um PMOS header, driven by sense_en_b, powers it down, and its drop is 11 to 22 mV. sense_en is not used inside, because the header and its off clamp need only the one polarity. Rs is rppd w=10u l=2.55u (73.2 ohm at tt). Each comparator input is fed through about 1 kohm of rppd and held by 1 pF of MIM, because the two sense nodes have very different impedances and the kickback would otherwise give about 10 mV of offset ("Comparator kickback offset from unequal source impedances").
+In the first cut the sensor mirror was eight diode instances on R1 and eight output instances on R2 (each 24u/0.13u), so that their length draws average. The drawn mirror is 48 and 48 single-finger units of 6.4u/0.14u (design note "gm sensor layout"). A 480 um PMOS header, driven by sense_en_b, powers it down, and its drop is 11 to 22 mV. sense_en is not used inside, because the header and its off clamp need only the one polarity. Rs is rppd w=10u l=2.55u (73.2 ohm at tt). Each comparator input is fed through about 1 kohm of rppd and held by 1 pF of MIM, because the two sense nodes have very different impedances and the kickback would otherwise give about 10 mV of offset ("Comparator kickback offset from unequal source impedances").
 
 cmp_p follows R2's drain and cmp_n R1's. When R1 carries more current than R2, the mirror pulls cmp_p above cmp_n, and the StrongARM gives DEC = 1.
 

@@ -52,7 +52,7 @@ Only finger counts changed in `circuits/strongarm.sp`, so that the schematic say
 
 ## Offset bench
 
-`benches/comparator_offset.sp` drives the extracted comparator through the sensor's feed, 1 kohm and 1 pF at each input. The common mode comes from a diode-connected PMOS stand-in, one unit of the sensor's mirror diode (24u/0.13u in six fingers) fed 225 uA, its share of 2.7 mA at ss_hot. It sits at 0.63 V at tt. Each decision is one evaluation from the reset state, with the clock high for 25 ns as in the circuit, read just before the clock falls. A decision counts only when the latch outputs are a rail apart and DEC agrees with them.
+`benches/comparator_offset.sp` drives the extracted comparator through the sensor's feed, 1 kohm and 1 pF at each input. The common mode comes from a diode-connected PMOS stand-in, one unit of the sensor's mirror diode (one finger of 6.4u/0.14u) fed 56.25 uA, its share of 2.7 mA over the 48 units at ss_hot. Each decision is one evaluation from the reset state, with the clock high for 25 ns as in the circuit, read just before the clock falls. A decision counts only when the latch outputs are a rail apart and DEC agrees with them.
 
 The search starts at zero input, then steps out by 0.4 mV, doubling up to 25.6 mV, until the decision changes, and halves the bracket down to 0.1 mV. The figure is the middle of the last bracket. The 50 runs of the full sign-off took 5.6 decisions on average.
 
@@ -70,7 +70,7 @@ The SR latch is preset with `.ic`, because the operating point leaves it metasta
 | ss_cold_hv | 0.03 | 0.91 | −2.70 to 2.76 | −1.65 to 0.85 |
 | ff_cold_wcs | 0.01 | 0.94 | −2.80 to 2.82 | −1.75 to 0.95 |
 
-The limit is ±6 mV. The bench's sources and feed are ideal, so the passives' corner does not reach it and ss_hot and ss_hot_bcs agree. On the schematic the same bench gives a mean of 0.47 mV and a σ of 1.08 mV at tt (`signoff sim signoff/strongarm.toml comparator_offset --corner tt --schematic`). The extraction simulates every finger as its own device, which averages the per-instance length draws.
+The limit is ±6 mV. The bench's sources and feed are ideal, so the passives' corner does not reach it and ss_hot and ss_hot_bcs agree. On the schematic the same bench gives a mean of 0.47 mV and a σ of 1.08 mV at tt (`signoff sim signoff/strongarm.toml comparator_offset --corner tt --schematic`). The post-layout netlist holds each drawn device as one instance, as the schematic does, so each device draws its length once in both.
 
 The decision is well inside the 25 ns strobe. From the clock's 50% crossing to the winning output's 50% crossing, sample 1 took 3.9 ns at tt, 5.1 ns at ss_hot and 3.2 ns at ss_cold_hv and ff_cold_wcs at 0.05 mV from its trip point, and 2.4 to 3.4 ns at 20 mV. These come from decks run by hand with ngspice on the run folders of that sign-off.
 
