@@ -413,8 +413,8 @@ scratch copies of 726ff91, and those of finding 34 from calibrated stab runs.
        figure and the supply power on the schematic view at the five
        corners, and the datasheet gives both views side by side with the
        cause of their difference.
-     - ``make record-views`` and its figures in the design note "Gain stage
-       layout".
+     - ``make record-views``, and the views side by side at tt in the design
+       note "Gain stage layout".
    * - 34
      - With the cascode as the one 10-finger instance that it is drawn as,
        mu at ss_cold_hv is 0.877 at 8.3 GHz (1.0068 as signed off), and with
@@ -425,12 +425,13 @@ scratch copies of 726ff91, and those of finding 34 from calibrated stab runs.
        contacts, so the signed-off margin of 0.005 depends on which view
        models the gate.
      - high
-     - The amplifier is made stable at its cause on the post-layout netlist
-       at every corner, with margin against that spread of gate resistance,
-       by the kit's RF PCell for the cascode, by several instances each with
-       its own gate contacts or by resistive damping of the tank paid for by
-       the excess gain (an ideal 1.5 kohm across the primary gave mu 1.0077 and
-       10.44 dB at ss_cold_hv).
+     - A 2.5 kohm rppd across the primary (Rdamp in the gain stage) damps
+       the tank, paid for by the excess gain, with the primary at 3.5 nH. The
+       RF PCell alone changed nothing, and split cascodes failed with twice
+       the card's gate resistance. With Rdamp mu stays at 1.13 or more in band
+       with twice that resistance at every corner, the gain spreads by 1.55
+       dB over the corners instead of 2.52 dB, and the gain at 8 GHz is 9.26
+       to 10.81 dB.
      - The stability row at every corner on the post-layout netlist, and
        stab on Magic's netlist beside it in the design note "Stability on
        the post-layout netlist".

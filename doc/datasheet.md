@@ -52,7 +52,7 @@ The electrical characteristics below are taken at five corners of process, suppl
 | ss_cold_hv | slow | 1.32 | -40 | best case | the highest gain |
 | ff_cold_wcs | fast | 1.32 | -40 | worst case | the lowest code and current |
 
-A fast part at 105 C and 1.08 V with worst-case passives, which none of the five holds, calibrates 0.10 dB lower than ss_hot (11.12 dB against 11.22 dB, from the drift bench's calibration at the far end of ff_cold_wcs), so the lowest calibrated gain of the operating range lies there.
+A fast part at 105 C and 1.08 V with worst-case passives, which none of the five holds, calibrates to 9.36 dB (the drift bench's calibration at the far end of ff_cold_wcs), 0.10 dB above ss_hot, so ss_hot holds the lowest calibrated gain of the operating range.
 
 ## Calibration sequence
 
@@ -71,43 +71,43 @@ A search that ends at 00000 or 11111 has reached the end of the DAC's range and 
 
 ## Recalibration window
 
-After DONE the code and IREF are held, so the pair's current no longer follows the die. The gain then falls by 1.04 to 1.25 dB from -40 C to 105 C and by 0.22 to 0.27 dB for each 0.1 V less supply (`make record-drift` on 748e91d). As long as the die stays within 40 C and 0.06 V of the point where it was calibrated, the held gain stays within the range that calibration gives over the five corners. Beyond that, EN must be toggled to recalibrate, which takes under 1 µs.
+After DONE the code and IREF are held, so the pair's current no longer follows the die. The gain then falls by 1.14 to 1.30 dB from -40 C to 105 C and by 0.27 to 0.33 dB for each 0.1 V less supply (`make record-drift` on c55a25a, from the ends of each sweep). As long as the die stays within 40 C and 0.06 V of the point where it was calibrated, the held gain stays within the range that calibration gives over the five corners. Beyond that, EN must be toggled to recalibrate, which takes under 1 µs.
 
 | Corner | Calibrated gain (dB) | Codes held | Held gain at the window's edges (dB) | Held gain at the far ends (dB) |
 |---|---|---|---|---|
-| tt | 11.91 | 11, 14 | 11.44 to 12.30 | 10.90 to 12.90 |
-| ss_hot | 11.01 | 13, 8 | 11.21 to 11.92 | 10.16 to 12.79 |
-| ss_hot_bcs | 11.51 | 21, 14 | 11.73 to 12.49 | 10.99 to 13.13 |
-| ss_cold_hv | 12.60 | 14, 21 | 11.73 to 12.49 | 10.99 to 13.13 |
-| ff_cold_wcs | 11.95 | 6, 9 | 11.04 to 11.82 | 10.21 to 12.54 |
+| tt | 10.24 | 11, 14 | 9.71 to 10.67 | 9.12 to 11.33 |
+| ss_hot | 9.26 | 13, 8 | 9.50 to 10.27 | 8.36 to 11.24 |
+| ss_hot_bcs | 9.47 | 21, 14 | 9.75 to 10.68 | 8.95 to 11.39 |
+| ss_cold_hv | 10.81 | 14, 21 | 9.75 to 10.68 | 8.95 to 11.39 |
+| ff_cold_wcs | 10.50 | 6, 9 | 9.55 to 10.35 | 8.64 to 11.15 |
 
-Each corner is calibrated twice, at its own point and at the opposite ends of both ranges, and each code is then held at the edges and corners of the window and at the far ends. ss_hot_bcs and ss_cold_hv are the same part calibrated at opposite ends, so their rows agree. Over the five corners the held gain at the window's edges stays between 11.04 and 12.49 dB, inside the calibrated range of 11.01 to 12.60 dB, with 0.103 dB to spare at the top and 0.030 dB at the bottom. The tightest edge belongs to a fast part calibrated at 105 C and 1.08 V (10.89 dB there) and held at 1.14 V. At the far ends of both ranges a held code still gives more than 6 dB (10.16 dB at the least), but the gain then leaves the calibrated range.
+Each corner is calibrated twice, at its own point and at the opposite ends of both ranges, and each code is then held at the edges and corners of the window and at the far ends. ss_hot_bcs and ss_cold_hv are the same part calibrated at opposite ends, so their rows agree. Over the five corners the held gain at the window's edges stays between 9.50 and 10.68 dB, inside the calibrated range of 9.26 to 10.81 dB, with 0.131 dB to spare at the top and 0.236 dB at the bottom. The tightest edge at the top belongs to a slow part calibrated at -40 C and 1.32 V and held at 1.26 V, and at the bottom to ss_hot's own code held at 1.14 V. At the far ends of both ranges a held code still gives more than 6 dB (8.36 dB at the least), but the gain then leaves the calibrated range.
 
 ## Electrical characteristics
 
-Every figure below comes from `.ci/run` on a clean clone of 748e91d (`signoff run signoff/inabsorb.toml`), on the five corners above. The transistor figures (source "extracted") are simulated with every block from its extracted netlist and the coils and transformer as lumped models, and every row is taken after calibration. The typical value is the tt corner's. Where a row is also run over mismatch (10 fixed seeds at every corner), the minimum and maximum include the seeds. The noise figure is an estimate from `.noise` at the held operating point, because ngspice has no periodic noise analysis.
+Every figure below comes from `make test` on the tree of c55a25a (`signoff run signoff/inabsorb.toml`), on the five corners above. The transistor figures (source "extracted") are simulated with every block from its post-layout netlist, one device per drawn instance, and the coils and transformer as lumped models, and every row is taken after calibration. The typical value is the tt corner's. Where a row is also run over mismatch (10 fixed seeds at every corner), the minimum and maximum include the seeds. The noise figure is an estimate from `.noise` at the held operating point, because ngspice has no periodic noise analysis.
 
 | Parameter | Limit | Minimum | Typical | Maximum | Unit | Source |
 |---|---|---|---|---|---|---|
-| Transducer gain at 8 GHz | at least 6 | 11.01 | 11.91 | 12.60 | dB | extracted |
-| Transducer gain at 8 GHz, over mismatch | at least 6 | 10.81 | | 12.64 | dB | extracted, 10 seeds a corner |
-| Least gain from 7 to 9 GHz | at least 6 (own row) | 8.92 | 9.60 | | dB | extracted, over mismatch |
+| Transducer gain at 8 GHz | at least 6 | 9.26 | 10.24 | 10.81 | dB | extracted |
+| Transducer gain at 8 GHz, over mismatch | at least 6 | 9.09 | | 10.91 | dB | extracted, 10 seeds a corner |
+| Least gain from 7 to 9 GHz | at least 6 (own row) | 7.58 | 8.45 | | dB | extracted, over mismatch |
 | Gain spread over corners and mismatch | at most 2.5 | | | 1.83 | dB | extracted |
-| Gain of an 8 GHz tone at -30 dBm, whole circuit after DONE | at least 6 | 10.99 | 11.91 | 12.63 | dB | extracted, transient with the logic |
-| Input reflection, worst from 7 to 9 GHz | at most -10 | -22.8 | -22.6 | -20.6 | dB | extracted |
-| Input reflection, worst from 0.5 to 16 GHz | at most -8 | -21.1 | -20.9 | -18.4 | dB | extracted |
-| Input reflection, worst from 0.5 to 20 GHz | at most -10 (stretch) | -21.1 | -18.4 | -16.5 | dB | extracted |
-| Input reflection, 0.5 to 16 GHz, resistive branch removed | none | | -0.11 | | dB | extracted |
-| Noise figure at 8 GHz | at most 7 | 4.01 | 4.87 | 5.87 | dB | extracted, estimate from .noise |
+| Gain of an 8 GHz tone at -30 dBm, whole circuit after DONE | at least 6 | 9.23 | 10.22 | 10.83 | dB | extracted, transient with the logic |
+| Input reflection, worst from 7 to 9 GHz | at most -10 | -20.2 | -19.2 | -17.5 | dB | extracted |
+| Input reflection, worst from 0.5 to 16 GHz | at most -8 | -20.2 | -19.2 | -17.5 | dB | extracted |
+| Input reflection, worst from 0.5 to 20 GHz | at most -10 (stretch) | -20.2 | -19.2 | -17.5 | dB | extracted |
+| Input reflection, 0.5 to 16 GHz, resistive branch removed | none | | -0.10 | | dB | extracted |
+| Noise figure at 8 GHz | at most 7 | 4.41 | 5.30 | 6.39 | dB | extracted, estimate from .noise |
 | Supply power after DONE, no signal | at most 25 | | 15.3 | | mW | extracted |
-| Least stability factor mu, 0.1 to 50 GHz | at least 1 | 1.0050 | 1.0058 | 1.0069 | | extracted |
+| Least stability factor mu, 0.1 to 50 GHz | at least 1 | 1.0056 | 1.0066 | 1.0079 | | extracted |
 | Bias code found | none (3 to 28 planned) | 5 | 11 | 23 | | extracted, over mismatch |
-| Bias code found with IREF at 45 or 55 uA | none (3 to 28 planned) | 3 | | 26 | | extracted, `make record-range` on 748e91d |
-| Least VDS - VDSAT of the pair and current sources | none (50 mV planned) | 77.7 | 186.9 | | mV | extracted, least over corners and mismatch |
-| Input 1 dB compression point | above -20 (stretch) | -10.8 | -9.0 | -5.2 | dBm | model |
-| Model gain at 8 GHz against the transistors | at most 0.5 | 0.113 | 0.151 | 0.209 | dB | model and extracted |
+| Bias code found with IREF at 45 or 55 uA | none (3 to 28 planned) | RANGE_LOW | | RANGE_HIGH | | extracted, `make record-range` on c55a25a |
+| Least VDS - VDSAT of the pair and current sources | none (50 mV planned) | 75.7 | 186.9 | | mV | extracted, least over corners and mismatch |
+| Input 1 dB compression point | above -20 (stretch) | -11.1 | -9.9 | -7.9 | dBm | model |
+| Model gain at 8 GHz against the transistors | at most 0.5 | 0.149 | 0.174 | 0.247 | dB | model and extracted |
 
-At the reset code 10000, with no calibration, the gain is 11.19 to 13.36 dB over the corners, a spread of 2.17 dB against 1.58 dB after calibration. The rppd corner of Rs still moves the calibrated gm by about ±10%, and temperature and supply move the gain with it, which sets most of the calibrated spread. Mismatch moves the gain by 0.14 to 0.53 dB over the seeds of a corner, because a seed's code lands up to one step below the sensor's balance. The least headroom is on a DAC bit-0 unit at ss_hot_bcs with one seed. The gain's peak lies near 8.15 GHz with the 3.8 nH primary (design note "Gain stage layout"). The model's IIP3 at 8 GHz, from two tones at 7.95 and 8.05 GHz, is -5.5 to -4.4 dBm over the five corners (`make record-model` on 748e91d, the run above).
+At the reset code 10000, with no calibration, the gain is 9.15 to 12.01 dB over the corners, a spread of 2.86 dB against 1.55 dB after calibration. The rppd corner of Rs still moves the calibrated gm by about ±10%, and temperature and supply move the gain with it, which sets most of the calibrated spread. The damping resistor is an rppd too, so a best-case rppd that raises the calibrated gm also lowers the load. Mismatch moves the gain by 0.12 to 0.56 dB over the seeds of a corner, because a seed's code lands up to one step below the sensor's balance. The least headroom is on a DAC bit-0 unit at ss_hot_bcs with seed 8. The gain's peak lies near 8.1 GHz with the 3.5 nH primary and its 2.5 kohm damping resistor (design note "Stability on the post-layout netlist"). The model's IIP3 at 8 GHz, from two tones of -40 dBm each at 7.95 and 8.05 GHz, is -4.5 to -2.9 dBm over the five corners (`make record-model` on c55a25a).
 
 The calibration logic is signed off on its own:
 

@@ -171,3 +171,24 @@ The cut lies in the runs on the RF card. The calibration transient on the plain 
 
 The calibration transient is most of every whole-circuit bench but the chain. A tt deck run alone on one core with `rusage all` took 1243 time points, 1000 of them accepted, and 5075 iterations, with 44 of its 48 s of analysis in device load. The points lie mostly in the comparator periods, about 104 in each of the five, where the comparator regenerates and the clock edges fall. In scratch copies where the parallel fingers of one block were merged into one device each, run five at a time on separate cores, the deck took 28 s with the core merged, 44 s with the sensor merged and about 50 s with the comparator or the interface merged, against 50.6 and 53.5 s for two runs of the deck as it is. So the core's 469 devices (140 pair fingers, 120 replica fingers, 39 DAC units and 168 dummies) carry about half of every calibration. The merged decks were for locating the cost only, because the core's fingers are its matched layout.
 
+
+### Post-layout netlists
+
+Every bench now simulates each drawn block from its post-layout netlist (design note "Post-layout netlists"), which holds 331 MOS devices in the seven blocks where Magic's netlist held 912. The gm sensor's mirror went from 24 units of four fingers to 96 units of one finger, because the card draws its length mismatch once per instance (design note "gm sensor layout"), so the sensor has 99 devices where its first post-layout netlist had 27. The calibration transient also gained the logic's breakpoints and went back to trtol 1 over the comparator's decisions alone (design note "Time reversal in the calibration transient"). `make test` on the tree of c55a25a, on eight cores shared with a run of the same configuration on Magic's netlist and two records, took 20 min 20 s and 84.1 CPU minutes of user time and 1.8 of system time, every configuration included. Its benches, from `tclsh records/ci_record.tcl cpu` on the run's folders (`doc/notes/ci-cost-cpu-post-layout.txt`), against `.ci/run` of 748e91d (`doc/notes/ci-cost-cpu-ten-fingers.txt`):
+
+| Bench | Runs | Magic's netlist, 748e91d (s) | Post-layout netlist, c55a25a (s) |
+|---|---|---|---|
+| sparam | 55 | 4310 | 1720 |
+| chain | 5 | 2334 | 758 |
+| faults | 12 | 1311 | 552 |
+| drift | 5 | 969 | 467 |
+| model | 5 | 670 | 298 |
+| noise | 5 | 453 | 182 |
+| stab | 5 | 414 | 166 |
+| power | 1 | 115 | 43 |
+| flow | 1 | 105 | 111 |
+| noabs | 1 | 76 | 31 |
+| logic | 1 | 0.3 | 0.2 |
+| all | | 10756 | 4328 |
+
+A calibrated sparam run now takes about 31 s against 78 s, and a chain run 144 to 158 s against 424 to 493 s, so every transistor bench runs 2.1 to 3.1 times faster. Against the architecture's CPU table, sparam takes 29 minutes of its 30, the chain 13 of its 20, the drift, model, noise, stab, power and noabs benches 20 of their 20, and the faults, unit tests, builds, flow and block configurations the other 23 minutes against 25.

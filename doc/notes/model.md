@@ -53,7 +53,7 @@ Each coil current is the voltage of an internal node (1 V for 1 mA). OpenVAF com
 | L_in, L_zl, L_s, R_in, R_lzl, R_ls | defaults of `input_network.sp` and `gain_stage.sp`, losses from the coil model's Q and f0 in `coil.sp` |
 | C_pad, C_wire, C_out, the 15 fF on the drain | wire loads of `inabsorb_analog.sp` |
 
-The Y matrices and the transformer are taken at 8 GHz, where the model is judged. The RF card's substrate network makes the cascode's drain capacitance and loss depend on frequency: at tt its Im(Y_dd)/ω reads 525 fF at 1 GHz and 318 fF at 8 GHz. The wide records below are therefore less exact away from 8 GHz. Operating points of the extracted RF pair take about 4 s each, so the block runs use five codes and the calibrated one, and the bench prints the worst error of the gm law at those codes (`gm_law_error_pct`, 8.3 to 12.9% at the five corners in the CI run of 748e91d, worst at ss_hot).
+The Y matrices and the transformer are taken at 8 GHz, where the model is judged. The RF card's substrate network makes the cascode's drain capacitance and loss depend on frequency: at tt its Im(Y_dd)/ω reads 525 fF at 1 GHz and 318 fF at 8 GHz. The wide records below are therefore less exact away from 8 GHz. Operating points of the extracted RF pair take about 4 s each, so the block runs use five codes and the calibrated one, and the bench prints the worst error of the gm law at those codes (`gm_law_error_pct`, 8.3 to 12.9% at the five corners in `make record-model` on c55a25a, worst at ss_hot).
 
 ## Bench
 
@@ -86,15 +86,17 @@ The compression is set by the output knee, not by the pair. The pseudo-different
 
 ## Records
 
-`make record-model` on 748e91d, the CI run in the README, gave at the five corners (its five corners run side by side in `build/record/model/CORNER`, on a machine shared with the range and drift records). The gain and S11 columns are the model's, the gain range and the worst S11 over every code 0 to 31, and the intercept the one from −40 dBm per tone, which the −35 and −30 dBm steps give within 0.15 dB.
+`make record-model` on c55a25a, the run of the README's table, gave at the five corners (its five corners run one after another in `build/record/model/CORNER`, on a machine shared with other runs). The gain and S11 columns are the model's, the gain range and the worst S11 over every code 0 to 31, and the intercept the one from −40 dBm per tone, which the −35 and −30 dBm steps give within 0.15 dB. The model's sweep has a step of about 0.2 GHz near 8 GHz, so its peak frequencies are only as fine as that.
 
 | Corner | Code | Gain at 8 GHz, codes 0 to 31 (dB) | Peak gain at the code (dB at GHz) | Gain at 0.1 / 30 GHz (dB) | Worst S11 7 to 9 GHz (dB) | Worst S11 0.5 to 16 GHz (dB) | Worst S11 0.1 to 30 GHz (dB) | IIP3 (dBm) | p1db (dBm) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 11 | 8.38 to 13.79 | 12.20 at 8.23 | −35.2 / −14.7 | −21.3 | −17.2 | −9.1 | −5.5 | −8.99 |
-| ss_hot | 13 | 6.91 to 13.02 | 11.23 at 8.04 | −36.0 / −16.8 | −19.3 | −19.1 | −9.5 | −4.4 | −9.12 |
-| ss_hot_bcs | 21 | 6.09 to 12.43 | 11.95 at 8.42 | −35.7 / −13.3 | −21.4 | −18.6 | −9.4 | −4.9 | −5.97 |
-| ss_cold_hv | 14 | 9.08 to 13.76 | 13.24 at 8.62 | −34.6 / −12.8 | −20.4 | −16.0 | −8.9 | −4.4 | −5.20 |
-| ff_cold_wcs | 6 | 9.86 to 14.47 | 12.12 at 8.23 | −35.2 / −16.2 | −19.9 | −17.0 | −9.0 | −5.4 | −10.80 |
+| tt | 11 | 6.49 to 11.68 | 10.76 at 8.42 | −36.0 / −14.3 | −18.8 | −18.8 | −15.8 | −4.0 | −9.88 |
+| ss_hot | 13 | 4.95 to 11.01 | 9.63 at 8.23 | −36.8 / −16.3 | −17.6 | −17.6 | −15.2 | −3.0 | −9.46 |
+| ss_hot_bcs | 21 | 3.66 to 10.31 | 10.26 at 8.62 | −36.5 / −12.9 | −19.9 | −19.9 | −15.1 | −2.9 | −8.43 |
+| ss_cold_hv | 14 | 7.06 to 11.59 | 11.81 at 8.82 | −35.3 / −12.3 | −19.6 | −19.6 | −14.9 | −2.9 | −7.91 |
+| ff_cold_wcs | 6 | 8.30 to 12.34 | 10.80 at 8.23 | −36.0 / −15.7 | −17.1 | −17.1 | −17.1 | −4.5 | −11.08 |
+
+Against the record of 748e91d on Magic's netlist (8.38 to 13.79 dB over the codes at tt, IIP3 −5.5 dBm and p1db −8.99 dBm there), the damped tank lowers the gain at every code and raises the model's intercept by 1.5 dB at tt, while the model's compression point falls by 0.9 dB there. Tones on the transistors moved the other way, from about −10.5 to about −7.6 dBm (design note "Stability on the post-layout netlist"), so the model's compression is now pessimistic at tt.
 
 The rest of this section is the record of earlier sizes, kept for its method.
 

@@ -31,3 +31,17 @@ With the coupling halved, the secondary reflects a quarter of the load into the 
 The first attempt moved the primary's own resonance. A larger primary brings the fault's peak onto 8 GHz, where it gains. A smaller primary puts the peak higher, but even at 3.2 nH the fault keeps 6.66 dB at 8 GHz, and the design's own peak has then moved to 8.75 GHz and lost 1.7 dB at 8 GHz. The second tried to pull the design back to 8 GHz with more capacitance across the secondary while the primary stayed at 3.2 nH. The design's peak came back, but the heavier secondary also broadened the fault's response, and the fault gained at 8 GHz. The third changed the secondary's inductance, which moved the design's gain by up to 1.1 dB but left the fault's peak at 8.75 GHz and its gain at 8 GHz above 10 dB.
 
 So no tuning that keeps the design's peak near 8 GHz takes the fault below 6 dB at 8 GHz. Only a lossier primary would, because a primary whose losses outweigh the reflected load passes less to the secondary as the coupling falls, and that is how the schematic's single cascode device caught it. That would be a weaker design. The entry against gain_8g therefore stays in as a listed miss, and gain_band catches the fault.
+
+## On the damped primary and the post-layout netlist
+
+The primary is now 3.5 nH and damped by the 2.5 kohm Rdamp (design note "Stability on the post-layout netlist"), and every block runs on its post-layout netlist. Rdamp is the lossier primary that the attempts above pointed to, and the fault now loses 0.5 to 2.0 dB at 8 GHz against the design, but it still stays above the 6 dB of gain_8g. In the faults check of `make test` on the tree of c55a25a (8 cores, shared with other runs), the fault's sparam runs and the spec check of the same run gave:
+
+| Corner | Gain at 8 GHz, fault (dB) | Gain at 8 GHz, design (dB) | Least gain from 7 to 9 GHz, design (dB) |
+|---|---|---|---|
+| tt | 9.04 | 10.24 | 8.45 |
+| ss_hot | 8.55 | 9.26 | 7.83 |
+| ss_hot_bcs | 7.73 | 9.47 | 7.63 |
+| ss_cold_hv | 8.80 | 10.81 | 8.56 |
+| ff_cold_wcs | 9.97 | 10.50 | 8.91 |
+
+No further attempt was made on the damped primary, whose size is set by stability and the spread. The entry against gain_8g therefore stays in as a listed miss, and transformer_coupling_band still catches the fault at every corner, with 3.03 to 4.32 dB from 7 to 9 GHz (3.03 dB at ss_hot_bcs) in the same faults check.
