@@ -125,10 +125,10 @@ record-range: $(CIRCUIT_BUILDS)
 	tclsh records/range_table.tcl $(RANGE_RUNS) && test $$failed = 0
 
 # code and DONE of the calibration at every corner with CLK at both ends of its
-# verified range, 20 and 33 MHz. A run that fails still gets its line in the
+# verified range, 20 and 26.7 MHz. A run that fails still gets its line in the
 # table, and the target fails after it.
 CLOCK_RUNS := build/record/clock
-CLOCK_PERIODS := 50n,30n
+CLOCK_PERIODS := 50n,37.5n
 record-clock: $(CIRCUIT_BUILDS)
 	@failed=0; \
 	for corner in $(CORNERS); do \

@@ -75,7 +75,7 @@ The block configurations, the other make targets and the folders are in [Configu
 | OUTP, OUTN | output | 100 ohm differential output from the transformer secondary |
 | VDD, VSS | supply | 1.2 V nominal, 1.08 to 1.32 V |
 | IREF | input | 50 uA reference current, within ±10%, driven into the pin, which sits at an NMOS diode voltage |
-| CLK | input | 20 MHz clock (verified from 20 to 33 MHz by `make record-clock`), CMOS levels |
+| CLK | input | 20 MHz clock (verified from 20 to 26.7 MHz by `make record-clock`), CMOS levels |
 | EN | input | high enables and starts calibration, low powers down and resets the logic at once |
 | DONE | output | high once calibration has ended |
 | CODE[4:0] | output | bias code, 10000 in reset, the trial code during the search, the result after DONE |

@@ -26,7 +26,7 @@ Each input side has two branches. The resistive branch is L_zl in series with a 
 | OUTP, OUTN | output | 100 ohm differential output from the transformer secondary, DC-isolated |
 | VDD, VSS | supply | 1.2 V nominal |
 | IREF | input | 50 uA reference current, within ±10%, driven into the pin, which sits at an NMOS diode voltage |
-| CLK | input | 20 to 33 MHz clock, CMOS levels |
+| CLK | input | 20 to 26.7 MHz clock, CMOS levels |
 | EN | input | High enables the amplifier and starts calibration. Low powers it down and resets the logic at once. |
 | DONE | output | High once calibration has ended and CODE is final |
 | CODE[4:0] | output | Bias code: 10000 in reset, the trial code during the search, the result after DONE |
@@ -38,7 +38,7 @@ Each input side has two branches. The resistive branch is L_zl in series with a 
 | Supply VDD | 1.08 | 1.2 | 1.32 | V |
 | Junction temperature | -40 | 27 | 105 | C |
 | Reference current IREF | 45 | 50 | 55 | uA |
-| Clock CLK | 20 | 20 | 33 | MHz |
+| Clock CLK | 20 | 20 | 26.7 | MHz |
 | Source and load impedance, differential | | 100 | | ohm |
 | Driver capacitance to VSS, per input side | | | 5 | pF |
 
@@ -58,7 +58,7 @@ A fast part at 105 C and 1.08 V with worst-case passives, which none of the five
 
 EN must stay low until VDD is within 1.08 to 1.32 V and CLK has run for two cycles, because the logic has no power-on reset of its own. With EN low the DAC is off, VB is pulled to VSS, the sensor and comparator draw no current and the logic is held in reset with CODE at 10000.
 
-A rising EN is synchronised to CLK by two flops. The search then decides one bit of CODE every two clock cycles, from the MSB down. In the first cycle of a bit VB and the sensor settle at the trial code, and in the second the StrongARM fires while CLK is low. A decision of 1 means that the replica's gm is above its target, and clears the bit under trial. DONE rises at the 12th rising CLK edge after EN, 11 to 12 periods after EN depending on where EN falls in the cycle. After DONE the code is held, the sensor is switched off and the comparator's clock is gated, so the search costs no power once it has finished. From 20 to 33 MHz the search finds at every corner the code that it finds at 20 MHz (`make record-clock`). At 40 MHz VB and the sensor have not settled by the strobe that follows a step of the code, and ss_hot and ss_cold_hv calibrate one code low.
+A rising EN is synchronised to CLK by two flops. The search then decides one bit of CODE every two clock cycles, from the MSB down. In the first cycle of a bit VB and the sensor settle at the trial code, and in the second the StrongARM fires while CLK is low. A decision of 1 means that the replica's gm is above its target, and clears the bit under trial. DONE rises at the 12th rising CLK edge after EN, 11 to 12 periods after EN depending on where EN falls in the cycle. After DONE the code is held, the sensor is switched off and the comparator's clock is gated, so the search costs no power once it has finished. From 20 to 26.7 MHz the search finds at every corner the code that it finds at 20 MHz (`make record-clock` on c55a25a). Faster, VB and the sensor have not settled by the strobe that follows a step of the code: at 33.3 MHz ss_cold_hv calibrates one code low, and at 40 MHz ss_hot does too (design note "Time reversal in the calibration transient").
 
 | Event | Time |
 |---|---|
@@ -67,7 +67,7 @@ A rising EN is synchronised to CLK by two flops. The search then decides one bit
 | EN to DONE | 12 rising CLK edges, 561 ns at 20 MHz in the benches, whose EN comes 10 ns before an edge |
 | EN low to reset | at once, with no clock edge |
 
-A search that ends at 00000 or 11111 has reached the end of the DAC's range and has not calibrated. Every corner and mismatch seed, with IREF anywhere from 45 to 55 uA, lands within codes 3 to 28 (codes 3 to 26 over the 165 calibrations of the CI run and `make record-range`), so this does not occur in the operating range. Without CLK the search never starts, DONE stays low and the amplifier runs at the reset code 10000, which gives the pair about 30% more current than the typical corner calibrates to (code 11), and more gain and power (the rows "at the reset code" below).
+A search that ends at 00000 or 11111 has reached the end of the DAC's range and has not calibrated. Every corner and mismatch seed, with IREF anywhere from 45 to 55 uA, lands within codes 3 to 28 (codes 4 to 26 over the 165 calibrations of `make test` and `make record-range` on c55a25a), so this does not occur in the operating range. Without CLK the search never starts, DONE stays low and the amplifier runs at the reset code 10000, which gives the pair about 30% more current than the typical corner calibrates to (code 11), and more gain and power (the rows "at the reset code" below).
 
 ## Recalibration window
 
@@ -102,7 +102,7 @@ Every figure below comes from `make test` on the tree of c55a25a (`signoff run s
 | Supply power after DONE, no signal | at most 25 | | 15.3 | | mW | extracted |
 | Least stability factor mu, 0.1 to 50 GHz | at least 1 | 1.0056 | 1.0066 | 1.0079 | | extracted |
 | Bias code found | none (3 to 28 planned) | 5 | 11 | 23 | | extracted, over mismatch |
-| Bias code found with IREF at 45 or 55 uA | none (3 to 28 planned) | RANGE_LOW | | RANGE_HIGH | | extracted, `make record-range` on c55a25a |
+| Bias code found with IREF at 45 or 55 uA | none (3 to 28 planned) | 4 | | 26 | | extracted, `make record-range` on c55a25a |
 | Least VDS - VDSAT of the pair and current sources | none (50 mV planned) | 75.7 | 186.9 | | mV | extracted, least over corners and mismatch |
 | Input 1 dB compression point | above -20 (stretch) | -11.1 | -9.9 | -7.9 | dBm | model |
 | Model gain at 8 GHz against the transistors | at most 0.5 | 0.149 | 0.174 | 0.247 | dB | model and extracted |
@@ -121,13 +121,13 @@ The calibration logic is signed off on its own:
 
 ## Curves
 
-Every curve is drawn by `doc/plot_datasheet.py` (`make datasheet-plots`) from the run folders of the CI run above.
+Every curve is drawn by `doc/plot_datasheet.py` (`make datasheet-plots`) from the run folders of the run above (`make test` on c55a25a).
 
 Gain and input reflection at the calibrated code at the five corners. The dashed and dotted lines are the limits of -10 dB (7 to 9 GHz) and -8 dB (0.5 to 16 GHz).
 
 ![Gain and input reflection](datasheet/gain-s11.png)
 
-Input reflection at tt with the resistive branch removed and the gates biased through 10 kohm, against the full input. Without the branch almost all of the signal is reflected below 7 GHz, and above it the degenerated gate alone matches no better than -7.8 dB.
+Input reflection at tt with the resistive branch removed and the gates biased through 10 kohm, against the full input. Without the branch almost all of the signal is reflected below 7 GHz, and above it the degenerated gate alone reaches only -9.3 dB by 16 GHz.
 
 ![Input reflection with and without the resistive branch](datasheet/s11-absorption.png)
 
@@ -143,7 +143,7 @@ Gain with the code held after calibration, against the die temperature and the s
 
 ![Held-code drift](datasheet/drift.png)
 
-The search at tt in the whole-circuit run: EN rises at 150 ns, CODE steps through its trial codes one bit every 100 ns, VB follows the code, and DONE rises at 711.5 ns with the code 01011 (11).
+The search at tt in the whole-circuit run: EN rises at 150 ns, CODE steps through its trial codes one bit every 100 ns, VB follows the code, and DONE rises at 711.4 ns with the code 01011 (11).
 
 ![Calibration search](datasheet/search.png)
 
@@ -153,15 +153,15 @@ Every analog block is drawn in Magic from the kit's device generators by its own
 
 | Block | Size (um) | Area (um²) | Extracted wiring (fF) | Its own row, worst over the five corners |
 |---|---|---|---|---|
-| Core: pair, Mb, replicas, DAC units | 51.06 x 91.45 | 4671 | 889.6 | pair-to-replica gm ratio error 2.90% at 3σ (within ±4%) |
+| Core: pair, Mb, replicas, DAC units | 51.06 x 91.45 | 4671 | 889.6 | pair-to-replica gm ratio error -3.62% at 3σ (within ±4%) |
 | Input network: R_zl, C_VB | 31.08 x 36.39 | 1135 | 31.7 | 7.15 fF at each coil port (at most 11.2), equal within 0 fF (2), 1141 fF at VB (1200) |
-| Gain stage: cascodes, Ctune, Csec | 29.56 x 51.14 | 1517 | 191.7 | 80.7 fF across the primary at 8 GHz (69.9 to 85.5) |
-| Bias DAC | 82.06 x 67.43 | 5540 | 351.7 | least step of Mb's current 76.2% of the mean step (above 0) |
-| gm sensor | 59.28 x 86.02 | 5108 | 401.1 | mirror ratio error -2.78% at 3σ (within ±3%) |
-| Comparator | 19.70 x 24.90 | 493 | 112.8 | input offset -2.94 mV at 3σ (within ±6 mV) |
-| Logic interface | 54.37 x 10.64 | 580 | 114.4 | every output within 10% of its rail 1.16 ns after its input edge (2 ns) |
+| Gain stage: cascodes, Ctune, Csec, Rdamp | 29.56 x 51.14 | 1517 | 198.4 | 74.1 fF across the primary at 8 GHz (69.9 to 85.5) |
+| Bias DAC | 82.06 x 67.43 | 5540 | 351.7 | least step of Mb's current 66.8% of the mean step (above 0) |
+| gm sensor | 59.28 x 115.48 | 6856 | 529.5 | mirror ratio error 2.80% at 3σ (within ±3%) |
+| Comparator | 19.70 x 24.90 | 493 | 112.8 | input offset -2.70 mV at 3σ (within ±6 mV) |
+| Logic interface | 54.37 x 10.64 | 580 | 114.4 | every output within 10% of its rail 1.14 ns after its input edge (2 ns) |
 
-The figures come from each block's own `signoff run` in the CI run above, with 10 mismatch seeds at every corner where the row has them.
+The figures come from each block's own `signoff run` in the run above, on its post-layout netlist, with 10 mismatch seeds at every corner where the row has them.
 
 The drawn core (the pair, Mb, both replicas and the DAC units), from `layout/core.tcl`:
 

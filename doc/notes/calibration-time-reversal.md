@@ -54,7 +54,7 @@ The sparam bench at tt printed every figure to the last digit as 31bb4a0 did, co
 
 ## CLK range
 
-`make record-clock` runs the power bench at every corner with CLK at both ends of its verified range, 20 and 33 MHz (periods of 50 and 30 ns), and prints each calibration's code and DONE from its record. Its run on the commit that adds it, with the benches on the post-layout netlists:
+`make record-clock` runs the power bench at every corner with CLK at both ends of its verified range, now 20 and 26.7 MHz (periods of 50 and 37.5 ns), and prints each calibration's code and DONE from its record. Its first run, on the commit that added it (the sensor's mirror still in 24 units of four fingers), took the range to 33 MHz:
 
 | Corner | CLK (MHz) | Code | DONE (ns) | DONE after EN (CLK periods) |
 |---|---|---|---|---|
@@ -78,3 +78,20 @@ Every run calibrated, and at 20 MHz with the codes that CI's calibrations find. 
 | 40 | 788.85 | +0.37 | 13 |
 
 These are the record's decks at ss_cold_hv run again with VB and the comparator's inputs saved, VB read at the CLK fall and the input 0.3 ns after it.
+
+With the sensor's mirror redrawn in 48 and 48 single-finger units (design note "gm sensor layout"), ss_cold_hv's decision at trial 14 lies closer to the comparator's threshold, and `make record-clock` on c55a25a at 20 and 33.3 MHz found 13 at ss_cold_hv at 33.3 MHz, one code low, while every other corner kept its code. The verified range therefore ends at 26.7 MHz, the next period that divides the time of EN, where `make record-clock` on the same tree gave:
+
+| Corner | CLK (MHz) | Code | DONE (ns) | DONE after EN (CLK periods) |
+|---|---|---|---|---|
+| tt | 20 | 11 | 711.4 | 11.23 |
+| tt | 26.7 | 11 | 574.0 | 11.31 |
+| ss_hot | 20 | 13 | 711.7 | 11.23 |
+| ss_hot | 26.7 | 13 | 574.2 | 11.31 |
+| ss_hot_bcs | 20 | 21 | 711.7 | 11.23 |
+| ss_hot_bcs | 26.7 | 21 | 574.2 | 11.31 |
+| ss_cold_hv | 20 | 14 | 711.4 | 11.23 |
+| ss_cold_hv | 26.7 | 14 | 573.9 | 11.30 |
+| ff_cold_wcs | 20 | 6 | 711.3 | 11.23 |
+| ff_cold_wcs | 26.7 | 6 | 573.8 | 11.30 |
+
+Every run calibrated, with no time reversal. A faster clock needs VB and the sensor to settle faster after a step of the code, which is a design change not made here.

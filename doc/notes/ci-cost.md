@@ -174,7 +174,7 @@ The calibration transient is most of every whole-circuit bench but the chain. A 
 
 ### Post-layout netlists
 
-Every bench now simulates each drawn block from its post-layout netlist (design note "Post-layout netlists"), which holds 331 MOS devices in the seven blocks where Magic's netlist held 912. The gm sensor's mirror went from 24 units of four fingers to 96 units of one finger, because the card draws its length mismatch once per instance (design note "gm sensor layout"), so the sensor has 99 devices where its first post-layout netlist had 27. The calibration transient also gained the logic's breakpoints and went back to trtol 1 over the comparator's decisions alone (design note "Time reversal in the calibration transient"). `make test` on the tree of c55a25a, on eight cores shared with a run of the same configuration on Magic's netlist and two records, took 20 min 20 s and 84.1 CPU minutes of user time and 1.8 of system time, every configuration included. Its benches, from `tclsh records/ci_record.tcl cpu` on the run's folders (`doc/notes/ci-cost-cpu-post-layout.txt`), against `.ci/run` of 748e91d (`doc/notes/ci-cost-cpu-ten-fingers.txt`):
+Every bench now simulates each drawn block from its post-layout netlist (design note "Post-layout netlists"), which holds 403 MOS devices in the seven blocks where Magic's netlist holds 920. The gm sensor's mirror went from 24 units of four fingers to 96 units of one finger, because the card draws its length mismatch once per instance (design note "gm sensor layout"), so the sensor has 99 devices where its first post-layout netlist had 27. The calibration transient also gained the logic's breakpoints and went back to trtol 1 over the comparator's decisions alone (design note "Time reversal in the calibration transient"). `make test` on the tree of c55a25a, on eight cores shared with a run of the same configuration on Magic's netlist and two records, took 20 min 20 s and 84.1 CPU minutes of user time and 1.8 of system time, every configuration included. Its benches, from `tclsh records/ci_record.tcl cpu` on the run's folders (`doc/notes/ci-cost-cpu-post-layout.txt`), against `.ci/run` of 748e91d (`doc/notes/ci-cost-cpu-ten-fingers.txt`):
 
 | Bench | Runs | Magic's netlist, 748e91d (s) | Post-layout netlist, c55a25a (s) |
 |---|---|---|---|
@@ -191,4 +191,4 @@ Every bench now simulates each drawn block from its post-layout netlist (design 
 | logic | 1 | 0.3 | 0.2 |
 | all | | 10756 | 4328 |
 
-A calibrated sparam run now takes about 31 s against 78 s, and a chain run 144 to 158 s against 424 to 493 s, so every transistor bench runs 2.1 to 3.1 times faster. Against the architecture's CPU table, sparam takes 29 minutes of its 30, the chain 13 of its 20, the drift, model, noise, stab, power and noabs benches 20 of their 20, and the faults, unit tests, builds, flow and block configurations the other 23 minutes against 25.
+A calibrated sparam run now takes about 31 s against 78 s, and a chain run 143 to 158 s against 424 to 493 s, so every transistor bench runs 2.1 to 3.1 times faster. Against the architecture's CPU table, sparam takes 29 minutes of its 30, the chain 13 of its 20, the drift, model, noise, stab, power and noabs benches 20 of their 20, and the faults, unit tests, builds, flow and block configurations the other 23 minutes against 25.

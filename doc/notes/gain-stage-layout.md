@@ -225,3 +225,29 @@ With the final 10-finger draw (49.8 fF from drain to source, Ctune 3.56 um) and 
 The primary stays at 3.8 nH, with the peak about where it was. A larger primary would raise the band's lower edge, but it also raises the load's impedance, and we ran no stability check at 4.0 nH.
 
 The model bench fits the cascode of the configuration it runs on. On the extracted 20-finger block at tt it gave a transfer g of 61.0 mS, 0.20 mS of loss at the drain and 0.48 mS at the source (`signoff sim signoff/inabsorb.toml model --corner tt --samples 0`), and on the final 10-finger block 61.5 mS, 0.35 mS and 0.87 mS (the model run at tt of the CI run of 748e91d). On the schematic's single device of 20 fingers the same bench gave 41 mS, 2.65 mS and 4.27 mS, and with 70 fingers 41.4 mS, 2.70 mS and 4.44 mS. The RF card thus puts far more loss on one device of many fingers than on the same fingers simulated one at a time, and the gain of the drawn block follows from that. The bench takes the cascode from the gain stage cell as the configuration gives it, with side n's drain and source held, and takes Ctune off the drain's capacitance because the model puts Ctune across the primary.
+
+## The three views at the same sizes
+
+With the damped 3.5 nH primary, the three views of the same sizes at tt give the table below. The schematic view is every block on its schematic with `pre_layout=1` and the estimated wire loads of the analog top (`signoff sim signoff/inabsorb.toml BENCH --corner tt --samples 0 --schematic` for sparam, noise and stab on c55a25a). Magic's netlist is the spec check of `signoff run -D pex= signoff/inabsorb.toml --only spec` on the same tree, and the post-layout netlist that of `make test` on it. The peak is the highest point of the sparam bench's sweep, whose grid is 0.25 GHz. A 0.01 GHz sweep of the post-layout netlist put it at 8.08 GHz (design note "Stability on the post-layout netlist").
+
+| At tt, code 11 | Schematic view | Magic's netlist | Post-layout netlist |
+|---|---|---|---|
+| Gain at 8 GHz (dB) | 8.01 | 9.81 | 10.24 |
+| Peak of the gain (GHz, 0.25 GHz grid) | 7.75 | 8.50 | 8.00 |
+| s11_band (dB) | -16.11 | -22.89 | -19.21 |
+| Noise figure at 8 GHz (dB) | 5.05 | 4.94 | 5.30 |
+| Least mu, 0.1 to 50 GHz | 1.0080 | 1.0059 | 1.0066 |
+
+The first step, from the schematic to Magic's netlist, is the card's own estimate of a device's layout parasitics. The schematic runs at `pre_layout=1`, which lengthens the charge and adds overlap, while the extraction carries `pre_layout=0` and its own wiring. The estimate loads the cascodes' drains more than the extraction does, so it pulls the schematic's tank down (a peak at 7.75 GHz against 8.5 GHz) and costs 1.8 dB at 8 GHz. The second step, from Magic's netlist to the post-layout netlist, is the finger grouping. The RF card gives each instance one gate contact and scales its substrate network with the instance's fingers, so the cascode of 10 fingers as one instance has about five times the gate resistance of ten one-finger devices and more substrate loss. That moves the tank's peak back down by about 0.5 GHz, raises the gain at 8 GHz by 0.4 dB and takes 3.7 dB from the in-band match, which is still 9 dB inside its row. The grouping also raises the noise figure by 0.36 dB, and the least mu moves by 0.002 at most between the views.
+
+`make record-views` takes the noise figure and the supply power on the schematic view at the five corners, because the specification names that view for both rows. Its run on c55a25a, beside the drawn figures of `make test` on the same tree (the power at corners other than tt from the 20 MHz runs of `make record-clock`, which run the same power bench):
+
+| Corner | Noise figure, schematic view (dB) | Noise figure, post-layout netlist (dB) | Supply power, schematic view (mW) | Supply power, post-layout netlist (mW) |
+|---|---|---|---|---|
+| tt | 5.05 | 5.30 | 15.34 | 15.34 |
+| ss_hot | 6.07 | 6.39 | 14.03 | 14.03 |
+| ss_hot_bcs | 6.02 | 6.30 | 18.68 | 18.68 |
+| ss_cold_hv | 4.19 | 4.41 | 18.70 | 18.70 |
+| ff_cold_wcs | 4.28 | 4.49 | 13.89 | 13.91 |
+
+Both views meet the 7 dB and 25 mW of the specification at every corner. The power agrees within 0.02 mW, because the calibration sets the same code in both views and the supply current is DC. The noise figure lies 0.2 to 0.3 dB lower on the schematic view.

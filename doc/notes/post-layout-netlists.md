@@ -39,4 +39,45 @@ The two dummy resistors at the ends of R_zl are left out as well.
 
 ## What moved
 
-A calibrated sparam run at tt on the landed sizes gave code 11, 12.22 dB at 8 GHz and an s11_band of −17.86 dB on the written netlists, against 11.91 dB and −22.6 dB on Magic's, and took 38.9 CPU seconds against about 108 (`signoff sim signoff/inabsorb.toml sparam --corner tt --samples 0`, the bench's own CPU record). The RF rows moved as the plan expected from the cascode's card terms, and stability did not survive the change (design note "Stability on the post-layout netlist").
+The whole circuit's rows were taken on both netlists at the committed sizes (damped 3.5 nH primary, the redrawn sensor mirror): Magic's by `signoff run -D pex= signoff/inabsorb.toml --only spec` on the tree of c55a25a, and the post-layout netlist's by the spec check of `make test` on the same tree. The supply power is 15.338 mW at tt on both, and every row is met on both.
+
+| Row | Netlist | tt | ss_hot | ss_hot_bcs | ss_cold_hv | ff_cold_wcs |
+|---|---|---|---|---|---|---|
+| Whole circuit, gain of an 8 GHz tone after DONE (dB) | Magic's | 9.82 | 9.23 | 9.29 | 10.21 | 10.11 |
+|  | post-layout | 10.22 | 9.23 | 9.45 | 10.83 | 10.59 |
+| DONE after power-up (ns) | Magic's | 711.4 | 711.7 | 711.7 | 711.4 | 711.3 |
+|  | post-layout | 711.4 | 711.7 | 711.7 | 711.4 | 711.3 |
+| Code found by the search | Magic's | 11 | 13 | 21 | 14 | 6 |
+|  | post-layout | 11 | 13 | 21 | 14 | 6 |
+| Code over the nominal draw and 10 seeds | Magic's | 10 to 12 | 12 to 14 | 20 to 23 | 12 to 15 | 5 to 7 |
+|  | post-layout | 10 to 12 | 12 to 14 | 20 to 23 | 12 to 15 | 5 to 7 |
+| Transducer gain at 8 GHz (dB) | Magic's | 9.81 | 9.24 | 9.28 | 10.17 | 10.00 |
+|  | post-layout | 10.23 | 9.26 | 9.47 | 10.81 | 10.50 |
+| Gain over the nominal draw and 10 seeds (dB) | Magic's | 9.57 to 9.90 | 9.04 to 9.26 | 9.20 to 9.36 | 9.86 to 10.21 | 9.62 to 10.06 |
+|  | post-layout | 10.09 to 10.39 | 9.09 to 9.38 | 9.44 to 9.55 | 10.58 to 10.91 | 10.19 to 10.75 |
+| Least gain from 7 to 9 GHz (dB) | Magic's | 7.76 | 7.47 | 7.16 | 7.86 | 8.07 |
+|  | post-layout | 8.45 | 7.83 | 7.63 | 8.55 | 8.91 |
+| Gain at the reset code (dB) | Magic's | 10.42 | 9.56 | 8.93 | 10.37 | 11.46 |
+|  | post-layout | 10.86 | 9.58 | 9.15 | 11.01 | 12.01 |
+| Input reflection 7 to 9 GHz (dB) | Magic's | -22.9 | -20.9 | -22.8 | -22.3 | -21.6 |
+|  | post-layout | -19.2 | -17.8 | -20.2 | -20.0 | -17.5 |
+| Input reflection 0.5 to 16 GHz (dB) | Magic's | -21.1 | -20.9 | -19.7 | -18.6 | -21.6 |
+|  | post-layout | -19.2 | -17.8 | -20.2 | -20.0 | -17.5 |
+| Input reflection 0.5 to 20 GHz (dB) | Magic's | -18.7 | -20.0 | -17.6 | -16.7 | -21.6 |
+|  | post-layout | -19.2 | -17.8 | -20.2 | -20.0 | -17.5 |
+| Noise figure at 8 GHz (dB) | Magic's | 4.93 | 5.93 | 5.86 | 4.07 | 4.18 |
+|  | post-layout | 5.30 | 6.38 | 6.30 | 4.41 | 4.49 |
+| Least mu, 0.1 to 50 GHz | Magic's | 1.0059 | 1.0051 | 1.0069 | 1.0069 | 1.0051 |
+|  | post-layout | 1.0066 | 1.0056 | 1.0079 | 1.0078 | 1.0057 |
+| Least headroom over the seeds (mV) | Magic's | 183.5 | 87.0 | 79.8 | 177.4 | 281.7 |
+|  | post-layout | 177.3 | 86.3 | 75.7 | 179.4 | 277.7 |
+| Model against the transistors (dB) | Magic's | 0.141 | 0.185 | 0.146 | 0.121 | 0.138 |
+|  | post-layout | 0.174 | 0.247 | 0.196 | 0.149 | 0.156 |
+| Input 1 dB compression, model (dBm) | Magic's | -7.2 | -7.5 | -5.4 | -4.8 | -8.7 |
+|  | post-layout | -9.9 | -9.5 | -8.4 | -7.9 | -11.1 |
+
+The plain-card figures come out the same. The code of every nominal draw, DONE and the supply power are equal, and so is the headroom of every nominal draw (186.9, 103.5, 84.6 mV at tt, ss_hot and ss_hot_bcs, for example). The seeds' codes cover the same ranges, but the seeds themselves move, because every instance now draws its mismatch once and the instances are not expanded in the same order, so a seed's draw lands on other devices. The least headroom over the seeds therefore differs by a few mV.
+
+The RF rows move as the card's terms for the instances as drawn say they should. The cascode as one instance of 10 fingers has about five times the gate resistance and more substrate loss than ten one-finger devices, so the gain rises by 0.0 to 0.6 dB, most at the cold corners, the tank's peak moves down, and the in-band match loses 2 to 4 dB but stays 7 dB or more inside its row. The spread over corners and mismatch is 1.83 dB on the post-layout netlist against 1.16 dB on Magic's. Stability is met on both (design note "Stability on the post-layout netlist").
+
+A calibrated sparam run now takes 23 to 44 s of CPU against 65 to 91 s, and a chain run 143 to 158 s against 424 to 493 s (design note "Cost of CI").

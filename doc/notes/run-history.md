@@ -1,10 +1,10 @@
 # Runs behind the figures
 
-The README's table gives each row at the five corners, and this note keeps what lies behind it: which device and corner bound each figure, the records that the table does not show, and the runs that made them with their times. Unless a paragraph names another run, its figures come from `.ci/run` on a clean clone of 748e91d with an empty HOME, where every block is simulated from its extracted netlist.
+The README's table gives each row at the five corners, and this note keeps what lies behind it: which device and corner bound each figure, the records that the table does not show, and the runs that made them with their times. Unless a paragraph names another run, its figures come from `make test` on the tree of c55a25a, where every block is simulated from its post-layout netlist, one device per drawn instance (design note "Post-layout netlists").
 
 ## Drawn blocks against the schematics
 
-Before every block was drawn, only the core was simulated from its extraction, with the cascodes at 70 fingers a side, Ctune 3.6 um square and a 3.0 nH primary. Those figures are from `.ci/run` on a clean clone of a1404ed, which the CI runs of 7684495 and 1b54c40 gave again within the tolerances of the design note "Cost of CI". The drawn blocks and their re-centred tank (10 fingers a side, Ctune 3.56 um, 3.8 nH, design note "Gain stage layout") give:
+This section is the record of the sizes of 748e91d (3.8 nH primary, no damping resistor), simulated from Magic's netlist. Before every block was drawn, only the core was simulated from its extraction, with the cascodes at 70 fingers a side, Ctune 3.6 um square and a 3.0 nH primary. Those figures are from `.ci/run` on a clean clone of a1404ed, which the CI runs of 7684495 and 1b54c40 gave again within the tolerances of the design note "Cost of CI". The drawn blocks and their re-centred tank (10 fingers a side, Ctune 3.56 um, 3.8 nH, design note "Gain stage layout") give:
 
 | Corner | Code | Gain (dB) | s11_band (dB) | s11_wide (dB) | s11_ultra (dB) | NF (dB) | mu | Least headroom (mV) |
 |---|---|---|---|---|---|---|---|---|
@@ -23,51 +23,53 @@ Every code is unchanged. The gain spreads by 1.58 dB over the corners and 1.83 d
 
 ## Corners, headroom and spread
 
-The device with the least headroom is a DAC bit-0 unit at tt and ss_hot_bcs, the base cascode Mc_base of the DAC at ss_hot, a bit-3 unit at ss_cold_hv and a bit-2 unit at ff_cold_wcs (nominal draws). At the reset code the gain spreads by 2.17 dB, so calibration takes out about a quarter of it. With the gm target held against rppd, the pair's gm follows the rppd corner of Rs by about ±10%, and that, temperature and supply are most of what remains (`doc/notes/calibration-five-corners.md`). The lowest calibrated gain in the operating range belongs to a fast part at 105 C and 1.08 V, which no locked corner holds: the drift bench calibrates one as the far end of ff_cold_wcs and gives 10.89 dB.
+The device with the least headroom is a DAC bit-0 unit at tt and ss_hot_bcs, the base cascode Mc_base of the DAC at ss_hot, a bit-3 unit at ss_cold_hv and a bit-2 unit at ff_cold_wcs (nominal draws), and over the seeds a DAC bit-0 unit at ss_hot_bcs with seed 8 (75.7 mV). At the reset code the gain spreads by 2.86 dB, so calibration takes out almost half of it. With the gm target held against rppd, the pair's gm follows the rppd corner of Rs by about ±10%, and the damping resistor, an rppd as well, lowers the load where a best-case rppd raises the gm. That, temperature and supply are most of what remains (`doc/notes/calibration-five-corners.md`). A fast part at 105 C and 1.08 V, which no locked corner holds, calibrates to 9.36 dB as the far end of ff_cold_wcs in the drift bench, above ss_hot's 9.26 dB.
 
 ## Reference current range
 
-`make record-range` runs the sparam bench with IREF at 45 and 55 uA at every corner and seed. In its run on 748e91d, the CI run above, every one of the 110 calibrations landed within codes 3 to 28:
+`make record-range` runs the sparam bench with IREF at 45 and 55 uA at every corner and seed. In its run on c55a25a, the tree of the README's table, every one of the 110 calibrations landed within codes 3 to 28:
 
-| Corner | Codes at 45 uA | Codes at 50 uA (the CI run of 748e91d) | Codes at 55 uA | Least headroom at 45 or 55 uA (mV) |
+| Corner | Codes at 45 uA | Codes at 50 uA (`make test` on c55a25a) | Codes at 55 uA | Least headroom at 45 or 55 uA (mV) |
 |---|---|---|---|---|
-| tt | 11 to 14 | 10 to 12 | 8 to 10 | 155.0, a DAC bit-0 unit |
-| ss_hot | 13 to 16 | 11 to 14 | 10 to 12 | 59.7, Mpy of the cascode bias |
-| ss_hot_bcs | 23 to 26 | 20 to 23 | 17 to 20 | 66.8, a DAC bit-0 unit |
-| ss_cold_hv | 14 to 17 | 12 to 15 | 10 to 13 | 154.8, a DAC bit-0 unit |
-| ff_cold_wcs | 6 to 8 | 5 to 7 | 3 to 5 | 245.5, a DAC bit-0 unit |
+| tt | 12 to 14 | 10 to 12 | 8 to 10 | 154.1, a DAC bit-0 unit |
+| ss_hot | 14 to 16 | 12 to 14 | 10 to 12 | 57.3, Mpy of the cascode bias |
+| ss_hot_bcs | 23 to 26 | 20 to 23 | 17 to 20 | 58.0, a DAC bit-0 unit |
+| ss_cold_hv | 15 to 17 | 12 to 15 | 11 to 13 | 159.7, a DAC bit-4 unit |
+| ff_cold_wcs | 6 to 8 | 5 to 7 | 4 to 5 | 246.2, a DAC bit-0 unit |
 
-The lowest code is 3, at ff_cold_wcs with IREF 10% high, and the highest 26, at ss_hot_bcs with IREF 10% low. The gain stays within 10.76 to 12.64 dB over all of them, inside the range of the CI run (10.81 to 12.64 dB over corners and seeds at 50 uA) but for 0.05 dB at ss_hot with IREF high. `make record-replica` found codes from a static search of every code on earlier sizes, which agreed with the record of those sizes within one code (`doc/notes/replica-sweep.md`).
+The lowest code is 4, at ff_cold_wcs with IREF 10% high, and the highest 26, at ss_hot_bcs with IREF 10% low. The gain stays within 9.09 to 10.92 dB over all of them, inside the range of `make test` (9.09 to 10.91 dB over corners and seeds at 50 uA) but for 0.01 dB at ss_cold_hv with IREF high. `make record-replica` found codes from a static search of every code on earlier sizes, which agreed with the record of those sizes within one code (`doc/notes/replica-sweep.md`).
 
 ## Drawn blocks
 
-Each block is signed off on its own configuration in the same CI run, at the five corners, with DRC, LVS, extraction (capacitance only), its LEF and one row on the block alone. Sizes are those that each layout script prints, and area and wiring are signoff's `BLOCK.area_um2` and `BLOCK.wiring_fF`.
+Each block is signed off on its own configuration in the same run, on its post-layout netlist, at the five corners, with DRC, LVS, extraction (capacitance only), its LEF and one row on the block alone. Sizes are those that each layout script prints, and area and wiring are signoff's `BLOCK.area_um2` and `BLOCK.wiring_fF`.
 
 | Block | Size (um) | Area (um²) | Wiring (fF) | Own row | Worst figure over the corners |
 |---|---|---|---|---|---|
-| core | 51.06 x 91.45 | 4671 | 889.6 | pair-to-replica gm ratio within ±4% at 3σ | 2.90% |
+| core | 51.06 x 91.45 | 4671 | 889.6 | pair-to-replica gm ratio within ±4% at 3σ | -3.62% at ff_cold_wcs |
 | input_network | 31.08 x 36.39 | 1135 | 31.7 | added capacitance at each coil port, VB | 7.15 fF a port (at most 11.2), 0 fF apart, VB 1140.6 fF (at most 1200) |
-| gain_stage | 36.76 x 37.32 | 1376 | 216.6 | capacitance across the primary within 10% of 77.7 fF | 80.60 fF at ss_hot (69.9 to 85.5) |
-| bias_dac | 82.06 x 67.43 | 5540 | 351.7 | least step of Mb's current, share of the mean step | 76.2% (above 0) |
-| gm_sensor | 59.28 x 86.02 | 5108 | 401.1 | mirror ratio error within ±3% at 3σ | -2.78% at ff_cold_wcs |
-| strongarm | 19.70 x 24.90 | 493 | 112.8 | input offset within ±6 mV at 3σ | -2.94 mV at ss_hot |
-| logic_io | 54.37 x 10.64 | 580 | 114.4 | every output within 10% of its rail 2 ns after its input edge | 1.159 ns at ss_hot |
+| gain_stage | 29.56 x 51.14 | 1517 | 198.4 | capacitance across the primary within 10% of 77.7 fF | 74.08 fF at ss_cold_hv (69.9 to 85.5) |
+| bias_dac | 82.06 x 67.43 | 5540 | 351.7 | least step of Mb's current, share of the mean step | 66.8% at ff_cold_wcs (above 0) |
+| gm_sensor | 59.28 x 115.48 | 6856 | 529.5 | mirror ratio error within ±3% at 3σ | 2.80% at ff_cold_wcs |
+| strongarm | 19.70 x 24.90 | 493 | 112.8 | input offset within ±6 mV at 3σ | -2.70 mV at ss_cold_hv |
+| logic_io | 54.37 x 10.64 | 580 | 114.4 | every output within 10% of its rail 2 ns after its input edge | 1.144 ns at ss_hot |
 
 The pair's gate nets carry 30.55 fF of wiring each in the core (`signoff extract signoff/core.toml core`), equal within 0.01 fF. The drain and source trunks are 4.5 um of Metal5, rated 9 mA at the kit's 2 mA/um for 105 C. The cascodes' drain and source paths are rated for 12.3 mA a side (design note "Gain stage layout"), and the macro that joins the blocks is still to come.
 
 ## Held code and the absorbing input
 
-After DONE the code is held, so the gain moves with the die. Calibrated at any point and then held, the gain stays within the calibrated range of 11.01 to 12.60 dB of the five corners while the die stays within 40 C and 0.06 V of where it was calibrated. The drift bench in the same run gives 11.04 to 12.49 dB at the window's edges and corners over the five corners, which leaves 0.030 dB to the bottom of that range and 0.103 dB to its top, and 10.16 to 13.13 dB at the far ends of both ranges. The record that set the window on earlier sizes is in `doc/notes/drift-window.md`. With the resistive branch removed and the gates biased through 10 kohm, the input reflection from 0.5 to 16 GHz is -0.11 dB at tt (the noabs bench), against -20.9 dB with it.
+After DONE the code is held, so the gain moves with the die. Calibrated at any point and then held, the gain stays within the calibrated range of 9.26 to 10.81 dB of the five corners while the die stays within 40 C and 0.06 V of where it was calibrated. The drift bench in the same run gives 9.50 to 10.68 dB at the window's edges and corners over the five corners, which leaves 0.236 dB to the bottom of that range and 0.131 dB to its top, and 8.36 to 11.39 dB at the far ends of both ranges. `make record-drift` on the same tree is in `doc/notes/drift-window.md`. With the resistive branch removed and the gates biased through 10 kohm, the input reflection from 0.5 to 16 GHz is -0.10 dB at tt (the noabs bench), against -19.2 dB with it.
 
 ## Logic and model
 
-The calibration logic passes its own testbench (1696 checks, 0 failed) and reset test (0 unknown output bits) in Icarus, and the stock OpenROAD flow routes it with no violation, with a worst slack of 0.397 ns at the slow Liberty corner and 0.136 ns at the fast one under a 5% derate (`doc/notes/logic-signoff.md`). The model reads 0.113 to 0.209 dB above the transistors at 8 GHz at every corner, with its cascode now fitted on the extracted gain stage (`doc/notes/model.md`).
+The calibration logic passes its own testbench (1696 checks, 0 failed) and reset test (0 unknown output bits) in Icarus, and the stock OpenROAD flow routes it with no violation, with a worst slack of 0.397 ns at the slow Liberty corner and 0.136 ns at the fast one under a 5% derate (`doc/notes/logic-signoff.md`). The model reads 0.149 to 0.247 dB above the transistors at 8 GHz at every corner, with its cascode fitted on the gain stage's post-layout netlist and the damping resistor counted across the primary (`doc/notes/model.md`).
 
 ## Sign-off and simulator settings
 
-In that run the core and the six blocks ended SIGNOFF PASS on their own configurations, with the open-DAC-unit fault caught in the core's. `signoff/inabsorb.toml` met every row and goal and ended SIGNOFF OPEN, because of its planted faults swapped_comparator (now planted in the sensor's schematic and layout alike), search_never_clears and transformer_coupling_band were caught and transformer_coupling was not: the halved coupling keeps the gain at 8 GHz above 6 dB on the drawn gain stage, which `signoff/pending` lists (design note "Halved transformer coupling no longer lowers the gain at 8 GHz"). Every calibration transient puts 10 Gohm from every node to ground, which let one mismatch seed's supply ramp converge (`doc/notes/ramp-timestep.md`). The benches take their figures from ngspice's own sp, noise and meas analyses (`doc/notes/ngspice-analyses.md`).
+In that run the core and the six blocks ended SIGNOFF PASS on their own configurations, with the open-DAC-unit fault caught in the core's. `signoff/inabsorb.toml` met every row and goal and ended SIGNOFF OPEN, because of its planted faults swapped_comparator (planted in the sensor's schematic and layout alike), search_never_clears and transformer_coupling_band were caught and transformer_coupling was not: the halved coupling keeps the gain at 8 GHz at 7.73 to 9.97 dB on the damped primary, which `signoff/pending` lists (design note "Halved transformer coupling no longer lowers the gain at 8 GHz"). Every calibration transient puts 10 Gohm from every node to ground, which let one mismatch seed's supply ramp converge (`doc/notes/ramp-timestep.md`), and places a breakpoint 10 ps after every logic input edge that moves the logic's outputs (design note "Time reversal in the calibration transient"). The benches take their figures from ngspice's own sp, noise and meas analyses (`doc/notes/ngspice-analyses.md`).
 
 ## CI time
+
+`make test` on the tree of c55a25a, on eight cores shared with a run of the whole circuit on Magic's netlist and two records, took 20 min 20 s of wall time and 85.8 CPU minutes (5045 s user and 106 s system). Its bench runs sum to 4328 s, a chain run took 143 to 158 s of CPU and a calibrated sparam run 23 to 44 s (design note "Cost of CI", section "Post-layout netlists"). The runs before are below.
 
 `.ci/run` on a clean clone of dcfa875 with an empty HOME, alone on eight cores, took 44 min 52 s of wall time and 253.7 CPU minutes (15050 s user and 173 s system). Its spec check of `signoff/inabsorb.toml` took 1766 s and its faults check 709 s, and the bench runs sum to 14208 s (`tclsh records/ci_record.tcl cpu` on its folders). In that run a chain run took 688 to 854 s of CPU on one thread and a calibrated sparam run 80 to 113 s. `.ci/run` on a clean clone of c1e15e8, whose chain runs at trtol 1 over the comparator's decisions alone and whose other changes leave every GDS and run as it was, took 39 min 25 s and 231.6 CPU minutes (13736 s user and 158 s system), with its bench runs summing to 12932 s, every figure the same and only the chain's DONE at ss_hot moved by 0.1 ns. Both are over the 220 CPU minutes that CI may take, and the design note "Cost of CI" gives the cause and the cuts made. `.ci/run` on a clean clone of 748e91d, with the cascodes at 10 fingers, alone on eight cores, took 32 min 12 s and 194.2 CPU minutes (11511 s user and 143 s system), within the 220. Its spec check of `signoff/inabsorb.toml` took 1274 s and its faults check 466 s, its bench runs sum to 10756 s, a chain run took 424 to 493 s of CPU and a calibrated sparam run 65 to 91 s. The runs before the blocks were drawn are below.
 
