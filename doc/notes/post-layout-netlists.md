@@ -80,4 +80,18 @@ The plain-card figures come out the same. The code of every nominal draw, DONE a
 
 The RF rows move as the card's terms for the instances as drawn say they should. The cascode as one instance of 10 fingers has about five times the gate resistance and more substrate loss than ten one-finger devices, so the gain rises by 0.0 to 0.6 dB, most at the cold corners, the tank's peak moves down, and the in-band match loses 2 to 4 dB but stays 7 dB or more inside its row. The spread over corners and mismatch is 1.83 dB on the post-layout netlist against 1.16 dB on Magic's. Stability is met on both (design note "Stability on the post-layout netlist").
 
+Each block's own row, worst over the five corners, from `signoff run -D pex= signoff/BLOCK.toml --only spec` and from the block's `signoff run` in `make test`, both on c55a25a:
+
+| Block | Own row | Magic's netlist | Post-layout netlist |
+|---|---|---|---|
+| core | pair-to-replica gm ratio error at 3σ (±4%) | 2.90% | -3.62% |
+| input network | capacitance at each coil port and at VB | 7.15 fF, 1140.6 fF | 7.15 fF, 1140.6 fF |
+| gain stage | capacitance across the primary (69.9 to 85.5 fF) | 82.21 fF at ss_hot | 74.08 fF at ss_cold_hv |
+| bias DAC | least step of Mb's current (above 0) | 76.2% | 66.8% |
+| gm sensor | mirror ratio error at 3σ (±3%) | 2.01% | 2.80% |
+| comparator | input offset at 3σ (±6 mV) | -2.85 mV | -2.70 mV |
+| logic interface | slowest output to within 10% of its rail (2 ns) | 1.159 ns | 1.144 ns |
+
+The mismatch rows move for the reason above, and the primary's capacitance falls with the cascode's card terms as one instance. The other rows hardly move.
+
 A calibrated sparam run now takes 23 to 44 s of CPU against 65 to 91 s, and a chain run 143 to 158 s against 424 to 493 s (design note "Cost of CI").
