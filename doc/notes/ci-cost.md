@@ -174,21 +174,25 @@ The calibration transient is most of every whole-circuit bench but the chain. A 
 
 ### Post-layout netlists
 
-Every bench now simulates each drawn block from its post-layout netlist (design note "Post-layout netlists"), which holds 403 MOS devices in the seven blocks where Magic's netlist holds 920. The gm sensor's mirror went from 24 units of four fingers to 96 units of one finger, because the card draws its length mismatch once per instance (design note "gm sensor layout"), so the sensor has 99 devices where its first post-layout netlist had 27. The calibration transient also gained the logic's breakpoints and went back to trtol 1 over the comparator's decisions alone (design note "Time reversal in the calibration transient"). `make test` on the tree of c55a25a, on eight cores shared with a run of the same configuration on Magic's netlist and two records, took 20 min 20 s and 84.1 CPU minutes of user time and 1.8 of system time, every configuration included. Its benches, from `tclsh records/ci_record.tcl cpu` on the run's folders (`doc/notes/ci-cost-cpu-post-layout.txt`), against `.ci/run` of 748e91d (`doc/notes/ci-cost-cpu-ten-fingers.txt`):
+Every bench now simulates each drawn block from its post-layout netlist (design note "Post-layout netlists"), which holds 403 MOS devices in the seven blocks where Magic's netlist holds 920. The gm sensor's mirror went from 24 units of four fingers to 96 units of one finger, because the card draws its length mismatch once per instance (design note "gm sensor layout"), so the sensor has 99 devices where its first post-layout netlist had 27. The calibration transient also gained the logic's breakpoints and went back to trtol 1 over the comparator's decisions alone (design note "Time reversal in the calibration transient").
 
-| Bench | Runs | Magic's netlist, 748e91d (s) | Post-layout netlist, c55a25a (s) |
+`.ci/run` on a clean clone of 917f355 with an empty HOME, alone on eight cores, took 20 min 37 s of wall time and 108.4 CPU minutes (6367 s user and 138 s system), every configuration included. Its benches, from `tclsh records/ci_record.tcl cpu` on the run's folders (`doc/notes/ci-cost-cpu-post-layout.txt`), against `.ci/run` of 748e91d (`doc/notes/ci-cost-cpu-ten-fingers.txt`):
+
+| Bench | Runs | Magic's netlist, 748e91d (s) | Post-layout netlist, 917f355 (s) |
 |---|---|---|---|
-| sparam | 55 | 4310 | 1720 |
-| chain | 5 | 2334 | 758 |
-| faults | 12 | 1311 | 552 |
-| drift | 5 | 969 | 467 |
-| model | 5 | 670 | 298 |
-| noise | 5 | 453 | 182 |
-| stab | 5 | 414 | 166 |
-| power | 1 | 115 | 43 |
-| flow | 1 | 105 | 111 |
-| noabs | 1 | 76 | 31 |
-| logic | 1 | 0.3 | 0.2 |
-| all | | 10756 | 4328 |
+| sparam | 55 | 4310 | 2341 |
+| chain | 5 | 2334 | 922 |
+| faults | 12 | 1311 | 604 |
+| drift | 5 | 969 | 565 |
+| model | 5 | 670 | 349 |
+| noise | 5 | 453 | 251 |
+| stab | 5 | 414 | 228 |
+| power | 1 | 115 | 60 |
+| flow | 1 | 105 | 136 |
+| noabs | 1 | 76 | 44 |
+| logic | 1 | 0.3 | 0.3 |
+| all | | 10756 | 5499 |
 
-A calibrated sparam run now takes about 31 s against 78 s, and a chain run 143 to 158 s against 424 to 493 s, so every transistor bench runs 2.1 to 3.1 times faster. Against the architecture's CPU table, sparam takes 29 minutes of its 30, the chain 13 of its 20, the drift, model, noise, stab, power and noabs benches 20 of their 20, and the faults, unit tests, builds, flow and block configurations the other 23 minutes against 25.
+A calibrated sparam run took 36 to 50 s against 65 to 91 s, and a chain run 177 to 198 s against 424 to 493 s, so the transistor benches run 1.7 to 2.5 times faster. That is short of the 2.5 times that the architecture's CPU table assumed, and CI misses the 20 minutes and 100 CPU minutes set for it by 37 s and 8.4 CPU minutes, which `signoff/pending` lists. Against that table, sparam takes 39 minutes of its 30, the chain 15 of its 20, the drift, model, noise, stab, power and noabs benches 25 of their 20, and the faults, unit tests, builds, flow and block configurations the other 29.
+
+The machine's own speed moves these figures a good deal. `make test` on c55a25a, whose decks are the same as those of 917f355 (the commits between change documents and a record's clock periods), took 20 min 20 s and 85.8 CPU minutes about an hour earlier, beside a run on Magic's netlist and two records. Its bench runs summed to 4328 s, and its sparam runs took 23 to 44 s. The same deck of seed 1 at ss_cold_hv, with the same 1204 accepted points, took 28.6 s of CPU in that run, 43.4 s in the clean clone's and 42.4 s again alone afterwards. The remaining cost lies in the calibration transient, which every command bench runs first (about 80 a CI run), and there in the devices that the plain card evaluates at every point: the core's 169, the sensor's 99 and the logic interface's 60.
