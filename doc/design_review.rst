@@ -400,8 +400,7 @@ scratch copies of 726ff91, and those of finding 34 from calibrated stab runs.
        gives them, and the route capacitances of ``inabsorb_analog.sp`` are
        written from it by net name by a committed generator.
      - Not covered yet. The macro's function row and that row's CPU time
-       against the budget table come with the macro, and each will stand in
-       ``signoff/pending`` until it is met.
+       against the budget table will cover it once the macro lands.
    * - 33
      - The specification takes the noise figure from .noise on the schematic
        and the supply power on the schematic, while every row is signed off

@@ -193,6 +193,6 @@ Every bench now simulates each drawn block from its post-layout netlist (design 
 | logic | 1 | 0.3 | 0.3 |
 | all | | 10756 | 5499 |
 
-A calibrated sparam run took 36 to 50 s against 65 to 91 s, and a chain run 177 to 198 s against 424 to 493 s, so the transistor benches run 1.7 to 2.5 times faster. That is short of the 2.5 times that the architecture's CPU table assumed, and CI misses the 20 minutes and 100 CPU minutes set for it by 37 s and 8.4 CPU minutes, which `signoff/pending` lists. Against that table, sparam takes 39 minutes of its 30, the chain 15 of its 20, the drift, model, noise, stab, power and noabs benches 25 of their 20, and the faults, unit tests, builds, flow and block configurations the other 29.
+A calibrated sparam run took 36 to 50 s against 65 to 91 s, and a chain run 177 to 198 s against 424 to 493 s, so the transistor benches run 1.7 to 2.5 times faster. That is short of the 2.5 times that the architecture's CPU table assumed, and CI misses the 20 minutes and 100 CPU minutes set for it by 37 s and 8.4 CPU minutes, which `signoff/pending` lists. `.ci/run` on a clean clone of d6e17b5, whose decks are the same, took 19 min 47 s and 105.0 CPU minutes (6163 s user and 136 s system, 5336 s in the benches), within the 20 minutes and still 5 CPU minutes over. Against that table, sparam takes 39 minutes of its 30, the chain 15 of its 20, the drift, model, noise, stab, power and noabs benches 25 of their 20, and the faults, unit tests, builds, flow and block configurations the other 29.
 
 The machine's own speed moves these figures a good deal. `make test` on c55a25a, whose decks are the same as those of 917f355 (the commits between change documents and a record's clock periods), took 20 min 20 s and 85.8 CPU minutes about an hour earlier, beside a run on Magic's netlist and two records. Its bench runs summed to 4328 s, and its sparam runs took 23 to 44 s. The same deck of seed 1 at ss_cold_hv, with the same 1204 accepted points, took 28.6 s of CPU in that run, 43.4 s in the clean clone's and 42.4 s again alone afterwards. The remaining cost lies in the calibration transient, which every command bench runs first (about 80 a CI run), and there in the devices that the plain card evaluates at every point: the core's 169, the sensor's 99 and the logic interface's 60.

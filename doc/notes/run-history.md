@@ -69,7 +69,7 @@ In that run the core and the six blocks ended SIGNOFF PASS on their own configur
 
 ## CI time
 
-`.ci/run` on a clean clone of 917f355 with an empty HOME, alone on eight cores, gave every figure of this note's run again and took 20 min 37 s of wall time and 108.4 CPU minutes (6367 s user and 138 s system), with its bench runs summing to 5499 s, a chain run 177 to 198 s of CPU and a calibrated sparam run 36 to 50 s. That misses the 20 minutes and 100 CPU minutes set for the post-layout netlists, as `signoff/pending` lists (design note "Cost of CI", section "Post-layout netlists"). `make test` on the tree of c55a25a, on eight cores shared with a run of the whole circuit on Magic's netlist and two records, took 20 min 20 s of wall time and 85.8 CPU minutes (5045 s user and 106 s system). Its bench runs sum to 4328 s, a chain run took 143 to 158 s of CPU and a calibrated sparam run 23 to 44 s (design note "Cost of CI", section "Post-layout netlists"). The runs before are below.
+`.ci/run` on a clean clone of 917f355 with an empty HOME, alone on eight cores, gave every figure of this note's run again and took 20 min 37 s of wall time and 108.4 CPU minutes (6367 s user and 138 s system), with its bench runs summing to 5499 s, a chain run 177 to 198 s of CPU and a calibrated sparam run 36 to 50 s. `.ci/run` on a clean clone of d6e17b5 gave every figure again in 19 min 47 s and 105.0 CPU minutes. Both miss the 100 CPU minutes set for the post-layout netlists, as `signoff/pending` lists (design note "Cost of CI", section "Post-layout netlists"). `make test` on the tree of c55a25a, on eight cores shared with a run of the whole circuit on Magic's netlist and two records, took 20 min 20 s of wall time and 85.8 CPU minutes (5045 s user and 106 s system). Its bench runs sum to 4328 s, a chain run took 143 to 158 s of CPU and a calibrated sparam run 23 to 44 s (design note "Cost of CI", section "Post-layout netlists"). The runs before are below.
 
 `.ci/run` on a clean clone of dcfa875 with an empty HOME, alone on eight cores, took 44 min 52 s of wall time and 253.7 CPU minutes (15050 s user and 173 s system). Its spec check of `signoff/inabsorb.toml` took 1766 s and its faults check 709 s, and the bench runs sum to 14208 s (`tclsh records/ci_record.tcl cpu` on its folders). In that run a chain run took 688 to 854 s of CPU on one thread and a calibrated sparam run 80 to 113 s. `.ci/run` on a clean clone of c1e15e8, whose chain runs at trtol 1 over the comparator's decisions alone and whose other changes leave every GDS and run as it was, took 39 min 25 s and 231.6 CPU minutes (13736 s user and 158 s system), with its bench runs summing to 12932 s, every figure the same and only the chain's DONE at ss_hot moved by 0.1 ns. Both are over the 220 CPU minutes that CI may take, and the design note "Cost of CI" gives the cause and the cuts made. `.ci/run` on a clean clone of 748e91d, with the cascodes at 10 fingers, alone on eight cores, took 32 min 12 s and 194.2 CPU minutes (11511 s user and 143 s system), within the 220. Its spec check of `signoff/inabsorb.toml` took 1274 s and its faults check 466 s, its bench runs sum to 10756 s, a chain run took 424 to 493 s of CPU and a calibrated sparam run 65 to 91 s. The runs before the blocks were drawn are below.
 
