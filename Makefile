@@ -126,7 +126,7 @@ record-range: $(CIRCUIT_BUILDS)
 
 # code and DONE of the calibration at every corner with CLK at both ends of its
 # verified range, 20 and 26.7 MHz. A run that fails still gets its line in the
-# table, and the target fails after it.
+# table, and the target fails after it, as it does when a code moves with CLK.
 CLOCK_RUNS := build/record/clock
 CLOCK_PERIODS := 50n,37.5n
 record-clock: $(CIRCUIT_BUILDS)

@@ -41,5 +41,11 @@ foreach line [dict get $summary lines] {
     puts [format "%s %5d %9.1f %14.2f  %s" $head [dict get $line code] [dict get $line done_ns] \
         [dict get $line cycles] $same]
 }
+# A code that moves with CLK means the range is not verified there
+set moved 0
+foreach line [dict get $summary lines] {
+    if {[dict get $line calibrated] && [dict get $line same] eq "0"} { incr moved }
+}
 puts "runs that did not calibrate: [dict get $summary failed]"
-if {[dict get $summary failed]} { exit 1 }
+puts "runs whose code differs from the slowest CLK's: $moved"
+if {[dict get $summary failed] || $moved} { exit 1 }

@@ -104,6 +104,19 @@ test clock-4.1 {the table gives every run's code and DONE, and fails on a run th
     removeDirectory clock_record
 } -match glob -result {1 {{tt*20*11*700.0*11.00*yes} {tt*40*11*400.0*10.00*yes} {ff_cold_wcs*40*not calibrated: DONE never rose} {runs that did not calibrate: 1} *}}
 
+test clock-4.3 {a code that moves with CLK fails the table, and only that run is counted} -setup {
+    set record [makeDirectory clock_record]
+    write_run [file join $record ss_cold_hv spec power ss_cold_hv_tclk_50n] 7e-7 14
+    write_run [file join $record ss_cold_hv spec power ss_cold_hv_tclk_30n] 5e-7 13
+    write_run [file join $record tt spec power tt_tclk_50n] 7e-7 11
+    write_run [file join $record tt spec power tt_tclk_30n] 5e-7 11
+} -body {
+    set status [catch {exec tclsh [file join $project_root records clock_table.tcl] $record 2>@1} output]
+    list $status [lrange [split $output \n] end-2 end-1]
+} -cleanup {
+    removeDirectory clock_record
+} -result {1 {{runs that did not calibrate: 0} {runs whose code differs from the slowest CLK's: 1}}}
+
 test clock-4.2 {a run folder without its calibration record stops the table} -setup {
     set record [makeDirectory clock_record]
     write_run [file join $record tt spec power tt_tclk_50n] 7e-7 11

@@ -54,7 +54,7 @@ The sparam bench at tt printed every figure to the last digit as 31bb4a0 did, co
 
 ## CLK range
 
-`make record-clock` runs the power bench at every corner with CLK at both ends of its verified range, now 20 and 26.7 MHz (periods of 50 and 37.5 ns), and prints each calibration's code and DONE from its record. Its first run, on the commit that added it (the sensor's mirror still in 24 units of four fingers), took the range to 33 MHz:
+`make record-clock` runs the power bench at every corner with CLK at both ends of its verified range, now 20 and 26.7 MHz (periods of 50 and 37.5 ns), and prints each calibration's code and DONE from its record. It fails when a run does not calibrate or finds another code than at 20 MHz. Its first run, on the commit that added it (the sensor's mirror still in 24 units of four fingers), took the range to 33 MHz:
 
 | Corner | CLK (MHz) | Code | DONE (ns) | DONE after EN (CLK periods) |
 |---|---|---|---|---|
