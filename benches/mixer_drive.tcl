@@ -20,12 +20,15 @@ proc mixer::check_frequency {hz} {
 proc mixer::drive_lines {lo_hz rf_list} {
     variable lo_dbm
     mixer::check_frequency $lo_hz
-    if {[llength $rf_list] == 0} { error "mixer: no RF tone given" }
 
     set lines "* LO, [format %g $lo_dbm] dBm available at [format %g $lo_hz] Hz\n"
     append lines "Vlo lo_emf_p lo_emf_n dc 0 sin(0 [format %.6g [mixer::emf $lo_dbm]] [format %.10g $lo_hz])\n"
     append lines "Rlo_p lo_emf_p lop 50\nRlo_n lo_emf_n lon 50\n"
 
+    # with no tone the RF source is its 100 ohm alone
+    if {[llength $rf_list] == 0} {
+        return [append lines "* RF source, no tone\nRrf_p rf_emf rfp 50\nRrf_n rf_emf rfn 50\n"]
+    }
     append lines "* RF tones in series, one source\n"
     set node rf_emf_n
     set index 0
@@ -48,4 +51,62 @@ proc mixer::instance_line {ifp ifn} {
         if {![regexp {^[A-Za-z0-9_.]+$} $node]} { error "mixer: '$node' is not a node name" }
     }
     return "Xmixer rfp rfn lop lon $ifp $ifn vdd 0 mixer"
+}
+
+# Every MOS device of the mixer as it sits in a deck with instance_line: a dict of
+# device name to its drain, gate, source and body nodes, subcircuits of the file
+# taken apart, inner nodes under xmixer
+proc mixer::devices {text ifp ifn} {
+    set subckts [dict create]
+    set name ""
+    foreach line [split [string map [list "\n+" " "] $text] \n] {
+        set fields [regexp -all -inline {[^\s=]+(?:=\S+)?} [string tolower [lindex [split $line ";"] 0]]]
+        if {[lindex $fields 0] eq ".subckt"} {
+            set name [lindex $fields 1]
+            set ports [lsearch -all -inline -not [lrange $fields 2 end] *=*]
+            dict set subckts $name [dict create ports $ports lines {}]
+        } elseif {[lindex $fields 0] eq ".ends"} {
+            set name ""
+        } elseif {$name ne "" && [string match x* [lindex $fields 0]]} {
+            set nodes [lsearch -all -inline -not [lrange $fields 1 end] *=*]
+            dict with subckts $name { lappend lines [concat [lindex $fields 0] $nodes] }
+        }
+    }
+    if {![dict exists $subckts mixer]} { error "mixer: the text holds no subcircuit mixer" }
+    set top [dict create]
+    foreach port [dict get $subckts mixer ports] node [list rfp rfn lop lon $ifp $ifn vdd 0] {
+        if {$node eq ""} { error "mixer: the subcircuit mixer has more than eight ports" }
+        dict set top $port $node
+    }
+    set devices [dict create]
+    mixer::collect $subckts mixer $top xmixer devices
+    if {[dict size $devices] == 0} { error "mixer: the subcircuit mixer holds no MOS device" }
+    return $devices
+}
+
+proc mixer::collect {subckts name map prefix devices_var} {
+    upvar $devices_var devices
+    foreach line [dict get $subckts $name lines] {
+        set instance [lindex $line 0]
+        set model [lindex $line end]
+        set nodes {}
+        foreach node [lrange $line 1 end-1] {
+            if {[dict exists $map $node]} {
+                lappend nodes [dict get $map $node]
+            } else {
+                lappend nodes $prefix.$node
+            }
+        }
+        if {$model in {sg13_lv_nmos sg13_lv_pmos}} {
+            if {[llength $nodes] != 4} { error "mixer: $instance has [llength $nodes] terminals, not 4" }
+            dict set devices $prefix.$instance $nodes
+        } elseif {[dict exists $subckts $model]} {
+            set inner [dict create]
+            foreach port [dict get $subckts $model ports] node $nodes {
+                if {$port eq "" || $node eq ""} { error "mixer: $instance does not match the ports of $model" }
+                dict set inner $port $node
+            }
+            mixer::collect $subckts $model $inner $prefix.$instance devices
+        }
+    }
 }

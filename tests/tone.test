@@ -108,6 +108,19 @@ test tone-4.1 {0.3 V at 8 GHz and 0.15 V at 8.15 GHz, read apart} -body {
     list [dict get $figures main] [dict get $figures side]
 } -match within -result {{0.3 0.15} 0.0015}
 
+test tone-4.7 {phasors of the 0.3 V sine at 8 GHz and of its 20 ps RC, on uneven steps} -body {
+    set lines [tone::projection_lines main v(outp,outn) 8e9 4e-9 24e-9]
+    append lines \n [tone::projection_lines filtered v(rcp) 8e9 4e-9 24e-9]
+    set text [read_text [file join $::case_root tone_projection.sp]]
+    regsub {\n\.endc} $text "\n$lines\n.endc" text
+    set log [read_text [file join [run_text tone_projection.sp $text] ngspice.log]]
+    list [tone::phasor $log main] [tone::phasor $log filtered]
+} -match within -result {{{0.0 -0.3} {-0.0750 -0.0746}} 0.0008}
+
+test tone-4.8 {a phasor of a tone that the log does not hold} -body {
+    tone::phasor "main = 0.3\n" main
+} -returnCodes error -match glob -result "meas::read: the log holds 0 results named main_vcos_area, not one"
+
 test tone-4.2 {a window that lies outside the record stops ngspice} -body {
     projection [tone::projection_lines late v(outp,outn) 8e9 30e-9 40e-9] [tone::projection_names late]
 } -returnCodes error -match glob -result "ngspice reported an error on tone_projection.sp: *"

@@ -98,3 +98,17 @@ proc ::tone::projection_lines {name vector freq t_start t_stop} {
 proc ::tone::projection_names {name} {
     return [list ${name}_vcos_area ${name}_vsin_area ${name}_cos2_area ${name}_sin2_area $name]
 }
+
+# Complex amplitude {re im} of the tone that projection_lines measured for name, in
+# the convention v(t) = re*cos(wt) - im*sin(wt), so that the phasors of two vectors
+# projected on one window give their ratio
+proc ::tone::phasor {log name} {
+    set values [meas::read $log [lrange [projection_names $name] 0 3]]
+    set cos_area [dict get $values ${name}_cos2_area]
+    set sin_area [dict get $values ${name}_sin2_area]
+    if {!($cos_area > 0) || !($sin_area > 0)} {
+        error "tone::phasor: the window of $name holds no whole period"
+    }
+    return [list [expr {[dict get $values ${name}_vcos_area] / $cos_area}] \
+        [expr {-[dict get $values ${name}_vsin_area] / $sin_area}]]
+}

@@ -1,0 +1,47 @@
+# The mixer bench's sources and its device list
+
+source [file join [file dirname [file normalize [info script]]] support.tcl]
+source [file join $project_root benches mixer_drive.tcl]
+
+test mixer-1.1 {0 dBm from 100 ohm is 0.894 V of emf, 3 dBm 1.263 V} -body {
+    list [mixer::emf 0] [mixer::emf 3]
+} -match within -result {{0.89443 1.26341} 1e-5}
+
+test mixer-1.2 {LO and two RF tones in one floating source, 50 ohm a side} -body {
+    set lines [mixer::drive_lines 20e9 {{28e9 -40} {31.95e9 -40}}]
+    list [regexp -all -line {^Vrf[0-9]} $lines] [regexp -line {^Vlo lo_emf_p lo_emf_n dc 0 sin\(0 1\.26341 2e\+10\)$} $lines] \
+        [regexp -line {^Vrf2 rf_emf_p rf_emf_1 dc 0 sin\(0 0\.00894427 3\.195e\+10\)$} $lines] \
+        [regexp -all -line {^R(lo|rf)_[pn] \S+ (lop|lon|rfp|rfn) 50$} $lines]
+} -result {2 1 1 4}
+
+test mixer-1.3 {no RF tone leaves the RF source's 100 ohm} -body {
+    regexp -all -line {^Rrf_[pn] rf_emf (rfp|rfn) 50$} [mixer::drive_lines 20e9 {}]
+} -result 2
+
+test mixer-1.4 {a tone without its power} -body {
+    mixer::drive_lines 20e9 {{28e9}}
+} -returnCodes error -result "mixer: RF tone '28e9' is not a {frequency_hz available_dbm} pair"
+
+test mixer-1.5 {an LO frequency that is not positive} -body {
+    mixer::drive_lines -20e9 {{28e9 -40}}
+} -returnCodes error -result "mixer: '-20e9' is not a frequency in Hz"
+
+# Devices of circuits/mixer.sp as a deck holds them
+
+set mixer_text [read_text [file join $project_root circuits mixer.sp]]
+
+test mixer-2.1 {four switches of eight devices and the follower, with their nodes} -body {
+    set devices [mixer::devices $mixer_text inp inn]
+    list [dict size $devices] [dict get $devices xmixer.xsw1.xm1] [dict get $devices xmixer.xsw4.xm8] \
+        [dict get $devices xmixer.xmfollow]
+} -result {33 {xmixer.ra xmixer.lo_p xmixer.if_sw_p xmixer.well} {xmixer.rb xmixer.lo_n xmixer.if_sw_p xmixer.well} {vdd xmixer.well xmixer.gate_bias 0}}
+
+test mixer-2.2 {a text without the subcircuit} -body {
+    mixer::devices ".subckt other a b\n.ends other\n" inp inn
+} -returnCodes error -result "mixer: the text holds no subcircuit mixer"
+
+test mixer-2.3 {a MOS device with three terminals} -body {
+    mixer::devices ".subckt mixer rfp rfn lop lon ifp ifn vdd vss\nXM1 ifp g ifn sg13_lv_pmos w=1u\n.ends mixer\n" inp inn
+} -returnCodes error -result "mixer: xm1 has 3 terminals, not 4"
+
+finish
