@@ -40,8 +40,8 @@ XCwell well vss cap_cmim w=20u l=20u                  ; 0.6 pF, holds the wells 
 * gate bias about a threshold below VB
 * The follower's VGS stands for the switches' |VTp| and tracks VB exactly. With EN
 * low VB falls to VSS, the follower turns off and the bias follows.
-* A VGS near 0.46 V at tt, just above |VTp|, gave -17 dB of IF-port reflection at
-* 0.5 GHz against -12 dB at 0.32 V, for the same conversion gain.
+* A VGS near 0.46 V at tt, about |VTp|, gave -17 dB of IF-port reflection at
+* 0.5 GHz against -12 dB at 0.36 V, for the same conversion gain.
 XMfollow vdd well gate_bias vss sg13_lv_nmos w=0.5u l=1u   ; narrow and long for 0.46 V at 4 uA
 XRfollow gate_bias vss vss rhigh w=0.5u l=20u              ; 60 kohm, 4 uA
 XCbias gate_bias vss cap_cmim w=30u l=30u                   ; 1.35 pF, AC ground for the balun's centre tap
