@@ -13,7 +13,7 @@ set rf_dbm -40
 # period. A record moves the window later with --at mixer_settle=3n, to show
 # that the figures have settled (design note "Passive mixer").
 set settle 2e-9
-if {[info exists env(SIGNOFF_MIXER_SETTLE)]} { set settle [bench::number $env(SIGNOFF_MIXER_SETTLE)] }
+if {[info exists env(SIGNOFF_MIXER_SETTLE)]} { set settle [format %.6g [bench::number $env(SIGNOFF_MIXER_SETTLE)]] }
 set window 0.5e-9
 set step_limit 1.5p
 
@@ -149,7 +149,8 @@ if {[regsub {(?n)^Venable en 0 \{vdd\}$} $body {Venable en 0 0} body] != 1} {
 append body "Rload outp outn 100\n"
 append body [mixer::drive_lines $lo_hz [list [list $rf_hz $rf_dbm]]]
 append body [mixer::instance_line inp inn] \n
-set low_settle 1e-9
+# The switches' largest terminal-pair voltage was within 3 mV from 0.2 ns on.
+set low_settle 0.5e-9
 set low_stop [format %.6g [expr {$low_settle + 0.5e-9}]]
 append body "
 .control

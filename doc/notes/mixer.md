@@ -45,14 +45,14 @@ The bench records every terminal of every mixer device over ten LO cycles after 
 The mixer bench (`benches/mixer.tcl`) calibrates the amplifier as the other command benches do, holds the code with DONE high, and runs two short transients with the amplifier and one on the mixer alone.
 
 - **Conversion gain and LO leakage.** The held circuit on the post-layout netlists, with the pair and cascodes on the RF card, gets the mixer at INP and INN, the RF tone at 28 GHz and −40 dBm, the LO at 20 GHz and 3 dBm, and 100 ohm across OUTP and OUTN. The run is 2.5 ns at a 1.5 ps step limit (24 points a period at 28 GHz). The output is projected on 8 GHz and on 20 GHz from 2 to 2.5 ns, two periods of 250 ps, which hold whole periods of every tone and product, since all are multiples of 4 GHz. The conversion gain is the IF power in 100 ohm over the RF source's available power. The LO leakage is printed in dBm and in dBc against the IF, and the row is on dBm, because the leakage is set by the LO drive and the balance of the ring, while the dBc figure moves dB for dB with the test tone's level. The balanced ring and balun cancel the LO, so on the nominal draw the leakage stands near −120 dBm, the floor of the simulation. The row at −60 dBm holds any break of that balance.
-- **IF-port reflection.** The mixer alone, with its RF port on the RF source's 100 ohm and the LO running at 20 GHz, is driven at its IF port from a floating 100 ohm source whose centre sits at the calibrated VB. The source sums 26 tones of −30 dBm each. With the LO running, a tone at f also appears at n·20 GHz ± f, and every such image lies at the same distance from the nearest multiple of 10 GHz as the tone itself. `port::tone_grid` therefore moves each asked frequency to the nearest point of a 250 MHz grid whose distance no other tone has, and none sits on a multiple of 10 GHz, so no tone lands on another's image and a 4 ns window (one period of the grid) after 1 ns of settling holds whole periods of all of them. The port voltage and current are projected on each tone (`tone::phasor`), and `port::reflection` takes b/a = (V − 100 I)/(V + 100 I). The log holds the whole table, and the figures are the worst from 0.5 to 16 GHz and from 0.5 to 50 GHz.
-- **Bias check with EN low.** The held circuit with EN low, the reset code and DONE low, on the plain card because only its DC matters, gets the same mixer, LO and RF tone. VB falls to VSS, and the terminal voltages are recorded from 1 to 1.5 ns. The EN-high check uses the conversion run's record from 2 to 2.5 ns.
+- **IF-port reflection.** The mixer alone, with its RF port on the RF source's 100 ohm and the LO running at 20 GHz, is driven at its IF port from a floating 100 ohm source whose centre sits at the calibrated VB. The source sums 26 tones of −30 dBm each. With the LO running, a tone at f also appears at n·20 GHz ± f, and every such image lies at the same distance from the nearest multiple of 10 GHz as the tone itself. `port::tone_grid` therefore moves each asked frequency to the nearest point of a 250 MHz grid whose distance no other tone has, and none sits on a multiple of 10 GHz, so no tone lands on another's image and a 4 ns window (one period of the grid) after 1 ns of settling holds whole periods of all of them. The port voltage and current are projected on each tone (`tone::phasor`), and `port::reflection` takes b/a = (V − 100 I)/(V + 100 I). The log holds the whole table, and the figures are the worst from 0.5 to 16 GHz and from 0.5 to 50 GHz. With the LO off (−100 dBm), the same measurement agreed with ngspice's sp analysis of the mixer within 0.25 dB at 0.5, 4, 8, 16, 36 and 50 GHz (−5.81 against −5.85 dB at 0.5 GHz, −0.57 against −0.58 dB at 50 GHz, scratch run at tt), which checks the waves and the phasors on a port that does not convert.
+- **Bias check with EN low.** The held circuit with EN low, the reset code and DONE low, on the plain card because only its DC matters, gets the same mixer, LO and RF tone. VB falls to VSS, and the terminal voltages are recorded from 0.5 to 1 ns. The switches' largest terminal-pair voltage had settled to within 3 mV by 0.2 ns (0.637 V from 0.2 to 0.7 ns and 0.635 V from 1 to 1.5 ns at tt, in an earlier run of 1.5 ns). The EN-high check uses the conversion run's record from 2 to 2.5 ns.
 
-The conversion and EN-low runs use the trapezoidal rule at reltol 3e-3, which gave the IF within 0.012 dB of gear at the configuration's 1e-4 in under half the time. The port run uses it at 1e-3, which gave every tone within 0.1 dB of gear at 1e-4 in a quarter of the time (17 s against 66 s at tt).
+The conversion and EN-low runs use the trapezoidal rule at reltol 3e-3, which gave the IF within 0.012 dB of gear at the configuration's 1e-4 in about a quarter of the time (74 s against about 300 s for a 3 ns run at tt). The port run uses it at 1e-3, which gave every tone within 0.1 dB of gear at 1e-4 in a quarter of the time (17 s against 66 s at tt).
 
 ## Figures
 
-Every figure below is from `signoff sim signoff/inabsorb.toml mixer --corner C --samples 0` on the tree of this note, the amplifier on its post-layout netlists and the mixer from its schematic. The runs went two at a time on a shared machine.
+Every figure below is from `signoff sim signoff/inabsorb.toml mixer --corner C --samples 0` on the tree of the commit that adds this table, the amplifier on its post-layout netlists and the mixer from its schematic. The runs went two at a time on a shared machine.
 
 | Figure | Row | tt | ss_hot | ss_hot_bcs | ss_cold_hv | ff_cold_wcs |
 |---|---|---|---|---|---|---|
@@ -63,11 +63,11 @@ Every figure below is from `signoff sim signoff/inabsorb.toml mixer --corner C -
 | Worst IF-port reflection, 0.5 to 16 GHz (dB) | at most −8 | −11.63 | −11.42 | −10.73 | −11.63 | −11.95 |
 | Worst IF-port reflection, 0.5 to 50 GHz (dB) | stretch | −0.72 | −0.72 | −0.73 | −0.73 | −0.72 |
 | VB with EN high (V) | | 0.6952 | 0.7356 | 0.7874 | 0.7887 | 0.6354 |
-| VB with EN low (V) | | −0.0006 | −0.0010 | −0.0009 | −0.0003 | −0.0005 |
+| VB with EN low (V) | | −0.0012 | −0.0015 | −0.0015 | −0.0007 | −0.0010 |
 | Largest terminal-pair voltage of the switches, EN high (V) | | 0.953 | 1.023 | 1.070 | 1.054 | 0.862 |
-| Largest terminal-pair voltage of the switches, EN low (V) | | 0.635 | 0.653 | 0.654 | 0.655 | 0.609 |
-| Stress margin against 1.65 V (mV) | at least 0 | 450.0 | 570.0 | 570.0 | 329.9 | 329.8 |
-| CPU time of the bench (s) | | 143 | 131 | 131 | 139 | 145 |
+| Largest terminal-pair voltage of the switches, EN low (V) | | 0.635 | 0.654 | 0.655 | 0.655 | 0.609 |
+| Stress margin against 1.65 V (mV) | at least 0 | 449.9 | 570.0 | 570.0 | 329.8 | 329.7 |
+| CPU time of the bench (s) | | 136 | 124 | 133 | 150 | 140 |
 
 The worst IF-port reflection below 16 GHz lies at the top of the band (15.75 GHz) at every corner, where the RF side's images at 4.25 and 35.75 GHz have left the RF transformer's band. Above it the port turns inductive and reflects almost all at 50 GHz, so the products above 20 GHz that reach the port are not absorbed by the mixer (the stretch row). At tt the table was:
 
@@ -79,12 +79,12 @@ The conversion gain bar is the amplifier's own floor of 6 dB less 10 dB for the 
 
 ## Settling
 
-The amplifier starts from its operating point and the mixer from its own, with the LO switched on at time zero. A window from 1 to 2 ns gave an IF 0.02 dB lower than the window from 2 to 3 ns, and one from 1.5 to 2.5 ns 0.006 dB lower (scratch copies of the conversion deck at tt), so the bench settles for 2 ns. A record that moves the window a nanosecond later, `signoff sim signoff/inabsorb.toml mixer --corner tt --samples 0 --at mixer_settle=3n`, gave the same figures: conversion gain 0.798 dB and IF −39.202 dBm with the window from 3 to 3.5 ns, against 0.798 dB and −39.202 dBm from 2 to 2.5 ns. The LO leakage moved from −120.6 to −118.7 dBm, which is the simulation's floor and not a leakage.
+The amplifier starts from its operating point and the mixer from its own, with the LO switched on at time zero. A window from 1 to 2 ns gave an IF 0.02 dB lower than the window from 2 to 3 ns, and one from 1.5 to 2.5 ns 0.006 dB lower (scratch copies of the conversion deck at tt), so the bench settles for 2 ns. A record that moves the window a nanosecond later, `signoff sim signoff/inabsorb.toml mixer --corner tt --samples 0 --at mixer_settle=3n` on the tree of fa00035, gave the same figures: conversion gain 0.798 dB and IF −39.202 dBm with the window from 3 to 3.5 ns, against 0.798 dB and −39.202 dBm from 2 to 2.5 ns. The LO leakage moved from −120.6 to −118.7 dBm, which is the simulation's floor and not a leakage.
 
 ## Planted fault
 
-`tests/faults/mixer_phases_swapped.patch` swaps the LO phases of the switch pair at RF node ra. Both RF nodes then reach the same IF side in each phase, the RF signal reaches the amplifier as common mode only, and the conversion gain collapses. With the patch applied to a copy of the tree, `signoff sim signoff/inabsorb.toml mixer --corner C --samples 0` gave a conversion gain of −53.06 dB at tt and −46.56 dB at ss_hot, against the row's −4 dB, so mixer_conv_gain catches it. The LO leakage rose to −7.3 and −8.4 dBm as well, because the swapped pair no longer cancels the LO at the IF port.
+`tests/faults/mixer_phases_swapped.patch` swaps the LO phases of the switch pair at RF node ra. Both RF nodes then reach the same IF side in each phase, the RF signal reaches the amplifier as common mode only, and the conversion gain collapses. With the patch applied to a copy of the tree of fa00035, `signoff sim signoff/inabsorb.toml mixer --corner C --samples 0` gave a conversion gain of −53.06 dB at tt and −46.56 dB at ss_hot, against the row's −4 dB, so mixer_conv_gain catches it. The LO leakage rose to −7.3 and −8.4 dBm as well, because the swapped pair no longer cancels the LO at the IF port.
 
 ## Cost
 
-The bench takes about 130 to 145 s of CPU a corner: the calibration transient about 36 s, the conversion run about 45 s, the port run about 17 s and the EN-low run about 28 s (tt). CI runs it at five corners for its rows, and the faults check runs it again at five corners for the planted fault, so it adds about 23 CPU minutes to CI.
+The bench takes 124 to 150 s of CPU a corner. At tt the calibration transient took about 30 s, the conversion run about 65 s, and the port run and the EN-low run about 20 s each (the times of their logs, two runs at once on a shared machine). CI runs it at five corners for its rows, and the faults check runs it again at five corners for the planted fault, so it adds about 23 CPU minutes to CI (10 runs of about 137 s).
