@@ -1,6 +1,6 @@
 # Passive mixer
 
-`circuits/mixer.sp` is a double-balanced passive mixer of four PMOS switch rings ahead of the amplifier. The RF port drives the primary of a lumped RF transformer, whose secondary (centre tap open) feeds the two RF nodes ra and rb of the switch ring. A lumped LO balun drives the gates of the two switch phases, and the ring's IF side reaches INP and INN through a 350 pH coil a side, with no coupling capacitor. The channels therefore sit at the amplifier's VB, which comes through R_zl, and the mixer draws no DC from INP or INN beyond leakage. The transformer and the balun use the project's transformer model with a Q of 10, and the IF coils use its coil model.
+`circuits/mixer.sp` is a double-balanced passive mixer ahead of the amplifier, a ring of four PMOS switches. The RF port drives the primary of a lumped RF transformer, whose secondary (centre tap open) feeds the two RF nodes ra and rb of the switch ring. A lumped LO balun drives the gates of the two switch phases, and the ring's IF side reaches INP and INN through a 350 pH coil a side, with no coupling capacitor. The channels therefore sit at the amplifier's VB, which comes through R_zl, and the mixer draws no DC from INP or INN beyond leakage. The transformer and the balun use the project's transformer model with a Q of 10, and the IF coils use its coil model.
 
 | Port | Function |
 |---|---|
@@ -13,9 +13,9 @@ The bench's sources (`benches/mixer_drive.tcl`) are floating with 50 ohm a side.
 
 ## Bias
 
-With the channel at VB (0.70 V at tt, 0.79 V at ss_hot_bcs and ss_cold_hv), an NMOS switch would need its gate near VB + VT, above the 1.08 V supply, and a gate biased at VDD with a swing large enough to turn it on at ss_hot would put VDD plus the swing across gate and body once EN is low. We use PMOS switches instead. Their wells sit at VB too, so no switch sees more than VB plus the LO swing across any pair of its terminals.
+With the channel at VB (0.70 V at tt, 0.79 V at ss_hot_bcs and ss_cold_hv), an NMOS switch would need its gate near VB + VT, above the 1.08 V supply, and a gate biased at VDD with a swing large enough to turn it on at ss_hot would put VDD plus the swing across gate and body once EN is low. At 1.32 V the 1.65 V rating leaves 0.33 V of swing, and at ss_hot (1.08 V, VB at 0.74 V) that gives a VGS of 0.67 V at the peak, not far above VT with the body effect of a source at 0.74 V. We use PMOS switches instead. Their wells sit at VB too, so no switch sees more than VB plus the LO swing across any pair of its terminals.
 
-VB is sensed without load: 60 kohm of rhigh from each IF side to the well node, with 0.6 pF of MIM on it, carries only the wells' and one gate's leakage. The same node drives the gate of an NMOS follower (W/L = 0.5/1 µm, about 4 µA through 60 kohm), whose source is the gate bias at the balun's centre tap. The follower's VGS, about 0.46 V at tt, stands for the switches' |VTp|, so the gates idle near VB − |VTp| and the switches conduct for about half of the LO cycle. The follower tracks VB exactly. It cannot track |VTp| across corners, but the LO swing of about ±0.5 V is large against the difference between the NMOS and PMOS thresholds. With EN low VB falls to VSS (within 1 mV at every corner), the follower turns off and the gate bias follows it down.
+VB is sensed without load: 60 kohm of rhigh from each IF side to the well node, with 0.6 pF of MIM on it, carries only the wells' and one gate's leakage. The same node drives the gate of an NMOS follower (W/L = 0.5/1 µm, about 4 µA through 60 kohm), whose source is the gate bias at the balun's centre tap. The follower's VGS, about 0.46 V at tt, stands for the switches' |VTp|, so the gates idle near VB − |VTp| and the switches conduct for about half of the LO cycle. The follower tracks VB exactly. It cannot track |VTp| across corners, but the LO swing of about ±0.5 V is large against the difference between the NMOS and PMOS thresholds. With EN low VB falls to VSS (within 2 mV at every corner), the follower turns off and the gate bias follows it down.
 
 ## Sizes
 
@@ -83,7 +83,7 @@ The amplifier starts from its operating point and the mixer from its own, with t
 
 ## Planted fault
 
-`tests/faults/mixer_phases_swapped.patch` swaps the LO phases of the switch pair at RF node ra. Both RF nodes then reach the same IF side in each phase, the RF signal reaches the amplifier as common mode only, and the conversion gain collapses. With the patch applied to a copy of the tree of fa00035, `signoff sim signoff/inabsorb.toml mixer --corner C --samples 0` gave a conversion gain of −53.06 dB at tt and −46.56 dB at ss_hot, against the row's −4 dB, so mixer_conv_gain catches it. The LO leakage rose to −7.3 and −8.4 dBm as well, because the swapped pair no longer cancels the LO at the IF port.
+`tests/faults/mixer_phases_swapped.patch` swaps the LO phases of the switch pair at RF node ra. Both RF nodes then reach the same IF side in each phase, the RF signal reaches the amplifier as common mode only, and the conversion gain collapses. With the patch applied to a copy of the tree of fa00035, `signoff sim signoff/inabsorb.toml mixer --corner C --samples 0` gave a conversion gain of −53.06 dB at tt and −46.56 dB at ss_hot, against the row's −4 dB, so mixer_conv_gain catches it. A copy of the tree of 7aa2377 with the patch gave −53.06 dB at tt again. The LO leakage rose to −7.3 and −8.4 dBm as well, because the swapped pair no longer cancels the LO at the IF port.
 
 ## Cost
 
