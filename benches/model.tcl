@@ -266,6 +266,7 @@ set gx [expr {[dict get $cas($code_cal) gx] + $gdamp}]
 
 # Model instance at a code
 set vx_cal [lindex [dict get $bias $code_cal] 3]
+set vb_cal [lindex [dict get $bias $code_cal] 0]
 set p $pair($code_cal)
 set c $cas($code_cal)
 set common [list code_cal=$code_cal base=$base gm_exp=$gm_exp cgs_exp=$cgs_exp \
@@ -280,12 +281,18 @@ set common [list code_cal=$code_cal base=$base gm_exp=$gm_exp cgs_exp=$cgs_exp \
     rsec=[dict get $winding rsec] kcoup=[dict get $winding kcoup] ctune=$ctune csec=$csec cout=$cout]
 set card ".model inabsorb_model inabsorb [join $common]"
 
+# Card and instance line for benches that drive the model from a DC-coupled
+# stage, which must see VB at the pins as it does on the transistors
+set channel [open [file join $folder model_card.sp] w]
+puts $channel "$card\n* Nname inp inn outp outn inabsorb_model code=$code_cal vb=$vb_cal"
+close $channel
+
 # Floating 100 ohm source and load around one model instance
 proc amplifier {name code source} {
     return "V$name ${name}_sp ${name}_sn $source
 R${name}_p ${name}_sp ${name}_inp 50
 R${name}_n ${name}_sn ${name}_inn 50
-N$name ${name}_inp ${name}_inn ${name}_outp ${name}_outn inabsorb_model code=$code
+N$name ${name}_inp ${name}_inn ${name}_outp ${name}_outn inabsorb_model code=$code vb=$::vb_cal
 R${name}_load ${name}_outp ${name}_outn 100
 "
 }
@@ -377,6 +384,7 @@ show knee_floor_v [dict get $knee floor]
 show knee_width_v [dict get $knee width]
 show knee_fit_error [dict get $knee rms]
 show cascode_drain_v $vx_cal
+show vb_v $vb_cal
 
 # Records too long for CI, with model_record=1
 if {!$record} { exit 0 }

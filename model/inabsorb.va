@@ -11,6 +11,9 @@ module inabsorb(inp, inn, outp, outn);
 
     // bias code and the pair's current law
     (*type="instance"*) parameter real code = 16 from [0:31];
+
+    // input common mode, where R_zl returns
+    (*type="instance"*) parameter real vb = 0;
     parameter real code_cal = 16 from [0:31];
     parameter real base = 16 from (-1e3:inf);
     parameter real gm_exp = 0.5 from [0:2];
@@ -131,13 +134,13 @@ module inabsorb(inp, inn, outp, outn);
         I(gp) <+ ddt(cwire * V(gp));
         I(gn) <+ ddt(cwire * V(gn));
 
-        // resistive branch L_zl + R_zl, VB being a virtual ground for the difference
+        // resistive branch L_zl + R_zl to VB, a virtual ground for the difference
         I(gp, zp) <+ izl_p;
         I(gn, zn) <+ izl_n;
         I(fzl_p) <+ (V(gp, zp) - rlzl * izl_p - ddt(lzl * izl_p)) / rscale;
         I(fzl_n) <+ (V(gn, zn) - rlzl * izl_n - ddt(lzl * izl_n)) / rscale;
-        I(zp) <+ V(zp) / rzl;
-        I(zn) <+ V(zn) / rzl;
+        I(zp) <+ (V(zp) - vb) / rzl;
+        I(zn) <+ (V(zn) - vb) / rzl;
 
         // gate branch: gate resistance, Cgs, gate to ground, Miller Cgd, Ls
         I(gp, ip) <+ V(gp, ip) / rg;
@@ -153,9 +156,9 @@ module inabsorb(inp, inn, outp, outn);
         I(fls_p) <+ (V(sp) - rls * ils_p - ddt(ls * ils_p)) / rscale;
         I(fls_n) <+ (V(sn) - rls * ils_n - ddt(ls * ils_n)) / rscale;
 
-        // pair, its gm delayed by tau_gm
-        vgs_p = V(ip, sp);
-        vgs_n = V(in_, sn);
+        // pair, its gm delayed by tau_gm, vgs counted from its bias at VB
+        vgs_p = V(ip, sp) - vb;
+        vgs_n = V(in_, sn) - vb;
         I(dp, sp) <+ transfer(vgs_p, gm, vk, linear_part) - gm * tau_gm * ddt(vgs_p);
         I(dn, sn) <+ transfer(vgs_n, gm, vk, linear_part) - gm * tau_gm * ddt(vgs_n);
         I(dp, sp) <+ -gmb * ratio_gm * V(sp) + gds * V(dp, sp) + ddt(cds * V(dp, sp));

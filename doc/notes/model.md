@@ -4,10 +4,10 @@
 
 | Pin | Function |
 |---|---|
-| INP, INN | differential input, DC path to ground through R_zl of each side |
+| INP, INN | differential input, DC path to the instance parameter `vb` through R_zl of each side |
 | OUTP, OUTN | differential output, the transformer secondary |
 
-Every node carries the signal alone. VB, VDD and the secondary's centre tap are signal grounds for the difference, and the model has no DC bias of its own, so a DC operating point of the model is all zeros. The instance parameter `code` sets the bias code, and every other parameter is a model parameter written by the model bench from block runs at its corner. The defaults in the Verilog-A file only let it compile. The two numerical constants gfloat (1 nS that gives the floating windings a DC level) and rscale (the 1 V for 1 mA of the coil currents) are the only ones the bench leaves at their defaults.
+Every inner node carries the signal alone. VDD and the secondary's centre tap are signal grounds for the difference, and VB is a source of its own at the instance parameter `vb` (V, default 0), where each R_zl returns. The pair's vgs is counted from `vb`, so its value moves only the DC level of the input pins and of the gate nodes, and a DC-coupled stage ahead of the model (such as a passive mixer) sees the input common mode as it does on the transistors. The model bench sets `vb` to the V_B of its bias run at the calibrated code and writes its card, with that instance line as a comment, to `model_card.sp` in `$SIGNOFF_DIR`. The instance parameter `code` sets the bias code, and every other parameter is a model parameter written by the model bench from block runs at its corner. The defaults in the Verilog-A file only let it compile. The two numerical constants gfloat (1 nS that gives the floating windings a DC level) and rscale (the 1 V for 1 mA of the coil currents) are the only ones the bench leaves at their defaults.
 
 ## Equations
 
