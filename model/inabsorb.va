@@ -81,6 +81,7 @@ module inabsorb(inp, inn, outp, outn);
     // 1 mA, because OpenVAF's transient of V(b) <+ ddt(L * I(b)) stops with
     // 'Timestep too small' once the current is a few mA.
     electrical fin_p, fin_n, fzl_p, fzl_n, fls_p, fls_n, fpri, fsec;
+    electrical lagp, lagn;
     parameter real rscale = 1k from (0:inf);
 
     real ratio, ratio_gm, gm, cgs, gcas, mutual, idc, slope, u0;
@@ -159,8 +160,8 @@ module inabsorb(inp, inn, outp, outn);
         // pair, its gm delayed by tau_gm, vgs counted from its bias at VB
         vgs_p = V(ip, sp) - vb;
         vgs_n = V(in_, sn) - vb;
-        I(dp, sp) <+ transfer(vgs_p, gm, vk, linear_part) - gm * tau_gm * ddt(vgs_p);
-        I(dn, sn) <+ transfer(vgs_n, gm, vk, linear_part) - gm * tau_gm * ddt(vgs_n);
+        I(dp, sp) <+ transfer(vgs_p, gm, vk, linear_part) - gm * tau_gm * ddt(V(ip, sp));
+        I(dn, sn) <+ transfer(vgs_n, gm, vk, linear_part) - gm * tau_gm * ddt(V(in_, sn));
         I(dp, sp) <+ -gmb * ratio_gm * V(sp) + gds * V(dp, sp) + ddt(cds * V(dp, sp));
         I(dn, sn) <+ -gmb * ratio_gm * V(sn) + gds * V(dn, sn) + ddt(cds * V(dn, sn));
         I(dp) <+ ddt(cd * V(dp));
@@ -176,10 +177,16 @@ module inabsorb(inp, inn, outp, outn);
         idc = id0 * ratio;
         u0 = (vx0 - vfloor) / vwidth;
         slope = (1 - tanh(u0) * tanh(u0)) / (vwidth * tanh(u0));
-        I(xp, dp) <+ (idc - gcas * (V(dp) - tau_cas * ddt(V(dp)))) * headroom(vx0 + V(xp), vx0, vfloor, vwidth)
+        I(xp, dp) <+ (idc - gcas * V(lagp)) * headroom(vx0 + V(xp), vx0, vfloor, vwidth)
             - idc - idc * slope * V(xp);
-        I(xn, dn) <+ (idc - gcas * (V(dn) - tau_cas * ddt(V(dn)))) * headroom(vx0 + V(xn), vx0, vfloor, vwidth)
+        I(xn, dn) <+ (idc - gcas * V(lagn)) * headroom(vx0 + V(xn), vx0, vfloor, vwidth)
             - idc - idc * slope * V(xn);
+
+        // The delayed drain voltage is a node of its own, because OpenVAF's
+        // implicit equation for ddt inside the product above stops the transient
+        // with 'Timestep too small' once the input pins sit at vb.
+        I(lagp) <+ (V(lagp) - V(dp) + tau_cas * ddt(V(dp))) / rscale;
+        I(lagn) <+ (V(lagn) - V(dn) + tau_cas * ddt(V(dn))) / rscale;
         I(xp, dp) <+ gds_cas * V(xp, dp) + ddt(cds_cas * V(xp, dp));
         I(xn, dn) <+ gds_cas * V(xn, dn) + ddt(cds_cas * V(xn, dn));
         I(xp) <+ gx * V(xp) + ddt(cx * V(xp));

@@ -33,6 +33,8 @@ The code moves the bias. The pair's current is taken as proportional to (base + 
 
 Each coil current is the voltage of an internal node (1 V for 1 mA). OpenVAF compiles the textbook `V(b) <+ ddt(L * I(b))`, but its transient stops with 'Timestep too small' once the coil current reaches a few mA (a one-coil module at 2.8 V of drive showed it), while AC is right.
 
+The cascode's delayed transfer g_cas·(v_d − τ_cas·dv_d/dt) enters the knee's product through a node of its own as well. Written as a ddt inside the product, OpenVAF solves it by an implicit equation, and with `vb` set to 0.696 V (tt) every transient of the model stopped with 'Timestep too small' at its first time point on that equation, from −40 dBm up, while with `vb` = 0 it ran. With the node the transient runs at any `vb`, the AC is the same to the last printed digit, and a −40 dBm tone gives the same output at `vb` = 0 and 0.696 V.
+
 ## Where each parameter comes from
 
 `benches/model.tcl` runs at the corner that signoff gives it, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so the core is the extracted one. It first calibrates as the circuit would (`bench::calibrate`, on the plain card as every command bench does), then runs these blocks.
