@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout pex model layout-png chain logic flow test unit signoff sweep record-model record-driver-load record-mismatch record-drift record-range record-calibration-card record-replica record-cost record-views record-clock datasheet-plots clean
+.PHONY: all rtl layout pex model layout-png chain logic flow test unit signoff sweep record-model record-driver-load record-mismatch record-drift record-range record-calibration-card record-replica record-cost record-views record-clock record-p1db datasheet-plots clean
 
 all: rtl
 
@@ -170,6 +170,24 @@ record-model: $(CIRCUIT_BUILDS)
 		$(SIGNOFF) sim signoff/inabsorb.toml model --corner $$corner --samples 0 --at model_record=1 --out $(MODEL_RUNS)/$$corner || exit 1; \
 		cat $(MODEL_RUNS)/$$corner/spec/model/*/command.log || exit 1; \
 	done
+
+# input 1 dB compression of the transistors at 8 GHz beside the model's, at tt and
+# ss_hot, the code held at the calibrated one. A corner whose model misses the
+# transistors by more than 1 dB, or whose run fails, still prints its figures,
+# and the target fails after both.
+P1DB_RUNS := build/record/p1db
+P1DB_CORNERS := tt ss_hot
+record-p1db: $(CIRCUIT_BUILDS)
+	@failed=0; \
+	for corner in $(P1DB_CORNERS); do \
+		$(SIGNOFF) sim signoff/inabsorb.toml model --corner $$corner --samples 0 --at p1db_record=1 \
+			--out $(P1DB_RUNS)/$$corner || failed=1; \
+		grep -h '^record_tone_transistors\|^p1db\|^tone_gain_small' $(P1DB_RUNS)/$$corner/spec/model/*/command.log \
+			| sed "s/^/$$corner: /" || failed=1; \
+		awk '/^p1db_error_db = / { found = 1; if ($$3 > 1 || $$3 < -1) bad = 1 } END { exit !found || bad }' \
+			$(P1DB_RUNS)/$$corner/spec/model/*/command.log || failed=1; \
+	done; \
+	test $$failed = 0
 
 # noise figure and supply power on the schematic view at every corner, the view
 # that the specification names for both rows, beside the drawn figures of CI

@@ -52,7 +52,9 @@ set code_cal [dict get $state code]
 # an operating point of the extracted RF pair costs seconds.
 set fit_codes [lsort -integer -unique [list 0 8 16 24 31 $code_cal]]
 
-set s [bench::two_port model_transistors $code_cal 1 "lin 5 7.8e9 8.2e9"]
+# One sweep gives the gain at 8 GHz, on its grid, and S11 from 0.5 to 50 GHz
+set wide_sweep "lin 199 0.5e9 50e9"
+set s [bench::two_port model_transistors $code_cal 1 $wide_sweep]
 set gain_transistors [band::at [dict get $s frequency] [bench::db_list [dict get $s s21]] 8e9]
 
 # Bias at every code, from the DAC, the core and the gain stage
@@ -100,14 +102,14 @@ Vns sn 0 dc 0
 Xcore gp gn dp dn sp sn gcm 0 0 0 0 0 0 0 0 0 0 0 core
 * cascode of the gain stage, side p driven and side n held
 Vcd cd 0 dc {vdd} ac 0
-Vcg cg 0 dc {vdd}
+Vcg cg 0 dc {vdd} ac 0
 Vcs cs 0 dc 0 ac 0
 Vcdn cdn 0 dc {vdd}
 Vcsn csn 0 dc 0
 Xcascode cs csn cd cdn 0 0 cg 0 gain_stage
 "
-set drives {g {vpg} d {vpd vcd} s {vps vcs}}
-set currents_ac {i(vpg) i(vpd) i(vps) i(vcd) i(vcs)}
+set drives {g {vpg} d {vpd vcd} s {vps vcs} q {vcg}}
+set currents_ac {i(vpg) i(vpd) i(vps) i(vcd) i(vcs) i(vcg)}
 set control "set wr_singlescale\nset wr_vecnames\n"
 foreach code $fit_codes {
     lassign [dict get $bias $code] vb vd vs vx
@@ -128,29 +130,32 @@ append control "alter @vcm\[dc\] = $vb\nalter @vpd\[dc\] = $vd\nalter @vnd\[dc\]
 append control "alter @vps\[dc\] = $vs\nalter @vns\[dc\] = $vs\n"
 append control "dc vpg -0.8 0.8 0.02\n"
 append control "let idiff = i(vnd) - i(vpd)\nwrdata model_transfer.dat idiff\n"
-append control "alter @vcs\[dc\] = $vd\nalter @vcsn\[dc\] = $vd\nalter @vcdn\[dc\] = $vx\n"
-append control "dc vcd [format %.3f $vd] [format %.3f $vx] 0.01\n"
-append control "let icascode = -i(vcd)\nwrdata model_knee.dat icascode\n"
+append control "alter @vcd\[dc\] = $vx\nalter @vcsn\[dc\] = $vd\nalter @vcdn\[dc\] = $vx\n"
+append control "dc vcs [format %.4f [expr {$vd - 0.35}]] [format %.4f [expr {$vd + 0.35}]] 0.01\n"
+append control "let icascode = -i(vcd)\nwrdata model_cutoff.dat icascode\n"
 set log [bench::run [own_deck model_devices "inabsorb pair and cascode at every code" "$body.control\n$control.endc"]]
 set currents [model::rows $log current 2]
 
 # Y at 8 GHz, the last of the three frequencies, per code and device; each file
-# holds the currents of one AC run, which drives one terminal. The RF card's
-# substrate network makes the drain capacitance and loss depend on frequency, so
-# the parameters are taken where the model is judged.
+# holds the currents of one AC run, which drives one terminal (q the cascodes'
+# gate pin). The RF card's substrate network makes the drain capacitance and loss
+# depend on frequency, so the parameters are taken where the model is judged.
+# The gate pin holds both cascodes, so side p's own Y(gg) is half its current.
 set omega [expr {2 * $model::pi * 8e9}]
 foreach code $fit_codes {
     foreach device {pair cascode} { set y($device) [dict create] }
-    foreach terminal {g d s} {
+    foreach terminal {g d s q} {
         set run [table::read [file join $folder model_y_${code}_$terminal.dat] [concat frequency $currents_ac]]
         if {[lmap f [dict get $run frequency] {expr {round($f)}}] ne {1000000000 4500000000 8000000000}} {
             error "model: model_y_${code}_$terminal.dat is not at 1, 4.5 and 8 GHz"
         }
-        foreach {device row} {pair g pair d pair s cascode d cascode s} {
-            if {$device eq "pair"} { set vector i(vp$row) } else { set vector i(vc$row) }
+        foreach {device row vector} {pair g i(vpg) pair d i(vpd) pair s i(vps) cascode d i(vcd) cascode s i(vcs) cascode g i(vcg)} {
+            if {$device eq "pair" && $terminal eq "q"} { continue }
             if {$device eq "cascode" && $terminal eq "g"} { continue }
             lassign [lindex [dict get $run $vector] end] re im
-            dict set y($device) $row$terminal [list [expr {-$re}] [expr {-$im}]]
+            set column [string map {q g} $terminal]
+            set share [expr {$device eq "cascode" && "$row$column" eq "gg" ? 0.5 : 1.0}]
+            dict set y($device) $row$column [list [expr {-$re * $share}] [expr {-$im * $share}]]
         }
     }
     set pair($code) [model::device $y(pair) $omega]
@@ -184,9 +189,28 @@ set halves {}
 foreach value [dict get $transfer idiff] { lappend halves [expr {$value / 2.0}] }
 set compression [model::fit_compression [dict get $transfer v-sweep] $halves]
 
-# Knee of the cascode's current against its drain voltage, source held at the code's bias
-set knee_run [table::read [file join $folder model_knee.dat] {v-sweep icascode}]
-set knee [model::fit_knee [dict get $knee_run v-sweep] [dict get $knee_run icascode]]
+# Cascode's current against its source voltage about the code's bias, drain and
+# gate held, for its cut-off as the pair's drain rises
+set cutoff_run [table::read [file join $folder model_cutoff.dat] {v-sweep icascode}]
+set cutoff [model::fit_cutoff [lmap v [dict get $cutoff_run v-sweep] {expr {$v - $vd}}] [dict get $cutoff_run icascode]]
+
+# Knee of the stack, pair and cascode of side p with the pair's drain free, its
+# current against the cascode's drain voltage from 0 V to the bias. Side n's
+# primary is held at its bias.
+set body "
+Vgate gate 0 dc $vb
+Vps sp 0 dc $vs
+Vns sn 0 dc $vs
+Xcore gate gate dp dn sp sn gate 0 0 0 0 0 0 0 0 0 0 0 core
+Vsupply vdd 0 dc {vdd}
+Vxp xp 0 dc $vx
+Vxn xn 0 dc $vx
+Xstack dp dn xp xn 0 0 vdd 0 gain_stage
+"
+set control "dc vxp 0 [format %.3f $vx] 0.01\nlet istack = -i(vxp)\nset wr_singlescale\nset wr_vecnames\nwrdata model_knee.dat istack\n"
+bench::run [own_deck model_stack "inabsorb stack of side p against its drain voltage" "$body.control\n$control.endc"]
+set knee_run [table::read [file join $folder model_knee.dat] {v-sweep istack}]
+set knee [model::fit_knee [dict get $knee_run v-sweep] [dict get $knee_run istack]]
 
 # Passive blocks: transformer and tuning capacitors of the gain stage, R_zl branch
 set gain_text [circuit gain_stage.sp]
@@ -254,15 +278,17 @@ set cwire [model::element_value $top Cwire_gp]
 set cwire_d [model::element_value $top Cwire_dp]
 set cout [model::element_value $top Cwire_outp]
 
-# The cascode's drain reached ground through Ctune while side n was held, and the
-# model puts Ctune across the primary, so it comes off the drain's capacitance
+# The cascode's drain reached ground through Ctune and Rdamp while side n was
+# held. The model puts Ctune across the primary, and Rdamp across the primary
+# loads each side with twice its conductance for the differential signal, so
+# both come off the drain's shunt and Rdamp goes back as 2 G_damp. What is left
+# is the RF card's substrate network, which the model takes as the series R-C
+# that has the same admittance at 8 GHz, at the drain and at the source alike.
 set cx [expr {[dict get $cas($code_cal) cx] - $ctune}]
-if {$cx <= 0} { error "model: the cascode's drain capacitance less Ctune is not positive" }
-
-# Rdamp reached ground the same way, but across the primary it loads each side
-# with twice its conductance for the differential signal, so the model's drain
-# loss takes it once more
-set gx [expr {[dict get $cas($code_cal) gx] + $gdamp}]
+set gx [expr {[dict get $cas($code_cal) gx] - $gdamp}]
+if {$cx <= 0 || $gx <= 0} { error "model: the cascode's drain shunt less Ctune and Rdamp is not a loss and a capacitance" }
+lassign [model::series_rc $gx $cx $omega] rsub_x csub_x
+lassign [model::series_rc [dict get $cas($code_cal) gs] [dict get $cas($code_cal) cs] $omega] rsub_s csub_s
 
 # Model instance at a code
 set vx_cal [lindex [dict get $bias $code_cal] 3]
@@ -272,10 +298,13 @@ set c $cas($code_cal)
 set common [list code_cal=$code_cal base=$base gm_exp=$gm_exp cgs_exp=$cgs_exp \
     gm_cal=[dict get $p gm] gmb=[dict get $p gmb] gds=[dict get $p gds] cds=[dict get $p cds] cs=[dict get $p cs] tau_gm=[expr {max(0.0, [dict get $p tau])}] \
     cgs_cal=[dict get $p cgs] cgd=[dict get $p cgd] cgx=[dict get $p cgx] rg=[dict get $p rg] \
-    cd=[expr {[dict get $p cd] + [dict get $c cs] + $cwire_d}] gs_cas=[dict get $c gs] \
+    cd=[expr {[dict get $p cd] + $cwire_d}] gs_cas=0 rsub_s=$rsub_s csub_s=$csub_s \
     vk=[dict get $compression knee] linear_part=[dict get $compression share] \
-    gcas_cal=[dict get $c g] tau_cas=[expr {max(0.0, [dict get $c tau])}] gds_cas=[dict get $c gds] cds_cas=[dict get $c cds] cx=$cx gx=$gx \
+    gcas_cal=[dict get $c g] tau_cas=[dict get $c tau] gqcas_cal=[dict get $c gq] tau_qcas=[dict get $c tauq] \
+    rg_cas=[dict get $c rg] cgs_cas=[dict get $c cgs] cgd_cas=[dict get $c cgd] cgx_cas=[dict get $c cgx] \
+    gds_cas=[dict get $c gds] cds_cas=[dict get $c cds] cx=0 gx=[expr {2 * $gdamp}] rsub_x=$rsub_x csub_x=$csub_x \
     id0=[lindex [dict get $currents $code_cal] 1] vx0=$vx_cal vfloor=[dict get $knee floor] vwidth=[dict get $knee width] \
+    vov_cas=[dict get $cutoff overdrive] vt_cas=[dict get $cutoff thermal] \
     cpad=$cpad lin=$lin rin=$rin cwire=$cwire lzl=$lzl rlzl=$rlzl rzl=$rzl ls=$ls rls=$rls \
     lpri=[dict get $winding lpri] rpri=[dict get $winding rpri] lsec=[dict get $winding lsec] \
     rsec=[dict get $winding rsec] kcoup=[dict get $winding kcoup] ctune=$ctune csec=$csec cout=$cout]
@@ -316,9 +345,31 @@ foreach code $codes vector $vectors {
 close $data
 set gain_model [dict get $model_gains $code_cal]
 
+# Model's S11 on the transistors' grid, at the calibrated code
+set body "$card\n[amplifier wide $code_cal "dc 0 ac 1"]"
+set control "ac $wide_sweep\nset wr_singlescale\nset wr_vecnames\nwrdata model_s11.dat v(wide_inp,wide_inn) v(wide_outp,wide_outn)\n"
+bench::run [own_deck model_s11 "inabsorb model S11 from 0.5 to 50 GHz" "$body.control\n$control.endc"]
+set run [table::read [file join $folder model_s11.dat] {frequency v(wide_inp,wide_inn) v(wide_outp,wide_outn)}]
+set s11_model {}
+foreach v1 [dict get $run v(wide_inp,wide_inn)] v2 [dict get $run v(wide_outp,wide_outn)] {
+    lappend s11_model [lindex [model::s_from_port1 $v1 $v2] 0]
+}
+lassign [model::worst_difference [dict get $run frequency] $s11_model [dict get $s frequency] [dict get $s s11] 0.5e9 50e9] \
+    s11_error s11_error_f
+lassign [model::worst_db [dict get $s frequency] [dict get $s s11] 0.5e9 40e9] s11_transistors_40 s11_transistors_40_f
+lassign [model::worst_db [dict get $s frequency] [dict get $s s11] 0.5e9 50e9] s11_transistors_50 s11_transistors_50_f
+lassign [model::worst_db [dict get $run frequency] $s11_model 0.5e9 50e9] s11_model_50 s11_model_50_f
+set data [open [file join $folder model_s11_compare.dat] w]
+puts $data "frequency s11_model_db s11_transistors_db difference"
+foreach f [dict get $s frequency] model $s11_model transistors [dict get $s s11] {
+    lassign [model::worst_difference [list $f] [list $model] [list $f] [list $transistors] $f $f] difference
+    puts $data [format "%.6g %.3f %.3f %.4f" $f [complex::db20 $model] [complex::db20 $transistors] $difference]
+}
+close $data
+
 # Compression: an 8 GHz tone at rising power, 16 periods after 4 ns of settling
 set powers {}
-for {set level -40} {$level <= 24} {incr level 2} { lappend powers $level }
+for {set level -40} {$level <= 10} {incr level 2} { lappend powers $level }
 set body "$card\n"
 set index 0
 foreach power $powers {
@@ -348,6 +399,14 @@ show gain_error_signed_db [expr {$gain_model - $gain_transistors}] %.3f
 show gain_error_db [expr {abs($gain_model - $gain_transistors)}] %.3f
 show p1db_dbm $p1db %.2f
 show tone_gain_small_db [lindex $gains 0] %.3f
+show s11_error $s11_error %.4f
+show s11_error_ghz [expr {$s11_error_f * 1e-9}] %.2f
+show s11_transistors_40_db $s11_transistors_40 %.2f
+show s11_transistors_40_ghz [expr {$s11_transistors_40_f * 1e-9}] %.2f
+show s11_transistors_50_db $s11_transistors_50 %.2f
+show s11_transistors_50_ghz [expr {$s11_transistors_50_f * 1e-9}] %.2f
+show s11_model_50_db $s11_model_50 %.2f
+show s11_model_50_ghz [expr {$s11_model_50_f * 1e-9}] %.2f
 show pair_gm_ms [expr {[dict get $p gm] * 1e3}]
 show pair_cgs_ff [expr {[dict get $p cgs] * 1e15}]
 show pair_cgd_ff [expr {[dict get $p cgd] * 1e15}]
@@ -362,14 +421,24 @@ show gm_law_error_pct $law_error
 show cgs_exponent $cgs_exp
 show cascode_g_ms [expr {[dict get $c g] * 1e3}]
 show cascode_tau_ps [expr {[dict get $c tau] * 1e12}]
+show cascode_gate_g_ms [expr {[dict get $c gq] * 1e3}]
+show cascode_gate_tau_ps [expr {[dict get $c tauq] * 1e12}]
+show cascode_rg_ohm [dict get $c rg]
+show cascode_cgs_ff [expr {[dict get $c cgs] * 1e15}]
+show cascode_cgd_ff [expr {[dict get $c cgd] * 1e15}]
 show pair_tau_ps [expr {[dict get $p tau] * 1e12}]
 show pair_gmb_ms [expr {[dict get $p gmb] * 1e3}]
 show pair_gds_ms [expr {[dict get $p gds] * 1e3}]
-show drain_node_ff [expr {([dict get $p cd] + [dict get $c cs] + $cwire_d) * 1e15}]
+show drain_node_ff [expr {([dict get $p cd] + $cwire_d) * 1e15}]
 show cascode_drain_ff [expr {$cx * 1e15}]
 show cascode_cds_ff [expr {[dict get $c cds] * 1e15}]
-show cascode_drain_loss_ms [expr {[dict get $c gx] * 1e3}]
+show cascode_drain_loss_ms [expr {$gx * 1e3}]
+show cascode_source_ff [expr {[dict get $c cs] * 1e15}]
 show cascode_source_loss_ms [expr {[dict get $c gs] * 1e3}]
+show substrate_drain_ohm $rsub_x
+show substrate_drain_ff [expr {$csub_x * 1e15}]
+show substrate_source_ohm $rsub_s
+show substrate_source_ff [expr {$csub_s * 1e15}]
 show transformer_k [dict get $winding kcoup]
 show transformer_lpri_nh [expr {[dict get $winding lpri] * 1e9}]
 show transformer_lsec_nh [expr {[dict get $winding lsec] * 1e9}]
@@ -383,8 +452,57 @@ show compression_fit_error [dict get $compression rms]
 show knee_floor_v [dict get $knee floor]
 show knee_width_v [dict get $knee width]
 show knee_fit_error [dict get $knee rms]
+show cutoff_overdrive_v [dict get $cutoff overdrive]
+show cutoff_thermal_v [dict get $cutoff thermal]
+show cutoff_fit_error [dict get $cutoff rms]
 show cascode_drain_v $vx_cal
 show vb_v $vb_cal
+
+# Transistors' compression, a record with p1db_record=1: the held circuit at the
+# calibrated code on the configuration's netlist, an 8 GHz tone from a floating
+# 100 ohm source into 100 ohm, one transient a power from -40 dBm and then from
+# -20 dBm up in 2 dB steps until the gain has fallen 1 dB, read over 24 periods
+# after 3 ns as the model's sweep is
+if {[info exists env(SIGNOFF_P1DB_RECORD)] && $env(SIGNOFF_P1DB_RECORD) != 0} {
+    set circuit [bench::held_circuit $code_cal 1]
+    set nodes {v(outp) v(outn) v(xdut.xdp) v(xdut.dp) v(xdut.vb)}
+    set swept {}
+    set outputs {}
+    set level -40
+    while 1 {
+        set amplitude [model::source_amplitude $level 100]
+        set name tone_[expr {$level < 0 ? "m[expr {-$level}]" : "p$level"}]
+        set body "$circuit
+Vtone tone_p tone_n dc 0 sin(0 $amplitude 8e9)
+Rtone_p tone_p inp 50
+Rtone_n tone_n inn 50
+Rload outp outn 100
+.control
+option noopiter
+save $nodes
+tran 1p 6n 0 2p
+[tone::projection_lines out v(outp,outn) 8e9 3e-9 6e-9]
+meas tran drain_min min v(xdut.xdp) from=3n to=6n
+meas tran source_min min v(xdut.dp) from=3n to=6n
+meas tran source_max max v(xdut.dp) from=3n to=6n
+meas tran vb_mean avg v(xdut.vb) from=3n to=6n
+.endc"
+        set log [bench::run [bench::write_deck model_$name "inabsorb tone of $level dBm at code $code_cal" $body]]
+        set output [dict get [meas::read $log [tone::projection_names out]] out]
+        set swing [meas::read $log {drain_min source_min source_max vb_mean}]
+        lappend swept $level
+        lappend outputs $output
+        set gains [model::sweep_gains $swept $outputs 100]
+        puts [format "record_tone_transistors pin_dbm %.1f gain_db %.3f drain_min_v %.3f source_min_v %.3f source_max_v %.3f vb_mean_v %.4f" \
+            $level [lindex $gains end] [dict get $swing drain_min] [dict get $swing source_min] [dict get $swing source_max] [dict get $swing vb_mean]]
+        if {[llength $gains] > 1 && [lindex $gains end] <= [lindex $gains 0] - 1.0} { break }
+        if {$level >= 10} { error "model: the transistors' gain never fell 1 dB up to $level dBm" }
+        set level [expr {$level == -40 ? -20 : $level + 2}]
+    }
+    show p1db_transistors_dbm [model::p1db $swept $gains] %.2f
+    show tone_gain_small_transistors_db [lindex $gains 0] %.3f
+    show p1db_error_db [expr {$p1db - [model::p1db $swept $gains]}] %.2f
+}
 
 # Records too long for CI, with model_record=1
 if {!$record} { exit 0 }

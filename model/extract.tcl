@@ -294,27 +294,127 @@ proc ::model::device {y omega} {
         ft [expr {$gm / ($cgg * 2 * 3.14159265358979)}]]
 }
 
-# Common-gate device with gate and bulk at signal ground, from Y between drain and
-# source at angular frequency omega, as gds + j omega Cds between them, a transfer
-# g (1 - j omega tau) from source to drain, and gx + j omega Cx, gs + j omega Cs
-# to ground at drain and source (the RF card's substrate network):
-#   Y(sd) = -(gds + j omega Cds)    Y(dd) = gds + j omega Cds + gx + j omega Cx
-#   Y(ds) = Y(sd) - g (1 - j omega tau)
-#   Y(ss) = gs + j omega Cs - Y(ds)
+# Common-gate device with bulk at signal ground and its gate at signal ground
+# through the gate resistance rg, from its Y at angular frequency omega between
+# gate g, drain d and source s, Y(gg) being the one device's own. rg is
+# Re(1 / Y(gg)), as for the pair, and is taken off the gate first:
+#   Yi(ab) = Y(ab) + rg Y(ag) Y(gb) / (1 - rg Y(gg))
+# The inner device then has Cgs, Cgd and Cgx at its gate, a channel current
+#   gq (1 - j omega tauq) vg - g (1 - j omega tau) vs + (gds + j omega Cds) vds
+# and gx + j omega Cx, gs + j omega Cs to ground at drain and source (the RF
+# card's substrate network).
 proc ::model::cascode {y omega} {
-    foreach key {dd ds sd ss} {
+    foreach key {gg gd gs dg dd ds sg sd ss} {
         if {![dict exists $y $key]} { error "model: Y($key) is missing" }
+        model::complex_pair [dict get $y $key]
     }
-    lassign [dict get $y dd] gdd bdd
-    lassign [dict get $y ds] gds_s bds
-    lassign [dict get $y sd] gsd bsd
-    lassign [dict get $y ss] gss bss
-    set g [expr {$gsd - $gds_s}]
-    if {$g <= 0} { error "model: the cascode has no gain" }
-    return [dict create g $g tau [expr {($bds - $bsd) / ($g * $omega)}] \
-        gds [expr {-$gsd}] cds [expr {-$bsd / $omega}] \
-        gx [expr {$gdd + $gsd}] cx [expr {($bdd + $bsd) / $omega}] \
-        gs [expr {$gss + $gds_s}] cs [expr {($bss + $bds) / $omega}]]
+    set zgg [model::complex_divide {1 0} [dict get $y gg]]
+    set rg [lindex $zgg 0]
+    if {$rg < 0} { error "model: the cascode's gate resistance is negative" }
+    lassign [dict get $y gg] ggr ggi
+    set denominator [list [expr {1 - $rg * $ggr}] [expr {-$rg * $ggi}]]
+    foreach row {g d s} {
+        foreach column {g d s} {
+            lassign [dict get $y $row$column] r i
+            lassign [dict get $y ${row}g] agr agi
+            lassign [dict get $y g$column] gbr gbi
+            set product [list [expr {$rg * ($agr * $gbr - $agi * $gbi)}] [expr {$rg * ($agr * $gbi + $agi * $gbr)}]]
+            lassign [model::complex_divide $product $denominator] pr pi
+            set g($row$column) [expr {$r + $pr}]
+            set b($row$column) [expr {$i + $pi}]
+        }
+    }
+    set gq [expr {$g(dg) - $g(gd)}]
+    set gds [expr {-$g(sd)}]
+    set gsource [expr {-$g(ds) - $gds}]
+    if {$gq <= 0 || $gsource <= 0} { error "model: the cascode has no gain" }
+    set cgs [expr {-$b(gs) / $omega}]
+    set cgd [expr {-$b(gd) / $omega}]
+    return [dict create rg $rg cgs $cgs cgd $cgd cgx [expr {$b(gg) / $omega - $cgs - $cgd}] \
+        gq $gq tauq [expr {-($b(dg) - $b(gd)) / ($gq * $omega)}] \
+        g $gsource tau [expr {($b(ds) - $b(sd)) / ($gsource * $omega)}] \
+        gds $gds cds [expr {-$b(sd) / $omega}] \
+        gx [expr {$g(dd) + $g(sd)}] cx [expr {($b(dd) + $b(sd) + $b(gd)) / $omega}] \
+        gs [expr {$g(ss) + $g(ds)}] cs [expr {($b(ss) + $b(ds) + $b(gs)) / $omega}]]
+}
+
+# Series R-C to ground with the admittance g + j omega c at angular frequency
+# omega, as {r c}
+proc ::model::series_rc {g c omega} {
+    if {$g <= 0 || $c <= 0} { error "model: a shunt of $g S and $c F is no series R-C" }
+    set b [expr {$omega * $c}]
+    set magnitude [expr {$g * $g + $b * $b}]
+    return [list [expr {$g / $magnitude}] [expr {$magnitude / ($omega * $b)}]]
+}
+
+# The cascode's EKV current against its source voltage v about the bias,
+# scale (ln(1 + exp((overdrive - v) / thermal)))^2
+proc ::model::cutoff_current {v scale overdrive thermal} {
+    return [expr {$scale * pow(log(1 + exp(($overdrive - $v) / $thermal)), 2)}]
+}
+
+# EKV law of the cascode's current against its source voltage about the bias,
+# fitted on a grid of thermal voltages from 10 to 300 mV and overdrives from
+# -0.4 to 0.6 V and then on six grids, each over three steps either side of the
+# last best, the scale being the least-squares answer for each; rms is relative
+# to the current at 0
+proc ::model::fit_cutoff {vs currents} {
+    if {[llength $vs] < 5 || [llength $vs] != [llength $currents]} {
+        error "model: fit_cutoff needs five or more points, one current for each voltage"
+    }
+    foreach v $vs i $currents {
+        if {![model::is_number $v] || ![model::is_number $i]} { error "model: fit_cutoff point '$v' '$i' is not a pair of numbers" }
+    }
+    set reference [model::interpolate $vs $currents 0.0]
+    if {$reference <= 0} { error "model: the cascode carries no current at its bias" }
+    if {[lindex $currents end] >= [lindex $currents 0]} { error "model: the cascode's current does not fall as its source rises" }
+    set best {}
+    set ranges [list 0.01 0.3 -0.4 0.6]
+    for {set pass 0} {$pass < 7} {incr pass} {
+        lassign $ranges t_low t_high o_low o_high
+        for {set j 0} {$j <= 20} {incr j} {
+            set thermal [expr {$t_low + ($t_high - $t_low) * $j / 20.0}]
+            if {$thermal <= 0} { continue }
+            for {set k 0} {$k <= 20} {incr k} {
+                set overdrive [expr {$o_low + ($o_high - $o_low) * $k / 20.0}]
+                set ll 0.0; set li 0.0
+                foreach v $vs i $currents {
+                    set law [model::cutoff_current $v 1.0 $overdrive $thermal]
+                    set ll [expr {$ll + $law * $law}]
+                    set li [expr {$li + $law * $i}]
+                }
+                set scale [expr {$li / $ll}]
+                set residual 0.0
+                foreach v $vs i $currents {
+                    set error [expr {([model::cutoff_current $v $scale $overdrive $thermal] - $i) / $reference}]
+                    set residual [expr {$residual + $error * $error}]
+                }
+                if {$best eq "" || $residual < [lindex $best 3]} { set best [list $thermal $overdrive $scale $residual] }
+            }
+        }
+        lassign $best thermal overdrive
+        set t_step [expr {($t_high - $t_low) / 20.0}]
+        set o_step [expr {($o_high - $o_low) / 20.0}]
+        set ranges [list [expr {$thermal - 3 * $t_step}] [expr {$thermal + 3 * $t_step}] \
+            [expr {$overdrive - 3 * $o_step}] [expr {$overdrive + 3 * $o_step}]]
+    }
+    lassign $best thermal overdrive scale residual
+    return [dict create thermal $thermal overdrive $overdrive scale $scale \
+        rms [expr {sqrt($residual / [llength $vs])}]]
+}
+
+# Value at x by linear interpolation on rising xs
+proc ::model::interpolate {xs ys x} {
+    for {set index 1} {$index < [llength $xs]} {incr index} {
+        set x0 [lindex $xs $index-1]
+        set x1 [lindex $xs $index]
+        if {$x1 <= $x0} { error "model: voltages do not rise at point $index" }
+        if {$x >= $x0 && $x <= $x1} {
+            set y0 [lindex $ys $index-1]
+            return [expr {$y0 + ([lindex $ys $index] - $y0) * ($x - $x0) / ($x1 - $x0)}]
+        }
+    }
+    error "model: $x lies outside the sweep"
 }
 
 # Output knee of the cascode: its current against drain voltage, as
@@ -344,4 +444,94 @@ proc ::model::fit_knee {voltages currents} {
     }
     lassign $best floor width residual
     return [dict create floor $floor width $width rms [expr {sqrt($residual / [llength $voltages])}]]
+}
+
+# A finite number, which Tcl's string is double would take nan and inf for
+proc ::model::is_number {value} {
+    variable number
+    return [regexp "^$number\$" $value]
+}
+
+proc ::model::complex_pair {z} {
+    if {[llength $z] != 2 || ![model::is_number [lindex $z 0]] || ![model::is_number [lindex $z 1]]} {
+        error "model: '$z' is not a {re im} pair of numbers"
+    }
+    return $z
+}
+
+# Points of a swept record from low to high, as {frequency value} pairs
+proc ::model::band_points {frequencies values low high} {
+    if {[llength $frequencies] != [llength $values]} {
+        error "model: [llength $frequencies] frequencies but [llength $values] values"
+    }
+    set points {}
+    foreach f $frequencies value $values {
+        if {![model::is_number $f]} { error "model: frequency '$f' is not a number" }
+        if {$f >= $low && $f <= $high} { lappend points $f $value }
+    }
+    if {![llength $points]} { error "model: no point of the record lies from $low to $high Hz" }
+    return $points
+}
+
+# Worst |a - b| of two complex records on one frequency grid from low to high,
+# as {difference frequency}. The difference is complex, because a phase error
+# moves the wave reflected into a stage ahead as much as a magnitude error does.
+proc ::model::worst_difference {frequencies a other_frequencies b low high} {
+    if {[llength $frequencies] != [llength $other_frequencies]} {
+        error "model: the records hold [llength $frequencies] and [llength $other_frequencies] frequencies"
+    }
+    foreach f $frequencies g $other_frequencies {
+        if {![model::is_number $f] || ![model::is_number $g]} {
+            error "model: frequency '$f' or '$g' is not a number"
+        }
+        if {abs($f - $g) > 1e-6 * abs($f)} { error "model: the records' grids differ at $f and $g Hz" }
+    }
+    if {[llength $a] != [llength $b]} { error "model: the records hold [llength $a] and [llength $b] values" }
+    set differences {}
+    foreach x $a y $b {
+        lassign [model::complex_pair $x] xr xi
+        lassign [model::complex_pair $y] yr yi
+        lappend differences [expr {hypot($xr - $yr, $xi - $yi)}]
+    }
+    set worst {}
+    foreach {f difference} [model::band_points $frequencies $differences $low $high] {
+        if {$worst eq "" || $difference > [lindex $worst 0]} { set worst [list $difference $f] }
+    }
+    return $worst
+}
+
+# Highest magnitude in dB of a complex record from low to high, as {db frequency}
+proc ::model::worst_db {frequencies values low high} {
+    set worst {}
+    foreach {f value} [model::band_points $frequencies $values $low $high] {
+        lassign [model::complex_pair $value] re im
+        if {$re == 0 && $im == 0} { error "model: a value at $f Hz is zero" }
+        set db [expr {20 * log10(hypot($re, $im))}]
+        if {$worst eq "" || $db > [lindex $worst 0]} { set worst [list $db $f] }
+    }
+    return $worst
+}
+
+# Peak open-circuit amplitude of a source of available power dbm behind r
+proc ::model::source_amplitude {dbm r} {
+    if {![model::is_number $dbm] || ![model::is_number $r] || $r <= 0} {
+        error "model: no source of '$dbm' dBm behind '$r' ohm"
+    }
+    return [expr {sqrt(8.0 * $r * 1e-3 * pow(10.0, $dbm / 10.0))}]
+}
+
+# Transducer gain in dB at each step of a power sweep, from the output tone's
+# peak amplitude across a load equal to the source's resistance r
+proc ::model::sweep_gains {powers outputs r} {
+    if {[llength $powers] != [llength $outputs]} {
+        error "model: [llength $powers] powers but [llength $outputs] output amplitudes"
+    }
+    set gains {}
+    foreach power $powers output $outputs {
+        if {![model::is_number $output] || $output <= 0} {
+            error "model: output amplitude '$output' at $power dBm is not a positive number"
+        }
+        lappend gains [expr {20 * log10(2 * $output / [model::source_amplitude $power $r])}]
+    }
+    return $gains
 }

@@ -6,8 +6,8 @@ module inabsorb(inp, inn, outp, outn);
     inout inp, inn, outp, outn;
     electrical inp, inn, outp, outn;
 
-    // gate, R_zl tap, inner gate, source, drain and primary of each side
-    electrical gp, gn, zp, zn, ip, in_, sp, sn, dp, dn, xp, xn;
+    // gate, R_zl tap, inner gate, source, drain, cascode's inner gate and primary of each side
+    electrical gp, gn, zp, zn, ip, in_, sp, sn, dp, dn, qp, qn, xp, xn;
 
     // bias code and the pair's current law
     (*type="instance"*) parameter real code = 16 from [0:31];
@@ -36,21 +36,39 @@ module inabsorb(inp, inn, outp, outn);
     parameter real vk = 0.3 from (0:inf);
     parameter real linear_part = 0.5 from [0:1];
 
-    // cascode, per side, at code_cal
+    // cascode, per side, at code_cal: transfers from its inner gate and from
+    // its source, and the gate's own resistance and capacitances
     parameter real gcas_cal = 60m from (0:inf);
-    parameter real tau_cas = 10p from [0:inf);
+    parameter real tau_cas = 10p from [-1n:1n];
+    parameter real gqcas_cal = 0 from [0:inf);
+    parameter real tau_qcas = 0 from [-1n:1n];
+    parameter real rg_cas = 1m from (0:inf);
+    parameter real cgs_cas = 0 from [-1p:1p];
+    parameter real cgd_cas = 0 from [-1p:1p];
+    parameter real cgx_cas = 0 from [-1p:1p];
     parameter real gds_cas = 1m from [0:inf);
     parameter real cds_cas = 100f from [0:inf);
     parameter real cx = 300f from [0:inf);
     parameter real gx = 8m from [0:inf);
     parameter real gs_cas = 1m from [0:inf);
 
-    // output knee: pair current, drain bias and the cascode's current law
+    // substrate network of the cascode, a series R-C to ground at its drain and at its source
+    parameter real csub_x = 0 from [0:inf);
+    parameter real rsub_x = 1 from (0:inf);
+    parameter real csub_s = 0 from [0:inf);
+    parameter real rsub_s = 1 from (0:inf);
+
+    // output knee: pair current, drain bias and the stack's current law
     // I(v) = I(vx0) tanh((v - vfloor) / vwidth) / tanh((vx0 - vfloor) / vwidth)
     parameter real id0 = 8m from (0:inf);
     parameter real vx0 = 1.1 from (-inf:inf);
     parameter real vfloor = 0.5 from (-inf:inf);
     parameter real vwidth = 0.2 from (0:inf);
+
+    // cascode's current against its source voltage v about the bias, an EKV law
+    // I(v) = I(0) (ln(1 + exp((vov_cas - v) / vt_cas)) / ln(1 + exp(vov_cas / vt_cas)))^2
+    parameter real vov_cas = 0.2 from (-inf:inf);
+    parameter real vt_cas = 0.07 from (0:inf);
 
     // input network, per side
     parameter real cpad = 30f from [0:inf);
@@ -81,10 +99,10 @@ module inabsorb(inp, inn, outp, outn);
     // 1 mA, because OpenVAF's transient of V(b) <+ ddt(L * I(b)) stops with
     // 'Timestep too small' once the current is a few mA.
     electrical fin_p, fin_n, fzl_p, fzl_n, fls_p, fls_n, fpri, fsec;
-    electrical lagp, lagn;
+    electrical lagp, lagn, lagqp, lagqn, bxp, bxn, bsp, bsn;
     parameter real rscale = 1k from (0:inf);
 
-    real ratio, ratio_gm, gm, cgs, gcas, mutual, idc, slope, u0;
+    real ratio, ratio_gm, gm, cgs, gcas, gqcas, mutual, idc, slope, u0, excess_p, excess_n;
     real vgs_p, vgs_n;
     real iin_p, iin_n, izl_p, izl_n, ils_p, ils_n, ipri, isec;
 
@@ -95,6 +113,19 @@ module inabsorb(inp, inn, outp, outn);
         real v, v0, bottom, width;
         begin
             headroom = tanh((v - bottom) / width) / tanh((v0 - bottom) / width);
+        end
+    endfunction
+
+    // cascode's EKV current at source voltage v against its value at v = 0, less its slope there
+    analog function real cutoff;
+        input v, overdrive, thermal;
+        real v, overdrive, thermal;
+        real x0, l0;
+        begin
+            x0 = overdrive / thermal;
+            l0 = ln(1 + exp(x0));
+            cutoff = pow(ln(1 + exp((overdrive - v) / thermal)) / l0, 2) - 1
+                + 2 * v / (thermal * l0 * (1 + exp(-x0)));
         end
     endfunction
 
@@ -113,6 +144,7 @@ module inabsorb(inp, inn, outp, outn);
         gm = gm_cal * ratio_gm;
         cgs = cgs_cal * pow(ratio, cgs_exp);
         gcas = gcas_cal * ratio_gm;
+        gqcas = gqcas_cal * ratio_gm;
         mutual = kcoup * sqrt(lpri * lsec);
 
         // coil currents
@@ -171,28 +203,50 @@ module inabsorb(inp, inn, outp, outn);
 
         // cascode, gate and bulk at signal ground, its g delayed by tau_cas,
         // and the losses of its substrate network at drain and source
-        // The stack's current follows the cascode's law against its drain
-        // voltage. Its slope at the bias is taken out again, because gds_cas
-        // already holds it, so the law adds only the compression of a large swing.
+        // The cascode cuts off as the pair's drain rises towards its gate less
+        // VT, by its EKV law against its own source voltage, and the stack's
+        // current falls as the primary swings its drain into the knee. Each law's
+        // slope at the bias is taken out again, because gcas and gds_cas already
+        // hold it, so the laws add only the compression of a large swing.
         idc = id0 * ratio;
         u0 = (vx0 - vfloor) / vwidth;
         slope = (1 - tanh(u0) * tanh(u0)) / (vwidth * tanh(u0));
-        I(xp, dp) <+ (idc - gcas * V(lagp)) * headroom(vx0 + V(xp), vx0, vfloor, vwidth)
+        excess_p = idc * cutoff(V(dp) - V(qp), vov_cas, vt_cas);
+        excess_n = idc * cutoff(V(dn) - V(qn), vov_cas, vt_cas);
+        I(xp, dp) <+ (idc + gqcas * V(lagqp) - gcas * V(lagp) + excess_p) * headroom(vx0 + V(xp), vx0, vfloor, vwidth)
             - idc - idc * slope * V(xp);
-        I(xn, dn) <+ (idc - gcas * V(lagn)) * headroom(vx0 + V(xn), vx0, vfloor, vwidth)
+        I(xn, dn) <+ (idc + gqcas * V(lagqn) - gcas * V(lagn) + excess_n) * headroom(vx0 + V(xn), vx0, vfloor, vwidth)
             - idc - idc * slope * V(xn);
 
-        // The delayed drain voltage is a node of its own, because OpenVAF's
-        // implicit equation for ddt inside the product above stops the transient
-        // with 'Timestep too small' once the input pins sit at vb.
+        // The delayed gate and source voltages are nodes of their own, because
+        // OpenVAF's implicit equation for a ddt inside the product above stops
+        // the transient with 'Timestep too small' once the input pins sit at vb.
         I(lagp) <+ (V(lagp) - V(dp) + tau_cas * ddt(V(dp))) / rscale;
         I(lagn) <+ (V(lagn) - V(dn) + tau_cas * ddt(V(dn))) / rscale;
+        I(lagqp) <+ (V(lagqp) - V(qp) + tau_qcas * ddt(V(qp))) / rscale;
+        I(lagqn) <+ (V(lagqn) - V(qn) + tau_qcas * ddt(V(qn))) / rscale;
+
+        // cascode's gate, an AC ground only through the card's gate resistance
+        I(qp) <+ V(qp) / rg_cas + ddt(cgx_cas * V(qp));
+        I(qn) <+ V(qn) / rg_cas + ddt(cgx_cas * V(qn));
+        I(qp, dp) <+ ddt(cgs_cas * V(qp, dp));
+        I(qn, dn) <+ ddt(cgs_cas * V(qn, dn));
+        I(qp, xp) <+ ddt(cgd_cas * V(qp, xp));
+        I(qn, xn) <+ ddt(cgd_cas * V(qn, xn));
         I(xp, dp) <+ gds_cas * V(xp, dp) + ddt(cds_cas * V(xp, dp));
         I(xn, dn) <+ gds_cas * V(xn, dn) + ddt(cds_cas * V(xn, dn));
         I(xp) <+ gx * V(xp) + ddt(cx * V(xp));
         I(xn) <+ gx * V(xn) + ddt(cx * V(xn));
         I(dp) <+ gs_cas * V(dp);
         I(dn) <+ gs_cas * V(dn);
+        I(xp, bxp) <+ ddt(csub_x * V(xp, bxp));
+        I(xn, bxn) <+ ddt(csub_x * V(xn, bxn));
+        I(bxp) <+ V(bxp) / rsub_x;
+        I(bxn) <+ V(bxn) / rsub_x;
+        I(dp, bsp) <+ ddt(csub_s * V(dp, bsp));
+        I(dn, bsn) <+ ddt(csub_s * V(dn, bsn));
+        I(bsp) <+ V(bsp) / rsub_s;
+        I(bsn) <+ V(bsn) / rsub_s;
 
         // tuned transformer into the output
         I(xp, xn) <+ ddt(ctune * V(xp, xn));

@@ -45,6 +45,7 @@ foreach {target needs} {
     record-cost {layout extract pex model rtl}
     record-clock {layout extract pex model rtl}
     record-views {model rtl}
+    record-p1db {layout extract pex model rtl}
 } {
     test make-1.[incr number] "make $target first builds [join $needs {, }]" -body {
         missing_builds $target $needs

@@ -228,28 +228,111 @@ test model-5.8 {pair whose gain has the wrong sign} -body {
     model::device $y $omega
 } -returnCodes error -match glob -result {*no gain*}
 
-# cascode of g 60 mS lagging 10 ps, gds 2 mS with Cds 200 fF, drain 80 fF and 3 mS,
-# source 140 fF and 4 mS to ground
-proc cascode_y {omega} {
+# cascode behind 30 ohm of gate resistance: gate 110, 60 and 10 fF, gq 56 mS
+# lagging 1.2 ps from the gate, g 60 mS lagging 1.9 ps from the source, gds 3.7 mS
+# with Cds 100 fF, drain 57 fF and 1.1 mS, source 54 fF and 0.9 mS to ground
+proc cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+proc cascode_y {omega {rg 30}} {
     set w $omega
-    set sd [list -0.002 [expr {-$w * 200e-15}]]
-    set ds [list [expr {[lindex $sd 0] - 0.06}] [expr {[lindex $sd 1] + 0.06 * $w * 10e-12}]]
-    return [dict create sd $sd ds $ds \
-        dd [list [expr {0.002 + 0.003}] [expr {$w * (200e-15 + 80e-15)}]] \
-        ss [list [expr {0.004 - [lindex $ds 0]}] [expr {$w * 140e-15 - [lindex $ds 1]}]]]
+    set i(gg) [list 0 [expr {$w * 180e-15}]]
+    set i(gd) [list 0 [expr {-$w * 60e-15}]]
+    set i(gs) [list 0 [expr {-$w * 110e-15}]]
+    set i(dg) [list 0.056 [expr {-$w * (0.056 * 1.2e-12 + 60e-15)}]]
+    set i(dd) [list [expr {0.0037 + 0.0011}] [expr {$w * (100e-15 + 60e-15 + 57e-15)}]]
+    set i(ds) [list [expr {-0.06 - 0.0037}] [expr {$w * (0.06 * 1.9e-12 - 100e-15)}]]
+    set i(sg) [list -0.056 [expr {$w * (0.056 * 1.2e-12 - 110e-15)}]]
+    set i(sd) [list -0.0037 [expr {-$w * 100e-15}]]
+    set i(ss) [list [expr {0.06 + 0.0037 + 0.0009}] [expr {$w * (-0.06 * 1.9e-12 + 100e-15 + 110e-15 + 54e-15)}]]
+    lassign $i(gg) ggr ggi
+    set denominator [list [expr {1 + $rg * $ggr}] [expr {$rg * $ggi}]]
+    set y [dict create]
+    foreach a {g d s} {
+        foreach b {g d s} {
+            lassign [cmul $i(${a}g) $i(g$b)] pr pi
+            lassign [model::complex_divide [list [expr {$rg * $pr}] [expr {$rg * $pi}]] $denominator] qr qi
+            dict set y $a$b [list [expr {[lindex $i($a$b) 0] - $qr}] [expr {[lindex $i($a$b) 1] - $qi}]]
+        }
+    }
+    return $y
 }
 
-test model-5.9 {cascode from its Y between drain and source} -body {
-    set c [model::cascode [cascode_y $omega] $omega]
-    list [expr {[dict get $c g] * 1e3}] [expr {[dict get $c tau] * 1e12}] [expr {[dict get $c gds] * 1e3}] \
-        [expr {[dict get $c cds] * 1e15}] [expr {[dict get $c cx] * 1e15}] [expr {[dict get $c gx] * 1e3}] \
-        [expr {[dict get $c cs] * 1e15}] [expr {[dict get $c gs] * 1e3}]
-} -match within -result {{60 10 2 200 80 3 140 4} 1e-6}
+proc cascode_figures {c} {
+    set figures [list [dict get $c rg]]
+    foreach {key scale} {cgs 1e15 cgd 1e15 cgx 1e15 gq 1e3 tauq 1e12 g 1e3 tau 1e12 gds 1e3 cds 1e15 gx 1e3 cx 1e15 gs 1e3 cs 1e15} {
+        lappend figures [expr {[dict get $c $key] * $scale}]
+    }
+    return $figures
+}
 
-test model-5.10 {cascode with drain and source swapped has no gain} -body {
+test model-5.9 {cascode behind its gate resistance} -body {
+    cascode_figures [model::cascode [cascode_y $omega] $omega]
+} -match within -result {{30 110 60 10 56 1.2 60 1.9 3.7 100 1.1 57 0.9 54} 1e-6}
+
+test model-5.10 {cascode with its gate at ground} -body {
+    cascode_figures [model::cascode [cascode_y $omega 0] $omega]
+} -match within -result {{0 110 60 10 56 1.2 60 1.9 3.7 100 1.1 57 0.9 54} 1e-6}
+
+test model-5.11 {cascode with drain and source swapped has no gain} -body {
     set y [cascode_y $omega]
-    model::cascode [dict create dd [dict get $y ss] ss [dict get $y dd] ds [dict get $y sd] sd [dict get $y ds]] $omega
+    set swapped [dict create]
+    foreach {key from} {gg gg gd gs gs gd dg sg dd ss ds sd sg dg sd ds ss dd} { dict set swapped $key [dict get $y $from] }
+    model::cascode $swapped $omega
 } -returnCodes error -match glob -result {*no gain*}
+
+test model-5.12 {cascode with its gate column missing} -body {
+    set y [cascode_y $omega]
+    model::cascode [dict remove $y dg] $omega
+} -returnCodes error -match glob -result {*Y(dg) is missing*}
+
+test model-5.13 {series R-C of 100 ohm and 50 fF from its admittance} -body {
+    set y [model::complex_divide {1 0} [list 100 [expr {-1 / ($omega * 50e-15)}]]]
+    lassign [model::series_rc [lindex $y 0] [expr {[lindex $y 1] / $omega}] $omega] r c
+    list $r [expr {$c * 1e15}]
+} -match within -result {{100 50} 1e-9}
+
+test model-5.14 {a shunt with no loss is no series R-C} -body {
+    model::series_rc 0 50e-15 $omega
+} -returnCodes error -match glob -result {*no series R-C*}
+
+# cascode's cut-off against its source voltage
+
+proc cutoff_sweep {overdrive thermal} {
+    set vs {}
+    set currents {}
+    for {set step -35} {$step <= 35} {incr step} {
+        set v [expr {0.01 * $step}]
+        lappend vs $v
+        lappend currents [model::cutoff_current $v 1e-3 $overdrive $thermal]
+    }
+    return [list $vs $currents]
+}
+
+test model-5.15 {cut-off law of a cascode} -body {
+    set c [model::fit_cutoff {*}[cutoff_sweep 0.165 0.068]]
+    list [dict get $c overdrive] [dict get $c thermal] [expr {[dict get $c scale] * 1e3}] [expr {[dict get $c rms] < 1e-3}]
+} -match within -result {{0.165 0.068 1 1} 2e-3}
+
+test model-5.16 {a thermal voltage twice as large is told apart} -body {
+    set c [model::fit_cutoff {*}[cutoff_sweep 0.165 0.136]]
+    dict get $c thermal
+} -match within -result {0.136 2e-3}
+
+test model-5.17 {a current that rises with the source voltage} -body {
+    lassign [cutoff_sweep 0.165 0.068] vs currents
+    model::fit_cutoff $vs [lreverse $currents]
+} -returnCodes error -match glob -result {*does not fall*}
+
+test model-5.18 {a sweep that misses the bias} -body {
+    model::fit_cutoff {0.1 0.2 0.3 0.4 0.5} {5 4 3 2 1}
+} -returnCodes error -match glob -result {*outside the sweep*}
+
+test model-5.19 {a garbled current} -body {
+    model::fit_cutoff {-0.2 -0.1 0 0.1 0.2} {5 4 nan 2 1}
+} -returnCodes error -match glob -result {*not a pair of numbers*}
 
 # output knee
 
@@ -278,5 +361,88 @@ test model-6.2 {a knee twice as wide is told apart} -body {
 test model-6.3 {a sweep whose last current is negative} -body {
     model::fit_knee {0.5 0.6 0.7 0.8 0.9} {0 -1 -2 -3 -4}
 } -returnCodes error -match glob -result {*no current*}
+
+# S11 against the transistors, and the compression point of a power sweep
+test model-7.1 {complex difference, worst at the last point} -body {
+    model::worst_difference {1e9 2e9 3e9} {{0.1 0} {0.2 0} {0.3 0.4}} {1e9 2e9 3e9} {{0.1 0} {0.1 0} {0 0}} 0 5e9
+} -match within -result {{0.5 3e9} 1e-12}
+
+test model-7.2 {complex difference, worst at the first point} -body {
+    model::worst_difference {1e9 2e9 3e9} {{0 0.3} {0.2 0} {0.3 0}} {1e9 2e9 3e9} {{0 -0.3} {0.1 0} {0.3 0}} 0 5e9
+} -match within -result {{0.6 1e9} 1e-12}
+
+test model-7.3 {a phase error counts, where the magnitudes agree} -body {
+    model::worst_difference {1e9} {{0.5 0}} {1e9} {{-0.5 0}} 0 5e9
+} -match within -result {{1.0 1e9} 1e-12}
+
+test model-7.4 {the records swapped give the same worst} -body {
+    model::worst_difference {1e9 2e9 3e9} {{0.1 0} {0.1 0} {0 0}} {1e9 2e9 3e9} {{0.1 0} {0.2 0} {0.3 0.4}} 0 5e9
+} -match within -result {{0.5 3e9} 1e-12}
+
+test model-7.5 {points outside the band are left out} -body {
+    model::worst_difference {1e9 2e9 3e9} {{0.1 0} {0.2 0} {0.9 0}} {1e9 2e9 3e9} {{0.1 0} {0.1 0} {0 0}} 0 2.5e9
+} -match within -result {{0.1 2e9} 1e-12}
+
+test model-7.6 {grids that differ} -body {
+    model::worst_difference {1e9 2e9} {{0 0} {0 0}} {1e9 2.1e9} {{0 0} {0 0}} 0 5e9
+} -returnCodes error -match glob -result {*grids differ*}
+
+test model-7.7 {a garbled value} -body {
+    model::worst_difference {1e9 2e9} {{0 0} {nan 0}} {1e9 2e9} {{0 0} {0 0}} 0 5e9
+} -returnCodes error -match glob -result {*not a {re im} pair*}
+
+test model-7.8 {a value missing} -body {
+    model::worst_difference {1e9 2e9} {{0 0}} {1e9 2e9} {{0 0} {0 0}} 0 5e9
+} -returnCodes error -match glob -result {*values*}
+
+test model-7.9 {no point in the band} -body {
+    model::worst_difference {1e9 2e9} {{0 0} {0 0}} {1e9 2e9} {{0 0} {0 0}} 3e9 5e9
+} -returnCodes error -match glob -result {*no point*}
+
+test model-7.10 {worst magnitude at the last and at the first point} -body {
+    list {*}[model::worst_db {1e9 2e9 3e9} {{0.01 0} {0.1 0} {0 -0.5}} 0 5e9] \
+        {*}[model::worst_db {1e9 2e9 3e9} {{0 -0.5} {0.1 0} {0.01 0}} 0 5e9]
+} -match within -result {{-6.0206 3e9 -6.0206 1e9} 1e-4}
+
+test model-7.11 {worst magnitude within the band only} -body {
+    model::worst_db {1e9 2e9 3e9} {{0.01 0} {0.1 0} {1 0}} 0 2e9
+} -match within -result {{-20 2e9} 1e-9}
+
+test model-7.12 {a zero reflection is no figure} -body {
+    model::worst_db {1e9 2e9} {{0 0} {0.1 0}} 0 5e9
+} -returnCodes error -match glob -result {*zero*}
+
+test model-7.13 {source amplitude of 0 dBm behind 100 ohm} -body {
+    model::source_amplitude 0 100
+} -match within -result {0.894427 1e-6}
+
+test model-7.14 {gain of 10 dB and of -6 dB from output amplitudes} -body {
+    set amplitude [model::source_amplitude -20 100]
+    model::sweep_gains {-20 -20} [list [expr {$amplitude * sqrt(10) / 2}] [expr {$amplitude / 4}]] 100
+} -match within -result {{10 -6.0206} 1e-4}
+
+test model-7.15 {compression point of a sweep} -body {
+    set outputs {}
+    foreach power {-30 -20 -10 0 10} gain {10 10 10 9.5 8.5} {
+        lappend outputs [expr {[model::source_amplitude $power 100] * pow(10, $gain / 20.0) / 2}]
+    }
+    model::p1db {-30 -20 -10 0 10} [model::sweep_gains {-30 -20 -10 0 10} $outputs 100]
+} -match within -result {5 1e-9}
+
+test model-7.16 {a sweep whose powers fall} -body {
+    model::p1db {10 0 -10} {10 9.5 8}
+} -returnCodes error -match glob -result {*do not rise*}
+
+test model-7.17 {an output amplitude missing} -body {
+    model::sweep_gains {-20 -10} {0.1} 100
+} -returnCodes error -match glob -result {*output amplitudes*}
+
+test model-7.18 {a garbled output amplitude} -body {
+    model::sweep_gains {-20 -10} {0.1 nan} 100
+} -returnCodes error -match glob -result {*not a positive number*}
+
+test model-7.19 {a dead output} -body {
+    model::sweep_gains {-20 -10} {0.1 0} 100
+} -returnCodes error -match glob -result {*not a positive number*}
 
 cleanupTests
