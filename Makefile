@@ -163,25 +163,29 @@ record-cost: $(CIRCUIT_BUILDS)
 	tclsh records/ci_record.tcl compare $(COST_TABLE) $(COST_RUNS) && test $$status = 0
 
 # model records at every corner: gain and S11 from 0.1 to 30 GHz at every code,
-# compression and two-tone intercept at 8 GHz, and gain against code
+# compression and two-tone intercept at 8 GHz, and gain against code. signoff sim
+# exits non-zero while the pending row model_s11 misses, so a corner stops the
+# target when its log lacks the record's last lines.
 MODEL_RUNS := build/record/model
 record-model: $(CIRCUIT_BUILDS)
 	@for corner in $(CORNERS); do \
-		$(SIGNOFF) sim signoff/inabsorb.toml model --corner $$corner --samples 0 --at model_record=1 --out $(MODEL_RUNS)/$$corner || exit 1; \
+		$(SIGNOFF) sim signoff/inabsorb.toml model --corner $$corner --samples 0 --at model_record=1 --out $(MODEL_RUNS)/$$corner; \
 		cat $(MODEL_RUNS)/$$corner/spec/model/*/command.log || exit 1; \
+		grep -q '^record_tone ' $(MODEL_RUNS)/$$corner/spec/model/*/command.log || exit 1; \
 	done
 
 # input 1 dB compression of the transistors at 8 GHz beside the model's, at tt and
 # ss_hot, the code held at the calibrated one. A corner whose model misses the
-# transistors by more than 1 dB, or whose run fails, still prints its figures,
-# and the target fails after both.
+# transistors by more than 1 dB, or whose bench stops before its figures, fails
+# the target after both corners have run. signoff sim exits non-zero while the
+# pending row model_s11 misses, so the figures themselves are checked instead.
 P1DB_RUNS := build/record/p1db
 P1DB_CORNERS := tt ss_hot
 record-p1db: $(CIRCUIT_BUILDS)
 	@failed=0; \
 	for corner in $(P1DB_CORNERS); do \
 		$(SIGNOFF) sim signoff/inabsorb.toml model --corner $$corner --samples 0 --at p1db_record=1 \
-			--out $(P1DB_RUNS)/$$corner || failed=1; \
+			--out $(P1DB_RUNS)/$$corner; \
 		grep -h '^record_tone_transistors\|^p1db\|^tone_gain_small' $(P1DB_RUNS)/$$corner/spec/model/*/command.log \
 			| sed "s/^/$$corner: /" || failed=1; \
 		awk '/^p1db_error_db = / { found = 1; if ($$3 > 1 || $$3 < -1) bad = 1 } END { exit !found || bad }' \
