@@ -47,12 +47,15 @@ Figures come from `make test` on the tree of c55a25a, whose `signoff run signoff
 | Supply power after DONE (mW) | at most 25 | 15.3 |  |  |  |  |
 | Least stability factor mu, 0.1 to 50 GHz | at least 1 | 1.0066 | 1.0056 | 1.0079 | 1.0078 | 1.0057 |
 | Least VDS - VDSAT of the pair and current sources over the seeds (mV) | target 50 | 177.3 | 86.3 | 75.7 | 179.4 | 277.7 |
-| Model gain at 8 GHz against the transistors (dB) | at most 0.5 | 0.174 | 0.247 | 0.196 | 0.149 | 0.156 |
-| Input 1 dB compression from the model (dBm), stretch | above -20 | -9.9 | -9.5 | -8.4 | -7.9 | -11.1 |
+| Model gain at 8 GHz against the transistors (dB) | at most 0.5 | 0.217 | 0.288 | 0.237 | 0.191 | 0.202 |
+| Input 1 dB compression from the model (dBm), stretch | above -20 | -7.87 | -6.77 | -5.52 | -6.73 | -9.55 |
+| Model S11 against the transistors, worst complex difference from 0.5 to 50 GHz | at most 0.035 | 0.125 | 0.132 | 0.139 | 0.135 | 0.117 |
+
+The three model rows come from `signoff sim signoff/inabsorb.toml model --corner C --samples 0` on 7749d7f, whose model takes the cascodes' gate resistance, their substrate network and their cut-off into account (design note "Verilog-A model"). The model's S11 row is pending in `signoff/pending`, because the cascode's transfers move with frequency above 20 GHz beyond what the model holds. The transistors' own input 1 dB compression at 8 GHz is -7.63 dBm at tt and -7.24 dBm at ss_hot (`make record-p1db`), within 1 dB of the model's.
 
 The gain spreads by 1.55 dB over the five corners and by 1.83 dB over corners and mismatch, against 2.5 dB.
 
-The transistor rows are taken on the post-layout netlists with the pair and cascodes on the kit's RF model (`rfmode=1`), except the code and the supply power, which come from calibration transients on the kit's plain card with the same DC. The noise figure is an estimate from .noise, and the compression point comes from the Verilog-A model alone. The runs behind the figures and the same rows on Magic's netlist are in the design notes "Runs behind the figures" and "Post-layout netlists".
+The transistor rows are taken on the post-layout netlists with the pair and cascodes on the kit's RF model (`rfmode=1`), except the code and the supply power, which come from calibration transients on the kit's plain card with the same DC. The noise figure is an estimate from .noise, and the compression row comes from the Verilog-A model. The runs behind the figures and the same rows on Magic's netlist are in the design notes "Runs behind the figures" and "Post-layout netlists".
 
 ## Use
 

@@ -104,10 +104,12 @@ Every figure below comes from `make test` on the tree of c55a25a (`signoff run s
 | Bias code found | none (3 to 28 planned) | 5 | 11 | 23 | | extracted, over mismatch |
 | Bias code found with IREF at 45 or 55 uA | none (3 to 28 planned) | 4 | | 26 | | extracted, `make record-range` on c55a25a |
 | Least VDS - VDSAT of the pair and current sources | none (50 mV planned) | 75.7 | 186.9 | | mV | extracted, least over corners and mismatch |
-| Input 1 dB compression point | above -20 (stretch) | -11.1 | -9.9 | -7.9 | dBm | model |
-| Model gain at 8 GHz against the transistors | at most 0.5 | 0.149 | 0.174 | 0.247 | dB | model and extracted |
+| Input 1 dB compression point | above -20 (stretch) | -9.55 | -7.87 | -5.52 | dBm | model, model bench on 7749d7f |
+| Input 1 dB compression point of the transistors | none | | -7.63 | | dBm | extracted, tone sweep at tt and ss_hot (-7.24 dBm), `make record-p1db` |
+| Model gain at 8 GHz against the transistors | at most 0.5 | 0.191 | 0.217 | 0.288 | dB | model and extracted, model bench on 7749d7f |
+| Model S11 against the transistors, worst complex difference, 0.5 to 50 GHz | at most 0.035 (pending) | 0.117 | 0.125 | 0.139 | | model and extracted, model bench on 7749d7f |
 
-At the reset code 10000, with no calibration, the gain is 9.15 to 12.01 dB over the corners, a spread of 2.86 dB against 1.55 dB after calibration. The rppd corner of Rs still moves the calibrated gm by about ±10%, and temperature and supply move the gain with it, which sets most of the calibrated spread. The damping resistor is an rppd too, so a best-case rppd that raises the calibrated gm also lowers the load. Mismatch moves the gain by 0.12 to 0.56 dB over the seeds of a corner, because a seed's code lands up to one step below the sensor's balance. The least headroom is on a DAC bit-0 unit at ss_hot_bcs with seed 8. The gain's peak lies near 8.1 GHz with the 3.5 nH primary and its 2.5 kohm damping resistor (design note "Stability on the post-layout netlist"). The model's IIP3 at 8 GHz, from two tones of -40 dBm each at 7.95 and 8.05 GHz, is -4.5 to -2.9 dBm over the five corners (`make record-model` on c55a25a).
+At the reset code 10000, with no calibration, the gain is 9.15 to 12.01 dB over the corners, a spread of 2.86 dB against 1.55 dB after calibration. The rppd corner of Rs still moves the calibrated gm by about ±10%, and temperature and supply move the gain with it, which sets most of the calibrated spread. The damping resistor is an rppd too, so a best-case rppd that raises the calibrated gm also lowers the load. Mismatch moves the gain by 0.12 to 0.56 dB over the seeds of a corner, because a seed's code lands up to one step below the sensor's balance. The least headroom is on a DAC bit-0 unit at ss_hot_bcs with seed 8. The gain's peak lies near 8.1 GHz with the 3.5 nH primary and its 2.5 kohm damping resistor (design note "Stability on the post-layout netlist"). The model's IIP3 at 8 GHz, from two tones of -40 dBm each at 7.95 and 8.05 GHz, was -4.5 to -2.9 dBm over the five corners (`make record-model` on c55a25a), with the model as it was before its cut-off law, which was 2.2 dB pessimistic in compression.
 
 The calibration logic is signed off on its own:
 

@@ -21,19 +21,23 @@ The model is the differential half circuit drawn twice. Per side, from the pin i
   i = gm·[(1 − a)·V_k·tanh(v_gs/V_k) + a·v_gs] − gm·τ_gm·dv_gs/dt − gmb·v_s + (g_ds + C_ds·d/dt)·v_ds
 
   with C_d and C_s from drain and source to ground. At small signal this is gm·(1 − jωτ_gm)·v_gs, and its real part at the input is the familiar ωT·Ls.
-- Cascode, gate and bulk at signal ground: a transfer g_cas·(1 − jωτ_cas) from its source (the pair's drain) to its drain x, g_ds,cas and C_ds,cas between x and the pair's drain, and g_x, C_x at x and g_s,cas at the source to ground (the RF card's substrate network).
-- Output knee: the stack current I_0 + i_cas is scaled by h(V_x0 + v_x)/h(V_x0) with h(v) = tanh((v − V_floor)/V_width), less its slope at the bias, so it adds nothing at small signal and compresses the gain as the primary swings the cascode towards triode.
+- Cascode, bulk at signal ground and gate at signal ground through its gate resistance R_g,cas: C_gs,cas, C_gd,cas and C_gx,cas at the inner gate q, a channel current from its drain x to its source (the pair's drain d) of
+
+  i_cas = g_q·(1 − jωτ_q)·v_q − g_cas·(1 − jωτ_cas)·v_d + (g_ds,cas + C_ds,cas·d/dt)·(v_x − v_d)
+
+  and at drain and source a series R-C to ground each (the RF card's substrate network). Across the primary, Rdamp loads each side with 2·G_damp, which the model puts at x.
+- Cut-off and knee: the stack current I_0 + i_cas is first given the cascode's EKV law against its own gate-source voltage, I_0·[(F(v_d − v_q)/F(0))² − 1] with F(v) = ln(1 + exp((V_ov − v)/V_t)), and then scaled by h(V_x0 + v_x)/h(V_x0) with h(v) = tanh((v − V_floor)/V_width). Each law has its slope at the bias taken out again, so neither adds anything at small signal. The first cuts the cascode off as the pair's drain rises towards its gate less VT, and the second lowers the stack's current once the primary swings its drain far down.
 - Transformer: C_tune across the primary, the coupled windings
 
   V_1 = R_1·I_1 + d/dt(L_1·I_1 + M·I_2), V_2 = R_2·I_2 + d/dt(M·I_1 + L_2·I_2), M = k·√(L_1·L_2)
 
   C_sec across the secondary and C_out from each output pin to ground.
 
-The code moves the bias. The pair's current is taken as proportional to (base + code), so the stack current I_0 follows it, gm, gmb and g_cas follow (base + code)^n_gm and C_gs follows (base + code)^n_cgs, each against its value at the calibrated code. The other small-signal parameters keep their values at the calibrated code. At the calibrated code the model therefore holds exactly the values that the block runs gave.
+The code moves the bias. The pair's current is taken as proportional to (base + code), so the stack current I_0 follows it, gm, gmb, g_q and g_cas follow (base + code)^n_gm and C_gs follows (base + code)^n_cgs, each against its value at the calibrated code. The other small-signal parameters keep their values at the calibrated code. At the calibrated code the model therefore holds exactly the values that the block runs gave.
 
 Each coil current is the voltage of an internal node (1 V for 1 mA). OpenVAF compiles the textbook `V(b) <+ ddt(L * I(b))`, but its transient stops with 'Timestep too small' once the coil current reaches a few mA (a one-coil module at 2.8 V of drive showed it), while AC is right.
 
-The cascode's delayed transfer g_cas·(v_d − τ_cas·dv_d/dt) enters the knee's product through a node of its own as well. Written as a ddt inside the product, OpenVAF solves it by an implicit equation, and with `vb` set to 0.696 V (tt) every transient of the model stopped with 'Timestep too small' at its first time point on that equation, from −40 dBm up, while with `vb` = 0 it ran. With the node the transient runs at any `vb`, the AC is the same to the last printed digit, and a −40 dBm tone gives the same output at `vb` = 0 and 0.696 V.
+The cascode's delayed transfers g_cas·(v_d − τ_cas·dv_d/dt) and g_q·(v_q − τ_q·dv_q/dt) enter the knee's product through nodes of their own as well. Written as a ddt inside the product, OpenVAF solves it by an implicit equation, and with `vb` set to 0.696 V (tt) every transient of the model stopped with 'Timestep too small' at its first time point on that equation, from −40 dBm up, while with `vb` = 0 it ran. With the node the transient runs at any `vb`, the AC is the same to the last printed digit, and a −40 dBm tone gives the same output at `vb` = 0 and 0.696 V.
 
 ## Where each parameter comes from
 
@@ -47,15 +51,16 @@ The cascode's delayed transfer g_cas·(v_d − τ_cas·dv_d/dt) enters the knee'
 | gm, τ_gm, gmb, g_ds, C_ds, C_gs, C_gd, C_gx, C_d, C_s, R_g, ωT | 8 GHz Y matrix of the extracted pair (side p of `core`), each terminal driven in turn with the others at their bias |
 | base, n_gm, n_cgs | line of the pair's current against the code, and power laws of gm and C_gs against that current, over the same codes |
 | V_k, a | DC transfer of the extracted pair, gates driven ±0.8 V about V_B in opposite directions, drains and sources held |
-| g_cas, τ_cas, g_ds,cas, C_ds,cas, C_x, g_x, g_s,cas | 8 GHz Y matrix of side p of the gain stage cell as the configuration gives it (its extraction), at its bias, with side n's drain and source held; C_x less Ctune, which the model puts across the primary, and g_x with Rdamp's conductance added once more |
-| I_0, V_floor, V_width | DC sweep of that side's drain from V(dp) to V_x0 |
+| R_g,cas, C_gs,cas, C_gd,cas, C_gx,cas, g_q, τ_q, g_cas, τ_cas, g_ds,cas, C_ds,cas, substrate R-C at drain and source | 8 GHz Y matrix of side p of the gain stage cell as the configuration gives it (its extraction), at its bias, with side n's drain and source held, its gate pin driven as well; R_g,cas = Re(1/Y_gg) of one cascode (half the pin's Y_gg, which holds both), taken off the gate before the other terms are read; the drain's shunt less Ctune and Rdamp, which the model puts across the primary, and the source's shunt each as the series R-C with the same admittance at 8 GHz |
+| V_ov, V_t | DC sweep of that cascode's source from V(dp) − 0.35 V to V(dp) + 0.35 V, drain at V_x0 and gate at VDD, fitted by the EKV law |
+| I_0, V_floor, V_width | DC sweep of the stack of side p (the core's pair with its drain free and the gain stage's cascode) with the pair's gate at V_B, its drain swept from 0 V to V_x0 |
 | L_1, R_1, L_2, R_2, k | open-circuit Z at 8 GHz of the `Xtr` instance of `gain_stage.sp`, with the parameters that `gain_stage` gives it |
 | C_tune, C_sec, G_damp | AC of the `XCtune` and `XCsec` MIM instances and of the `XRdamp` rppd of `gain_stage.sp`, the last with one end and its substrate held |
 | R_zl | DC current of `input_network` with 1 V across its inputs and V_B held, less the coil losses |
 | L_in, L_zl, L_s, R_in, R_lzl, R_ls | defaults of `input_network.sp` and `gain_stage.sp`, losses from the coil model's Q and f0 in `coil.sp` |
 | C_pad, C_wire, C_out, the 15 fF on the drain | wire loads of `inabsorb_analog.sp` |
 
-The Y matrices and the transformer are taken at 8 GHz, where the model is judged. The RF card's substrate network makes the cascode's drain capacitance and loss depend on frequency: at tt its Im(Y_dd)/ω reads 525 fF at 1 GHz and 318 fF at 8 GHz. The wide records below are therefore less exact away from 8 GHz. Operating points of the extracted RF pair take about 4 s each, so the block runs use five codes and the calibrated one, and the bench prints the worst error of the gm law at those codes (`gm_law_error_pct`, 8.3 to 12.9% at the five corners in `make record-model` on c55a25a, worst at ss_hot).
+The Y matrices and the transformer are taken at 8 GHz, where the model is judged. The RF card's substrate network makes the cascode's drain capacitance and loss depend on frequency: at tt its Im(Y_dd)/ω reads 525 fF at 1 GHz and 318 fF at 8 GHz. The cascode's gate resistance and this network set how far the model's input holds away from 8 GHz (section "Input against the transistors"). Operating points of the extracted RF pair take about 4 s each, so the block runs use five codes and the calibrated one, and the bench prints the worst error of the gm law at those codes (`gm_law_error_pct`, 8.3 to 12.9% at the five corners in `make record-model` on c55a25a, worst at ss_hot).
 
 ## Bench
 
@@ -68,8 +73,82 @@ The Y matrices and the transformer are taken at 8 GHz, where the model is judged
 | gain_transistors_db, gain_model_db | transducer gain at 8 GHz at code_cal | |
 | p1db_dbm | input power (available from the 100 ohm source) where the model's gain at 8 GHz is 1 dB below its value at −40 dBm | p1db_in, stretch, above −20 dBm |
 | tone_gain_small_db | the model's gain from the tone at −40 dBm, which must agree with gain_model_db | |
+| s11_error, s11_error_ghz | worst \|S11_model − S11_transistors\| from 0.5 to 50 GHz, the complex difference in linear magnitude, and where it lies | model_s11, at most 0.035 |
+| s11_transistors_40_db, s11_transistors_50_db (and _ghz) | the transistors' worst S11 from 0.5 to 40 and to 50 GHz | |
+| s11_model_50_db (and _ghz) | the model's worst S11 from 0.5 to 50 GHz | |
+| vb_v | V_B at code_cal, the model's `vb` | |
+| p1db_transistors_dbm, p1db_error_db | with `--at p1db_record=1` only: the transistors' input 1 dB compression at 8 GHz and p1db_dbm less it | |
 
-It also writes `model_gain_code.dat` in `$SIGNOFF_DIR`, the model's gain at 8 GHz at every code 0 to 31, with the header line `code gain_db`, for the datasheet's gain against code. The compression comes from a transient of the model with an 8 GHz tone from −40 to +24 dBm in 2 dB steps, read over 16 periods after 4 ns. Any failed ngspice run, missing or garbled row, or a gain that never falls 1 dB stops the bench with a non-zero exit. The parsing and the fits are tested in `tests/model.test`.
+It also writes `model_gain_code.dat` in `$SIGNOFF_DIR`, the model's gain at 8 GHz at every code 0 to 31, with the header line `code gain_db`, for the datasheet's gain against code. The transistors' S11 comes from the same sp sweep as their gain at 8 GHz, 0.5 to 50 GHz in 0.25 GHz steps at the calibrated code (8 GHz lies on the grid, so the gain is the one that the 7.8 to 8.2 GHz sweep gave), and the model's from one AC run on the same grid, both written to `model_s11_compare.dat` (columns `frequency s11_model_db s11_transistors_db difference`). The difference is taken between the complex reflections, because the wave reflected back into a stage ahead is what the mixer cases see, and a phase error moves it as much as a magnitude error does. The compression comes from a transient of the model with an 8 GHz tone from −40 to +10 dBm in 2 dB steps, read over 16 periods after 4 ns. Any failed ngspice run, missing or garbled row, or a gain that never falls 1 dB stops the bench with a non-zero exit. The parsing and the fits are tested in `tests/model.test`.
+
+## Input against the transistors
+
+The mixer cases run the mixer's transistors into the model, so the model's input must hold far from 8 GHz. The model bench compares the model's S11 with the transistors' at the calibrated code from 0.5 to 50 GHz (section "Bench"). The transistors' S11 stays below −10 dB up to 34.5 GHz and reaches −5.8 dB at 40 GHz and −2.2 dB at 50 GHz at tt. Up to 10 GHz the model agrees within 0.014, but above 20 GHz its phase drifts from the transistors', and the worst difference lies near 39 GHz.
+
+| GHz | 5 | 10 | 15 | 20 | 25 | 30 | 35 | 40 | 45 | 50 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Transistors, tt (dB) | −22.7 | −30.6 | −30.1 | −25.9 | −22.0 | −15.6 | −9.7 | −5.8 | −3.5 | −2.2 |
+| Model, tt (dB) | −22.3 | −27.3 | −34.4 | −27.4 | −25.8 | −21.4 | −13.0 | −7.5 | −4.1 | −2.3 |
+| Difference, tt | 0.004 | 0.014 | 0.020 | 0.041 | 0.066 | 0.092 | 0.117 | 0.124 | 0.108 | 0.082 |
+| Difference, tt, before | 0.004 | 0.024 | 0.030 | 0.060 | 0.076 | 0.103 | 0.138 | 0.156 | 0.141 | 0.110 |
+
+These are from `signoff sim signoff/inabsorb.toml model --corner tt --samples 0` on the post-layout netlists (code 11), the "before" row with the model of a14aa3e, whose cascode was the two-port of the first row of the attempts below. The model's magnitude lies 3 to 6 dB below the transistors' from 25 to 35 GHz, where the RF tones of case 2 and the LO's second harmonic of cases 1 and 3 fall, so there the model absorbs more than the transistors do. Its magnitude was closer there before, but with the wrong phase.
+
+The row model_s11 holds s11_error to 0.035. The reference's improvements of 6.3 to 10.7 dB (Section III.D) put the absorptive input's reflection at 0.29 to 0.48 of the conventional input's, which reflects nearly all of an out-of-band wave, and a product re-mixed from a reflected wave scales with that reflection. For a case figure from the model to lie within 1 dB of the transistors', the model's reflection must lie within 12% of 0.29 at every frequency that a tone, an LO harmonic or a sum product reaches, which is 0.035. The row is pending (`signoff/pending`).
+
+We traced the difference node by node. An AC run of the held transistors with the bench's floating source, against the model with the same drive, showed the input network and the pair agreeing to 50 GHz (the pair's Y matrix from its own block run gives the same gm, Cgs, Cgd and gate resistance from 1 to 49 GHz within 5%), while the model's cascode drain lagged the transistors' by 30 to 50° from 30 GHz up. The cascode is one instance of 10 fingers on the RF card, and its Y matrix from the gain stage's block run moves with frequency far more than the pair's.
+
+| Attempt | s11_error at tt | Cause | Kept |
+|---|---|---|---|
+| Cascode as the two-port (drain and source) of its 8 GHz Y with the gate at ground, as before | 0.156 at 40.25 GHz | the card gives the cascode 32 ohm of gate resistance, so its gate is no AC ground (ωR_gC_gg = 0.3 at 8 GHz and 1.5 at 40 GHz), and its transfer from the source fell from 62 mS at 1 GHz to 14 mS at 40 GHz | |
+| Cascode behind its gate resistance, from its three-port Y at 8 GHz with the gate pin driven | 0.152 at 40.5 GHz | with R_g,cas taken off, the three-port at 8 GHz reproduces the two-port to 1.4 mS up to 9 GHz and to 12 mS at 41 GHz, against 63 mS for the plain two-port, but the drain's and source's shunts were still parallel G and C | yes |
+| The shunts at the cascode's drain and source as series R-C (the substrate network), each with the 8 GHz admittance | 0.124 at 39 GHz | the source's shunt is 107 ohm in series with 59 fF from 1 to 21 GHz within 10%; the drain's falls from 132 to 45 fF over 1 to 49 GHz, which no single R-C holds | yes |
+| The same shunts as series R-C with the cascode's gate at ground | 0.206 at 38.25 GHz | the gate resistance is the larger term | |
+| 4 and 7 fF at the R_zl tap (the rppd and its wiring in the input network's extraction) | 0.127 and 0.130 | the tap's phase came closer by 5° at 40 GHz, but the difference grew | |
+
+What remains is the cascode's intrinsic transfer and output conductance: with its gate resistance taken off, its transfers from gate and source still fall by 35% from 1 to 41 GHz and its output conductance rises from 3.4 to 10.3 mS, which the card's non-quasi-static charge and its substrate network behind the junctions give and which a device taken at one frequency cannot hold. A mend would take the cascode's internal bulk node and junctions from the card as a network of their own.
+
+## Compression against the transistors
+
+`make record-p1db` runs the model bench at tt and ss_hot with `--at p1db_record=1`. After the model's own figures, the bench drives the held transistors (post-layout netlist, RF card, code held at the calibrated one) from a floating 100 ohm source into 100 ohm with an 8 GHz tone, one transient per power, −40 dBm and then −20 dBm upwards in 2 dB steps until the gain has fallen 1 dB, each read over 24 periods after 3 ns. It prints the transistors' p1db and the model's p1db less it (`p1db_error_db`), and the target fails if that exceeds ±1 dB at either corner. The bench also prints the least drain voltage of the primary, the swing of the pair's drain and the mean of VB at every step.
+
+| Corner | Transistors, p1db (dBm) | Model before (dBm) | Model after (dBm) |
+|---|---|---|---|
+| tt | −7.63 | −9.85 | −7.87 |
+| ss_hot | −7.24 | −9.44 | −6.77 |
+
+The figures are from `make record-p1db` on b837f1d (post-layout netlists, codes 11 and 13), which ended with its target met, and the "before" column from `signoff sim signoff/inabsorb.toml model --corner C --samples 0 --at p1db_record=1` with the model of a14aa3e, whose transistor figures were the same to the last digit. The record took 775 CPU seconds at tt and 738 at ss_hot, nine transients of about 75 s each after the bench itself. The transistors' tone gain at −40 dBm agrees with their sp gain within 0.03 dB, and the mean of VB over the window stays at the same value to 0.1 mV at every step. The model was 2.2 dB pessimistic at both corners.
+
+At −6 dBm, just past the 1 dB point, the transistors' primary swings from its bias of 1.15 V down to 0.46 V at tt, while the pair's drain swings from 0.37 to 0.81 V about 0.57 V. The old knee came from the cascode's drain swept with its source held at the pair's drain bias, so the stack's current fell to nothing once the primary reached 0.57 V. With the pair's drain free the stack keeps 90% of its current down to 0.5 V and 68% at 0.2 V at tt, because the pair's drain follows the cascode's drain down. The swing of the pair's drain comes mostly from the primary through the cascode's 103 fF of drain-source capacitance, and when it rises the cascode's gate-source voltage falls to about 0.4 V, where the cascode cuts off. The model now takes that cut-off from the cascode's current against its source voltage (an EKV law, V_t of 67 mV and V_ov of 166 mV at tt, which holds the sweep with an rms error of 1.7% of the bias current) and the knee from the whole stack.
+
+| Attempt | Model p1db at tt (dBm) | At ss_hot (dBm) | Finding |
+|---|---|---|---|
+| Knee of the cascode alone, source held, against the drain voltage (before) | −9.85 | −9.44 | its current falls to nothing at 0.57 V, where the stack keeps 93% |
+| The same knee against the cascode's own drain-source voltage | −6.40 | −5.41 | without the cut-off, nothing clips the current when the pair's drain rises |
+| That, with the primary's capacitance rising as the cascode enters triode (16 fF at 0.7 V of swing, from an 8 GHz drive of the stack's drain) | −6.68 | | small |
+| Knee of the whole stack against the drain voltage, no cut-off | −2.29 | | the stack alone hardly compresses |
+| Knee fitted to the in-phase current of the stack's drain driven at 8 GHz, no cut-off | −3.65 | | |
+| Cut-off law with the knee against the cascode's drain-source voltage | −10.23 | | far too early |
+| Cut-off law with no knee | −7.35 | | |
+| Cut-off law and the whole stack's knee (chosen) | −7.87 | −6.77 | |
+
+With the knee against the cascode's own drain-source voltage, the +24 dBm step of the model's own sweep stopped with 'Timestep too small' as the knee turned the current round. The sweep now ends at +10 dBm, because the 1 dB point lies below −5 dBm at every corner and the steps above only cost time. The runs of the table without an ss_hot figure took the parameters of a tt bench run into model cards of their own, with the knee or law of their row, and the others are model bench runs. At −6 dBm, against −40 dBm, the chosen model's output is 1.92 dB down where the transistors' is 1.48 dB down, and its input and source voltages follow the transistors' within 0.7 dB. The pair's drain swings 1.1 dB more than in proportion in the model and 0.1 dB more in the transistors, so the model reaches its 1 dB point partly by another path. Its pair has no triode of its own, which is the likeliest cause.
+
+## Figures at the five corners
+
+From `signoff sim signoff/inabsorb.toml model --corner C --samples 0 --out build/final/C` on 7749d7f (post-layout netlists, the model of this note). The CPU time is the bench's own (`bench.cpu`, one thread), before on the tree of 43365ff run the same way on the same machine.
+
+| Corner | Code | Transistors (dB) | Model (dB) | gain_error_db | p1db_dbm | s11_error (at GHz) | Transistors' worst S11 to 40 / 50 GHz (dB) | V_B (V) | CPU before / after (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 11 | 10.235 | 10.452 | 0.217 | −7.87 | 0.1245 (39.00) | −5.82 / −2.16 | 0.696 | 57.7 / 67.2 |
+| ss_hot | 13 | 9.261 | 9.549 | 0.288 | −6.77 | 0.1324 (38.75) | −5.70 / −2.17 | 0.737 | 55.5 / 65.9 |
+| ss_hot_bcs | 21 | 9.472 | 9.709 | 0.237 | −5.52 | 0.1389 (38.25) | −5.68 / −2.20 | 0.789 | 50.6 / 60.1 |
+| ss_cold_hv | 14 | 10.808 | 10.998 | 0.191 | −6.73 | 0.1353 (38.75) | −5.69 / −2.10 | 0.790 | 68.9 / 76.9 |
+| ff_cold_wcs | 6 | 10.496 | 10.698 | 0.202 | −9.55 | 0.1169 (39.00) | −6.02 / −2.18 | 0.636 | 67.6 / 73.7 |
+
+model_gain and p1db_in hold at every corner, and model_s11 misses at every corner. The model reads 0.19 to 0.29 dB high, against 0.15 to 0.25 dB before. The cascode's three-port raised the model's gain at tt by 0.043 dB (10.409 to 10.452 dB in a hand run with the same card otherwise). The likeliest cause is the gain stage's wiring from the pin VDD to each cascode's source (16.8 fF in the extraction), which the three-port puts behind the gate resistance where the layout has it outside, but we did not separate it. The fitted cut-off runs from V_t = 44 mV and V_ov = 244 mV (ss_hot_bcs) to 79 mV and 120 mV (ff_cold_wcs). The two trade against each other in the fit, so V_t is no thermal voltage.
+
+The bench's CPU time rose by 6 to 10 s a corner. Timed apart at tt, the stack's DC sweep takes 2.9 s, the cut-off fit 1.2 s and the model's S11 run 0.4 s, while the transistors' sp at 199 points took 3.70 s against 3.78 s at the 5 points before (one operating point sets its time) and the gate pin's AC runs changed the pair and cascode deck's 9.1 s by less than its spread between runs. The rest is the spread of the shared machine. The five corners add about 0.7 CPU minutes to CI.
 
 ## Results at the four corners
 
