@@ -445,7 +445,8 @@ proc bench::require_calibration {state name {figure code}} {
 
 # The analog top with the logic's outputs held by sources at its output buffers
 # Calibrated: the code found and DONE high.  Reset: 10000 with DONE low, as with no CLK.
-proc bench::held_circuit {code done} {
+# Parameters given (lin=1n) go on the analog top's instance line.
+proc bench::held_circuit {code done {parameters {}}} {
     variable bits
     set text "Vsupply vdd 0 {vdd}\nIreference 0 iref [bench::iref]\nRreference iref 0 1meg\n"
     append text "Vclock clk 0 0\nVenable en 0 {vdd}\n"
@@ -461,7 +462,18 @@ proc bench::held_circuit {code done} {
     foreach bit $bits { append text "C$bit $bit 0 1p\n" }
     append text "Xdut inp inn outp outn vdd 0 iref clk en done code0 code1 code2 code3 code4\n"
     append text "+ clk_d en_d dec_d code0_d code1_d code2_d code3_d code4_d done_d cmp_en_d sense_en_d\n"
-    append text "+ inabsorb_analog\n"
+    append text "+ inabsorb_analog"
+    foreach parameter $parameters { append text " $parameter" }
+    append text "\n"
+    return $text
+}
+
+# The held circuit with the conventional input of benches/input_network_conventional.sp:
+# its series gate coil on the analog top and its capacitors at the pins. The
+# caller swaps the twin's network in for input_network.
+proc bench::conventional_circuit {code} {
+    set text [bench::held_circuit $code 1 {lin={lin_conventional}}]
+    append text "Xmatch inp inn 0 input_match_conventional\n"
     return $text
 }
 
