@@ -1,0 +1,141 @@
+# Frequency plan and figures of the mixing-product cases
+
+package require Tcl 8.6
+package provide inabsorb::im3 1.0
+
+# dbc_from_log calls inabsorb::meas and inabsorb::tone, which load beside this
+# part in the benches and in inabsorb::measure. It requires neither here,
+# because the benches source the parts in order of name.
+
+namespace eval ::im3 {
+    namespace export plan case_plan dbc improvement
+
+    # Every tone of a case lies on this grid, so a window of whole periods of it
+    # separates the IF from the product exactly.
+    variable line 50e6
+
+    # Cases of the reference's Section III.D (Fig. 13): the LO, the RF tones and
+    # the in-band product as its orders of LO, RF1 and RF2. The IF is RF1 - LO.
+    variable cases {
+        1 {lo 16.05e9 rf {24.05e9} product {2 -1 0}}
+        2 {lo 20e9 rf {28e9 31.95e9} product {2 0 -1}}
+        3 {lo 15.3e9 rf {23.3e9 38.55e9} product {-2 0 1}}
+    }
+}
+
+# Whole 50 MHz lines in a frequency; a frequency off the grid fails
+proc ::im3::lines {caller frequency} {
+    variable line
+    if {![string is double -strict $frequency] || !($frequency > 0)} {
+        error "$caller: '$frequency' is not a positive frequency"
+    }
+    set count [expr {$frequency / $line}]
+    if {abs($count - round($count)) > 1e-6} {
+        error "$caller: [format %g $frequency] Hz is not a multiple of [format %g $line] Hz"
+    }
+    return [expr {round($count)}]
+}
+
+# IF and product of a case: lo and rf in Hz, product as orders of LO, RF1 and RF2
+proc ::im3::plan {lo rf product} {
+    variable line
+    if {[llength $rf] < 1 || [llength $rf] > 2} {
+        error "im3::plan: [llength $rf] RF tones, one or two are needed"
+    }
+    if {[llength $product] != 3} {
+        error "im3::plan: the product '$product' needs orders of LO, RF1 and RF2"
+    }
+    foreach order $product {
+        if {![string is integer -strict $order]} { error "im3::plan: order '$order' is not an integer" }
+    }
+    lassign $product order_lo order_rf1 order_rf2
+    if {[llength $rf] == 1 && $order_rf2 != 0} {
+        error "im3::plan: the product takes RF2 in a case of one RF tone"
+    }
+
+    set lo_lines [im3::lines im3::plan $lo]
+    set rf_lines {}
+    foreach frequency $rf { lappend rf_lines [im3::lines im3::plan $frequency] }
+    lassign [concat $rf_lines 0] rf1_lines rf2_lines
+
+    set if_lines [expr {abs($rf1_lines - $lo_lines)}]
+    set product_lines [expr {abs($order_lo * $lo_lines + $order_rf1 * $rf1_lines + $order_rf2 * $rf2_lines)}]
+    if {$if_lines == 0 || $product_lines == 0} {
+        error "im3::plan: the IF or the product falls at DC"
+    }
+    if {$if_lines == $product_lines} {
+        error "im3::plan: the product falls on the IF line itself"
+    }
+    return [dict create lo $lo rf $rf if [expr {$if_lines * $line}] product [expr {$product_lines * $line}] \
+        order [expr {abs($order_lo) + abs($order_rf1) + abs($order_rf2)}]]
+}
+
+proc ::im3::case_plan {case} {
+    variable cases
+    if {![dict exists $cases $case]} { error "im3::case_plan: no case '$case'" }
+    set entry [dict get $cases $case]
+    return [im3::plan [dict get $entry lo] [dict get $entry rf] [dict get $entry product]]
+}
+
+# Fails unless t_start to t_stop holds whole periods of the 50 MHz grid
+proc ::im3::check_window {t_start t_stop} {
+    variable line
+    foreach time [list $t_start $t_stop] {
+        if {![string is double -strict $time]} { error "im3::check_window: '$time' is not a time in seconds" }
+    }
+    set periods [expr {($t_stop - $t_start) * $line}]
+    if {$periods < 1 - 1e-6 || abs($periods - round($periods)) > 1e-6} {
+        error "im3::check_window: $t_start to $t_stop s is not a whole number of [format %g [expr {1.0 / $line}]] s periods"
+    }
+}
+
+# Level of a product in dB against a carrier, both amplitudes of one vector
+proc ::im3::dbc {product carrier} {
+    foreach value [list $product $carrier] {
+        if {![string is double -strict $value] || !($value > 0)} {
+            error "im3::dbc: '$value' is not a positive amplitude"
+        }
+    }
+    return [expr {20 * log10($product / $carrier)}]
+}
+
+# Product against IF in dBc from the projections that tone::projection_lines
+# printed under if_name and product_name
+proc ::im3::dbc_from_log {log if_name product_name} {
+    set carrier [dict get [meas::read $log [tone::projection_names $if_name]] $if_name]
+    set product [dict get [meas::read $log [tone::projection_names $product_name]] $product_name]
+    return [im3::dbc $product $carrier]
+}
+
+# How much lower the product is with the absorptive input, in dB
+proc ::im3::improvement {absorptive_dbc conventional_dbc} {
+    foreach value [list $absorptive_dbc $conventional_dbc] {
+        if {![string is double -strict $value]} { error "im3::improvement: '$value' is not a level in dBc" }
+    }
+    return [expr {$conventional_dbc - $absorptive_dbc}]
+}
+
+# A .model line with some of its name=value fields set anew, given as a dict;
+# a name that the line does not hold fails
+proc ::im3::card {card changes} {
+    set fields [regexp -all -inline {\S+} $card]
+    if {[string tolower [lindex $fields 0]] ne ".model" || [llength $fields] < 3} {
+        error "im3::card: '[string range $card 0 40]' is not a .model line"
+    }
+    set result [lrange $fields 0 2]
+    set seen {}
+    foreach field [lrange $fields 3 end] {
+        if {![regexp {^([A-Za-z_]\w*)=(\S+)$} $field -> name value]} {
+            error "im3::card: '$field' is not a name=value field"
+        }
+        if {[dict exists $changes $name]} {
+            set value [dict get $changes $name]
+            lappend seen $name
+        }
+        lappend result $name=$value
+    }
+    foreach name [dict keys $changes] {
+        if {$name ni $seen} { error "im3::card: the card sets no $name" }
+    }
+    return [join $result]
+}

@@ -1,0 +1,138 @@
+# Frequency plan, product levels and improvement of the im3 cases
+
+source [file join [file dirname [file normalize [info script]]] support.tcl]
+
+# Frequency plan
+
+test im3-1.1 {case 1 puts the IF at 8 GHz and 2 LO - RF at 8.05 GHz} -body {
+    set plan [im3::case_plan 1]
+    list [dict get $plan if] [dict get $plan product] [dict get $plan order]
+} -match within -result {{8e9 8.05e9 3} 1}
+
+test im3-1.2 {case 2 puts 2 LO - RF2 at 8.05 GHz} -body {
+    set plan [im3::case_plan 2]
+    list [dict get $plan if] [dict get $plan product] [dict get $plan order]
+} -match within -result {{8e9 8.05e9 3} 1}
+
+test im3-1.3 {case 3 puts RF2 - 2 LO at 7.95 GHz, below the IF} -body {
+    set plan [im3::case_plan 3]
+    list [dict get $plan if] [dict get $plan product] [dict get $plan order]
+} -match within -result {{8e9 7.95e9 3} 1}
+
+test im3-1.4 {the orders' signs may be flipped as a whole, the line is the same} -body {
+    dict get [im3::plan 16.05e9 24.05e9 {-2 1 0}] product
+} -match within -result {8.05e9 1}
+
+test im3-1.5 {an order that moves the product 2 LO away is not the table's line} -body {
+    dict get [im3::plan 16.05e9 24.05e9 {2 1 0}] product
+} -match within -result {56.15e9 1}
+
+test im3-2.1 {an RF tone off the 50 MHz grid fails} -body {
+    im3::plan 16.05e9 24.06e9 {2 -1 0}
+} -returnCodes error -result "im3::plan: 2.406e+10 Hz is not a multiple of 5e+07 Hz"
+
+test im3-2.2 {a case without an RF tone fails} -body {
+    im3::plan 16.05e9 {} {2 -1 0}
+} -returnCodes error -result "im3::plan: 0 RF tones, one or two are needed"
+
+test im3-2.3 {a product of RF2 in a case of one tone fails} -body {
+    im3::plan 16.05e9 24.05e9 {2 0 -1}
+} -returnCodes error -result "im3::plan: the product takes RF2 in a case of one RF tone"
+
+test im3-2.4 {a product that is the IF itself fails} -body {
+    im3::plan 16.05e9 24.05e9 {-1 1 0}
+} -returnCodes error -result "im3::plan: the product falls on the IF line itself"
+
+test im3-2.5 {a garbled order fails} -body {
+    im3::plan 20e9 {28e9 31.95e9} {2 0 minus1}
+} -returnCodes error -result "im3::plan: order 'minus1' is not an integer"
+
+test im3-2.6 {a garbled LO fails} -body {
+    im3::plan 20GHz {28e9 31.95e9} {2 0 -1}
+} -returnCodes error -result "im3::plan: '20GHz' is not a positive frequency"
+
+test im3-2.7 {a case that is not in the table fails} -body {
+    im3::case_plan 4
+} -returnCodes error -result "im3::case_plan: no case '4'"
+
+# Window
+
+test im3-3.1 {20 ns from 5 ns holds whole periods of the grid} -body {
+    im3::check_window 5e-9 25e-9
+} -result {}
+
+test im3-3.2 {19 ns fails} -body {
+    im3::check_window 5e-9 24e-9
+} -returnCodes error -match glob -result "im3::check_window: 5e-9 to 24e-9 s is not a whole number of *"
+
+test im3-3.3 {a reversed window fails} -body {
+    im3::check_window 25e-9 5e-9
+} -returnCodes error -match glob -result "im3::check_window: 25e-9 to 5e-9 s is not a whole number of *"
+
+# Levels
+
+test im3-4.1 {a hundredth of the carrier is -40 dBc, and half of that 6 dB lower} -body {
+    list [im3::dbc 0.01 1.0] [im3::dbc 0.005 1.0]
+} -match within -result {{-40 -46.0206} 1e-4}
+
+test im3-4.2 {product and carrier swapped gives the opposite sign} -body {
+    im3::dbc 1.0 0.01
+} -match within -result {40 1e-9}
+
+test im3-4.3 {a zero amplitude fails} -body {
+    im3::dbc 0 0.1
+} -returnCodes error -result "im3::dbc: '0' is not a positive amplitude"
+
+test im3-4.4 {a garbled amplitude fails} -body {
+    im3::dbc 0.01 nan
+} -returnCodes error -result "im3::dbc: 'nan' is not a positive amplitude"
+
+test im3-5.1 {a product 6 dB lower with the absorptive input is 6 dB of improvement} -body {
+    im3::improvement -46 -40
+} -match within -result {6 1e-12}
+
+test im3-5.2 {the inputs swapped give the opposite sign} -body {
+    im3::improvement -40 -46
+} -match within -result {-6 1e-12}
+
+test im3-5.3 {a missing level fails} -body {
+    im3::improvement {} -40
+} -returnCodes error -result "im3::improvement: '' is not a level in dBc"
+
+# Projections of a run on its own uneven steps, put on a 0.5 ps grid first
+
+proc tones {names} {
+    set text [read_text [file join $::case_root im3_tones.sp]]
+    set lines "linearize\n"
+    foreach {name frequency} $names {
+        append lines [tone::projection_lines $name v(outp,outn) $frequency 5e-9 25e-9] \n
+    }
+    regsub {\.endc} $text "$lines.endc" text
+    set folder [run_text im3_tones.sp $text]
+    return [read_text [file join $folder ngspice.log]]
+}
+
+test im3-6.1 {the lines at 8.05 and 7.95 GHz read 40 and 30.46 dB below the IF beside a 16.05 GHz tone three times larger} -body {
+    set log [tones {if 8e9 upper 8.05e9 lower 7.95e9}]
+    list [im3::dbc_from_log $log if upper] [im3::dbc_from_log $log if lower]
+} -match within -result {{-40 -30.4576} 0.02}
+
+test im3-6.2 {a product that the log does not hold fails} -body {
+    im3::dbc_from_log [tones {if 8e9}] if upper
+} -returnCodes error -match glob -result "meas::read: the log holds 0 results named upper_vcos_area, not one"
+
+# Model cards
+
+test im3-7.1 {the conventional card sets its fields and keeps the others} -body {
+    im3::card ".model amp inabsorb lin=250p rzl=48.5 lzl=700p gm_cal=0.05" {rzl 10000 lzl 0}
+} -result ".model amp inabsorb lin=250p rzl=10000 lzl=0 gm_cal=0.05"
+
+test im3-7.2 {a field that the card does not hold fails} -body {
+    im3::card ".model amp inabsorb lin=250p rzl=48.5" {rlzl 0}
+} -returnCodes error -result "im3::card: the card sets no rlzl"
+
+test im3-7.3 {a line that is no .model fails} -body {
+    im3::card "Namp a b c d amp code=11" {rzl 10000}
+} -returnCodes error -match glob -result "im3::card: * is not a .model line"
+
+finish

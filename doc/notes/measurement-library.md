@@ -31,6 +31,11 @@ The scale of an AC run is written as its real part only. Without `wr_singlescale
 | `drift::far_end value low high` | the end of the range farther from value, the low end at a tie (1.2 V in 1.08 to 1.32 V gives 1.08 V) | value outside the range, a reversed range, text |
 | `drift::edges value step low high` | value − step and value + step clipped to the range, without value itself | as above, and a step that is not positive |
 | `drift::grid value step low high` | value and every whole step from it within the range, with both ends, rising | as for `drift::edges` |
+| `im3::plan lo rf product`, `im3::case_plan case` | the IF (RF1 − LO) and the product line of a case, with the product given as its orders of LO, RF1 and RF2 (`{2 -1 0}` for 2·LO − RF); `case_plan` takes the three cases of the reference's Section III.D | a tone off the 50 MHz grid, no RF tone or more than two, an order of RF2 with one tone, a product at DC or on the IF line, text |
+| `im3::check_window t_start t_stop` | nothing | a window that is not a whole number of 20 ns periods, or reversed |
+| `im3::dbc product carrier`, `im3::dbc_from_log log if product` | the product's level against the carrier in dB, from two amplitudes or from two sets of `tone::projection_lines` in a log | an amplitude that is not positive, a projection missing from the log |
+| `im3::improvement absorptive conventional` | conventional less absorptive, in dB, positive where the absorptive input lowers the product | a level that is no number |
+| `im3::card card changes` | the `.model` line with the named fields set anew | a field that the line does not hold, a line that is no `.model` |
 | `steps::control_lines windows tran` | the stops that must precede any save, and the lines in place of the tran line that run trtol 1 inside each window and 7 outside | no window, edges that do not rise or are no number |
 | `steps::switches log`, `steps::check log windows` | the first trtol and each stop with the trtol after it, and nothing once the log matches the windows | overrides and stops that do not pair, a moved edge, a missing window |
 | `cpu::fields text`, `cpu::seconds text ticks ?children?` | a /proc stat line's pid, name, parent and tick counts, and its CPU seconds with or without the children waited for | a line without its name in parentheses, too few fields, a count that is no number, a tick rate that is not positive |
@@ -63,6 +68,7 @@ meas in ngspice 45 reads only tran, ac, dc and sp plots, so `noise::at_lines` ru
 | 50 ohm rppd at 27 C (`rppd_noise.sp`) | open-circuit density² = 4kTR within 5%, R from its own operating point | `noise-2.*` |
 | Records sampled at 12.5 and 40 points a period, and with one long step | refused, passed and refused | `tone-1.*`, `tone-2.*` |
 | The chain deck's own tone lines on a differential 8 GHz tone of 0.3 V and 0.15 V from 750 ns (`chain_tone.sp`) | 300 mV and 15.56 dB, 150 mV and 9.54 dB against an emf of 0.1 V | `tone-3.*` |
+| Lines 40 and 30.46 dB below an 8 GHz IF at 8.05 and 7.95 GHz beside a 16.05 GHz tone three times the IF, on uneven steps put on a 0.5 ps grid (`im3_tones.sp`), and the three cases' plans | −40.00 and −30.46 dBc within 0.02 dB; IF at 8 GHz and the products at 8.05, 8.05 and 7.95 GHz; improvements of ±6 dB in both orders | `im3-*` |
 | Garbled wrdata files (`wrdata_*.dat`) | each refused with a message naming the file | `table-2.*` |
 | Hand cases on the temperature and supply ranges | far end 105 C from 27 C, edges 7 and 47 C for ±20 K, 1.14 and 1.26 V for ±0.06 V | `drift-*` |
 | A clocked RC behind an XSPICE bridge, run with trtol windows at 40 to 80 ns and from 120 ns, and moved 40 ns earlier | more than 1.1 times the points in each window than in the same stretch of the clock outside it | `steps-4.*` |
