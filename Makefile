@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout pex model layout-png chain logic flow test unit signoff sweep record-model record-driver-load record-mismatch record-drift record-range record-calibration-card record-replica record-cost record-views record-clock datasheet-plots clean
+.PHONY: all rtl layout pex model layout-png chain logic flow test unit signoff sweep record-model record-driver-load record-mismatch record-drift record-range record-calibration-card record-replica record-cost record-views record-clock record-im3 datasheet-plots clean
 
 all: rtl
 
@@ -170,6 +170,22 @@ record-model: $(CIRCUIT_BUILDS)
 		$(SIGNOFF) sim signoff/inabsorb.toml model --corner $$corner --samples 0 --at model_record=1 --out $(MODEL_RUNS)/$$corner || exit 1; \
 		cat $(MODEL_RUNS)/$$corner/spec/model/*/command.log || exit 1; \
 	done
+
+# the im3 cases on the model and on the transistor amplifier (post-layout netlist,
+# code held at the calibrated code) at tt and ss_hot, one run folder for each
+# input (im3_record=1 absorptive, 2 conventional) and two runs at once. Each run prints the model's cases as CI does and
+# then the transistors' with its input. A corner whose runs fail still prints
+# its logs, and the target fails after the last corner.
+IM3_RUNS := build/record/im3
+IM3_CORNERS := tt ss_hot
+record-im3: $(CIRCUIT_BUILDS)
+	@failed=0; \
+	for corner in $(IM3_CORNERS); do \
+		$(SIGNOFF) sim signoff/inabsorb.toml im3 --corner $$corner --samples 0 -j 2 \
+			--at im3_record=1,2 --out $(IM3_RUNS)/$$corner || failed=1; \
+		cat $(IM3_RUNS)/$$corner/spec/im3/*/command.log; \
+	done; \
+	test $$failed = 0
 
 # noise figure and supply power on the schematic view at every corner, the view
 # that the specification names for both rows, beside the drawn figures of CI

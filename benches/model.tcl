@@ -287,6 +287,9 @@ set channel [open [file join $folder model_card.sp] w]
 puts $channel "$card\n* Nname inp inn outp outn inabsorb_model code=$code_cal vb=$vb_cal"
 close $channel
 
+# The im3 bench sources this file for the card and its bias alone
+if {[info exists card_only] && $card_only} { return }
+
 # Floating 100 ohm source and load around one model instance
 proc amplifier {name code source} {
     return "V$name ${name}_sp ${name}_sn $source

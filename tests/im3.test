@@ -135,4 +135,33 @@ test im3-7.3 {a line that is no .model fails} -body {
     im3::card "Namp a b c d amp code=11" {rzl 10000}
 } -returnCodes error -match glob -result "im3::card: * is not a .model line"
 
+# Copies of identical units
+
+set units {.subckt unit d g s well
+XM1 d g s well sg13_lv_pmos w=12u l=0.13u ng=3 rfmode=1
+XM2 d g s well sg13_lv_pmos w=12u l=0.13u ng=3 rfmode=1
+XM3 d g s well sg13_lv_pmos w=12u l=0.13u ng=3 rfmode=1 ; third
+XM4 d g s well sg13_lv_pmos w=12u l=0.13u ng=2 rfmode=1
+XM5 d s g well sg13_lv_pmos
++ w=12u l=0.13u ng=3 rfmode=1
+.ends unit
+XMtop d g s well sg13_lv_pmos w=12u l=0.13u ng=3 rfmode=1}
+
+test im3-8.1 {three instances that differ in their name alone become one of m=3, the others stay} -body {
+    lassign [im3::join_copies $units] text joined
+    list $joined [regexp -all -line {^XM} $text] [regexp -line {^XM1 .* ng=3 rfmode=1 m=3$} $text] \
+        [regexp -line {^XM4 .*ng=2 rfmode=1$} $text] [regexp -line {^XM5 d s g } $text] [regexp -line {^XMtop .*rfmode=1$} $text]
+} -result {{{unit XM1 3}} 4 1 1 1 1}
+
+test im3-8.2 {a text without copies comes back with nothing joined} -body {
+    lassign [im3::join_copies ".subckt unit d g s\nXM1 d g s s sg13_lv_nmos w=1u l=0.13u\n.ends unit"] text joined
+    list $text $joined
+} -result {{.subckt unit d g s
+XM1 d g s s sg13_lv_nmos w=1u l=0.13u
+.ends unit} {}}
+
+test im3-8.3 {an instance that already carries m fails} -body {
+    im3::join_copies ".subckt unit d g s\nXM1 d g s s sg13_lv_nmos w=1u m=2\nXM2 d g s s sg13_lv_nmos w=1u m=2\n.ends unit"
+} -returnCodes error -result "im3::join_copies: XM1 of unit already carries m"
+
 finish

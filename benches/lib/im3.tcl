@@ -139,3 +139,57 @@ proc ::im3::card {card changes} {
     }
     return [join $result]
 }
+
+# The text with every group of kit MOS instances of one subcircuit that differ
+# in their name alone joined into its first instance with m = the group's count,
+# and the list of {subcircuit instance count} joined. Without a mismatch draw
+# the copies are exactly the separate instances, each with its own gate contact
+# and substrate network, at a fraction of the cost of evaluating each one.
+proc ::im3::join_copies {text} {
+    set logical {}
+    foreach line [split $text \n] {
+        if {[string index $line 0] eq "+" && [llength $logical]} {
+            lset logical end "[lindex $logical end] [string trim [string range $line 1 end]]"
+        } else {
+            lappend logical $line
+        }
+    }
+
+    # groups by subcircuit and by everything after the instance name
+    set subckt ""
+    set groups [dict create]
+    set index 0
+    foreach line $logical {
+        set body [string trim [lindex [split $line ";"] 0]]
+        set fields [regexp -all -inline {\S+} $body]
+        set first [string tolower [lindex $fields 0]]
+        if {$first eq ".subckt"} { set subckt [lindex $fields 1] }
+        if {$first eq ".ends"} { set subckt "" }
+        set model [lsearch -inline -nocase -regexp [lrange $fields 1 end] {^sg13_\w+mos$}]
+        if {$subckt ne "" && [string match x* $first] && $model ne ""} {
+            if {[lsearch -nocase -regexp [lrange $fields 1 end] {^m=}] >= 0} {
+                error "im3::join_copies: [lindex $fields 0] of $subckt already carries m"
+            }
+            dict lappend groups [list $subckt [lrange $fields 1 end]] $index
+        }
+        incr index
+    }
+
+    set drop {}
+    set joined {}
+    dict for {key members} $groups {
+        if {[llength $members] < 2} { continue }
+        set keep [lindex $members 0]
+        set body [string trim [lindex [split [lindex $logical $keep] ";"] 0]]
+        lset logical $keep "$body m=[llength $members]"
+        lappend drop {*}[lrange $members 1 end]
+        lappend joined [list [lindex $key 0] [lindex [regexp -all -inline {\S+} $body] 0] [llength $members]]
+    }
+    set result {}
+    set index 0
+    foreach line $logical {
+        if {$index ni $drop} { lappend result $line }
+        incr index
+    }
+    return [list [join $result \n] $joined]
+}
