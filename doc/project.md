@@ -30,6 +30,7 @@ Each row holds at the five corners.
 | `make record-drift`, `record-mismatch`, `record-range`, `record-replica`, `record-calibration-card`, `record-driver-load`, `record-model` | the records too long for CI (held code, 50 seeds, IREF at ±10%, static search, RF card, driver load, model from 0.1 to 30 GHz) |
 | `make record-views` | the noise figure and the supply power on the schematic view at the five corners |
 | `make record-clock` | the calibration at both ends of the verified CLK range at the five corners |
+| `make record-im3` | the three mixing-product cases behind the mixer on the transistor amplifier, code held, at tt and ss_hot, one run for each input, beside the model's cases of CI |
 | `make record-cost` | a whole `signoff run` of the whole circuit, with the CPU time of every run and every figure compared with the run before the cost cuts, which the drawn blocks have since moved |
 | `make datasheet-plots` | the datasheet's curves from the last `signoff run` (needs matplotlib, given as `PLOT_PYTHON`) |
 

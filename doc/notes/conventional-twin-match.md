@@ -10,6 +10,6 @@ At the calibrated code the model bench's extraction gives the pair Cgs = 138 fF,
 
 ## Fix
 
-The twin is an L-match of the series gate coil and a capacitor at each pin, the capacitor placed at the 50 ohm side so that the 22 ohm is transformed up. A sweep of both at tt put the best match at 1.8 nH and 380 fF, and `benches/input_network_conventional.sp` holds both values. The noabs bench prints -35.7 dB at 8 GHz with it and 15.2 dB of gain (`signoff sim signoff/inabsorb.toml noabs --corner tt`, transistors on the post-layout netlist), and the twin reflects out of band as a conventional input does, above -3 dB below 6 GHz and above 10.7 GHz and above -0.1 dB from 20 to 50 GHz.
+The twin is an L-match of the series gate coil and a capacitor at each pin, the capacitor placed at the 50 ohm side so that the 22 ohm is transformed up. A sweep of both at tt put the best match at 1.8 nH and 380 fF, and `benches/input_network_conventional.sp` holds both values. The noabs bench prints -35.7 dB at 8 GHz with it and 15.2 dB of gain (`signoff sim signoff/inabsorb.toml noabs --corner tt`, transistors on the post-layout netlist), and the twin reflects out of band as a conventional input does. Its S11 is above -3 dB below 6 GHz and above 10.7 GHz, and within 0.15 dB of total reflection from 20 to 50 GHz.
 
 The match is narrow (within -10 dB from about 7.4 to 8.6 GHz in the 0.5 GHz steps of the noabs sweep), which is what the im3 cases compare against. On the model the twin is the same card with R_zl set to 10 kohm, L_zl to zero, the series section to 1.8 nH with its coil loss, and the pin capacitance raised by 380 fF.
