@@ -193,19 +193,23 @@ record-p1db: $(CIRCUIT_BUILDS)
 	done; \
 	test $$failed = 0
 
-# the im3 cases on the model and on the transistor amplifier (post-layout netlist,
-# code held at the calibrated code) at tt and ss_hot, one run folder for each
-# input (im3_record=1 absorptive, 2 conventional) and two runs at once. Each run prints the model's cases as CI does and
-# then the transistors' with its input. A corner whose runs fail still prints
-# its logs, and the target fails after the last corner.
+# the im3 cases on the transistor amplifier (post-layout netlist, code held at the
+# calibrated code) at tt and ss_hot, one run folder for each input and case
+# (im3_record=1 absorptive, 2 conventional; im3_case=1 to 3), IM3_JOBS at once.
+# Each folder runs its case twice, as CI's bench does on the model. A folder
+# without its figures fails the target after the last corner.
 IM3_RUNS := build/record/im3
 IM3_CORNERS := tt ss_hot
+IM3_JOBS := 6
 record-im3: $(CIRCUIT_BUILDS)
 	@failed=0; \
 	for corner in $(IM3_CORNERS); do \
-		$(SIGNOFF) sim signoff/inabsorb.toml im3 --corner $$corner --samples 0 -j 2 \
-			--at im3_record=1,2 --out $(IM3_RUNS)/$$corner || failed=1; \
-		cat $(IM3_RUNS)/$$corner/spec/im3/*/command.log; \
+		$(SIGNOFF) sim signoff/inabsorb.toml im3 --corner $$corner --samples 0 -j $(IM3_JOBS) \
+			--at im3_record=1,2 --at im3_case=1,2,3 --out $(IM3_RUNS)/$$corner; \
+		for log in $(IM3_RUNS)/$$corner/spec/im3/*/command.log; do \
+			grep -h '^transistors_' $$log | sed "s/^/$$corner: /"; \
+			grep -q '^transistors_case[123]_[a-z]*_dbc = ' $$log || failed=1; \
+		done; \
 	done; \
 	test $$failed = 0
 

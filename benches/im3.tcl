@@ -39,6 +39,19 @@ if {[info exists env(SIGNOFF_IM3_RECORD)]} {
     set record_input [lindex $inputs [expr {round($value) - 1}]]
 }
 
+# A record may run one case alone on the transistors (im3_case=1, 2 or 3), so
+# that its six runs of some 35 CPU minutes each go in parallel folders; it then
+# leaves the model's cases to CI's own run
+set record_case ""
+if {[info exists env(SIGNOFF_IM3_CASE)]} {
+    set value $env(SIGNOFF_IM3_CASE)
+    if {![string is double -strict $value] || $value ni {1 2 3 1.0 2.0 3.0}} {
+        error "im3: im3_case is '$value', not 1, 2 or 3"
+    }
+    if {$record_input eq ""} { error "im3: im3_case is for a record, with im3_record set" }
+    set record_case [expr {round($value)}]
+}
+
 # The mixer, its identical switch units joined into copies where the corner
 # draws no mismatch. The copies give the same record as the separate units to
 # the last digit of wrdata, in a fifth of the time (design note "Mixing-product cases behind the mixer").
@@ -53,104 +66,229 @@ if {[string first _mismatch [bench::file_text [bench::env SIGNOFF_HEADER]]] < 0}
     puts "mixer: the corner draws mismatch, so every unit is its own instance"
 }
 
-# RF tones of a case as the mixer's drive takes them
-proc rf_tones {plan} {
+# The output's lines near the IF in the case of the datasheet's spectrum, 7.5 to
+# 8.5 GHz on the case's 50 MHz grid
+set spectrum_case 2
+set spectrum {}
+for {set line 150} {$line <= 170} {incr line} { lappend spectrum [expr {$line * 50e6}] }
+
+# RF tones of a case as the mixer's drive takes them, the separation's tone
+# turned in the second run
+proc rf_tones {plan run} {
+    set separation [im3::separation $plan]
     set tones {}
-    foreach frequency [dict get $plan rf] { lappend tones [list $frequency $::rf_dbm] }
+    set index 0
+    foreach frequency [dict get $plan rf] {
+        incr index
+        set phase [expr {$run == 2 && $index == [dict get $separation tone] ? [dict get $separation phase] : 0}]
+        lappend tones [list $frequency $::rf_dbm $phase]
+    }
     return $tones
 }
 
-# Transient and projections of the IF and the product at the amplifier's output
-proc case_control {plan} {
-    set lines "save v(outp) v(outn)\ntran $::step $::t_stop $::t_start $::step\nlinearize\n"
-    foreach {name key} {if if product product} {
-        append lines [tone::projection_lines $name v(outp,outn) [dict get $plan $key] $::t_start $::t_stop] \n
-    }
+# Lines projected in a case: the IF, the product, the product's mirror about the
+# IF (in case 1 it holds 3 RF - 4 LO, in case 3 2 RF1 - RF2) and every line from
+# 7.5 to 8.5 GHz, which give the separation's floor and the datasheet's spectrum
+proc case_lines {case plan} {
+    set if [dict get $plan if]
+    set product [dict get $plan product]
+    set lines [dict create if $if product $product mirror [expr {2 * $if - $product}]]
+    foreach frequency $::spectrum { dict set lines line[expr {round($frequency / 50e6)}] $frequency }
     return $lines
 }
 
-# Product in dBc and the IF's conversion gain from one case's log
-# The IF's power is taken in the 100 ohm load against the available RF power
-# of one tone.
-proc case_figures {log} {
-    set dbc [im3::dbc_from_log $log if product]
-    set amplitude [dict get [meas::read $log [tone::projection_names if]] if]
-    set if_dbm [expr {10 * log10($amplitude * $amplitude / 200.0 / 1e-3)}]
-    return [dict create dbc $dbc gain [expr {$if_dbm - $::rf_dbm}]]
+# Transient and projections at the amplifier's output (out) and at the mixer's
+# IF port (port); with output 0 the port alone is projected
+proc case_control {lines {output 1}} {
+    set control "save v(inp) v(inn)[expr {$output ? " v(outp) v(outn)" : ""}]\n"
+    append control "tran $::step $::t_stop $::t_start $::step\nlinearize\n"
+    set vectors [dict create port v(inp,inn)]
+    if {$output} { dict set vectors out v(outp,outn) }
+    dict for {key vector} $vectors {
+        dict for {name frequency} $lines {
+            append control [tone::projection_lines ${key}_$name $vector $frequency $::t_start $::t_stop] \n
+        }
+    }
+    return $control
 }
 
-# One case on the model: the mixer's transistors into a model instance at the
-# calibrated code with its input common mode at VB
-proc model_case {case input} {
+# Phasors of every projected line in one run's log
+proc case_phasors {log lines {output 1}} {
+    set phasors [dict create]
+    foreach key [expr {$output ? {port out} : {port}}] {
+        dict for {name frequency} $lines {
+            dict set phasors ${key}_$name [tone::phasor $log ${key}_$name]
+        }
+    }
+    return $phasors
+}
+
+# Output power in dBm in the 100 ohm load of a tone of this amplitude
+proc output_dbm {amplitude} {
+    return [expr {10 * log10($amplitude * $amplitude / 200.0 / 1e-3)}]
+}
+
+# Figures of a case from its two runs: the product and the mirror line separated
+# from the IF's skirt, in dBc against the IF of the first run, at the output and
+# at the port, and the IF's conversion gain against one RF tone's available power
+proc case_figures {case plan first second {output 1}} {
+    set separation [im3::separation $plan]
+    set floor_lines [im3::floor_lines $plan $separation]
+    set figures [dict create]
+    foreach key [expr {$output ? {port out} : {port}}] {
+        set carrier [complex::mag [dict get $first ${key}_if]]
+        foreach name {product mirror} {
+            set phasor [im3::separate [dict get $first ${key}_$name] [dict get $second ${key}_$name] $separation]
+            dict set figures ${key}_$name [im3::dbc [complex::mag $phasor] $carrier]
+        }
+        dict set figures ${key}_single [im3::dbc [complex::mag [dict get $first ${key}_product]] $carrier]
+
+        # floor: the highest separated line that no kept term reaches
+        set floor ""
+        foreach frequency $floor_lines {
+            set name ${key}_line[expr {round($frequency / 50e6)}]
+            set phasor [im3::separate [dict get $first $name] [dict get $second $name] $separation]
+            set level [im3::dbc [expr {max([complex::mag $phasor], 1e-30)}] $carrier]
+            if {$floor eq "" || $level > $floor} { set floor $level }
+        }
+        dict set figures ${key}_floor $floor
+    }
+    if {!$output} { return $figures }
+    set carrier [complex::mag [dict get $first out_if]]
+    dict set figures gain [expr {[output_dbm $carrier] - $::rf_dbm}]
+    set levels {}
+    foreach frequency $::spectrum {
+        set name out_line[expr {round($frequency / 50e6)}]
+        set phasor [dict get $first $name]
+        if {abs($frequency - [dict get $plan if]) > 1} {
+            set phasor [im3::separate $phasor [dict get $second $name] $separation]
+        }
+        lappend levels [output_dbm [expr {max([complex::mag $phasor], 1e-15)}]]
+    }
+    dict set figures spectrum $levels
+    return $figures
+}
+
+# Both runs of a case; body_proc gives a run's deck body from its tones
+proc two_runs {case name title body_proc {output 1}} {
     set plan [im3::case_plan $case]
-    set body "$::cards($input)
+    set lines [case_lines $case $plan]
+    foreach run {1 2} {
+        set body "[{*}$body_proc $plan [rf_tones $plan $run]]
+.control
+[expr {$output == 2 ? "option noopiter\n" : ""}][case_control $lines $output].endc"
+        set deck [bench::write_deck ${name}_run$run "$title, run $run" $body {*}[expr {$output == 2 ? {{circuits/inabsorb_analog.sp}} : {{}}}]]
+        set phasors($run) [case_phasors [bench::run $deck] $lines [expr {$output > 0}]]
+    }
+    return [case_figures $case $plan $phasors(1) $phasors(2) [expr {$output > 0}]]
+}
+
+# Deck bodies: the mixer into a model instance at the calibrated code with its
+# input common mode at VB, into 50 ohm a side returned to VB, and into the
+# transistor amplifier held at the calibrated code
+proc model_body {input plan tones} {
+    return "$::cards($input)
 * circuits/mixer.sp
 $::mixer_text
 Vsupply vdd 0 {vdd}
-[mixer::drive_lines [dict get $plan lo] [rf_tones $plan]]
+[mixer::drive_lines [dict get $plan lo] $tones]
 [mixer::instance_line inp inn]
 Namplifier inp inn outp outn inabsorb_$input code=$::code_cal vb=$::vb_cal
-Rload outp outn 100
-.control
-[case_control $plan].endc"
-    set name im3_model_case${case}_$input
-    set deck [bench::write_deck $name "inabsorb im3 case $case, mixer and model, $input input" $body {}]
-    return [case_figures [bench::run $deck]]
+Rload outp outn 100"
 }
 
-# One case on the transistors, the code held at the calibrated code
-proc transistor_case {case input} {
-    set plan [im3::case_plan $case]
+proc ideal_body {plan tones} {
+    return "* circuits/mixer.sp
+$::mixer_text
+Vsupply vdd 0 {vdd}
+[mixer::drive_lines [dict get $plan lo] $tones]
+[mixer::instance_line inp inn]
+Rideal_p inp vb_ideal 50
+Rideal_n inn vb_ideal 50
+Vvb_ideal vb_ideal 0 $::vb_cal"
+}
+
+proc transistor_body {input plan tones} {
     if {$input eq "conventional"} {
         set circuit [bench::conventional_circuit $::code_cal]
     } else {
         set circuit [bench::held_circuit $::code_cal 1]
     }
-    set body "$circuit
+    return "$circuit
 * circuits/mixer.sp
 $::mixer_text
-[mixer::drive_lines [dict get $plan lo] [rf_tones $plan]]
+[mixer::drive_lines [dict get $plan lo] $tones]
 [mixer::instance_line inp inn]
-Rload outp outn 100
-.control
-option noopiter
-[case_control $plan].endc"
-    set name im3_transistors_case${case}_$input
-    set deck [bench::write_deck $name "inabsorb im3 case $case, mixer and transistors, $input input" $body \
-        {circuits/inabsorb_analog.sp}]
-    return [case_figures [bench::run $deck]]
+Rload outp outn 100"
 }
 
-# Figures of the three cases, each improvement the conventional input's dBc less the absorptive one's
-proc report {figures} {
+# Figures of the three cases. Each improvement is the conventional input's dBc
+# less the absorptive one's at the output. The port figures set the absorptive
+# input beside the termination that absorbs at every frequency.
+proc report {figures prefix} {
     foreach case {1 2 3} {
         set plan [im3::case_plan $case]
-        foreach input $::inputs {
+        foreach input {absorptive conventional} {
+            if {![dict exists $figures $case $input]} { continue }
             set values [dict get $figures $case $input]
-            puts [format "case%d_%s_dbc = %.2f" $case $input [dict get $values dbc]]
-            puts [format "case%d_%s_gain_db = %.2f" $case $input [dict get $values gain]]
+            puts [format "%scase%d_%s_dbc = %.2f" $prefix $case $input [dict get $values out_product]]
+            puts [format "%scase%d_%s_mirror_dbc = %.2f" $prefix $case $input [dict get $values out_mirror]]
+            puts [format "%scase%d_%s_floor_dbc = %.2f" $prefix $case $input [dict get $values out_floor]]
+            puts [format "%scase%d_%s_resolved = %d" $prefix $case $input \
+                [expr {[dict get $values out_product] >= [dict get $values out_floor] + 6}]]
+            puts [format "%scase%d_%s_single_run_dbc = %.2f" $prefix $case $input [dict get $values out_single]]
+            puts [format "%scase%d_%s_port_dbc = %.2f" $prefix $case $input [dict get $values port_product]]
+            puts [format "%scase%d_%s_port_floor_dbc = %.2f" $prefix $case $input [dict get $values port_floor]]
+            puts [format "%scase%d_%s_gain_db = %.2f" $prefix $case $input [dict get $values gain]]
         }
-        set improvement [im3::improvement [dict get $figures $case absorptive dbc] [dict get $figures $case conventional dbc]]
-        puts [format "case%d_improvement_db = %.2f" $case $improvement]
+        if {[dict exists $figures $case ideal]} {
+            puts [format "%scase%d_ideal_port_dbc = %.2f" $prefix $case [dict get $figures $case ideal port_product]]
+            puts [format "%scase%d_ideal_port_floor_dbc = %.2f" $prefix $case [dict get $figures $case ideal port_floor]]
+        }
+        if {[dict exists $figures $case absorptive] && [dict exists $figures $case conventional]} {
+            set improvement [im3::improvement [dict get $figures $case absorptive out_product] \
+                [dict get $figures $case conventional out_product]]
+            puts [format "%scase%d_improvement_db = %.2f" $prefix $case $improvement]
+        }
         puts [format "case %d: LO %.2f GHz, RF %s GHz, IF %.2f GHz, product %.2f GHz" $case \
             [expr {[dict get $plan lo] * 1e-9}] [lmap f [dict get $plan rf] {format %.2f [expr {$f * 1e-9}]}] \
             [expr {[dict get $plan if] * 1e-9}] [expr {[dict get $plan product] * 1e-9}]]
     }
 }
 
-set figures [dict create]
-foreach case {1 2 3} {
-    foreach input $inputs { dict set figures $case $input [model_case $case $input] }
+# Output spectrum of one case near the IF for both inputs, in dBm a line
+proc write_spectrum {figures name} {
+    set channel [open [file join [bench::env SIGNOFF_DIR] $name] w]
+    puts $channel "frequency absorptive_dbm conventional_dbm"
+    foreach frequency $::spectrum absorptive [dict get $figures $::spectrum_case absorptive spectrum] \
+            conventional [dict get $figures $::spectrum_case conventional spectrum] {
+        puts $channel [format "%.6e %.3f %.3f" $frequency $absorptive $conventional]
+    }
+    close $channel
 }
-report $figures
+
+if {$record_case eq ""} {
+    set figures [dict create]
+    foreach case {1 2 3} {
+        foreach input $inputs {
+            dict set figures $case $input [two_runs $case im3_model_case${case}_$input \
+                "inabsorb im3 case $case, mixer and model, $input input" [list model_body $input]]
+        }
+        dict set figures $case ideal [two_runs $case im3_ideal_case$case \
+            "inabsorb im3 case $case, mixer into 50 ohm a side" ideal_body 0]
+    }
+    report $figures ""
+    write_spectrum $figures im3_spectrum.dat
+}
 
 # The same cases with the transistor amplifier and one input, for make record-im3
 if {$record_input eq ""} { exit 0 }
 if {$record_input eq "conventional"} {
     bench::swap_cell input_network input_network_conventional benches/input_network_conventional.sp
 }
-foreach case {1 2 3} {
-    set values [transistor_case $case $record_input]
-    puts [format "transistors_case%d_%s_dbc = %.2f" $case $record_input [dict get $values dbc]]
-    puts [format "transistors_case%d_%s_gain_db = %.2f" $case $record_input [dict get $values gain]]
+set record [dict create]
+foreach case [expr {$record_case eq "" ? {1 2 3} : $record_case}] {
+    dict set record $case $record_input [two_runs $case im3_transistors_case${case}_$record_input \
+        "inabsorb im3 case $case, mixer and transistors, $record_input input" [list transistor_body $record_input] 2]
 }
+report $record transistors_

@@ -15,8 +15,9 @@ proc mixer::check_frequency {hz} {
     if {![string is double -strict $hz] || !($hz > 0)} { error "mixer: '$hz' is not a frequency in Hz" }
 }
 
-# LO source at lop and lon, and every tone of rf_list ({frequency_hz available_dbm}
-# pairs) summed in one source at rfp and rfn
+# LO source at lop and lon, and every tone of rf_list ({frequency_hz available_dbm},
+# with the tone's phase in degrees as an optional third field) summed in one
+# source at rfp and rfn
 proc mixer::drive_lines {lo_hz rf_list} {
     variable lo_dbm
     mixer::check_frequency $lo_hz
@@ -33,12 +34,17 @@ proc mixer::drive_lines {lo_hz rf_list} {
     set node rf_emf_n
     set index 0
     foreach tone $rf_list {
-        if {[llength $tone] != 2} { error "mixer: RF tone '$tone' is not a {frequency_hz available_dbm} pair" }
-        lassign $tone hz dbm
+        if {[llength $tone] != 2 && [llength $tone] != 3} {
+            error "mixer: RF tone '$tone' is not a {frequency_hz available_dbm} pair"
+        }
+        lassign [concat $tone 0] hz dbm phase
         mixer::check_frequency $hz
+        if {![string is double -strict $phase]} { error "mixer: '$phase' is not a phase in degrees" }
         incr index
         set next [expr {$index == [llength $rf_list] ? "rf_emf_p" : "rf_emf_$index"}]
-        append lines "Vrf$index $next $node dc 0 sin(0 [format %.6g [mixer::emf $dbm]] [format %.10g $hz])\n"
+        set wave "0 [format %.6g [mixer::emf $dbm]] [format %.10g $hz]"
+        if {$phase != 0} { append wave " 0 0 [format %.10g $phase]" }
+        append lines "Vrf$index $next $node dc 0 sin($wave)\n"
         set node $next
     }
     append lines "Rrf_p rf_emf_p rfp 50\nRrf_n rf_emf_n rfn 50\n"

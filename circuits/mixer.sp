@@ -31,10 +31,13 @@ Xlif_p if_sw_p ifp coil l={lif}
 Xlif_n if_sw_n ifn coil l={lif}
 
 * VB sensed without load, for the wells and the bias follower
-* 60 kohm of rhigh from each IF side loads the port by under 0.1%, and only the
-* wells' and the follower gate's leakage flows through them
-XRsense_p ifp well vss rhigh w=0.5u l=20u
-XRsense_n ifn well vss rhigh w=0.5u l=20u
+* Only the wells' and the follower gate's leakage flows through the sense
+* resistors, so they carry no DC. 6 kohm of rhigh loads each IF side by under 1%,
+* and with the well capacitor it settles in 2 ns, where 60 kohm took 20 ns and the
+* drift of the rectified bias under the LO's start swamped the mixing products of
+* the im3 cases (design note "Mixer bias settling").
+XRsense_p ifp well vss rhigh w=0.5u l=2u
+XRsense_n ifn well vss rhigh w=0.5u l=2u
 XCwell well vss cap_cmim w=20u l=20u                  ; 0.6 pF, holds the wells at VB under the RF and LO
 
 * gate bias about a threshold below VB
@@ -42,8 +45,8 @@ XCwell well vss cap_cmim w=20u l=20u                  ; 0.6 pF, holds the wells 
 * low VB falls to VSS, the follower turns off and the bias follows.
 * A VGS near 0.46 V at tt, about |VTp|, gave -17 dB of IF-port reflection at
 * 0.5 GHz against -12 dB at 0.36 V, for the same conversion gain.
-XMfollow vdd well gate_bias vss sg13_lv_nmos w=0.5u l=1u   ; narrow and long for 0.46 V at 4 uA
-XRfollow gate_bias vss vss rhigh w=0.5u l=20u              ; 60 kohm, 4 uA
+XMfollow vdd well gate_bias vss sg13_lv_nmos w=5u l=1u     ; long L for 0.46 V at 40 uA
+XRfollow gate_bias vss vss rhigh w=0.5u l=2u               ; 6 kohm, 40 uA, about 1 kohm at the tap with the follower
 XCbias gate_bias vss cap_cmim w=30u l=30u                   ; 1.35 pF, AC ground for the balun's centre tap
 .ends mixer
 

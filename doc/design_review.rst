@@ -264,9 +264,12 @@ scratch copies of 726ff91, and those of finding 34 from calibrated stab runs.
        with their gate bias at VDD and an LO swing that turns them on at
        ss_hot and 1.08 V. Every device stays within its rated voltage, with
        EN low too.
-     - The mixer comes later. It will be covered by the mixer bench's
-       conversion gain at every corner, and by a bias check of every mixer
-       device's terminal voltages with EN low and with EN high.
+     - PMOS switches with their wells at VB and their gates a follower's
+       VGS below it. The mixer bench's mixer_conv_gain row holds the
+       conversion gain at every corner, and its mixer_stress_margin row the
+       largest voltage across any terminal pair of every mixer device, over
+       the LO cycle with EN high and with EN low, against the 1.65 V rating
+       of the kit's process specification.
    * - 23
      - Block rows planned before the devices landed cannot be met. The
        comparator's offset over 30 seeds has a sigma of 1.25 mV (4.2 mV at

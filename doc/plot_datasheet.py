@@ -79,12 +79,16 @@ def gain_and_match(spec, folder):
 
 def absorption(spec, folder):
     fig, (axis,) = figure()
-    with_branch = run_table(spec, "sparam", "tt", "sparam_db.dat")
+    wide = run_table(spec, "noabs", "tt", "absorptive_wide.dat")
     without = run_table(spec, "noabs", "tt", "noabs_db.dat")
-    axis.plot(with_branch["frequency"] / 1e9, with_branch["s11_db"], color="black",
+    conventional = run_table(spec, "noabs", "tt", "conventional.dat")
+    axis.plot(wide["frequency"] / 1e9, wide["s11_db"], color="black",
               label="with the resistive branch")
     axis.plot(without["frequency"] / 1e9, without["s11_db"], color="tab:red",
               label="resistive branch removed")
+    axis.plot(conventional["frequency"] / 1e9, conventional["s11_db"], color="tab:blue",
+              label="conventional input matched at 8 GHz")
+    axis.axhline(-10, color="0.4", linestyle="--", linewidth=0.8)
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("S11 (dB)")
     axis.legend(fontsize=8)
@@ -181,12 +185,30 @@ def search(spec, folder, corner="tt"):
     save(fig, folder, "search.png")
 
 
+def mixer_spectrum(spec, folder):
+    """Output lines of case 2 behind the mixer, from the im3 bench on the model."""
+    table = run_table(spec, "im3", "tt", "im3_spectrum.dat")
+    ghz = table["frequency"] / 1e9
+    floor = -160.0
+    fig, (axis,) = figure()
+    for name, colour, offset, label in (("conventional_dbm", "tab:red", 0.006, "conventional input"),
+                                         ("absorptive_dbm", "black", -0.006, "absorptive input")):
+        levels = np.maximum(table[name], floor)
+        axis.vlines(ghz + offset, floor, levels, color=colour, linewidth=1.5, label=label)
+        axis.plot(ghz + offset, levels, "o", color=colour, markersize=3)
+    axis.set_ylim(floor, 0)
+    axis.set_xlabel("frequency (GHz)")
+    axis.set_ylabel("output line (dBm)")
+    axis.legend(fontsize=8)
+    save(fig, folder, "mixer-spectrum.png")
+
+
 def main():
     if len(sys.argv) != 3:
         sys.exit("usage: plot_datasheet.py SPEC_FOLDER OUTPUT_FOLDER")
     spec, folder = sys.argv[1], sys.argv[2]
     os.makedirs(folder, exist_ok=True)
-    for plot in (gain_and_match, absorption, noise, gain_code, drift, search):
+    for plot in (gain_and_match, absorption, noise, gain_code, drift, search, mixer_spectrum):
         plot(spec, folder)
 
 

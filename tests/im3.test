@@ -164,4 +164,88 @@ test im3-8.3 {an instance that already carries m fails} -body {
     im3::join_copies ".subckt unit d g s\nXM1 d g s s sg13_lv_nmos w=1u m=2\nXM2 d g s s sg13_lv_nmos w=1u m=2\n.ends unit"
 } -returnCodes error -result "im3::join_copies: XM1 of unit already carries m"
 
+
+# Separation of the product from the IF's skirt
+
+proc turned {z order phase} {
+    set angle [expr {$phase * acos(-1) / 180.0 * $order}]
+    lassign $z re im
+    return [list [expr {$re * cos($angle) - $im * sin($angle)}] [expr {$re * sin($angle) + $im * cos($angle)}]]
+}
+
+# a product p and a skirt s on one line, in the two runs of a case
+proc two_runs {case p s} {
+    set separation [im3::separation [im3::case_plan $case]]
+    set phase [dict get $separation phase]
+    set first [list [expr {[lindex $p 0] + [lindex $s 0]}] [expr {[lindex $p 1] + [lindex $s 1]}]]
+    set tp [turned $p [dict get $separation kp] $phase]
+    set ts [turned $s [dict get $separation ki] $phase]
+    set second [list [expr {[lindex $tp 0] + [lindex $ts 0]}] [expr {[lindex $tp 1] + [lindex $ts 1]}]]
+    return [list $first $second $separation]
+}
+
+test im3-5.1 {case 1 turns RF1 by 90 degrees; the product turns back, the IF forward} -body {
+    set separation [im3::separation [im3::case_plan 1]]
+    list [dict get $separation tone] [dict get $separation phase] [dict get $separation kp] [dict get $separation ki]
+} -result {1 90 -1 1}
+
+test im3-5.2 {cases 2 and 3 turn RF2 by 180 degrees, which the IF does not hold} -body {
+    list [dict get [im3::separation [im3::case_plan 2]] kp] [dict get [im3::separation [im3::case_plan 3]] kp] \
+        [dict get [im3::separation [im3::case_plan 3]] ki] [dict get [im3::separation [im3::case_plan 3]] tone]
+} -result {-1 1 0 2}
+
+test im3-5.3 {a product 1000 times under a skirt comes out exactly in every case} -body {
+    set result {}
+    foreach case {1 2 3} {
+        lassign [two_runs $case {1e-6 -2e-6} {1e-3 4e-4}] first second separation
+        lappend result {*}[im3::separate $first $second $separation]
+    }
+    set result
+} -match within -result {{1e-6 -2e-6 1e-6 -2e-6 1e-6 -2e-6} 1e-12}
+
+test im3-5.4 {the runs swapped give another phasor, not the product} -body {
+    lassign [two_runs 1 {1e-6 -2e-6} {1e-3 4e-4}] first second separation
+    expr {abs([lindex [im3::separate $second $first $separation] 0] - 1e-6) > 1e-4}
+} -result 1
+
+test im3-5.5 {a skirt alone separates to nothing} -body {
+    lassign [two_runs 2 {0 0} {3e-3 -1e-3}] first second separation
+    im3::separate $first $second $separation
+} -match within -result {{0 0} 1e-15}
+
+test im3-5.6 {a phase that turns both alike fails} -body {
+    im3::turns {phase 360 kp -1 ki 0}
+} -returnCodes error -result "im3::turns: a phase of 360 degrees turns the product and the IF alike"
+
+test im3-5.7 {a garbled phasor fails} -body {
+    im3::separate {1e-3} {0 0} [im3::separation [im3::case_plan 2]]
+} -returnCodes error -result "complex: '1e-3' is not a {re im} pair of numbers"
+
+# Floor lines of the separation
+
+proc has_line {lines ghz} {
+    expr {[lsearch -exact [lmap f $lines {expr {round($f / 50e6)}}] [expr {round($ghz * 20)}]] >= 0}
+}
+
+test im3-6.1 {case 2: 7.5 GHz holds only even orders of RF2, 7.95 GHz the kept term -4 LO + 2 RF1 + RF2} -body {
+    set plan [im3::case_plan 2]
+    set lines [im3::floor_lines $plan [im3::separation $plan]]
+    list [has_line $lines 7.5] [has_line $lines 7.95] [has_line $lines 8] [has_line $lines 8.05]
+} -result {1 0 0 0}
+
+test im3-6.2 {case 3: 8.05 GHz holds 2 RF1 - RF2, so it is no floor line} -body {
+    set plan [im3::case_plan 3]
+    has_line [im3::floor_lines $plan [im3::separation $plan]] 8.05
+} -result 0
+
+test im3-6.3 {case 1: 7.95 GHz holds 3 RF - 4 LO, which turns like the product} -body {
+    set plan [im3::case_plan 1]
+    set lines [im3::floor_lines $plan [im3::separation $plan]]
+    list [has_line $lines 7.95] [expr {[llength $lines] > 0}]
+} -result {0 1}
+
+test im3-6.4 {a frequency off the grid fails} -body {
+    im3::floor_lines [dict create lo 16.01e9 rf 24.05e9 if 8e9 product 8.05e9] {tone 1 phase 90 kp -1 ki 1}
+} -returnCodes error -result "im3::floor_lines: 1.601e+10 Hz is not a multiple of 5e+07 Hz"
+
 finish

@@ -14,6 +14,16 @@ test mixer-1.2 {LO and two RF tones in one floating source, 50 ohm a side} -body
         [regexp -all -line {^R(lo|rf)_[pn] \S+ (lop|lon|rfp|rfn) 50$} $lines]
 } -result {2 1 1 4}
 
+test mixer-1.2a {a tone's phase goes into its source, the other tone keeps none} -body {
+    set lines [mixer::drive_lines 20e9 {{28e9 -40} {31.95e9 -40 180}}]
+    list [regexp -line {^Vrf1 rf_emf_1 rf_emf_n dc 0 sin\(0 0\.00894427 2\.8e\+10\)$} $lines] \
+        [regexp -line {^Vrf2 rf_emf_p rf_emf_1 dc 0 sin\(0 0\.00894427 3\.195e\+10 0 0 180\)$} $lines]
+} -result {1 1}
+
+test mixer-1.2b {a phase that is not a number} -body {
+    mixer::drive_lines 20e9 {{28e9 -40 half}}
+} -returnCodes error -result "mixer: 'half' is not a phase in degrees"
+
 test mixer-1.3 {no RF tone leaves the RF source's 100 ohm} -body {
     regexp -all -line {^Rrf_[pn] rf_emf (rfp|rfn) 50$} [mixer::drive_lines 20e9 {}]
 } -result 2

@@ -59,15 +59,71 @@ proc ::im3::plan {lo rf product} {
     lassign [concat $rf_lines 0] rf1_lines rf2_lines
 
     set if_lines [expr {abs($rf1_lines - $lo_lines)}]
-    set product_lines [expr {abs($order_lo * $lo_lines + $order_rf1 * $rf1_lines + $order_rf2 * $rf2_lines)}]
+    set signed [expr {$order_lo * $lo_lines + $order_rf1 * $rf1_lines + $order_rf2 * $rf2_lines}]
+    set product_lines [expr {abs($signed)}]
     if {$if_lines == 0 || $product_lines == 0} {
         error "im3::plan: the IF or the product falls at DC"
     }
     if {$if_lines == $product_lines} {
         error "im3::plan: the product falls on the IF line itself"
     }
+    # orders of LO, RF1 and RF2 in the positive-frequency phasor of each line
+    set sign [expr {$signed > 0 ? 1 : -1}]
+    set if_sign [expr {$rf1_lines > $lo_lines ? 1 : -1}]
     return [dict create lo $lo rf $rf if [expr {$if_lines * $line}] product [expr {$product_lines * $line}] \
-        order [expr {abs($order_lo) + abs($order_rf1) + abs($order_rf2)}]]
+        order [expr {abs($order_lo) + abs($order_rf1) + abs($order_rf2)}] \
+        terms [list [expr {$sign * $order_lo}] [expr {$sign * $order_rf1}] [expr {$sign * $order_rf2}]] \
+        if_terms [list [expr {-$if_sign}] $if_sign 0]]
+}
+
+# Second run of a case that tells the product from what the IF carries around it
+# The LO's start-up moves the mixer's bias for tens of nanoseconds, and the IF's
+# amplitude drifts with it, which puts a skirt on the lines beside the IF. A
+# second run shifts the phase of one RF tone. The product's phasor turns by that
+# phase times its order in the tone (kp), the IF and its skirt by the IF's order
+# (ki), so the two runs separate them. RF2 makes no IF, so where the product
+# holds RF2 that tone is turned by 180 degrees; otherwise RF1 by 90 degrees.
+proc ::im3::separation {plan} {
+    lassign [dict get $plan terms] -> product_rf1 product_rf2
+    lassign [dict get $plan if_terms] -> if_rf1 if_rf2
+    if {$product_rf2 != 0} {
+        set separation [dict create tone 2 phase 180 kp $product_rf2 ki $if_rf2]
+    } else {
+        set separation [dict create tone 1 phase 90 kp $product_rf1 ki $if_rf1]
+    }
+    im3::turns $separation
+    return $separation
+}
+
+# The two turns of a separation, as {re im} pairs, failing where they cannot be told apart
+proc ::im3::turns {separation} {
+    set angle [expr {[dict get $separation phase] * acos(-1) / 180.0}]
+    foreach key {kp ki} {
+        set order [dict get $separation $key]
+        if {![string is integer -strict $order]} { error "im3::turns: order '$order' is not an integer" }
+        lappend turns [list [expr {cos($angle * $order)}] [expr {sin($angle * $order)}]]
+    }
+    lassign $turns turn_p turn_i
+    if {hypot([lindex $turn_p 0] - [lindex $turn_i 0], [lindex $turn_p 1] - [lindex $turn_i 1]) < 0.5} {
+        error "im3::turns: a phase of [dict get $separation phase] degrees turns the product and the IF alike"
+    }
+    return $turns
+}
+
+# Phasor of the product from its line in the first run (first) and in the run
+# with the tone turned (second): (second - first*turn_i) / (turn_p - turn_i)
+proc ::im3::separate {first second separation} {
+    lassign [complex::check $first] a_re a_im
+    lassign [complex::check $second] b_re b_im
+    lassign [im3::turns $separation] turn_p turn_i
+    lassign $turn_i i_re i_im
+    set num_re [expr {$b_re - ($a_re * $i_re - $a_im * $i_im)}]
+    set num_im [expr {$b_im - ($a_re * $i_im + $a_im * $i_re)}]
+    set den_re [expr {[lindex $turn_p 0] - $i_re}]
+    set den_im [expr {[lindex $turn_p 1] - $i_im}]
+    set den [expr {$den_re * $den_re + $den_im * $den_im}]
+    return [list [expr {($num_re * $den_re + $num_im * $den_im) / $den}] \
+        [expr {($num_im * $den_re - $num_re * $den_im) / $den}]]
 }
 
 proc ::im3::case_plan {case} {
@@ -192,4 +248,42 @@ proc ::im3::join_copies {text} {
         incr index
     }
     return [list [join $result \n] $joined]
+}
+
+# Lines near the IF that show the separation's floor: within count lines of the
+# IF, neither the IF nor the product, and reached by no term a LO + b RF1 + c RF2
+# of order max_order or less that the separation keeps, that is, whose phasor
+# turns otherwise than the IF's in the second run
+proc ::im3::floor_lines {plan separation {count 10} {max_order 9}} {
+    variable line
+    set lo [im3::lines im3::floor_lines [dict get $plan lo]]
+    set rf [concat [lmap frequency [dict get $plan rf] {im3::lines im3::floor_lines $frequency}] 0]
+    lassign $rf rf1 rf2
+    set if_line [expr {round([dict get $plan if] / $line)}]
+    set product_line [expr {round([dict get $plan product] / $line)}]
+    set tone [dict get $separation tone]
+    set phase [dict get $separation phase]
+    set ki [dict get $separation ki]
+
+    # lines reached by a kept term, as positive frequencies
+    set kept [dict create]
+    for {set a -$max_order} {$a <= $max_order} {incr a} {
+        for {set b -$max_order} {$b <= $max_order} {incr b} {
+            for {set c -$max_order} {$c <= $max_order} {incr c} {
+                if {abs($a) + abs($b) + abs($c) > $max_order || ($rf2 == 0 && $c != 0)} { continue }
+                set target [expr {$a * $lo + $b * $rf1 + $c * $rf2}]
+                if {$target <= 0} { continue }
+                set order_in_tone [expr {$tone == 1 ? $b : $c}]
+                if {(($order_in_tone - $ki) * $phase) % 360 != 0} { dict set kept $target 1 }
+            }
+        }
+    }
+    set lines {}
+    for {set offset -$count} {$offset <= $count} {incr offset} {
+        set candidate [expr {$if_line + $offset}]
+        if {$candidate == $if_line || $candidate == $product_line || [dict exists $kept $candidate]} { continue }
+        lappend lines [expr {$candidate * $line}]
+    }
+    if {[llength $lines] == 0} { error "im3::floor_lines: every line near the IF holds a kept term" }
+    return $lines
 }

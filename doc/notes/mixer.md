@@ -15,7 +15,7 @@ The bench's sources (`benches/mixer_drive.tcl`) are floating with 50 ohm a side.
 
 With the channel at VB (0.70 V at tt, 0.79 V at ss_hot_bcs and ss_cold_hv), an NMOS switch would need its gate near VB + VT, above the 1.08 V supply, and a gate biased at VDD with a swing large enough to turn it on at ss_hot would put VDD plus the swing across gate and body once EN is low. At 1.32 V the 1.65 V rating leaves 0.33 V of swing, and at ss_hot (1.08 V, VB at 0.74 V) that gives a VGS of 0.67 V at the peak, not far above VT with the body effect of a source at 0.74 V. We use PMOS switches instead. Their wells sit at VB too, so no switch sees more than VB plus the LO swing across any pair of its terminals.
 
-VB is sensed without load: 60 kohm of rhigh from each IF side to the well node, with 0.6 pF of MIM on it, carries only the wells' and one gate's leakage. The same node drives the gate of an NMOS follower (W/L = 0.5/1 µm, about 4 µA through 60 kohm), whose source is the gate bias at the balun's centre tap. The follower's VGS, about 0.46 V at tt, stands for the switches' |VTp|, so the gates idle near VB − |VTp| and the switches conduct for about half of the LO cycle. The follower tracks VB exactly. It cannot track |VTp| across corners, but the LO swing of about ±0.5 V is large against the difference between the NMOS and PMOS thresholds. With EN low VB falls to VSS (within 2 mV at every corner), the follower turns off and the gate bias follows it down.
+VB is sensed without load: 6 kohm of rhigh from each IF side to the well node, with 0.6 pF of MIM on it, carries only the wells' and one gate's leakage. The same node drives the gate of an NMOS follower (W/L = 5/1 µm, about 40 µA through 6 kohm), whose source is the gate bias at the balun's centre tap. Both nodes settle within about 10 ns of the LO's start, which the im3 cases need (design note "Mixer bias settling"); the first cut's 60 kohm and 4 µA took about ten times as long. The follower's VGS, about 0.46 V at tt, stands for the switches' |VTp|, so the gates idle near VB − |VTp| and the switches conduct for about half of the LO cycle. The follower tracks VB exactly. It cannot track |VTp| across corners, but the LO swing of about ±0.5 V is large against the difference between the NMOS and PMOS thresholds. With EN low VB falls to VSS (within 2 mV at every corner), the follower turns off and the gate bias follows it down.
 
 ## Sizes
 
@@ -25,7 +25,8 @@ VB is sensed without load: 60 kohm of rhigh from each IF side to the well node, 
 | RF transformer | 400 pH primary, 300 pH secondary, k = 0.8 | 400 pH gave the most gain at 28 GHz; the smaller secondary brings the IF port's real part near 100 ohm |
 | LO balun | 400 pH primary, 680 pH secondary, k = 0.8 | resonates the gate capacitance of two switches a phase near 17 GHz, broad enough for LO at 15.3 to 20 GHz |
 | IF coils | 350 pH a side | a low-pass section near 50 ohm with the switches' IF-side capacitance |
-| Follower | sg13_lv_nmos, 0.5/1 µm, 60 kohm rhigh load | VGS near 0.46 V at tt |
+| Follower | sg13_lv_nmos, 5/1 µm, 6 kohm rhigh load | VGS near 0.46 V at tt, about 1 kohm at the balun's centre tap |
+| Sense resistors | 6 kohm of rhigh a side | under 1% of load on each IF side, 2 ns with the well capacitor |
 | Well and bias capacitors | 0.6 pF and 1.35 pF of MIM | AC ground for the wells and for the balun's centre tap |
 
 The switches are not the 10 ohm that a passive mixer is usually sized for. At 3 dBm the balun gives about ±0.5 V at the gates (−0.26 to 0.72 V at tt), so a switch sees about 0.95 V of VSG at the LO peak, where 96 µm is about 31 ohm. 10 ohm would take about 300 µm, and with 270 µm the first cut lost 16 dB, 6 dB more than 96 µm, because the switches' capacitance at the RF and IF nodes and on the balun costs more at 28 GHz than the lower on-resistance wins back (design note "Mixer switches sized for 10 ohm"). A switch of one instance has one gate contact, about 24 ohm for 270 µm against 5 ohm for six instances, which damps the LO tank, so each switch is eight instances of 12 µm. Three fingers an instance keep off the RF card's longer charge length of devices with one or two fingers.
