@@ -35,10 +35,6 @@ proc show {name value {format %.3f}} {
     puts "$name = [format $format $value]"
 }
 
-proc dbm {amplitude ohms} {
-    return [expr {10.0 * log10($amplitude * $amplitude / (2.0 * $ohms) / 1e-3)}]
-}
-
 # Largest terminal-pair voltage over a window of a record, of every device of the
 # mixer or of the switches alone
 proc stress_over {path t_start t_stop {pattern *}} {
@@ -88,8 +84,8 @@ tone::check_sampling [dict get $record time] $lo_hz $settle $t_stop
 set if_amplitude [dict get [meas::read $log [tone::projection_names if_out]] if_out]
 set lo_amplitude [dict get [meas::read $log [tone::projection_names lo_out]] lo_out]
 set vb [dict get [meas::read $log vb_avg] vb_avg]
-set if_dbm [dbm $if_amplitude 100.0]
-set lo_dbm [dbm $lo_amplitude 100.0]
+set if_dbm [mixer::dbm $if_amplitude 100.0]
+set lo_dbm [mixer::dbm $lo_amplitude 100.0]
 lassign [stress_over [file join $folder mixer_nodes.dat] $settle $t_stop] stress_high device_high a_high b_high
 set switch_high [lindex [stress_over [file join $folder mixer_nodes.dat] $settle $t_stop xmixer.xsw*] 0]
 

@@ -11,6 +11,14 @@ proc mixer::emf {power_dbm} {
     return [expr {sqrt(8.0 * 100.0 * 1e-3 * pow(10.0, $power_dbm / 10.0))}]
 }
 
+# Power in dBm of a tone of peak amplitude across a load of ohms
+proc mixer::dbm {amplitude ohms} {
+    foreach value [list $amplitude $ohms] {
+        if {![string is double -strict $value] || !($value > 0)} { error "mixer: '$value' is not a positive amplitude or load" }
+    }
+    return [expr {10.0 * log10($amplitude * $amplitude / (2.0 * $ohms) / 1e-3)}]
+}
+
 proc mixer::check_frequency {hz} {
     if {![string is double -strict $hz] || !($hz > 0)} { error "mixer: '$hz' is not a frequency in Hz" }
 }

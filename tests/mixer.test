@@ -7,6 +7,14 @@ test mixer-1.1 {0 dBm from 100 ohm is 0.894 V of emf, 3 dBm 1.263 V} -body {
     list [mixer::emf 0] [mixer::emf 3]
 } -match within -result {{0.89443 1.26341} 1e-5}
 
+test mixer-1.1a {1 V peak in 100 ohm is 6.99 dBm, half of it 6 dB less} -body {
+    list [mixer::dbm 1.0 100.0] [mixer::dbm 0.5 100.0]
+} -match within -result {{6.9897 0.9691} 1e-4}
+
+test mixer-1.1b {a zero amplitude fails rather than giving minus infinity} -body {
+    mixer::dbm 0 100.0
+} -returnCodes error -result "mixer: '0' is not a positive amplitude or load"
+
 test mixer-1.2 {LO and two RF tones in one floating source, 50 ohm a side} -body {
     set lines [mixer::drive_lines 20e9 {{28e9 -40} {31.95e9 -40}}]
     list [regexp -all -line {^Vrf[0-9]} $lines] [regexp -line {^Vlo lo_emf_p lo_emf_n dc 0 sin\(0 1\.26341 2e\+10\)$} $lines] \

@@ -10,11 +10,13 @@ The im3 bench puts the double-balanced passive mixer ahead of the amplifier and 
 
 ## Bench
 
-Every RF tone is at −30 dBm available and the LO is the mixer bench's, 3 dBm available, both from `mixer::drive_lines`. The product is first order in the RF tone that makes it, so its level against the IF does not move with the RF level as long as the amplifier stays linear (this was not checked by a run at another level). The transient runs 25 ns at a 0.5 ps step limit. From 5 to 25 ns the record is put on a uniform 0.5 ps grid (`linearize`) and projected on cos and sin of the IF and of the product. Every tone is a multiple of 50 MHz, so the 20 ns window holds whole periods of all of them and the projection separates the two lines exactly.
+Every RF tone is at −30 dBm available and the LO is the mixer bench's, 3 dBm available, both from `mixer::drive_lines`. The product is first order in the RF tone that makes it, so its level against the IF does not move with the RF level as long as the amplifier stays linear (this was not checked by a run at another level). The transient runs 25 ns at a 0.5 ps step limit. From 5 to 25 ns the record is put on a uniform 0.5 ps grid (`linearize`) and projected on cos and sin of every 50 MHz line from 7.5 to 8.5 GHz, at the amplifier's output and at the mixer's IF port. Every tone is a multiple of 50 MHz, so the 20 ns window holds whole periods of all of them.
 
-In CI the mixer's transistors drive the Verilog-A model of the amplifier. The bench sources the model bench for its card, so the card and the calibration come from one extraction at the corner, and the instance takes the calibrated code and VB (`vb`) as in the model bench. The conventional card is the same card with R_zl at 10 kohm, L_zl and its loss at zero, the series gate section at the twin's 1.8 nH with its coil loss, and the pin capacitance raised by the twin's 380 fF. `make record-im3` runs the same cases with the transistor amplifier (post-layout netlists, RF card, code held at the calibrated code) at tt and ss_hot, one run folder for each input.
+The LO's start moves the mixer's bias and, with the twin, the IF port's common mode for tens of nanoseconds, and the IF's drifting amplitude puts a skirt on the lines beside it (design note "Mixer bias settling"). A single run read that skirt and not the product. Each case therefore runs twice, the second time with the RF tone that makes the product turned, RF1 by 90 degrees in case 1 and RF2 by 180 degrees in cases 2 and 3. `im3::separate` takes the product's phasor from the two runs, because the product turns by the tone's phase times its order in the tone while the IF and its skirt turn with the IF. The bench prints the separated product in dBc against the IF, the single run's figure beside it, and the separation's floor: the highest separated line from 7.5 to 8.5 GHz that no term of order 9 or less kept by the separation reaches (`im3::floor_lines`). A product less than 6 dB above its floor prints `resolved = 0`.
 
-Each switch of the mixer is eight identical instances of a 3-finger PMOS, each with its own gate contact. Without a mismatch draw (every corner of CI and of the record), eight copies of one instance (m=8) are the same circuit, so the bench joins them (`im3::join_copies`) and says so in its log. On case 1 with the absorptive model, 1 ns of the joined and the separate mixer gave the same output and input waveforms within 1e-10 V, the last digit of wrdata, in 1.26 s against 7.04 s of transient. Where a corner draws mismatch the units stay separate.
+In CI the mixer's transistors drive the Verilog-A model of the amplifier. The bench sources the model bench for its card, so the card and the calibration come from one extraction at the corner, and the instance takes the calibrated code and VB (`vb`) as in the model bench. The conventional card is the same card with R_zl at 10 kohm, L_zl and its loss at zero, the series gate section at the twin's 1.8 nH with its coil loss, and the pin capacitance raised by the twin's 380 fF. The bench also runs the mixer into 50 ohm a side returned to VB, the termination that absorbs at every frequency, and prints its product at the IF port beside the absorptive input's. `make record-im3` runs the cases with the transistor amplifier (post-layout netlists, RF card, code held at the calibrated code), one run folder for each case and input.
+
+Each switch of the mixer is eight identical instances of a 3-finger PMOS, each with its own gate contact. Without a mismatch draw (every corner of CI and of the record), eight copies of one instance (m=8) are the same circuit, so the bench joins them (`im3::join_copies`) and says so in its log. On case 1 with the absorptive model, 1 ns of the joined and the separate mixer gave the same output and input waveforms within 1e-10 V, the last digit of wrdata, in 1.26 s against 7.04 s of transient.
 
 ## Which terms land on the product's line
 
@@ -37,59 +39,30 @@ The S11 columns are the noabs bench's table on the transistors at the calibrated
 
 ## Results on the model
 
-`signoff sim signoff/inabsorb.toml im3 --corner tt` (mixer on the kit's RF card, amplifier as the Verilog-A model extracted at tt, code 11):
+`signoff sim signoff/inabsorb.toml im3 --corner tt --samples 0` on eaa31f9 (mixer on the kit's RF card, amplifier as the Verilog-A model extracted at tt, code 11). Each figure is in dBc against the IF at the amplifier's output, the floor beside it:
 
-| Case | Absorptive (dBc) | Conventional (dBc) | Improvement (dB) | Reference (dB) | Conversion gain, absorptive / conventional (dB) |
+| Case | Absorptive, separated (floor) | Conventional, separated (floor) | Improvement (dB) | Single run, absorptive / conventional | Reference (dB) |
 |---|---|---|---|---|---|
-| 1 | −64.09 | −41.87 | 22.21 | 6.3 | 0.88 / 6.54 |
-| 2 | −70.85 | −41.94 | 28.91 | 10.7 | 0.40 / 6.11 |
-| 3 | −64.66 | −42.37 | 22.29 | 7.1 | 0.61 / 6.25 |
+| 1 | −129.4 (−118.0) | −82.1 (−80.9) | 47.3 | −83.5 / −32.8 | 6.3 |
+| 2 | −118.5 (−109.3) | −99.1 (−91.2) | 19.4 | −81.1 / −35.3 | 10.7 |
+| 3 | −92.0 (−80.6) | −67.4 (−55.0) | 24.6 | −77.3 / −35.1 | 7.1 |
 
-The bench took 345.5 s of CPU at tt (bench.cpu), about 50 s for each of the six cases and the rest for the calibration and the model's extraction.
+Every product lies under its floor, so none of the improvements is resolved, and the rows print the difference of two figures that sit at the floor. The separation takes the single run's skirt down by 45 to 60 dB in cases 1 and 2. In case 3 the separated lines fall smoothly from 7.5 to 8.5 GHz, from −55 to −73 dBc with the twin, which is the skirt of 3·LO − RF2 at 7.35 GHz. That line is first order in RF2 too, so the separation keeps its skirt along with the product.
 
-## Results on the transistors
+The conversion gain of the mixer and model together is 0.91, 1.00 and 0.57 dB with the absorptive input and 6.29, 6.05 and 5.78 dB with the twin. The twin's reflective match gives about 5 dB more voltage at the gates. The bench took 945 s of CPU at tt (bench.cpu): the calibration, the model's extraction, 12 runs on the model and 6 on the mixer alone.
 
-`make record-im3` runs `signoff sim signoff/inabsorb.toml im3 --corner CORNER --samples 0 -j 2 --at im3_record=1,2`, one run for each input, each of which prints the model's cases as CI does and then the transistors' cases with its input. At tt (post-layout netlists on the RF card, mixer on the RF card, code 11 held, the same calibration as the run's model cases):
-
-| Case | Absorptive (dBc) | Conventional (dBc) | Improvement (dB) | Model's improvement (dB) | Reference (dB) | Conversion gain, absorptive / conventional (dB) |
-|---|---|---|---|---|---|---|
-| 1 | −64.34 | −51.63 | 12.71 | 22.21 | 6.3 | 0.71 / 6.06 |
-| 2 | −70.39 | −52.85 | 17.54 | 28.91 | 10.7 | 0.33 / 5.66 |
-| 3 | −64.01 | −51.65 | 12.36 | 22.29 | 7.1 | 0.38 / 5.80 |
-
-Each transistor case took 31 to 36 minutes for its 25 ns, about 40 times a model case, and the two runs took 6505 s (absorptive) and 6222 s (conventional) of CPU in all, the model's cases among them (bench.cpu). They ran side by side in 1 h 48 min.
-
-## How far the model agrees
-
-With the absorptive input the model gives the product within 0.25, 0.46 and 0.65 dB of the transistors in cases 1 to 3, and the conversion gain within 0.25 dB. With the conventional twin it gives the product 9.8, 10.9 and 9.3 dB higher (−41.9 against −51.6, −52.9 and −51.7 dBc), so its improvement is about 10 dB larger than the transistors'. The magnitude of the input reflection is not the cause: an AC run of both cards from 0.5 to 50 GHz gives −18.96 dB at 8 GHz and −5.77 dB at 40 GHz with the absorptive card (transistors −19.83 and −5.82 dB) and −31.05 dB at 8 GHz with the twin's card (transistors −35.70 dB), within 0.1 dB of total reflection above 20 GHz like the transistors. The twin returns almost all of every component above 20 GHz (within 0.15 dB of total reflection on the transistors), so there the product is a sum of remixed paths whose phases follow the phase of each reflection. The model's lumped input (pad, series section, gate branch and a fixed Cgd) need not hold that phase at 24 to 54 GHz. The absorptive input returns little below 30 GHz, so its product depends far less on it. The phase was not compared with the transistors', and the start-up below is a second cause. Until both are settled, the improvement rows of CI overstate the improvement, and the transistors' figures are the ones to hold against the reference.
+A longer start-up lowers the floor at its cause. Copies of the case 3 decks of this run, started with a 2 ps step limit for 45 ns and held to 0.5 ps from 45 to 65 ns by a source whose corners fall every 0.5 ps, took 121 s each against about 45 s. With the twin the single run's skirt at 7.95 GHz fell from −35 to −64 dBc and the separated lines to −83 to −112 dBc, with the product at −88 dBc. With the absorptive input the separated lines on the odd 50 MHz lines, which terms odd in RF2 can reach, lay at −102 to −108 dBc and the product at −106 dBc. Neither product was resolved there either. CI keeps the 5 ns start-up, because 18 runs of 121 s would take about 36 CPU minutes.
 
 ## What is left with the absorptive input
 
-Weighting each path of the table above by the reflection that starts it and by the LO harmonic that finishes it (1 for the LO, about 1/3 for 3·LO with square-wave switching), the paths through components above 32 GHz outweigh the others in every case on the transistors:
+The mixer into 50 ohm a side absorbs at every frequency, so what it leaves at the IF port is the mixer's own product. In the same run it read −103.8, −109.8 and −90.9 dBc at the port (floors −100.1, −102.6 and −79.8 dBc), and the absorptive input −112.6, −103.3 and −89.7 dBc (floors −104.7, −99.4 and −79.2 dBc). The absorptive input leaves no more product at the port than the ideal termination, within the floors. The input's reflection above 32 GHz (−5.8 dB at 40 GHz and −2.2 dB at 50 GHz on the transistors at tt) therefore does not set what is left on the model, and the absorption was not extended upward. The aim of S11 at most −10 dB from 0.5 to 40 GHz is missed by 4.2 dB at 40 GHz at tt (model bench, transistors' S11, on 7749d7f).
 
-| Case | Paths below 32 GHz, weighted | Paths above 32 GHz, weighted |
-|---|---|---|
-| 1 | 0.07 (24.10 GHz) | 0.17 (40.10 GHz, \|S11\| 0.51) |
-| 2 | 0.01 (11.95 GHz), 0.12 (28.05 GHz) | at least 0.26 (51.95 GHz, \|S11\| 0.78 at 50 GHz) |
-| 3 | 0.11 (7.35 GHz), 0.07 (23.25 GHz), 0.18 (the LO's 30.6 GHz second harmonic) | at least 0.26 (53.85 GHz) |
+## Results on the transistors
 
-So what is left of the product with the absorptive input is set mostly by the input's reflection above 32 GHz, where the transistors' S11 is −6.8 dB at 38.5 GHz, −5.8 dB at 40 GHz and −2.2 dB at 50 GHz (noabs table at tt). This is an estimate from the reflections alone and was not measured by a run with the absorption extended upward, which is a later decision.
-
-## Start-up not settled in 5 ns
-
-A window check on the model's case 2, with the same decks run to 30 and 40 ns and projected from 10 to 30 and from 20 to 40 ns, showed that the product is still moving after 5 ns:
-
-| Window (ns) | Absorptive (dBc) | Conventional (dBc) | Improvement (dB) |
-|---|---|---|---|
-| 5 to 25 (CI) | −70.85 | −41.94 | 28.91 |
-| 10 to 30 | −72.74 | −45.52 | 27.22 |
-| 20 to 40 | −76.30 | −53.06 | 23.24 |
-
-The IF moved by at most 0.13 dB. These runs are copies of the bench's decks with the end time and window moved, run by hand with ngspice in a scratch folder. The likely cause is the slow bias nodes, which start from the operating point without the LO and are then pumped by it: the mixer's well node (0.6 pF behind two 60 kohm sense resistors in parallel, about 18 ns) and gate bias (1.35 pF behind 60 kohm, about 80 ns), and with the twin the gates' 10 kohm into about 0.6 pF (about 6 ns). A 20 ns window whose IF and product drift spreads each line into its neighbours 50 MHz away, so the rows of CI and the record's figures are provisional until the start-up is settled. The fix is still to be chosen: a longer start-up at a coarser step before the window, or bias nodes that settle within a few ns.
+RECORD
 
 ## Open
 
-- ss_hot: the record's runs at ss_hot were not made. At about 35 minutes a case, the two runs of a corner take about 1 h 50 min side by side, and there was time for tt only.
-- The start-up above, which must settle before the figures of CI and of the record can be held against the reference's.
-- The phase of the model's S11 above 20 GHz against the transistors' with the conventional twin, to find the 10 dB gap above.
-- The improvement at tt changes with the twin, which is matched at 8 GHz by one choice of coil and capacitor (design note "Conventional twin needs a shunt capacitor to match"). Its reflection phase out of band is set by that choice as much as by the reference's topology.
+- The products are not resolved on the model, because the start-up of 5 ns leaves skirts above them even after the separation. A start-up long enough for the twin's common mode costs about four times the bench's CPU time.
+- ss_hot: the record's runs at ss_hot were not made. Each transistor run of 25 ns takes 35 to 45 CPU minutes, and the record's twelve runs at one corner took most of the time there was.
+- The model's S11 above 20 GHz, which misses the model_s11 row (`signoff/pending`), and its phase against the transistors' with the twin.

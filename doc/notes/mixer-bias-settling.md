@@ -15,4 +15,4 @@ These figures come from scratch copies of the im3 decks of the model at tt, run 
 Two changes were made, one in the mixer and one in the bench.
 
 - The sense resistors are 6 kohm of rhigh, and the follower is ten times wider and carries 40 µA into 6 kohm, at the same VGS. The sense resistors still carry no DC, and they load each IF side by under 1%. On the model at tt the mixer's bias then settles within about 10 ns. The line at 7.95 GHz fell to −92 dBc over 10 to 30 ns and to −131 dBc over 25 to 45 ns, and the product of case 2 read −110 dBc at the output from 25 to 45 ns. The mixer bench at tt gave 0.803 dB of conversion gain and −11.68 dB of IF-port reflection, against 0.798 dB and −11.63 dB before.
-- The twin's 10 kohm and its slow common mode stay, because they are what the conventional input is. Each case therefore runs twice. The second run turns the phase of the RF tone that makes the product, by 180 degrees for RF2 in cases 2 and 3 and by 90 degrees for RF1 in case 1. The product turns by that phase times its order in the tone, while the IF and its skirt turn with the IF, so the two runs separate the product exactly (`im3::separate`). The same separation on the product's mirror line about the IF gives the floor, and a case whose product does not stand 10 dB above its floor gives no figure.
+- The twin's 10 kohm and its slow common mode stay, because they are what the conventional input is. Each case therefore runs twice. The second run turns the phase of the RF tone that makes the product, by 180 degrees for RF2 in cases 2 and 3 and by 90 degrees for RF1 in case 1. The product turns by that phase times its order in the tone, while the IF and its skirt turn with the IF, so the two runs separate the product exactly (`im3::separate`). The separation of the lines near the IF that no kept term reaches gives the floor, and a product less than 6 dB above it is printed as not resolved. On the model at tt every product still lies under its floor, because the twin's common mode and the skirts of other lines first order in the turned tone are still moving in the window (design note "Mixing-product cases behind the mixer").

@@ -84,8 +84,8 @@ The amplifier starts from its operating point and the mixer from its own, with t
 
 ## Planted fault
 
-`tests/faults/mixer_phases_swapped.patch` swaps the LO phases of the switch pair at RF node ra. Both RF nodes then reach the same IF side in each phase, the RF signal reaches the amplifier as common mode only, and the conversion gain collapses. With the patch applied to a copy of the tree of fa00035, `signoff sim signoff/inabsorb.toml mixer --corner C --samples 0` gave a conversion gain of −53.06 dB at tt and −46.56 dB at ss_hot, against the row's −4 dB, so mixer_conv_gain catches it. A copy of the tree of 7aa2377 with the patch gave −53.06 dB at tt again. The LO leakage rose to −7.3 and −8.4 dBm as well, because the swapped pair no longer cancels the LO at the IF port.
+`tests/faults/mixer_phases_swapped.patch` swaps the LO phases of the switch pair at RF node ra. Both RF nodes then reach the same IF side in each phase, the RF signal reaches the amplifier as common mode only, and the conversion gain collapses. The fault is aimed at the `mixer_alone` bench, which runs the mixer alone into 50 ohm a side at VB of 0.65 and 0.85 V, the ends of VB's range, and prints the worse conversion gain (row mixer_alone_gain, at least −12 dB). It takes about 16 s of CPU a corner, against about 135 s for the mixer bench, which calibrates first. Unpatched, `signoff sim signoff/inabsorb.toml mixer_alone --corner C --samples 0` gave −9.55, −9.96, −10.20, −9.13 and −9.00 dB at tt, ss_hot, ss_hot_bcs, ss_cold_hv and ff_cold_wcs. On a patched copy of the same tree it gave −40.83 dB at tt, −44.01 dB at ss_hot_bcs and −42.50 dB at ff_cold_wcs. The mixer bench's own conversion row, with the amplifier, gave −53.06 dB at tt and −46.56 dB at ss_hot on a patched copy of the tree of fa00035, and the LO leakage rose to −7.3 and −8.4 dBm, because the swapped pair no longer cancels the LO at the IF port.
 
 ## Cost
 
-The bench takes 124 to 150 s of CPU a corner. At tt the calibration transient took about 30 s, the conversion run about 65 s, and the port run and the EN-low run about 20 s each (the times of their logs, two runs at once on a shared machine). CI runs it at five corners for its rows, and the faults check runs it again at five corners for the planted fault, so it adds about 23 CPU minutes to CI (10 runs of about 137 s).
+The bench takes 124 to 150 s of CPU a corner. At tt the calibration transient took about 30 s, the conversion run about 65 s, and the port run and the EN-low run about 20 s each (the times of their logs, two runs at once on a shared machine). CI runs it at five corners for its rows, about 11 CPU minutes. The planted fault reruns the mixer_alone bench at five corners, with the bench's own five runs about 3 CPU minutes, where aiming it at the mixer bench would have cost another 11.
