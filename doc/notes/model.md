@@ -167,17 +167,17 @@ The compression is set by the output knee, not by the pair. The pseudo-different
 
 ## Records
 
-`make record-model` on c55a25a, the run of the README's table, gave at the five corners (its five corners run one after another in `build/record/model/CORNER`, on a machine shared with other runs). The gain and S11 columns are the model's, the gain range and the worst S11 over every code 0 to 31, and the intercept the one from −40 dBm per tone, which the −35 and −30 dBm steps give within 0.15 dB. The model's sweep has a step of about 0.2 GHz near 8 GHz, so its peak frequencies are only as fine as that.
+`make record-model` on 1572dbd, with the model's cascode cut-off law and its input behind the cascodes' gate resistance, gave at the five corners (its five corners run one after another in `build/record/model/CORNER`, on a machine shared with other runs). The gain and S11 columns are the model's, the gain range and the worst S11 over every code 0 to 31, and the intercept the one from −40 dBm per tone, which the −35 and −30 dBm steps give within 0.1 dB at tt. The model's sweep has a step of about 0.2 GHz near 8 GHz, so its peak frequencies are only as fine as that.
 
 | Corner | Code | Gain at 8 GHz, codes 0 to 31 (dB) | Peak gain at the code (dB at GHz) | Gain at 0.1 / 30 GHz (dB) | Worst S11 7 to 9 GHz (dB) | Worst S11 0.5 to 16 GHz (dB) | Worst S11 0.1 to 30 GHz (dB) | IIP3 (dBm) | p1db (dBm) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 11 | 6.49 to 11.68 | 10.76 at 8.42 | −36.0 / −14.3 | −18.8 | −18.8 | −15.8 | −4.0 | −9.88 |
-| ss_hot | 13 | 4.95 to 11.01 | 9.63 at 8.23 | −36.8 / −16.3 | −17.6 | −17.6 | −15.2 | −3.0 | −9.46 |
-| ss_hot_bcs | 21 | 3.66 to 10.31 | 10.26 at 8.62 | −36.5 / −12.9 | −19.9 | −19.9 | −15.1 | −2.9 | −8.43 |
-| ss_cold_hv | 14 | 7.06 to 11.59 | 11.81 at 8.82 | −35.3 / −12.3 | −19.6 | −19.6 | −14.9 | −2.9 | −7.91 |
-| ff_cold_wcs | 6 | 8.30 to 12.34 | 10.80 at 8.23 | −36.0 / −15.7 | −17.1 | −17.1 | −17.1 | −4.5 | −11.08 |
+| tt | 11 | 6.46 to 12.40 | 10.48 at 8.23 | −35.5 / −16.7 | −18.1 | −18.1 | −18.1 | 1.1 | −7.87 |
+| ss_hot | 13 | 5.04 to 11.48 | 9.54 at 8.04 | −36.3 / −18.3 | −17.2 | −17.2 | −17.2 | 3.8 | −6.77 |
+| ss_hot_bcs | 21 | 3.77 to 10.58 | 9.82 at 8.23 | −36.0 / −14.9 | −19.3 | −19.3 | −19.3 | 6.1 | −5.52 |
+| ss_cold_hv | 14 | 6.90 to 12.24 | 11.24 at 8.42 | −34.9 / −14.7 | −18.3 | −18.3 | −18.3 | 2.8 | −6.73 |
+| ff_cold_wcs | 6 | 8.24 to 13.38 | 10.70 at 8.04 | −35.5 / −18.6 | −16.7 | −16.7 | −16.7 | −1.1 | −9.55 |
 
-Against the record of 748e91d on Magic's netlist (8.38 to 13.79 dB over the codes at tt, IIP3 −5.5 dBm and p1db −8.99 dBm there), the damped tank lowers the gain at every code and raises the model's intercept by 1.5 dB at tt, while the model's compression point falls by 0.9 dB there. Tones on the transistors moved the other way, from about −10.5 to about −7.6 dBm (design note "Stability on the post-layout netlist"), so the model's compression is now pessimistic at tt.
+Against the record of c55a25a (IIP3 −4.5 to −2.9 dBm, p1db −11.08 to −7.91 dBm), the cut-off law raises both: the intercept by 3.4 to 9.0 dB and the compression point by 1.2 to 2.9 dB. The intercept now lies only 8.5 to 11.6 dB above p1db, because the cascode's cut-off compresses sharply once the drain swing reaches it. The worst S11 over 0.1 to 30 GHz now lies in band at every code, where the model's input up to 30 GHz stays below its in-band reflection.
 
 The rest of this section is the record of earlier sizes, kept for its method.
 
