@@ -20,7 +20,7 @@ Every analog block is drawn in Magic by its own script `layout/BLOCK.tcl` from t
 
 ## Results
 
-Figures come from `make test` on the tree of c55a25a, whose `signoff run signoff/inabsorb.toml` ran every row at the five corners of the lock with every drawn block on its post-layout netlist. Every row was met. Every planted fault was caught except transformer_coupling, whose miss on gain_8g stands in `signoff/pending` (design note "Halved transformer coupling no longer lowers the gain at 8 GHz"), so its verdict is SIGNOFF OPEN. The core and the six blocks each ended SIGNOFF PASS on their own configuration.
+Figures come from `.ci/run` on a clean clone of 96778fc, whose `signoff run signoff/inabsorb.toml` ran every row at the five corners of the lock with every drawn block on its post-layout netlist. Every row was met except model_s11, and every planted fault was caught except transformer_coupling, whose miss on gain_8g is caught on gain_band (design note "Halved transformer coupling no longer lowers the gain at 8 GHz"). Both stand in `signoff/pending`, so the verdict is SIGNOFF OPEN. The core and the six blocks each ended SIGNOFF PASS on their own configuration.
 
 | Corner | MOS | VDD (V) | Temperature (C) | Passives |
 |---|---|---|---|---|
@@ -51,11 +51,11 @@ Figures come from `make test` on the tree of c55a25a, whose `signoff run signoff
 | Input 1 dB compression from the model (dBm), stretch | above -20 | -7.87 | -6.77 | -5.52 | -6.73 | -9.55 |
 | Model S11 against the transistors, worst complex difference from 0.5 to 50 GHz | at most 0.035 | 0.125 | 0.132 | 0.139 | 0.135 | 0.117 |
 
-The three model rows come from `signoff sim signoff/inabsorb.toml model --corner C --samples 0` on 7749d7f, whose model takes the cascodes' gate resistance, their substrate network and their cut-off into account (design note "Verilog-A model"). The model's S11 row is pending in `signoff/pending`, because the cascode's transfers move with frequency above 20 GHz beyond what the model holds. The transistors' own input 1 dB compression at 8 GHz is -7.63 dBm at tt and -7.24 dBm at ss_hot (`make record-p1db`), within 1 dB of the model's.
+The model's S11 misses above 20 GHz, where the cascode's transfers move with frequency (design note "Verilog-A model"). The transistors' own input 1 dB compression is -7.63 dBm at tt and -7.24 dBm at ss_hot (`make record-p1db`).
 
-The gain spreads by 1.55 dB over the five corners and by 1.83 dB over corners and mismatch, against 2.5 dB.
+Behind the project's passive mixer (`circuits/mixer.sp`, 3 dBm of LO), RF at 28 GHz with the LO at 20 GHz reaches the output with -0.67 to 1.71 dB of conversion gain over the corners. In the mixing-product cases of the reference's Section III.D every in-band product lies under the floor of its measurement, with the absorptive input and with a conventional one, so the improvement is not resolved and stands in `signoff/pending` (design note "Mixing-product cases behind the mixer").
 
-The transistor rows are taken on the post-layout netlists with the pair and cascodes on the kit's RF model (`rfmode=1`), except the code and the supply power, which come from calibration transients on the kit's plain card with the same DC. The noise figure is an estimate from .noise, and the compression row comes from the Verilog-A model. The runs behind the figures and the same rows on Magic's netlist are in the design notes "Runs behind the figures" and "Post-layout netlists".
+The gain spreads by 1.55 dB over the five corners and by 1.83 dB over corners and mismatch, against 2.5 dB. The transistor rows are taken on the post-layout netlists with the pair and cascodes on the kit's RF model (`rfmode=1`), except the code and the supply power, which come from calibration transients on the plain card with the same DC. The runs behind the figures are in the design note "Runs behind the figures".
 
 ## Use
 

@@ -85,7 +85,7 @@ Each corner is calibrated twice, at its own point and at the opposite ends of bo
 
 ## Electrical characteristics
 
-Every figure below comes from `make test` on the tree of c55a25a (`signoff run signoff/inabsorb.toml`), on the five corners above. The transistor figures (source "extracted") are simulated with every block from its post-layout netlist, one device per drawn instance, and the coils and transformer as lumped models, and every row is taken after calibration. The typical value is the tt corner's. Where a row is also run over mismatch (10 fixed seeds at every corner), the minimum and maximum include the seeds. The noise figure is an estimate from `.noise` at the held operating point, because ngspice has no periodic noise analysis.
+Every figure below comes from `.ci/run` on a clean clone of 96778fc (`signoff run signoff/inabsorb.toml`), on the five corners above, whose figures of the amplifier equal those of `make test` on c55a25a in every row. The transistor figures (source "extracted") are simulated with every block from its post-layout netlist, one device per drawn instance, and the coils and transformer as lumped models, and every row is taken after calibration. The typical value is the tt corner's. Where a row is also run over mismatch (10 fixed seeds at every corner), the minimum and maximum include the seeds. The noise figure is an estimate from `.noise` at the held operating point, because ngspice has no periodic noise analysis.
 
 | Parameter | Limit | Minimum | Typical | Maximum | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -104,12 +104,12 @@ Every figure below comes from `make test` on the tree of c55a25a (`signoff run s
 | Bias code found | none (3 to 28 planned) | 5 | 11 | 23 | | extracted, over mismatch |
 | Bias code found with IREF at 45 or 55 uA | none (3 to 28 planned) | 4 | | 26 | | extracted, `make record-range` on c55a25a |
 | Least VDS - VDSAT of the pair and current sources | none (50 mV planned) | 75.7 | 186.9 | | mV | extracted, least over corners and mismatch |
-| Input 1 dB compression point | above -20 (stretch) | -9.55 | -7.87 | -5.52 | dBm | model, model bench on 7749d7f |
+| Input 1 dB compression point | above -20 (stretch) | -9.55 | -7.87 | -5.52 | dBm | model |
 | Input 1 dB compression point of the transistors | none | | -7.63 | | dBm | extracted, tone sweep at tt and ss_hot (-7.24 dBm), `make record-p1db` |
-| Model gain at 8 GHz against the transistors | at most 0.5 | 0.191 | 0.217 | 0.288 | dB | model and extracted, model bench on 7749d7f |
-| Model S11 against the transistors, worst complex difference, 0.5 to 50 GHz | at most 0.035 (pending) | 0.117 | 0.125 | 0.139 | | model and extracted, model bench on 7749d7f |
+| Model gain at 8 GHz against the transistors | at most 0.5 | 0.191 | 0.217 | 0.288 | dB | model and extracted |
+| Model S11 against the transistors, worst complex difference, 0.5 to 50 GHz | at most 0.035 (pending) | 0.117 | 0.125 | 0.139 | | model and extracted |
 
-At the reset code 10000, with no calibration, the gain is 9.15 to 12.01 dB over the corners, a spread of 2.86 dB against 1.55 dB after calibration. The rppd corner of Rs still moves the calibrated gm by about ±10%, and temperature and supply move the gain with it, which sets most of the calibrated spread. The damping resistor is an rppd too, so a best-case rppd that raises the calibrated gm also lowers the load. Mismatch moves the gain by 0.12 to 0.56 dB over the seeds of a corner, because a seed's code lands up to one step below the sensor's balance. The least headroom is on a DAC bit-0 unit at ss_hot_bcs with seed 8. The gain's peak lies near 8.1 GHz with the 3.5 nH primary and its 2.5 kohm damping resistor (design note "Stability on the post-layout netlist"). The model's IIP3 at 8 GHz, from two tones of -40 dBm each at 7.95 and 8.05 GHz, was -4.5 to -2.9 dBm over the five corners (`make record-model` on c55a25a), with the model as it was before its cut-off law, which was 2.2 dB pessimistic in compression.
+At the reset code 10000, with no calibration, the gain is 9.15 to 12.01 dB over the corners, a spread of 2.86 dB against 1.55 dB after calibration. The rppd corner of Rs still moves the calibrated gm by about ±10%, and temperature and supply move the gain with it, which sets most of the calibrated spread. The damping resistor is an rppd too, so a best-case rppd that raises the calibrated gm also lowers the load. Mismatch moves the gain by 0.12 to 0.56 dB over the seeds of a corner, because a seed's code lands up to one step below the sensor's balance. The least headroom is on a DAC bit-0 unit at ss_hot_bcs with seed 8. The gain's peak lies near 8.1 GHz with the 3.5 nH primary and its 2.5 kohm damping resistor (design note "Stability on the post-layout netlist"). The model's IIP3 at 8 GHz, from two tones of -40 dBm each at 7.95 and 8.05 GHz, is -1.1 to 6.1 dBm over the five corners (`make record-model` on 1572dbd), 8.5 to 11.6 dB above its compression point, because the cascode's cut-off compresses sharply.
 
 The calibration logic is signed off on its own:
 
@@ -123,13 +123,13 @@ The calibration logic is signed off on its own:
 
 ## Curves
 
-Every curve is drawn by `doc/plot_datasheet.py` (`make datasheet-plots`) from the run folders of the run above (`make test` on c55a25a).
+Every curve is drawn by `doc/plot_datasheet.py` (`make datasheet-plots`) from the run folders of the run above (`.ci/run` on 96778fc).
 
 Gain and input reflection at the calibrated code at the five corners. The dashed and dotted lines are the limits of -10 dB (7 to 9 GHz) and -8 dB (0.5 to 16 GHz).
 
 ![Gain and input reflection](datasheet/gain-s11.png)
 
-Input reflection at tt with the resistive branch removed and the gates biased through 10 kohm, against the full input. Without the branch almost all of the signal is reflected below 7 GHz, and above it the degenerated gate alone reaches only -9.3 dB by 16 GHz.
+Input reflection at tt from 0.5 to 50 GHz with the full input, with the resistive branch removed and the gates biased through 10 kohm (to 20 GHz), and with the conventional input of the mixer cases, matched at 8 GHz alone. Without the branch almost all of the signal is reflected below 7 GHz. The full input stays within -10 dB up to 34.5 GHz and reflects -5.8 dB at 40 GHz and -2.2 dB at 50 GHz. The conventional input is matched to -35.7 dB at 8 GHz and reflects almost all out of band.
 
 ![Input reflection with and without the resistive branch](datasheet/s11-absorption.png)
 
@@ -148,6 +148,44 @@ Gain with the code held after calibration, against the die temperature and the s
 The search at tt in the whole-circuit run: EN rises at 150 ns, CODE steps through its trial codes one bit every 100 ns, VB follows the code, and DONE rises at 711.4 ns with the code 01011 (11).
 
 ![Calibration search](datasheet/search.png)
+
+## Use behind a passive mixer
+
+The project holds a double-balanced passive mixer for use ahead of the amplifier, `circuits/mixer.sp`, with which the benches measure what the absorptive input does for the mixer's products. It is a ring of four PMOS switches (96 um each at L = 0.13 um, on the kit's RF card) between a lumped RF transformer and the IF side. A lumped LO balun drives the gates. The IF side connects straight to INP and INN through a 350 pH coil a side, with no coupling capacitor, so the switch channels take VB from the amplifier's input network and the mixer draws no DC from INP or INN. The wells sit at VB, sensed through 6 kohm a side, and the gates idle a follower's VGS below it, so every terminal pair stays below the 1.65 V rating of the lv devices with EN high and with EN low, when VB falls to VSS while the LO runs.
+
+| Mixer pin | Function |
+|---|---|
+| rfp, rfn | RF input, 100 ohm differential at the RF transformer's primary |
+| lop, lon | LO input, 100 ohm differential at the LO balun's primary, 3 dBm available |
+| ifp, ifn | IF output, to INP and INN directly |
+| vdd, vss | supply of the gate bias follower, about 40 uA |
+
+| Figure | Row | tt | ss_hot | ss_hot_bcs | ss_cold_hv | ff_cold_wcs |
+|---|---|---|---|---|---|---|
+| Conversion gain of mixer and amplifier, RF 28 GHz to IF 8 GHz (dB) | at least -4 | 0.80 | -0.67 | -0.64 | 1.71 | 1.53 |
+| Conversion gain of the mixer alone into 100 ohm, worse of VB at 0.65 and 0.85 V (dB) | at least -12 | -9.55 | -9.96 | -10.20 | -9.13 | -9.00 |
+| LO at 20 GHz at the amplifier's output (dBm) | at most -60 | -115.0 | -117.0 | -120.8 | -119.5 | -116.0 |
+| Worst IF-port reflection with the LO running, 0.5 to 16 GHz (dB) | at most -8 | -11.68 | -11.47 | -10.86 | -11.77 | -11.96 |
+| Worst IF-port reflection with the LO running, 0.5 to 50 GHz (dB) | none | -0.80 | -0.79 | -0.86 | -0.81 | -0.76 |
+| Rating of 1.65 V less the largest terminal-pair voltage of any mixer device, EN high and low (mV) | at least 0 | 449 | 570 | 569 | 329 | 329 |
+
+The conversion gain is available power from the RF source to the IF in the amplifier's 100 ohm load, with the code calibrated at the corner. The LO leakage stands at the simulation's floor, because the balanced ring and balun cancel it. Above about 20 GHz the mixer's IF port turns inductive and reflects, so the mixer does not absorb the products that reach it there. The largest terminal-pair voltage is the follower's drain to body, the supply itself; the switches see at most 1.05 V with EN high and 0.65 V with EN low. These rows are the project's own and are not locked.
+
+The three cases of the reference's Section III.D (Fig. 13) put the IF at 8 GHz and a third-order mixing product 50 MHz from it. The im3 bench runs them at tt with the mixer's transistors into the amplifier's Verilog-A model, once with the absorptive input and once with a conventional input matched at 8 GHz alone (the gates biased through 10 kohm, a 1.8 nH series coil and 380 fF at each pin), RF tones at -30 dBm. `make record-im3` runs them with the transistor amplifier. Each case runs twice with one RF tone turned in phase, which separates the product from the skirt that the start-up's drifting bias puts around the IF.
+
+| Case | RF (GHz) | LO (GHz) | Product | Model, absorptive (floor) | Model, conventional (floor) | Transistors, absorptive (floor) | Transistors, conventional (floor) | Reference improvement (dB) |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 24.05 | 16.05 | 2·LO − RF at 8.05 GHz | −129.4 (−118.0) | −82.1 (−80.9) | −126.6 (−116.0) | −98.2 (−95.3) | 6.3 |
+| 2 | 28 and 31.95 | 20 | 2·LO − RF2 at 8.05 GHz | −118.5 (−109.3) | −99.1 (−91.2) | −128.7 (−110.0) | −103.3 (−101.9) | 10.7 |
+| 3 | 23.3 and 38.55 | 15.3 | RF2 − 2·LO at 7.95 GHz | −92.0 (−80.6) | −67.4 (−55.0) | −92.4 (−80.4) | −81.4 (−69.1) | 7.1 |
+
+The products are in dBc against the IF at the amplifier's output, at tt, from the im3 bench on the model in the run above and from `make record-im3 IM3_CORNERS=tt` on the transistors (tree of eaa31f9, the same decks). With the absorptive input the mixer and the amplifier give 0.6 to 1.0 dB of conversion gain on the model and 0.4 to 0.8 dB on the transistors, and with the conventional input about 5 dB more.
+
+Every product lies under the floor that the separation leaves after a 5 ns start-up, so each product is known only to lie below about its floor, and the improvement is not resolved. It is listed in `signoff/pending`. The mixer into 50 ohm a side, which absorbs at every frequency, leaves no less product at the IF port than the absorptive input (design note "Mixing-product cases behind the mixer").
+
+The output spectrum of case 2 near the IF, the product's line at 8.05 GHz and the lines around it after the separation, with the absorptive input and with the conventional one:
+
+![Output spectrum of case 2 behind the mixer](datasheet/mixer-spectrum.png)
 
 ## Layout
 

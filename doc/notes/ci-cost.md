@@ -196,3 +196,28 @@ Every bench now simulates each drawn block from its post-layout netlist (design 
 A calibrated sparam run took 36 to 50 s against 65 to 91 s, and a chain run 177 to 198 s against 424 to 493 s, so the transistor benches run 1.7 to 2.5 times faster. That is short of the 2.5 times that the architecture's CPU table assumed, and CI misses the 20 minutes and 100 CPU minutes set for it by 37 s and 8.4 CPU minutes, which `signoff/pending` lists. `.ci/run` on a clean clone of d6e17b5, whose decks are the same, took 19 min 47 s and 105.0 CPU minutes (6163 s user and 136 s system, 5336 s in the benches), within the 20 minutes and still 5 CPU minutes over. Against that table, sparam takes 39 minutes of its 30, the chain 15 of its 20, the drift, model, noise, stab, power and noabs benches 25 of their 20, and the faults, unit tests, builds, flow and block configurations the other 29.
 
 The machine's own speed moves these figures a good deal. `make test` on c55a25a, whose decks are the same as those of 917f355 (the commits between change documents and a record's clock periods), took 20 min 20 s and 85.8 CPU minutes about an hour earlier, beside a run on Magic's netlist and two records. Its bench runs summed to 4328 s, and its sparam runs took 23 to 44 s. The same deck of seed 1 at ss_cold_hv, with the same 1204 accepted points, took 28.6 s of CPU in that run, 43.4 s in the clean clone's and 42.4 s again alone afterwards. The remaining cost lies in the calibration transient, which every command bench runs first (about 80 a CI run), and there in the devices that the plain card evaluates at every point: the core's 169, the sensor's 99 and the logic interface's 60.
+
+### Passive mixer and its cases
+
+The mixer adds three benches: `mixer` at the five corners, `mixer_alone`, at whose short runs the mixer's planted fault is aimed, and `im3` at tt, which runs each of its three cases twice on the model and once more on the mixer alone. The model bench compares the input from 0.5 to 50 GHz as well.
+
+`.ci/run` on a clean clone of 96778fc with an empty HOME, on eight cores, took 25 min 37 s of wall time and 87.4 CPU minutes (5126 s user and 118 s system). For its first 8 minutes five transistor runs of a record shared the machine, and the im3 bench, one thread for 11 minutes, ran last in the spec check. Its benches, from `tclsh records/ci_record.tcl cpu` on the run's folders (`doc/notes/ci-cost-cpu-mixer.txt`):
+
+| Bench | Runs | Post-layout netlist, 917f355 (s) | With the mixer, 96778fc (s) |
+|---|---|---|---|
+| sparam | 55 | 2341 | 1412 |
+| chain | 5 | 922 | 538 |
+| faults | 12, then 17 | 604 | 553 |
+| drift | 5 | 565 | 320 |
+| model | 5 | 349 | 220 |
+| noise | 5 | 251 | 147 |
+| stab | 5 | 228 | 125 |
+| power | 1 | 60 | 34 |
+| flow | 1 | 136 | 76 |
+| noabs | 1 | 44 | 30 |
+| mixer | 5 | | 416 |
+| mixer_alone | 5 | | 48 |
+| im3 | 1 | | 665 |
+| all | | 5499 | 4584 |
+
+The same decks of the amplifier ran 1.6 to 1.8 times faster than in the run of 917f355, so the machine's speed moves the total more than the mixer does. Against the architecture's CPU table, on this run, sparam takes 23.5 minutes of its 30, the chain 9.0 of its 20, the drift, model, noise, stab, power and noabs benches 14.6 of their 20, and the im3 cases with the model's S11 row 11.1 of their 10. The mixer bench's 6.9 minutes have no line in the table. The planted mixer fault reruns `mixer_alone` at 16 s a corner, where the mixer bench would have taken about 85 s.

@@ -59,10 +59,22 @@ The mixer into 50 ohm a side absorbs at every frequency, so what it leaves at th
 
 ## Results on the transistors
 
-RECORD
+`make record-im3 IM3_CORNERS=tt` on the tree of eaa31f9 ran each case and input in its own folder, six at once (post-layout netlists with the pair and cascodes on the RF card, the mixer on the RF card, code 11 held). Each folder took 3957 to 4380 s of CPU (bench.cpu), its two transistor runs of 25 ns about 33 minutes each. In dBc against the IF at the output, the floor beside each:
+
+| Case | Absorptive, separated (floor) | Conventional, separated (floor) | Single run, absorptive / conventional | Conversion gain, absorptive / conventional (dB) |
+|---|---|---|---|---|
+| 1 | −126.6 (−116.0) | −98.2 (−95.3) | −77.5 / −48.5 | 0.71 / 6.00 |
+| 2 | −128.7 (−110.0) | −103.3 (−101.9) | −86.0 / −52.7 | 0.80 / 5.87 |
+| 3 | −92.4 (−80.4) | −81.4 (−69.1) | −74.0 / −50.1 | 0.37 / 5.58 |
+
+As on the model, every product lies under its floor, so the record resolves no improvement either. The differences of the separated figures would be 28.4, 25.4 and 11.0 dB, against the reference's 6.3, 10.7 and 7.1 dB, and they are differences of floors.
+
+## How far the model agrees
+
+With the absorptive input the model's floors lie within 2 dB of the transistors' (−118.0, −109.3 and −80.6 dBc against −116.0, −110.0 and −80.4 dBc), and its conversion gain lies 0.2 dB above the transistors' in every case (0.91, 1.00 and 0.57 dB against 0.71, 0.80 and 0.37 dB). With the twin the model's single run reads 15 to 17 dB more skirt than the transistors' (−32.8, −35.3 and −35.1 dBc against −48.5, −52.7 and −50.1 dBc), and its floors sit 11 to 14 dB higher, so the model's conventional input drifts more after the LO's start than the transistors' does. Its conversion gain with the twin lies within 0.3 dB of the transistors'. The cause was not traced. One difference that acts on the common mode is that the model's VB is fixed at its parameter `vb`, where the transistors' VB is held by Mb and can move with the mixer's rectified current.
 
 ## Open
 
 - The products are not resolved on the model, because the start-up of 5 ns leaves skirts above them even after the separation. A start-up long enough for the twin's common mode costs about four times the bench's CPU time.
-- ss_hot: the record's runs at ss_hot were not made. Each transistor run of 25 ns takes 35 to 45 CPU minutes, and the record's twelve runs at one corner took most of the time there was.
+- ss_hot: the record's runs at ss_hot were not made. Each transistor run of 25 ns takes about 33 CPU minutes, and a corner takes twelve of them.
 - The model's S11 above 20 GHz, which misses the model_s11 row (`signoff/pending`), and its phase against the transistors' with the twin.

@@ -53,30 +53,31 @@ The conversion and EN-low runs use the trapezoidal rule at reltol 3e-3, which ga
 
 ## Figures
 
-Every figure below is from `signoff sim signoff/inabsorb.toml mixer --corner C --samples 0` on the tree of the commit that adds this table, the amplifier on its post-layout netlists and the mixer from its schematic. The runs went two at a time on a shared machine.
+Every figure below is from the mixer and mixer_alone benches of `.ci/run` on a clean clone of 96778fc (`signoff run signoff/inabsorb.toml`), the amplifier on its post-layout netlists and the mixer from its schematic, with the bias that settles within 10 ns (design note "Mixer bias settling").
 
 | Figure | Row | tt | ss_hot | ss_hot_bcs | ss_cold_hv | ff_cold_wcs |
 |---|---|---|---|---|---|---|
 | Code | | 11 | 13 | 21 | 14 | 6 |
-| Conversion gain, RF 28 GHz to IF 8 GHz (dB) | at least −4 | 0.798 | −0.685 | −0.690 | 1.684 | 1.551 |
-| LO leakage at the output (dBm) | at most −60 | −120.6 | −118.8 | −121.4 | −117.1 | −120.6 |
-| LO leakage against the IF (dBc) | | −81.4 | −78.1 | −80.7 | −78.8 | −82.2 |
-| Worst IF-port reflection, 0.5 to 16 GHz (dB) | at most −8 | −11.63 | −11.42 | −10.73 | −11.63 | −11.95 |
-| Worst IF-port reflection, 0.5 to 50 GHz (dB) | stretch | −0.72 | −0.72 | −0.73 | −0.73 | −0.72 |
-| VB with EN high (V) | | 0.6952 | 0.7356 | 0.7874 | 0.7887 | 0.6354 |
-| VB with EN low (V) | | −0.0012 | −0.0015 | −0.0015 | −0.0007 | −0.0010 |
-| Largest terminal-pair voltage of the switches, EN high (V) | | 0.953 | 1.023 | 1.070 | 1.054 | 0.862 |
-| Largest terminal-pair voltage of the switches, EN low (V) | | 0.635 | 0.654 | 0.655 | 0.655 | 0.609 |
-| Stress margin against 1.65 V (mV) | at least 0 | 449.9 | 570.0 | 570.0 | 329.8 | 329.7 |
-| CPU time of the bench (s) | | 136 | 124 | 133 | 150 | 140 |
+| Conversion gain, RF 28 GHz to IF 8 GHz (dB) | at least −4 | 0.803 | −0.673 | −0.637 | 1.707 | 1.529 |
+| Conversion gain of the mixer alone, worse end of VB (dB) | at least −12 | −9.545 | −9.956 | −10.198 | −9.134 | −9.002 |
+| LO leakage at the output (dBm) | at most −60 | −115.0 | −117.0 | −120.8 | −119.5 | −116.0 |
+| LO leakage against the IF (dBc) | | −75.8 | −76.3 | −80.1 | −81.3 | −77.5 |
+| Worst IF-port reflection, 0.5 to 16 GHz (dB) | at most −8 | −11.68 | −11.47 | −10.86 | −11.77 | −11.96 |
+| Worst IF-port reflection, 0.5 to 50 GHz (dB) | stretch | −0.80 | −0.79 | −0.86 | −0.81 | −0.76 |
+| VB with EN high (V) | | 0.6951 | 0.7355 | 0.7873 | 0.7884 | 0.6352 |
+| VB with EN low (V) | | −0.0011 | −0.0014 | −0.0013 | −0.0007 | −0.0009 |
+| Largest terminal-pair voltage of the switches, EN high (V) | | 0.942 | 1.008 | 1.054 | 1.034 | 0.854 |
+| Largest terminal-pair voltage of the switches, EN low (V) | | 0.635 | 0.654 | 0.654 | 0.655 | 0.609 |
+| Stress margin against 1.65 V (mV) | at least 0 | 449.2 | 569.5 | 568.9 | 329.2 | 329.3 |
+| CPU time of the mixer bench (s) | | 85 | 80 | 81 | 87 | 83 |
 
 The worst IF-port reflection below 16 GHz lies at the top of the band (15.75 GHz) at every corner, where the RF side's images at 4.25 and 35.75 GHz have left the RF transformer's band. Above it the port turns inductive and reflects almost all at 50 GHz, so the products above 20 GHz that reach the port are not absorbed by the mixer (the stretch row). At tt the table was:
 
 | f (GHz) | 0.5 | 2 | 4 | 6 | 8 | 9.75 | 11.75 | 13.75 | 15.75 | 19.75 | 27.75 | 35.5 | 43.5 | 49.5 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| S22 (dB) | −16.9 | −16.2 | −16.3 | −17.5 | −18.8 | −17.4 | −16.0 | −14.0 | −11.6 | −7.7 | −3.7 | −2.0 | −1.1 | −0.7 |
+| S22 (dB) | −16.4 | −15.7 | −15.7 | −16.9 | −18.1 | −16.9 | −15.9 | −14.0 | −11.7 | −7.8 | −3.7 | −2.0 | −1.2 | −0.8 |
 
-The conversion gain bar is the amplifier's own floor of 6 dB less 10 dB for the mixer, whose loss on the mixer alone is 9.4 dB at tt. A passive mixer's conversion gain is low in the reference as well (Section III.C, Fig. 11). The reflection bar is the one the amplifier's input is held to over the same band, so both sides of the interface meet the same bar.
+The conversion gain bar is the amplifier's own floor of 6 dB less 10 dB for the mixer, whose loss on the mixer alone is 9.3 to 9.5 dB at tt. A passive mixer's conversion gain is low in the reference as well (Section III.C, Fig. 11). The reflection bar is the one the amplifier's input is held to over the same band, so both sides of the interface meet the same bar.
 
 ## Settling
 
@@ -88,4 +89,4 @@ The amplifier starts from its operating point and the mixer from its own, with t
 
 ## Cost
 
-The bench takes 124 to 150 s of CPU a corner. At tt the calibration transient took about 30 s, the conversion run about 65 s, and the port run and the EN-low run about 20 s each (the times of their logs, two runs at once on a shared machine). CI runs it at five corners for its rows, about 11 CPU minutes. The planted fault reruns the mixer_alone bench at five corners, with the bench's own five runs about 3 CPU minutes, where aiming it at the mixer bench would have cost another 11.
+The bench took 80 to 87 s of CPU a corner in the CI run of the figures above, and 124 to 150 s in earlier runs two at a time on a shared machine, where at tt the calibration transient took about 30 s, the conversion run about 65 s, and the port run and the EN-low run about 20 s each. CI runs it at five corners for its rows, about 7 CPU minutes. The planted fault reruns the mixer_alone bench at five corners, about 16 s a corner, where aiming it at the mixer bench would have cost as much again as the bench's own runs.

@@ -76,3 +76,7 @@ In that run the core and the six blocks ended SIGNOFF PASS on their own configur
 The calibration transients of the command benches put the pair and cascodes on the kit's plain card, with the trapezoidal rule at reltol=1e-3, xmu=0.45 and a 5 ns step limit (`doc/notes/comparator-decision-timestep.md`), and the chain run keeps the RF card with the trapezoidal rule at reltol=3e-4, a breakpoint where its 4.5 ns tone starts (`doc/notes/chain-tone-window.md`). `.ci/run` on that clean clone, on eight cores, took 32 min 28 s of wall time and 185 CPU minutes, of which the spec check of `signoff/inabsorb.toml` took 1374 s and its faults check 505 s. In that run a chain run took 8.3 to 9.3 minutes of wall time on one thread, a drift run 4.2 to 5.1 minutes, a model run 129 to 151 s and a calibrated sparam run 63 to 107 s. `make record-range` took 50 minutes of wall time and 151 CPU minutes, beside another CI run on the same machine. `.ci/run` on a clean clone of 52c3daf, whose changes after 92f2b14 are in the documents and one comment of `layout/core.tcl`, gave the same value for every row, corner and seed, with both configurations at SIGNOFF PASS, in 34 min 37 s of wall time and 202 CPU minutes.
 
 `.ci/run` on a clean clone of a1404ed took 31 min 33 s of wall time and 170.9 CPU minutes, beside other runs for about its first half. After the cuts of the design note "Cost of CI", `.ci/run` on a clean clone of b2188f8, alone on eight cores, took 26 min 19 s and 159.4 CPU minutes, of which the spec check of `signoff/inabsorb.toml` took 1183 s and its faults check 329 s. In that run a chain run took 393 to 435 s of CPU on one thread, a drift run 161 to 213 s, a model run 133 to 154 s and a calibrated sparam run 56 to 95 s. `.ci/run` on a clean clone of 7684495, alone on eight cores, took 24 min 54 s and 143.8 CPU minutes, with both configurations at SIGNOFF PASS. The CPU time of every run before and after the cuts is in `doc/notes/ci-cost-cpu-before.txt` and `doc/notes/ci-cost-cpu-after.txt`.
+
+## Passive mixer
+
+The mixer's rows come from `.ci/run` on 96778fc at the five corners (design note "Passive mixer"), the im3 cases on the model from the same run at tt, and the cases on the transistors from `make record-im3 IM3_CORNERS=tt` on the tree of eaa31f9, whose im3 bench, measurement library and mixer are those of 96778fc (design note "Mixing-product cases behind the mixer"). The record's six folders ran at once and took 3957 to 4380 s of CPU each. The record at ss_hot was not run. `make record-model` on 1572dbd gave the model's records on its cut-off law (design note "Verilog-A model"), and `make record-p1db` on 7749d7f, whose model is that of 96778fc, gave the transistors' compression at tt and ss_hot.
