@@ -221,3 +221,5 @@ The mixer adds three benches: `mixer` at the five corners, `mixer_alone`, at who
 | all | | 5499 | 4584 |
 
 The same decks of the amplifier ran 1.6 to 1.8 times faster than in the run of 917f355, so the machine's speed moves the total more than the mixer does. Against the architecture's CPU table, on this run, sparam takes 23.5 minutes of its 30, the chain 9.0 of its 20, the drift, model, noise, stab, power and noabs benches 14.6 of their 20, and the im3 cases with the model's S11 row 11.1 of their 10. The mixer bench's 6.9 minutes have no line in the table. The planted mixer fault reruns `mixer_alone` at 16 s a corner, where the mixer bench would have taken about 85 s.
+
+`.ci/run` on a clean clone of ed84bce, whose decks are those of 96778fc and whose figures were the same in every row, took 28 min 49 s and 110.5 CPU minutes (6487 s user and 142 s system) alone on the machine an hour later, with its bench runs summing to 5973 s against 4584 s. The im3 bench took 771 s and the mixer bench 734 s there.
