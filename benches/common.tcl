@@ -497,8 +497,8 @@ proc bench::table_lines {file vectors} {
 # Newton from zero never finds the held circuit's operating point, so each op
 # (and the one that sp runs first) goes straight to gmin stepping (noopiter),
 # which saves about 100 iterations an op.
-proc bench::sp_run {name code done sweep {op_lines {}} {control {}}} {
-    set body [bench::held_circuit $code $done]
+proc bench::sp_run {name code done sweep {op_lines {}} {control {}} {circuit {}}} {
+    set body [expr {$circuit eq "" ? [bench::held_circuit $code $done] : $circuit}]
     append body "
 * ports, floating 100 ohm
 [bench::port_lines]

@@ -66,6 +66,16 @@ if {[string first _mismatch [bench::file_text [bench::env SIGNOFF_HEADER]]] < 0}
     puts "mixer: the corner draws mismatch, so every unit is its own instance"
 }
 
+# One LO phase loaded by 20 fF to VSS. The ring and its balun are symmetric, so
+# with the LO in exact antiphase the products, which are even in the LO, cancel
+# at the differential IF, and the runs read only their floors. 20 fF puts about
+# 0.3 dB and 0.7 degrees of imbalance between the gates at 20 GHz, inside the
+# balance of a drawn on-chip LO balun (design note "Mixing-product cases behind
+# the mixer", section "The LO's balance").
+set lo_unbalance 20e-15
+set mixer_text [im3::unbalance_lo $mixer_text $lo_unbalance]
+puts "mixer: LO phase n loaded by [format %g [expr {$lo_unbalance * 1e15}]] fF to VSS"
+
 # The output's lines near the IF in the case of the datasheet's spectrum, 7.5 to
 # 8.5 GHz on the case's 50 MHz grid
 set spectrum_case 2
@@ -99,8 +109,9 @@ proc case_lines {case plan} {
 
 # Transient and projections at the amplifier's output (out) and at the mixer's
 # IF port (port); with output 0 the port alone is projected
-proc case_control {lines {output 1}} {
-    set control "save v(inp) v(inn)[expr {$output ? " v(outp) v(outn)" : ""}]\n"
+proc case_control {lines lo {output 1}} {
+    set control "save v(inp) v(inn)[expr {$output ? " v(outp) v(outn)" : ""}]"
+    append control " v(xmixer.lo_p) v(xmixer.lo_n) v(xmixer.gate_bias)\n"
     append control "tran $::step $::t_stop $::t_start $::step\nlinearize\n"
     set vectors [dict create port v(inp,inn)]
     if {$output} { dict set vectors out v(outp,outn) }
@@ -108,6 +119,10 @@ proc case_control {lines {output 1}} {
         dict for {name frequency} $lines {
             append control [tone::projection_lines ${key}_$name $vector $frequency $::t_start $::t_stop] \n
         }
+    }
+    # the LO's two phases at the switches' gates, against the gate bias
+    foreach phase {p n} {
+        append control [tone::projection_lines gate_$phase v(xmixer.lo_$phase,xmixer.gate_bias) $lo $::t_start $::t_stop] \n
     }
     return $control
 }
@@ -120,12 +135,8 @@ proc case_phasors {log lines {output 1}} {
             dict set phasors ${key}_$name [tone::phasor $log ${key}_$name]
         }
     }
+    foreach phase {p n} { dict set phasors gate_$phase [tone::phasor $log gate_$phase] }
     return $phasors
-}
-
-# Output power in dBm in the 100 ohm load of a tone of this amplitude
-proc output_dbm {amplitude} {
-    return [expr {10 * log10($amplitude * $amplitude / 200.0 / 1e-3)}]
 }
 
 # Figures of a case from its two runs: the product and the mirror line separated
@@ -153,9 +164,10 @@ proc case_figures {case plan first second {output 1}} {
         }
         dict set figures ${key}_floor $floor
     }
+    dict set figures balance [im3::balance [dict get $first gate_p] [dict get $first gate_n]]
     if {!$output} { return $figures }
     set carrier [complex::mag [dict get $first out_if]]
-    dict set figures gain [expr {[output_dbm $carrier] - $::rf_dbm}]
+    dict set figures gain [expr {[mixer::dbm $carrier 100] - $::rf_dbm}]
     set levels {}
     foreach frequency $::spectrum {
         set name out_line[expr {round($frequency / 50e6)}]
@@ -163,7 +175,7 @@ proc case_figures {case plan first second {output 1}} {
         if {abs($frequency - [dict get $plan if]) > 1} {
             set phasor [im3::separate $phasor [dict get $second $name] $separation]
         }
-        lappend levels [output_dbm [expr {max([complex::mag $phasor], 1e-15)}]]
+        lappend levels [mixer::dbm [expr {max([complex::mag $phasor], 1e-15)}] 100]
     }
     dict set figures spectrum $levels
     return $figures
@@ -176,7 +188,7 @@ proc two_runs {case name title body_proc {output 1}} {
     foreach run {1 2} {
         set body "[{*}$body_proc $plan [rf_tones $plan $run]]
 .control
-[expr {$output == 2 ? "option noopiter\n" : ""}][case_control $lines $output].endc"
+[expr {$output == 2 ? "option noopiter\n" : ""}][case_control $lines [dict get $plan lo] $output].endc"
         set deck [bench::write_deck ${name}_run$run "$title, run $run" $body {*}[expr {$output == 2 ? {{circuits/inabsorb_analog.sp}} : {{}}}]]
         set phasors($run) [case_phasors [bench::run $deck] $lines [expr {$output > 0}]]
     }
@@ -241,6 +253,11 @@ proc report {figures prefix} {
             puts [format "%scase%d_%s_port_floor_dbc = %.2f" $prefix $case $input [dict get $values port_floor]]
             puts [format "%scase%d_%s_gain_db = %.2f" $prefix $case $input [dict get $values gain]]
         }
+        # the LO's balance at the gates in the first run of the case's first input
+        set first [lindex [dict keys [dict get $figures $case]] 0]
+        lassign [dict get $figures $case $first balance] balance_db balance_deg
+        puts [format "%scase%d_lo_balance_db = %.3f" $prefix $case $balance_db]
+        puts [format "%scase%d_lo_balance_deg = %.3f" $prefix $case $balance_deg]
         if {[dict exists $figures $case ideal]} {
             puts [format "%scase%d_ideal_port_dbc = %.2f" $prefix $case [dict get $figures $case ideal port_product]]
             puts [format "%scase%d_ideal_port_floor_dbc = %.2f" $prefix $case [dict get $figures $case ideal port_floor]]

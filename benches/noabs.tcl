@@ -27,16 +27,8 @@ set table_lines "let s11_db = db(s_1_1)\nlet s21_db = db(s_2_1)\n"
 set bench::swaps {}
 bench::sp_run absorptive_wide $code 1 $sweep {} "$table_lines[bench::table_lines absorptive_wide.dat {s11_db s21_db}]"
 bench::swap_cell input_network input_network_conventional benches/input_network_conventional.sp
-set body "[bench::conventional_circuit $code]
-* ports, floating 100 ohm
-[bench::port_lines]
-.control
-option noopiter
-op
-sp $sweep
-$table_lines[bench::table_lines conventional.dat {s11_db s21_db}]
-.endc"
-bench::run [bench::write_deck conventional "inabsorb conventional input at code $code" $body]
+bench::sp_run conventional $code 1 $sweep {} "$table_lines[bench::table_lines conventional.dat {s11_db s21_db}]" \
+    [bench::conventional_circuit $code]
 
 set folder [bench::env SIGNOFF_DIR]
 set absorptive [table::read [file join $folder absorptive_wide.dat] {frequency s11_db s21_db}]

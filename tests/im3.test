@@ -184,17 +184,17 @@ proc two_runs {case p s} {
     return [list $first $second $separation]
 }
 
-test im3-5.1 {case 1 turns RF1 by 90 degrees; the product turns back, the IF forward} -body {
+test im3-10.1 {case 1 turns RF1 by 90 degrees; the product turns back, the IF forward} -body {
     set separation [im3::separation [im3::case_plan 1]]
     list [dict get $separation tone] [dict get $separation phase] [dict get $separation kp] [dict get $separation ki]
 } -result {1 90 -1 1}
 
-test im3-5.2 {cases 2 and 3 turn RF2 by 180 degrees, which the IF does not hold} -body {
+test im3-10.2 {cases 2 and 3 turn RF2 by 180 degrees, which the IF does not hold} -body {
     list [dict get [im3::separation [im3::case_plan 2]] kp] [dict get [im3::separation [im3::case_plan 3]] kp] \
         [dict get [im3::separation [im3::case_plan 3]] ki] [dict get [im3::separation [im3::case_plan 3]] tone]
 } -result {-1 1 0 2}
 
-test im3-5.3 {a product 1000 times under a skirt comes out exactly in every case} -body {
+test im3-10.3 {a product 1000 times under a skirt comes out exactly in every case} -body {
     set result {}
     foreach case {1 2 3} {
         lassign [two_runs $case {1e-6 -2e-6} {1e-3 4e-4}] first second separation
@@ -203,21 +203,21 @@ test im3-5.3 {a product 1000 times under a skirt comes out exactly in every case
     set result
 } -match within -result {{1e-6 -2e-6 1e-6 -2e-6 1e-6 -2e-6} 1e-12}
 
-test im3-5.4 {the runs swapped give another phasor, not the product} -body {
+test im3-10.4 {the runs swapped give another phasor, not the product} -body {
     lassign [two_runs 1 {1e-6 -2e-6} {1e-3 4e-4}] first second separation
     expr {abs([lindex [im3::separate $second $first $separation] 0] - 1e-6) > 1e-4}
 } -result 1
 
-test im3-5.5 {a skirt alone separates to nothing} -body {
+test im3-10.5 {a skirt alone separates to nothing} -body {
     lassign [two_runs 2 {0 0} {3e-3 -1e-3}] first second separation
     im3::separate $first $second $separation
 } -match within -result {{0 0} 1e-15}
 
-test im3-5.6 {a phase that turns both alike fails} -body {
+test im3-10.6 {a phase that turns both alike fails} -body {
     im3::turns {phase 360 kp -1 ki 0}
 } -returnCodes error -result "im3::turns: a phase of 360 degrees turns the product and the IF alike"
 
-test im3-5.7 {a garbled phasor fails} -body {
+test im3-10.7 {a garbled phasor fails} -body {
     im3::separate {1e-3} {0 0} [im3::separation [im3::case_plan 2]]
 } -returnCodes error -result "complex: '1e-3' is not a {re im} pair of numbers"
 
@@ -227,25 +227,74 @@ proc has_line {lines ghz} {
     expr {[lsearch -exact [lmap f $lines {expr {round($f / 50e6)}}] [expr {round($ghz * 20)}]] >= 0}
 }
 
-test im3-6.1 {case 2: 7.5 GHz holds only even orders of RF2, 7.95 GHz the kept term -4 LO + 2 RF1 + RF2} -body {
+test im3-11.1 {case 2: 7.5 GHz holds only even orders of RF2, 7.95 GHz the kept term -4 LO + 2 RF1 + RF2} -body {
     set plan [im3::case_plan 2]
     set lines [im3::floor_lines $plan [im3::separation $plan]]
     list [has_line $lines 7.5] [has_line $lines 7.95] [has_line $lines 8] [has_line $lines 8.05]
 } -result {1 0 0 0}
 
-test im3-6.2 {case 3: 8.05 GHz holds 2 RF1 - RF2, so it is no floor line} -body {
+test im3-11.2 {case 3: 8.05 GHz holds 2 RF1 - RF2, so it is no floor line} -body {
     set plan [im3::case_plan 3]
     has_line [im3::floor_lines $plan [im3::separation $plan]] 8.05
 } -result 0
 
-test im3-6.3 {case 1: 7.95 GHz holds 3 RF - 4 LO, which turns like the product} -body {
+test im3-11.3 {case 1: 7.95 GHz holds 3 RF - 4 LO, which turns like the product} -body {
     set plan [im3::case_plan 1]
     set lines [im3::floor_lines $plan [im3::separation $plan]]
     list [has_line $lines 7.95] [expr {[llength $lines] > 0}]
 } -result {0 1}
 
-test im3-6.4 {a frequency off the grid fails} -body {
+test im3-11.4 {a frequency off the grid fails} -body {
     im3::floor_lines [dict create lo 16.01e9 rf 24.05e9 if 8e9 product 8.05e9] {tone 1 phase 90 kp -1 ki 1}
 } -returnCodes error -result "im3::floor_lines: 1.601e+10 Hz is not a multiple of 5e+07 Hz"
+
+# The LO unbalanced by one phase's load, and the balance read at the gates
+
+set ring {.subckt mixer rfp rfn lop lon ifp ifn vdd vss
+Xlo lop lon vss lo_p lo_n gate_bias transformer lp=400p
+Xsw3 ra lo_n if_sw_n well mixer_switch
+.ends mixer
+.subckt mixer_switch d g s well
+XM1 d g s well sg13_lv_pmos w=12u
+.ends mixer_switch}
+
+test im3-9.1 {the capacitor goes into the subcircuit mixer just before its .ends, and nowhere else} -body {
+    set lines [split [im3::unbalance_lo $ring 20e-15] \n]
+    list [llength $lines] [lindex $lines 3] [lindex $lines 4]
+} -result {8 {Cunbalance lo_n vss 2e-14 ; LO phase n loaded to unbalance the LO} {.ends mixer}}
+
+test im3-9.2 {a text without the subcircuit mixer fails} -body {
+    im3::unbalance_lo [string map {"subckt mixer " "subckt mixer2 "} $ring] 20e-15
+} -returnCodes error -result "im3::unbalance_lo: the text holds no subcircuit mixer with an inner node lo_n"
+
+test im3-9.3 {a mixer whose instances do not join lo_n fails} -body {
+    im3::unbalance_lo [string map {" lo_n " " lo_x "} $ring] 20e-15
+} -returnCodes error -result "im3::unbalance_lo: no instance of the subcircuit mixer joins lo_n"
+
+test im3-9.4 {a capacitance of 20 nF or a garbled one fails} -body {
+    list [catch {im3::unbalance_lo $ring 20e-9} a] [catch {im3::unbalance_lo $ring 20f} b] $a
+} -result {1 1 {im3::unbalance_lo: '20e-9' is not a capacitance from 0 to 1 pF}}
+
+proc polar {magnitude degrees} {
+    set angle [expr {$degrees * acos(-1) / 180.0}]
+    return [list [expr {$magnitude * cos($angle)}] [expr {$magnitude * sin($angle)}]]
+}
+
+test im3-9.5 {phases in exact antiphase are balanced} -body {
+    lmap value [im3::balance [polar 0.46 30] [polar 0.46 210]] { format %.6f $value }
+} -result {0.000000 0.000000}
+
+test im3-9.6 {phase n twice as large and 3 degrees late reads 6.02 dB and -3 degrees} -body {
+    lmap value [im3::balance [polar 0.4 10] [polar 0.8 187]] { format %.3f $value }
+} -result {6.021 -3.000}
+
+test im3-9.7 {the phases swapped give the opposite signs} -body {
+    lmap value [im3::balance [polar 0.8 187] [polar 0.4 10]] { format %.3f $value }
+} -result {-6.021 3.000}
+
+test im3-9.8 {a zero or garbled phase fails} -body {
+    list [catch {im3::balance {0 0} {0.4 0}} a] $a [catch {im3::balance {0.4} {0.4 0}}]
+} -result {1 {im3::balance: an LO phase is zero} 1}
+
 
 finish

@@ -250,6 +250,57 @@ proc ::im3::join_copies {text} {
     return [list [join $result \n] $joined]
 }
 
+# The mixer's text with one LO phase loaded by a capacitor to VSS, the kind of
+# wiring asymmetry that unbalances a drawn LO feed. A ring of identical switches
+# fed in exact antiphase puts no product even in the LO (2 LO - RF, RF - 2 LO)
+# at its differential IF, because turning the LO by half a period only swaps the
+# IF sides; an unbalanced LO breaks that. The capacitor goes into the subcircuit
+# mixer, from its inner node lo_n to its port vss.
+proc ::im3::unbalance_lo {text capacitance} {
+    if {![string is double -strict $capacitance] || !($capacitance > 0) || $capacitance > 1e-12} {
+        error "im3::unbalance_lo: '$capacitance' is not a capacitance from 0 to 1 pF"
+    }
+    set lines [split $text \n]
+    set inside 0
+    set ends ""
+    set index 0
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} [string tolower $line]]
+        if {[lindex $fields 0] eq ".subckt" && [lindex $fields 1] eq "mixer"} {
+            if {"lo_n" ni [lrange $fields 2 end]} {
+                set inside 1
+                set start $index
+            }
+        }
+        if {$inside && [lindex $fields 0] eq ".ends"} {
+            set ends $index
+            break
+        }
+        incr index
+    }
+    if {$ends eq ""} { error "im3::unbalance_lo: the text holds no subcircuit mixer with an inner node lo_n" }
+    if {![regexp -line {^\s*[Xx]\S*\s.*\slo_n\s} [join [lrange $lines $start $ends] \n]]} {
+        error "im3::unbalance_lo: no instance of the subcircuit mixer joins lo_n"
+    }
+    set line [format "Cunbalance lo_n vss %g ; LO phase n loaded to unbalance the LO" $capacitance]
+    return [join [linsert $lines $ends $line] \n]
+}
+
+# Balance of the two LO phases at the switches' gates from their phasors against
+# the gate bias: phase n's amplitude against phase p's in dB, and the angle of
+# -n against p in degrees within -180 to 180, both zero in exact antiphase
+proc ::im3::balance {phase_p phase_n} {
+    lassign [complex::check $phase_p] p_re p_im
+    lassign [complex::check $phase_n] n_re n_im
+    set p [expr {hypot($p_re, $p_im)}]
+    set n [expr {hypot($n_re, $n_im)}]
+    if {!($p > 0) || !($n > 0)} { error "im3::balance: an LO phase is zero" }
+    # -n / p
+    set re [expr {-($n_re * $p_re + $n_im * $p_im) / ($p * $p)}]
+    set im [expr {-($n_im * $p_re - $n_re * $p_im) / ($p * $p)}]
+    return [list [expr {20 * log10($n / $p)}] [expr {atan2($im, $re) * 180 / acos(-1)}]]
+}
+
 # Lines near the IF that show the separation's floor: within count lines of the
 # IF, neither the IF nor the product, and reached by no term a LO + b RF1 + c RF2
 # of order max_order or less that the separation keeps, that is, whose phasor

@@ -27,7 +27,7 @@ proc ::port::reflection {voltage current z0} {
 
 # Test tones near the frequencies asked, on a grid of step, such that no tone lands
 # on another's image n*lo +- f for any n, nor on its own
-# A tone's images share its distance to the nearest multiple of lo/2 taken as
+# A tone's images share its distance to the nearest multiple of lo, taken as
 # min(f mod lo, lo - f mod lo), so every tone gets a distance of its own, and none
 # sits on a multiple of lo/2. Each asked frequency takes the nearest free grid point.
 proc ::port::tone_grid {frequencies lo step} {
