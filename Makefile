@@ -7,12 +7,18 @@ RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
 all: rtl
 
-# Icarus build of the calibration logic, loaded by d_cosim in every whole-circuit run
-rtl: build/rtl/sar_cal.vvp
+# Icarus build of the calibration logic, loaded by d_cosim in every whole-circuit run,
+# and a build that tracks every 8 cycles in place of 1024, for transistor runs of
+# tracking that a deck selects by naming it in place of sar_cal.vvp
+rtl: build/rtl/sar_cal.vvp build/rtl/sar_cal_interval8.vvp
 
 build/rtl/sar_cal.vvp: rtl/sar_cal.sv rtl/sar_cal_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s sar_cal_cosim -o $@ rtl/sar_cal.sv rtl/sar_cal_cosim.sv
+
+build/rtl/sar_cal_interval%.vvp: rtl/sar_cal.sv rtl/sar_cal_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -s sar_cal_cosim -P sar_cal_cosim.UPDATE_INTERVAL=$* -o $@ rtl/sar_cal.sv rtl/sar_cal_cosim.sv
 
 # the drawn core, from the kit's device generators
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -141,21 +141,24 @@ proc bench::circuit_text {relative} {
     return [string map [list {$ROOT} $root] $text]
 }
 
-# The logic's subcircuit for a deck that ngspice runs in folder
+# The logic's subcircuit for a deck that ngspice runs in folder, loading the
+# product build or another build of make rtl named by vvp (sar_cal_interval8.vvp
+# tracks every 8 cycles)
 # ngspice folds a .model line to lower case, the sim_args path among them, so an
 # absolute path through a folder with capitals never opens. The .vvp is copied
 # into the run folder and named from there, as signoff does for its plain decks.
-proc bench::logic_text {folder} {
+proc bench::logic_text {folder {vvp sar_cal.vvp}} {
     variable root
-    set built build/rtl/sar_cal.vvp
-    set vvp [file join $root $built]
-    if {![file readable $vvp]} { error "bench: $vvp is missing; build it with make rtl" }
-    file copy -force $vvp [file join $folder [file tail $built]]
+    if {![regexp {^[a-z0-9_]+\.vvp$} $vvp]} { error "bench: '$vvp' is not a logic build of build/rtl" }
+    set built build/rtl/$vvp
+    set path [file join $root $built]
+    if {![file readable $path]} { error "bench: $path is missing; build it with make rtl" }
+    file copy -force $path [file join $folder $vvp]
 
     set text [bench::file_text [file join $root circuits cal_logic.sp]]
-    set named "\$ROOT/$built"
+    set named "\$ROOT/build/rtl/sar_cal.vvp"
     if {[string first $named $text] < 0} { error "bench: circuits/cal_logic.sp does not load $named" }
-    return [string map [list $named ./[file tail $built] {$ROOT} $root] $text]
+    return [string map [list $named ./$vvp {$ROOT} $root] $text]
 }
 
 # True when a line of ngspice's output says that the logic did not load

@@ -1,18 +1,22 @@
 * Calibration logic, the Icarus build of sar_cal run by d_cosim
 .subckt cal_logic clk_d en_d dec_d code0_d code1_d code2_d code3_d code4_d done_d
-+ cmp_en_d sense_en_d vdd vss
++ cmp_en_d sense_en_d track_d ovr_d code_in0_d code_in1_d code_in2_d code_in3_d
++ code_in4_d vdd vss
 
 * inputs
 * One threshold at half supply, so that no unknown state ever reaches Icarus.
-Acal_in [dec_d en_d clk_d] [dec_dig en_dig clk_dig] cal_adc
+Acal_in [code_in4_d code_in3_d code_in2_d code_in1_d code_in0_d ovr_d track_d dec_d en_d clk_d]
++ [code_in4_dig code_in3_dig code_in2_dig code_in1_dig code_in0_dig ovr_dig track_dig dec_dig
++ en_dig clk_dig] cal_adc
 .model cal_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p)
 
-* search, vector bits in MSB first
+* logic, vector bits in MSB first
 * ngspice folds this line to lower case, path included, so a root with capitals
 * would not open. signoff links the .vvp (make rtl) into the run folder of a plain
 * deck and names it from there, and the command benches copy it there
 * (bench::logic_text).
-Acal_search [dec_dig en_dig clk_dig]
+Acal_search [code_in4_dig code_in3_dig code_in2_dig code_in1_dig code_in0_dig ovr_dig
++ track_dig dec_dig en_dig clk_dig]
 + [sense_en_dig cmp_en_dig done_dig code4_dig code3_dig code2_dig code1_dig code0_dig]
 + cal_search
 .model cal_search d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_cal.vvp"]

@@ -1,57 +1,170 @@
-// Start-up calibration search for the bias code of the gain pair.
-// A rising EN is synchronised to CLK and starts a 5-bit successive-approximation
-// search from 10000 that spends two clock cycles on each bit, the first to let VB
-// settle and the second with the comparator enabled, whose decision is read at the
-// next rising edge. A decision of 1 clears the bit under trial, and once the LSB is
-// decided DONE rises and the code holds until EN falls, which resets every register at once.
+// Calibration logic for the bias code of the gain pair.
+// A rising EN starts a 5-bit successive-approximation search from 10000, two clock
+// cycles a bit (settle, then compare), and DONE rises once the LSB is decided.
+// With TRACK high after DONE, every UPDATE_INTERVAL cycles the sensor is powered for
+// four cycles to judge code + 1 and then the code, and the code steps by one only
+// when both readings agree that it is off target, so the search's result stays put.
+// With OVR high, CODE follows CODE_IN and DONE is high with the sensor off, and when
+// OVR falls the logic tracks from the loaded code if TRACK is high, or searches afresh.
 `timescale 1ns / 1ps
 
-module sar_cal (
+module sar_cal #(
+    parameter int UPDATE_INTERVAL = 1024
+) (
     input  logic       CLK,
     input  logic       EN,
     input  logic       DEC,
+    input  logic       TRACK,
+    input  logic       OVR,
+    input  logic [4:0] CODE_IN,
     output logic [4:0] CODE,
     output logic       DONE,
     output logic       CMP_EN,
     output logic       SENSE_EN
 );
 
-    logic [1:0] sync;
-    logic       started;
-    logic [4:0] trial;
+    localparam int COUNT_BITS = $clog2(UPDATE_INTERVAL);
+    localparam logic [COUNT_BITS-1:0] LAST = COUNT_BITS'(UPDATE_INTERVAL - 1);
+    localparam logic [4:0] RESET_CODE = 5'b10000;
+    localparam logic [4:0] TOP_CODE = 5'b11111;
 
-    // enable synchroniser
-    always_ff @(posedge CLK or negedge EN) begin
-        if (!EN)
-            sync <= 2'b00;
-        else
-            sync <= {sync[0], 1'b1};
-    end
+    // The four update cycles end the interval and must not wrap into its start.
+    if (UPDATE_INTERVAL < 5)
+        $error("sar_cal: UPDATE_INTERVAL must be at least 5 cycles");
 
-    assign started = sync[1];
+    logic [1:0]            run_sync;
+    logic [1:0]            override_sync;
+    logic [1:0]            track_sync;
+    logic [4:0]            code_in_first;
+    logic [4:0]            code_in_sync;
+    logic                  started;
+    logic                  override;
+    logic                  track;
 
-    // Every register below holds while started is low, so EN rising close to a
-    // clock edge cannot upset them, and only the synchroniser sees that release.
+    logic [4:0]            code;
+    logic [4:0]            trial;
+    logic                  compare;
+    logic                  done;
+    logic                  loaded;
+    logic                  sense;
+    logic                  raised;
+    logic                  plus_above;
+    logic [COUNT_BITS-1:0] count;
+
+    // synchronisers
+    // OVR goes through two chains, one for the search and one for override, so that
+    // each output below is a gate whose inputs never move in opposite directions
+    // when EN rises, with OVR low or high. At an OVR edge the chains can part for one
+    // cycle, with neither or both set, which the gates and the priority of override
+    // below both cover.
     always_ff @(posedge CLK or negedge EN) begin
         if (!EN) begin
-            CODE   <= 5'b10000;
-            trial  <= 5'b10000;
-            CMP_EN <= 1'b0;
-            DONE   <= 1'b0;
-        end else if (started && !DONE) begin
-            if (!CMP_EN) begin
-                CMP_EN <= 1'b1;
+            run_sync      <= 2'b00;
+            override_sync <= 2'b00;
+            track_sync    <= 2'b00;
+            code_in_first <= 5'b00000;
+            code_in_sync  <= 5'b00000;
+        end else begin
+            run_sync      <= {run_sync[0], !OVR};
+            override_sync <= {override_sync[0], OVR};
+            track_sync    <= {track_sync[0], TRACK};
+            code_in_first <= CODE_IN;
+            code_in_sync  <= code_in_first;
+        end
+    end
+
+    assign started  = run_sync[1];
+    assign override = override_sync[1];
+    assign track    = track_sync[1];
+
+    // Every register below holds while started and override are both low, so EN
+    // rising close to a clock edge cannot upset them, and only the synchronisers see
+    // that release.
+    always_ff @(posedge CLK or negedge EN) begin
+        if (!EN) begin
+            code       <= RESET_CODE;
+            trial      <= RESET_CODE;
+            compare    <= 1'b0;
+            done       <= 1'b0;
+            loaded     <= 1'b0;
+            sense      <= 1'b0;
+            raised     <= 1'b0;
+            plus_above <= 1'b0;
+            count      <= '0;
+        end else if (override) begin
+            // override, the search made ready to start again
+            code    <= code_in_sync;
+            trial   <= RESET_CODE;
+            compare <= 1'b0;
+            done    <= 1'b1;
+            loaded  <= 1'b1;
+            sense   <= 1'b0;
+            raised  <= 1'b0;
+            count   <= '0;
+        end else if (started) begin
+            if (loaded) begin
+                // OVR has fallen: track from the loaded code, or search
+                loaded <= 1'b0;
+                if (!track) begin
+                    code <= RESET_CODE;
+                    done <= 1'b0;
+                end
+            end else if (!done) begin
+                // search
+                if (!compare) begin
+                    compare <= 1'b1;
+                end else begin
+                    compare <= 1'b0;
+                    code    <= (DEC ? code & ~trial : code) | (trial >> 1);
+                    trial   <= trial >> 1;
+                    done    <= trial[0];
+                end
+            end else if (track) begin
+                // tracking update in the last four cycles of each interval
+                count <= (count == LAST) ? '0 : count + 1'b1;
+                if (count == LAST - 4) begin
+                    sense  <= 1'b1;
+                    raised <= code != TOP_CODE;
+                    if (code != TOP_CODE)
+                        code <= code + 1'b1;
+                end else if (count == LAST - 3 || count == LAST - 1) begin
+                    compare <= 1'b1;
+                end else if (count == LAST - 2) begin
+                    compare    <= 1'b0;
+                    plus_above <= DEC;
+                    raised     <= 1'b0;
+                    if (raised)
+                        code <= code - 1'b1;
+                end else if (count == LAST) begin
+                    compare <= 1'b0;
+                    sense   <= 1'b0;
+                    if (!plus_above && !DEC && code != TOP_CODE)
+                        code <= code + 1'b1;
+                    else if (plus_above && DEC && code != 5'b00000)
+                        code <= code - 1'b1;
+                end
             end else begin
-                CMP_EN <= 1'b0;
-                CODE   <= (DEC ? CODE & ~trial : CODE) | (trial >> 1);
-                trial  <= trial >> 1;
-                DONE   <= trial[0];
+                // hold, an update under way given up at the code it started from
+                compare <= 1'b0;
+                sense   <= 1'b0;
+                raised  <= 1'b0;
+                count   <= '0;
+                if (raised)
+                    code <= code - 1'b1;
             end
         end
     end
 
-    // started and DONE never change in opposite directions at one edge, so the
-    // gate cannot glitch
-    assign SENSE_EN = started && !DONE;
+    // outputs
+    // In override CODE is the synchroniser's, so it follows CODE_IN two edges after
+    // OVR rises. CMP_EN's gates move only after a rising edge, while CLK is high, so
+    // the comparator's strobe (CLK low and CMP_EN) cannot glitch. SENSE_EN's inputs
+    // move in opposite directions only when the override synchroniser passes at the
+    // very edge that starts an update, which can give a pulse as short as the two
+    // flops' skew, far too short for the sensor's header.
+    assign CODE     = override ? code_in_sync : code;
+    assign DONE     = done || override;
+    assign CMP_EN   = compare && started && !override;
+    assign SENSE_EN = started && !override && (!done || sense);
 
 endmodule

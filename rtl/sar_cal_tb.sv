@@ -1,7 +1,7 @@
 // Self-checking testbench of the calibration logic around a model of the gm sensor.
 // The sensor's decision is 1 when the code under trial is above the threshold, so a
-// search must end at the threshold itself. We run it for every threshold, drop EN at
-// every step, stop CLK at every step, and hold the result after DONE.
+// search must end at the threshold itself, and tracking must hold it there and follow
+// the threshold by one step an update. The product's update interval of 1024 is used.
 `timescale 1ns / 1ps
 
 module sar_cal_tb;
@@ -13,15 +13,29 @@ module sar_cal_tb;
     localparam int  STOP_CYCLES = 20;
     localparam logic [4:0] RESET_CODE = 5'b10000;
 
+    localparam int  INTERVAL = 1024;          // the logic's default, the product's
+    localparam int  TRACK_SYNC = 2;           // edges for TRACK, OVR and CODE_IN to pass
+    localparam int  NEW_STATES = 8;
+
     // checks per part, so that a part that stops early shows in the count
     localparam int SEARCH_CHECKS = 2 * 32 * (8 + HOLD_CYCLES);
     localparam int ABORT_CHECKS = 4 * STEPS * 2 * 4;
     localparam int STOP_CHECKS = 2 * STEPS * 2 * 4;
-    localparam int EXPECTED_CHECKS = SEARCH_CHECKS + ABORT_CHECKS + STOP_CHECKS;
+    localparam int TRACK_CHECKS = 32 * (2 + 4 * 3) + 3 + 3;
+    localparam int TRACK_FALL_CHECKS = 2 + 3 + 5 * 3;
+    localparam int OVERRIDE_CHECKS = 32 * (3 + 6 + 1 + 3 + 3) + 4 * 2 + 2;
+    localparam int NEW_ABORT_CHECKS = NEW_STATES * 2 * 3;
+    localparam int NEW_STOP_CHECKS = NEW_STATES * 2 * 3;
+    localparam int EXPECTED_CHECKS = SEARCH_CHECKS + ABORT_CHECKS + STOP_CHECKS + TRACK_CHECKS
+                                     + TRACK_FALL_CHECKS + OVERRIDE_CHECKS + NEW_ABORT_CHECKS
+                                     + NEW_STOP_CHECKS;
 
     logic       CLK = 1'b0;
     logic       EN = 1'b0;
     logic       DEC = 1'bx;
+    logic       TRACK = 1'b0;
+    logic       OVR = 1'b0;
+    logic [4:0] CODE_IN = 5'b00000;
     logic [4:0] CODE;
     logic       DONE;
     logic       CMP_EN;
@@ -35,6 +49,8 @@ module sar_cal_tb;
     int  edges = 0;
     bit  clock_running = 1'b1;
     bit  dec_noise = 1'b0;
+    bit  contrary = 1'b0;
+    logic [4:0] contrary_plus = 5'b00000;
     bit  watch_outputs = 1'b0;
     int  output_changes = 0;
     real en_time;
@@ -57,9 +73,12 @@ module sar_cal_tb;
         if (!dec_noise)
             DEC = 1'bx;
 
+    // The threshold runs from -1 (every code reads above) to 32 (none does). With
+    // contrary set, code + 1 of the held code reads below and every other code above,
+    // which no monotonic sensor gives.
     always @(negedge CLK)
         if (!dec_noise && CMP_EN === 1'b1 && SENSE_EN === 1'b1)
-            DEC <= #2 (CODE > threshold);
+            DEC <= #2 contrary ? (CODE !== contrary_plus) : ($signed({1'b0, CODE}) > threshold);
 
     // a decision line that toggles after DONE, which the logic must ignore
     always #7
@@ -279,6 +298,470 @@ module sar_cal_tb;
         EN = 1'b0;
     endtask
 
+    // Tracking
+
+    int next_decision;    // rising edge at which the next update decides
+
+    function automatic logic [4:0] plus_one(input logic [4:0] code);
+        return (code == 5'd31) ? code : code + 5'd1;
+    endfunction
+
+    // one step from code toward the threshold, as a monotonic sensor would take it
+    function automatic logic [4:0] toward(input logic [4:0] code, input int target);
+        if (code < target && code != 5'd31)
+            return code + 5'd1;
+        if (code > target && code != 5'd0)
+            return code - 5'd1;
+        return code;
+    endfunction
+
+    // Runs to the update that decides at next_decision from base, checking the quiet
+    // cycles before it, its four cycles (code + 1 settled and compared, then the
+    // code) and the code that it leaves
+    task automatic update(input logic [4:0] base, input logic [4:0] expected, input string what);
+        bit quiet = 1'b1;
+        bit cycles_right = 1'b1;
+        int quiet_cycles = 0;
+
+        while (edges < next_decision - 4) begin
+            quiet &= DONE === 1'b1 && CODE === base && SENSE_EN === 1'b0 && CMP_EN === 1'b0;
+            quiet_cycles++;
+            @(posedge CLK);
+            #1;
+        end
+        for (int cycle = 0; cycle < 4; cycle++) begin
+            cycles_right &= DONE === 1'b1 && SENSE_EN === 1'b1 && CMP_EN === (cycle % 2 == 1)
+                            && CODE === (cycle < 2 ? plus_one(base) : base);
+            @(posedge CLK);
+            #1;
+        end
+        check(quiet && quiet_cycles > 0, $sformatf("%s: outputs moved before the update from %0d", what, base));
+        check(cycles_right, $sformatf("%s: update cycles from %0d wrong, %s", what, base, outputs()));
+        check(CODE === expected && DONE === 1'b1 && SENSE_EN === 1'b0 && CMP_EN === 1'b0,
+              $sformatf("%s: update from %0d gave %s, not %0d", what, base, outputs(), expected));
+        next_decision += INTERVAL;
+    endtask
+
+    // Waits at most limit edges for DONE and checks that it rose at edge done_edge
+    task automatic searched(input int target, input int done_edge, input string what);
+        for (int count = 0; count < DONE_EDGE + 4 && DONE !== 1'b1; count++) begin
+            @(posedge CLK);
+            #1;
+        end
+        check(DONE === 1'b1 && edges == done_edge && CODE === target[4:0],
+              $sformatf("%s: DONE at edge %0d, not %0d, %s", what, edges, done_edge, outputs()));
+    endtask
+
+    // A search to target with TRACK high, then updates as the threshold moves one
+    // up, back and one down. Past code 31 and below code 0 nothing changes.
+    task automatic track_threshold(input int target);
+        int first_edge;
+        logic [4:0] high = (target == 31) ? 5'd31 : target[4:0] + 5'd1;
+        logic [4:0] low = (target == 0) ? 5'd0 : target[4:0] - 5'd1;
+
+        threshold = target;
+        TRACK = 1'b1;
+        start(10.0);
+        first_edge = edges;
+        for (int count = 0; count < DONE_EDGE + 4 && DONE !== 1'b1; count++) begin
+            @(posedge CLK);
+            #1;
+        end
+        check(DONE === 1'b1 && edges - first_edge == DONE_EDGE,
+              $sformatf("DONE after %0d edges with TRACK high", edges - first_edge));
+        check(CODE === target[4:0], $sformatf("search with TRACK high ends at %b", CODE));
+        next_decision = first_edge + DONE_EDGE + INTERVAL;
+
+        update(target[4:0], target[4:0], "fixed point");
+        threshold = target + 1;
+        update(target[4:0], high, "threshold one up");
+        threshold = target;
+        update(high, target[4:0], "threshold back");
+        threshold = target - 1;
+        update(target[4:0], low, "threshold one down");
+        EN = 1'b0;
+        TRACK = 1'b0;
+    endtask
+
+    // Readings that contradict each other leave the code where it is
+    task automatic track_contrary();
+        threshold = 12;
+        TRACK = 1'b1;
+        start(10.0);
+        next_decision = edges + DONE_EDGE + INTERVAL;
+        repeat (DONE_EDGE + 1) @(posedge CLK);
+        contrary_plus = 5'd13;
+        contrary = 1'b1;
+        update(5'd12, 5'd12, "contrary readings");
+        contrary = 1'b0;
+        EN = 1'b0;
+        TRACK = 1'b0;
+    endtask
+
+    // TRACK raised after DONE starts the interval once it is synchronised
+    task automatic track_late();
+        threshold = 12;
+        start(10.0);
+        repeat (DONE_EDGE + 5) @(posedge CLK);
+        #10;
+        TRACK = 1'b1;
+        next_decision = edges + TRACK_SYNC + INTERVAL;
+        threshold = 13;
+        update(5'd12, 5'd13, "TRACK raised after DONE");
+        EN = 1'b0;
+        TRACK = 1'b0;
+    endtask
+
+    // TRACK falls 10 ns into cycle of the update (-1 is the cycle before it). An
+    // update is given up when TRACK falls before its third cycle, at the code it
+    // started from, and completes otherwise. Either way no update follows.
+    task automatic track_fall(input int cycle);
+        int fall_edge;
+        bit quiet = 1'b1;
+        logic [4:0] expected = (cycle >= 2) ? 5'd13 : 5'd12;
+
+        threshold = 12;
+        TRACK = 1'b1;
+        start(10.0);
+        next_decision = edges + DONE_EDGE + INTERVAL;
+        repeat (DONE_EDGE + 1) @(posedge CLK);
+        threshold = 13;
+        while (edges < next_decision - 4 + cycle) begin
+            @(posedge CLK);
+            #1;
+        end
+        #9;
+        TRACK = 1'b0;
+        fall_edge = edges;
+        repeat (3) @(posedge CLK);
+        #1;
+        check(SENSE_EN === 1'b0 && CMP_EN === 1'b0,
+              $sformatf("TRACK fell in update cycle %0d, sensor on 3 edges later, %s", cycle, outputs()));
+        while (edges < next_decision + 2) begin
+            @(posedge CLK);
+            #1;
+        end
+        check(CODE === expected && DONE === 1'b1 && SENSE_EN === 1'b0 && CMP_EN === 1'b0,
+              $sformatf("TRACK fell in update cycle %0d, %s", cycle, outputs()));
+        while (edges < next_decision + INTERVAL + 4) begin
+            quiet &= CODE === expected && DONE === 1'b1 && SENSE_EN === 1'b0 && CMP_EN === 1'b0;
+            @(posedge CLK);
+            #1;
+        end
+        check(quiet, $sformatf("an update came after TRACK fell in cycle %0d", cycle));
+        EN = 1'b0;
+    endtask
+
+    // TRACK falling between updates holds the code with the sensor off
+    task automatic track_fall_idle();
+        bit quiet = 1'b1;
+
+        threshold = 12;
+        TRACK = 1'b1;
+        start(10.0);
+        next_decision = edges + DONE_EDGE + INTERVAL;
+        repeat (DONE_EDGE + 100) @(posedge CLK);
+        #10;
+        TRACK = 1'b0;
+        threshold = 13;
+        output_changes = 0;
+        watch_outputs = 1'b1;
+        while (edges < next_decision + INTERVAL + 4) begin
+            quiet &= CODE === 5'd12 && DONE === 1'b1 && SENSE_EN === 1'b0 && CMP_EN === 1'b0;
+            @(posedge CLK);
+            #1;
+        end
+        watch_outputs = 1'b0;
+        check(quiet, $sformatf("TRACK low between updates, %s", outputs()));
+        check(output_changes == 0, $sformatf("%0d output changes in hold", output_changes));
+
+        // TRACK high again starts a whole interval
+        #10;
+        TRACK = 1'b1;
+        next_decision = edges + TRACK_SYNC + INTERVAL;
+        update(5'd12, 5'd13, "TRACK raised again");
+        EN = 1'b0;
+        TRACK = 1'b0;
+    endtask
+
+    // OVR rises 10 ns into a cycle of an update: from its second edge the sensor and
+    // comparator are off, and CODE is CODE_IN's
+    task automatic override_in_update(input int cycle);
+        bit override_right = 1'b1;
+
+        threshold = 12;
+        TRACK = 1'b1;
+        CODE_IN = 5'd25;
+        start(10.0);
+        next_decision = edges + DONE_EDGE + INTERVAL;
+        while (edges < next_decision - 4 + cycle) begin
+            @(posedge CLK);
+            #1;
+        end
+        #9;
+        OVR = 1'b1;
+        repeat (TRACK_SYNC) @(posedge CLK);
+        #1;
+        for (int step = 0; step < 6; step++) begin
+            override_right &= CODE === 5'd25 && DONE === 1'b1 && SENSE_EN === 1'b0 && CMP_EN === 1'b0;
+            @(posedge CLK);
+            #1;
+        end
+        check(override_right, $sformatf("OVR in update cycle %0d, %s", cycle, outputs()));
+
+        // released with TRACK high, the code stays loaded
+        OVR = 1'b0;
+        repeat (TRACK_SYNC + 3) @(posedge CLK);
+        #1;
+        check(CODE === 5'd25 && DONE === 1'b1 && SENSE_EN === 1'b0 && CMP_EN === 1'b0,
+              $sformatf("OVR released after update cycle %0d, %s", cycle, outputs()));
+        EN = 1'b0;
+        TRACK = 1'b0;
+    endtask
+
+    // The two synchroniser chains of OVR can part for a cycle when OVR moves close to
+    // an edge. With both set, override wins and the sensor and comparator are off.
+    task automatic split_chains();
+        threshold = 12;
+        CODE_IN = 5'd3;
+        start(10.0);
+        repeat (3) @(posedge CLK);
+        #1;
+        force dut.override_sync = 2'b11;
+        #10;
+        check(SENSE_EN === 1'b0 && CMP_EN === 1'b0 && DONE === 1'b1 && CODE === 5'd3,
+              $sformatf("chains parted in the search, %s", outputs()));
+        @(posedge CLK);
+        #1;
+        check(SENSE_EN === 1'b0 && CMP_EN === 1'b0 && DONE === 1'b1 && CODE === 5'd3,
+              $sformatf("chains parted for an edge, %s", outputs()));
+        release dut.override_sync;
+        EN = 1'b0;
+        CODE_IN = 5'd0;
+    endtask
+
+    // Override
+
+    // Loads code through OVR: as EN rises, over a calibrated code, then releases it
+    // with TRACK high (tracking from there) and with TRACK low (a search)
+    task automatic override_code(input logic [4:0] load);
+        real lead = load[0] ? 10.0 : PERIOD - 1.0;
+        bit sensor_seen = 1'b0;
+        bit loaded_right = 1'b1;
+        int first_edge;
+        int fall_edge;
+
+        // OVR high as EN rises: DONE and the code two edges later, no search
+        threshold = 12;
+        CODE_IN = load;
+        OVR = 1'b1;
+        start(lead);
+        first_edge = edges;
+        for (int step = 1; step <= 6; step++) begin
+            @(posedge CLK);
+            #1;
+            sensor_seen |= SENSE_EN !== 1'b0 || CMP_EN !== 1'b0;
+            if (step == 1)
+                check(CODE === RESET_CODE && DONE === 1'b0,
+                      $sformatf("OVR with EN, one edge: %s", outputs()));
+            if (step == 2)
+                check(CODE === load && DONE === 1'b1,
+                      $sformatf("OVR with EN, two edges: %s, not %b", outputs(), load));
+        end
+        check(!sensor_seen, "OVR with EN: the sensor or comparator came on");
+        EN = 1'b0;
+        OVR = 1'b0;
+
+        // OVR rises lead ns before an edge over the calibrated code
+        start(10.0);
+        repeat (DONE_EDGE + 2) @(posedge CLK);
+        #(PERIOD - lead);
+        OVR = 1'b1;
+        @(posedge CLK);
+        #1;
+        check(CODE === 5'd12 && DONE === 1'b1, $sformatf("OVR, one edge: %s", outputs()));
+        @(posedge CLK);
+        #1;
+        check(CODE === load && DONE === 1'b1 && SENSE_EN === 1'b0 && CMP_EN === 1'b0,
+              $sformatf("OVR, two edges: %s, not %b", outputs(), load));
+
+        // held whatever the decision line does
+        dec_noise = 1'b1;
+        output_changes = 0;
+        watch_outputs = 1'b1;
+        repeat (4) @(posedge CLK);
+        #1;
+        watch_outputs = 1'b0;
+        dec_noise = 1'b0;
+        check(output_changes == 0, $sformatf("%0d output changes in override", output_changes));
+
+        // CODE follows a change of one bit of CODE_IN two edges later
+        #10;
+        CODE_IN = load ^ 5'b00001;
+        @(posedge CLK);
+        #1;
+        check(CODE === load, $sformatf("CODE_IN changed, one edge: %s", outputs()));
+        @(posedge CLK);
+        #1;
+        check(CODE === (load ^ 5'b00001), $sformatf("CODE_IN changed, two edges: %s", outputs()));
+        CODE_IN = load;
+        repeat (2) @(posedge CLK);
+        #1;
+        check(CODE === load && DONE === 1'b1, $sformatf("CODE_IN back: %s", outputs()));
+
+        // OVR falls with TRACK high: tracking from the loaded code
+        TRACK = 1'b1;
+        repeat (3) @(posedge CLK);
+        #10;
+        OVR = 1'b0;
+        fall_edge = edges;
+        for (int step = 1; step <= 3; step++) begin
+            @(posedge CLK);
+            #1;
+            loaded_right &= CODE === load && DONE === 1'b1 && SENSE_EN === 1'b0 && CMP_EN === 1'b0;
+        end
+        check(loaded_right, $sformatf("OVR fell with TRACK high: %s", outputs()));
+        next_decision = fall_edge + TRACK_SYNC + 1 + INTERVAL;
+        update(load, toward(load, threshold), "tracking from a loaded code");
+
+        // OVR falls with TRACK low: a search from 10000
+        OVR = 1'b1;
+        repeat (4) @(posedge CLK);
+        TRACK = 1'b0;
+        repeat (3) @(posedge CLK);
+        #10;
+        OVR = 1'b0;
+        fall_edge = edges;
+        repeat (TRACK_SYNC) @(posedge CLK);
+        #1;
+        check(CODE === load && DONE === 1'b1 && SENSE_EN === 1'b0,
+              $sformatf("OVR fell with TRACK low, two edges: %s", outputs()));
+        @(posedge CLK);
+        #1;
+        check(CODE === RESET_CODE && DONE === 1'b0 && SENSE_EN === 1'b1 && CMP_EN === 1'b0,
+              $sformatf("OVR fell with TRACK low, three edges: %s", outputs()));
+        searched(12, fall_edge + TRACK_SYNC + 1 + DONE_EDGE - 2, "search after OVR fell");
+        EN = 1'b0;
+    endtask
+
+    // EN low and a stopped CLK in the new states
+
+    // Brings the logic into state and returns 1 ns after a rising edge inside it,
+    // with the code that it must hold or reach by edge settle_edge:
+    // 0 tracking between updates, 1 to 4 the four update cycles, 5 override,
+    // 6 the cycle after OVR has fallen with TRACK high, 7 hold after TRACK fell.
+    task automatic enter_state(input int state, output logic [4:0] final_code,
+                               output int settle_edge);
+        int fall_edge;
+
+        threshold = 20;
+        TRACK = state != 5;
+        OVR = state == 6;
+        CODE_IN = 5'd7;
+        start(10.0);
+        next_decision = edges + DONE_EDGE + INTERVAL;
+        case (state)
+            0, 1, 2, 3, 4: begin
+                repeat (DONE_EDGE + 1) @(posedge CLK);
+                threshold = 21;
+                final_code = 5'd21;
+                settle_edge = next_decision;
+                while (edges < (state == 0 ? next_decision - 500 : next_decision - 5 + state)) begin
+                    @(posedge CLK);
+                    #1;
+                end
+            end
+            5: begin
+                repeat (DONE_EDGE + 2) @(posedge CLK);
+                #10;
+                OVR = 1'b1;
+                repeat (5) @(posedge CLK);
+                final_code = 5'd7;
+                settle_edge = edges + 2;
+            end
+            6: begin
+                repeat (5) @(posedge CLK);
+                #10;
+                OVR = 1'b0;
+                fall_edge = edges;
+                threshold = 21;
+                repeat (TRACK_SYNC) @(posedge CLK);
+                final_code = 5'd8;
+                settle_edge = fall_edge + TRACK_SYNC + 1 + INTERVAL;
+            end
+            default: begin
+                repeat (DONE_EDGE + 100) @(posedge CLK);
+                #10;
+                TRACK = 1'b0;
+                threshold = 21;
+                repeat (10) @(posedge CLK);
+                final_code = 5'd20;
+                settle_edge = next_decision + 4;
+            end
+        endcase
+        #1;
+    endtask
+
+    // EN falls offset ns into a cycle of state, with TRACK and OVR as they are
+    task automatic abort_state(input int state, input real offset);
+        logic [4:0] final_code;
+        int settle_edge;
+        int edge_at_fall;
+
+        enter_state(state, final_code, settle_edge);
+        #(offset - 1.0);
+        EN = 1'b0;
+        edge_at_fall = edges;
+        #1;
+        check(at_reset() && edges == edge_at_fall,
+              $sformatf("1 ns after EN fell in state %0d, %s", state, outputs()));
+        repeat (3) @(posedge CLK);
+        #1;
+        check(at_reset(), $sformatf("3 cycles after EN fell in state %0d, %s", state, outputs()));
+
+        TRACK = 1'b0;
+        OVR = 1'b0;
+        threshold = 20;
+        start(10.0);
+        searched(20, edges + DONE_EDGE, $sformatf("search after EN fell in state %0d", state));
+        EN = 1'b0;
+    endtask
+
+    // CLK stops in state, high or low, for STOP_CYCLES periods
+    task automatic stop_state(input int state, input bit level);
+        logic [4:0] final_code;
+        int settle_edge;
+        int stop_edge;
+        logic [7:0] held;
+
+        enter_state(state, final_code, settle_edge);
+        if (!level)
+            @(negedge CLK);
+        #1;
+        clock_running = 1'b0;
+        stop_edge = edges;
+        held = {CODE, DONE, CMP_EN, SENSE_EN};
+        output_changes = 0;
+        watch_outputs = 1'b1;
+        #(STOP_CYCLES * PERIOD);
+        watch_outputs = 1'b0;
+        check(CLK === level && edges == stop_edge, "clock did not stop");
+        check(output_changes == 0 && {CODE, DONE, CMP_EN, SENSE_EN} === held,
+              $sformatf("%0d output changes with CLK stopped in state %0d, %s", output_changes,
+                        state, outputs()));
+
+        clock_running = 1'b1;
+        while (edges < settle_edge) begin
+            @(posedge CLK);
+            #1;
+        end
+        check(CODE === final_code && DONE === 1'b1 && SENSE_EN === 1'b0 && CMP_EN === 1'b0,
+              $sformatf("CLK stopped in state %0d, then %s, not %0d", state, outputs(), final_code));
+        EN = 1'b0;
+        TRACK = 1'b0;
+        OVR = 1'b0;
+    endtask
+
     int abort_targets[0:3] = '{0, 31, 10, 21};
     int stop_targets[0:1] = '{5, 26};
 
@@ -302,6 +785,32 @@ module sar_cal_tb;
                 stop_clock(stop_targets[index], step, 1'b1);
                 stop_clock(stop_targets[index], step, 1'b0);
             end
+
+        // tracking at every threshold, with the ends, contrary readings and a late TRACK
+        for (int target = 0; target < 32; target++)
+            track_threshold(target);
+        track_contrary();
+        track_late();
+
+        // TRACK falling between updates and in every cycle of one
+        track_fall_idle();
+        for (int cycle = -1; cycle < 4; cycle++)
+            track_fall(cycle);
+
+        // every code through OVR
+        for (int load = 0; load < 32; load++)
+            override_code(load[4:0]);
+        for (int cycle = 0; cycle < 4; cycle++)
+            override_in_update(cycle);
+        split_chains();
+
+        // EN low and CLK stopped in every new state
+        for (int state = 0; state < NEW_STATES; state++) begin
+            abort_state(state, 5.0);
+            abort_state(state, 30.0);
+            stop_state(state, 1'b1);
+            stop_state(state, 1'b0);
+        end
 
         if (checks != EXPECTED_CHECKS) begin
             $display("ERROR: %0d checks ran where %0d were planned", checks, EXPECTED_CHECKS);

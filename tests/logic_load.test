@@ -77,7 +77,39 @@ test logic-load-1.4 {the chain post stops on the same log, before it reads the p
 } -returnCodes error -match glob \
     -result "bench: the calibration logic did not load in chain.sp, ngspice printed '*Unable to open input file*'*"
 
-test logic-load-1.5 {a logic build missing from the project stops the deck before ngspice} -body {
+# Runs the tracking deck on the logic build vvp and returns the logic's state at
+# 1150 and 1200 ns, around the first update of the 8-cycle build, and whether the
+# sensor was on at 1000 ns
+proc logic_track {name vvp} {
+    if {$::clone eq ""} { error "the copy of the project was not built: $::problem" }
+    set folder [file join $::clone build $name]
+    file mkdir $folder
+    set text [bench_deck_text [file join $::clone tests cases logic_track.sp] $folder $vvp]
+    if {[string first "sim_args=\[\"./$vvp\"\]" $text] < 0} { error "the deck does not name ./$vvp" }
+    bench::run [write_run $folder logic_track.sp $text]
+    set vectors {time v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(sense_en)}
+    set record [table::read [file join $folder logic_track.dat] $vectors]
+    set before [bench::logic_state $record 1150e-9 1.2]
+    set after [bench::logic_state $record 1200e-9 1.2]
+    set sensor [expr {[bench::sample $record v(sense_en) 1000e-9] > 0.6}]
+    return [list [dict get $before code] [dict get $after code] [dict get $after done] $sensor]
+}
+
+test logic-load-1.5 {the 8-cycle build tracks: the sensor on from the fourth cycle after DONE, one step up at the eighth} -body {
+    logic_track Run_Interval8 sar_cal_interval8.vvp
+} -result {10 11 1 1}
+
+test logic-load-1.6 {the product build on the same deck holds the code through those 8 cycles} -body {
+    logic_track Run_Interval1024 sar_cal.vvp
+} -result {10 10 1 0}
+
+test logic-load-1.7 {a logic build named with capitals or a path is refused} -body {
+    set folder [new_folder]
+    list [catch {bench::logic_text $folder Sar_Cal.vvp} problem] $problem \
+        [catch {bench::logic_text $folder ../sar_cal.vvp}]
+} -result {1 {bench: 'Sar_Cal.vvp' is not a logic build of build/rtl} 1}
+
+test logic-load-1.8 {a logic build missing from the project stops the deck before ngspice} -body {
     if {$clone eq ""} { error $problem }
     file delete [file join $clone build rtl sar_cal.vvp]
     set folder [file join $clone build Run_Unbuilt]

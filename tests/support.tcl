@@ -123,14 +123,14 @@ proc write_run {folder deck text {osdi {}}} {
 }
 
 # Text of a deck whose .include $ROOT/... lines are put in whole, as the benches
-# write them. The logic comes through bench::logic_text for a run in folder, so
-# the calling test must have sourced benches/common.tcl.
-proc bench_deck_text {path folder} {
+# write them. The logic comes through bench::logic_text for a run in folder, from
+# the logic build vvp, so the calling test must have sourced benches/common.tcl.
+proc bench_deck_text {path folder {vvp sar_cal.vvp}} {
     set text ""
     foreach line [split [read_text $path] \n] {
         if {[regexp {^\.include \$ROOT/(\S+)$} $line -> relative]} {
             if {$relative eq "circuits/cal_logic.sp"} {
-                set line [bench::logic_text $folder]
+                set line [bench::logic_text $folder $vvp]
             } else {
                 set line [bench::circuit_text $relative]
             }

@@ -9,7 +9,8 @@ Vdd vdd 0 {vdd}
 Vclk clk 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
 Ven en 0 pwl(0 0 200n 0 201n {vdd})
 
-Xlogic clk en dec code0 code1 code2 code3 code4 done cmp_en sense_en vdd 0 cal_logic
+Xlogic clk en dec code0 code1 code2 code3 code4 done cmp_en sense_en 0 0 0 0 0 0 0 vdd 0
++ cal_logic
 
 * DEC high while the trial code is above 10, so the search ends at 01010
 Bcmp dec 0 V = {vdd} * u(16*u(v(code4)-{vdd/2}) + 8*u(v(code3)-{vdd/2})
