@@ -17,17 +17,18 @@ EN low resets every register at once. A rising EN sets the first synchroniser fl
 
 DONE therefore rises 11 to 12 cycles after EN, depending on where EN falls within the clock period (561 ns in the tt run below, where EN rises 10 ns before an edge). For example, with DEC = 1 whenever the trial code is above 10, the code runs 10000, 01000, 01100, 01010, 01011 and ends at 01010.
 
-CMP_EN comes straight from a flop clocked on the rising edge, so it only changes while CLK is high and the strobe gate cannot glitch. SENSE_EN is the AND of the second synchroniser flop and NOT DONE. Those two never move in opposite directions at the same edge, so that gate cannot glitch either. While the search has not started, every register except the synchroniser holds its value, so an EN release close to a clock edge can only disturb the synchroniser.
+CMP_EN is a flop clocked on the rising edge, gated by flops on the same edge, so it only changes while CLK is high and the strobe gate cannot glitch. During the search SENSE_EN is the AND of the second synchroniser flop and NOT DONE. Those two never move in opposite directions at the same edge, so that gate cannot glitch either. While the search has not started, every register except the synchronisers holds its value, so an EN release close to a clock edge can only disturb the synchronisers. Tracking and override, and the gates that they add to the outputs, are described in the design note "Tracking and override in the calibration logic".
 
 | Register | Bits | Value with EN low |
 |---|---|---|
-| synchroniser | 2 | 00 |
-| CODE | 5 | 10000 |
+| synchronisers of EN and OVR, OVR, TRACK | 2 each | 00 |
+| synchroniser of CODE_IN | 10 | 0 |
+| code | 5 | 10000 |
 | trial bit (one-hot) | 5 | 10000 |
-| CMP_EN | 1 | 0 |
-| DONE | 1 | 0 |
+| CMP_EN, DONE, loaded code, sensor on, code + 1 shown, reading of code + 1 | 1 each | 0 |
+| update interval counter | 10 | 0 |
 
-Yosys maps the module to 14 flops and 17 gates (`read_slang` and `synth -top sar_cal`).
+Yosys maps the module to 42 flops and 204 gates (`read_slang` and `synth -top sar_cal`).
 
 ## Cosimulation
 
@@ -37,17 +38,22 @@ Yosys maps the module to 14 flops and 17 gates (`read_slang` and `synth -top sar
 mkdir -p build/rtl && iverilog -g2012 -s sar_cal_cosim -o build/rtl/sar_cal.vvp rtl/sar_cal.sv rtl/sar_cal_cosim.sv
 ```
 
+`make rtl` also builds `build/rtl/sar_cal_interval8.vvp`, which tracks every 8 cycles, for transistor runs of tracking.
+
 | d_cosim pin | Vector bit | Signal |
 |---|---|---|
-| input 1 | `pins_in[2]` | DEC |
-| input 2 | `pins_in[1]` | EN |
-| input 3 | `pins_in[0]` | CLK |
+| inputs 1 to 5 | `pins_in[9:5]` | CODE_IN[4] to CODE_IN[0] |
+| input 6 | `pins_in[4]` | OVR |
+| input 7 | `pins_in[3]` | TRACK |
+| input 8 | `pins_in[2]` | DEC |
+| input 9 | `pins_in[1]` | EN |
+| input 10 | `pins_in[0]` | CLK |
 | output 1 | `pins_out[7]` | SENSE_EN |
 | output 2 | `pins_out[6]` | CMP_EN |
 | output 3 | `pins_out[5]` | DONE |
 | outputs 4 to 8 | `pins_out[4:0]` | CODE[4] to CODE[0] |
 
-The subcircuit `cal_logic` holds the parts below. Its analog ports are `clk_d en_d dec_d code0_d code1_d code2_d code3_d code4_d done_d cmp_en_d sense_en_d vdd vss`.
+The subcircuit `cal_logic` holds the parts below. Its analog ports are `clk_d en_d dec_d code0_d code1_d code2_d code3_d code4_d done_d cmp_en_d sense_en_d track_d ovr_d code_in0_d code_in1_d code_in2_d code_in3_d code_in4_d vdd vss`. The whole circuit ties the last seven inputs to VSS.
 
 | Part | Setting | Reason |
 |---|---|---|

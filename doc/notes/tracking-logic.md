@@ -1,0 +1,87 @@
+# Tracking and override in the calibration logic
+
+The calibration logic (`rtl/sar_cal.sv`) has three modes. EN rising with TRACK and OVR low starts the start-up search, which is unchanged: five bits of two cycles each from 10000, and DONE at the 12th rising edge after EN. Once DONE is high, TRACK high keeps the code on target with one small update every UPDATE_INTERVAL cycles of CLK, whose product value is 1024 (51.2 µs at 20 MHz). OVR high loads CODE_IN as the code, for a bench or a part whose code is set from outside. EN low resets every register at once from any mode.
+
+| Input | Synchronised by | Acts on |
+|---|---|---|
+| EN | two flops (EN and OVR low) | the search, two edges after EN rises |
+| TRACK | two flops | the update interval, from DONE |
+| OVR | two flops, in a chain of its own | CODE, DONE and the sensor, two edges after OVR rises |
+| CODE_IN[4:0] | two flops a bit | CODE, while OVR is high |
+
+Each bit of CODE_IN is synchronised on its own, so CODE_IN should be set before OVR rises. A change of several bits while OVR is high can show a mix of old and new bits for one cycle when it lands close to a CLK edge, which a change of one bit at a time avoids.
+
+## Tracking
+
+An update takes the last four cycles of each interval, with the sensor powered (SENSE_EN high) for all four. CODE shows code + 1 for two cycles, one to settle and one with CMP_EN high, so that the StrongARM fires in the low half of the second, and then the code itself for two cycles in the same way. The rising edge after each compare reads DEC.
+
+| Rising edge in the interval | SENSE_EN | CODE | CMP_EN | DEC read |
+|---|---|---|---|---|
+| 1 to UPDATE_INTERVAL − 5 | 0 | code | 0 | |
+| UPDATE_INTERVAL − 4 | 1 | code + 1 | 0 | |
+| UPDATE_INTERVAL − 3 | 1 | code + 1 | 1 | |
+| UPDATE_INTERVAL − 2 | 1 | code | 0 | code + 1 |
+| UPDATE_INTERVAL − 1 | 1 | code | 1 | |
+| UPDATE_INTERVAL | 0 | new code | 0 | code |
+
+The edges count from the one after DONE, so with TRACK high through the search the first update's sensor rises at edge 1032 after EN and its decision comes at edge 1036. DONE stays high throughout.
+
+The code moves up by one when code + 1 reads below the target (DEC low) and the code reads below too, and down by one when the code reads above the target (DEC high) and code + 1 reads above too. Otherwise it stays. A search ends at the highest code that reads below the target, so the code above it reads above and the search's result is a fixed point of the update. With a sensor whose reading rises with the code there is exactly one such code, and from any other code each update takes one step toward it. The two trials form a dead band of one code, so a steady target never makes the code step back and forth, as a loop that judges the code alone would at every update. Two readings that contradict each other (code + 1 below, the code above), which only comparator noise at balance can give, leave the code where it is.
+
+At code 31 there is no code + 1, so CODE stays at 31 for all four cycles and both compares judge 31. The code cannot rise, and it falls to 30 when both readings are above the target. At code 0 the code cannot fall, and it rises to 1 when 1 and 0 both read below. The code never wraps.
+
+For example, with the search's result at 12 and the target moving so that 13 reads below it, the next update shows 13, reads DEC low, shows 12, reads DEC low, and leaves 13. If the target then stays, the update after it judges 14 above and 13 below and leaves 13.
+
+## Mode changes
+
+| Event | What follows |
+|---|---|
+| TRACK rises after DONE | the interval starts at the second edge, and the first update decides at edge UPDATE_INTERVAL + 2 after TRACK rises |
+| TRACK falls | hold at the current code from the third edge. An update whose third cycle has begun completes, and an earlier one is given up at the code it started from |
+| OVR rises | CODE is CODE_IN and DONE is high from the second edge, and SENSE_EN and CMP_EN are low from there, whatever the mode was |
+| OVR falls with TRACK high | tracking from the loaded code, its first update deciding at edge UPDATE_INTERVAL + 3 after OVR falls |
+| OVR falls with TRACK low | a search from 10000 at the third edge, DONE at the 13th |
+| EN rises with OVR high | override from the second edge, and the search never starts |
+| EN falls | every register and output at its reset value at once |
+
+OVR goes through two synchroniser chains, one that lets the search run (EN high and OVR low) and one for override. With a single chain, EN rising with OVR low would need SENSE_EN to rise and DONE to stay low at the second edge, and with OVR high the reverse, and no gate of one synchronised OVR and the synchronised EN does both without its inputs moving in opposite directions at that edge. With two chains every output is a gate whose inputs move the same way at every mode change but one. The chains can part for one cycle when OVR moves close to an edge. With neither set the registers hold for that cycle, and with both set override wins and the sensor and comparator stay off, which the testbench checks by forcing the override chain. The one exception is an OVR that passes its synchroniser at the very edge that starts an update, where SENSE_EN can pulse for the skew between two flops, far too short to reach the sensor's header.
+
+## Builds
+
+`make rtl` builds the product logic (`build/rtl/sar_cal.vvp`) and a build that tracks every 8 cycles (`build/rtl/sar_cal_interval8.vvp`), with the interval set by iverilog's `-P sar_cal_cosim.UPDATE_INTERVAL=8` on the wrapper's parameter. A transistor transient of several 1024-cycle intervals is far too long, so transistor runs of tracking use the short build. A command bench selects it with `bench::logic_text FOLDER sar_cal_interval8.vvp`, which copies that build into the run folder and names it in `cal_logic`'s d_cosim model in place of `sar_cal.vvp`. The plain decks and every other bench load the product build. `tests/logic_load.test` runs the deck `tests/cases/logic_track.sp` on both builds: with TRACK high and the comparator's stand-in target moved after DONE, the short build powers the sensor four cycles after DONE and steps the code from 10 to 11 at the eighth, and the product build holds 10 through the same 1.3 µs run.
+
+`cal_logic` takes the new inputs after `sense_en_d`, as `track_d ovr_d code_in0_d code_in1_d code_in2_d code_in3_d code_in4_d`, and the whole circuit (`circuits/inabsorb.sp`) ties all seven to VSS, so every existing deck runs the search and hold as before.
+
+## Verification
+
+The testbench (`rtl/sar_cal_tb.sv`) runs the logic at its default interval of 1024, against the model of the sensor and comparator described in the design note "Sign-off of the calibration logic". Its new parts add 1092 checks to the search's 1696, 2788 in all, and the whole run takes 3.3 s of CPU time in Icarus. The reset test now has five copies and 10000 samples, two of them at an interval of 8 so that updates fall inside the samples.
+
+| Part | Checks |
+|---|---|
+| tracking after a search to every threshold, with the threshold unchanged, one up, back and one down, which at thresholds 31 and 0 moves past the ends | 448 |
+| readings that contradict each other, and TRACK raised after DONE | 6 |
+| TRACK falling between updates and one cycle before and in each cycle of an update, then raised again | 20 |
+| every code loaded through OVR: as EN rises, over a calibrated code, with one bit of CODE_IN changed, then OVR falling with TRACK high (one update toward the target) and with TRACK low (a new search) | 512 |
+| OVR rising in each update cycle, and the two OVR chains parted | 10 |
+| EN low 5 ns and 30 ns into each new state: tracking between updates, the four update cycles, override, the cycle after OVR falls, hold after TRACK fell | 48 |
+| CLK stopped high and low in the same eight states, and the logic going on from there when it restarts | 48 |
+
+Each update is checked for quiet outputs before it, for its four cycles, and for the code that it leaves. Applied to a copy of the project, the planted fault `tracking_wrong_way` (the up and down steps swapped) failed 262 checks on `signoff sim signoff/inabsorb.toml logic --corner tt`, missing logic_bench, and logic_reset was met. The existing fault `search_never_clears` had to be written again on the new RTL, because its patch no longer applied, and it failed 1251 checks.
+
+## Flow
+
+`signoff sim signoff/inabsorb.toml flow` on the tree of 7655d91 took the new RTL through the stock OpenROAD flow with the new inputs' pins placed by the flow. TRACK, OVR and CODE_IN reach only the first flops of their synchronisers, so the SDC bounds them by 10 ns as it bounds EN, with no hold check.
+
+| Figure | Value |
+|---|---|
+| violations (route, antenna, electrical) | 0 (0, 0, 0) |
+| slack at the slow Liberty corner | 0.3963 ns (setup 8.4957, hold 0.3963) |
+| slack at the fast Liberty corner | 0.1385 ns (setup 9.37, hold 0.1385) |
+| cells after synthesis | 271, of which 42 flops, 4191 µm² in the 100 µm core |
+| time | 187 s of wall time, 221 s of CPU time |
+
+The worst setup at both corners is on the 10 ns bound from EN to a reset pin, and the worst clocked setup path, DEC to the code, has 17.6 ns at the slow corner. The worst hold path is from the interval counter's top bit to itself.
+
+## Failures met
+
+The first run of the new testbench failed 9 checks, every one a fault of the testbench. Two of its tasks moved the sensor's threshold, or made its readings contradict, right after EN rose, so the search itself ran against the moved threshold and ended where the update should have gone, and a third passed for the same reason without testing its update. All three now wait for DONE first. The logic was not changed.
