@@ -335,14 +335,16 @@ module sar_cal_tb;
             @(posedge CLK);
             #1;
         end
-        check(quiet && quiet_cycles > 0, $sformatf("%s: outputs moved before the update from %0d", what, base));
+        check(quiet && quiet_cycles > 0,
+              $sformatf("%s: outputs moved before the update from %0d", what, base));
         check(cycles_right, $sformatf("%s: update cycles from %0d wrong, %s", what, base, outputs()));
         check(CODE === expected && DONE === 1'b1 && SENSE_EN === 1'b0 && CMP_EN === 1'b0,
               $sformatf("%s: update from %0d gave %s, not %0d", what, base, outputs(), expected));
         next_decision += INTERVAL;
     endtask
 
-    // Waits at most limit edges for DONE and checks that it rose at edge done_edge
+    // Waits a few edges past DONE_EDGE for DONE and checks that it rose at edge
+    // done_edge with the code at target
     task automatic searched(input int target, input int done_edge, input string what);
         for (int count = 0; count < DONE_EDGE + 4 && DONE !== 1'b1; count++) begin
             @(posedge CLK);
@@ -416,7 +418,6 @@ module sar_cal_tb;
     // update is given up when TRACK falls before its third cycle, at the code it
     // started from, and completes otherwise. Either way no update follows.
     task automatic track_fall(input int cycle);
-        int fall_edge;
         bit quiet = 1'b1;
         logic [4:0] expected = (cycle >= 2) ? 5'd13 : 5'd12;
 
@@ -432,7 +433,6 @@ module sar_cal_tb;
         end
         #9;
         TRACK = 1'b0;
-        fall_edge = edges;
         repeat (3) @(posedge CLK);
         #1;
         check(SENSE_EN === 1'b0 && CMP_EN === 1'b0,
@@ -548,7 +548,6 @@ module sar_cal_tb;
         real lead = load[0] ? 10.0 : PERIOD - 1.0;
         bit sensor_seen = 1'b0;
         bit loaded_right = 1'b1;
-        int first_edge;
         int fall_edge;
 
         // OVR high as EN rises: DONE and the code two edges later, no search
@@ -556,7 +555,6 @@ module sar_cal_tb;
         CODE_IN = load;
         OVR = 1'b1;
         start(lead);
-        first_edge = edges;
         for (int step = 1; step <= 6; step++) begin
             @(posedge CLK);
             #1;
