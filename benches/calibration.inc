@@ -46,4 +46,6 @@ Ccode2 code2 0 1p
 Ccode3 code3 0 1p
 Ccode4 code4 0 1p
 
-Xdut inp inn outp outn vdd 0 iref clk en done code0 code1 code2 code3 code4 inabsorb
+* TRACK, OVR and CODE_IN[4:0] tied to VSS: search and hold
+Xdut inp inn outp outn vdd 0 iref clk en done code0 code1 code2 code3 code4
++ 0 0 0 0 0 0 0 inabsorb

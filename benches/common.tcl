@@ -445,6 +445,7 @@ proc bench::require_calibration {state name {figure code}} {
 
 # The analog top with the logic's outputs held by sources at its output buffers
 # Calibrated: the code found and DONE high.  Reset: 10000 with DONE low, as with no CLK.
+# TRACK, OVR and CODE_IN[4:0] are tied to VSS, for search and hold.
 # Parameters given (lin=1n) go on the analog top's instance line.
 proc bench::held_circuit {code done {parameters {}}} {
     variable bits
@@ -461,7 +462,9 @@ proc bench::held_circuit {code done {parameters {}}} {
     append text "Cdone done 0 1p\n"
     foreach bit $bits { append text "C$bit $bit 0 1p\n" }
     append text "Xdut inp inn outp outn vdd 0 iref clk en done code0 code1 code2 code3 code4\n"
+    append text "+ 0 0 0 0 0 0 0\n"
     append text "+ clk_d en_d dec_d code0_d code1_d code2_d code3_d code4_d done_d cmp_en_d sense_en_d\n"
+    append text "+ track_d ovr_d code_in0_d code_in1_d code_in2_d code_in3_d code_in4_d\n"
     append text "+ inabsorb_analog"
     foreach parameter $parameters { append text " $parameter" }
     append text "\n"

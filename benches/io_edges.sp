@@ -16,10 +16,19 @@ Vc1 code1_d 0 pwl(0 0 {t1} 0 {t1+tr} {vdd} {t2} {vdd} {t2+tr} 0)
 Vc2 code2_d 0 pwl(0 0 {t1} 0 {t1+tr} {vdd} {t2} {vdd} {t2+tr} 0)
 Vc3 code3_d 0 pwl(0 0 {t1} 0 {t1+tr} {vdd} {t2} {vdd} {t2+tr} 0)
 Vc4 code4_d 0 pwl(0 0 {t1} 0 {t1+tr} {vdd} {t2} {vdd} {t2+tr} 0)
+Vtrack track 0 pwl(0 0 {t1} 0 {t1+tr} {vdd} {t2} {vdd} {t2+tr} 0)
+Vovr ovr 0 pwl(0 0 {t1} 0 {t1+tr} {vdd} {t2} {vdd} {t2+tr} 0)
+Vcode_in0 code_in0 0 pwl(0 0 {t1} 0 {t1+tr} {vdd} {t2} {vdd} {t2+tr} 0)
+Vcode_in1 code_in1 0 pwl(0 0 {t1} 0 {t1+tr} {vdd} {t2} {vdd} {t2+tr} 0)
+Vcode_in2 code_in2 0 pwl(0 0 {t1} 0 {t1+tr} {vdd} {t2} {vdd} {t2+tr} 0)
+Vcode_in3 code_in3 0 pwl(0 0 {t1} 0 {t1+tr} {vdd} {t2} {vdd} {t2+tr} 0)
+Vcode_in4 code_in4 0 pwl(0 0 {t1} 0 {t1+tr} {vdd} {t2} {vdd} {t2+tr} 0)
 Vcmp cmp_en_d 0 pwl(0 {vdd} 12n {vdd} {12n+tr} 0 17n 0 {17n+tr} {vdd})
 
 Xdut clk en code0 code1 code2 code3 code4 done
++ track ovr code_in0 code_in1 code_in2 code_in3 code_in4
 + clk_d en_d dec_d code0_d code1_d code2_d code3_d code4_d done_d cmp_en_d sense_en_d
++ track_d ovr_d code_in0_d code_in1_d code_in2_d code_in3_d code_in4_d
 + dec code0_a code0_a_b code1_a code1_a_b code2_a code2_a_b code3_a code3_a_b
 + code4_a code4_a_b en_a en_a_b sense_en sense_en_b cmp_clk vdd 0 logic_io
 
@@ -54,6 +63,13 @@ Ccmp cmp_clk 0 50f
 Cclk clk_d 0 5f
 Cend en_d 0 5f
 Cdecd dec_d 0 5f
+Ctrack track_d 0 5f
+Covr ovr_d 0 5f
+Ccode_in0 code_in0_d 0 5f
+Ccode_in1 code_in1_d 0 5f
+Ccode_in2 code_in2_d 0 5f
+Ccode_in3 code_in3_d 0 5f
+Ccode_in4 code_in4_d 0 5f
 
 .control
 * For each output and each edge of its input, the time from the input's 50%
@@ -70,7 +86,8 @@ let thr_mid = 0.5 * vsup
 * cmp_en_d falls at 12.05 ns and rises at 17.05 ns
 compose t_edge values 2.05e-9 7.05e-9 12.05e-9 17.05e-9
 set bad = 0
-foreach input clk en dec done_d sense_en_d code0_d code1_d code2_d code3_d code4_d cmp_en_d
+foreach input clk en dec done_d sense_en_d code0_d code1_d code2_d code3_d code4_d
++ track ovr code_in0 code_in1 code_in2 code_in3 code_in4 cmp_en_d
   let k = 0
   let k0 = 0
   strcmp is_cmp $input cmp_en_d
@@ -96,7 +113,8 @@ set worst_name = none
 let worst = 0
 foreach out code0 code1 code2 code3 code4 done code0_a code1_a code2_a code3_a code4_a
 + code0_a_b code1_a_b code2_a_b code3_a_b code4_a_b clk_d en_d dec_d en_a en_a_b
-+ sense_en sense_en_b cmp_clk
++ sense_en sense_en_b track_d ovr_d code_in0_d code_in1_d code_in2_d code_in3_d code_in4_d
++ cmp_clk
   let kmax = 2
   strcmp is_cmp $out cmp_clk
   if $is_cmp eq 0

@@ -1,9 +1,11 @@
 * inabsorb analog top: the drawn blocks and the coils joined, with estimated wire loads between blocks
-* The logic side (clk_d to sense_en_d) is where the calibration logic connects.
+* The logic side (clk_d to code_in4_d) is where the calibration logic connects.
 * Pin nets and analog nets must differ by more than case, because ngspice folds
 * names to lower case (code0 is the pin, code0_a the DAC's bit).
 .subckt inabsorb_analog inp inn outp outn vdd vss iref clk en done code0 code1 code2 code3 code4
++ track ovr code_in0 code_in1 code_in2 code_in3 code_in4
 + clk_d en_d dec_d code0_d code1_d code2_d code3_d code4_d done_d cmp_en_d sense_en_d
++ track_d ovr_d code_in0_d code_in1_d code_in2_d code_in3_d code_in4_d
 + lin=250p lzl=700p lsdeg=270p lp=3.5n lsec=1n ktr=0.7
 
 * input network: series gate section, L_zl and the drawn R_zl branches
@@ -40,7 +42,9 @@ Xcomparator cmp_p cmp_n cmp_clk dec vdd vss strongarm
 
 * interface to the logic and the pins
 Xio clk en code0 code1 code2 code3 code4 done
++ track ovr code_in0 code_in1 code_in2 code_in3 code_in4
 + clk_d en_d dec_d code0_d code1_d code2_d code3_d code4_d done_d cmp_en_d sense_en_d
++ track_d ovr_d code_in0_d code_in1_d code_in2_d code_in3_d code_in4_d
 + dec code0_a code0_a_b code1_a code1_a_b code2_a code2_a_b code3_a code3_a_b
 + code4_a code4_a_b en_a en_a_b sense_en sense_en_b cmp_clk vdd vss logic_io
 

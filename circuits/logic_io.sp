@@ -21,7 +21,9 @@ XMpb out b stack vdd sg13_lv_pmos w={wp} l=0.13u ng={ng}
 * ngspice folds node names to lower case, so the analog code outputs are named codeN_a
 * and codeN_a_b to keep them apart from the pins CODE0 to CODE4.
 .subckt logic_io CLK EN CODE0 CODE1 CODE2 CODE3 CODE4 DONE
++ TRACK OVR CODE_IN0 CODE_IN1 CODE_IN2 CODE_IN3 CODE_IN4
 + clk_d en_d dec_d code0_d code1_d code2_d code3_d code4_d done_d cmp_en_d sense_en_d
++ track_d ovr_d code_in0_d code_in1_d code_in2_d code_in3_d code_in4_d
 + dec code0_a code0_a_b code1_a code1_a_b code2_a code2_a_b code3_a code3_a_b
 + code4_a code4_a_b en_a en_a_b sense_en sense_en_b cmp_clk vdd vss
 
@@ -82,4 +84,22 @@ Xsense2 sense_en_b sense_en vdd vss io_inv wn=2u wp=4u
 Xcmp1 cmp_en_d cmp_en_b vdd vss io_inv wn=1u wp=2u
 * 50 fF of StrongARM clock in 80 ps at tt and 120 ps at ss_hot through the series PMOS
 Xcmp2 cmp_en_b clk_d cmp_clk vdd vss io_nor2 wn=2u wp=12u ng=4
+
+* mode pins TRACK, OVR and CODE_IN0 to CODE_IN4
+* near-minimum input stages, so each pin takes about 5 fF with its wiring
+Xtrack_1 TRACK track_b vdd vss io_inv wn=0.5u wp=1u
+Xovr_1 OVR ovr_b vdd vss io_inv wn=0.5u wp=1u
+Xcode_in0_1 CODE_IN0 code_in0_b vdd vss io_inv wn=0.5u wp=1u
+Xcode_in1_1 CODE_IN1 code_in1_b vdd vss io_inv wn=0.5u wp=1u
+Xcode_in2_1 CODE_IN2 code_in2_b vdd vss io_inv wn=0.5u wp=1u
+Xcode_in3_1 CODE_IN3 code_in3_b vdd vss io_inv wn=0.5u wp=1u
+Xcode_in4_1 CODE_IN4 code_in4_b vdd vss io_inv wn=0.5u wp=1u
+* the bridge is the only load of each output stage
+Xtrack_2 track_b track_d vdd vss io_inv wn=0.5u wp=1u
+Xovr_2 ovr_b ovr_d vdd vss io_inv wn=0.5u wp=1u
+Xcode_in0_2 code_in0_b code_in0_d vdd vss io_inv wn=0.5u wp=1u
+Xcode_in1_2 code_in1_b code_in1_d vdd vss io_inv wn=0.5u wp=1u
+Xcode_in2_2 code_in2_b code_in2_d vdd vss io_inv wn=0.5u wp=1u
+Xcode_in3_2 code_in3_b code_in3_d vdd vss io_inv wn=0.5u wp=1u
+Xcode_in4_2 code_in4_b code_in4_d vdd vss io_inv wn=0.5u wp=1u
 .ends logic_io

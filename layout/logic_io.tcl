@@ -24,9 +24,15 @@ foreach n {0 1 2 3 4} {
     lappend cells Xc${n}b {4 2} code${n}_d code${n}_a_b Xc${n}a {4 2} code${n}_a_b code${n}_a \
         Xc${n}p quad code${n}_a_b CODE$n
 }
+foreach {pin net} {TRACK track OVR ovr CODE_IN0 code_in0 CODE_IN1 code_in1 CODE_IN2 code_in2
+    CODE_IN3 code_in3 CODE_IN4 code_in4} {
+    lappend cells X${net}_1 {1 0.5} $pin ${net}_b X${net}_2 {1 0.5} ${net}_b ${net}_d
+}
 
 set ports {CLK EN CODE0 CODE1 CODE2 CODE3 CODE4 DONE
+    TRACK OVR CODE_IN0 CODE_IN1 CODE_IN2 CODE_IN3 CODE_IN4
     clk_d en_d dec_d code0_d code1_d code2_d code3_d code4_d done_d cmp_en_d sense_en_d
+    track_d ovr_d code_in0_d code_in1_d code_in2_d code_in3_d code_in4_d
     dec code0_a code0_a_b code1_a code1_a_b code2_a code2_a_b code3_a code3_a_b
     code4_a code4_a_b en_a en_a_b sense_en sense_en_b cmp_clk vdd vss}
 

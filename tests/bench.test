@@ -427,4 +427,50 @@ test bench-10.2 {a reference current that is not one fails} -body {
     unset -nocomplain ::env(SIGNOFF_IREF)
 } -result {1 1 1 1}
 
+# Nodes of one instance or .subckt line, continuation lines joined and parameters dropped
+proc spice_nodes {text first} {
+    set joined ""
+    foreach line [split $text \n] {
+        if {[string index $line 0] eq "+"} {
+            append joined " [string range $line 1 end]"
+        } else {
+            append joined "\n$line"
+        }
+    }
+    foreach line [split $joined \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $fields 0]] ne [string tolower $first]} continue
+        return [lmap field [lrange $fields 1 end] {
+            if {[string first = $field] >= 0} continue
+            set field
+        }]
+    }
+    error "no line starting with $first"
+}
+
+test bench-11.1 {the held circuit gives the analog top every port, with the mode pins at VSS} -body {
+    set ports [lrange [spice_nodes [bench::circuit_text circuits/inabsorb_analog.sp] .subckt] 1 end]
+    set nodes [lrange [spice_nodes [bench::held_circuit 11 1] Xdut] 0 end-1]
+    set mode [lsearch -exact $ports track]
+    list [llength $nodes] [llength $ports] [lrange $ports $mode [expr {$mode + 6}]] \
+        [lrange $nodes $mode [expr {$mode + 6}]] [lindex $nodes [lsearch -exact $ports sense_en_d]+1]
+} -result {40 40 {track ovr code_in0 code_in1 code_in2 code_in3 code_in4} {0 0 0 0 0 0 0} track_d}
+
+test bench-11.2 {the calibration stimulus gives the whole circuit every port, with the mode pins at VSS} -body {
+    set ports [lrange [spice_nodes [bench::circuit_text circuits/inabsorb.sp] .subckt] 1 end]
+    set nodes [lrange [spice_nodes [bench::circuit_text benches/calibration.inc] Xdut] 0 end-1]
+    set mode [lsearch -exact $ports track]
+    list [llength $nodes] [llength $ports] [lrange $nodes $mode end]
+} -result {22 22 {0 0 0 0 0 0 0}}
+
+test bench-11.3 {an instance line with a port missing is told apart} -body {
+    set ports [lrange [spice_nodes [bench::circuit_text circuits/inabsorb.sp] .subckt] 1 end]
+    set nodes [lrange [spice_nodes "Xdut inp inn outp outn vdd 0 iref clk en done code0 code1 code2 code3 code4\n+ 0 0 0 0 0 0 inabsorb" Xdut] 0 end-1]
+    expr {[llength $nodes] == [llength $ports]}
+} -result 0
+
+test bench-11.4 {a deck without the instance fails} -body {
+    spice_nodes "* no instance here\nR1 a 0 1k" Xdut
+} -returnCodes error -result {no line starting with Xdut}
+
 finish

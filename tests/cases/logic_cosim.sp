@@ -22,8 +22,11 @@ Ven en_src 0 pwl(0 0 200n 0 201n {vdd} 900n {vdd} 901n 0 1000n 0 1001n {vdd}
 Ren en_src en 50
 
 * logic and buffers
+* TRACK, OVR and CODE_IN[4:0] tied to VSS, for search and hold
 Xio clk en code0 code1 code2 code3 code4 done
++ 0 0 0 0 0 0 0
 + clk_d en_d dec_d code0_d code1_d code2_d code3_d code4_d done_d cmp_en_d sense_en_d
++ track_d ovr_d code_in0_d code_in1_d code_in2_d code_in3_d code_in4_d
 + dec code0_a code0_a_b code1_a code1_a_b code2_a code2_a_b code3_a code3_a_b
 + code4_a code4_a_b en_a en_a_b sense_en sense_en_b cmp_clk vdd 0 logic_io
 Xlogic clk_d en_d dec_d code0_d code1_d code2_d code3_d code4_d done_d cmp_en_d
