@@ -82,5 +82,8 @@ The block configurations, the other make targets and the folders are in [Configu
 | EN | input | high enables and starts calibration, low powers down and resets the logic at once |
 | DONE | output | high once calibration has ended |
 | CODE[4:0] | output | bias code, 10000 in reset, the trial code during the search, the result after DONE |
+| TRACK | input | high once DONE is high enables tracking, one code step at most every 1024 CLK cycles with DONE held high. Tied low (VSS) for search and hold. |
+| OVR | input | high while EN is high loads CODE_IN into CODE two CLK edges later, with DONE high and the sensor off. Tied low (VSS) for search and hold. |
+| CODE_IN[4:0] | input | code loaded while OVR is high. Tied low (VSS) for search and hold. |
 
 EN must stay low until VDD is within 1.08 to 1.32 V and CLK has run for two cycles, because the logic has no power-on reset. DONE rises 11 to 12 clock cycles after EN. The code is held after DONE, so EN must be toggled once the die has moved more than 40 C or 0.06 V from where it was calibrated, which recalibrates in under 1 µs.

@@ -30,6 +30,11 @@ Each input side has two branches. The resistive branch is L_zl in series with a 
 | EN | input | High enables the amplifier and starts calibration. Low powers it down and resets the logic at once. |
 | DONE | output | High once calibration has ended and CODE is final |
 | CODE[4:0] | output | Bias code: 10000 in reset, the trial code during the search, the result after DONE |
+| TRACK | input | High once DONE is high enables tracking. Every 1024 CLK cycles the sensor is powered for four cycles and the code moves by at most one step toward the sensor's balance, while DONE stays high. Tied low (VSS) for search and hold. |
+| OVR | input | High while EN is high loads CODE_IN into CODE two CLK edges later, raises DONE and keeps the sensor off. OVR falling starts a search with TRACK low, or enters tracking at the loaded code with TRACK high. Tied low (VSS) for search and hold. |
+| CODE_IN[4:0] | input | Code loaded while OVR is high. Tied low (VSS) for search and hold. |
+
+Each input pin drives one small inverter, so it sees a few fF. Every figure in this datasheet was taken with TRACK, OVR and CODE_IN[4:0] tied to VSS, that is in search and hold.
 
 ## Operating conditions
 
@@ -199,9 +204,9 @@ Every analog block is drawn in Magic from the kit's device generators by its own
 | Bias DAC | 82.06 x 67.43 | 5540 | 351.7 | least step of Mb's current 66.8% of the mean step (above 0) |
 | gm sensor | 59.28 x 115.48 | 6856 | 529.5 | mirror ratio error 2.80% at 3σ (within ±3%) |
 | Comparator | 19.70 x 24.90 | 493 | 112.8 | input offset -2.70 mV at 3σ (within ±6 mV) |
-| Logic interface | 54.37 x 10.64 | 580 | 114.4 | every output within 10% of its rail 1.14 ns after its input edge (2 ns) |
+| Logic interface | 70.54 x 10.64 | 753 | 147.2 | every output within 10% of its rail 1.14 ns after its input edge (2 ns) |
 
-The figures come from each block's own `signoff run` in the run above, on its post-layout netlist, with 10 mismatch seeds at every corner where the row has them.
+The figures come from each block's own `signoff run` in the run above, on its post-layout netlist, with 10 mismatch seeds at every corner where the row has them. The logic interface's row comes from its own `signoff run signoff/logic_io.toml` after the mode pins' buffers were added.
 
 The drawn core (the pair, Mb, both replicas and the DAC units), from `layout/core.tcl`:
 

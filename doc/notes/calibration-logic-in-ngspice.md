@@ -68,7 +68,7 @@ Three behaviours of the set-up are worth knowing:
 
 ## Interface buffers
 
-`logic_io` uses two gates of its own, an inverter and a NOR2, with L = 0.13 µm and the PMOS twice as wide as the NMOS. At tt the kit gives 0.40 mA/µm for sg13_lv_nmos and 0.21 mA/µm for sg13_lv_pmos at |VGS| = |VDS| = 1.2 V. It has 28 inverters and one NOR2, 58 transistors in all.
+`logic_io` uses two gates of its own, an inverter and a NOR2, with L = 0.13 µm and the PMOS twice as wide as the NMOS. At tt the kit gives 0.40 mA/µm for sg13_lv_nmos and 0.21 mA/µm for sg13_lv_pmos at |VGS| = |VDS| = 1.2 V. It has 42 inverters and one NOR2, 86 transistors in all.
 
 | Path | Gates (NMOS / PMOS width) | Load |
 |---|---|---|
@@ -83,14 +83,17 @@ Three behaviours of the set-up are worth knowing:
 | `sense_en_d` to `sense_en_b`, `sense_en` | 2 / 4 µm each | about 50 fF of sensor switches |
 | `cmp_en_d` to `cmp_en_b` | 1 / 2 µm | NOR input |
 | NOR of `cmp_en_b` and `clk_d` to `cmp_clk` | NMOS 2 µm, series PMOS 12 µm | 50 fF of StrongARM clock |
+| pins TRACK, OVR, CODE_IN0 to CODE_IN4 to `track_d`, `ovr_d`, `code_in0_d` to `code_in4_d` | 0.5 / 1 µm twice | bridge |
 
 The CLK input of the NOR sits on the PMOS next to the output, so the strobe's rising edge does not have to charge the node between the series devices first.
 
-ngspice folds node names to lower case, so the analog code outputs are called `codeN_a` and `codeN_a_b` in place of `codeN` and `codeN_b`, which would be the same nodes as the pins CODE0 to CODE4. The order of the ports is unchanged:
+ngspice folds node names to lower case, so the analog code outputs are called `codeN_a` and `codeN_a_b` in place of `codeN` and `codeN_b`, which would be the same nodes as the pins CODE0 to CODE4. The mode pins come after DONE and their logic-side outputs after `sense_en_d`:
 
 ```
 CLK EN CODE0 CODE1 CODE2 CODE3 CODE4 DONE
+TRACK OVR CODE_IN0 CODE_IN1 CODE_IN2 CODE_IN3 CODE_IN4
 clk_d en_d dec_d code0_d code1_d code2_d code3_d code4_d done_d cmp_en_d sense_en_d
+track_d ovr_d code_in0_d code_in1_d code_in2_d code_in3_d code_in4_d
 dec code0_a code0_a_b code1_a code1_a_b code2_a code2_a_b code3_a code3_a_b code4_a code4_a_b
 en_a en_a_b sense_en sense_en_b cmp_clk vdd vss
 ```
