@@ -29,9 +29,8 @@ Xio clk en code0 code1 code2 code3 code4 done
 + track_d ovr_d code_in0_d code_in1_d code_in2_d code_in3_d code_in4_d
 + dec code0_a code0_a_b code1_a code1_a_b code2_a code2_a_b code3_a code3_a_b
 + code4_a code4_a_b en_a en_a_b sense_en sense_en_b cmp_clk vdd 0 logic_io
-* TRACK, OVR and CODE_IN low, as the whole circuit ties them
 Xlogic clk_d en_d dec_d code0_d code1_d code2_d code3_d code4_d done_d cmp_en_d
-+ sense_en_d 0 0 0 0 0 0 0 vdd 0 cal_logic
++ sense_en_d track_d ovr_d code_in0_d code_in1_d code_in2_d code_in3_d code_in4_d vdd 0 cal_logic
 
 * bench loads on the pins
 Cl0 code0 0 1p

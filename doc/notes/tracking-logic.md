@@ -50,7 +50,7 @@ OVR goes through two synchroniser chains, one that lets the search run (EN high 
 
 `make rtl` builds the product logic (`build/rtl/sar_cal.vvp`) and a build that tracks every 8 cycles (`build/rtl/sar_cal_interval8.vvp`), with the interval set by iverilog's `-P sar_cal_cosim.UPDATE_INTERVAL=8` on the wrapper's parameter. A transistor transient of several 1024-cycle intervals is far too long, so transistor runs of tracking use the short build. A command bench selects it with `bench::logic_text FOLDER sar_cal_interval8.vvp`, which copies that build into the run folder and names it in `cal_logic`'s d_cosim model in place of `sar_cal.vvp`. The plain decks and every other bench load the product build. `tests/logic_load.test` runs the deck `tests/cases/logic_track.sp` on both builds: with TRACK high and the comparator's stand-in target moved after DONE, the short build powers the sensor four cycles after DONE and steps the code from 10 to 11 at the eighth, and the product build holds 10 through the same 1.3 µs run.
 
-`cal_logic` takes the new inputs after `sense_en_d`, as `track_d ovr_d code_in0_d code_in1_d code_in2_d code_in3_d code_in4_d`, and the whole circuit (`circuits/inabsorb.sp`) ties all seven to VSS, so every existing deck runs the search and hold as before.
+`cal_logic` takes the new inputs after `sense_en_d`, as `track_d ovr_d code_in0_d code_in1_d code_in2_d code_in3_d code_in4_d`, and the whole circuit (`circuits/inabsorb.sp`) joins them to the outputs of the interface buffers behind the pins TRACK, OVR and CODE_IN[4:0]. Every existing deck ties those pins to VSS, so it runs the search and hold as before.
 
 ## Verification
 
