@@ -74,9 +74,38 @@ A rising EN is synchronised to CLK by two flops. The search then decides one bit
 
 A search that ends at 00000 or 11111 has reached the end of the DAC's range and has not calibrated. Every corner and mismatch seed, with IREF anywhere from 45 to 55 uA, lands within codes 3 to 28 (codes 4 to 26 over the 165 calibrations of `make test` and `make record-range` on c55a25a), so this does not occur in the operating range. Without CLK the search never starts, DONE stays low and the amplifier runs at the reset code 10000, which gives the pair about 30% more current than the typical corner calibrates to (code 11), and more gain and power (the rows "at the reset code" below).
 
+## Modes
+
+| Mode | Entered by | Behaviour |
+|---|---|---|
+| Search and hold | EN rising with TRACK and OVR low | the search above, then the code held with the sensor off |
+| Tracking | TRACK high once DONE is high | one update every 1024 CLK cycles, DONE held high |
+| Override | OVR high while EN is high | CODE follows CODE_IN, DONE high, the sensor off |
+
+In tracking, the last four cycles of every 1024 are an update. The sensor is powered for all four. CODE shows code + 1 for two cycles and the StrongARM judges it in the second, then CODE shows the code for two cycles and the StrongARM judges that. The code moves up by one only when code + 1 and the code both read below the target, and down by one only when both read above it. A search ends at the highest code that reads below the target, with the code above it reading above, so the search's result is the update's fixed point and a steady die never makes the code step back and forth. At codes 31 and 0 the code does not wrap. An update takes 200 ns at 20 MHz.
+
+| Update cycle | SENSE_EN | CODE | Comparator |
+|---|---|---|---|
+| 1 | high | code + 1 | settles |
+| 2 | high | code + 1 | judges code + 1 |
+| 3 | high | code | settles |
+| 4 | high | code | judges the code |
+| next edge | low | new code | off |
+
+OVR rising loads CODE_IN two CLK edges later, with DONE high and the sensor and comparator off, whatever the mode was. CODE_IN should be set before OVR rises, because each bit is synchronised on its own. OVR falling with TRACK high enters tracking at the loaded code, whose first update decides 1027 CLK edges later. OVR falling with TRACK low starts a search from 10000, with DONE 13 edges later. TRACK falling returns to hold at the current code. EN low resets every mode at once.
+
+| Event | Time |
+|---|---|
+| TRACK rising to the first update's decision | 1026 CLK edges |
+| OVR rising to CODE = CODE_IN | 2 CLK edges |
+| OVR falling, TRACK high, to the first update's decision | 1027 CLK edges |
+| OVR falling, TRACK low, to DONE | 13 CLK edges |
+
+TRACKFIGURES
+
 ## Recalibration window
 
-After DONE the code and IREF are held, so the pair's current no longer follows the die. The gain then falls by 1.14 to 1.30 dB from -40 C to 105 C and by 0.27 to 0.33 dB for each 0.1 V less supply (`make record-drift` on c55a25a, from the ends of each sweep). As long as the die stays within 40 C and 0.06 V of the point where it was calibrated, the held gain stays within the range that calibration gives over the five corners. Beyond that, EN must be toggled to recalibrate, which takes under 1 µs.
+In search and hold, the code and IREF are held after DONE, so the pair's current no longer follows the die. The gain then falls by 1.14 to 1.30 dB from -40 C to 105 C and by 0.27 to 0.33 dB for each 0.1 V less supply (`make record-drift` on c55a25a, from the ends of each sweep). As long as the die stays within 40 C and 0.06 V of the point where it was calibrated, the held gain stays within the range that calibration gives over the five corners. Beyond that, EN must be toggled to recalibrate, which takes under 1 µs, or TRACK held high, so that the code follows the die without a recalibration window.
 
 | Corner | Calibrated gain (dB) | Codes held | Held gain at the window's edges (dB) | Held gain at the far ends (dB) |
 |---|---|---|---|---|
