@@ -86,9 +86,11 @@ foreach movement $movements label {on off} {
 puts "vb_kick_mv = [format %.4f [expr {[lindex [kick::worst $movements] 1] * 1e3}]]"
 puts "vb_v = [format %.4f [bench::sample $record v(xdut.vb) $on_time]]"
 
-# Sensor's difference one settle cycle after the enable, against its end of the on time
+# Sensor's difference after the enable, against its end of the on time
+# The first compare of an update comes in the low half of the second cycle, so
+# the difference must have settled by 70 ns. The 50 ns figure is one cycle.
 set settled [expr {[bench::sample $record v(xdut.cmp_p) $off_time] - [bench::sample $record v(xdut.cmp_n) $off_time]}]
-set first [expr {$on_time + 50e-9}]
-set early [expr {[bench::sample $record v(xdut.cmp_p) $first] - [bench::sample $record v(xdut.cmp_n) $first]}]
+lassign [kick::settle_error $record v(xdut.cmp_p) v(xdut.cmp_n) $on_time {50e-9 70e-9} $off_time] early compare
 puts "sense_difference_mv = [format %.3f [expr {$settled * 1e3}]]"
-puts "sense_settle_error_mv = [format %.3f [expr {($early - $settled) * 1e3}]]"
+puts "sense_settle_error_mv = [format %.3f [expr {$early * 1e3}]]"
+puts "sense_settle_error_70_mv = [format %.3f [expr {$compare * 1e3}]]"

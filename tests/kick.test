@@ -1,4 +1,4 @@
-# kick::movement and kick::worst on small records of known answer
+# kick::movement, kick::worst and kick::settle_error on small records of known answer
 
 source [file join [file dirname [file normalize [info script]]] support.tcl]
 
@@ -58,5 +58,40 @@ test kick-3.5 {no edge, falling edges or an edge past the record} -body {
 test kick-3.6 {no movement to pick from} -body {
     kick::worst {}
 } -returnCodes error -result "kick::worst: no movement is given"
+
+# A difference of 10 mV that settles to 4 mV: 3 mV left at 5 ns and none at 7 ns
+set pair {
+    time {0 1e-9 3e-9 5e-9 7e-9 9e-9}
+    p {0.600 0.600 0.610 0.607 0.604 0.604}
+    n {0.600 0.600 0.600 0.600 0.600 0.600}
+}
+
+test kick-4.1 {a known settling difference at two delays} -body {
+    kick::settle_error $pair p n 1e-9 {4e-9 6e-9} 9e-9
+} -match within -result {{0.003 0} 1e-12}
+
+test kick-4.2 {between samples the difference is interpolated} -body {
+    kick::settle_error $pair p n 1e-9 {3e-9} 9e-9
+} -match within -result {0.0045 1e-12}
+
+test kick-4.3 {the inputs swapped give the error of the other sign} -body {
+    kick::settle_error $pair n p 1e-9 {4e-9} 9e-9
+} -match within -result {-0.003 1e-12}
+
+test kick-5.1 {a node that the record lacks} -body {
+    kick::settle_error $pair p m 1e-9 {4e-9} 9e-9
+} -returnCodes error -result "kick::settle_error: the record holds no m"
+
+test kick-5.2 {a sample that is not a number, or a node of another length} -body {
+    list [catch {kick::settle_error [dict replace $pair n {0.6 0.6 0.6 nan? 0.6 0.6}] p n 1e-9 {4e-9} 9e-9} one] $one \
+        [catch {kick::settle_error [dict replace $pair p {0.6 0.6}] p n 1e-9 {4e-9} 9e-9} two] $two
+} -result {1 {kick::settle_error: a sample of n is not a number} 1 {kick::settle_error: p has 2 samples, not 6}}
+
+test kick-5.3 {no delay, a delay before the edge, and times outside the record or past the reference} -body {
+    list [catch {kick::settle_error $pair p n 1e-9 {} 9e-9} one] $one \
+        [catch {kick::settle_error $pair p n 1e-9 {-1e-9} 9e-9} two] $two \
+        [catch {kick::settle_error $pair p n 1e-9 {4e-9} 10e-9} three] $three \
+        [catch {kick::settle_error $pair p n 1e-9 {9e-9} 9e-9} four] $four
+} -result {1 {kick::settle_error: no delay is given} 1 {kick::settle_error: the delay '-1e-9' is not a time after the edge} 1 {kick::settle_error: the time '10e-9' lies outside the record} 1 {kick::settle_error: the edge plus 9e-9 lies after the reference time 9e-9}}
 
 finish

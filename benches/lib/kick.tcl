@@ -4,7 +4,7 @@ package require Tcl 8.6
 package provide inabsorb::kick 1.0
 
 namespace eval ::kick {
-    namespace export movement worst
+    namespace export movement worst settle_error
 }
 
 # Largest |v - v(edge)| from each edge to the next one (the last to the record's
@@ -67,6 +67,49 @@ proc ::kick::worst {movements} {
         if {[lindex $movement 1] > [lindex $worst 1]} { set worst $movement }
     }
     return $worst
+}
+
+# How far a differential pair of nodes still is, at each delay after an edge,
+# from its value at a later reference time, as (p - n)(edge + delay) - (p - n)(reference)
+proc ::kick::settle_error {record positive negative edge delays reference} {
+    foreach key [list time $positive $negative] {
+        if {![dict exists $record $key]} { error "kick::settle_error: the record holds no $key" }
+    }
+    set times [dict get $record time]
+    foreach name [list $positive $negative] {
+        set values [dict get $record $name]
+        if {[llength $values] != [llength $times]} {
+            error "kick::settle_error: $name has [llength $values] samples, not [llength $times]"
+        }
+        foreach time $times value $values {
+            if {![string is double -strict $time] || ![string is double -strict $value]} {
+                error "kick::settle_error: a sample of $name is not a number"
+            }
+        }
+    }
+    if {[llength $delays] == 0} { error "kick::settle_error: no delay is given" }
+    set start [lindex $times 0]
+    set stop [lindex $times end]
+    foreach time [concat $edge $reference] {
+        if {![string is double -strict $time] || $time < $start || $time > $stop} {
+            error "kick::settle_error: the time '$time' lies outside the record"
+        }
+    }
+    set p [dict get $record $positive]
+    set n [dict get $record $negative]
+    set settled [expr {[kick::value_at $times $p $reference] - [kick::value_at $times $n $reference]}]
+    set result {}
+    foreach delay $delays {
+        if {![string is double -strict $delay] || $delay < 0} {
+            error "kick::settle_error: the delay '$delay' is not a time after the edge"
+        }
+        set t [expr {$edge + $delay}]
+        if {$t > $reference} {
+            error "kick::settle_error: the edge plus $delay lies after the reference time $reference"
+        }
+        lappend result [expr {[kick::value_at $times $p $t] - [kick::value_at $times $n $t] - $settled}]
+    }
+    return $result
 }
 
 # Linear interpolation between samples

@@ -1,6 +1,6 @@
 # VB kick from the gm sensor
 
-Tracking powers the gm sensor for four cycles of every update while the amplifier carries a signal. On the sensor as drawn, switching it moves VB by 20 to 37 mV, five to eight codes' worth, against the 1 mV of the row vb_kick_mv. The row is not met and stands in `signoff/pending`. The three attempts below did not give a sensor that is quiet, settles within the first cycle of an update and stays off in hold.
+Tracking powers the gm sensor for four cycles of every update while the amplifier carries a signal. On the sensor as drawn, switching it moves VB by 20 to 37 mV, five to eight codes' worth, against the 1 mV of the row vb_kick_mv. The row is not met and stands in `signoff/pending`. The four attempts below did not give a sensor that is quiet, settles before the first compare of an update and stays off in hold.
 
 ## Cause
 
@@ -48,12 +48,46 @@ R1's source is VSS and its gate is VB, so R1 carries most of its current at any 
 
 (power bench, `signoff sim signoff/inabsorb.toml power --corner C --samples 0`, post-layout netlists of each sensor). Search and hold must keep the sensor off after DONE, and tracking is meant to cost the sensor's duty of 4 in 1024 cycles, about 26 uW (track bench at tt), not its whole current. The held sensor was therefore not taken.
 
+## Attempt 4: a Miller-controlled header
+
+The first compare of an update comes in the low half of its second cycle, so the sensor's difference must be within 1 mV of its settled value about 70 ns after SENSE_EN rises. The ramp must therefore start at once and end early enough for R2's drain to catch up.
+
+We gave the header's 720 um of gate a node of its own (hg) and drove it with the circuit below, which draws only leakage while the sensor is off.
+
+| Part | Devices | Why |
+|---|---|---|
+| Miller capacitor | MIM of 36.5 by 36.5 um (2 pF) from hg to r1d | R1's drain rises at the sink current over 2 pF, so the drains, not vs, move linearly. With 1 pF the header's own gate (about 1.4 pF) took half of the sink current at the start of the ramp |
+| Sink | rppd of 0.5 by 24 um (about 12.5 kohm) to VSS through an NMOS switch of 1/0.13 um on sense_en | on the plateau it draws hg/R, and the plateau sits about where r1d ends, because the header and the mirror run at nearly the same current density. The ramp then lasts about R times 2 pF at every corner |
+| Pre-drop | a replica PMOS of 4/0.13 um with its gate on hg against an NMOS of 0.5/2 um on sense_en, whose node gates a PMOS of 4/0.13 um from hg toward VSS, reset by a PMOS of 0.5/0.13 um while off | takes hg from VDD to the header's threshold in about 5 ns and stops there, because the replica is the header's own device |
+| End of the ramp | a PMOS of 1/0.2 um from VDD on hg against an NMOS of 0.5/2 um on sense_en, whose output drives an NMOS of 0.7/0.25 um from hg to VSS, reset while off by an NMOS of 1/0.13 um on sense_en_b | once hg falls below the plateau the loop pulls it to VSS, so the header reaches its full gate drive and vs its final value |
+| Pull-up | PMOS of 0.5/0.6 um from VDD on sense_en | ramps the header off by the same Miller action, over about 100 ns |
+
+A coupling capacitor from sense_en_b to hg in place of the pre-drop also dragged vs below VSS through the Miller capacitor while it was on vs, and at the off edge it stepped r1d and moved VB by 5.4 mV. An NMOS in triode as the sink ramped about twice as fast at ff_cold_wcs as at tt, which is why the sink is a resistor. We ran three sizings: A as in the table, B with the end loop replaced by a PMOS of 0.5/0.5 um on hg mirrored 1:3 onto hg, which adds to the sink as hg falls, and a 0.5 by 30 um sink, and C as A with a PMOS of 1/0.15 um at the end and a 0.5 by 20 um sink.
+
+The figures come from the switching deck that `signoff sim signoff/inabsorb.toml sensor_kick --corner C --samples 0` writes on the tree of c5b5e60, at each corner's code (tt 11, ss_hot 13, ss_hot_bcs 21, ss_cold_hv 13, ff_cold_wcs 6), with the sensor's post-layout netlist edited: the header's gate moved to hg and the parts above added as schematic devices, without layout. The rest of the held circuit is the configuration's post-layout netlists. The decks are scratch decks outside the project. "On" and "off" are VB's largest movement after each edge, and the settling columns are the sensor's difference 50 and 70 ns after SENSE_EN rises, against its value at 200 ns.
+
+| Corner | A on / off (mV) | A at 50 / 70 ns (mV) | B on / off (mV) | B at 50 / 70 ns (mV) | C on / off (mV) | C at 50 / 70 ns (mV) |
+|---|---|---|---|---|---|---|
+| tt | 0.68 / 0.40 | −3.1 / 19.0 | 0.79 / 0.40 | 10.8 / 13.8 | 0.99 / 0.40 | 44.5 / 0.25 |
+| ss_hot | 0.98 / 0.23 | 3.3 / 15.4 | 0.53 / 0.23 | 1.7 / 1.8 | 1.23 / 0.23 | 23.1 / 2.7 |
+| ss_hot_bcs | 1.07 / 0.23 | 10.4 / 0.39 | 0.61 / 0.23 | 0.06 / 4.3 | 1.35 / 0.23 | 3.4 / 0.06 |
+| ss_cold_hv | 0.81 / 0.56 | 6.6 / 0.91 | 1.04 / 0.56 | 25.9 / 0.15 | 0.95 / 0.56 | 31.5 / −0.03 |
+| ff_cold_wcs | 0.88 / 0.68 | 7.2 / 63.8 | 1.03 / 0.68 | 23.0 / 23.9 | 1.04 / 0.68 | 21.9 / 1.6 |
+
+No sizing meets both at every corner. A keeps VB within 1 mV everywhere but ss_hot_bcs and leaves the difference up to 64 mV out at 70 ns, and C settles nearly everywhere but moves VB by up to 1.35 mV. The ramp of r1d begins about 8 ns after the edge, and after it the header still needs 10 to 20 ns to reach full gate drive, in which vs climbs its last 50 to 120 mV. R2's drain lags r1d by 2 to 3 ns on the ramp and overshoots when vs stops (by 55 mV at 90 ns on A at ff_cold_wcs). If the end loop acts sooner or harder, that last step of vs moves VB by itself, by 3.3 mV on an early sizing where vs rose 176 mV in 5 ns at tt. The loop's threshold, a PMOS on hg against an NMOS on sense_en, must sit just past the header's gate drive at the end of the ramp, and that drive grows with the sensor's current. At ss_hot_bcs, where the sensor draws 6.3 mA against 4.0 to 4.8 mA at ff_cold_wcs and tt, the header passed the threshold during the ramp and the loop fired early. On every sizing the ramp's own injection was nearly flat in time, so the kick follows the charge over the ramp's duration. A at ff_cold_wcs ramps r1d over about 40 ns and gives 0.88 mV, as the ideal ramp of attempts 1 and 2 did over 45 ns, and a ramp that long ends too late to settle by 70 ns.
+
+The sensor is therefore left as drawn. All three sizings draw only leakage while off, because every added path has a device whose gate sits at its rail while SENSE_EN is low. While on, the end loop's PMOS and NMOS conduct, so the supply current at tt with A was 17.56 mA against 17.49 mA with the drawn sensor.
+
+### Compensation on VB
+
+A dummy on VB switched the opposite way, alone, would have to cancel 60 to 80 fC that arrives within about 1 ns. With VB's time constant of 0.7 to 0.8 ns, a timing error of 0.1 ns or a 3% error in charge already leaves about 1 mV, and the replicas' charge moves with the corner (23 to 37 mV of kick), so compensation cannot replace the ramp. It could share the load with one. A dummy that cancels half of the replicas' charge along the ramp would halve the kick, so the ramp could end near 40 ns and leave 30 ns to settle. That needs VB inside the sensor, or a dummy in the core, driven by a copy of the ramp, and was not tried.
+
 ## Next
 
-A ramp generator close to the ideal ramp: the header's gate discharged by a constant current with a Miller capacitor from the gate to vs, and vs brought to the mirror's threshold ahead of the ramp, so that the drains begin to move when SENSE_EN rises. Even the ideal ramp leaves little margin, so a longer settle before the first compare of an update (one more cycle of the sensor on) may be needed with it.
+Three ways remain, each beyond this block as it stands. A combination of the Miller-controlled header with a dummy on VB driven by a copy of the ramp (section "Compensation on VB"). A first compare one cycle later in an update, which gives the ramp of sizing A time to settle but changes the logic's timing. Or less gate charge on VB to move, which is a change to R1 and R2 in the core and to the calibration.
 
 ## The bench
 
 `benches/sensor_kick.tcl` runs the analog top with the logic's outputs held by sources (`bench::held_circuit`) on the configuration's netlists, the RF card included. It first finds the code by a static search: five operating points with the sensor on, each keeping the bit under trial when cmp_p − cmp_n is negative, as the comparator reads it. A calibration transient would take most of the bench's time. The static search can end one code from the transient's search where a code sits within about a millivolt of the next (13 against 14 at ss_cold_hv), which moves VB by a few millivolts and changes nothing in the kick.
 
-At that code it runs a 450 ns transient with sense_en_d stepped high at 20 ns and low at 220 ns with the logic's 1 ns edges, and the step bounded at 2 ns, because nothing else switches. `kick::movement` takes VB's largest distance from its value at each edge over the window up to the next edge (or the end), and `kick::worst` the larger of the two, which is vb_kick_mv. The bench also prints the shift that VB is left with at the end of each window, VB itself, the sensor's difference at the end of the on time, and how far that difference still was from it 50 ns after SENSE_EN rose. It stops with no figure when the search ends at a range end or when sense_en_b did not actually switch. `tests/kick.test` holds the measurement to known steps in both directions, finds the worst edge in either order, and fails on a missing node or time, a sample that is not a number, unequal lengths and edges that do not rise or lie outside the record.
+At that code it runs a 450 ns transient with sense_en_d stepped high at 20 ns and low at 220 ns with the logic's 1 ns edges, and the step bounded at 2 ns, because nothing else switches. `kick::movement` takes VB's largest distance from its value at each edge over the window up to the next edge (or the end), and `kick::worst` the larger of the two, which is vb_kick_mv. The bench also prints the shift that VB is left with at the end of each window, VB itself, the sensor's difference at the end of the on time, and how far that difference still was from it 50 ns and 70 ns after SENSE_EN rose (`kick::settle_error`). On the sensor as drawn both are 0.000 mV at the five corners, because the difference settles within a few nanoseconds of the header. It stops with no figure when the search ends at a range end or when sense_en_b did not actually switch. `tests/kick.test` holds the measurement to known steps in both directions, finds the worst edge in either order, and fails on a missing node or time, a sample that is not a number, unequal lengths and edges that do not rise or lie outside the record. It holds `kick::settle_error` to a known settling difference at two delays, between samples and with its inputs swapped, and fails on a missing node, a sample that is not a number, unequal lengths, no delay, a delay before the edge and times outside the record or past the reference.
