@@ -62,7 +62,7 @@ We gave the header's 720 um of gate a node of its own (hg) and drove it with the
 | End of the ramp | a PMOS of 1/0.2 um from VDD on hg against an NMOS of 0.5/2 um on sense_en, whose output drives an NMOS of 0.7/0.25 um from hg to VSS, reset while off by an NMOS of 1/0.13 um on sense_en_b | once hg falls below the plateau the loop pulls it to VSS, so the header reaches its full gate drive and vs its final value |
 | Pull-up | PMOS of 0.5/0.6 um from VDD on sense_en | ramps the header off by the same Miller action, over about 100 ns |
 
-A coupling capacitor from sense_en_b to hg in place of the pre-drop also dragged vs below VSS through the Miller capacitor while it was on vs, and at the off edge it stepped r1d and moved VB by 5.4 mV. An NMOS in triode as the sink ramped about twice as fast at ff_cold_wcs as at tt, which is why the sink is a resistor. We ran three sizings: A as in the table, B with the end loop replaced by a PMOS of 0.5/0.5 um on hg mirrored 1:3 onto hg, which adds to the sink as hg falls, and a 0.5 by 30 um sink, and C as A with a PMOS of 1/0.15 um at the end and a 0.5 by 20 um sink.
+A coupling capacitor from sense_en_b to hg in place of the pre-drop also dragged vs below VSS through the Miller capacitor while it was on vs, and at the off edge it stepped r1d and moved VB by 5.4 mV. An NMOS in triode as the sink ramped about twice as fast at ff_cold_wcs as at tt, which is why the sink is a resistor. We ran three sizings first: A as in the table, B with the end loop replaced by a PMOS of 0.5/0.5 um on hg mirrored 1:3 onto hg, which adds to the sink as hg falls, and a 0.5 by 30 um sink, and C as A with a PMOS of 1/0.15 um at the end and a 0.5 by 20 um sink.
 
 The figures come from the switching deck that `signoff sim signoff/inabsorb.toml sensor_kick --corner C --samples 0` writes on the tree of c5b5e60, at each corner's code (tt 11, ss_hot 13, ss_hot_bcs 21, ss_cold_hv 13, ff_cold_wcs 6), with the sensor's post-layout netlist edited: the header's gate moved to hg and the parts above added as schematic devices, without layout. The rest of the held circuit is the configuration's post-layout netlists. The decks are scratch decks outside the project. "On" and "off" are VB's largest movement after each edge, and the settling columns are the sensor's difference 50 and 70 ns after SENSE_EN rises, against its value at 200 ns.
 
@@ -76,7 +76,19 @@ The figures come from the switching deck that `signoff sim signoff/inabsorb.toml
 
 No sizing meets both at every corner. A keeps VB within 1 mV everywhere but ss_hot_bcs and leaves the difference up to 64 mV out at 70 ns, and C settles nearly everywhere but moves VB by up to 1.35 mV. The ramp of r1d begins about 8 ns after the edge, and after it the header still needs 10 to 20 ns to reach full gate drive, in which vs climbs its last 50 to 120 mV. R2's drain lags r1d by 2 to 3 ns on the ramp and overshoots when vs stops (by 55 mV at 90 ns on A at ff_cold_wcs). If the end loop acts sooner or harder, that last step of vs moves VB by itself, by 3.3 mV on an early sizing where vs rose 176 mV in 5 ns at tt. The loop's threshold, a PMOS on hg against an NMOS on sense_en, must sit just past the header's gate drive at the end of the ramp, and that drive grows with the sensor's current. At ss_hot_bcs, where the sensor draws 6.3 mA against 4.0 to 4.8 mA at ff_cold_wcs and tt, the header passed the threshold during the ramp and the loop fired early. On every sizing the ramp's own injection was nearly flat in time, so the kick follows the charge over the ramp's duration. A at ff_cold_wcs ramps r1d over about 40 ns and gives 0.88 mV, as the ideal ramp of attempts 1 and 2 did over 45 ns, and a ramp that long ends too late to settle by 70 ns.
 
-The sensor is therefore left as drawn. All three sizings draw only leakage while off, because every added path has a device whose gate sits at its rail while SENSE_EN is low. While on, the end loop's PMOS and NMOS conduct, so the supply current at tt with A was 17.56 mA against 17.49 mA with the drawn sensor.
+R2's overshoot comes mostly through the Miller capacitor itself. When hg falls at the end, the capacitor draws current from r1d, the diode supplies it and the mirror copies it into r2d, which has only about 1.1 pF of its own. A fourth sizing D therefore splits the capacitor into two of 25.8 by 25.8 um (1 pF each), one from hg to r1d and one from hg to r2d, so that the current the mirror copies into r2d is taken out of r2d again. The rest is as A.
+
+| Corner | D on / off (mV) | D at 50 / 70 ns (mV) |
+|---|---|---|
+| tt | 1.19 / 0.41 | −17.8 / −0.28 |
+| ss_hot | 0.90 / 0.24 | −5.8 / −2.1 |
+| ss_hot_bcs | 1.10 / 0.24 | −2.7 / −0.06 |
+| ss_cold_hv | 1.39 / 0.59 | −8.3 / 0.02 |
+| ff_cold_wcs | 2.54 / 0.67 | −14.3 / −0.97 |
+
+D settles within 1 mV by 70 ns at four corners. Its largest kicks (tt, ss_cold_hv, ff_cold_wcs) come about 1 ns after the edge, because the charge that takes hg from VDD to the header's threshold now also flows out of r2d. At ff_cold_wcs R2's drain dipped 29 mV below VSS there, where before only R1's drain dipped, and R2's four times larger gate carries the dip onto VB. A capacitor of 14 by 14 um from sense_en to r2d, meant to put that charge back, moved VB by 5.7 mV at ff_cold_wcs, because sense_en rises in under a nanosecond while hg takes several.
+
+The sensor is therefore left as drawn. All four sizings draw only leakage while off, because every added path has a device whose gate sits at its rail while SENSE_EN is low. While on, the end loop's PMOS and NMOS conduct, so the supply current at tt with A was 17.56 mA against 17.49 mA with the drawn sensor.
 
 ### Compensation on VB
 
@@ -84,7 +96,7 @@ A dummy on VB switched the opposite way, alone, would have to cancel 60 to 80 fC
 
 ## Next
 
-Three ways remain, each beyond this block as it stands. A combination of the Miller-controlled header with a dummy on VB driven by a copy of the ramp (section "Compensation on VB"). A first compare one cycle later in an update, which gives the ramp of sizing A time to settle but changes the logic's timing. Or less gate charge on VB to move, which is a change to R1 and R2 in the core and to the calibration.
+Sizing D is the nearest. It needs a way to take hg to the header's threshold without pulling the charge through r2d, such as a pre-drop that finishes before the r2d half of the capacitor is joined, and then an end loop whose threshold follows the header at ss_hot_bcs. Its ramp alone moved VB by 0.8 to 1.1 mV, so the margin against 1 mV stays thin even then. Beyond this block, a dummy on VB driven by a copy of the ramp (section "Compensation on VB") or less gate charge on VB (R1 and R2 in the core) would widen it.
 
 ## The bench
 
