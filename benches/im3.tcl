@@ -69,9 +69,8 @@ if {[string first _mismatch [bench::file_text [bench::env SIGNOFF_HEADER]]] < 0}
 # One LO phase loaded by 20 fF to VSS. The ring and its balun are symmetric, so
 # with the LO in exact antiphase the products, which are even in the LO, cancel
 # at the differential IF, and the runs read only their floors. 20 fF puts about
-# 0.3 dB and 0.7 degrees of imbalance between the gates at 20 GHz, inside the
-# balance of a drawn on-chip LO balun (design note "Mixing-product cases behind
-# the mixer", section "The LO's balance").
+# 0.3 dB and 0.7 degrees of imbalance between the gates at 20 GHz (design note
+# "A symmetric ring puts no even-LO product at its IF").
 set lo_unbalance 20e-15
 set mixer_text [im3::unbalance_lo $mixer_text $lo_unbalance]
 puts "mixer: LO phase n loaded by [format %g [expr {$lo_unbalance * 1e15}]] fF to VSS"
