@@ -238,6 +238,8 @@ Rload outp outn 100"
 # input beside the termination that absorbs at every frequency.
 proc report {figures prefix} {
     foreach case {1 2 3} {
+        # a record's folder runs one case
+        if {![dict exists $figures $case]} { continue }
         set plan [im3::case_plan $case]
         foreach input {absorptive conventional} {
             if {![dict exists $figures $case $input]} { continue }

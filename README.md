@@ -53,7 +53,7 @@ Figures come from `.ci/run` on a clean clone of 96778fc, whose `signoff run sign
 
 The model's S11 misses above 20 GHz, where the cascode's transfers move with frequency (design note "Verilog-A model"). The transistors' own input 1 dB compression is -7.63 dBm at tt and -7.24 dBm at ss_hot (`make record-p1db`).
 
-Behind the project's passive mixer (`circuits/mixer.sp`, 3 dBm of LO), RF at 28 GHz with the LO at 20 GHz reaches the output with -0.67 to 1.71 dB of conversion gain over the corners. In the mixing-product cases of the reference's Section III.D every in-band product lies under the floor of its measurement, with the absorptive input and with a conventional one, so the improvement is not resolved and stands in `signoff/pending` (design note "Mixing-product cases behind the mixer").
+Behind the project's passive mixer (`circuits/mixer.sp`, 3 dBm of LO), RF at 28 GHz with the LO at 20 GHz reaches the output with -0.67 to 1.71 dB of conversion gain over the corners. In the mixing-product cases of the reference's Section III.D, with one LO phase of the mixer loaded by 20 fF so that the ring is not perfectly balanced, the absorptive input leaves 3.0 and 5.3 dB less in-band product than a conventional input at the mixer's IF port in cases 2 and 3 on the transistors at tt. At the output the amplifier remixes the tones above the band that the absorptive input lets through, and the improvement is −5.3, −1.2 and 4.0 dB in cases 1 to 3, against the reference's 6.3, 10.7 and 7.1 dB (design note "Mixing-product cases behind the mixer").
 
 The gain spreads by 1.55 dB over the five corners and by 1.83 dB over corners and mismatch, against 2.5 dB. The transistor rows are taken on the post-layout netlists with the pair and cascodes on the kit's RF model (`rfmode=1`), except the code and the supply power, which come from calibration transients on the plain card with the same DC. The runs behind the figures are in the design note "Runs behind the figures".
 

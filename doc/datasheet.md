@@ -171,17 +171,17 @@ The project holds a double-balanced passive mixer for use ahead of the amplifier
 
 The conversion gain is available power from the RF source to the IF in the amplifier's 100 ohm load, with the code calibrated at the corner. The LO leakage stands at the simulation's floor, because the balanced ring and balun cancel it. Above about 20 GHz the mixer's IF port turns inductive and reflects, so the mixer does not absorb the products that reach it there. The largest terminal-pair voltage is the follower's drain to body, the supply itself; the switches see at most 1.05 V with EN high and 0.65 V with EN low. These rows are the project's own and are not locked.
 
-The three cases of the reference's Section III.D (Fig. 13) put the IF at 8 GHz and a third-order mixing product 50 MHz from it. The im3 bench runs them at tt with the mixer's transistors into the amplifier's Verilog-A model, once with the absorptive input and once with a conventional input matched at 8 GHz alone (the gates biased through 10 kohm, a 1.8 nH series coil and 380 fF at each pin), RF tones at -30 dBm. `make record-im3` runs them with the transistor amplifier. Each case runs twice with one RF tone turned in phase, which separates the product from the skirt that the start-up's drifting bias puts around the IF.
+The three cases of the reference's Section III.D (Fig. 13) put the IF at 8 GHz and a third-order mixing product 50 MHz from it. The im3 bench runs them at tt with the mixer's transistors into the amplifier's Verilog-A model, once with the absorptive input and once with a conventional input matched at 8 GHz alone (the gates biased through 10 kohm, a 1.8 nH series coil and 380 fF at each pin), RF tones at -30 dBm. `make record-im3` runs them with the transistor amplifier. Every product is even in the LO, so a perfectly symmetric ring would cancel it at the differential IF. The bench therefore loads one LO phase with 20 fF, which leaves 0.2 to 0.3 dB and 0.4 to 1.0 degrees of imbalance at the gates. Each case runs twice with one RF tone turned in phase, which separates the product from the skirt that the start-up's drifting bias puts around the IF.
 
-| Case | RF (GHz) | LO (GHz) | Product | Model, absorptive (floor) | Model, conventional (floor) | Transistors, absorptive (floor) | Transistors, conventional (floor) | Reference improvement (dB) |
-|---|---|---|---|---|---|---|---|---|
-| 1 | 24.05 | 16.05 | 2·LO − RF at 8.05 GHz | −129.4 (−118.0) | −82.1 (−80.9) | −126.6 (−116.0) | −98.2 (−95.3) | 6.3 |
-| 2 | 28 and 31.95 | 20 | 2·LO − RF2 at 8.05 GHz | −118.5 (−109.3) | −99.1 (−91.2) | −128.7 (−110.0) | −103.3 (−101.9) | 10.7 |
-| 3 | 23.3 and 38.55 | 15.3 | RF2 − 2·LO at 7.95 GHz | −92.0 (−80.6) | −67.4 (−55.0) | −92.4 (−80.4) | −81.4 (−69.1) | 7.1 |
+| Case | RF (GHz) | LO (GHz) | Product | Model, absorptive (dBc) | Model, conventional (dBc) | Model, improvement (dB) | Transistors, absorptive (dBc) | Transistors, conventional (dBc) | Transistors, improvement (dB) | Reference improvement (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 24.05 | 16.05 | 2·LO − RF at 8.05 GHz | −49.1 | −56.3 | −7.2 | −47.6 | −52.9 | −5.3 | 6.3 |
+| 2 | 28 and 31.95 | 20 | 2·LO − RF2 at 8.05 GHz | −63.7 | −55.2 | 8.5 | −54.5 | −53.2 | −1.2 | 10.7 |
+| 3 | 23.3 and 38.55 | 15.3 | RF2 − 2·LO at 7.95 GHz | −57.6 | −49.0 | 8.6 | −53.9 | −49.9 | 4.0 | 7.1 |
 
-The products are in dBc against the IF at the amplifier's output, at tt, from the im3 bench on the model in the run above and from `make record-im3 IM3_CORNERS=tt` on the transistors (tree of eaa31f9, the same decks). With the absorptive input the mixer and the amplifier give 0.6 to 1.0 dB of conversion gain on the model and 0.4 to 0.8 dB on the transistors, and with the conventional input about 5 dB more.
+The products are in dBc against the IF at the amplifier's output, at tt, from the im3 bench on the model in the CI run named above and from `make record-im3` on the transistors (on the tree of b8e82a5, whose decks are those of the CI run; at ss_hot the transistors give improvements of −3.8, −2.2 and 4.6 dB). Every product lies at least 6 dB above the floor that the separation leaves. With the absorptive input the mixer and the amplifier give 0.6 to 0.9 dB of conversion gain on the model and 0.4 to 0.7 dB on the transistors, and with the conventional input about 5 dB more.
 
-Every product lies under the floor that the separation leaves after a 5 ns start-up, so each product is known only to lie below about its floor, and the improvement is not resolved. It is listed in `signoff/pending`. The mixer into 50 ohm a side, which absorbs at every frequency, leaves no less product at the IF port than the absorptive input (design note "Mixing-product cases behind the mixer").
+On the transistors the absorptive input leaves 3.0 and 5.3 dB less product than the conventional input at the mixer's IF port in cases 2 and 3, and 1.4 dB more in case 1. The amplifier then makes product of its own from the tones above the band that the absorptive input passes to the gates, where the conventional input's 1.8 nH series coil blocks them, so at the output only case 3 keeps an improvement. The Verilog-A model has a linear pair and does not make that product, so its figures overstate the improvement in cases 2 and 3. The improvement also depends on the LO's balance, because part of the conventional input's product does not scale with the imbalance (design notes "Mixing-product cases behind the mixer" and "A symmetric ring puts no even-LO product at its IF").
 
 The output spectrum of case 2 near the IF, the product's line at 8.05 GHz and the lines around it after the separation, with the absorptive input and with the conventional one:
 

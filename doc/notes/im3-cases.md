@@ -10,9 +10,9 @@ The im3 bench puts the double-balanced passive mixer ahead of the amplifier and 
 
 ## Bench
 
-Every RF tone is at −30 dBm available and the LO is the mixer bench's, 3 dBm available, both from `mixer::drive_lines`. The product is first order in the RF tone that makes it, so its level against the IF does not move with the RF level as long as the amplifier stays linear (this was not checked by a run at another level). The transient runs 25 ns at a 0.5 ps step limit. From 5 to 25 ns the record is put on a uniform 0.5 ps grid (`linearize`) and projected on cos and sin of every 50 MHz line from 7.5 to 8.5 GHz, at the amplifier's output and at the mixer's IF port. Every tone is a multiple of 50 MHz, so the 20 ns window holds whole periods of all of them.
+Every RF tone is at −30 dBm available and the LO is the mixer bench's, 3 dBm available, both from `mixer::drive_lines`. The products are first order in the RF tone that makes them, so their level against the IF does not move with the RF level as long as the amplifier stays linear (this was not checked by a run at another level). The mixer in the decks is a copy with its LO phase n loaded by 20 fF to VSS, because the symmetric ring cancels every product of the cases, and the bench prints the LO's balance at the gates for each case. The transient runs 25 ns at a 0.5 ps step limit. From 5 to 25 ns the record is put on a uniform 0.5 ps grid (`linearize`) and projected on cos and sin of every 50 MHz line from 7.5 to 8.5 GHz, at the amplifier's output and at the mixer's IF port, and of the LO at both gates. Every tone is a multiple of 50 MHz, so the 20 ns window holds whole periods of all of them.
 
-The LO's start moves the mixer's bias and, with the twin, the IF port's common mode for tens of nanoseconds, and the IF's drifting amplitude puts a skirt on the lines beside it (design note "Mixer bias settling"). A single run read that skirt and not the product. Each case therefore runs twice, the second time with the RF tone that makes the product turned, RF1 by 90 degrees in case 1 and RF2 by 180 degrees in cases 2 and 3. `im3::separate` takes the product's phasor from the two runs, because the product turns by the tone's phase times its order in the tone while the IF and its skirt turn with the IF. The bench prints the separated product in dBc against the IF, the single run's figure beside it, and the separation's floor: the highest separated line from 7.5 to 8.5 GHz that no term of order 9 or less kept by the separation reaches (`im3::floor_lines`). A product less than 6 dB above its floor prints `resolved = 0`.
+The LO's start moves the mixer's bias and, with the twin, the IF port's common mode for tens of nanoseconds, and the IF's drifting amplitude puts a skirt on the lines beside it (design note "Mixer bias settling"). Each case therefore runs twice, the second time with the RF tone that makes the product turned, RF1 by 90 degrees in case 1 and RF2 by 180 degrees in cases 2 and 3. `im3::separate` takes the product's phasor from the two runs, because the product turns by the tone's phase times its order in the tone while the IF and its skirt turn with the IF. The bench prints the separated product in dBc against the IF, the single run's figure beside it, and the separation's floor: the highest separated line from 7.5 to 8.5 GHz that no term of order 9 or less kept by the separation reaches (`im3::floor_lines`). A product less than 6 dB above its floor prints `resolved = 0`.
 
 In CI the mixer's transistors drive the Verilog-A model of the amplifier. The bench sources the model bench for its card, so the card and the calibration come from one extraction at the corner, and the instance takes the calibrated code and VB (`vb`) as in the model bench. The conventional card is the same card with R_zl at 10 kohm, L_zl and its loss at zero, the series gate section at the twin's 1.8 nH with its coil loss, and the pin capacitance raised by the twin's 380 fF. The bench also runs the mixer into 50 ohm a side returned to VB, the termination that absorbs at every frequency, and prints its product at the IF port beside the absorptive input's. `make record-im3` runs the cases with the transistor amplifier (post-layout netlists, RF card, code held at the calibrated code), one run folder for each case and input.
 
@@ -22,7 +22,7 @@ Each switch of the mixer is eight identical instances of a 3-finger PMOS, each w
 
 With every frequency counted in 50 MHz lines (case 2: LO 400, RF1 560, RF2 639), a term a·LO + b·RF1 + c·RF2 lands on the product's line when it equals ±161 (±159 in case 3). A search of every term up to order 12 finds only the table's third-order term, except in case 2, where −5·LO + 5·RF1 − RF2 (order 11) lands there too. The IF's line holds only RF1 − LO, and in case 2 also 6·LO − 4·RF1 (order 10). Terms of order 10 and 11 are far below the third-order one, so the two projections measure the IF and the named product.
 
-The product reaches its line by more than one path, and all of them are the same term. A double-balanced mixer passes only odd harmonics of the LO to its differential IF, so the even term 2·LO − RF does not come from the switches directly. It comes from a component at the IF port that the amplifier's input reflects and that the mixer mixes again with an odd LO harmonic:
+The products are even in the LO, so a symmetric ring cancels them at its differential IF (design note "A symmetric ring puts no even-LO product at its IF"). With one LO phase loaded, the switches' two phases no longer conduct for exactly half a period each, and the ring passes even LO harmonics to the difference. The product then reaches its line directly, from the RF tone and the LO's second harmonic in the switches, and through the components at the IF port that the amplifier's input reflects and the mixer mixes again:
 
 | Case | Component at the IF port | Mixed again with | Absorptive S11 (dB) | Conventional S11 (dB) |
 |---|---|---|---|---|
@@ -39,42 +39,47 @@ The S11 columns are the noabs bench's table on the transistors at the calibrated
 
 ## Results on the model
 
-`signoff sim signoff/inabsorb.toml im3 --corner tt --samples 0` on eaa31f9 (mixer on the kit's RF card, amplifier as the Verilog-A model extracted at tt, code 11). Each figure is in dBc against the IF at the amplifier's output, the floor beside it:
+`signoff sim signoff/inabsorb.toml im3 --corner tt --samples 0` on b8e82a5 (mixer on the kit's RF card with LO phase n loaded by 20 fF, amplifier as the Verilog-A model extracted at tt, code 11). Each figure is in dBc against the IF at the amplifier's output, the floor beside it:
 
-| Case | Absorptive, separated (floor) | Conventional, separated (floor) | Improvement (dB) | Single run, absorptive / conventional | Reference (dB) |
+| Case | Absorptive (floor) | Conventional (floor) | Improvement (dB) | At the IF port: absorptive, conventional, 50 ohm a side | Reference (dB) |
 |---|---|---|---|---|---|
-| 1 | −129.4 (−118.0) | −82.1 (−80.9) | 47.3 | −83.5 / −32.8 | 6.3 |
-| 2 | −118.5 (−109.3) | −99.1 (−91.2) | 19.4 | −81.1 / −35.3 | 10.7 |
-| 3 | −92.0 (−80.6) | −67.4 (−55.0) | 24.6 | −77.3 / −35.1 | 7.1 |
+| 1 | −49.08 (−104.55) | −56.27 (−77.31) | −7.19 | −54.38, −53.74, −57.70 | 6.3 |
+| 2 | −63.70 (−108.32) | −55.19 (−85.78) | 8.50 | −57.26, −52.34, −56.09 | 10.7 |
+| 3 | −57.61 (−80.32) | −49.02 (−55.56) | 8.59 | −59.93, −51.21, −61.42 | 7.1 |
 
-Every product lies under its floor, so none of the improvements is resolved, and the rows print the difference of two figures that sit at the floor. The separation takes the single run's skirt down by 45 to 60 dB in cases 1 and 2. In case 3 the separated lines fall smoothly from 7.5 to 8.5 GHz, from −55 to −73 dBc with the twin, which is the skirt of 3·LO − RF2 at 7.35 GHz. That line is first order in RF2 too, so the separation keeps its skirt along with the product.
+Every product is resolved, the twin's in case 3 by 6.5 dB and every other by more than 20 dB. The single runs read −49.1, −62.9 and −56.8 dBc with the absorptive input, within 0.9 dB of the separated figures, and −34.3, −38.3 and −34.8 dBc with the twin, whose skirt still needs the separation. The LO's balance at the gates was 0.19 dB and −0.42 degrees, 0.30 dB and −0.66 degrees, and 0.17 dB and −0.39 degrees in cases 1 to 3. The conversion gain of the mixer and model together is 0.94, 0.88 and 0.63 dB with the absorptive input and 6.03, 5.83 and 5.66 dB with the twin, whose reflective match gives about 5 dB more voltage at the gates. The bench took 943 s of CPU at tt (bench.cpu), with twelve record runs sharing the machine.
 
-The conversion gain of the mixer and model together is 0.91, 1.00 and 0.57 dB with the absorptive input and 6.29, 6.05 and 5.78 dB with the twin. The twin's reflective match gives about 5 dB more voltage at the gates. The bench took 945 s of CPU at tt (bench.cpu): the calibration, the model's extraction, 12 runs on the model and 6 on the mixer alone.
+In cases 2 and 3 the absorptive input lowers the product by 8.5 and 8.6 dB, against the reference's 10.7 and 7.1 dB. At the IF port it leaves about what the ideal termination leaves (−57.3 against −56.1 dBc, and −59.9 against −61.4 dBc), where the twin leaves 3.7 and 10.2 dB more than the termination.
 
-A longer start-up lowers the floor at its cause. Copies of the case 3 decks of this run, started with a 2 ps step limit for 45 ns and held to 0.5 ps from 45 to 65 ns by a source whose corners fall every 0.5 ps, took 121 s each against about 45 s. With the twin the single run's skirt at 7.95 GHz fell from −35 to −64 dBc and the separated lines to −83 to −112 dBc, with the product at −88 dBc. With the absorptive input the separated lines on the odd 50 MHz lines, which terms odd in RF2 can reach, lay at −102 to −108 dBc and the product at −106 dBc. Neither product was resolved there either. CI keeps the 5 ns start-up, because 18 runs of 121 s would take about 36 CPU minutes.
+Case 1 goes the other way. At the IF port the absorptive input and the twin leave about the same product (−54.4 and −53.7 dBc), 3.3 and 4.0 dB above the termination's −57.7 dBc. At the output the absorptive input's figure lies 5.3 dB above its port figure and the twin's 2.6 dB below. The IF and the product are 50 MHz apart, so the amplifier's linear gain cannot tell them apart, and the difference is product that the amplifier makes itself. The model's pair is linear at the card extracted here (linear_part = 1), so it comes from the cascode's cut-off and knee laws, which mix the lines that reach the drains. Which lines do it was not traced by a run. The absorptive input passes the tones above the band to the gates through its 250 pH series section, where the twin's 1.8 nH blocks them, which would make this path larger with absorption.
 
 ## What is left with the absorptive input
 
-The mixer into 50 ohm a side absorbs at every frequency, so what it leaves at the IF port is the mixer's own product. In the same run it read −103.8, −109.8 and −90.9 dBc at the port (floors −100.1, −102.6 and −79.8 dBc), and the absorptive input −112.6, −103.3 and −89.7 dBc (floors −104.7, −99.4 and −79.2 dBc). The absorptive input leaves no more product at the port than the ideal termination, within the floors. The input's reflection above 32 GHz (−5.8 dB at 40 GHz and −2.2 dB at 50 GHz on the transistors at tt) therefore does not set what is left on the model, and the absorption was not extended upward. The aim of S11 at most −10 dB from 0.5 to 40 GHz is missed by 4.2 dB at 40 GHz at tt (model bench, transistors' S11, on 7749d7f).
+The absorptive input's port figures lie within 1.5 dB of the ideal termination's in cases 2 and 3 and 3.3 dB above it in case 1, where RF + LO at 40.10 GHz meets the input's −5.8 dB. The input's reflection above 32 GHz therefore sets little of what is left at the port. What it passes on to the gates matters more at the output on the transistors (section "Results on the transistors"), and a ladder gate section would act on both, but it was not built in this round. The aim of S11 at most −10 dB from 0.5 to 40 GHz is missed by 4.2 dB at 40 GHz at tt (model bench, transistors' S11, on 7749d7f).
 
 ## Results on the transistors
 
-`make record-im3 IM3_CORNERS=tt` on the tree of eaa31f9 ran each case and input in its own folder, six at once (post-layout netlists with the pair and cascodes on the RF card, the mixer on the RF card, code 11 held). Each folder took 3957 to 4380 s of CPU (bench.cpu), its two transistor runs of 25 ns about 33 minutes each. In dBc against the IF at the output, the floor beside each:
+`make record-im3` on the tree of b8e82a5 ran each case and input in its own folder, twelve at once for tt and ss_hot (post-layout netlists with the pair and cascodes on the RF card, the mixer on the RF card with the same 20 fF load, code held at 11 at tt and 13 at ss_hot). Each folder took 3775 to 4381 s of CPU (bench.cpu), its two transistor runs of 25 ns most of it, on eight cores shared with the other folders and a CI run. Every folder finished both runs. Every folder that ran case 2 or 3 then stopped in the bench's report, which looked up case 1 in a folder that held only its own case, and the make target failed. The case 1 folders printed their figures before they reached case 2. The report now skips the cases that a folder did not run. The figures of cases 2 and 3 were read from the two runs' logs of each folder by the bench's own procedures (`tone::phasor`, `im3::separate`, `im3::floor_lines`, `im3::dbc`, `im3::balance`, `mixer::dbm`) in a scratch script, which gave the printed figures of case 1 to the last digit. In dBc against the IF at the output:
 
-| Case | Absorptive, separated (floor) | Conventional, separated (floor) | Single run, absorptive / conventional | Conversion gain, absorptive / conventional (dB) |
-|---|---|---|---|---|
-| 1 | −126.6 (−116.0) | −98.2 (−95.3) | −77.5 / −48.5 | 0.71 / 6.00 |
-| 2 | −128.7 (−110.0) | −103.3 (−101.9) | −86.0 / −52.7 | 0.80 / 5.87 |
-| 3 | −92.4 (−80.4) | −81.4 (−69.1) | −74.0 / −50.1 | 0.37 / 5.58 |
+| Corner | Case | Absorptive (floor) | Conventional (floor) | Improvement (dB) | At the IF port: absorptive, conventional | Conversion gain, absorptive / conventional (dB) |
+|---|---|---|---|---|---|---|
+| tt | 1 | −47.64 (−106.35) | −52.90 (−89.04) | −5.26 | −51.93, −53.37 | 0.74 / 6.02 |
+| tt | 2 | −54.46 (−110.03) | −53.24 (−97.17) | −1.22 | −55.77, −52.77 | 0.68 / 5.73 |
+| tt | 3 | −53.90 (−80.11) | −49.91 (−68.47) | 3.99 | −56.01, −50.67 | 0.43 / 5.65 |
+| ss_hot | 1 | −51.30 (−107.72) | −55.07 (−96.68) | −3.77 | −54.31, −56.06 | −0.83 / 4.24 |
+| ss_hot | 2 | −55.04 (−107.20) | −52.81 (−96.48) | −2.23 | −55.76, −52.65 | −0.80 / 4.11 |
+| ss_hot | 3 | −55.95 (−81.25) | −51.36 (−75.25) | 4.59 | −57.33, −51.98 | −1.19 / 3.81 |
 
-As on the model, every product lies under its floor, so the record resolves no improvement either. The differences of the separated figures would be 28.4, 25.4 and 11.0 dB, against the reference's 6.3, 10.7 and 7.1 dB, and they are differences of floors.
+Every product is resolved, by at least 18 dB. The LO's balance at the gates was 0.16 to 0.31 dB and −0.37 to −0.97 degrees over the folders.
+
+At the IF port the absorptive input leaves 3.0 and 5.3 dB less product than the twin in cases 2 and 3 at tt (3.1 and 5.3 dB at ss_hot), and 1.4 dB more in case 1 (1.8 dB at ss_hot). At the output the absorptive input's product lies 1.3 to 4.3 dB above its port figure at tt, where the twin's lies within 0.8 dB of its own. The transistor amplifier therefore makes product of its own from what the absorptive input lets through to the gates, and that takes the port's improvement down to −1.2 dB in case 2 and to 4.0 dB in case 3. The twin's 1.8 nH series coil keeps the tones above the band off its gates, and the absorptive input's 250 pH series section does not. Which tones the pair mixes was not traced by a run. A series gate section that falls off faster above the band would lower this part, which is the ladder of the reference's Section II.B, not built here.
 
 ## How far the model agrees
 
-With the absorptive input the model's floors lie within 2 dB of the transistors' (−118.0, −109.3 and −80.6 dBc against −116.0, −110.0 and −80.4 dBc), and its conversion gain lies 0.2 dB above the transistors' in every case (0.91, 1.00 and 0.57 dB against 0.71, 0.80 and 0.37 dB). With the twin the model's single run reads 15 to 17 dB more skirt than the transistors' (−32.8, −35.3 and −35.1 dBc against −48.5, −52.7 and −50.1 dBc), and its floors sit 11 to 14 dB higher, so the model's conventional input drifts more after the LO's start than the transistors' does. Its conversion gain with the twin lies within 0.3 dB of the transistors'. The cause was not traced. One difference that acts on the common mode is that the model's VB is fixed at its parameter `vb`, where the transistors' VB is held by Mb and can move with the mixer's rectified current.
+At the IF port the model agrees with the transistors at tt within 0.6 dB with the twin (−53.74, −52.34 and −51.21 dBc against −53.37, −52.77 and −50.67 dBc) and within 3.9 dB with the absorptive input (−54.38, −57.26 and −59.93 dBc against −51.93, −55.77 and −56.01 dBc). Its conversion gain lies within 0.3 dB of the transistors' with either input. At the output it agrees within 3.4 dB with the twin, but with the absorptive input it reads 1.4, 9.2 and 3.7 dB less product than the transistors in cases 1 to 3, so its improvements (−7.2, 8.5 and 8.6 dB) lie 1.9 dB below the transistors' (−5.3, −1.2 and 4.0 dB) in case 1 and 9.7 and 4.6 dB above them in cases 2 and 3. The model's pair is linear at this card (linear_part = 1), and its only large-signal laws are the cascode's, so it cannot make the pair's own mixing of the tones above the band. The model's im3 rows in CI therefore overstate the improvement in cases 2 and 3, and the transistors' record is the figure to quote.
 
 ## Open
 
-- The products are not resolved on the model, because the start-up of 5 ns leaves skirts above them even after the separation. A start-up long enough for the twin's common mode costs about four times the bench's CPU time.
-- ss_hot: the record's runs at ss_hot were not made. Each transistor run of 25 ns takes about 33 CPU minutes, and a corner takes twelve of them.
-- The model's S11 above 20 GHz, which misses the model_s11 row (`signoff/pending`), and its phase against the transistors' with the twin.
+- The absorptive input's improvement on the transistors is −5.3, −1.2 and 4.0 dB at tt, against the reference's 6.3, 10.7 and 7.1 dB, because the pair remixes the tones above the band that the input lets through. The ladder gate section that would keep them off the gates is not built.
+- The model's pair has no large-signal law, so the model's im3 rows overstate the improvement by up to 9.7 dB (case 2).
+- The improvement depends on the LO's balance (design note "A symmetric ring puts no even-LO product at its IF"), and only the 20 fF load was run on the transistors.

@@ -79,4 +79,4 @@ The calibration transients of the command benches put the pair and cascodes on t
 
 ## Passive mixer
 
-The mixer's rows come from `.ci/run` on 96778fc at the five corners (design note "Passive mixer"), the im3 cases on the model from the same run at tt, and the cases on the transistors from `make record-im3 IM3_CORNERS=tt` on the tree of eaa31f9, whose im3 bench, measurement library and mixer are those of 96778fc (design note "Mixing-product cases behind the mixer"). The record's six folders ran at once and took 3957 to 4380 s of CPU each. The record at ss_hot was not run. `make record-model` on 1572dbd gave the model's records on its cut-off law (design note "Verilog-A model"), and `make record-p1db` on 7749d7f, whose model is that of 96778fc, gave the transistors' compression at tt and ss_hot.
+The mixer's rows come from `.ci/run` on 96778fc at the five corners (design note "Passive mixer"). The im3 cases on the model with one LO phase loaded by 20 fF come from `signoff sim signoff/inabsorb.toml im3 --corner tt --samples 0` on b8e82a5, and the cases on the transistors from `make record-im3 IM3_CORNERS=tt` and `IM3_CORNERS=ss_hot` on the same tree, twelve folders at once, each 3775 to 4381 s of CPU. Both record targets failed in the bench's report after every folder had finished its runs, and the figures of cases 2 and 3 were read from the runs' logs (design note "Mixing-product cases behind the mixer", section "Results on the transistors"). The runs of eaa31f9 and ed84bce, before the load, read only floors (design note "A symmetric ring puts no even-LO product at its IF"). `make record-model` on 1572dbd gave the model's records on its cut-off law (design note "Verilog-A model"), and `make record-p1db` on 7749d7f, whose model is that of 96778fc, gave the transistors' compression at tt and ss_hot.
