@@ -223,3 +223,5 @@ The mixer adds three benches: `mixer` at the five corners, `mixer_alone`, at who
 The same decks of the amplifier ran 1.6 to 1.8 times faster than in the run of 917f355, so the machine's speed moves the total more than the mixer does. Against the architecture's CPU table, on this run, sparam takes 23.5 minutes of its 30, the chain 9.0 of its 20, the drift, model, noise, stab, power and noabs benches 14.6 of their 20, and the im3 cases with the model's S11 row 11.1 of their 10. The mixer bench's 6.9 minutes have no line in the table. The planted mixer fault reruns `mixer_alone` at 16 s a corner, where the mixer bench would have taken about 85 s.
 
 `.ci/run` on a clean clone of ed84bce, whose decks are those of 96778fc and whose figures were the same in every row, took 28 min 49 s and 110.5 CPU minutes (6487 s user and 142 s system) alone on the machine an hour later, with its bench runs summing to 5973 s against 4584 s. The im3 bench took 771 s and the mixer bench 734 s there.
+
+`.ci/run` on a clean clone of 021d8d5, whose im3 bench loads one LO phase of the mixer and projects the LO at both gates, took 43 min 52 s and 109.6 CPU minutes (6446 s user and 132 s system). Twelve transistor runs of `make record-im3` shared the eight cores for its first 35 minutes, so its wall time says little. Its bench runs sum to 5774 s, the im3 bench 615 s and the mixer bench 535 s, and every figure other than the three im3 rows equals that of ed84bce.
