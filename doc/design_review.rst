@@ -13,7 +13,7 @@ work beyond the specification, by reading and hand calculation, and finding 19
 was then run on the landed design with the mixed corners added. Every analog
 block is now drawn, so findings 20, 23 and 24 name the checks that cover the
 drawn blocks, and the parts of findings 20 and 21 that concern the modes name
-the test that will cover them once the modes land. Findings 24 to 28 came from a review
+the tests that cover them now that the modes have landed. Findings 24 to 28 came from a review
 of the plan for the IP macro, by reading the plan, the landed netlists and notes
 and by hand calculation, and all but finding 25 concern parts still to come.
 Findings 29 to 34 came from a review of the plan's section "Post-layout
@@ -237,8 +237,13 @@ scratch copies of 726ff91, and those of finding 34 from calibrated stab runs.
        coupling is 49.8 fF a side, because the first 10-finger draw's
        63.9 fF failed the stability row at ss_cold_hv (design note "Gain
        stage layout"). Every bench's CPU time at this landing is in the
-       design note "Cost of CI". Tracking comes later and will be covered by
-       CI within 45 minutes on 8 cores.
+       design note "Cost of CI". Tracking's sequences are proven at 1024
+       cycles by the logic's testbench (2788 checks), and the track bench runs
+       the search, one update from the calibrated code and one from each of
+       two codes loaded two steps off, at every corner, on the plain card with
+       the logic built at 8 cycles. Convergence from a far-end code and a tone
+       across an update have no make target yet and stand in
+       ``signoff/pending``.
    * - 21
      - Powering the sensor raises the replica drains from VSS to about
        0.6 V and puts about 100 fC onto VB. On about 2.1 pF VB jumps by
@@ -249,9 +254,13 @@ scratch copies of 726ff91, and those of finding 34 from calibrated stab runs.
      - The sensor's switching moves VB by at most 1 mV, either because the
        header ramps over about 50 ns or because the replica drains are held
        near their operating point while the sensor is off.
-     - Tracking comes later. It will be covered by a transistor run at tt
-       with an 8 GHz tone across one update, whose output amplitude must
-       step by at most 0.1 dB.
+     - The sensor_kick bench measures VB's movement at every corner
+       (row vb_kick_mv, at most 1 mV). On the sensor as drawn it is 22.9 to
+       36.6 mV, and four recorded attempts, two with a ramped header, one
+       with a Miller-controlled ramp and one with the sensor held on, found
+       no sensor that is quiet, settles before an update's first compare and
+       stays off in hold. The row and the tone across an update stand in
+       ``signoff/pending`` (design note "VB kick from the gm sensor").
    * - 22
      - The IF side of a DC-coupled passive mixer sits at VB (0.78 V at
        ss_cold and ss_hot), so NMOS switches need a gate bias of 1.13 to

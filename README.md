@@ -86,4 +86,4 @@ The block configurations, the other make targets and the folders are in [Configu
 | OVR | input | high while EN is high loads CODE_IN into CODE two CLK edges later, with DONE high and the sensor off. Tied low (VSS) for search and hold. |
 | CODE_IN[4:0] | input | code loaded while OVR is high. Tied low (VSS) for search and hold. |
 
-EN must stay low until VDD is within 1.08 to 1.32 V and CLK has run for two cycles, because the logic has no power-on reset. DONE rises 11 to 12 clock cycles after EN. The code is held after DONE, so EN must be toggled once the die has moved more than 40 C or 0.06 V from where it was calibrated, which recalibrates in under 1 µs.
+EN must stay low until VDD is within 1.08 to 1.32 V and CLK has run for two cycles, because the logic has no power-on reset. DONE rises 11 to 12 clock cycles after EN. In search and hold the code is held after DONE, so EN must be toggled once the die has moved more than 40 C or 0.06 V from where it was calibrated, which recalibrates in under 1 µs. With TRACK high the code instead follows the die by at most one step an update, and OVR loads an external code (datasheet, section "Modes"). Switching the sensor for an update still moves VB by 23 to 37 mV for about a nanosecond, which is listed in `signoff/pending`.

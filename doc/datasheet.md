@@ -101,7 +101,13 @@ OVR rising loads CODE_IN two CLK edges later, with DONE high and the sensor and 
 | OVR falling, TRACK high, to the first update's decision | 1027 CLK edges |
 | OVR falling, TRACK low, to DONE | 13 CLK edges |
 
-TRACKFIGURES
+The track bench checks the modes on the transistors at every corner, with the logic built to update every 8 cycles, because a transient over 1024-cycle intervals is far too long. The logic's testbench proves the same sequences at 1024 in Icarus (2788 checks). After the search, one update from the calibrated code leaves it in place, and codes loaded through OVR two steps below and two steps above move one step toward it in one update each, with DONE high throughout.
+
+| Corner | Calibrated code | After one update | Loaded, after one update | Sensor's extra supply during an update (mW) | Average in tracking (µW) |
+|---|---|---|---|---|---|
+TRACKROWS
+
+The average is the extra supply of an update over 4 of every 1024 cycles. Powering the sensor for an update moves VB by VBKICK for about a nanosecond, against the 1 mV that tracking under a signal needs, and this is listed in `signoff/pending` with the attempts to lower it (design note "VB kick from the gm sensor"). The gain step that an update gives to a tone has not been recorded.
 
 ## Recalibration window
 
