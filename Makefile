@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout pex model layout-png chain logic flow test unit signoff sweep record-model record-driver-load record-mismatch record-drift record-range record-calibration-card record-replica record-cost record-views record-clock record-p1db record-im3 datasheet-plots clean
+.PHONY: all rtl layout pex model layout-png chain logic flow test unit signoff sweep record-model record-driver-load record-mismatch record-drift record-range record-calibration-card record-replica record-cost record-views record-clock record-p1db record-im3 record-track datasheet-plots clean
 
 all: rtl
 
@@ -216,6 +216,24 @@ record-im3: $(CIRCUIT_BUILDS)
 			grep -h '^transistors_' $$log | sed "s/^/$$corner: /"; \
 			grep -q '^transistors_case[123]_[a-z]*_dbc = ' $$log || failed=1; \
 		done; \
+	done; \
+	test $$failed = 0
+
+# tracking at every corner from the code found at the far end of temperature,
+# 12 updates with the logic built at an 8-cycle interval
+TRACK_RUNS := build/record/track
+record-track: $(CIRCUIT_BUILDS)
+	@mkdir -p build/record; \
+	for corner in $(CORNERS); do \
+		$(SIGNOFF) sim signoff/inabsorb.toml track --corner $$corner --samples 0 -j 1 \
+			--at track_record=1 --out $(TRACK_RUNS)/$$corner > $(TRACK_RUNS).$$corner.log 2>&1 & \
+	done; \
+	wait; \
+	failed=0; \
+	for corner in $(CORNERS); do \
+		log=$$(ls $(TRACK_RUNS)/$$corner/spec/track/*/command.log); \
+		grep -h '^track record:\|^far_code\|^final_\|^updates_to_reach' $$log | sed "s/^/$$corner: /"; \
+		grep -q '^final_gain_db = ' $$log || failed=1; \
 	done; \
 	test $$failed = 0
 

@@ -46,6 +46,8 @@ foreach {target needs} {
     record-clock {layout extract pex model rtl}
     record-views {model rtl}
     record-p1db {layout extract pex model rtl}
+    record-im3 {layout extract pex model rtl}
+    record-track {layout extract pex model rtl}
 } {
     test make-1.[incr number] "make $target first builds [join $needs {, }]" -body {
         missing_builds $target $needs

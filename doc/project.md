@@ -32,6 +32,7 @@ Each row holds at the five corners.
 | `make record-clock` | the calibration at both ends of the verified CLK range at the five corners |
 | `make record-p1db` | the transistors' input 1 dB compression at 8 GHz at tt and ss_hot beside the model's, failing if they differ by more than 1 dB |
 | `make record-im3` | the three mixing-product cases behind the mixer on the transistor amplifier, code held, at tt and ss_hot, one run folder for each case and input (`IM3_CORNERS` and `IM3_JOBS` set the corners and the runs at once) |
+| `make record-track` | tracking at every corner from the code found at the far end of temperature, 12 updates of the logic built at an 8-cycle interval, and the gain at the code reached, one run folder a corner, all at once |
 | `make record-cost` | a whole `signoff run` of the whole circuit, with the CPU time of every run and every figure compared with the run before the cost cuts, which the drawn blocks have since moved |
 | `make datasheet-plots` | the datasheet's curves from the last `signoff run` (needs matplotlib, given as `PLOT_PYTHON`) |
 
