@@ -20,7 +20,7 @@ Every analog block is drawn in Magic by its own script `layout/BLOCK.tcl` from t
 
 ## Results
 
-Figures come from `.ci/run` on a clean clone of 021d8d5, whose `signoff run signoff/inabsorb.toml` ran every row at the five corners of the lock with every drawn block on its post-layout netlist. Every row was met except model_s11, and every planted fault was caught except transformer_coupling, whose miss on gain_8g is caught on gain_band (design note "Halved transformer coupling no longer lowers the gain at 8 GHz"). Both stand in `signoff/pending`, so the verdict is SIGNOFF OPEN. The core and the six blocks each ended SIGNOFF PASS on their own configuration.
+Figures come from `.ci/run` on a clean clone of 021d8d5, whose `signoff run signoff/inabsorb.toml` ran every row at the five corners of the lock with every drawn block on its post-layout netlist. Every row was met except model_s11 and vb_kick_mv, and every planted fault was caught except transformer_coupling, whose miss on gain_8g is caught on gain_band (design note "Halved transformer coupling no longer lowers the gain at 8 GHz"). All three stand in `signoff/pending`, so the verdict is SIGNOFF OPEN. The core and the six blocks each ended SIGNOFF PASS on their own configuration.
 
 | Corner | MOS | VDD (V) | Temperature (C) | Passives |
 |---|---|---|---|---|
@@ -54,6 +54,8 @@ Figures come from `.ci/run` on a clean clone of 021d8d5, whose `signoff run sign
 The model's S11 misses above 20 GHz, where the cascode's transfers move with frequency (design note "Verilog-A model"). The transistors' own input 1 dB compression is -7.63 dBm at tt and -7.24 dBm at ss_hot (`make record-p1db`).
 
 Behind the project's passive mixer (`circuits/mixer.sp`, 3 dBm of LO), RF at 28 GHz with the LO at 20 GHz reaches the output with -0.67 to 1.71 dB of conversion gain over the corners. In the mixing-product cases of the reference's Section III.D, with one LO phase of the mixer loaded by 20 fF so that the ring is not perfectly balanced, the absorptive input leaves 3.0 and 5.3 dB less in-band product than a conventional input at the mixer's IF port in cases 2 and 3 on the transistors at tt. At the output the amplifier remixes the tones above the band that the absorptive input lets through, and the improvement is −5.3, −1.2 and 4.0 dB in cases 1 to 3, against the reference's 6.3, 10.7 and 7.1 dB (design note "Mixing-product cases behind the mixer").
+
+In tracking, one update leaves the calibrated code in place at every corner, and codes loaded two steps off move one step back in one update (track bench, logic built at an 8-cycle interval). From the code found at the far end of temperature the code is back at the corner's own in at most 3 updates (`make record-track`). An update costs 23 to 29 µW on average at the product's interval of 1024 cycles. Switching the sensor moves VB by 23 to 37 mV for about a nanosecond, against the 1 mV that tracking under a signal needs (design note "VB kick from the gm sensor").
 
 The gain spreads by 1.55 dB over the five corners and by 1.83 dB over corners and mismatch, against 2.5 dB. The transistor rows are taken on the post-layout netlists with the pair and cascodes on the kit's RF model (`rfmode=1`), except the code and the supply power, which come from calibration transients on the plain card with the same DC. The runs behind the figures are in the design note "Runs behind the figures".
 

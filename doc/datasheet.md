@@ -105,9 +105,13 @@ The track bench checks the modes on the transistors at every corner, with the lo
 
 | Corner | Calibrated code | After one update | Loaded, after one update | Sensor's extra supply during an update (mW) | Average in tracking (µW) |
 |---|---|---|---|---|---|
-TRACKROWS
+| tt | 11 | 11 | 9 to 10, 13 to 12 | 6.69 | 26.1 |
+| ss_hot | 13 | 13 | 11 to 12, 15 to 14 | 5.87 | 22.9 |
+| ss_hot_bcs | 21 | 21 | 19 to 20, 23 to 22 | 7.42 | 29.0 |
+| ss_cold_hv | 14 | 14 | 12 to 13, 16 to 15 | 7.54 | 29.5 |
+| ff_cold_wcs | 6 | 6 | 4 to 5, 8 to 7 | 6.03 | 23.6 |
 
-The average is the extra supply of an update over 4 of every 1024 cycles. Powering the sensor for an update moves VB by VBKICK for about a nanosecond, against the 1 mV that tracking under a signal needs, and this is listed in `signoff/pending` with the attempts to lower it (design note "VB kick from the gm sensor"). The gain step that an update gives to a tone has not been recorded.
+The average is the extra supply of an update over 4 of every 1024 cycles. Powering the sensor for an update moves VB by 22.9 to 36.6 mV for about a nanosecond (sensor_kick bench), against the 1 mV that tracking under a signal needs, and this is listed in `signoff/pending` with the attempts to lower it (design note "VB kick from the gm sensor"). From the code that a part calibrates to at the far end of temperature, tracking at the corner's own point reaches the corner's own code in 1 to 3 updates at every corner and then holds it, with the gain at its calibrated value (`make record-track` on 1f94b21, design note "Tracking and override in the calibration logic"). The gain step that an update gives to a tone has not been recorded.
 
 ## Recalibration window
 
@@ -155,11 +159,11 @@ The calibration logic is signed off on its own:
 
 | Parameter | Limit | Value | Source |
 |---|---|---|---|
-| Failed checks of the self-checking testbench (1696 checks) | at most 0 | 0 | Icarus |
+| Failed checks of the self-checking testbench (2788 checks) | at most 0 | 0 | Icarus |
 | Unknown output bits after EN falls, from an unknown power-up state | at most 0 | 0 | Icarus |
 | Routing, antenna and electrical violations | at most 0 | 0 | stock OpenROAD flow |
-| Worst setup or hold slack at the slow Liberty corner (1.08 V, 125 C), 5% derate | at least 0 | 0.397 ns | stock OpenROAD flow |
-| Worst setup or hold slack at the fast Liberty corner (1.32 V, -40 C), 5% derate | at least 0 | 0.136 ns | stock OpenROAD flow |
+| Worst setup or hold slack at the slow Liberty corner (1.08 V, 125 C), 5% derate | at least 0 | 0.396 ns | stock OpenROAD flow |
+| Worst setup or hold slack at the fast Liberty corner (1.32 V, -40 C), 5% derate | at least 0 | 0.139 ns | stock OpenROAD flow |
 
 ## Curves
 

@@ -80,3 +80,7 @@ The calibration transients of the command benches put the pair and cascodes on t
 ## Passive mixer
 
 The mixer's rows come from `.ci/run` on 96778fc at the five corners (design note "Passive mixer"). The im3 cases on the model with one LO phase loaded by 20 fF come from `signoff sim signoff/inabsorb.toml im3 --corner tt --samples 0` on b8e82a5, and the cases on the transistors from `make record-im3 IM3_CORNERS=tt` and `IM3_CORNERS=ss_hot` on the same tree, twelve folders at once, each 3775 to 4381 s of CPU. Both record targets failed in the bench's report after every folder had finished its runs, and the figures of cases 2 and 3 were read from the runs' logs (design note "Mixing-product cases behind the mixer", section "Results on the transistors"). The runs of eaa31f9 and ed84bce, before the load, read only floors (design note "A symmetric ring puts no even-LO product at its IF"). `make record-model` on 1572dbd gave the model's records on its cut-off law (design note "Verilog-A model"), and `make record-p1db` on 7749d7f, whose model is that of 96778fc, gave the transistors' compression at tt and ss_hot.
+
+## Modes
+
+The track bench's rows and the sensor's kick come from `.ci/run` on a clean clone of a435df2 at the five corners, which ended with inabsorb at SIGNOFF OPEN on model_s11, vb_kick_mv and the transformer_coupling fault, and every block configuration at SIGNOFF PASS, in 38 min 23 s and 146.6 CPU minutes on eight cores shared for about 15 minutes with `make record-track`. Every figure of the amplifier and the mixer equals that of 021d8d5, and the flow's slacks moved with the new logic (0.396 and 0.139 ns). `make record-track` on 1f94b21 ran its five folders at once, 320 to 372 s of CPU each (design note "Tracking and override in the calibration logic"). The logic's testbench runs 2788 checks at the product's interval, and the flow's figures are those of the design note "Sign-off of the calibration logic".

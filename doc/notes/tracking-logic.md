@@ -82,6 +82,22 @@ Each update is checked for quiet outputs before it, for its four cycles, and for
 
 The worst setup at both corners is on the 10 ns bound from EN to a reset pin, and the worst clocked setup path, DEC to the code, has 17.6 ns at the slow corner. The worst hold path is from the interval counter's top bit to itself.
 
+## On the transistors
+
+The track bench (`benches/track.tcl`) runs the whole circuit on the plain card of the calibration transients, with the logic built at an interval of 8. It first calibrates with the product logic and TRACK low, which gives the reference code. One transient then runs the search with TRACK high, one update from the calibrated code, and two loads through OVR, two steps below and two steps above the calibrated code, with one update after each. Its rows hold the search to the reference code, the first update to no step, each load to the code asked, the updates after the loads to one step toward the calibrated code, and DONE high throughout. It also prints the extra supply current while the sensor is powered for an update, and that current's average over 4 of every 1024 cycles.
+
+`make record-track` loads the code that the corner calibrates to at the far end of temperature (its own supply, −40 or 105 C, whichever is farther) with EN and OVR high, then lets OVR fall with TRACK high and runs 12 updates at the corner's own point. It prints the code after every update and the gain at the code it ends on. On the tree of 1f94b21, five folders at once, 320 to 372 s of CPU each:
+
+| Corner | Own code | Far end | Code loaded | Codes after updates 1 to 4 | Update that reached ±1 | Final code | Gain at the final code (dB) |
+|---|---|---|---|---|---|---|---|
+| tt | 11 | 105 C | 13 | 12, 11, 11, 11 | 1 | 11 | 10.235 |
+| ss_hot | 13 | −40 C | 10 | 11, 12, 13, 13 | 2 | 13 | 9.261 |
+| ss_hot_bcs | 21 | −40 C | 17 | 18, 19, 20, 21 | 3 | 21 | 9.472 |
+| ss_cold_hv | 14 | 105 C | 18 | 17, 16, 15, 14 | 3 | 14 | 10.808 |
+| ff_cold_wcs | 6 | 105 C | 8 | 7, 6, 6, 6 | 1 | 6 | 10.496 |
+
+Every corner reaches its own code within ±1 in at most 3 updates, and reaches it exactly. The code never moves again in the remaining updates. The final gain is the corner's calibrated gain, inside the calibrated range of 9.26 to 10.81 dB over the five corners.
+
 ## Failures met
 
 The first run of the new testbench failed 9 checks, every one a fault of the testbench. Two of its tasks moved the sensor's threshold, or made its readings contradict, right after EN rose, so the search itself ran against the moved threshold and ended where the update should have gone, and a third passed for the same reason without testing its update. All three now wait for DONE first. The logic was not changed.
