@@ -20,7 +20,7 @@ Every analog block is drawn in Magic by its own script `layout/BLOCK.tcl` from t
 
 ## Results
 
-Figures come from `.ci/run` on a clean clone of 021d8d5, whose `signoff run signoff/inabsorb.toml` ran every row at the five corners of the lock with every drawn block on its post-layout netlist. Every row was met except model_s11 and vb_kick_mv, and every planted fault was caught except transformer_coupling, whose miss on gain_8g is caught on gain_band (design note "Halved transformer coupling no longer lowers the gain at 8 GHz"). All three stand in `signoff/pending`, so the verdict is SIGNOFF OPEN. The core and the six blocks each ended SIGNOFF PASS on their own configuration.
+Figures come from `.ci/run` on a clean clone of e4c8455, whose `signoff run signoff/inabsorb.toml` ran every row at the five corners of the lock with every drawn block on its post-layout netlist. Every row was met except model_s11 and vb_kick_mv, and every planted fault was caught except transformer_coupling, whose miss on gain_8g is caught on gain_band (design note "Halved transformer coupling no longer lowers the gain at 8 GHz"). All three stand in `signoff/pending`, so the verdict is SIGNOFF OPEN. The core and the six blocks each ended SIGNOFF PASS on their own configuration.
 
 | Corner | MOS | VDD (V) | Temperature (C) | Passives |
 |---|---|---|---|---|

@@ -129,7 +129,7 @@ Each corner is calibrated twice, at its own point and at the opposite ends of bo
 
 ## Electrical characteristics
 
-Every figure below comes from `.ci/run` on a clean clone of 021d8d5 (`signoff run signoff/inabsorb.toml`), on the five corners above, whose figures of the amplifier and the mixer equal those of the runs of 96778fc and of `make test` on c55a25a in every row. The transistor figures (source "extracted") are simulated with every block from its post-layout netlist, one device per drawn instance, and the coils and transformer as lumped models, and every row is taken after calibration. The typical value is the tt corner's. Where a row is also run over mismatch (10 fixed seeds at every corner), the minimum and maximum include the seeds. The noise figure is an estimate from `.noise` at the held operating point, because ngspice has no periodic noise analysis.
+Every figure below comes from `.ci/run` on a clean clone of e4c8455 (`signoff run signoff/inabsorb.toml`), on the five corners above, whose figures of the amplifier and the mixer equal those of the runs of 021d8d5 and 96778fc and of `make test` on c55a25a in every row. The transistor figures (source "extracted") are simulated with every block from its post-layout netlist, one device per drawn instance, and the coils and transformer as lumped models, and every row is taken after calibration. The typical value is the tt corner's. Where a row is also run over mismatch (10 fixed seeds at every corner), the minimum and maximum include the seeds. The noise figure is an estimate from `.noise` at the held operating point, because ngspice has no periodic noise analysis.
 
 | Parameter | Limit | Minimum | Typical | Maximum | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -167,7 +167,7 @@ The calibration logic is signed off on its own:
 
 ## Curves
 
-Every curve is drawn by `doc/plot_datasheet.py` (`make datasheet-plots`) from the run folders of the run above (`.ci/run` on 021d8d5).
+Every curve is drawn by `doc/plot_datasheet.py` (`make datasheet-plots`) from the run folders of the run above (`.ci/run` on e4c8455).
 
 Gain and input reflection at the calibrated code at the five corners. The dashed and dotted lines are the limits of -10 dB (7 to 9 GHz) and -8 dB (0.5 to 16 GHz).
 

@@ -225,3 +225,10 @@ The same decks of the amplifier ran 1.6 to 1.8 times faster than in the run of 9
 `.ci/run` on a clean clone of ed84bce, whose decks are those of 96778fc and whose figures were the same in every row, took 28 min 49 s and 110.5 CPU minutes (6487 s user and 142 s system) alone on the machine an hour later, with its bench runs summing to 5973 s against 4584 s. The im3 bench took 771 s and the mixer bench 734 s there.
 
 `.ci/run` on a clean clone of 021d8d5, whose im3 bench loads one LO phase of the mixer and projects the LO at both gates, took 43 min 52 s and 109.6 CPU minutes (6446 s user and 132 s system). Twelve transistor runs of `make record-im3` shared the eight cores for its first 35 minutes, so its wall time says little. Its bench runs sum to 5774 s, the im3 bench 615 s and the mixer bench 535 s, and every figure other than the three im3 rows equals that of ed84bce.
+
+### Modes
+
+The modes add two benches at the five corners: `track`, a calibration and one tracking transient of about 2.7 µs on the plain card with the logic built at an 8-cycle interval, and `sensor_kick`, five operating points and a 450 ns transient on the held circuit. The logic's testbench grew from 1696 to 2788 checks, and its run stays under 5 s.
+
+`.ci/run` on a clean clone of e4c8455 with an empty HOME, alone on eight cores, took 33 min 24 s and 146.7 CPU minutes (8638 s user and 163 s system). Its bench runs sum to 7829 s (`doc/notes/ci-cost-cpu-modes.txt`). The track bench took 692 s, within the 15 minutes that the architecture's CPU table gives it, and sensor_kick 128 s. The machine ran the same decks of the amplifier about 1.6 times slower than in the run of 96778fc (sparam 2289 s against 1412 s, the chain 844 s against 538 s), which is most of the growth. The spec check of `signoff/inabsorb.toml` took 1512 s, and the im3 bench, 808 s on one thread, is the longest single run in it. The wall time misses the 30 minutes that CI should take on eight cores, and the CPU time lies within the 150 minutes but above the sum of the architecture's table. Both stand in `signoff/pending`.
+

@@ -83,4 +83,4 @@ The mixer's rows come from `.ci/run` on 96778fc at the five corners (design note
 
 ## Modes
 
-The track bench's rows and the sensor's kick come from `.ci/run` on a clean clone of a435df2 at the five corners, which ended with inabsorb at SIGNOFF OPEN on model_s11, vb_kick_mv and the transformer_coupling fault, and every block configuration at SIGNOFF PASS, in 38 min 23 s and 146.6 CPU minutes on eight cores shared for about 15 minutes with `make record-track`. Every figure of the amplifier and the mixer equals that of 021d8d5, and the flow's slacks moved with the new logic (0.396 and 0.139 ns). `make record-track` on 1f94b21 ran its five folders at once, 320 to 372 s of CPU each (design note "Tracking and override in the calibration logic"). The logic's testbench runs 2788 checks at the product's interval, and the flow's figures are those of the design note "Sign-off of the calibration logic".
+The track bench's rows and the sensor's kick come from `.ci/run` on a clean clone of e4c8455 at the five corners. It ended with inabsorb at SIGNOFF OPEN on model_s11, vb_kick_mv and the transformer_coupling fault, and every block configuration at SIGNOFF PASS, in 33 min 24 s and 146.7 CPU minutes alone on eight cores. The run of a435df2 before it gave the same figure in every row, in 38 min 23 s and 146.6 CPU minutes on cores shared for about 15 minutes with `make record-track`. Every figure of the amplifier and the mixer equals that of 021d8d5, and the flow's slacks moved with the new logic (0.396 and 0.139 ns). `make record-track` on 1f94b21 ran its five folders at once, 320 to 372 s of CPU each (design note "Tracking and override in the calibration logic"). The logic's testbench runs 2788 checks at the product's interval, and the flow's figures are those of the design note "Sign-off of the calibration logic".
