@@ -272,21 +272,10 @@ proc bench::run {deck} {
 # Value of one vector at time t, by linear interpolation
 proc bench::sample {record name t} {
     set times [dict get $record time]
-    set values [dict get $record $name]
-    set previous_time [lindex $times 0]
-    set previous_value [lindex $values 0]
-    if {$t < $previous_time || $t > [lindex $times end]} {
+    if {$t < [lindex $times 0] || $t > [lindex $times end]} {
         error "bench: time $t lies outside the record of $name"
     }
-    foreach time $times value $values {
-        if {$time >= $t} {
-            if {$time == $previous_time} { return $value }
-            return [expr {$previous_value + ($value - $previous_value) * ($t - $previous_time) / ($time - $previous_time)}]
-        }
-        set previous_time $time
-        set previous_value $value
-    }
-    return $previous_value
+    return [kick::value_at $times [dict get $record $name] $t]
 }
 
 # DONE and CODE read from the pins at time t, and the time DONE first rose
@@ -360,11 +349,23 @@ proc bench::plain_card_netlist {} {
 # calibration transient").
 proc bench::calibrate {{stop 720n} {saves {}} {name calibration} {control {}}} {
     set vectors [concat {v(done) v(code0) v(code1) v(code2) v(code3) v(code4)} $saves]
-    set windows [bench::comparator_periods]
+    lassign [bench::whole_transient $name "inabsorb calibration transient" $vectors \
+        [bench::comparator_periods] $stop $control] record log
+    set state [bench::logic_state $record [expr {[bench::number $stop] - 1e-9}] [bench::supply]]
+    dict set state record $record
+    dict set state log $log
+    return $state
+}
+
+# One transient of the whole circuit on the plain card, with trtol 1 inside the
+# windows, its vectors written to name.dat and read back as {record log}. The
+# stimulus is the calibration's unless given, and vvp names the logic's build.
+proc bench::whole_transient {name title vectors windows stop {control {}} {vvp sar_cal.vvp} {stimulus {}}} {
+    if {$stimulus eq ""} { set stimulus [bench::circuit_text benches/calibration.inc] }
     lassign [steps::control_lines $windows "tran 5n $stop"] stops run
     set body [bench::circuit_text circuits/inabsorb.sp]
-    append body "\n" [bench::logic_text [bench::env SIGNOFF_DIR]]
-    append body "\n.param vtone=0\n" [bench::circuit_text benches/calibration.inc]
+    append body "\n" [bench::logic_text [bench::env SIGNOFF_DIR] $vvp]
+    append body "\n.param vtone=0\n" $stimulus
     append body "\n.param iref=[bench::iref]\n"
     if {[info exists ::env(SIGNOFF_TCLK)]} { append body ".param tclk=$::env(SIGNOFF_TCLK)\n" }
     append body "
@@ -376,15 +377,11 @@ set wr_singlescale
 set wr_vecnames
 wrdata $name.dat $vectors
 .endc"
-    set deck [bench::write_deck $name "inabsorb calibration transient" $body \
-        {circuits/inabsorb_analog.sp} [bench::plain_card_netlist]]
+    set deck [bench::write_deck $name $title $body {circuits/inabsorb_analog.sp} [bench::plain_card_netlist]]
     set log [bench::run $deck]
     steps::check $log $windows
     set record [table::read [file join [bench::env SIGNOFF_DIR] $name.dat] [concat time $vectors]]
-    set state [bench::logic_state $record [expr {[bench::number $stop] - 1e-9}] [bench::supply]]
-    dict set state record $record
-    dict set state log $log
-    return $state
+    return [list $record $log]
 }
 
 # Edges in seconds of the comparator's decisions, each from 1 ns before the CLK

@@ -76,28 +76,9 @@ proc track_transient {name loads windows stop {control {}}} {
     set tied "+ 0 0 0 0 0 0 0 inabsorb"
     if {[string first $tied $include] < 0} { error "track: benches/calibration.inc no longer ties the mode pins as '$tied'" }
     set include [string map [list $tied "+ track ovr code_in0 code_in1 code_in2 code_in3 code_in4 inabsorb"] $include]
-
-    set vectors {v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(xdut.xanalog.vb)}
-    lassign [steps::control_lines $windows "tran 5n $stop"] stops run
-    set body [bench::circuit_text circuits/inabsorb.sp]
-    append body "\n" [bench::logic_text [bench::env SIGNOFF_DIR] $::build]
-    append body "\n.param vtone=0\n$include\n.param iref=[bench::iref]\n"
-    if {[info exists ::env(SIGNOFF_TCLK)]} { append body ".param tclk=$::env(SIGNOFF_TCLK)\n" }
-    append body "* mode pins\n[mode_pins $loads]
-.control
-${stops}save $vectors i(vsupply)
-option rshunt=1e10 reltol=1e-3 method=trap xmu=0.45
-${run}$control
-set wr_singlescale
-set wr_vecnames
-wrdata $name.dat $vectors
-.endc"
-    set deck [bench::write_deck $name "inabsorb tracking transient, logic interval $::interval" $body \
-        {circuits/inabsorb_analog.sp} [bench::plain_card_netlist]]
-    set log [bench::run $deck]
-    steps::check $log $windows
-    set record [table::read [file join [bench::env SIGNOFF_DIR] $name.dat] [concat time $vectors]]
-    return [list $record $log]
+    set vectors {v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(xdut.xanalog.vb) i(vsupply)}
+    return [bench::whole_transient $name "inabsorb tracking transient, logic interval $::interval" $vectors \
+        $windows $stop $control $::build "$include\n* mode pins\n[mode_pins $loads]"]
 }
 
 # Code at the pins at time t, -1 while DONE is low

@@ -12,19 +12,8 @@ namespace eval ::kick {
 # by the end of its window, also against its value at the edge.
 proc ::kick::movement {record name edges} {
     if {[llength $edges] == 0} { error "kick::movement: no edge is given" }
-    foreach key [list time $name] {
-        if {![dict exists $record $key]} { error "kick::movement: the record holds no $key" }
-    }
-    set times [dict get $record time]
-    set values [dict get $record $name]
-    if {[llength $times] != [llength $values]} {
-        error "kick::movement: $name has [llength $values] samples, not [llength $times]"
-    }
-    foreach time $times value $values {
-        if {![string is double -strict $time] || ![string is double -strict $value]} {
-            error "kick::movement: a sample of $name is not a number"
-        }
-    }
+    set times [kick::samples kick::movement $record time]
+    set values [kick::samples kick::movement $record $name]
     set previous -inf
     foreach edge $edges {
         if {![string is double -strict $edge] || !($edge > $previous)} {
@@ -72,21 +61,9 @@ proc ::kick::worst {movements} {
 # How far a differential pair of nodes still is, at each delay after an edge,
 # from its value at a later reference time, as (p - n)(edge + delay) - (p - n)(reference)
 proc ::kick::settle_error {record positive negative edge delays reference} {
-    foreach key [list time $positive $negative] {
-        if {![dict exists $record $key]} { error "kick::settle_error: the record holds no $key" }
-    }
-    set times [dict get $record time]
-    foreach name [list $positive $negative] {
-        set values [dict get $record $name]
-        if {[llength $values] != [llength $times]} {
-            error "kick::settle_error: $name has [llength $values] samples, not [llength $times]"
-        }
-        foreach time $times value $values {
-            if {![string is double -strict $time] || ![string is double -strict $value]} {
-                error "kick::settle_error: a sample of $name is not a number"
-            }
-        }
-    }
+    set times [kick::samples kick::settle_error $record time]
+    set p [kick::samples kick::settle_error $record $positive]
+    set n [kick::samples kick::settle_error $record $negative]
     if {[llength $delays] == 0} { error "kick::settle_error: no delay is given" }
     set start [lindex $times 0]
     set stop [lindex $times end]
@@ -95,8 +72,6 @@ proc ::kick::settle_error {record positive negative edge delays reference} {
             error "kick::settle_error: the time '$time' lies outside the record"
         }
     }
-    set p [dict get $record $positive]
-    set n [dict get $record $negative]
     set settled [expr {[kick::value_at $times $p $reference] - [kick::value_at $times $n $reference]}]
     set result {}
     foreach delay $delays {
@@ -110,6 +85,21 @@ proc ::kick::settle_error {record positive negative edge delays reference} {
         lappend result [expr {[kick::value_at $times $p $t] - [kick::value_at $times $n $t] - $settled}]
     }
     return $result
+}
+
+# The samples of one vector of a record, every one a number and as many as the
+# record's times
+proc ::kick::samples {caller record name} {
+    foreach key [list time $name] {
+        if {![dict exists $record $key]} { error "$caller: the record holds no $key" }
+    }
+    set values [dict get $record $name]
+    set count [llength [dict get $record time]]
+    if {[llength $values] != $count} { error "$caller: $name has [llength $values] samples, not $count" }
+    foreach value $values {
+        if {![string is double -strict $value]} { error "$caller: a sample of $name is not a number" }
+    }
+    return $values
 }
 
 # Linear interpolation between samples
