@@ -449,7 +449,11 @@ proc bench::require_calibration {state name {figure code}} {
 # Parameters given (lin=1n) go on the analog top's instance line.
 proc bench::held_circuit {code done {parameters {}}} {
     variable bits
-    set text "Vsupply vdd 0 {vdd}\nIreference 0 iref [bench::iref]\nRreference iref 0 1meg\n"
+    # With DONE high the pair's bias is held only through the 100 kohm of Riso,
+    # which left a first operating point singular at ss_hot_bcs, so every node
+    # gets 10 Gohm to ground as in the calibration transient
+    set text ".options rshunt=1e10\n"
+    append text "Vsupply vdd 0 {vdd}\nIreference 0 iref [bench::iref]\nRreference iref 0 1meg\n"
     append text "Vclock clk 0 0\nVenable en 0 {vdd}\n"
     set weight 1
     foreach bit $bits {
@@ -549,7 +553,7 @@ namespace eval bench {
     variable headroom_nets {
         core dp gp sp nmos core dn gn sn nmos core dac_base nbias vss nmos
         gain_stage xdp vdd dp nmos gain_stage xdn vdd dn nmos
-        bias_dac sum vcas dac_base nmos bias_dac vb sum vdd pmos
+        bias_dac sum vcas dac_base nmos bias_dac vs sum vdd pmos
         bias_dac xb iref xs nmos bias_dac vcas xb vdd pmos
     }
     variable block_instance {core xcore gain_stage xgain bias_dac xdac}

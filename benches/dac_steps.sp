@@ -20,11 +20,13 @@ Eb2 code2_b 0 vdd 0 1
 Eb3 code3_b 0 vdd 0 1
 Eb4 code4_b 0 vdd 0 1
 
-Xdac iref vb dac_base dac0 dac1 dac2 dac3 dac4 code0 code1 code2 code3 code4
+* DONE low, so the bypass holds vb on vs as in a search
+Xdac iref vs vb 0 dac_base dac0 dac1 dac2 dac3 dac4 code0 code1 code2 code3 code4
 + code0_b code1_b code2_b code3_b code4_b en en_b vdd 0 bias_dac
+Cvb vb 0 1p
 
 * Mb's current through a 0 V source; the pair and the replicas carry none
-Vmb vb vbc 0
+Vmb vs vbc 0
 Xcore 0 0 0 0 0 0 vbc 0 0 0 iref dac_base dac0 dac1 dac2 dac3 dac4 0 core
 
 * A step is 3% of the current at code 31, so the currents are solved well below
@@ -35,7 +37,7 @@ Xcore 0 0 0 0 0 0 vbc 0 0 0 iref dac_base dac0 dac1 dac2 dac3 dac4 0 core
 * Starting values near the operating point at every corner. From zero, the iref
 * diode (long units in weak inversion) sends every point at -40 C into gmin
 * stepping, which takes five times as long.
-.nodeset v(iref)=0.37 v(vb)=0.7 v(xdac.sum)={vdd-0.45} v(xdac.vcas)=0.78 v(xdac.xb)={vdd-0.5}
+.nodeset v(iref)=0.37 v(vs)=0.7 v(vb)=0.7 v(xdac.sum)={vdd-0.45} v(xdac.vcas)=0.78 v(xdac.xb)={vdd-0.5}
 
 .control
 let imb = vector(32)

@@ -63,9 +63,9 @@ set body "Vsupply vdd 0 {vdd}\nIreference 0 iref 50u\nVenable en_a 0 {vdd}\nVena
 foreach bit $bits {
     append body "V$bit $bit 0 0\nV${bit}_b ${bit}_b 0 {vdd}\n"
 }
-append body "Xdac iref vb dac_base dac0 dac1 dac2 dac3 dac4 code0 code1 code2 code3 code4
+append body "Xdac iref vs vb 0 dac_base dac0 dac1 dac2 dac3 dac4 code0 code1 code2 code3 code4
 + code0_b code1_b code2_b code3_b code4_b en_a en_a_b vdd 0 bias_dac
-Xcore gp gn dp dn sp sn vb 0 0 0 iref dac_base dac0 dac1 dac2 dac3 dac4 0 core
+Xcore gp gn dp dn sp sn vs 0 0 0 iref dac_base dac0 dac1 dac2 dac3 dac4 0 core
 [top_lines {Xlinp Xlinn Xlzlp Xlzln Xinput Xlsp Xlsn Xgain Xtr}]"
 set control ""
 foreach code $fit_codes {

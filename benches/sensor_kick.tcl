@@ -53,7 +53,7 @@ set off_time 220e-9
 set stop 450e-9
 set enable "Vhold_sense sense_en_d 0 pwl(0 0 [format %g $on_time] 0 [format %g [expr {$on_time + 1e-9}]] {vdd}
 + [format %g $off_time] {vdd} [format %g [expr {$off_time + 1e-9}]] 0)\n"
-set vectors {v(xdut.vb) v(xdut.cmp_p) v(xdut.cmp_n) v(xdut.sense_en_b)}
+set vectors {v(xdut.vb) v(xdut.vs) v(xdut.cmp_p) v(xdut.cmp_n) v(xdut.sense_en_b)}
 set body [string map [list $off $enable] [bench::held_circuit $code 1]]
 append body "
 .control
@@ -84,6 +84,12 @@ foreach movement $movements label {on off} {
     puts "vb_shift_${label}_mv = [format %.4f [expr {$shift * 1e3}]]"
 }
 puts "vb_kick_mv = [format %.4f [expr {[lindex [kick::worst $movements] 1] * 1e3}]]"
+
+# VS, the node of Mb and the replicas, takes the replicas' charge itself
+set vs_movements [kick::movement $record v(xdut.vs) [list $on_time $off_time]]
+foreach movement $vs_movements label {on off} {
+    puts "vs_kick_${label}_mv = [format %.3f [expr {[lindex $movement 1] * 1e3}]]"
+}
 puts "vb_v = [format %.4f [bench::sample $record v(xdut.vb) $on_time]]"
 
 # Sensor's difference after the enable, against its end of the on time

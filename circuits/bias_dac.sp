@@ -1,6 +1,6 @@
-* inabsorb bias DAC: IREF diode, cascodes and switches, PMOS mirror into Mb
+* inabsorb bias DAC: IREF diode, cascodes and switches, PMOS mirror into Mb, VB isolation
 
-.subckt bias_dac iref vb dac_base dac0 dac1 dac2 dac3 dac4
+.subckt bias_dac iref vs vb done dac_base dac0 dac1 dac2 dac3 dac4
 + code0 code1 code2 code3 code4 code0_b code1_b code2_b code3_b code4_b
 + en_a en_a_b vdd vss
 
@@ -57,13 +57,33 @@ XMo4 cas4 code4_b vss vss sg13_lv_nmos w=0.3u l=0.13u
 * I(Mb) = 12.7 Iu (6 + code). The corners, mismatch and IREF within 10% need 9.5
 * to 32.5 units, which lands every case within codes 3 to 28 (design note
 * "Calibration over the five corners"). L = 0.5 um for less channel-length
-* modulation, because VDD - VB runs from 0.25 V at ss_hot_bcs to 0.68 V at
+* modulation, because VDD - VS runs from 0.25 V at ss_hot_bcs to 0.68 V at
 * ff_cold_wcs and would otherwise widen the range the codes must cover.
 XMpd sum sum vdd vdd sg13_lv_pmos w=36u l=0.5u ng=3      ; VSG leaves the cascodes 100 mV at ss_hot
-XMpm vb sum vdd vdd sg13_lv_pmos w=456u l=0.5u ng=38     ; 38 fingers of Mpd's 12 um, 90 mV at 0.6 mA at ss_hot_bcs
+XMpm vs sum vdd vdd sg13_lv_pmos w=456u l=0.5u ng=38     ; 38 fingers of Mpd's 12 um, 90 mV at 0.6 mA at ss_hot_bcs
 XMpu sum en_a vdd vdd sg13_lv_pmos w=1u l=0.13u          ; mirror off when disabled
 
-* VB pull-down
-XMvb vb en_a_b vss vss sg13_lv_nmos w=2u l=0.13u         ; holds VB at VSS when off
+* VS pull-down
+XMvb vs en_a_b vss vss sg13_lv_nmos w=2u l=0.13u         ; holds VS, and VB through Riso, at VSS when off
+
+* VB isolation
+* Mb and the sensor's replicas sit on vs, and the pair's gate takes vb through
+* Riso, so the replicas' charge at each switching is spread over VB's 1.8 pF
+* with Riso. Riso is four straight segments of 49 um in series, 196 um in all,
+* and comes to 100.1 kohm at tt with its eight heads (8 x 70 ohm).
+XRiso_1 vs riso1 vss rppd w=0.5u l=49u                  ; 100 kohm with XRiso_2 to XRiso_4
+XRiso_2 riso1 riso2 vss rppd w=0.5u l=49u
+XRiso_3 riso2 riso3 vss rppd w=0.5u l=49u
+XRiso_4 riso3 vb vss rppd w=0.5u l=49u
+* Bypass of Riso while DONE is low, so VB follows each bit of the search
+* within its 50 ns. Mbyn charges VB from VSS at EN, where Mbyp still sees the
+* body effect of its well at VDD, and Mbyp carries the last part near VS, where
+* Mbyn has little gate drive at 1.08 V. At the DONE edge the two channels
+* release charge of opposite sign, and these widths balance it on VB to about
+* 0.1 mV at tt.
+XMbyp vs done vb vdd sg13_lv_pmos w=10u l=0.13u ng=2     ; about 0.8 kohm near VS at tt
+XMbyn vs done_b vb vss sg13_lv_nmos w=9u l=0.13u ng=3    ; balances Mbyp's charge at the DONE edge
+XMdn done_b done vss vss sg13_lv_nmos w=0.5u l=0.13u    ; done_b drives only Mbyn's gate
+XMdp done_b done vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 .ends bias_dac

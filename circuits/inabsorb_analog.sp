@@ -20,7 +20,7 @@ Xlzln gn xn coil l={lzl}
 Xinput xp xn vb vss input_network
 
 * gain path: pair in the core, source degeneration, drawn cascodes, transformer load
-Xcore gp gn dp dn sp sn vb r1d r2d r2s iref dac_base dac0 dac1 dac2 dac3 dac4 vss core
+Xcore gp gn dp dn sp sn vs r1d r2d r2s iref dac_base dac0 dac1 dac2 dac3 dac4 vss core
 * 270 pH sets the trade between the least gain and the spread over the corners,
 * about 0.4 dB of spread for each dB of gain
 Xlsp sp vss coil l={lsdeg}
@@ -34,7 +34,11 @@ Xgain dp dn xdp xdn outp outn vdd vss gain_stage
 Xtr xdp xdn vdd outp outn vss transformer lp={lp} ls={lsec} k={ktr}
 
 * bias and calibration
-Xdac iref vb dac_base dac0 dac1 dac2 dac3 dac4
+* Mb and the replicas sit on vs, which the DAC feeds, and the pair's bias vb
+* follows vs through the DAC block's isolating resistor once DONE is high, so
+* the replicas' charge when the sensor switches in a tracking update is spread
+* over vb's time constant (design note "VB kick from the gm sensor")
+Xdac iref vs vb done dac_base dac0 dac1 dac2 dac3 dac4
 + code0_a code1_a code2_a code3_a code4_a code0_a_b code1_a_b code2_a_b code3_a_b code4_a_b
 + en_a en_a_b vdd vss bias_dac
 Xsensor r1d r2d r2s cmp_p cmp_n sense_en sense_en_b vdd vss gm_sensor
@@ -64,8 +68,10 @@ Cwire_dn dn vss 15f
 * transformer secondary to the output pads
 Cwire_outp outp vss 20f
 Cwire_outn outn vss 20f
-* VB from the core's edge to the mirror device and the input network
+* VB from the DAC block to the input network, and VS from the core's edge to
+* the DAC block's mirror device
 Cwire_vb vb vss 20f
+Cwire_vs vs vss 20f
 * sensor feed to the comparator inputs
 Cwire_cmp_p cmp_p vss 10f
 Cwire_cmp_n cmp_n vss 10f

@@ -1,10 +1,13 @@
-# inabsorb bias DAC: IREF diode, cascode bias, group cascodes and switches, PMOS mirror into Mb
+# inabsorb bias DAC: IREF diode, cascode bias, group cascodes and switches, PMOS mirror into Mb, VB isolation
 
 source layout/draw.tcl
 
 # Rb in two series segments. Each joint adds two head resistances (2 x 70 ohm at
 # w = 0.5 um), so each segment is 0.13 um shorter than half of 95 um.
 set rb_length 47.37
+
+# Riso in four segments of 49 um, 100.1 kohm at tt with its eight heads
+set riso_length 49
 
 # Devices: row, name, kind, finger width, l, fingers, even strips, odd strips, gate
 # (widths and lengths as in circuits/bias_dac.sp). Mref is drawn in two rows of 14
@@ -15,7 +18,9 @@ set rb_length 47.37
 set devices {
     A Mco nmos 0.5 0.13 1 vss vcas en_a_b
     A Mxe nmos 1 0.13 1 vss xs en_a
-    A Mvb nmos 2 0.13 1 vss vb en_a_b
+    A Mvb nmos 2 0.13 1 vss vs en_a_b
+    A Mdn nmos 0.5 0.13 1 vss done_b done
+    A Mbyn nmos 3 0.13 3 vb vs done_b
     B Mcb nmos 2 0.3 2 cb vcas vcas
     B Mc_base nmos 2 0.3 3 dac_base sum vcas
     C1 Mref_a nmos 2 4 14 vss iref iref
@@ -25,10 +30,12 @@ set devices {
     D Mpy pmos 4 1 2 vdd vcas xb
     D Mpu pmos 1 0.13 1 vdd sum en_a
     E Mdl pmos 12 0.5 1 vdd vdd vdd
-    E Mpm_a pmos 12 0.5 19 vdd vb sum
+    E Mpm_a pmos 12 0.5 19 vdd vs sum
     E Mpd pmos 12 0.5 3 vdd sum sum
-    E Mpm_b pmos 12 0.5 19 vb vdd sum
+    E Mpm_b pmos 12 0.5 19 vs vdd sum
     E Mdr pmos 12 0.5 1 vdd vdd vdd
+    F Mbyp pmos 5 0.13 2 vb vs done
+    F Mdp pmos 1 0.13 1 vdd done_b done
 }
 for {set k 0} {$k < 5} {incr k} {
     lappend devices A Mo$k nmos 0.3 0.13 1 vss cas$k code${k}_b
@@ -42,14 +49,22 @@ for {set k 0} {$k < 5} {incr k} {
     lappend devices D Mt${k}p pmos 0.5 0.13 1 cas$k vcas code${k}_b
 }
 
-# vb carries Mb's current, up to 0.96 mA at code 31 with IREF 10% high, so its
+# vs carries Mb's current, up to 0.96 mA at code 31 with IREF 10% high, so its
 # track takes three slots and its vertical is 1 um wide
-set track_slots {vb 3}
-set vertical_width {vb 200}
+set track_slots {vs 3}
+set vertical_width {vs 200}
 
-# Columns from the left: verticals first, then the devices of each row
+# vb's strips in rows A and F rise on Metal2 to a line of their own above the
+# row, and the bypass devices keep their vs contacts in the lower and their vb
+# contacts in the upper 40% of each finger. Full strips of both nets side by
+# side would put several fF straight across Riso.
+set rising {A vb F vb}
+set split_contacts {Mbyp Mbyn}
+
+# Columns from the left: verticals first, then the devices of each row. vb's
+# vertical is the last of the bias column, so it runs far from vs's.
 set columns {
-    bias {en_a en_a_b iref vb xs vcas xb sum cb} {A {Mco Mxe Mvb} D {Mpx Mpy Mpu}}
+    bias {en_a en_a_b iref vs xs vcas xb sum cb done done_b vb} {A {Mco Mxe Mvb Mdn Mbyn} D {Mpx Mpy Mpu} F {Mbyp Mdp}}
     base {dac_base} {B {Mcb Mc_base}}
 }
 for {set k 0} {$k < 5} {incr k} {
@@ -57,13 +72,14 @@ for {set k 0} {$k < 5} {incr k} {
         [list A [list Mo$k Mt${k}n] B [list Mc$k] D [list Mt${k}p]]
 }
 set full_rows {C1 {Mref_a} C2 {Mref_b Mxn} E {Mdl Mpm_a Mpd Mpm_b Mdr}}
-set rows {A B C1 C2 D E}
-set pmos_rows {D E}
+set rows {A B C1 C2 D E F}
+set pmos_rows {D E F}
 
-# Ports on the bottom edge (Metal3 verticals), vb on the top edge
-set bottom_ports {iref dac_base dac0 dac1 dac2 dac3 dac4 code0 code1 code2 code3 code4
+# Ports on the bottom edge (Metal3 verticals), vs and vb on the top edge
+set bottom_ports {iref done dac_base dac0 dac1 dac2 dac3 dac4 code0 code1 code2 code3 code4
     code0_b code1_b code2_b code3_b code4_b en_a en_a_b}
-set port_order {iref vb dac_base dac0 dac1 dac2 dac3 dac4 code0 code1 code2 code3 code4
+set top_ports {vs vb}
+set port_order {iref vs vb done dac_base dac0 dac1 dac2 dac3 dac4 code0 code1 code2 code3 code4
     code0_b code1_b code2_b code3_b code4_b en_a en_a_b vdd vss}
 
 if {[catch {
@@ -95,6 +111,25 @@ if {[catch {
         return $geo
     }
 
+    # Contacts of a device cut back to the lower or the upper 40% of each strip,
+    # the upper for the nets that rise
+    proc split_contacts {geo kind nets up} {
+        set diff [string index $kind 0]diff
+        set contact [string index $kind 0]dc
+        lassign [dict get $geo sy] y1 y2
+        set part [expr {($y2 - $y1) * 2 / 5}]
+        foreach sx [dict get $geo strips] net $nets {
+            if {$net in $up} {
+                box values [expr {$sx - 30}] $y1 [expr {$sx + 30}] [expr {$y2 - $part}]
+            } else {
+                box values [expr {$sx - 30}] [expr {$y1 + $part}] [expr {$sx + 30}] $y2
+            }
+            erase $contact
+            erase m1
+            paint $diff
+        }
+    }
+
     # cells, and the net on every strip
     set dev [dict create]
     foreach {row name kind w l nf even odd gate} $devices {
@@ -103,6 +138,8 @@ if {[catch {
         for {set k 0} {$k <= $nf} {incr k} {
             lappend nets [expr {$k % 2 == 0 ? $even : $odd}]
         }
+        set up [expr {[dict exists $rising $row] ? [dict get $rising $row] : {}}]
+        if {$name in $split_contacts} {split_contacts $geo $kind $nets $up}
         dict set dev $name [dict create row $row kind $kind geo $geo nets $nets gate $gate]
     }
 
@@ -144,8 +181,9 @@ if {[catch {
     dict for {name d} $dev {
         set row [dict get $d row]
         set x0 [dict get $d x]
+        set up [expr {[dict exists $rising $row] ? [dict get $rising $row] : {}}]
         foreach sx [dict get $d geo strips] net [dict get $d nets] {
-            if {$net in {vss vdd}} continue
+            if {$net in {vss vdd} || $net in $up} continue
             dict lappend spans "$row sd $net" [expr {$x0 + $sx}]
         }
         set gate [dict get $d gate]
@@ -191,6 +229,7 @@ if {[catch {
     set y_ports 0
     set y [expr {$y_ports + 200 + 88 + 120}]
     set track_base [dict create]
+    set rising_y [dict create]
     set tie_y [dict create]
     foreach row $rows {
         set tie_h [expr {$row in $pmos_rows ? 200 : 88}]
@@ -208,6 +247,10 @@ if {[catch {
             set top [expr {max($top, $y - $sy1 + $b2)}]
         }
         set y [expr {$top + 120}]
+        if {[dict exists $rising $row]} {
+            dict set rising_y $row [expr {$y + 30}]
+            set y [expr {$y + 240}]
+        }
         dict set track_base "$row g" [expr {$y + 30}]
         set y [expr {$y + [dict get $ntracks "$row g"] * $track + 100}]
     }
@@ -226,6 +269,7 @@ if {[catch {
 
     # devices, strips down to their tracks or ties, gates up to theirs
     set x_right 0
+    set rising_x [dict create]
     dict for {name d} $dev {
         set x0 [dict get $d x]
         set y0 [dict get $d y]
@@ -235,8 +279,19 @@ if {[catch {
         set x_right [expr {max($x_right, $x0 + $cx2)}]
         lassign [dict get $d geo sy] sy1 sy2
         lassign [dict get $d geo bar] b1 b2
+        set up [expr {[dict exists $rising $row] ? [dict get $rising $row] : {}}]
         foreach sx [dict get $d geo strips] net [dict get $d nets] {
             set xs [expr {$x0 + $sx}]
+            if {$net in $up} {
+                # via on the contact's top, Metal2 over the gate bar to the line
+                set yv [expr {$y0 + $sy2 - 40}]
+                set yl [dict get $rising_y $row]
+                rect m1 [expr {$xs - 26}] [expr {$yv - 40}] [expr {$xs + 26}] [expr {$y0 + $sy2}]
+                rect via1 [expr {$xs - 20}] [expr {$yv - 20}] [expr {$xs + 20}] [expr {$yv + 20}]
+                rect m2 [expr {$xs - 30}] [expr {$yv - 30}] [expr {$xs + 30}] [expr {$yl + 30}]
+                dict lappend rising_x "$row $net" $xs
+                continue
+            }
             if {$net in {vss vdd}} {
                 set yt [lindex [dict get $tie_y $row] 0]
                 rect m1 [expr {$xs - 26}] $yt [expr {$xs + 26}] [expr {$y0 + $sy1 + 10}]
@@ -258,6 +313,14 @@ if {[catch {
         set yt [expr {int([net_y $row g $gate])}]
         rect m1 [expr {$x0 - 26}] [expr {$y0 + $b1}] [expr {$x0 + 26}] [expr {$yt + [net_half $row g $gate]}]
         cut via1 $x0 $yt
+    }
+
+    # lines of the rising nets, from their verticals
+    dict for {key xs} $rising_x {
+        lassign $key row net
+        set yl [dict get $rising_y $row]
+        rect m2 [expr {[dict get $vertical_x $net] - 30}] [expr {$yl - 30}] [expr {[tcl::mathfunc::max {*}$xs] + 30}] [expr {$yl + 30}]
+        dict lappend bundles_of $net [list tap $yl]
     }
 
     # tracks
@@ -283,40 +346,79 @@ if {[catch {
         }
     }
     set n1 [lindex [dict get $tie_y D] 0]
-    set n2 [lindex [dict get $tie_y E] 1]
+    set n2 [lindex [dict get $tie_y F] 1]
     rect m1 $x_left $n1 [expr {$x_left + 100}] $n2
     rect m1 [expr {$x_edge - 100}] $n1 $x_edge $n2
     set well_y1 [expr {[lindex [dict get $tie_y D] 0] - 100}]
     rect nwell [expr {$x_left - 100}] $well_y1 [expr {$x_edge + 100}] [expr {$y_rows_top}]
 
-    # Rb above the mirror row, turned so that both segments run along x
-    load bd_rb -silent
-    box values 0 0 0 0
-    sg13g2::rppd_draw [dict merge [sg13g2::rppd_defaults] [list w 0.5 l $rb_length bar 0 guard 0 vias 0 doports 0]]
-    select top cell
-    lassign [box values] rx1 ry1 rx2 ry2
-    load bias_dac
-    set rb_half [expr {($ry2 - $ry1) / 2}]
-    set y_rb1 [expr {$y_rows_top + 400 + 100}]
+    # rppd segment of w = 0.5 um in a cell of its own, and half its length
+    proc rppd_segment {name length} {
+        load $name -silent
+        box values 0 0 0 0
+        sg13g2::rppd_draw [dict merge [sg13g2::rppd_defaults] [list w 0.5 l $length bar 0 guard 0 vias 0 doports 0]]
+        select top cell
+        lassign [box values] rx1 ry1 rx2 ry2
+        load bias_dac
+        expr {($ry2 - $ry1) / 2}
+    }
+
+    # Metal1 pads over both heads of a segment turned along x, whose heads sit
+    # 66 units inside its ends
+    proc head_pads {x y half} {
+        foreach xh [list [expr {$x - $half + 66}] [expr {$x + $half - 66}]] {
+            rect m1 [expr {$xh - 40}] [expr {$y - 46}] [expr {$xh + 40}] [expr {$y + 46}]
+        }
+    }
+
+    # Metal1 joining the pads of two segments at one head
+    proc head_join {xh y1 y2} {
+        rect m1 [expr {$xh - 40}] [expr {$y1 - 46}] [expr {$xh + 40}] [expr {$y2 + 46}]
+    }
+
+    # Riso above the well, from just right of vb's vertical, in four segments
+    # along x that snake from vs (lowest) to vb (highest) on their left heads
+    set riso_half [rppd_segment bd_riso $riso_length]
+    set x_riso [expr {[dict get $vertical_x vb] + 30 + 300 + $riso_half}]
+    set y_riso {}
+    for {set k 0} {$k < 4} {incr k} {
+        lappend y_riso [expr {$y_rows_top + 500 + $k * 280}]
+    }
+    foreach yr $y_riso {
+        place bd_riso $x_riso $yr 90
+        head_pads $x_riso $yr $riso_half
+    }
+    set riso_left [expr {$x_riso - $riso_half + 66}]
+    set riso_right [expr {$x_riso + $riso_half - 66}]
+    head_join $riso_right [lindex $y_riso 0] [lindex $y_riso 1]
+    head_join $riso_left [lindex $y_riso 1] [lindex $y_riso 2]
+    head_join $riso_right [lindex $y_riso 2] [lindex $y_riso 3]
+    foreach net {vs vb} yr [list [lindex $y_riso 0] [lindex $y_riso 3]] {
+        set xv [dict get $vertical_x $net]
+        set hw [expr {[dict exists $vertical_width $net] ? [dict get $vertical_width $net] / 2 : 30}]
+        rect m2 [expr {$xv - $hw}] [expr {$yr - 30}] [expr {$riso_left + 40}] [expr {$yr + 30}]
+        cut via1 $riso_left $yr
+        dict lappend bundles_of $net [list tap $yr]
+    }
+
+    # Rb above Riso at the right, joined at its right heads, with the left ones
+    # on cb and on the ring (vss)
+    set rb_half [rppd_segment bd_rb $rb_length]
+    set y_rb1 [expr {[lindex $y_riso end] + 280}]
     set y_rb2 [expr {$y_rb1 + 280}]
     set x_rb [expr {$x_edge - 400 - $rb_half}]
     place bd_rb $x_rb $y_rb1 90
     place bd_rb $x_rb $y_rb2 90
-    # Metal1 pads over the four heads at x_rb +- (rb_half - 66): the right heads joined,
-    # the left ones on cb and on the ring (vss)
+    head_pads $x_rb $y_rb1 $rb_half
+    head_pads $x_rb $y_rb2 $rb_half
     set head [expr {$rb_half - 66}]
-    foreach yr [list $y_rb1 $y_rb2] {
-        foreach xh [list [expr {$x_rb - $head}] [expr {$x_rb + $head}]] {
-            rect m1 [expr {$xh - 40}] [expr {$yr - 46}] [expr {$xh + 40}] [expr {$yr + 46}]
-        }
-    }
-    rect m1 [expr {$x_rb + $head - 40}] [expr {$y_rb1 - 46}] [expr {$x_rb + $head + 40}] [expr {$y_rb2 + 46}]
+    head_join [expr {$x_rb + $head}] $y_rb1 $y_rb2
     set y_top [expr {$y_rb2 + 400}]
     rect m1 [expr {$x_rb - $head - 40}] [expr {$y_rb2 - 46}] [expr {$x_rb - $head + 40}] [expr {$y_top + 200}]
     set x_cb [dict get $vertical_x cb]
     rect m2 [expr {$x_cb - 30}] [expr {$y_rb1 - 30}] [expr {$x_rb - $head + 40}] [expr {$y_rb1 + 30}]
     cut via1 [expr {$x_rb - $head}] $y_rb1
-    dict lappend bundles_of cb rb
+    dict lappend bundles_of cb [list tap $y_rb1]
 
     # Verticals on Metal3 through every bundle of their net, ports to the edges
     set y_bottom $y_ports
@@ -324,8 +426,8 @@ if {[catch {
     dict for {net list} $bundles_of {
         set ys {}
         foreach b $list {
-            if {$b eq "rb"} {
-                lappend ys $y_rb1
+            if {[lindex $b 0] eq "tap"} {
+                lappend ys [lindex $b 1]
                 continue
             }
             lassign $b row kind
@@ -336,10 +438,10 @@ if {[catch {
         set y1 [expr {[tcl::mathfunc::min {*}$ys] - 30}]
         set y2 [expr {[tcl::mathfunc::max {*}$ys] + 30}]
         if {$net in $bottom_ports} {set y1 $y_bottom}
-        if {$net eq "vb"} {set y2 $y_top}
+        if {$net in $top_ports} {set y2 $y_top}
         rect m3 [expr {$xv - $hw}] $y1 [expr {$xv + $hw}] $y2
         foreach b $list yc $ys {
-            set h [expr {$b eq "rb" ? 30 : [net_half {*}$b $net]}]
+            set h [expr {[lindex $b 0] eq "tap" ? 30 : [net_half {*}$b $net]}]
             rect via2 [expr {$xv - $hw + 10}] [expr {$yc - $h + 10}] [expr {$xv + $hw - 10}] [expr {$yc + $h - 10}]
         }
         dict set extents $net [list [expr {$xv - $hw}] [expr {$xv + $hw}] $y1 $y2]
@@ -358,8 +460,9 @@ if {[catch {
     # vdd on Metal2 to Metal4 over the mirror row's tie, right of the verticals that cross it
     lassign [dict get $tie_y E] t1 t2
     set x_stack 0
-    foreach net {vb sum cb} {
-        set x_stack [expr {max($x_stack, [lindex [dict get $extents $net] 1] + 200)}]
+    dict for {net e} $extents {
+        lassign $e ex1 ex2 ey1 ey2
+        if {$ey1 < $t2 && $t1 < $ey2} {set x_stack [expr {max($x_stack, $ex2 + 200)}]}
     }
     stack 1 4 $x_stack $t1 $x_edge $t2
     rect m4 $x_stack $t1 [expr {$x_edge + 400}] $t2
@@ -373,9 +476,9 @@ if {[catch {
         if {$net in $bottom_ports} {
             set xv [dict get $vertical_x $net]
             port_label $net $index m3 [expr {$xv - 30}] $y_bottom [expr {$xv + 30}] [expr {$y_bottom + 60}]
-        } elseif {$net eq "vb"} {
-            set xv [dict get $vertical_x vb]
-            port_label vb $index m3 [expr {$xv - 30}] [expr {$y_top - 60}] [expr {$xv + 30}] $y_top
+        } elseif {$net in $top_ports} {
+            set xv [dict get $vertical_x $net]
+            port_label $net $index m3 [expr {$xv - 30}] [expr {$y_top - 60}] [expr {$xv + 30}] $y_top
         } elseif {$net eq "vdd"} {
             lassign [dict get $tie_y E] t1 t2
             port_label vdd $index m4 $x_edge $t1 [expr {$x_edge + 400}] $t2

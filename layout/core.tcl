@@ -118,6 +118,19 @@ if {[catch {
     set src_rail [list [expr {[lindex $src_via 0] - 2}] [expr {[lindex $src_via 1] + 2}]]
     set drn_rail [list [expr {$gy2 - $pitch_y + $gate_gap}] [expr {[lindex $drn_via 1] + 2}]]
 
+    # R1 and Mb rows have the two bands the other way up, with the source (vss) rail at the
+    # bottom. That row sits next to the pair, so the rail facing the pair's first gate line
+    # is grounded and no replica drain rail reaches within 0.6 um of it.
+    set low_split [expr {$via_bottom + 2 * ($via_top - $via_bottom - 56) / 3 + 28}]
+    set src_via_low [list $via_bottom [expr {$low_split - 28}]]
+    set drn_via_high [list [expr {$low_split + 28}] $via_top]
+    set src_rail_low [list [lindex $drn_rail 0] [expr {[lindex $src_via_low 1] + 2}]]
+    set drn_rail_high [list [expr {[lindex $drn_via_high 0] - 2}] [lindex $src_rail 1]]
+
+    # Grounded Metal1 strip under the R1 and Mb units, 0.18 um below their strips, which keeps
+    # the R1 drain strips off the pair's gate pads in the row below
+    set pad_shield [list [expr {$sy1 - 68}] [expr {$sy1 - 36}]]
+
     # Vias on the drain (even) or source (odd) strips of a unit
     proc strip_vias {x y which range} {
         lassign $range v1 v2
@@ -152,7 +165,11 @@ if {[catch {
         for {} {$n > 0} {incr n -$::cols} {lappend sizes [expr {min($n, $::cols)}]}
         return $sizes
     }
+    # R2 from the centre outward, then R1 and Mb next to the pair
     set plan {}
+    foreach n [row_sizes [expr {$r2_units / 2}]] {
+        lappend plan [list r2 [lrepeat $n unit]]
+    }
     set diodes [expr {$mb_units / 2}]
     foreach n [row_sizes [expr {$diodes + $r1_units / 2}]] {
         if {$diodes && ($n - $diodes) % 2} {error "Mb does not sit on the centre line of its row"}
@@ -160,9 +177,6 @@ if {[catch {
         for {set k 0} {$k < $diodes} {incr k} {lset roles [expr {($n - $diodes) / 2 + $k}] diode}
         lappend plan [list r1mb $roles]
         set diodes 0
-    }
-    foreach n [row_sizes [expr {$r2_units / 2}]] {
-        lappend plan [list r2 [lrepeat $n unit]]
     }
     # ABBA outward, the short rows nearest the centre
     set extra [expr {$m1_units % $m1_rows}]
@@ -196,8 +210,10 @@ if {[catch {
     }
     set x_rails [expr {max($x_units, min(-[lindex $trunks 0 0] - $trunk_w / 2, $x_spine - 42))}]
 
-    # Replica verticals on Metal3 near the centre line, with their exits on Metal4
-    set band_x {vb 0 r1d -120 vss -240 r2d -360 r2s -480}
+    # Replica verticals on Metal3 near the centre line, with their exits on Metal4. vss is
+    # the outermost, so it stands between the other verticals and the gate spines.
+    set band_x {vs 0 r1d -120 r2d -240 r2s -360 vss -480}
+    set x_shield [expr {($x_units + $x_spine) / 2}]
     set strap_y [dict create]
     set placed [dict create]
 
@@ -209,6 +225,7 @@ if {[catch {
     } {
         set sign [expr {$flip ? -1 : 1}]
         set band_rails {}
+        set replica_y {}
         set spine_low {A 0 B 0}
         # the first row half a pitch below the centre line
         set y [expr {$pitch_y / 2}]
@@ -218,10 +235,15 @@ if {[catch {
             set n [llength $roles]
             set side [string index $kind end]
             switch $kind {
-                r1mb {lassign {vb vss r1d} gate src drn}
-                r2 {lassign {vb r2s r2d} gate src drn}
+                r1mb {lassign {vs vss r1d} gate src drn}
+                r2 {lassign {vs r2s r2d} gate src drn}
                 dummy {}
                 default {foreach net {gate src drn} key {g s d} {set $net [dict get $nets $key$side]}}
+            }
+            if {$kind eq "r1mb"} {
+                lassign [list $src_via_low $drn_via_high $src_rail_low $drn_rail_high] row_src_via row_drn_via row_src_rail row_drn_rail
+            } else {
+                lassign [list $src_via $drn_via $src_rail $drn_rail] row_src_via row_drn_via row_src_rail row_drn_rail
             }
 
             # units
@@ -233,8 +255,12 @@ if {[catch {
                     continue
                 }
                 place core_unit $x $y
-                strip_vias $x $y s $src_via
-                if {$role eq "diode"} {drain_to_gate $x $y} else {strip_vias $x $y d $drn_via}
+                strip_vias $x $y s $row_src_via
+                if {$role eq "diode"} {drain_to_gate $x $y} else {strip_vias $x $y d $row_drn_via}
+                if {$kind eq "r1mb"} {
+                    # source strip down to the pad shield
+                    rect m1 [expr {$x - 26}] [expr {$y + [lindex $pad_shield 1]}] [expr {$x + 26}] [expr {$y + $sy1}]
+                }
                 switch $kind {
                     r1mb {set group [expr {$role eq "diode" ? "Mb" : "R1"}]}
                     r2 {set group R2}
@@ -258,7 +284,12 @@ if {[catch {
 
             # replica rails and gate line, joined later by the verticals
             if {$kind in {r1mb r2}} {
-                foreach net [list $src $drn $gate] band [list $src_rail $drn_rail $gate_y] {
+                lappend replica_y $y
+                if {$kind eq "r1mb"} {
+                    set x_far [expr {[slot_x $n [expr {$n - 1}]] + $hw}]
+                    hrect m1 -$x_far $x_far $y $pad_shield
+                }
+                foreach net [list $src $drn $gate] band [list $row_src_rail $row_drn_rail $gate_y] {
                     hrect m2 -$x_units $x_units $y $band
                     dict lappend band_rails $net [list [expr {$y + [lindex $band 0]}] [expr {$y + [lindex $band 1]}]]
                 }
@@ -291,6 +322,16 @@ if {[catch {
             rect m3 [expr {$xs - 40}] [dict get $spine_low $side] [expr {$xs + 40}] 0
         }
         rect m3 [expr {-$x_out}] -30 [expr {-$x_spine - 40}] 30
+
+        # Grounded verticals between the replica rails' ends and the gate spines, tied to the
+        # dummy bar of every replica row. Without them the rail ends couple to gp and gn.
+        set y_low [expr {[lindex [lsort -integer $replica_y] 0] + [lindex $drn_rail 0]}]
+        foreach xc [list [expr {-$x_shield}] $x_shield] {
+            rect m3 [expr {$xc - 40}] $y_low [expr {$xc + 40}] 0
+            foreach yr $replica_y {
+                stack 1 3 [expr {$xc - 40}] [expr {$yr + [lindex $bar_y 0]}] [expr {$xc + 40}] [expr {$yr + [lindex $bar_y 1]}]
+            }
+        }
 
         # replica verticals join the lower rails and their turned copies above; exits to the left edge
         foreach {net xv} $band_x {
@@ -440,7 +481,7 @@ if {[catch {
         port_label $net $index m5 $t1 [expr {$y_top - 60}] $t2 $y_top
         incr index
     }
-    foreach net {vb r1d r2d r2s} {
+    foreach net {vs r1d r2d r2s} {
         set ys [dict get $strap_y $net]
         port_label $net $index m4 [expr {-$x_out}] [expr {$ys - 30}] [expr {-$x_label}] [expr {$ys + 30}]
         incr index

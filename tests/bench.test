@@ -123,15 +123,15 @@ set netlist {* cells
 XM2a xdp vdd dp vss sg13_lv_nmos w=210u l=0.13u ng=70
 XM2b xdn vdd dn vss sg13_lv_nmos w=210u l=0.13u ng=70
 .ends gain_stage
-.subckt bias_dac iref vb dac_base dac0 dac1 dac2 dac3 dac4 vdd vss
+.subckt bias_dac iref vs vb dac_base dac0 dac1 dac2 dac3 dac4 vdd vss
 XMxn xb iref xs vss sg13_lv_nmos w=8u l=4u ng=4
 XMpy vcas xb vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 XMc_base sum vcas dac_base vss sg13_lv_nmos w=6u l=0.3u ng=6
 XMc1 sum cas1 dac1 vss sg13_lv_nmos w=2u l=0.3u ng=2
 XMc4 sum cas4 dac4 vss sg13_lv_nmos w=16u l=0.3u ng=16
-XMpm vb sum vdd vdd sg13_lv_pmos w=456u l=0.5u ng=76
+XMpm vs sum vdd vdd sg13_lv_pmos w=456u l=0.5u ng=76
 .ends bias_dac
-.subckt core gp gn dp dn sp sn vb r1d r2d r2s nbias dac_base dac0 dac1 dac2 dac3 dac4 vss
+.subckt core gp gn dp dn sp sn vs r1d r2d r2s nbias dac_base dac0 dac1 dac2 dac3 dac4 vss
 X0 vss nbias dac1 vss sg13_lv_nmos ad=0.68p w=2u l=4u
 X7 dp gp sp vss sg13_lv_nmos w=2u l=0.13u rfmode=1
 X12 sn gn dn vss sg13_lv_nmos w=2u l=0.13u rfmode=1
@@ -153,7 +153,7 @@ test bench-2.8 {a device outside the core is not taken} -body {
 } -returnCodes error -result "bench: no device of core between xdp and dp with its gate on vdd"
 
 test bench-2.8.1 {a device of another block is found in its own subcircuit only} -body {
-    list [bench::cell_device $netlist gain_stage dp vdd xdp] [bench::cell_device $netlist bias_dac vb sum vdd] \
+    list [bench::cell_device $netlist gain_stage dp vdd xdp] [bench::cell_device $netlist bias_dac vs sum vdd] \
         [catch {bench::cell_device $netlist bias_dac xdp vdd dp} message] $message
 } -result {xm2a xmpm 1 {bench: no device of bias_dac between xdp and dp with its gate on vdd}}
 

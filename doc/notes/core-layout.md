@@ -14,9 +14,9 @@ Each row holds one kind of unit, so it has one gate line, one source rail and on
 |---|---|
 | 1 | dummies |
 | 2 to 5 | M1a 9, M1b 9, M1b 9, M1a 8 |
-| 6 to 8 | R2 6, R2 9, R2 9 |
-| 9, 10 | R1 3, Mb 1, R1 3 |
-| 11 to 13 | R2 9, R2 9, R2 6 |
+| 6 | R1 3, Mb 1, R1 3 |
+| 7 to 12 | R2 6, R2 9, R2 9, R2 9, R2 9, R2 6 |
+| 13 | R1 3, Mb 1, R1 3 |
 | 14 to 17 | M1b 8, M1a 9, M1a 9, M1b 9 |
 | 18 | dummies |
 
@@ -45,7 +45,34 @@ Every dummy has its drains, source and gate shorted by one Metal1 bar across the
 
 The source rail lies next to the gate line because gate-to-source coupling adds only to Cgs, while gate-to-drain coupling is multiplied by the Miller effect. Each rail stays 0.6 um from the nearest gate line, its own and the next row's. Every source strip still takes two Via1 cuts and every drain strip one. On the highest seed at ss_hot_bcs (8.6 mA over 35 units a side) a source rail carries at most 2.0 mA (eight units) where it meets its trunk, 1.4 mA per um of Metal2 and Metal3 together, and a drain rail at most 1.1 mA, 1.3 mA per um. Each trunk carries a whole side's 8.6 mA, 1.9 mA per um, and all of them stay under the kit's 2 mA per um at 105 C.
 
-The replica nets run on Metal2 rails in their rows, with Metal3 verticals near the centre line that join the lower and upper halves. Metal4 straps take vb, r1d, r2d and r2s to the left edge, where the ports are, and to the right edge for symmetry. vss goes down to the ring.
+The replica nets run on Metal2 rails in their rows, with Metal3 verticals near the centre line that join the lower and upper halves. Metal4 straps take vs, r1d, r2d and r2s to the left edge, where the ports are, and to the right edge for symmetry. vss goes down to the ring. In the R1 and Mb rows the source rail (vss) is at the bottom and the drain rail (r1d) above it, the other way up from every other row (see the next section).
+
+## Shield between the replicas and the pair
+
+At the analog top, Mb and the replicas sit on a node of their own, VS, and the pair's gate bias VB is tied to VS through 100 kohm. When the sensor is switched on, r1d and r2d rise from 0 to about 0.6 V and r2s to about 0.13 V within a nanosecond. Any capacitance from these nets to gp and gn puts charge on the pair's common-mode bias, which then leaks away only through the 100 kohm. With the first floor plan each gate net had 1.6 fF to the replica nets, which moves VB by about 0.9 mV at every switching, nearly the whole 1 mV budget of the kick. We therefore hold the sum from r1d, r2d and r2s to at most 0.25 fF per gate net, and vs to at most 0.3 fF.
+
+Most of it came from the outermost R2 row, whose drain rail ended 0.6 um above the first pair row's gate line. The rest came from the replica rails' ends and the r2s vertical, which faced the gate spines on Metal3 across the empty space beside the dummies, and from the Metal4 exits where they cross the spines. The block keeps its size, and the fix has four parts:
+
+- The R1 and Mb row now sits next to the pair, and the R2 rows are nearest the centre. Its bands are the other way up, so the rail that faces the pair's gate line at 0.6 um is vss. The source still takes the larger band and two Via1 cuts per strip, and the drain one.
+- A vss Metal1 strip (0.16 um) runs 0.18 um below the R1 and Mb units, joined to each unit's source strip. It stops the R1 drain strips from coupling to the pair's gate pads in the row below.
+- The vss vertical is the outermost of the replica verticals, so r2s no longer faces the spines.
+- A grounded Metal3 vertical (0.4 um) on each side, halfway between the rails' ends and the spine, runs over the replica rows and is tied to each row's dummy bar.
+
+The figures below are the coupling capacitors of the core subcircuit in `build/pex/core.spice` from `make pex`, for the floor plan before the change and for the working tree with the shield. gp and gn agree to 0.01 fF in both.
+
+| gp (or gn) to | Before (fF) | After (fF) |
+|---|---|---|
+| r2d | 1.18 | 0.057 |
+| r2s | 0.35 | 0.053 |
+| r1d | 0.065 | 0.088 |
+| r1d, r2d and r2s together | 1.60 | 0.20 |
+| vs (vb before) | 0.28 | 0.13 |
+| vss | 10.47 | 13.24 |
+| total of the net | 30.55 | 31.46 |
+
+About 0.15 fF of what is left is where the r1d, r2d and r2s exits cross the gate spine on their way to the ports. A trial that took the spine down to Metal2 under a grounded Metal3 patch at each crossing cut the sum to 0.13 fF but added another 0.6 fF to each gate net, so the crossings were left as they are. The R1 and Mb row's new place also adds about 10 fF to r1d, because its vertical now runs past every R2 row, which is small against the sensor's own load on r1d.
+
+With the shield, `signoff run signoff/core.toml` on the working tree ends SIGNOFF PASS. Its match row gives a worst figure of 2.86% at ff_cold_wcs (mean plus 3σ of 10 samples) against the ±4% limit, and without mismatch the error stays below 1e-6 %, so moving R1 next to the pair leaves the ratio as it was.
 
 ## DAC unit array
 
@@ -53,14 +80,14 @@ The 37 DAC units (2 um / 4 um, one finger: 6 base units and 1, 2, 4, 8 and 16 fo
 
 ## Extracted figures
 
-`signoff run signoff/core.toml` passes DRC, LVS and extraction, and gives `core.wiring_fF` = 889.6 fF and `core.area_um2` = 4671 (51.1 by 91.5 um), with the 4.5 um trunks and the 37 DAC units of the present sizes. The net capacitances below are the sums of the extracted capacitors on each net in `build/extracted/core.spice`, which is written by `signoff extract signoff/core.toml core`:
+`signoff run signoff/core.toml` passes DRC, LVS and extraction, and gives `core.wiring_fF` = 905.8 fF and `core.area_um2` = 4671 (51.1 by 91.5 um), with the 4.5 um trunks and the 37 DAC units of the present sizes. The net capacitances below are the sums of the extracted capacitors on each net in `build/extracted/core.spice`, which is written by `signoff extract signoff/core.toml core`:
 
 | Net | Total (fF) | Largest parts (fF) |
 |---|---|---|
-| gp | 30.55 | vss 10.47, sp 9.59, dp 4.63, dn 3.11, r2d 1.18, gn 0.50 |
-| gn | 30.55 | vss 10.47, sn 9.59, dn 4.63, dp 3.11, r2d 1.18, gp 0.50 |
-| dp, dn | 77.7 | sp or sn 50.7, the other drain 7.15, vss 6.6 |
-| sp, sn | 71.4 | dp or dn 50.7, gp or gn 9.59, vss 5.6 |
+| gp | 31.46 | vss 13.24, sp 9.35, dp 4.57, dn 3.11, gn 0.50 |
+| gn | 31.46 | vss 13.24, sn 9.35, dn 4.57, dp 3.11, gp 0.50 |
+| dp, dn | 77.9 | sp or sn 50.7, vss 7.3, the other drain 7.15 |
+| sp, sn | 71.8 | dp or dn 50.7, gp or gn 9.35, vss 6.5 |
 
 The two gate nets agree to better than 0.01 fF, and so do dp with dn and sp with sn. Every unit is extracted as one device per finger (w=2u, l=0.13u, no ng), so the pair is 70 devices a side. Where the schematic's pair units carry `rfmode=1`, the extracted pair devices carry it as well, so they are simulated as one-finger RF devices.
 

@@ -1,6 +1,6 @@
 # VB kick from the gm sensor
 
-Tracking powers the gm sensor for four cycles of every update while the amplifier carries a signal. On the sensor as drawn, switching it moves VB by 20 to 37 mV, five to eight codes' worth, against the 1 mV of the row vb_kick_mv. The row is not met and stands in `signoff/pending`. The four attempts below did not give a sensor that is quiet, settles before the first compare of an update and stays off in hold.
+Tracking powers the gm sensor for four cycles of every update while the amplifier carries a signal. On the first sensor, switching it moved VB by 20 to 37 mV, five to eight codes' worth, against the 1 mV of the row vb_kick_mv. Four attempts at a quiet header failed (below). The kick is now taken off VB at its cause: Mb and the replicas sit on a node of their own, VS, and the pair's bias VB follows VS through a 100 kohm resistor once DONE is high (section "The fix"). VB now moves by 0.2 to 0.4 mV.
 
 ## Cause
 
@@ -94,9 +94,44 @@ The sensor is therefore left as drawn. All four sizings draw only leakage while 
 
 A dummy on VB switched the opposite way, alone, would have to cancel 60 to 80 fC that arrives within about 1 ns. With VB's time constant of 0.7 to 0.8 ns, a timing error of 0.1 ns or a 3% error in charge already leaves about 1 mV, and the replicas' charge moves with the corner (23 to 37 mV of kick), so compensation cannot replace the ramp. It could share the load with one. A dummy that cancels half of the replicas' charge along the ramp would halve the kick, so the ramp could end near 40 ns and leave 30 ns to settle. That needs VB inside the sensor, or a dummy in the core, driven by a copy of the ramp, and was not tried.
 
-## Next
+## The fix: VB isolated from the replicas' node
 
-Sizing D is the nearest. It needs a way to take hg to the header's threshold without pulling the charge through r2d, such as a pre-drop that finishes before the r2d half of the capacitor is joined, and then an end loop whose threshold follows the header at ss_hot_bcs. Its ramp alone moved VB by 0.8 to 1.1 mV, so the margin against 1 mV stays thin even then. Beyond this block, a dummy on VB driven by a copy of the ramp (section "Compensation on VB") or less gate charge on VB (R1 and R2 in the core) would widen it.
+VB's only job after DONE is to hold the pair's gate bias, and the sensor only reads the replicas. So we split the old VB net in two. Mb, R1 and R2 share VS, which the DAC's mirror feeds exactly as it fed VB. The input network's C_vb, both R_zl and the pair's gates stay on VB, which the DAC block ties to VS through Riso, an rppd of 100.1 kohm at tt (four segments of 49 um at w = 0.5 um). No DC current flows in Riso, so VB equals VS at DC, the codes do not move and there is no offset between the pair and the replicas.
+
+The replicas' charge now lands on VS, which Mb holds with its own 0.7 ns, so VS jumps by 50 to 110 mV for about a nanosecond. VB sees only the area of that pulse through Riso, spread over Riso times VB's 1.8 pF (about 180 ns, and 1.2 us with the driver's 5 pF a side). The search still needs VB to follow every bit within 50 ns, so a bypass in the DAC block shorts Riso while DONE is low. The sensor's settling and the update's timing are unchanged, because the compares read VS, which settles as fast as before.
+
+| Part | Block | Size | Why |
+|---|---|---|---|
+| Riso | bias DAC | rppd 4 x 49 um at 0.5 um, 100.1 kohm at tt | 0.15 mV of kick through it at tt, where 34 kohm gave 0.42 mV |
+| Mbyp | bias DAC | PMOS 10/0.13 um, gate on DONE, well at VDD | carries VB the last part of the way to VS, near 0.8 kohm at tt |
+| Mbyn | bias DAC | NMOS 9/0.13 um, gate on done_b | charges VB from VSS after EN, where Mbyp still sees its well's body effect, and balances Mbyp's channel charge at the DONE edge |
+| done_b | bias DAC | inverter of 0.5 and 1 um | drives only Mbyn's gate |
+| shield | core | R1 and Mb rows next to the pair with VSS rails facing it, a Metal1 VSS strip and grounded Metal3 verticals | cuts the replica drains' capacitance to each pair gate from 1.60 fF to 0.20 fF (design note "Core layout") |
+
+The parts were sized in scratch decks outside the project, built from the sensor_kick bench's switching deck and the chain's deck at tt with the new parts as schematic devices. Four things turned up on the way.
+
+- With Riso at 34 kohm and the old core, VB still moved by 1.40 mV at tt, and at 100 kohm by 1.14 mV. With the core's couplings from r1d, r2d and r2s to gp and gn deleted from the netlist it fell to 0.15 mV. Those 1.6 fF a side put about 1.6 fC of common-mode charge on the pair's gates at each switching, which reaches VB through R_zl. The core's shield removes it.
+- A PMOS bypass of 40 um with its well at VDD left VB at 0.26 V 90 ns after EN, while VS was at 0.72 V, because the well's 0.48 V of body bias leaves it barely on at start-up. The chain at tt still found code 11, but VB lagged the whole search.
+- The same PMOS with its well at VS followed VS within a cycle, but its junctions put VS's pulse straight onto VB, so the kick rose to 2.08 mV at tt. At 10 um with a 5 um dummy whose well was at VDD it was 0.25 mV.
+- The pair of a 10 um PMOS and a 9 um NMOS needs no dummy. At the DONE edge a PMOS of 10 um against an NMOS of 8 um left VB 0.37 mV high and one of 10 um 0.45 mV low, so 9 um lies between them. A 20 um PMOS against a 4 um NMOS left 5.5 mV.
+
+The chain at tt and at ss_hot_bcs with the bypass pair found codes 11 and 21 and gave 10.21 and 9.45 dB, as before, with VB within 0.5 mV of VS when the tone starts 39 ns after DONE.
+
+The sensor_kick bench on the drawn blocks (`signoff sim -j 5 signoff/inabsorb.toml sensor_kick` on the tree that this note was committed with, post-layout netlists):
+
+| Corner | Code | VB (V) | Kick on (mV) | Kick off (mV) | VS on / off (mV) | Sensor settled at 50 ns (mV) |
+|---|---|---|---|---|---|---|
+| tt | 11 | 0.6951 | 0.252 | 0.288 | 83.0 / 54.3 | 0.002 |
+| ss_hot | 13 | 0.7357 | 0.192 | 0.211 | 58.9 / 48.3 | 0.001 |
+| ss_hot_bcs | 21 | 0.7870 | 0.208 | 0.225 | 52.4 / 46.0 | 0.001 |
+| ss_cold_hv | 13 | 0.7823 | 0.280 | 0.318 | 85.2 / 52.7 | 0.002 |
+| ff_cold_wcs | 6 | 0.6354 | 0.286 | 0.347 | 112.0 / 58.0 | 0.002 |
+
+The largest movements come 5 to 11 ns after each edge, from the slow share through Riso, and VB is left within 0.22 mV of where it was 200 ns later.
+
+### What it costs
+
+After DONE, a code step reaches VB through Riso, so in tracking and after an override VB settles with about 180 ns, or 1.2 us with the driver's full 5 pF a side, where it settled in a few ns before. An update's trial of code + 1 therefore moves VB by about 2 mV of the code's 4.6 mV before it is taken back. The last bit of the search is decided at the very edge where DONE rises and the bypass opens. A search whose last decision clears the bit therefore steps the code after the bypass has opened, and VB stays up to one code (about 0.1 dB) high until Riso brings it down, for a few hundred ns or a few us with the driver's 5 pF. At tt and ss_hot_bcs the last decision kept the bit, so the chain does not show it.
 
 ## The bench
 
