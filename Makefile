@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout pex model layout-png chain logic flow test unit signoff sweep record-model record-driver-load record-mismatch record-drift record-range record-calibration-card record-replica record-cost record-views record-clock record-p1db record-im3 record-track datasheet-plots clean
+.PHONY: all rtl layout pex model layout-png chain logic flow test unit signoff sweep record-model record-driver-load record-mismatch record-drift record-range record-calibration-card record-replica record-cost record-views record-clock record-p1db record-im3 record-track record-track-tone datasheet-plots clean
 
 all: rtl
 
@@ -112,13 +112,19 @@ record-driver-load: $(CIRCUIT_BUILDS)
 record-mismatch: $(CIRCUIT_BUILDS)
 	$(SIGNOFF) sim signoff/inabsorb.toml sparam --corner tt --samples 50
 
-# held-code gain over temperature and supply from both calibration points of every corner
+# held-code gain over temperature and supply from both calibration points of every
+# corner, the corners side by side because each takes about half an hour
 DRIFT_RUNS := build/signoff/inabsorb.sim.drift/spec/drift
+comma := ,
+empty :=
+space := $(empty) $(empty)
+CORNER_LIST := $(subst $(space),$(comma),$(CORNERS))
 record-drift: $(CIRCUIT_BUILDS)
-	@for corner in $(CORNERS); do \
-		$(SIGNOFF) sim signoff/inabsorb.toml drift --corner $$corner --samples 0 --at drift_sweep=1 || exit 1; \
+	@$(SIGNOFF) sim -j 5 signoff/inabsorb.toml drift --corner $(CORNER_LIST) --samples 0 --at drift_sweep=1; status=$$?; \
+	for corner in $(CORNERS); do \
 		cat $(DRIFT_RUNS)/$${corner}_drift_sweep_1.0/command.log || exit 1; \
-	done
+	done; \
+	test $$status = 0
 
 # calibrated code, gain and headroom at every corner and seed with IREF 10% low and high
 RANGE_RUNS := build/record/range
@@ -168,14 +174,19 @@ record-cost: $(CIRCUIT_BUILDS)
 	tclsh records/ci_record.tcl cpu $(COST_RUNS) && \
 	tclsh records/ci_record.tcl compare $(COST_TABLE) $(COST_RUNS) && test $$status = 0
 
-# model records at every corner: gain and S11 from 0.1 to 30 GHz at every code,
-# compression and two-tone intercept at 8 GHz, and gain against code. signoff sim
+# model records at every corner, side by side: gain and S11 from 0.1 to 30 GHz at
+# every code, compression and two-tone intercept at 8 GHz, and gain against code. signoff sim
 # exits non-zero while the pending row model_s11 misses, so a corner stops the
 # target when its log lacks the record's last lines.
 MODEL_RUNS := build/record/model
 record-model: $(CIRCUIT_BUILDS)
-	@for corner in $(CORNERS); do \
-		$(SIGNOFF) sim signoff/inabsorb.toml model --corner $$corner --samples 0 --at model_record=1 --out $(MODEL_RUNS)/$$corner; \
+	@mkdir -p $(MODEL_RUNS); \
+	for corner in $(CORNERS); do \
+		$(SIGNOFF) sim signoff/inabsorb.toml model --corner $$corner --samples 0 -j 1 --at model_record=1 \
+			--out $(MODEL_RUNS)/$$corner > $(MODEL_RUNS)/$$corner.log 2>&1 & \
+	done; \
+	wait; \
+	for corner in $(CORNERS); do \
 		cat $(MODEL_RUNS)/$$corner/spec/model/*/command.log || exit 1; \
 		grep -q '^record_tone ' $(MODEL_RUNS)/$$corner/spec/model/*/command.log || exit 1; \
 	done
@@ -236,6 +247,17 @@ record-track: $(CIRCUIT_BUILDS)
 		grep -q '^final_gain_db = ' $$log || failed=1; \
 	done; \
 	test $$failed = 0
+
+# an 8 GHz tone across one tracking update at tt, on the RF card as in the chain,
+# with the logic built at an 8-cycle interval
+TONE_RUNS := build/record/track_tone
+record-track-tone: $(CIRCUIT_BUILDS)
+	@mkdir -p build/record; \
+	$(SIGNOFF) sim signoff/inabsorb.toml track --corner tt --samples 0 -j 1 \
+		--at track_tone=1 --out $(TONE_RUNS) > $(TONE_RUNS).log 2>&1; \
+	log=$$(ls $(TONE_RUNS)/spec/track/*/command.log); \
+	grep -h '^track tone:\|^tone_\|^vb_' $$log; \
+	grep -q '^tone_step_db = ' $$log
 
 # noise figure and supply power on the schematic view at every corner, the view
 # that the specification names for both rows, beside the drawn figures of CI

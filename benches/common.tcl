@@ -15,6 +15,9 @@ namespace eval bench {
     # cells swapped in the top levels, each as {cell replacement file}
     variable swaps {}
 
+    # options of the whole-circuit transient, which a tone run tightens
+    variable transient_options "rshunt=1e10 reltol=1e-3 method=trap xmu=0.45"
+
     # A 1 kohm resistor of 1000 ppm/K about 0 C, fed 1 mA, reads 1 V + 1 mV/K.
     # It is a device, so it shows the temperature that the devices were given.
     variable probe_lines {
@@ -243,7 +246,9 @@ proc bench::run {deck} {
     set log [file rootname $deck].log
     set here [pwd]
     cd [file dirname $deck]
-    set status [catch {open |[list ngspice -b [file tail $deck] < /dev/null 2>@1] r} pipe]
+    # stdout line-buffered, so that ngspice's notes on stderr land between whole
+    # lines and never inside a printed value
+    set status [catch {open |[list stdbuf -oL ngspice -b [file tail $deck] < /dev/null 2>@1] r} pipe]
     cd $here
     if {$status} { error "bench: ngspice did not start on [file tail $deck]: $pipe" }
 
@@ -359,8 +364,9 @@ proc bench::calibrate {{stop 720n} {saves {}} {name calibration} {control {}}} {
 
 # One transient of the whole circuit on the plain card, with trtol 1 inside the
 # windows, its vectors written to name.dat and read back as {record log}. The
-# stimulus is the calibration's unless given, and vvp names the logic's build.
-proc bench::whole_transient {name title vectors windows stop {control {}} {vvp sar_cal.vvp} {stimulus {}}} {
+# stimulus is the calibration's unless given, vvp names the logic's build, and
+# netlist replaces the plain card's cells (the configuration's, for a tone).
+proc bench::whole_transient {name title vectors windows stop {control {}} {vvp sar_cal.vvp} {stimulus {}} {netlist {}}} {
     if {$stimulus eq ""} { set stimulus [bench::circuit_text benches/calibration.inc] }
     lassign [steps::control_lines $windows "tran 5n $stop"] stops run
     set body [bench::circuit_text circuits/inabsorb.sp]
@@ -371,13 +377,14 @@ proc bench::whole_transient {name title vectors windows stop {control {}} {vvp s
     append body "
 .control
 ${stops}save $vectors
-option rshunt=1e10 reltol=1e-3 method=trap xmu=0.45
+option $::bench::transient_options
 ${run}$control
 set wr_singlescale
 set wr_vecnames
 wrdata $name.dat $vectors
 .endc"
-    set deck [bench::write_deck $name $title $body {circuits/inabsorb_analog.sp} [bench::plain_card_netlist]]
+    if {$netlist eq ""} { set netlist [bench::plain_card_netlist] }
+    set deck [bench::write_deck $name $title $body {circuits/inabsorb_analog.sp} $netlist]
     set log [bench::run $deck]
     steps::check $log $windows
     set record [table::read [file join [bench::env SIGNOFF_DIR] $name.dat] [concat time $vectors]]
@@ -449,11 +456,7 @@ proc bench::require_calibration {state name {figure code}} {
 # Parameters given (lin=1n) go on the analog top's instance line.
 proc bench::held_circuit {code done {parameters {}}} {
     variable bits
-    # With DONE high the pair's bias is held only through the 100 kohm of Riso,
-    # which left a first operating point singular at ss_hot_bcs, so every node
-    # gets 10 Gohm to ground as in the calibration transient
-    set text ".options rshunt=1e10\n"
-    append text "Vsupply vdd 0 {vdd}\nIreference 0 iref [bench::iref]\nRreference iref 0 1meg\n"
+    set text "Vsupply vdd 0 {vdd}\nIreference 0 iref [bench::iref]\nRreference iref 0 1meg\n"
     append text "Vclock clk 0 0\nVenable en 0 {vdd}\n"
     set weight 1
     foreach bit $bits {

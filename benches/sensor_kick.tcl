@@ -55,9 +55,13 @@ set enable "Vhold_sense sense_en_d 0 pwl(0 0 [format %g $on_time] 0 [format %g [
 + [format %g $off_time] {vdd} [format %g [expr {$off_time + 1e-9}]] 0)\n"
 set vectors {v(xdut.vb) v(xdut.vs) v(xdut.cmp_p) v(xdut.cmp_n) v(xdut.sense_en_b)}
 set body [string map [list $off $enable] [bench::held_circuit $code 1]]
+# The operating point goes straight to gmin stepping, as in the static search,
+# because with DONE high VB is held only through Riso, and the direct iteration
+# found a singular matrix at ss_hot_bcs.
 append body "
 .control
 save $vectors
+option noopiter
 tran 0.5n [format %g $stop] 0 2n
 set wr_singlescale
 set wr_vecnames

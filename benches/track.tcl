@@ -16,12 +16,12 @@ if {[info exists env(SIGNOFF_TRACK_RECORD)]} {
     if {$env(SIGNOFF_TRACK_RECORD) ni {1 1.0}} { error "track: track_record is '$env(SIGNOFF_TRACK_RECORD)', not 1" }
     set record_mode 1
 }
-
-# reference code from the product logic with TRACK low
-set state [bench::calibrate]
-bench::require_calibration $state track
-set code_cal [dict get $state code]
-if {$code_cal < 2 || $code_cal > 29} { error "track: the calibrated code $code_cal leaves no room for a load two steps either side" }
+set tone_mode 0
+if {[info exists env(SIGNOFF_TRACK_TONE)]} {
+    if {$env(SIGNOFF_TRACK_TONE) ni {1 1.0}} { error "track: track_tone is '$env(SIGNOFF_TRACK_TONE)', not 1" }
+    if {$record_mode} { error "track: track_record and track_tone are two records, one a run" }
+    set tone_mode 1
+}
 
 # Edge k after EN, counted from the first one, which the search starts on
 set period [bench::clock_period]
@@ -29,6 +29,92 @@ set stimulus [file join $bench::root benches calibration.inc]
 set t_enable [expr {[bench::deck_param $stimulus ten] + 10e-9}]
 proc edge {k} { return [expr {$::t_enable + ($k - 1) * $::period}] }
 set vdd [bench::supply]
+
+# A record (track_tone=1) runs instead an 8 GHz tone at -30 dBm across the
+# first update after the search, with the pair on the RF card as in the chain,
+# and gives the largest step of the output's amplitude against its level
+# before the update and VB's movement at the sensor's edges.
+if {$tone_mode} {
+    set done_edge 12
+    set decision [expr {$done_edge + $interval}]
+    set t_tone [expr {[edge [expr {$decision - 4}]] - 60e-9}]
+    set reference [list [expr {$t_tone + 10e-9}] [expr {[edge [expr {$decision - 4}]] - 5e-9}]]
+    set stop [expr {[edge [expr {$decision + 2}]] - 5e-9}]
+    set t_end [expr {$stop - 1e-9}]
+    set span 1e-9
+
+    # TRACK high from the start, OVR and CODE_IN low; the tone's emf is the chain's
+    set include [bench::circuit_text benches/calibration.inc]
+    set tied "+ 0 0 0 0 0 0 0 inabsorb"
+    if {[string first $tied $include] < 0} { error "track: benches/calibration.inc no longer ties the mode pins as '$tied'" }
+    set include [string map [list $tied "+ track 0 0 0 0 0 0 inabsorb"] $include]
+    append include "\nVtrack track_source 0 {vdd}\nRtrack track_source track 50\n"
+    append include [format ".param vtone=28.28m ttone=%.6g\n" $t_tone]
+
+    # the chain's error control over the tone, trtol 1 from 5 ns before it to
+    # the end, as a last window left open
+    set bench::transient_options "rshunt=1e10 method=trap reltol=3e-4"
+    set windows [concat [bench::comparator_periods] [list [expr {$t_tone - 5e-9}]]]
+    set vectors {v(outp) v(outn) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(xdut.xanalog.vb) v(xdut.xanalog.vs) v(xdut.xanalog.sense_en)}
+    lassign [bench::whole_transient track_tone "inabsorb tone across a tracking update, logic interval $interval" \
+        $vectors $windows [format %.6g $stop] {} $build $include [bench::env SIGNOFF_NETLIST]] record log
+
+    # codes before and after the update
+    proc tone_code {record t} {
+        set state [bench::logic_state $record $t $::vdd]
+        if {![dict get $state done]} { return -1 }
+        return [dict get $state code]
+    }
+    set before [tone_code $record [expr {[edge [expr {$done_edge + 1}]] + $period / 2}]]
+    set after [tone_code $record [expr {[edge [expr {$decision + 1}]] + $period / 2}]]
+    if {$before <= 0 || $before >= 31} {
+        puts "track: the search ended at code $before, so no figure is printed"
+        exit 1
+    }
+
+    # the sensor's edges as they reach the block
+    set times [dict get $record time]
+    set edges {}
+    set previous [lindex [dict get $record v(xdut.xanalog.sense_en)] 0]
+    foreach time $times level [dict get $record v(xdut.xanalog.sense_en)] {
+        if {$time > $t_tone && ($previous - $vdd / 2) * ($level - $vdd / 2) < 0} { lappend edges $time }
+        set previous $level
+    }
+    if {[llength $edges] != 2} { error "track: the sensor's enable crossed half supply [llength $edges] times in the tone, not twice" }
+
+    # output amplitude in windows of 8 periods, against its level before the update
+    tone::check_sampling $times 8e9 [lindex $reference 0] $t_end
+    set vout [lmap p [dict get $record v(outp)] n [dict get $record v(outn)] { expr {$p - $n} }]
+    set envelope [tone::envelope $times $vout 8e9 [lindex $reference 0] $t_end $span]
+    lassign [tone::step_db $envelope {*}$reference [lindex $reference 1] $t_end] step step_at
+    set levels {}
+    foreach window $envelope {
+        if {[lindex $window 0] <= [lindex $reference 1]} { lappend levels [lindex $window 1] }
+    }
+    set level [expr {[tcl::mathop::+ {*}$levels] / [llength $levels]}]
+
+    # VB within 20 ns of each of the sensor's edges, and over the whole update
+    set marks [list [lindex $edges 0] [expr {[lindex $edges 0] + 20e-9}] [lindex $edges 1] [expr {[lindex $edges 1] + 20e-9}]]
+    set movements [kick::movement $record v(xdut.xanalog.vb) $marks]
+    set update [kick::movement $record v(xdut.xanalog.vb) [list [lindex $edges 0] [lindex $edges 1]]]
+
+    puts "track tone: code $before before the update and $after after it, sensor on from [format %.1f [expr {[lindex $edges 0] * 1e9}]] to [format %.1f [expr {[lindex $edges 1] * 1e9}]] ns, tone from [format %.1f [expr {$t_tone * 1e9}]] ns, [llength $envelope] windows of [format %g [expr {$span * 1e9}]] ns"
+    puts "tone_code = $before"
+    puts "tone_code_after = $after"
+    puts "tone_gain_db = [format %.3f [expr {20 * log10(2 * $level / 28.28e-3)}]]"
+    puts "tone_step_db = [format %.4f $step]"
+    puts "tone_step_at_ns = [format %.1f [expr {$step_at * 1e9}]]"
+    puts "vb_kick_on_mv = [format %.4f [expr {[lindex $movements 0 1] * 1e3}]]"
+    puts "vb_kick_off_mv = [format %.4f [expr {[lindex $movements 2 1] * 1e3}]]"
+    puts "vb_update_mv = [format %.4f [expr {[lindex $update 0 1] * 1e3}]]"
+    exit 0
+}
+
+# reference code from the product logic with TRACK low
+set state [bench::calibrate]
+bench::require_calibration $state track
+set code_cal [dict get $state code]
+if {$code_cal < 2 || $code_cal > 29} { error "track: the calibrated code $code_cal leaves no room for a load two steps either side" }
 
 # Mode pins: TRACK high from the start, OVR high over each load's edges rise to
 # fall (10 ns before each), and CODE_IN set a period before each rise

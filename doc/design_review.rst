@@ -20,6 +20,11 @@ Findings 29 to 34 came from a review of the plan's section "Post-layout
 netlists" by reading the plan, the specification, signoff's help and the kit's
 MOS cards, with the landed design's figures from calibrated sparam runs at tt on
 scratch copies of 726ff91, and those of finding 34 from calibrated stab runs.
+Findings 37 and 39 to 41 came from the review of the landed modes and of the
+plan's part on tracking under a signal, by the project's records and by hand
+calculation. The findings of that review on the mixer's cases, the input
+ladder and the macro (35, 36, 38, 42 and 43) concern parts still to come and
+are not in the table yet.
 
 .. list-table::
    :header-rows: 1
@@ -446,3 +451,46 @@ scratch copies of 726ff91, and those of finding 34 from calibrated stab runs.
      - The stability row at every corner on the post-layout netlist, and
        stab on Magic's netlist beside it in the design note "Stability on
        the post-layout netlist".
+   * - 37
+     - The replicas' 240 um of gate sat on VB, so powering the sensor for a
+       tracking update moved VB by 23 to 37 mV for about a nanosecond, five
+       to eight codes of the pair's bias. Four attempts at a quiet header
+       failed, because VB's 4 ns time constant needs a 45 ns ramp that then
+       ends too late to settle.
+     - medium
+     - Mb and the replicas moved to a node of their own, VS, which the DAC
+       feeds, and the pair's bias VB follows VS through a 100 kohm Riso in the
+       bias DAC, shorted by a transmission gate while DONE is low. The
+       replica drains' capacitance to the pair's gates in the core, 1.6 fF a
+       side, which carried the charge to VB through R_zl, is shielded down
+       to 0.2 fF. No DC current flows in Riso, so the codes and the
+       pair-to-replica match are those of the single node.
+     - The sensor_kick bench at the five corners (row vb_kick_mv, at most
+       1 mV, with VS's own movement printed beside it) and the tone record
+       across an update, ``make record-track-tone`` (design note "VB kick
+       from the gm sensor", section "The fix").
+   * - 39
+     - A trial current added to the sensor's own bias leg through the
+       mirror scales with the code, so a trial sized for one code at code 16
+       is half a code at code 5, and at ff_cold_wcs the code would toggle
+       between two updates.
+     - medium
+     - No own bias leg is built. The update's trial of code + 1 stays on
+       the DAC, which moves VS and the replicas by exactly one code.
+     - The track bench's hold, up and down rows at the five corners.
+   * - 40
+     - An own bias leg of two pair-sized units for the replicas would add
+       about 2.3% to the pair-to-replica ratio at 3 sigma, against 1%.
+     - medium
+     - Does not apply: the replicas and the pair's bias diode stay on one
+       node, and VB is tied to it through a resistor that carries no DC
+       current, so no second diode has to match Mb.
+     - The core's replica_match row, unchanged in its method.
+   * - 41
+     - With an own leg, the replicas' charge on VS would return to VB
+       through the mirror's shared gate line, about 2 mV.
+     - medium
+     - Does not apply in the form built: VS is the mirror's only output,
+       and what reaches VB is the share through Riso and the extracted
+       couplings, both in the netlists that the sensor_kick bench runs.
+     - Row vb_kick_mv at the five corners.

@@ -5,7 +5,7 @@ package provide inabsorb::tone 1.0
 package require inabsorb::meas 1.0
 
 namespace eval ::tone {
-    namespace export check_sampling projection_lines
+    namespace export check_sampling projection_lines envelope step_db
 
     # sampling that ngspice's fourier needs to hold a tone's amplitude, in points per period
     variable min_points_per_period 20
@@ -111,4 +111,109 @@ proc ::tone::phasor {log name} {
     }
     return [list [expr {[dict get $values ${name}_vcos_area] / $cos_area}] \
         [expr {-[dict get $values ${name}_vsin_area] / $sin_area}]]
+}
+
+# Amplitude of the tone freq in consecutive windows of span seconds from t_start
+# to t_stop, as a list of {middle amplitude}. Each window is projected on cos and
+# sin of the tone as projection_lines does, by the trapezoidal rule on the
+# record's own points, with the samples at the window's ends interpolated. span
+# must hold whole periods of the tone.
+proc ::tone::envelope {times values freq t_start t_stop span} {
+    set count [llength $times]
+    if {$count < 2} { error "tone::envelope: $count points, at least 2 are needed" }
+    if {[llength $values] != $count} { error "tone::envelope: [llength $values] values for $count times" }
+    foreach list [list $times $values] {
+        foreach value $list {
+            if {![string is double -strict $value]} { error "tone::envelope: sample '$value' is not a number" }
+        }
+    }
+    foreach {label value} [list frequency $freq span $span] {
+        if {![string is double -strict $value] || !($value > 0.0)} {
+            error "tone::envelope: $label is '$value', must be positive"
+        }
+    }
+    set periods [expr {$span * $freq}]
+    if {abs($periods - round($periods)) > 1e-6 * $periods} {
+        error "tone::envelope: a span of $span s holds [format %.4f $periods] periods, not a whole number"
+    }
+    if {!($t_start < $t_stop)} { error "tone::envelope: window $t_start to $t_stop is empty or reversed" }
+    if {$t_start < [lindex $times 0] || $t_stop > [lindex $times end]} {
+        error "tone::envelope: window $t_start to $t_stop lies outside the record, [lindex $times 0] to [lindex $times end]"
+    }
+    set windows [expr {int(floor(($t_stop - $t_start) / $span * (1 + 1e-9)))}]
+    if {$windows < 1} { error "tone::envelope: $t_start to $t_stop holds no window of $span s" }
+
+    set omega [expr {2 * acos(-1) * $freq}]
+    set result {}
+    set index 1
+    for {set k 0} {$k < $windows} {incr k} {
+        set from [expr {$t_start + $k * $span}]
+        set to [expr {$from + $span}]
+
+        # points of the window, its ends interpolated
+        while {$index < $count - 1 && [lindex $times $index] <= $from} { incr index }
+        set points [list [list $from [tone::interpolate $times $values $index $from]]]
+        set last $index
+        while {$last < $count && [lindex $times $last] < $to} {
+            if {[lindex $times $last] < [lindex $times $last-1]} { error "tone::envelope: time falls at [lindex $times $last]" }
+            if {[lindex $times $last] > $from} { lappend points [list [lindex $times $last] [lindex $values $last]] }
+            incr last
+        }
+        if {$last >= $count} { set last [expr {$count - 1}] }
+        lappend points [list $to [tone::interpolate $times $values $last $to]]
+
+        # trapezoidal integrals of v cos, v sin, cos^2 and sin^2
+        set sums {0.0 0.0 0.0 0.0}
+        set previous {}
+        foreach point $points {
+            lassign $point t v
+            set c [expr {cos($omega * $t)}]
+            set s [expr {sin($omega * $t)}]
+            set terms [list [expr {$v * $c}] [expr {$v * $s}] [expr {$c * $c}] [expr {$s * $s}]]
+            if {$previous ne ""} {
+                lassign $previous t0 old
+                set sums [lmap sum $sums a $old b $terms { expr {$sum + 0.5 * ($a + $b) * ($t - $t0)} }]
+            }
+            set previous [list $t $terms]
+        }
+        lassign $sums vc vs cc ss
+        lappend result [list [expr {0.5 * ($from + $to)}] [expr {hypot($vc / $cc, $vs / $ss)}]]
+    }
+    return $result
+}
+
+# Value at t from the samples either side of index, where times(index - 1) <= t
+proc ::tone::interpolate {times values index t} {
+    set index [expr {max(1, min($index, [llength $times] - 1))}]
+    set t0 [lindex $times $index-1]
+    set t1 [lindex $times $index]
+    set v0 [lindex $values $index-1]
+    set v1 [lindex $values $index]
+    if {$t1 == $t0} { return $v1 }
+    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+# Largest change in dB, with its sign, of an envelope's amplitude from ref_from to
+# ref_to against their mean, over the windows whose middles lie from from to to,
+# as {step_db middle}
+proc ::tone::step_db {envelope ref_from ref_to from to} {
+    set reference {}
+    foreach window $envelope {
+        lassign $window middle amplitude
+        if {![string is double -strict $middle] || ![string is double -strict $amplitude] || !($amplitude > 0)} {
+            error "tone::step_db: window '$window' is not a time and a positive amplitude"
+        }
+        if {$middle >= $ref_from && $middle <= $ref_to} { lappend reference $amplitude }
+    }
+    if {[llength $reference] == 0} { error "tone::step_db: no window lies from $ref_from to $ref_to" }
+    set mean [expr {[tcl::mathop::+ {*}$reference] / [llength $reference]}]
+    set worst ""
+    foreach window $envelope {
+        lassign $window middle amplitude
+        if {$middle < $from || $middle > $to} { continue }
+        set step [expr {20 * log10($amplitude / $mean)}]
+        if {$worst eq "" || abs($step) > abs([lindex $worst 0])} { set worst [list $step $middle] }
+    }
+    if {$worst eq ""} { error "tone::step_db: no window lies from $from to $to" }
+    return $worst
 }

@@ -3,11 +3,11 @@
 inabsorb is a self-calibrating 8 GHz IF amplifier on IHP SG13G2 for the IF of a wideband millimetre-wave receiver. Its input is a constant-resistance network, so a passive mixer ahead of it sees close to 50 ohm per side from 0.5 to 16 GHz and its out-of-band products are absorbed here instead of being reflected back and mixed again. A start-up search holds the gain pair's transconductance against an rppd resistor, which holds the gain and the real part of the input over process, supply and temperature.
 
 ```
-  INP ── L_in ──┬── L_zl ── R_zl ──┐                         VDD
-                │                  ├── VB ◄── Mb ◄── PMOS mirror ◄── 5-bit DAC ◄── IREF
-  INN ── L_in ──┼─┬─ L_zl ── R_zl ─┘    │                                ▲ CODE
-                │ │                     └── replicas R1, R2 ── gm sensor ── StrongARM ── SAR logic ◄── CLK, EN
-               M1a M1b ── cascodes M2 ── transformer, both windings tuned ── OUTP, OUTN        └──► DONE, CODE
+  INP ── L_in ──┬── L_zl ── R_zl ──┐                                VDD
+                │                  ├── VB ◄── Riso ◄── VS ◄── Mb ◄── PMOS mirror ◄── 5-bit DAC ◄── IREF
+  INN ── L_in ──┼─┬─ L_zl ── R_zl ─┘                   │                               ▲ CODE
+                │ │                                    └── replicas R1, R2 ── gm sensor ── StrongARM ── SAR logic ◄── CLK, EN
+               M1a M1b ── cascodes M2 ── transformer, both windings tuned ── OUTP, OUTN                            └──► DONE, CODE
                 │ │
                Ls Ls
                 │ │

@@ -5,18 +5,18 @@ inabsorb is an 8 GHz IF amplifier for IHP SG13G2 with a constant-resistance inpu
 ## Block diagram
 
 ```
-  INP ── L_in ──┬── L_zl ── R_zl ──┐                         VDD
-                │                  ├── VB ◄── Mb ◄── PMOS mirror ◄── 5-bit DAC ◄── IREF
-  INN ── L_in ──┼─┬─ L_zl ── R_zl ─┘    │                                ▲ CODE
-                │ │                     └── replicas R1, R2 ── gm sensor ── StrongARM ── SAR logic ◄── CLK, EN
-               M1a M1b ── cascodes M2 ── transformer, both windings tuned ── OUTP, OUTN        └──► DONE, CODE
+  INP ── L_in ──┬── L_zl ── R_zl ──┐                                VDD
+                │                  ├── VB ◄── Riso ◄── VS ◄── Mb ◄── PMOS mirror ◄── 5-bit DAC ◄── IREF
+  INN ── L_in ──┼─┬─ L_zl ── R_zl ─┘                   │                               ▲ CODE
+                │ │                                    └── replicas R1, R2 ── gm sensor ── StrongARM ── SAR logic ◄── CLK, EN
+               M1a M1b ── cascodes M2 ── transformer, both windings tuned ── OUTP, OUTN                            └──► DONE, CODE
                 │ │
                Ls Ls
                 │ │
                VSS VSS
 ```
 
-Each input side has two branches. The resistive branch is L_zl in series with a 50 ohm rppd resistor R_zl to the gate bias VB. The gate branch is the degenerated gate of the pair, whose real part is ωT·Ls. With ωT·Ls = R_zl and L_zl = R_zl²·Cgs the two sum to R_zl at every frequency, so the match needs no resonance. The short series gate section L_in absorbs the pair's Miller and wiring shunt. The gain pair is a cascoded differential common-source pair of sg13_lv_nmos with inductive degeneration and a transformer load tuned at 8 GHz.
+Each input side has two branches. The resistive branch is L_zl in series with a 50 ohm rppd resistor R_zl to the gate bias VB. The gate branch is the degenerated gate of the pair, whose real part is ωT·Ls. With ωT·Ls = R_zl and L_zl = R_zl²·Cgs the two sum to R_zl at every frequency, so the match needs no resonance. The short series gate section L_in absorbs the pair's Miller and wiring shunt. The gain pair is a cascoded differential common-source pair of sg13_lv_nmos with inductive degeneration and a transformer load tuned at 8 GHz. The bias diode Mb and the sensor's replicas share a node of their own, VS, and the pair's gate bias VB follows VS through a 100 kohm resistor Riso, which a switch shorts until DONE rises. The charge that the replicas move when the sensor switches therefore lands on VS and reaches VB only spread over Riso's time constant.
 
 ## Pins
 
@@ -61,9 +61,9 @@ A fast part at 105 C and 1.08 V with worst-case passives, which none of the five
 
 ## Calibration sequence
 
-EN must stay low until VDD is within 1.08 to 1.32 V and CLK has run for two cycles, because the logic has no power-on reset of its own. With EN low the DAC is off, VB is pulled to VSS, the sensor and comparator draw no current and the logic is held in reset with CODE at 10000.
+EN must stay low until VDD is within 1.08 to 1.32 V and CLK has run for two cycles, because the logic has no power-on reset of its own. With EN low the DAC is off, VS and VB are pulled to VSS, the sensor and comparator draw no current and the logic is held in reset with CODE at 10000.
 
-A rising EN is synchronised to CLK by two flops. The search then decides one bit of CODE every two clock cycles, from the MSB down. In the first cycle of a bit VB and the sensor settle at the trial code, and in the second the StrongARM fires while CLK is low. A decision of 1 means that the replica's gm is above its target, and clears the bit under trial. DONE rises at the 12th rising CLK edge after EN, 11 to 12 periods after EN depending on where EN falls in the cycle. After DONE the code is held, the sensor is switched off and the comparator's clock is gated, so the search costs no power once it has finished. From 20 to 26.7 MHz the search finds at every corner the code that it finds at 20 MHz (`make record-clock` on c55a25a). Faster, VB and the sensor have not settled by the strobe that follows a step of the code: at 33.3 MHz ss_cold_hv calibrates one code low, and at 40 MHz ss_hot does too (design note "Time reversal in the calibration transient").
+A rising EN is synchronised to CLK by two flops. The search then decides one bit of CODE every two clock cycles, from the MSB down. In the first cycle of a bit VB and the sensor settle at the trial code, and in the second the StrongARM fires while CLK is low. A decision of 1 means that the replica's gm is above its target, and clears the bit under trial. DONE rises at the 12th rising CLK edge after EN, 11 to 12 periods after EN depending on where EN falls in the cycle. After DONE the code is held, the sensor is switched off and the comparator's clock is gated, so the search costs no power once it has finished. During the search a switch holds VB on VS, so VB follows every bit, and when DONE rises the switch opens and VB follows VS through Riso alone, with a time constant of about 180 ns (1.2 µs with 5 pF of driver capacitance a side). The last bit is decided at the edge where DONE rises, so when that decision clears the bit VB stays up to one code (about 0.1 dB of gain) high for that long. From 20 to 26.7 MHz the search finds at every corner the code that it finds at 20 MHz (`make record-clock` on c55a25a). Faster, VB and the sensor have not settled by the strobe that follows a step of the code: at 33.3 MHz ss_cold_hv calibrates one code low, and at 40 MHz ss_hot does too (design note "Time reversal in the calibration transient").
 
 | Event | Time |
 |---|---|
@@ -111,7 +111,7 @@ The track bench checks the modes on the transistors at every corner, with the lo
 | ss_cold_hv | 14 | 14 | 12 to 13, 16 to 15 | 7.54 | 29.5 |
 | ff_cold_wcs | 6 | 6 | 4 to 5, 8 to 7 | 6.03 | 23.6 |
 
-The average is the extra supply of an update over 4 of every 1024 cycles. Powering the sensor for an update moves VB by 22.9 to 36.6 mV for about a nanosecond (sensor_kick bench), against the 1 mV that tracking under a signal needs, and this is listed in `signoff/pending` with the attempts to lower it (design note "VB kick from the gm sensor"). From the code that a part calibrates to at the far end of temperature, tracking at the corner's own point reaches the corner's own code in 1 to 3 updates at every corner and then holds it, with the gain at its calibrated value (`make record-track` on 1f94b21, design note "Tracking and override in the calibration logic"). The gain step that an update gives to a tone has not been recorded.
+The average is the extra supply of an update over 4 of every 1024 cycles. Powering the sensor for an update moves VS by 46 to 112 mV for about a nanosecond, and VB by SENSOR_KICK_RANGE mV (sensor_kick bench, row vb_kick_mv, at most 1 mV), because VB follows VS only through Riso (design note "VB kick from the gm sensor"). The trial of code + 1 moves VB by about 2 mV of the code's 4.6 mV before the code returns, and a step of the code reaches VB with Riso's time constant. From the code that a part calibrates to at the far end of temperature, tracking at the corner's own point reaches the corner's own code in 1 to 3 updates at every corner and then holds it, with the gain at its calibrated value (`make record-track` on 1f94b21, design note "Tracking and override in the calibration logic"). The gain step that an update gives to a tone has not been recorded.
 
 ## Recalibration window
 
