@@ -27,8 +27,10 @@ save v(outp) v(outn) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(en) 
 * 10 Gohm from every node to ground, as in the command benches' calibration
 * The trapezoidal rule holds the 8 GHz tank's amplitude where the configuration's
 * gear method damps it at these steps (design note "Calibration transient on the
-* plain card").
-option rshunt=1e10 method=trap reltol=3e-4
+* plain card"). xmu=0.45 damps it a little, as in the calibration transient,
+* because at code 31 the undamped rule rang into 'Timestep too small' 0.4 ns
+* into the tone.
+option rshunt=1e10 method=trap reltol=3e-4 xmu=0.45
 * ngspice tightens trtol from SPICE's 7 to 1 for the whole circuit once it holds
 * an XSPICE device, here the logic's bridges. The search runs at 7 and the
 * comparator's decisions at 1, because the latch can stall near balance under the

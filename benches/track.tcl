@@ -51,7 +51,8 @@ if {$tone_mode} {
     append include "\nVtrack track_source 0 {vdd}\nRtrack track_source track 50\n"
     append include [format ".param vtone=28.28m ttone=%.6g\n" $t_tone]
 
-    # the chain's error control over the tone, trtol 1 from 5 ns before it to
+    # the chain's tolerance with the undamped trapezoidal rule, which held the
+    # tone at the calibrated code, and trtol 1 from 5 ns before the tone to
     # the end, as a last window left open
     set bench::transient_options "rshunt=1e10 method=trap reltol=3e-4"
     set windows [concat [bench::comparator_periods] [list [expr {$t_tone - 5e-9}]]]

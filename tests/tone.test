@@ -141,8 +141,6 @@ test tone-4.6 {a name that is not a vector name} -body {
     tone::projection_lines 2main v(outp,outn) 8e9 4e-9 24e-9
 } -returnCodes error -result "tone::projection_lines: '2main' is not a vector name"
 
-finish
-
 # tone::envelope and tone::step_db on records with a known amplitude
 
 # 8 GHz tone of amplitude a0, a1 from t_step on, at the times given
@@ -156,29 +154,29 @@ proc amplitudes {envelope} {
     lmap window $envelope { format %.3f [lindex $window 1] }
 }
 
-test tone-3.1 {a steady tone on uneven steps gives its amplitude in every window} -body {
+test tone-5.1 {a steady tone on uneven steps gives its amplitude in every window} -body {
     set times [uneven_times 5]
     amplitudes [tone::envelope $times [stepped_tone $times 0.3 0.3 1] 8e9 0.25e-9 2.75e-9 0.5e-9]
 } -result {0.300 0.300 0.300 0.300 0.300}
 
-test tone-3.2 {a step at a window's edge shows in the windows after it only} -body {
+test tone-5.2 {a step at a window's edge shows in the windows after it only} -body {
     set times [uneven_times 7]
     set envelope [tone::envelope $times [stepped_tone $times 0.3 0.33 1.25e-9 1.1] 8e9 0.25e-9 2.75e-9 0.5e-9]
     list [amplitudes $envelope] [lmap window $envelope { format %.2e [lindex $window 0] }]
 } -result {{0.300 0.300 0.330 0.330 0.330} {5.00e-10 1.00e-09 1.50e-09 2.00e-09 2.50e-09}}
 
-test tone-3.3 {a window of one period holds the amplitude as well} -body {
+test tone-5.3 {a window of one period holds the amplitude as well} -body {
     set times [uneven_times 3]
     lsort -unique [amplitudes [tone::envelope $times [stepped_tone $times 0.2 0.2 1] 8e9 0.5e-9 1.5e-9 0.125e-9]]
 } -result 0.200
 
-test tone-3.4 {a step up and a step down give the same size with opposite signs} -body {
+test tone-5.4 {a step up and a step down give the same size with opposite signs} -body {
     set up {{1 0.3} {2 0.3} {3 0.33} {4 0.33}}
     set down {{1 0.33} {2 0.33} {3 0.3} {4 0.3}}
     list [format %.3f [lindex [tone::step_db $up 0 2 2.5 4] 0]] [format %.3f [lindex [tone::step_db $down 0 2 2.5 4] 0]]
 } -result {0.828 -0.828}
 
-test tone-3.5 {the larger change wins whichever comes first, and its time is given} -body {
+test tone-5.5 {the larger change wins whichever comes first, and its time is given} -body {
     set reference {{1 1.0} {2 1.0}}
     set first [concat $reference {{3 1.0593} {4 0.8913} {5 1.0}}]
     set second [concat $reference {{3 0.8913} {4 1.0593} {5 1.0}}]
@@ -188,35 +186,37 @@ test tone-3.5 {the larger change wins whichever comes first, and its time is giv
     }
 } -result {{-1.00 4} {-1.00 3}}
 
-test tone-3.6 {the reference is the mean of its windows} -body {
+test tone-5.6 {the reference is the mean of its windows} -body {
     format %.3f [lindex [tone::step_db {{1 0.9} {2 1.1} {3 1.0}} 0 2 2.5 3] 0]
 } -result 0.000
 
 # Refused
 
-test tone-4.1 {a sample that is not a number} -body {
+test tone-6.1 {a sample that is not a number} -body {
     tone::envelope {0 1e-10 2e-10 3e-10} {0 x 0 0} 8e9 0 2.5e-10 1.25e-10
 } -returnCodes error -result "tone::envelope: sample 'x' is not a number"
 
-test tone-4.2 {unequal lengths} -body {
+test tone-6.2 {unequal lengths} -body {
     tone::envelope {0 1e-10 2e-10} {0 0} 8e9 0 1.25e-10 1.25e-10
 } -returnCodes error -result "tone::envelope: 2 values for 3 times"
 
-test tone-4.3 {a span that is not whole periods} -body {
+test tone-6.3 {a span that is not whole periods} -body {
     set times [uneven_times 5]
     tone::envelope $times [stepped_tone $times 0.3 0.3 1] 8e9 0.25e-9 2.75e-9 0.2e-9
 } -returnCodes error -match glob -result "tone::envelope: a span of 0.2e-9 s holds 1.6000 periods, not a whole number"
 
-test tone-4.4 {a window outside the record} -body {
+test tone-6.4 {a window outside the record} -body {
     set times [uneven_times 5]
     tone::envelope $times [stepped_tone $times 0.3 0.3 1] 8e9 0.25e-9 3.5e-9 0.5e-9
 } -returnCodes error -match glob -result "tone::envelope: window 0.25e-9 to 3.5e-9 lies outside the record*"
 
-test tone-4.5 {no reference window, and no window to judge} -body {
+test tone-6.5 {no reference window, and no window to judge} -body {
     list [catch {tone::step_db {{1 1.0} {2 1.0}} 3 4 0 2} first] $first \
         [catch {tone::step_db {{1 1.0} {2 1.0}} 0 2 3 4} second] $second
 } -result {1 {tone::step_db: no window lies from 3 to 4} 1 {tone::step_db: no window lies from 3 to 4}}
 
-test tone-4.6 {a window without a positive amplitude} -body {
+test tone-6.6 {a window without a positive amplitude} -body {
     tone::step_db {{1 1.0} {2 0}} 0 2 0 2
 } -returnCodes error -result "tone::step_db: window '2 0' is not a time and a positive amplitude"
+
+finish

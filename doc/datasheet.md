@@ -111,7 +111,7 @@ The track bench checks the modes on the transistors at every corner, with the lo
 | ss_cold_hv | 14 | 14 | 12 to 13, 16 to 15 | 7.54 | 29.5 |
 | ff_cold_wcs | 6 | 6 | 4 to 5, 8 to 7 | 6.03 | 23.6 |
 
-The average is the extra supply of an update over 4 of every 1024 cycles. Powering the sensor for an update moves VS by 46 to 112 mV for about a nanosecond, and VB by SENSOR_KICK_RANGE mV (sensor_kick bench, row vb_kick_mv, at most 1 mV), because VB follows VS only through Riso (design note "VB kick from the gm sensor"). The trial of code + 1 moves VB by about 2 mV of the code's 4.6 mV before the code returns, and a step of the code reaches VB with Riso's time constant. From the code that a part calibrates to at the far end of temperature, tracking at the corner's own point reaches the corner's own code in 1 to 3 updates at every corner and then holds it, with the gain at its calibrated value (`make record-track` on 1f94b21, design note "Tracking and override in the calibration logic"). The gain step that an update gives to a tone has not been recorded.
+The average is the extra supply of an update over 4 of every 1024 cycles. Powering the sensor for an update moves VS by 46 to 112 mV for about a nanosecond, and VB by SENSOR_KICK_RANGE mV (sensor_kick bench, row vb_kick_mv, at most 1 mV), because VB follows VS only through Riso (design note "VB kick from the gm sensor"). The trial of code + 1 reaches VB through Riso as well, so VB moves by 1.24 mV of the code's 4.6 mV over an update at tt, and a step of the code reaches VB with Riso's time constant. From the code that a part calibrates to at the far end of temperature, tracking at the corner's own point reaches the corner's own code in 1 to 3 updates at every corner and then holds it, with the gain at its calibrated value (`make record-track` on 775d23d, design note "Tracking and override in the calibration logic"). An 8 GHz tone at -30 dBm across an update at tt steps by at most 0.026 dB, against 0.15 dB, and shows no step at the sensor's edges (`make record-track-tone`, design note "VB kick from the gm sensor", section "Tone across an update").
 
 ## Recalibration window
 

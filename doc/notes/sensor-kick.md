@@ -135,15 +135,15 @@ After DONE, a code step reaches VB through Riso, so in tracking and after an ove
 
 ## Tone across an update
 
-`make record-track-tone` runs the whole circuit at tt with an 8 GHz tone at -30 dBm from 850 ns, the pair on the RF card and the logic built at an 8-cycle interval with TRACK high, so that the first update after the search powers the sensor from 911 to 1111 ns. It projects the output on the tone in windows of 1 ns (8 periods) and compares each with the mean of the 45 windows before the update, which agree within 0.001 dB. In its run on the tree committed with this section (TONE_RUN):
+`make record-track-tone` runs the whole circuit at tt with an 8 GHz tone at -30 dBm from 850 ns, the pair on the RF card and the logic built at an 8-cycle interval with TRACK high, so that the first update after the search powers the sensor from 911 to 1111 ns. It projects the output on the tone in windows of 1 ns (8 periods) and compares each with the mean of the 45 windows before the update, which agree within 0.001 dB. In its run from the working tree that was then committed as 9ed4ad1, with that commit's bench and post-layout netlists (4194 s of CPU on one thread, beside other records and, for its last 20 minutes, a CI run):
 
 | Figure | Value |
 |---|---|
-| Code before and after the update | TONE_CODES |
-| Gain before the update (dB) | TONE_GAIN |
-| Largest step of the output's amplitude (dB), against 0.15 | TONE_STEP |
-| VB's largest movement within 20 ns of the sensor's on and off edges (mV) | TONE_KICKS |
-| VB's largest movement over the update (mV) | TONE_UPDATE |
+| Code before and after the update | 11 and 11 |
+| Gain before the update (dB) | 10.186 |
+| Largest step of the output's amplitude (dB), against 0.15 | 0.026, at 1120.5 ns |
+| VB's largest movement within 20 ns of the sensor's on and off edges (mV) | 0.42 and 0.013 |
+| VB's largest movement over the update (mV) | 1.24 |
 
 The amplitude does not step at the sensor's edges. It rises by about 0.025 dB over the update and stays there, because the trial of code + 1 moves VB by about 1.2 mV through Riso and VB then returns with Riso's time constant, well after the window ends. The movement within 20 ns of the on edge holds the trial's start as well as the replicas' kick, because the code steps at the same clock edge as SENSE_EN.
 
