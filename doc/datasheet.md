@@ -63,7 +63,7 @@ A fast part at 105 C and 1.08 V with worst-case passives, which none of the five
 
 EN must stay low until VDD is within 1.08 to 1.32 V and CLK has run for two cycles, because the logic has no power-on reset of its own. With EN low the DAC is off, VS and VB are pulled to VSS, the sensor and comparator draw no current and the logic is held in reset with CODE at 10000.
 
-A rising EN is synchronised to CLK by two flops. The search then decides one bit of CODE every two clock cycles, from the MSB down. In the first cycle of a bit VB and the sensor settle at the trial code, and in the second the StrongARM fires while CLK is low. A decision of 1 means that the replica's gm is above its target, and clears the bit under trial. DONE rises at the 12th rising CLK edge after EN, 11 to 12 periods after EN depending on where EN falls in the cycle. After DONE the code is held, the sensor is switched off and the comparator's clock is gated, so the search costs no power once it has finished. During the search a switch holds VB on VS, so VB follows every bit, and when DONE rises the switch opens and VB follows VS through Riso alone, with a time constant of about 180 ns (1.2 µs with 5 pF of driver capacitance a side). The last bit is decided at the edge where DONE rises, so when that decision clears the bit VB stays up to one code (about 0.1 dB of gain) high for that long. From 20 to 26.7 MHz the search finds at every corner the code that it finds at 20 MHz (`make record-clock` on c55a25a). Faster, VB and the sensor have not settled by the strobe that follows a step of the code: at 33.3 MHz ss_cold_hv calibrates one code low, and at 40 MHz ss_hot does too (design note "Time reversal in the calibration transient").
+A rising EN is synchronised to CLK by two flops. The search then decides one bit of CODE every two clock cycles, from the MSB down. In the first cycle of a bit VB and the sensor settle at the trial code, and in the second the StrongARM fires while CLK is low. A decision of 1 means that the replica's gm is above its target, and clears the bit under trial. DONE rises at the 12th rising CLK edge after EN, 11 to 12 periods after EN depending on where EN falls in the cycle. After DONE the code is held, the sensor is switched off and the comparator's clock is gated, so the search costs no power once it has finished. During the search a switch holds VB on VS, so VB follows every bit, and when DONE rises the switch opens and VB follows VS through Riso alone, with a time constant of about 180 ns (1.2 µs with 5 pF of driver capacitance a side). The last bit is decided at the edge where DONE rises, so when that decision clears the bit VB stays up to one code (about 0.1 dB of gain) high for that long. From 20 to 26.7 MHz the search finds at every corner the code that it finds at 20 MHz (`make record-clock` on the netlists of 775d23d). Faster, VB and the sensor have not settled by the strobe that follows a step of the code: at 33.3 MHz ss_cold_hv calibrates one code low, and at 40 MHz ss_hot does too (design note "Time reversal in the calibration transient").
 
 | Event | Time |
 |---|---|
@@ -72,7 +72,7 @@ A rising EN is synchronised to CLK by two flops. The search then decides one bit
 | EN to DONE | 12 rising CLK edges, 561 ns at 20 MHz in the benches, whose EN comes 10 ns before an edge |
 | EN low to reset | at once, with no clock edge |
 
-A search that ends at 00000 or 11111 has reached the end of the DAC's range and has not calibrated. Every corner and mismatch seed, with IREF anywhere from 45 to 55 uA, lands within codes 3 to 28 (codes 4 to 26 over the 165 calibrations of `make test` and `make record-range` on c55a25a), so this does not occur in the operating range. Without CLK the search never starts, DONE stays low and the amplifier runs at the reset code 10000, which gives the pair about 30% more current than the typical corner calibrates to (code 11), and more gain and power (the rows "at the reset code" below).
+A search that ends at 00000 or 11111 has reached the end of the DAC's range and has not calibrated. Every corner and mismatch seed, with IREF anywhere from 45 to 55 uA, lands within codes 3 to 28 (codes 4 to 26 over the 55 calibrations of the CI run of 34d0fcd and the 110 of `make record-range` on the netlists of 775d23d), so this does not occur in the operating range. Without CLK the search never starts, DONE stays low and the amplifier runs at the reset code 10000, which gives the pair about 30% more current than the typical corner calibrates to (code 11), and more gain and power (the rows "at the reset code" below).
 
 ## Modes
 
@@ -101,59 +101,59 @@ OVR rising loads CODE_IN two CLK edges later, with DONE high and the sensor and 
 | OVR falling, TRACK high, to the first update's decision | 1027 CLK edges |
 | OVR falling, TRACK low, to DONE | 13 CLK edges |
 
-The track bench checks the modes on the transistors at every corner, with the logic built to update every 8 cycles, because a transient over 1024-cycle intervals is far too long. The logic's testbench proves the same sequences at 1024 in Icarus (2788 checks). After the search, one update from the calibrated code leaves it in place, and codes loaded through OVR two steps below and two steps above move one step toward it in one update each, with DONE high throughout.
+The track bench (in the CI run of 34d0fcd) checks the modes on the transistors at every corner, with the logic built to update every 8 cycles, because a transient over 1024-cycle intervals is far too long. The logic's testbench proves the same sequences at 1024 in Icarus (2788 checks). After the search, one update from the calibrated code leaves it in place, and codes loaded through OVR two steps below and two steps above move one step toward it in one update each, with DONE high throughout.
 
 | Corner | Calibrated code | After one update | Loaded, after one update | Sensor's extra supply during an update (mW) | Average in tracking (µW) |
 |---|---|---|---|---|---|
-| tt | 11 | 11 | 9 to 10, 13 to 12 | 6.69 | 26.1 |
-| ss_hot | 13 | 13 | 11 to 12, 15 to 14 | 5.87 | 22.9 |
-| ss_hot_bcs | 21 | 21 | 19 to 20, 23 to 22 | 7.42 | 29.0 |
-| ss_cold_hv | 14 | 14 | 12 to 13, 16 to 15 | 7.54 | 29.5 |
-| ff_cold_wcs | 6 | 6 | 4 to 5, 8 to 7 | 6.03 | 23.6 |
+| tt | 11 | 11 | 9 to 10, 13 to 12 | 6.01 | 23.5 |
+| ss_hot | 13 | 13 | 11 to 12, 15 to 14 | 5.31 | 20.8 |
+| ss_hot_bcs | 21 | 21 | 19 to 20, 23 to 22 | 6.98 | 27.3 |
+| ss_cold_hv | 14 | 14 | 12 to 13, 16 to 15 | 6.98 | 27.3 |
+| ff_cold_wcs | 6 | 6 | 4 to 5, 8 to 7 | 5.33 | 20.8 |
 
-The average is the extra supply of an update over 4 of every 1024 cycles. Powering the sensor for an update moves VS by 46 to 112 mV for about a nanosecond, and VB by SENSOR_KICK_RANGE mV (sensor_kick bench, row vb_kick_mv, at most 1 mV), because VB follows VS only through Riso (design note "VB kick from the gm sensor"). The trial of code + 1 reaches VB through Riso as well, so VB moves by 1.24 mV of the code's 4.6 mV over an update at tt, and a step of the code reaches VB with Riso's time constant. From the code that a part calibrates to at the far end of temperature, tracking at the corner's own point reaches the corner's own code in 1 to 3 updates at every corner and then holds it, with the gain at its calibrated value (`make record-track` on 775d23d, design note "Tracking and override in the calibration logic"). An 8 GHz tone at -30 dBm across an update at tt steps by at most 0.026 dB, against 0.15 dB, and shows no step at the sensor's edges (`make record-track-tone`, design note "VB kick from the gm sensor", section "Tone across an update").
+The average is the extra supply of an update over 4 of every 1024 cycles. Powering the sensor for an update moves VS by 46 to 112 mV for about a nanosecond, and VB by 0.21 to 0.35 mV (sensor_kick bench in the CI run of 34d0fcd, row vb_kick_mv, at most 1 mV), because VB follows VS only through Riso (design note "VB kick from the gm sensor"). The trial of code + 1 reaches VB through Riso as well, so VB moves by 1.24 mV of the code's 4.6 mV over an update at tt, and a step of the code reaches VB with Riso's time constant. From the code that a part calibrates to at the far end of temperature, tracking at the corner's own point reaches the corner's own code in 1 to 3 updates at every corner and then holds it, with the gain at its calibrated value (`make record-track` on the netlists of 775d23d, design note "Tracking and override in the calibration logic"). An 8 GHz tone at -30 dBm across an update at tt steps by at most 0.026 dB, against 0.15 dB, and shows no step at the sensor's edges (`make record-track-tone`, design note "VB kick from the gm sensor", section "Tone across an update").
 
 ## Recalibration window
 
-In search and hold, the code and IREF are held after DONE, so the pair's current no longer follows the die. The gain then falls by 1.14 to 1.30 dB from -40 C to 105 C and by 0.27 to 0.33 dB for each 0.1 V less supply (`make record-drift` on c55a25a, from the ends of each sweep). As long as the die stays within 40 C and 0.06 V of the point where it was calibrated, the held gain stays within the range that calibration gives over the five corners. Beyond that, EN must be toggled to recalibrate, which takes under 1 µs, or TRACK held high, so that the code follows the die without a recalibration window.
+In search and hold, the code and IREF are held after DONE, so the pair's current no longer follows the die. The gain then falls by 1.14 to 1.30 dB from -40 C to 105 C and by 0.27 to 0.33 dB for each 0.1 V less supply (`make record-drift` on 9ed4ad1, from the ends of each sweep). As long as the die stays within 40 C and 0.06 V of the point where it was calibrated, the held gain stays within the range that calibration gives over the five corners. Beyond that, EN must be toggled to recalibrate, which takes under 1 µs, or TRACK held high, so that the code follows the die without a recalibration window.
 
 | Corner | Calibrated gain (dB) | Codes held | Held gain at the window's edges (dB) | Held gain at the far ends (dB) |
 |---|---|---|---|---|
-| tt | 10.24 | 11, 14 | 9.71 to 10.67 | 9.12 to 11.33 |
+| tt | 10.23 | 11, 14 | 9.71 to 10.67 | 9.12 to 11.33 |
 | ss_hot | 9.26 | 13, 8 | 9.50 to 10.27 | 8.36 to 11.24 |
-| ss_hot_bcs | 9.47 | 21, 14 | 9.75 to 10.68 | 8.95 to 11.39 |
-| ss_cold_hv | 10.81 | 14, 21 | 9.75 to 10.68 | 8.95 to 11.39 |
-| ff_cold_wcs | 10.50 | 6, 9 | 9.55 to 10.35 | 8.64 to 11.15 |
+| ss_hot_bcs | 9.47 | 21, 14 | 9.74 to 10.68 | 8.95 to 11.39 |
+| ss_cold_hv | 10.81 | 14, 21 | 9.74 to 10.68 | 8.95 to 11.39 |
+| ff_cold_wcs | 10.49 | 6, 9 | 9.55 to 10.34 | 8.64 to 11.14 |
 
-Each corner is calibrated twice, at its own point and at the opposite ends of both ranges, and each code is then held at the edges and corners of the window and at the far ends. ss_hot_bcs and ss_cold_hv are the same part calibrated at opposite ends, so their rows agree. Over the five corners the held gain at the window's edges stays between 9.50 and 10.68 dB, inside the calibrated range of 9.26 to 10.81 dB, with 0.131 dB to spare at the top and 0.236 dB at the bottom. The tightest edge at the top belongs to a slow part calibrated at -40 C and 1.32 V and held at 1.26 V, and at the bottom to ss_hot's own code held at 1.14 V. At the far ends of both ranges a held code still gives more than 6 dB (8.36 dB at the least), but the gain then leaves the calibrated range.
+Each corner is calibrated twice, at its own point and at the opposite ends of both ranges, and each code is then held at the edges and corners of the window and at the far ends. ss_hot_bcs and ss_cold_hv are the same part calibrated at opposite ends, so their rows agree. Over the five corners the held gain at the window's edges stays between 9.50 and 10.68 dB, inside the calibrated range of 9.26 to 10.81 dB, with 0.131 dB to spare at the top and 0.237 dB at the bottom. The tightest edge at the top belongs to a slow part calibrated at -40 C and 1.32 V and held at 1.26 V, and at the bottom to ss_hot's own code held at 1.14 V. At the far ends of both ranges a held code still gives more than 6 dB (8.36 dB at the least), but the gain then leaves the calibrated range.
 
 ## Electrical characteristics
 
-Every figure below comes from `.ci/run` on a clean clone of e4c8455 (`signoff run signoff/inabsorb.toml`), on the five corners above, whose figures of the amplifier and the mixer equal those of the runs of 021d8d5 and 96778fc and of `make test` on c55a25a in every row. The transistor figures (source "extracted") are simulated with every block from its post-layout netlist, one device per drawn instance, and the coils and transformer as lumped models, and every row is taken after calibration. The typical value is the tt corner's. Where a row is also run over mismatch (10 fixed seeds at every corner), the minimum and maximum include the seeds. The noise figure is an estimate from `.noise` at the held operating point, because ngspice has no periodic noise analysis.
+Every figure below comes from `.ci/run` on a clean clone of 34d0fcd (`signoff run signoff/inabsorb.toml`), on the five corners above. The transistor figures (source "extracted") are simulated with every block from its post-layout netlist, one device per drawn instance, and the coils and transformer as lumped models, and every row is taken after calibration. The typical value is the tt corner's. Where a row is also run over mismatch (10 fixed seeds at every corner), the minimum and maximum include the seeds. The noise figure is an estimate from `.noise` at the held operating point, because ngspice has no periodic noise analysis.
 
 | Parameter | Limit | Minimum | Typical | Maximum | Unit | Source |
 |---|---|---|---|---|---|---|
-| Transducer gain at 8 GHz | at least 6 | 9.26 | 10.24 | 10.81 | dB | extracted |
-| Transducer gain at 8 GHz, over mismatch | at least 6 | 9.09 | | 10.91 | dB | extracted, 10 seeds a corner |
-| Least gain from 7 to 9 GHz | at least 6 (own row) | 7.58 | 8.45 | | dB | extracted, over mismatch |
-| Gain spread over corners and mismatch | at most 2.5 | | | 1.83 | dB | extracted |
-| Gain of an 8 GHz tone at -30 dBm, whole circuit after DONE | at least 6 | 9.23 | 10.22 | 10.83 | dB | extracted, transient with the logic |
-| Input reflection, worst from 7 to 9 GHz | at most -10 | -20.2 | -19.2 | -17.5 | dB | extracted |
-| Input reflection, worst from 0.5 to 16 GHz | at most -8 | -20.2 | -19.2 | -17.5 | dB | extracted |
-| Input reflection, worst from 0.5 to 20 GHz | at most -10 (stretch) | -20.2 | -19.2 | -17.5 | dB | extracted |
+| Transducer gain at 8 GHz | at least 6 | 9.26 | 10.23 | 10.81 | dB | extracted |
+| Transducer gain at 8 GHz, over mismatch | at least 6 | 9.12 | | 10.92 | dB | extracted, 10 seeds a corner |
+| Least gain from 7 to 9 GHz | at least 6 (own row) | 7.63 | 8.45 | | dB | extracted |
+| Gain spread over corners and mismatch | at most 2.5 | | | 1.80 | dB | extracted |
+| Gain of an 8 GHz tone at -30 dBm, whole circuit after DONE | at least 6 | 8.63 | 9.61 | 10.35 | dB | extracted, transient with the logic, its tank damped numerically by about 0.6 dB |
+| Input reflection, worst from 7 to 9 GHz | at most -10 | -20.2 | -19.2 | -17.4 | dB | extracted |
+| Input reflection, worst from 0.5 to 16 GHz | at most -8 | -20.2 | -19.2 | -17.4 | dB | extracted |
+| Input reflection, worst from 0.5 to 20 GHz | at most -10 (stretch) | -20.2 | -19.2 | -17.4 | dB | extracted |
 | Input reflection, 0.5 to 16 GHz, resistive branch removed | none | | -0.10 | | dB | extracted |
 | Noise figure at 8 GHz | at most 7 | 4.41 | 5.30 | 6.39 | dB | extracted, estimate from .noise |
-| Supply power after DONE, no signal | at most 25 | | 15.3 | | mW | extracted |
+| Supply power after DONE, no signal | at most 25 | | 15.2 | | mW | extracted |
 | Least stability factor mu, 0.1 to 50 GHz | at least 1 | 1.0056 | 1.0066 | 1.0079 | | extracted |
 | Bias code found | none (3 to 28 planned) | 5 | 11 | 23 | | extracted, over mismatch |
-| Bias code found with IREF at 45 or 55 uA | none (3 to 28 planned) | 4 | | 26 | | extracted, `make record-range` on c55a25a |
-| Least VDS - VDSAT of the pair and current sources | none (50 mV planned) | 75.7 | 186.9 | | mV | extracted, least over corners and mismatch |
+| Bias code found with IREF at 45 or 55 uA | none (3 to 28 planned) | 4 | | 26 | | extracted, `make record-range` on the netlists of 775d23d |
+| Least VDS - VDSAT of the pair and current sources | none (50 mV planned) | 73.9 | 186.9 | | mV | extracted, least over corners and mismatch |
 | Input 1 dB compression point | above -20 (stretch) | -9.55 | -7.87 | -5.52 | dBm | model |
-| Input 1 dB compression point of the transistors | none | | -7.63 | | dBm | extracted, tone sweep at tt and ss_hot (-7.24 dBm), `make record-p1db` |
-| Model gain at 8 GHz against the transistors | at most 0.5 | 0.191 | 0.217 | 0.288 | dB | model and extracted |
-| Model S11 against the transistors, worst complex difference, 0.5 to 50 GHz | at most 0.035 (pending) | 0.117 | 0.125 | 0.139 | | model and extracted |
+| Input 1 dB compression point of the transistors | none | | -7.66 | | dBm | extracted, tone sweep at tt and ss_hot (-7.26 dBm), `make record-p1db` on the netlists of 775d23d |
+| Model gain at 8 GHz against the transistors | at most 0.5 | 0.192 | 0.218 | 0.289 | dB | model and extracted |
+| Model S11 against the transistors, worst complex difference, 0.5 to 50 GHz | at most 0.035 (pending) | 0.115 | 0.123 | 0.137 | | model and extracted |
 
-At the reset code 10000, with no calibration, the gain is 9.15 to 12.01 dB over the corners, a spread of 2.86 dB against 1.55 dB after calibration. The rppd corner of Rs still moves the calibrated gm by about ±10%, and temperature and supply move the gain with it, which sets most of the calibrated spread. The damping resistor is an rppd too, so a best-case rppd that raises the calibrated gm also lowers the load. Mismatch moves the gain by 0.12 to 0.56 dB over the seeds of a corner, because a seed's code lands up to one step below the sensor's balance. The least headroom is on a DAC bit-0 unit at ss_hot_bcs with seed 8. The gain's peak lies near 8.1 GHz with the 3.5 nH primary and its 2.5 kohm damping resistor (design note "Stability on the post-layout netlist"). The model's IIP3 at 8 GHz, from two tones of -40 dBm each at 7.95 and 8.05 GHz, is -1.1 to 6.1 dBm over the five corners (`make record-model` on 1572dbd), 8.5 to 11.6 dB above its compression point, because the cascode's cut-off compresses sharply.
+At the reset code 10000, with no calibration, the gain is 9.15 to 12.01 dB over the corners, a spread of 2.86 dB against 1.55 dB after calibration. The rppd corner of Rs still moves the calibrated gm by about ±10%, and temperature and supply move the gain with it, which sets most of the calibrated spread. The damping resistor is an rppd too, so a best-case rppd that raises the calibrated gm also lowers the load. Mismatch moves the gain by 0.11 to 0.50 dB over the seeds of a corner, because a seed's code lands up to one step below the sensor's balance. The least headroom is at ss_hot_bcs over its seeds. The gain's peak lies near 8.1 GHz with the 3.5 nH primary and its 2.5 kohm damping resistor (design note "Stability on the post-layout netlist"). The model's IIP3 at 8 GHz, from two tones of -40 dBm each at 7.95 and 8.05 GHz, is -1.1 to 6.1 dBm over the five corners (`make record-model` on 9ed4ad1), 8.5 to 11.6 dB above its compression point, because the cascode's cut-off compresses sharply.
 
 The calibration logic is signed off on its own:
 
@@ -167,7 +167,7 @@ The calibration logic is signed off on its own:
 
 ## Curves
 
-Every curve is drawn by `doc/plot_datasheet.py` (`make datasheet-plots`) from the run folders of the run above (`.ci/run` on e4c8455).
+Every curve is drawn by `doc/plot_datasheet.py` (`make datasheet-plots`) from the run folders of the run above (`.ci/run` on 34d0fcd).
 
 Gain and input reflection at the calibrated code at the five corners. The dashed and dotted lines are the limits of -10 dB (7 to 9 GHz) and -8 dB (0.5 to 16 GHz).
 
@@ -237,10 +237,10 @@ Every analog block is drawn in Magic from the kit's device generators by its own
 
 | Block | Size (um) | Area (um²) | Extracted wiring (fF) | Its own row, worst over the five corners |
 |---|---|---|---|---|
-| Core: pair, Mb, replicas, DAC units | 51.06 x 91.45 | 4671 | 889.6 | pair-to-replica gm ratio error -3.62% at 3σ (within ±4%) |
+| Core: pair, Mb, replicas, DAC units | 51.06 x 91.45 | 4671 | 905.8 | pair-to-replica gm ratio error 2.86% at 3σ (within ±4%) |
 | Input network: R_zl, C_VB | 31.08 x 36.39 | 1135 | 31.7 | 7.15 fF at each coil port (at most 11.2), equal within 0 fF (2), 1141 fF at VB (1200) |
 | Gain stage: cascodes, Ctune, Csec, Rdamp | 29.56 x 51.14 | 1517 | 198.4 | 74.1 fF across the primary at 8 GHz (69.9 to 85.5) |
-| Bias DAC | 82.06 x 67.43 | 5540 | 351.7 | least step of Mb's current 66.8% of the mean step (above 0) |
+| Bias DAC, with Riso and its bypass | 82.06 x 89.39 | 7343 | 446.7 | least step of Mb's current 68.3% of the mean step (above 0) |
 | gm sensor | 59.28 x 115.48 | 6856 | 529.5 | mirror ratio error 2.80% at 3σ (within ±3%) |
 | Comparator | 19.70 x 24.90 | 493 | 112.8 | input offset -2.70 mV at 3σ (within ±6 mV) |
 | Logic interface | 70.54 x 10.64 | 753 | 147.2 | every output within 10% of its rail 1.14 ns after its input edge (2 ns) |

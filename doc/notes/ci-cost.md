@@ -233,3 +233,7 @@ The modes add two benches at the five corners: `track`, a calibration and one tr
 `.ci/run` on a clean clone of e4c8455 with an empty HOME, alone on eight cores, took 33 min 24 s and 146.7 CPU minutes (8638 s user and 163 s system). Its bench runs sum to 7829 s (`doc/notes/ci-cost-cpu-modes.txt`). The track bench took 692 s, within the 15 minutes that the architecture's CPU table gives it, and sensor_kick 128 s. The machine ran the same decks of the amplifier about 1.6 times slower than in the run of 96778fc (sparam 2289 s against 1412 s, the chain 844 s against 538 s), which is most of the growth. The spec check of `signoff/inabsorb.toml` took 1512 s, and the im3 bench, 808 s on one thread, is the longest single run in it. The wall time misses the 30 minutes that CI should take on eight cores, and the CPU time lies within the 150 minutes but above the sum of the architecture's table. Both stand in `signoff/pending`.
 
 `.ci/run` on a clean clone of da0aa9e, whose calibration and tracking transients share one procedure and whose decks are those of e4c8455, gave the same figure in every row in 30 min 29 s and 130.5 CPU minutes (7677 s user and 150 s system) alone on eight cores, with its bench runs summing to 6994 s and the track bench 642 s.
+
+### Isolated VB
+
+`.ci/run` on a clean clone of 34d0fcd with an empty HOME, alone on eight cores, took 34 min 3 s and 142.2 CPU minutes (8377 s user and 152 s system). Its bench runs sum to 7631 s (`doc/notes/ci-cost-cpu-isolated-vb.txt`), against 7829 s on e4c8455. The im3 bench took 876 s on one thread and still ended last, and the chain's five runs took 776 s. The unit tests now count 521, because the envelope tests of `tests/tone.test` are run before its `finish`. The run before it, on 9ed4ad1, failed its faults check on the swapped comparator's chain and shared its first minutes with `make record-track-tone` (design note "Simulating the isolated VB").

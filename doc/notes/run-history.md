@@ -84,3 +84,9 @@ The mixer's rows come from `.ci/run` on 96778fc at the five corners (design note
 ## Modes
 
 The track bench's rows and the sensor's kick come from `.ci/run` on a clean clone of e4c8455 at the five corners. It ended with inabsorb at SIGNOFF OPEN on model_s11, vb_kick_mv and the transformer_coupling fault, and every block configuration at SIGNOFF PASS, in 33 min 24 s and 146.7 CPU minutes alone on eight cores. The run of a435df2 before it gave the same figure in every row, in 38 min 23 s and 146.6 CPU minutes on cores shared for about 15 minutes with `make record-track`. Every figure of the amplifier and the mixer equals that of 021d8d5, and the flow's slacks moved with the new logic (0.396 and 0.139 ns). `make record-track` on 1f94b21 ran its five folders at once, 320 to 372 s of CPU each (design note "Tracking and override in the calibration logic"). The logic's testbench runs 2788 checks at the product's interval, and the flow's figures are those of the design note "Sign-off of the calibration logic".
+
+## Isolated VB
+
+The README's table comes from `.ci/run` on a clean clone of 34d0fcd, the first run with Mb and the replicas on VS, the pair's bias VB tied to VS through Riso and the core's shield drawn. It ended with inabsorb at SIGNOFF OPEN on model_s11 and the transformer_coupling fault alone, and every other configuration at SIGNOFF PASS. Against e4c8455 the codes are the same at every corner and seed, the gain at 8 GHz moved by at most 0.01 dB, the reflection, noise figure and stability rows by at most 0.1 dB, 0.01 dB and 0.0001, and the least headroom over the seeds fell from 75.7 to 73.9 mV at ss_hot_bcs. The row vb_kick_mv is met at 0.21 to 0.35 mV. The whole circuit's tone reads 0.6 dB lower than before, because its transient now damps the trapezoidal rule (design note "Simulating the isolated VB").
+
+The records that the datasheet cites were run on the same netlists: `make record-track-tone` (0.026 dB), `make record-drift` and `make record-model` on the benches of 9ed4ad1, and `make record-track`, `record-clock`, `record-p1db` and `record-range` on those of 775d23d with 10 Gohm from every node to ground in their held-code decks, a line taken out again before 9ed4ad1. Every code and window of those records is the one of the records before, and the transistors' compression moved from -7.63 and -7.24 dBm to -7.66 and -7.26 dBm at tt and ss_hot. `make record-im3` was not run again (`signoff/pending`).

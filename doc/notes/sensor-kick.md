@@ -117,13 +117,13 @@ The parts were sized in scratch decks outside the project, built from the sensor
 
 The chain at tt and at ss_hot_bcs with the bypass pair found codes 11 and 21 and gave 10.21 and 9.45 dB, as before, with VB within 0.5 mV of VS when the tone starts 39 ns after DONE.
 
-The sensor_kick bench on the drawn blocks (`signoff sim -j 5 signoff/inabsorb.toml sensor_kick` on the tree that this note was committed with, post-layout netlists):
+The sensor_kick bench on the drawn blocks (the CI run of 34d0fcd, post-layout netlists):
 
 | Corner | Code | VB (V) | Kick on (mV) | Kick off (mV) | VS on / off (mV) | Sensor settled at 50 ns (mV) |
 |---|---|---|---|---|---|---|
 | tt | 11 | 0.6951 | 0.252 | 0.288 | 83.0 / 54.3 | 0.002 |
 | ss_hot | 13 | 0.7357 | 0.192 | 0.211 | 58.9 / 48.3 | 0.001 |
-| ss_hot_bcs | 21 | 0.7870 | 0.208 | 0.225 | 52.4 / 46.0 | 0.001 |
+| ss_hot_bcs | 21 | 0.7877 | 0.208 | 0.225 | 52.4 / 46.0 | 0.001 |
 | ss_cold_hv | 13 | 0.7823 | 0.280 | 0.318 | 85.2 / 52.7 | 0.002 |
 | ff_cold_wcs | 6 | 0.6354 | 0.286 | 0.347 | 112.0 / 58.0 | 0.002 |
 
