@@ -79,8 +79,8 @@ XRiso_4 riso3 vb vss rppd w=0.5u l=49u
 * within its 50 ns. Mbyn charges VB from VSS at EN, where Mbyp still sees the
 * body effect of its well at VDD, and Mbyp carries the last part near VS, where
 * Mbyn has little gate drive at 1.08 V. At the DONE edge the two channels
-* release charge of opposite sign, and these widths balance it on VB to about
-* 0.1 mV at tt.
+* release charge of opposite sign. At tt an NMOS of 8 um left VB 0.37 mV high
+* and one of 10 um 0.45 mV low against this PMOS, so 9 um lies between them.
 XMbyp vs done vb vdd sg13_lv_pmos w=10u l=0.13u ng=2     ; about 0.8 kohm near VS at tt
 XMbyn vs done_b vb vss sg13_lv_nmos w=9u l=0.13u ng=3    ; balances Mbyp's charge at the DONE edge
 XMdn done_b done vss vss sg13_lv_nmos w=0.5u l=0.13u    ; done_b drives only Mbyn's gate
