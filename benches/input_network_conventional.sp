@@ -1,8 +1,10 @@
 * Conventional input network, matched at 8 GHz alone, for the noabs and im3 benches
-* The resistive branch is gone and each gate is biased from VB through 10 kohm
-* of rppd (w=1u l=38.65u gives 10.00 kohm at tt), as in the noabs network.
-* L_zl in series with 10 kohm carries no signal.
-.subckt input_network_conventional xp xn vb vss
+* The resistive branch and the ladder's shunts are gone, and each gate is
+* biased from VB through 10 kohm of rppd (w=1u l=38.65u gives 10.00 kohm at
+* tt), as in the noabs network. L_zl in series with 10 kohm carries no signal.
+* The shunt ports inp to mn keep the drawn block's port list and connect to
+* nothing inside.
+.subckt input_network_conventional inp inn mp mn xp xn vb vss
 XRbiasp xp vb vss rppd w=1u l=38.65u
 XRbiasn xn vb vss rppd w=1u l=38.65u
 XCvb vb vss cap_cmim w=26u l=26u

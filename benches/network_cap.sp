@@ -1,15 +1,20 @@
 inabsorb input network: capacitance at the coil ports and at VB
 
-* VB near the middle of its 0.65 to 0.85 V range; R_zl carries no DC
+* VB near the middle of its 0.65 to 0.85 V range; R_zl carries no DC, and the
+* coils hold the shunt ports at VB in the top
 .param vbias=0.75
 
-Xdut xp xn vb 0 input_network
+Xdut inp inn mp mn xp xn vb 0 input_network
+Vinp inp 0 DC {vbias} AC 0
+Vinn inn 0 DC {vbias} AC 0
+Vmp mp 0 DC {vbias} AC 0
+Vmn mn 0 DC {vbias} AC 0
 Vxp xp 0 DC {vbias} AC 0
 Vxn xn 0 DC {vbias} AC 0
 Vvb vb 0 DC {vbias} AC 0
 
 .control
-* 1 V at one node at a time, the other two held at AC ground
+* 1 V at one node at a time, every other node held at AC ground
 let failed = 0
 
 * ngspice 45 gives a single point for lin 2, so 1 GHz steps put both ends on the grid

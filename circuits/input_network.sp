@@ -1,7 +1,33 @@
-* Constant-resistance input network: the drawn resistive branches and VB's capacitor
-* The coils L_in and L_zl sit outside the drawn block, in the analog top, because
-* the kit has no inductor model; xp and xn are the ports where L_zl meets R_zl.
-.subckt input_network xp xn vb vss
+* Constant-resistance input network: the drawn resistive branches, VB's capacitor and the ladder's lossy shunts
+* Every coil sits outside the drawn block, in the analog top, because the kit
+* has no inductor model. inp and inn are the pins, mp and mn the ladder's
+* middle nodes, and xp and xn the ports where L_zl meets R_zl.
+.subckt input_network inp inn mp mn xp xn vb vss
+
+* Lossy shunts, a MIM in series with rppd to vss at each pin and middle node.
+* Their Q is about 10 at 8 GHz and 2 at 40 GHz, so they take the tones above
+* the band and hardly load the band. Each resistance is the whole shunt's at
+* 8 GHz at tt: the rppd, its two heads at 35 ohm.um each, and the MIM card's
+* 55 mohm. The rppd is at its least length (0.5 um), which reaches each
+* resistance in the least width and so with the least body capacitance.
+* The MIM's top plate takes the node and its bottom plate the resistor. The
+* bottom plate's capacitance to the substrate then sits on the node between
+* them, which swings about a tenth as much as the pin at 8 GHz, and the top
+* plate is the TopMetal1 of the port itself.
+
+* pin shunts, 103 fF with 19 ohm: MIM of 102.96 fF, and rppd of 18.95 ohm,
+* whose w makes 19 ohm with the MIM card's 55 mohm
+XCinp inp inp_bottom cap_cmim w=6.42u l=10.55u
+XRinp inp_bottom vss vss rppd w=10.55u l=0.5u
+XCinn inn inn_bottom cap_cmim w=6.42u l=10.55u
+XRinn inn_bottom vss vss rppd w=10.55u l=0.5u
+
+* middle shunts, 265 fF with 7.5 ohm: MIM of 264.86 fF, and rppd of 7.45 ohm,
+* whose w makes 7.5 ohm with the MIM card's 55 mohm
+XCmp mp mp_bottom cap_cmim w=6.51u l=26.85u
+XRmp mp_bottom vss vss rppd w=26.85u l=0.5u
+XCmn mn mn_bottom cap_cmim w=6.51u l=26.85u
+XRmn mn_bottom vss vss rppd w=26.85u l=0.5u
 
 * resistive branches, R_zl per side, each with L_zl in series in the top
 * 48.4 ohm of rppd plus the coil loss make the 50 ohm of each side

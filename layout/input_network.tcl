@@ -1,4 +1,4 @@
-# inabsorb input network: R_zl of both sides with their dummies, and C_vb
+# inabsorb input network: R_zl of both sides with their dummies, C_vb, and the lossy shunts of the ladder
 
 source layout/draw.tcl
 
@@ -10,14 +10,38 @@ set dummy_w 2.0
 # C_vb side (um)
 set cvb_side 26.0
 
+# Lossy shunts per side (um), as in circuits/input_network.sp. Each MIM's l runs
+# along its resistor's width. Every w must be a whole number of 10 nm, because
+# the generators centre each device on its cell's origin.
+set pin_cap_w 6.42
+set pin_cap_l 10.55
+set pin_res_w 10.55
+set pin_res_l 0.5
+set mid_cap_w 6.51
+set mid_cap_l 26.85
+set mid_res_w 26.85
+set mid_res_l 0.5
+
 # one spacing between every pair of neighbouring resistor bodies
 set body_gap 200
 
+# gap from C_vb's bottom plate to the middle shunt's plate
+set column_gap 400
+
+# vss bus between the two shunt resistors of a side, wide for the via count beside each resistor
+set bus_w 1000
+
+# Gap from a shunt resistor's cell edge to the metal beside it. Each head's
+# single row of Via1 must keep 0.29 um from the via arrays of the plate and the
+# bus (V1.b1), or KLayout counts it as part of their array.
+set head_gap 100
+
 if {[catch {
     # resistor cells from the kit's generator, origin at the body centre
-    foreach {cell w} [list input_network_rzl $rzl_w input_network_dummy $dummy_w] {
+    foreach {cell w l} [list input_network_rzl $rzl_w $rzl_l input_network_dummy $dummy_w $rzl_l \
+                            input_network_pin_res $pin_res_w $pin_res_l input_network_mid_res $mid_res_w $mid_res_l] {
         start $cell
-        sg13g2::rppd_draw [dict merge [sg13g2::rppd_defaults] [list w $w l $rzl_l nx 1 guard 0 bar 0 doports 0]]
+        sg13g2::rppd_draw [dict merge [sg13g2::rppd_defaults] [list w $w l $l nx 1 guard 0 bar 0 doports 0]]
     }
     start input_network_rzl
     select top cell
@@ -31,8 +55,26 @@ if {[catch {
     lassign [box values] dx1 dy1 dx2 dy2
     set head_y1 [expr {$hy2 - 74}]
 
-    start input_network_cvb
-    sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] [list w $cvb_side l $cvb_side guard 0 doports 0]]
+    # Shunt resistors are placed turned by 90 degrees, heads left and right:
+    # half length along the body (edge of the head poly), half height, and the
+    # inner edge of the head's Metal2
+    foreach shunt {pin mid} {
+        start input_network_${shunt}_res
+        select top cell
+        lassign [box values] x1 y1 x2 y2
+        select clear
+        select area m2
+        lassign [select bbox] mx1 my1 mx2 my2
+        select clear
+        set res($shunt) [list $y2 $mx2 [expr {$my2 - 74}]]
+    }
+
+    foreach cell {input_network_cvb input_network_pin_cap input_network_mid_cap} \
+            side [list [list $cvb_side $cvb_side] [list $pin_cap_w $pin_cap_l] [list $mid_cap_w $mid_cap_l]] {
+        start $cell
+        lassign $side w l
+        sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] [list w $w l $l guard 0 doports 0]]
+    }
     set cvb_m5 [expr {[iu $cvb_side] / 2 + 120}]
     set cvb_top [expr {[iu $cvb_side] / 2 - 40}]
 
@@ -68,32 +110,97 @@ if {[catch {
         rect via5 [expr {$x - 336}] [expr {$pad_y1 + 64}] [expr {$x + 336}] [expr {$pad_y2 - 64}]
     }
 
-    # substrate ring
-    set x_edge [expr {max($xd + $dx2, $cvb_m5) + 300}]
+    # Shunt columns outside each dummy, from the centre outwards: the middle
+    # shunt's MIM and resistor, the vss bus, the pin shunt's resistor and MIM.
+    # Plates and resistors hang from the top of the xp pads, so the port strips
+    # to the top edge stay short.
     set y_top [expr {$pad_y2 + 100}]
-    set y_bottom [expr {$cvb_y - $cvb_m5 - 300}]
-    ring [expr {-$x_edge - 88}] [expr {$y_bottom - 88}] [expr {$x_edge + 88}] [expr {$y_top + 88}]
-    set xe [expr {$x_edge + 88}]
-    set yb [expr {$y_bottom - 88}]
     set yt [expr {$y_top + 88}]
+    set tie_x1 [expr {$xd + $dx2 + 60}]
+    set tie_x2 [expr {$tie_x1 + 100}]
+    set column {}
+    set x [expr {max($cvb_m5, $tie_x2) + $column_gap}]
+    foreach shunt {mid pin} cap_w [list $mid_cap_w $pin_cap_w] cap_l [list $mid_cap_l $pin_cap_l] {
+        lassign $res($shunt) half_len half_h head_in
+        set plate_w [expr {[iu $cap_w] + 240}]
+        set plate_h [expr {[iu $cap_l] + 240}]
+        set height [expr {max($plate_h, 2 * $half_h)}]
+        set yc [expr {$pad_y2 - $height / 2}]
+        if {$shunt eq "mid"} {
+            set plate_x1 $x
+            set xres [expr {$plate_x1 + $plate_w + $head_gap + $half_len}]
+            set bus_x1 [expr {$xres + $half_len + $head_gap}]
+            set x [expr {$bus_x1 + $bus_w}]
+        } else {
+            set xres [expr {$x + $head_gap + $half_len}]
+            set plate_x1 [expr {$xres + $half_len + $head_gap}]
+            set x_out [expr {$plate_x1 + $plate_w}]
+        }
+        dict set column $shunt [dict create xres $xres yc $yc plate_x1 $plate_x1 plate_w $plate_w \
+            plate_h $plate_h half_len $half_len half_h $half_h head_in $head_in cap_w $cap_w cap_l $cap_l]
+    }
+    set bus_x2 [expr {$bus_x1 + $bus_w}]
 
-    # dummies: both heads and the ring on one Metal1 bar down each outer side
+    # substrate ring
+    set x_edge [expr {$x_out + 300}]
+    set y_bottom [expr {$cvb_y - $cvb_m5 - 300}]
+    ring [expr {-$x_edge - 88}] [expr {$y_bottom - 88}] [expr {$x_edge + 88}] $yt
+    set yb [expr {$y_bottom - 88}]
+
+    # Every shunt's plate stands on Metal1 to Metal5 over its whole area, which
+    # gives the resistor head many more Via1 to Via4 cuts than the head's own
+    # single row. Both heads reach the plate and the bus on Metal1 and Metal2
+    # over their whole length.
     foreach sign {-1 1} {
-        set x1 [expr {$sign * ($xd + $dx1)}]
-        set x2 [expr {$sign * $xe}]
-        rect m1 [expr {min($x1, $x2)}] $head_y1 [expr {max($x1, $x2)}] $hy2
-        rect m1 [expr {min($x1, $x2)}] -$hy2 [expr {max($x1, $x2)}] -$head_y1
-        rect m1 [expr {min($sign * ($xd + $dx2 + 60), $x2)}] -$hy2 [expr {max($sign * ($xd + $dx2 + 60), $x2)}] $hy2
+        dict for {shunt geometry} $column {
+            dict with geometry {
+                set x0 [expr {$sign * $xres}]
+                place input_network_${shunt}_res $x0 $yc 90
+                set p1 [expr {$sign * $plate_x1}]
+                set p2 [expr {$sign * ($plate_x1 + $plate_w)}]
+                place input_network_${shunt}_cap [expr {($p1 + $p2) / 2}] $yc
+                stack 1 5 $p1 [expr {$yc - $plate_h / 2}] $p2 [expr {$yc + $plate_h / 2}]
+
+                # heads, one on the plate's side and one on the bus side
+                set y1 [expr {$yc - $half_h}]
+                set y2 [expr {$yc + $half_h}]
+                foreach end {-1 1} {
+                    set inner [expr {$sign * ($xres + $end * $head_in)}]
+                    set outer [expr {$sign * ($xres + $end * ($half_len + $head_gap))}]
+                    rect m1 $inner $y1 $outer $y2
+                    rect m2 $inner $y1 $outer $y2
+                }
+
+                # port strip from the top plate to the top edge
+                set xc [expr {($p1 + $p2) / 2}]
+                set half_top [expr {[iu $cap_w] / 2 - 40}]
+                rect m6 [expr {$xc - $half_top}] [expr {$yc + [iu $cap_l] / 2 - 80}] [expr {$xc + $half_top}] $yt
+            }
+        }
+
+        # vss bus from ring to ring, TopMetal1 over its whole length
+        set b1 [expr {$sign * $bus_x1}]
+        set b2 [expr {$sign * $bus_x2}]
+        stack 1 5 $b1 $yb $b2 $yt
+        rect m6 $b1 $yb $b2 $yt
+        rect via5 [expr {min($b1, $b2) + 64}] [expr {$yb + 64}] [expr {max($b1, $b2) - 64}] [expr {$yt - 64}]
     }
 
-    # C_vb bottom plate to the ring on both sides
+    # dummies: both heads on one Metal1 bar down each outer side, which runs up into the ring
     foreach sign {-1 1} {
-        set x1 [expr {$sign * ($cvb_m5 - 200)}]
-        set x2 [expr {$sign * $xe}]
-        rect m5 [expr {min($x1, $x2)}] [expr {$cvb_y - 200}] [expr {max($x1, $x2)}] [expr {$cvb_y + 200}]
-        set xs1 [expr {$sign * ($x_edge + 88)}]
-        set xs2 [expr {$sign * ($x_edge - 112)}]
-        stack 1 5 [expr {min($xs1, $xs2)}] [expr {$cvb_y - 200}] [expr {max($xs1, $xs2)}] [expr {$cvb_y + 200}]
+        set x1 [expr {$sign * ($xd + $dx1)}]
+        set x2 [expr {$sign * $tie_x2}]
+        rect m1 $x1 $head_y1 $x2 $hy2
+        rect m1 $x1 -$hy2 $x2 -$head_y1
+        rect m1 [expr {$sign * $tie_x1}] -$hy2 $x2 $yt
+    }
+
+    # C_vb bottom plate down into the bottom ring at both lower corners
+    foreach sign {-1 1} {
+        set x1 [expr {$sign * ($cvb_m5 - 400)}]
+        set x2 [expr {$sign * $cvb_m5}]
+        rect m5 $x1 $yb $x2 [expr {$cvb_y - $cvb_m5 + 400}]
+        stack 1 5 $x1 $yb $x2 [expr {$y_bottom + 400}]
     }
 
     # ports in the schematic's order
@@ -101,10 +208,21 @@ if {[catch {
         rect m6 [expr {$sign * $xr - 400}] $pad_y2 [expr {$sign * $xr + 400}] $yt
     }
     rect m6 -400 $yb 400 [expr {$cvb_y - $cvb_top + 40}]
-    port_label xp 1 m6 [expr {-$xr - 400}] [expr {$yt - 200}] [expr {-$xr + 400}] $yt
-    port_label xn 2 m6 [expr {$xr - 400}] [expr {$yt - 200}] [expr {$xr + 400}] $yt
-    port_label vb 3 m6 -400 $yb 400 [expr {$yb + 200}]
-    port_label vss 4 m1 -$xe 0 [expr {88 - $xe}] 88
+    set index 1
+    foreach shunt {pin mid} nets {{inp inn} {mp mn}} {
+        set geometry [dict get $column $shunt]
+        set xc [expr {[dict get $geometry plate_x1] + [dict get $geometry plate_w] / 2}]
+        set half_top [expr {[iu [dict get $geometry cap_w]] / 2 - 40}]
+        foreach sign {-1 1} net $nets {
+            set x [expr {$sign * $xc}]
+            port_label $net $index m6 [expr {$x - $half_top}] [expr {$yt - 200}] [expr {$x + $half_top}] $yt
+            incr index
+        }
+    }
+    port_label xp $index m6 [expr {-$xr - 400}] [expr {$yt - 200}] [expr {-$xr + 400}] $yt
+    port_label xn [incr index] m6 [expr {$xr - 400}] [expr {$yt - 200}] [expr {$xr + 400}] $yt
+    port_label vb [incr index] m6 -400 $yb 400 [expr {$yb + 200}]
+    port_label vss [incr index] m6 -$bus_x2 [expr {$yt - 200}] -$bus_x1 $yt
 
     finish input_network
 } err]} {

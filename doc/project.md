@@ -5,7 +5,7 @@
 | Configuration | Its own row |
 |---|---|
 | `signoff/core.toml` | pair-to-replica gm ratio within ±4% at 3σ over 10 seeds, and the open-DAC-unit fault |
-| `signoff/input_network.toml` | capacitance that the network adds at each coil port (at most 10 fF, the two within 2 fF) and at VB (at most 1.2 pF in all) |
+| `signoff/input_network.toml` | capacitance that the network adds at each coil port (at most 10 fF, the two within 2 fF) and at VB (at most 1.2 pF in all), and each lossy shunt's series capacitance and resistance at 8 and 40 GHz within 15% of its sizing, the sides within 1% and each shunt port's wiring within 5% of its shunt |
 | `signoff/gain_stage.toml` | capacitance across the primary at 8 GHz within 10% of the tank's 77.7 fF |
 | `signoff/bias_dac.toml` | Mb's current rises at every step of the code over 10 seeds |
 | `signoff/gm_sensor.toml` | mirror ratio error within ±3% at 3σ over 10 seeds |
