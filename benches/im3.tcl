@@ -17,13 +17,15 @@ set step 0.5e-12
 im3::check_window $t_start $t_stop
 
 # Conventional twin on the model: the same card with R_zl at the 10 kohm bias,
-# no L_zl, the twin's series gate coil with its loss, and its pin capacitors
+# no L_zl, the twin's series gate coil with its loss as the ladder's only coil,
+# no shunts and its pin capacitors
 set twin [file join $root benches input_network_conventional.sp]
 set lin_conventional [bench::deck_param $twin lin_conventional]
 set c_conventional [bench::deck_param $twin c_conventional]
 set cards(absorptive) [string map {"inabsorb_model " "inabsorb_absorptive "} $card]
 set cards(conventional) [im3::card [string map {"inabsorb_model " "inabsorb_conventional "} $card] [dict create \
-    rzl 10e3 lzl 0 rlzl 0 lin $lin_conventional rin [model::coil_loss $coil_text $lin_conventional] \
+    rzl 10e3 lzl 0 rlzl 0 lin1 $lin_conventional rin1 [model::coil_loss $coil_text $lin_conventional] \
+    lin2 0 rin2 0 lgate 0 rlgate 0 cshunt1 0 cshunt2 0 cmid 0 cjoin 0 \
     cpad [expr {$cpad + $c_conventional}]]]
 set inputs {absorptive conventional}
 
@@ -110,6 +112,9 @@ proc case_lines {case plan} {
 # IF port (port); with output 0 the port alone is projected
 proc case_control {lines lo {output 1}} {
     set control "save v(inp) v(inn)[expr {$output ? " v(outp) v(outn)" : ""}]"
+    if {$output == 1} {
+        append control " v(namplifier#ip) v(namplifier#sp) v(namplifier#in_) v(namplifier#sn)"
+    }
     append control " v(xmixer.lo_p) v(xmixer.lo_n) v(xmixer.gate_bias)\n"
     append control "tran $::step $::t_stop $::t_start $::step\nlinearize\n"
     set vectors [dict create port v(inp,inn)]
@@ -122,6 +127,15 @@ proc case_control {lines lo {output 1}} {
     # the LO's two phases at the switches' gates, against the gate bias
     foreach phase {p n} {
         append control [tone::projection_lines gate_$phase v(xmixer.lo_$phase,xmixer.gate_bias) $lo $::t_start $::t_stop] \n
+    }
+    # the model's pair, the extremes of each side's vgs
+    if {$output == 1} {
+        foreach {side gate source} {p ip sp n in_ sn} {
+            append control "let vgs_$side = v(namplifier#$gate) - v(namplifier#$source)\n"
+            foreach extreme {max min} {
+                append control "meas tran vgs_${side}_$extreme $extreme vgs_$side from=$::t_start to=$::t_stop\n"
+            }
+        }
     }
     return $control
 }
@@ -189,9 +203,19 @@ proc two_runs {case name title body_proc {output 1}} {
 .control
 [expr {$output == 2 ? "option noopiter\n" : ""}][case_control $lines [dict get $plan lo] $output].endc"
         set deck [bench::write_deck ${name}_run$run "$title, run $run" $body {*}[expr {$output == 2 ? {{circuits/inabsorb_analog.sp}} : {{}}}]]
-        set phasors($run) [case_phasors [bench::run $deck] $lines [expr {$output > 0}]]
+        set log [bench::run $deck]
+        set phasors($run) [case_phasors $log $lines [expr {$output > 0}]]
+        if {$output == 1} {
+            set extremes [dict create]
+            dict for {name value} [meas::read $log {vgs_p_max vgs_p_min vgs_n_max vgs_n_min}] {
+                dict set extremes [string range $name 4 end] $value
+            }
+            set swing($run) [im3::gate_swing $extremes $::vb_cal]
+        }
     }
-    return [case_figures $case $plan $phasors(1) $phasors(2) [expr {$output > 0}]]
+    set figures [case_figures $case $plan $phasors(1) $phasors(2) [expr {$output > 0}]]
+    if {$output == 1} { dict set figures gate_swing [expr {max($swing(1), $swing(2))}] }
+    return $figures
 }
 
 # Deck bodies: the mixer into a model instance at the calibrated code with its
@@ -253,6 +277,9 @@ proc report {figures prefix} {
             puts [format "%scase%d_%s_port_dbc = %.2f" $prefix $case $input [dict get $values port_product]]
             puts [format "%scase%d_%s_port_floor_dbc = %.2f" $prefix $case $input [dict get $values port_floor]]
             puts [format "%scase%d_%s_gain_db = %.2f" $prefix $case $input [dict get $values gain]]
+            if {[dict exists $values gate_swing]} {
+                puts [format "%scase%d_%s_gate_swing_mv = %.2f" $prefix $case $input [expr {[dict get $values gate_swing] * 1e3}]]
+            }
         }
         # the LO's balance at the gates in the first run of the case's first input
         set first [lindex [dict keys [dict get $figures $case]] 0]

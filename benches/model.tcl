@@ -27,6 +27,8 @@ proc show {name value {format %.4g}} {
 # Instances of the analog top as it wires them, with its parameters put in and
 # VSS as node 0, so that the block runs hold the coils and blocks of the circuit
 set top [circuit inabsorb_analog.sp]
+set coil_names [model::instances $top inabsorb_analog coil]
+set network_name [model::instances $top inabsorb_analog input_network]
 proc top_lines {names} {
     set lines ""
     foreach name $names {
@@ -52,6 +54,12 @@ set code_cal [dict get $state code]
 # an operating point of the extracted RF pair costs seconds.
 set fit_codes [lsort -integer -unique [list 0 8 16 24 31 $code_cal]]
 
+# Gate voltage about V_B over which one side's DC current gives the pair's law
+# The im3 cases on the model put about 10 mV on a side's vgs and the compression
+# sweep about 80 mV at its 1 dB point, so 0.2 V covers both with room.
+set law_low -0.2
+set law_high 0.2
+
 # One sweep gives the gain at 8 GHz, on its grid, and S11 from 0.5 to 50 GHz
 set wide_sweep "lin 199 0.5e9 50e9"
 set s [bench::two_port model_transistors $code_cal 1 $wide_sweep]
@@ -66,7 +74,7 @@ foreach bit $bits {
 append body "Xdac iref vs vb 0 dac_base dac0 dac1 dac2 dac3 dac4 code0 code1 code2 code3 code4
 + code0_b code1_b code2_b code3_b code4_b en_a en_a_b vdd 0 bias_dac
 Xcore gp gn dp dn sp sn vs 0 0 0 iref dac_base dac0 dac1 dac2 dac3 dac4 0 core
-[top_lines {Xlinp Xlinn Xlzlp Xlzln Xinput Xlsp Xlsn Xgain Xtr}]"
+[top_lines [concat $coil_names $network_name Xgain Xtr]]"
 set control ""
 foreach code $fit_codes {
     set weight 1
@@ -85,13 +93,14 @@ set bias [model::rows $log bias 4]
 foreach code $fit_codes {
     if {![dict exists $bias $code]} { error "model: no bias printed at code $code" }
 }
+set vb_cal [lindex [dict get $bias $code_cal] 0]
 
 # Pair from the extracted core and cascode M2a from the gain stage as the
 # configuration gives it, each terminal driven in turn with the others held at
 # their bias, which is set per code below. Side n's drain and source are held
 # too, so Ctune and the coupling between the sides reach ground there.
 set body "
-* pair, side p, with side n driven opposite for the DC transfer
+* pair, side p, with side n's gate driven opposite in the AC runs
 Vcm gcm 0 dc 0
 Vpg gp gcm dc 0 ac 0
 Eng gn gcm gp gcm -1
@@ -128,8 +137,9 @@ foreach code $fit_codes {
 lassign [dict get $bias $code_cal] vb vd vs vx
 append control "alter @vcm\[dc\] = $vb\nalter @vpd\[dc\] = $vd\nalter @vnd\[dc\] = $vd\n"
 append control "alter @vps\[dc\] = $vs\nalter @vns\[dc\] = $vs\n"
-append control "dc vpg -0.8 0.8 0.02\n"
-append control "let idiff = i(vnd) - i(vpd)\nwrdata model_transfer.dat idiff\n"
+append control "alter @eng\[gain\] = 0\n"
+append control "dc vpg [format %.3f $law_low] [format %.3f $law_high] 0.005\n"
+append control "let iside = -i(vpd)\nwrdata model_law.dat iside\n"
 append control "alter @vcd\[dc\] = $vx\nalter @vcsn\[dc\] = $vd\nalter @vcdn\[dc\] = $vx\n"
 append control "dc vcs [format %.4f [expr {$vd - 0.35}]] [format %.4f [expr {$vd + 0.35}]] 0.01\n"
 append control "let icascode = -i(vcd)\nwrdata model_cutoff.dat icascode\n"
@@ -183,11 +193,10 @@ foreach code $fit_codes gm $gm_list {
     set law_error [expr {max($law_error, abs($law / $gm - 1) * 100)}]
 }
 
-# Large-signal transfer at the code, per side: half the differential current
-set transfer [table::read [file join $folder model_transfer.dat] {v-sweep idiff}]
-set halves {}
-foreach value [dict get $transfer idiff] { lappend halves [expr {$value / 2.0}] }
-set compression [model::fit_compression [dict get $transfer v-sweep] $halves]
+# Large-signal law of one side at the code: side p's current against its own
+# gate voltage, side n's gate at V_B, drain and source held at their bias
+set law_run [table::read [file join $folder model_law.dat] {v-sweep iside}]
+set pair_law [model::fit_law [dict get $law_run v-sweep] [dict get $law_run iside]]
 
 # Cascode's current against its source voltage about the code's bias, drain and
 # gate held, for its cut-off as the pair's drain rises
@@ -219,6 +228,29 @@ set tune [model::instance $gain_text gain_stage XCtune]
 set secondary [model::instance $gain_text gain_stage XCsec]
 set damping [model::instance $gain_text gain_stage XRdamp]
 set network [model::subckt_defaults $top inabsorb_analog]
+
+# The input network's shunts at the pins and the mid nodes, each alone at 8 GHz
+# with every port held at V_B. The cell of one R_zl branch a side has none.
+set network_ports [model::ports [bench::netlist] input_network]
+switch -- $network_ports {
+    {inp inn mp mn xp xn vb vss} { set ladder 1 }
+    {xp xn vb vss} { set ladder 0 }
+    default { error "model: input_network has the ports '$network_ports', neither the ladder's nor one R_zl branch a side" }
+}
+set shunt_lines ""
+set shunt_control ""
+if {$ladder} {
+    set shunt_lines "* input network alone, its ports held at V_B\n"
+    foreach port {inp inn mp mn xp xn vb} {
+        append shunt_lines "Vshunt_$port shunt_$port 0 dc $vb_cal ac 0\n"
+    }
+    append shunt_lines "Xshunts shunt_inp shunt_inn shunt_mp shunt_mn shunt_xp shunt_xn shunt_vb 0 input_network\n"
+    append shunt_control "alter @isec\[acmag\] = 0\n"
+    foreach {port file} {inp model_shunt_pin.dat mp model_shunt_mid.dat} {
+        append shunt_control "alter @vshunt_$port\[acmag\] = 1\nac lin 3 1e9 8e9\nwrdata $file i(vshunt_$port)\n"
+        append shunt_control "alter @vshunt_$port\[acmag\] = 0\n"
+    }
+}
 set body "
 * transformer, one winding driven by 1 A at a time
 Xtransformer p1 p2 0 s1 s2 0 [lrange $transformer 7 end]
@@ -234,8 +266,8 @@ Vdamp cr 0 dc 0 ac 1
 [lindex $damping 0] cr 0 0 [lrange $damping 4 end]
 * resistive branches of the input network, 1 V across the input, VB held
 Vnetwork inp inn dc 1
-Vvb vb 0 dc [lindex [dict get $bias $code_cal] 0]
-[top_lines {Xlinp Xlinn Xlzlp Xlzln Xinput}].control
+Vvb vb 0 dc $vb_cal
+[top_lines [concat $coil_names $network_name]]$shunt_lines.control
 op
 let network_i = i(vnetwork)
 echo branch 1 \$&network_i
@@ -247,7 +279,7 @@ alter @ipri\[acmag\] = 0
 alter @isec\[acmag\] = 1
 ac lin 3 1e9 8e9
 wrdata model_secondary.dat v(s1,s2)
-.endc"
+$shunt_control.endc"
 set log [bench::run [own_deck model_passives "inabsorb transformer, tuning and R_zl branch" $body]]
 set branch [dict get [model::rows $log branch 1] 1]
 set primary [table::read [file join $folder model_primary.dat] {frequency v(p1,p2) v(s1,s2) i(vtune) i(vsec) i(vdamp)}]
@@ -262,19 +294,39 @@ set csec [expr {-[lindex [dict get $primary i(vsec)] end 1] / $omega}]
 set gdamp [expr {-[lindex [dict get $primary i(vdamp)] end 0]}]
 if {$gdamp <= 0} { error "model: the damping resistor's conductance is not positive" }
 
-# The branch current runs through L_in, L_zl and R_zl of both sides.
+# Shunts as the series R-C with the same admittance at 8 GHz, none where the
+# cell has none (no capacitance, which the model takes as open)
+foreach {name file} {pin model_shunt_pin.dat mid model_shunt_mid.dat} {
+    if {!$ladder} {
+        set shunt($name) {1.0 0.0}
+        continue
+    }
+    set run [table::read [file join $folder $file] {frequency current}]
+    if {round([lindex [dict get $run frequency] end]) != 8000000000} { error "model: $file does not end at 8 GHz" }
+    lassign [lindex [dict get $run current] end] re im
+    set shunt($name) [model::series_rc [expr {-$re}] [expr {-$im / $omega}] $omega]
+}
+
+# The branch current runs through L_1, L_2, L_zl and R_zl of both sides.
 set coil_text [circuit coil.sp]
-set lin [dict get $network lin]
+set coils [model::ladder_coils $network]
+foreach name {lin1 lin2 lgate} {
+    set $name [dict get $coils $name]
+}
+set rin1 [model::coil_loss $coil_text $lin1]
+set rin2 [model::coil_loss $coil_text $lin2]
+set rlgate [model::coil_loss $coil_text $lgate]
 set lzl [dict get $network lzl]
-set rin [model::coil_loss $coil_text $lin]
 set rlzl [model::coil_loss $coil_text $lzl]
-set rzl [expr {1.0 / (2.0 * abs($branch)) - $rin - $rlzl}]
+set rzl [expr {1.0 / (2.0 * abs($branch)) - $rin1 - $rin2 - $rlzl}]
 set ls [dict get $network lsdeg]
 set rls [model::coil_loss $coil_text $ls]
 
 # Wire loads of the analog top
 set cpad [model::element_value $top Cwire_inp]
 set cwire [model::element_value $top Cwire_gp]
+set cmid [model::element_value $top Cwire_mp 0.0]
+set cjoin [model::element_value $top Cwire_zp 0.0]
 set cwire_d [model::element_value $top Cwire_dp]
 set cout [model::element_value $top Cwire_outp]
 
@@ -292,20 +344,24 @@ lassign [model::series_rc [dict get $cas($code_cal) gs] [dict get $cas($code_cal
 
 # Model instance at a code
 set vx_cal [lindex [dict get $bias $code_cal] 3]
-set vb_cal [lindex [dict get $bias $code_cal] 0]
 set p $pair($code_cal)
 set c $cas($code_cal)
 set common [list code_cal=$code_cal base=$base gm_exp=$gm_exp cgs_exp=$cgs_exp \
     gm_cal=[dict get $p gm] gmb=[dict get $p gmb] gds=[dict get $p gds] cds=[dict get $p cds] cs=[dict get $p cs] tau_gm=[expr {max(0.0, [dict get $p tau])}] \
     cgs_cal=[dict get $p cgs] cgd=[dict get $p cgd] cgx=[dict get $p cgx] rg=[dict get $p rg] \
     cd=[expr {[dict get $p cd] + $cwire_d}] gs_cas=0 rsub_s=$rsub_s csub_s=$csub_s \
-    vk=[dict get $compression knee] linear_part=[dict get $compression share] \
+    pair_a2=[lindex [dict get $pair_law terms] 0] pair_a3=[lindex [dict get $pair_law terms] 1] \
+    pair_a4=[lindex [dict get $pair_law terms] 2] pair_a5=[lindex [dict get $pair_law terms] 3] \
+    pair_a6=[lindex [dict get $pair_law terms] 4] pair_a7=[lindex [dict get $pair_law terms] 5] \
+    vgs_low=[dict get $pair_law low] vgs_high=[dict get $pair_law high] \
     gcas_cal=[dict get $c g] tau_cas=[dict get $c tau] gqcas_cal=[dict get $c gq] tau_qcas=[dict get $c tauq] \
     rg_cas=[dict get $c rg] cgs_cas=[dict get $c cgs] cgd_cas=[dict get $c cgd] cgx_cas=[dict get $c cgx] \
     gds_cas=[dict get $c gds] cds_cas=[dict get $c cds] cx=0 gx=[expr {2 * $gdamp}] rsub_x=$rsub_x csub_x=$csub_x \
     id0=[lindex [dict get $currents $code_cal] 1] vx0=$vx_cal vfloor=[dict get $knee floor] vwidth=[dict get $knee width] \
     vov_cas=[dict get $cutoff overdrive] vt_cas=[dict get $cutoff thermal] \
-    cpad=$cpad lin=$lin rin=$rin cwire=$cwire lzl=$lzl rlzl=$rlzl rzl=$rzl ls=$ls rls=$rls \
+    cpad=$cpad rshunt1=[lindex $shunt(pin) 0] cshunt1=[lindex $shunt(pin) 1] lin1=$lin1 rin1=$rin1 \
+    rshunt2=[lindex $shunt(mid) 0] cshunt2=[lindex $shunt(mid) 1] cmid=$cmid lin2=$lin2 rin2=$rin2 \
+    cjoin=$cjoin lgate=$lgate rlgate=$rlgate cwire=$cwire lzl=$lzl rlzl=$rlzl rzl=$rzl ls=$ls rls=$rls \
     lpri=[dict get $winding lpri] rpri=[dict get $winding rpri] lsec=[dict get $winding lsec] \
     rsec=[dict get $winding rsec] kcoup=[dict get $winding kcoup] ctune=$ctune csec=$csec cout=$cout]
 set card ".model inabsorb_model inabsorb [join $common]"
@@ -449,9 +505,21 @@ show ctune_ff [expr {$ctune * 1e15}]
 show rdamp_ohm [expr {1.0 / $gdamp}]
 show csec_ff [expr {$csec * 1e15}]
 show rzl_ohm $rzl
-show compression_knee_v [dict get $compression knee]
-show compression_linear_part [dict get $compression share]
-show compression_fit_error [dict get $compression rms]
+show ladder_lin1_ph [expr {$lin1 * 1e12}]
+show ladder_lin2_ph [expr {$lin2 * 1e12}]
+show ladder_lgate_ph [expr {$lgate * 1e12}]
+show ladder_shunt_pin_ohm [lindex $shunt(pin) 0]
+show ladder_shunt_pin_ff [expr {[lindex $shunt(pin) 1] * 1e15}]
+show ladder_shunt_mid_ohm [lindex $shunt(mid) 0]
+show ladder_shunt_mid_ff [expr {[lindex $shunt(mid) 1] * 1e15}]
+show pair_law_order [dict get $pair_law order] %d
+foreach term [dict get $pair_law terms] order {2 3 4 5 6 7} {
+    show pair_law_a$order $term
+}
+show pair_law_low_v [dict get $pair_law low] %.3f
+show pair_law_high_v [dict get $pair_law high] %.3f
+show pair_law_fit_error [dict get $pair_law rms]
+show pair_law_gm_ms [expr {[dict get $pair_law slope] * 1e3}]
 show knee_floor_v [dict get $knee floor]
 show knee_width_v [dict get $knee width]
 show knee_fit_error [dict get $knee rms]

@@ -83,14 +83,62 @@ proc ::model::instance {text cell name} {
 }
 
 # Value of a two-terminal element, such as Cwire_inp, anywhere in the text
-proc ::model::element_value {text name} {
+# With absent given, a text without the element gives absent.
+proc ::model::element_value {text name {absent {}}} {
     set found {}
     foreach line [model::spice_lines $text] {
         set fields [regexp -all -inline {\S+} $line]
         if {[string tolower [lindex $fields 0]] eq [string tolower $name]} { lappend found [lindex $fields 3] }
     }
+    if {![llength $found] && $absent ne ""} { return $absent }
     if {[llength $found] != 1} { error "model: [llength $found] elements named $name, not one" }
     return [model::number [lindex $found 0]]
+}
+
+# Ports of cell as its .subckt line gives them, in lower case
+proc ::model::ports {text cell} {
+    foreach line [model::spice_lines $text] {
+        set fields [string tolower [regexp -all -inline {\S+} $line]]
+        if {[lindex $fields 0] ne ".subckt" || [lindex $fields 1] ne [string tolower $cell]} { continue }
+        return [lsearch -all -inline -not -regexp [lrange $fields 2 end] {=}]
+    }
+    error "model: no .subckt $cell"
+}
+
+# Names of the instances of subcircuit inside cell, in the order of the text
+proc ::model::instances {text cell subcircuit} {
+    set names {}
+    set inside 0
+    foreach line [model::spice_lines $text] {
+        set fields [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $fields 0]]
+        if {$first eq ".subckt"} { set inside [expr {[string tolower [lindex $fields 1]] eq [string tolower $cell]}] }
+        if {$first eq ".ends"} { set inside 0 }
+        if {!$inside || ![string match x* $first]} { continue }
+        set last [lindex [lsearch -all -inline -not -regexp $fields {=}] end]
+        if {[string tolower $last] eq [string tolower $subcircuit]} { lappend names [lindex $fields 0] }
+    }
+    if {![llength $names]} { error "model: no instance of $subcircuit in $cell" }
+    return $names
+}
+
+# Coils of the input ladder from the analog top's defaults, as a dict of lin1,
+# lin2 and lgate. A top with lin alone has today's one series coil, which is L_1.
+proc ::model::ladder_coils {defaults} {
+    set ladder [dict exists $defaults lin1]
+    if {$ladder && [dict exists $defaults lin]} { error "model: the top sets both lin and lin1" }
+    if {!$ladder} {
+        foreach name {lin2 lgate} {
+            if {[dict exists $defaults $name]} { error "model: the top sets $name but no lin1" }
+        }
+        if {![dict exists $defaults lin]} { error "model: the top sets neither lin1 nor lin" }
+        return [dict create lin1 [dict get $defaults lin] lin2 0.0 lgate 0.0]
+    }
+    set coils [dict create]
+    foreach name {lin1 lin2 lgate} {
+        dict set coils $name [expr {[dict exists $defaults $name] ? [dict get $defaults $name] : 0.0}]
+    }
+    return $coils
 }
 
 # Series loss of a coil as the coil model sets it, 2*pi*f0*L/Q
@@ -151,61 +199,139 @@ proc ::model::power_exponent {xs ys} {
     return [lindex [model::fit_line $lx $ly] 0]
 }
 
-# The pair's signal current against its signal vgs, the model's law
-proc ::model::transfer {v gm knee share} {
-    return [expr {$gm * ((1 - $share) * $knee * tanh($v / $knee) + $share * $v)}]
+# Solution of the square system matrix * x = vector, by Gaussian elimination
+# with partial pivoting
+proc ::model::solve {matrix vector} {
+    set size [llength $vector]
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} { set pivot $row }
+        }
+        if {[lindex $matrix $pivot $column] == 0} { error "model: the system is singular" }
+        if {$pivot != $column} {
+            set swap [lindex $matrix $column]
+            lset matrix $column [lindex $matrix $pivot]
+            lset matrix $pivot $swap
+            set swap [lindex $vector $column]
+            lset vector $column [lindex $vector $pivot]
+            lset vector $pivot $swap
+        }
+        set diagonal [lindex $matrix $column $column]
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            set factor [expr {double([lindex $matrix $row $column]) / $diagonal}]
+            for {set k $column} {$k < $size} {incr k} {
+                lset matrix $row $k [expr {[lindex $matrix $row $k] - $factor * [lindex $matrix $column $k]}]
+            }
+            lset vector $row [expr {[lindex $vector $row] - $factor * [lindex $vector $column]}]
+        }
+    }
+    set x [lrepeat $size 0.0]
+    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $vector $row]
+        for {set k [expr {$row + 1}]} {$k < $size} {incr k} {
+            set sum [expr {$sum - [lindex $matrix $row $k] * [lindex $x $k]}]
+        }
+        lset x $row [expr {double($sum) / [lindex $matrix $row $row]}]
+    }
+    return $x
 }
 
-# Knee and linear part of the pair's large-signal transfer
-# The current is first divided by the slope at zero. For each knee the linear
-# part is the least-squares answer, kept within 0 to 1, and the knee with the
-# least residual on a log grid from 10 mV to 10 V wins.
-proc ::model::fit_compression {vs currents} {
-    if {[llength $vs] < 5 || [llength $vs] != [llength $currents]} {
-        error "model: fit_compression needs five or more points, one current for each voltage"
-    }
-    set slope [model::slope_at_zero $vs $currents]
-    set best {}
-    for {set step 0} {$step <= 600} {incr step} {
-        set knee [expr {0.01 * pow(10.0, 3.0 * $step / 600.0)}]
-        set ab 0.0; set bb 0.0
-        foreach v $vs i $currents {
-            set y [expr {$i / $slope}]
-            set a [expr {$y - $knee * tanh($v / $knee)}]
-            set b [expr {$v - $knee * tanh($v / $knee)}]
-            set ab [expr {$ab + $a * $b}]
-            set bb [expr {$bb + $b * $b}]
-        }
-        set share [expr {$bb > 0 ? $ab / $bb : 0.0}]
-        set share [expr {min(1.0, max(0.0, $share))}]
-        set residual 0.0
-        foreach v $vs i $currents {
-            set error [expr {$i / $slope - [model::transfer $v 1.0 $knee $share]}]
-            set residual [expr {$residual + $error * $error}]
-        }
-        if {$best eq "" || $residual < [lindex $best 2]} { set best [list $knee $share $residual] }
-    }
-    lassign $best knee share residual
-    set span [expr {max(abs([lindex $vs 0]), abs([lindex $vs end]))}]
-    return [dict create knee $knee share $share slope $slope \
-        rms [expr {sqrt($residual / [llength $vs]) / $span}]]
+# Value of the polynomial with the coefficients from the constant term up
+proc ::model::polynomial {coefficients x} {
+    set value 0.0
+    foreach coefficient [lreverse $coefficients] { set value [expr {$value * $x + $coefficient}] }
+    return $value
 }
 
-# Slope at v = 0 from the two points either side of it
-proc ::model::slope_at_zero {vs currents} {
+# Least-squares polynomial of the order through the points, as {coefficients rms}
+# with the coefficients from the constant term up. The normal equations are set
+# up in x / span, which keeps them well conditioned to the seventh order.
+proc ::model::fit_polynomial {xs ys order} {
+    set span 0.0
+    foreach x $xs { set span [expr {max($span, abs($x))}] }
+    if {$span == 0} { error "model: fit_polynomial points all lie at 0" }
+    set size [expr {$order + 1}]
+    set matrix [lrepeat $size [lrepeat $size 0.0]]
+    set vector [lrepeat $size 0.0]
+    foreach x $xs y $ys {
+        set u [expr {$x / $span}]
+        set powers {}
+        for {set k 0} {$k < 2 * $size - 1} {incr k} { lappend powers [expr {$u ** $k}] }
+        for {set row 0} {$row < $size} {incr row} {
+            lset vector $row [expr {[lindex $vector $row] + [lindex $powers $row] * $y}]
+            for {set column 0} {$column < $size} {incr column} {
+                lset matrix $row $column [expr {[lindex $matrix $row $column] + [lindex $powers [expr {$row + $column}]]}]
+            }
+        }
+    }
+    set coefficients {}
+    set k 0
+    foreach scaled [model::solve $matrix $vector] {
+        lappend coefficients [expr {$scaled / $span ** $k}]
+        incr k
+    }
+    set residual 0.0
+    foreach x $xs y $ys {
+        set residual [expr {$residual + ([model::polynomial $coefficients $x] - $y) ** 2}]
+    }
+    return [list $coefficients [expr {sqrt($residual / [llength $xs])}]]
+}
+
+# Large-signal law of one side of the pair from its DC current against its gate
+# voltage v about the bias, as a polynomial
+#   I(v) = I(0) + g (v + a2 v^2 + ... + an v^n)
+# Every order up to largest is fitted, and the law takes the lowest whose rms
+# error lies within twice the least of them, so that it holds each order the
+# data shows and none that only follows the solver's rounding. The terms a2 to
+# a(largest) come back with zeros above the order, and rms is relative to I(0).
+proc ::model::fit_law {vs currents {largest 7}} {
     set count [llength $vs]
+    if {$count < $largest + 4 || $count != [llength $currents]} {
+        error "model: fit_law needs [expr {$largest + 4}] or more points, one current for each voltage"
+    }
+    foreach v $vs i $currents {
+        if {![model::is_number $v] || ![model::is_number $i]} { error "model: fit_law point '$v' '$i' is not a pair of numbers" }
+    }
     for {set index 1} {$index < $count} {incr index} {
-        set v0 [lindex $vs $index-1]
-        set v1 [lindex $vs $index]
-        if {$v1 <= $v0} { error "model: voltages do not rise at point $index" }
-        if {$v0 < 0 && $v1 > 0} {
-            return [expr {([lindex $currents $index] - [lindex $currents $index-1]) / ($v1 - $v0)}]
-        }
-        if {$v1 == 0 && $index + 1 < $count} {
-            return [expr {([lindex $currents $index+1] - [lindex $currents $index-1]) / ([lindex $vs $index+1] - $v0)}]
+        if {[lindex $vs $index] <= [lindex $vs $index-1]} { error "model: voltages do not rise at point $index" }
+    }
+    set low [lindex $vs 0]
+    set high [lindex $vs end]
+    if {$low >= 0 || $high <= 0} { error "model: the sweep from $low to $high V does not pass the bias" }
+    set scale 0.0
+    foreach i $currents { set scale [expr {max($scale, abs($i))}] }
+
+    set fits {}
+    set least {}
+    for {set order 1} {$order <= $largest} {incr order} {
+        lassign [model::fit_polynomial $vs $currents $order] coefficients rms
+        lappend fits [list $order $coefficients $rms]
+        if {$least eq "" || $rms < $least} { set least $rms }
+    }
+    set tolerance [expr {max(2 * $least, 1e-9 * $scale)}]
+    foreach fit $fits {
+        lassign $fit order coefficients rms
+        if {$rms <= $tolerance} { break }
+    }
+
+    lassign $coefficients current slope
+    if {$current <= 0} { error "model: the side carries no current at its bias" }
+    if {$slope <= 0} { error "model: the side's current does not rise with its gate voltage" }
+    set derivative {}
+    for {set k 1} {$k <= $order} {incr k} { lappend derivative [expr {$k * [lindex $coefficients $k]}] }
+    for {set step 0} {$step <= 200} {incr step} {
+        set v [expr {$low + ($high - $low) * $step / 200.0}]
+        if {[model::polynomial $derivative $v] <= 0} {
+            error "model: the fitted law falls at [format %.3f $v] V, inside the sweep from $low to $high V"
         }
     }
-    error "model: the sweep does not pass through 0 V"
+    set terms {}
+    for {set k 2} {$k <= $largest} {incr k} {
+        lappend terms [expr {$k <= $order ? [lindex $coefficients $k] / $slope : 0.0}]
+    }
+    return [dict create order $order current $current slope $slope terms $terms low $low high $high \
+        rms [expr {$rms / $current}]]
 }
 
 # Available power in dBm of a source of peak open-circuit voltage amplitude into r

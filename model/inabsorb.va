@@ -6,8 +6,9 @@ module inabsorb(inp, inn, outp, outn);
     inout inp, inn, outp, outn;
     electrical inp, inn, outp, outn;
 
-    // gate, R_zl tap, inner gate, source, drain, cascode's inner gate and primary of each side
-    electrical gp, gn, zp, zn, ip, in_, sp, sn, dp, dn, qp, qn, xp, xn;
+    // ladder's mid node and join, gate, R_zl tap, inner gate, source, drain,
+    // cascode's inner gate and primary of each side
+    electrical mp, mn, zp, zn, gp, gn, tp, tn, ip, in_, sp, sn, dp, dn, qp, qn, xp, xn;
 
     // bias code and the pair's current law
     (*type="instance"*) parameter real code = 16 from [0:31];
@@ -32,9 +33,16 @@ module inabsorb(inp, inn, outp, outn);
     parameter real rg = 1 from (0:inf);
     parameter real cd = 50f from [0:inf);
 
-    // large-signal transfer of the pair
-    parameter real vk = 0.3 from (0:inf);
-    parameter real linear_part = 0.5 from [0:1];
+    // large-signal law of each side of the pair, per volt of vgs about the bias
+    // v + a2 v^2 + ... + a7 v^7 from vgs_low to vgs_high
+    parameter real pair_a2 = 0 from (-inf:inf);
+    parameter real pair_a3 = 0 from (-inf:inf);
+    parameter real pair_a4 = 0 from (-inf:inf);
+    parameter real pair_a5 = 0 from (-inf:inf);
+    parameter real pair_a6 = 0 from (-inf:inf);
+    parameter real pair_a7 = 0 from (-inf:inf);
+    parameter real vgs_low = -0.2 from (-inf:0);
+    parameter real vgs_high = 0.2 from (0:inf);
 
     // cascode, per side, at code_cal: transfers from its inner gate and from
     // its source, and the gate's own resistance and capacitances
@@ -70,10 +78,22 @@ module inabsorb(inp, inn, outp, outn);
     parameter real vov_cas = 0.2 from (-inf:inf);
     parameter real vt_cas = 0.07 from (0:inf);
 
-    // input network, per side
+    // input ladder, per side: pad, pin shunt, L_1 to the mid node and its shunt,
+    // L_2 to the join of the resistive branch, L_g to the gate. A shunt with no
+    // capacitance is open, and a coil of 0 H and 0 ohm joins its two nodes.
     parameter real cpad = 30f from [0:inf);
-    parameter real lin = 250p from [0:inf);
-    parameter real rin = 1 from [0:inf);
+    parameter real rshunt1 = 1 from (0:inf);
+    parameter real cshunt1 = 0 from [0:inf);
+    parameter real lin1 = 250p from [0:inf);
+    parameter real rin1 = 1 from [0:inf);
+    parameter real rshunt2 = 1 from (0:inf);
+    parameter real cshunt2 = 0 from [0:inf);
+    parameter real cmid = 0 from [0:inf);
+    parameter real lin2 = 0 from [0:inf);
+    parameter real rin2 = 0 from [0:inf);
+    parameter real cjoin = 0 from [0:inf);
+    parameter real lgate = 0 from [0:inf);
+    parameter real rlgate = 0 from [0:inf);
     parameter real cwire = 30f from [0:inf);
     parameter real lzl = 700p from [0:inf);
     parameter real rlzl = 3.5 from [0:inf);
@@ -98,15 +118,40 @@ module inabsorb(inp, inn, outp, outn);
     // Each coil current is carried as the voltage of a node of its own, 1 V for
     // 1 mA, because OpenVAF's transient of V(b) <+ ddt(L * I(b)) stops with
     // 'Timestep too small' once the current is a few mA.
-    electrical fin_p, fin_n, fzl_p, fzl_n, fls_p, fls_n, fpri, fsec;
+    electrical fin1_p, fin1_n, fin2_p, fin2_n, fgate_p, fgate_n, fzl_p, fzl_n, fls_p, fls_n, fpri, fsec;
+    electrical bpin_p, bpin_n, bmid_p, bmid_n;
     electrical lagp, lagn, lagqp, lagqn, bxp, bxn, bsp, bsn;
     parameter real rscale = 1k from (0:inf);
 
     real ratio, ratio_gm, gm, cgs, gcas, gqcas, mutual, idc, slope, u0, excess_p, excess_n;
-    real vgs_p, vgs_n;
-    real iin_p, iin_n, izl_p, izl_n, ils_p, ils_n, ipri, isec;
+    real vgs_p, vgs_n, bias_share;
+    real iin1_p, iin1_n, iin2_p, iin2_n, igate_p, igate_n, izl_p, izl_n, ils_p, ils_n, ipri, isec;
 
-    // pair's signal current, gm at small signal and linear_part of it at large
+    // One side's channel current per gm against its vgs v about the bias, the
+    // fitted polynomial from low to high. Outside, a tanh carries on from the
+    // edge's value and slope, down towards cut-off (no current, share being the
+    // bias current per gm) and up to one bias current more, so that the law
+    // stays monotonic and bounded however far a transient drives the gate.
+    analog function real channel;
+        input v, low, high, share, a2, a3, a4, a5, a6, a7;
+        real v, low, high, share, a2, a3, a4, a5, a6, a7;
+        real inside, value, rise, width;
+        begin
+            inside = min(max(v, low), high);
+            value = inside * (1 + inside * (a2 + inside * (a3 + inside * (a4 + inside * (a5 + inside * (a6 + inside * a7))))));
+            rise = 1 + inside * (2 * a2 + inside * (3 * a3 + inside * (4 * a4 + inside * (5 * a5 + inside * (6 * a6 + inside * 7 * a7)))));
+            if (v < low) begin
+                width = max((value + share) / rise, 1m);
+                channel = value + rise * width * tanh((v - low) / width);
+            end else if (v > high) begin
+                width = share / rise;
+                channel = value + rise * width * tanh((v - high) / width);
+            end else begin
+                channel = value;
+            end
+        end
+    endfunction
+
     // cascode current at drain voltage v against its value at the bias vx0
     analog function real headroom;
         input v, v0, bottom, width;
@@ -129,14 +174,6 @@ module inabsorb(inp, inn, outp, outn);
         end
     endfunction
 
-    analog function real transfer;
-        input v, g, knee, share;
-        real v, g, knee, share;
-        begin
-            transfer = g * ((1 - share) * knee * tanh(v / knee) + share * v);
-        end
-    endfunction
-
     analog begin
         // code dependence: current base + code, gm, gmb, the cascode's g and Cgs by power laws in it
         ratio = (base + code) / (base + code_cal);
@@ -148,8 +185,12 @@ module inabsorb(inp, inn, outp, outn);
         mutual = kcoup * sqrt(lpri * lsec);
 
         // coil currents
-        iin_p = V(fin_p) / rscale;
-        iin_n = V(fin_n) / rscale;
+        iin1_p = V(fin1_p) / rscale;
+        iin1_n = V(fin1_n) / rscale;
+        iin2_p = V(fin2_p) / rscale;
+        iin2_n = V(fin2_n) / rscale;
+        igate_p = V(fgate_p) / rscale;
+        igate_n = V(fgate_n) / rscale;
         izl_p = V(fzl_p) / rscale;
         izl_n = V(fzl_n) / rscale;
         ils_p = V(fls_p) / rscale;
@@ -157,23 +198,49 @@ module inabsorb(inp, inn, outp, outn);
         ipri = V(fpri) / rscale;
         isec = V(fsec) / rscale;
 
-        // pad and series gate section
+        // pad and pin shunt
         I(inp) <+ ddt(cpad * V(inp));
         I(inn) <+ ddt(cpad * V(inn));
-        I(inp, gp) <+ iin_p;
-        I(inn, gn) <+ iin_n;
-        I(fin_p) <+ (V(inp, gp) - rin * iin_p - ddt(lin * iin_p)) / rscale;
-        I(fin_n) <+ (V(inn, gn) - rin * iin_n - ddt(lin * iin_n)) / rscale;
-        I(gp) <+ ddt(cwire * V(gp));
-        I(gn) <+ ddt(cwire * V(gn));
+        I(inp, bpin_p) <+ ddt(cshunt1 * V(inp, bpin_p));
+        I(inn, bpin_n) <+ ddt(cshunt1 * V(inn, bpin_n));
+        I(bpin_p) <+ V(bpin_p) / rshunt1;
+        I(bpin_n) <+ V(bpin_n) / rshunt1;
+
+        // L_1 to the mid node, its shunt and wiring
+        I(inp, mp) <+ iin1_p;
+        I(inn, mn) <+ iin1_n;
+        I(fin1_p) <+ (V(inp, mp) - rin1 * iin1_p - ddt(lin1 * iin1_p)) / rscale;
+        I(fin1_n) <+ (V(inn, mn) - rin1 * iin1_n - ddt(lin1 * iin1_n)) / rscale;
+        I(mp, bmid_p) <+ ddt(cshunt2 * V(mp, bmid_p));
+        I(mn, bmid_n) <+ ddt(cshunt2 * V(mn, bmid_n));
+        I(bmid_p) <+ V(bmid_p) / rshunt2;
+        I(bmid_n) <+ V(bmid_n) / rshunt2;
+        I(mp) <+ ddt(cmid * V(mp));
+        I(mn) <+ ddt(cmid * V(mn));
+
+        // L_2 to the join and its wiring
+        I(mp, zp) <+ iin2_p;
+        I(mn, zn) <+ iin2_n;
+        I(fin2_p) <+ (V(mp, zp) - rin2 * iin2_p - ddt(lin2 * iin2_p)) / rscale;
+        I(fin2_n) <+ (V(mn, zn) - rin2 * iin2_n - ddt(lin2 * iin2_n)) / rscale;
+        I(zp) <+ ddt(cjoin * V(zp));
+        I(zn) <+ ddt(cjoin * V(zn));
 
         // resistive branch L_zl + R_zl to VB, a virtual ground for the difference
-        I(gp, zp) <+ izl_p;
-        I(gn, zn) <+ izl_n;
-        I(fzl_p) <+ (V(gp, zp) - rlzl * izl_p - ddt(lzl * izl_p)) / rscale;
-        I(fzl_n) <+ (V(gn, zn) - rlzl * izl_n - ddt(lzl * izl_n)) / rscale;
-        I(zp) <+ (V(zp) - vb) / rzl;
-        I(zn) <+ (V(zn) - vb) / rzl;
+        I(zp, tp) <+ izl_p;
+        I(zn, tn) <+ izl_n;
+        I(fzl_p) <+ (V(zp, tp) - rlzl * izl_p - ddt(lzl * izl_p)) / rscale;
+        I(fzl_n) <+ (V(zn, tn) - rlzl * izl_n - ddt(lzl * izl_n)) / rscale;
+        I(tp) <+ (V(tp) - vb) / rzl;
+        I(tn) <+ (V(tn) - vb) / rzl;
+
+        // L_g to the gate node and its wiring
+        I(zp, gp) <+ igate_p;
+        I(zn, gn) <+ igate_n;
+        I(fgate_p) <+ (V(zp, gp) - rlgate * igate_p - ddt(lgate * igate_p)) / rscale;
+        I(fgate_n) <+ (V(zn, gn) - rlgate * igate_n - ddt(lgate * igate_n)) / rscale;
+        I(gp) <+ ddt(cwire * V(gp));
+        I(gn) <+ ddt(cwire * V(gn));
 
         // gate branch: gate resistance, Cgs, gate to ground, Miller Cgd, Ls
         I(gp, ip) <+ V(gp, ip) / rg;
@@ -189,11 +256,16 @@ module inabsorb(inp, inn, outp, outn);
         I(fls_p) <+ (V(sp) - rls * ils_p - ddt(ls * ils_p)) / rscale;
         I(fls_n) <+ (V(sn) - rls * ils_n - ddt(ls * ils_n)) / rscale;
 
-        // pair, its gm delayed by tau_gm, vgs counted from its bias at VB
+        // pair, each side by its own law, its gm delayed by tau_gm, vgs counted
+        // from its bias at VB
         vgs_p = V(ip, sp) - vb;
         vgs_n = V(in_, sn) - vb;
-        I(dp, sp) <+ transfer(vgs_p, gm, vk, linear_part) - gm * tau_gm * ddt(V(ip, sp));
-        I(dn, sn) <+ transfer(vgs_n, gm, vk, linear_part) - gm * tau_gm * ddt(V(in_, sn));
+        idc = id0 * ratio;
+        bias_share = idc / gm;
+        I(dp, sp) <+ gm * channel(vgs_p, vgs_low, vgs_high, bias_share, pair_a2, pair_a3, pair_a4, pair_a5, pair_a6, pair_a7)
+            - gm * tau_gm * ddt(V(ip, sp));
+        I(dn, sn) <+ gm * channel(vgs_n, vgs_low, vgs_high, bias_share, pair_a2, pair_a3, pair_a4, pair_a5, pair_a6, pair_a7)
+            - gm * tau_gm * ddt(V(in_, sn));
         I(dp, sp) <+ -gmb * ratio_gm * V(sp) + gds * V(dp, sp) + ddt(cds * V(dp, sp));
         I(dn, sn) <+ -gmb * ratio_gm * V(sn) + gds * V(dn, sn) + ddt(cds * V(dn, sn));
         I(dp) <+ ddt(cd * V(dp));
@@ -208,7 +280,6 @@ module inabsorb(inp, inn, outp, outn);
         // current falls as the primary swings its drain into the knee. Each law's
         // slope at the bias is taken out again, because gcas and gds_cas already
         // hold it, so the laws add only the compression of a large swing.
-        idc = id0 * ratio;
         u0 = (vx0 - vfloor) / vwidth;
         slope = (1 - tanh(u0) * tanh(u0)) / (vwidth * tanh(u0));
         excess_p = idc * cutoff(V(dp) - V(qp), vov_cas, vt_cas);

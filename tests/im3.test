@@ -296,5 +296,35 @@ test im3-9.8 {a zero or garbled phase fails} -body {
     list [catch {im3::balance {0 0} {0.4 0}} a] $a [catch {im3::balance {0.4} {0.4 0}}]
 } -result {1 {im3::balance: an LO phase is zero} 1}
 
+# the pair's vgs swing in the model's cases
+
+test im3-10.1 {the largest excursion is side n's minimum} -body {
+    format %.4f [im3::gate_swing {p_max 0.705 p_min 0.687 n_max 0.704 n_min 0.681} 0.696]
+} -result 0.0150
+
+test im3-10.2 {the largest excursion is side p's maximum} -body {
+    format %.4f [im3::gate_swing {p_max 0.711 p_min 0.687 n_max 0.704 n_min 0.690} 0.696]
+} -result 0.0150
+
+test im3-10.3 {the sides swapped give the same swing} -body {
+    format %.4f [im3::gate_swing {p_max 0.704 p_min 0.690 n_max 0.711 n_min 0.687} 0.696]
+} -result 0.0150
+
+test im3-10.4 {a swing above the bias on both extremes counts from the bias} -body {
+    format %.4f [im3::gate_swing {p_max 0.726 p_min 0.706 n_max 0.716 n_min 0.700} 0.696]
+} -result 0.0300
+
+test im3-10.5 {a missing extreme fails} -body {
+    im3::gate_swing {p_max 0.705 p_min 0.687 n_max 0.704} 0.696
+} -returnCodes error -result {im3::gate_swing: no n_min}
+
+test im3-10.6 {a garbled extreme or bias fails} -body {
+    list [catch {im3::gate_swing {p_max nan p_min 0.687 n_max 0.704 n_min 0.681} 0.696} a] $a \
+        [catch {im3::gate_swing {p_max 0.705 p_min 0.687 n_max 0.704 n_min 0.681} x}]
+} -result {1 {im3::gate_swing: 'nan' is not a voltage} 1}
+
+test im3-10.7 {extremes swapped within a side fail} -body {
+    im3::gate_swing {p_max 0.687 p_min 0.705 n_max 0.704 n_min 0.681} 0.696
+} -returnCodes error -result {im3::gate_swing: a side's maximum lies below its minimum}
 
 finish

@@ -69,6 +69,38 @@ test model-1.10 {coil loss at the coil's own Q and frequency} -body {
     model::coil_loss [case_text model_stage.sp] 325e-12
 } -match within -result {1.6336 1e-3}
 
+test model-1.11 {a wire load that the text lacks, with and without a value for it} -body {
+    list [model::element_value [case_text model_stage.sp] Cwire_mp 0.0] \
+        [catch {model::element_value [case_text model_stage.sp] Cwire_mp}]
+} -result {0.0 1}
+
+test model-1.12 {a wire load present, with a value for its absence} -body {
+    model::element_value [case_text model_stage.sp] Cwire_inp 0.0
+} -match within -result {30e-15 1e-20}
+
+test model-1.13 {ports of a cell whose parameters run onto the next line} -body {
+    model::ports [case_text model_stage.sp] stage
+} -result {dp dn sp sn outp outn vdd vss}
+
+test model-1.14 {instances of a subcircuit inside a cell} -body {
+    list [model::instances [case_text model_stage.sp] stage coil] [model::instances [case_text model_stage.sp] stage transformer] \
+        [model::instances [case_text model_stage.sp] stage cap_cmim]
+} -result {Xbad Xtr XCtune}
+
+test model-1.15 {no instance of a subcircuit} -body {
+    model::instances [case_text model_stage.sp] stage rppd
+} -returnCodes error -match glob -result {*no instance of rppd in stage*}
+
+test model-1.16 {coils of the ladder, and today's one coil as L_1} -body {
+    list [model::ladder_coils {lin1 1e-10 lin2 3e-10 lgate 7e-10 lzl 7e-10}] [model::ladder_coils {lin1 1e-10 lzl 7e-10}] \
+        [model::ladder_coils {lin 2.5e-10 lzl 7e-10}]
+} -result {{lin1 1e-10 lin2 3e-10 lgate 7e-10} {lin1 1e-10 lin2 0.0 lgate 0.0} {lin1 2.5e-10 lin2 0.0 lgate 0.0}}
+
+test model-1.17 {a top with both names, with lgate alone or with neither} -body {
+    list [catch {model::ladder_coils {lin 2.5e-10 lin1 1e-10}} a] $a [catch {model::ladder_coils {lin 2.5e-10 lgate 7e-10}} b] $b \
+        [catch {model::ladder_coils {lzl 7e-10}} c] $c
+} -result {1 {model: the top sets both lin and lin1} 1 {model: the top sets lgate but no lin1} 1 {model: the top sets neither lin1 nor lin}}
+
 # printed rows
 
 test model-2.1 {rows by key} -body {
@@ -110,31 +142,82 @@ test model-3.4 {power law of a negative value} -body {
     model::power_exponent {1 2} {1 -2}
 } -returnCodes error -match glob -result {*positive*}
 
-proc transfer_sweep {gm knee share} {
+# One side's current against its gate voltage about the bias from -0.2 to
+# 0.2 V in 5 mV steps, from the coefficients of a polynomial, constant first
+proc side_sweep {coefficients} {
     set vs {}
     set currents {}
     for {set step -40} {$step <= 40} {incr step} {
-        set v [expr {$step * 0.01}]
+        set v [expr {$step * 0.005}]
         lappend vs $v
-        lappend currents [model::transfer $v $gm $knee $share]
+        lappend currents [model::polynomial $coefficients $v]
     }
     return [list $vs $currents]
 }
 
-test model-3.5 {compression fit finds the knee, the linear part and the slope} -body {
-    lassign [transfer_sweep 0.05 0.3 0.4] vs currents
-    set fit [model::fit_compression $vs $currents]
-    list [dict get $fit knee] [dict get $fit share] [expr {[dict get $fit slope] * 10}]
-} -match within -result {{0.3 0.4 0.5} 0.01}
+proc law_figures {law} {
+    return [list [dict get $law order] [expr {[dict get $law current] * 1e3}] [expr {[dict get $law slope] * 1e3}] \
+        {*}[dict get $law terms] [dict get $law low] [dict get $law high]]
+}
 
-test model-3.6 {a softer knee is told apart} -body {
-    lassign [transfer_sweep 0.05 0.15 0.4] vs currents
-    dict get [model::fit_compression $vs $currents] knee
-} -match within -result {0.15 0.005}
+test model-3.5 {a square law comes back as its second order alone} -body {
+    law_figures [model::fit_law {*}[side_sweep {6e-3 0.048 0.1}]]
+} -match within -result {{2 6 48 2.0833333333 0 0 0 0 0 -0.2 0.2} 1e-8}
 
-test model-3.7 {a sweep that misses 0 V} -body {
-    model::fit_compression {0.1 0.2 0.3 0.4 0.5} {1 2 3 4 5}
-} -returnCodes error -match glob -result {*does not pass through 0 V*}
+test model-3.6 {a cubic comes back as its second and third orders} -body {
+    law_figures [model::fit_law {*}[side_sweep {5e-3 0.05 0.05 0.2}]]
+} -match within -result {{3 5 50 1 4 0 0 0 0 -0.2 0.2} 1e-8}
+
+test model-3.7 {an even order above a missing odd one is kept} -body {
+    law_figures [model::fit_law {*}[side_sweep {6e-3 0.048 0.1 0 -0.2}]]
+} -match within -result {{4 6 48 2.0833333333 0 -4.1666666667 0 0 0 -0.2 0.2} 1e-8}
+
+test model-3.8 {the fit of a square law is exact} -body {
+    dict get [model::fit_law {*}[side_sweep {6e-3 0.048 0.1}]] rms
+} -match within -result {0 1e-9}
+
+test model-3.9 {a current that falls with the gate voltage} -body {
+    model::fit_law {*}[side_sweep {6e-3 -0.048 0.1}]
+} -returnCodes error -match glob -result {*does not rise with its gate voltage*}
+
+test model-3.10 {a law that turns round inside the sweep} -body {
+    model::fit_law {*}[side_sweep {6e-3 0.048 0.3}]
+} -returnCodes error -match glob -result {*falls at -0.200 V*}
+
+test model-3.11 {voltages that fall} -body {
+    lassign [side_sweep {6e-3 0.048 0.1}] vs currents
+    model::fit_law [lreverse $vs] [lreverse $currents]
+} -returnCodes error -match glob -result {*do not rise at point 1*}
+
+test model-3.12 {a sweep that misses the bias} -body {
+    model::fit_law {0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1} {1 2 3 4 5 6 7 8 9 10 11}
+} -returnCodes error -match glob -result {*does not pass the bias*}
+
+test model-3.13 {ten points are too few} -body {
+    model::fit_law {-0.5 -0.4 -0.3 -0.2 -0.1 0.1 0.2 0.3 0.4 0.5} {1 2 3 4 5 6 7 8 9 10}
+} -returnCodes error -match glob -result {*needs 11 or more points*}
+
+test model-3.14 {a current missing} -body {
+    lassign [side_sweep {6e-3 0.048 0.1}] vs currents
+    model::fit_law $vs [lrange $currents 1 end]
+} -returnCodes error -match glob -result {*one current for each voltage*}
+
+test model-3.15 {a garbled current} -body {
+    lassign [side_sweep {6e-3 0.048 0.1}] vs currents
+    model::fit_law $vs [lreplace $currents 5 5 nan]
+} -returnCodes error -match glob -result {*'nan' is not a pair of numbers*}
+
+test model-3.16 {no current at the bias} -body {
+    model::fit_law {*}[side_sweep {-1e-3 0.048 0.1}]
+} -returnCodes error -match glob -result {*no current at its bias*}
+
+test model-3.17 {a system that needs its rows swapped} -body {
+    model::solve {{0 2} {3 1}} {4 5}
+} -match within -result {{1 2} 1e-12}
+
+test model-3.18 {a singular system} -body {
+    model::solve {{1 2} {2 4}} {1 2}
+} -returnCodes error -match glob -result {*singular*}
 
 # tones and compression
 

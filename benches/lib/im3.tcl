@@ -301,6 +301,27 @@ proc ::im3::balance {phase_p phase_n} {
     return [list [expr {20 * log10($n / $p)}] [expr {atan2($im, $re) * 180 / acos(-1)}]]
 }
 
+# Largest excursion of the pair's vgs from the bias on either side, from the
+# extremes of each side as a dict of p_max, p_min, n_max and n_min
+proc ::im3::gate_swing {extremes bias} {
+    set swing ""
+    foreach name {p_max p_min n_max n_min} {
+        if {![dict exists $extremes $name]} { error "im3::gate_swing: no $name" }
+        set value [dict get $extremes $name]
+        foreach number [list $value $bias] {
+            if {![regexp {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$} $number]} {
+                error "im3::gate_swing: '$number' is not a voltage"
+            }
+        }
+        set excursion [expr {abs($value - $bias)}]
+        if {$swing eq "" || $excursion > $swing} { set swing $excursion }
+    }
+    if {[dict get $extremes p_max] < [dict get $extremes p_min] || [dict get $extremes n_max] < [dict get $extremes n_min]} {
+        error "im3::gate_swing: a side's maximum lies below its minimum"
+    }
+    return $swing
+}
+
 # Lines near the IF that show the separation's floor: within count lines of the
 # IF, neither the IF nor the product, and reached by no term a LO + b RF1 + c RF2
 # of order max_order or less that the separation keeps, that is, whose phasor
