@@ -14,7 +14,7 @@ Every RF tone is at −30 dBm available and the LO is the mixer bench's, 3 dBm a
 
 The LO's start moves the mixer's bias and, with the twin, the IF port's common mode for tens of nanoseconds, and the IF's drifting amplitude puts a skirt on the lines beside it (design note "Mixer bias settling"). Each case therefore runs twice, the second time with the RF tone that makes the product turned, RF1 by 90 degrees in case 1 and RF2 by 180 degrees in cases 2 and 3. `im3::separate` takes the product's phasor from the two runs, because the product turns by the tone's phase times its order in the tone while the IF and its skirt turn with the IF. The bench prints the separated product in dBc against the IF, the single run's figure beside it, and the separation's floor: the highest separated line from 7.5 to 8.5 GHz that no term of order 9 or less kept by the separation reaches (`im3::floor_lines`). A product less than 6 dB above its floor prints `resolved = 0`.
 
-In CI the mixer's transistors drive the Verilog-A model of the amplifier. The bench sources the model bench for its card, so the card and the calibration come from one extraction at the corner, and the instance takes the calibrated code and VB (`vb`) as in the model bench. The conventional card is the same card with R_zl at 10 kohm, L_zl and its loss at zero, the series gate section at the twin's 1.8 nH with its coil loss, and the pin capacitance raised by the twin's 380 fF. The bench also runs the mixer into 50 ohm a side returned to VB, the termination that absorbs at every frequency, and prints its product at the IF port beside the absorptive input's. `make record-im3` runs the cases with the transistor amplifier (post-layout netlists, RF card, code held at the calibrated code), one run folder for each case and input.
+In CI the mixer's transistors drive the Verilog-A model of the amplifier. The bench sources the model bench for its card, so the card and the calibration come from one extraction at the corner, and the instance takes the calibrated code and VB (`vb`) as in the model bench. The conventional card is the same card with R_zl at 10 kohm, L_zl and its loss at zero, the twin's 1.8 nH with its coil loss as the input ladder's only coil (L_in1, with L_in2, L_g, both shunts and the ladder's wire capacitances at zero), and the pin capacitance raised by the twin's 380 fF. For each case and input on the model the bench also prints the largest excursion of either side's vgs from V_B over both runs (`case1_absorptive_gate_swing_mv` and so on), which shows how much of the pair's law the case uses. The bench also runs the mixer into 50 ohm a side returned to VB, the termination that absorbs at every frequency, and prints its product at the IF port beside the absorptive input's. `make record-im3` runs the cases with the transistor amplifier (post-layout netlists, RF card, code held at the calibrated code), one run folder for each case and input.
 
 Each switch of the mixer is eight identical instances of a 3-finger PMOS, each with its own gate contact. Without a mismatch draw (every corner of CI and of the record), eight copies of one instance (m=8) are the same circuit, so the bench joins them (`im3::join_copies`) and says so in its log. On case 1 with the absorptive model, 1 ns of the joined and the separate mixer gave the same output and input waveforms within 1e-10 V, the last digit of wrdata, in 1.26 s against 7.04 s of transient.
 
@@ -39,7 +39,19 @@ The S11 columns are the noabs bench's table on the transistors at the calibrated
 
 ## Results on the model
 
-`signoff sim signoff/inabsorb.toml im3 --corner tt --samples 0` on b8e82a5 (mixer on the kit's RF card with LO phase n loaded by 20 fF, amplifier as the Verilog-A model extracted at tt, code 11). Each figure is in dBc against the IF at the amplifier's output, the floor beside it:
+`signoff sim signoff/inabsorb.toml im3 --corner tt --samples 0` on the tree of 004a90d (mixer on the kit's RF card with LO phase n loaded by 20 fF, amplifier as the Verilog-A model extracted at tt with its pair's law per side, code 11). Each figure is in dBc against the IF at the amplifier's output, the floor beside it:
+
+| Case | Absorptive (floor) | Conventional (floor) | Improvement (dB) | At the IF port: absorptive, conventional, 50 ohm a side | Gate swing, absorptive / conventional (mV) | Reference (dB) |
+|---|---|---|---|---|---|---|
+| 1 | −46.50 (−104.94) | −56.11 (−77.09) | −9.61 | −55.31, −53.51, −57.70 | 8.9 / 8.8 | 6.3 |
+| 2 | −57.06 (−109.36) | −55.10 (−83.47) | 1.96 | −57.73, −52.18, −56.09 | 6.4 / 8.2 | 10.7 |
+| 3 | −53.49 (−80.16) | −48.80 (−55.82) | 4.69 | −60.98, −50.99, −61.42 | 10.2 / 9.1 | 7.1 |
+
+Every product is resolved, the twin's in case 3 by 7.0 dB and every other by more than 20 dB. The LO's balance at the gates and the conversion gains are those of the run below within 0.03 dB. The bench took 957 s of CPU (bench.cpu), on a machine shared with other runs.
+
+The same command on eb6ad90, whose model pair had the tanh transfer fitted to the differential DC transfer (linear at this card), gave −49.08, −63.69 and −57.56 dBc with the absorptive input and −56.35, −55.20 and −49.05 dBc with the twin, improvements of −7.26, 8.49 and 8.51 dB, in 952 s of CPU. The pair's own law raises the absorptive input's product at the output by 2.6, 6.6 and 4.1 dB and leaves the twin's within 0.3 dB. With the absorptive input the output now lies 8.8, 0.7 and 7.5 dB above the port figure, so the pair mixes what the input lets through to its gates, as the transistors do (section "Results on the transistors"). The gates see at most 10.2 mV of vgs on either side, so the second order of the law (a_2 = 2.32 /V at tt, design note "Verilog-A model") does most of the mixing.
+
+The earlier record of b8e82a5 on the model, before its pair had a law, is kept for the discussion that follows it:
 
 | Case | Absorptive (floor) | Conventional (floor) | Improvement (dB) | At the IF port: absorptive, conventional, 50 ohm a side | Reference (dB) |
 |---|---|---|---|---|---|
@@ -47,11 +59,11 @@ The S11 columns are the noabs bench's table on the transistors at the calibrated
 | 2 | −63.70 (−108.32) | −55.19 (−85.78) | 8.50 | −57.26, −52.34, −56.09 | 10.7 |
 | 3 | −57.61 (−80.32) | −49.02 (−55.56) | 8.59 | −59.93, −51.21, −61.42 | 7.1 |
 
-Every product is resolved, the twin's in case 3 by 6.5 dB and every other by more than 20 dB. The single runs read −49.1, −62.9 and −56.8 dBc with the absorptive input, within 0.9 dB of the separated figures, and −34.3, −38.3 and −34.8 dBc with the twin, whose skirt still needs the separation. The LO's balance at the gates was 0.19 dB and −0.42 degrees, 0.30 dB and −0.66 degrees, and 0.17 dB and −0.39 degrees in cases 1 to 3. The conversion gain of the mixer and model together is 0.94, 0.88 and 0.63 dB with the absorptive input and 6.03, 5.83 and 5.66 dB with the twin, whose reflective match gives about 5 dB more voltage at the gates. The bench took 943 s of CPU at tt (bench.cpu), with twelve record runs sharing the machine.
+Every product was resolved, the twin's in case 3 by 6.5 dB and every other by more than 20 dB. The single runs read −49.1, −62.9 and −56.8 dBc with the absorptive input, within 0.9 dB of the separated figures, and −34.3, −38.3 and −34.8 dBc with the twin, whose skirt still needs the separation. The LO's balance at the gates was 0.19 dB and −0.42 degrees, 0.30 dB and −0.66 degrees, and 0.17 dB and −0.39 degrees in cases 1 to 3. The conversion gain of the mixer and model together is 0.94, 0.88 and 0.63 dB with the absorptive input and 6.03, 5.83 and 5.66 dB with the twin, whose reflective match gives about 5 dB more voltage at the gates. The bench took 943 s of CPU at tt (bench.cpu), with twelve record runs sharing the machine.
 
-In cases 2 and 3 the absorptive input lowers the product by 8.5 and 8.6 dB, against the reference's 10.7 and 7.1 dB. At the IF port it leaves about what the ideal termination leaves (−57.3 against −56.1 dBc, and −59.9 against −61.4 dBc), where the twin leaves 3.7 and 10.2 dB more than the termination.
+In cases 2 and 3 the absorptive input lowered the product by 8.5 and 8.6 dB, against the reference's 10.7 and 7.1 dB. At the IF port it leaves about what the ideal termination leaves (−57.3 against −56.1 dBc, and −59.9 against −61.4 dBc), where the twin leaves 3.7 and 10.2 dB more than the termination.
 
-Case 1 goes the other way. At the IF port the absorptive input and the twin leave about the same product (−54.4 and −53.7 dBc), 3.3 and 4.0 dB above the termination's −57.7 dBc. At the output the absorptive input's figure lies 5.3 dB above its port figure and the twin's 2.6 dB below. The IF and the product are 50 MHz apart, so the amplifier's linear gain cannot tell them apart, and the difference is product that the amplifier makes itself. The model's pair is linear at the card extracted here (linear_part = 1), so it comes from the cascode's cut-off and knee laws, which mix the lines that reach the drains. Which lines do it was not traced by a run. The absorptive input passes the tones above the band to the gates through its 250 pH series section, where the twin's 1.8 nH blocks them, which would make this path larger with absorption.
+Case 1 went the other way. At the IF port the absorptive input and the twin leave about the same product (−54.4 and −53.7 dBc), 3.3 and 4.0 dB above the termination's −57.7 dBc. At the output the absorptive input's figure lay 5.3 dB above its port figure and the twin's 2.6 dB below. The IF and the product are 50 MHz apart, so the amplifier's linear gain cannot tell them apart, and the difference is product that the amplifier makes itself. The model's pair was linear at that card, so it came from the cascode's cut-off and knee laws, which mix the lines that reach the drains. Which lines do it was not traced by a run. The absorptive input passes the tones above the band to the gates through its 250 pH series section, where the twin's 1.8 nH blocks them, which would make this path larger with absorption.
 
 ## What is left with the absorptive input
 
@@ -76,10 +88,20 @@ At the IF port the absorptive input leaves 3.0 and 5.3 dB less product than the 
 
 ## How far the model agrees
 
-At the IF port the model agrees with the transistors at tt within 0.6 dB with the twin (−53.74, −52.34 and −51.21 dBc against −53.37, −52.77 and −50.67 dBc) and within 3.9 dB with the absorptive input (−54.38, −57.26 and −59.93 dBc against −51.93, −55.77 and −56.01 dBc). Its conversion gain lies within 0.3 dB of the transistors' with either input. At the output it agrees within 3.4 dB with the twin, but with the absorptive input it reads 1.4, 9.2 and 3.7 dB less product than the transistors in cases 1 to 3, so its improvements (−7.2, 8.5 and 8.6 dB) lie 1.9 dB below the transistors' (−5.3, −1.2 and 4.0 dB) in case 1 and 9.7 and 4.6 dB above them in cases 2 and 3. The model's pair is linear at this card (linear_part = 1), and its only large-signal laws are the cascode's, so it cannot make the pair's own mixing of the tones above the band. The model's im3 rows in CI therefore overstate the improvement in cases 2 and 3, and the transistors' record is the figure to quote.
+The transistors' record (section "Results on the transistors") is on the sizes of b8e82a5 and the model's figures of 004a90d are on today's, so the comparison below mixes two trees until the record is run again. Note that in case 2 the record's improvement column does not follow from its own dBc columns: −53.24 dBc with the twin less −54.46 dBc with the absorptive input is +1.22 dB, where the column gives −1.22 dB (and +2.23 against −2.23 dB at ss_hot). The port figures and the output's rise of 1.3 dB above the port with the absorptive input agree with the dBc columns, so the comparison takes the improvements from them. At tt, in dBc at the output:
+
+| Case | Absorptive, model / transistors | Conventional, model / transistors | Improvement, model / transistors (dB) | Model's improvement less the transistors' (dB) | The same with the model's linear pair, eb6ad90 (dB) |
+|---|---|---|---|---|---|
+| 1 | −46.50 / −47.64 | −56.11 / −52.90 | −9.61 / −5.26 | −4.35 | −2.00 |
+| 2 | −57.06 / −54.46 | −55.10 / −53.24 | 1.96 / 1.22 | 0.74 | 7.27 |
+| 3 | −53.49 / −53.90 | −48.80 / −49.91 | 4.69 / 3.99 | 0.70 | 4.52 |
+
+With the pair's law the model's absorptive figures lie within 1.1, 2.6 and 0.4 dB of the transistors', where the linear pair read 1.4, 9.2 and 3.7 dB less product. The twin's figures lie 3.2 and 1.9 dB below the transistors' in cases 1 and 2 and 1.1 dB above in case 3, about as before. The model's improvement now lies within 2 dB of the transistors' in cases 2 and 3. In case 1 it lies 4.4 dB below, 3.2 dB of it from the twin, whose product the model reads low.
+
+At the IF port the model agrees with the transistors within 0.6 dB with the twin (−53.51, −52.18 and −50.99 dBc against −53.37, −52.77 and −50.67 dBc) and reads 3.4, 2.0 and 5.0 dB less product with the absorptive input (−55.31, −57.73 and −60.98 dBc against −51.93, −55.77 and −56.01 dBc). The likeliest cause is the input's reflection out of band, where the model's S11 lies up to 0.12 from the transistors' near 39 GHz (design note "Verilog-A model", section "Input against the transistors"). Its conversion gain lies within 0.3 dB of the transistors' with either input.
 
 ## Open
 
-- The absorptive input's improvement on the transistors is −5.3, −1.2 and 4.0 dB at tt, against the reference's 6.3, 10.7 and 7.1 dB, because the pair remixes the tones above the band that the input lets through. The ladder gate section that would keep them off the gates is not built.
-- The model's pair has no large-signal law, so the model's im3 rows overstate the improvement by up to 9.7 dB (case 2).
+- The absorptive input's improvement on the transistors is −5.3, −1.2 (+1.2 from its dBc figures) and 4.0 dB at tt, against the reference's 6.3, 10.7 and 7.1 dB, because the pair remixes the tones above the band that the input lets through. The ladder gate section that would keep them off the gates is not built.
+- With its pair's law the model's improvements lie 4.4 dB below the transistors' record at tt in case 1 and within 0.8 dB in cases 2 and 3, against a record on the sizes of b8e82a5 whose case 2 improvement has the wrong sign for its dBc figures (section "How far the model agrees").
 - The improvement depends on the LO's balance (design note "A symmetric ring puts no even-LO product at its IF"), and only the 20 fF load was run on the transistors.

@@ -13,14 +13,16 @@ Every inner node carries the signal alone. VDD and the secondary's centre tap ar
 
 The model is the differential half circuit drawn twice. Per side, from the pin inwards:
 
-- Pad and series gate section: C_pad to ground at the pin, then L_in with its loss R_in to the gate node g, which carries C_wire to ground.
-- Resistive branch: L_zl with its loss R_lzl, then R_zl to VB.
+- Input ladder: C_pad and a shunt of R_sh1 in series with C_sh1 to ground at the pin, then L_in1 with its loss R_in1 to the mid node m, which carries a shunt of R_sh2 in series with C_sh2 and the wire capacitance C_m. L_in2 with its loss R_in2 runs on to the join z, which carries the wire capacitance C_z, and L_g with its loss R_lg runs from z to the gate node g, which carries C_wire to ground. A shunt with no capacitance is open and a coil of 0 H and 0 ohm joins its two nodes, so with both shunts open, L_in2 = L_g = 0 and C_m = C_z = 0 the ladder is the single series section from the pin to the gate node of the earlier model, with L_in1 as its coil.
+- Resistive branch: L_zl with its loss R_lzl, then R_zl, from z to VB.
 - Gate branch: R_g from g to the inner gate, C_gs to the source, C_gd to the drain, C_gx from g to ground (gate wiring and gate-to-bulk), and L_s with its loss R_ls from the source to ground.
-- Pair: the channel current from drain to source is
+- Pair: the channel current of each side from drain to source is
 
-  i = gm·[(1 − a)·V_k·tanh(v_gs/V_k) + a·v_gs] − gm·τ_gm·dv_gs/dt − gmb·v_s + (g_ds + C_ds·d/dt)·v_ds
+  i = gm·f(v_gs) − gm·τ_gm·dv_gs/dt − gmb·v_s + (g_ds + C_ds·d/dt)·v_ds, f(v) = v + a_2·v² + a_3·v³ + … + a_7·v⁷
 
-  with C_d and C_s from drain and source to ground. At small signal this is gm·(1 − jωτ_gm)·v_gs, and its real part at the input is the familiar ωT·Ls.
+  with C_d and C_s from drain and source to ground. The polynomial f holds from V_low to V_high, and past the edge V_e that v has crossed the law goes on as f(V_e) + f′(V_e)·w·tanh((v − V_e)/w). Below V_low the width is w = (f(V_low) + I_0/gm)/f′(V_low), which takes the side's current towards zero, and above V_high it is w = (I_0/gm)/f′(V_high), which lets the current rise by one bias current more at most. The law is therefore monotonic and bounded however far a transient drives a gate. Because f′(0) = 1, at small signal the current is gm·(1 − jωτ_gm)·v_gs, and its real part at the input is the familiar ωT·Ls.
+
+  Each side follows its own v_gs, so the even orders mix a common-mode voltage at the gates into the difference. With f = v + a_2·v² alone, sides at v_c ± v_d/2 differ by v_d·(1 + 2·a_2·v_c), which is how the pair mixes the mixer's products above the band into the IF (design note "Mixing-product cases behind the mixer").
 - Cascode, bulk at signal ground and gate at signal ground through its gate resistance R_g,cas: C_gs,cas, C_gd,cas and C_gx,cas at the inner gate q, a channel current from its drain x to its source (the pair's drain d) of
 
   i_cas = g_q·(1 − jωτ_q)·v_q − g_cas·(1 − jωτ_cas)·v_d + (g_ds,cas + C_ds,cas·d/dt)·(v_x − v_d)
@@ -33,7 +35,7 @@ The model is the differential half circuit drawn twice. Per side, from the pin i
 
   C_sec across the secondary and C_out from each output pin to ground.
 
-The code moves the bias. The pair's current is taken as proportional to (base + code), so the stack current I_0 follows it, gm, gmb, g_q and g_cas follow (base + code)^n_gm and C_gs follows (base + code)^n_cgs, each against its value at the calibrated code. The other small-signal parameters keep their values at the calibrated code. At the calibrated code the model therefore holds exactly the values that the block runs gave.
+The code moves the bias. The pair's current is taken as proportional to (base + code), so the stack current I_0 follows it, gm, gmb, g_q and g_cas follow (base + code)^n_gm and C_gs follows (base + code)^n_cgs, each against its value at the calibrated code. The other small-signal parameters and the pair's law f keep their values at the calibrated code. At the calibrated code the model therefore holds exactly the values that the block runs gave.
 
 Each coil current is the voltage of an internal node (1 V for 1 mA). OpenVAF compiles the textbook `V(b) <+ ddt(L * I(b))`, but its transient stops with 'Timestep too small' once the coil current reaches a few mA (a one-coil module at 2.8 V of drive showed it), while AC is right.
 
@@ -47,18 +49,21 @@ The cascode's delayed transfers g_cas·(v_d − τ_cas·dv_d/dt) and g_q·(v_q �
 |---|---|
 | code_cal | calibration transient of the whole circuit |
 | transistors' gain | `bench::two_port` of the held circuit at code_cal, 7.8 to 8.2 GHz |
-| V_B, V(dp), V(sp), V_x0 at a code | DC operating point of `bias_dac`, `core`, `input_network` and `gain_stage` with the bits held, at codes 0, 8, 16, 24, 31 and code_cal |
+| V_B, V(dp), V(sp), V_x0 at a code | DC operating point of `bias_dac`, `core`, `input_network`, `gain_stage` and the coils of the analog top with the bits held, at codes 0, 8, 16, 24, 31 and code_cal |
 | gm, τ_gm, gmb, g_ds, C_ds, C_gs, C_gd, C_gx, C_d, C_s, R_g, ωT | 8 GHz Y matrix of the extracted pair (side p of `core`), each terminal driven in turn with the others at their bias |
 | base, n_gm, n_cgs | line of the pair's current against the code, and power laws of gm and C_gs against that current, over the same codes |
-| V_k, a | DC transfer of the extracted pair, gates driven ±0.8 V about V_B in opposite directions, drains and sources held |
+| a_2 to a_7, V_low, V_high | DC current of side p of the extracted pair at code_cal against its own gate voltage from V_B − 0.2 V to V_B + 0.2 V in 5 mV steps, side n's gate at V_B, drain and source held at their bias (the source at the level that L_s's loss gives); the least-squares polynomial of the lowest order up to 7 whose rms error lies within twice the least of the seven orders (`model::fit_law`), divided by its slope at the bias |
 | R_g,cas, C_gs,cas, C_gd,cas, C_gx,cas, g_q, τ_q, g_cas, τ_cas, g_ds,cas, C_ds,cas, substrate R-C at drain and source | 8 GHz Y matrix of side p of the gain stage cell as the configuration gives it (its extraction), at its bias, with side n's drain and source held, its gate pin driven as well; R_g,cas = Re(1/Y_gg) of one cascode (half the pin's Y_gg, which holds both), taken off the gate before the other terms are read; the drain's shunt less Ctune and Rdamp, which the model puts across the primary, and the source's shunt each as the series R-C with the same admittance at 8 GHz |
 | V_ov, V_t | DC sweep of that cascode's source from V(dp) − 0.35 V to V(dp) + 0.35 V, drain at V_x0 and gate at VDD, fitted by the EKV law |
 | I_0, V_floor, V_width | DC sweep of the stack of side p (the core's pair with its drain free and the gain stage's cascode) with the pair's gate at V_B, its drain swept from 0 V to V_x0 |
 | L_1, R_1, L_2, R_2, k | open-circuit Z at 8 GHz of the `Xtr` instance of `gain_stage.sp`, with the parameters that `gain_stage` gives it |
 | C_tune, C_sec, G_damp | AC of the `XCtune` and `XCsec` MIM instances and of the `XRdamp` rppd of `gain_stage.sp`, the last with one end and its substrate held |
-| R_zl | DC current of `input_network` with 1 V across its inputs and V_B held, less the coil losses |
-| L_in, L_zl, L_s, R_in, R_lzl, R_ls | defaults of `input_network.sp` and `gain_stage.sp`, losses from the coil model's Q and f0 in `coil.sp` |
-| C_pad, C_wire, C_out, the 15 fF on the drain | wire loads of `inabsorb_analog.sp` |
+| R_sh1, C_sh1, R_sh2, C_sh2 | 8 GHz admittance of the drawn `input_network` at inp and at mp, every other port held at V_B, each as the series R-C with the same admittance; both open for a cell with the ports xp xn vb vss alone |
+| R_zl | DC current of `input_network` and every coil of the analog top with 1 V across the inputs and V_B held, less the losses of L_in1, L_in2 and L_zl |
+| L_in1, L_in2, L_g, L_zl, L_s and their losses | the parameters lin1, lin2, lgate, lzl and lsdeg of `inabsorb_analog.sp` (a top with lin alone gives it as L_in1, with L_in2 = L_g = 0), losses from the coil model's Q and f0 in `coil.sp` |
+| C_pad, C_wire, C_m, C_z, C_out, the 15 fF on the drain | wire loads of `inabsorb_analog.sp` (Cwire_inp, Cwire_gp, Cwire_mp, Cwire_zp, Cwire_outp, Cwire_dp), C_m and C_z zero where the top has none |
+
+On the card the ladder is cpad, rshunt1, cshunt1, lin1, rin1, rshunt2, cshunt2, cmid, lin2, rin2, cjoin, lgate, rlgate and cwire, and the pair's law is pair_a2 to pair_a7 with vgs_low and vgs_high (V about the bias).
 
 The Y matrices and the transformer are taken at 8 GHz, where the model is judged. The RF card's substrate network makes the cascode's drain capacitance and loss depend on frequency: at tt its Im(Y_dd)/ω reads 525 fF at 1 GHz and 318 fF at 8 GHz. The cascode's gate resistance and this network set how far the model's input holds away from 8 GHz (section "Input against the transistors"). Operating points of the extracted RF pair take about 4 s each, so the block runs use five codes and the calibrated one, and the bench prints the worst error of the gm law at those codes (`gm_law_error_pct`, 8.3 to 12.9% at the five corners in `make record-model` on c55a25a, worst at ss_hot).
 
@@ -77,9 +82,35 @@ The Y matrices and the transformer are taken at 8 GHz, where the model is judged
 | s11_transistors_40_db, s11_transistors_50_db (and _ghz) | the transistors' worst S11 from 0.5 to 40 and to 50 GHz | |
 | s11_model_50_db (and _ghz) | the model's worst S11 from 0.5 to 50 GHz | |
 | vb_v | V_B at code_cal, the model's `vb` | |
+| pair_law_order, pair_law_a2 to pair_law_a7, pair_law_fit_error | order and terms of the pair's law, and its rms error against the block run relative to the bias current | |
+| ladder_lin1_ph, ladder_lin2_ph, ladder_lgate_ph, ladder_shunt_pin_ohm (_ff), ladder_shunt_mid_ohm (_ff) | coils and shunts of the input ladder | |
 | p1db_transistors_dbm, p1db_error_db | with `--at p1db_record=1` only: the transistors' input 1 dB compression at 8 GHz and p1db_dbm less it | |
 
 It also writes `model_gain_code.dat` in `$SIGNOFF_DIR`, the model's gain at 8 GHz at every code 0 to 31, with the header line `code gain_db`, for the datasheet's gain against code. The transistors' S11 comes from the same sp sweep as their gain at 8 GHz, 0.5 to 50 GHz in 0.25 GHz steps at the calibrated code (8 GHz lies on the grid, so the gain is the one that the 7.8 to 8.2 GHz sweep gave), and the model's from one AC run on the same grid, both written to `model_s11_compare.dat` (columns `frequency s11_model_db s11_transistors_db difference`). The difference is taken between the complex reflections, because the wave reflected back into a stage ahead is what the mixer cases see, and a phase error moves it as much as a magnitude error does. The compression comes from a transient of the model with an 8 GHz tone from −40 to +10 dBm in 2 dB steps, read over 16 periods after 4 ns. Any failed ngspice run, missing or garbled row, or a gain that never falls 1 dB stops the bench with a non-zero exit. The parsing and the fits are tested in `tests/model.test`.
+
+## Pair's law
+
+The model's pair first had one law for the difference, a tanh fitted to the DC transfer with the gates driven in opposite directions. That transfer is odd, so it held no even order, and at the extracted card its fit came out linear (a = 1), while one side of the pair is close to a square law. The model could therefore not mix the mixer's products above the band on its pair as the transistors do (design note "Mixing-product cases behind the mixer"). Each side now follows its own law (section "Equations"). The sides are equal at every corner of CI, so the law gives the differential transfer as f(v) − f(−v), and the tanh fit was dropped. At tt the law reproduces the old bench's differential run within 1.1 µA over ±0.2 V, 5.5·10⁻⁵ of the difference current at 0.2 V, where the tanh fit over that run's ±0.8 V had an rms error of 3.2% of its span.
+
+The block run sweeps side p's gate ±0.2 V about V_B. The im3 cases put at most 10.2 mV of vgs on either side at tt (`case3_absorptive_gate_swing_mv`, section "Results on the model" of the im3 note), and the compression sweep −74 to +68 mV at −8 dBm, just below its 1 dB point (a scratch run of the bench's tone deck at tt with the vgs of that step measured). A fit over ±50 mV gives the same second order within 0.01% (2.3210 against 2.3209 /V at tt). The fitted polynomial must rise over the whole sweep, and a fit that falls anywhere stops the bench. At tt a side's gm runs from 27 mS at −0.1 V to 70 mS at +0.1 V about its 48 mS at the bias.
+
+From `signoff sim signoff/inabsorb.toml model --corner C --samples 0` on the tree of 004a90d (post-layout netlists), against the figures of the five corners below on 7749d7f:
+
+| Corner | Code | Order | a_2 (/V) | a_3 (/V²) | a_4 (/V³) | Fit error | gain_error_db | p1db_dbm before / after | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 11 | 6 | 2.321 | 0.072 | −4.45 | 3.1·10⁻⁵ | 0.218 | −7.87 / −7.73 | 71.2 |
+| ss_hot | 13 | 5 | 1.779 | −1.054 | −2.97 | 4.5·10⁻⁵ | 0.289 | −6.77 / −7.55 | 57.9 |
+| ss_hot_bcs | 21 | 5 | 1.348 | −1.386 | −1.57 | 3.0·10⁻⁵ | 0.238 | −5.52 / −6.47 | 74.7 |
+| ss_cold_hv | 14 | 5 | 2.204 | −0.383 | −3.98 | 5.9·10⁻⁵ | 0.192 | −6.73 / −6.73 | 76.4 |
+| ff_cold_wcs | 6 | 6 | 2.878 | 1.511 | −4.75 | 2.9·10⁻⁵ | 0.204 | −9.55 / −8.07 | 78.5 |
+
+model_gain and p1db_in hold at every corner, and model_s11 misses as before (0.1152 to 0.1372). The gain and S11 figures are the small-signal ones of before, because the law's slope at the bias is taken out. The compression point moves by −0.95 to +1.48 dB. Against the transistors' record of b837f1d (section "Compression against the transistors"), the model now lies 0.10 dB below at tt and 0.31 dB below at ss_hot, where it lay 0.24 dB below and 0.47 dB above. The small-signal tone gain at −40 dBm agrees with gain_model_db within 0.014 dB (ss_hot). The bench's CPU time lies within the spread of the shared machine, and at tt the same bench on eb6ad90 took 61.5 s just before.
+
+## Input ladder
+
+The 250 pH series section per side is to become a lossy ladder (architecture, "What the transistors showed, and the ladder"), and the model holds the ladder already (section "Equations"). The model bench takes its coils from the analog top's parameters lin1, lin2 and lgate, its wire loads at the mid node and the join from Cwire_mp and Cwire_zp, and its two shunts from an 8 GHz AC of the drawn `input_network` with the ports `inp inn mp mn xp xn vb vss`, the pin shunts at inp and inn and the mid shunts at mp and mn. On today's tree, with lin alone in the top and the cell's four ports `xp xn vb vss`, it leaves both shunts open and takes lin as L_in1. A cell with any other port list stops the bench. The conventional twin of the im3 bench keeps its 1.8 nH as L_in1 with no shunts, no L_in2 or L_g and no ladder wiring.
+
+At tt the model bench on the tree of 004a90d printed every AC figure of the bench on eb6ad90 to the last digit (gain_model_db 10.452, s11_error 0.1228 at 38.75 GHz, s11_model_50_db −2.21, rzl_ohm 48.55), and `model_gain_code.dat` and `model_s11_compare.dat` are the same files byte for byte. A hand run of the old card on the ladder model, with lin and rin renamed and every other parameter at its default, gave the model's gain at every code and its S11 from 0.5 to 50 GHz within 4.6·10⁻⁹ of the old model, the last digit that wrdata prints.
 
 ## Input against the transistors
 
