@@ -296,14 +296,14 @@ if {$gdamp <= 0} { error "model: the damping resistor's conductance is not posit
 
 # Shunts as the series R-C with the same admittance at 8 GHz, none where the
 # cell has none (no capacitance, which the model takes as open)
-foreach {name file} {pin model_shunt_pin.dat mid model_shunt_mid.dat} {
+foreach {name port file} {pin inp model_shunt_pin.dat mid mp model_shunt_mid.dat} {
     if {!$ladder} {
         set shunt($name) {1.0 0.0}
         continue
     }
-    set run [table::read [file join $folder $file] {frequency current}]
+    set run [table::read [file join $folder $file] [list frequency i(vshunt_$port)]]
     if {round([lindex [dict get $run frequency] end]) != 8000000000} { error "model: $file does not end at 8 GHz" }
-    lassign [lindex [dict get $run current] end] re im
+    lassign [lindex [dict get $run i(vshunt_$port)] end] re im
     set shunt($name) [model::series_rc [expr {-$re}] [expr {-$im / $omega}] $omega]
 }
 

@@ -112,6 +112,8 @@ The 250 pH series section per side is to become a lossy ladder (architecture, "W
 
 At tt the model bench on the tree of 004a90d printed every AC figure of the bench on eb6ad90 to the last digit (gain_model_db 10.452, s11_error 0.1228 at 38.75 GHz, s11_model_50_db −2.21, rzl_ohm 48.55), and `model_gain_code.dat` and `model_s11_compare.dat` are the same files byte for byte. A hand run of the old card on the ladder model, with lin and rin renamed and every other parameter at its default, gave the model's gain at every code and its S11 from 0.5 to 50 GHz within 4.6·10⁻⁹ of the old model, the last digit that wrdata prints.
 
+The ladder's extraction was checked on a scratch deck with an eight-port cell of ideal shunts (19 ohm with 103 fF at the pins, 7.5 ohm with 265 fF at the mid nodes), whose bench lines gave back both to 10⁻⁸. The model card of the tt run with the architecture's lumped sizing put in by hand (those shunts, 368, 290 and 683 pH with their coil losses, 5 fF at m and z) ran the bench's S11 sweep and its compression transient to +10 dBm without a solver failure. These are checks of the model and the bench, not figures of a design.
+
 ## Input against the transistors
 
 The mixer cases run the mixer's transistors into the model, so the model's input must hold far from 8 GHz. The model bench compares the model's S11 with the transistors' at the calibrated code from 0.5 to 50 GHz (section "Bench"). The transistors' S11 stays below −10 dB up to 34.5 GHz and reaches −5.8 dB at 40 GHz and −2.2 dB at 50 GHz at tt. Up to 10 GHz the model agrees within 0.014, but above 20 GHz its phase drifts from the transistors', and the worst difference lies near 39 GHz.
