@@ -482,7 +482,7 @@ proc bench::held_circuit {code done {parameters {}}} {
 # its series gate coil on the analog top and its capacitors at the pins. The
 # caller swaps the twin's network in for input_network.
 proc bench::conventional_circuit {code} {
-    set text [bench::held_circuit $code 1 {lin={lin_conventional}}]
+    set text [bench::held_circuit $code 1 {lin1={lin_conventional} lin2=0 lgate=0}]
     append text "Xmatch inp inn 0 input_match_conventional\n"
     return $text
 }

@@ -29,9 +29,9 @@ set cards(conventional) [im3::card [string map {"inabsorb_model " "inabsorb_conv
     cpad [expr {$cpad + $c_conventional}]]]
 set inputs {absorptive conventional}
 
-# A record adds the transistor amplifier's cases with one input, im3_record=1
-# for the absorptive input and 2 for the conventional one, because signoff puts
-# the value into the decks as a .param, which must be a number
+# A record runs the transistor amplifier's cases with one input in place of the
+# model's, im3_record=1 for the absorptive input and 2 for the conventional one,
+# because signoff puts the value into the decks as a .param, which must be a number
 set record_input ""
 if {[info exists env(SIGNOFF_IM3_RECORD)]} {
     set value $env(SIGNOFF_IM3_RECORD)
@@ -41,18 +41,18 @@ if {[info exists env(SIGNOFF_IM3_RECORD)]} {
     set record_input [lindex $inputs [expr {round($value) - 1}]]
 }
 
-# A record may run one case alone on the transistors (im3_case=1, 2 or 3), so
-# that its six runs of some 35 CPU minutes each go in parallel folders; it then
-# leaves the model's cases to CI's own run
+# One case alone (im3_case=1, 2 or 3), so that the cases run in folders side by
+# side: CI's rows each take their own case on the model, and a record's case on
+# the transistors leaves the model's cases to CI's own run
 set record_case ""
 if {[info exists env(SIGNOFF_IM3_CASE)]} {
     set value $env(SIGNOFF_IM3_CASE)
     if {![string is double -strict $value] || $value ni {1 2 3 1.0 2.0 3.0}} {
         error "im3: im3_case is '$value', not 1, 2 or 3"
     }
-    if {$record_input eq ""} { error "im3: im3_case is for a record, with im3_record set" }
     set record_case [expr {round($value)}]
 }
+set cases [expr {$record_case eq "" ? {1 2 3} : $record_case}]
 
 # The mixer, its identical switch units joined into copies where the corner
 # draws no mismatch. The copies give the same record as the separate units to
@@ -73,9 +73,18 @@ if {[string first _mismatch [bench::file_text [bench::env SIGNOFF_HEADER]]] < 0}
 # at the differential IF, and the runs read only their floors. 20 fF puts about
 # 0.3 dB and 0.7 degrees of imbalance between the gates at 20 GHz (design note
 # "A symmetric ring puts no even-LO product at its IF").
+# A record may load phase p instead (im3_phase=2; 1 is phase n).
 set lo_unbalance 20e-15
-set mixer_text [im3::unbalance_lo $mixer_text $lo_unbalance]
-puts "mixer: LO phase n loaded by [format %g [expr {$lo_unbalance * 1e15}]] fF to VSS"
+set lo_phase n
+if {[info exists env(SIGNOFF_IM3_PHASE)]} {
+    set value $env(SIGNOFF_IM3_PHASE)
+    if {![string is double -strict $value] || $value ni {1 2 1.0 2.0}} {
+        error "im3: im3_phase is '$value', not 1 (phase n loaded) or 2 (phase p)"
+    }
+    set lo_phase [lindex {n p} [expr {round($value) - 1}]]
+}
+set mixer_text [im3::unbalance_lo $mixer_text $lo_unbalance $lo_phase]
+puts "mixer: LO phase $lo_phase loaded by [format %g [expr {$lo_unbalance * 1e15}]] fF to VSS"
 
 # The output's lines near the IF in the case of the datasheet's spectrum, 7.5 to
 # 8.5 GHz on the case's 50 MHz grid
@@ -312,9 +321,9 @@ proc write_spectrum {figures name} {
     close $channel
 }
 
-if {$record_case eq ""} {
+if {$record_input eq ""} {
     set figures [dict create]
-    foreach case {1 2 3} {
+    foreach case $cases {
         foreach input $inputs {
             dict set figures $case $input [two_runs $case im3_model_case${case}_$input \
                 "inabsorb im3 case $case, mixer and model, $input input" [list model_body $input]]
@@ -323,7 +332,7 @@ if {$record_case eq ""} {
             "inabsorb im3 case $case, mixer into 50 ohm a side" ideal_body 0]
     }
     report $figures ""
-    write_spectrum $figures im3_spectrum.dat
+    if {$spectrum_case in $cases} { write_spectrum $figures im3_spectrum.dat }
 }
 
 # The same cases with the transistor amplifier and one input, for make record-im3
@@ -332,7 +341,7 @@ if {$record_input eq "conventional"} {
     bench::swap_cell input_network input_network_conventional benches/input_network_conventional.sp
 }
 set record [dict create]
-foreach case [expr {$record_case eq "" ? {1 2 3} : $record_case}] {
+foreach case $cases {
     dict set record $case $record_input [two_runs $case im3_transistors_case${case}_$record_input \
         "inabsorb im3 case $case, mixer and transistors, $record_input input" [list transistor_body $record_input] 2]
 }

@@ -10,8 +10,9 @@ XRbiasn xn vb vss rppd w=1u l=38.65u
 XCvb vb vss cap_cmim w=26u l=26u
 .ends input_network_conventional
 
-* Series gate coil, set on the analog top as lin={lin_conventional}, and a
-* capacitor at each pin, the two forming an L-match
+* Series gate coil, set on the analog top as lin1={lin_conventional} with the
+* ladder's other coils at zero, and a capacitor at each pin, the two forming an
+* L-match
 * At the calibrated code at tt the pair gives Cgs = 138 fF and Ls = 270 pH, for
 * which 1/(w^2 Cgs) - Ls would be 2.6 nH and the real part wT*Ls = 60 ohm. The
 * Miller part of Cgd (55 fF into the cascode's low input), Cgx and the gate

@@ -75,7 +75,9 @@ append body "Xdac iref vs vb 0 dac_base dac0 dac1 dac2 dac3 dac4 code0 code1 cod
 + code0_b code1_b code2_b code3_b code4_b en_a en_a_b vdd 0 bias_dac
 Xcore gp gn dp dn sp sn vs 0 0 0 iref dac_base dac0 dac1 dac2 dac3 dac4 0 core
 [top_lines [concat $coil_names $network_name Xgain Xtr]]"
-set control ""
+# Each op goes straight to gmin stepping, as in the sp runs: with the ladder,
+# Newton from code 24's point met a singular matrix at code 31 at ff_cold_wcs
+set control "option noopiter\n"
 foreach code $fit_codes {
     set weight 1
     foreach bit $bits {

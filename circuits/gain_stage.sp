@@ -9,10 +9,11 @@
 * ss_hot_bcs, where the pair carries 8 mA a side. Wider cascodes detune the tank
 * (design note "Calibration over the five corners").
 * 10 fingers of 21 um as drawn, with the source strips taken out at both ends
-* to meet electromigration at 12.3 mA a side. Every extracted RF finger is
-* simulated as a device of its own in every whole-circuit run, so fewer fingers
-* cut that run's time. The gate is an AC ground, so its 11 ohm a device (both
-* ends contacted) is accepted.
+* to meet electromigration at 12.3 mA a side. The post-layout netlist writes
+* each cascode as one 10-finger device, so the RF card gives it one gate contact
+* and the substrate network of the device as drawn (design note "Post-layout
+* netlists"). The gate is an AC ground, so its 11 ohm a device (both ends
+* contacted) is accepted.
 XM2a xdp vdd dp vss sg13_lv_nmos w=210u l=0.13u ng=10 rfmode=1
 XM2b xdn vdd dn vss sg13_lv_nmos w=210u l=0.13u ng=10 rfmode=1
 

@@ -6,18 +6,25 @@
 + track ovr code_in0 code_in1 code_in2 code_in3 code_in4
 + clk_d en_d dec_d code0_d code1_d code2_d code3_d code4_d done_d cmp_en_d sense_en_d
 + track_d ovr_d code_in0_d code_in1_d code_in2_d code_in3_d code_in4_d
-+ lin=250p lzl=700p lsdeg=270p lp=3.5n lsec=1n ktr=0.7
++ lin1=254p lin2=623p lgate=537p lzl=700p lsdeg=270p lp=3.5n lsec=1n ktr=0.7
 
-* input network: series gate section, L_zl and the drawn R_zl branches
-* 250 pH per side with the pad wiring and the pair's Miller and gate wiring
-* shunt forms a low-pass section near 50 ohm, which holds the match above 10 GHz
-Xlinp inp gp coil l={lin}
-Xlinn inn gn coil l={lin}
+* input ladder: pin shunt, lin1, middle shunt, lin2, then the node zp where the
+* R_zl branch and the gate coil meet; the shunts are drawn in input_network.
+* with the shunts, lin1 and lin2 form a low-pass ladder whose lossy shunts
+* dissipate the tones above the band instead of passing them to the gates
+Xl1p inp mp coil l={lin1}
+Xl1n inn mn coil l={lin1}
+Xl2p mp zp coil l={lin2}
+Xl2n mn zn coil l={lin2}
+* the gate coil raises the gates' voltage in band (about 1.5 dB of gain) and
+* puts one more pole between the node and the gates above it
+Xlgp zp gp coil l={lgate}
+Xlgn zn gn coil l={lgate}
 * R^2*Cgs is about 850 pH for the extracted RF pair (gm/wT near 340 fF); 700 pH
 * trades 0.4 dB of gain for 0.3 dB less spread over the corners
-Xlzlp gp xp coil l={lzl}
-Xlzln gn xn coil l={lzl}
-Xinput xp xn vb vss input_network
+Xlzlp zp xp coil l={lzl}
+Xlzln zn xn coil l={lzl}
+Xinput inp inn mp mn xp xn vb vss input_network
 
 * gain path: pair in the core, source degeneration, drawn cascodes, transformer load
 Xcore gp gn dp dn sp sn vs r1d r2d r2s iref dac_base dac0 dac1 dac2 dac3 dac4 vss core
@@ -55,11 +62,16 @@ Xio clk en code0 code1 code2 code3 code4 done
 * estimated wire loads
 * Every block's own wiring comes from its extraction, so these capacitors stand
 * only for the routes between blocks until the blocks are placed in one macro.
-* Input pad to the series gate section and to the R_zl branch, about 200 um of
-* wide Metal5 per side
+* input pad to the ladder's first coil and the pin shunts, about 200 um of wide
+* Metal5 per side
 Cwire_inp inp vss 30f
 Cwire_inn inn vss 30f
-* series gate section to the core's gate spines
+* coil terminals to the middle shunts, and the node where three coils meet
+Cwire_mp mp vss 10f
+Cwire_mn mn vss 10f
+Cwire_zp zp vss 10f
+Cwire_zn zn vss 10f
+* gate coil to the core's gate spines
 Cwire_gp gp vss 30f
 Cwire_gn gn vss 30f
 * the core's drain trunks to the cascodes' sources, short and wide

@@ -5,8 +5,12 @@
 .subckt input_network inp inn mp mn xp xn vb vss
 
 * Lossy shunts, a MIM in series with rppd to vss at each pin and middle node.
-* Their Q is about 10 at 8 GHz and 2 at 40 GHz, so they take the tones above
-* the band and hardly load the band. Each resistance is the whole shunt's at
+* Their Q is about 6 (pin) and 4 (middle) at 8 GHz and 1.3 and 0.8 at 40 GHz,
+* so they take the tones above the band and load the band far less. The sizes
+* were searched with the coils of the analog top on the post-layout netlists at
+* the five corners, for S11 at most -10 dB to 40 GHz and the gates' voltage
+* from 24 to 54 GHz at least 10 dB under the single series section's, at the
+* least noise figure that the search reached (design note "Input ladder"). Each resistance is the whole shunt's at
 * 8 GHz at tt: the rppd, its two heads at 35 ohm.um each, and the MIM card's
 * 55 mohm. The rppd is at its least length (0.5 um), which reaches each
 * resistance in the least width and so with the least body capacitance.
@@ -15,19 +19,22 @@
 * them, which swings about a tenth as much as the pin at 8 GHz, and the top
 * plate is the TopMetal1 of the port itself.
 
-* pin shunts, 103 fF with 19 ohm: MIM of 102.96 fF, and rppd of 18.95 ohm,
-* whose w makes 19 ohm with the MIM card's 55 mohm
-XCinp inp inp_bottom cap_cmim w=6.42u l=10.55u
-XRinp inp_bottom vss vss rppd w=10.55u l=0.5u
-XCinn inn inn_bottom cap_cmim w=6.42u l=10.55u
-XRinn inn_bottom vss vss rppd w=10.55u l=0.5u
+* pin shunts, 40 fF with 79 ohm: a small, lossy first section that holds the
+* match from 20 to 40 GHz; MIM of 40.0 fF, and rppd whose w makes 78.9 ohm
+* with the MIM card's 55 mohm
+XCinp inp inp_bottom cap_cmim w=10.27u l=2.53u
+XRinp inp_bottom vss vss rppd w=2.53u l=0.5u
+XCinn inn inn_bottom cap_cmim w=10.27u l=2.53u
+XRinn inn_bottom vss vss rppd w=2.53u l=0.5u
 
-* middle shunts, 265 fF with 7.5 ohm: MIM of 264.86 fF, and rppd of 7.45 ohm,
-* whose w makes 7.5 ohm with the MIM card's 55 mohm
-XCmp mp mp_bottom cap_cmim w=6.51u l=26.85u
-XRmp mp_bottom vss vss rppd w=26.85u l=0.5u
-XCmn mn mn_bottom cap_cmim w=6.51u l=26.85u
-XRmn mn_bottom vss vss rppd w=26.85u l=0.5u
+* middle shunts, 236 fF with 22.3 ohm: the ladder's main shunt, whose
+* resistance near the coils' impedance at 30 GHz dissipates the tones there;
+* more resistance costs noise in band, less leaves the section resonant; MIM
+* of 236.0 fF, and rppd whose w makes 22.3 ohm with the MIM card's 55 mohm
+XCmp mp mp_bottom cap_cmim w=17.35u l=8.99u
+XRmp mp_bottom vss vss rppd w=8.99u l=0.5u
+XCmn mn mn_bottom cap_cmim w=17.35u l=8.99u
+XRmn mn_bottom vss vss rppd w=8.99u l=0.5u
 
 * resistive branches, R_zl per side, each with L_zl in series in the top
 * 48.4 ohm of rppd plus the coil loss make the 50 ohm of each side

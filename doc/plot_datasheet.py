@@ -187,7 +187,8 @@ def search(spec, folder, corner="tt"):
 
 def mixer_spectrum(spec, folder):
     """Output lines of case 2 behind the mixer, from the im3 bench on the model."""
-    table = run_table(spec, "im3", "tt", "im3_spectrum.dat")
+    # each case runs in a folder of its own, named by the row's im3_case
+    table = run_table(spec, "im3", "tt_im3_case_2.0", "im3_spectrum.dat")
     ghz = table["frequency"] / 1e9
     floor = -160.0
     fig, (axis,) = figure()

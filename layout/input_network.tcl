@@ -13,14 +13,17 @@ set cvb_side 26.0
 # Lossy shunts per side (um), as in circuits/input_network.sp. Each MIM's l runs
 # along its resistor's width. Every w must be a whole number of 10 nm, because
 # the generators centre each device on its cell's origin.
-set pin_cap_w 6.42
-set pin_cap_l 10.55
-set pin_res_w 10.55
+set pin_cap_w 10.27
+set pin_cap_l 2.53
+set pin_res_w 2.53
 set pin_res_l 0.5
-set mid_cap_w 6.51
-set mid_cap_l 26.85
-set mid_res_w 26.85
+set mid_cap_w 17.35
+set mid_cap_l 8.99
+set mid_res_w 8.99
 set mid_res_l 0.5
+
+# width of each plate's strip down to Metal1
+set strip_w 200
 
 # one spacing between every pair of neighbouring resistor bodies
 set body_gap 200
@@ -147,10 +150,12 @@ if {[catch {
     ring [expr {-$x_edge - 88}] [expr {$y_bottom - 88}] [expr {$x_edge + 88}] $yt
     set yb [expr {$y_bottom - 88}]
 
-    # Every shunt's plate stands on Metal1 to Metal5 over its whole area, which
-    # gives the resistor head many more Via1 to Via4 cuts than the head's own
-    # single row. Both heads reach the plate and the bus on Metal1 and Metal2
-    # over their whole length.
+    # Each plate comes down to Metal1 in a strip along its edge next to the
+    # resistor, which gives the head many more Via1 to Via4 cuts than its own
+    # single row. The strip stays narrow because Metal1 under the whole plate
+    # put about 18 fF from the bottom plate to vss across the middle shunt's
+    # 22 ohm, which lowered its capacitance at 40 GHz by a tenth. Both heads
+    # reach the plate and the bus on Metal1 and Metal2 over their whole length.
     foreach sign {-1 1} {
         dict for {shunt geometry} $column {
             dict with geometry {
@@ -159,7 +164,21 @@ if {[catch {
                 set p1 [expr {$sign * $plate_x1}]
                 set p2 [expr {$sign * ($plate_x1 + $plate_w)}]
                 place input_network_${shunt}_cap [expr {($p1 + $p2) / 2}] $yc
-                stack 1 5 $p1 [expr {$yc - $plate_h / 2}] $p2 [expr {$yc + $plate_h / 2}]
+                if {$xres < $plate_x1} {
+                    set edge $p1
+                } else {
+                    set edge $p2
+                }
+                set inward [expr {($p1 + $p2) / 2 > $edge ? 1 : -1}]
+                set strip_in [expr {$edge + $inward * $strip_w}]
+                set sy1 [expr {$yc - $plate_h / 2}]
+                set sy2 [expr {$yc + $plate_h / 2}]
+                set sx1 [expr {min($edge, $strip_in)}]
+                set sx2 [expr {max($edge, $strip_in)}]
+                foreach metal {m1 m2 m3 m4 m5} { rect $metal $sx1 $sy1 $sx2 $sy2 }
+                foreach via {via1 via2 via3 via4} {
+                    rect $via [expr {$sx1 + 20}] [expr {$sy1 + 20}] [expr {$sx2 - 20}] [expr {$sy2 - 20}]
+                }
 
                 # heads, one on the plate's side and one on the bus side
                 set y1 [expr {$yc - $half_h}]

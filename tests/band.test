@@ -32,4 +32,34 @@ test band-3.7 {a record of one point fails, even at that point} -body {
     band::at {8e9} {-12} 8e9
 } -returnCodes error -result "band::at: 1 points, at least 2 are needed"
 
+# Peak in a band
+
+test band-4.1 {the largest value in the band and where it lies} -body {
+    band::peak {20e9 24e9 30e9 40e9 54e9 60e9} {5 -30 -12 -25 -40 9} 24e9 54e9
+} -result {-12 30e9}
+
+test band-4.2 {the same values in the other order give the other point} -body {
+    band::peak {20e9 24e9 30e9 40e9 54e9 60e9} {5 -12 -30 -40 -25 9} 24e9 54e9
+} -result {-12 24e9}
+
+test band-4.3 {the band's ends are inside it} -body {
+    band::peak {24e9 30e9 54e9} {-40 -50 -30} 24e9 54e9
+} -result {-30 54e9}
+
+test band-4.4 {a band with no point of the record fails} -body {
+    band::peak {1e9 2e9} {-1 -2} 24e9 54e9
+} -returnCodes error -result {band::peak: no point of the record lies from 24e9 to 54e9}
+
+test band-4.5 {a garbled value fails} -body {
+    band::peak {24e9 30e9} {-1 nan} 24e9 54e9
+} -returnCodes error -result {band::peak: '30e9' 'nan' is not a pair of real numbers}
+
+test band-4.6 {an infinite value fails} -body {
+    band::peak {24e9 30e9} {-1 inf} 24e9 54e9
+} -returnCodes error -result {band::peak: '30e9' 'inf' is not a pair of real numbers}
+
+test band-4.7 {lists of different length fail} -body {
+    band::peak {24e9 30e9} {-1} 24e9 54e9
+} -returnCodes error -result {band::peak: 2 frequencies but 1 values}
+
 finish

@@ -275,6 +275,15 @@ test im3-9.4 {a capacitance of 20 nF or a garbled one fails} -body {
     list [catch {im3::unbalance_lo $ring 20e-9} a] [catch {im3::unbalance_lo $ring 20f} b] $a
 } -result {1 1 {im3::unbalance_lo: '20e-9' is not a capacitance from 0 to 1 pF}}
 
+test im3-9.5 {phase p puts the capacitor on lo_p, and a mixer without lo_p fails} -body {
+    set lines [split [im3::unbalance_lo $ring 20e-15 p] \n]
+    list [lindex $lines 3] [catch {im3::unbalance_lo [string map {" lo_p " " lo_x "} $ring] 20e-15 p} message] $message
+} -result {{Cunbalance lo_p vss 2e-14 ; LO phase p loaded to unbalance the LO} 1 {im3::unbalance_lo: no instance of the subcircuit mixer joins lo_p}}
+
+test im3-9.6 {an LO phase other than n or p fails} -body {
+    im3::unbalance_lo $ring 20e-15 q
+} -returnCodes error -result "im3::unbalance_lo: the LO phase is 'q', not n or p"
+
 proc polar {magnitude degrees} {
     set angle [expr {$degrees * acos(-1) / 180.0}]
     return [list [expr {$magnitude * cos($angle)}] [expr {$magnitude * sin($angle)}]]

@@ -4,7 +4,7 @@ package require Tcl 8.6
 package provide inabsorb::band 1.0
 
 namespace eval ::band {
-    namespace export at
+    namespace export at peak
 }
 
 proc ::band::check_lists {caller freqs values} {
@@ -12,7 +12,9 @@ proc ::band::check_lists {caller freqs values} {
         error "$caller: [llength $freqs] frequencies but [llength $values] values"
     }
     foreach f $freqs v $values {
-        if {![string is double -strict $f] || ![string is double -strict $v]} {
+        # string is double takes nan and inf, which no record may hold
+        if {![string is double -strict $f] || ![string is double -strict $v]
+                || [catch {expr {abs($f) + abs($v)}} sum] || $sum == Inf} {
             error "$caller: '$f' '$v' is not a pair of real numbers"
         }
     }
@@ -44,4 +46,21 @@ proc ::band::at {freqs values f} {
             return [expr {$v0 + ($v1 - $v0) * ($f - $f0) / ($f1 - $f0)}]
         }
     }
+}
+
+# Largest value from low to high, ends included, as {value frequency}
+proc ::band::peak {freqs values low high} {
+    check_lists band::peak $freqs $values
+    if {!($low <= $high)} {
+        error "band::peak: the band $low to $high is empty"
+    }
+    set best {}
+    foreach f $freqs v $values {
+        if {$f < $low || $f > $high} { continue }
+        if {$best eq "" || $v > [lindex $best 0]} { set best [list $v $f] }
+    }
+    if {$best eq ""} {
+        error "band::peak: no point of the record lies from $low to $high"
+    }
+    return $best
 }

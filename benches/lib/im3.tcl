@@ -255,11 +255,13 @@ proc ::im3::join_copies {text} {
 # fed in exact antiphase puts no product even in the LO (2 LO - RF, RF - 2 LO)
 # at its differential IF, because turning the LO by half a period only swaps the
 # IF sides; an unbalanced LO breaks that. The capacitor goes into the subcircuit
-# mixer, from its inner node lo_n to its port vss.
-proc ::im3::unbalance_lo {text capacitance} {
+# mixer, from its inner node lo_n (or lo_p) to its port vss.
+proc ::im3::unbalance_lo {text capacitance {phase n}} {
     if {![string is double -strict $capacitance] || !($capacitance > 0) || $capacitance > 1e-12} {
         error "im3::unbalance_lo: '$capacitance' is not a capacitance from 0 to 1 pF"
     }
+    if {$phase ni {n p}} { error "im3::unbalance_lo: the LO phase is '$phase', not n or p" }
+    set node lo_$phase
     set lines [split $text \n]
     set inside 0
     set ends ""
@@ -267,7 +269,7 @@ proc ::im3::unbalance_lo {text capacitance} {
     foreach line $lines {
         set fields [regexp -all -inline {\S+} [string tolower $line]]
         if {[lindex $fields 0] eq ".subckt" && [lindex $fields 1] eq "mixer"} {
-            if {"lo_n" ni [lrange $fields 2 end]} {
+            if {$node ni [lrange $fields 2 end]} {
                 set inside 1
                 set start $index
             }
@@ -278,11 +280,11 @@ proc ::im3::unbalance_lo {text capacitance} {
         }
         incr index
     }
-    if {$ends eq ""} { error "im3::unbalance_lo: the text holds no subcircuit mixer with an inner node lo_n" }
-    if {![regexp -line {^\s*[Xx]\S*\s.*\slo_n\s} [join [lrange $lines $start $ends] \n]]} {
-        error "im3::unbalance_lo: no instance of the subcircuit mixer joins lo_n"
+    if {$ends eq ""} { error "im3::unbalance_lo: the text holds no subcircuit mixer with an inner node $node" }
+    if {![regexp -line "^\\s*\[Xx\]\\S*\\s.*\\s$node\\s" [join [lrange $lines $start $ends] \n]]} {
+        error "im3::unbalance_lo: no instance of the subcircuit mixer joins $node"
     }
-    set line [format "Cunbalance lo_n vss %g ; LO phase n loaded to unbalance the LO" $capacitance]
+    set line [format "Cunbalance %s vss %g ; LO phase %s loaded to unbalance the LO" $node $capacitance $phase]
     return [join [linsert $lines $ends $line] \n]
 }
 
