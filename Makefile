@@ -212,27 +212,24 @@ record-p1db: $(CIRCUIT_BUILDS)
 
 # the im3 cases on the transistor amplifier (post-layout netlist, code held at the
 # calibrated code), one run folder for each input and case (im3_record=1
-# absorptive, 2 conventional; im3_case=1 to 3): at tt with each LO phase loaded in
-# turn (im3_phase=1 for phase n, 2 for p) and at ss_hot with phase n, the two
-# corners side by side on eight jobs. Each folder runs its case twice, as CI's
-# bench does on the model. A folder without its figures fails the target.
+# absorptive, 2 conventional; im3_case=1 to 3) in one record a run: tt with
+# phase n loaded (im3_phase=1), tt with phase p (2) and ss_hot with phase n,
+# side by side on eight jobs. Each folder runs its case twice, as CI's bench
+# does on the model. A folder without its figures fails the target.
 IM3_RUNS := build/record/im3
-IM3_PHASES_tt := 1,2
-IM3_PHASES_ss_hot := 1
-IM3_JOBS_tt := 6
-IM3_JOBS_ss_hot := 2
+IM3_SETS := tt:1:n:3 tt:2:p:3 ss_hot:1:n:2
 record-im3: $(CIRCUIT_BUILDS)
-	@failed=0; mkdir -p build/record; \
-	for corner in tt ss_hot; do \
-		case $$corner in tt) phases=$(IM3_PHASES_tt); jobs=$(IM3_JOBS_tt) ;; \
-			*) phases=$(IM3_PHASES_ss_hot); jobs=$(IM3_JOBS_ss_hot) ;; esac; \
+	@failed=0; mkdir -p $(IM3_RUNS); \
+	for run in $(IM3_SETS); do \
+		set -- $$(echo $$run | tr : ' '); corner=$$1; phase=$$2; name=$$3; jobs=$$4; \
 		$(SIGNOFF) sim signoff/inabsorb.toml im3 --corner $$corner --samples 0 -j $$jobs \
-			--at im3_record=1,2 --at im3_case=1,2,3 --at im3_phase=$$phases --out $(IM3_RUNS)/$$corner \
-			> $(IM3_RUNS).$$corner.log 2>&1 & \
+			--at im3_record=1,2 --at im3_case=1,2,3 --at im3_phase=$$phase --out $(IM3_RUNS)/$${corner}_$$name \
+			> $(IM3_RUNS)/$${corner}_$$name.log 2>&1 & \
 	done; wait; \
-	for corner in tt ss_hot; do \
-		for log in $(IM3_RUNS)/$$corner/spec/im3/*/command.log; do \
-			grep -h '^transistors_' $$log | sed "s/^/$$corner: /"; \
+	for run in $(IM3_SETS); do \
+		set -- $$(echo $$run | tr : ' '); corner=$$1; phase=$$2; name=$$3; jobs=$$4; \
+		for log in $(IM3_RUNS)/$${corner}_$$name/spec/im3/*/command.log; do \
+			grep -h '^transistors_' $$log | sed "s/^/$${corner}_$$name: /"; \
 			grep -q '^transistors_case[123]_[a-z]*_dbc = ' $$log || failed=1; \
 		done; \
 	done; \
