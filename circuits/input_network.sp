@@ -16,8 +16,9 @@
 * resistance in the least width and so with the least body capacitance.
 * The MIM's top plate takes the node and its bottom plate the resistor. The
 * bottom plate's capacitance to the substrate then sits on the node between
-* them, which swings about a tenth as much as the pin at 8 GHz, and the top
-* plate is the TopMetal1 of the port itself.
+* them, which swings a sixth as much as the node at a pin shunt and a quarter
+* at a middle shunt at 8 GHz, and the top plate is the TopMetal1 of the port
+* itself.
 
 * pin shunts, 40 fF with 79 ohm: a small, lossy first section that holds the
 * match from 20 to 40 GHz; MIM of 40.0 fF, and rppd whose w makes 78.9 ohm

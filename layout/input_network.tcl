@@ -154,7 +154,7 @@ if {[catch {
     # resistor, which gives the head many more Via1 to Via4 cuts than its own
     # single row. The strip stays narrow because Metal1 under the whole plate
     # put about 18 fF from the bottom plate to vss across the middle shunt's
-    # 22 ohm, which lowered its capacitance at 40 GHz by a tenth. Both heads
+    # 22 ohm, which lowered its capacitance at 40 GHz by 13% at tt. Both heads
     # reach the plate and the bus on Metal1 and Metal2 over their whole length.
     foreach sign {-1 1} {
         dict for {shunt geometry} $column {
