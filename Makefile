@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout pex model layout-png chain logic flow test unit signoff sweep record-model record-driver-load record-mismatch record-drift record-range record-calibration-card record-replica record-cost record-views record-clock record-p1db record-im3 record-track record-track-tone datasheet-plots clean
+.PHONY: all rtl layout pex model layout-png chain logic flow test unit signoff sweep record-model record-driver-load record-mismatch record-drift record-range record-calibration-card record-replica record-cost record-views record-clock record-p1db record-im3 record-im3-trace record-track record-track-tone datasheet-plots clean
 
 all: rtl
 
@@ -229,6 +229,25 @@ record-im3: $(CIRCUIT_BUILDS)
 		done; \
 	done; \
 	test $$failed = 0
+
+# which lines at the amplifier's pins make each im3 case's product on the
+# transistors at tt, absorptive input. The record's first run of each case with
+# the pins traced, one folder a case, then the held amplifier alone driven with
+# the traced lines, one folder a case and run (im3_drive=1 every line, 2 the IF
+# and product alone, 3 to 5 every line but one), and the table of their shares.
+# Each step fails when a folder lacks its figures.
+TRACE_RUNS := build/record/im3_trace
+record-im3-trace: $(CIRCUIT_BUILDS)
+	@mkdir -p $(TRACE_RUNS); \
+	$(SIGNOFF) sim signoff/inabsorb.toml im3 --corner tt --samples 0 -j 3 \
+		--at im3_trace=1 --at im3_case=1,2,3 --out $(TRACE_RUNS)/pins > $(TRACE_RUNS)/pins.log 2>&1; \
+	for case in 1 2 3; do \
+		grep -q "^trace_case$${case}_out_dbc = " $(TRACE_RUNS)/pins/spec/im3/*/command.log \
+			|| { echo "case $$case: the record of the pins has no figures (see $(TRACE_RUNS)/pins.log)"; exit 1; }; \
+	done; \
+	IM3_TRACE_PINS=$(abspath $(TRACE_RUNS)/pins) $(SIGNOFF) sim signoff/inabsorb.toml im3 --corner tt --samples 0 -j 5 \
+		--at im3_trace=2 --at im3_case=1,2,3 --at im3_drive=1,2,3,4,5 --out $(TRACE_RUNS)/drive > $(TRACE_RUNS)/drive.log 2>&1; \
+	tclsh records/im3_trace.tcl $(TRACE_RUNS)
 
 # tracking at every corner from the code found at the far end of temperature,
 # 12 updates with the logic built at an 8-cycle interval

@@ -39,6 +39,31 @@ if {[info exists env(SIGNOFF_IM3_RECORD)]} {
     set record_input [lindex $inputs [expr {round($value) - 1}]]
 }
 
+# A trace of the lines at the amplifier's pins that make a case's product on
+# the transistors with the absorptive input: im3_trace=1 records the pins behind
+# the mixer, and im3_trace=2 drives the amplifier alone from what that record
+# measured, in the run that im3_drive names (1 to 5). The second step finds the
+# first step's record under the run folder named by IM3_TRACE_PINS.
+set trace ""
+if {[info exists env(SIGNOFF_IM3_TRACE)]} {
+    set value $env(SIGNOFF_IM3_TRACE)
+    if {![string is double -strict $value] || $value ni {1 2 1.0 2.0}} {
+        error "im3: im3_trace is '$value', not 1 (pins behind the mixer) or 2 (amplifier driven alone)"
+    }
+    if {$record_input ne ""} { error "im3: im3_trace runs the absorptive input alone, without im3_record" }
+    set trace [expr {round($value)}]
+}
+set trace_drive ""
+if {[info exists env(SIGNOFF_IM3_DRIVE)]} {
+    set value $env(SIGNOFF_IM3_DRIVE)
+    if {![string is double -strict $value] || $value ni {1 2 3 4 5 1.0 2.0 3.0 4.0 5.0}} {
+        error "im3: im3_drive is '$value', not 1 to 5"
+    }
+    if {$trace ne 2} { error "im3: im3_drive is for the trace's second step, with im3_trace=2" }
+    set trace_drive [expr {round($value)}]
+}
+if {$trace eq 2 && $trace_drive eq ""} { error "im3: im3_trace=2 needs im3_drive, 1 to 5" }
+
 # A record may run one case alone on the transistors (im3_case=1, 2 or 3), so
 # that its six runs of some 35 CPU minutes each go in parallel folders; it then
 # leaves the model's cases to CI's own run
@@ -48,9 +73,10 @@ if {[info exists env(SIGNOFF_IM3_CASE)]} {
     if {![string is double -strict $value] || $value ni {1 2 3 1.0 2.0 3.0}} {
         error "im3: im3_case is '$value', not 1, 2 or 3"
     }
-    if {$record_input eq ""} { error "im3: im3_case is for a record, with im3_record set" }
+    if {$record_input eq "" && $trace eq ""} { error "im3: im3_case is for a record, with im3_record or im3_trace set" }
     set record_case [expr {round($value)}]
 }
+if {$trace ne "" && $record_case eq ""} { error "im3: im3_trace needs im3_case, 1, 2 or 3" }
 
 # The mixer, its identical switch units joined into copies where the corner
 # draws no mismatch. The copies give the same record as the separate units to
@@ -107,10 +133,11 @@ proc case_lines {case plan} {
 }
 
 # Transient and projections at the amplifier's output (out) and at the mixer's
-# IF port (port); with output 0 the port alone is projected
-proc case_control {lines lo {output 1}} {
+# IF port (port); with output 0 the port alone is projected, and with gates 0
+# the deck holds no mixer whose LO could be projected
+proc case_control {lines lo {output 1} {gates 1}} {
     set control "save v(inp) v(inn)[expr {$output ? " v(outp) v(outn)" : ""}]"
-    append control " v(xmixer.lo_p) v(xmixer.lo_n) v(xmixer.gate_bias)\n"
+    append control [expr {$gates ? " v(xmixer.lo_p) v(xmixer.lo_n) v(xmixer.gate_bias)\n" : "\n"}]
     append control "tran $::step $::t_stop $::t_start $::step\nlinearize\n"
     set vectors [dict create port v(inp,inn)]
     if {$output} { dict set vectors out v(outp,outn) }
@@ -120,6 +147,7 @@ proc case_control {lines lo {output 1}} {
         }
     }
     # the LO's two phases at the switches' gates, against the gate bias
+    if {!$gates} { return $control }
     foreach phase {p n} {
         append control [tone::projection_lines gate_$phase v(xmixer.lo_$phase,xmixer.gate_bias) $lo $::t_start $::t_stop] \n
     }
@@ -127,13 +155,14 @@ proc case_control {lines lo {output 1}} {
 }
 
 # Phasors of every projected line in one run's log
-proc case_phasors {log lines {output 1}} {
+proc case_phasors {log lines {output 1} {gates 1}} {
     set phasors [dict create]
     foreach key [expr {$output ? {port out} : {port}}] {
         dict for {name frequency} $lines {
             dict set phasors ${key}_$name [tone::phasor $log ${key}_$name]
         }
     }
+    if {!$gates} { return $phasors }
     foreach phase {p n} { dict set phasors gate_$phase [tone::phasor $log gate_$phase] }
     return $phasors
 }
@@ -219,17 +248,24 @@ Rideal_n inn vb_ideal 50
 Vvb_ideal vb_ideal 0 $::vb_cal"
 }
 
-proc transistor_body {input plan tones} {
+# With sense 1 a 0 V source between each IF terminal of the mixer and its pin
+# gives the current into the pin
+proc transistor_body {input plan tones {sense 0}} {
     if {$input eq "conventional"} {
         set circuit [bench::conventional_circuit $::code_cal]
     } else {
         set circuit [bench::held_circuit $::code_cal 1]
     }
+    if {$sense} {
+        set mixer "[mixer::instance_line if_p if_n]\nVsense_p if_p inp 0\nVsense_n if_n inn 0"
+    } else {
+        set mixer [mixer::instance_line inp inn]
+    }
     return "$circuit
 * circuits/mixer.sp
 $::mixer_text
 [mixer::drive_lines [dict get $plan lo] $tones]
-[mixer::instance_line inp inn]
+$mixer
 Rload outp outn 100"
 }
 
@@ -297,6 +333,264 @@ if {$record_case eq ""} {
     }
     report $figures ""
     write_spectrum $figures im3_spectrum.dat
+}
+
+# Trace of the pins' lines on the transistors, for make record-im3-trace
+# Every term up to the fifth order from 0.05 to 60 GHz is traced: 16 lines in
+# case 1, 52 in case 2 and 50 in case 3.
+set trace_order 5
+set trace_band {0.05e9 60e9}
+set source_resistance 50
+
+proc traced_lines {plan} {
+    return [im3::trace_lines $plan $::trace_order {*}$::trace_band]
+}
+
+proc line_index {frequency} {
+    return [expr {round($frequency / 50e6)}]
+}
+
+proc line_name {entry plan} {
+    set tones [llength [dict get $plan rf]]
+    return [join [lmap term [lindex $entry 2] {im3::term_name $term $tones}] /]
+}
+
+# Projections of each pin's voltage to VSS, and with currents 1 of the current
+# into the pin, on every traced line, and their means over the window
+proc pin_control {traced {currents 1}} {
+    set control ""
+    foreach side {p n} {
+        set vectors [list v v(in$side)]
+        if {$currents} { lappend vectors i i(vsense_$side) }
+        foreach {kind vector} $vectors {
+            append control "meas tran pin${side}_${kind}dc avg $vector from=$::t_start to=$::t_stop\n"
+            foreach entry $traced {
+                set frequency [lindex $entry 0]
+                append control [tone::projection_lines pin${side}_$kind[line_index $frequency] $vector \
+                    $frequency $::t_start $::t_stop] \n
+            }
+        }
+    }
+    return $control
+}
+
+# Phasors that pin_control measured, keyed p_v321 or n_i160 by side, kind and
+# line, and the means p_vdc to n_idc
+proc pin_phasors {log traced {currents 1}} {
+    set phasors [dict create]
+    foreach side {p n} {
+        foreach kind [expr {$currents ? {v i} : {v}}] {
+            set name pin${side}_${kind}dc
+            dict set phasors ${side}_${kind}dc [dict get [meas::read $log [list $name]] $name]
+            foreach entry $traced {
+                set index [line_index [lindex $entry 0]]
+                dict set phasors ${side}_$kind$index [tone::phasor $log pin${side}_$kind$index]
+            }
+        }
+    }
+    return $phasors
+}
+
+# Differential level of the IF at the pins
+proc pin_carrier {phasors plan} {
+    set index [line_index [dict get $plan if]]
+    return [complex::mag [lindex [im3::modes [dict get $phasors p_v$index] [dict get $phasors n_v$index]] 0]]
+}
+
+# Differential and common-mode level {dm cm} of each traced line at the pins
+# in dBc against carrier, keyed by line
+proc pin_levels {phasors traced carrier} {
+    set levels [dict create]
+    foreach entry $traced {
+        set index [line_index [lindex $entry 0]]
+        set modes [im3::modes [dict get $phasors p_v$index] [dict get $phasors n_v$index]]
+        dict set levels $index [lmap mode $modes { im3::dbc [expr {max([complex::mag $mode], 1e-30)}] $carrier }]
+    }
+    return $levels
+}
+
+# Highest line near the IF that no term of order 9 or less reaches, in dBc
+# against the IF. One run has no separation, so every term counts.
+proc quiet_floor {phasors key plan} {
+    set carrier [complex::mag [dict get $phasors ${key}_if]]
+    set floor ""
+    foreach frequency [im3::quiet_lines $plan] {
+        set magnitude [complex::mag [dict get $phasors ${key}_line[line_index $frequency]]]
+        set level [im3::dbc [expr {max($magnitude, 1e-30)}] $carrier]
+        if {$floor eq "" || $level > $floor} { set floor $level }
+    }
+    return $floor
+}
+
+# Step 1: the record's first run with the pins traced
+proc trace_pins {case} {
+    set plan [im3::case_plan $case]
+    set lines [case_lines $case $plan]
+    set traced [traced_lines $plan]
+    set body [transistor_body absorptive $plan [rf_tones $plan 1] 1]
+    set control "option noopiter\nsave i(vsense_p) i(vsense_n)\n"
+    append control [case_control $lines [dict get $plan lo]] [pin_control $traced]
+    set deck [bench::write_deck im3_trace_case${case}_pins \
+        "inabsorb im3 case $case, mixer and transistors, absorptive input, pins traced" "$body\n.control\n$control.endc"]
+    set log [bench::run $deck]
+    set record [case_phasors $log $lines]
+    set pins [pin_phasors $log $traced]
+
+    set prefix trace_case$case
+    puts "${prefix}_code = $::code_cal"
+    foreach key {out port} {
+        set carrier [complex::mag [dict get $record ${key}_if]]
+        puts [format "%s_%s_dbc = %.2f" $prefix $key [im3::dbc [complex::mag [dict get $record ${key}_product]] $carrier]]
+        puts [format "%s_%s_floor_dbc = %.2f" $prefix $key [quiet_floor $record $key $plan]]
+    }
+    puts [format "%s_gain_db = %.2f" $prefix [expr {[mixer::dbm [complex::mag [dict get $record out_if]] 100] - $::rf_dbm}]]
+    lassign [im3::balance [dict get $record gate_p] [dict get $record gate_n]] balance_db balance_deg
+    puts [format "%s_lo_balance_db = %.3f" $prefix $balance_db]
+    puts [format "%s_lo_balance_deg = %.3f" $prefix $balance_deg]
+
+    # the pins' IF from the two sides against the port's own projection
+    set carrier [pin_carrier $pins $plan]
+    puts [format "%s_pins_if_check_db = %.4f" $prefix [expr {20 * log10($carrier / [complex::mag [dict get $record port_if]])}]]
+    puts [format "%s_pins_if_mv = %.4f" $prefix [expr {$carrier * 1e3}]]
+    foreach side {p n} {
+        puts [format "%s_pin%s_dc_v = %.6f" $prefix $side [dict get $pins ${side}_vdc]]
+        puts [format "%s_pin%s_dc_ua = %.4f" $prefix $side [expr {[dict get $pins ${side}_idc] * 1e6}]]
+    }
+    set levels [pin_levels $pins $traced $carrier]
+    foreach entry $traced {
+        lassign [dict get $levels [line_index [lindex $entry 0]]] dm cm
+        puts [format "trace case %d pins: %6.2f GHz %-16s order %d  dm %8.2f dBc  cm %8.2f dBc" $case \
+            [expr {[lindex $entry 0] * 1e-9}] [line_name $entry $plan] [lindex $entry 1] $dm $cm]
+    }
+}
+
+# Step 2 reads the record of step 1 from the folder that IM3_TRACE_PINS names
+proc pins_log {case} {
+    if {![info exists ::env(IM3_TRACE_PINS)]} {
+        error "im3: IM3_TRACE_PINS is not set; it names the run folder of the trace's first step"
+    }
+    set logs [glob -nocomplain [file join $::env(IM3_TRACE_PINS) spec im3 * im3_trace_case${case}_pins.log]]
+    if {[llength $logs] != 1} {
+        error "im3: [llength $logs] records of case $case's pins under $::env(IM3_TRACE_PINS), not one"
+    }
+    return [lindex $logs 0]
+}
+
+# Lines that a run of step 2 drives, as line indices, and the line it leaves
+# out: 1 every traced line, 2 the IF and the product's line alone, 3 to 5 every
+# line but the strongest, second and third strongest out of band
+proc drive_plan {drive traced levels plan} {
+    set if_index [line_index [dict get $plan if]]
+    set product_index [line_index [dict get $plan product]]
+    set all [lmap entry $traced {line_index [lindex $entry 0]}]
+    set candidates [dict create]
+    dict for {index pair} $levels {
+        if {$index ni [list $if_index $product_index]} { dict set candidates $index [tcl::mathfunc::max {*}$pair] }
+    }
+    switch $drive {
+        1 { return [list $all ""] }
+        2 { return [list [list $if_index $product_index] ""] }
+    }
+    set removed [lindex [im3::strongest $candidates 3] [expr {$drive - 3}]]
+    return [list [lsearch -all -inline -not -exact $all $removed] $removed]
+}
+
+# Step 2: the held amplifier alone, each pin driven through 50 ohm from an EMF
+# of V + 50 I on every line that the run keeps, and at DC
+proc trace_drive {case drive} {
+    set plan [im3::case_plan $case]
+    set lines [case_lines $case $plan]
+    set traced [traced_lines $plan]
+    set source_log [pins_log $case]
+    set measured [pin_phasors [bench::file_text $source_log] $traced]
+    set first [case_phasors [bench::file_text $source_log] $lines]
+    set printed [bench::file_text [file join [file dirname $source_log] command.log]]
+    set code [dict get [meas::read $printed trace_case${case}_code] trace_case${case}_code]
+    if {$code != $::code_cal} {
+        error "im3: the pins of case $case were recorded at code $code, this run calibrates to $::code_cal"
+    }
+    set carrier [pin_carrier $measured $plan]
+    set levels [pin_levels $measured $traced $carrier]
+    lassign [drive_plan $drive $traced $levels $plan] kept removed
+
+    set sources ""
+    foreach side {p n} {
+        set volts [lindex [im3::emf [list [dict get $measured ${side}_vdc] 0] \
+            [list [dict get $measured ${side}_idc] 0] $::source_resistance] 0]
+        set chain {}
+        foreach entry $traced {
+            set index [line_index [lindex $entry 0]]
+            if {$index ni $kept} { continue }
+            lappend chain [list [lindex $entry 0] [im3::emf [dict get $measured ${side}_v$index] \
+                [dict get $measured ${side}_i$index] $::source_resistance]]
+        }
+        append sources [im3::source_chain drive_$side in$side $::source_resistance $volts $chain]
+    }
+    set body "[bench::held_circuit $::code_cal 1]
+* each pin driven as the mixer drove it in the record of the pins
+$sources
+Rload outp outn 100"
+    set control "option noopiter\n[case_control $lines [dict get $plan lo] 1 0][pin_control $traced 0]"
+    set deck [bench::write_deck im3_trace_case${case}_drive$drive \
+        "inabsorb im3 case $case, transistors driven with the pins' lines, run $drive" "$body\n.control\n$control.endc"]
+    set log [bench::run $deck]
+    set record [case_phasors $log $lines 1 0]
+    set pins [pin_phasors $log $traced 0]
+
+    set prefix trace_case${case}_drive$drive
+    if {$removed eq ""} {
+        puts "trace case $case drive $drive: [expr {$drive == 1 ? "every traced line" : "the IF and the product's line alone"}]"
+    } else {
+        set entry [lindex $traced [lsearch -exact [lmap item $traced {line_index [lindex $item 0]}] $removed]]
+        puts [format "trace case %d drive %d: every traced line but %s at %.2f GHz" $case $drive \
+            [line_name $entry $plan] [expr {$removed * 0.05}]]
+        puts [format "%s_removed_ghz = %.2f" $prefix [expr {$removed * 0.05}]]
+        lassign [dict get $levels $removed] dm cm
+        puts [format "%s_removed_dm_dbc = %.2f" $prefix $dm]
+        puts [format "%s_removed_cm_dbc = %.2f" $prefix $cm]
+        lassign [dict get [pin_levels $pins $traced [pin_carrier $pins $plan]] $removed] dm cm
+        puts [format "%s_residual_dm_dbc = %.2f" $prefix $dm]
+        puts [format "%s_residual_cm_dbc = %.2f" $prefix $cm]
+    }
+    set if_out [complex::mag [dict get $record out_if]]
+    set product [dict get $record out_product]
+    puts [format "%s_product_dbc = %.2f" $prefix [im3::dbc [complex::mag $product] $if_out]]
+    puts [format "%s_product_re = %.6e" $prefix [lindex $product 0]]
+    puts [format "%s_product_im = %.6e" $prefix [lindex $product 1]]
+    puts [format "%s_if_v = %.6e" $prefix $if_out]
+    set floor [quiet_floor $record out $plan]
+    puts [format "%s_floor_dbc = %.2f" $prefix $floor]
+    puts [format "%s_resolved = %d" $prefix [expr {[im3::dbc [complex::mag $product] $if_out] >= $floor + 6}]]
+    puts [format "%s_port_dbc = %.2f" $prefix \
+        [im3::dbc [complex::mag [dict get $record port_product]] [complex::mag [dict get $record port_if]]]]
+
+    # against the record of the pins: the output's IF and product, and the
+    # largest error of a driven line at either pin in dBc against the pins' IF
+    set if_first [complex::mag [dict get $first out_if]]
+    set product_first [dict get $first out_product]
+    puts [format "%s_if_change_db = %.3f" $prefix [expr {20 * log10($if_out / $if_first)}]]
+    puts [format "%s_product_change_db = %.2f" $prefix [expr {20 * log10([complex::mag $product] / [complex::mag $product_first])}]]
+    set difference [list [expr {[lindex $product 0] - [lindex $product_first 0]}] [expr {[lindex $product 1] - [lindex $product_first 1]}]]
+    puts [format "%s_product_error_dbc = %.2f" $prefix [im3::dbc [expr {max([complex::mag $difference], 1e-30)}] $if_first]]
+    set worst ""
+    foreach index $kept {
+        foreach side {p n} {
+            lassign [dict get $pins ${side}_v$index] re im
+            lassign [dict get $measured ${side}_v$index] re0 im0
+            set level [im3::dbc [expr {max(hypot($re - $re0, $im - $im0), 1e-30)}] $carrier]
+            if {$worst eq "" || $level > $worst} { set worst $level }
+        }
+    }
+    puts [format "%s_pins_error_dbc = %.2f" $prefix $worst]
+}
+
+if {$trace eq 1} {
+    trace_pins $record_case
+    exit 0
+}
+if {$trace eq 2} {
+    trace_drive $record_case $trace_drive
+    exit 0
 }
 
 # The same cases with the transistor amplifier and one input, for make record-im3

@@ -297,4 +297,136 @@ test im3-9.8 {a zero or garbled phase fails} -body {
 } -result {1 {im3::balance: an LO phase is zero} 1}
 
 
+# Lines traced at the amplifier's pins
+
+proc traced_at {lines ghz} {
+    foreach entry $lines {
+        if {round([lindex $entry 0] / 50e6) == round($ghz * 20)} { return [lrange $entry 1 end] }
+    }
+    return ""
+}
+
+test im3-12.1 {case 1 to the fifth order: 16 lines from 0.05 to 60 GHz, rising, 3 LO - 2 RF at 50 MHz first} -body {
+    set lines [im3::trace_lines [im3::case_plan 1] 5 0.05e9 60e9]
+    set frequencies [lmap entry $lines {lindex $entry 0}]
+    list [llength $lines] [expr {$frequencies eq [lsort -real $frequencies]}] [lindex $frequencies 0] \
+        [lrange [lindex $lines 0] 1 end] [lindex $frequencies end] [lrange [lindex $lines end] 1 end]
+} -result {16 1 50000000.0 {5 {{3 -2 0}}} 56150000000.0 {3 {{2 1 0}}}}
+
+test im3-12.2 {case 1: the IF and the product carry their own terms, the LO is order 1, and 40.1 GHz is RF + LO} -body {
+    set lines [im3::trace_lines [im3::case_plan 1] 5 0.05e9 60e9]
+    list [traced_at $lines 8] [traced_at $lines 8.05] [traced_at $lines 16.05] [traced_at $lines 40.1]
+} -result {{2 {{-1 1 0}}} {3 {{2 -1 0}}} {1 {{1 0 0}}} {2 {{1 1 0}}}}
+
+test im3-12.3 {an order of 4 leaves out the fifth-order lines, and case 2's 3 LO at 60 GHz is kept as the band's end} -body {
+    set four [im3::trace_lines [im3::case_plan 1] 4 0.05e9 60e9]
+    set two [im3::trace_lines [im3::case_plan 2] 5 0.05e9 60e9]
+    list [llength $four] [traced_at $four 0.05] [traced_at $two 60]
+} -result {13 {} {3 {{3 0 0}}}}
+
+test im3-12.4 {a line that two terms of one order reach carries both} -body {
+    # LO on line 1 and RF on line 3: RF - LO and 2 LO both reach line 2 at order 2
+    traced_at [im3::trace_lines [im3::plan 50e6 150e6 {2 -1 0}] 2 0.05e9 0.1e9] 0.1
+} -result {2 {{-1 1 0} {2 0 0}}}
+
+test im3-12.5 {a garbled order or band fails} -body {
+    list [catch {im3::trace_lines [im3::case_plan 1] five 0.05e9 60e9} a] $a \
+        [catch {im3::trace_lines [im3::case_plan 1] 5 60e9 0.05e9} b] $b
+} -result {1 {im3::trace_lines: order 'five' is not a positive integer} 1 {im3::trace_lines: 60e9 to 0.05e9 Hz is empty}}
+
+test im3-12.6 {terms are written with their positive tones first} -body {
+    list [im3::term_name {-1 1 0} 1] [im3::term_name {2 0 -1}] [im3::term_name {-3 1 1}] [im3::term_name {1 0 0} 1]
+} -result {RF-LO 2LO-RF2 RF1+RF2-3LO LO}
+
+test im3-12.7 {a term with no positive frequency or of RF2 in a case of one tone fails} -body {
+    list [catch {im3::term_name {-1 0 0}} a] $a [catch {im3::term_name {1 0 1} 1} b] $b
+} -result {1 {im3::term_name: the term '-1 0 0' has no positive frequency} 1 {im3::term_name: the term takes RF2 in a case of one RF tone}}
+
+test im3-12.8 {case 1's quiet lines leave out 7.95 (3 RF - 4 LO), 8.0, 8.05 and 8.1 GHz (5 LO - 3 RF)} -body {
+    set lines [im3::quiet_lines [im3::case_plan 1]]
+    list [llength $lines] [has_line $lines 7.9] [has_line $lines 7.95] [has_line $lines 8] [has_line $lines 8.05] \
+        [has_line $lines 8.1] [has_line $lines 8.15]
+} -result {17 1 0 0 0 0 1}
+
+test im3-12.9 {a case whose every near line holds a term has no quiet line and fails} -body {
+    im3::quiet_lines [im3::plan 50e6 450e6 {2 -1 0}] 2 9
+} -returnCodes error -result "im3::quiet_lines: every line near the IF holds a term of order 9 or less"
+
+# Modes, sources and shares of the trace
+
+test im3-13.1 {pins of 0.3 and -0.1 V give 0.4 V differential and 0.1 V common mode} -body {
+    im3::modes {0.3 0.02} {-0.1 0.02}
+} -match within -result {{{0.4 0} {0.1 0.02}} 1e-12}
+
+test im3-13.2 {the pins swapped turn the differential part over and keep the common mode} -body {
+    im3::modes {-0.1 0.02} {0.3 0.02}
+} -match within -result {{{-0.4 0} {0.1 0.02}} 1e-12}
+
+test im3-13.3 {0.1 V at a pin taking 1 mA needs 0.15 V behind 50 ohm; current out of the pin needs 0.05 V} -body {
+    list [im3::emf {0.1 0.02} {1e-3 -4e-4} 50] [im3::emf {0.1 0.02} {-1e-3 4e-4} 50]
+} -match within -result {{{0.15 0} {0.05 0.04}} 1e-12}
+
+test im3-13.4 {a garbled phasor or resistance fails} -body {
+    list [catch {im3::emf {0.1} {0 0} 50} a] $a [catch {im3::emf {0.1 0} {0 0} -50} b] $b
+} -result {1 {complex: '0.1' is not a {re im} pair of numbers} 1 {im3::emf: '-50' is not a resistance in ohms}}
+
+# value of an ngspice sin() at t
+proc sine_at {wave t} {
+    regexp {^sin\(0 (\S+) (\S+) 0 0 (\S+)\)$} $wave -> amplitude frequency degrees
+    expr {$amplitude * sin(2 * acos(-1) * $frequency * $t + $degrees * acos(-1) / 180)}
+}
+
+test im3-13.5 {the sine of a phasor is re cos(wt) - im sin(wt) in every quadrant} -body {
+    set errors {}
+    foreach phasor {{0.3 0.1} {-0.2 0.05} {-0.1 -0.4} {0.25 -0.3}} {
+        lassign $phasor re im
+        set wave [im3::sine $phasor 8.05e9]
+        foreach t {0 13e-12 47e-12 101e-12} {
+            set omega [expr {2 * acos(-1) * 8.05e9 * $t}]
+            lappend errors [expr {[sine_at $wave $t] - ($re * cos($omega) - $im * sin($omega))}]
+        }
+    }
+    set errors
+} -match within -result {{0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0} 1e-9}
+
+test im3-13.6 {a cosine's sine is turned by 90 degrees, a negative sine's by 180} -body {
+    list [im3::sine {1 0} 1e9] [im3::sine {0 1} 1e9]
+} -result {{sin(0 1 1000000000 0 0 90)} {sin(0 1 1000000000 0 0 180)}}
+
+test im3-13.7 {a source chain is the DC source, one sine a line and the resistor to the node} -body {
+    split [string trim [im3::source_chain drive_p inp 50 0.75 {{8e9 {0.01 0}} {16.05e9 {0 0.002}}}]] \n
+} -result {{Vdrive_p_dc drive_p_0 0 dc 0.75} {Vdrive_p_1 drive_p_1 drive_p_0 dc 0 sin(0 0.01 8000000000 0 0 90)} {Vdrive_p_2 drive_p_2 drive_p_1 dc 0 sin(0 0.002 1.605e+10 0 0 180)} {Rdrive_p drive_p_2 inp 50}}
+
+test im3-13.8 {a line that is no frequency and phasor pair fails} -body {
+    im3::source_chain drive_p inp 50 0.75 {{8e9 0.01 0}}
+} -returnCodes error -result "im3::source_chain: line '8e9 0.01 0' is not a {frequency phasor} pair"
+
+test im3-13.9 {half the product removed: its share and the rest at -66.02 dBc, 6.02 dB lower} -body {
+    set share [im3::share {1e-3 0} {0.5e-3 0} 1.0]
+    list [dict get $share share_dbc] [dict get $share removed_dbc] [dict get $share change_db]
+} -match within -result {{-66.0206 -66.0206 -6.0206} 1e-4}
+
+test im3-13.10 {a rest of the opposite sign makes the share 1.5 times the product} -body {
+    set share [im3::share {1e-3 0} {-0.5e-3 0} 1.0]
+    list [dict get $share share_dbc] [dict get $share change_db]
+} -match within -result {{-56.4782 -6.0206} 1e-4}
+
+test im3-13.11 {a rest at right angles: the share is the vector difference} -body {
+    dict get [im3::share {1e-3 0} {0 1e-3} 0.1] share_dbc
+} -match within -result {-36.9897 1e-4}
+
+test im3-13.12 {two equal products, a zero carrier or a garbled phasor fail} -body {
+    list [catch {im3::share {1e-3 0} {1e-3 0} 1.0} a] $a [catch {im3::share {1e-3 0} {0.5e-3 0} 0} b] $b \
+        [catch {im3::share {1e-3} {0.5e-3 0} 1.0}]
+} -result {1 {im3::share: the two runs give the same product to the last digit} 1 {im3::share: '0' is not a positive carrier amplitude} 1}
+
+test im3-13.13 {the strongest lines come highest first, in either order of the dict} -body {
+    list [im3::strongest {321 -12.5 481 -30.1 642 -8.2 800 -40} 2] [im3::strongest {800 -40 642 -8.2 481 -30.1 321 -12.5} 2]
+} -result {{642 321} {642 321}}
+
+test im3-13.14 {too few lines or a garbled level fail} -body {
+    list [catch {im3::strongest {321 -12.5} 3} a] $a [catch {im3::strongest {321 -12.5 481 nan} 1} b] $b
+} -result {1 {im3::strongest: 1 lines, 3 are needed} 1 {im3::strongest: the level of 481 is 'nan', not a number}}
+
+
 finish

@@ -47,6 +47,7 @@ foreach {target needs} {
     record-views {model rtl}
     record-p1db {layout extract pex model rtl}
     record-im3 {layout extract pex model rtl}
+    record-im3-trace {layout extract pex model rtl}
     record-track {layout extract pex model rtl}
 } {
     test make-1.[incr number] "make $target first builds [join $needs {, }]" -body {

@@ -338,3 +338,178 @@ proc ::im3::floor_lines {plan separation {count 10} {max_order 9}} {
     if {[llength $lines] == 0} { error "im3::floor_lines: every line near the IF holds a kept term" }
     return $lines
 }
+
+# Lines of the terms a LO + b RF1 + c RF2 of order max_order or less from low to
+# high, each as {frequency order terms}, in rising frequency. A line holds the
+# terms of its lowest order, each {a b c} with a positive frequency.
+proc ::im3::trace_lines {plan max_order low high} {
+    variable line
+    if {![string is integer -strict $max_order] || $max_order < 1} {
+        error "im3::trace_lines: order '$max_order' is not a positive integer"
+    }
+    foreach value [list $low $high] {
+        if {![string is double -strict $value] || $value < 0} {
+            error "im3::trace_lines: '$value' is not a frequency in Hz"
+        }
+    }
+    if {!($low <= $high)} { error "im3::trace_lines: $low to $high Hz is empty" }
+    set lo [im3::lines im3::trace_lines [dict get $plan lo]]
+    set rf [concat [lmap frequency [dict get $plan rf] {im3::lines im3::trace_lines $frequency}] 0]
+    lassign $rf rf1 rf2
+    set first [expr {int(ceil($low / $line - 1e-6))}]
+    set last [expr {int(floor($high / $line + 1e-6))}]
+
+    set found [dict create]
+    for {set a -$max_order} {$a <= $max_order} {incr a} {
+        for {set b -$max_order} {$b <= $max_order} {incr b} {
+            for {set c -$max_order} {$c <= $max_order} {incr c} {
+                set order [expr {abs($a) + abs($b) + abs($c)}]
+                if {$order > $max_order || ($rf2 == 0 && $c != 0)} { continue }
+                set target [expr {$a * $lo + $b * $rf1 + $c * $rf2}]
+                if {$target <= 0 || $target < $first || $target > $last} { continue }
+                if {![dict exists $found $target] || $order < [lindex [dict get $found $target] 0]} {
+                    dict set found $target [list $order [list [list $a $b $c]]]
+                } elseif {$order == [lindex [dict get $found $target] 0]} {
+                    dict set found $target [list $order [concat [lindex [dict get $found $target] 1] [list [list $a $b $c]]]]
+                }
+            }
+        }
+    }
+    set result {}
+    foreach target [lsort -integer [dict keys $found]] {
+        lassign [dict get $found $target] order terms
+        lappend result [list [expr {$target * $line}] $order $terms]
+    }
+    if {![llength $result]} { error "im3::trace_lines: no term of order $max_order or less lies from $low to $high Hz" }
+    return $result
+}
+
+# A term {a b c} written out, the tones with a positive order first: RF1-LO,
+# 2LO-RF2, RF1+RF2-3LO; a case of one RF tone calls it RF
+proc ::im3::term_name {term {tones 2}} {
+    if {[llength $term] != 3} { error "im3::term_name: '$term' is not the orders of LO, RF1 and RF2" }
+    foreach order $term {
+        if {![string is integer -strict $order]} { error "im3::term_name: order '$order' is not an integer" }
+    }
+    if {$tones ni {1 2}} { error "im3::term_name: $tones RF tones, one or two are needed" }
+    if {$tones == 1 && [lindex $term 2] != 0} { error "im3::term_name: the term takes RF2 in a case of one RF tone" }
+    set names [expr {$tones == 1 ? {LO RF RF2} : {LO RF1 RF2}}]
+    set positive ""
+    set negative ""
+    foreach order $term name $names {
+        if {$order == 0} { continue }
+        set magnitude [expr {abs($order) == 1 ? "" : abs($order)}]
+        if {$order > 0} {
+            append positive [expr {$positive eq "" ? "" : "+"}] $magnitude$name
+        } else {
+            append negative - $magnitude$name
+        }
+    }
+    if {$positive eq ""} { error "im3::term_name: the term '$term' has no positive frequency" }
+    return $positive$negative
+}
+
+# Lines near the IF that show a single run's floor: within count lines of the
+# IF, neither the IF nor the product, and reached by no term a LO + b RF1 + c RF2
+# of order max_order or less
+proc ::im3::quiet_lines {plan {count 10} {max_order 9}} {
+    variable line
+    set if_line [expr {round([dict get $plan if] / $line)}]
+    set low [expr {max(1, $if_line - $count) * $line}]
+    set high [expr {($if_line + $count) * $line}]
+    set reached [dict create]
+    foreach entry [im3::trace_lines $plan $max_order $low $high] {
+        dict set reached [expr {round([lindex $entry 0] / $line)}] 1
+    }
+    set product_line [expr {round([dict get $plan product] / $line)}]
+    set lines {}
+    for {set offset -$count} {$offset <= $count} {incr offset} {
+        set candidate [expr {$if_line + $offset}]
+        if {$candidate < 1 || $candidate == $if_line || $candidate == $product_line || [dict exists $reached $candidate]} { continue }
+        lappend lines [expr {$candidate * $line}]
+    }
+    if {![llength $lines]} { error "im3::quiet_lines: every line near the IF holds a term of order $max_order or less" }
+    return $lines
+}
+
+# Differential and common-mode phasors {dm cm} of a line from the two pins'
+# phasors against VSS: dm = p - n, cm = (p + n) / 2
+proc ::im3::modes {phasor_p phasor_n} {
+    lassign [complex::check $phasor_p] p_re p_im
+    lassign [complex::check $phasor_n] n_re n_im
+    return [list [list [expr {$p_re - $n_re}] [expr {$p_im - $n_im}]] \
+        [list [expr {($p_re + $n_re) / 2.0}] [expr {($p_im + $n_im) / 2.0}]]]
+}
+
+# EMF of a source behind resistance that gives a pin the voltage phasor v while
+# the current phasor i flows into the pin: v + resistance * i
+proc ::im3::emf {voltage current resistance} {
+    lassign [complex::check $voltage] v_re v_im
+    lassign [complex::check $current] i_re i_im
+    if {![string is double -strict $resistance] || !($resistance > 0)} {
+        error "im3::emf: '$resistance' is not a resistance in ohms"
+    }
+    return [list [expr {$v_re + $resistance * $i_re}] [expr {$v_im + $resistance * $i_im}]]
+}
+
+# ngspice sin() of a phasor in the convention of tone::phasor, re cos(wt) - im sin(wt),
+# which is |z| sin(wt + arg z + 90 degrees)
+proc ::im3::sine {phasor frequency} {
+    lassign [complex::check $phasor] re im
+    if {![string is double -strict $frequency] || !($frequency > 0)} {
+        error "im3::sine: '$frequency' is not a frequency in Hz"
+    }
+    set degrees [expr {atan2($im, $re) * 180 / acos(-1) + 90}]
+    return [format "sin(0 %.12g %.10g 0 0 %.12g)" [expr {hypot($re, $im)}] $frequency $degrees]
+}
+
+# Source at node behind resistance: a DC source of volts and one sine source for
+# each line of lines ({frequency phasor}), in series to VSS, named from prefix
+proc ::im3::source_chain {prefix node resistance volts lines} {
+    meas::check_name im3::source_chain $prefix
+    if {![regexp {^[A-Za-z0-9_.]+$} $node]} { error "im3::source_chain: '$node' is not a node name" }
+    if {![string is double -strict $resistance] || !($resistance > 0)} {
+        error "im3::source_chain: '$resistance' is not a resistance in ohms"
+    }
+    if {![string is double -strict $volts]} { error "im3::source_chain: '$volts' is not a DC level in volts" }
+    set text "V${prefix}_dc ${prefix}_0 0 dc [format %.9g $volts]\n"
+    set index 0
+    foreach entry $lines {
+        if {[llength $entry] != 2} { error "im3::source_chain: line '$entry' is not a {frequency phasor} pair" }
+        lassign $entry frequency phasor
+        set next [incr index]
+        append text "V${prefix}_$next ${prefix}_$next ${prefix}_[expr {$next - 1}] dc 0 [im3::sine $phasor $frequency]\n"
+    }
+    append text "R${prefix} ${prefix}_$index $node [format %g $resistance]\n"
+    return $text
+}
+
+# A line's share of the product from its phasor with every line (all) and with
+# the line removed: the share (all - removed) and the product without the line
+# in dBc against carrier, and the change of the product in dB
+proc ::im3::share {all removed carrier} {
+    lassign [complex::check $all] a_re a_im
+    lassign [complex::check $removed] r_re r_im
+    if {![string is double -strict $carrier] || !($carrier > 0)} {
+        error "im3::share: '$carrier' is not a positive carrier amplitude"
+    }
+    set whole [expr {hypot($a_re, $a_im)}]
+    set rest [expr {hypot($r_re, $r_im)}]
+    set part [expr {hypot($a_re - $r_re, $a_im - $r_im)}]
+    if {!($whole > 0) || !($rest > 0)} { error "im3::share: a product phasor is zero" }
+    if {!($part > 0)} { error "im3::share: the two runs give the same product to the last digit" }
+    return [dict create share_dbc [im3::dbc $part $carrier] removed_dbc [im3::dbc $rest $carrier] \
+        change_db [expr {20 * log10($rest / $whole)}]]
+}
+
+# The count keys of levels (a dict of key and level in dB) with the highest
+# levels, the highest first
+proc ::im3::strongest {levels count} {
+    if {![string is integer -strict $count] || $count < 1} { error "im3::strongest: '$count' is not a count of lines" }
+    if {[dict size $levels] < $count} { error "im3::strongest: [dict size $levels] lines, $count are needed" }
+    dict for {key level} $levels {
+        if {![regexp "^${::meas::number}\$" $level]} { error "im3::strongest: the level of $key is '$level', not a number" }
+    }
+    set pairs [lsort -real -decreasing -index 1 [lmap {key level} $levels {list $key $level}]]
+    return [lmap pair [lrange $pairs 0 $count-1] {lindex $pair 0}]
+}
