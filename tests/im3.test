@@ -401,30 +401,61 @@ test im3-13.8 {a line that is no frequency and phasor pair fails} -body {
     im3::source_chain drive_p inp 50 0.75 {{8e9 0.01 0}}
 } -returnCodes error -result "im3::source_chain: line '8e9 0.01 0' is not a {frequency phasor} pair"
 
-test im3-13.9 {half the product removed: its share and the rest at -66.02 dBc, 6.02 dB lower} -body {
+# A pin driven by a source chain into 100 ohm, projected as the trace's pins are
+proc driven_pin {lines} {
+    set text "Source chain into 100 ohm through a sense source\n"
+    append text [im3::source_chain drive_p pin 50 0.7 $lines]
+    append text "Vsense_p pin load 0\nRload load 0 100\n.control\nsave v(pin) i(vsense_p)\n"
+    append text "tran 0.5p 2n 1n 0.5p\nlinearize\n"
+    append text "meas tran pin_vdc avg v(pin) from=1e-9 to=2e-9\n"
+    foreach entry $lines {
+        set index [expr {round([lindex $entry 0] / 1e9)}]
+        append text [tone::projection_lines pin_v$index v(pin) [lindex $entry 0] 1e-9 2e-9] \n
+        append text [tone::projection_lines pin_i$index i(vsense_p) [lindex $entry 0] 1e-9 2e-9] \n
+    }
+    append text ".endc\n.end\n"
+    set folder [run_text driven_pin.sp $text]
+    return [read_text [file join $folder ngspice.log]]
+}
+
+test im3-13.9 {a pin driven from a source chain into 100 ohm gives back each EMF from V + 50 I, and two thirds of it as V} -body {
+    set lines {{8e9 {0.2 0.1}} {16e9 {-0.05 0.12}}}
+    set log [driven_pin $lines]
+    set result [list [expr {[dict get [meas::read $log pin_vdc] pin_vdc] / 0.7}]]
+    foreach entry $lines {
+        set index [expr {round([lindex $entry 0] / 1e9)}]
+        set voltage [tone::phasor $log pin_v$index]
+        set emf [im3::emf $voltage [tone::phasor $log pin_i$index] 50]
+        lappend result {*}[lmap value $emf given [lindex $entry 1] { expr {$value - $given} }]
+        lappend result {*}[lmap value $voltage given [lindex $entry 1] { expr {$value - 2.0 / 3 * $given} }]
+    }
+    set result
+} -match within -result {{0.6666667 0 0 0 0 0 0 0 0} 2e-4}
+
+test im3-13.10 {half the product removed: its share and the rest at -66.02 dBc, 6.02 dB lower} -body {
     set share [im3::share {1e-3 0} {0.5e-3 0} 1.0]
     list [dict get $share share_dbc] [dict get $share removed_dbc] [dict get $share change_db]
 } -match within -result {{-66.0206 -66.0206 -6.0206} 1e-4}
 
-test im3-13.10 {a rest of the opposite sign makes the share 1.5 times the product} -body {
+test im3-13.11 {a rest of the opposite sign makes the share 1.5 times the product} -body {
     set share [im3::share {1e-3 0} {-0.5e-3 0} 1.0]
     list [dict get $share share_dbc] [dict get $share change_db]
 } -match within -result {{-56.4782 -6.0206} 1e-4}
 
-test im3-13.11 {a rest at right angles: the share is the vector difference} -body {
+test im3-13.12 {a rest at right angles: the share is the vector difference} -body {
     dict get [im3::share {1e-3 0} {0 1e-3} 0.1] share_dbc
 } -match within -result {-36.9897 1e-4}
 
-test im3-13.12 {two equal products, a zero carrier or a garbled phasor fail} -body {
+test im3-13.13 {two equal products, a zero carrier or a garbled phasor fail} -body {
     list [catch {im3::share {1e-3 0} {1e-3 0} 1.0} a] $a [catch {im3::share {1e-3 0} {0.5e-3 0} 0} b] $b \
         [catch {im3::share {1e-3} {0.5e-3 0} 1.0}]
 } -result {1 {im3::share: the two runs give the same product to the last digit} 1 {im3::share: '0' is not a positive carrier amplitude} 1}
 
-test im3-13.13 {the strongest lines come highest first, in either order of the dict} -body {
+test im3-13.14 {the strongest lines come highest first, in either order of the dict} -body {
     list [im3::strongest {321 -12.5 481 -30.1 642 -8.2 800 -40} 2] [im3::strongest {800 -40 642 -8.2 481 -30.1 321 -12.5} 2]
 } -result {{642 321} {642 321}}
 
-test im3-13.14 {too few lines or a garbled level fail} -body {
+test im3-13.15 {too few lines or a garbled level fail} -body {
     list [catch {im3::strongest {321 -12.5} 3} a] $a [catch {im3::strongest {321 -12.5 481 nan} 1} b] $b
 } -result {1 {im3::strongest: 1 lines, 3 are needed} 1 {im3::strongest: the level of 481 is 'nan', not a number}}
 
