@@ -245,7 +245,7 @@ record-im3-trace: $(CIRCUIT_BUILDS)
 		grep -q "^trace_case$${case}_out_dbc = " $(TRACE_RUNS)/pins/spec/im3/*/command.log \
 			|| { echo "case $$case: the record of the pins has no figures (see $(TRACE_RUNS)/pins.log)"; exit 1; }; \
 	done; \
-	IM3_TRACE_PINS=$(abspath $(TRACE_RUNS)/pins) $(SIGNOFF) sim signoff/inabsorb.toml im3 --corner tt --samples 0 -j 5 \
+	IM3_TRACE_PINS=$(abspath $(TRACE_RUNS)/pins) $(SIGNOFF) sim signoff/inabsorb.toml im3 --corner tt --samples 0 -j 3 \
 		--at im3_trace=2 --at im3_case=1,2,3 --at im3_drive=1,2,3,4,5 --out $(TRACE_RUNS)/drive > $(TRACE_RUNS)/drive.log 2>&1; \
 	tclsh records/im3_trace.tcl $(TRACE_RUNS)
 
