@@ -72,7 +72,33 @@ The absorptive input's port figures lie within 1.5 dB of the ideal termination's
 
 Every product is resolved, by at least 18 dB. The LO's balance at the gates was 0.16 to 0.31 dB and −0.37 to −0.97 degrees over the folders.
 
-At the IF port the absorptive input leaves 3.0 and 5.3 dB less product than the twin in cases 2 and 3 at tt (3.1 and 5.3 dB at ss_hot), and 1.4 dB more in case 1 (1.8 dB at ss_hot). At the output the absorptive input's product lies 1.3 to 4.3 dB above its port figure at tt, where the twin's lies within 0.8 dB of its own. The transistor amplifier therefore makes product of its own from what the absorptive input lets through to the gates, and that takes the port's improvement down to −1.2 dB in case 2 and to 4.0 dB in case 3. The twin's 1.8 nH series coil keeps the tones above the band off its gates, and the absorptive input's 250 pH series section does not. Which tones the pair mixes was not traced by a run. A series gate section that falls off faster above the band would lower this part, which is the ladder of the reference's Section II.B, not built here.
+At the IF port the absorptive input leaves 3.0 and 5.3 dB less product than the twin in cases 2 and 3 at tt (3.1 and 5.3 dB at ss_hot), and 1.4 dB more in case 1 (1.8 dB at ss_hot). At the output the absorptive input's product lies 1.3 to 4.3 dB above its port figure at tt, where the twin's lies within 0.8 dB of its own. The transistor amplifier therefore makes product of its own from what the absorptive input lets through to the gates, and that takes the port's improvement down to −1.2 dB in case 2 and to 4.0 dB in case 3. The twin's 1.8 nH series coil keeps the tones above the band off its gates, and the absorptive input's 250 pH series section does not. Section "Lines that make each product" traces which lines at the pins it mixes. A series gate section that falls off faster above the band would lower this part, which is the ladder of the reference's Section II.B, not built here.
+
+## Lines that make each product
+
+`make record-im3-trace` on 44a93ad at tt, absorptive input, post-layout netlists, code held at 11, traced which lines at the amplifier's pins make each case's product on the transistors. A first run of each case with the mixer, as in `make record-im3` but with a 0 V source in each IF lead, projected both pins' voltage to VSS and current on every line a·LO + b·RF1 + c·RF2 of order 5 or less from 0.05 to 60 GHz (16, 52 and 50 lines in cases 1 to 3). Then the held amplifier alone, each pin driven through 50 ohm from an EMF of V + 50·I on the lines that a run keeps and at DC, ran every traced line, the IF and the product's line alone, and every line but one of the three strongest out of band at the pins (the larger of their differential and common-mode levels). One run a case has no separation, so the figures are single-run figures, about 1 dB above the separated ones of section "Results on the transistors" (−46.67, −53.51 and −52.84 dBc with the mixer). Driving every traced line gives back the mixer's product within 0.04, 0.18 and −0.14 dB (a vector error of −93, −87 and −87 dBc), its IF within 0.003 dB, and every driven line at the pins within −43 dBc of the IF. In dBc against the IF at the output, with the change against every line driven and the line's share (the vector difference of the two products):
+
+| Case | Lines driven at the pins | Line (GHz) | DM, CM at the pins (dBc) | Product at the output (dBc) | Change (dB) | Share (dBc) |
+|---|---|---|---|---|---|---|
+| 1 | every traced line | | | −46.63 | | |
+| 1 | IF and 2·LO − RF alone | 8.00, 8.05 | | −52.17 | −5.54 | −53.16 |
+| 1 | all but 2·LO | 32.10 | −51.48, +11.58 | −46.59 | +0.04 | −78.34 |
+| 1 | all but LO | 16.05 | −65.31, −11.42 | −51.16 | −4.54 | −54.43 |
+| 1 | all but LO + RF | 40.10 | −12.72, −76.60 | −46.63 | −0.00 | −104.80 |
+| 2 | every traced line | | | −53.34 | | |
+| 2 | IF and 2·LO − RF2 alone | 8.00, 8.05 | | −55.17 | −1.83 | −56.44 |
+| 2 | all but 2·LO | 40.00 | −62.07, +6.00 | −53.33 | +0.01 | −101.81 |
+| 2 | all but RF2 − LO | 11.95 | −0.37, −68.46 | −56.37 | −3.03 | −60.11 |
+| 2 | all but LO | 20.00 | −74.74, −10.45 | −56.35 | −3.01 | −60.30 |
+| 3 | every traced line | | | −52.98 | | |
+| 3 | IF and RF2 − 2·LO alone | 8.00, 7.95 | | −55.66 | −2.67 | −59.60 |
+| 3 | all but 2·LO | 30.60 | −50.86, +12.05 | −52.82 | +0.16 | −86.09 |
+| 3 | all but RF2 − LO | 23.25 | −1.95, −90.51 | −55.08 | −2.10 | −61.45 |
+| 3 | all but LO | 15.30 | −67.48, −10.05 | −56.53 | −3.55 | −60.49 |
+
+Every drive run's product lies at least 46 dB above its floor, and the mixer runs' at least 25 dB above theirs. The pins step took 781, 795 and 730 s of CPU a case (bench.cpu), and the fifteen drive runs 355 to 512 s each, three folders at a time on a shared machine.
+
+In every case the line that sets the amplifier's own part is the LO's feedthrough at the pins, common mode at −10.1 to −11.4 dBc, and by their frequencies the pair mixes it at second order with a differential line one LO away from the product: the IF itself in case 1 (LO − IF), RF2 − LO at 11.95 GHz in case 2 (LO − (RF2 − LO)) and RF2 − LO at 23.25 GHz in case 3 ((RF2 − LO) − LO). Taking the LO away lowers the product by 4.5, 3.0 and 3.6 dB, and taking RF2 − LO away lowers it by 3.0 and 2.1 dB in cases 2 and 3, while the strongest lines above 30 GHz, the LO's second harmonic in common mode at +6 to +12 dBc and LO + RF at −12.7 dBc in case 1, move it by 0.2 dB or less. A ladder ahead of the gates that is to act on these products must therefore attenuate the LO's common mode from 15.3 to 20 GHz and the differential RF2 − LO at 11.95 and 23.25 GHz. What is left with only the IF and the product's line driven (−52.2, −55.2 and −55.7 dBc) is the product that the mixer puts at the pins in band, which no ladder that passes the IF can lower.
 
 ## How far the model agrees
 
