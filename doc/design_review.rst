@@ -22,9 +22,10 @@ MOS cards, with the landed design's figures from calibrated sparam runs at tt on
 scratch copies of 726ff91, and those of finding 34 from calibrated stab runs.
 Findings 37 and 39 to 41 came from the review of the landed modes and of the
 plan's part on tracking under a signal, by the project's records and by hand
-calculation. The findings of that review on the mixer's cases, the input
-ladder and the macro (35, 36, 38, 42 and 43) concern parts still to come and
-are not in the table yet.
+calculation. Findings 35, 36, 38, 42 and 43 came from the same review, on the
+mixer's cases, the model's pair, CI's wall time, the input ladder and the
+macro. The first four are built and name their runs, and finding 43 concerns
+the macro, which is still to come.
 
 .. list-table::
    :header-rows: 1
@@ -451,6 +452,36 @@ are not in the table yet.
      - The stability row at every corner on the post-layout netlist, and
        stab on Magic's netlist beside it in the design note "Stability on
        the post-layout netlist".
+   * - 35
+     - Behind the mixer the absorptive input left less product than the
+       twin at the mixer's IF port in cases 2 and 3, but its 250 pH series
+       section handed the tones above the band to the pair, which mixed them
+       into the band, so the improvement at the output was -5.3, 1.2 and 4.0
+       dB at tt against the reference's 6.3, 10.7 and 7.1 dB.
+     - high
+     - A trace on the transistors showed that the pair's own part comes
+       from the LO's common-mode feedthrough at the pins mixed with the IF
+       or with RF2 - LO. The series section became a ladder with two lossy
+       shunts (40 fF with 79 ohm at the pins, 236 fF with 22.3 ohm at the
+       middle nodes, drawn in the input network) and coils of 254, 623 and
+       537 pH, which takes the gates' voltage from 24 to 54 GHz 11.4 dB or
+       more down at every corner and holds S11 at or below -11.4 dB to 40
+       GHz.
+     - ``make record-im3-trace`` at tt, ``make record-im3`` at tt with each
+       LO phase loaded and at ss_hot with phase n, row s11_to_40g at the
+       five corners and the noise bench's gates figures (design notes
+       "Input ladder" and "Mixing-product cases behind the mixer").
+   * - 36
+     - The model's pair was linear at the extracted card, so the model's
+       improvements in CI lay 9.7 and 4.6 dB above the transistors' in cases
+       2 and 3.
+     - medium
+     - The model's pair takes its large-signal law per side from a block
+       run at the corner, a polynomial in vgs fitted to one side's DC current
+       with bounded ends, so the model makes the pair's own mixing.
+     - The im3 bench in CI (rows case1_improvement_db to
+       case3_improvement_db) against ``make record-im3`` at tt, compared in
+       the design note "Mixing-product cases behind the mixer".
    * - 37
      - The replicas' 240 um of gate sat on VB, so powering the sensor for a
        tracking update moved VB by 23 to 37 mV for about a nanosecond, five
@@ -469,6 +500,15 @@ are not in the table yet.
        1 mV, with VS's own movement printed beside it) and the tone record
        across an update, ``make record-track-tone`` (design note "VB kick
        from the gm sensor", section "The fix").
+   * - 38
+     - CI's wall time was set by the im3 bench, whose six model cases ran in
+       one folder that started last, 1665 s into the spec check, for 33 min
+       47 s in all.
+     - medium
+     - Each of the three im3 rows takes its own case (``im3_case``), so the
+       cases run in three folders side by side, none of them dropped.
+     - CI's wall time and the end times of its run folders, in the design
+       note "Cost of CI".
    * - 39
      - A trial current added to the sensor's own bias leg through the
        mirror scales with the code, so a trial sized for one code at code 16
@@ -494,3 +534,24 @@ are not in the table yet.
        and what reaches VB is the share through Riso and the extracted
        couplings, both in the netlists that the sensor_kick bench runs.
      - Row vb_kick_mv at the five corners.
+   * - 42
+     - Lossy sections between the R_zl node and the gate cost noise and
+       gain, and one lossy shunt ahead of the node was not enough. The
+       lumped sizing of two shunts ahead of the node lost the in-band match
+       on the transistors.
+     - medium
+     - The ladder runs from the pin to the R_zl node with two lossy shunts
+       and a coil from the node to the gate, sized on the post-layout
+       netlists at every corner. Its noise figure misses the 0.3 dB budget by
+       up to 0.29 dB, most of it from the coils' assumed Q of 10, with three
+       recorded attempts (``signoff/pending``).
+     - S11 from 0.5 to 40 GHz (row s11_to_40g), the noise figure and the
+       gates' voltage at every corner, in the design note "Input ladder".
+   * - 43
+     - The macro's function row with the logic as standard-cell transistors
+       would take 20 to 30 CPU minutes on one thread and set CI's wall time.
+     - medium
+     - Not built yet. The macro's row is to run on its extracted analog nets
+       with the logic in Icarus, and the standard cells are to be covered by
+       the macro's LVS and a gate-level Icarus run.
+     - Nothing yet; the macro has not been built.

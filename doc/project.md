@@ -32,6 +32,7 @@ Each row holds at the five corners.
 | `make record-clock` | the calibration at both ends of the verified CLK range at the five corners |
 | `make record-p1db` | the transistors' input 1 dB compression at 8 GHz at tt and ss_hot beside the model's, failing if they differ by more than 1 dB |
 | `make record-im3` | the three mixing-product cases behind the mixer on the transistor amplifier, code held, at tt with each LO phase loaded in turn and at ss_hot with phase n, one run folder for each case and input (`IM3_SETS` lists each corner, phase and its jobs) |
+| `make record-im3-trace` | at tt, which lines at the amplifier's pins make each case's product on the transistors: the mixer run with the pins traced, then the held amplifier alone driven with the traced lines, every line, the IF and product alone, and every line but one of the three strongest (`records/im3_trace.tcl` prints the table) |
 | `make record-track` | tracking at every corner from the code found at the far end of temperature, 12 updates of the logic built at an 8-cycle interval, and the gain at the code reached, one run folder a corner, all at once |
 | `make record-track-tone` | an 8 GHz tone at -30 dBm across the first tracking update after the search at tt, the logic built at an 8-cycle interval and the pair on the RF card: the largest step of the output's amplitude in windows of 1 ns against its level before the update, and VB's movement at the sensor's edges and over the update |
 | `make record-cost` | a whole `signoff run` of the whole circuit, with the CPU time of every run and every figure compared with the run before the cost cuts, which the drawn blocks have since moved |

@@ -108,7 +108,7 @@ model_gain and p1db_in hold at every corner, and model_s11 misses as before (0.1
 
 ## Input ladder
 
-The 250 pH series section per side is to become a lossy ladder (architecture, "What the transistors showed, and the ladder"), and the model holds the ladder already (section "Equations"). The model bench takes its coils from the analog top's parameters lin1, lin2 and lgate, its wire loads at the mid node and the join from Cwire_mp and Cwire_zp, and its two shunts from an 8 GHz AC of the drawn `input_network` with the ports `inp inn mp mn xp xn vb vss`, the pin shunts at inp and inn and the mid shunts at mp and mn. On today's tree, with lin alone in the top and the cell's four ports `xp xn vb vss`, it leaves both shunts open and takes lin as L_in1. A cell with any other port list stops the bench. The conventional twin of the im3 bench keeps its 1.8 nH as L_in1 with no shunts, no L_in2 or L_g and no ladder wiring.
+The input is a lossy ladder (design note "Input ladder"), and the model holds it (section "Equations"). The model bench takes its coils from the analog top's parameters lin1, lin2 and lgate (254, 623 and 537 pH), its wire loads at the mid node and the join from Cwire_mp and Cwire_zp, and its two shunts from an 8 GHz AC of the drawn `input_network` with the ports `inp inn mp mn xp xn vb vss`, the pin shunts at inp and inn and the mid shunts at mp and mn. A cell with any other port list stops the bench. The conventional twin of the im3 bench keeps its 1.8 nH as L_in1 with no shunts, no L_in2 or L_g and no ladder wiring.
 
 At tt the model bench on the tree of 004a90d printed every AC figure of the bench on eb6ad90 to the last digit (gain_model_db 10.452, s11_error 0.1228 at 38.75 GHz, s11_model_50_db −2.21, rzl_ohm 48.55), and `model_gain_code.dat` and `model_s11_compare.dat` are the same files byte for byte. A hand run of the old card on the ladder model, with lin and rin renamed and every other parameter at its default, gave the model's gain at every code and its S11 from 0.5 to 50 GHz within 4.6·10⁻⁹ of the old model, the last digit that wrdata prints.
 
@@ -116,7 +116,7 @@ The ladder's extraction was checked on a scratch deck with an eight-port cell of
 
 ## Input against the transistors
 
-The mixer cases run the mixer's transistors into the model, so the model's input must hold far from 8 GHz. The model bench compares the model's S11 with the transistors' at the calibrated code from 0.5 to 50 GHz (section "Bench"). The transistors' S11 stays below −10 dB up to 34.5 GHz and reaches −5.8 dB at 40 GHz and −2.2 dB at 50 GHz at tt. Up to 10 GHz the model agrees within 0.014, but above 20 GHz its phase drifts from the transistors', and the worst difference lies near 39 GHz.
+The mixer cases run the mixer's transistors into the model, so the model's input must hold far from 8 GHz. The model bench compares the model's S11 with the transistors' at the calibrated code from 0.5 to 50 GHz (section "Bench"). With the single 250 pH series section of eb6ad90, the transistors' S11 stays below −10 dB up to 34.5 GHz and reaches −5.8 dB at 40 GHz and −2.2 dB at 50 GHz at tt. Up to 10 GHz the model agrees within 0.014, but above 20 GHz its phase drifts from the transistors', and the worst difference lies near 39 GHz.
 
 | GHz | 5 | 10 | 15 | 20 | 25 | 30 | 35 | 40 | 45 | 50 |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -127,7 +127,7 @@ The mixer cases run the mixer's transistors into the model, so the model's input
 
 These are from `signoff sim signoff/inabsorb.toml model --corner tt --samples 0` on the post-layout netlists (code 11), the "before" row with the model of a14aa3e, whose cascode was the two-port of the first row of the attempts below. The model's magnitude lies 3 to 6 dB below the transistors' from 25 to 35 GHz, where the RF tones of case 2 and the LO's second harmonic of cases 1 and 3 fall, so there the model absorbs more than the transistors do. Its magnitude was closer there before, but with the wrong phase.
 
-The row model_s11 holds s11_error to 0.035. The reference's improvements of 6.3 to 10.7 dB (Section III.D) put the absorptive input's reflection at 0.29 to 0.48 of the conventional input's, which reflects nearly all of an out-of-band wave, and a product re-mixed from a reflected wave scales with that reflection. For a case figure from the model to lie within 1 dB of the transistors', the model's reflection must lie within 12% of 0.29 at every frequency that a tone, an LO harmonic or a sum product reaches, which is 0.035. The row is pending (`signoff/pending`).
+The row model_s11 holds s11_error to 0.035. The reference's improvements of 6.3 to 10.7 dB (Section III.D) put the absorptive input's reflection at 0.29 to 0.48 of the conventional input's, which reflects nearly all of an out-of-band wave, and a product re-mixed from a reflected wave scales with that reflection. For a case figure from the model to lie within 1 dB of the transistors', the model's reflection must lie within 12% of 0.29 at every frequency that a tone, an LO harmonic or a sum product reaches, which is 0.035. With the single series section the row missed (below), and with the ladder it holds (section "With the ladder").
 
 We traced the difference node by node. An AC run of the held transistors with the bench's floating source, against the model with the same drive, showed the input network and the pair agreeing to 50 GHz (the pair's Y matrix from its own block run gives the same gm, Cgs, Cgd and gate resistance from 1 to 49 GHz within 5%), while the model's cascode drain lagged the transistors' by 30 to 50° from 30 GHz up. The cascode is one instance of 10 fingers on the RF card, and its Y matrix from the gain stage's block run moves with frequency far more than the pair's.
 
@@ -141,6 +141,20 @@ We traced the difference node by node. An AC run of the held transistors with th
 
 What remains is the cascode's intrinsic transfer and output conductance: with its gate resistance taken off, its transfers from gate and source still fall by 35% from 1 to 41 GHz and its output conductance rises from 3.4 to 10.3 mS, which the card's non-quasi-static charge and its substrate network behind the junctions give and which a device taken at one frequency cannot hold. A mend would take the cascode's internal bulk node and junctions from the card as a network of their own.
 
+### With the ladder
+
+From `signoff sim signoff/inabsorb.toml model --corner C --samples 0` on b5fd5a4 (post-layout netlists with the ladder's shunts drawn), against the same bench on eb6ad90 with the single 250 pH section:
+
+| Corner | Code | Transistors (dB) | Model (dB) | gain_error_db | p1db_dbm | s11_error (at GHz) | Transistors' worst S11 to 40 / 50 GHz (dB) | s11_error on eb6ad90 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 11 | 11.777 | 12.067 | 0.291 | −9.76 | 0.0228 (50) | −13.30 / −10.11 | 0.1228 |
+| ss_hot | 13 | 10.537 | 10.888 | 0.351 | −9.27 | 0.0232 (50) | −14.15 / −10.71 | 0.1306 |
+| ss_hot_bcs | 21 | 11.258 | 11.573 | 0.315 | −8.96 | 0.0223 (50) | −11.42 / −9.28 | 0.1372 |
+| ss_cold_hv | 14 | 12.599 | 12.875 | 0.276 | −9.05 | 0.0223 (50) | −11.89 / −9.46 | 0.1335 |
+| ff_cold_wcs | 6 | 11.812 | 12.085 | 0.272 | −9.91 | 0.0229 (50) | −14.36 / −10.82 | 0.1152 |
+
+model_s11 now holds at every corner, so it has left the pending list, and model_gain and p1db_in hold. The ladder takes the gates' voltage 12 to 28 dB down from 24 to 48 GHz, where the model's cascode differed from the transistors', so little of what the cascodes reflect there reaches the pins on either. The gain error rose by 0.06 to 0.08 dB with the gate coil. The compression point fell by 1.9 dB at tt, because the gate coil raises the gates' voltage in band by 1.5 dB. The ff_cold_wcs run first stopped in the bias sweep (design note "Model bench's bias sweep stopped on a singular matrix"), and the five figures above are from the bench with that fix.
+
 ## Compression against the transistors
 
 `make record-p1db` runs the model bench at tt and ss_hot with `--at p1db_record=1`. After the model's own figures, the bench drives the held transistors (post-layout netlist, RF card, code held at the calibrated one) from a floating 100 ohm source into 100 ohm with an 8 GHz tone, one transient per power, −40 dBm and then −20 dBm upwards in 2 dB steps until the gain has fallen 1 dB, each read over 24 periods after 3 ns. It prints the transistors' p1db and the model's p1db less it (`p1db_error_db`), and the target fails if that exceeds ±1 dB at either corner. The bench also prints the least drain voltage of the primary, the swing of the pair's drain and the mean of VB at every step.
@@ -150,7 +164,9 @@ What remains is the cascode's intrinsic transfer and output conductance: with it
 | tt | −7.63 | −9.85 | −7.87 |
 | ss_hot | −7.24 | −9.44 | −6.77 |
 
-The figures are from `make record-p1db` on b837f1d (post-layout netlists, codes 11 and 13), which ended with its target met, and the "before" column from `signoff sim signoff/inabsorb.toml model --corner C --samples 0 --at p1db_record=1` with the model of a14aa3e, whose transistor figures were the same to the last digit. The record took 775 CPU seconds at tt and 738 at ss_hot, nine transients of about 75 s each after the bench itself. The transistors' tone gain at −40 dBm agrees with their sp gain within 0.03 dB, and the mean of VB over the window stays at the same value to 0.1 mV at every step. The model was 2.2 dB pessimistic at both corners.
+With the input ladder, `make record-p1db` on 93b0727 (circuits of b5fd5a4, post-layout netlists, codes 11 and 13) gave −9.78 dBm at tt and −8.92 dBm at ss_hot on the transistors, with the model 0.02 dB above and 0.35 dB below them (−9.76 and −9.27 dBm), and ended with its target met. The transistors' tone gain at −40 dBm was 11.753 and 10.500 dB, within 0.04 dB of their sp gain, and the record took 275 and 282 CPU seconds (bench.cpu) on a shared machine. The gate coil raises the gates' voltage in band by 1.5 dB, so the compression point fell by 2.1 and 1.7 dB from the figures of 775d23d (−7.66 and −7.26 dBm).
+
+The table's figures are from `make record-p1db` on b837f1d (post-layout netlists, codes 11 and 13), which ended with its target met, and the "before" column from `signoff sim signoff/inabsorb.toml model --corner C --samples 0 --at p1db_record=1` with the model of a14aa3e, whose transistor figures were the same to the last digit. The record took 775 CPU seconds at tt and 738 at ss_hot, nine transients of about 75 s each after the bench itself. The transistors' tone gain at −40 dBm agrees with their sp gain within 0.03 dB, and the mean of VB over the window stays at the same value to 0.1 mV at every step. The model was 2.2 dB pessimistic at both corners.
 
 At −6 dBm, just past the 1 dB point, the transistors' primary swings from its bias of 1.15 V down to 0.46 V at tt, while the pair's drain swings from 0.37 to 0.81 V about 0.57 V. The old knee came from the cascode's drain swept with its source held at the pair's drain bias, so the stack's current fell to nothing once the primary reached 0.57 V. With the pair's drain free the stack keeps 90% of its current down to 0.5 V and 68% at 0.2 V at tt, because the pair's drain follows the cascode's drain down. The swing of the pair's drain comes mostly from the primary through the cascode's 103 fF of drain-source capacitance, and when it rises the cascode's gate-source voltage falls to about 0.4 V, where the cascode cuts off. The model now takes that cut-off from the cascode's current against its source voltage (an EKV law, V_t of 67 mV and V_ov of 166 mV at tt, which holds the sweep with an rms error of 1.7% of the bias current) and the knee from the whole stack.
 
@@ -200,17 +216,17 @@ The compression is set by the output knee, not by the pair. The pseudo-different
 
 ## Records
 
-`make record-model` on 1572dbd, with the model's cascode cut-off law and its input behind the cascodes' gate resistance, gave at the five corners (its five corners run one after another in `build/record/model/CORNER`, on a machine shared with other runs). The gain and S11 columns are the model's, the gain range and the worst S11 over every code 0 to 31, and the intercept the one from −40 dBm per tone, which the −35 and −30 dBm steps give within 0.1 dB at tt. The model's sweep has a step of about 0.2 GHz near 8 GHz, so its peak frequencies are only as fine as that.
+`make record-model` on 93b0727, whose circuits are those of b5fd5a4 with the input ladder, gave at the five corners (its five corners side by side in `build/record/model/CORNER`, on a machine shared with other runs). The gain and S11 columns are the model's, the gain range and the worst S11 over every code 0 to 31, and the intercept the one from −40 dBm per tone. The model's sweep has a step of about 0.2 GHz near 8 GHz, so its peak frequencies are only as fine as that.
 
 | Corner | Code | Gain at 8 GHz, codes 0 to 31 (dB) | Peak gain at the code (dB at GHz) | Gain at 0.1 / 30 GHz (dB) | Worst S11 7 to 9 GHz (dB) | Worst S11 0.5 to 16 GHz (dB) | Worst S11 0.1 to 30 GHz (dB) | IIP3 (dBm) | p1db (dBm) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 11 | 6.46 to 12.40 | 10.48 at 8.23 | −35.5 / −16.7 | −18.1 | −18.1 | −18.1 | 1.1 | −7.87 |
-| ss_hot | 13 | 5.04 to 11.48 | 9.54 at 8.04 | −36.3 / −18.3 | −17.2 | −17.2 | −17.2 | 3.8 | −6.77 |
-| ss_hot_bcs | 21 | 3.77 to 10.58 | 9.82 at 8.23 | −36.0 / −14.9 | −19.3 | −19.3 | −19.3 | 6.1 | −5.52 |
-| ss_cold_hv | 14 | 6.90 to 12.24 | 11.24 at 8.42 | −34.9 / −14.7 | −18.3 | −18.3 | −18.3 | 2.8 | −6.73 |
-| ff_cold_wcs | 6 | 8.24 to 13.38 | 10.70 at 8.04 | −35.5 / −18.6 | −16.7 | −16.7 | −16.7 | −1.1 | −9.55 |
+| tt | 11 | 7.85 to 14.06 | 12.07 at 8.04 | −35.8 / −33.5 | −16.2 | −13.1 | −12.9 | 3.6 | −9.76 |
+| ss_hot | 13 | 6.19 to 12.86 | 10.90 at 7.86 | −36.5 / −35.6 | −14.6 | −14.6 | −14.3 | 8.2 | −9.27 |
+| ss_hot_bcs | 21 | 5.37 to 12.46 | 11.62 at 8.23 | −36.3 / −31.3 | −16.4 | −11.1 | −11.0 | 7.1 | −8.96 |
+| ss_cold_hv | 14 | 8.54 to 14.09 | 13.03 at 8.23 | −35.2 / −30.9 | −16.1 | −11.4 | −11.3 | 3.9 | −9.05 |
+| ff_cold_wcs | 6 | 6.13 to 14.77 | 12.11 at 7.86 | −35.7 / −35.7 | −13.2 | −11.9 | −11.9 | 1.7 | −9.91 |
 
-Against the record of c55a25a (IIP3 −4.5 to −2.9 dBm, p1db −11.08 to −7.91 dBm), the cut-off law raises both: the intercept by 3.4 to 9.0 dB and the compression point by 1.2 to 2.9 dB. The intercept now lies only 8.5 to 11.6 dB above p1db, because the cascode's cut-off compresses sharply once the drain swing reaches it. The worst S11 over 0.1 to 30 GHz now lies in band at every code, where the model's input up to 30 GHz stays below its in-band reflection.
+Against the record of 9ed4ad1 with the single series section (IIP3 −1.1 to 6.1 dBm, p1db −9.55 to −5.52 dBm, gain at 30 GHz −18.6 to −14.7 dB), the ladder takes the gain at 30 GHz down by about 17 dB, raises the intercept by 1.0 to 4.4 dB, and lowers the compression point by 0.4 to 3.4 dB, because the gate coil raises the gates' voltage in band. The worst S11 over 0.1 to 30 GHz is 2.9 to 8.3 dB higher than before, because the ladder's low-pass lies closer to the band (design note "Input ladder", section "Near the band").
 
 The rest of this section is the record of earlier sizes, kept for its method.
 
