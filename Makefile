@@ -128,11 +128,12 @@ record-drift: $(CIRCUIT_BUILDS)
 
 # calibrated code, gain and headroom at every corner and seed with IREF 10% low and high
 RANGE_RUNS := build/record/range
+RANGE_JOBS ?= $(shell nproc)
 # A corner whose run fails still gets its line in the table, and the target fails after it.
 record-range: $(CIRCUIT_BUILDS)
 	@failed=0; \
 	for corner in $(CORNERS); do \
-		$(SIGNOFF) sim signoff/inabsorb.toml sparam --corner $$corner --samples 10 --at iref=45u,55u --out $(RANGE_RUNS)/$$corner || failed=1; \
+		$(SIGNOFF) sim signoff/inabsorb.toml sparam --corner $$corner --samples 10 --at iref=45u,55u -j $(RANGE_JOBS) --out $(RANGE_RUNS)/$$corner || failed=1; \
 	done; \
 	tclsh records/range_table.tcl $(RANGE_RUNS) && test $$failed = 0
 

@@ -5,18 +5,20 @@ inabsorb is an 8 GHz IF amplifier for IHP SG13G2 with a constant-resistance inpu
 ## Block diagram
 
 ```
-  INP ── L_in ──┬── L_zl ── R_zl ──┐                                VDD
+  INP ─ ladder ─┬── L_zl ── R_zl ──┐                                VDD
                 │                  ├── VB ◄── Riso ◄── VS ◄── Mb ◄── PMOS mirror ◄── 5-bit DAC ◄── IREF
-  INN ── L_in ──┼─┬─ L_zl ── R_zl ─┘                   │                               ▲ CODE
-                │ │                                    └── replicas R1, R2 ── gm sensor ── StrongARM ── SAR logic ◄── CLK, EN
+  INN ─ ladder ─┼─┬─ L_zl ── R_zl ─┘                   │                               ▲ CODE
+               L_g L_g                                 └── replicas R1, R2 ── gm sensor ── StrongARM ── SAR logic ◄── CLK, EN
                M1a M1b ── cascodes M2 ── transformer, both windings tuned ── OUTP, OUTN                            └──► DONE, CODE
                 │ │
                Ls Ls
                 │ │
                VSS VSS
+
+  ladder: pin shunt ── L_in1 ── middle shunt ── L_in2, each shunt a MIM in series with rppd to VSS
 ```
 
-Each input side has two branches. The resistive branch is L_zl in series with a 50 ohm rppd resistor R_zl to the gate bias VB. The gate branch is the degenerated gate of the pair, whose real part is ωT·Ls. With ωT·Ls = R_zl and L_zl = R_zl²·Cgs the two sum to R_zl at every frequency, so the match needs no resonance. The short series gate section L_in absorbs the pair's Miller and wiring shunt. The gain pair is a cascoded differential common-source pair of sg13_lv_nmos with inductive degeneration and a transformer load tuned at 8 GHz. The bias diode Mb and the sensor's replicas share a node of their own, VS, and the pair's gate bias VB follows VS through a 100 kohm resistor Riso, which a switch shorts until DONE rises. The charge that the replicas move when the sensor switches therefore lands on VS and reaches VB only spread over Riso's time constant.
+Each input side has two branches. The resistive branch is L_zl in series with a 50 ohm rppd resistor R_zl to the gate bias VB. The gate branch is the degenerated gate of the pair, whose real part is ωT·Ls. With ωT·Ls = R_zl and L_zl = R_zl²·Cgs the two sum to R_zl at every frequency, so the match needs no resonance. Ahead of the node where the two branches meet, each side has a ladder: a lossy shunt at the pin (40 fF in series with 79 ohm of rppd to VSS), L_in1 (254 pH), a lossy shunt at the middle node (236 fF with 22.3 ohm) and L_in2 (623 pH), and the gate branch has its own coil L_g (537 pH). Below the band the ladder is a low-pass near 50 ohm, and toward 30 GHz and above its shunts turn resistive and dissipate what a mixer ahead of the amplifier puts there, which would otherwise reach the gates and be mixed back into the band by the pair. The gain pair is a cascoded differential common-source pair of sg13_lv_nmos with inductive degeneration and a transformer load tuned at 8 GHz. The bias diode Mb and the sensor's replicas share a node of their own, VS, and the pair's gate bias VB follows VS through a 100 kohm resistor Riso, which a switch shorts until DONE rises. The charge that the replicas move when the sensor switches therefore lands on VS and reaches VB only spread over Riso's time constant.
 
 ## Pins
 
@@ -238,7 +240,7 @@ Every analog block is drawn in Magic from the kit's device generators by its own
 | Block | Size (um) | Area (um²) | Extracted wiring (fF) | Its own row, worst over the five corners |
 |---|---|---|---|---|
 | Core: pair, Mb, replicas, DAC units | 51.06 x 91.45 | 4671 | 905.8 | pair-to-replica gm ratio error 2.86% at 3σ (within ±4%) |
-| Input network: R_zl, C_VB | 31.08 x 36.39 | 1135 | 31.7 | 7.15 fF at each coil port (at most 11.2), equal within 0 fF (2), 1141 fF at VB (1200) |
+| Input network: R_zl, C_VB, the ladder's lossy shunts | 115.96 x 36.39 | 4229 | 67.4 | 7.15 fF at each coil port (at most 11.2), equal within 0 fF (2), 1141 fF at VB (1200); shunts within 15% of 40 fF with 79 ohm and 236 fF with 22.3 ohm at 8 and 40 GHz, least margin 0.5 ohm on a pin shunt's 40 GHz resistance at ss_hot_bcs |
 | Gain stage: cascodes, Ctune, Csec, Rdamp | 29.56 x 51.14 | 1517 | 198.4 | 74.1 fF across the primary at 8 GHz (69.9 to 85.5) |
 | Bias DAC, with Riso and its bypass | 82.06 x 89.39 | 7343 | 446.7 | least step of Mb's current 68.3% of the mean step (above 0) |
 | gm sensor | 59.28 x 115.48 | 6856 | 529.5 | mirror ratio error 2.80% at 3σ (within ±3%) |
