@@ -33,6 +33,7 @@ proc replica_sweep::toml_tables {text} {
             set entries {}
         } elseif {[regexp {^([A-Za-z_]\w*)\s*=\s*"([^"]*)"\s*(?:#.*)?$} $line -> key value]
                 || [regexp {^([A-Za-z_]\w*)\s*=\s*(\[.*\])\s*$} $line -> key value]
+                || [regexp {^([A-Za-z_]\w*)\s*=\s*(\{.*\})\s*(?:#.*)?$} $line -> key value]
                 || [regexp {^([A-Za-z_]\w*)\s*=\s*([^"#\s]+)\s*(?:#.*)?$} $line -> key value]} {
             dict set entries $key $value
         } else {

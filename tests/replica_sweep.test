@@ -189,6 +189,12 @@ test replica-7.3 {a line that is not an entry is refused} -body {
     replica_sweep::corners "\[\[corner\]\]\nname = \"tt\"\nvdd 1.2\n"
 } -returnCodes error -result {replica sweep: cannot read the line 'vdd 1.2'}
 
+test replica-7.3.1 {an inline table is kept as its text, and an unclosed one is refused} -body {
+    set tables [replica_sweep::toml_tables "\[\[spec\]\]\nname = \"case1\"\nat = \{im3_case = \[1\]\}\n"]
+    set code [catch {replica_sweep::toml_tables "\[\[spec\]\]\nat = \{im3_case = \[1\]\n"} message]
+    list [dict get [lindex $tables 3] at] $code [string match "replica sweep: cannot read the line 'at = *" $message]
+} -result {{{im3_case = [1]}} 1 1}
+
 test replica-7.4 {a mismatch sample at ss_hot_bcs loads the mismatch sections and its seed} -body {
     set corner [dict create name ss_hot_bcs process ss vdd 1.08 temp 105 res bcs cap bcs hbt bcs]
     set header [replica_sweep::header $corner 7 [dict create options method=gear include {}]]

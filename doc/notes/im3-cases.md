@@ -14,7 +14,7 @@ Every RF tone is at −30 dBm available and the LO is the mixer bench's, 3 dBm a
 
 The LO's start moves the mixer's bias and, with the twin, the IF port's common mode for tens of nanoseconds, and the IF's drifting amplitude puts a skirt on the lines beside it (design note "Mixer bias settling"). Each case therefore runs twice, the second time with the RF tone that makes the product turned, RF1 by 90 degrees in case 1 and RF2 by 180 degrees in cases 2 and 3. `im3::separate` takes the product's phasor from the two runs, because the product turns by the tone's phase times its order in the tone while the IF and its skirt turn with the IF. The bench prints the separated product in dBc against the IF, the single run's figure beside it, and the separation's floor: the highest separated line from 7.5 to 8.5 GHz that no term of order 9 or less kept by the separation reaches (`im3::floor_lines`). A product less than 6 dB above its floor prints `resolved = 0`.
 
-In CI the mixer's transistors drive the Verilog-A model of the amplifier. The bench sources the model bench for its card, so the card and the calibration come from one extraction at the corner, and the instance takes the calibrated code and VB (`vb`) as in the model bench. The conventional card is the same card with R_zl at 10 kohm, L_zl and its loss at zero, the twin's 1.8 nH with its coil loss as the input ladder's only coil (L_in1, with L_in2, L_g, both shunts and the ladder's wire capacitances at zero), and the pin capacitance raised by the twin's 380 fF. For each case and input on the model the bench also prints the largest excursion of either side's vgs from V_B over both runs (`case1_absorptive_gate_swing_mv` and so on), which shows how much of the pair's law the case uses. The bench also runs the mixer into 50 ohm a side returned to VB, the termination that absorbs at every frequency, and prints its product at the IF port beside the absorptive input's. `make record-im3` runs the cases with the transistor amplifier (post-layout netlists, RF card, code held at the calibrated code), one run folder for each case and input.
+In CI the mixer's transistors drive the Verilog-A model of the amplifier, and each of the three rows takes its own case (`im3_case`), so the cases run in three folders side by side. The bench sources the model bench for its card, so the card and the calibration come from one extraction at the corner, and the instance takes the calibrated code and VB (`vb`) as in the model bench. The conventional card is the same card with R_zl at 10 kohm, L_zl and its loss at zero, the twin's 1.8 nH with its coil loss as the input ladder's only coil (L_in1, with L_in2, L_g, both shunts and the ladder's wire capacitances at zero), and the pin capacitance raised by the twin's 380 fF. For each case and input on the model the bench also prints the largest excursion of either side's vgs from V_B over both runs (`case1_absorptive_gate_swing_mv` and so on), which shows how much of the pair's law the case uses. The bench also runs the mixer into 50 ohm a side returned to VB, the termination that absorbs at every frequency, and prints its product at the IF port beside the absorptive input's. `make record-im3` runs the cases with the transistor amplifier (post-layout netlists, RF card, code held at the calibrated code), one run folder for each case and input.
 
 Each switch of the mixer is eight identical instances of a 3-finger PMOS, each with its own gate contact. Without a mismatch draw (every corner of CI and of the record), eight copies of one instance (m=8) are the same circuit, so the bench joins them (`im3::join_copies`) and says so in its log. On case 1 with the absorptive model, 1 ns of the joined and the separate mixer gave the same output and input waveforms within 1e-10 V, the last digit of wrdata, in 1.26 s against 7.04 s of transient.
 
@@ -37,7 +37,43 @@ The products are even in the LO, so a symmetric ring cancels them at its differe
 
 The S11 columns are the noabs bench's table on the transistors at the calibrated code at tt, at the nearest 0.5 GHz point and at 50 GHz for the two components beyond the sweep (`signoff sim signoff/inabsorb.toml noabs --corner tt`, post-layout netlists). In case 3 the LO's second harmonic at 30.6 GHz meets RF2 at 38.55 GHz in the switches as well (−14.9 dB absorptive at 30.5 GHz).
 
+## With the input ladder
+
+The input now runs through the lossy ladder of the design note "Input ladder" (two shunts of MIM and rppd, 254, 623 and 537 pH), and every figure of this section is on the sizes of b5fd5a4 (post-layout netlists, code held at 11 at tt and 13 at ss_hot). The model's figures come from `signoff sim signoff/inabsorb.toml im3 --corner tt --samples 0 --at im3_case=1,2,3` on b5fd5a4, the cases in three folders side by side as in CI, and the transistors' from `make record-im3`'s three sets run by hand on 1316ec9, whose circuits are those of b5fd5a4, each set with the same command as the target. In dBc against the IF at the amplifier's output, floors in parentheses:
+
+| Case | Model, absorptive | Model, conventional | Model, improvement (dB) | At the IF port, model: absorptive, conventional, 50 ohm a side | Gate swing, absorptive / conventional (mV) | Reference (dB) |
+|---|---|---|---|---|---|---|
+| 1 | −49.63 (−106.68) | −56.11 (−77.09) | −6.48 | −60.18, −53.51, −57.70 | 3.5 / 8.8 | 6.3 |
+| 2 | −55.02 (−106.35) | −55.10 (−83.47) | −0.08 | −53.41, −52.18, −56.09 | 3.9 / 8.2 | 10.7 |
+| 3 | −56.32 (−80.15) | −48.81 (−55.82) | 7.52 | −60.60, −50.99, −61.42 | 4.2 / 9.1 | 7.1 |
+
+The three folders took 149, 153 and 143 s of CPU (bench.cpu), against 957 s for the six cases in one folder before.
+
+| Corner, LO phase loaded | Case | Absorptive (floor) | At the IF port, absorptive | Conversion gain, absorptive (dB) | Conventional (floor) | At the IF port, conventional | Improvement at the output / at the port (dB) | Reference (dB) |
+|---|---|---|---|---|---|---|---|---|
+| tt, n | 1 | −54.30 (−93.41) | −58.29 | 2.21 | not run |  |  | 6.3 |
+| tt, n | 2 | −53.86 (−101.72) | −53.55 | 2.20 | not run |  |  | 10.7 |
+| tt, n | 3 | −58.99 (−73.95) | −59.89 | 1.89 | not run |  |  | 7.1 |
+| tt, p | 1 | −54.47 (−97.83) | −58.31 | 2.22 | not run |  |  | 6.3 |
+| tt, p | 2 | −53.85 (−107.14) | −53.58 | 2.20 | not run |  |  | 10.7 |
+| tt, p | 3 | −58.98 (−73.83) | −59.30 | 1.89 | not run |  |  | 7.1 |
+| ss_hot, n | 1 | −56.63 (−100.39) | −59.86 | 0.40 | not run |  |  | 6.3 |
+| ss_hot, n | 2 | −54.51 (−109.06) | −54.26 | 0.51 | not run |  |  | 10.7 |
+| ss_hot, n | 3 | −59.52 (−77.08) | −60.36 | 0.04 | not run |  |  | 7.1 |
+
+Every product is resolved, at least 14.8 dB above its floor. The LO's balance at the gates was 0.17 to 0.30 dB and 0.40 to 0.71 degrees, with both signs turned when phase p is loaded. Loading phase p in place of phase n moves the absorptive input's product by at most 0.17 dB at the output and 0.59 dB at the port. Against the record of the single section on b8e82a5 (section "Results on the transistors"), the absorptive input's product at the output fell by 6.7 and 5.1 dB in cases 1 and 3 and rose by 0.6 dB in case 2 at tt, and fell by 5.3 and 3.6 dB and rose by 0.5 dB at ss_hot. With the absorptive input the mixer and amplifier give 1.9 to 2.2 dB of conversion gain at tt, 1.5 dB more than with the single section, because the gate coil raises the gates' voltage in band. An absorptive folder took 1398 to 1758 s of CPU (bench.cpu) on a shared machine.
+
+TWIN_TEXT
+
+### Where the ladder acts
+
+With the single series section the pair made its own part of each product from the LO's common-mode feedthrough at the pins, mixed at second order with the IF in case 1, with RF2 − LO at 11.95 GHz in case 2 and with RF2 − LO at 23.25 GHz in case 3 (section "Lines that make each product", traced on the single section). The ladder takes the gates' voltage 12 dB down at 24 GHz and more above, but it passes the IF and most of what lies below 20 GHz. On the transistors at tt the absorptive input's output lies 4.0, −0.3 and 0.9 dB above its own port figure in cases 1 to 3, against 4.3, 1.3 and 2.1 dB with the single section. So the pair still adds its part in case 1, where the trace's lines are the LO at 16.05 GHz and the IF itself, and adds almost nothing in cases 2 and 3, whose partner lines at 11.95 and 23.25 GHz the ladder attenuates or reflects. Most of the change comes from the port. In cases 1 and 3 the port figure fell by 6.4 and 3.9 dB, to 0.6 dB under the ideal 50 ohm termination's in case 1 and 1.5 dB above it in case 3. In case 2 it rose by 2.2 dB to −53.55 dBc, 2.5 dB above the termination's −56.09 dBc, because the ladder reflects RF2 − LO at 11.95 GHz by −16.0 dB where the single section reflected −41.0 dB (design note "Input ladder", section "Near the band"), and the mixer mixes that line with the LO onto the product's line. What is left is therefore set by the LO's common mode with the IF in case 1 and by the reflected RF2 − LO at 11.95 GHz in case 2. The trace was not run again on the ladder, so these causes are read from the single section's trace and the ladder's transfer.
+
+MODEL_AGREE
+
 ## Results on the model
+
+This section and those after it, up to section "Open", are the record of the single 250 pH series section (eb6ad90 and b8e82a5), kept for the trace, the method and the comparison.
 
 `signoff sim signoff/inabsorb.toml im3 --corner tt --samples 0` on the tree of 004a90d (mixer on the kit's RF card with LO phase n loaded by 20 fF, amplifier as the Verilog-A model extracted at tt with its pair's law per side, code 11). Each figure is in dBc against the IF at the amplifier's output, the floor beside it:
 
