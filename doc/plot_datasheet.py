@@ -187,8 +187,12 @@ def search(spec, folder, corner="tt"):
 
 def mixer_spectrum(spec, folder):
     """Output lines of case 2 behind the mixer, from the im3 bench on the model."""
-    # each case runs in a folder of its own, named by the row's im3_case
-    table = run_table(spec, "im3", "tt_im3_case_2.0", "im3_spectrum.dat")
+    # each case runs in a folder of its own, named by the row's im3_case, which
+    # signoff run writes as 2 and signoff sim as 2.0
+    runs = [run for run in ("tt_im3_case_2", "tt_im3_case_2.0") if os.path.isdir(os.path.join(spec, "im3", run))]
+    if len(runs) != 1:
+        sys.exit(f"plot_datasheet: {spec}/im3 holds {len(runs)} folders of case 2 at tt, not one")
+    table = run_table(spec, "im3", runs[0], "im3_spectrum.dat")
     ghz = table["frequency"] / 1e9
     floor = -160.0
     fig, (axis,) = figure()

@@ -65,7 +65,7 @@ A fast part at 105 C and 1.08 V with worst-case passives, which none of the five
 
 EN must stay low until VDD is within 1.08 to 1.32 V and CLK has run for two cycles, because the logic has no power-on reset of its own. With EN low the DAC is off, VS and VB are pulled to VSS, the sensor and comparator draw no current and the logic is held in reset with CODE at 10000.
 
-A rising EN is synchronised to CLK by two flops. The search then decides one bit of CODE every two clock cycles, from the MSB down. In the first cycle of a bit VB and the sensor settle at the trial code, and in the second the StrongARM fires while CLK is low. A decision of 1 means that the replica's gm is above its target, and clears the bit under trial. DONE rises at the 12th rising CLK edge after EN, 11 to 12 periods after EN depending on where EN falls in the cycle. After DONE the code is held, the sensor is switched off and the comparator's clock is gated, so the search costs no power once it has finished. During the search a switch holds VB on VS, so VB follows every bit, and when DONE rises the switch opens and VB follows VS through Riso alone, with a time constant of about 180 ns, Riso times VB's 1.8 pF (1.2 µs with 5 pF of driver capacitance a side), estimated from the parts' values. The last bit is decided at the edge where DONE rises, so when that decision clears the bit VB stays up to one code (about 0.1 dB of gain) high for that long. From 20 to 26.7 MHz the search finds at every corner the code that it finds at 20 MHz (`make record-clock` on the netlists of 775d23d). Faster, VB and the sensor have not settled by the strobe that follows a step of the code: at 33.3 MHz ss_cold_hv calibrates one code low, and at 40 MHz ss_hot does too (design note "Time reversal in the calibration transient").
+A rising EN is synchronised to CLK by two flops. The search then decides one bit of CODE every two clock cycles, from the MSB down. In the first cycle of a bit VB and the sensor settle at the trial code, and in the second the StrongARM fires while CLK is low. A decision of 1 means that the replica's gm is above its target, and clears the bit under trial. DONE rises at the 12th rising CLK edge after EN, 11 to 12 periods after EN depending on where EN falls in the cycle. After DONE the code is held, the sensor is switched off and the comparator's clock is gated, so the search costs no power once it has finished. During the search a switch holds VB on VS, so VB follows every bit, and when DONE rises the switch opens and VB follows VS through Riso alone, with a time constant of about 180 ns, Riso times VB's 1.8 pF (1.2 µs with 5 pF of driver capacitance a side), estimated from the parts' values. The last bit is decided at the edge where DONE rises, so when that decision clears the bit VB stays up to one code (about 0.1 dB of gain) high for that long. From 20 to 26.7 MHz the search finds at every corner the code that it finds at 20 MHz (`make record-clock` on e7c16ca). Faster, VB and the sensor have not settled by the strobe that follows a step of the code: at 33.3 MHz ss_cold_hv calibrates one code low, and at 40 MHz ss_hot does too (design note "Time reversal in the calibration transient").
 
 | Event | Time |
 |---|---|
@@ -103,21 +103,21 @@ OVR rising loads CODE_IN two CLK edges later, with DONE high and the sensor and 
 | OVR falling, TRACK high, to the first update's decision | 1027 CLK edges |
 | OVR falling, TRACK low, to DONE | 13 CLK edges |
 
-The track bench (in the CI run of 34d0fcd) checks the modes on the transistors at every corner, with the logic built to update every 8 cycles, because a transient over 1024-cycle intervals is far too long. The logic's testbench proves the same sequences at 1024 in Icarus (2788 checks). After the search, one update from the calibrated code leaves it in place, and codes loaded through OVR two steps below and two steps above move one step toward it in one update each, with DONE high throughout.
+The track bench (in the CI run of 2e48c74) checks the modes on the transistors at every corner, with the logic built to update every 8 cycles, because a transient over 1024-cycle intervals is far too long. The logic's testbench proves the same sequences at 1024 in Icarus (2788 checks). After the search, one update from the calibrated code leaves it in place, and codes loaded through OVR two steps below and two steps above move one step toward it in one update each, with DONE high throughout.
 
 | Corner | Calibrated code | After one update | Loaded, after one update | Sensor's extra supply during an update (mW) | Average in tracking (µW) |
 |---|---|---|---|---|---|
-| tt | 11 | 11 | 9 to 10, 13 to 12 | 6.01 | 23.5 |
-| ss_hot | 13 | 13 | 11 to 12, 15 to 14 | 5.31 | 20.8 |
+| tt | 11 | 11 | 9 to 10, 13 to 12 | 6.00 | 23.4 |
+| ss_hot | 13 | 13 | 11 to 12, 15 to 14 | 5.31 | 20.7 |
 | ss_hot_bcs | 21 | 21 | 19 to 20, 23 to 22 | 6.98 | 27.3 |
 | ss_cold_hv | 14 | 14 | 12 to 13, 16 to 15 | 6.98 | 27.3 |
 | ff_cold_wcs | 6 | 6 | 4 to 5, 8 to 7 | 5.33 | 20.8 |
 
-The average is the extra supply of an update over 4 of every 1024 cycles. Powering the sensor for an update moves VS by 46 to 112 mV for about a nanosecond, and VB by 0.21 to 0.35 mV (sensor_kick bench in the CI run of 34d0fcd, row vb_kick_mv, at most 1 mV), because VB follows VS only through Riso (design note "VB kick from the gm sensor"). The trial of code + 1 reaches VB through Riso as well, so VB moves by 1.24 mV of the code's 4.6 mV over an update at tt, and a step of the code reaches VB with Riso's time constant. From the code that a part calibrates to at the far end of temperature, tracking at the corner's own point reaches the corner's own code in 1 to 3 updates at every corner and then holds it, with the gain at its calibrated value (`make record-track` on the netlists of 775d23d, design note "Tracking and override in the calibration logic"). An 8 GHz tone at -30 dBm across an update at tt steps by at most 0.026 dB, against 0.15 dB, and shows no step at the sensor's edges (`make record-track-tone`, design note "VB kick from the gm sensor", section "Tone across an update").
+The average is the extra supply of an update over 4 of every 1024 cycles. Powering the sensor for an update moves VS by 46 to 112 mV for about a nanosecond, and VB by 0.16 to 0.26 mV (sensor_kick bench in the CI run of 2e48c74, row vb_kick_mv, at most 1 mV), because VB follows VS only through Riso (design note "VB kick from the gm sensor"). The trial of code + 1 reaches VB through Riso as well, so VB moves by 1.16 mV of the code's 4.6 mV over an update at tt, and a step of the code reaches VB with Riso's time constant. From the code that a part calibrates to at the far end of temperature, tracking at the corner's own point reaches the corner's own code in 1 to 3 updates at every corner and then holds it, with the gain at its calibrated value (`make record-track` on 93b0727, design note "Tracking and override in the calibration logic"). An 8 GHz tone at -30 dBm across an update at tt steps by at most 0.026 dB, against 0.15 dB, and shows no step at the sensor's edges (`make record-track-tone` on e7c16ca, design note "VB kick from the gm sensor", section "Tone across an update").
 
 ## Recalibration window
 
-In search and hold, the code and IREF are held after DONE, so the pair's current no longer follows the die. The gain then falls by 1.14 to 1.30 dB from -40 C to 105 C and by 0.27 to 0.33 dB for each 0.1 V less supply (`make record-drift` on 9ed4ad1, from the ends of each sweep). As long as the die stays within 40 C and 0.06 V of the point where it was calibrated, the held gain stays within the range that calibration gives over the five corners. Beyond that, EN must be toggled to recalibrate, which takes under 1 µs, or TRACK held high, so that the code follows the die without a recalibration window.
+In search and hold, the code and IREF are held after DONE, so the pair's current no longer follows the die. The gain then falls by 1.25 to 1.40 dB from -40 C to 105 C and by 0.26 to 0.33 dB for each 0.1 V less supply (`make record-drift` on e7c16ca, from the ends of each sweep). As long as the die stays within 40 C and 0.06 V of the point where it was calibrated, the held gain stays within the range that calibration gives over the five corners. Beyond that, EN must be toggled to recalibrate, which takes under 1 µs, or TRACK held high, so that the code follows the die without a recalibration window.
 
 | Corner | Calibrated gain (dB) | Codes held | Held gain at the window's edges (dB) | Held gain at the far ends (dB) |
 |---|---|---|---|---|
@@ -131,31 +131,33 @@ Each corner is calibrated twice, at its own point and at the opposite ends of bo
 
 ## Electrical characteristics
 
-Every figure below comes from `.ci/run` on a clean clone of 34d0fcd (`signoff run signoff/inabsorb.toml`), on the five corners above. The transistor figures (source "extracted") are simulated with every block from its post-layout netlist, one device per drawn instance, and the coils and transformer as lumped models, and every row is taken after calibration. The typical value is the tt corner's. Where a row is also run over mismatch (10 fixed seeds at every corner), the minimum and maximum include the seeds. The noise figure is an estimate from `.noise` at the held operating point, because ngspice has no periodic noise analysis.
+Every figure below comes from `.ci/run` on a clean clone of 2e48c74 (`signoff run signoff/inabsorb.toml`), on the five corners above. The transistor figures (source "extracted") are simulated with every block from its post-layout netlist, one device per drawn instance, and the coils and transformer as lumped models, and every row is taken after calibration. The typical value is the tt corner's. Where a row is also run over mismatch (10 fixed seeds at every corner), the minimum and maximum include the seeds. The noise figure is an estimate from `.noise` at the held operating point, because ngspice has no periodic noise analysis.
 
 | Parameter | Limit | Minimum | Typical | Maximum | Unit | Source |
 |---|---|---|---|---|---|---|
-| Transducer gain at 8 GHz | at least 6 | 9.26 | 10.23 | 10.81 | dB | extracted |
-| Transducer gain at 8 GHz, over mismatch | at least 6 | 9.12 | | 10.92 | dB | extracted, 10 seeds a corner |
-| Least gain from 7 to 9 GHz | at least 6 (own row) | 7.63 | 8.45 | | dB | extracted |
-| Gain spread over corners and mismatch | at most 2.5 | | | 1.80 | dB | extracted |
-| Gain of an 8 GHz tone at -30 dBm, whole circuit after DONE | at least 6 | 8.63 | 9.61 | 10.35 | dB | extracted, transient with the logic, its tank damped numerically by about 0.6 dB |
-| Input reflection, worst from 7 to 9 GHz | at most -10 | -20.2 | -19.2 | -17.4 | dB | extracted |
-| Input reflection, worst from 0.5 to 16 GHz | at most -8 | -20.2 | -19.2 | -17.4 | dB | extracted |
-| Input reflection, worst from 0.5 to 20 GHz | at most -10 (stretch) | -20.2 | -19.2 | -17.4 | dB | extracted |
-| Input reflection, 0.5 to 16 GHz, resistive branch removed | none | | -0.10 | | dB | extracted |
-| Noise figure at 8 GHz | at most 7 | 4.41 | 5.30 | 6.39 | dB | extracted, estimate from .noise |
+| Transducer gain at 8 GHz | at least 6 | 10.54 | 11.78 | 12.60 | dB | extracted |
+| Transducer gain at 8 GHz, over mismatch | at least 6 | 10.36 | | 12.74 | dB | extracted, 10 seeds a corner |
+| Least gain from 7 to 9 GHz | at least 6 (own row) | 8.43 | 9.73 | | dB | extracted |
+| Gain spread over corners and mismatch | at most 2.5 | | | 2.38 | dB | extracted |
+| Gain of an 8 GHz tone at -30 dBm, whole circuit after DONE | at least 6 | 9.86 | 11.07 | 12.05 | dB | extracted, transient with the logic, its tank damped numerically by about 0.6 dB |
+| Input reflection, worst from 7 to 9 GHz | at most -10 | -17.0 | -16.9 | -14.5 | dB | extracted |
+| Input reflection, worst from 0.5 to 16 GHz | at most -8 | -15.0 | -13.5 | -11.5 | dB | extracted |
+| Input reflection, worst from 0.5 to 20 GHz | at most -10 (stretch) | -14.6 | -13.3 | -11.4 | dB | extracted |
+| Input reflection, worst from 0.5 to 40 GHz | at most -10 (own row) | -14.4 | -13.3 | -11.4 | dB | extracted |
+| Input reflection, 0.5 to 16 GHz, resistive branch removed | none | | -0.12 | | dB | extracted |
+| Voltage at the gates at 24 GHz against the source's EMF | none | -17.2 | -16.6 | -15.8 | dB | extracted, noise bench (-4.6 dB with the single series section) |
+| Noise figure at 8 GHz | at most 7 | 4.82 | 5.78 | 6.91 | dB | extracted, estimate from .noise |
 | Supply power after DONE, no signal | at most 25 | | 15.2 | | mW | extracted |
-| Least stability factor mu, 0.1 to 50 GHz | at least 1 | 1.0056 | 1.0066 | 1.0079 | | extracted |
-| Bias code found | none (3 to 28 planned) | 5 | 11 | 23 | | extracted, over mismatch |
-| Bias code found with IREF at 45 or 55 uA | none (3 to 28 planned) | 4 | | 26 | | extracted, `make record-range` on the netlists of 775d23d |
-| Least VDS - VDSAT of the pair and current sources | none (50 mV planned) | 73.9 | 186.9 | | mV | extracted, least over corners and mismatch |
-| Input 1 dB compression point | above -20 (stretch) | -9.55 | -7.87 | -5.52 | dBm | model |
-| Input 1 dB compression point of the transistors | none | | -7.66 | | dBm | extracted, tone sweep at tt and ss_hot (-7.26 dBm), `make record-p1db` on the netlists of 775d23d |
-| Model gain at 8 GHz against the transistors | at most 0.5 | 0.192 | 0.218 | 0.289 | dB | model and extracted |
-| Model S11 against the transistors, worst complex difference, 0.5 to 50 GHz | at most 0.035 (pending) | 0.115 | 0.123 | 0.137 | | model and extracted |
+| Least stability factor mu, 0.1 to 50 GHz | at least 1 | 1.0058 | 1.0068 | 1.0082 | | extracted |
+| Bias code found | none (3 to 28 planned) | 4 | 11 | 23 | | extracted, over mismatch |
+| Bias code found with IREF at 45 or 55 uA | none (3 to 28 planned) | 4 | | 26 | | extracted, `make record-range` on the netlists of 775d23d, before the ladder, which leaves every calibrated code unchanged |
+| Least VDS - VDSAT of the pair and current sources | none (50 mV planned) | 76.3 | 186.9 | | mV | extracted, least over corners and mismatch |
+| Input 1 dB compression point | above -20 (stretch) | -9.91 | -9.76 | -8.96 | dBm | model |
+| Input 1 dB compression point of the transistors | none | | -9.78 | | dBm | extracted, tone sweep at tt and ss_hot (-8.92 dBm), `make record-p1db` on 6a4226b |
+| Model gain at 8 GHz against the transistors | at most 0.5 | 0.272 | 0.291 | 0.351 | dB | model and extracted |
+| Model S11 against the transistors, worst complex difference, 0.5 to 50 GHz | at most 0.035 | 0.0223 | 0.0228 | 0.0232 | | model and extracted |
 
-At the reset code 10000, with no calibration, the gain is 9.15 to 12.01 dB over the corners, a spread of 2.86 dB against 1.55 dB after calibration. The rppd corner of Rs still moves the calibrated gm by about ±10%, and temperature and supply move the gain with it, which sets most of the calibrated spread. The damping resistor is an rppd too, so a best-case rppd that raises the calibrated gm also lowers the load. Mismatch moves the gain by 0.11 to 0.50 dB over the seeds of a corner, because a seed's code lands up to one step below the sensor's balance. The least headroom is at ss_hot_bcs over its seeds. The gain's peak lies near 8.1 GHz with the 3.5 nH primary and its 2.5 kohm damping resistor (design note "Stability on the post-layout netlist"). The model's IIP3 at 8 GHz, from two tones of -40 dBm each at 7.95 and 8.05 GHz, is -1.1 to 6.1 dBm over the five corners (`make record-model` on 9ed4ad1), 8.5 to 11.6 dB above its compression point, because the cascode's cut-off compresses sharply.
+At the reset code 10000, with no calibration, the gain is 10.88 to 13.41 dB over the corners, a spread of 2.53 dB against 2.06 dB after calibration. The rppd corner of Rs still moves the calibrated gm by about ±10%, and temperature and supply move the gain with it, which sets most of the calibrated spread. The damping resistor is an rppd too, so a best-case rppd that raises the calibrated gm also lowers the load. Mismatch moves the gain by 0.14 to 0.52 dB over the seeds of a corner, because a seed's code lands up to one step below the sensor's balance. The least headroom is at ss_hot_bcs over its seeds. The gain's peak lies between 7.9 and 8.2 GHz with the 3.5 nH primary and its 2.5 kohm damping resistor (design note "Stability on the post-layout netlist"). The input ladder's gate coil raises the gain by 1.3 to 1.8 dB and the spread over the corners by 0.5 dB (design note "Input ladder"). The model's IIP3 at 8 GHz, from two tones of -40 dBm each at 7.95 and 8.05 GHz, is 1.7 to 8.2 dBm over the five corners (`make record-model` on 93b0727), 11.6 to 17.5 dB above its compression point, because the cascode's cut-off compresses sharply.
 
 The calibration logic is signed off on its own:
 
@@ -169,13 +171,13 @@ The calibration logic is signed off on its own:
 
 ## Curves
 
-Every curve is drawn by `doc/plot_datasheet.py` (`make datasheet-plots`) from the run folders of the run above (`.ci/run` on 34d0fcd).
+Every curve is drawn by `doc/plot_datasheet.py` (`make datasheet-plots`) from the run folders of the run above (`.ci/run` on 2e48c74).
 
 Gain and input reflection at the calibrated code at the five corners. The dashed and dotted lines are the limits of -10 dB (7 to 9 GHz) and -8 dB (0.5 to 16 GHz).
 
 ![Gain and input reflection](datasheet/gain-s11.png)
 
-Input reflection at tt from 0.5 to 50 GHz with the full input, with the resistive branch removed and the gates biased through 10 kohm (to 20 GHz), and with the conventional input of the mixer cases, matched at 8 GHz alone. Without the branch almost all of the signal is reflected below 7 GHz. The full input stays within -10 dB up to 34.5 GHz and reflects -5.8 dB at 40 GHz and -2.2 dB at 50 GHz. The conventional input is matched to -35.7 dB at 8 GHz and reflects almost all out of band.
+Input reflection at tt from 0.5 to 50 GHz with the full input, with the resistive branch removed and the gates biased through 10 kohm (to 20 GHz), and with the conventional input of the mixer cases, matched at 8 GHz alone. Without the branch almost all of the signal is reflected below 7 GHz, and from 9 to 20 GHz the ladder's lossy shunts take what the branch would. With the input ladder the full input stays at or below -13.3 dB from 7 to 40 GHz and reflects -13.5 dB at 40 GHz and -10.1 dB at 50 GHz, where the single series section of earlier sizes reflected -5.8 and -2.2 dB. The conventional input is matched to -19.3 dB at 8 GHz and reflects almost all out of band.
 
 ![Input reflection with and without the resistive branch](datasheet/s11-absorption.png)
 
@@ -208,12 +210,12 @@ The project holds a double-balanced passive mixer for use ahead of the amplifier
 
 | Figure | Row | tt | ss_hot | ss_hot_bcs | ss_cold_hv | ff_cold_wcs |
 |---|---|---|---|---|---|---|
-| Conversion gain of mixer and amplifier, RF 28 GHz to IF 8 GHz (dB) | at least -4 | 0.80 | -0.67 | -0.64 | 1.71 | 1.53 |
+| Conversion gain of mixer and amplifier, RF 28 GHz to IF 8 GHz (dB) | at least -4 | 2.34 | 0.64 | 1.23 | 3.41 | 2.83 |
 | Conversion gain of the mixer alone into 100 ohm, worse of VB at 0.65 and 0.85 V (dB) | at least -12 | -9.55 | -9.96 | -10.20 | -9.13 | -9.00 |
-| LO at 20 GHz at the amplifier's output (dBm) | at most -60 | -115.0 | -117.0 | -120.8 | -119.5 | -116.0 |
-| Worst IF-port reflection with the LO running, 0.5 to 16 GHz (dB) | at most -8 | -11.68 | -11.47 | -10.86 | -11.77 | -11.96 |
+| LO at 20 GHz at the amplifier's output (dBm) | at most -60 | -119.7 | -118.1 | -134.7 | -121.1 | -112.5 |
+| Worst IF-port reflection with the LO running, 0.5 to 16 GHz (dB) | at most -8 | -11.70 | -11.48 | -10.87 | -11.78 | -11.96 |
 | Worst IF-port reflection with the LO running, 0.5 to 50 GHz (dB) | none | -0.80 | -0.79 | -0.86 | -0.81 | -0.76 |
-| Rating of 1.65 V less the largest terminal-pair voltage of any mixer device, EN high and low (mV) | at least 0 | 449 | 570 | 569 | 329 | 329 |
+| Rating of 1.65 V less the largest terminal-pair voltage of any mixer device, EN high and low (mV) | at least 0 | 450 | 570 | 569 | 330 | 330 |
 
 The conversion gain is available power from the RF source to the IF in the amplifier's 100 ohm load, with the code calibrated at the corner. The LO leakage stands at the simulation's floor, because the balanced ring and balun cancel it. Above about 20 GHz the mixer's IF port turns inductive and reflects, so the mixer does not absorb the products that reach it there. The largest terminal-pair voltage is the follower's drain to body, the supply itself; the switches see at most 1.05 V with EN high and 0.65 V with EN low. These rows are the project's own and are not locked.
 
@@ -221,13 +223,13 @@ The three cases of the reference's Section III.D (Fig. 13) put the IF at 8 GHz a
 
 | Case | RF (GHz) | LO (GHz) | Product | Model, absorptive (dBc) | Model, conventional (dBc) | Model, improvement (dB) | Transistors, absorptive (dBc) | Transistors, conventional (dBc) | Transistors, improvement (dB) | Reference improvement (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 24.05 | 16.05 | 2·LO − RF at 8.05 GHz | −49.1 | −56.3 | −7.2 | −47.6 | −52.9 | −5.3 | 6.3 |
-| 2 | 28 and 31.95 | 20 | 2·LO − RF2 at 8.05 GHz | −63.7 | −55.2 | 8.5 | −54.5 | −53.2 | −1.2 | 10.7 |
-| 3 | 23.3 and 38.55 | 15.3 | RF2 − 2·LO at 7.95 GHz | −57.6 | −49.0 | 8.6 | −53.9 | −49.9 | 4.0 | 7.1 |
+| 1 | 24.05 | 16.05 | 2·LO − RF at 8.05 GHz | −49.6 | −56.1 | −6.5 | −54.3 | −52.9* | 1.4* | 6.3 |
+| 2 | 28 and 31.95 | 20 | 2·LO − RF2 at 8.05 GHz | −55.0 | −55.1 | −0.1 | −53.9 | −53.2* | −0.6* | 10.7 |
+| 3 | 23.3 and 38.55 | 15.3 | RF2 − 2·LO at 7.95 GHz | −56.3 | −48.8 | 7.5 | −59.0 | −49.9* | 9.1* | 7.1 |
 
-The products are in dBc against the IF at the amplifier's output, at tt, from the im3 bench on the model in the CI run named above and from `make record-im3` on the transistors (on the tree of b8e82a5, whose decks are those of the CI run; at ss_hot the transistors give improvements of −3.8, −2.2 and 4.6 dB). Every product lies at least 6 dB above the floor that the separation leaves. With the absorptive input the mixer and the amplifier give 0.6 to 0.9 dB of conversion gain on the model and 0.4 to 0.7 dB on the transistors, and with the conventional input about 5 dB more.
+The products are in dBc against the IF at the amplifier's output, at tt with LO phase n loaded, from the im3 bench on the model in the CI run named above and from `make record-im3` on the transistors (on 1316ec9, whose circuits are those of the CI run). The conventional twin was not run again on these sizes, so its figures, marked *, and the improvements taken with them come from its record of b8e82a5, which lacked the isolated VB (design note "Mixing-product cases behind the mixer"). With phase p loaded the absorptive input's products move by at most 0.2 dB, and at ss_hot they are −56.6, −54.5 and −59.5 dBc. Every product lies at least 6 dB above the floor that the separation leaves. With the absorptive input the mixer and the amplifier give 2.3 to 2.6 dB of conversion gain on the model and 1.9 to 2.2 dB on the transistors, and with the conventional input about 3.4 dB more on the model.
 
-On the transistors the absorptive input leaves 3.0 and 5.3 dB less product than the conventional input at the mixer's IF port in cases 2 and 3, and 1.4 dB more in case 1. The amplifier then makes product of its own from the tones above the band that the absorptive input passes to the gates, where the conventional input's 1.8 nH series coil blocks them, so at the output only case 3 keeps an improvement. The Verilog-A model has a linear pair and does not make that product, so its figures overstate the improvement in cases 2 and 3. The improvement also depends on the LO's balance, because part of the conventional input's product does not scale with the imbalance (design notes "Mixing-product cases behind the mixer" and "A symmetric ring puts no even-LO product at its IF").
+The input ladder keeps the tones above the band off the gates, so the pair no longer adds much product of its own in cases 2 and 3, and the absorptive input's product at the output fell by 6.7 and 5.1 dB in cases 1 and 3 against the single series section of earlier sizes. What is left is set at the mixer's IF port. In case 2 the ladder reflects the mixer's RF2 − LO at 11.95 GHz by −16 dB, more than the single section did, and the mixer mixes it onto the product's line, so case 2 gains nothing. In case 1 the pair still mixes the LO's common-mode feedthrough at 16 GHz with the IF. The improvement also depends on the LO's balance, because part of the conventional input's product does not scale with the imbalance (design notes "Input ladder", "Mixing-product cases behind the mixer" and "A symmetric ring puts no even-LO product at its IF").
 
 The output spectrum of case 2 near the IF, the product's line at 8.05 GHz and the lines around it after the separation, with the absorptive input and with the conventional one:
 

@@ -237,3 +237,9 @@ The modes add two benches at the five corners: `track`, a calibration and one tr
 ### Isolated VB
 
 `.ci/run` on a clean clone of 34d0fcd with an empty HOME, alone on eight cores, took 34 min 3 s and 142.2 CPU minutes (8377 s user and 152 s system). Its bench runs sum to 7631 s (`doc/notes/ci-cost-cpu-isolated-vb.txt`), against 7829 s on e4c8455. The im3 bench took 876 s on one thread and still ended last, and the chain's five runs took 776 s. The unit tests now count 521, because the envelope tests of `tests/tone.test` are run before its `finish`. The run before it, on 9ed4ad1, failed its faults check on the swapped comparator's chain and shared its first minutes with `make record-track-tone` (design note "Simulating the isolated VB").
+
+### Input ladder
+
+The im3 rows each take their own case (`at = {im3_case = [N]}`), so the three model cases run in three folders side by side, where the six cases ran in one folder that started last. The noise bench adds one AC sweep of the gates from 24 to 54 GHz, and the s11_to_40g row reads the model bench's figure, so neither adds a run.
+
+`.ci/run` on a clean clone of 2e48c74 with an empty HOME took 10 min 50 s and 61.6 CPU minutes (3603 s user and 93 s system) alone on eight cores. Its bench runs sum to 3272 s (`doc/notes/ci-cost-cpu-ladder.txt`), against 7631 s on 34d0fcd. The spec check took 433 s, and its last run folder to finish was im3's case 1, 535 s after the first run folder was made, after 154 s of CPU, against 1665 s and 646 s for the one im3 folder on e11b01e. The three im3 folders took 138 to 154 s each, the chain's five runs 347 s, and the sparam bench's 55 runs 957 s. The same decks of the amplifier ran about 2.2 times faster than in the run of 34d0fcd (the chain's runs 347 s against 776 s), so the machine's speed again moves the total more than the changes do. Scaled by that factor to the speed of 34d0fcd, the run would take about 24 minutes and 136 CPU minutes, within the 30 minutes and 150 CPU minutes of the architecture's CPU table, so the CI row has left the pending list.

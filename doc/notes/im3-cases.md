@@ -39,7 +39,7 @@ The S11 columns are the noabs bench's table on the transistors at the calibrated
 
 ## With the input ladder
 
-The input now runs through the lossy ladder of the design note "Input ladder" (two shunts of MIM and rppd, 254, 623 and 537 pH), and every figure of this section is on the sizes of b5fd5a4 (post-layout netlists, code held at 11 at tt and 13 at ss_hot). The model's figures come from `signoff sim signoff/inabsorb.toml im3 --corner tt --samples 0 --at im3_case=1,2,3` on b5fd5a4, the cases in three folders side by side as in CI, and the transistors' from `make record-im3`'s three sets run by hand on 1316ec9, whose circuits are those of b5fd5a4, each set with the same command as the target. In dBc against the IF at the amplifier's output, floors in parentheses:
+The input now runs through the lossy ladder of the design note "Input ladder" (two shunts of MIM and rppd, 254, 623 and 537 pH), and every figure of this section is on the sizes of b5fd5a4 (post-layout netlists, code held at 11 at tt and 13 at ss_hot). The model's figures come from `signoff sim signoff/inabsorb.toml im3 --corner tt --samples 0 --at im3_case=1,2,3` on b5fd5a4, the cases in three folders side by side as in CI, and the transistors' from `make record-im3`'s three sets, each run by hand with the target's command (tt with phase n on 1316ec9, tt with phase p and ss_hot with phase n on 93b0727, whose circuits are those of b5fd5a4). In dBc against the IF at the amplifier's output, floors in parentheses:
 
 | Case | Model, absorptive | Model, conventional | Model, improvement (dB) | At the IF port, model: absorptive, conventional, 50 ohm a side | Gate swing, absorptive / conventional (mV) | Reference (dB) |
 |---|---|---|---|---|---|---|
@@ -63,13 +63,15 @@ The three folders took 149, 153 and 143 s of CPU (bench.cpu), against 957 s for 
 
 Every product is resolved, at least 14.8 dB above its floor. The LO's balance at the gates was 0.17 to 0.30 dB and 0.40 to 0.71 degrees, with both signs turned when phase p is loaded. Loading phase p in place of phase n moves the absorptive input's product by at most 0.17 dB at the output and 0.59 dB at the port. Against the record of the single section on b8e82a5 (section "Results on the transistors"), the absorptive input's product at the output fell by 6.7 and 5.1 dB in cases 1 and 3 and rose by 0.6 dB in case 2 at tt, and fell by 5.3 and 3.6 dB and rose by 0.5 dB at ss_hot. With the absorptive input the mixer and amplifier give 1.9 to 2.2 dB of conversion gain at tt, 1.5 dB more than with the single section, because the gate coil raises the gates' voltage in band. An absorptive folder took 1398 to 1758 s of CPU (bench.cpu) on a shared machine.
 
-TWIN_TEXT
+The conventional twin was not run on this tree. Its folders of the three sets first ran with the twin's unused ladder coils (L_in2 and L_g set to zero) at ngspice's floor of 1e-12 ohm for their loss, whose 1e12 S ruins the solution, as CI's noabs bench then showed with the twin's S11 at +0.5 dB at 8 GHz. The coil's loss now has a floor of 1 mohm (−19.3 dB at 8 GHz), but the twin's runs were stopped, because each of its 25 ns runs had taken more than 120 CPU minutes, about three times its time on b8e82a5, and the two runs of a case would not have ended in time for this record (`signoff/pending`). Against the twin's record of b8e82a5 (−52.90, −53.24 and −49.91 dBc at tt, −55.07, −52.81 and −51.36 dBc at ss_hot, section "Results on the transistors"), whose circuit differs from today's twin by the isolated VB and 20 fF more wire load at its gates, the absorptive input's improvement at the output is +1.40, −0.62 and +9.08 dB at tt and +1.56, −1.70 and +8.16 dB at ss_hot, against the reference's 6.3, 10.7 and 7.1 dB. These figures are only indicative until the twin is run again. Case 3 exceeds the reference by 2.0 dB, and cases 1 and 2 miss it by about 4.9 and 11.3 dB.
 
 ### Where the ladder acts
 
 With the single series section the pair made its own part of each product from the LO's common-mode feedthrough at the pins, mixed at second order with the IF in case 1, with RF2 − LO at 11.95 GHz in case 2 and with RF2 − LO at 23.25 GHz in case 3 (section "Lines that make each product", traced on the single section). The ladder takes the gates' voltage 12 dB down at 24 GHz and more above, but it passes the IF and most of what lies below 20 GHz. On the transistors at tt the absorptive input's output lies 4.0, −0.3 and 0.9 dB above its own port figure in cases 1 to 3, against 4.3, 1.3 and 2.1 dB with the single section. So the pair still adds its part in case 1, where the trace's lines are the LO at 16.05 GHz and the IF itself, and adds almost nothing in cases 2 and 3, whose partner lines at 11.95 and 23.25 GHz the ladder attenuates or reflects. Most of the change comes from the port. In cases 1 and 3 the port figure fell by 6.4 and 3.9 dB, to 0.6 dB under the ideal 50 ohm termination's in case 1 and 1.5 dB above it in case 3. In case 2 it rose by 2.2 dB to −53.55 dBc, 2.5 dB above the termination's −56.09 dBc, because the ladder reflects RF2 − LO at 11.95 GHz by −16.0 dB where the single section reflected −41.0 dB (design note "Input ladder", section "Near the band"), and the mixer mixes that line with the LO onto the product's line. What is left is therefore set by the LO's common mode with the IF in case 1 and by the reflected RF2 − LO at 11.95 GHz in case 2. The trace was not run again on the ladder, so these causes are read from the single section's trace and the ladder's transfer.
 
-MODEL_AGREE
+### How far the model agrees with the ladder
+
+At tt the model's absorptive figures lie 4.67 dB above, 1.16 dB below and 2.67 dB above the transistors' (−49.63, −55.02 and −56.32 against −54.30, −53.86 and −58.99 dBc), and at the IF port 1.89 dB below, 0.14 dB above and 0.71 dB below them. With the twin not run on the transistors, the improvements cannot be compared on one tree. Against the twin's record of b8e82a5 the transistors' improvements are +1.40, −0.62 and +9.08 dB, and the model's −6.48, −0.08 and +7.52 dB, within 2 dB in cases 2 and 3 (0.54 and 1.56 dB apart) and 7.9 dB apart in case 1, of which 3.2 dB is the model's twin, which reads low against the transistors' twin as it did before, and 4.7 dB the model's absorptive product. In case 1 the pair mixes the LO's common mode at 16.05 GHz with the IF, and the model's pair law, fitted to one side's DC current, makes more of that product than the transistors do. The model's gate swing is 3.5 to 4.2 mV with the absorptive input, against 6.4 to 10.2 mV with the single section.
 
 ## Results on the model
 
@@ -164,6 +166,8 @@ At the IF port the model agrees with the transistors within 0.6 dB with the twin
 
 ## Open
 
-- The absorptive input's improvement on the transistors is −5.3, −1.2 (+1.2 from its dBc figures) and 4.0 dB at tt, against the reference's 6.3, 10.7 and 7.1 dB, because the pair remixes the tones above the band that the input lets through. The ladder gate section that would keep them off the gates is not built.
-- With its pair's law the model's improvements lie 4.4 dB below the transistors' record at tt in case 1 and within 0.8 dB in cases 2 and 3, against a record on the sizes of b8e82a5 whose case 2 improvement has the wrong sign for its dBc figures (section "How far the model agrees").
-- The improvement depends on the LO's balance (design note "A symmetric ring puts no even-LO product at its IF"), and only the 20 fF load was run on the transistors.
+- With the ladder the absorptive input's improvement on the transistors at tt is +1.4, −0.6 and +9.1 dB against the twin's record of b8e82a5, against the reference's 6.3, 10.7 and 7.1 dB. Case 2 is set by RF2 − LO at 11.95 GHz, which the ladder reflects at −16 dB, and case 1 by the LO's common mode mixed with the IF in the pair (section "With the input ladder").
+- The twin was not run on the ladder's tree, at tt with either LO phase nor at ss_hot, because its runs take more than 120 CPU minutes each (`signoff/pending`).
+- The model's improvement lies within 2 dB of the transistors' in cases 2 and 3 and 7.9 dB away in case 1.
+- The trace of the lines at the pins was run on the single series section only.
+- The improvement depends on the LO's balance (design note "A symmetric ring puts no even-LO product at its IF"). Phase p moves the absorptive input's products by at most 0.2 dB on the transistors.

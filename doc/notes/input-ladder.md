@@ -45,7 +45,7 @@ The figures below come from `signoff sim signoff/inabsorb.toml BENCH --corner C 
 | ss_cold_hv | −4.44 / −3.25 / −3.72 / −5.97 | −15.80 / −21.98 / −28.34 / −33.78 | 11.4 / 18.7 / 24.6 / 27.8 |
 | ff_cold_wcs | −4.83 / −3.55 / −3.89 / −6.08 | −17.22 / −22.95 / −29.08 / −34.23 | 12.4 / 19.4 / 25.2 / 28.2 |
 
-The gates' voltage peaks at 24 GHz with the ladder (−16.6 dB at tt) and at 33 to 35 GHz with the single section (−3.4 dB), 13.2 dB apart. Every budget is met except the noise figure's: S11 stays at or below −11.4 dB to 40 GHz at every corner, the gates' voltage lies 11.4 to 12.5 dB under the single section's at 24 GHz, where the drop is least, and about 28 dB under at 48 GHz, the gain rises by 1.28 to 1.79 dB, and μ is unchanged. The gain spread over the corners grows from 1.55 to 2.06 dB, against the 2.5 dB goal. The in-band match falls by 2.3 to 3.2 dB but stays at −14.5 dB or better, and the compression point of the model falls by 1.9 dB at tt (design note "Verilog-A model", section "With the ladder").
+`.ci/run` on a clean clone of 2e48c74 gave the same figures with the ladder to the last printed digit. The gates' voltage peaks at 24 GHz with the ladder (−16.6 dB at tt) and at 33 to 35 GHz with the single section (−3.4 dB), 13.2 dB apart. Every budget is met except the noise figure's: S11 stays at or below −11.4 dB to 40 GHz at every corner, the gates' voltage lies 11.4 to 12.5 dB under the single section's at 24 GHz, where the drop is least, and about 28 dB under at 48 GHz, the gain rises by 1.28 to 1.79 dB, and μ is unchanged. The gain spread over the corners grows from 1.55 to 2.06 dB, against the 2.5 dB goal. The in-band match falls by 2.3 to 3.2 dB but stays at −14.5 dB or better, and the compression point of the model falls by 1.9 dB at tt (design note "Verilog-A model", section "With the ladder").
 
 ## Noise
 

@@ -164,7 +164,7 @@ model_s11 now holds at every corner, so it has left the pending list, and model_
 | tt | −7.63 | −9.85 | −7.87 |
 | ss_hot | −7.24 | −9.44 | −6.77 |
 
-With the input ladder, `make record-p1db` on 93b0727 (circuits of b5fd5a4, post-layout netlists, codes 11 and 13) gave −9.78 dBm at tt and −8.92 dBm at ss_hot on the transistors, with the model 0.02 dB above and 0.35 dB below them (−9.76 and −9.27 dBm), and ended with its target met. The transistors' tone gain at −40 dBm was 11.753 and 10.500 dB, within 0.04 dB of their sp gain, and the record took 275 and 282 CPU seconds (bench.cpu) on a shared machine. The gate coil raises the gates' voltage in band by 1.5 dB, so the compression point fell by 2.1 and 1.7 dB from the figures of 775d23d (−7.66 and −7.26 dBm).
+With the input ladder, `make record-p1db` on 6a4226b (circuits of b5fd5a4, post-layout netlists, codes 11 and 13) gave −9.78 dBm at tt and −8.92 dBm at ss_hot on the transistors, with the model 0.02 dB above and 0.35 dB below them (−9.76 and −9.27 dBm), and ended with its target met. The transistors' tone gain at −40 dBm was 11.753 and 10.500 dB, within 0.04 dB of their sp gain, and the record took 275 and 282 CPU seconds (bench.cpu) on a shared machine. The gate coil raises the gates' voltage in band by 1.5 dB, so the compression point fell by 2.1 and 1.7 dB from the figures of 775d23d (−7.66 and −7.26 dBm).
 
 The table's figures are from `make record-p1db` on b837f1d (post-layout netlists, codes 11 and 13), which ended with its target met, and the "before" column from `signoff sim signoff/inabsorb.toml model --corner C --samples 0 --at p1db_record=1` with the model of a14aa3e, whose transistor figures were the same to the last digit. The record took 775 CPU seconds at tt and 738 at ss_hot, nine transients of about 75 s each after the bench itself. The transistors' tone gain at −40 dBm agrees with their sp gain within 0.03 dB, and the mean of VB over the window stays at the same value to 0.1 mV at every step. The model was 2.2 dB pessimistic at both corners.
 

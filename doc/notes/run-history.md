@@ -90,3 +90,9 @@ The track bench's rows and the sensor's kick come from `.ci/run` on a clean clon
 The README's table comes from `.ci/run` on a clean clone of 34d0fcd, the first run with Mb and the replicas on VS, the pair's bias VB tied to VS through Riso and the core's shield drawn. It ended with inabsorb at SIGNOFF OPEN on model_s11 and the transformer_coupling fault alone, and every other configuration at SIGNOFF PASS. Against e4c8455 the codes are the same at every corner and seed, the gain at 8 GHz moved by at most 0.01 dB, the reflection, noise figure and stability rows by at most 0.1 dB, 0.01 dB and 0.0001, and the least headroom over the seeds fell from 75.7 to 73.9 mV at ss_hot_bcs. The row vb_kick_mv is met at 0.21 to 0.35 mV. The whole circuit's tone reads 0.6 dB lower than before, because its transient now damps the trapezoidal rule (design note "Simulating the isolated VB").
 
 The records that the datasheet cites were run on the same netlists: `make record-track-tone` (0.026 dB), `make record-drift` and `make record-model` on the benches of 9ed4ad1, and `make record-track`, `record-clock`, `record-p1db` and `record-range` on those of 775d23d with 10 Gohm from every node to ground in their held-code decks, a line taken out again before 9ed4ad1. Every code and window of those records is the one of the records before, and the transistors' compression moved from -7.63 and -7.24 dBm to -7.66 and -7.26 dBm at tt and ss_hot. `make record-im3` was not run again (`signoff/pending`).
+
+## Input ladder
+
+The README's table comes from `.ci/run` on a clean clone of 2e48c74, the first run with the input ladder (design note "Input ladder"). It ended with inabsorb at SIGNOFF OPEN on the transformer_coupling fault alone and every other configuration at SIGNOFF PASS, in 10 min 50 s and 61.6 CPU minutes alone on eight cores. Against 34d0fcd the codes are the same at every corner and seed within one code, the gain at 8 GHz rose by 1.28 to 1.79 dB, the in-band match fell by 2.3 to 3.2 dB to -14.5 dB or better, the noise figure rose by 0.28 to 0.59 dB, μ moved by at most 0.0004, and the least headroom over the seeds rose from 73.9 to 76.3 mV at ss_hot_bcs. model_s11 is met at every corner (0.0223 to 0.0232) and left the pending list. The run of 16d1aac before it failed conventional_s11_8g (+0.49 dB), because the twin's unused ladder coils took ngspice's 1e-12 ohm, and the coil model's loss now has a floor of 1 mohm.
+
+The records that the datasheet cites were run on the ladder's circuits: `make record-model` on 93b0727, `make record-p1db` on 6a4226b, `make record-track` on 93b0727, and `make record-track-tone`, `record-clock` and `record-drift` on e7c16ca. `make record-im3` ran its absorptive folders at tt with each LO phase and at ss_hot, and its twin's folders were stopped (`signoff/pending`, design note "Mixing-product cases behind the mixer"). The trace of the lines at the pins, `make record-im3-trace`, ran on 44a93ad, the single series section.
