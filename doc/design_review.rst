@@ -468,10 +468,9 @@ the macro, which is still to come.
        more down at every corner and holds S11 at or below -11.4 dB to 40
        GHz. On the transistors at tt the absorptive input's product fell by
        6.7 and 5.1 dB in cases 1 and 3 and rose by 0.6 dB in case 2, where
-       the ladder reflects RF2 - LO at 11.95 GHz. Against the twin's record
-       of earlier sizes the reference's improvement is met in case 3 alone,
-       and the twin still has to be run on these sizes
-       (``signoff/pending``).
+       the ladder reflects RF2 - LO at 11.95 GHz. Against the twin on these
+       sizes the improvement is +2.0, +1.0 and +9.4 dB at tt, so the
+       reference's is met in case 3 alone (``signoff/pending``).
      - ``make record-im3-trace`` at tt, ``make record-im3`` at tt with each
        LO phase loaded and at ss_hot with phase n, row s11_to_40g at the
        five corners and the noise bench's gates figures (design notes

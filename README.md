@@ -46,7 +46,7 @@ Figures come from `.ci/run` on a clean clone of 2e48c74, whose `signoff run sign
 | Input P1dB, model (dBm), stretch | above -20 | -9.76 | -9.27 | -8.96 | -9.05 | -9.91 |
 | Model S11 error, 0.5 to 50 GHz | at most 0.035 | 0.0228 | 0.0232 | 0.0223 | 0.0223 | 0.0229 |
 
-The whole-circuit transient damps its tank numerically and reads the tone about 0.6 dB under the small-signal gain (design note "Simulating the isolated VB"). Against the earlier single series section the ladder adds 1.3 to 1.8 dB of gain and 0.28 to 0.59 dB of noise figure, against a budget of 0.3 dB (design note "Input ladder"). Behind the project's passive mixer, on the transistors at tt, the absorptive input leaves 6.7 and 5.1 dB less product in cases 1 and 3, and beats the conventional input by more than the reference's 7.1 dB in case 3 only, because the ladder reflects the mixer's RF2 - LO at 11.95 GHz in case 2 (datasheet, section "Use behind a passive mixer"). Tracking holds the calibrated code and brings the code found at the far end of temperature back in 1 to 3 updates (`make record-track`), and an 8 GHz tone across an update steps by 0.026 dB against 0.15 dB (`make record-track-tone`). Runs behind the figures: design note "Runs behind the figures".
+The whole-circuit transient damps its tank numerically and reads the tone about 0.7 dB under the small-signal gain (design note "Simulating the isolated VB"). Against the earlier single series section the ladder adds 1.3 to 1.8 dB of gain and 0.28 to 0.59 dB of noise figure, against a budget of 0.3 dB (design note "Input ladder"). Behind the project's passive mixer, on the transistors at tt, the absorptive input leaves 6.7 and 5.1 dB less product in cases 1 and 3, and beats the conventional input by 2.0, 1.0 and 9.4 dB (reference 6.3, 10.7 and 7.1 dB), case 2 since the ladder reflects the mixer's RF2 - LO at 11.95 GHz (datasheet, section "Use behind a passive mixer"). Tracking holds the calibrated code and brings the code found at the far end of temperature back in 1 to 3 updates (`make record-track`), and an 8 GHz tone across an update steps by 0.026 dB against 0.15 dB (`make record-track-tone`). Runs behind the figures: design note "Runs behind the figures".
 
 ## Use
 

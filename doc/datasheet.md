@@ -74,7 +74,7 @@ A rising EN is synchronised to CLK by two flops. The search then decides one bit
 | EN to DONE | 12 rising CLK edges, 561 ns at 20 MHz in the benches, whose EN comes 10 ns before an edge |
 | EN low to reset | at once, with no clock edge |
 
-A search that ends at 00000 or 11111 has reached the end of the DAC's range and has not calibrated. Every corner and mismatch seed, with IREF anywhere from 45 to 55 uA, lands within codes 3 to 28 (codes 4 to 23 over the 55 calibrations of the CI run of 2e48c74, and 4 to 26 over the 110 of `make record-range` on the netlists of 775d23d, before the ladder), so this does not occur in the operating range. Without CLK the search never starts, DONE stays low and the amplifier runs at the reset code 10000, which gives the pair about 30% more current than the typical corner calibrates to (code 11), and more gain and power (the rows "at the reset code" below).
+A search that ends at 00000 or 11111 has reached the end of the DAC's range and has not calibrated. Every corner and mismatch seed, with IREF anywhere from 45 to 55 uA, lands within codes 3 to 28 (codes 4 to 23 over the 55 calibrations of the CI run of 2e48c74, and 3 to 26 over the 110 of `make record-range` on the same tree), so this does not occur in the operating range. Without CLK the search never starts, DONE stays low and the amplifier runs at the reset code 10000, which gives the pair about 30% more current than the typical corner calibrates to (code 11), and more gain and power (the rows "at the reset code" below).
 
 ## Modes
 
@@ -150,7 +150,7 @@ Every figure below comes from `.ci/run` on a clean clone of 2e48c74 (`signoff ru
 | Supply power after DONE, no signal | at most 25 | | 15.2 | | mW | extracted |
 | Least stability factor mu, 0.1 to 50 GHz | at least 1 | 1.0058 | 1.0068 | 1.0082 | | extracted |
 | Bias code found | none (3 to 28 planned) | 4 | 11 | 23 | | extracted, over mismatch |
-| Bias code found with IREF at 45 or 55 uA | none (3 to 28 planned) | 4 | | 26 | | extracted, `make record-range` on the netlists of 775d23d, before the ladder, which leaves every calibrated code unchanged |
+| Bias code found with IREF at 45 or 55 uA | none (3 to 28 planned) | 3 | | 26 | | extracted, `make record-range` on 2e48c74 |
 | Least VDS - VDSAT of the pair and current sources | none (50 mV planned) | 76.3 | 186.9 | | mV | extracted, least over corners and mismatch |
 | Input 1 dB compression point | above -20 (stretch) | -9.91 | -9.76 | -8.96 | dBm | model |
 | Input 1 dB compression point of the transistors | none | | -9.78 | | dBm | extracted, tone sweep at tt and ss_hot (-8.92 dBm), `make record-p1db` on 6a4226b |
@@ -223,13 +223,13 @@ The three cases of the reference's Section III.D (Fig. 13) put the IF at 8 GHz a
 
 | Case | RF (GHz) | LO (GHz) | Product | Model, absorptive (dBc) | Model, conventional (dBc) | Model, improvement (dB) | Transistors, absorptive (dBc) | Transistors, conventional (dBc) | Transistors, improvement (dB) | Reference improvement (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 24.05 | 16.05 | 2·LO − RF at 8.05 GHz | −49.6 | −56.1 | −6.5 | −54.3 | −52.9* | 1.4* | 6.3 |
-| 2 | 28 and 31.95 | 20 | 2·LO − RF2 at 8.05 GHz | −55.0 | −55.1 | −0.1 | −53.9 | −53.2* | −0.6* | 10.7 |
-| 3 | 23.3 and 38.55 | 15.3 | RF2 − 2·LO at 7.95 GHz | −56.3 | −48.8 | 7.5 | −59.0 | −49.9* | 9.1* | 7.1 |
+| 1 | 24.05 | 16.05 | 2·LO − RF at 8.05 GHz | −49.6 | −56.1 | −6.5 | −54.3 | −52.3 | 2.0 | 6.3 |
+| 2 | 28 and 31.95 | 20 | 2·LO − RF2 at 8.05 GHz | −55.0 | −55.1 | −0.1 | −53.9 | −52.8 | 1.0 | 10.7 |
+| 3 | 23.3 and 38.55 | 15.3 | RF2 − 2·LO at 7.95 GHz | −56.3 | −48.8 | 7.5 | −59.0 | −49.6 | 9.4 | 7.1 |
 
-The products are in dBc against the IF at the amplifier's output, at tt with LO phase n loaded, from the im3 bench on the model in the CI run named above and from `make record-im3` on the transistors (on 1316ec9, whose circuits are those of the CI run). The conventional twin was not run again on these sizes, so its figures, marked *, and the improvements taken with them come from its record of b8e82a5, which lacked the isolated VB (design note "Mixing-product cases behind the mixer"). With phase p loaded the absorptive input's products move by at most 0.2 dB, and at ss_hot they are −56.6, −54.5 and −59.5 dBc. Every product lies at least 6 dB above the floor that the separation leaves. With the absorptive input the mixer and the amplifier give 2.3 to 2.6 dB of conversion gain on the model and 1.9 to 2.2 dB on the transistors, and with the conventional input about 3.4 dB more on the model.
+The products are in dBc against the IF at the amplifier's output, at tt with LO phase n loaded, from the im3 bench on the model in the CI run named above and from `make record-im3` on the transistors (on 1316ec9, whose circuits are those of the CI run, the conventional input's two runs a case by hand from the record's decks with the coil model of the CI run, design note "Mixing-product cases behind the mixer"). With phase p loaded the absorptive input's products move by at most 0.2 dB, and at ss_hot they are −56.6, −54.5 and −59.5 dBc. Every product lies at least 6 dB above the floor that the separation leaves. With the absorptive input the mixer and the amplifier give 2.3 to 2.6 dB of conversion gain on the model and 1.9 to 2.2 dB on the transistors, and with the conventional input about 3.4 dB more on both.
 
-The input ladder keeps the tones above the band off the gates, so the pair no longer adds much product of its own in cases 2 and 3, and the absorptive input's product at the output fell by 6.7 and 5.1 dB in cases 1 and 3 against the single series section of earlier sizes. What is left is set at the mixer's IF port. In case 2 the ladder reflects the mixer's RF2 − LO at 11.95 GHz by −16 dB, more than the single section did, and the mixer mixes it onto the product's line, so case 2 gains nothing. In case 1 the pair still mixes the LO's common-mode feedthrough at 16 GHz with the IF. The improvement also depends on the LO's balance, because part of the conventional input's product does not scale with the imbalance (design notes "Input ladder", "Mixing-product cases behind the mixer" and "A symmetric ring puts no even-LO product at its IF").
+The input ladder keeps the tones above the band off the gates, so the pair no longer adds much product of its own in cases 2 and 3, and the absorptive input's product at the output fell by 6.7 and 5.1 dB in cases 1 and 3 against the single series section of earlier sizes. What is left is set at the mixer's IF port. In case 2 the ladder reflects the mixer's RF2 − LO at 11.95 GHz by −16 dB, more than the single section did, and the mixer mixes it onto the product's line, so case 2 gains only 1.0 dB. In case 1 the pair still mixes the LO's common-mode feedthrough at 16 GHz with the IF. The improvement also depends on the LO's balance, because part of the conventional input's product does not scale with the imbalance (design notes "Input ladder", "Mixing-product cases behind the mixer" and "A symmetric ring puts no even-LO product at its IF").
 
 The output spectrum of case 2 near the IF, the product's line at 8.05 GHz and the lines around it after the separation, with the absorptive input and with the conventional one:
 

@@ -51,9 +51,9 @@ The three folders took 149, 153 and 143 s of CPU (bench.cpu), against 957 s for 
 
 | Corner, LO phase loaded | Case | Absorptive (floor) | At the IF port, absorptive | Conversion gain, absorptive (dB) | Conventional (floor) | At the IF port, conventional | Improvement at the output / at the port (dB) | Reference (dB) |
 |---|---|---|---|---|---|---|---|---|
-| tt, n | 1 | −54.30 (−93.41) | −58.29 | 2.21 | not run |  |  | 6.3 |
-| tt, n | 2 | −53.86 (−101.72) | −53.55 | 2.20 | not run |  |  | 10.7 |
-| tt, n | 3 | −58.99 (−73.95) | −59.89 | 1.89 | not run |  |  | 7.1 |
+| tt, n | 1 | −54.30 (−93.41) | −58.29 | 2.21 | −52.34 (−86.80) | −52.43 | 1.96 / 5.86 | 6.3 |
+| tt, n | 2 | −53.86 (−101.72) | −53.55 | 2.20 | −52.83 (−96.49) | −52.38 | 1.03 / 1.17 | 10.7 |
+| tt, n | 3 | −58.99 (−73.95) | −59.89 | 1.89 | −49.64 (−71.02) | −50.44 | 9.35 / 9.45 | 7.1 |
 | tt, p | 1 | −54.47 (−97.83) | −58.31 | 2.22 | not run |  |  | 6.3 |
 | tt, p | 2 | −53.85 (−107.14) | −53.58 | 2.20 | not run |  |  | 10.7 |
 | tt, p | 3 | −58.98 (−73.83) | −59.30 | 1.89 | not run |  |  | 7.1 |
@@ -63,7 +63,9 @@ The three folders took 149, 153 and 143 s of CPU (bench.cpu), against 957 s for 
 
 Every product is resolved, at least 14.8 dB above its floor. The LO's balance at the gates was 0.17 to 0.30 dB and 0.40 to 0.71 degrees, with both signs turned when phase p is loaded. Loading phase p in place of phase n moves the absorptive input's product by at most 0.17 dB at the output and 0.59 dB at the port. Against the record of the single section on b8e82a5 (section "Results on the transistors"), the absorptive input's product at the output fell by 6.7 and 5.1 dB in cases 1 and 3 and rose by 0.6 dB in case 2 at tt, and fell by 5.3 and 3.6 dB and rose by 0.5 dB at ss_hot. With the absorptive input the mixer and amplifier give 1.9 to 2.2 dB of conversion gain at tt, 1.5 dB more than with the single section, because the gate coil raises the gates' voltage in band. An absorptive folder took 1398 to 1758 s of CPU (bench.cpu) on a shared machine.
 
-The conventional twin was not run on this tree. Its folders of the three sets first ran with the twin's unused ladder coils (L_in2 and L_g set to zero) at ngspice's floor of 1e-12 ohm for their loss, whose 1e12 S ruins the solution, as CI's noabs bench then showed with the twin's S11 at +0.5 dB at 8 GHz. The coil's loss now has a floor of 1 mohm (−19.3 dB at 8 GHz), but the twin's runs were stopped, because each of its 25 ns runs had taken more than 120 CPU minutes, about three times its time on b8e82a5, and the two runs of a case would not have ended in time for this record (`signoff/pending`). Against the twin's record of b8e82a5 (−52.90, −53.24 and −49.91 dBc at tt, −55.07, −52.81 and −51.36 dBc at ss_hot, section "Results on the transistors"), whose circuit differs from today's twin by the isolated VB and 20 fF more wire load at its gates, the absorptive input's improvement at the output is +1.40, −0.62 and +9.08 dB at tt and +1.56, −1.70 and +8.16 dB at ss_hot, against the reference's 6.3, 10.7 and 7.1 dB. These figures are only indicative until the twin is run again. Case 3 exceeds the reference by 2.0 dB, and cases 1 and 2 miss it by about 4.9 and 11.3 dB.
+The twin's folders first ran with its unused ladder coils (L_in2 and L_g set to zero) at ngspice's floor of 1e-12 ohm for their loss, whose 1e12 S ruins the solution, as CI's noabs bench then showed with the twin's S11 at +0.5 dB at 8 GHz. Those runs took more than 120 CPU minutes each on a loaded machine and were stopped. With the coil's loss floored at 1 mohm (2e48c74, −19.3 dB at 8 GHz), both runs of each case at tt with phase n ran again by hand, side by side, the first from the deck that the record's folder wrote and the second from the same deck with the separation's tone turned as the bench turns it, in 17 to 19 minutes each, and their figures were taken from the two logs by the bench's own procedures in a scratch script, which gives an absorptive folder's printed figures to the last digit. The twin's products (−52.34, −52.83 and −49.64 dBc) lie within 0.6 dB of its record of b8e82a5 (−52.90, −53.24 and −49.91 dBc), resolved by at least 21 dB, and the conversion gain with the twin is 5.3 to 5.7 dB. The twin was not run at tt with phase p or at ss_hot on these sizes (`signoff/pending`).
+
+At tt with phase n the absorptive input's improvement at the output is +1.96, +1.03 and +9.35 dB, against the reference's 6.3, 10.7 and 7.1 dB, so case 3 exceeds the reference by 2.3 dB, and cases 1 and 2 miss it by 4.3 and 9.7 dB. At the mixer's IF port the improvement is +5.86, +1.17 and +9.45 dB.
 
 ### Where the ladder acts
 
@@ -71,7 +73,7 @@ With the single series section the pair made its own part of each product from t
 
 ### How far the model agrees with the ladder
 
-At tt the model's absorptive figures lie 4.67 dB above, 1.16 dB below and 2.67 dB above the transistors' (−49.63, −55.02 and −56.32 against −54.30, −53.86 and −58.99 dBc), and at the IF port 1.89 dB below, 0.14 dB above and 0.71 dB below them. With the twin not run on the transistors, the improvements cannot be compared on one tree. Against the twin's record of b8e82a5 the transistors' improvements are +1.40, −0.62 and +9.08 dB, and the model's −6.48, −0.08 and +7.52 dB, within 2 dB in cases 2 and 3 (0.54 and 1.56 dB apart) and 7.9 dB apart in case 1, of which 3.2 dB is the model's twin, which reads low against the transistors' twin as it did before, and 4.7 dB the model's absorptive product. In case 1 the pair mixes the LO's common mode at 16.05 GHz with the IF, and the model's pair law, fitted to one side's DC current, makes more of that product than the transistors do. The model's gate swing is 3.5 to 4.2 mV with the absorptive input, against 6.4 to 10.2 mV with the single section.
+At tt the model's absorptive figures lie 4.67 dB above, 1.16 dB below and 2.67 dB above the transistors' (−49.63, −55.02 and −56.32 against −54.30, −53.86 and −58.99 dBc), and at the IF port 1.89 dB below, 0.14 dB above and 0.71 dB below them. The model's twin lies 3.77 and 2.27 dB below and 0.83 dB above the transistors' twin (−56.11, −55.10 and −48.81 against −52.34, −52.83 and −49.64 dBc). The model's improvements (−6.48, −0.08 and +7.52 dB) therefore lie within 2 dB of the transistors' (+1.96, +1.03 and +9.35 dB) in cases 2 and 3 (1.11 and 1.83 dB apart) and 8.44 dB away in case 1, 4.67 dB of it the model's absorptive product and 3.77 dB its twin. In case 1 the pair mixes the LO's common mode at 16.05 GHz with the IF, and the model's pair law, fitted to one side's DC current, makes more of that product than the transistors do. The model's gate swing is 3.5 to 4.2 mV with the absorptive input, against 6.4 to 10.2 mV with the single section.
 
 ## Results on the model
 
@@ -166,8 +168,7 @@ At the IF port the model agrees with the transistors within 0.6 dB with the twin
 
 ## Open
 
-- With the ladder the absorptive input's improvement on the transistors at tt is +1.4, −0.6 and +9.1 dB against the twin's record of b8e82a5, against the reference's 6.3, 10.7 and 7.1 dB. Case 2 is set by RF2 − LO at 11.95 GHz, which the ladder reflects at −16 dB, and case 1 by the LO's common mode mixed with the IF in the pair (section "With the input ladder").
-- The twin was not run on the ladder's tree, at tt with either LO phase nor at ss_hot, because its runs take more than 120 CPU minutes each (`signoff/pending`).
-- The model's improvement lies within 2 dB of the transistors' in cases 2 and 3 and 7.9 dB away in case 1.
+- With the ladder the absorptive input's improvement on the transistors at tt is +2.0, +1.0 and +9.4 dB, against the reference's 6.3, 10.7 and 7.1 dB. Case 2 is set by RF2 − LO at 11.95 GHz, which the ladder reflects at −16 dB, and case 1 by the LO's common mode mixed with the IF in the pair (section "With the input ladder").
+- The model's improvement lies within 2 dB of the transistors' in cases 2 and 3 and 8.4 dB away in case 1.
 - The trace of the lines at the pins was run on the single series section only.
 - The improvement depends on the LO's balance (design note "A symmetric ring puts no even-LO product at its IF"). Phase p moves the absorptive input's products by at most 0.2 dB on the transistors.
