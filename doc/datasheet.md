@@ -227,7 +227,7 @@ The three cases of the reference's Section III.D (Fig. 13) put the IF at 8 GHz a
 | 2 | 28 and 31.95 | 20 | 2·LO − RF2 at 8.05 GHz | −55.0 | −55.1 | −0.1 | −53.9 | −52.8 | 1.0 | 10.7 |
 | 3 | 23.3 and 38.55 | 15.3 | RF2 − 2·LO at 7.95 GHz | −56.3 | −48.8 | 7.5 | −59.0 | −49.6 | 9.4 | 7.1 |
 
-The products are in dBc against the IF at the amplifier's output, at tt with LO phase n loaded, from the im3 bench on the model in the CI run named above and from `make record-im3` on the transistors (on 1316ec9, whose circuits are those of the CI run, the conventional input's two runs a case by hand from the record's decks with the coil model of the CI run, design note "Mixing-product cases behind the mixer"). With phase p loaded the absorptive input's products move by at most 0.2 dB, and at ss_hot they are −56.6, −54.5 and −59.5 dBc. Every product lies at least 6 dB above the floor that the separation leaves. With the absorptive input the mixer and the amplifier give 2.3 to 2.6 dB of conversion gain on the model and 1.9 to 2.2 dB on the transistors, and with the conventional input about 3.4 dB more on both.
+The products are in dBc against the IF at the amplifier's output, at tt with LO phase n loaded, from the im3 bench on the model in the CI run named above and from `make record-im3` on the transistors (on 1316ec9, whose circuits are those of the CI run, the conventional input's two runs a case by hand from the record's decks with the coil model of the CI run, design note "Mixing-product cases behind the mixer"). With phase p loaded the improvements move by at most 0.2 dB, and at ss_hot they are 2.2, 2.0 and 8.3 dB (absorptive −56.6, −54.5 and −59.5 dBc, conventional −54.5, −52.5 and −51.2 dBc). Every product lies at least 6 dB above the floor that the separation leaves. With the absorptive input the mixer and the amplifier give 2.3 to 2.6 dB of conversion gain on the model and 1.9 to 2.2 dB on the transistors, and with the conventional input about 3.4 dB more on both.
 
 The input ladder keeps the tones above the band off the gates, so the pair no longer adds much product of its own in cases 2 and 3, and the absorptive input's product at the output fell by 6.7 and 5.1 dB in cases 1 and 3 against the single series section of earlier sizes. What is left is set at the mixer's IF port. In case 2 the ladder reflects the mixer's RF2 − LO at 11.95 GHz by −16 dB, more than the single section did, and the mixer mixes it onto the product's line, so case 2 gains only 1.0 dB. In case 1 the pair still mixes the LO's common-mode feedthrough at 16 GHz with the IF. The improvement also depends on the LO's balance, because part of the conventional input's product does not scale with the imbalance (design notes "Input ladder", "Mixing-product cases behind the mixer" and "A symmetric ring puts no even-LO product at its IF").
 

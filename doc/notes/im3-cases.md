@@ -54,18 +54,18 @@ The three folders took 149, 153 and 143 s of CPU (bench.cpu), against 957 s for 
 | tt, n | 1 | −54.30 (−93.41) | −58.29 | 2.21 | −52.34 (−86.80) | −52.43 | 1.96 / 5.86 | 6.3 |
 | tt, n | 2 | −53.86 (−101.72) | −53.55 | 2.20 | −52.83 (−96.49) | −52.38 | 1.03 / 1.17 | 10.7 |
 | tt, n | 3 | −58.99 (−73.95) | −59.89 | 1.89 | −49.64 (−71.02) | −50.44 | 9.35 / 9.45 | 7.1 |
-| tt, p | 1 | −54.47 (−97.83) | −58.31 | 2.22 | not run |  |  | 6.3 |
-| tt, p | 2 | −53.85 (−107.14) | −53.58 | 2.20 | not run |  |  | 10.7 |
-| tt, p | 3 | −58.98 (−73.83) | −59.30 | 1.89 | not run |  |  | 7.1 |
-| ss_hot, n | 1 | −56.63 (−100.39) | −59.86 | 0.40 | not run |  |  | 6.3 |
-| ss_hot, n | 2 | −54.51 (−109.06) | −54.26 | 0.51 | not run |  |  | 10.7 |
-| ss_hot, n | 3 | −59.52 (−77.08) | −60.36 | 0.04 | not run |  |  | 7.1 |
+| tt, p | 1 | −54.47 (−97.83) | −58.31 | 2.22 | −52.32 (−86.86) | −52.42 | 2.15 / 5.89 | 6.3 |
+| tt, p | 2 | −53.85 (−107.14) | −53.58 | 2.20 | −52.84 (−102.32) | −52.36 | 1.01 / 1.22 | 10.7 |
+| tt, p | 3 | −58.98 (−73.83) | −59.30 | 1.89 | −49.53 (−70.94) | −50.46 | 9.45 / 8.84 | 7.1 |
+| ss_hot, n | 1 | −56.63 (−100.39) | −59.86 | 0.40 | −54.46 (−102.46) | −55.00 | 2.17 / 4.86 | 6.3 |
+| ss_hot, n | 2 | −54.51 (−109.06) | −54.26 | 0.51 | −52.51 (−99.99) | −52.24 | 2.00 / 2.02 | 10.7 |
+| ss_hot, n | 3 | −59.52 (−77.08) | −60.36 | 0.04 | −51.20 (−82.15) | −51.79 | 8.32 / 8.57 | 7.1 |
 
 Every product is resolved, at least 14.8 dB above its floor. The LO's balance at the gates was 0.17 to 0.30 dB and 0.40 to 0.71 degrees, with both signs turned when phase p is loaded. Loading phase p in place of phase n moves the absorptive input's product by at most 0.17 dB at the output and 0.59 dB at the port. Against the record of the single section on b8e82a5 (section "Results on the transistors"), the absorptive input's product at the output fell by 6.7 and 5.1 dB in cases 1 and 3 and rose by 0.6 dB in case 2 at tt, and fell by 5.3 and 3.6 dB and rose by 0.5 dB at ss_hot. With the absorptive input the mixer and amplifier give 1.9 to 2.2 dB of conversion gain at tt, 1.5 dB more than with the single section, because the gate coil raises the gates' voltage in band. An absorptive folder took 1398 to 1758 s of CPU (bench.cpu) on a shared machine.
 
-The twin's folders first ran with its unused ladder coils (L_in2 and L_g set to zero) at ngspice's floor of 1e-12 ohm for their loss, whose 1e12 S ruins the solution, as CI's noabs bench then showed with the twin's S11 at +0.5 dB at 8 GHz. Those runs took more than 120 CPU minutes each on a loaded machine and were stopped. With the coil's loss floored at 1 mohm (2e48c74, −19.3 dB at 8 GHz), both runs of each case at tt with phase n ran again by hand, side by side, the first from the deck that the record's folder wrote and the second from the same deck with the separation's tone turned as the bench turns it, in 17 to 19 minutes each, and their figures were taken from the two logs by the bench's own procedures in a scratch script, which gives an absorptive folder's printed figures to the last digit. The twin's products (−52.34, −52.83 and −49.64 dBc) lie within 0.6 dB of its record of b8e82a5 (−52.90, −53.24 and −49.91 dBc), resolved by at least 21 dB, and the conversion gain with the twin is 5.3 to 5.7 dB. The twin was not run at tt with phase p or at ss_hot on these sizes (`signoff/pending`).
+The twin's folders first ran with its unused ladder coils (L_in2 and L_g set to zero) at ngspice's floor of 1e-12 ohm for their loss, whose 1e12 S ruins the solution, as CI's noabs bench then showed with the twin's S11 at +0.5 dB at 8 GHz. Those runs took more than 120 CPU minutes each on a loaded machine and were stopped. With the coil's loss floored at 1 mohm (2e48c74, −19.3 dB at 8 GHz), both runs of each case at tt with phase n ran again by hand, side by side, the first from the deck that the record's folder wrote and the second from the same deck with the separation's tone turned as the bench turns it, in 17 to 19 minutes each, and their figures were taken from the two logs by the bench's own procedures in a scratch script, which gives an absorptive folder's printed figures to the last digit. The twin's products (−52.34, −52.83 and −49.64 dBc) lie within 0.6 dB of its record of b8e82a5 (−52.90, −53.24 and −49.91 dBc), resolved by at least 21 dB, and the conversion gain with the twin is 5.3 to 5.7 dB. At tt with phase p and at ss_hot the twin then ran in its record folders, `signoff sim signoff/inabsorb.toml im3` with `--at im3_record=2` and the set's corner and phase on 9495323, whose circuits are those of the CI run, in 1289 to 1544 s of CPU a folder.
 
-At tt with phase n the absorptive input's improvement at the output is +1.96, +1.03 and +9.35 dB, against the reference's 6.3, 10.7 and 7.1 dB, so case 3 exceeds the reference by 2.3 dB, and cases 1 and 2 miss it by 4.3 and 9.7 dB. At the mixer's IF port the improvement is +5.86, +1.17 and +9.45 dB.
+At tt with phase n the absorptive input's improvement at the output is +1.96, +1.03 and +9.35 dB, against the reference's 6.3, 10.7 and 7.1 dB, so case 3 exceeds the reference by 2.3 dB, and cases 1 and 2 miss it by 4.3 and 9.7 dB. At the mixer's IF port the improvement is +5.86, +1.17 and +9.45 dB. With phase p loaded the improvements move by at most 0.2 dB at the output (+2.15, +1.01 and +9.45 dB), and at ss_hot they are +2.17, +2.00 and +8.32 dB, so the LO's loaded phase and the hot corner leave the picture as it is at tt.
 
 ### Where the ladder acts
 
@@ -168,7 +168,7 @@ At the IF port the model agrees with the transistors within 0.6 dB with the twin
 
 ## Open
 
-- With the ladder the absorptive input's improvement on the transistors at tt is +2.0, +1.0 and +9.4 dB, against the reference's 6.3, 10.7 and 7.1 dB. Case 2 is set by RF2 − LO at 11.95 GHz, which the ladder reflects at −16 dB, and case 1 by the LO's common mode mixed with the IF in the pair (section "With the input ladder").
+- With the ladder the absorptive input's improvement on the transistors at tt is +2.0, +1.0 and +9.4 dB (+2.2, +1.0 and +9.5 dB with phase p, +2.2, +2.0 and +8.3 dB at ss_hot), against the reference's 6.3, 10.7 and 7.1 dB. Case 2 is set by RF2 − LO at 11.95 GHz, which the ladder reflects at −16 dB, and case 1 by the LO's common mode mixed with the IF in the pair (section "With the input ladder").
 - The model's improvement lies within 2 dB of the transistors' in cases 2 and 3 and 8.4 dB away in case 1.
 - The trace of the lines at the pins was run on the single series section only.
 - The improvement depends on the LO's balance (design note "A symmetric ring puts no even-LO product at its IF"). Phase p moves the absorptive input's products by at most 0.2 dB on the transistors.
