@@ -39,6 +39,18 @@ set bus_w 1000
 # bus (V1.b1), or KLayout counts it as part of their array.
 set head_gap 100
 
+# a resistor cell's box and the box of its heads' Metal2, as eight numbers
+proc cell_extents {cell} {
+    start $cell
+    select top cell
+    set cell_box [box values]
+    select clear
+    select area m2
+    set metal_box [select bbox]
+    select clear
+    return [concat $cell_box $metal_box]
+}
+
 if {[catch {
     # resistor cells from the kit's generator, origin at the body centre
     foreach {cell w l} [list input_network_rzl $rzl_w $rzl_l input_network_dummy $dummy_w $rzl_l \
@@ -46,13 +58,7 @@ if {[catch {
         start $cell
         sg13g2::rppd_draw [dict merge [sg13g2::rppd_defaults] [list w $w l $l nx 1 guard 0 bar 0 doports 0]]
     }
-    start input_network_rzl
-    select top cell
-    lassign [box values] rx1 ry1 rx2 ry2
-    select clear
-    select area m2
-    lassign [select bbox] hx1 hy1 hx2 hy2
-    select clear
+    lassign [cell_extents input_network_rzl] rx1 ry1 rx2 ry2 hx1 hy1 hx2 hy2
     start input_network_dummy
     select top cell
     lassign [box values] dx1 dy1 dx2 dy2
@@ -62,13 +68,7 @@ if {[catch {
     # half length along the body (edge of the head poly), half height, and the
     # inner edge of the head's Metal2
     foreach shunt {pin mid} {
-        start input_network_${shunt}_res
-        select top cell
-        lassign [box values] x1 y1 x2 y2
-        select clear
-        select area m2
-        lassign [select bbox] mx1 my1 mx2 my2
-        select clear
+        lassign [cell_extents input_network_${shunt}_res] x1 y1 x2 y2 mx1 my1 mx2 my2
         set res($shunt) [list $y2 $mx2 [expr {$my2 - 74}]]
     }
 

@@ -58,16 +58,28 @@ proc ::model::subckt_defaults {text cell} {
     error "model: no .subckt $cell"
 }
 
-# Fields of one instance line inside cell, with {name} put in from the cell's defaults
-proc ::model::instance {text cell name} {
-    set defaults [model::subckt_defaults $text $cell]
+# Fields of every line inside the subcircuit cell, its .subckt and .ends lines left out
+proc ::model::cell_fields {text cell} {
+    set lines {}
     set inside 0
     foreach line [model::spice_lines $text] {
         set fields [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $fields 0]]
-        if {$first eq ".subckt"} { set inside [expr {[string tolower [lindex $fields 1]] eq [string tolower $cell]}] }
+        if {$first eq ".subckt"} {
+            set inside [expr {[string tolower [lindex $fields 1]] eq [string tolower $cell]}]
+            continue
+        }
         if {$first eq ".ends"} { set inside 0 }
-        if {!$inside || $first ne [string tolower $name]} { continue }
+        if {$inside} { lappend lines $fields }
+    }
+    return $lines
+}
+
+# Fields of one instance line inside cell, with {name} put in from the cell's defaults
+proc ::model::instance {text cell name} {
+    set defaults [model::subckt_defaults $text $cell]
+    foreach fields [model::cell_fields $text $cell] {
+        if {[string tolower [lindex $fields 0]] ne [string tolower $name]} { continue }
         set result {}
         foreach field $fields {
             while {[regexp {\{([A-Za-z_]\w*)\}} $field -> parameter]} {
@@ -108,13 +120,8 @@ proc ::model::ports {text cell} {
 # Names of the instances of subcircuit inside cell, in the order of the text
 proc ::model::instances {text cell subcircuit} {
     set names {}
-    set inside 0
-    foreach line [model::spice_lines $text] {
-        set fields [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $fields 0]]
-        if {$first eq ".subckt"} { set inside [expr {[string tolower [lindex $fields 1]] eq [string tolower $cell]}] }
-        if {$first eq ".ends"} { set inside 0 }
-        if {!$inside || ![string match x* $first]} { continue }
+    foreach fields [model::cell_fields $text $cell] {
+        if {![string match x* [string tolower [lindex $fields 0]]]} { continue }
         set last [lindex [lsearch -all -inline -not -regexp $fields {=}] end]
         if {[string tolower $last] eq [string tolower $subcircuit]} { lappend names [lindex $fields 0] }
     }
@@ -123,7 +130,7 @@ proc ::model::instances {text cell subcircuit} {
 }
 
 # Coils of the input ladder from the analog top's defaults, as a dict of lin1,
-# lin2 and lgate. A top with lin alone has today's one series coil, which is L_1.
+# lin2 and lgate. A top with lin alone has the single series coil, which is L_1.
 proc ::model::ladder_coils {defaults} {
     set ladder [dict exists $defaults lin1]
     if {$ladder && [dict exists $defaults lin]} { error "model: the top sets both lin and lin1" }
