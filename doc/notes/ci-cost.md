@@ -243,3 +243,5 @@ The modes add two benches at the five corners: `track`, a calibration and one tr
 The im3 rows each take their own case (`at = {im3_case = [N]}`), so the three model cases run in three folders side by side, where the six cases ran in one folder that started last. The noise bench adds one AC sweep of the gates from 24 to 54 GHz, and the s11_to_40g row reads the model bench's figure, so neither adds a run.
 
 `.ci/run` on a clean clone of 2e48c74 with an empty HOME took 10 min 50 s and 61.6 CPU minutes (3603 s user and 93 s system) alone on eight cores. Its bench runs sum to 3272 s (`doc/notes/ci-cost-cpu-ladder.txt`), against 7631 s on 34d0fcd. The spec check took 433 s, and its last run folder to finish was im3's case 1, 535 s after the first run folder was made, after 154 s of CPU, against 1665 s and 646 s for the one im3 folder on e11b01e. The three im3 folders took 138 to 154 s each, the chain's five runs 347 s, and the sparam bench's 55 runs 957 s. The same decks of the amplifier ran about 2.2 times faster than in the run of 34d0fcd (the chain's runs 347 s against 776 s), so the machine's speed again moves the total more than the changes do. Scaled by that factor to the speed of 34d0fcd, the run would take about 24 minutes and 136 CPU minutes, within the 30 minutes and 150 CPU minutes of the architecture's CPU table, so the CI row has left the pending list.
+
+`.ci/run` on a clean clone of 6ee0f36, whose layout script and model extraction read their cells through shared procedures with the same GDS and netlists, gave the same figure in every row in 10 min 24 s and 58.0 CPU minutes (3389 s user and 90 s system) alone on eight cores.

@@ -95,4 +95,4 @@ The records that the datasheet cites were run on the same netlists: `make record
 
 The README's table comes from `.ci/run` on a clean clone of 2e48c74, the first run with the input ladder (design note "Input ladder"). It ended with inabsorb at SIGNOFF OPEN on the transformer_coupling fault alone and every other configuration at SIGNOFF PASS, in 10 min 50 s and 61.6 CPU minutes alone on eight cores. Against 34d0fcd the codes are the same at every corner and seed within one code, the gain at 8 GHz rose by 1.28 to 1.79 dB, the in-band match fell by 2.3 to 3.2 dB to -14.5 dB or better, the noise figure rose by 0.28 to 0.59 dB, μ moved by at most 0.0004, and the least headroom over the seeds rose from 73.9 to 76.3 mV at ss_hot_bcs. model_s11 is met at every corner (0.0223 to 0.0232) and left the pending list. The run of 16d1aac before it failed conventional_s11_8g (+0.49 dB), because the twin's unused ladder coils took ngspice's 1e-12 ohm, and the coil model's loss now has a floor of 1 mohm.
 
-The records that the datasheet cites were run on the ladder's circuits: `make record-model` on 93b0727, `make record-p1db` on 6a4226b, `make record-track` on 93b0727, `make record-track-tone`, `record-clock` and `record-drift` on e7c16ca, and `make record-range` on 2e48c74, whose 110 calibrations at IREF 45 and 55 uA landed on codes 3 to 26. `make record-im3` ran its absorptive folders at tt with each LO phase and at ss_hot on 1316ec9 and 93b0727, and its twin's folders on 9495323 after the coil model's floor, the twin at tt with phase n by hand from the record's decks (design note "Mixing-product cases behind the mixer"). The trace of the lines at the pins, `make record-im3-trace`, ran on 44a93ad, the single series section.
+The records that the datasheet cites were run on the ladder's circuits: `make record-model` on 93b0727, `make record-p1db` on 6a4226b, `make record-track` on 93b0727, `make record-track-tone`, `record-clock` and `record-drift` on e7c16ca, and `make record-range` on 2e48c74, whose 110 calibrations at IREF 45 and 55 uA landed on codes 3 to 26. `make record-im3` ran its absorptive folders at tt with each LO phase and at ss_hot on 1316ec9 and 93b0727, and its twin's folders on 9495323 after the coil model's floor, the twin at tt with phase n by hand from the record's decks (design note "Mixing-product cases behind the mixer"). The trace of the lines at the pins, `make record-im3-trace`, ran on 44a93ad, the single series section. `.ci/run` on a clean clone of 6ee0f36 gave the same figure in every row, with the same verdicts.
