@@ -27,11 +27,12 @@ XCtune xdp xdn cap_cmim w=3.56u l=3.56u
 
 * Damping across the primary, so that the tank's swing fed back through the
 * cascodes' gate resistance cannot become negative resistance near resonance
-* (design note "Stability on the post-layout netlist"). About 2.5 kohm holds mu
-* at 1.13 or more from 6 to 12 GHz with twice the card's gate resistance, for
-* about 2 dB of the excess gain. It is 2 um wide for the RF current at the
-* compression point.
-XRdamp xdp xdn vss rppd w=2u l=19u
+* (design note "Stability on the post-layout netlist"). About 1.33 kohm holds mu
+* above 1 at every code that override can set, and at 1.06 or more at the
+* calibrated code with twice the card's gate resistance, for about 1 dB more of
+* the excess gain than the 2.5 kohm before it (design note "Margins on the
+* macro's routes"). It is 2 um wide for the RF current at the compression point.
+XRdamp xdp xdn vss rppd w=2u l=10u
 
 * about 120 fF across the secondary
 XCsec outp outn cap_cmim w=9u l=9u

@@ -13,7 +13,7 @@ set csec_side 9.0
 
 # Rdamp, rppd in um, as in circuits/gain_stage.sp
 set rdamp_w 2.0
-set rdamp_l 19.0
+set rdamp_l 10.0
 
 # Source strips run the whole finger on Metal1 to Metal3 and leave at both ends,
 # downward into the source plate and upward into a second plate that a source

@@ -37,3 +37,21 @@ Each point runs the analog top with the logic's outputs held, the sensor on, and
 | Rs as rppd with a third of rhigh in series, for a negative temperature coefficient | The rhigh spread (±25%) adds to the resistor term at the two ss corners as much as its temperature coefficient takes from the temperature term at ss_hot, so the corner spread stays at about 2.2 dB. |
 | Cascodes 1.5 to 2 times wider, for more VDS on the pair at 1.08 V | The supply term fell by 0.1 dB, but the extra drain capacitance forces a smaller primary and cost 2.2 dB of gain. |
 | Cascode gate from VDD through 10 kohm with a two-diode clamp | A passive clamp's knee is soft: clamping at 1.32 V without pulling the gate below 1.08 V at 105 C leaves it within 0.05 V of VDD, so it removes little of the supply term. An active regulator was not tried. |
+
+## Terms on the macro's routes
+
+The table below repeats the split on the drawn blocks' post-layout netlists with the macro's route loads, each point moving one setting from tt and taking the code from a static search of the held analog top with the sensor on (five DC operating points, one a bit, as the SAR logic decides them). That search gives the calibration transient's code at four of the five lock corners and 13 where the transient finds 14 at ss_cold_hv, whose comparator input at code 14 is 0.3 mV from balance. Gain is the sparam bench's two-port at 8 GHz and the noise figure the noise bench's, at that code. "Before" is the landed design of 0a348c3 (L_zl 700 pH, L_g 537 pH, primary 3.5 nH with a 1 nH secondary, Rdamp 2.49 kohm at tt), "after" the sizes of the design note "Margins on the macro's routes" (L_zl 975 pH, L_g 620 pH, L_in1 270 pH, primary 3.3 nH with a 0.8 nH secondary, Rdamp 1.33 kohm). The scratch scripts are not part of the project.
+
+| Term | Setting | Code | Gain before (dB) | Gain after (dB) | NF before (dB) | NF after (dB) |
+|---|---|---|---|---|---|---|
+| tt | | 11 | 11.48 | 11.37 | 5.92 | 5.44 |
+| temperature | -40 C | 10 | +0.30 | +0.26 | -0.81 | -0.76 |
+| temperature | 105 C | 13 | -0.49 | -0.43 | +0.83 | +0.79 |
+| supply | 1.08 V | 12 | -0.20 | -0.18 | +0.04 | +0.04 |
+| supply | 1.32 V | 10 | +0.11 | +0.09 | -0.02 | -0.02 |
+| MOS | ss | 12 | -0.10 | -0.14 | +0.08 | +0.07 |
+| MOS | ff | 9 | +0.03 | +0.05 | -0.04 | -0.03 |
+| resistors and capacitors | wcs | 9 | -0.45 | -0.24 | +0.17 | +0.22 |
+| resistors and capacitors | bcs | 14 | +0.40 | +0.20 | -0.16 | -0.22 |
+
+On these sizes the passives and temperature set the spread, and the supply term is under half of what it was on the first lock's sizes. The passives' term halved when the tank was tuned above 8 GHz and damped harder. A best-case rppd raises the calibrated gm and lowers Rdamp at once, so the two partly cancel, and the passives' corner also moves the tank's peak, which counts for less once 8 GHz lies on the peak's lower slope. The noise figure follows temperature almost alone, and the longer L_zl took 0.48 dB off every point.
