@@ -329,10 +329,59 @@ proc bench::plain_card_text {netlist} {
     return $text
 }
 
+# The cells' netlist with ohms in series with the gate of each cascode of the
+# gain stage, the device whose channel runs from the pair's drain to the primary
+# (dp to xdp, dn to xdn, either way round). Each gate moves to a node of its own
+# behind the resistor. Anything but exactly one cascode a side stops the bench.
+proc bench::cascode_gate_text {netlist ohms} {
+    if {![string is double -strict $ohms] || !($ohms > 0)} {
+        error "bench: '$ohms' is not a gate resistance"
+    }
+    set sides {dp xdp dn xdn}
+    set found {}
+    set inside 0
+    set text ""
+    foreach line [split $netlist \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $fields 0]]
+        if {$first eq ".subckt"} { set inside [expr {[string tolower [lindex $fields 1]] eq "gain_stage"}] }
+        if {$first eq ".ends"} { set inside 0 }
+        if {$inside && [string match x* $first] && [regexp -nocase {\msg13_\w+mos\M} $line]} {
+            lassign [string tolower $fields] name drain gate source body model
+            if {[llength $fields] < 6 || ![regexp {^sg13_\w+mos$} $model]} {
+                error "bench: cannot read the gain stage's device line '$line'"
+            }
+            foreach {pair primary} $sides {
+                if {[lsort [list $drain $source]] ne [lsort [list $pair $primary]]} { continue }
+                if {[dict exists $found $pair]} { error "bench: the gain stage holds two cascodes on $pair" }
+                dict set found $pair $name
+                set node gate_series_$pair
+                if {[regexp -nocase "\\m$node\\M" $netlist]} { error "bench: the netlist already holds a net $node" }
+                set line [join [lreplace $fields 2 2 $node]]
+                append line "\nRgate_series_$pair $node [lindex $fields 2] $ohms"
+            }
+        }
+        append text $line \n
+    }
+    foreach {pair primary} $sides {
+        if {![dict exists $found $pair]} { error "bench: the gain stage holds no cascode from $pair to $primary" }
+    }
+    return [string range $text 0 end-1]
+}
+
+proc bench::cascode_gate_netlist {ohms} {
+    return [bench::folder_netlist cells_cascode_gate.spice [bench::cascode_gate_text [bench::netlist] $ohms]]
+}
+
 proc bench::plain_card_netlist {} {
-    set path [file join [bench::env SIGNOFF_DIR] cells_plain_card.spice]
+    return [bench::folder_netlist cells_plain_card.spice [bench::plain_card_text [bench::netlist]]]
+}
+
+# A netlist written to the run folder as file, for write_deck
+proc bench::folder_netlist {file text} {
+    set path [file join [bench::env SIGNOFF_DIR] $file]
     set channel [open $path w]
-    puts -nonewline $channel [bench::plain_card_text [bench::netlist]]
+    puts -nonewline $channel $text
     close $channel
     return $path
 }
@@ -503,11 +552,12 @@ proc bench::table_lines {file vectors} {
 }
 
 # The held circuit between the two ports through op and the sp analysis, with
-# op_lines after the operating point and control after sp; returns the log
+# op_lines after the operating point and control after sp, on netlist in place
+# of the configuration's cells where given; returns the log
 # Newton from zero never finds the held circuit's operating point, so each op
 # (and the one that sp runs first) goes straight to gmin stepping (noopiter),
 # which saves about 100 iterations an op.
-proc bench::sp_run {name code done sweep {op_lines {}} {control {}} {circuit {}}} {
+proc bench::sp_run {name code done sweep {op_lines {}} {control {}} {circuit {}} {netlist {}}} {
     set body [expr {$circuit eq "" ? [bench::held_circuit $code $done] : $circuit}]
     append body "
 * ports, floating 100 ohm
@@ -519,7 +569,8 @@ $op_lines
 sp $sweep
 $control
 .endc"
-    return [bench::run [bench::write_deck $name "inabsorb two-port at code $code" $body]]
+    return [bench::run [bench::write_deck $name "inabsorb two-port at code $code" $body \
+        {circuits/inabsorb_analog.sp} $netlist]]
 }
 
 # The four S-parameters of an sp run in a table, read back as complex lists

@@ -377,6 +377,60 @@ test bench-8.2 {a value that only starts with 1, and another parameter ending in
     bench::plain_card_text "X5 a b c d sg13_lv_nmos rfmode=10 xrfmode=1\n"
 } -result "X5 a b c d sg13_lv_nmos rfmode=10 xrfmode=1\n"
 
+# Series resistance in the cascodes' gates
+
+set cascode_netlist {* cells
+.subckt core gp gn dp dn sp sn vss
+X1 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+.ends core
+.subckt gain_stage dp dn xdp xdn outp outn vdd vss
+Xgain_stage_cascode_0 dp vdd xdp vss sg13_lv_nmos ad=46.2p w=210u l=0.13u ng=10 rfmode=1
+Xgain_stage_cascode_1 xdn vdd dn vss sg13_lv_nmos ad=46.2p w=210u l=0.13u ng=10 rfmode=1
+X0 xdp xdn vss rppd l=19u w=2u
+C1 xdp vdd 1f
+.ends gain_stage
+}
+
+test bench-12.1 {each cascode's gate moves behind its own resistor, either way round, and nothing else changes} -body {
+    bench::cascode_gate_text $cascode_netlist 44
+} -result {* cells
+.subckt core gp gn dp dn sp sn vss
+X1 dp gp sp vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+.ends core
+.subckt gain_stage dp dn xdp xdn outp outn vdd vss
+Xgain_stage_cascode_0 dp gate_series_dp xdp vss sg13_lv_nmos ad=46.2p w=210u l=0.13u ng=10 rfmode=1
+Rgate_series_dp gate_series_dp vdd 44
+Xgain_stage_cascode_1 xdn gate_series_dn dn vss sg13_lv_nmos ad=46.2p w=210u l=0.13u ng=10 rfmode=1
+Rgate_series_dn gate_series_dn vdd 44
+X0 xdp xdn vss rppd l=19u w=2u
+C1 xdp vdd 1f
+.ends gain_stage
+}
+
+test bench-12.2 {a missing cascode fails, on either side} -body {
+    set one [regsub -line {^Xgain_stage_cascode_1 .*\n} $cascode_netlist ""]
+    set other [regsub -line {^Xgain_stage_cascode_0 .*\n} $cascode_netlist ""]
+    list [catch {bench::cascode_gate_text $one 44} message_one] $message_one \
+        [catch {bench::cascode_gate_text $other 44} message_other] $message_other
+} -result {1 {bench: the gain stage holds no cascode from dn to xdn} 1 {bench: the gain stage holds no cascode from dp to xdp}}
+
+test bench-12.3 {a cascode line with a net missing fails} -body {
+    bench::cascode_gate_text [string map {"_1 xdn vdd dn vss" "_1 xdn vdd vss"} $cascode_netlist] 44
+} -returnCodes error -result "bench: cannot read the gain stage's device line 'Xgain_stage_cascode_1 xdn vdd vss sg13_lv_nmos ad=46.2p w=210u l=0.13u ng=10 rfmode=1'"
+
+test bench-12.4 {a cascode of ten one-finger devices, as in Magic's netlist, fails} -body {
+    bench::cascode_gate_text [string map {"rfmode=1\nXgain_stage_cascode_1" "rfmode=1\nX9 dp vdd xdp vss sg13_lv_nmos w=21u\nXgain_stage_cascode_1"} $cascode_netlist] 44
+} -returnCodes error -result "bench: the gain stage holds two cascodes on dp"
+
+test bench-12.5 {cascodes outside the gain stage are not taken} -body {
+    bench::cascode_gate_text [string map {".subckt gain_stage" ".subckt gain_stage_old"} $cascode_netlist] 44
+} -returnCodes error -result "bench: the gain stage holds no cascode from dp to xdp"
+
+test bench-12.6 {a resistance that is not positive fails} -body {
+    list [catch {bench::cascode_gate_text $cascode_netlist 0} one] $one \
+        [catch {bench::cascode_gate_text $cascode_netlist 44ohm} two] $two
+} -result {1 {bench: '0' is not a gate resistance} 1 {bench: '44ohm' is not a gate resistance}}
+
 # Runs, and logs of a logic that did not load
 
 test bench-9.1 {a deck runs in its own folder and its log is kept beside it} -body {

@@ -1,4 +1,4 @@
-# meas::read and meas::worst on lines as ngspice 45 prints them
+# meas::read, meas::worst and meas::worst_point on lines as ngspice 45 prints them
 
 source [file join [file dirname [file normalize [info script]]] support.tcl]
 
@@ -18,6 +18,10 @@ test meas-1.1 {find, max, avg and print results} -body {
 test meas-1.2 {a worst found inside its band} -body {
     meas::worst $log s11_band_db 7e9 9e9
 } -match within -result {-19.42011 1e-9}
+
+test meas-1.2.1 {a worst and the point where it was found} -body {
+    meas::worst_point $log s11_band_db 7e9 9e9
+} -match within -result {{-19.42011 9e9} 1e-3}
 
 test meas-1.3 {a name that only starts the same is not taken} -body {
     meas::read "gain_db_uncal        =  7.4e+00\n" gain_db
@@ -63,6 +67,12 @@ test meas-2.8 {a worst found outside its band, either side} -body {
 test meas-2.9 {a worst read from a find, which says nothing of where} -body {
     meas::worst $log gain_db 7e9 9e9
 } -returnCodes error -result "meas::worst: gain_db gives no point where it was found"
+
+test meas-2.9.1 {a point found outside its band, a garbled point or none, with the point asked for} -body {
+    list [catch {meas::worst_point "mu_min = 1.0e+00 at=  5.0e+10\n" mu_min 0.1e9 40e9} one] $one \
+        [catch {meas::worst_point "mu_min = 1.0e+00 at=  nan\n" mu_min 0.1e9 50e9} two] $two \
+        [catch {meas::worst_point $log gain_db 7e9 9e9} three] $three
+} -result {1 {meas::worst: mu_min was found at 5.0e+10, outside 0.1e9 to 40e9} 1 {meas::read: cannot read 'mu_min = 1.0e+00 at=  nan'} 1 {meas::worst: gain_db gives no point where it was found}}
 
 test meas-2.10 {a name that ngspice would not take} -body {
     meas::read $log [list {gain db}]

@@ -121,6 +121,20 @@ test sparam-4.2 {least mu at the end of the sweep} -body {
     bridged_run 2
 } -match within -result [list [bridged_mu 2 10e9] 1e-4]
 
+proc bridged_point {bridge} {
+    lassign [sp_run bridged_t.sp "lin 10 1e9 10e9" [stability::mu_lines mu_min 1e9 10e9] \
+        {a 0} {b 0} [list ".param bridge=1" ".param bridge=$bridge"]] folder log
+    return [meas::worst_point $log mu_min 1e9 10e9]
+}
+
+test sparam-4.4 {least mu and its frequency at the start of the sweep} -body {
+    bridged_point 1
+} -match within -result [list [list [bridged_mu 1 1e9] 1e9] 1e-4]
+
+test sparam-4.5 {least mu and its frequency at the end of the sweep} -body {
+    bridged_point 2
+} -match within -result [list [list [bridged_mu 2 10e9] 10e9] 1e-4]
+
 test sparam-4.3 {the two networks differ, so neither answer is a constant} -body {
     list [expr {[bridged_mu 1 10e9] - [bridged_mu 1 1e9] > 5}] [expr {[bridged_mu 2 1e9] - [bridged_mu 2 10e9] > 2}]
 } -result {1 1}

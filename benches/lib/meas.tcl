@@ -4,7 +4,7 @@ package require Tcl 8.6
 package provide inabsorb::meas 1.0
 
 namespace eval ::meas {
-    namespace export read worst
+    namespace export read worst worst_point
 
     # Plain decimal or exponent notation only, so nan, inf and complex pairs fail
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
@@ -66,6 +66,11 @@ proc ::meas::read {log names} {
 # Value of a max or min result, which must have been found from low to high
 # max and min over a band that holds no point print 0 at 0 and no failure.
 proc ::meas::worst {log name low high} {
+    return [lindex [worst_point $log $name $low $high] 0]
+}
+
+# The same as {value at}, with the point where it was found
+proc ::meas::worst_point {log name low high} {
     set fields [fields $log $name]
     if {![dict exists $fields at]} {
         error "meas::worst: $name gives no point where it was found"
@@ -75,5 +80,5 @@ proc ::meas::worst {log name low high} {
     if {$at < $low - $slack || $at > $high + $slack} {
         error "meas::worst: $name was found at $at, outside $low to $high"
     }
-    return [dict get $fields value]
+    return [list [dict get $fields value] $at]
 }

@@ -22,6 +22,7 @@ The scale of an AC run is written as its real part only. Without `wr_singlescale
 | `table::read path columns` | dict of name to list, complex vectors as `{re im}` pairs | missing or empty file, missing column, non-numeric field (nan, inf, text), wrong field count, last row without a line end, blank line inside the data, repeated scale, no header, fewer than 2 rows |
 | `meas::read log names` | dict of name to the value that meas or print gave | a failed meas, a name printed not exactly once, a value that is not a plain number, a window that ends before it starts |
 | `meas::worst log name low high` | value of a max or min meas | as above, and a point found outside low to high (a band with no point gives 0 at 0) |
+| `meas::worst_point log name low high` | the same value and the point where it was found, as `{value at}` | as for `meas::worst` |
 | `stability::mu_lines name f_lo f_hi` | control lines that set `mu` from the sp plot's S-parameters and measure its least value as name | a reversed band, a name ngspice cannot take |
 | `noise::nf_lines r_source` | control lines that set `nf_db` and `source_share_pct` in the noise plot | a resistance that is not positive |
 | `noise::at_lines plot sweep measures f` | control lines that carry noise vectors into an AC plot of the same sweep and measure each at f | an empty or malformed list of measures |
@@ -62,7 +63,7 @@ meas in ngspice 45 reads only tran, ac, dc and sp plots, so `noise::at_lines` ru
 | 150 ohm differential load on 100 ohm (`diff_load_150.sp`) | S11 = +0.2, −13.98 dB over the band | `sparam-1.*` |
 | 150 ohm behind 0.5 nH and behind 0.5 pF (`reactive_loads.sp`) | worst S11 at the top of the band, worst S22 at its bottom | `sparam-2.*` |
 | Pi pad of voltage ratio 1/2 on 100 ohm differential (`pad_6db.sp`) | S21 = S12 = −6.02 dB, S11 and S22 below −40 dB, μ = 4.00 | `sparam-3.*` |
-| Bridged-T networks matched at every frequency (`bridged_t.sp`) | μ = \|1 + Z1/100\|², least at the start of the sweep for one bridge and at its end for the other | `sparam-4.*` |
+| Bridged-T networks matched at every frequency (`bridged_t.sp`) | μ = \|1 + Z1/100\|², least at the start of the sweep (1 GHz) for one bridge and at its end (10 GHz) for the other | `sparam-4.*` |
 | 3 dB pad at 105 C with its source at 290 K and at 105 C (`pad_3db_noise.sp`) | NF = 3.62 dB, and 3.01 dB for total over source noise with a hot source | `noise-1.*` |
 | Hand-made meas and print lines, failed, missing, doubled and garbled | each value, or a refusal that names the result | `meas-1.*`, `meas-2.*` |
 | 50 ohm rppd at 27 C (`rppd_noise.sp`) | open-circuit density² = 4kTR within 5%, R from its own operating point | `noise-2.*` |

@@ -7,9 +7,9 @@ The benches take their figures from ngspice's own analyses. The S-parameters com
 | Bench | Figures | Analysis |
 |---|---|---|
 | sparam, noabs | `gain_db`, `s11_band_db`, `s11_wide_db`, `s11_ultra_db` and the `_uncal` twins | `sp lin 79 0.5e9 20e9`, `let s11_db = db(s_1_1)`, `meas sp ... find s21_db at=8e9` and `meas sp ... max s11_db from= to=` |
-| stab | `mu_min` | `sp lin 500 0.1e9 50e9`, mu by `let` from the four S-parameters, `meas sp mu_min min mu` (`stability::mu_lines`) |
+| stab | `mu_min`, `mu_code0_min`, `mu_code31_min`, `mu_rg2_min`, `mu_code31_rg2_min`, each with its frequency (`_ghz`) | `sp lin 500 0.1e9 50e9` at the calibrated code and at codes 0 and 31, and `sp lin 61 6e9 12e9` with 44 ohm in each cascode's gate, mu by `let` from the four S-parameters, `meas sp ... min mu` (`stability::mu_lines`) and its `at=` (`meas::worst_point`) |
 | noise | `nf_db`, `source_share_pct` and the `_uncal` twins | `.noise` from 0.5 to 16 GHz, `let` for the noise figure against 4kT₀R at 290 K (`noise::nf_lines`), then `meas ac ... find ... at=8e9` |
-| power | `p_mw`, `p_uncal_mw` | `meas tran done_at when v(done)=0.6 rise=1`, `meas tran supply_current avg i(vsupply)` from 50 ns after DONE, and `let` for the power |
+| power | `p_mw`, `p_uncal_mw`, and at code 31 `i_code31_ma` and `i_pair_code31_ma` with their `_iref55` twins | `meas tran done_at when v(done)=0.6 rise=1`, `meas tran supply_current avg i(vsupply)` from 50 ns after DONE, and `let` for the power; at code 31 `meas tran ... avg` from 50 to 100 ns of i(vsupply), the branch of each Ls and the temperature probe |
 | drift | every held-code gain | `sp lin 3 7.9e9 8.1e9` and `meas sp gain_db find vdb(s_2_1) at=8e9` |
 | chain | `vout_mv`, `gain_db` | `meas tran ... integ` of the output times cos and sin of 8 GHz, and `let` for the amplitude `tone_mv` and the gain `tone_gain_db` against the emf of `.csparam emf={vtone}` |
 

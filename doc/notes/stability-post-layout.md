@@ -131,3 +131,21 @@ The planted fault transformer_coupling, with the patch on the 3.5 nH primary, ga
 | ff_cold_wcs | 78.549 | 512 |
 
 The tt figure lies 1% under the design value of 77.694 fF, so Ctune stays at 3.56 um. Most of the conductance is Rdamp's 400 uS.
+
+## Margin on the macro's routes and at the ends of the code range
+
+Override can hold any code from 0 to 31, so the stab bench also prints the least mu from 0.1 to 50 GHz with code 0 and code 31 held (DONE high), and the least mu from 6 to 12 GHz with twice the cascodes' gate resistance at the calibrated code and at code 31, each with the frequency where it lies. For the doubled gate resistance the bench writes the cells' netlist again in its run folder with 44 ohm in series with each cascode's gate, as the attempts above did. The rewrite needs exactly one cascode a side, so the bench now stops on Magic's netlist (`-D pex=`), where each cascode is ten devices.
+
+The figures are from `signoff sim signoff/inabsorb.toml stab power --corner tt,ss_hot,ss_hot_bcs,ss_cold_hv,ff_cold_wcs --samples 0 -j 2` on the design of 0a348c3, with the ladder and the macro's routes:
+
+| Corner | Code | mu, calibrated | mu, code 0 | mu, code 31 | mu 6 to 12 GHz with twice the gate resistance, calibrated | the same at code 31 |
+|---|---|---|---|---|---|---|
+| tt | 11 | 1.0067 at 50 GHz | 1.0068 at 50 GHz | 1.0066 at 50 GHz | 0.918 at 7.6 GHz | 0.787 at 7.7 GHz |
+| ss_hot | 13 | 1.0057 at 50 GHz | 1.0058 at 50 GHz | 1.0057 at 50 GHz | 1.076 at 7.5 GHz | 1.039 at 7.8 GHz |
+| ss_hot_bcs | 21 | 1.0080 at 50 GHz | 1.0082 at 50 GHz | 1.0079 at 50 GHz | 1.081 at 7.8 GHz | 1.088 at 8.0 GHz |
+| ss_cold_hv | 14 | 1.0080 at 50 GHz | 1.0082 at 50 GHz | 1.0078 at 50 GHz | 0.791 at 7.8 GHz | 0.700 at 7.8 GHz |
+| ff_cold_wcs | 6 | 1.0057 at 50 GHz | 1.0058 at 50 GHz | 0.980 at 8.3 GHz | 0.838 at 7.4 GHz | 0.649 at 7.5 GHz |
+
+Two failures show. At ff_cold_wcs code 31 takes mu under 1 at 8.3 GHz, because a fast part at −40 C carries about three times its calibrated current there, and the loop through the cascodes' gate resistance grows with the pair's gm. And the margin against twice the gate resistance is gone at the calibrated code at tt, ss_cold_hv and ff_cold_wcs, where the fix chosen above kept 1.131 or more at every corner. Those figures were taken before the input ladder and the macro's routes. The undoubled margin has shrunk too: a copy of the ff_cold_wcs stab deck measured 1.102 at 8.2 GHz from 6 to 12 GHz at code 6, against 1.195 in the results above. Which of those changes took the margin was not run, and neither failure is fixed here. The ways out are those of the architecture's section "Margins on the final layout, and a release": stability with that margin at codes 0 and 31 at every corner, or override limited in the logic to a few codes around the part's own.
+
+The extra sp runs cost about 13 s of CPU a corner: the bench took 245.7 s over the five corners (`bench.cpu` in each run folder) against 181.7 s before.
