@@ -15,7 +15,7 @@ block is now drawn, so findings 20, 23 and 24 name the checks that cover the
 drawn blocks, and the parts of findings 20 and 21 that concern the modes name
 the tests that cover them now that the modes have landed. Findings 24 to 28 came from a review
 of the plan for the IP macro, by reading the plan, the landed netlists and notes
-and by hand calculation, and all but finding 25 concern parts still to come.
+and by hand calculation, and the macro that they concern is now built.
 Findings 29 to 34 came from a review of the plan's section "Post-layout
 netlists" by reading the plan, the specification, signoff's help and the kit's
 MOS cards, with the landed design's figures from calibrated sparam runs at tt on
@@ -24,8 +24,9 @@ Findings 37 and 39 to 41 came from the review of the landed modes and of the
 plan's part on tracking under a signal, by the project's records and by hand
 calculation. Findings 35, 36, 38, 42 and 43 came from the same review, on the
 mixer's cases, the model's pair, CI's wall time, the input ladder and the
-macro. The first four are built and name their runs, and finding 43 concerns
-the macro, which is still to come.
+macro. All five are built and name their runs. Findings 44 to 49 came from
+the review of the landed macro's routes and of the plan for a release, by
+clean-clone CI runs, calibrated runs on scratch copies and hand calculation.
 
 .. list-table::
    :header-rows: 1
@@ -555,7 +556,71 @@ the macro, which is still to come.
      - The macro's function row with the logic as standard-cell transistors
        would take 20 to 30 CPU minutes on one thread and set CI's wall time.
      - medium
-     - Not built yet. The macro's row is to run on its extracted analog nets
-       with the logic in Icarus, and the standard cells are to be covered by
-       the macro's LVS and a gate-level Icarus run.
-     - Nothing yet; the macro has not been built.
+     - The macro's row (macro_function_tt) runs the analog part of its
+       post-layout netlist with the logic in Icarus through d_cosim, and
+       the standard cells are covered by the macro's LVS and by a gate-level
+       Icarus run of the flow's final netlist.
+     - The macro's LVS and its fault crossed_code_bits, the rows
+       macro_function_tt and gate_level, and the macro's CPU time in the
+       design note "The IP macro".
+   * - 44
+     - The noise figure at 8 GHz missed the specification on the macro's
+       routes, 7.08 dB at ss_hot, because the gates' drawn route is 8.5 fF a
+       side where the ladder was sized with 30 fF.
+     - high
+     - The analog top is re-centred on the macro's routes from a new table
+       of the gain's and the noise figure's terms: L_zl 975 pH takes R_zl's
+       share of the noise down, and the primary tuned above the band takes
+       back the spread that it adds. The worst noise figure is 6.61 dB.
+     - Row nf_8g at the five corners and the project's goal nf_margin_db
+       (at most 6.7 dB), in the design note "Margins on the macro's routes".
+   * - 45
+     - The ladder's gate coil made the gain depend on the corner, 2.44 dB
+       of spread over corners and mismatch against 2.5.
+     - high
+     - The terms on the macro's routes showed the passives' corner and
+       temperature as the largest. A 3.3 nH primary with a 0.8 nH secondary
+       and a shorter Rdamp halve the passives' term, for a spread of 1.58 dB
+       over the corners and 1.90 dB with the seeds. No cascode clamp is
+       built.
+     - The project's goal gain_spread_margin_db (at most 2.2 dB over the
+       five corners and ten seeds), and the terms table in the design note
+       "Terms of the calibrated gain spread".
+   * - 46
+     - With code 31 held, mu at ff_cold_wcs was 0.980 at 8.3 GHz.
+     - high
+     - Rdamp is 1.33 kohm, so mu stays above 1.007 at codes 0 and 31 at
+       every corner. With twice the cascodes' gate resistance the margin
+       holds at the calibrated code and at code 0, but not at the high
+       codes of the cold corners, which three recorded attempts at the
+       damping could not reach (``signoff/pending``).
+     - Rows stability_code0, stability_code31, stability_gate_margin and
+       stability_code31_gate_margin at the five corners.
+   * - 47
+     - A cascode gate held below VDD at 1.08 V would take the pair into
+       triode.
+     - medium
+     - No clamp is built, because the primary's tuning cut the spread with
+       the cascode gates still at VDD. The headroom row counts the trunks'
+       2.85 mV drop.
+     - Row headroom (at least 52.85 mV over the seeds at every corner).
+   * - 48
+     - A clamp of CODE_IN to the corners' codes keeps neither stability nor
+       the current within the routes' rating; code 31 draws 13 to 15.1 mA a
+       side with IREF at 55 uA, above the 12.3 mA that the gain stage's strips
+       are rated for at 105 C.
+     - high
+     - Stability is shown at codes 0 and 31 (finding 46). Override is
+       limited in the logic to eight codes either side of the code that the
+       search found, which keeps every settable code within 12.3 mA a side.
+     - The power bench's current at code 31 at 105 C and 1.32 V, the
+       logic's testbench, and the design notes "Current at code 31" and
+       "Tracking and override in the calibration logic".
+   * - 49
+     - The margins were not enforced, and floors of "each row at its
+       present margin" would forbid every lever.
+     - medium
+     - The two margins are project goals, and the floors that leave room to
+       trade are goals too (s11_band at most -14 dB, least gain over the
+       seeds at least 9.5 dB, mu at least 1.005), beside the headroom row.
+     - The goals in ``signoff/inabsorb.toml``.
