@@ -6,6 +6,7 @@ inabsorb chain: start-up, calibration, then an 8 GHz tone at -30 dBm
 * 28.3 mV peak emf behind 100 ohm is -30 dBm available
 .param vtone=28.28m
 .csparam emf={vtone}
+.csparam half_supply={vdd/2}
 .include $ROOT/benches/calibration.inc
 
 .control
@@ -27,10 +28,10 @@ save v(outp) v(outn) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(en) 
 * 10 Gohm from every node to ground, as in the command benches' calibration
 * The trapezoidal rule holds the 8 GHz tank's amplitude where the configuration's
 * gear method damps it at these steps (design note "Calibration transient on the
-* plain card"). xmu=0.45 damps it a little, as in the calibration transient,
-* because at code 31 the undamped rule rang into 'Timestep too small' 0.4 ns
-* into the tone.
-option rshunt=1e10 method=trap reltol=3e-4 xmu=0.45
+* plain card"). It runs undamped, at ngspice's xmu of 0.5, because xmu=0.45 read
+* the tone 0.7 dB under the small-signal gain. ngspice reads xmu once, at the
+* start of the transient, so the search runs undamped as well.
+option rshunt=1e10 method=trap reltol=3e-4
 * ngspice tightens trtol from SPICE's 7 to 1 for the whole circuit once it holds
 * an XSPICE device, here the logic's bridges. The search runs at 7 and the
 * comparator's decisions at 1, because the latch can stall near balance under the
@@ -69,6 +70,15 @@ resume
 delete 10
 set xtrtol=7
 resume
+
+* tone only after a search that held a code inside the range
+* At a railed code the undamped rule rang on the tank into 'Timestep too small'
+* 0.4 ns into the tone, so the transient ends here. The post judges DONE and
+* the code from the record in either case.
+let last = length(time) - 1
+let done_high = v(done)[last] gt half_supply
+let bits_high = (v(code0)[last] gt half_supply) + (v(code1)[last] gt half_supply) + (v(code2)[last] gt half_supply) + (v(code3)[last] gt half_supply) + (v(code4)[last] gt half_supply)
+if done_high and (bits_high gt 0) and (bits_high lt 5)
 delete 11
 set xtrtol=1
 resume
@@ -95,6 +105,9 @@ let tone_mv = 1e3 * sqrt((vout_cos_area / cos_cos_area)^2 + (vout_sin_area / sin
 let tone_gain_db = 20 * log10(2e-3 * tone_mv / emf)
 print tone_mv
 print tone_gain_db
+else
+echo "chain: DONE is low or the code is railed, so the tone is not run"
+end
 
 set wr_singlescale
 set wr_vecnames

@@ -42,11 +42,13 @@ Xlogic clk_d en_d dec_d code0_d code1_d code2_d code3_d code4_d done_d cmp_en_d 
 * 28.3 mV peak emf behind 100 ohm is -30 dBm available
 .param vtone=28.28m
 .csparam emf={vtone}
+.csparam half_supply={vdd/2}
 .include $ROOT/benches/calibration.inc
 
 .control
-* Stops and error control as in the chain deck on the analog top, whose
-* comments give the reasons (design note "Cost of CI")
+* Stops, error control, the undamped trapezoidal rule and the tone's gate as in
+* the chain deck on the analog top, whose comments give the reasons (design note
+* "Cost of CI")
 stop when time > 2.84e-07
 stop when time > 3.12e-07
 stop when time > 3.84e-07
@@ -59,7 +61,7 @@ stop when time > 6.84e-07
 stop when time > 7.12e-07
 stop when time > 7.45e-07
 save v(outp) v(outn) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(en) v(clk) v(xdut.xmacro.vb)
-option rshunt=1e10 method=trap reltol=3e-4 xmu=0.45
+option rshunt=1e10 method=trap reltol=3e-4
 set xtrtol=7
 tran 5n 754.5n
 delete 1
@@ -92,6 +94,12 @@ resume
 delete 10
 set xtrtol=7
 resume
+
+* tone only after a search that held a code inside the range
+let last = length(time) - 1
+let done_high = v(done)[last] gt half_supply
+let bits_high = (v(code0)[last] gt half_supply) + (v(code1)[last] gt half_supply) + (v(code2)[last] gt half_supply) + (v(code3)[last] gt half_supply) + (v(code4)[last] gt half_supply)
+if done_high and (bits_high gt 0) and (bits_high lt 5)
 delete 11
 set xtrtol=1
 resume
@@ -114,6 +122,9 @@ let tone_mv = 1e3 * sqrt((vout_cos_area / cos_cos_area)^2 + (vout_sin_area / sin
 let tone_gain_db = 20 * log10(2e-3 * tone_mv / emf)
 print tone_mv
 print tone_gain_db
+else
+echo "macro_chain: DONE is low or the code is railed, so the tone is not run"
+end
 
 set wr_singlescale
 set wr_vecnames

@@ -114,8 +114,72 @@ test steps-5.1 {the chain stops at the edges of every comparator period and 5 ns
         if {$stop eq "" || $want eq "" || abs($stop - $want) > 1e-12} { lappend far $stop $want }
     }
     lassign [steps::control_lines $expected "tran 5n 754.5n"] stop_lines run_lines
-    list [llength $stops] $far [string first $stop_lines $text] [expr {[string first $run_lines $text] > 0}]
-} -match glob -result {11 {} [1-9]* 1}
+    set split [string first "delete 11\n" $run_lines]
+    set search_lines [string range $run_lines 0 [expr {$split - 1}]]
+    set tone_lines [string range $run_lines $split end]
+    set search_end [expr {[string first $search_lines $text] + [string length $search_lines]}]
+    set gate [string first "\nif done_high " $text]
+    list [llength $stops] $far [string first $stop_lines $text] [expr {$search_end > [string length $search_lines]}] \
+        [expr {$gate > $search_end}] [expr {[string first $tone_lines $text] > $gate}]
+} -match glob -result {11 {} [1-9]* 1 1 1}
+
+# The chain deck's gate before the tone
+
+# The lines of a chain deck from the last sample's index to the if that runs the tone
+proc gate_lines {deck} {
+    set text [read_text [file join $::project_root benches $deck]]
+    if {![regexp {\n(let last = [^\n]*\n(?:let [^\n]*\n)*if [^\n]*)\n} $text -> lines]} {
+        error "benches/$deck holds no gate lines from last to the if"
+    }
+    return $lines
+}
+
+# What the chain deck's gate chose for DONE and CODE[4:0] at levels given in volts
+proc gate_choice {levels} {
+    set text [read_text [file join $::case_root chain_gate.sp]]
+    set params [dict create vdd 1.2 done 1.2 bit0 1.2 bit1 1.2 bit2 0 bit3 1.2 bit4 0]
+    set params [dict merge $params $levels]
+    set line ".param"
+    dict for {name value} $params { append line " $name=$value" }
+    regsub -line {^\.param vdd=.*$} $text $line text
+    regsub {\necho "gate: tone"} $text "\n[gate_lines chain.sp]\necho \"gate: tone\"" text
+    set log [read_text [file join [run_text chain_gate.sp $text] ngspice.log]]
+    set choices [regexp -all -inline -line {^gate: \S+$} $log]
+    if {[llength $choices] != 1} { error "the gate printed '$choices'" }
+    return [lindex $choices 0]
+}
+
+proc code_levels {code {high 1.2}} {
+    set levels {}
+    for {set bit 0} {$bit < 5} {incr bit} {
+        dict set levels bit$bit [expr {($code >> $bit) & 1 ? $high : 0}]
+    }
+    return $levels
+}
+
+test steps-5.2 {the tone runs at codes 1, 11 and 30 with DONE high, and not at 0 or 31 or with DONE low} -body {
+    list [gate_choice [code_levels 1]] [gate_choice [code_levels 11]] [gate_choice [code_levels 30]] \
+        [gate_choice [code_levels 0]] [gate_choice [code_levels 31]] \
+        [gate_choice [dict merge [code_levels 11] {done 0}]]
+} -result {{gate: tone} {gate: tone} {gate: tone} {gate: none} {gate: none} {gate: none}}
+
+test steps-5.3 {the levels are read against half the supply: 0.62 V is high at 1.08 V and low at 1.32 V} -body {
+    list [gate_choice [dict merge [code_levels 11 0.62] {vdd 1.08 done 1.08}]] \
+        [gate_choice [dict merge [code_levels 11 0.62] {vdd 1.32 done 1.32}]] \
+        [gate_choice [dict merge [code_levels 11 1.08] {vdd 1.08 done 0.62}]] \
+        [gate_choice [dict merge [code_levels 11 1.32] {vdd 1.32 done 0.62}]]
+} -result {{gate: tone} {gate: none} {gate: tone} {gate: none}}
+
+test steps-5.4 {a record without DONE stops ngspice} -body {
+    set text [read_text [file join $::case_root chain_gate.sp]]
+    regsub {save v\(done\) } $text "save " text
+    regsub {\necho "gate: tone"} $text "\n[gate_lines chain.sp]\necho \"gate: tone\"" text
+    run_text chain_gate.sp $text
+} -returnCodes error -match glob -result {ngspice reported an error on chain_gate.sp: Error: RHS "v(done)* gt half_supply" invalid*}
+
+test steps-5.5 {the macro's chain deck holds the chain deck's gate} -body {
+    expr {[gate_lines macro_chain.sp] eq [gate_lines chain.sp]}
+} -result 1
 
 # Windows of the chain and the calibration transient
 
