@@ -9,4 +9,6 @@ Once the pair's bias VB follows VS through Riso alone after DONE, VB has no DC p
 | `make record-drift`, ss_hot_bcs and ss_cold_hv | the bench found 27 printed temperatures where 28 were due | ngspice's stdout, block-buffered into the pipe, was split in the middle of a printed value by a note on stderr ("Starting dynamic gmin stepping"), which every operating point with noopiter prints | `bench::run` starts ngspice under `stdbuf -oL`, so that stdout reaches the log a whole line at a time. The record then ran through at all five corners |
 | faults check, swapped_comparator | the chain of the copy, whose search rails at code 31, stopped with 'Timestep too small' on outp 0.4 ns into the tone, and signoff counts a crash as no catch | at code 31 the undamped trapezoidal rule rang on the tank. The same deck with `xmu=0.45` ran through and gave 11.03 dB at code 31 | the chain deck takes `xmu=0.45`, as the calibration transient does |
 
+The damping read the calibrated tone about 0.7 dB low, so the chain decks have since gone back to the undamped rule and end their transient before the tone when the search has railed (design note "Chain tone window without a point", section "Undamped tone").
+
 The first run of `make record-track-tone` also stopped, after its transient, because its last trtol window ended at the transient's own end, where ngspice never reports the stop. The window is now left open to the end, as `steps::control_lines` allows.
