@@ -60,7 +60,7 @@ Ctune's top plate is xdp on TopMetal1 and its bottom plate is xdn on Metal5, as 
 
 ## Damping resistor
 
-Rdamp is an rppd 2 um wide and 19 um long from xdp to xdn, which keeps the amplifier stable on the post-layout netlist (design note "Stability on the post-layout netlist"). It lies across the block under the two drain plates and Ctune, where nothing else is drawn below Metal5, with its body 3 um above the cascodes' poly. Each head is taken up to its own side's drain plate by a Metal2 to Metal5 stack beside it, so the resistor adds no wiring of its own and the block's outline stays as it was. Magic extracts the body as a floating net with 5 fF to vss and under 0.5 fF to each drain, which `signoff extract` ties down with its usual 1e15 ohm.
+Rdamp is an rppd 2 um wide and 10 um long (19 um until the design note "Margins on the macro's routes") from xdp to xdn, which keeps the amplifier stable on the post-layout netlist (design note "Stability on the post-layout netlist"). It lies across the block under the two drain plates and Ctune, where nothing else is drawn below Metal5, with its body 3 um above the cascodes' poly. Each head is taken up to its own side's drain plate by a Metal2 to Metal5 stack beside it, so the resistor adds no wiring of its own and the block's outline stays as it was. Magic extracts the body as a floating net with 5 fF to vss and under 0.5 fF to each drain, which `signoff extract` ties down with its usual 1e15 ohm.
 
 ## Capacitance across the primary
 

@@ -60,7 +60,7 @@ On the macro's route loads every whole-circuit row holds at the five corners but
 | drain couplings 30% lower | 7.063 |
 | source routes removed | 7.074 |
 
-A longer gate coil lowers the noise figure but raises the gain most at the cold corners. At 700 pH the noise figure holds (6.981 dB) and the gain spread over corners and mismatch reaches 2.54 dB against 2.5 (sparam bench at the five corners with 10 seeds: 10.608 to 13.148 dB), with s11_ultra at -10.32 dB at ss_hot_bcs. A shorter L_zl, which pulls the spread in, adds R_zl's noise. The gate load itself is the lever: a shunt capacitor of about 20 fF at each gate, a MIM beside the gate strap, should restore the estimate's operating point (6.97 dB in the table's second row), which had a spread of 2.38 dB. An ideal 20 fF from each gate to VSS in the analog top (sparam bench at the five corners with 10 seeds and the noise bench at the five corners, on a scratch copy of 2385c5f) gave 6.978 dB at ss_hot, a spread over corners and mismatch of 2.46 dB (10.17 to 12.63 dB), s11_band of -15.4 dB and s11_ultra of -11.2 dB at the worst corner. It is not built, and L_g stays at 537 pH, where the spread is 2.44 dB.
+A longer gate coil lowers the noise figure but raises the gain most at the cold corners. At 700 pH the noise figure holds (6.981 dB) and the gain spread over corners and mismatch reaches 2.54 dB against 2.5 (sparam bench at the five corners with 10 seeds: 10.608 to 13.148 dB), with s11_ultra at -10.32 dB at ss_hot_bcs. A shorter L_zl, which pulls the spread in, adds R_zl's noise. The gate load itself is the lever: a shunt capacitor of about 20 fF at each gate, a MIM beside the gate strap, should restore the estimate's operating point (6.97 dB in the table's second row), which had a spread of 2.38 dB. An ideal 20 fF from each gate to VSS in the analog top (sparam bench at the five corners with 10 seeds and the noise bench at the five corners, on a scratch copy of 2385c5f) gave 6.978 dB at ss_hot, a spread over corners and mismatch of 2.46 dB (10.17 to 12.63 dB), s11_band of -15.4 dB and s11_ultra of -11.2 dB at the worst corner. It was not built. The analog top was re-centred on these routes instead, with L_zl at 975 pH and the primary tuned above the band, for 6.61 dB at ss_hot and a spread of 1.90 dB (design note "Margins on the macro's routes").
 
 ## Sign-off
 

@@ -1,6 +1,6 @@
 # Stability on the post-layout netlist
 
-The gain stage now holds a damping resistor Rdamp across the primary, an rppd 2 um wide and 19 um long (about 2.5 kohm at tt), and the primary in the analog top is 3.5 nH. The resistor lies under the drain plates and Ctune, so the block keeps its outline of 29.56 by 51.14 um. With it the amplifier is stable at every corner on both the post-layout netlist and Magic's netlist, and it stays stable with twice the gate resistance that the RF card gives the cascodes. It costs about 2 dB of the excess gain and 0.06 dB of noise figure, and it narrows the gain spread and raises the compression point.
+The gain stage holds a damping resistor Rdamp across the primary, an rppd 2 um wide. It was first drawn 19 um long (about 2.5 kohm at tt) beside a 3.5 nH primary, which the sections below describe, and is now 10 um long (1.33 kohm) beside a 3.3 nH primary, so that every code holds μ above 1 (design note "Margins on the macro's routes"). The resistor lies under the drain plates and Ctune, so the block keeps its outline of 29.56 by 51.14 um. With it the amplifier is stable at every corner on both the post-layout netlist and Magic's netlist, and it stays stable with twice the gate resistance that the RF card gives the cascodes. It costs about 2 dB of the excess gain and 0.06 dB of noise figure, and it narrows the gain spread and raises the compression point.
 
 ## Cause
 
