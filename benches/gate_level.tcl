@@ -8,7 +8,7 @@ namespace eval gate_level {
     variable testbench [file join rtl sar_cal_gates_tb.sv]
 
     # summary lines of the testbench, with the count that each must show where one is planned
-    variable planned {checks 9 failures {} samples 1350 unknown_samples {}}
+    variable planned {checks 10 failures {} samples 1500 unknown_samples {}}
 }
 
 # The kit's Verilog models of the cells and of their primitives

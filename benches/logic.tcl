@@ -7,7 +7,7 @@ namespace eval logic_bench {
 
     # name, top, sources, and the summary lines with the count that each must show
     variable runs {
-        testbench sar_cal_tb {rtl/sar_cal.sv rtl/sar_cal_tb.sv} {checks 2788}
+        testbench sar_cal_tb {rtl/sar_cal.sv rtl/sar_cal_tb.sv} {checks 2882}
         reset sar_cal_reset_tb {rtl/sar_cal.sv rtl/sar_cal_reset_tb.sv} {samples 10000}
     }
 }

@@ -1,7 +1,7 @@
 // Gate-level test of the flow's final netlist on the kit's cell models: reset from
-// an unknown power-up state, then one search against a sensor whose threshold is
-// TARGET. Every sample from one cycle after EN falls with an output bit at x or z
-// is counted.
+// an unknown power-up state, one search against a sensor whose threshold is TARGET,
+// then one load through OVR above the override window. Every sample from one cycle
+// after EN falls with an output bit at x or z is counted.
 `timescale 1ns / 1ps
 
 module sar_cal_gates_tb;
@@ -10,14 +10,16 @@ module sar_cal_gates_tb;
     localparam int  TARGET = 13;
     localparam int  DONE_EDGE = 12;           // rising edge after EN at which DONE rises
     localparam int  HOLD_CYCLES = 4;
+    localparam int  OVERRIDE_CYCLES = 3;      // CODE_IN set, then two edges after OVR rises
+    localparam logic [4:0] WINDOW_TOP = TARGET + 8;
     localparam int  RESET_CYCLES = 10;
     localparam real FALL_AT = 235.0;          // EN falls while CLK is high
     localparam real LEAD = 10.0;              // EN rises this long before an edge
     localparam logic [4:0] RESET_CODE = 5'b10000;
 
     // the checks below, and one sample a nanosecond from a cycle after EN falls to the end
-    localparam int  PLANNED_CHECKS = 5 + HOLD_CYCLES;
-    localparam real END_AT = FALL_AT + (RESET_CYCLES + DONE_EDGE + HOLD_CYCLES + 2) * PERIOD;
+    localparam int  PLANNED_CHECKS = 5 + HOLD_CYCLES + 1;
+    localparam real END_AT = FALL_AT + (RESET_CYCLES + DONE_EDGE + HOLD_CYCLES + OVERRIDE_CYCLES + 2) * PERIOD;
     localparam int  PLANNED_SAMPLES = int'(END_AT - FALL_AT - PERIOD);
 
     logic       CLK = 1'bx;
@@ -180,6 +182,16 @@ module sar_cal_gates_tb;
             check(DONE === 1'b1 && CODE === TARGET[4:0] && CMP_EN === 1'b0 && SENSE_EN === 1'b0,
                   $sformatf("cycle %0d after DONE, %s", cycle + 1, outputs()));
         end
+
+        // CODE_IN 31 is limited to the top of the window around TARGET
+        CODE_IN = 5'd31;
+        @(posedge CLK);
+        #10;
+        OVR = 1'b1;
+        repeat (2) @(posedge CLK);
+        #1;
+        check(DONE === 1'b1 && CODE === WINDOW_TOP && CMP_EN === 1'b0 && SENSE_EN === 1'b0,
+              $sformatf("CODE_IN 31 in override, %s, not %b", outputs(), WINDOW_TOP));
     end
 
     initial begin

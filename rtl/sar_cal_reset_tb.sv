@@ -17,8 +17,9 @@ module sar_cal_reset_tb;
     // 0: EN and CLK unknown, and CLK starts only once EN has fallen
     // 1: EN held high through power-up with CLK running
     // 2: EN unknown with CLK running, falling while CLK is high
-    // 3: as 1, then OVR high as EN rises with CODE_IN at 5, and OVR falling with TRACK
-    //    high, so that the code is tracked from 5
+    // 3: as 1, then OVR high as EN rises with CODE_IN at 5, which the window around
+    //    10000 limits to 8, and OVR falling with TRACK high, so that the code is
+    //    tracked from 8
     // 4: as 2, then TRACK high through the search and tracking after it
     // Copies 3 and 4 update every 8 cycles, so that updates fall inside the samples.
     logic [COPIES-1:0] clk;
@@ -34,7 +35,7 @@ module sar_cal_reset_tb;
 
     bit [COPIES-1:0] clock_running = '0;
     real fall_at [COPIES] = '{100.0, 313.0, 235.0, 313.0, 235.0};
-    int  last_code [COPIES] = '{12, 12, 12, 8, 12};
+    int  last_code [COPIES] = '{12, 12, 12, 11, 12};
 
     int unknowns = 0;
     int samples = 0;

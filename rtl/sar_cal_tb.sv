@@ -16,6 +16,7 @@ module sar_cal_tb;
     localparam int  INTERVAL = 1024;          // the logic's default, the product's
     localparam int  TRACK_SYNC = 2;           // edges for TRACK, OVR and CODE_IN to pass
     localparam int  NEW_STATES = 8;
+    localparam int  WINDOW = 8;               // the logic's OVERRIDE_WINDOW
 
     // checks per part, so that a part that stops early shows in the count
     localparam int SEARCH_CHECKS = 2 * 32 * (8 + HOLD_CYCLES);
@@ -26,9 +27,11 @@ module sar_cal_tb;
     localparam int OVERRIDE_CHECKS = 32 * (3 + 6 + 1 + 3 + 3) + 4 * 2 + 2;
     localparam int NEW_ABORT_CHECKS = NEW_STATES * 2 * 3;
     localparam int NEW_STOP_CHECKS = NEW_STATES * 2 * 3;
+    localparam int WINDOW_CHECKS = 5 * (1 + 5 * 2) + (2 + 5 * 2) + (1 + 2 + 3 + 2 * 2)
+                                   + (3 * (1 + 2 * 2) + 2);
     localparam int EXPECTED_CHECKS = SEARCH_CHECKS + ABORT_CHECKS + STOP_CHECKS + TRACK_CHECKS
                                      + TRACK_FALL_CHECKS + OVERRIDE_CHECKS + NEW_ABORT_CHECKS
-                                     + NEW_STOP_CHECKS;
+                                     + NEW_STOP_CHECKS + WINDOW_CHECKS;
 
     logic       CLK = 1'b0;
     logic       EN = 1'b0;
@@ -315,6 +318,17 @@ module sar_cal_tb;
         return code;
     endfunction
 
+    // the code that override gives for CODE_IN asked after a search that found found
+    function automatic logic [4:0] allowed(input logic [4:0] asked, input int found);
+        int low = (found > WINDOW) ? found - WINDOW : 0;
+        int high = (found + WINDOW < 31) ? found + WINDOW : 31;
+        if (asked < low)
+            return low[4:0];
+        if (asked > high)
+            return high[4:0];
+        return asked;
+    endfunction
+
     // Runs to the update that decides at next_decision from base, checking the quiet
     // cycles before it, its four cycles (code + 1 settled and compared, then the
     // code) and the code that it leaves
@@ -485,7 +499,7 @@ module sar_cal_tb;
     endtask
 
     // OVR rises 10 ns into a cycle of an update: from its second edge the sensor and
-    // comparator are off, and CODE is CODE_IN's
+    // comparator are off, and CODE is CODE_IN's within the window
     task automatic override_in_update(input int cycle);
         bit override_right = 1'b1;
 
@@ -503,7 +517,8 @@ module sar_cal_tb;
         repeat (TRACK_SYNC) @(posedge CLK);
         #1;
         for (int step = 0; step < 6; step++) begin
-            override_right &= CODE === 5'd25 && DONE === 1'b1 && SENSE_EN === 1'b0 && CMP_EN === 1'b0;
+            override_right &= CODE === allowed(5'd25, 12) && DONE === 1'b1 && SENSE_EN === 1'b0
+                              && CMP_EN === 1'b0;
             @(posedge CLK);
             #1;
         end
@@ -513,7 +528,7 @@ module sar_cal_tb;
         OVR = 1'b0;
         repeat (TRACK_SYNC + 3) @(posedge CLK);
         #1;
-        check(CODE === 5'd25 && DONE === 1'b1 && SENSE_EN === 1'b0 && CMP_EN === 1'b0,
+        check(CODE === allowed(5'd25, 12) && DONE === 1'b1 && SENSE_EN === 1'b0 && CMP_EN === 1'b0,
               $sformatf("OVR released after update cycle %0d, %s", cycle, outputs()));
         EN = 1'b0;
         TRACK = 1'b0;
@@ -529,11 +544,11 @@ module sar_cal_tb;
         #1;
         force dut.override_sync = 2'b11;
         #10;
-        check(SENSE_EN === 1'b0 && CMP_EN === 1'b0 && DONE === 1'b1 && CODE === 5'd3,
+        check(SENSE_EN === 1'b0 && CMP_EN === 1'b0 && DONE === 1'b1 && CODE === allowed(5'd3, 16),
               $sformatf("chains parted in the search, %s", outputs()));
         @(posedge CLK);
         #1;
-        check(SENSE_EN === 1'b0 && CMP_EN === 1'b0 && DONE === 1'b1 && CODE === 5'd3,
+        check(SENSE_EN === 1'b0 && CMP_EN === 1'b0 && DONE === 1'b1 && CODE === allowed(5'd3, 16),
               $sformatf("chains parted for an edge, %s", outputs()));
         release dut.override_sync;
         EN = 1'b0;
@@ -542,10 +557,13 @@ module sar_cal_tb;
 
     // Override
 
-    // Loads code through OVR: as EN rises, over a calibrated code, then releases it
-    // with TRACK high (tracking from there) and with TRACK low (a search)
+    // Loads code through OVR: as EN rises (around 10000), over a calibrated code of
+    // 12, then releases it with TRACK high (tracking from there) and with TRACK low
+    // (a search)
     task automatic override_code(input logic [4:0] load);
         real lead = load[0] ? 10.0 : PERIOD - 1.0;
+        logic [4:0] before_search = allowed(load, 16);
+        logic [4:0] after_search = allowed(load, 12);
         bit sensor_seen = 1'b0;
         bit loaded_right = 1'b1;
         int fall_edge;
@@ -563,8 +581,8 @@ module sar_cal_tb;
                 check(CODE === RESET_CODE && DONE === 1'b0,
                       $sformatf("OVR with EN, one edge: %s", outputs()));
             if (step == 2)
-                check(CODE === load && DONE === 1'b1,
-                      $sformatf("OVR with EN, two edges: %s, not %b", outputs(), load));
+                check(CODE === before_search && DONE === 1'b1,
+                      $sformatf("OVR with EN, two edges: %s, not %b", outputs(), before_search));
         end
         check(!sensor_seen, "OVR with EN: the sensor or comparator came on");
         EN = 1'b0;
@@ -580,8 +598,8 @@ module sar_cal_tb;
         check(CODE === 5'd12 && DONE === 1'b1, $sformatf("OVR, one edge: %s", outputs()));
         @(posedge CLK);
         #1;
-        check(CODE === load && DONE === 1'b1 && SENSE_EN === 1'b0 && CMP_EN === 1'b0,
-              $sformatf("OVR, two edges: %s, not %b", outputs(), load));
+        check(CODE === after_search && DONE === 1'b1 && SENSE_EN === 1'b0 && CMP_EN === 1'b0,
+              $sformatf("OVR, two edges: %s, not %b", outputs(), after_search));
 
         // held whatever the decision line does
         dec_noise = 1'b1;
@@ -598,14 +616,15 @@ module sar_cal_tb;
         CODE_IN = load ^ 5'b00001;
         @(posedge CLK);
         #1;
-        check(CODE === load, $sformatf("CODE_IN changed, one edge: %s", outputs()));
+        check(CODE === after_search, $sformatf("CODE_IN changed, one edge: %s", outputs()));
         @(posedge CLK);
         #1;
-        check(CODE === (load ^ 5'b00001), $sformatf("CODE_IN changed, two edges: %s", outputs()));
+        check(CODE === allowed(load ^ 5'b00001, 12),
+              $sformatf("CODE_IN changed, two edges: %s", outputs()));
         CODE_IN = load;
         repeat (2) @(posedge CLK);
         #1;
-        check(CODE === load && DONE === 1'b1, $sformatf("CODE_IN back: %s", outputs()));
+        check(CODE === after_search && DONE === 1'b1, $sformatf("CODE_IN back: %s", outputs()));
 
         // OVR falls with TRACK high: tracking from the loaded code
         TRACK = 1'b1;
@@ -616,11 +635,12 @@ module sar_cal_tb;
         for (int step = 1; step <= 3; step++) begin
             @(posedge CLK);
             #1;
-            loaded_right &= CODE === load && DONE === 1'b1 && SENSE_EN === 1'b0 && CMP_EN === 1'b0;
+            loaded_right &= CODE === after_search && DONE === 1'b1 && SENSE_EN === 1'b0
+                            && CMP_EN === 1'b0;
         end
         check(loaded_right, $sformatf("OVR fell with TRACK high: %s", outputs()));
         next_decision = fall_edge + TRACK_SYNC + 1 + INTERVAL;
-        update(load, toward(load, threshold), "tracking from a loaded code");
+        update(after_search, toward(after_search, threshold), "tracking from a loaded code");
 
         // OVR falls with TRACK low: a search from 10000
         OVR = 1'b1;
@@ -632,7 +652,7 @@ module sar_cal_tb;
         fall_edge = edges;
         repeat (TRACK_SYNC) @(posedge CLK);
         #1;
-        check(CODE === load && DONE === 1'b1 && SENSE_EN === 1'b0,
+        check(CODE === after_search && DONE === 1'b1 && SENSE_EN === 1'b0,
               $sformatf("OVR fell with TRACK low, two edges: %s", outputs()));
         @(posedge CLK);
         #1;
@@ -640,6 +660,166 @@ module sar_cal_tb;
               $sformatf("OVR fell with TRACK low, three edges: %s", outputs()));
         searched(12, fall_edge + TRACK_SYNC + 1 + DONE_EDGE - 2, "search after OVR fell");
         EN = 1'b0;
+    endtask
+
+    // Override window
+
+    // five loads after each search of window_targets, and the codes that they give
+    int window_targets[0:4] = '{0, 3, 12, 28, 31};
+    int window_asked[0:24] = '{31, 9, 8, 1, 0,       // window 0 to 8
+                               31, 12, 11, 2, 0,     // 0 to 11
+                               31, 21, 13, 4, 3,     // 4 to 20
+                               0, 19, 20, 29, 31,    // 20 to 31
+                               0, 22, 23, 30, 31};   // 23 to 31
+    int window_given[0:24] = '{8, 8, 8, 1, 0,
+                               11, 11, 11, 2, 0,
+                               20, 20, 13, 4, 4,
+                               20, 20, 20, 29, 31,
+                               23, 23, 23, 30, 31};
+
+    // One load through OVR with TRACK high: given shows two edges after OVR rises,
+    // with DONE high and the sensor off, and is the code that tracking starts from
+    // after OVR falls at edge fall_edge
+    task automatic window_load(input logic [4:0] asked, input logic [4:0] given, input string what,
+                               output int fall_edge);
+        CODE_IN = asked;
+        @(posedge CLK);
+        #10;
+        OVR = 1'b1;
+        repeat (TRACK_SYNC) @(posedge CLK);
+        #1;
+        check(CODE === given && DONE === 1'b1 && SENSE_EN === 1'b0 && CMP_EN === 1'b0,
+              $sformatf("%s: CODE_IN %0d in override, %s, not %0d", what, asked, outputs(), given));
+        #9;
+        OVR = 1'b0;
+        fall_edge = edges;
+        repeat (TRACK_SYNC + 1) @(posedge CLK);
+        #1;
+        check(CODE === given && DONE === 1'b1 && SENSE_EN === 1'b0 && CMP_EN === 1'b0,
+              $sformatf("%s: CODE_IN %0d loaded, %s, not %0d", what, asked, outputs(), given));
+    endtask
+
+    // A search to target with TRACK high, so that each load below can be released
+    // into tracking
+    task automatic tracked_search(input int target, input string what);
+        threshold = target;
+        TRACK = 1'b1;
+        start(10.0);
+        searched(target, edges + DONE_EDGE, what);
+    endtask
+
+    // Loads above, inside and below the window after a search to each of
+    // window_targets, at both rails and in the middle
+    task automatic override_window(input int index);
+        int target = window_targets[index];
+        int fall_edge;
+
+        tracked_search(target, $sformatf("search to %0d before the loads", target));
+        for (int load = index * 5; load < index * 5 + 5; load++)
+            window_load(window_asked[load][4:0], window_given[load][4:0],
+                        $sformatf("found %0d", target), fall_edge);
+        EN = 1'b0;
+        TRACK = 1'b0;
+    endtask
+
+    // Before any search the window is 8 to 24, around 10000
+    task automatic override_before_search();
+        int fall_edge;
+
+        threshold = 12;
+        TRACK = 1'b1;
+        CODE_IN = 5'd31;
+        OVR = 1'b1;
+        start(10.0);
+        repeat (TRACK_SYNC) @(posedge CLK);
+        #1;
+        check(CODE === 5'd24 && DONE === 1'b1 && SENSE_EN === 1'b0 && CMP_EN === 1'b0,
+              $sformatf("CODE_IN 31 with EN, %s, not 24", outputs()));
+        #9;
+        OVR = 1'b0;
+        repeat (TRACK_SYNC + 1) @(posedge CLK);
+        #1;
+        check(CODE === 5'd24 && DONE === 1'b1 && SENSE_EN === 1'b0 && CMP_EN === 1'b0,
+              $sformatf("CODE_IN 31 with EN loaded, %s, not 24", outputs()));
+        window_load(5'd0, 5'd8, "before a search", fall_edge);
+        window_load(5'd7, 5'd8, "before a search", fall_edge);
+        window_load(5'd8, 5'd8, "before a search", fall_edge);
+        window_load(5'd25, 5'd24, "before a search", fall_edge);
+        window_load(5'd20, 5'd20, "before a search", fall_edge);
+        EN = 1'b0;
+        TRACK = 1'b0;
+    endtask
+
+    // Tracking is not limited, and the window stays around the search's result
+    // after it, so that loads repeated over tracking cannot walk the code away
+    task automatic override_walk();
+        int fall_edge;
+
+        tracked_search(10, "search to 10 before the walk");
+        window_load(5'd31, 5'd18, "top of the window", fall_edge);
+        threshold = 31;
+        next_decision = fall_edge + TRACK_SYNC + 1 + INTERVAL;
+        update(5'd18, 5'd19, "tracking past the window");
+        window_load(5'd31, 5'd18, "after tracking past the window", fall_edge);
+        window_load(5'd0, 5'd2, "after tracking past the window", fall_edge);
+        EN = 1'b0;
+        TRACK = 1'b0;
+    endtask
+
+    // The window follows every search that ends, after EN toggles and after OVR falls
+    // with TRACK low, and goes back to 8 to 24 with EN low
+    task automatic override_new_search();
+        int fall_edge;
+
+        tracked_search(5, "first search");
+        window_load(5'd31, 5'd13, "after the first search", fall_edge);
+        window_load(5'd0, 5'd0, "after the first search", fall_edge);
+
+        tracked_search(26, "search after EN toggled");
+        window_load(5'd0, 5'd18, "after EN toggled", fall_edge);
+        window_load(5'd31, 5'd31, "after EN toggled", fall_edge);
+
+        // OVR falling with TRACK low searches again, here to 2
+        TRACK = 1'b0;
+        CODE_IN = 5'd26;
+        #10;
+        OVR = 1'b1;
+        repeat (4) @(posedge CLK);
+        #10;
+        threshold = 2;
+        OVR = 1'b0;
+        fall_edge = edges;
+        repeat (TRACK_SYNC + 1) @(posedge CLK);
+        #1;
+        searched(2, fall_edge + TRACK_SYNC + 1 + DONE_EDGE - 2, "search after OVR fell");
+        TRACK = 1'b1;
+        window_load(5'd31, 5'd10, "after the search that OVR started", fall_edge);
+        window_load(5'd0, 5'd0, "after the search that OVR started", fall_edge);
+
+        // EN low puts the window back around 10000
+        TRACK = 1'b0;
+        CODE_IN = 5'd0;
+        OVR = 1'b1;
+        start(10.0);
+        repeat (TRACK_SYNC) @(posedge CLK);
+        #1;
+        check(CODE === 5'd8 && DONE === 1'b1 && SENSE_EN === 1'b0 && CMP_EN === 1'b0,
+              $sformatf("CODE_IN 0 with EN after a search to 2, %s, not 8", outputs()));
+        EN = 1'b0;
+        OVR = 1'b0;
+
+        // and a search cut short by OVR after three bits leaves it there
+        threshold = 31;
+        start(10.0);
+        repeat (8) @(posedge CLK);
+        #10;
+        OVR = 1'b1;
+        repeat (TRACK_SYNC) @(posedge CLK);
+        #1;
+        check(CODE === 5'd8 && DONE === 1'b1 && SENSE_EN === 1'b0 && CMP_EN === 1'b0,
+              $sformatf("CODE_IN 0 in a search to 31, %s, not 8", outputs()));
+        EN = 1'b0;
+        OVR = 1'b0;
     endtask
 
     // EN low and a stopped CLK in the new states
@@ -674,7 +854,7 @@ module sar_cal_tb;
                 #10;
                 OVR = 1'b1;
                 repeat (5) @(posedge CLK);
-                final_code = 5'd7;
+                final_code = allowed(5'd7, 20);
                 settle_edge = edges + 2;
             end
             6: begin
@@ -684,7 +864,7 @@ module sar_cal_tb;
                 fall_edge = edges;
                 threshold = 21;
                 repeat (TRACK_SYNC) @(posedge CLK);
-                final_code = 5'd8;
+                final_code = allowed(5'd7, 16) + 5'd1;
                 settle_edge = fall_edge + TRACK_SYNC + 1 + INTERVAL;
             end
             default: begin
@@ -801,6 +981,14 @@ module sar_cal_tb;
         for (int cycle = 0; cycle < 4; cycle++)
             override_in_update(cycle);
         split_chains();
+
+        // the override window at both rails, before any search, over tracking and
+        // after new searches
+        foreach (window_targets[index])
+            override_window(index);
+        override_before_search();
+        override_walk();
+        override_new_search();
 
         // EN low and CLK stopped in every new state
         for (int state = 0; state < NEW_STATES; state++) begin

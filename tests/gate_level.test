@@ -4,11 +4,11 @@ source [file join [file dirname [file normalize [info script]]] support.tcl]
 source [file join $project_root benches gate_level.tcl]
 
 set good_log {VCD info: none
-checks = 9
+checks = 10
 failures = 0
-samples = 1350
+samples = 1500
 unknown_samples = 0
-rtl/sar_cal_gates_tb.sv:199: $finish called at 1636000 (1ps)
+rtl/sar_cal_gates_tb.sv:211: $finish called at 1786000 (1ps)
 }
 
 proc errors_of {log} {
@@ -20,16 +20,16 @@ proc errors_of {log} {
 test gate-level-1.1 {a clean run's log reads no errors} -body {
     set counts [gate_level::results $good_log]
     list [dict get $counts checks] [dict get $counts samples] [dict get $counts errors]
-} -result {9 1350 0}
+} -result {10 1500 0}
 
 test gate-level-1.2 {samples with an unknown output count as errors} -body {
     errors_of "unknown output 51.5 ns after EN fell: CODE 1x000 DONE 0 CMP_EN 0 SENSE_EN 0
-checks = 9\nfailures = 0\nsamples = 1350\nunknown_samples = 37\n"
+checks = 10\nfailures = 0\nsamples = 1500\nunknown_samples = 37\n"
 } -result 37
 
 test gate-level-1.3 {failed checks and unknown samples are added} -body {
     errors_of "FAIL at 1426.0 ns: search ended at CODE 11111, not 01101
-checks = 9\nfailures = 2\nsamples = 1350\nunknown_samples = 3\n"
+checks = 10\nfailures = 2\nsamples = 1500\nunknown_samples = 3\n"
 } -result 5
 
 test gate-level-1.4 {a log cut before its last summary lines fails} -body {
@@ -41,9 +41,9 @@ test gate-level-1.5 {a missing log fails} -body {
 } -returnCodes error -match glob -result {gate-level bench: no log at */gates.log}
 
 test gate-level-1.6 {a count off its plan fails} -body {
-    list [catch {errors_of [string map {"checks = 9" "checks = 8"} $good_log]} problem] $problem \
-        [catch {errors_of [string map {"samples = 1350" "samples = 1351"} $good_log]} problem] $problem
-} -result {1 {gate-level bench: checks = 8 where 9 are planned} 1 {gate-level bench: samples = 1351 where 1350 are planned}}
+    list [catch {errors_of [string map {"checks = 10" "checks = 9"} $good_log]} problem] $problem \
+        [catch {errors_of [string map {"samples = 1500" "samples = 1501"} $good_log]} problem] $problem
+} -result {1 {gate-level bench: checks = 9 where 10 are planned} 1 {gate-level bench: samples = 1501 where 1500 are planned}}
 
 test gate-level-1.7 {a summary line given twice or garbled fails} -body {
     list [catch {errors_of "$good_log\nfailures = 1\n"} problem] $problem \
@@ -67,7 +67,7 @@ test gate-level-2.2 {the planted inverted decision fails the search, on a copy o
     set log [gate_level::read_log [gate_level::simulate $folder [file join $folder rtl sar_cal.sv]]]
     list [dict get [gate_level::results $log] errors] \
         [regexp -line {^FAIL .*search ended at CODE 11111, not 01101$} $log]
-} -result {6 1}
+} -result {7 1}
 
 test gate-level-2.3 {a missing netlist fails} -body {
     gate_level::simulate [new_folder] [file join $project_root build no_such_folder 6_final.v]

@@ -44,7 +44,7 @@ test logic-bench-2.1 {the project's logic passes every check of both testbenches
     set reset [logic_bench::simulate $folder reset sar_cal_reset_tb {rtl/sar_cal.sv rtl/sar_cal_reset_tb.sv}]
     list [logic_bench::summary $bench checks] [logic_bench::summary $bench failures] \
         [logic_bench::summary $reset samples] [logic_bench::summary $reset unknowns]
-} -result {2788 0 10000 0}
+} -result {2882 0 10000 0}
 
 test logic-bench-2.2 {a compile error fails the run} -body {
     set folder [new_folder]

@@ -70,6 +70,6 @@ The IP needs ngspice 45 with d_cosim and Icarus support (ivlng), Icarus Verilog,
 | DONE | output | high once calibration has ended |
 | CODE[4:0] | output | bias code, 10000 in reset |
 | TRACK | input | high after DONE: one code step at most every 1024 CLK cycles |
-| OVR, CODE_IN[4:0] | input | OVR high loads CODE_IN two CLK edges later |
+| OVR, CODE_IN[4:0] | input | OVR high loads CODE_IN two CLK edges later, within 8 codes of the last search's result |
 
 EN must stay low until VDD is in range and CLK has run for two cycles, because the logic has no power-on reset. DONE rises 11 to 12 clock cycles after EN. In search and hold (TRACK and OVR low) EN must be toggled once the die has moved more than 40 C or 0.06 V from where it was calibrated. With TRACK high the code follows the die instead (datasheet, section "Modes").

@@ -33,8 +33,8 @@ Each input side has two branches. The resistive branch is L_zl in series with a 
 | DONE | output | High once calibration has ended and CODE is final |
 | CODE[4:0] | output | Bias code: 10000 in reset, the trial code during the search, the result after DONE |
 | TRACK | input | High once DONE is high enables tracking. Every 1024 CLK cycles the sensor is powered for four cycles and the code moves by at most one step toward the sensor's balance, while DONE stays high. Tied low (VSS) for search and hold. |
-| OVR | input | High while EN is high loads CODE_IN into CODE two CLK edges later, raises DONE and keeps the sensor off. OVR falling starts a search with TRACK low, or enters tracking at the loaded code with TRACK high. Tied low (VSS) for search and hold. |
-| CODE_IN[4:0] | input | Code loaded while OVR is high. Tied low (VSS) for search and hold. |
+| OVR | input | High while EN is high loads CODE_IN into CODE two CLK edges later, within 8 codes either side of the last search's result, raises DONE and keeps the sensor off. OVR falling starts a search with TRACK low, or enters tracking at the loaded code with TRACK high. Tied low (VSS) for search and hold. |
+| CODE_IN[4:0] | input | Code loaded while OVR is high, limited to the override window. Tied low (VSS) for search and hold. |
 
 Each input pin drives one small inverter, so it sees a few fF. Every figure in this datasheet was taken with TRACK, OVR and CODE_IN[4:0] tied to VSS, that is in search and hold.
 
@@ -82,7 +82,7 @@ A search that ends at 00000 or 11111 has reached the end of the DAC's range and 
 |---|---|---|
 | Search and hold | EN rising with TRACK and OVR low | the search above, then the code held with the sensor off |
 | Tracking | TRACK high once DONE is high | one update every 1024 CLK cycles, DONE held high |
-| Override | OVR high while EN is high | CODE follows CODE_IN, DONE high, the sensor off |
+| Override | OVR high while EN is high | CODE follows CODE_IN within the override window, DONE high, the sensor off |
 
 In tracking, the last four cycles of every 1024 are an update. The sensor is powered for all four. CODE shows code + 1 for two cycles and the StrongARM judges it in the second, then CODE shows the code for two cycles and the StrongARM judges that. The code moves up by one only when code + 1 and the code both read below the target, and down by one only when both read above it. A search ends at the highest code that reads below the target, with the code above it reading above, so the search's result is the update's fixed point and a steady die never makes the code step back and forth. At codes 31 and 0 the code does not wrap. An update takes 200 ns at 20 MHz.
 
@@ -94,16 +94,16 @@ In tracking, the last four cycles of every 1024 are an update. The sensor is pow
 | 4 | high | code | judges the code |
 | next edge | low | new code | off |
 
-OVR rising loads CODE_IN two CLK edges later, with DONE high and the sensor and comparator off, whatever the mode was. CODE_IN should be set before OVR rises, because each bit is synchronised on its own. OVR falling with TRACK high enters tracking at the loaded code, whose first update decides 1027 CLK edges later. OVR falling with TRACK low starts a search from 10000, with DONE 13 edges later. TRACK falling returns to hold at the current code. EN low resets every mode at once.
+OVR rising loads CODE_IN two CLK edges later, with DONE high and the sensor and comparator off, whatever the mode was. CODE_IN should be set before OVR rises, because each bit is synchronised on its own. The code loaded is CODE_IN limited to the window from 8 below to 8 above the code that the last search found, within 0 to 31, and to 8 to 24 when no search has ended since EN rose. For example CODE_IN 31 after a search to 12 loads 20, and CODE_IN 13 loads 13. The window keeps the pair's current within the rating of the gain stage's strips at the temperature and supply of the search (design note "Current at code 31"). It stays around the search's result while tracking moves the code, and moves only with a new search. OVR falling with TRACK high enters tracking at the loaded code, whose first update decides 1027 CLK edges later. OVR falling with TRACK low starts a search from 10000, with DONE 13 edges later. TRACK falling returns to hold at the current code. EN low resets every mode at once.
 
 | Event | Time |
 |---|---|
 | TRACK rising to the first update's decision | 1026 CLK edges |
-| OVR rising to CODE = CODE_IN | 2 CLK edges |
+| OVR rising to CODE = CODE_IN, within the window | 2 CLK edges |
 | OVR falling, TRACK high, to the first update's decision | 1027 CLK edges |
 | OVR falling, TRACK low, to DONE | 13 CLK edges |
 
-The track bench (in the CI run of a2c8280) checks the modes on the transistors at every corner, with the logic built to update every 8 cycles, because a transient over 1024-cycle intervals is far too long. The logic's testbench proves the same sequences at 1024 in Icarus (2788 checks). After the search, one update from the calibrated code leaves it in place, and codes loaded through OVR two steps below and two steps above move one step toward it in one update each, with DONE high throughout.
+The track bench (in the CI run of a2c8280) checks the modes on the transistors at every corner, with the logic built to update every 8 cycles, because a transient over 1024-cycle intervals is far too long. The logic's testbench proves the same sequences at 1024 in Icarus (2882 checks). After the search, one update from the calibrated code leaves it in place, and codes loaded through OVR two steps below and two steps above move one step toward it in one update each, with DONE high throughout.
 
 | Corner | Calibrated code | After one update | Loaded, after one update | Sensor's extra supply during an update (mW) | Average in tracking (µW) |
 |---|---|---|---|---|---|
@@ -163,11 +163,11 @@ The calibration logic is signed off on its own:
 
 | Parameter | Limit | Value | Source |
 |---|---|---|---|
-| Failed checks of the self-checking testbench (2788 checks) | at most 0 | 0 | Icarus |
+| Failed checks of the self-checking testbench (2882 checks) | at most 0 | 0 | Icarus |
 | Unknown output bits after EN falls, from an unknown power-up state | at most 0 | 0 | Icarus |
 | Routing, antenna and electrical violations | at most 0 | 0 | stock OpenROAD flow |
-| Worst setup or hold slack at the slow Liberty corner (1.08 V, 125 C), 5% derate | at least 0 | 0.392 ns | stock OpenROAD flow |
-| Worst setup or hold slack at the fast Liberty corner (1.32 V, -40 C), 5% derate | at least 0 | 0.137 ns | stock OpenROAD flow |
+| Worst setup or hold slack at the slow Liberty corner (1.08 V, 125 C), 5% derate | at least 0 | 0.409 ns | stock OpenROAD flow |
+| Worst setup or hold slack at the fast Liberty corner (1.32 V, -40 C), 5% derate | at least 0 | 0.141 ns | stock OpenROAD flow |
 
 ## Curves
 
@@ -282,7 +282,7 @@ Pins, in um from the macro's lower-left corner (the LEF's origin). Side n's pins
 
 The VDD and VSS bars run the macro's full height on TopMetal1 along both sides, 4 um wide, and can be joined anywhere along the edge.
 
-Supply currents with code 31 held on the logic's outputs, as OVR holds it from CODE_IN, IREF at 55 uA (1.1 times its typical value) and the sensor off, from an operating point of the analog top (mA):
+Supply currents with code 31 held on the logic's outputs, as OVR holds it from CODE_IN after a search to 23 or above, IREF at 55 uA (1.1 times its typical value) and the sensor off, from an operating point of the analog top (mA):
 
 | Corner | VDD, total | Primary centre tap (both cascodes) | Each Ls pin | VDD pin of the macro (bias and logic) |
 |---|---|---|---|---|

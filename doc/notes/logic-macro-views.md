@@ -60,11 +60,11 @@ The flow's placement and routing keep OR_SEED = 1. The flow was run into `build/
 
 Net names are made into ngspice's node names as follows. A bit of a port is the port's name with its bit (CODE[3] is code3). For any other net, a closing `[N]` becomes `_N` (`\counter[3] ` is counter_3), every other character that SPICE does not take becomes `_`, and the name is put in lower case. Case folding makes the register `done` meet the port DONE, so a net whose node is already taken gets the first free suffix (done_1). The clock tree's load cells leave their outputs open in the netlist, and each such output gets a node of its own (nc_clkload0_y). Cells without devices (fill) are left out, and the final netlist holds none: the 1377 fill cells of the DEF are physical only. An assign, a constant on a pin, a cell that the kit lacks, an open input or an undeclared net stops the generator, which then writes nothing.
 
-The netlist of the tree of 46c9ed4 gives 318 cells. `circuits/sar_cal_gates.sp` is that file, and it must equal `build/macro/sar_cal_gates.sp` of every later build. Held in reset on the kit's transistors at tt, it reads CODE 10000 with DONE, CMP_EN and SENSE_EN low (tests/gates.test).
+The netlist of the tree of 46c9ed4 gave 318 cells, and with the override window it gives 378. `circuits/sar_cal_gates.sp` is that file, and it must equal `build/macro/sar_cal_gates.sp` of every later build. Held in reset on the kit's transistors at tt, it reads CODE 10000 with DONE, CMP_EN and SENSE_EN low (tests/gates.test).
 
 ## Gate-level run
 
-`rtl/sar_cal_gates_tb.sv` runs the module sar_cal of `6_final.v` on the kit's Verilog models (`sg13g2_stdcell.v` and `sg13g2_udp.v`). The netlist has the fixed interval of 1024, so the testbench sets no parameter. Every register, CLK, EN and the mode inputs start unknown. CLK runs from power-up and EN falls while CLK is high, ten cycles of reset follow, and EN rises 10 ns before a clock edge. The sensor model decides when CLK falls with CMP_EN and SENSE_EN high, 1 when the code is above 13, and its latch holds the decision until the next one.
+`rtl/sar_cal_gates_tb.sv` runs the module sar_cal of `6_final.v` on the kit's Verilog models (`sg13g2_stdcell.v` and `sg13g2_udp.v`). The netlist has the fixed interval of 1024, so the testbench sets no parameter. Every register, CLK, EN and the mode inputs start unknown. CLK runs from power-up and EN falls while CLK is high, ten cycles of reset follow, and EN rises 10 ns before a clock edge. The sensor model decides when CLK falls with CMP_EN and SENSE_EN high, 1 when the code is above 13, and its latch holds the decision until the next one. After the search, CODE_IN 31 is loaded through OVR.
 
 | Check | Count |
 |---|---|
@@ -74,18 +74,19 @@ The netlist of the tree of 46c9ed4 gives 318 cells. `circuits/sar_cal_gates.sp` 
 | the codes on the way are those of the search | 1 |
 | SENSE_EN and CMP_EN in the cycles of the search | 1 |
 | DONE and CODE held with the sensor off for 4 cycles | 4 |
+| CODE_IN 31 gives 21, the top of the override window, two edges after OVR rises | 1 |
 
-The outputs (CODE, DONE, CMP_EN, SENSE_EN) are sampled each nanosecond, half a nanosecond off the edges, from one cycle after EN falls to the end, and every sample with a bit at x or z is counted. The testbench prints `checks = 9`, `failures`, `samples = 1350` and `unknown_samples`, and a count off its plan adds a failure. The bench compiles and runs it with iverilog and vvp, fails on a missing netlist, model or log and on a count off its plan, and prints `gate_level_errors`, the failures plus the unknown samples. A run that measured exits with 0 whatever it found, because signoff takes no figure from a command that exits non-zero, and its faults check then counts a planted fault as not caught. A scratch configuration holding only this bench, a row with `gate_level_errors` at most 0 and the planted fault below showed that. With the bench exiting 1 on `gate_level_errors = 6`, `signoff run --only faults` gave "no item of spec:gate_level went from pass to fail", and with the bench as it is the same run caught the fault. Icarus prints a "sorry" for every `ifnone` with an edge in the kit's specify blocks, which it does not read, and compiles the models without timing.
+The outputs (CODE, DONE, CMP_EN, SENSE_EN) are sampled each nanosecond, half a nanosecond off the edges, from one cycle after EN falls to the end, and every sample with a bit at x or z is counted. The testbench prints `checks = 10`, `failures`, `samples = 1500` and `unknown_samples`, and a count off its plan adds a failure. The bench compiles and runs it with iverilog and vvp, fails on a missing netlist, model or log and on a count off its plan, and prints `gate_level_errors`, the failures plus the unknown samples. A run that measured exits with 0 whatever it found, because signoff takes no figure from a command that exits non-zero, and its faults check then counts a planted fault as not caught. A scratch configuration holding only this bench, a row with `gate_level_errors` at most 0 and the planted fault below showed that. With the bench exiting 1 on `gate_level_errors = 6`, `signoff run --only faults` gave "no item of spec:gate_level went from pass to fail", and with the bench as it is the same run caught the fault. Icarus prints a "sorry" for every `ifnone` with an edge in the kit's specify blocks, which it does not read, and compiles the models without timing.
 
-The planted fault `tests/faults/search_decision_inverted.patch` inverts the search's reading of DEC in `rtl/sar_cal.sv`. The netlist is built, so the fault reaches the gate-level run only through the flow, and its build step is `make logic-gds`. Applied to a copy of the tree of c9510a8, `make logic-gds` and the bench in that copy printed `gate_level_errors = 6`, the search having ended at 11111.
+The planted fault `tests/faults/search_decision_inverted.patch` inverts the search's reading of DEC in `rtl/sar_cal.sv`. The netlist is built, so the fault reaches the gate-level run only through the flow, and its build step is `make logic-gds`. Applied to a copy of the tree of c9510a8, `make logic-gds` and the bench in that copy printed `gate_level_errors = 6`, the search having ended at 11111. With the override window the patch was written again on the moved RTL, where the search's decision is the signal `decided`, and the search's wrong result also moves the window, so the load of CODE_IN 31 gives 31 where 21 is due. Applied with `patch -p1` to a copy of the project, `make logic-gds` and `signoff sim signoff/inabsorb.toml gate_level --corner tt` in that copy printed `gate_level_errors = 7` and missed the gate_level row.
 
 ## Figures
 
 | Figure | Value | Command |
 |---|---|---|
-| flow.violations | 0 (route 0, antenna 0, electrical 0) | `signoff sim signoff/inabsorb.toml flow --corner tt` on c9510a8 |
-| flow.slack_slow_ns | 0.3922 (setup 8.3805, hold 0.3922) | same run |
-| flow.slack_fast_ns | 0.1373 (setup 9.3177, hold 0.1373) | same run |
-| gate_level_errors | 0 (checks 9, failures 0, samples 1350, unknown samples 0) | `tclsh benches/gate_level.tcl` with SIGNOFF_DIR set, on the `make logic-gds` build of c9510a8 |
+| flow.violations | 0 (route 0, antenna 0, electrical 0) | `signoff sim signoff/inabsorb.toml flow --corner tt`, logic with the override window |
+| flow.slack_slow_ns | 0.4094 (setup 8.5909, hold 0.4094) | same run |
+| flow.slack_fast_ns | 0.1405 (setup 9.4099, hold 0.1405) | same run |
+| gate_level_errors | 0 (checks 10, failures 0, samples 1500, unknown samples 0) | `signoff sim signoff/inabsorb.toml gate_level --corner tt` on the `make logic-gds` build of the same RTL |
 
-The flow bench took 127 s from RTL to GDS and 151 s of CPU time with NUM_CORES=2. Before the pins were placed the same bench gave 0.3963 and 0.1385 ns.
+With the override window the flow bench took 208.7 s from RTL to GDS and 212.5 s of CPU time with NUM_CORES=2, and its own run and `make logic-gds` gave the same `6_final.v` byte for byte. On c9510a8, before the window, the flow gave 0.3922 and 0.1373 ns (setup 8.3805 and 9.3177 ns) in 127 s from RTL to GDS and 151 s of CPU time, and the gate-level run 9 checks and 1350 samples with no error. Before the pins were placed the same bench gave 0.3963 and 0.1385 ns.

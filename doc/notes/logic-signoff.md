@@ -11,11 +11,11 @@ The calibration logic (`rtl/sar_cal.sv`) is signed off by two command benches of
 | Search | every threshold from 0 to 31, with EN rising 10 ns before a clock edge and 1 ns after one | the codes on the way, SENSE_EN high from the synchroniser's second edge until DONE, CMP_EN high in the second cycle of every bit, CODE equal to the threshold, DONE at the 12th rising edge and 11 to 12 periods after EN, sensor and comparator enables low after DONE, and DONE and CODE unchanged for 8 cycles while DEC toggles every 7 ns |
 | EN low | EN falls after 0 to 13 rising edges, 5 ns into the cycle (CLK high) and 30 ns into it (CLK low), at thresholds 0, 31, 10 and 21 | every output at reset 1 ns after EN falls with no clock edge in between, still at reset three cycles later, and a new search from there ends at the threshold |
 | CLK stopped | CLK stops high and low for 20 periods after 0 to 13 rising edges, at thresholds 5 and 26 (at step 0 it stops before EN rises) | no output moves while CLK is stopped, and the search then ends at the threshold 12 rising edges after EN |
-| Tracking and override | tracking at the interval of 1024 from every threshold as the threshold moves, TRACK falling, every code through OVR, and EN low and CLK stopped in every state of the two modes (design note "Tracking and override in the calibration logic") | every update's cycles and result, the code held between updates, the edges at which the modes start and end |
+| Tracking and override | tracking at the interval of 1024 from every threshold as the threshold moves, TRACK falling, every code through OVR, the override window at both rails, before any search, over tracking and after new searches, and EN low and CLK stopped in every state of the two modes (design note "Tracking and override in the calibration logic") | every update's cycles and result, the code held between updates, the edges at which the modes start and end |
 
-The testbench counts its checks and prints `checks = N` and `failures = N`. It plans 2788 checks, 1696 of them in the first three parts, and a run with a different count adds a failure and prints an error. The bench also holds the count to 2788, so a testbench that stops early cannot pass. A watchdog stops a run that hangs with `$fatal`, which makes vvp exit with 1.
+The testbench counts its checks and prints `checks = N` and `failures = N`. It plans 2882 checks, 1696 of them in the first three parts, and a run with a different count adds a failure and prints an error. The bench also holds the count to 2882, so a testbench that stops early cannot pass. A watchdog stops a run that hangs with `$fatal`, which makes vvp exit with 1.
 
-The reset test (`rtl/sar_cal_reset_tb.sv`) starts five copies of the logic with every register unknown, as Icarus leaves them at time zero, and with TRACK, OVR and CODE_IN unknown until one cycle before EN rises. In the first, EN and CLK are both unknown and CLK starts only once EN has fallen. In the second, EN is held high through power-up with CLK running, which is the case of the design review's finding on reset at power-up, and EN falls while CLK is low. In the third, EN is unknown with CLK running and falls while CLK is high. The fourth powers up as the second and then sees OVR high as EN rises, loading code 5, and OVR falling with TRACK high, and the fifth powers up as the third and tracks after its search. Those two update every 8 cycles, so that updates fall inside the samples. Every output bit of each copy is sampled each nanosecond for 2 µs after EN falls, through ten cycles of reset and thirty of search or override and tracking against a threshold of 12. The test prints `samples = 10000`, which the bench holds to that number, and `unknowns = N`, the count of output bits that were x or z.
+The reset test (`rtl/sar_cal_reset_tb.sv`) starts five copies of the logic with every register unknown, as Icarus leaves them at time zero, and with TRACK, OVR and CODE_IN unknown until one cycle before EN rises. In the first, EN and CLK are both unknown and CLK starts only once EN has fallen. In the second, EN is held high through power-up with CLK running, which is the case of the design review's finding on reset at power-up, and EN falls while CLK is low. In the third, EN is unknown with CLK running and falls while CLK is high. The fourth powers up as the second and then sees OVR high as EN rises, asking for code 5, which the override window limits to 8, and OVR falling with TRACK high, and the fifth powers up as the third and tracks after its search. Those two update every 8 cycles, so that updates fall inside the samples. Every output bit of each copy is sampled each nanosecond for 2 µs after EN falls, through ten cycles of reset and thirty of search or override and tracking against a threshold of 12. The test prints `samples = 10000`, which the bench holds to that number, and `unknowns = N`, the count of output bits that were x or z.
 
 The testbench was also run directly (iverilog and vvp in a scratch folder) on five edits of the logic. Each edit failed checks:
 
@@ -27,7 +27,7 @@ The testbench was also run directly (iverilog and vvp in a scratch folder) on fi
 | DONE one decision early | 756 |
 | SENSE_EN on from EN rather than from the synchroniser | 68 |
 
-The planted fault `search_never_clears` is that first edit, as a patch on `rtl/sar_cal.sv`. It needs no build step, because the logic bench compiles the patched RTL itself. Applied to a copy of the project, `signoff sim signoff/inabsorb.toml logic --corner tt` in that copy printed `failures=760` and missed logic_bench, and logic_reset was met. On the logic with tracking and override it prints `failures=1251`.
+The planted fault `search_never_clears` is that first edit, as a patch on `rtl/sar_cal.sv`. It needs no build step, because the logic bench compiles the patched RTL itself. Applied to a copy of the project, `signoff sim signoff/inabsorb.toml logic --corner tt` in that copy printed `failures=760` and missed logic_bench, and logic_reset was met. On the logic with tracking and override it prints `failures=1251`, and with the override window `failures=1612`.
 
 The testbench with the modes was run in the same way on twelve edits of the logic with tracking and override, and each failed checks:
 
@@ -46,7 +46,7 @@ The testbench with the modes was run in the same way on twelve edits of the logi
 | code 0 allowed to wrap to 31 | 1 |
 | a step up on the reading of code + 1 alone | 1 |
 
-`tracking_wrong_way` printed `failures=262` under `signoff sim signoff/inabsorb.toml logic --corner tt` in a copy of the project, and missed logic_bench with logic_reset met.
+`tracking_wrong_way` printed `failures=262` under `signoff sim signoff/inabsorb.toml logic --corner tt` in a copy of the project, and missed logic_bench with logic_reset met. With the override window the two patches were written again on the moved RTL (the search's decision is now the signal `decided`, which the window's register shares), and in a copy of the project each applied with `patch -p1`: `search_never_clears` printed `failures=1612` and `tracking_wrong_way` `failures=263`, each missing logic_bench with logic_reset met.
 
 ## Flow
 
@@ -73,14 +73,16 @@ The bench counts as violations the detailed router's DRC report (whose entries m
 | Figure | Value | Command |
 |---|---|---|
 | logic.failures | 0 | `signoff sim signoff/inabsorb.toml logic --corner tt` |
-| logic.checks | 2788 | same run |
+| logic.checks | 2882 | same run |
 | logic.unknowns | 0 | same run |
 | logic.samples | 10000 | same run |
 | flow.violations | 0 (route 0, antenna 0, electrical 0) | `signoff sim signoff/inabsorb.toml flow --corner tt` |
-| flow.slack_slow_ns | 0.3963 (setup 8.4957, hold 0.3963) | same run |
-| flow.slack_fast_ns | 0.1385 (setup 9.37, hold 0.1385) | same run |
+| flow.slack_slow_ns | 0.4094 (setup 8.5909, hold 0.4094) | same run |
+| flow.slack_fast_ns | 0.1405 (setup 9.4099, hold 0.1405) | same run |
 
-The figures are those of the logic with tracking and override, on the tree of 7655d91. The logic bench took 3.2 s of CPU time. The flow bench took 3 min 7 s of wall time and 221 s of CPU time with NUM_CORES=2 on a machine that other runs were sharing. The worst setup slack at both corners is on the 10 ns bound of EN to a reset pin, and the worst clocked setup path (DEC to the code) has 17.6 ns at the slow corner. The worst hold path is from the interval counter's top bit to itself. Before the modes the logic gave 0.3966 and 0.1356 ns, and its flow took about 2 minutes.
+The figures are those of the logic with the override window, with the signal pins placed by `flow/pins.tcl`. Synthesis gives 336 cells, 47 of them flops, in 5022 µm², and the final netlist 378 cells. The flow bench took 208.7 s of wall time and 212.5 s of CPU time with NUM_CORES=2, and the testbench alone 2.2 s of CPU time in Icarus. The worst setup slack at both corners is still on the 10 ns bound of EN. The worst clocked setup path is now the window's, from the CODE_IN synchroniser to CODE[0], with 16.98 ns at the slow corner, and the worst hold path is from the run synchroniser to the loaded flag.
+
+Before the override window, the logic with tracking and override gave 0 violations and 0.3963 and 0.1385 ns (setup 8.4957 and 9.37 ns) on the tree of 7655d91. Its logic bench took 3.2 s of CPU time and 2788 checks. Its flow bench took 3 min 7 s of wall time and 221 s of CPU time with NUM_CORES=2 on a machine that other runs were sharing. The worst setup slack at both corners is on the 10 ns bound of EN to a reset pin, and the worst clocked setup path (DEC to the code) has 17.6 ns at the slow corner. The worst hold path is from the interval counter's top bit to itself. Before the modes the logic gave 0.3966 and 0.1356 ns, and its flow took about 2 minutes.
 
 With the signal pins placed by `flow/pins.tcl` the same command on c9510a8 gave 0 violations and 0.3922 and 0.1373 ns (setup 8.3805 and 9.3177 ns).
 

@@ -1,13 +1,13 @@
 # Tracking and override in the calibration logic
 
-The calibration logic (`rtl/sar_cal.sv`) has three modes. EN rising with TRACK and OVR low starts the start-up search, which is unchanged: five bits of two cycles each from 10000, and DONE at the 12th rising edge after EN. Once DONE is high, TRACK high keeps the code on target with one small update every UPDATE_INTERVAL cycles of CLK, whose product value is 1024 (51.2 µs at 20 MHz). OVR high loads CODE_IN as the code, for a bench or a part whose code is set from outside. EN low resets every register at once from any mode.
+The calibration logic (`rtl/sar_cal.sv`) has three modes. EN rising with TRACK and OVR low starts the start-up search, which is unchanged: five bits of two cycles each from 10000, and DONE at the 12th rising edge after EN. Once DONE is high, TRACK high keeps the code on target with one small update every UPDATE_INTERVAL cycles of CLK, whose product value is 1024 (51.2 µs at 20 MHz). OVR high loads CODE_IN as the code, for a bench or a part whose code is set from outside, within a window around the code that the last search found (section "Override window"). EN low resets every register at once from any mode.
 
 | Input | Synchronised by | Acts on |
 |---|---|---|
 | EN | two flops (EN and OVR low) | the search, two edges after EN rises |
 | TRACK | two flops | the update interval, from DONE |
 | OVR | two flops, in a chain of its own | CODE, DONE and the sensor, two edges after OVR rises |
-| CODE_IN[4:0] | two flops a bit | CODE, while OVR is high |
+| CODE_IN[4:0] | two flops a bit | CODE, while OVR is high, within the override window |
 
 Each bit of CODE_IN is synchronised on its own, so CODE_IN should be set before OVR rises. A change of several bits while OVR is high can show a mix of old and new bits for one cycle when it lands close to a CLK edge, which a change of one bit at a time avoids.
 
@@ -38,13 +38,58 @@ For example, with the search's result at 12 and the target moving so that 13 rea
 |---|---|
 | TRACK rises after DONE | the interval starts at the second edge, and the first update decides at edge UPDATE_INTERVAL + 2 after TRACK rises |
 | TRACK falls | hold at the current code from the third edge. An update whose third cycle has begun completes, and an earlier one is given up at the code it started from |
-| OVR rises | CODE is CODE_IN and DONE is high from the second edge, and SENSE_EN and CMP_EN are low from there, whatever the mode was |
+| OVR rises | CODE is CODE_IN within the override window and DONE is high from the second edge, and SENSE_EN and CMP_EN are low from there, whatever the mode was |
 | OVR falls with TRACK high | tracking from the loaded code, its first update deciding at edge UPDATE_INTERVAL + 3 after OVR falls |
 | OVR falls with TRACK low | a search from 10000 at the third edge, DONE at the 13th |
 | EN rises with OVR high | override from the second edge, and the search never starts |
 | EN falls | every register and output at its reset value at once |
 
 OVR goes through two synchroniser chains, one that lets the search run (EN high and OVR low) and one for override. With a single chain, EN rising with OVR low would need SENSE_EN to rise and DONE to stay low at the second edge, and with OVR high the reverse, and no gate of one synchronised OVR and the synchronised EN does both without its inputs moving in opposite directions at that edge. With two chains every output is a gate whose inputs move the same way at every mode change but one. The chains can part for one cycle when OVR moves close to an edge. With neither set the registers hold for that cycle, and with both set override wins and the sensor and comparator stay off, which the testbench checks by forcing the override chain. The one exception is an OVR that passes its synchroniser at the very edge that starts an update, where SENSE_EN can pulse for the skew between two flops, far too short to reach the sensor's header.
+
+## Override window
+
+A register of its own (`found`) holds the code that the last search found. It is written at the edge that decides the search's last bit, whether EN or a fall of OVR started the search, and EN low sets it to the reset code 10000. While OVR is high, the code that CODE shows and that the logic loads is CODE_IN limited to found − 8 to found + 8, a range that is itself limited to 0 to 31. A CODE_IN inside the window is taken as given. The half-width is the module's parameter OVERRIDE_WINDOW, whose product value is 8. Tracking moves the code as before and is not limited, and the search is unchanged. The window is always around the search's own result, never around the present code, so that loads repeated over tracking cannot walk the code away. A search that OVR cuts short writes nothing, and the window stays where it was.
+
+| Code found | Window | CODE_IN 0 gives | CODE_IN 31 gives |
+|---|---|---|---|
+| none since EN rose (10000) | 8 to 24 | 8 | 24 |
+| 0 | 0 to 8 | 0 | 8 |
+| 3 | 0 to 11 | 0 | 11 |
+| 12 | 4 to 20 | 4 | 20 |
+| 28 | 20 to 31 | 20 | 31 |
+| 31 | 23 to 31 | 23 | 31 |
+
+The limit is there because of the pair's current. At code 31 with IREF at 55 uA, 105 C and 1.32 V the pair carries up to 15.13 mA a side (ff_cold_wcs, design note "Current at code 31"), above the 12.3 mA a side for which the gain stage's source and drain strips are rated at 105 C (design note "Gain stage layout"). The DAC sets I(Mb) = 12.7 Iu·(6 + code), so at that point code c carries at most 15.13 / 37 = 0.409 mA a side per unit of 6 + c. A calibrated part carries at most about 8.6 mA a side (ss_hot_bcs, design note "Replica gm sweep and DAC range"), so the window's top carries at most 8.6 + 8 × 0.409 = 11.9 mA a side, whatever code the search found. The bound takes the part at the temperature and supply at which it searched (design note "Current at code 31" has the case of a supply that rises after the search). A half-width of 8 also covers the codes that `make record-track` loads from the far end of temperature, which lie up to 7 codes from the corner's own. That record loads its code as EN rises, before any search, where the window is 8 to 24, and its far codes (8 to 18 in the table below) all lie inside it, ff_cold_wcs's 8 at its foot. The track bench loads codes two steps from the calibrated one, well inside the window. With the window in the logic, `signoff sim signoff/inabsorb.toml track --corner tt -j 1` calibrated to 11, read both loads as asked (9 and 13), stepped each one code back toward 11 and met every track row, in 124 s of CPU.
+
+The testbench checks the window with codes it writes out in full, not through a copy of the logic's arithmetic:
+
+| Part | Checks |
+|---|---|
+| after a search to 0, 3, 12, 28 and 31, five loads each above, inside and below the window, each read in override and as the code that tracking starts from once OVR falls with TRACK high | 55 |
+| before any search: CODE_IN 31 as EN rises, then five more loads around 10000 | 12 |
+| over tracking: a load of the window's top (18) after a search to 10, one update that tracks past it to 19, then CODE_IN 31 and 0, which still give 18 and 2 | 10 |
+| new searches: after EN toggles, after OVR falls with TRACK low, the window back at 8 to 24 once EN has toggled, and a search to 31 cut short by OVR after three bits | 17 |
+
+Every check of override that was already there now expects the limited code (for example CODE_IN 25 in an update, after a search to 12, gives 20), and the search, tracking and hold sequences are checked exactly as before. The testbench now plans 2882 checks, 94 more than before. The reset test's fourth copy asks for code 5 as EN rises, which the window limits to 8, and tracks from there to 11 within its samples.
+
+The testbench was also run directly (iverilog and vvp in a scratch folder) on twelve edits of the window, and each failed checks:
+
+| Edit | failures |
+|---|---|
+| no window (the logic as it was) | 211 |
+| window of 7 | 243 |
+| window of 9 | 211 |
+| window around the present code | 192 |
+| CODE limited but the unlimited CODE_IN loaded | 105 |
+| CODE_IN loaded limited but shown unlimited on CODE | 121 |
+| high and low ends of the window swapped for a CODE_IN below it | 70 |
+| found taken from the code while DONE is high, so that it follows tracking | 49 |
+| found not reset by EN | 37 |
+| window's foot not held at 0 | 20 |
+| window's top not held at 31 | 14 |
+| found written at every bit of the search, not only the last | 1 |
+
+The gate-level testbench adds one load, CODE_IN 31 after its search to 13, which must give 21. The window adds five flops to the 42, and the flow's figures with it are in the design note "Sign-off of the calibration logic" (0 violations, 0.4094 and 0.1405 ns). The macro was built again around the new logic, and `signoff run signoff/macro.toml` ended SIGNOFF PASS, with DRC, LVS, every row and the crossed_code_bits fault caught. `tclsh layout/route_caps.tcl` then moved only the loads of the logic's interface nets (by up to 3.7 fF, on ovr_d) and the supply VDD, whose wire load rose from 952.4 to 985.5 fF with the larger logic. No analog net's load moved, and no analog bench was run again.
 
 ## Builds
 
@@ -54,7 +99,7 @@ OVR goes through two synchroniser chains, one that lets the search run (EN high 
 
 ## Verification
 
-The testbench (`rtl/sar_cal_tb.sv`) runs the logic at its default interval of 1024, against the model of the sensor and comparator described in the design note "Sign-off of the calibration logic". Its new parts add 1092 checks to the search's 1696, 2788 in all, and the whole run takes 3.3 s of CPU time in Icarus. The reset test now has five copies and 10000 samples, two of them at an interval of 8 so that updates fall inside the samples.
+The testbench (`rtl/sar_cal_tb.sv`) runs the logic at its default interval of 1024, against the model of the sensor and comparator described in the design note "Sign-off of the calibration logic". Its new parts add 1092 checks to the search's 1696, 2788 in all before the override window, and the whole run takes 3.3 s of CPU time in Icarus. The reset test now has five copies and 10000 samples, two of them at an interval of 8 so that updates fall inside the samples.
 
 | Part | Checks |
 |---|---|
@@ -103,3 +148,5 @@ Every corner reaches its own code within ±1 in at most 3 updates, and reaches i
 ## Failures met
 
 The first run of the new testbench failed 9 checks, every one a fault of the testbench. Two of its tasks moved the sensor's threshold, or made its readings contradict, right after EN rose, so the search itself ran against the moved threshold and ended where the update should have gone, and a third passed for the same reason without testing its update. All three now wait for DONE first. The logic was not changed.
+
+The first run of the window's checks failed 5, again every one a fault of the testbench. After OVR fell with TRACK low it waited for DONE at once, while DONE was still high from override, so it judged the new search before it had started and then loaded around the old result. It now waits for the synchroniser's three edges first. The logic was not changed.
