@@ -94,7 +94,7 @@ In tracking, the last four cycles of every 1024 are an update. The sensor is pow
 | 4 | high | code | judges the code |
 | next edge | low | new code | off |
 
-OVR rising loads CODE_IN two CLK edges later, with DONE high and the sensor and comparator off, whatever the mode was. CODE_IN should be set before OVR rises, because each bit is synchronised on its own. The code loaded is CODE_IN limited to the window from 8 below to 8 above the code that the last search found, within 0 to 31, and to 8 to 24 when no search has ended since EN rose. For example CODE_IN 31 after a search to 12 loads 20, and CODE_IN 13 loads 13. The window keeps the pair's current within the rating of the gain stage's strips at the temperature and supply of the search (design note "Current at code 31"). It stays around the search's result while tracking moves the code, and moves only with a new search. OVR falling with TRACK high enters tracking at the loaded code, whose first update decides 1027 CLK edges later. OVR falling with TRACK low starts a search from 10000, with DONE 13 edges later. TRACK falling returns to hold at the current code. EN low resets every mode at once.
+OVR rising loads CODE_IN two CLK edges later, with DONE high and the sensor and comparator off, whatever the mode was. CODE_IN should be set before OVR rises, because each bit is synchronised on its own. The code loaded is CODE_IN limited to the window from 8 below to 8 above the code that the last search found, within 0 to 31, and to 8 to 24 when no search has ended since EN rose. For example CODE_IN 31 after a search to 12 loads 20, and CODE_IN 13 loads 13. The window keeps the pair's current within the rating of the gain stage's strips at the temperature and supply of the search (design note "Current at code 31"). Override therefore follows the rule of search and hold: EN is toggled once the die has moved more than 40 C or 0.06 V from where it searched. A slow part with best-case passives that searched at 1.08 V and 105 C and then holds the window's top at 1.32 V would carry 12.50 mA a side, 0.2 mA over the rating. It stays around the search's result while tracking moves the code, and moves only with a new search. OVR falling with TRACK high enters tracking at the loaded code, whose first update decides 1027 CLK edges later. OVR falling with TRACK low starts a search from 10000, with DONE 13 edges later. TRACK falling returns to hold at the current code. EN low resets every mode at once.
 
 | Event | Time |
 |---|---|
