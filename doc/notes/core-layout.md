@@ -101,7 +101,7 @@ At code 31 with IREF at 55 uA and 105 C (12.3 mA a side) every path stays within
 | source strap, TopMetal2 14 um | 12.3 | 0.88 mA/um |
 | primary ends, TopMetal1 2.4 um out of the cascodes, nine TopVia2 cuts, TopMetal2 6.5 um | 12.3 | 5.1 mA/um, 1.4 mA a cut |
 
-The kit's own TopMetal2 and TopVia2 figures were not read. The table holds them to TopMetal1's 15 mA/um and TopVia1's 1.4 mA a cut, which the thicker TopMetal2 and the larger TopVia2 cut (0.9 um against 0.42 um) should exceed.
+The table holds TopMetal2 and TopVia2 to TopMetal1's 15 mA/um and TopVia1's 1.4 mA a cut. The kit's process specification (section "Maximum Current Densities", 11 years at 105 C) gives 16 mA/um for TopMetal2 and 10 mA a TopVia2 cut, so the primary ends' nine cuts carry a seventh of their rating. Override is limited in the logic to eight codes either side of the search's result, which keeps every code that the pins can set within 12.3 mA a side at the point of the search (design note "Current at code 31"), so the table's current is the highest that the routes carry.
 
 ## DAC unit array
 
