@@ -158,14 +158,25 @@ proc update_windows {decisions} {
 
 # One transient of the whole circuit with the mode pins driven, on the plain
 # card; control lines given run after it
+# reltol=5e-4 in place of the calibration's 1e-3, because at ff_cold_wcs the
+# record stopped with 'Timestep too small' where a long step landed inside the
+# flip of the comparator's output latch in an update. More damping (xmu=0.4)
+# moved a decision near balance at ss_cold_hv (design note "Tracking and
+# override in the calibration logic").
 proc track_transient {name loads windows stop {control {}}} {
     set include [bench::circuit_text benches/calibration.inc]
     set tied "+ 0 0 0 0 0 0 0 inabsorb"
     if {[string first $tied $include] < 0} { error "track: benches/calibration.inc no longer ties the mode pins as '$tied'" }
     set include [string map [list $tied "+ track ovr code_in0 code_in1 code_in2 code_in3 code_in4 inabsorb"] $include]
     set vectors {v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(xdut.xanalog.vb) i(vsupply)}
-    return [bench::whole_transient $name "inabsorb tracking transient, logic interval $::interval" $vectors \
+    set options $bench::transient_options
+    if {[regsub {\mreltol=\S+} $options reltol=5e-4 bench::transient_options] != 1} {
+        error "track: the transient options '$options' hold no reltol"
+    }
+    set result [bench::whole_transient $name "inabsorb tracking transient, logic interval $::interval" $vectors \
         $windows $stop $control $::build "$include\n* mode pins\n[mode_pins $loads]"]
+    set bench::transient_options $options
+    return $result
 }
 
 # Code at the pins at time t, -1 while DONE is low
