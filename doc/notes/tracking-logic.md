@@ -98,7 +98,39 @@ The track bench (`benches/track.tcl`) runs the whole circuit on the plain card o
 
 Every corner reaches its own code within ±1 in at most 3 updates, and reaches it exactly. The code never moves again in the remaining updates. The final gain is the corner's calibrated gain, inside the calibrated range of 9.26 to 10.81 dB over the five corners.
 
-`make record-track` on the circuits of 3dd0f19, whose route loads come from the macro's extraction (design note "The IP macro"), five folders at once beside other records, gave at four corners the same codes and updates as above, with each final gain the corner's calibrated gain on those loads (11.475, 10.207, 10.978 and 12.328 dB at tt, ss_hot, ss_hot_bcs and ss_cold_hv). At ff_cold_wcs the transient stopped at 2.29 us with "Timestep too small", after the search and the load of code 8, so that corner gave no figure and the target failed. The CI's track bench passes at ff_cold_wcs on the same circuits, so the stop lies in the record's longer sequence from the far code. It was not run again.
+`make record-track` on the circuits of 3dd0f19, whose route loads come from the macro's extraction (design note "The IP macro"), five folders at once beside other records, gave at four corners the same codes and updates as above, with each final gain the corner's calibrated gain on those loads (11.475, 10.207, 10.978 and 12.328 dB at tt, ss_hot, ss_hot_bcs and ss_cold_hv). At ff_cold_wcs the transient stopped at 2.29 us with "Timestep too small", after the search and the load of code 8, so that corner gave no figure and the target failed. The CI's track bench passes at ff_cold_wcs on the same circuits, so the stop lies in the record's longer sequence from the far code. Its cause and fix are in the next section.
+
+## Simulator stop in an update at ff_cold_wcs
+
+The record's transient at ff_cold_wcs loaded code 8, made four updates (7, 6, 6, 6) and stopped at 2.28846 µs. That is 2.5 ns after the CLK fall on which the fifth update's first compare fires, with code + 1 = 7 on the DAC, so inside that update's trtol 1 window. ngspice named no node ("cause unrecorded"). It spent 1212 iterations on the next point and cut the step to 6.25e-21 s. We ran the record's deck again with every node saved. The comparator's inputs were 26 mV apart (0.818 and 0.792 V), far from balance, and the StrongARM's output latch was flipping. In the last accepted step, 0.29 ns long, the NOR latch's qb fell from 1.23 to 0.96 V, the node qb1 of its PMOS stack followed, q dipped to −16 mV and DEC was still low. The sensor had switched on and the DAC had stepped to 7 at one edge 78 ns before, and VB moved by 0.03 mV over the last 3 ns, so the event is the comparator's decision and neither the sensor, a code step nor the Riso node.
+
+The fourth update's same compare took a step of 0.29 ns into the same flip, landed with qb at 0.97 V and went on with steps of 135 ps and less. Whether ngspice gets through depends on exactly where that long step lands, at the corner where the latch is fastest (fast MOS, −40 C, 1.32 V), and the record makes 24 decisions where the CI's bench makes 11. The deck was run again to 2.32 µs or later with one setting changed each time, and with xmu=0.4, gear and reltol=1.2e-3 to its end, where each gave the codes of the table above:
+
+| Setting | Result | Accepted points to 2.288 µs |
+|---|---|---|
+| as run: trapezoidal, reltol=1e-3, xmu=0.45 | stop at 2.28846 µs | 3772 |
+| itl4=100 | the same stop after the same 20627 iterations | 3772 |
+| trtol 7 in that update's window | through, over the flip in one step of 0.56 ns | 3707 |
+| xmu=0.4 | through | 3765 |
+| gear | through | 4926 |
+| reltol=5e-4 | through | 4643 |
+| reltol=1.2e-3 | through | 3676 |
+
+The last row shows how narrow the stop is. A trtol of 7 over a decision is ruled out, because the latch stalls near balance (design note "Cost of CI"). xmu=0.4 cost nothing, but in the CI's bench at ss_cold_hv it made the first update from code 14 step down to 13, so its hold row failed. Code 14 reads about 1 mV from balance at that corner (design note "Time reversal in the calibration transient"), and damping the rule moved that decision. Gear kept the record's codes at ff_cold_wcs and the bench's at ss_cold_hv, but took 30% more points in the CI's transient at ff_cold_wcs (5657 against 4363).
+
+The tracking transient (`track_transient` in `benches/track.tcl`) now runs at reltol=5e-4, where the calibration transients keep 1e-3. The steps into the latch's flip are then 0.14 to 0.21 ns in place of 0.29 to 0.45 ns, and qb falls from 1.23 to 0.69 V in three steps, where the run at 1e-3 took it to 0.96 V in one. The CI's transient at ss_cold_hv gives the codes it gave before (search 14, then 14, 13 and 15) with 5207 points against 4266.
+
+The CI's track bench (`signoff sim signoff/inabsorb.toml track --corner C -j 2`) was run at each corner on 0a348c3 and on 6029118, the two side by side at every corner but tt, where each ran beside the record. Both printed the same codes and steps at every corner, with every row met, and supply figures within 0.005 mW. Its CPU time, the calibration's and the tracking transient's together, rose by 14% over the five corners, on a machine shared with other work:
+
+| Corner | Code | CPU on 0a348c3 (s) | CPU on 6029118 (s) |
+|---|---|---|---|
+| tt | 11 | 155.9 | 163.7 |
+| ss_hot | 13 | 115.7 | 136.4 |
+| ss_hot_bcs | 21 | 141.2 | 157.0 |
+| ss_cold_hv | 14 | 139.4 | 166.1 |
+| ff_cold_wcs | 6 | 142.4 | 170.6 |
+
+`signoff sim signoff/inabsorb.toml track --corner ff_cold_wcs --samples 0 -j 1 --at track_record=1`, the record's run at that corner, ran to its end on 6029118 in 392 s of CPU, beside the CI's bench at tt. It loaded the far code 8 and read 8, and the updates gave 7, 6, 6, 6, 6, 6, 6, 6, 6, 6, 6 and 6, so the corner reached its own code 6 within ±1 in the first update and exactly in the second, and ended there with a gain of 11.499 dB, the corner's calibrated gain on the macro's route loads. The other four corners of the record were not run on 6029118.
 
 ## Failures met
 
