@@ -23,7 +23,7 @@ Every analog block is drawn in Magic by its own script from the kit's device gen
 
 ## Results
 
-Figures come from `.ci/run` on a clean clone of a2c8280, whose `signoff run signoff/inabsorb.toml` ran every row at the five corners of the lock on the post-layout netlists, with the routes between blocks from the macro's extraction. Every row was met but the noise figure at ss_hot (7.08 dB against 7), and every planted fault was caught but transformer_coupling, which gain_band catches, so inabsorb ends SIGNOFF OPEN on those two items of `signoff/pending`. The macro, the core and the six blocks each ended SIGNOFF PASS.
+Figures come from `.ci/run` on a clean clone of 104894d, whose `signoff run signoff/inabsorb.toml` ran every row at the five corners of the lock on the post-layout netlists, with the routes between blocks from the macro's extraction. Every row of the specification was met, and so were the project's goals of at most 6.7 dB of noise figure and 2.2 dB of spread over corners and seeds. inabsorb ends SIGNOFF OPEN on two items of `signoff/pending`: μ at code 31 with twice the cascodes' gate resistance, and the transformer_coupling fault, which gain_band catches. The macro, the core and the six blocks each ended SIGNOFF PASS.
 
 | Corner | tt | ss_hot | ss_hot_bcs | ss_cold_hv | ff_cold_wcs |
 |---|---|---|---|---|---|
@@ -31,20 +31,20 @@ Figures come from `.ci/run` on a clean clone of a2c8280, whose `signoff run sign
 
 | Row | Limit | tt | ss_hot | ss_hot_bcs | ss_cold_hv | ff_cold_wcs |
 |---|---|---|---|---|---|---|
-| Whole circuit, 8 GHz tone after DONE (dB) | at least 6 | 10.78 | 9.54 | 10.33 | 11.78 | 10.98 |
+| Whole circuit, 8 GHz tone after DONE (dB) | at least 6 | 11.34 | 10.32 | 10.75 | 12.04 | 11.76 |
 | Code found, nominal and 10 seeds | target 3 to 28 | 9 to 12 | 11 to 14 | 20 to 23 | 12 to 15 | 4 to 7 |
-| Transducer gain at 8 GHz (dB) | at least 6 | 11.48 | 10.21 | 10.98 | 12.33 | 11.50 |
-| Gain, nominal and 10 seeds (dB) | at least 6 | 11.25 to 11.66 | 10.03 to 10.34 | 10.93 to 11.07 | 12.16 to 12.46 | 11.13 to 11.65 |
-| Least gain from 7 to 9 GHz (dB) | at least 6 | 9.43 | 7.98 | 8.95 | 9.79 | 8.89 |
-| Worst S11, 7 to 9 / 0.5 to 40 GHz (dB) | -10 / -10 (own) | -18.8 / -13.0 | -16.4 / -13.5 | -20.2 / -11.4 | -20.1 / -11.8 | -16.2 / -13.7 |
-| Noise figure at 8 GHz (dB), from .noise | at most 7 | 5.92 | 7.08 | 6.73 | 4.95 | 5.21 |
+| Transducer gain at 8 GHz (dB) | at least 6 | 11.37 | 10.34 | 10.76 | 11.92 | 11.58 |
+| Gain, nominal and 10 seeds (dB) | spread 2.5 (2.2 own) | 11.15 to 11.55 | 10.16 to 10.47 | 10.71 to 10.86 | 11.74 to 12.06 | 11.21 to 11.74 |
+| Least gain from 7 to 9 GHz (dB) | at least 6 | 8.75 | 8.12 | 8.16 | 8.89 | 9.07 |
+| Worst S11, 7 to 9 / 0.5 to 40 GHz (dB) | -10 / -10 (own) | -15.8 / -11.6 | -14.6 / -12.1 | -16.5 / -10.8 | -16.4 / -11.1 | -14.8 / -12.3 |
+| Noise figure at 8 GHz (dB), from .noise | 7 (6.7 own) | 5.44 | 6.61 | 6.14 | 4.46 | 4.82 |
 | Supply power after DONE (mW) | at most 25 | 15.2 |  |  |  |  |
-| Least mu, 0.1 to 50 GHz | at least 1 | 1.0067 | 1.0057 | 1.0080 | 1.0080 | 1.0057 |
-| Least VDS - VDSAT, seeds (mV) | target 50 | 168.7 | 86.4 | 76.3 | 167.5 | 263.5 |
-| Model gain error (dB) | at most 0.5 | 0.370 | 0.460 | 0.368 | 0.295 | 0.386 |
-| Model S11 error, 0.5 to 50 GHz | at most 0.035 | 0.0239 | 0.0247 | 0.0229 | 0.0233 | 0.0245 |
+| Least mu, 0.1 to 50 GHz, calibrated / code 31 | at least 1 | 1.0090 / 1.0088 | 1.0076 / 1.0075 | 1.0109 / 1.0108 | 1.0109 / 1.0106 | 1.0076 / 1.0073 |
+| Least VDS - VDSAT, seeds (mV) | 52.85 (own) | 168.7 | 86.4 | 76.3 | 167.5 | 263.5 |
+| Model gain error (dB) | at most 0.5 | 0.275 | 0.366 | 0.286 | 0.215 | 0.286 |
+| Model S11 error, 0.5 to 50 GHz | at most 0.035 | 0.0255 | 0.0266 | 0.0264 | 0.0287 | 0.0266 |
 
-The macro's own row runs its post-layout netlist with the logic in Icarus: DONE rises and the tone gains 10.77 dB at tt. With the routes from the extraction in place of the estimates the gain fell by 0.27 to 0.33 dB and the noise figure rose by 0.13 to 0.17 dB, because the gates' drawn route is 8.5 fF where 30 fF was assumed (design note "The IP macro"). Behind the project's passive mixer, on the transistors at tt, the absorptive input beats the conventional input by 1.4, 0.8 and 9.4 dB in the reference's three cases (reference 6.3, 10.7 and 7.1 dB, `make record-im3`), case 2 falling short because the ladder reflects the mixer's RF2 - LO at 11.95 GHz. Tracking holds the calibrated code and brings the code found at the far end of temperature back in 1 to 3 updates at four corners (`make record-track`, whose run at ff_cold_wcs stopped in the simulator). Runs behind the figures: design note "Runs behind the figures".
+The spread is 1.58 dB over the corners and 1.90 dB with the seeds, the worst noise figure 6.61 dB, where the same routes gave 2.44 and 7.08 dB with the design centred on estimated loads, because L_zl is now 975 pH and the primary is tuned above the band (design note "Margins on the macro's routes"). The macro's own row runs its post-layout netlist with the logic in Icarus: DONE rises and the tone gains 11.34 dB at tt, 0.03 dB under the small-signal gain. Override is limited to 8 codes either side of the search's result, so that the pair's current stays within the routes' rating. IM3_SENTENCE Tracking holds the calibrated code and brings the code found at the far end of temperature back in 1 to 3 updates at every corner (`make record-track`). Runs behind the figures: design note "Runs behind the figures".
 
 ## Use
 

@@ -74,7 +74,7 @@ A rising EN is synchronised to CLK by two flops. The search then decides one bit
 | EN to DONE | 12 rising CLK edges, 561 ns at 20 MHz in the benches, whose EN comes 10 ns before an edge |
 | EN low to reset | at once, with no clock edge |
 
-A search that ends at 00000 or 11111 has reached the end of the DAC's range and has not calibrated. Every corner and mismatch seed, with IREF anywhere from 45 to 55 uA, lands within codes 3 to 28 (codes 4 to 23 over the 55 calibrations of the CI run of a2c8280, and 3 to 26 over the 110 of `make record-range` on the circuits of 3dd0f19), so this does not occur in the operating range. Without CLK the search never starts, DONE stays low and the amplifier runs at the reset code 10000, which gives the pair about 30% more current than the typical corner calibrates to (code 11), and more gain and power (the rows "at the reset code" below).
+A search that ends at 00000 or 11111 has reached the end of the DAC's range and has not calibrated. Every corner and mismatch seed, with IREF anywhere from 45 to 55 uA, lands within codes 3 to 28 (codes 4 to 23 over the 55 calibrations of the CI run of 104894d, and 3 to 26 over the 110 of `make record-range` on the circuits of 3dd0f19), so this does not occur in the operating range. Without CLK the search never starts, DONE stays low and the amplifier runs at the reset code 10000, which gives the pair about 30% more current than the typical corner calibrates to (code 11), and more gain and power (the rows "at the reset code" below).
 
 ## Modes
 
@@ -103,7 +103,7 @@ OVR rising loads CODE_IN two CLK edges later, with DONE high and the sensor and 
 | OVR falling, TRACK high, to the first update's decision | 1027 CLK edges |
 | OVR falling, TRACK low, to DONE | 13 CLK edges |
 
-The track bench (in the CI run of a2c8280) checks the modes on the transistors at every corner, with the logic built to update every 8 cycles, because a transient over 1024-cycle intervals is far too long. The logic's testbench proves the same sequences at 1024 in Icarus (2882 checks). After the search, one update from the calibrated code leaves it in place, and codes loaded through OVR two steps below and two steps above move one step toward it in one update each, with DONE high throughout.
+The track bench (in the CI run of 104894d) checks the modes on the transistors at every corner, with the logic built to update every 8 cycles, because a transient over 1024-cycle intervals is far too long. The logic's testbench proves the same sequences at 1024 in Icarus (2882 checks). After the search, one update from the calibrated code leaves it in place, and codes loaded through OVR two steps below and two steps above move one step toward it in one update each, with DONE high throughout.
 
 | Corner | Calibrated code | After one update | Loaded, after one update | Sensor's extra supply during an update (mW) | Average in tracking (µW) |
 |---|---|---|---|---|---|
@@ -113,51 +113,53 @@ The track bench (in the CI run of a2c8280) checks the modes on the transistors a
 | ss_cold_hv | 14 | 14 | 12 to 13, 16 to 15 | 7.00 | 27.3 |
 | ff_cold_wcs | 6 | 6 | 4 to 5, 8 to 7 | 5.35 | 20.9 |
 
-The average is the extra supply of an update over 4 of every 1024 cycles. Powering the sensor for an update moves VS by 46 to 112 mV for about a nanosecond, and VB by 0.17 to 0.28 mV (sensor_kick bench in the CI run of a2c8280, row vb_kick_mv, at most 1 mV), because VB follows VS only through Riso (design note "VB kick from the gm sensor"). The trial of code + 1 reaches VB through Riso as well, so VB moves by 1.32 mV of the code's 4.6 mV over an update at tt, and a step of the code reaches VB with Riso's time constant. From the code that a part calibrates to at the far end of temperature, tracking at the corner's own point reaches the corner's own code in 1 to 3 updates and then holds it, with the gain at its calibrated value, at tt, ss_hot, ss_hot_bcs and ss_cold_hv (`make record-track` on the circuits of 3dd0f19). At ff_cold_wcs that record's transient stopped in the simulator, where the run on the estimated loads reached code 6 in one update (design note "Tracking and override in the calibration logic"). An 8 GHz tone at -30 dBm across an update at tt steps by at most 0.029 dB, against 0.15 dB, and shows no step at the sensor's edges (`make record-track-tone` on the circuits of 3dd0f19, design note "VB kick from the gm sensor", section "Tone across an update").
+The average is the extra supply of an update over 4 of every 1024 cycles. Powering the sensor for an update moves VS by 46 to 112 mV for about a nanosecond, and VB by 0.17 to 0.28 mV (sensor_kick bench in the CI run of 104894d, row vb_kick_mv, at most 1 mV), because VB follows VS only through Riso (design note "VB kick from the gm sensor"). The trial of code + 1 reaches VB through Riso as well, so VB moves by 1.32 mV of the code's 4.6 mV over an update at tt, and a step of the code reaches VB with Riso's time constant. From the code that a part calibrates to at the far end of temperature, tracking at the corner's own point reaches the corner's own code in 1 to 3 updates at every corner and then holds it, with the gain at its calibrated value (`make record-track` on 3fd59f4: far codes 13, 10, 17, 18 and 8, one, two, three, three and one updates, in the order of the corners above; design note "Tracking and override in the calibration logic"). An 8 GHz tone at -30 dBm across an update at tt steps by at most 0.029 dB, against 0.15 dB, and shows no step at the sensor's edges (`make record-track-tone` on the circuits of 3dd0f19, design note "VB kick from the gm sensor", section "Tone across an update").
 
 ## Recalibration window
 
-In search and hold, the code and IREF are held after DONE, so the pair's current no longer follows the die. The gain then falls by 1.26 to 1.35 dB from -40 C to 105 C and by 0.26 to 0.32 dB for each 0.1 V less supply (`make record-drift` on the circuits of 3dd0f19, from the ends of each sweep). As long as the die stays within 40 C and 0.06 V of the point where it was calibrated, the held gain stays within the range that calibration gives over the five corners. Beyond that, EN must be toggled to recalibrate, which takes under 1 µs, or TRACK held high, so that the code follows the die without a recalibration window.
+In search and hold, the code and IREF are held after DONE, so the pair's current no longer follows the die. The gain then falls by 1.15 to 1.33 dB from -40 C to 105 C and by 0.25 to 0.31 dB for each 0.1 V less supply (`make record-drift` on e305f36, from the ends of each sweep). As long as the die stays within 40 C and 0.06 V of the point where it was calibrated, the held gain stays within the range that calibration gives over the five corners. Beyond that, EN must be toggled to recalibrate, which takes under 1 µs, or TRACK held high, so that the code follows the die without a recalibration window.
 
 | Corner | Calibrated gain (dB) | Codes held | Held gain at the window's edges (dB) | Held gain at the far ends (dB) |
 |---|---|---|---|---|
-| tt | 11.48 | 11, 14 | 10.92 to 11.94 | 10.30 to 12.64 |
-| ss_hot | 10.21 | 13, 8 | 10.43 to 11.27 | 9.26 to 12.25 |
-| ss_hot_bcs | 10.98 | 21, 14 | 11.23 to 12.21 | 10.39 to 12.93 |
-| ss_cold_hv | 12.33 | 14, 21 | 11.23 to 12.21 | 10.39 to 12.93 |
-| ff_cold_wcs | 11.50 | 6, 9 | 10.46 to 11.35 | 9.54 to 12.17 |
+| tt | 11.37 | 11, 14 | 10.85 to 11.80 | 10.27 to 12.48 |
+| ss_hot | 10.34 | 13, 8 | 10.55 to 11.29 | 9.40 to 12.27 |
+| ss_hot_bcs | 10.76 | 21, 14 | 10.98 to 11.81 | 10.15 to 12.54 |
+| ss_cold_hv | 11.92 | 14, 21 | 10.98 to 11.81 | 10.15 to 12.54 |
+| ff_cold_wcs | 11.58 | 6, 9 | 10.63 to 11.44 | 9.72 to 12.26 |
 
-Each corner is calibrated twice, at its own point and at the opposite ends of both ranges, and each code is then held at the edges and corners of the window and at the far ends. ss_hot_bcs and ss_cold_hv are the same part calibrated at opposite ends, so their rows agree. Over the five corners the held gain at the window's edges stays between 10.43 and 12.21 dB, inside the calibrated range of 10.21 to 12.33 dB, with 0.122 dB to spare at the top and 0.223 dB at the bottom. At the far ends of both ranges a held code still gives more than 6 dB (9.26 dB at the least), but the gain then leaves the calibrated range.
+Each corner is calibrated twice, at its own point and at the opposite ends of both ranges, and each code is then held at the edges and corners of the window and at the far ends. ss_hot_bcs and ss_cold_hv are the same part calibrated at opposite ends, so their rows agree. Over the five corners the held gain at the window's edges stays between 10.55 and 11.81 dB, inside the calibrated range of 10.34 to 11.92 dB, with 0.112 dB to spare at the top and 0.213 dB at the bottom. At the far ends of both ranges a held code still gives more than 6 dB (9.40 dB at the least), but the gain then leaves the calibrated range.
 
 ## Electrical characteristics
 
-Every figure below comes from `.ci/run` on a clean clone of a2c8280 (`signoff run signoff/inabsorb.toml`), on the five corners above. The transistor figures (source "extracted") are simulated with every block from its post-layout netlist, one device per drawn instance, and the coils and transformer as lumped models, and every row is taken after calibration. The typical value is the tt corner's. Where a row is also run over mismatch (10 fixed seeds at every corner), the minimum and maximum include the seeds. The noise figure is an estimate from `.noise` at the held operating point, because ngspice has no periodic noise analysis.
+Every figure below comes from `.ci/run` on a clean clone of 104894d (`signoff run signoff/inabsorb.toml`), on the five corners above. The transistor figures (source "extracted") are simulated with every block from its post-layout netlist, one device per drawn instance, and the coils and transformer as lumped models, and every row is taken after calibration. The typical value is the tt corner's. Where a row is also run over mismatch (10 fixed seeds at every corner), the minimum and maximum include the seeds. The noise figure is an estimate from `.noise` at the held operating point, because ngspice has no periodic noise analysis.
 
 | Parameter | Limit | Minimum | Typical | Maximum | Unit | Source |
 |---|---|---|---|---|---|---|
-| Transducer gain at 8 GHz | at least 6 | 10.21 | 11.48 | 12.33 | dB | extracted |
-| Transducer gain at 8 GHz, over mismatch | at least 6 | 10.03 | | 12.46 | dB | extracted, 10 seeds a corner |
-| Least gain from 7 to 9 GHz | at least 6 (own row) | 7.98 | 9.43 | | dB | extracted |
-| Gain spread over corners and mismatch | at most 2.5 | | | 2.44 | dB | extracted |
-| Gain of an 8 GHz tone at -30 dBm, whole circuit after DONE | at least 6 | 9.54 | 10.78 | 11.78 | dB | extracted, transient with the logic, its tank damped numerically by about 0.6 dB |
-| Input reflection, worst from 7 to 9 GHz | at most -10 | -20.2 | -18.8 | -16.2 | dB | extracted |
-| Input reflection, worst from 0.5 to 16 GHz | at most -8 | -15.1 | -13.3 | -11.4 | dB | extracted |
-| Input reflection, worst from 0.5 to 20 GHz | at most -10 (stretch) | -14.9 | -13.2 | -11.4 | dB | extracted |
-| Input reflection, worst from 0.5 to 40 GHz | at most -10 (own row) | -13.7 | -13.0 | -11.4 | dB | extracted |
+| Transducer gain at 8 GHz | at least 6 | 10.34 | 11.37 | 11.92 | dB | extracted |
+| Transducer gain at 8 GHz, over mismatch | at least 6 | 10.16 | | 12.06 | dB | extracted, 10 seeds a corner |
+| Least gain from 7 to 9 GHz | at least 6 (own row) | 8.12 | 8.75 | | dB | extracted |
+| Gain spread over corners and mismatch | at most 2.5 (2.2, own goal) | | | 1.90 | dB | extracted |
+| Gain of an 8 GHz tone at -30 dBm, whole circuit after DONE | at least 6 | 10.32 | 11.34 | 12.04 | dB | extracted, transient with the logic, within 0.18 dB of the two-port's gain at the same code |
+| Input reflection, worst from 7 to 9 GHz | at most -10 (-14, own goal) | -16.5 | -15.8 | -14.6 | dB | extracted |
+| Input reflection, worst from 0.5 to 16 GHz | at most -8 | -14.8 | -13.1 | -11.2 | dB | extracted |
+| Input reflection, worst from 0.5 to 20 GHz | at most -10 (stretch) | -14.8 | -13.1 | -11.2 | dB | extracted |
+| Input reflection, worst from 0.5 to 40 GHz | at most -10 (own row) | -12.3 | -11.6 | -10.8 | dB | extracted |
 | Input reflection, 0.5 to 16 GHz, resistive branch removed | none | | -0.12 | | dB | extracted |
 | Voltage at the gates at 24 GHz against the source's EMF | none | -15.7 | -15.0 | -14.2 | dB | extracted, noise bench (-4.6 dB with the single series section) |
-| Noise figure at 8 GHz | at most 7 | 4.95 | 5.92 | 7.08 (missed at ss_hot, `signoff/pending`) | dB | extracted, estimate from .noise |
+| Noise figure at 8 GHz | at most 7 (6.7, own goal) | 4.46 | 5.44 | 6.61 | dB | extracted, estimate from .noise |
 | Supply power after DONE, no signal | at most 25 | | 15.2 | | mW | extracted |
-| Least stability factor mu, 0.1 to 50 GHz | at least 1 | 1.0057 | 1.0067 | 1.0080 | | extracted |
+| Least stability factor mu, 0.1 to 50 GHz | at least 1 (1.005, own goal) | 1.0076 | 1.0090 | 1.0109 | | extracted |
+| Least mu, 0.1 to 50 GHz, with code 0 or code 31 held | at least 1 (own rows) | 1.0073 | 1.0088 | | | extracted |
+| Least mu, 6 to 12 GHz, with twice the cascodes' gate resistance | at least 1 (own rows) | 1.066 | 1.147 | | | extracted, calibrated code; at code 31 0.718 (missed, `signoff/pending`) |
 | Bias code found | none (3 to 28 planned) | 4 | 11 | 23 | | extracted, over mismatch |
 | Bias code found with IREF at 45 or 55 uA | none (3 to 28 planned) | 3 | | 26 | | extracted, `make record-range` on the circuits of 3dd0f19 |
-| Least VDS - VDSAT of the pair and current sources | none (50 mV planned) | 76.3 | 186.9 | | mV | extracted, least over corners and mismatch |
-| Input 1 dB compression point | above -20 (stretch) | -9.76 | -9.56 | -8.67 | dBm | model |
+| Least VDS - VDSAT of the pair and current sources | at least 52.85 (own row, 50 mV with the trunks' drop) | 76.3 | 186.9 | | mV | extracted, least over corners and mismatch |
+| Input 1 dB compression point | above -20 (stretch) | -10.71 | -9.83 | -8.70 | dBm | model |
 | Input 1 dB compression point of the transistors | none | | -9.46 | | dBm | extracted, tone sweep at tt and ss_hot (-8.53 dBm), `make record-p1db` on the circuits of 3dd0f19 |
-| Model gain at 8 GHz against the transistors | at most 0.5 | 0.295 | 0.370 | 0.460 | dB | model and extracted |
-| Model S11 against the transistors, worst complex difference, 0.5 to 50 GHz | at most 0.035 | 0.0229 | 0.0239 | 0.0247 | | model and extracted |
+| Model gain at 8 GHz against the transistors | at most 0.5 | 0.215 | 0.275 | 0.366 | dB | model and extracted |
+| Model S11 against the transistors, worst complex difference, 0.5 to 50 GHz | at most 0.035 | 0.0255 | 0.0255 | 0.0287 | | model and extracted |
 
-At the reset code 10000, with no calibration, the gain is 10.55 to 13.07 dB over the corners, a spread of 2.52 dB against 2.12 dB after calibration. The rppd corner of Rs still moves the calibrated gm by about ±10%, and temperature and supply move the gain with it, which sets most of the calibrated spread. The damping resistor is an rppd too, so a best-case rppd that raises the calibrated gm also lowers the load. Mismatch moves the gain by 0.14 to 0.52 dB over the seeds of a corner, because a seed's code lands up to one step below the sensor's balance. The least headroom is at ss_hot_bcs over its seeds. The gain's peak lies between 7.9 and 8.2 GHz with the 3.5 nH primary and its 2.5 kohm damping resistor (design note "Stability on the post-layout netlist"). The input ladder's gate coil raises the gain by 1.3 to 1.8 dB and the spread over the corners by 0.5 dB (design note "Input ladder"). The model's IIP3 at 8 GHz, from two tones of -40 dBm each at 7.95 and 8.05 GHz, is 1.9 to 8.4 dBm over the five corners (`make record-model` on the circuits of 3dd0f19), 11.7 to 17.5 dB above its compression point, because the cascode's cut-off compresses sharply.
+At the reset code 10000, with no calibration, the gain is 10.37 to 13.18 dB over the corners, a spread of 2.81 dB against 1.58 dB after calibration. The rppd corner of Rs still moves the calibrated gm by about ±10%, and temperature moves the gain with it, which sets most of the calibrated spread (design note "Terms of the calibrated gain spread", section "Terms on the macro's routes"). The damping resistor is an rppd too, so a best-case rppd that raises the calibrated gm also lowers the load. Mismatch moves the gain by 0.15 to 0.53 dB over the seeds of a corner, because a seed's code lands up to one step below the sensor's balance. The least headroom is at ss_hot_bcs over its seeds. The 3.3 nH primary with its 1.33 kohm damping resistor puts the gain's peak at 8.0 to 8.25 GHz (the sparam bench's 0.25 GHz grid), just above the band, so the cold corners and best-case passives, whose gain is highest, sit lower on its slope (design note "Margins on the macro's routes"). The model's IIP3 at 8 GHz, from two tones of -40 dBm each at 7.95 and 8.05 GHz, is -2.1 to 4.0 dBm over the five corners (`make record-model` on e305f36), 8.6 to 12.7 dB above its compression point, because the cascode's cut-off compresses sharply.
 
 The calibration logic is signed off on its own:
 
@@ -171,13 +173,13 @@ The calibration logic is signed off on its own:
 
 ## Curves
 
-Every curve is drawn by `doc/plot_datasheet.py` (`make datasheet-plots`) from the run folders of the run above (`.ci/run` on a2c8280).
+Every curve is drawn by `doc/plot_datasheet.py` (`make datasheet-plots`) from the run folders of the run above (`.ci/run` on 104894d).
 
 Gain and input reflection at the calibrated code at the five corners. The dashed and dotted lines are the limits of -10 dB (7 to 9 GHz) and -8 dB (0.5 to 16 GHz).
 
 ![Gain and input reflection](datasheet/gain-s11.png)
 
-Input reflection at tt from 0.5 to 50 GHz with the full input, with the resistive branch removed and the gates biased through 10 kohm (to 20 GHz), and with the conventional input of the mixer cases, matched at 8 GHz alone. Without the branch almost all of the signal is reflected below 7 GHz, and from 9 to 20 GHz the ladder's lossy shunts take what the branch would. With the input ladder the full input stays at or below -13.0 dB from 7 to 40 GHz, its worst being -12.96 dB at 40 GHz, and reflects -8.8 dB at 50 GHz, where the single series section of earlier sizes reflected -5.8 and -2.2 dB. The conventional input is matched to -27.3 dB at 8 GHz and reflects almost all out of band.
+Input reflection at tt from 0.5 to 50 GHz with the full input, with the resistive branch removed and the gates biased through 10 kohm (to 20 GHz), and with the conventional input of the mixer cases, matched at 8 GHz alone. Without the branch almost all of the signal is reflected below 7 GHz, and from 9 to 20 GHz the ladder's lossy shunts take what the branch would. With the input ladder the full input stays at or below -11.6 dB from 7 to 40 GHz, its worst being at 40 GHz, and reflects -8.0 dB at 50 GHz, where the single series section of earlier sizes reflected -5.8 and -2.2 dB. The conventional input is matched to -26.3 dB at 8 GHz and reflects almost all out of band.
 
 ![Input reflection with and without the resistive branch](datasheet/s11-absorption.png)
 
