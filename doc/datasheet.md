@@ -284,16 +284,16 @@ Pins, in um from the macro's lower-left corner (the LEF's origin). Side n's pins
 
 The VDD and VSS bars run the macro's full height on TopMetal1 along both sides, 4 um wide, and can be joined anywhere along the edge.
 
-Supply currents with code 31 held on the logic's outputs, as OVR holds it from CODE_IN after a search to 23 or above, IREF at 55 uA (1.1 times its typical value) and the sensor off, from an operating point of the analog top (mA):
+Supply currents with code 31 held on the logic's outputs at 105 C and 1.32 V, whatever the corner's own point, with the sensor off (the power bench's code-31 runs, `signoff sim signoff/inabsorb.toml power` at the five corners on ffb7d88, whose circuits are those of the run above). The pair's current a side is read in its Ls branch. ss_hot_bcs and ss_cold_hv differ only in temperature and supply, which these runs set, so they agree.
 
-| Corner | VDD, total | Primary centre tap (both cascodes) | Each Ls pin | VDD pin of the macro (bias and logic) |
+| Corner | VDD, IREF 50 uA (mA) | Pair, a side (mA) | VDD, IREF 55 uA (mA) | Pair, a side (mA) |
 |---|---|---|---|---|
-| tt | 27.15 | 26.10 | 13.05 | 1.05 |
-| ss_hot | 24.51 | 23.54 | 11.77 | 0.97 |
-| ss_hot_bcs | 24.22 | 23.26 | 11.63 | 0.96 |
-| ss_cold_hv | 26.58 | 25.58 | 12.79 | 1.01 |
-| ff_cold_wcs | 29.88 | 28.74 | 14.37 | 1.15 |
+| tt | 27.37 | 13.17 | 29.75 | 14.31 |
+| ss_hot | 26.32 | 12.68 | 28.67 | 13.81 |
+| ss_hot_bcs | 25.92 | 12.50 | 28.25 | 13.61 |
+| ss_cold_hv | 25.92 | 12.50 | 28.25 | 13.61 |
+| ff_cold_wcs | 29.00 | 13.95 | 31.46 | 15.13 |
 
-The pair's current flows in at the transformer's centre tap and out through Ls, so the macro's own VDD pin carries only the bias, the interface and the logic. VSS returns the same current plus whatever the integrator brings back from Ls through the macro's VSS pins. The drain and source routes are rated for 12.3 mA a side at 105 C (design note "Core layout", section "Trunks in the macro"). The 14.4 mA of ff_cold_wcs is reached only at −40 C, and that rating is the one for 105 C.
+The pair's current flows in at the transformer's centre tap and out through Ls, so the macro's own VDD pin carries only the bias, the interface and the logic, about 1 mA. VSS returns the same current plus whatever the integrator brings back from Ls through the macro's VSS pins. The drain and source paths are rated for 12.3 mA a side at 105 C (design notes "Gain stage layout" and "Core layout"), which code 31 exceeds, so override is limited to eight codes either side of the search's result (section "Modes"). Within that window no code carries more than 12.3 mA a side at the temperature and supply of the search (design note "Current at code 31").
 
 ![Macro layout](macro-layout.png)
