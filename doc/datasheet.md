@@ -245,7 +245,7 @@ Every analog block is drawn in Magic from the kit's device generators by its own
 |---|---|---|---|---|
 | Core: pair, Mb, replicas, DAC units | 51.06 x 91.45 | 4671 | 905.8 | pair-to-replica gm ratio error 2.86% at 3σ (within ±4%) |
 | Input network: R_zl, C_VB, the ladder's lossy shunts | 115.96 x 36.39 | 4229 | 67.4 | 7.15 fF at each coil port (at most 11.2), equal within 0 fF (2), 1141 fF at VB (1200); shunts within 15% of 40 fF with 79 ohm and 236 fF with 22.3 ohm at 8 and 40 GHz, least margin 0.5 ohm on a pin shunt's 40 GHz resistance at ss_hot_bcs |
-| Gain stage: cascodes, Ctune, Csec, Rdamp | 29.56 x 51.14 | 1517 | 198.4 | 74.1 fF across the primary at 8 GHz (69.9 to 85.5) |
+| Gain stage: cascodes, Ctune, Csec, Rdamp | 29.56 x 51.14 | 1517 | 196.1 | 73.6 fF across the primary at 8 GHz (69.9 to 85.5) |
 | Bias DAC, with Riso and its bypass | 82.06 x 89.39 | 7343 | 446.7 | least step of Mb's current 68.3% of the mean step (above 0) |
 | gm sensor | 59.28 x 115.48 | 6856 | 529.5 | mirror ratio error 2.80% at 3σ (within ±3%) |
 | Comparator | 19.70 x 24.90 | 493 | 112.8 | input offset -2.70 mV at 3σ (within ±6 mV) |
