@@ -12,3 +12,5 @@ Both runs end at the same code, within the one code that the review asked for, b
 ## On the macro's route loads
 
 On the post-layout netlists with the macro's route loads, `make record-driver-load` on the circuits of 3dd0f19 ran at ff_cold_wcs, now the lowest-current corner: with 1 fF and with 5 pF per side DONE rose at 711.3 ns on code 6 both times, and the tone gained 10.745 and 10.982 dB.
+
+On the sizes of the design note "Margins on the macro's routes", with the chain's tone read undamped, `make record-driver-load` on 3fd59f4 at ff_cold_wcs again found code 6 with DONE at 711.3 ns with 1 fF and with 5 pF per side, and the tone gained 11.524 and 11.764 dB.

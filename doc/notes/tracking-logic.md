@@ -182,3 +182,7 @@ The CI's track bench (`signoff sim signoff/inabsorb.toml track --corner C -j 2`)
 The first run of the new testbench failed 9 checks, every one a fault of the testbench. Two of its tasks moved the sensor's threshold, or made its readings contradict, right after EN rose, so the search itself ran against the moved threshold and ended where the update should have gone, and a third passed for the same reason without testing its update. All three now wait for DONE first. The logic was not changed.
 
 The first run of the window's checks failed 5, again every one a fault of the testbench. After OVR fell with TRACK low it waited for DONE at once, while DONE was still high from override, so it judged the new search before it had started and then loaded around the old result. It now waits for the synchroniser's three edges first. The logic was not changed.
+
+## The record at every corner
+
+`make record-track` on 3fd59f4 (the sizes of the design note "Margins on the macro's routes", the override window and the tracking transient at reltol=5e-4), five folders at once beside other records, ran to its end at every corner. From the far code loaded through OVR (13, 10, 17, 18 and 8 at tt, ss_hot, ss_hot_bcs, ss_cold_hv and ff_cold_wcs, every one inside the window of 8 to 24 that override has before a search) the code reached the corner's own (11, 13, 21, 14 and 6) in 1, 2, 3, 3 and 1 updates and held it to the twelfth, with final gains of 11.370, 10.340, 10.757, 11.919 and 11.577 dB, the calibrated gains of the sparam bench.
