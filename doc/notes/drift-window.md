@@ -6,7 +6,7 @@ After DONE the code and IREF are held, so the pair's current no longer follows t
 
 `make record-drift` on the circuits of 3dd0f19 (the analog top's route loads from the macro's extraction, design note "The IP macro"), its five corners side by side in 489 s of wall time beside other records, keeps the window at ±40 C and ±0.06 V. Every run read its temperature and supply back from ngspice as asked. The edges give 10.43 to 12.21 dB over the five corners, inside the calibrated 10.21 to 12.33 dB with 0.223 dB to spare at the bottom and 0.122 dB at the top, and the far ends 9.26 to 12.93 dB. From -40 C to 105 C the held gain falls by 1.26 to 1.35 dB, and by 0.26 to 0.32 dB for each 0.1 V less supply. The table of every corner is in the datasheet, section "Recalibration window".
 
-On the sizes of the design note "Margins on the macro's routes", `make record-drift` on e305f36, its five corners side by side beside other records, keeps the window at ±40 C and ±0.06 V, with every run's temperature and supply read back as asked. The edges give 10.55 to 11.81 dB over the five corners, inside the calibrated 10.34 to 11.92 dB with 0.213 dB to spare at the bottom and 0.112 dB at the top, and the far ends 9.40 to 12.54 dB. From -40 C to 105 C the held gain falls by 1.15 to 1.33 dB, and by 0.25 to 0.31 dB for each 0.1 V less supply. The narrower spread of the calibrated gain leaves about the same margins as before, because the held gain's drift moved with it.
+On the sizes of the design note "Margins on the macro's routes", `make record-drift` on e305f36, its five corners side by side beside other records, keeps the window at ±40 C and ±0.06 V, with every run's temperature and supply read back as asked. The edges give 10.55 to 11.81 dB over the five corners, inside the calibrated 10.34 to 11.92 dB with 0.213 dB to spare at the bottom and 0.112 dB at the top, and the far ends 9.40 to 12.54 dB. From -40 C to 105 C the held gain falls by 1.15 to 1.33 dB, and by 0.25 to 0.31 dB for each 0.1 V less supply. The margins are within 0.01 dB of those on the earlier sizes.
 
 ## The record on the post-layout netlist
 
