@@ -155,7 +155,7 @@ Every figure below comes from `.ci/run` on a clean clone of 104894d (`signoff ru
 | Bias code found with IREF at 45 or 55 uA | none (3 to 28 planned) | 3 | | 26 | | extracted, `make record-range` on the circuits of 3dd0f19 |
 | Least VDS - VDSAT of the pair and current sources | at least 52.85 (own row, 50 mV with the trunks' drop) | 76.3 | 186.9 | | mV | extracted, least over corners and mismatch |
 | Input 1 dB compression point | above -20 (stretch) | -10.71 | -9.83 | -8.70 | dBm | model |
-| Input 1 dB compression point of the transistors | none | | -9.46 | | dBm | extracted, tone sweep at tt and ss_hot (-8.53 dBm), `make record-p1db` on the circuits of 3dd0f19 |
+| Input 1 dB compression point of the transistors | none | | -10.00 | | dBm | extracted, tone sweep at tt and ss_hot (-9.41 dBm), `make record-p1db` on e305f36, its tt folder run again alone (design note "Verilog-A model") |
 | Model gain at 8 GHz against the transistors | at most 0.5 | 0.215 | 0.275 | 0.366 | dB | model and extracted |
 | Model S11 against the transistors, worst complex difference, 0.5 to 50 GHz | at most 0.035 | 0.0255 | 0.0255 | 0.0287 | | model and extracted |
 

@@ -114,3 +114,11 @@ The records that the datasheet cites were run on the ladder's circuits: `make re
 The README's table comes from `.ci/run` on a clean clone of a2c8280, the first run whose analog top takes its route loads from the macro's extraction (design note "The IP macro"). It ended with inabsorb at SIGNOFF OPEN on the noise figure at ss_hot and the transformer_coupling fault, both in `signoff/pending`, and the macro, the core and the six blocks at SIGNOFF PASS, with 649 of 649 unit tests, in 17 min 46 s and 74.3 CPU minutes (4331 s user and 128 s system) with an empty HOME, on eight cores shared for its first 14 minutes with `make record-track-tone` and `record-views`. Every figure of the whole circuit is the one of `signoff run signoff/inabsorb.toml --only spec,goals` on 3dd0f19. The macro's function row gave DONE and 10.77 dB at tt in 84.8 s of CPU, and the gate-level run no failed check or unknown output. Against the run of 2e48c74 on the estimated loads, the codes are the same at every corner and seed, the gain at 8 GHz fell by 0.27 to 0.33 dB, the in-band match improved by 1.4 to 3.3 dB to -16.2 dB or better, the worst reflection to 40 GHz rose by up to 0.7 dB (to -11.4 dB at the worst), the noise figure rose by 0.13 to 0.17 dB (7.08 dB at ss_hot, `signoff/pending`), μ fell by at most 0.0002, the headroom stayed as it was to 0.1 mV, the spread over corners and mismatch rose from 2.38 to 2.44 dB, and the model's gain error rose from 0.27 to 0.35 dB to 0.30 to 0.46 dB. The same figures came from `signoff run signoff/inabsorb.toml --only spec,goals` on 3dd0f19, whose circuits are those of a2c8280.
 
 The records were run on the circuits of 3dd0f19, side by side on a machine shared with each other and with the CI run: `make record-model`, `record-drift`, `record-p1db`, `record-range`, `record-mismatch`, `record-driver-load`, `record-clock`, `record-track`, `record-track-tone`, `record-views` and `record-im3` (the last with IM3_SETS="tt:1:n:6 tt:2:p:6 ss_hot:1:n:6", every folder at once). `record-clock` failed on ss_cold_hv at 26.7 MHz and `record-track` on a simulator stop at ff_cold_wcs (`signoff/pending`). `record-calibration-card`, `record-replica`, `record-im3-trace` and `record-cost` were not run on these loads. `.ci/run` on a clean clone of 38baefb, alone on eight cores, gave the same figure in every row in 17 min 25 s and 76.9 CPU minutes.
+
+## Margins on the macro's routes
+
+The README's table and the datasheet's figures and curves come from `.ci/run` on a clean clone of 104894d with an empty HOME, the first run on the sizes of the design note "Margins on the macro's routes" with the override window. It ended with exit 0, inabsorb at SIGNOFF OPEN on stability_code31_gate_margin and the transformer_coupling fault, both in `signoff/pending`, every goal met (nf_margin_db 6.606 dB, gain_spread_margin_db 1.901 dB), and the macro, the core and the six blocks at SIGNOFF PASS. It ran on eight cores shared for its whole length with the im3, drift and track records, so its 73 min 44 s and 165 CPU minutes (9722 s user and 193 s system) measure that load, not CI: its bench runs sum to 8066 s, where the same benches took 3547 s alone on a2c8280, and an unchanged bench such as noabs took 45.7 s against 22.6 s. The chain's tone at tt is 11.34 dB against the two-port's 11.37 dB at the same code, and the macro's function row 11.34 dB.
+
+RECORDS_PARAGRAPH
+
+CI_PARAGRAPH
