@@ -45,7 +45,7 @@ Each input pin drives one small inverter, so it sees a few fF. Every figure in t
 | Supply VDD | 1.08 | 1.2 | 1.32 | V |
 | Junction temperature | -40 | 27 | 105 | C |
 | Reference current IREF | 45 | 50 | 55 | uA |
-| Clock CLK | 20 | 20 | 26.7 | MHz |
+| Clock CLK | 20 | 20 | 20 | MHz |
 | Source and load impedance, differential | | 100 | | ohm |
 | Driver capacitance to VSS, per input side | | | 5 | pF |
 
@@ -65,7 +65,7 @@ A fast part at 105 C and 1.08 V with worst-case passives, which none of the five
 
 EN must stay low until VDD is within 1.08 to 1.32 V and CLK has run for two cycles, because the logic has no power-on reset of its own. With EN low the DAC is off, VS and VB are pulled to VSS, the sensor and comparator draw no current and the logic is held in reset with CODE at 10000.
 
-A rising EN is synchronised to CLK by two flops. The search then decides one bit of CODE every two clock cycles, from the MSB down. In the first cycle of a bit VB and the sensor settle at the trial code, and in the second the StrongARM fires while CLK is low. A decision of 1 means that the replica's gm is above its target, and clears the bit under trial. DONE rises at the 12th rising CLK edge after EN, 11 to 12 periods after EN depending on where EN falls in the cycle. After DONE the code is held, the sensor is switched off and the comparator's clock is gated, so the search costs no power once it has finished. During the search a switch holds VB on VS, so VB follows every bit, and when DONE rises the switch opens and VB follows VS through Riso alone, with a time constant of about 180 ns, Riso times VB's 1.8 pF (1.2 µs with 5 pF of driver capacitance a side), estimated from the parts' values. The last bit is decided at the edge where DONE rises, so when that decision clears the bit VB stays up to one code (about 0.1 dB of gain) high for that long. On the macro's route loads the search at 26.7 MHz finds the code of 20 MHz at four corners, and one code lower at ss_cold_hv (13 against 14, `make record-clock` on the circuits of 3dd0f19), so the CLK range within which every corner finds the same code is now 20 MHz alone. On the estimated loads it held from 20 to 26.7 MHz (`make record-clock` on e7c16ca). Faster, VB and the sensor have not settled by the strobe that follows a step of the code: at 33.3 MHz ss_cold_hv calibrates one code low, and at 40 MHz ss_hot does too (design note "Time reversal in the calibration transient").
+A rising EN is synchronised to CLK by two flops. The search then decides one bit of CODE every two clock cycles, from the MSB down. In the first cycle of a bit VB and the sensor settle at the trial code, and in the second the StrongARM fires while CLK is low. A decision of 1 means that the replica's gm is above its target, and clears the bit under trial. DONE rises at the 12th rising CLK edge after EN, 11 to 12 periods after EN depending on where EN falls in the cycle. After DONE the code is held, the sensor is switched off and the comparator's clock is gated, so the search costs no power once it has finished. During the search a switch holds VB on VS, so VB follows every bit, and when DONE rises the switch opens and VB follows VS through Riso alone, with a time constant of about 180 ns, Riso times VB's 1.8 pF (1.2 µs with 5 pF of driver capacitance a side), estimated from the parts' values. The last bit is decided at the edge where DONE rises, so when that decision clears the bit VB stays up to one code (about 0.1 dB of gain) high for that long. On the macro's route loads the search at 26.7 MHz finds the code of 20 MHz at four corners, and one code lower at ss_cold_hv (13 against 14, `make record-clock` on the circuits of 3dd0f19 and again on e305f36), so the CLK range within which every corner finds the same code is now 20 MHz alone. On the estimated loads it held from 20 to 26.7 MHz (`make record-clock` on e7c16ca). Faster, VB and the sensor have not settled by the strobe that follows a step of the code: at 33.3 MHz ss_cold_hv calibrates one code low, and at 40 MHz ss_hot does too (design note "Time reversal in the calibration transient").
 
 | Event | Time |
 |---|---|
@@ -113,7 +113,7 @@ The track bench (in the CI run of 104894d) checks the modes on the transistors a
 | ss_cold_hv | 14 | 14 | 12 to 13, 16 to 15 | 7.00 | 27.3 |
 | ff_cold_wcs | 6 | 6 | 4 to 5, 8 to 7 | 5.35 | 20.9 |
 
-The average is the extra supply of an update over 4 of every 1024 cycles. Powering the sensor for an update moves VS by 46 to 112 mV for about a nanosecond, and VB by 0.17 to 0.28 mV (sensor_kick bench in the CI run of 104894d, row vb_kick_mv, at most 1 mV), because VB follows VS only through Riso (design note "VB kick from the gm sensor"). The trial of code + 1 reaches VB through Riso as well, so VB moves by 1.32 mV of the code's 4.6 mV over an update at tt, and a step of the code reaches VB with Riso's time constant. From the code that a part calibrates to at the far end of temperature, tracking at the corner's own point reaches the corner's own code in 1 to 3 updates at every corner and then holds it, with the gain at its calibrated value (`make record-track` on 3fd59f4: far codes 13, 10, 17, 18 and 8, one, two, three, three and one updates, in the order of the corners above; design note "Tracking and override in the calibration logic"). An 8 GHz tone at -30 dBm across an update at tt steps by at most 0.029 dB, against 0.15 dB, and shows no step at the sensor's edges (`make record-track-tone` on the circuits of 3dd0f19, design note "VB kick from the gm sensor", section "Tone across an update").
+The average is the extra supply of an update over 4 of every 1024 cycles. Powering the sensor for an update moves VS by 46 to 112 mV for about a nanosecond, and VB by 0.17 to 0.28 mV (sensor_kick bench in the CI run of 104894d, row vb_kick_mv, at most 1 mV), because VB follows VS only through Riso (design note "VB kick from the gm sensor"). The trial of code + 1 reaches VB through Riso as well, so VB moves by 1.32 mV of the code's 4.6 mV over an update at tt, and a step of the code reaches VB with Riso's time constant. From the code that a part calibrates to at the far end of temperature, tracking at the corner's own point reaches the corner's own code in 1 to 3 updates at every corner and then holds it, with the gain at its calibrated value (`make record-track` on 3fd59f4: far codes 13, 10, 17, 18 and 8, one, two, three, three and one updates, in the order of the corners above; design note "Tracking and override in the calibration logic"). An 8 GHz tone at -30 dBm across an update at tt steps by at most 0.028 dB, against 0.15 dB, and shows no step at the sensor's edges (`make record-track-tone` on 3fd59f4, design note "VB kick from the gm sensor", section "Tone across an update").
 
 ## Recalibration window
 
