@@ -262,4 +262,16 @@ On the macro's route loads, `make record-views` on the circuits of 3dd0f19 (the 
 
 The schematic view meets 7 dB at every corner, where the post-layout netlist misses it at ss_hot (`signoff/pending`), and the two views' powers differ by up to 0.19 mW, against 0.02 mW before, a difference not traced.
 
+On the sizes of the design note "Margins on the macro's routes", `make record-views` on e305f36, beside the post-layout figures of the CI run of 104894d:
+
+| Corner | Noise figure, schematic view (dB) | Noise figure, post-layout netlist (dB) | Supply power, schematic view (mW) | Supply power, post-layout netlist (mW) |
+|---|---|---|---|---|
+| tt | 5.33 | 5.44 | 15.33 | 15.20 |
+| ss_hot | 6.42 | 6.61 | 14.03 | 13.98 |
+| ss_hot_bcs | 6.05 | 6.14 | 18.67 | 18.60 |
+| ss_cold_hv | 4.39 | 4.46 | 19.42 | 19.30 |
+| ff_cold_wcs | 4.73 | 4.82 | 14.75 | 14.56 |
+
+Both views now meet 7 dB, and 6.7 dB, at every corner, the schematic view 0.07 to 0.19 dB lower.
+
 Both views meet the 7 dB and 25 mW of the specification at every corner. The power agrees within 0.02 mW, because the calibration sets the same code in both views and the supply current is DC. The noise figure lies 0.2 to 0.3 dB lower on the schematic view.
