@@ -262,7 +262,7 @@ On the macro's route loads, `make record-views` on the circuits of 3dd0f19 (the 
 
 The schematic view meets 7 dB at every corner, where the post-layout netlist misses it at ss_hot (`signoff/pending`), and the two views' powers differ by up to 0.19 mW, against 0.02 mW before, a difference not traced.
 
-On the sizes of the design note "Margins on the macro's routes", `make record-views` on e305f36, beside the post-layout figures of the CI run of 104894d:
+On the sizes of the design note "Margins on the macro's routes", `make record-views` on e305f36, beside the post-layout noise figures of the CI run of 104894d and the post-layout powers of `signoff sim signoff/inabsorb.toml power` at the five corners on ffb7d88:
 
 | Corner | Noise figure, schematic view (dB) | Noise figure, post-layout netlist (dB) | Supply power, schematic view (mW) | Supply power, post-layout netlist (mW) |
 |---|---|---|---|---|
