@@ -85,6 +85,24 @@ At tt with phase n the absorptive input's improvement at the output is +1.96, +1
 
 Every product is resolved, at least 14.6 dB above its floor, and the LO's balance at the gates was 0.16 to 0.30 dB and 0.40 to 0.97 degrees. At tt with phase n the improvement at the output is +1.40, +0.82 and +9.43 dB, 0.56, 0.21 and −0.08 dB under the run on the estimated loads above, against the reference's 6.3, 10.7 and 7.1 dB. The absorptive input's product moved by at most 0.25 dB, and the twin's product fell by 0.46 to 0.59 dB in cases 1 and 2, so most of the change is the twin's. The conversion gain with the absorptive input fell by 0.31 to 0.34 dB at tt, as the gain at 8 GHz did. The model's improvements lie within 2 dB of the transistors' in cases 2 and 3 (1.17 and 1.91 dB) and 8.9 dB off in case 1.
 
+### On the re-centred sizes
+
+`make record-im3` on e305f36, the sizes of the design note "Margins on the macro's routes" (L_zl 975 pH, L_g 620 pH, L_in1 270 pH, a 3.3 nH primary damped by 1.33 kohm), LO phase n or p loaded by the same 20 fF. The three sets ran at once on a machine shared with other records and a CI run, where one run of a case took about an hour, so the set at tt with phase p was stopped after its first three folders and the set at ss_hot after its first two, and ss_hot's cases 2 and 3 ran in a second `signoff sim signoff/inabsorb.toml im3 --corner ss_hot --samples 0 -j 4 --at im3_record=1,2 --at im3_case=2,3 --at im3_phase=1` beside the target. The target itself failed on the stopped folders. In dBc against the IF at the amplifier's output, floors in parentheses:
+
+| Corner, LO phase loaded | Case | Absorptive (floor) | At the IF port, absorptive | Conversion gain, absorptive (dB) | Conventional (floor) | At the IF port, conventional | Improvement at the output / at the port (dB) | Reference (dB) |
+|---|---|---|---|---|---|---|---|---|
+| tt, n | 1 | −54.01 (−95.21) | −58.42 | 1.79 | −53.18 (−90.11) | −53.80 | +0.83 / +4.62 | 6.3 |
+| tt, n | 2 | −53.91 (−103.98) | −53.63 | 1.71 | −53.26 (−97.31) | −52.81 | +0.65 / +0.82 | 10.7 |
+| tt, n | 3 | −58.69 (−74.08) | −59.84 | 1.47 | −49.77 (−70.88) | −50.67 | +8.92 / +9.17 | 7.1 |
+| tt, p | 1 | −54.07 (−97.21) | −58.42 | 1.79 | −53.19 (−92.35) | −53.78 | +0.88 / +4.64 | 6.3 |
+| tt, p | 2 | −53.92 (−100.59) | −53.69 | 1.71 | not run | not run |  | 10.7 |
+| tt, p | 3 | not run | not run | not run | not run | not run |  | 7.1 |
+| ss_hot, n | 1 | −56.44 (−100.95) | −59.92 | 0.17 | −55.40 (−98.41) | −56.30 | +1.04 / +3.62 | 6.3 |
+| ss_hot, n | 2 | not run | not run | not run | not run | not run |  | 10.7 |
+| ss_hot, n | 3 | −59.33 (−77.26) | −60.20 | −0.19 | −51.32 (−81.27) | −51.98 | +8.01 / +8.22 | 7.1 |
+
+At tt with phase n the improvement at the output is +0.83, +0.65 and +8.92 dB, 0.57, 0.17 and 0.51 dB under the run of 3dd0f19 above, against the reference's 6.3, 10.7 and 7.1 dB. The absorptive input's conversion gain fell by 0.11 to 0.15 dB and its products rose by 0.20 to 0.43 dB, while the conventional twin's moved by at most 0.25 dB, so most of the loss is the absorptive input's own. Loading phase p in place of phase n moved case 1 by 0.05 dB. Every product that ran is resolved, at least 15 dB above its floor.
+
 ### Where the ladder acts
 
 With the single series section the pair made its own part of each product from the LO's common-mode feedthrough at the pins, mixed at second order with the IF in case 1, with RF2 − LO at 11.95 GHz in case 2 and with RF2 − LO at 23.25 GHz in case 3 (section "Lines that make each product", traced on the single section). The ladder takes the gates' voltage 12 dB down at 24 GHz and more above, but it passes the IF and most of what lies below 20 GHz. On the transistors at tt the absorptive input's output lies 4.0, −0.3 and 0.9 dB above its own port figure in cases 1 to 3, against 4.3, 1.3 and 2.1 dB with the single section. So the pair still adds its part in case 1, where the trace's lines are the LO at 16.05 GHz and the IF itself, and adds almost nothing in cases 2 and 3, whose partner lines at 11.95 and 23.25 GHz the ladder attenuates or reflects. Most of the change comes from the port. In cases 1 and 3 the port figure fell by 6.4 and 3.9 dB, to 0.6 dB under the ideal 50 ohm termination's in case 1 and 1.5 dB above it in case 3. In case 2 it rose by 2.2 dB to −53.55 dBc, 2.5 dB above the termination's −56.09 dBc, because the ladder reflects RF2 − LO at 11.95 GHz by −16.0 dB where the single section reflected −41.0 dB (design note "Input ladder", section "Near the band"), and the mixer mixes that line with the LO onto the product's line. What is left is therefore set by the LO's common mode with the IF in case 1 and by the reflected RF2 − LO at 11.95 GHz in case 2. The trace was not run again on the ladder, so these causes are read from the single section's trace and the ladder's transfer.
