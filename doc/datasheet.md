@@ -212,11 +212,11 @@ The project holds a double-balanced passive mixer for use ahead of the amplifier
 
 | Figure | Row | tt | ss_hot | ss_hot_bcs | ss_cold_hv | ff_cold_wcs |
 |---|---|---|---|---|---|---|
-| Conversion gain of mixer and amplifier, RF 28 GHz to IF 8 GHz (dB) | at least -4 | 2.00 | 0.27 | 0.91 | 3.11 | 2.47 |
+| Conversion gain of mixer and amplifier, RF 28 GHz to IF 8 GHz (dB) | at least -4 | 1.85 | 0.38 | 0.65 | 2.65 | 2.52 |
 | Conversion gain of the mixer alone into 100 ohm, worse of VB at 0.65 and 0.85 V (dB) | at least -12 | -9.55 | -9.96 | -10.20 | -9.13 | -9.00 |
-| LO at 20 GHz at the amplifier's output (dBm) | at most -60 | -119.3 | -118.1 | -122.8 | -114.8 | -114.0 |
+| LO at 20 GHz at the amplifier's output (dBm) | at most -60 | -117.0 | -119.6 | -116.7 | -122.8 | -118.7 |
 | Worst IF-port reflection with the LO running, 0.5 to 16 GHz (dB) | at most -8 | -11.70 | -11.48 | -10.87 | -11.78 | -11.96 |
-| Worst IF-port reflection with the LO running, 0.5 to 50 GHz (dB) | none | -0.80 | -0.79 | -0.86 | -0.81 | -0.76 |
+| Worst IF-port reflection with the LO running, 0.5 to 50 GHz (dB) | none | -0.80 | -0.79 | -0.86 | -0.82 | -0.76 |
 | Rating of 1.65 V less the largest terminal-pair voltage of any mixer device, EN high and low (mV) | at least 0 | 450 | 570 | 569 | 330 | 330 |
 
 The conversion gain is available power from the RF source to the IF in the amplifier's 100 ohm load, with the code calibrated at the corner. The LO leakage stands at the simulation's floor, because the balanced ring and balun cancel it. Above about 20 GHz the mixer's IF port turns inductive and reflects, so the mixer does not absorb the products that reach it there. The largest terminal-pair voltage is the follower's drain to body, the supply itself; the switches see at most 1.05 V with EN high and 0.65 V with EN low. These rows are the project's own and are not locked.
@@ -225,11 +225,11 @@ The three cases of the reference's Section III.D (Fig. 13) put the IF at 8 GHz a
 
 | Case | RF (GHz) | LO (GHz) | Product | Model, absorptive (dBc) | Model, conventional (dBc) | Model, improvement (dB) | Transistors, absorptive (dBc) | Transistors, conventional (dBc) | Transistors, improvement (dB) | Reference improvement (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 24.05 | 16.05 | 2·LO − RF at 8.05 GHz | −49.5 | −57.0 | −7.5 | −54.3 | −52.9 | 1.4 | 6.3 |
-| 2 | 28 and 31.95 | 20 | 2·LO − RF2 at 8.05 GHz | −55.3 | −55.7 | −0.4 | −54.1 | −53.3 | 0.8 | 10.7 |
-| 3 | 23.3 and 38.55 | 15.3 | RF2 − 2·LO at 7.95 GHz | −56.2 | −48.7 | 7.5 | −59.1 | −49.7 | 9.4 | 7.1 |
+| 1 | 24.05 | 16.05 | 2·LO − RF at 8.05 GHz | −49.2 | −56.2 | −7.0 | −54.0 | −53.2 | 0.8 | 6.3 |
+| 2 | 28 and 31.95 | 20 | 2·LO − RF2 at 8.05 GHz | −55.2 | −54.9 | 0.3 | −53.9 | −53.3 | 0.7 | 10.7 |
+| 3 | 23.3 and 38.55 | 15.3 | RF2 − 2·LO at 7.95 GHz | −56.2 | −49.0 | 7.2 | −58.7 | −49.8 | 8.9 | 7.1 |
 
-The products are in dBc against the IF at the amplifier's output, at tt with LO phase n loaded, from the im3 bench on the model in the CI run named above and from `make record-im3` on the transistors, on the circuits of 3dd0f19 with the macro's route loads (design note "Mixing-product cases behind the mixer"). With phase p loaded the improvements move by at most 0.1 dB, and at ss_hot they are 1.1, 1.8 and 8.4 dB (absorptive −56.6, −54.8 and −59.6 dBc, conventional −55.5, −53.0 and −51.2 dBc). Every product lies at least 6 dB above the floor that the separation leaves. With the absorptive input the mixer and the amplifier give 1.6 to 1.9 dB of conversion gain on the transistors at tt, and with the conventional input 3.7 to 4.0 dB more.
+The products are in dBc against the IF at the amplifier's output, at tt with LO phase n loaded, from the im3 bench on the model in the CI run named above and from `make record-im3` on the transistors, on e305f36 with the macro's route loads and the re-centred sizes (design note "Mixing-product cases behind the mixer", section "On the re-centred sizes"). With phase p loaded case 1 moves by 0.05 dB (cases 2 and 3 were not run with phase p on these sizes), and at ss_hot cases 1 and 3 give 1.0 and 8.0 dB (absorptive −56.4 and −59.3 dBc, conventional −55.4 and −51.3 dBc). Every product lies at least 15 dB above the floor that the separation leaves. With the absorptive input the mixer and the amplifier give 1.5 to 1.8 dB of conversion gain on the transistors at tt, and with the conventional input 3.0 to 3.3 dB more.
 
 The input ladder keeps the tones above the band off the gates, so the pair no longer adds much product of its own in cases 2 and 3, and the absorptive input's product at the output fell by 6.7 and 5.1 dB in cases 1 and 3 against the single series section of earlier sizes. What is left is set at the mixer's IF port. In case 2 the ladder reflects the mixer's RF2 − LO at 11.95 GHz by −16 dB, more than the single section did, and the mixer mixes it onto the product's line, so case 2 gains only 0.8 dB. In case 1 the pair still mixes the LO's common-mode feedthrough at 16 GHz with the IF. The improvement also depends on the LO's balance, because part of the conventional input's product does not scale with the imbalance (design notes "Input ladder", "Mixing-product cases behind the mixer" and "A symmetric ring puts no even-LO product at its IF").
 
