@@ -229,7 +229,7 @@ The three cases of the reference's Section III.D (Fig. 13) put the IF at 8 GHz a
 | 2 | 28 and 31.95 | 20 | 2·LO − RF2 at 8.05 GHz | −55.2 | −54.9 | 0.3 | −53.9 | −53.3 | 0.7 | 10.7 |
 | 3 | 23.3 and 38.55 | 15.3 | RF2 − 2·LO at 7.95 GHz | −56.2 | −49.0 | 7.2 | −58.7 | −49.8 | 8.9 | 7.1 |
 
-The products are in dBc against the IF at the amplifier's output, at tt with LO phase n loaded, from the im3 bench on the model in the CI run named above and from `make record-im3` on the transistors, on e305f36 with the macro's route loads and the re-centred sizes (design note "Mixing-product cases behind the mixer", section "On the re-centred sizes"). With phase p loaded case 1 moves by 0.05 dB (cases 2 and 3 were not run with phase p on these sizes), and at ss_hot cases 1 and 3 give 1.0 and 8.0 dB (absorptive −56.4 and −59.3 dBc, conventional −55.4 and −51.3 dBc). Every product lies at least 15 dB above the floor that the separation leaves. With the absorptive input the mixer and the amplifier give 1.5 to 1.8 dB of conversion gain on the transistors at tt, and with the conventional input 3.0 to 3.3 dB more.
+The products are in dBc against the IF at the amplifier's output, at tt with LO phase n loaded, from the im3 bench on the model in the CI run named above and from `make record-im3` on the transistors, on e305f36 with the macro's route loads and the re-centred sizes (design note "Mixing-product cases behind the mixer", section "On the re-centred sizes"). With phase p loaded case 1 moves by 0.05 dB (cases 2 and 3 were not run with phase p on these sizes), and at ss_hot the three cases give 1.0, 1.8 and 8.0 dB (absorptive −56.4, −54.7 and −59.3 dBc, conventional −55.4, −52.9 and −51.3 dBc). Every product lies at least 15 dB above the floor that the separation leaves. With the absorptive input the mixer and the amplifier give 1.5 to 1.8 dB of conversion gain on the transistors at tt, and with the conventional input 3.0 to 3.3 dB more.
 
 The input ladder keeps the tones above the band off the gates, so the pair no longer adds much product of its own in cases 2 and 3, and the absorptive input's product at the output fell by 6.7 and 5.1 dB in cases 1 and 3 against the single series section of earlier sizes. What is left is set at the mixer's IF port. In case 2 the ladder reflects the mixer's RF2 − LO at 11.95 GHz by −16 dB, more than the single section did, and the mixer mixes it onto the product's line, so case 2 gains only 0.8 dB. In case 1 the pair still mixes the LO's common-mode feedthrough at 16 GHz with the IF. The improvement also depends on the LO's balance, because part of the conventional input's product does not scale with the imbalance (design notes "Input ladder", "Mixing-product cases behind the mixer" and "A symmetric ring puts no even-LO product at its IF").
 

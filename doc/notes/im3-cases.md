@@ -98,10 +98,10 @@ Every product is resolved, at least 14.6 dB above its floor, and the LO's balanc
 | tt, p | 2 | −53.92 (−100.59) | −53.69 | 1.71 | not run | not run |  | 10.7 |
 | tt, p | 3 | not run | not run | not run | not run | not run |  | 7.1 |
 | ss_hot, n | 1 | −56.44 (−100.95) | −59.92 | 0.17 | −55.40 (−98.41) | −56.30 | +1.04 / +3.62 | 6.3 |
-| ss_hot, n | 2 | not run | not run | not run | not run | not run |  | 10.7 |
+| ss_hot, n | 2 | −54.65 (−107.64) | −54.43 | 0.23 | −52.89 (−100.49) | −52.73 | +1.76 / +1.70 | 10.7 |
 | ss_hot, n | 3 | −59.33 (−77.26) | −60.20 | −0.19 | −51.32 (−81.27) | −51.98 | +8.01 / +8.22 | 7.1 |
 
-At tt with phase n the improvement at the output is +0.83, +0.65 and +8.92 dB, 0.57, 0.17 and 0.51 dB under the run of 3dd0f19 above, against the reference's 6.3, 10.7 and 7.1 dB. The absorptive input's conversion gain fell by 0.11 to 0.15 dB and its products rose by 0.20 to 0.43 dB, while the conventional twin's moved by at most 0.25 dB, so most of the loss is the absorptive input's own. Loading phase p in place of phase n moved case 1 by 0.05 dB. Every product that ran is resolved, at least 15 dB above its floor.
+At tt with phase n the improvement at the output is +0.83, +0.65 and +8.92 dB, 0.57, 0.17 and 0.51 dB under the run of 3dd0f19 above, against the reference's 6.3, 10.7 and 7.1 dB. The absorptive input's conversion gain fell by 0.11 to 0.15 dB and its products rose by 0.20 to 0.43 dB, while the conventional twin's moved by at most 0.25 dB, so most of the loss is the absorptive input's own. Loading phase p in place of phase n moved case 1 by 0.05 dB. At ss_hot the improvements are +1.04, +1.76 and +8.01 dB, against +1.12, +1.82 and +8.39 dB on 3dd0f19. Every product that ran is resolved, at least 15 dB above its floor.
 
 ### Where the ladder acts
 
