@@ -254,3 +254,8 @@ The macro adds the flow's build into `build/flow` (107 s of CPU in the flow benc
 
 `.ci/run` on a clean clone of 38baefb, whose changes after a2c8280 are in the documents and the pending list's text, gave the same figure in every row and the same verdicts in 17 min 25 s and 76.9 CPU minutes (4483 s user and 133 s system), alone on eight cores with an empty HOME. Its spec check of the whole circuit took 631 s and its faults check 126 s, and the flow's build and the macro's build and extraction run one after another ahead of the configurations.
 
+## Margins on the macro's routes
+
+The re-centred sizes add four sp runs to each stab bench (codes 0 and 31, and twice the cascodes' gate resistance at the calibrated code and at code 31, about 12 s of CPU a corner alone), two transients to the power bench at tt (about 10 s), and reltol=5e-4 in the tracking transient (14% more on the track bench, 5 to 20% a corner). The chain's tone now runs undamped at no extra cost.
+
+`.ci/run` on a clean clone of bcd020f with an empty HOME ended with exit 0 in 49 min 16 s and 159.1 CPU minutes (9358 s user and 189 s system), with inabsorb at SIGNOFF OPEN on the two items of `signoff/pending` and every other configuration at SIGNOFF PASS. The machine was shared for the whole run with the im3 record (four to seven folders) and `make record-views`, so neither figure is CI's cost alone: its bench runs sum to 7613 s (`doc/notes/ci-cost-cpu-margins.txt`) against 3547 s alone on a2c8280, and the noabs bench, which did not change, took 50.8 s against 22.6 s, 2.25 times as long. The same ratio puts the bench runs at about 3400 s alone, about the 3547 s of a2c8280 with the additions above. The run of 104894d was on a machine more loaded still (73 min 44 s, 165.2 CPU minutes, bench runs 8066 s). No run alone on eight cores was made on these sizes.

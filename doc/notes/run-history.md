@@ -121,4 +121,4 @@ The README's table and the datasheet's figures and curves come from `.ci/run` on
 
 The records ran side by side on a machine shared with each other, with the CI run above and with the runs of the work itself. `make record-model`, `record-drift`, `record-p1db`, `record-clock`, `record-views` and `record-im3` ran on e305f36, whose circuits are those of the CI run but for the override window and the route loads of the logic's interface nets and VDD, which the logic's rebuild moved by at most 3.7 fF and 33 fF and which carry no signal of these records. `record-track`, `record-track-tone` and `record-driver-load` ran on 3fd59f4, with the override window, the undamped chain and the tracking transient at reltol=5e-4. `record-p1db` failed on a time-out of its tt folder under that load and was run again alone at tt, `record-clock` failed as before on ss_cold_hv at 26.7 MHz (`signoff/pending`), and `record-im3` ran only in part (`signoff/pending`, row records:not_rerun). `record-range`, `record-mismatch`, `record-calibration-card`, `record-replica`, `record-im3-trace` and `record-cost` were not run on these sizes.
 
-CI_PARAGRAPH
+`.ci/run` on a clean clone of bcd020f, whose changes after 104894d are the tracking transient's tolerance and documents, gave the same figure in every row and the same verdicts, with 665 of 665 unit tests, in 49 min 16 s and 159.1 CPU minutes on a machine shared with the im3 record (design note "Cost of CI", section "Margins on the macro's routes"). The later commits change only documents and the pending list's text.
