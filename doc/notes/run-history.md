@@ -119,6 +119,6 @@ The records were run on the circuits of 3dd0f19, side by side on a machine share
 
 The README's table and the datasheet's figures and curves come from `.ci/run` on a clean clone of 104894d with an empty HOME, the first run on the sizes of the design note "Margins on the macro's routes" with the override window. It ended with exit 0, inabsorb at SIGNOFF OPEN on stability_code31_gate_margin and the transformer_coupling fault, both in `signoff/pending`, every goal met (nf_margin_db 6.606 dB, gain_spread_margin_db 1.901 dB), and the macro, the core and the six blocks at SIGNOFF PASS. It ran on eight cores shared for its whole length with the im3, drift and track records, so its 73 min 44 s and 165 CPU minutes (9722 s user and 193 s system) measure that load, not CI: its bench runs sum to 8066 s, where the same benches took 3547 s alone on a2c8280, and an unchanged bench such as noabs took 45.7 s against 22.6 s. The chain's tone at tt is 11.34 dB against the two-port's 11.37 dB at the same code, and the macro's function row 11.34 dB.
 
-The records ran side by side on a machine shared with each other, with the CI run above and with the runs of the work itself. `make record-model`, `record-drift`, `record-p1db`, `record-clock`, `record-views` and `record-im3` ran on e305f36, whose circuits are those of the CI run but for the override window and the route loads of the logic's interface nets and VDD, which the logic's rebuild moved by at most 3.7 fF and 33 fF and which carry no signal of these records. `record-track`, `record-track-tone` and `record-driver-load` ran on 3fd59f4, with the override window, the undamped chain and the tracking transient at reltol=5e-4. `record-p1db` failed on a time-out of its tt folder under that load and was run again alone at tt, `record-clock` failed as before on ss_cold_hv at 26.7 MHz (`signoff/pending`), and `record-im3` ran only in part (`signoff/pending`, row records:not_rerun). `record-range`, `record-mismatch`, `record-calibration-card`, `record-replica`, `record-im3-trace` and `record-cost` were not run on these sizes.
+The records ran side by side on a machine shared with each other, with the CI run above and with the runs of the work itself. `make record-model`, `record-drift`, `record-p1db`, `record-clock`, `record-views` and `record-im3` ran on e305f36, whose circuits are those of the CI run but for the override window and the route loads of the logic's interface nets and VDD, which the logic's rebuild moved by at most 3.7 fF and 33 fF and which carry no signal of these records. `record-track`, `record-track-tone` and `record-driver-load` ran on 3fd59f4, with the override window, the undamped chain and the tracking transient at reltol=5e-4. `record-p1db` failed on a time-out of its tt folder under that load and was run again alone at tt, `record-clock` failed as before on ss_cold_hv at 26.7 MHz (`signoff/pending`), and `record-im3` ran only in part (`signoff/pending`, row records:not_rerun). `record-mismatch` ran afterwards on 12f893c alone on the machine (design note "Fifty mismatch seeds of the calibrated gain"). `record-range`, `record-calibration-card`, `record-replica`, `record-im3-trace` and `record-cost` were not run on these sizes.
 
 `.ci/run` on a clean clone of bcd020f, whose changes after 104894d are the tracking transient's tolerance and documents, gave the same figure in every row and the same verdicts, with 665 of 665 unit tests, in 49 min 16 s and 159.1 CPU minutes on a machine shared with the im3 record (design note "Cost of CI", section "Margins on the macro's routes"). The later commits change only documents and the pending list's text.
