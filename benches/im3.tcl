@@ -144,8 +144,9 @@ proc case_lines {case plan} {
 }
 
 # Transient and projections at the amplifier's output (out) and at the mixer's
-# IF port (port); with output 0 the port alone is projected, and with gates 0
-# the deck holds no mixer whose LO could be projected
+# IF port (port); with output 0 the port alone is projected, with 1 the model's
+# pair is saved for its vgs as well, with 2 (the transistors) it is not, and with
+# gates 0 the deck holds no mixer whose LO could be projected
 proc case_control {lines lo {output 1} {gates 1}} {
     set control "save v(inp) v(inn)[expr {$output ? " v(outp) v(outn)" : ""}]"
     if {$output == 1} {
@@ -465,7 +466,7 @@ proc trace_pins {case} {
     set traced [traced_lines $plan]
     set body [transistor_body absorptive $plan [rf_tones $plan 1] 1]
     set control "option noopiter\nsave i(vsense_p) i(vsense_n)\n"
-    append control [case_control $lines [dict get $plan lo]] [pin_control $traced]
+    append control [case_control $lines [dict get $plan lo] 2] [pin_control $traced]
     set deck [bench::write_deck im3_trace_case${case}_pins \
         "inabsorb im3 case $case, mixer and transistors, absorptive input, pins traced" "$body\n.control\n$control.endc"]
     set log [bench::run $deck]
@@ -566,7 +567,7 @@ proc trace_drive {case drive} {
 * each pin driven as the mixer drove it in the record of the pins
 $sources
 Rload outp outn 100"
-    set control "option noopiter\n[case_control $lines [dict get $plan lo] 1 0][pin_control $traced 0]"
+    set control "option noopiter\n[case_control $lines [dict get $plan lo] 2 0][pin_control $traced 0]"
     set deck [bench::write_deck im3_trace_case${case}_drive$drive \
         "inabsorb im3 case $case, transistors driven with the pins' lines, run $drive" "$body\n.control\n$control.endc"]
     set log [bench::run $deck]

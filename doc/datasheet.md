@@ -74,7 +74,7 @@ A rising EN is synchronised to CLK by two flops. The search then decides one bit
 | EN to DONE | 12 rising CLK edges, 561 ns at 20 MHz in the benches, whose EN comes 10 ns before an edge |
 | EN low to reset | at once, with no clock edge |
 
-A search that ends at 00000 or 11111 has reached the end of the DAC's range and has not calibrated. Every corner and mismatch seed, with IREF anywhere from 45 to 55 uA, lands within codes 3 to 28 (codes 4 to 23 over the 55 calibrations of the CI run of 104894d, and 3 to 26 over the 110 of `make record-range` on the circuits of 3dd0f19), so this does not occur in the operating range. Without CLK the search never starts, DONE stays low and the amplifier runs at the reset code 10000, which gives the pair about 30% more current than the typical corner calibrates to (code 11), and more gain and power (the rows "at the reset code" below).
+A search that ends at 00000 or 11111 has reached the end of the DAC's range and has not calibrated. Every corner and mismatch seed, with IREF anywhere from 45 to 55 uA, lands within codes 3 to 28 (codes 4 to 23 over the 55 calibrations of the CI run of 104894d, and 3 to 26 over the 110 of `make record-range` on the circuits of 76a5bfb, the re-centred sizes), so this does not occur in the operating range. Without CLK the search never starts, DONE stays low and the amplifier runs at the reset code 10000, which gives the pair about 30% more current than the typical corner calibrates to (code 11), and more gain and power (the rows "at the reset code" below).
 
 ## Modes
 
@@ -152,7 +152,8 @@ Every figure below comes from `.ci/run` on a clean clone of 104894d (`signoff ru
 | Least mu, 0.1 to 50 GHz, with code 0 or code 31 held | at least 1 (own rows) | 1.0073 | 1.0088 | | | extracted |
 | Least mu, 6 to 12 GHz, with twice the cascodes' gate resistance | at least 1 (own rows) | 1.066 | 1.147 | | | extracted, calibrated code; at code 31 0.718 (missed, `signoff/pending`) |
 | Bias code found | none (3 to 28 planned) | 4 | 11 | 23 | | extracted, over mismatch |
-| Bias code found with IREF at 45 or 55 uA | none (3 to 28 planned) | 3 | | 26 | | extracted, `make record-range` on the circuits of 3dd0f19 |
+| Bias code found with IREF at 45 or 55 uA | none (3 to 28 planned) | 3 | | 26 | | extracted, `make record-range` on the circuits of 76a5bfb |
+| Gain at 8 GHz with IREF at 45 or 55 uA | none | 10.15 | | 12.02 | dB | extracted, over corners and mismatch, same record; least headroom 52.9 mV at ss_hot_bcs with 45 uA |
 | Least VDS - VDSAT of the pair and current sources | at least 52.85 (own row, 50 mV with the trunks' drop) | 76.3 | 186.9 | | mV | extracted, least over corners and mismatch |
 | Input 1 dB compression point | above -20 (stretch) | -10.71 | -9.83 | -8.70 | dBm | model |
 | Input 1 dB compression point of the transistors | none | | -10.00 | | dBm | extracted, tone sweep at tt and ss_hot (-9.41 dBm), `make record-p1db` on e305f36, its tt folder run again alone (design note "Verilog-A model") |

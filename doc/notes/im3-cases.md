@@ -87,7 +87,7 @@ Every product is resolved, at least 14.6 dB above its floor, and the LO's balanc
 
 ### On the re-centred sizes
 
-`make record-im3` on e305f36, the sizes of the design note "Margins on the macro's routes" (L_zl 975 pH, L_g 620 pH, L_in1 270 pH, a 3.3 nH primary damped by 1.33 kohm), LO phase n or p loaded by the same 20 fF. The three sets ran at once on a machine shared with other records and a CI run, where one run of a case took about an hour, so the set at tt with phase p was stopped after its first three folders and the set at ss_hot after its first two, and ss_hot's cases 2 and 3 ran in a second `signoff sim signoff/inabsorb.toml im3 --corner ss_hot --samples 0 -j 4 --at im3_record=1,2 --at im3_case=2,3 --at im3_phase=1` beside the target. The target itself failed on the stopped folders. In dBc against the IF at the amplifier's output, floors in parentheses:
+`make record-im3` on e305f36, the sizes of the design note "Margins on the macro's routes" (L_zl 975 pH, L_g 620 pH, L_in1 270 pH, a 3.3 nH primary damped by 1.33 kohm), LO phase n or p loaded by the same 20 fF. The three sets ran at once on a machine shared with other records and a CI run, where one run of a case took about an hour, so the set at tt with phase p was stopped after its first three folders and the set at ss_hot after its first two, and ss_hot's cases 2 and 3 ran in a second `signoff sim signoff/inabsorb.toml im3 --corner ss_hot --samples 0 -j 4 --at im3_record=1,2 --at im3_case=2,3 --at im3_phase=1` beside the target. The target itself failed on the stopped folders. The three folders left at tt with phase p (case 2's twin and both inputs of case 3) ran afterwards on 76a5bfb, whose circuits are those of e305f36 but for the override window and the route loads of the logic's interface nets, in `signoff sim signoff/inabsorb.toml im3 --corner tt --samples 0 --at im3_record=1,2 --at im3_case=3 --at im3_phase=2` and the same with `--at im3_record=2 --at im3_case=2`, beside other records. In dBc against the IF at the amplifier's output, floors in parentheses:
 
 | Corner, LO phase loaded | Case | Absorptive (floor) | At the IF port, absorptive | Conversion gain, absorptive (dB) | Conventional (floor) | At the IF port, conventional | Improvement at the output / at the port (dB) | Reference (dB) |
 |---|---|---|---|---|---|---|---|---|
@@ -95,13 +95,13 @@ Every product is resolved, at least 14.6 dB above its floor, and the LO's balanc
 | tt, n | 2 | −53.91 (−103.98) | −53.63 | 1.71 | −53.26 (−97.31) | −52.81 | +0.65 / +0.82 | 10.7 |
 | tt, n | 3 | −58.69 (−74.08) | −59.84 | 1.47 | −49.77 (−70.88) | −50.67 | +8.92 / +9.17 | 7.1 |
 | tt, p | 1 | −54.07 (−97.21) | −58.42 | 1.79 | −53.19 (−92.35) | −53.78 | +0.88 / +4.64 | 6.3 |
-| tt, p | 2 | −53.92 (−100.59) | −53.69 | 1.71 | not run | not run |  | 10.7 |
-| tt, p | 3 | not run | not run | not run | not run | not run |  | 7.1 |
+| tt, p | 2 | −53.92 (−100.59) | −53.69 | 1.71 | −53.23 (−99.62) | −52.79 | +0.69 / +0.90 | 10.7 |
+| tt, p | 3 | −58.67 (−73.98) | −59.13 | 1.46 | −49.72 (−70.68) | −50.66 | +9.05 / +8.47 | 7.1 |
 | ss_hot, n | 1 | −56.44 (−100.95) | −59.92 | 0.17 | −55.40 (−98.41) | −56.30 | +1.04 / +3.62 | 6.3 |
 | ss_hot, n | 2 | −54.65 (−107.64) | −54.43 | 0.23 | −52.89 (−100.49) | −52.73 | +1.76 / +1.70 | 10.7 |
 | ss_hot, n | 3 | −59.33 (−77.26) | −60.20 | −0.19 | −51.32 (−81.27) | −51.98 | +8.01 / +8.22 | 7.1 |
 
-At tt with phase n the improvement at the output is +0.83, +0.65 and +8.92 dB, 0.57, 0.17 and 0.51 dB under the run of 3dd0f19 above, against the reference's 6.3, 10.7 and 7.1 dB. The absorptive input's conversion gain fell by 0.11 to 0.15 dB and its products rose by 0.20 to 0.43 dB, while the conventional twin's moved by at most 0.25 dB, so most of the loss is the absorptive input's own. Loading phase p in place of phase n moved case 1 by 0.05 dB. At ss_hot the improvements are +1.04, +1.76 and +8.01 dB, against +1.12, +1.82 and +8.39 dB on 3dd0f19. Every product that ran is resolved, at least 15 dB above its floor.
+At tt with phase n the improvement at the output is +0.83, +0.65 and +8.92 dB, 0.57, 0.17 and 0.51 dB under the run of 3dd0f19 above, against the reference's 6.3, 10.7 and 7.1 dB. The absorptive input's conversion gain fell by 0.11 to 0.15 dB and its products rose by 0.20 to 0.43 dB, while the conventional twin's moved by at most 0.25 dB, so most of the loss is the absorptive input's own. Loading phase p in place of phase n moved the improvements by +0.05, +0.04 and +0.13 dB, to +0.88, +0.69 and +9.05 dB. At ss_hot the improvements are +1.04, +1.76 and +8.01 dB, against +1.12, +1.82 and +8.39 dB on 3dd0f19. Every product that ran is resolved, at least 15 dB above its floor.
 
 ### Where the ladder acts
 
