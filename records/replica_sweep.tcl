@@ -149,9 +149,11 @@ proc replica_sweep::cells {core blocks} {
 proc replica_sweep::search_deck {path corner iref seed spice cells} {
     set vdd [dict get $corner vdd]
 
-    # 1 Tohm from every node to ground defines any floating node and loads the
-    # sensor's R2 drain by under 1 pA
-    set control "option rshunt=1e12\n"
+    # 10 Gohm from every node to ground, as in the benches' calibration transients,
+    # defines any floating node (the comparator's tail with its clock held) and
+    # loads the sensor's R2 drain by under 100 pA; at 1 Tohm the first iteration of
+    # some seeds' op met a singular matrix at that tail
+    set control "option rshunt=1e10\n"
     for {set code 0} {$code < 32} {incr code} {
         for {set bit 0} {$bit < 5} {incr bit} {
             append control "alter vhold_code$bit dc = [expr {$code & (1 << $bit) ? $vdd : 0}]\n"

@@ -89,3 +89,29 @@ No case lands outside codes 3 to 28 (0 of 165). The range is used from code 3 (f
 ## What the record does not cover
 
 The codes here are the sensor's own static decision. The codes that the sign-off's rows print are set by the calibration transients of the sparam bench, which also hold the comparator's offset and kickback and VB settling in the 50 ns before each decision, and they can end a code away from the static search. `make record-range` runs those transients at the same reference currents and seeds. Nothing here was run on the RF card, R1 was swept only at the nominal models with 50 uA, and no gain, match or noise figure was taken at the codes found.
+
+## On the re-centred sizes
+
+`make record-replica REPLICA_JOBS=4` on 76a5bfb, with the blocks' schematics around the extracted core and the analog top of the re-centred sizes and the macro's routes, ran all 165 searches to their end. Its first run on the same tree, at 1 Tohm from every node to ground, stopped on 3 of the 165 decks (ss_hot at 50 uA with seeds 5 and 10, ss_hot_bcs at 55 uA with seed 10), where the first iteration of an op met a singular matrix at the comparator's tail, which floats with its clock held. The decks now put 10 Gohm from every node to ground, as the benches' calibration transients do. Run again on seed 5 at ss_hot, the deck gave the same sign at every code with either value, with the pair's current up to 0.63% apart.
+
+The balance of the nominal search at 50 uA:
+
+| Corner | Code | VB (V) | Rs (ohm) | R1 (mA) | R1 gm (mS) | gm·Rs | Mb (mA) |
+|---|---|---|---|---|---|---|---|
+| tt | 11 | 0.6981 | 52.30 | 2.387 | 17.64 | 0.922 | 0.413 |
+| ss_hot | 13 | 0.7365 | 57.53 | 2.340 | 15.22 | 0.876 | 0.439 |
+| ss_hot_bcs | 21 | 0.7918 | 47.86 | 3.185 | 17.55 | 0.840 | 0.613 |
+| ss_cold_hv | 13 | 0.7877 | 47.42 | 2.573 | 19.38 | 0.919 | 0.452 |
+| ff_cold_wcs | 6 | 0.6366 | 56.85 | 1.953 | 16.82 | 0.956 | 0.309 |
+
+Over the nominal part and ten seeds:
+
+| Corner | Codes at 45 uA | Codes at 50 uA | Codes at 55 uA | Pair over all three (mA) |
+|---|---|---|---|---|
+| tt | 12 to 14 | 10 to 12 | 9 to 10 | 5.878 to 6.513 |
+| ss_hot | 14 to 16 | 12 to 13 | 10 to 11 | 5.839 to 6.486 |
+| ss_hot_bcs | 23 to 25 | 20 to 22 | 18 to 19 | 7.998 to 8.612 |
+| ss_cold_hv | 15 to 17 | 12 to 14 | 11 to 12 | 6.290 to 6.881 |
+| ff_cold_wcs | 6 to 8 | 5 to 6 | 4 to 5 | 4.626 to 5.330 |
+
+No case lands outside codes 3 to 28 (0 of 165), and the pair carries at most 8.61 mA a side, at ss_hot_bcs. Every nominal code is the one that the sparam bench's calibration transient finds at 50 uA but for ss_cold_hv, where the static search gives 13 and the transient 14, the decision that design note "Time reversal in the calibration transient" finds 0.32 mV from the comparator's threshold. Over the seeds the static search spans one or two codes fewer than the transients of `make record-range` on the same tree (3 to 26), which hold the comparator's offset and kickback as well.

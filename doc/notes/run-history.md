@@ -51,6 +51,8 @@ On the macro's route loads, `make record-range` on the circuits of 3dd0f19 (51 m
 
 The lowest code is 3, at ff_cold_wcs with IREF 10% high, at the bottom of the planned range, and the highest 26. The gain stays within 10.02 to 12.43 dB over all of them, inside the range of 10.03 to 12.46 dB over corners and seeds at 50 uA but for 0.01 dB at ss_hot.
 
+On the re-centred sizes, `make record-range RANGE_JOBS=2` on 76a5bfb (36 minutes of wall time beside other records) landed all 110 calibrations on the same codes as the table above, with the same least headroom at every corner and IREF, because the search's circuits and the DAC did not change. The gain stays within 10.15 to 12.02 dB over all of them (10.15 at ss_hot with 45 uA, 12.02 at ss_cold_hv with 45 uA), inside the range of 10.16 to 12.06 dB over corners and seeds at 50 uA of the CI run of 104894d but for 0.01 dB at ss_hot. The least headroom, 52.9 mV at ss_hot_bcs with 45 uA, lies 0.05 mV above the headroom row's 52.85 mV, which the row holds at 50 uA.
+
 ## Drawn blocks
 
 Each block is signed off on its own configuration in the same run, on its post-layout netlist, at the five corners, with DRC, LVS, extraction (capacitance only), its LEF and one row on the block alone. Sizes are those that each layout script prints, and area and wiring are signoff's `BLOCK.area_um2` and `BLOCK.wiring_fF`.
