@@ -190,8 +190,9 @@ clean-clone CI runs, calibrated runs on scratch copies and hand calculation.
        (``doc/notes/calibration-transient-cost.md``).
      - The CPU time of the chain run and of the whole CI, recorded in the
        design note "Runs behind the figures", and
-       ``make record-calibration-card``, which runs the 44
-       sparam calibration decks again on the RF card.
+       ``make record-calibration-card``, which runs the 55
+       sparam calibration decks again on the RF card (54 of 55 on the same
+       code on the re-centred sizes).
    * - 18
      - An array interleaved in both directions needs 30 to 40 fF of gate
        wiring per side, against the 15 fF first planned.
@@ -469,9 +470,10 @@ clean-clone CI runs, calibrated runs on scratch copies and hand calculation.
        more down at every corner and holds S11 at or below -11.4 dB to 40
        GHz. On the transistors at tt the absorptive input's product fell by
        6.7 and 5.1 dB in cases 1 and 3 and rose by 0.6 dB in case 2, where
-       the ladder reflects RF2 - LO at 11.95 GHz. Against the twin on these
-       sizes the improvement is +2.0, +1.0 and +9.4 dB at tt, so the
-       reference's is met in case 3 alone (``signoff/pending``).
+       the ladder reflects RF2 - LO at 11.95 GHz. Against the twin on the
+       re-centred sizes and the macro's routes the improvement is +0.8,
+       +0.7 and +8.9 dB at tt, so the reference's is met in case 3 alone
+       (``signoff/pending``).
      - ``make record-im3-trace`` at tt, ``make record-im3`` at tt with each
        LO phase loaded and at ss_hot with phase n, row s11_to_40g at the
        five corners and the noise bench's gates figures (design notes

@@ -87,8 +87,8 @@ proc command_compare {table runs} {
     set before [read_table $table]
     set lines [runs::compare $before [spec_figures $runs]]
     foreach line $lines {
-        lassign $line run name before after verdict
-        puts [format "%-8s %-32s %-28s %14s %14s" $verdict $run $name $before $after]
+        lassign $line run name was now verdict
+        puts [format "%-8s %-32s %-28s %14s %14s" $verdict $run $name $was $now]
     }
     set compared [dict size $before]
     if {[llength $lines]} {

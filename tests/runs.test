@@ -83,4 +83,52 @@ test runs-4.2 {a folder without one, or with a garbled or negative one, fails} -
         [catch {runs::folder_seconds [cpu_folder {bench.cpu -3}]}]
 } -result {1 1 1 1}
 
+# The comparison of a run's folders with a table, as make record-cost runs it
+
+proc record_run {root code gain} {
+    set folder [file join $root spec sparam tt]
+    file mkdir $folder
+    set channel [open [file join $folder command.log] w]
+    puts $channel "code = $code\ngain_db = $gain"
+    close $channel
+}
+
+proc record_table {path} {
+    set channel [open $path w]
+    puts $channel "# run, name, value\nsparam/tt\tcode\t11\nsparam/tt\tgain_db\t11.37"
+    close $channel
+}
+
+test runs-6.1 {a moved figure is printed with both values and counted, and fails the comparison} -setup {
+    set root [makeDirectory record_compare]
+    record_run $root 11 11.50
+    record_table [file join $root table.txt]
+} -body {
+    set status [catch {exec tclsh [file join $project_root records ci_record.tcl] compare [file join $root table.txt] $root 2>@1} output]
+    list $status [lindex [split $output \n] 1] [regexp -all -inline {\S+} [lindex [split $output \n] 0]]
+} -cleanup {
+    removeDirectory record_compare
+} -result {1 {1 figures moved, missing or added, over 1 runs} {moved sparam/tt gain_db 11.37 11.50}}
+
+test runs-6.2 {figures within their tolerance pass the comparison} -setup {
+    set root [makeDirectory record_compare]
+    record_run $root 11 11.38
+    record_table [file join $root table.txt]
+} -body {
+    list [catch {exec tclsh [file join $project_root records ci_record.tcl] compare [file join $root table.txt] $root 2>@1} output] $output
+} -cleanup {
+    removeDirectory record_compare
+} -result {0 {every figure of 1 runs within its tolerance}}
+
+test runs-6.3 {a moved code fails however small the step} -setup {
+    set root [makeDirectory record_compare]
+    record_run $root 12 11.37
+    record_table [file join $root table.txt]
+} -body {
+    catch {exec tclsh [file join $project_root records ci_record.tcl] compare [file join $root table.txt] $root 2>@1} output
+    lrange [regexp -all -inline {\S+} $output] 0 4
+} -cleanup {
+    removeDirectory record_compare
+} -result {moved sparam/tt code 11 12}
+
 finish

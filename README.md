@@ -23,7 +23,7 @@ Every analog block is drawn in Magic by its own script from the kit's device gen
 
 ## Results
 
-Figures come from `.ci/run` on a clean clone of 104894d, whose `signoff run signoff/inabsorb.toml` ran every row at the five corners of the lock on the post-layout netlists and the macro's routes. Every row of the specification was met, and so were the project's goals of at most 6.7 dB of noise figure and 2.2 dB of spread over corners and seeds. inabsorb ends SIGNOFF OPEN on two items of `signoff/pending`: μ at code 31 with twice the cascodes' gate resistance, and the transformer_coupling fault, which gain_band catches. The macro, the core and the six blocks each ended SIGNOFF PASS.
+Figures come from `.ci/run` on a clean clone of e052ca5, whose `signoff run signoff/inabsorb.toml` ran every row at the five corners of the lock on the post-layout netlists and the macro's routes. Every row of the specification was met, and so were the project's goals of at most 6.7 dB of noise figure and 2.2 dB of spread over corners and seeds. inabsorb ends SIGNOFF OPEN on two items of `signoff/pending`: μ at code 31 with twice the cascodes' gate resistance, and the transformer_coupling fault, which gain_band catches, and `--release` fails on those two alone. The macro, the core and the six blocks each ended SIGNOFF PASS, also with `--release`.
 
 | Corner | tt | ss_hot | ss_hot_bcs | ss_cold_hv | ff_cold_wcs |
 |---|---|---|---|---|---|
@@ -44,7 +44,7 @@ Figures come from `.ci/run` on a clean clone of 104894d, whose `signoff run sign
 | Model gain error (dB) | at most 0.5 | 0.275 | 0.366 | 0.286 | 0.215 | 0.286 |
 | Model S11 error, 0.5 to 50 GHz | at most 0.035 | 0.0255 | 0.0266 | 0.0264 | 0.0287 | 0.0266 |
 
-The spread is 1.58 dB over the corners and 1.90 dB with the seeds, the worst noise figure 6.61 dB (2.44 and 7.08 dB before the design was re-centred on the macro's routes, design note "Margins on the macro's routes"). The macro's own row, its post-layout netlist with the logic in Icarus, raises DONE and gains 11.34 dB at tt. Override is limited to 8 codes either side of the search's result, which keeps the pair's current within the routes' rating. Behind the project's passive mixer, on the transistors at tt, the absorptive input beats the conventional input by 0.8, 0.7 and 8.9 dB in the reference's three cases (reference 6.3, 10.7 and 7.1 dB, `make record-im3`). Tracking brings the code found at the far end of temperature back in 1 to 3 updates at every corner (`make record-track`). Runs behind the figures: design note "Runs behind the figures".
+The spread is 1.58 dB over the corners and 1.90 dB with the seeds, the worst noise figure 6.61 dB (2.44 and 7.08 dB before the re-centring, design note "Margins on the macro's routes"). The macro's own row, its post-layout netlist with the logic in Icarus, raises DONE and gains 11.34 dB at tt. Override is limited to 8 codes either side of the search's result, within the routes' current rating. Behind the project's passive mixer, on the transistors at tt, the absorptive input beats the conventional input by 0.8, 0.7 and 8.9 dB in the reference's three cases (reference 6.3, 10.7 and 7.1 dB, `make record-im3`). Tracking brings the code found at the far end of temperature back in 1 to 3 updates at every corner (`make record-track`). Runs behind the figures: design note "Runs behind the figures".
 
 ## Use
 

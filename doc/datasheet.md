@@ -74,7 +74,7 @@ A rising EN is synchronised to CLK by two flops. The search then decides one bit
 | EN to DONE | 12 rising CLK edges, 561 ns at 20 MHz in the benches, whose EN comes 10 ns before an edge |
 | EN low to reset | at once, with no clock edge |
 
-A search that ends at 00000 or 11111 has reached the end of the DAC's range and has not calibrated. Every corner and mismatch seed, with IREF anywhere from 45 to 55 uA, lands within codes 3 to 28 (codes 4 to 23 over the 55 calibrations of the CI run of 104894d, and 3 to 26 over the 110 of `make record-range` on the circuits of 76a5bfb, the re-centred sizes), so this does not occur in the operating range. Without CLK the search never starts, DONE stays low and the amplifier runs at the reset code 10000, which gives the pair about 30% more current than the typical corner calibrates to (code 11), and more gain and power (the rows "at the reset code" below).
+A search that ends at 00000 or 11111 has reached the end of the DAC's range and has not calibrated. Every corner and mismatch seed, with IREF anywhere from 45 to 55 uA, lands within codes 3 to 28 (codes 4 to 23 over the 55 calibrations of the CI run of e052ca5, and 3 to 26 over the 110 of `make record-range` on the circuits of 76a5bfb, the re-centred sizes), so this does not occur in the operating range. Without CLK the search never starts, DONE stays low and the amplifier runs at the reset code 10000, which gives the pair about 30% more current than the typical corner calibrates to (code 11), and more gain and power (the rows "at the reset code" below).
 
 ## Modes
 
@@ -103,7 +103,7 @@ OVR rising loads CODE_IN two CLK edges later, with DONE high and the sensor and 
 | OVR falling, TRACK high, to the first update's decision | 1027 CLK edges |
 | OVR falling, TRACK low, to DONE | 13 CLK edges |
 
-The track bench (in the CI run of 104894d) checks the modes on the transistors at every corner, with the logic built to update every 8 cycles, because a transient over 1024-cycle intervals is far too long. The logic's testbench proves the same sequences at 1024 in Icarus (2882 checks). After the search, one update from the calibrated code leaves it in place, and codes loaded through OVR two steps below and two steps above move one step toward it in one update each, with DONE high throughout.
+The track bench (in the CI run of e052ca5) checks the modes on the transistors at every corner, with the logic built to update every 8 cycles, because a transient over 1024-cycle intervals is far too long. The logic's testbench proves the same sequences at 1024 in Icarus (2882 checks). After the search, one update from the calibrated code leaves it in place, and codes loaded through OVR two steps below and two steps above move one step toward it in one update each, with DONE high throughout.
 
 | Corner | Calibrated code | After one update | Loaded, after one update | Sensor's extra supply during an update (mW) | Average in tracking (µW) |
 |---|---|---|---|---|---|
@@ -113,7 +113,7 @@ The track bench (in the CI run of 104894d) checks the modes on the transistors a
 | ss_cold_hv | 14 | 14 | 12 to 13, 16 to 15 | 7.00 | 27.3 |
 | ff_cold_wcs | 6 | 6 | 4 to 5, 8 to 7 | 5.35 | 20.9 |
 
-The average is the extra supply of an update over 4 of every 1024 cycles. Powering the sensor for an update moves VS by 46 to 112 mV for about a nanosecond, and VB by 0.17 to 0.28 mV (sensor_kick bench in the CI run of 104894d, row vb_kick_mv, at most 1 mV), because VB follows VS only through Riso (design note "VB kick from the gm sensor"). The trial of code + 1 reaches VB through Riso as well, so VB moves by 1.32 mV of the code's 4.6 mV over an update at tt, and a step of the code reaches VB with Riso's time constant. From the code that a part calibrates to at the far end of temperature, tracking at the corner's own point reaches the corner's own code in 1 to 3 updates at every corner and then holds it, with the gain at its calibrated value (`make record-track` on 3fd59f4: far codes 13, 10, 17, 18 and 8, one, two, three, three and one updates, in the order of the corners above; design note "Tracking and override in the calibration logic"). An 8 GHz tone at -30 dBm across an update at tt steps by at most 0.028 dB, against 0.15 dB, and shows no step at the sensor's edges (`make record-track-tone` on 3fd59f4, design note "VB kick from the gm sensor", section "Tone across an update").
+The average is the extra supply of an update over 4 of every 1024 cycles. Powering the sensor for an update moves VS by 46 to 112 mV for about a nanosecond, and VB by 0.17 to 0.28 mV (sensor_kick bench in the CI run of e052ca5, row vb_kick_mv, at most 1 mV), because VB follows VS only through Riso (design note "VB kick from the gm sensor"). The trial of code + 1 reaches VB through Riso as well, so VB moves by 1.32 mV of the code's 4.6 mV over an update at tt, and a step of the code reaches VB with Riso's time constant. From the code that a part calibrates to at the far end of temperature, tracking at the corner's own point reaches the corner's own code in 1 to 3 updates at every corner and then holds it, with the gain at its calibrated value (`make record-track` on 3fd59f4: far codes 13, 10, 17, 18 and 8, one, two, three, three and one updates, in the order of the corners above; design note "Tracking and override in the calibration logic"). An 8 GHz tone at -30 dBm across an update at tt steps by at most 0.028 dB, against 0.15 dB, and shows no step at the sensor's edges (`make record-track-tone` on 3fd59f4, design note "VB kick from the gm sensor", section "Tone across an update").
 
 ## Recalibration window
 
@@ -131,7 +131,7 @@ Each corner is calibrated twice, at its own point and at the opposite ends of bo
 
 ## Electrical characteristics
 
-Every figure below comes from `.ci/run` on a clean clone of 104894d (`signoff run signoff/inabsorb.toml`), on the five corners above. The transistor figures (source "extracted") are simulated with every block from its post-layout netlist, one device per drawn instance, and the coils and transformer as lumped models, and every row is taken after calibration. The typical value is the tt corner's. Where a row is also run over mismatch (10 fixed seeds at every corner), the minimum and maximum include the seeds. The noise figure is an estimate from `.noise` at the held operating point, because ngspice has no periodic noise analysis.
+Every figure below comes from `.ci/run` on a clean clone of e052ca5 (`signoff run signoff/inabsorb.toml`), on the five corners above. `signoff run --release` in the same clone passes on the macro, the core and the six blocks, and fails on the whole circuit on the two open items of `signoff/pending` alone (μ at code 31 with twice the cascodes' gate resistance, and the transformer_coupling fault), so this part is not released. The transistor figures (source "extracted") are simulated with every block from its post-layout netlist, one device per drawn instance, and the coils and transformer as lumped models, and every row is taken after calibration. The typical value is the tt corner's. Where a row is also run over mismatch (10 fixed seeds at every corner), the minimum and maximum include the seeds. The noise figure is an estimate from `.noise` at the held operating point, because ngspice has no periodic noise analysis.
 
 | Parameter | Limit | Minimum | Typical | Maximum | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -174,7 +174,7 @@ The calibration logic is signed off on its own:
 
 ## Curves
 
-Every curve is drawn by `doc/plot_datasheet.py` (`make datasheet-plots`) from the run folders of the run above (`.ci/run` on 104894d).
+Every curve is drawn by `doc/plot_datasheet.py` (`make datasheet-plots`) from the run folders of `signoff run --release signoff/inabsorb.toml` in the clean clone of e052ca5 after its `.ci/run`, whose figures are those above.
 
 Gain and input reflection at the calibrated code at the five corners. The dashed and dotted lines are the limits of -10 dB (7 to 9 GHz) and -8 dB (0.5 to 16 GHz).
 
@@ -230,9 +230,9 @@ The three cases of the reference's Section III.D (Fig. 13) put the IF at 8 GHz a
 | 2 | 28 and 31.95 | 20 | 2·LO − RF2 at 8.05 GHz | −55.2 | −54.9 | 0.3 | −53.9 | −53.3 | 0.7 | 10.7 |
 | 3 | 23.3 and 38.55 | 15.3 | RF2 − 2·LO at 7.95 GHz | −56.2 | −49.0 | 7.2 | −58.7 | −49.8 | 8.9 | 7.1 |
 
-The products are in dBc against the IF at the amplifier's output, at tt with LO phase n loaded, from the im3 bench on the model in the CI run named above and from `make record-im3` on the transistors, on e305f36 with the macro's route loads and the re-centred sizes (design note "Mixing-product cases behind the mixer", section "On the re-centred sizes"). With phase p loaded case 1 moves by 0.05 dB (cases 2 and 3 were not run with phase p on these sizes), and at ss_hot the three cases give 1.0, 1.8 and 8.0 dB (absorptive −56.4, −54.7 and −59.3 dBc, conventional −55.4, −52.9 and −51.3 dBc). Every product lies at least 15 dB above the floor that the separation leaves. With the absorptive input the mixer and the amplifier give 1.5 to 1.8 dB of conversion gain on the transistors at tt, and with the conventional input 3.0 to 3.3 dB more.
+The products are in dBc against the IF at the amplifier's output, at tt with LO phase n loaded, from the im3 bench on the model in the CI run named above and from `make record-im3` on the transistors, on e305f36 with the macro's route loads and the re-centred sizes (design note "Mixing-product cases behind the mixer", section "On the re-centred sizes"). With phase p loaded the improvements move by +0.05, +0.04 and +0.13 dB (the set completed on 76a5bfb), and at ss_hot the three cases give 1.0, 1.8 and 8.0 dB (absorptive −56.4, −54.7 and −59.3 dBc, conventional −55.4, −52.9 and −51.3 dBc). Every product lies at least 15 dB above the floor that the separation leaves. With the absorptive input the mixer and the amplifier give 1.5 to 1.8 dB of conversion gain on the transistors at tt, and with the conventional input 3.0 to 3.3 dB more.
 
-The input ladder keeps the tones above the band off the gates, so the pair no longer adds much product of its own in cases 2 and 3, and the absorptive input's product at the output fell by 6.7 and 5.1 dB in cases 1 and 3 against the single series section of earlier sizes. What is left is set at the mixer's IF port. In case 2 the ladder reflects the mixer's RF2 − LO at 11.95 GHz by −16 dB, more than the single section did, and the mixer mixes it onto the product's line, so case 2 gains only 0.8 dB. In case 1 the pair still mixes the LO's common-mode feedthrough at 16 GHz with the IF. The improvement also depends on the LO's balance, because part of the conventional input's product does not scale with the imbalance (design notes "Input ladder", "Mixing-product cases behind the mixer" and "A symmetric ring puts no even-LO product at its IF").
+The input ladder keeps the tones above the band off the gates, so the pair no longer adds much product of its own in cases 2 and 3, and the absorptive input's product at the output fell by 6.7 and 5.1 dB in cases 1 and 3 against the single series section of earlier sizes. What is left is set at the mixer's IF port. In case 2 the ladder reflects the mixer's RF2 − LO at 11.95 GHz by −16 dB, more than the single section did, and the mixer mixes it onto the product's line, so case 2 gains only 0.7 dB. In case 1 the pair still mixes lines beside the IF into the product, and the LO's common-mode feedthrough at 16 GHz makes only a part of that (`make record-im3-trace` on 76a5bfb). The improvement also depends on the LO's balance, because part of the conventional input's product does not scale with the imbalance (design notes "Input ladder", "Mixing-product cases behind the mixer" and "A symmetric ring puts no even-LO product at its IF").
 
 The output spectrum of case 2 near the IF, the product's line at 8.05 GHz and the lines around it after the separation, with the absorptive input and with the conventional one:
 

@@ -105,7 +105,7 @@ At tt with phase n the improvement at the output is +0.83, +0.65 and +8.92 dB, 0
 
 ### Where the ladder acts
 
-With the single series section the pair made its own part of each product from the LO's common-mode feedthrough at the pins, mixed at second order with the IF in case 1, with RF2 − LO at 11.95 GHz in case 2 and with RF2 − LO at 23.25 GHz in case 3 (section "Lines that make each product", traced on the single section). The ladder takes the gates' voltage 12 dB down at 24 GHz and more above, but it passes the IF and most of what lies below 20 GHz. On the transistors at tt the absorptive input's output lies 4.0, −0.3 and 0.9 dB above its own port figure in cases 1 to 3, against 4.3, 1.3 and 2.1 dB with the single section. So the pair still adds its part in case 1, where the trace's lines are the LO at 16.05 GHz and the IF itself, and adds almost nothing in cases 2 and 3, whose partner lines at 11.95 and 23.25 GHz the ladder attenuates or reflects. Most of the change comes from the port. In cases 1 and 3 the port figure fell by 6.4 and 3.9 dB, to 0.6 dB under the ideal 50 ohm termination's in case 1 and 1.5 dB above it in case 3. In case 2 it rose by 2.2 dB to −53.55 dBc, 2.5 dB above the termination's −56.09 dBc, because the ladder reflects RF2 − LO at 11.95 GHz by −16.0 dB where the single section reflected −41.0 dB (design note "Input ladder", section "Near the band"), and the mixer mixes that line with the LO onto the product's line. What is left is therefore set by the LO's common mode with the IF in case 1 and by the reflected RF2 − LO at 11.95 GHz in case 2. The trace was not run again on the ladder, so these causes are read from the single section's trace and the ladder's transfer.
+With the single series section the pair made its own part of each product from the LO's common-mode feedthrough at the pins, mixed at second order with the IF in case 1, with RF2 − LO at 11.95 GHz in case 2 and with RF2 − LO at 23.25 GHz in case 3 (section "Lines that make each product", traced on the single section). The ladder takes the gates' voltage 12 dB down at 24 GHz and more above, but it passes the IF and most of what lies below 20 GHz. On the transistors at tt the absorptive input's output lies 4.0, −0.3 and 0.9 dB above its own port figure in cases 1 to 3, against 4.3, 1.3 and 2.1 dB with the single section. So the pair still adds its part in case 1, where the trace's lines are the LO at 16.05 GHz and the IF itself, and adds almost nothing in cases 2 and 3, whose partner lines at 11.95 and 23.25 GHz the ladder attenuates or reflects. Most of the change comes from the port. In cases 1 and 3 the port figure fell by 6.4 and 3.9 dB, to 0.6 dB under the ideal 50 ohm termination's in case 1 and 1.5 dB above it in case 3. In case 2 it rose by 2.2 dB to −53.55 dBc, 2.5 dB above the termination's −56.09 dBc, because the ladder reflects RF2 − LO at 11.95 GHz by −16.0 dB where the single section reflected −41.0 dB (design note "Input ladder", section "Near the band"), and the mixer mixes that line with the LO onto the product's line. What is left is therefore set by the LO's common mode with the IF in case 1 and by the reflected RF2 − LO at 11.95 GHz in case 2. These causes were first read from the single section's trace and the ladder's transfer. The trace on the ladder (section "On the ladder and the re-centred sizes") bears them out for case 2, whose product at the output is the port's, and finds in case 1 that the LO's common mode makes only 1.6 of the 7.1 dB that the lines beside the IF add.
 
 ### How far the model agrees with the ladder
 
@@ -188,6 +188,32 @@ Every drive run's product lies at least 46 dB above its floor, and the mixer run
 
 In every case the line that sets the amplifier's own part is the LO's feedthrough at the pins, common mode at −10.1 to −11.4 dBc, and by their frequencies the pair mixes it at second order with a differential line one LO away from the product: the IF itself in case 1 (LO − IF), RF2 − LO at 11.95 GHz in case 2 (LO − (RF2 − LO)) and RF2 − LO at 23.25 GHz in case 3 ((RF2 − LO) − LO). Taking the LO away lowers the product by 4.5, 3.0 and 3.6 dB, and taking RF2 − LO away lowers it by 3.0 and 2.1 dB in cases 2 and 3, while the strongest lines above 30 GHz, the LO's second harmonic in common mode at +6 to +12 dBc and LO + RF at −12.7 dBc in case 1, move it by 0.2 dB or less. A ladder ahead of the gates that is to act on these products must therefore attenuate the LO's common mode from 15.3 to 20 GHz and the differential RF2 − LO at 11.95 and 23.25 GHz. What is left with only the IF and the product's line driven (−52.2, −55.2 and −55.7 dBc) is the product that the mixer puts at the pins in band, which no ladder that passes the IF can lower.
 
+### On the ladder and the re-centred sizes
+
+`make record-im3-trace` on 76a5bfb at tt, the ladder, the macro's route loads and the re-centred sizes, code held at 11, with the trace's decks on the transistors saving no model nodes (design note "Trace decks that saved the model's nodes"). The method is the one above, and the figures are single-run figures as there. The mixer's run gave −49.27, −53.87 and −55.66 dBc at the output and −57.51, −53.00 and −57.09 dBc at the pins in cases 1 to 3. Driving every traced line gives back the mixer's product within +0.18, +0.18 and −0.36 dB (a vector error of −79, −88 and −81 dBc) and its IF within 0.002 dB:
+
+| Case | Lines driven at the pins | Line (GHz) | DM, CM at the pins (dBc) | Product at the output (dBc) | Change (dB) | Share (dBc) |
+|---|---|---|---|---|---|---|
+| 1 | every traced line | | | −49.08 | | |
+| 1 | IF and 2·LO − RF alone | 8.00, 8.05 | | −56.17 | −7.09 | −54.03 |
+| 1 | all but 2·LO | 32.10 | −58.74, +13.64 | −49.10 | −0.02 | −102.81 |
+| 1 | all but LO + RF | 40.10 | −4.98, −66.76 | −49.08 | +0.00 | −138.25 |
+| 1 | all but LO | 16.05 | −78.09, −7.65 | −50.69 | −1.61 | −63.68 |
+| 2 | every traced line | | | −53.69 | | |
+| 2 | IF and 2·LO − RF2 alone | 8.00, 8.05 | | −53.11 | +0.57 | −62.12 |
+| 2 | all but 2·LO | 40.00 | −50.50, +12.99 | −53.69 | −0.00 | −134.35 |
+| 2 | all but RF2 − LO | 11.95 | +1.94, −68.60 | −53.77 | −0.08 | −72.30 |
+| 2 | all but LO + RF2 | 51.95 | −4.65, −72.55 | −53.69 | −0.00 | −142.67 |
+| 3 | every traced line | | | −56.02 | | |
+| 3 | IF and RF2 − 2·LO alone | 8.00, 7.95 | | −57.27 | −1.26 | −61.40 |
+| 3 | all but 2·LO | 30.60 | −60.72, +13.04 | −56.03 | −0.01 | −115.20 |
+| 3 | all but RF2 − LO | 23.25 | −2.30, −68.32 | −56.12 | −0.10 | −80.40 |
+| 3 | all but LO + RF2 | 53.85 | −4.96, −73.92 | −56.02 | +0.00 | −147.35 |
+
+Every drive run lies at least 53 dB above its floor, and the mixer's runs 13, 24 and 14 dB above theirs at the output. The pins step took 1693, 1784 and 1684 s of CPU a case, and the fifteen drive runs 668 to 819 s each, three at a time beside other records.
+
+With the ladder the picture differs from the single section's. In cases 2 and 3 the amplifier adds little of its own: the IF and the product's line alone give the product within 0.6 and 1.3 dB of every line driven, and taking away RF2 − LO (11.95 and 23.25 GHz, now strong in differential mode at the pins) moves it by 0.1 dB or less, so those products are set by what the mixer leaves at the pins in band, the port figure. In case 1 the lines beside the IF and the product still add 7.1 dB, but the LO's feedthrough at 16.05 GHz, common mode at −7.7 dBc, makes only 1.6 dB of it, and neither 2·LO nor LO + RF moves it. The rest of the pair's own part comes from the traced lines that this record does not take away one at a time, so the cause of case 1 given in section "Where the ladder acts", read from the single section's trace, is at most a part of it on the ladder.
+
 ## How far the model agrees
 
 The transistors' record (section "Results on the transistors") is on the sizes of b8e82a5 and the model's figures of 004a90d are on today's, so the comparison below mixes two trees until the record is run again. Note that in case 2 the record's improvement column does not follow from its own dBc columns: −53.24 dBc with the twin less −54.46 dBc with the absorptive input is +1.22 dB, where the column gives −1.22 dB (and +2.23 against −2.23 dB at ss_hot). The port figures and the output's rise of 1.3 dB above the port with the absorptive input agree with the dBc columns, so the comparison takes the improvements from them. At tt, in dBc at the output:
@@ -204,7 +230,7 @@ At the IF port the model agrees with the transistors within 0.6 dB with the twin
 
 ## Open
 
-- With the ladder the absorptive input's improvement on the transistors at tt is +2.0, +1.0 and +9.4 dB (+2.2, +1.0 and +9.5 dB with phase p, +2.2, +2.0 and +8.3 dB at ss_hot), against the reference's 6.3, 10.7 and 7.1 dB. Case 2 is set by RF2 − LO at 11.95 GHz, which the ladder reflects at −16 dB, and case 1 by the LO's common mode mixed with the IF in the pair (section "With the input ladder").
+- With the ladder, the macro's route loads and the re-centred sizes, the absorptive input's improvement on the transistors at tt is +0.83, +0.65 and +8.92 dB (+0.88, +0.69 and +9.05 dB with phase p, +1.04, +1.76 and +8.01 dB at ss_hot), against the reference's 6.3, 10.7 and 7.1 dB (section "On the re-centred sizes"). Case 2 is set by the mixer's product at the pins, which RF2 − LO at 11.95 GHz, reflected by the ladder at −16 dB, raises, and case 1 by the pair's own mixing of lines beside the IF (section "On the ladder and the re-centred sizes").
 - The model's improvement lies within 2 dB of the transistors' in cases 2 and 3 and 8.4 dB away in case 1.
-- The trace of the lines at the pins was run on the single series section only.
+- The trace of the lines at the pins on the ladder (section "On the ladder and the re-centred sizes") takes away only the three strongest lines out of band, which in case 1 make 1.6 of the 7.1 dB that the pair adds.
 - The improvement depends on the LO's balance (design note "A symmetric ring puts no even-LO product at its IF"). Phase p moves the absorptive input's products by at most 0.2 dB on the transistors.

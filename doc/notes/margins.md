@@ -72,7 +72,18 @@ The margin at the high codes of the cold corners is still missing. At ff_cold_wc
 | ss_cold_hv | 14 | 17 | 1.008, 0.992 |
 | ff_cold_wcs | 6 | 7 | 1.026, 0.989 |
 
-Only a window of one code above the search's result would keep the margin at ff_cold_wcs, and the track record loads codes up to 7 away from it through override, so the window stays at 8. μ with the card's own gate resistance stays above 1.007 at every code (rows stability_code0 and stability_code31). A lever not yet tried is the cascode drawn as several instances, each with its own gate contacts, which divides the card's 40 ohm per instance among them (architecture, "Post-layout netlists"). Held-code runs of the same decks with the damping resistor shorter:
+Only a window of one code above the search's result would keep the margin at ff_cold_wcs, and the track record loads codes up to 7 away from it through override, so the window stays at 8. μ with the card's own gate resistance stays above 1.007 at every code (rows stability_code0 and stability_code31). A lever not yet drawn is the cascode as several instances, each with its own gate contacts, which divides the card's 40 ohm per instance among them (architecture, "Post-layout netlists"). Held-code sp runs outside the benches, on the cells of e305f36 with each cascode's line rewritten as ng=5 with m=2 or ng=2 with m=5 (the same width, standing for two or five drawn instances, the drain and source areas shared among them) and the rest of the circuit as built:
+
+| Cascode | Series resistance added at each gate | Gain at 8 GHz, calibrated code, tt / ss_hot / ss_hot_bcs / ss_cold_hv / ff_cold_wcs (dB) | μ 6 to 12 GHz at code 31, least over the corners |
+|---|---|---|---|
+| one instance, 10 fingers (as built) | none | 11.37 / 10.34 / 10.76 / 11.92 / 11.58 | 1.137 |
+| one instance, 10 fingers (as built) | 44 ohm | | 0.717 |
+| two of 5 fingers | none | 10.69 / 9.94 / 10.18 / 11.03 / 10.89 | 1.201 |
+| two of 5 fingers | 24 ohm | | 1.058 |
+| five of 2 fingers | none | 10.20 / 9.59 / 9.80 / 10.53 / 10.33 | 1.212 |
+| five of 2 fingers | 10 ohm | | 1.201 |
+
+The added resistances for the split cascodes are estimates of the card's own per side (its 40 ohm per instance divided among them, with the poly's share), not readings of the card, and the stab bench's rewrite handles one cascode a side only. Split in two, the cascode keeps μ above 1 at code 31 at every corner with that margin, and loses 0.4 to 0.9 dB of gain, because the gate resistance's feedback that lifts the tank's Q near resonance is the same loop that the margin guards against. The damping resistor would then be lengthened to win the gain back, which moves the spread and the noise figure, so the split is a re-centring of its own and is not built here. Held-code runs of the same decks with the damping resistor shorter:
 
 | Rdamp (um of rppd, kohm at tt) | Coils | Least gain over the corners (dB) | Twice the gate resistance, code 31, ff_cold_wcs |
 |---|---|---|---|

@@ -124,3 +124,7 @@ The README's table and the datasheet's figures and curves come from `.ci/run` on
 The records ran side by side on a machine shared with each other, with the CI run above and with the runs of the work itself. `make record-model`, `record-drift`, `record-p1db`, `record-clock`, `record-views` and `record-im3` ran on e305f36, whose circuits are those of the CI run but for the override window and the route loads of the logic's interface nets and VDD, which the logic's rebuild moved by at most 3.7 fF and 33 fF and which carry no signal of these records. `record-track`, `record-track-tone` and `record-driver-load` ran on 3fd59f4, with the override window, the undamped chain and the tracking transient at reltol=5e-4. `record-p1db` failed on a time-out of its tt folder under that load and was run again alone at tt, `record-clock` failed as before on ss_cold_hv at 26.7 MHz (`signoff/pending`), and `record-im3` ran only in part (`signoff/pending`, row records:not_rerun). `record-mismatch` ran afterwards on 12f893c alone on the machine (design note "Fifty mismatch seeds of the calibrated gain"). `record-range`, `record-calibration-card`, `record-replica`, `record-im3-trace` and `record-cost` were not run on these sizes.
 
 `.ci/run` on a clean clone of bcd020f, whose changes after 104894d are the tracking transient's tolerance and documents, gave the same figure in every row and the same verdicts, with 665 of 665 unit tests, in 49 min 16 s and 159.1 CPU minutes on a machine shared with the im3 record (design note "Cost of CI", section "Margins on the macro's routes"). The later commits change only documents and the pending list's text.
+
+The records not yet run on these sizes then ran on 76a5bfb and d1ff174, whose circuits are those of 104894d, side by side on the otherwise idle machine: `make record-range` (RANGE_JOBS=2), `make record-replica` (REPLICA_JOBS=4, after its decks moved to 10 Gohm from every node, design note "Replica gm sweep and DAC range", section "On the re-centred sizes"), the parts of `make record-calibration-card` with two jobs (design note "Calibration transient on the plain card", section "On the re-centred sizes"), `make record-im3-trace` (after its decks stopped saving the model's nodes, design note "Trace decks that saved the model's nodes") and the three folders of `make record-im3` left at tt with phase p. The parts of `make record-cost` ran on the folders of the CI run below (design note "Cost of CI", section "Margins on the macro's routes"). Every record target has now run on the re-centred sizes.
+
+The README's table and the datasheet's figures come from `.ci/run` on a clean clone of e052ca5 with an empty HOME, alone on eight cores, which gave the same figure in every row as 104894d and the same verdicts in 28 min 40 s and 131.4 CPU minutes. `signoff run --release` then ran on every configuration in the same clone, one after another: the macro, the core and the six blocks ended SIGNOFF PASS, and the whole circuit SIGNOFF FAIL, because a release allows no open item: its spec check failed on stability_code31_gate_margin alone (0.718 at ff_cold_wcs) and its faults check on transformer_coupling alone, the two items of `signoff/pending`, with every goal met and every other figure equal to the CI run's (24 min of wall time and 136 CPU minutes). The datasheet's curves drawn again from those folders are the same, byte for byte, as those drawn from the run of 104894d.
