@@ -128,3 +128,5 @@ The records ran side by side on a machine shared with each other, with the CI ru
 The records not yet run on these sizes then ran on 76a5bfb and d1ff174, whose circuits are those of 104894d, side by side on the otherwise idle machine: `make record-range` (RANGE_JOBS=2), `make record-replica` (REPLICA_JOBS=4, after its decks moved to 10 Gohm from every node, design note "Replica gm sweep and DAC range", section "On the re-centred sizes"), the parts of `make record-calibration-card` with two jobs (design note "Calibration transient on the plain card", section "On the re-centred sizes"), `make record-im3-trace` (after its decks stopped saving the model's nodes, design note "Trace decks that saved the model's nodes") and the three folders of `make record-im3` left at tt with phase p. The parts of `make record-cost` ran on the folders of the CI run below (design note "Cost of CI", section "Margins on the macro's routes"). Every record target has now run on the re-centred sizes.
 
 The README's table and the datasheet's figures come from `.ci/run` on a clean clone of e052ca5 with an empty HOME, alone on eight cores, which gave the same figure in every row as 104894d and the same verdicts in 28 min 40 s and 131.4 CPU minutes. `signoff run --release` then ran on every configuration in the same clone, one after another: the macro, the core and the six blocks ended SIGNOFF PASS, and the whole circuit SIGNOFF FAIL, because a release allows no open item: its spec check failed on stability_code31_gate_margin alone (0.718 at ff_cold_wcs) and its faults check on transformer_coupling alone, the two items of `signoff/pending`, with every goal met and every other figure equal to the CI run's (24 min of wall time and 136 CPU minutes). The datasheet's curves drawn again from those folders are the same, byte for byte, as those drawn from the run of 104894d.
+
+`.ci/run` on a clean clone of 1771e87, whose decks are those of e052ca5, gave the same figure in every row and the same verdicts with 668 of 668 unit tests, in 34 min 15 s and 159.8 CPU minutes alone on eight cores, every bench 1.1 to 1.4 times as long as an hour before (design note "Cost of CI", section "Margins on the macro's routes", and the row ci:cost of `signoff/pending`). The later commits change only documents and the pending list.
