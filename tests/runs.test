@@ -93,6 +93,13 @@ proc record_run {root code gain} {
     close $channel
 }
 
+# Exit status and output of the comparison of root's folders with its table.txt
+proc compare_record {root} {
+    set status [catch {exec tclsh [file join $::project_root records ci_record.tcl] compare \
+        [file join $root table.txt] $root 2>@1} output]
+    return [list $status $output]
+}
+
 proc record_table {path} {
     set channel [open $path w]
     puts $channel "# run, name, value\nsparam/tt\tcode\t11\nsparam/tt\tgain_db\t11.37"
@@ -104,7 +111,7 @@ test runs-6.1 {a moved figure is printed with both values and counted, and fails
     record_run $root 11 11.50
     record_table [file join $root table.txt]
 } -body {
-    set status [catch {exec tclsh [file join $project_root records ci_record.tcl] compare [file join $root table.txt] $root 2>@1} output]
+    lassign [compare_record $root] status output
     list $status [lindex [split $output \n] 1] [regexp -all -inline {\S+} [lindex [split $output \n] 0]]
 } -cleanup {
     removeDirectory record_compare
@@ -115,7 +122,7 @@ test runs-6.2 {figures within their tolerance pass the comparison} -setup {
     record_run $root 11 11.38
     record_table [file join $root table.txt]
 } -body {
-    list [catch {exec tclsh [file join $project_root records ci_record.tcl] compare [file join $root table.txt] $root 2>@1} output] $output
+    compare_record $root
 } -cleanup {
     removeDirectory record_compare
 } -result {0 {every figure of 1 runs within its tolerance}}
@@ -125,10 +132,10 @@ test runs-6.3 {a moved code fails however small the step} -setup {
     record_run $root 12 11.37
     record_table [file join $root table.txt]
 } -body {
-    catch {exec tclsh [file join $project_root records ci_record.tcl] compare [file join $root table.txt] $root 2>@1} output
-    lrange [regexp -all -inline {\S+} $output] 0 4
+    lassign [compare_record $root] status output
+    list $status [lrange [regexp -all -inline {\S+} $output] 0 4]
 } -cleanup {
     removeDirectory record_compare
-} -result {moved sparam/tt code 11 12}
+} -result {1 {moved sparam/tt code 11 12}}
 
 finish

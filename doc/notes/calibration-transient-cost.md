@@ -49,4 +49,4 @@ At every corner the least and greatest gain over the seeds, and σ at ss_hot and
 
 ## On the re-centred sizes
 
-The target's parts ran on 76a5bfb, the post-layout netlists and the macro's routes, with two jobs a corner in place of the machine's eight (`signoff sim signoff/inabsorb.toml sparam --corner C --samples 10 -j 2` at each corner, then `records/calibration_card.tcl` on each of its 11 folders), beside other records. Of the 55 calibrations, 54 end on the same code on both cards, with DONE within 0.1 ns. One differs: tt with seed 9 ends on code 10 on the plain card and code 11 on the RF card, both with DONE at 711.4 ns. The plain card's codes are those of the CI run of 104894d at every corner and seed (9 to 12, 11 to 14, 20 to 23, 12 to 15 and 4 to 7 at tt, ss_hot, ss_hot_bcs, ss_cold_hv and ff_cold_wcs). The search's last decision at that seed lies close to the sensor's balance, where the two cards' small difference in the transient decides it, so the rows that calibrate on the plain card can read that one part a code under the RF card's, about 0.2 dB of gain at tt, within the 11.15 to 11.55 dB that the seeds span there.
+The target's parts ran on 76a5bfb, the post-layout netlists and the macro's routes, with two jobs a corner in place of the machine's eight (`signoff sim signoff/inabsorb.toml sparam --corner C --samples 10 -j 2` at each corner, then `records/calibration_card.tcl` on each of its 11 folders), beside other records. Of the 55 calibrations, 54 end on the same code on both cards, with DONE within 0.1 ns. One differs: tt with seed 9 ends on code 10 on the plain card and code 11 on the RF card, both with DONE at 711.4 ns. The plain card's codes span the same ranges at every corner as in the README's table from the CI run of 104894d (9 to 12, 11 to 14, 20 to 23, 12 to 15 and 4 to 7 at tt, ss_hot, ss_hot_bcs, ss_cold_hv and ff_cold_wcs); the codes were not compared seed by seed. The search's last decision at that seed lies close to the sensor's balance, where the two cards' small difference in the transient decides it, so the rows that calibrate on the plain card can read that one part a code under the RF card's, about 0.2 dB of gain at tt (held-code runs outside the benches), within the 11.15 to 11.55 dB that the seeds span there.

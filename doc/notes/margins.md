@@ -62,7 +62,7 @@ Override can hold any code, and a fast part at -40 C carries about three times i
 
 The least μ from 0.1 to 50 GHz now lies at 50 GHz at every code. Before the change, with twice the gate resistance, the calibrated code itself fell to 0.918, 0.791 and 0.838 at tt, ss_cold_hv and ff_cold_wcs, because the figures of 1.13 and more in the stability note were taken before the input ladder and the macro's routes.
 
-The margin at the high codes of the cold corners is still missing. At ff_cold_wcs it is lost from code 8 up (0.989 at code 8, 0.82 at the reset code 16, which the pins hold when CLK is stopped), so no limit on override can keep it at every code that the pins can set. Held-code sp runs of each corner's held circuit with 44 ohm in series with each cascode's gate, as the stab bench puts it,, at codes 0, 4, 8, 12, 16, 20, 24, 28 and 31 and from two below to three above the calibrated code, run outside the benches on the cells of the design as built (whose gains at the calibrated codes equal the CI run's), give the highest code that keeps μ from 6 to 12 GHz at 1 or more:
+The margin at the high codes of the cold corners is still missing. At ff_cold_wcs it is lost from code 8 up (0.989 at code 8, 0.82 at the reset code 16, which the pins hold when CLK is stopped), so no limit on override can keep it at every code that the pins can set. Held-code sp runs of each corner's held circuit with 44 ohm in series with each cascode's gate, as the stab bench puts it, at codes 0, 4, 8, 12, 16, 20, 24, 28 and 31 and from two below to three above the calibrated code, run outside the benches on the cells of the design as built (whose gains at the calibrated codes equal the CI run's), give the highest code that keeps μ from 6 to 12 GHz at 1 or more:
 
 | Corner | Calibrated code | Highest code with the margin | μ there, and one code above |
 |---|---|---|---|
@@ -72,7 +72,7 @@ The margin at the high codes of the cold corners is still missing. At ff_cold_wc
 | ss_cold_hv | 14 | 17 | 1.008, 0.992 |
 | ff_cold_wcs | 6 | 7 | 1.026, 0.989 |
 
-Only a window of one code above the search's result would keep the margin at ff_cold_wcs, and the track record loads codes up to 7 away from it through override, so the window stays at 8. μ with the card's own gate resistance stays above 1.007 at every code (rows stability_code0 and stability_code31). A lever not yet drawn is the cascode as several instances, each with its own gate contacts, which divides the card's 40 ohm per instance among them (architecture, "Post-layout netlists"). Held-code sp runs outside the benches, on the same cells with each cascode's line rewritten as ng=5 with m=2 or ng=2 with m=5 (the same width, standing for two or five drawn instances, the drain and source areas shared among them) and the rest of the circuit as built:
+Only a window of one code above the search's result would keep the margin at ff_cold_wcs, and the track record loads codes up to 7 away from it through override, so the window stays at 8. μ with the card's own gate resistance stays above 1.007 at codes 0 and 31 and at the calibrated code (rows stability_code0, stability_code31 and stability); the other codes were not run with it. A lever not yet drawn is the cascode as several instances, each with its own gate contacts, which divides the card's 40 ohm per instance among them (architecture, "Post-layout netlists"). Held-code sp runs outside the benches, on the same cells with each cascode's line rewritten as ng=5 with m=2 or ng=2 with m=5 (the same width, standing for two or five drawn instances, the drain and source areas shared among them) and the rest of the circuit as built:
 
 | Cascode | Series resistance added at each gate | Gain at 8 GHz, calibrated code, tt / ss_hot / ss_hot_bcs / ss_cold_hv / ff_cold_wcs (dB) | μ 6 to 12 GHz at code 31, least over the corners |
 |---|---|---|---|

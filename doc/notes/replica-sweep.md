@@ -114,4 +114,4 @@ Over the nominal part and ten seeds:
 | ss_cold_hv | 15 to 17 | 12 to 14 | 11 to 12 | 6.290 to 6.881 |
 | ff_cold_wcs | 6 to 8 | 5 to 6 | 4 to 5 | 4.626 to 5.330 |
 
-No case lands outside codes 3 to 28 (0 of 165), and the pair carries at most 8.61 mA a side, at ss_hot_bcs. Every nominal code is the one that the sparam bench's calibration transient finds at 50 uA but for ss_cold_hv, where the static search gives 13 and the transient 14, the decision that design note "Time reversal in the calibration transient" finds 0.32 mV from the comparator's threshold. Over the seeds the static search spans one or two codes fewer than the transients of `make record-range` on the same tree (3 to 26), which hold the comparator's offset and kickback as well.
+No case lands outside codes 3 to 28 (0 of 165), and the pair carries at most 8.61 mA a side, at ss_hot_bcs. Every nominal code is the one that the sparam bench's calibration transient finds at 50 uA but for ss_cold_hv, where the static search gives 13 and the transient 14, the decision that design note "Time reversal in the calibration transient" finds 0.32 mV from the comparator's threshold. At 45 and 55 uA the static search spans the same codes as the transients of `make record-range` on the same tree, or up to two fewer (4 to 25 against 3 to 26 over all of them), because the transients hold the comparator's offset and kickback as well.
