@@ -263,3 +263,5 @@ The re-centred sizes add four sp runs to each stab bench (codes 0 and 31, and tw
 `.ci/run` on a clean clone of e052ca5 with an empty HOME, alone on eight cores, ended with exit 0 in 28 min 40 s of wall time and 131.4 CPU minutes (7713 s user and 168 s system), with 665 of 665 unit tests, the same figure in every row as 104894d and the same verdicts. The spec check of the whole circuit took 1034 s and its faults check 190 s. Its bench runs sum to 6313 s (`doc/notes/ci-cost-cpu-release.txt`), against 3547 s alone on a2c8280. The decks that did not change ran 1.5 to 1.9 times as long as there (noabs 34.8 s against 22.6 s, the mixer bench 534 s against 288 s, the flow 183 s against 107 s), and the chain (628 s against 318 s), sparam (1624 s against 902 s) and track (692 s against 353 s) grew by about as much, with the additions above on top in the stab bench (207 s against 97 s). So the machine ran these decks about 1.7 times slower than on the day of a2c8280, and the run lies within the 30 minutes and 150 CPU minutes of the architecture's CPU table by 1 min 20 s and 18.6 CPU minutes. The parts of `make record-cost` ran on the same folders: `tclsh records/ci_record.tcl cpu` wrote the file above, and `tclsh records/ci_record.tcl compare` against the table of a1404ed failed, as it must, with 1662 figures moved, missing or added over its 84 runs, because that table predates the drawn blocks. That comparison first stopped on a Tcl error after printing its lines, because the loop's variable reused the table's name; the loop's names are now its own, with tests of a moved figure, a figure within tolerance and a moved code.
 
 `.ci/run` on a clean clone of 1771e87, whose decks are those of e052ca5 (its changes are the comparison's fix with its tests, documents and the pending list's text), also alone on eight cores with an empty HOME, gave the same figure in every row and the same verdicts with 668 of 668 unit tests, in 34 min 15 s and 159.8 CPU minutes (9394 s user and 192 s system). Every bench took 1.1 to 1.4 times as long as in the run of e052ca5 an hour before, and the bench runs sum to 7754 s (`doc/notes/ci-cost-cpu-release-second.txt`). That run misses both the 30 minutes and the 150 CPU minutes, so the cost of CI on these sizes lies within the limits or not depending on the machine's speed on the day, and the row ci:cost stands in `signoff/pending`. Its largest shares are the sparam bench's 55 calibrated runs (2082 s), the im3 cases (936 s), the track bench (787 s), the chain (698 s) and the mixer bench (682 s).
+
+`.ci/run` on a clean clone of a89bc4e, whose decks are again those of e052ca5 (its changes are the comparison's tests and documents), alone on eight cores with an empty HOME, gave the same figures and verdicts with 668 of 668 unit tests in 32 min 0 s and 147.7 CPU minutes (8681 s user and 184 s system): within the 150 CPU minutes and 2 minutes over the 30 minutes.
