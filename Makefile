@@ -100,7 +100,7 @@ chain: $(CIRCUIT_BUILDS)
 logic: model
 	$(SIGNOFF) sim signoff/inabsorb.toml logic --corner tt
 
-flow: model
+flow: model logic-gds
 	$(SIGNOFF) sim signoff/inabsorb.toml flow --corner tt
 
 # The logic's GDS and netlist from the stock flow into build/flow, for the macro.
@@ -126,13 +126,36 @@ build/macro/sar_cal_gates.sp: $(FLOW_RESULTS)/6_final.v flow/gates.tcl $(KIT_CEL
 unit: rtl pex
 	tclsh tests/all.tcl
 
+# The whole circuit's configuration runs beside the blocks that plant no fault,
+# each printed whole when it ends. A planted fault copies the project's build
+# folder, so the configurations with faults run before, while nothing else
+# writes there.
+WHOLE := signoff/inabsorb.toml
+WITH_FAULTS := $(shell grep -l '^\[\[fault\]\]' $(filter-out $(WHOLE),$(RUNS)))
+BESIDE := $(filter-out $(WHOLE) $(WITH_FAULTS),$(RUNS))
 signoff: $(CIRCUIT_BUILDS)
-	@for config in $(RUNS); do \
+	@for config in $(WITH_FAULTS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
+	@mkdir -p build/logs
+	@$(SIGNOFF) run $(WHOLE) > build/logs/inabsorb.log 2>&1 & whole=$$!; \
+	status=0; \
+	for config in $(BESIDE); do \
+		$(SIGNOFF) run $$config > build/logs/$$(basename $$config .toml).log 2>&1 || status=1; \
+		echo "== $(SIGNOFF) run $$config"; \
+		cat build/logs/$$(basename $$config .toml).log; \
+	done; \
+	wait $$whole || status=1; \
+	echo "== $(SIGNOFF) run $(WHOLE)"; \
+	cat build/logs/inabsorb.log; \
+	exit $$status
 
-test: unit signoff
+# The builds side by side with the unit tests, then the configurations
+JOBS ?= $(shell nproc)
+test:
+	$(MAKE) -j $(JOBS) --output-sync=target unit $(CIRCUIT_BUILDS)
+	$(MAKE) signoff
 
 # records, not part of CI
 CORNERS := tt ss_hot ss_hot_bcs ss_cold_hv ff_cold_wcs

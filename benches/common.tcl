@@ -401,10 +401,12 @@ proc bench::folder_netlist {file text} {
 # a looser error control stalls the latch near balance, and the rest at SPICE's
 # 7, as in the chain (design notes "Cost of CI" and "Time reversal in the
 # calibration transient").
+# A calibration is shared between the benches of one signoff run that run the
+# same deck (bench::shared_run).
 proc bench::calibrate {{stop 720n} {saves {}} {name calibration} {control {}}} {
     set vectors [concat {v(done) v(code0) v(code1) v(code2) v(code3) v(code4)} $saves]
     lassign [bench::whole_transient $name "inabsorb calibration transient" $vectors \
-        [bench::comparator_periods] $stop $control] record log
+        [bench::comparator_periods] $stop $control sar_cal.vvp {} {} 1] record log
     set state [bench::logic_state $record [expr {[bench::number $stop] - 1e-9}] [bench::supply]]
     dict set state record $record
     dict set state log $log
@@ -415,7 +417,9 @@ proc bench::calibrate {{stop 720n} {saves {}} {name calibration} {control {}}} {
 # windows, its vectors written to name.dat and read back as {record log}. The
 # stimulus is the calibration's unless given, vvp names the logic's build, and
 # netlist replaces the plain card's cells (the configuration's, for a tone).
-proc bench::whole_transient {name title vectors windows stop {control {}} {vvp sar_cal.vvp} {stimulus {}} {netlist {}}} {
+# With shared 1 the record of the same deck is read where another bench of the
+# signoff run has already run it.
+proc bench::whole_transient {name title vectors windows stop {control {}} {vvp sar_cal.vvp} {stimulus {}} {netlist {}} {shared 0}} {
     if {$stimulus eq ""} { set stimulus [bench::circuit_text benches/calibration.inc] }
     lassign [steps::control_lines $windows "tran 5n $stop"] stops run
     set body [bench::circuit_text circuits/inabsorb.sp]
@@ -434,10 +438,88 @@ wrdata $name.dat $vectors
 .endc"
     if {$netlist eq ""} { set netlist [bench::plain_card_netlist] }
     set deck [bench::write_deck $name $title $body {circuits/inabsorb_analog.sp} $netlist]
-    set log [bench::run $deck]
+    if {$shared} {
+        set log [bench::shared_run $deck $name.dat $netlist $vvp]
+    } else {
+        set log [bench::run $deck]
+    }
     steps::check $log $windows
     set record [table::read [file join [bench::env SIGNOFF_DIR] $name.dat] [concat time $vectors]]
     return [list $record $log]
+}
+
+# Runs of one signoff run keep their shared records beside its spec folder,
+# which signoff empties at every run. A run folder outside a spec folder shares nothing.
+proc bench::shared_store {folder} {
+    set spec [file dirname [file dirname [file normalize $folder]]]
+    if {[file tail $spec] ne "spec"} { return "" }
+    return [file join [file dirname $spec] shared]
+}
+
+proc bench::file_bytes {path} {
+    if {![file readable $path]} { error "bench: cannot read $path" }
+    set channel [open $path rb]
+    set bytes [read $channel]
+    close $channel
+    return $bytes
+}
+
+# All that decides a whole-circuit run's result, with its run folder's path
+# taken out: the deck, the header with the corner and seed, the cells and the
+# logic's build. Comment lines are left out of the SPICE files, because
+# signoff names the bench in the first line of its cells.
+proc bench::run_key {deck netlist vvp} {
+    set folder [file dirname [file normalize $deck]]
+    set key ""
+    foreach {label path} [list deck $deck header [bench::env SIGNOFF_HEADER] cells $netlist] {
+        set lines [lsearch -all -inline -not -regexp [split [bench::file_bytes $path] \n] {^\s*\*}]
+        append key "== $label\n" [string map [list $folder <run>] [join $lines \n]] "\n"
+    }
+    append key "== logic\n" [bench::file_bytes [file join $folder $vvp]] "\n"
+    return $key
+}
+
+# Runs a deck, or copies the record and log of a run of the same deck on the
+# same header, cells and logic that another bench of this signoff run has
+# made. Identical inputs give ngspice's identical result, so every bench at a
+# corner need not calibrate again. A finished run is published by renaming
+# its folder into place, so a reader never sees a part. Two benches that run
+# the same deck at once both run it, and the first to finish publishes.
+proc bench::shared_run {deck record netlist vvp} {
+    set folder [file dirname [file normalize $deck]]
+    set log_path [file rootname $deck].log
+    set store [bench::shared_store $folder]
+    if {$store eq ""} { return [bench::run $deck] }
+
+    set key [bench::run_key $deck $netlist $vvp]
+    set entry [file join $store [format %08x [zlib crc32 $key]]]
+    if {[file isdirectory $entry]} {
+        foreach part {key record log source} {
+            if {![file isfile [file join $entry $part]]} { error "bench: the shared run $entry has no $part" }
+        }
+        if {[bench::file_bytes [file join $entry key]] eq $key} {
+            file copy -force [file join $entry record] [file join $folder $record]
+            file copy -force [file join $entry log] $log_path
+            puts "[file tail $deck]: the same deck ran in [bench::file_text [file join $entry source]], whose record is read"
+            return [bench::file_text $log_path]
+        }
+        return [bench::run $deck]
+    }
+
+    set log [bench::run $deck]
+    set spec [file dirname [file dirname $folder]]
+    set partial $entry.[pid]
+    file mkdir $partial
+    set channel [open [file join $partial key] wb]
+    puts -nonewline $channel $key
+    close $channel
+    set channel [open [file join $partial source] w]
+    puts -nonewline $channel [string range $folder [string length $spec/] end]
+    close $channel
+    file copy [file join $folder $record] [file join $partial record]
+    file copy $log_path [file join $partial log]
+    if {[catch {file rename $partial $entry}]} { file delete -force $partial }
+    return $log
 }
 
 # Edges in seconds of the comparator's decisions, each from 1 ns before the CLK

@@ -81,29 +81,48 @@ proc flow_bench::run {command log} {
     }
 }
 
+# Sources of the flow's build, as the Makefile's rule for build/flow lists them
+proc flow_bench::sources {} {
+    variable root
+    set sources [list [file join $root rtl sar_cal.sv]]
+    foreach file [lsort [glob -directory [file join $root flow] *]] {
+        if {[file tail $file] ne "gates.tcl"} { lappend sources $file }
+    }
+    return $sources
+}
+
+# A result older than a source is an earlier flow's
+proc flow_bench::require_current {results sources} {
+    foreach result $results {
+        if {![file isfile $result] || [file size $result] == 0} {
+            error "flow bench: the flow left no [file tail $result]; build it with make logic-gds"
+        }
+        foreach source $sources {
+            if {[file mtime $source] > [file mtime $result]} {
+                error "flow bench: [file tail $result] is older than [file tail $source]; build it again with make logic-gds"
+            }
+        }
+    }
+}
+
 proc flow_bench::main {} {
     variable root
     variable corners
     foreach name {SIGNOFF_DIR FLOW_HOME} {
         if {![info exists ::env($name)]} { error "flow bench: $name is not set" }
     }
-    set work [file join [file normalize $::env(SIGNOFF_DIR)] flow]
 
-    # the whole flow from the RTL, into this run's folder
-    set start [clock milliseconds]
-    flow_bench::run [list tclsh [file join $root flow flow.tcl] $work] [file join $::env(SIGNOFF_DIR) flow_run.log]
-    puts [format "flow: RTL to GDS in %.1f s, log in %s" \
-        [expr {([clock milliseconds] - $start) / 1000.0}] [file join $work flow.log]]
-
+    # The flow's build in build/flow is the one that the macro places, so the
+    # bench judges that build and does not run the flow again.
+    set work [file join $root build flow]
     set design [file join ihp-sg13g2 sar_cal base]
     set results [file join $work results $design]
     set reports [file join $work reports $design]
     set logs [file join $work logs $design]
-    foreach result {6_final.odb 6_final.spef 6_final.gds} {
-        if {![file isfile [file join $results $result]] || [file size [file join $results $result]] == 0} {
-            error "flow bench: the flow left no $result"
-        }
-    }
+    flow_bench::require_current [lmap result {6_final.odb 6_final.spef 6_final.gds 6_final.v} {
+        file join $results $result
+    }] [flow_bench::sources]
+    puts "flow: the build of make logic-gds, log in [file join $work flow.log]"
 
     set route [flow_bench::route_violations [bench::file_text [file join $reports 5_route_drc.rpt]] \
         [bench::file_text [file join $logs 5_2_route.log]]]

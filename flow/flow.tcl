@@ -42,6 +42,12 @@ if {[info exists env(NUM_CORES)]} {
     set cores $env(NUM_CORES)
 }
 
+# The stock flow's makefile runs its steps one after another, so a parent
+# make's -j must not reach it through the environment.
+foreach name {MAKEFLAGS MFLAGS MAKELEVEL} {
+    unset -nocomplain env($name)
+}
+
 set log [file join $work flow.log]
 set command [list make -C $work -f [file join $env(FLOW_HOME) Makefile] \
     DESIGN_CONFIG=[file join $flow_dir config.mk] WORK_HOME=$work NUM_CORES=$cores finish]

@@ -13,7 +13,10 @@
 # Its analog devices are joined in the same way, and the logic's standard cells
 # are written as Magic gives them, one device per finger, because LVS matches
 # them so. build/pex/macro_analog.spice is the same netlist without the logic,
-# for a deck that runs the logic in Icarus on its interface nets.
+# for a deck that runs the logic in Icarus on its interface nets. Its nets that
+# only capacitors reach are reduced onto their neighbours and its parallel
+# capacitors merged, because the sign-off tool's time to read a netlist grows
+# about as the square of its length.
 
 namespace eval pex {
     variable mos_models {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos}
@@ -596,7 +599,8 @@ proc pex::compare_logic {block logic devices} {
 
 # The netlist without the logic: its interface nets become ports, its devices
 # and the capacitors inside it are left out, and a capacitor from a net inside
-# it to another net is kept from that net to vss
+# it to another net is kept from that net to vss. Floating nets are then
+# reduced onto their neighbours and parallel capacitors merged.
 proc pex::analog_text {block ports written kept} {
     variable logic_nets
     set vss [lsearch -inline -nocase -exact $ports vss]
@@ -608,13 +612,13 @@ proc pex::analog_text {block ports written kept} {
             error "pex: $block: the logic's interface net $net is a port of the macro"
         }
     }
-    set lines {}
+    set elements {}
     set moved 0
     foreach element $kept {
         set nets [dict get $element nets]
         set inner [pex::inner_nets $nets]
         if {[llength $inner] == 0} {
-            lappend lines [pex::element_line $element]
+            lappend elements $element
             continue
         }
         set others [lmap net $nets {expr {$net in $inner ? [continue] : $net}}]
@@ -623,7 +627,7 @@ proc pex::analog_text {block ports written kept} {
                 continue
             }
             dict set element nets [list [lindex $others 0] $vss]
-            lappend lines [pex::element_line $element]
+            lappend elements $element
             incr moved
             continue
         }
@@ -633,11 +637,16 @@ proc pex::analog_text {block ports written kept} {
         }
         error "pex: $block: [dict get $element name] joins the logic's net [lindex $inner 0] to [join $others {, }], which the netlist without the logic cannot keep"
     }
+    lassign [pex::reduce_floating [concat $ports $logic_nets] $written $elements] elements floating capacitors
+
     set text "* ${block}_analog, the post-layout netlist of $block without the logic's standard cells, written by layout/pex.tcl\n"
     append text "* The logic's interface nets are ports. Capacitors inside the logic are left out, and a capacitor\n"
     append text "* from a net inside it to another net is kept from that net to $vss ($moved capacitors).\n"
+    append text "* Nets that only capacitors and Rfloat resistors reach are reduced onto their neighbours (star-mesh),\n"
+    append text "* and parallel capacitors are merged ($floating nets reduced, $capacitors capacitors written).\n"
     append text ".subckt ${block}_analog [join $ports]\n+ [join $logic_nets]\n"
-    foreach line [concat $written $lines] {
+    set lines [concat $written [lmap element $elements {pex::element_line $element}]]
+    foreach line $lines {
         if {[llength [pex::inner_nets [lrange $line 1 end]]] > 0} {
             error "pex: $block: [lindex $line 0] is on a net inside the logic, but it is no device of the logic"
         }
@@ -645,6 +654,162 @@ proc pex::analog_text {block ports written kept} {
     }
     append text ".ends ${block}_analog\n"
     return $text
+}
+
+# The resistor that the extraction puts from a floating net to ground
+proc pex::is_rfloat {element} {
+    expr {[dict get $element kind] eq "R" && [string match Rfloat* [dict get $element name]]
+        && [lindex [dict get $element nets] 1] eq "0"}
+}
+
+# Eliminates every net that only capacitors and its Rfloat reach from the
+# capacitance matrix, which leaves its Schur complement on the other nets, and
+# merges the capacitors on each pair of nets into one. Ports, ground, device
+# terminals and the nets of other resistors are kept. Returns the elements, the
+# count of nets eliminated and the count of capacitors.
+proc pex::reduce_floating {ports devices elements} {
+    set held [dict create 0 1]
+    foreach net $ports {
+        dict set held $net 1
+    }
+    foreach line $devices {
+        foreach net [dict get [pex::element $line] nets] {
+            dict set held $net 1
+        }
+    }
+    foreach element $elements {
+        if {[dict get $element kind] ne "C" && ![pex::is_rfloat $element]} {
+            foreach net [dict get $element nets] {
+                dict set held $net 1
+            }
+        }
+    }
+
+    # capacitance matrix, off the diagonal: net -> other net -> farads
+    set coupling {}
+    set first {}
+    set others {}
+    set names {}
+    set floating {}
+    foreach element $elements {
+        set name [dict get $element name]
+        dict set names $name 1
+        if {[pex::is_rfloat $element]} {
+            set net [lindex [dict get $element nets] 0]
+            if {[dict exists $held $net]} {
+                lappend others $element
+            } else {
+                dict set floating $net 1
+            }
+            continue
+        }
+        if {[dict get $element kind] ne "C"} {
+            lappend others $element
+            continue
+        }
+        lassign [dict get $element nets] a b
+        set value [pex::number [dict get $element value]]
+        foreach net [list $a $b] {
+            if {![dict exists $held $net]} {
+                dict set floating $net 1
+            }
+        }
+        if {$a eq $b} {
+            continue
+        }
+        set pair [lsort [list $a $b]]
+        if {![dict exists $first $pair]} {
+            dict set first $pair [list $name $a $b]
+        }
+        pex::couple coupling $a $b $value
+    }
+
+    # Floating nets go one at a time, the one with the fewest neighbours first
+    # to keep the fill-in small. Each step is exact, so the result is the Schur
+    # complement of all of them, whatever the order.
+    set left [lsort [dict keys $floating]]
+    while {[llength $left] > 0} {
+        set best -1
+        for {set index 0} {$index < [llength $left]} {incr index} {
+            set net [lindex $left $index]
+            set size [expr {[dict exists $coupling $net] ? [dict size [dict get $coupling $net]] : 0}]
+            if {$best < 0 || $size < $fewest} {
+                set best $index
+                set fewest $size
+            }
+        }
+        pex::eliminate coupling [lindex $left $best]
+        set left [lreplace $left $best $best]
+    }
+
+    # one capacitor per pair, named after its first capacitor, or new
+    dict for {a row} $coupling {
+        dict for {b value} $row {
+            set pair [lsort [list $a $b]]
+            if {$a eq [lindex $pair 0] && ![dict exists $first $pair]} {
+                dict set first $pair {}
+            }
+        }
+    }
+    set capacitors {}
+    set index 0
+    dict for {pair origin} $first {
+        lassign $pair a b
+        if {![dict exists $coupling $a $b]} {
+            continue
+        }
+        if {$origin eq ""} {
+            while {[dict exists $names Cf$index]} {
+                incr index
+            }
+            set origin [list Cf$index $a $b]
+            dict set names Cf$index 1
+        }
+        lassign $origin name a b
+        lappend capacitors [dict create kind C name $name nets [list $a $b] model "" params {} \
+            value [format %.8g [dict get $coupling $a $b]]]
+    }
+    list [concat $others $capacitors] [dict size $floating] [llength $capacitors]
+}
+
+# Adds a capacitor between two nets of the capacitance matrix
+proc pex::couple {coupling_name a b value} {
+    upvar $coupling_name coupling
+    foreach {x y} [list $a $b $b $a] {
+        if {[dict exists $coupling $x $y]} {
+            dict set coupling $x $y [expr {[dict get $coupling $x $y] + $value}]
+        } else {
+            dict set coupling $x $y $value
+        }
+    }
+}
+
+# Star-mesh step: a floating net with capacitors C_k to its neighbours is
+# replaced by C_i*C_j/sum(C_k) between each pair of them
+proc pex::eliminate {coupling_name net} {
+    upvar $coupling_name coupling
+    if {![dict exists $coupling $net]} {
+        return
+    }
+    set star [dict get $coupling $net]
+    dict unset coupling $net
+    set total 0.0
+    dict for {other value} $star {
+        set total [expr {$total + $value}]
+        dict unset coupling $other $net
+    }
+    # capacitors of zero only
+    if {$total == 0.0} {
+        return
+    }
+    set neighbours [dict keys $star]
+    for {set i 0} {$i < [llength $neighbours]} {incr i} {
+        set a [lindex $neighbours $i]
+        for {set j [expr {$i + 1}]} {$j < [llength $neighbours]} {incr j} {
+            set b [lindex $neighbours $j]
+            pex::couple coupling $a $b [expr {[dict get $star $a] * [dict get $star $b] / $total}]
+        }
+    }
 }
 
 # Junctions of a finger with its drain side first, as seen from one drain net

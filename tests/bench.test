@@ -527,4 +527,136 @@ test bench-11.4 {a deck without the instance fails} -body {
     spice_nodes "* no instance here\nR1 a 0 1k" Xdut
 } -returnCodes error -result {no line starting with Xdut}
 
+# Whole-circuit runs shared between the benches of one signoff run
+
+# A run folder spec/BENCH/tt under root with its header, cells and logic build
+proc shared_folder {root bench {header ".temp 27\n.param vdd=1.2"} {cells "* no cells"} {logic "logic build 1"}} {
+    set folder [file join $root spec $bench tt]
+    file mkdir $folder
+    foreach {file text} [list header.spice $header cells.spice $cells sar_cal.vvp $logic] {
+        set channel [open [file join $folder $file] w]
+        puts $channel $text
+        close $channel
+    }
+    set ::env(SIGNOFF_DIR) $folder
+    set ::env(SIGNOFF_HEADER) [file join $folder header.spice]
+    return $folder
+}
+
+proc shared_deck {folder {ohms 1k}} {
+    set deck [file join $folder calibration.sp]
+    set channel [open $deck w]
+    puts $channel "shared run test\n.include $folder/header.spice\n.include $folder/cells.spice"
+    puts $channel "Vsupply vdd 0 {vdd}\nRload vdd 0 $ohms\n.control\ntran 1n 10n\nwrdata run.dat i(vsupply)\n.endc\n.end"
+    close $channel
+    return $deck
+}
+
+# bench::run counting its calls
+proc counted_runs {script} {
+    set ::shared_runs 0
+    rename bench::run bench::counted_run
+    proc bench::run {deck} {
+        incr ::shared_runs
+        bench::counted_run $deck
+    }
+    try {
+        uplevel 1 $script
+    } finally {
+        rename bench::run {}
+        rename bench::counted_run bench::run
+    }
+    return $::shared_runs
+}
+
+proc shared_call {folder {ohms 1k}} {
+    set ::env(SIGNOFF_DIR) $folder
+    set ::env(SIGNOFF_HEADER) [file join $folder header.spice]
+    bench::shared_run [shared_deck $folder $ohms] run.dat [file join $folder cells.spice] sar_cal.vvp
+}
+
+proc run_current {folder} {
+    format %.6g [lindex [split [string trim [read_text [file join $folder run.dat]]] \n] end 1]
+}
+
+test bench-12.1 {a second bench's run of the same deck reads the first's record and log} -body {
+    set root [new_folder]
+    set first [shared_folder $root sparam]
+    set second [shared_folder $root noise]
+    set runs [counted_runs {
+        set first_log [shared_call $first]
+        set second_log [shared_call $second]
+    }]
+    list $runs [expr {$first_log eq $second_log}] [run_current $second] \
+        [expr {[read_text [file join $first run.dat]] eq [read_text [file join $second run.dat]]}]
+} -match glob -output "*calibration.sp: the same deck ran in sparam/tt, whose record is read*" -result {1 1 -0.0012 1}
+
+test bench-12.1.1 {cells that differ only in a comment line are the same cells} -body {
+    set root [new_folder]
+    set first [shared_folder $root sparam ".temp 27\n.param vdd=1.2" "* The cells of bench sparam\n* no cells"]
+    set second [shared_folder $root noise ".temp 27\n.param vdd=1.2" "* The cells of bench noise\n* no cells"]
+    counted_runs {
+        shared_call $first
+        shared_call $second
+    }
+} -output "calibration.sp: the same deck ran in sparam/tt, whose record is read\n" -result 1
+
+test bench-12.2 {a deck that differs in one value runs on its own} -body {
+    set root [new_folder]
+    set first [shared_folder $root sparam]
+    set second [shared_folder $root noise]
+    set runs [counted_runs {
+        shared_call $first 1k
+        shared_call $second 2k
+    }]
+    list $runs [run_current $first] [run_current $second]
+} -result {2 -0.0012 -0.0006}
+
+test bench-12.3 {other cells, another seed in the header or another logic build run on their own} -body {
+    set root [new_folder]
+    set folders [list [shared_folder $root sparam] \
+        [shared_folder $root noise ".temp 27\n.param vdd=1.2" "Rcells cells 0 1k"] \
+        [shared_folder $root stab ".option seed=2\n.temp 27\n.param vdd=1.2"] \
+        [shared_folder $root model ".temp 27\n.param vdd=1.2" "* no cells" "logic build 2"]]
+    counted_runs {
+        foreach folder $folders { shared_call $folder }
+    }
+} -result 4
+
+test bench-12.4 {a run folder outside a spec folder runs alone and leaves no shared record} -body {
+    set root [new_folder]
+    set folder [file join $root sparam tt]
+    file mkdir $folder
+    foreach {file text} {header.spice ".param vdd=1.2" cells.spice "* no cells" sar_cal.vvp "logic build 1"} {
+        set channel [open [file join $folder $file] w]
+        puts $channel $text
+        close $channel
+    }
+    set runs [counted_runs {
+        shared_call $folder
+        shared_call $folder
+    }]
+    list $runs [glob -nocomplain -directory $root -tails *]
+} -result {2 sparam}
+
+test bench-12.5 {a shared run without its record fails} -body {
+    set root [new_folder]
+    set first [shared_folder $root sparam]
+    set second [shared_folder $root noise]
+    shared_call $first
+    foreach entry [glob -directory [file join $root shared] *] { file delete [file join $entry record] }
+    shared_call $second
+} -returnCodes error -match glob -result "bench: the shared run */shared/* has no record"
+
+test bench-12.6 {a run that fails publishes nothing, so the next bench runs and fails too} -body {
+    set root [new_folder]
+    set first [shared_folder $root sparam ".temp 27\n.param vdd=1.2\n.include /nonexistent/models.lib"]
+    set second [shared_folder $root noise ".temp 27\n.param vdd=1.2\n.include /nonexistent/models.lib"]
+    set results {}
+    set runs [counted_runs {
+        foreach folder [list $first $second] { lappend results [catch {shared_call $folder}] }
+    }]
+    list $runs $results [glob -nocomplain -directory [file join $root shared] *]
+} -result {2 {1 1} {}}
+
 finish

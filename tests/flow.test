@@ -85,4 +85,46 @@ test flow-4.5 {a slack that is not a number fails} -body {
     flow_bench::corner_slack "setup_slack_ns = INF\nhold_slack_ns = 0.1\n"
 } -returnCodes error -match glob -result {*0 lines of setup_slack_ns*}
 
+# The build that the bench reads
+
+proc flow_files {names {text x}} {
+    set folder [new_folder]
+    set paths {}
+    foreach name $names {
+        set path [file join $folder $name]
+        set channel [open $path w]
+        puts -nonewline $channel $text
+        close $channel
+        lappend paths $path
+    }
+    return $paths
+}
+
+test flow-5.1 {results newer than every source pass} -body {
+    lassign [flow_files {source.sv}] source
+    set results [flow_files {6_final.odb 6_final.gds}]
+    foreach result $results { file mtime $result [expr {[file mtime $source] + 10}] }
+    flow_bench::require_current $results [list $source]
+} -result {}
+
+test flow-5.2 {a result older than one source fails} -body {
+    lassign [flow_files {config.mk source.sv}] config source
+    set results [flow_files {6_final.odb 6_final.gds}]
+    file mtime $config [expr {[file mtime $source] + 20}]
+    foreach result $results { file mtime $result [expr {[file mtime $source] + 10}] }
+    flow_bench::require_current $results [list $source $config]
+} -returnCodes error -result "flow bench: 6_final.odb is older than config.mk; build it again with make logic-gds"
+
+test flow-5.3 {a missing or empty result fails} -body {
+    lassign [flow_files {source.sv}] source
+    lassign [flow_files {6_final.odb} ""] empty
+    list [catch {flow_bench::require_current [list [file join [file dirname $source] 6_final.gds]] [list $source]} missing] $missing \
+        [catch {flow_bench::require_current [list $empty] [list $source]} problem] $problem
+} -result {1 {flow bench: the flow left no 6_final.gds; build it with make logic-gds} 1 {flow bench: the flow left no 6_final.odb; build it with make logic-gds}}
+
+test flow-5.4 {the sources are the RTL and the flow's files without the gate-level generator} -body {
+    set sources [lmap path [flow_bench::sources] {file tail $path}]
+    list [lindex $sources 0] [expr {"config.mk" in $sources}] [expr {"gates.tcl" in $sources}]
+} -result {sar_cal.sv 1 0}
+
 finish

@@ -33,7 +33,7 @@ set number 0
 foreach {target needs} {
     chain {layout extract pex model rtl}
     logic {model}
-    flow {model}
+    flow {model flow}
     unit {rtl layout extract pex}
     signoff {layout extract pex model rtl}
     test {layout extract pex model rtl}

@@ -158,6 +158,59 @@ test pex-macro-analog {macro_analog keeps the block's device, leaves out the log
         [regexp {xlogic_} $analog]
 } -result {Xamp_0_pair_unit_0 {Cw0 inp outp 1.5e-15} {Cw1 clk_d vss 2e-16} {Cw2 vdd vss 4e-16} {} {} {Cw5 cmp_en_d vss 1e-16} 0}
 
+# macro_analog with lines added to Magic's netlist after its last capacitor
+proc pex_analog {lines} {
+    lindex [pex_macro [list {^(Cw21 .*)$} "\\1\n[join $lines \n]"]] 2
+}
+
+# capacitors of a netlist: unordered pair of nets -> values in fF
+proc pex_capacitors {text} {
+    set result {}
+    foreach line [split $text \n] {
+        if {[string match C* $line]} {
+            lassign $line name a b value
+            dict lappend result [lsort [list $a $b]] [format %.4g [expr {[pex::number $value] * 1e15}]]
+        }
+    }
+    return $result
+}
+
+test pex-floating-series {a floating net between two nets becomes their series capacitor, and its Rfloat goes} -body {
+    set analog [pex_analog {{Ca0 inp float_a 2e-15} {Ca1 float_a vdd 3e-15} {Rfloat0 float_a 0 1e15}}]
+    list [dict get [pex_capacitors $analog] {inp vdd}] [regexp -line {float_a|^Rfloat} $analog] \
+        [regexp -inline {\d+ nets reduced, \d+ capacitors written} $analog]
+} -result {1.2 0 {{1 nets reduced, 21 capacitors written}}}
+
+test pex-floating-star {a floating net with three neighbours gives the star-mesh capacitor of each pair} -body {
+    set capacitors [pex_capacitors [pex_analog {{Ca0 inp float_a 1e-15} {Ca1 vdd float_a 2e-15} {Ca2 float_a en_d 3e-15}}]]
+    list [dict get $capacitors {inp vdd}] [dict get $capacitors {en_d inp}] [dict get $capacitors {en_d vdd}]
+} -result {0.3333 0.5 1}
+
+test pex-floating-chain {two floating nets in a chain reduce to the series capacitor} -body {
+    set analog [pex_analog {{Ca0 inp float_a 2e-15} {Ca1 float_a float_b 3e-15} {Ca2 float_b vdd 6e-15}
+        {Rfloat0 float_a 0 1e15} {Rfloat1 float_b 0 1e15}}]
+    list [dict get [pex_capacitors $analog] {inp vdd}] [regexp -line {float_|^Rfloat} $analog]
+} -result {1 0}
+
+test pex-parallel-merged {parallel capacitors in either node order merge into one of their sum} -body {
+    set analog [pex_analog {{Ca0 inp vdd 1e-15} {Ca1 vdd inp 2e-15} {Ca2 outp inp 5e-16}}]
+    list [pex_line $analog Ca0] [pex_line $analog Ca1] [pex_line $analog Cw0] [pex_line $analog Ca2]
+} -result {{Ca0 inp vdd 3e-15} {} {Cw0 inp outp 2e-15} {}}
+
+test pex-floating-kept {a net with a device terminal or a resistor other than Rfloat keeps its capacitors} -body {
+    set analog [pex_analog {{Ca0 inp xamp_tail 2e-15} {Ca1 xamp_tail vdd 3e-15} {Rfloat0 xamp_tail 0 1e15}
+        {Ca2 inp node_r 2e-15} {Ca3 node_r vdd 3e-15} {Ra0 node_r vdd 100}}]
+    set capacitors [pex_capacitors $analog]
+    list [dict get $capacitors {inp xamp_tail}] [dict get $capacitors {vdd xamp_tail}] \
+        [dict get $capacitors {inp node_r}] [dict get $capacitors {node_r vdd}] [dict exists $capacitors {inp vdd}] \
+        [pex_line $analog Ra0] [pex_line $analog Rfloat0]
+} -result {2 3 2 3 0 {Ra0 node_r vdd 100} {Rfloat0 xamp_tail 0 1e15}}
+
+test pex-capacitor-garbled {a capacitor without a value or with one that is not a number stops the writer} -body {
+    list [catch {pex_analog {{Ca0 inp float_a}}} missing] $missing \
+        [catch {pex_analog {{Ca0 inp float_a 2x}}} garbled] $garbled
+} -result {1 {pex: Magic's netlist of macro line 28: cannot parse (expected NAME NET NET VALUE): Ca0 inp float_a} 1 {pex: Magic's netlist of macro line 28: cannot parse (not a number: 2x): Ca0 inp float_a 2x}}
+
 test pex-macro-tied-logic {a logic device with every terminal on its interface or the rails goes with the logic} -body {
     set tied {X3 cmp_en_d clk_d vss vss sg13_lv_nmos ad=0.2516p pd=2.16u as=0.2516p ps=2.16u w=0.74u l=0.13u pre_layout=0}
     set magic_edit [list {^(X2 .*)$} "\\1\n$tied"]

@@ -17,7 +17,7 @@ Each row holds at the five corners.
 
 ## Make targets
 
-`make chain` and `make test` are the two everyday commands. Every target that simulates first builds what its runs load, so it works on a fresh clone. The other targets are:
+`make chain` and `make test` are the two everyday commands. Every target that simulates first builds what its runs load, so it works on a fresh clone. `make test` runs the builds and the measurement tests side by side on `JOBS` jobs (the machine's cores unless set), then the configurations that plant faults one at a time, because a planted fault copies the build folder, and then the whole circuit's configuration beside the other blocks' configurations. Each configuration's log is kept in `build/logs/` and printed when it ends. The other targets are:
 
 | Target | What it does |
 |---|---|
@@ -27,7 +27,7 @@ Each row holds at the five corners.
 | `make macro-pex` | Magic's netlist of the macro, its post-layout netlist `build/pex/macro.spice` and the analog part without the standard cells, `build/pex/macro_analog.spice` |
 | `make layout-png` | the layout plots `doc/core-layout.png`, `doc/blocks-layout.png` and `doc/macro-layout.png` from the built GDS |
 | `make model`, `make rtl` | compile the Verilog-A model with OpenVAF and the logic with Icarus |
-| `make logic`, `make flow` | the logic's testbench and reset test, and the stock OpenROAD flow with its slacks |
+| `make logic`, `make flow` | the logic's testbench and reset test, and the routing and slacks of the stock OpenROAD flow's build in `build/flow` |
 | `make logic-gds` | the logic's final GDS and netlist from the stock flow in `build/flow`, for the macro |
 | `make logic-gates` | the gate-level subcircuit `build/macro/sar_cal_gates.sp` of that netlist, of which `circuits/sar_cal_gates.sp` is the committed copy |
 | `make unit` | the measurement tests alone |

@@ -265,3 +265,20 @@ The re-centred sizes add four sp runs to each stab bench (codes 0 and 31, and tw
 `.ci/run` on a clean clone of 1771e87, whose decks are those of e052ca5 (its changes are the comparison's fix with its tests, documents and the pending list's text), also alone on eight cores with an empty HOME, gave the same figure in every row and the same verdicts with 668 of 668 unit tests, in 34 min 15 s and 159.8 CPU minutes (9394 s user and 192 s system). Every bench took 1.1 to 1.4 times as long as in the run of e052ca5 an hour before, and the bench runs sum to 7754 s (`doc/notes/ci-cost-cpu-release-second.txt`). That run misses both the 30 minutes and the 150 CPU minutes, so the cost of CI on these sizes lies within the limits or not depending on the machine's speed on the day, and the row ci:cost stands in `signoff/pending`. Its largest shares are the sparam bench's 55 calibrated runs (2082 s), the im3 cases (936 s), the track bench (787 s), the chain (698 s) and the mixer bench (682 s).
 
 `.ci/run` on a clean clone of a89bc4e, whose decks are again those of e052ca5 (its changes are the comparison's tests and documents), alone on eight cores with an empty HOME, gave the same figures and verdicts with 668 of 668 unit tests in 32 min 0 s and 147.7 CPU minutes (8681 s user and 184 s system): within the 150 CPU minutes and 2 minutes over the 30 minutes.
+
+## Where the wall time went, and the cuts on it
+
+The limits of 30 minutes and 150 CPU minutes held on some days and not on others, so the run was timed part by part on 21e9881, alone on the machine. `signoff run signoff/inabsorb.toml` took 1445 s, 1229 s of it the spec check. The tool spent the first 331 s of that on one thread before it made any run folder (design note "Sign-off's preparation on the macro's netlist"). From then on the runs kept the eight cores 94% busy, and the last of them, the three im3 cases, had started 600 s into the runs. Ahead of the spec check, CI's builds ran one after another (about 6 minutes, the logic's flow 3 of them), then the 668 unit tests (76 s), and after it the eight other configurations, one at a time (about 4 minutes, the macro's 79 s of it).
+
+| Cut | Cause | Effect |
+|---|---|---|
+| The macro's analog netlist written with its floating nets reduced exactly and its parallel capacitors merged (`layout/pex.tcl`) | the tool's preparation of the macro's function deck grows about as the square of the 13310 lines that the deck includes | 12 s before the first run folder in place of 331 s, the macro's function row the same (11.338 dB, code 11) |
+| A calibration transient shared by the benches of a signoff run that run the same deck (`bench::shared_run`) | sparam, noise, stab, model, mixer and track each ran the same calibration at every corner, and noabs at tt | 26 of the 95 calibrations, about 30 s of CPU each, read in place of run |
+| The flow bench reads the flow's build in `build/flow` | the stock flow ran twice, once for the macro and once in the bench | about 200 s of CPU, and a build that is the macro's own |
+| `make test` runs the builds and the unit tests side by side on the machine's cores | one after another | 221 s for the builds and tests from a clean tree, in place of about 7 minutes |
+| The six configurations that plant no fault run beside the whole circuit's | one after another; the two with faults (core and the macro) still run first and alone, because a planted fault copies the build folder | about 2 minutes |
+| The im3, track and mixer rows first among the project's own | signoff starts the benches in the order of the rows that read them | the longest runs no longer start last |
+
+A shared calibration is kept under the signoff run's own folder, which signoff empties at every run, and it is read only by a bench whose deck, header (corner and seed), cells and logic build are the same byte for byte, comment lines aside. Each reading bench prints the run folder whose record it read, and copies that record and log into its own folder. A mismatch sample, the drift bench's points and the power bench's longer transient each run their own. The im3 cases do too, because the case's parameter is in their header.
+
+`make signoff` on a clone of 21e9881 with these changes, before the mixer rows were moved and while the shared calibration's key still held the cells' first line, where signoff names the bench (so no bench shared), took 1344 s and 137.5 CPU minutes, with every figure and verdict of the run of e052ca5. Its spec check took 955 s. The machine ran the same decks about 1.2 times as slowly as on the day of e052ca5 (sparam's 55 runs 2006 s against 1624 s).
