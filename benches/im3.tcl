@@ -341,6 +341,15 @@ proc report {figures prefix} {
                 [dict get $figures $case conventional out_product]]
             puts [format "%scase%d_improvement_db = %.2f" $prefix $case $improvement]
         }
+        if {[dict exists $figures $case absorptive] && [dict exists $figures $case conventional] \
+                && [dict exists $figures $case ideal]} {
+            set terms [im3::against_termination [dict get $figures $case absorptive out_product] \
+                [dict get $figures $case absorptive port_product] [dict get $figures $case conventional out_product] \
+                [dict get $figures $case ideal port_product]]
+            foreach term {ceiling port_over_termination pair_mixing} {
+                puts [format "%scase%d_%s_db = %.2f" $prefix $case $term [dict get $terms $term]]
+            }
+        }
         puts [format "case %d: LO %.2f GHz, RF %s GHz, IF %.2f GHz, product %.2f GHz" $case \
             [expr {[dict get $plan lo] * 1e-9}] [lmap f [dict get $plan rf] {format %.2f [expr {$f * 1e-9}]}] \
             [expr {[dict get $plan if] * 1e-9}] [expr {[dict get $plan product] * 1e-9}]]

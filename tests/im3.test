@@ -99,6 +99,22 @@ test im3-5.3 {a missing level fails} -body {
     im3::improvement {} -40
 } -returnCodes error -result "im3::improvement: '' is not a level in dBc"
 
+test im3-5.4 {ceiling, port over the termination and the pair's own mixing, which sum to the improvement} -body {
+    set figures [im3::against_termination -52.0 -55.8 -45.0 -49.8]
+    list [dict get $figures ceiling] [dict get $figures port_over_termination] [dict get $figures pair_mixing] \
+        [expr {[dict get $figures ceiling] - [dict get $figures port_over_termination] - [dict get $figures pair_mixing]}] \
+        [im3::improvement -52.0 -45.0]
+} -match within -result {{4.8 -6.0 3.8 7.0 7.0} 1e-9}
+
+test im3-5.5 {the absorptive input's port and output swapped change the signs of its two terms} -body {
+    set figures [im3::against_termination -55.8 -52.0 -45.0 -49.8]
+    list [dict get $figures port_over_termination] [dict get $figures pair_mixing]
+} -match within -result {{-2.2 -3.8} 1e-9}
+
+test im3-5.6 {a missing termination figure fails} -body {
+    im3::against_termination -52.0 -55.8 -45.0 {}
+} -returnCodes error -result "im3::against_termination: '' is not a level in dBc"
+
 # Projections of a run on its own uneven steps, put on a 0.5 ps grid first
 
 proc tones {names} {

@@ -171,6 +171,20 @@ proc ::im3::improvement {absorptive_dbc conventional_dbc} {
     return [expr {$conventional_dbc - $absorptive_dbc}]
 }
 
+# A case against the termination that absorbs at every frequency, from the
+# products in dBc: the ceiling that the twin's output leaves above the
+# termination's port, the absorptive input's port above the termination's,
+# and the absorptive input's own mixing, its output above its port. The
+# improvement is the ceiling less the other two.
+proc ::im3::against_termination {absorptive_out absorptive_port conventional_out termination_port} {
+    foreach value [list $absorptive_out $absorptive_port $conventional_out $termination_port] {
+        if {![string is double -strict $value]} { error "im3::against_termination: '$value' is not a level in dBc" }
+    }
+    return [dict create ceiling [expr {$conventional_out - $termination_port}] \
+        port_over_termination [expr {$absorptive_port - $termination_port}] \
+        pair_mixing [expr {$absorptive_out - $absorptive_port}]]
+}
+
 # A .model line with some of its name=value fields set anew, given as a dict;
 # a name that the line does not hold fails
 proc ::im3::card {card changes} {

@@ -282,3 +282,5 @@ The limits of 30 minutes and 150 CPU minutes held on some days and not on others
 A shared calibration is kept under the signoff run's own folder, which signoff empties at every run, and it is read only by a bench whose deck, header (corner and seed), cells and logic build are the same byte for byte, comment lines aside. Each reading bench prints the run folder whose record it read, and copies that record and log into its own folder. A mismatch sample, the drift bench's points and the power bench's longer transient each run their own. The im3 cases do too, because the case's parameter is in their header.
 
 `make signoff` on a clone of 21e9881 with these changes, before the mixer rows were moved and while the shared calibration's key still held the cells' first line, where signoff names the bench (so no bench shared), took 1344 s and 137.5 CPU minutes, with every figure and verdict of the run of e052ca5. Its spec check took 955 s. The machine ran the same decks about 1.2 times as slowly as on the day of e052ca5 (sparam's 55 runs 2006 s against 1624 s).
+
+`.ci/run` on a clean clone of 33268d8 with an empty HOME, which holds every cut above, ended with exit 0 in 27 min 32 s and 132.0 CPU minutes (7739 s user and 182 s system), with 685 of 685 unit tests and the same figure in every row as the `make signoff` above. The machine was not alone for that run: the drawing and extraction of another block took up to three cores, and one im3 case ran beside it for 7 minutes. The builds and unit tests took 234 s, the core's and the macro's configurations 135 s, the whole circuit's spec check 977 s and its faults check 280 s. 26 benches read a shared calibration, and the bench runs sum to 6259 s against 6899 s in the `make signoff` without sharing, with sparam's runs at 1856 s against 2006 s. The faults check is set by the search_decision_inverted fault, whose build runs the logic's flow again in its copy (278 s), and the spec check by the im3 cases, whose six transients of 25 ns on a 0.5 ps grid take 35 to 50 s each.
