@@ -292,6 +292,7 @@ record-im3: $(CIRCUIT_BUILDS)
 			grep -h '^transistors_' $$log | sed "s/^/$${corner}_$$name: /"; \
 			grep -q '^transistors_case[123]_[a-z]*_dbc = ' $$log || failed=1; \
 		done; \
+		tclsh records/im3_table.tcl $(IM3_RUNS)/$${corner}_$$name || failed=1; \
 	done; \
 	test $$failed = 0
 

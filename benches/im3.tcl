@@ -644,9 +644,15 @@ if {$record_input eq ""} { exit 0 }
 if {$record_input eq "conventional"} {
     bench::swap_cell input_network input_network_conventional benches/input_network_conventional.sp
 }
+# The absorptive input's folder also runs the termination, for the ceiling
+# that records/im3_table.tcl takes from the set's folders
 set record [dict create]
 foreach case $cases {
     dict set record $case $record_input [two_runs $case im3_transistors_case${case}_$record_input \
         "inabsorb im3 case $case, mixer and transistors, $record_input input" [list transistor_body $record_input] 2]
+    if {$record_input eq "absorptive"} {
+        dict set record $case ideal [two_runs $case im3_ideal_case$case \
+            "inabsorb im3 case $case, mixer into 50 ohm a side" ideal_body 0]
+    }
 }
 report $record transistors_

@@ -36,7 +36,7 @@ Each row holds at the five corners.
 | `make record-views` | the noise figure and the supply power on the schematic view at the five corners |
 | `make record-clock` | the calibration at both ends of the verified CLK range at the five corners |
 | `make record-p1db` | the transistors' input 1 dB compression at 8 GHz at tt and ss_hot beside the model's, failing if they differ by more than 1 dB |
-| `make record-im3` | the three mixing-product cases behind the mixer on the transistor amplifier, code held, at tt with each LO phase loaded in turn and at ss_hot with phase n, one run folder for each case and input (`IM3_SETS` lists each corner, phase and its jobs) |
+| `make record-im3` | the three mixing-product cases behind the mixer on the transistor amplifier, code held, at tt with each LO phase loaded in turn and at ss_hot with phase n, one run folder for each case and input (`IM3_SETS` lists each corner, phase and its jobs), the absorptive input's folder also running the zero-reflection termination, and `records/im3_table.tcl` printing each case against it |
 | `make record-im3-trace` | at tt, which lines at the amplifier's pins make each case's product on the transistors: the mixer run with the pins traced, then the held amplifier alone driven with the traced lines, every line, the IF and product alone, and every line but one of the three strongest (`records/im3_trace.tcl` prints the table) |
 | `make record-track` | tracking at every corner from the code found at the far end of temperature, 12 updates of the logic built at an 8-cycle interval, and the gain at the code reached, one run folder a corner, all at once |
 | `make record-track-tone` | an 8 GHz tone at -30 dBm across the first tracking update after the search at tt, the logic built at an 8-cycle interval and the pair on the RF card: the largest step of the output's amplitude in windows of 1 ns against its level before the update, and VB's movement at the sensor's edges and over the update |
@@ -52,7 +52,7 @@ Each row holds at the five corners.
 | `model/` | the Verilog-A model |
 | `layout/` | the Magic Tcl script of every drawn block and of the macro, their shared drawing helpers, the EXTBlock step for rppd resistors, `pex.tcl`, which writes the post-layout netlists, and `route_caps.tcl`, which writes the analog top's route loads from the macro's |
 | `benches/` | what signoff runs: the block and chain decks, the chain's post and CPU reader, the command benches and the measurement library in `benches/lib/` |
-| `records/` | the scripts of the records too long for CI (the replica sweep, the range table, the device sweep, the calibration card and the cost record), and in `records/lib/` the readers that only they use |
+| `records/` | the scripts of the records too long for CI (the replica sweep, the range table, the device sweep, the calibration card, the im3 table and the cost record), and in `records/lib/` the readers that only they use |
 | `tests/` | tcltest tests of the measurement code, the records' readers and the make targets, with their inputs in `tests/cases/` |
 | `signoff/` | the whole circuit's configuration and each block's, the locked limits, the blocks' corners and the list of open items |
 | `doc/` | the datasheet and its curves, the design review table, the design notes and the plotting scripts |
