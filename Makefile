@@ -24,9 +24,13 @@ build/rtl/sar_cal_interval%.vvp: rtl/sar_cal.sv rtl/sar_cal_cosim.sv
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # Every drawn block: layout/BLOCK.tcl writes build/layout/BLOCK.gds and its LEF.
 # Magic leaves EXTBlock out of its IHP output, so the blocks with rppd resistors
-# get it added by layout/extblock.py.
-BLOCKS := core input_network gain_stage bias_dac gm_sensor strongarm logic_io
-RESISTOR_BLOCKS := input_network gain_stage bias_dac gm_sensor
+# get it added by layout/extblock.py, and the blocks with rhigh resistors nSD as
+# well, which Magic leaves out of rhigh.
+# The mixer is drawn and judged on its own, outside the macro.
+MACRO_BLOCKS := core input_network gain_stage bias_dac gm_sensor strongarm logic_io
+BLOCKS := $(MACRO_BLOCKS) mixer
+RESISTOR_BLOCKS := input_network gain_stage bias_dac gm_sensor mixer
+RHIGH_BLOCKS := mixer
 DRAWN := $(foreach b,$(BLOCKS),$(if $(wildcard layout/$(b).tcl),$(b)))
 layout: $(DRAWN:%=build/layout/%.gds)
 
@@ -36,7 +40,7 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null
 	test -s $@
 	test -s build/layout/$*.lef
-	$(if $(filter $*,$(RESISTOR_BLOCKS)),$(PYTHON_EXE) layout/extblock.py $@)
+	$(if $(filter $*,$(RESISTOR_BLOCKS)),$(PYTHON_EXE) layout/extblock.py $@ $(if $(filter $*,$(RHIGH_BLOCKS)),rhigh,rppd))
 
 # The IP macro: the drawn blocks and the routed logic from the flow in one GDS and LEF
 # (the flow's rule is under logic-gds)
@@ -46,7 +50,7 @@ macro: build/layout/macro.gds
 # the macro's post-layout netlist and its analog part, which the macro's function deck runs
 macro-pex: build/pex/macro.spice
 
-build/layout/macro.gds: layout/macro.tcl layout/draw.tcl $(BLOCKS:%=build/layout/%.gds) $(FLOW_RESULTS)/6_final.gds $(FLOW_RESULTS)/6_final.def
+build/layout/macro.gds: layout/macro.tcl layout/draw.tcl $(MACRO_BLOCKS:%=build/layout/%.gds) $(FLOW_RESULTS)/6_final.gds $(FLOW_RESULTS)/6_final.def
 	mkdir -p build/layout
 	rm -f $@ build/layout/macro.lef build/pex/magic/macro.spice build/pex/macro.spice
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/macro.tcl < /dev/null

@@ -83,7 +83,7 @@ set cases [expr {$record_case eq "" ? {1 2 3} : $record_case}]
 # The mixer, its identical switch units joined into copies where the corner
 # draws no mismatch. The copies give the same record as the separate units to
 # the last digit of wrdata, in a fifth of the time (design note "Mixing-product cases behind the mixer").
-set mixer_text [bench::circuit_text circuits/mixer.sp]
+set mixer_text "[bench::circuit_text circuits/mixer.sp]\n[bench::circuit_text circuits/mixer_top.sp]"
 if {[string first _mismatch [bench::file_text [bench::env SIGNOFF_HEADER]]] < 0} {
     lassign [im3::join_copies $mixer_text] mixer_text joined
     foreach group $joined {
@@ -262,7 +262,7 @@ proc two_runs {case name title body_proc {output 1}} {
 # transistor amplifier held at the calibrated code
 proc model_body {input plan tones} {
     return "$::cards($input)
-* circuits/mixer.sp
+* circuits/mixer.sp, circuits/mixer_top.sp
 $::mixer_text
 Vsupply vdd 0 {vdd}
 [mixer::drive_lines [dict get $plan lo] $tones]
@@ -272,7 +272,7 @@ Rload outp outn 100"
 }
 
 proc ideal_body {plan tones} {
-    return "* circuits/mixer.sp
+    return "* circuits/mixer.sp, circuits/mixer_top.sp
 $::mixer_text
 Vsupply vdd 0 {vdd}
 [mixer::drive_lines [dict get $plan lo] $tones]
@@ -296,7 +296,7 @@ proc transistor_body {input plan tones {sense 0}} {
         set mixer [mixer::instance_line inp inn]
     }
     return "$circuit
-* circuits/mixer.sp
+* circuits/mixer.sp, circuits/mixer_top.sp
 $::mixer_text
 [mixer::drive_lines [dict get $plan lo] $tones]
 $mixer

@@ -21,7 +21,13 @@ set step_limit 1.5p
 # 1.65 V at 125 C), held for every terminal pair
 set rating_v 1.65
 
-set mixer_text [bench::circuit_text circuits/mixer.sp]
+# The stress check names the devices as the schematic does, so the mixer comes
+# from its schematic and never from a configuration's netlist of the drawn cell
+set mixer_files {circuits/mixer.sp circuits/mixer_top.sp}
+if {[mixer::files [bench::netlist]] ne $mixer_files} {
+    error "mixer: the configuration's netlist holds the drawn mixer, whose devices the stress check cannot name"
+}
+set mixer_text [join [lmap file $mixer_files {bench::circuit_text $file}] \n]
 set devices [mixer::devices $mixer_text inp inn]
 set nodes {}
 dict for {device terminals} $devices {
@@ -78,7 +84,7 @@ tran 1p $t_stop 0 $step_limit
 meas tran vb_avg avg v(xdut.vb) from=$settle to=$t_stop
 .endc"
 set log [bench::run [bench::write_deck mixer_conversion "inabsorb mixer and amplifier, RF 28 GHz, LO 20 GHz" \
-    $body {circuits/inabsorb_analog.sp circuits/mixer.sp}]]
+    $body [concat circuits/inabsorb_analog.sp $mixer_files]]]
 set record [table::read [file join $folder mixer_nodes.dat] [concat time $node_vectors]]
 tone::check_sampling [dict get $record time] $lo_hz $settle $t_stop
 set if_amplitude [dict get [meas::read $log [tone::projection_names if_out]] if_out]
@@ -87,7 +93,7 @@ set vb [dict get [meas::read $log vb_avg] vb_avg]
 set if_dbm [mixer::dbm $if_amplitude 100.0]
 set lo_dbm [mixer::dbm $lo_amplitude 100.0]
 lassign [stress_over [file join $folder mixer_nodes.dat] $settle $t_stop] stress_high device_high a_high b_high
-set switch_high [lindex [stress_over [file join $folder mixer_nodes.dat] $settle $t_stop xmixer.xsw*] 0]
+set switch_high [lindex [stress_over [file join $folder mixer_nodes.dat] $settle $t_stop xmixer.xcell.xsw*] 0]
 
 # IF-port reflection on the mixer alone, with the LO running and the port at VB
 # Small tones on a 250 MHz grid, each at a distance of its own from the nearest
@@ -122,7 +128,7 @@ foreach tone $tones {
     append control [tone::projection_lines i$index port_i $tone $s22_settle $s22_stop] \n
 }
 set log [bench::run [bench::write_deck mixer_port "inabsorb mixer IF port with the LO running" \
-    "$body.control\n$control.endc" {circuits/mixer.sp}]]
+    "$body.control\n$control.endc" $mixer_files]]
 set reflections {}
 set index 0
 puts "IF-port reflection, 100 ohm differential, LO 20 GHz at [format %g $mixer::lo_dbm] dBm"
@@ -157,10 +163,10 @@ tran 1p $low_stop 0 $step_limit
 meas tran vb_low avg v(xdut.vb) from=$low_settle to=$low_stop
 .endc"
 set log [bench::run [bench::write_deck mixer_en_low "inabsorb mixer with EN low and the LO running" \
-    $body {circuits/inabsorb_analog.sp circuits/mixer.sp} [bench::plain_card_netlist]]]
+    $body [concat circuits/inabsorb_analog.sp $mixer_files] [bench::plain_card_netlist]]]
 set vb_low [dict get [meas::read $log vb_low] vb_low]
 lassign [stress_over [file join $folder mixer_nodes_low.dat] $low_settle $low_stop] stress_low device_low a_low b_low
-set switch_low [lindex [stress_over [file join $folder mixer_nodes_low.dat] $low_settle $low_stop xmixer.xsw*] 0]
+set switch_low [lindex [stress_over [file join $folder mixer_nodes_low.dat] $low_settle $low_stop xmixer.xcell.xsw*] 0]
 
 # Figures
 show conv_gain_db [expr {$if_dbm - $rf_dbm}]

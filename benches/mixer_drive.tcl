@@ -59,17 +59,29 @@ proc mixer::drive_lines {lo_hz rf_list} {
     return $lines
 }
 
-# The mixer between the bench sources and the IF nodes, on the bench's supply
+# The mixer between the bench sources and the IF nodes, on the bench's supply:
+# the drawn cell with its lumped transformer, balun and coils
 proc mixer::instance_line {ifp ifn} {
     foreach node [list $ifp $ifn] {
         if {![regexp {^[A-Za-z0-9_.]+$} $node]} { error "mixer: '$node' is not a node name" }
     }
-    return "Xmixer rfp rfn lop lon $ifp $ifn vdd 0 mixer"
+    return "Xmixer rfp rfn lop lon $ifp $ifn vdd 0 mixer_top"
+}
+
+# Circuit files of the mixer for a deck beside the configuration's netlist text.
+# Where that netlist holds the drawn cell (a configuration with the cell mixer),
+# only the lumped parts around it come from circuits/, so that the deck simulates
+# the netlist's mixer and not a second copy of the schematic.
+proc mixer::files {netlist} {
+    if {[regexp -nocase -line {^\s*\.subckt\s+mixer\s} $netlist]} {
+        return {circuits/mixer_top.sp}
+    }
+    return {circuits/mixer.sp circuits/mixer_top.sp}
 }
 
 # Every MOS device of the mixer as it sits in a deck with instance_line: a dict of
-# device name to its drain, gate, source and body nodes, subcircuits of the file
-# taken apart, inner nodes under xmixer
+# device name to its drain, gate, source and body nodes, subcircuits of the text
+# taken apart from mixer_top down, inner nodes under xmixer
 proc mixer::devices {text ifp ifn} {
     set subckts [dict create]
     set name ""
@@ -86,15 +98,15 @@ proc mixer::devices {text ifp ifn} {
             dict with subckts $name { lappend lines [concat [lindex $fields 0] $nodes] }
         }
     }
-    if {![dict exists $subckts mixer]} { error "mixer: the text holds no subcircuit mixer" }
+    if {![dict exists $subckts mixer_top]} { error "mixer: the text holds no subcircuit mixer_top" }
     set top [dict create]
-    foreach port [dict get $subckts mixer ports] node [list rfp rfn lop lon $ifp $ifn vdd 0] {
-        if {$node eq ""} { error "mixer: the subcircuit mixer has more than eight ports" }
+    foreach port [dict get $subckts mixer_top ports] node [list rfp rfn lop lon $ifp $ifn vdd 0] {
+        if {$node eq ""} { error "mixer: the subcircuit mixer_top has more than eight ports" }
         dict set top $port $node
     }
     set devices [dict create]
-    mixer::collect $subckts mixer $top xmixer devices
-    if {[dict size $devices] == 0} { error "mixer: the subcircuit mixer holds no MOS device" }
+    mixer::collect $subckts mixer_top $top xmixer devices
+    if {[dict size $devices] == 0} { error "mixer: the subcircuit mixer_top holds no MOS device" }
     return $devices
 }
 

@@ -4,31 +4,15 @@
 * a gate bias above VDD at 1.08 V, so the switches are PMOS with their gates biased
 * about a threshold below VB and their wells at VB, which keeps every terminal pair
 * far inside the rating with EN low too.
-.subckt mixer rfp rfn lop lon ifp ifn vdd vss
-+ lrf_pri=400p lrf_sec=300p krf=0.8 llo_pri=400p llo_sec=680p klo=0.8 lif=350p
-
-* RF transformer, primary at the RF port, secondary centre tap left open
-* 400 pH with k = 0.8 gave the most conversion gain at 28 GHz of 200, 400 and 700 pH.
-* The secondary at 300 pH steps the RF source down to about 75 ohm, which brings the
-* IF port's real part near 100 ohm for 0.2 dB of conversion gain (400 pH gave
-* -9.5 dB of IF-port reflection at 0.5 GHz, 300 pH -12 dB).
-Xrf rfp rfn vss ra rb rf_tap transformer lp={lrf_pri} ls={lrf_sec} k={krf} q=10 f0=28e9
-
-* LO balun, secondary centre tap at the gate bias
-* 680 pH across the secondary resonates the two phases' gate capacitance near
-* 17 GHz, and the loaded tank is broad enough for the LO at 15.3 to 20 GHz
-Xlo lop lon vss lo_p lo_n gate_bias transformer lp={llo_pri} ls={llo_sec} k={klo} q=10 f0=18e9
+* The drawn cell of layout/mixer.tcl and its LVS reference. circuits/mixer_top.sp
+* puts the RF transformer, the LO balun and the IF coils around its pins.
+.subckt mixer ra rb lo_p lo_n gate_bias if_sw_p if_sw_n ifp ifn vdd vss
 
 * switch ring: phase p joins ra to ifp and rb to ifn, phase n crosses them
 Xsw1 ra lo_p if_sw_p well mixer_switch
 Xsw2 rb lo_p if_sw_n well mixer_switch
 Xsw3 ra lo_n if_sw_n well mixer_switch
 Xsw4 rb lo_n if_sw_p well mixer_switch
-
-* IF coils, with the switches' capacitance a low-pass section near 50 ohm a side
-* Without them the IF port reflected -5.5 dB at 16 GHz, with 350 pH -11.6 dB.
-Xlif_p if_sw_p ifp coil l={lif}
-Xlif_n if_sw_n ifn coil l={lif}
 
 * VB sensed without load, for the wells and the bias follower
 * Only the wells' and the follower gate's leakage flows through the sense

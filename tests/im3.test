@@ -250,26 +250,26 @@ test im3-11.4 {a frequency off the grid fails} -body {
 
 # The LO unbalanced by one phase's load, and the balance read at the gates
 
-set ring {.subckt mixer rfp rfn lop lon ifp ifn vdd vss
+set ring {.subckt mixer_top rfp rfn lop lon ifp ifn vdd vss
 Xlo lop lon vss lo_p lo_n gate_bias transformer lp=400p
+Xcell ra rb lo_p lo_n gate_bias if_sw_p if_sw_n ifp ifn vdd vss mixer
+.ends mixer_top
+.subckt mixer ra rb lo_p lo_n gate_bias if_sw_p if_sw_n ifp ifn vdd vss
 Xsw3 ra lo_n if_sw_n well mixer_switch
-.ends mixer
-.subckt mixer_switch d g s well
-XM1 d g s well sg13_lv_pmos w=12u
-.ends mixer_switch}
+.ends mixer}
 
-test im3-9.1 {the capacitor goes into the subcircuit mixer just before its .ends, and nowhere else} -body {
+test im3-9.1 {the capacitor goes into the subcircuit mixer_top just before its .ends, and nowhere else} -body {
     set lines [split [im3::unbalance_lo $ring 20e-15] \n]
     list [llength $lines] [lindex $lines 3] [lindex $lines 4]
-} -result {8 {Cunbalance lo_n vss 2e-14 ; LO phase n loaded to unbalance the LO} {.ends mixer}}
+} -result {8 {Cunbalance lo_n vss 2e-14 ; LO phase n loaded to unbalance the LO} {.ends mixer_top}}
 
-test im3-9.2 {a text without the subcircuit mixer fails} -body {
-    im3::unbalance_lo [string map {"subckt mixer " "subckt mixer2 "} $ring] 20e-15
-} -returnCodes error -result "im3::unbalance_lo: the text holds no subcircuit mixer with an inner node lo_n"
+test im3-9.2 {a text without the subcircuit mixer_top fails, though the drawn cell has lo_n as a port} -body {
+    im3::unbalance_lo [string map {"subckt mixer_top " "subckt mixer2 "} $ring] 20e-15
+} -returnCodes error -result "im3::unbalance_lo: the text holds no subcircuit mixer_top with an inner node lo_n"
 
 test im3-9.3 {a mixer whose instances do not join lo_n fails} -body {
     im3::unbalance_lo [string map {" lo_n " " lo_x "} $ring] 20e-15
-} -returnCodes error -result "im3::unbalance_lo: no instance of the subcircuit mixer joins lo_n"
+} -returnCodes error -result "im3::unbalance_lo: no instance of the subcircuit mixer_top joins lo_n"
 
 test im3-9.4 {a capacitance of 20 nF or a garbled one fails} -body {
     list [catch {im3::unbalance_lo $ring 20e-9} a] [catch {im3::unbalance_lo $ring 20f} b] $a
@@ -278,7 +278,7 @@ test im3-9.4 {a capacitance of 20 nF or a garbled one fails} -body {
 test im3-9.5 {phase p puts the capacitor on lo_p, and a mixer without lo_p fails} -body {
     set lines [split [im3::unbalance_lo $ring 20e-15 p] \n]
     list [lindex $lines 3] [catch {im3::unbalance_lo [string map {" lo_p " " lo_x "} $ring] 20e-15 p} message] $message
-} -result {{Cunbalance lo_p vss 2e-14 ; LO phase p loaded to unbalance the LO} 1 {im3::unbalance_lo: no instance of the subcircuit mixer joins lo_p}}
+} -result {{Cunbalance lo_p vss 2e-14 ; LO phase p loaded to unbalance the LO} 1 {im3::unbalance_lo: no instance of the subcircuit mixer_top joins lo_p}}
 
 test im3-9.6 {an LO phase other than n or p fails} -body {
     im3::unbalance_lo $ring 20e-15 q

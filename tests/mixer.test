@@ -44,22 +44,42 @@ test mixer-1.5 {an LO frequency that is not positive} -body {
     mixer::drive_lines -20e9 {{28e9 -40}}
 } -returnCodes error -result "mixer: '-20e9' is not a frequency in Hz"
 
-# Devices of circuits/mixer.sp as a deck holds them
+# Devices of circuits/mixer.sp and circuits/mixer_top.sp as a deck holds them
 
-set mixer_text [read_text [file join $project_root circuits mixer.sp]]
+set mixer_text "[read_text [file join $project_root circuits mixer.sp]]\n[read_text [file join $project_root circuits mixer_top.sp]]"
 
-test mixer-2.1 {four switches of eight devices and the follower, with their nodes} -body {
+test mixer-2.1 {four switches of eight devices and the follower in the drawn cell, with their nodes} -body {
     set devices [mixer::devices $mixer_text inp inn]
-    list [dict size $devices] [dict get $devices xmixer.xsw1.xm1] [dict get $devices xmixer.xsw4.xm8] \
-        [dict get $devices xmixer.xmfollow]
-} -result {33 {xmixer.ra xmixer.lo_p xmixer.if_sw_p xmixer.well} {xmixer.rb xmixer.lo_n xmixer.if_sw_p xmixer.well} {vdd xmixer.well xmixer.gate_bias 0}}
+    list [dict size $devices] [dict get $devices xmixer.xcell.xsw1.xm1] [dict get $devices xmixer.xcell.xsw4.xm8] \
+        [dict get $devices xmixer.xcell.xmfollow]
+} -result {33 {xmixer.ra xmixer.lo_p xmixer.if_sw_p xmixer.xcell.well} {xmixer.rb xmixer.lo_n xmixer.if_sw_p xmixer.xcell.well} {vdd xmixer.xcell.well xmixer.gate_bias 0}}
 
 test mixer-2.2 {a text without the subcircuit} -body {
     mixer::devices ".subckt other a b\n.ends other\n" inp inn
-} -returnCodes error -result "mixer: the text holds no subcircuit mixer"
+} -returnCodes error -result "mixer: the text holds no subcircuit mixer_top"
 
 test mixer-2.3 {a MOS device with three terminals} -body {
-    mixer::devices ".subckt mixer rfp rfn lop lon ifp ifn vdd vss\nXM1 ifp g ifn sg13_lv_pmos w=1u\n.ends mixer\n" inp inn
+    mixer::devices ".subckt mixer_top rfp rfn lop lon ifp ifn vdd vss\nXM1 ifp g ifn sg13_lv_pmos w=1u\n.ends mixer_top\n" inp inn
 } -returnCodes error -result "mixer: xm1 has 3 terminals, not 4"
+
+test mixer-2.4 {the instance names the cell with the lumped parts, whose ports are the benches' eight} -body {
+    list [mixer::instance_line inp inn] \
+        [regexp -line {^\.subckt mixer_top rfp rfn lop lon ifp ifn vdd vss$} $mixer_text]
+} -result {{Xmixer rfp rfn lop lon inp inn vdd 0 mixer_top} 1}
+
+# Files of the mixer beside a configuration's netlist
+
+test mixer-3.1 {a netlist without the drawn cell takes the schematic and the lumped parts} -body {
+    mixer::files ".subckt core a b\n.ends core\n.subckt mixer_top a b\n.ends mixer_top\n"
+} -result {circuits/mixer.sp circuits/mixer_top.sp}
+
+test mixer-3.2 {a netlist with the drawn cell takes the lumped parts alone} -body {
+    list [mixer::files "* mixer\n.subckt mixer ra rb lo_p lo_n\n.ends mixer\n"] \
+        [mixer::files ".SUBCKT MIXER RA RB\n.ENDS\n"]
+} -result {circuits/mixer_top.sp circuits/mixer_top.sp}
+
+test mixer-3.3 {the switch's subcircuit alone is not the drawn cell} -body {
+    mixer::files ".subckt mixer_switch d g s well\n.ends mixer_switch\n"
+} -result {circuits/mixer.sp circuits/mixer_top.sp}
 
 finish

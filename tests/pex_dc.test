@@ -4,7 +4,7 @@
 
 source [file join [file dirname [info script]] support.tcl]
 
-set blocks {core input_network gain_stage bias_dac gm_sensor strongarm logic_io}
+set blocks {core input_network gain_stage bias_dac gm_sensor strongarm logic_io mixer}
 set tolerance 1e-3
 # The compact model splits gate leakage by finger, so a port that carries only
 # leakage (under 100 nA, where the gates' few hundred pA differ by up to 1.3%)

@@ -255,7 +255,8 @@ proc ::im3::join_copies {text} {
 # fed in exact antiphase puts no product even in the LO (2 LO - RF, RF - 2 LO)
 # at its differential IF, because turning the LO by half a period only swaps the
 # IF sides; an unbalanced LO breaks that. The capacitor goes into the subcircuit
-# mixer, from its inner node lo_n (or lo_p) to its port vss.
+# mixer_top, from its inner node lo_n (or lo_p), where the balun meets the drawn
+# cell, to its port vss.
 proc ::im3::unbalance_lo {text capacitance {phase n}} {
     if {![string is double -strict $capacitance] || !($capacitance > 0) || $capacitance > 1e-12} {
         error "im3::unbalance_lo: '$capacitance' is not a capacitance from 0 to 1 pF"
@@ -268,7 +269,7 @@ proc ::im3::unbalance_lo {text capacitance {phase n}} {
     set index 0
     foreach line $lines {
         set fields [regexp -all -inline {\S+} [string tolower $line]]
-        if {[lindex $fields 0] eq ".subckt" && [lindex $fields 1] eq "mixer"} {
+        if {[lindex $fields 0] eq ".subckt" && [lindex $fields 1] eq "mixer_top"} {
             if {$node ni [lrange $fields 2 end]} {
                 set inside 1
                 set start $index
@@ -280,9 +281,9 @@ proc ::im3::unbalance_lo {text capacitance {phase n}} {
         }
         incr index
     }
-    if {$ends eq ""} { error "im3::unbalance_lo: the text holds no subcircuit mixer with an inner node $node" }
+    if {$ends eq ""} { error "im3::unbalance_lo: the text holds no subcircuit mixer_top with an inner node $node" }
     if {![regexp -line "^\\s*\[Xx\]\\S*\\s.*\\s$node\\s" [join [lrange $lines $start $ends] \n]]} {
-        error "im3::unbalance_lo: no instance of the subcircuit mixer joins $node"
+        error "im3::unbalance_lo: no instance of the subcircuit mixer_top joins $node"
     }
     set line [format "Cunbalance %s vss %g ; LO phase %s loaded to unbalance the LO" $node $capacitance $phase]
     return [join [linsert $lines $ends $line] \n]

@@ -202,7 +202,7 @@ The search at tt in the whole-circuit run: EN rises at 150 ns, CODE steps throug
 
 ## Use behind a passive mixer
 
-The project holds a double-balanced passive mixer for use ahead of the amplifier, `circuits/mixer.sp`, with which the benches measure what the absorptive input does for the mixer's products. It is a ring of four PMOS switches (96 um each at L = 0.13 um, on the kit's RF card) between a lumped RF transformer and the IF side. A lumped LO balun drives the gates. The IF side connects straight to INP and INN through a 350 pH coil a side, with no coupling capacitor, so the switch channels take VB from the amplifier's input network and the mixer draws no DC from INP or INN. The wells sit at VB, sensed through 6 kohm a side, and the gates idle a follower's VGS below it, so every terminal pair stays below the 1.65 V rating of the lv devices with EN high and with EN low, when VB falls to VSS while the LO runs.
+The project holds a double-balanced passive mixer for use ahead of the amplifier, `circuits/mixer_top.sp` around the drawn cell of `circuits/mixer.sp`, with which the benches measure what the absorptive input does for the mixer's products. It is a ring of four PMOS switches (96 um each at L = 0.13 um, on the kit's RF card) between a lumped RF transformer and the IF side. A lumped LO balun drives the gates. The IF side connects straight to INP and INN through a 350 pH coil a side, with no coupling capacitor, so the switch channels take VB from the amplifier's input network and the mixer draws no DC from INP or INN. The wells sit at VB, sensed through 6 kohm a side, and the gates idle a follower's VGS below it, so every terminal pair stays below the 1.65 V rating of the lv devices with EN high and with EN low, when VB falls to VSS while the LO runs.
 
 | Mixer pin | Function |
 |---|---|

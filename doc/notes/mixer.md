@@ -1,6 +1,6 @@
 # Passive mixer
 
-`circuits/mixer.sp` is a double-balanced passive mixer ahead of the amplifier, a ring of four PMOS switches. The RF port drives the primary of a lumped RF transformer, whose secondary (centre tap open) feeds the two RF nodes ra and rb of the switch ring. A lumped LO balun drives the gates of the two switch phases, and the ring's IF side reaches INP and INN through a 350 pH coil a side, with no coupling capacitor. The channels therefore sit at the amplifier's VB, which comes through R_zl, and the mixer draws no DC from INP or INN beyond leakage. The transformer and the balun use the project's transformer model with a Q of 10, and the IF coils use its coil model.
+`circuits/mixer_top.sp` is a double-balanced passive mixer ahead of the amplifier, a ring of four PMOS switches. Its devices are the drawn cell `mixer` of `circuits/mixer.sp` (design note "Mixer layout"), and the subcircuit `mixer_top` puts the lumped transformer, balun and coils around that cell's pins. The RF port drives the primary of a lumped RF transformer, whose secondary (centre tap open) feeds the two RF nodes ra and rb of the switch ring. A lumped LO balun drives the gates of the two switch phases, and the ring's IF side reaches INP and INN through a 350 pH coil a side, with no coupling capacitor. The channels therefore sit at the amplifier's VB, which comes through R_zl, and the mixer draws no DC from INP or INN beyond leakage. The transformer and the balun use the project's transformer model with a Q of 10, and the IF coils use its coil model.
 
 | Port | Function |
 |---|---|
