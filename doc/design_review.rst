@@ -626,3 +626,24 @@ clean-clone CI runs, calibrated runs on scratch copies and hand calculation.
        trade are goals too (s11_band at most -14 dB, least gain over the
        seeds at least 9.5 dB, mu at least 1.005), beside the headroom row.
      - The goals in ``signoff/inabsorb.toml``.
+   * - 50
+     - The ideal termination is not a lower bound, because a reflected line
+       mixed again can cancel part of the direct product.
+     - medium
+     - The termination absorbs at every frequency (50 ohm a side to VB).
+       The input's reflections are judged at the port against it, and the
+       pair's own mixing as the output less the port.
+     - The im3 bench prints, beside each case's figures, the ceiling, the
+       port over the termination and the pair's own mixing on the model at
+       tt. ``make record-im3`` runs the termination in the absorptive
+       input's folders and ``records/im3_table.tcl`` prints the same on the
+       transistors; that record has not run since (``signoff/pending``).
+   * - 51
+     - The LO's balance is not a lever; the products exist only through the
+       bench's 20 fF on one LO phase.
+     - medium
+     - The 20 fF stays fixed and is printed in every run, and the ceiling
+       (the twin's output less the termination's port) is printed beside
+       each case.
+     - The ceiling in the im3 bench's output and the im3_reference row of
+       ``signoff/pending``.
