@@ -93,13 +93,7 @@ if {[catch {
         set p [dict merge [${gen}_defaults] [list w $w l $l nf $nf m 1 topc 1 botc 0 \
             viasrc 0 viadrn 0 viagate 0 doports 0]]
         ${gen}_draw $p
-        select top cell
-        select clear
-        select area pc
-        lassign [select bbox] px1 py1 px2 py2
-        box values [expr {$px1 - 27}] [expr {$py1 - 5}] [expr {$px2 + 27}] [expr {$py2 + 5}]
-        paint m1
-        select top cell
+        lassign [join_gate_pads] px1 py1 px2 py2
         set geo [dict create cell [box values] bar [list [expr {$py1 - 5}] [expr {$py2 + 5}]]]
         select clear
         select area [expr {$kind eq "pmos" ? "pdc" : "ndc"}]

@@ -59,14 +59,7 @@ if {[catch {
             [list w [expr {$w / $ng}] l $l nf $ng m 1 viasrc 0 viadrn 0 doports 0] $extra]
         sg13g2::sg13_lv_nmos_draw $p
 
-        # The generator leaves the fingers' gate pads 0.08 um apart on Metal1, so join them
-        select top cell
-        select clear
-        select area pc
-        lassign [select bbox] x1 y1 x2 y2
-        box values [expr {$x1 - 27}] [expr {$y1 - 5}] [expr {$x2 + 27}] [expr {$y2 + 5}]
-        paint m1
-        select top cell
+        lassign [join_gate_pads] x1 y1 x2 y2
         set geo [dict create cell [box values]]
         foreach type {ndc pc} {
             select clear

@@ -17,6 +17,19 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# The kit's MOS generator leaves the fingers' gate pads 0.08 um apart on
+# Metal1, so one Metal1 box joins them; returns the poly's bounding box
+proc join_gate_pads {} {
+    select top cell
+    select clear
+    select area pc
+    lassign [select bbox] x1 y1 x2 y2
+    box values [expr {$x1 - 27}] [expr {$y1 - 5}] [expr {$x2 + 27}] [expr {$y2 + 5}]
+    paint m1
+    select top cell
+    return [list $x1 $y1 $x2 $y2]
+}
+
 # one via of 0.2 um (Via1 to Via4) centred on a point
 proc cut {layer x y} {
     rect $layer [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]

@@ -20,13 +20,7 @@ if {[catch {
         sg13g2::${kind}_draw $p
         set nf [dict get $p nf]
         set contact [expr {$kind eq "sg13_lv_pmos" ? "pdc" : "ndc"}]
-        select top cell
-        select clear
-        select area pc
-        lassign [select bbox] px1 py1 px2 py2
-        box values [expr {$px1 - 27}] [expr {$py1 - 5}] [expr {$px2 + 27}] [expr {$py2 + 5}]
-        paint m1
-        select top cell
+        lassign [join_gate_pads] px1 py1 px2 py2
         set geo [dict create cell [box values] pc [list $px1 $py1 $px2 $py2]]
         select clear
         select area $contact

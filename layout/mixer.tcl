@@ -54,13 +54,7 @@ if {[catch {
         set p [dict merge [sg13g2::${kind}_defaults] \
             {m 1 topc 1 botc 0 guard 0 conn_gates 0 viasrc 0 viadrn 0 viagate 0 doports 0} $params]
         sg13g2::${kind}_draw $p
-        select top cell
-        select clear
-        select area pc
-        lassign [select bbox] px1 py1 px2 py2
-        box values [expr {$px1 - 27}] [expr {$py1 - 5}] [expr {$px2 + 27}] [expr {$py2 + 5}]
-        paint m1
-        select top cell
+        lassign [join_gate_pads] px1 py1 px2 py2
         select clear
         select area [expr {$kind eq "sg13_lv_pmos" ? "pdc" : "ndc"}]
         lassign [select bbox] x1 y1 x2 y2
