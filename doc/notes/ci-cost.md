@@ -284,3 +284,7 @@ A shared calibration is kept under the signoff run's own folder, which signoff e
 `make signoff` on a clone of 21e9881 with these changes, before the mixer rows were moved and while the shared calibration's key still held the cells' first line, where signoff names the bench (so no bench shared), took 1344 s and 137.5 CPU minutes, with every figure and verdict of the run of e052ca5. Its spec check took 955 s. The machine ran the same decks about 1.2 times as slowly as on the day of e052ca5 (sparam's 55 runs 2006 s against 1624 s).
 
 `.ci/run` on a clean clone of 33268d8 with an empty HOME, which holds every cut above, ended with exit 0 in 27 min 32 s and 132.0 CPU minutes (7739 s user and 182 s system), with 685 of 685 unit tests and the same figure in every row as the `make signoff` above. The machine was not alone for that run: the drawing and extraction of another block took up to three cores, and one im3 case ran beside it for 7 minutes. The builds and unit tests took 234 s, the core's and the macro's configurations 135 s, the whole circuit's spec check 977 s and its faults check 280 s. 26 benches read a shared calibration, and the bench runs sum to 6259 s against 6899 s in the `make signoff` without sharing, with sparam's runs at 1856 s against 2006 s. The faults check is set by the search_decision_inverted fault, whose build runs the logic's flow again in its copy (278 s), and the spec check by the im3 cases, whose six transients of 25 ns on a 0.5 ps grid take 35 to 50 s each.
+
+`.ci/run` on a clean clone of c2ef253, which adds the drawn mixer's configuration (design note "Mixer layout") and the im3 bench's figures against the termination, ended with exit 0 in 25 min 41 s and 145.1 CPU minutes (8519 s user and 188 s system), alone on eight cores with an empty HOME, with 700 of 700 unit tests and the same figure in every row of the whole circuit as the run of e052ca5. The builds and unit tests took 255 s, the core's, the macro's and the mixer's configurations 20, 94 and 40 s one after another, and the whole circuit's configuration 1128 s: 12 s before its first run, 862 s of spec check and 254 s of faults check. The six other blocks ended beside it. The bench runs sum to 6811 s (`doc/notes/ci-cost-cpu-shared.txt`), 26 benches read a shared calibration, and the mixer's configuration took about 165 s of CPU.
+
+The machine ran these decks as slowly as on the day of 1771e87, the slowest seen (sparam's 55 runs, whose decks no cut touched, 2096 s against 2082 s there and 1624 s on e052ca5), and this run lies within the 30 minutes and 150 CPU minutes by 4 min 19 s and 4.9 CPU minutes, where 1771e87 missed both by 4 min 15 s and 9.8 CPU minutes. Scaled by the ratio of the sparam runs to the speed of the day of e052ca5, it would take about 20 minutes and 112 CPU minutes. Against the architecture's CPU table, sparam alone still takes 35 of its 30 minutes, so the next cut belongs there: every one of its 55 calibrations is its own corner or seed, and the search keeps its time steps (section "The search keeps its time steps"). The largest parts after it are the im3 cases (966 s, six transients of 25 ns on a 0.5 ps grid a case), the chain (794 s) and the track bench (628 s). A calibration shared with the im3 cases and the model bench's block runs at tt would save about 200 s more; neither is shared yet, because the im3 cases' header holds their case's parameter and the block runs write several records each.

@@ -130,3 +130,7 @@ The records not yet run on these sizes then ran on 76a5bfb and d1ff174, whose ci
 The README's table and the datasheet's figures come from `.ci/run` on a clean clone of e052ca5 with an empty HOME, alone on eight cores, which gave the same figure in every row as 104894d and the same verdicts in 28 min 40 s and 131.4 CPU minutes. `signoff run --release` then ran on every configuration in the same clone, one after another: the macro, the core and the six blocks ended SIGNOFF PASS, and the whole circuit SIGNOFF FAIL, because a release allows no open item: its spec check failed on stability_code31_gate_margin alone (0.718 at ff_cold_wcs) and its faults check on transformer_coupling alone, the two items of `signoff/pending`, with every goal met and every other figure equal to the CI run's (24 min of wall time and 136 CPU minutes). The datasheet's curves drawn again from those folders are the same, byte for byte, as those drawn from the run of 104894d.
 
 `.ci/run` on a clean clone of 1771e87, whose decks are those of e052ca5, gave the same figure in every row and the same verdicts with 668 of 668 unit tests, in 34 min 15 s and 159.8 CPU minutes alone on eight cores, every bench 1.1 to 1.4 times as long as an hour before (design note "Cost of CI", section "Margins on the macro's routes", and the row ci:cost of `signoff/pending`). The later commits change only documents and the pending list.
+
+## Cost of CI at its causes, and the drawn mixer
+
+The cuts of design note "Cost of CI" (section "Where the wall time went, and the cuts on it") and the drawn mixer change no circuit of the amplifier. `.ci/run` on a clean clone of 33268d8 gave the same figure in every row as e052ca5 in 27 min 32 s and 132.0 CPU minutes on a machine shared with the mixer's drawing, and on a clean clone of c2ef253, alone on eight cores with an empty HOME, in 25 min 41 s and 145.1 CPU minutes, with 700 of 700 unit tests and SIGNOFF PASS on the mixer, the macro, the core and the six blocks. The whole circuit ends SIGNOFF OPEN on the two items of `signoff/pending` as before. That run also printed the im3 cases on the model against the zero-reflection termination, the figures of the datasheet's section "Use behind a passive mixer", and the mixer's own row on its post-layout netlist. The README's table and the datasheet's other figures still name the run of e052ca5, whose figures these runs repeat.
