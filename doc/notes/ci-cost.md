@@ -288,3 +288,5 @@ A shared calibration is kept under the signoff run's own folder, which signoff e
 `.ci/run` on a clean clone of c2ef253, which adds the drawn mixer's configuration (design note "Mixer layout") and the im3 bench's figures against the termination, ended with exit 0 in 25 min 41 s and 145.1 CPU minutes (8519 s user and 188 s system), alone on eight cores with an empty HOME, with 700 of 700 unit tests and the same figure in every row of the whole circuit as the run of e052ca5. The builds and unit tests took 255 s, the core's, the macro's and the mixer's configurations 20, 94 and 40 s one after another, and the whole circuit's configuration 1128 s: 12 s before its first run, 862 s of spec check and 254 s of faults check. The six other blocks ended beside it. The bench runs sum to 6811 s (`doc/notes/ci-cost-cpu-shared.txt`), 26 benches read a shared calibration, and the mixer's configuration took about 165 s of CPU.
 
 The machine ran these decks as slowly as on the day of 1771e87, the slowest seen (sparam's 55 runs, whose decks no cut touched, 2096 s against 2082 s there and 1624 s on e052ca5), and this run lies within the 30 minutes and 150 CPU minutes by 4 min 19 s and 4.9 CPU minutes, where 1771e87 missed both by 4 min 15 s and 9.8 CPU minutes. Scaled by the ratio of the sparam runs to the speed of the day of e052ca5, it would take about 20 minutes and 112 CPU minutes. Against the architecture's CPU table, sparam alone still takes 35 of its 30 minutes, so the next cut belongs there: every one of its 55 calibrations is its own corner or seed, and the search keeps its time steps (section "The search keeps its time steps"). The largest parts after it are the im3 cases (966 s, six transients of 25 ns on a 0.5 ps grid a case), the chain (794 s) and the track bench (628 s). A calibration shared with the im3 cases and the model bench's block runs at tt would save about 200 s more; neither is shared yet, because the im3 cases' header holds their case's parameter and the block runs write several records each.
+
+`.ci/run` on a clean clone of 33d556e, whose decks are those of c2ef253 (its changes are this note, the datasheet and the pending list), alone on eight cores with an empty HOME half an hour later, gave the same figures and verdicts with 700 of 700 unit tests in 20 min 40 s and 118.8 CPU minutes (6969 s user and 159 s system). Its bench runs sum to 5626 s and sparam's 1634 s, the speed of the day of e052ca5, so the two runs bound the cost on these decks at the slowest and the fastest speed seen here.
