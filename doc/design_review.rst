@@ -637,7 +637,8 @@ clean-clone CI runs, calibrated runs on scratch copies and hand calculation.
        port over the termination and the pair's own mixing on the model at
        tt. ``make record-im3`` runs the termination in the absorptive
        input's folders and ``records/im3_table.tcl`` prints the same on the
-       transistors; that record has not run since (``signoff/pending``).
+       transistors, run at tt with LO phase n on 33d556e; ss_hot and phase p
+       have not run with it (``signoff/pending``).
    * - 51
      - The LO's balance is not a lever; the products exist only through the
        bench's 20 fF on one LO phase.

@@ -234,15 +234,15 @@ The products are in dBc against the IF at the amplifier's output, at tt with LO 
 
 The input ladder keeps the tones above the band off the gates, so the pair no longer adds much product of its own in cases 2 and 3, and the absorptive input's product at the output fell by 6.7 and 5.1 dB in cases 1 and 3 against the single series section of earlier sizes. What is left is set at the mixer's IF port. In case 2 the ladder reflects the mixer's RF2 − LO at 11.95 GHz by −16 dB, more than the single section did, and the mixer mixes it onto the product's line, so case 2 gains only 0.7 dB. In case 1 the pair still mixes lines beside the IF into the product, and the LO's common-mode feedthrough at 16 GHz makes only a part of that (`make record-im3-trace` on 76a5bfb). The improvement also depends on the LO's balance, because part of the conventional input's product does not scale with the imbalance (design notes "Input ladder", "Mixing-product cases behind the mixer" and "A symmetric ring puts no even-LO product at its IF").
 
-Against the zero-reflection termination, 50 ohm a side to VB behind the same mixer, each case splits into three terms: the ceiling that absorption can win (the twin's output figure less the termination's port figure), the absorptive input's port figure over the termination's, and the pair's own mixing (its output figure less its port figure). The improvement is the ceiling less the other two. On the model at tt with LO phase n (CI run of c2ef253) they are:
+Against the zero-reflection termination, 50 ohm a side to VB behind the same mixer, each case splits into three terms: the ceiling that absorption can win (the twin's output figure less the termination's port figure), the absorptive input's port figure over the termination's, and the pair's own mixing (its output figure less its port figure). The improvement is the ceiling less the other two. At tt with LO phase n, on the transistors (`make record-im3 IM3_SETS=tt:1:n:6` on 33d556e) and on the model (CI run of c2ef253), they are:
 
-| Case | Termination at the port (dBc) | Ceiling (dB) | Port over the termination (dB) | Pair's own mixing (dB) | Improvement (dB) |
+| Case | Termination at the port (dBc) | Ceiling, transistors / model (dB) | Port over the termination (dB) | Pair's own mixing (dB) | Improvement (dB) |
 |---|---|---|---|---|---|
-| 1 | −57.70 | 1.53 | −2.04 | 10.52 | −6.96 |
-| 2 | −56.09 | 1.23 | 2.66 | −1.78 | 0.34 |
-| 3 | −61.42 | 12.40 | 1.60 | 3.65 | 7.15 |
+| 1 | −57.70 | 4.47 / 1.53 | −0.75 / −2.04 | 4.43 / 10.52 | 0.79 / −6.96 |
+| 2 | −56.09 | 2.87 / 1.23 | 2.42 / 2.66 | −0.25 / −1.78 | 0.70 / 0.34 |
+| 3 | −61.42 | 11.65 / 12.40 | 1.63 / 1.60 | 1.15 / 3.65 | 8.87 / 7.15 |
 
-The model's pair has no common-mode input yet, so its own mixing in case 1 lies far above the transistors' (`signoff/pending`, row model:common_mode). `make record-im3` now runs the termination in the absorptive input's folders and prints the same terms on the transistors, and has not run since.
+The ceilings of cases 1 and 2 lie below the reference's 6.3 and 10.7 dB, so behind this mixer at the bench's imbalance no input reaches them. The model's pair has no common-mode input yet, so its own mixing in case 1 lies far above the transistors' (`signoff/pending`, row model:common_mode).
 
 The mixer's devices are drawn as the cell `mixer` (34.0 by 87.6 um, design note "Mixer layout"), with its four switches in common centroid and the transformer, balun and IF coils lumped around its pins, and `signoff/mixer.toml` passes DRC, LVS and extraction with its conversion gain alone into 100 ohm at −8.38, −8.81, −9.01, −8.07 and −7.82 dB at the five corners on its post-layout netlist (at least −12 dB). The rows and cases above still run the mixer's schematic (`signoff/pending`, row im3:mixer_post_layout).
 

@@ -228,6 +228,23 @@ With the pair's law the model's absorptive figures lie within 1.1, 2.6 and 0.4 d
 
 At the IF port the model agrees with the transistors within 0.6 dB with the twin (−53.51, −52.18 and −50.99 dBc against −53.37, −52.77 and −50.67 dBc) and reads 3.4, 2.0 and 5.0 dB less product with the absorptive input (−55.31, −57.73 and −60.98 dBc against −51.93, −55.77 and −56.01 dBc). The likeliest cause is the input's reflection out of band, where the model's S11 lies up to 0.12 from the transistors' near 39 GHz (design note "Verilog-A model", section "Input against the transistors"). Its conversion gain lies within 0.3 dB of the transistors' with either input.
 
+## Against the zero-reflection termination
+
+The im3 bench also runs each case with the mixer into 50 ohm a side returned to VB, a termination that reflects nothing at any frequency, and splits the improvement into three terms from the products in dBc: the ceiling (the twin's output figure less the termination's port figure), the absorptive input's port figure over the termination's, and the pair's own mixing (the absorptive input's output figure less its port figure). The improvement is the ceiling less the other two. `make record-im3` runs the termination in the absorptive input's folders, and `records/im3_table.tcl` prints the terms from a set's folders. Every figure is at the bench's 20 fF on LO phase n.
+
+| Case | Termination (dBc) | Ceiling (dB) | Port over termination (dB) | Pair's own mixing (dB) | Improvement (dB) |
+|---|---|---|---|---|---|
+| 1, transistors | −57.70 | 4.47 | −0.75 | 4.43 | 0.79 |
+| 2, transistors | −56.09 | 2.87 | 2.42 | −0.25 | 0.70 |
+| 3, transistors | −61.42 | 11.65 | 1.63 | 1.15 | 8.87 |
+| 1, model | −57.70 | 1.53 | −2.04 | 10.52 | −6.96 |
+| 2, model | −56.09 | 1.23 | 2.66 | −1.78 | 0.34 |
+| 3, model | −61.42 | 12.40 | 1.60 | 3.65 | 7.15 |
+
+The transistors' rows are `make record-im3 IM3_SETS=tt:1:n:6` on 33d556e, whose circuits are those of e305f36 with the mixer split into its drawn cell's schematic and the lumped parts around it (six folders of 2797 to 3078 s of CPU, 51 minutes side by side). Their improvements lie within 0.05 dB of the record on e305f36 (+0.83, +0.65 and +8.92 dB). The model's rows are the im3 bench in the CI run of c2ef253. The termination's figure is the same in both, because it holds no amplifier.
+
+On the transistors the ceilings of cases 1 and 2 (4.5 and 2.9 dB) lie below the reference's 6.3 and 10.7 dB, so no input can reach the reference's figures for them behind this mixer at this imbalance, and case 3's 11.7 dB lies above its 7.1 dB. What the ladder still leaves is the port's 2.4 dB over the termination in case 2, the reflection of RF2 − LO at 11.95 GHz, and the pair's own mixing of 4.4 dB in case 1. In case 1 the port lies 0.75 dB under the termination, because a line that the ladder reflects and the mixer mixes again cancels part of the direct product, so the termination is a reference and not a bound. The model's own mixing in case 1 lies 6.1 dB above the transistors', because its pair has no common-mode input.
+
 ## Open
 
 - With the ladder, the macro's route loads and the re-centred sizes, the absorptive input's improvement on the transistors at tt is +0.83, +0.65 and +8.92 dB (+0.88, +0.69 and +9.05 dB with phase p, +1.04, +1.76 and +8.01 dB at ss_hot), against the reference's 6.3, 10.7 and 7.1 dB (section "On the re-centred sizes"). Case 2 is set by the mixer's product at the pins, which RF2 − LO at 11.95 GHz, reflected by the ladder at −16 dB, raises, and case 1 by the pair's own mixing of lines beside the IF (section "On the ladder and the re-centred sizes").

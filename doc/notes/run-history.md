@@ -134,3 +134,5 @@ The README's table and the datasheet's figures come from `.ci/run` on a clean cl
 ## Cost of CI at its causes, and the drawn mixer
 
 The cuts of design note "Cost of CI" (section "Where the wall time went, and the cuts on it") and the drawn mixer change no circuit of the amplifier. `.ci/run` on a clean clone of 33268d8 gave the same figure in every row as e052ca5 in 27 min 32 s and 132.0 CPU minutes on a machine shared with the mixer's drawing, and on a clean clone of c2ef253, alone on eight cores with an empty HOME, in 25 min 41 s and 145.1 CPU minutes, with 700 of 700 unit tests and SIGNOFF PASS on the mixer, the macro, the core and the six blocks, and on a clean clone of 33d556e, whose decks are the same, in 20 min 40 s and 118.8 CPU minutes half an hour later. The whole circuit ends SIGNOFF OPEN on the two items of `signoff/pending` as before. That run also printed the im3 cases on the model against the zero-reflection termination, the figures of the datasheet's section "Use behind a passive mixer", and the mixer's own row on its post-layout netlist. The README's table and the datasheet's other figures still name the run of e052ca5, whose figures these runs repeat.
+
+`make record-im3 IM3_SETS=tt:1:n:6` then ran on 33d556e alone on the machine (six folders side by side, 51 minutes): the improvements at tt with LO phase n are +0.79, +0.70 and +8.87 dB, within 0.05 dB of the record on e305f36, and `records/im3_table.tcl` gives the ceilings of 4.47, 2.87 and 11.65 dB against the zero-reflection termination (design note "Mixing-product cases behind the mixer", section "Against the zero-reflection termination"). The sets at tt with phase p and at ss_hot have not run with the termination.
