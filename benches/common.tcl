@@ -329,48 +329,202 @@ proc bench::plain_card_text {netlist} {
     return $text
 }
 
-# The cells' netlist with ohms in series with the gate of each cascode of the
-# gain stage, the device whose channel runs from the pair's drain to the primary
-# (dp to xdp, dn to xdn, either way round). Each gate moves to a node of its own
-# behind the resistor. Anything but exactly one cascode a side stops the bench.
-proc bench::cascode_gate_text {netlist ohms} {
-    if {![string is double -strict $ohms] || !($ohms > 0)} {
+# Cascodes of the gain stage by side, the devices whose channel runs from the
+# pair's drain to the primary (dp to xdp, dn to xdn, either way round), each as a
+# dict of name, gate, model, parameters (the rest of its line) and fingers.
+# The post-layout netlist keeps every drawn instance one device, so a side may
+# hold several. Magic's own netlist lists every finger as a device of its own,
+# so a side of several devices is refused where one of them has a single
+# finger: those are the fingers of one drawn instance, on which the card would
+# put a tenth of its gate resistance.
+proc bench::cascode_instances {netlist} {
+    set sides {dp xdp dn xdn}
+    set found [dict create dp {} dn {}]
+    set names {}
+    set inside 0
+    set last ""
+    foreach line [split $netlist \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $fields 0]]
+        if {[string index $first 0] eq "+" && $last ne ""} {
+            error "bench: the gain stage's cascode $last goes on over a continuation line"
+        }
+        set last ""
+        if {$first eq ".subckt"} { set inside [expr {[string tolower [lindex $fields 1]] eq "gain_stage"}] }
+        if {$first eq ".ends"} { set inside 0 }
+        if {!$inside || ![string match x* $first] || ![regexp -nocase {\msg13_\w+mos\M} $line]} { continue }
+        lassign [string tolower $fields] name drain gate source body model
+        if {[llength $fields] < 6 || ![regexp {^sg13_\w+mos$} $model]} {
+            error "bench: cannot read the gain stage's device line '$line'"
+        }
+        foreach {pair primary} $sides {
+            if {[lsort [list $drain $source]] ne [lsort [list $pair $primary]]} { continue }
+            if {$name in $names} { error "bench: the gain stage holds two devices named [lindex $fields 0]" }
+            lappend names $name
+            set parameters [join [lrange $fields 6 end]]
+            set fingers 1
+            if {[regexp -nocase {(?:^|\s)ng\s*=\s*(\S+)} $parameters -> fingers]
+                    && (![string is integer -strict $fingers] || $fingers < 1)} {
+                error "bench: cannot read the finger count of cascode [lindex $fields 0] from '$fingers'"
+            }
+            dict lappend found $pair [dict create name [lindex $fields 0] gate [lindex $fields 2] \
+                model $model parameters $parameters fingers $fingers]
+            set last [lindex $fields 0]
+        }
+    }
+
+    foreach {pair primary} $sides {
+        set instances [dict get $found $pair]
+        if {[llength $instances] == 0} { error "bench: the gain stage holds no cascode from $pair to $primary" }
+        set gates [lsort -unique [lmap instance $instances { string tolower [dict get $instance gate] }]]
+        if {[llength $gates] > 1} {
+            error "bench: the cascodes on $pair have their gates on [join $gates {, }], not on one net"
+        }
+        if {[llength $instances] > 1} {
+            foreach instance $instances {
+                if {[dict get $instance fingers] == 1} {
+                    error "bench: cascode [dict get $instance name] is one of [llength $instances] devices on $pair with a single finger, the fingers of one drawn instance as Magic lists them"
+                }
+            }
+        }
+    }
+    return $found
+}
+
+# Ohms a side, from one resistance for both sides or a dict of dp and dn
+proc bench::side_ohms {ohms} {
+    if {[llength $ohms] == 1} { set ohms [list dp $ohms dn $ohms] }
+    if {[llength $ohms] != 4 || [lsort [dict keys $ohms]] ne {dn dp}} {
         error "bench: '$ohms' is not a gate resistance"
     }
-    set sides {dp xdp dn xdn}
-    set found {}
+    foreach side {dp dn} {
+        set value [dict get $ohms $side]
+        if {![string is double -strict $value] || !($value > 0) || $value == Inf} {
+            error "bench: '$value' is not a gate resistance"
+        }
+    }
+    return [dict create dp [dict get $ohms dp] dn [dict get $ohms dn]]
+}
+
+# The cells' netlist with every cascode of a side moved onto one node,
+# gate_series_dp or gate_series_dn, and one resistor of the side's ohms from
+# that node to the gate net. ohms is one value for both sides or a dict of dp
+# and dn. The resistance is the side's, however many instances the side holds.
+proc bench::cascode_gate_text {netlist ohms} {
+    set resistance [bench::side_ohms $ohms]
+    set cascodes [bench::cascode_instances $netlist]
+    set moved {}
+    foreach side {dp dn} {
+        set node gate_series_$side
+        if {[regexp -nocase "\\m$node\\M" $netlist]} { error "bench: the netlist already holds a net $node" }
+        foreach instance [dict get $cascodes $side] {
+            dict set moved [string tolower [dict get $instance name]] $side
+        }
+    }
+
     set inside 0
+    set placed {}
     set text ""
     foreach line [split $netlist \n] {
         set fields [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $fields 0]]
         if {$first eq ".subckt"} { set inside [expr {[string tolower [lindex $fields 1]] eq "gain_stage"}] }
         if {$first eq ".ends"} { set inside 0 }
-        if {$inside && [string match x* $first] && [regexp -nocase {\msg13_\w+mos\M} $line]} {
-            lassign [string tolower $fields] name drain gate source body model
-            if {[llength $fields] < 6 || ![regexp {^sg13_\w+mos$} $model]} {
-                error "bench: cannot read the gain stage's device line '$line'"
-            }
-            foreach {pair primary} $sides {
-                if {[lsort [list $drain $source]] ne [lsort [list $pair $primary]]} { continue }
-                if {[dict exists $found $pair]} { error "bench: the gain stage holds two cascodes on $pair" }
-                dict set found $pair $name
-                set node gate_series_$pair
-                if {[regexp -nocase "\\m$node\\M" $netlist]} { error "bench: the netlist already holds a net $node" }
-                set line [join [lreplace $fields 2 2 $node]]
-                append line "\nRgate_series_$pair $node [lindex $fields 2] $ohms"
+        if {$inside && [dict exists $moved $first]} {
+            set side [dict get $moved $first]
+            set node gate_series_$side
+            set gate [lindex $fields 2]
+            set line [join [lreplace $fields 2 2 $node]]
+            if {$side ni $placed} {
+                append line "\nRgate_series_$side $node $gate [dict get $resistance $side]"
+                lappend placed $side
             }
         }
         append text $line \n
-    }
-    foreach {pair primary} $sides {
-        if {![dict exists $found $pair]} { error "bench: the gain stage holds no cascode from $pair to $primary" }
     }
     return [string range $text 0 end-1]
 }
 
 proc bench::cascode_gate_netlist {ohms} {
     return [bench::folder_netlist cells_cascode_gate.spice [bench::cascode_gate_text [bench::netlist] $ohms]]
+}
+
+# Resistance of resistors in parallel
+proc bench::parallel_ohms {values} {
+    if {[llength $values] == 0} { error "bench: no resistance to put in parallel" }
+    set conductance 0.0
+    foreach value $values {
+        if {![string is double -strict $value] || !($value > 0) || $value == Inf} {
+            error "bench: '$value' is not a resistance"
+        }
+        set conductance [expr {$conductance + 1.0 / $value}]
+    }
+    return [expr {1.0 / $conductance}]
+}
+
+# Gate resistance that the RF card gives each side's cascode, as a dict of dp
+# and dn in ohm, from one op run of every instance with its own line's
+# parameters on the corner's models. PSP's operating-point rg is the whole
+# instance's (RGO and the poly terms of its fingers, divided by m), and the
+# instances of a side are in parallel.
+proc bench::cascode_gate_card {netlist} {
+    set cascodes [bench::cascode_instances $netlist]
+    set circuit "Vcard_bias card_bias 0 0.6\n"
+    set prints ""
+    foreach side {dp dn} {
+        set index 0
+        foreach instance [dict get $cascodes $side] {
+            set name xcard_${side}_$index
+            append circuit "$name card_bias card_bias 0 0 [dict get $instance model] [dict get $instance parameters]\n"
+            append prints "print @n.$name.n[dict get $instance model]\[rg\]\n"
+            incr index
+        }
+    }
+    set deck [bench::write_deck cascode_gate_card "inabsorb cascodes' gate resistance on the RF card" \
+        "$circuit.control\nop\n$prints.endc" {}]
+    return [bench::card_gate_ohms [bench::run $deck] $cascodes]
+}
+
+# Each side's rg in parallel, as the card's run for the cascodes printed it
+proc bench::card_gate_ohms {log cascodes} {
+    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    set result {}
+    foreach side {dp dn} {
+        set values {}
+        set index 0
+        foreach instance [dict get $cascodes $side] {
+            set path "@n.xcard_${side}_$index.n[dict get $instance model]\[rg\]"
+            set pattern "^[string map {. {\.} [ {\[} ] {\]}} $path] = ($number)\\s*\$"
+            if {![regexp -line -nocase $pattern $log -> value]} {
+                error "bench: the card's run gives no rg for cascode [dict get $instance name] on $side"
+            }
+            lappend values $value
+            incr index
+        }
+        dict set result $side [bench::parallel_ohms $values]
+    }
+    return $result
+}
+
+# Resistance added again a side for the gate margin: the card's own, and at
+# least floor ohm for the gate straps that a capacitance-only extraction leaves out
+proc bench::cascode_gate_added {card {floor 20}} {
+    set added {}
+    foreach side {dp dn} {
+        dict set added $side [expr {max([dict get $card $side], $floor)}]
+    }
+    return $added
+}
+
+# Each side's cascodes and gate resistance, with the larger side as the figures
+proc bench::print_cascode_gates {cascodes card added} {
+    foreach side {dp dn} {
+        set count [llength [dict get $cascodes $side]]
+        puts [format "cascodes on %s: %d %s, %.2f ohm of the card, %.2f ohm added" $side $count \
+            [expr {$count == 1 ? "instance" : "instances"}] [dict get $card $side] [dict get $added $side]]
+    }
+    puts "cascode_gate_card_ohm = [format %.2f [tcl::mathfunc::max {*}[dict values $card]]]"
+    puts "cascode_gate_added_ohm = [format %.2f [tcl::mathfunc::max {*}[dict values $added]]]"
 }
 
 proc bench::plain_card_netlist {} {

@@ -1,4 +1,4 @@
-# Least stability factor mu of the calibrated amplifier from 0.1 to 50 GHz
+# Least stability factor mu of the amplifier from 0.1 to 50 GHz, at the calibrated code and held codes
 source [file join [file dirname [info script]] common.tcl]
 
 set state [bench::calibrate]
@@ -13,20 +13,27 @@ proc least_mu {deck figure code sweep low high {netlist {}}} {
     puts "${figure}_ghz = [format %.2f [expr {$at / 1e9}]]"
 }
 
+# Codes that override can hold: both ends of the range, and the reset code 16
+# that the pins hold while CLK is stopped
+set held [list {} $code _code0 0 _code16 16 _code31 31]
+
 # 0.1 GHz steps, so both band edges are on the grid
 # A decade sweep of the sp analysis steps by 10^(1/40) from the start and ends at
 # 47.3 GHz, short of the band edge where mu is least.
-set full "lin 500 0.1e9 50e9"
-least_mu stab mu_min $code $full 0.1e9 50e9
+foreach {suffix value} $held {
+    least_mu stab$suffix mu${suffix}_min $value "lin 500 0.1e9 50e9" 0.1e9 50e9
+}
 
-# override can hold either end of the code range
-least_mu stab_code0 mu_code0_min 0 $full 0.1e9 50e9
-least_mu stab_code31 mu_code31_min 31 $full 0.1e9 50e9
-
-# Twice the cascodes' gate resistance: 44 ohm more in series with each gate,
-# about the card's own figure for the drawn 10-finger instance (design note
-# "Stability on the post-layout netlist"). The loop through that resistance
-# peaks near the tank, so 6 to 12 GHz is swept on the same 0.1 GHz grid.
-set netlist [bench::cascode_gate_netlist 44]
-least_mu stab_rg2 mu_rg2_min $code "lin 61 6e9 12e9" 6e9 12e9 $netlist
-least_mu stab_code31_rg2 mu_code31_rg2_min 31 "lin 61 6e9 12e9" 6e9 12e9 $netlist
+# Twice the cascodes' gate resistance: the card's own for the cascode as drawn,
+# at least 20 ohm, added again on each side's gate net (design note "Stability
+# on the post-layout netlist"). The loop through that resistance peaks near the
+# tank, so 6 to 12 GHz is swept on the same 0.1 GHz grid.
+set cells [bench::netlist]
+set cascodes [bench::cascode_instances $cells]
+set card [bench::cascode_gate_card $cells]
+set added [bench::cascode_gate_added $card]
+bench::print_cascode_gates $cascodes $card $added
+set netlist [bench::cascode_gate_netlist $added]
+foreach {suffix value} $held {
+    least_mu stab${suffix}_rg2 mu${suffix}_rg2_min $value "lin 61 6e9 12e9" 6e9 12e9 $netlist
+}

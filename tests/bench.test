@@ -418,9 +418,14 @@ test bench-12.3 {a cascode line with a net missing fails} -body {
     bench::cascode_gate_text [string map {"_1 xdn vdd dn vss" "_1 xdn vdd vss"} $cascode_netlist] 44
 } -returnCodes error -result "bench: cannot read the gain stage's device line 'Xgain_stage_cascode_1 xdn vdd vss sg13_lv_nmos ad=46.2p w=210u l=0.13u ng=10 rfmode=1'"
 
-test bench-12.4 {a cascode of ten one-finger devices, as in Magic's netlist, fails} -body {
-    bench::cascode_gate_text [string map {"rfmode=1\nXgain_stage_cascode_1" "rfmode=1\nX9 dp vdd xdp vss sg13_lv_nmos w=21u\nXgain_stage_cascode_1"} $cascode_netlist] 44
-} -returnCodes error -result "bench: the gain stage holds two cascodes on dp"
+test bench-12.4 {ten one-finger devices a side, as in Magic's netlist, are the fingers of one instance and fail} -body {
+    set fingers ""
+    for {set index 2} {$index < 11} {incr index} {
+        append fingers "X$index dp vdd xdp vss sg13_lv_nmos w=21u l=0.13u rfmode=1\n"
+    }
+    bench::cascode_gate_text [string map [list "rfmode=1\nXgain_stage_cascode_1" "rfmode=1\n${fingers}Xgain_stage_cascode_1"] \
+        [string map {"w=210u l=0.13u ng=10 rfmode=1\nXgain_stage_cascode_1" "w=21u l=0.13u rfmode=1\nXgain_stage_cascode_1"} $cascode_netlist]] 44
+} -returnCodes error -result "bench: cascode Xgain_stage_cascode_0 is one of 10 devices on dp with a single finger, the fingers of one drawn instance as Magic lists them"
 
 test bench-12.5 {cascodes outside the gain stage are not taken} -body {
     bench::cascode_gate_text [string map {".subckt gain_stage" ".subckt gain_stage_old"} $cascode_netlist] 44
@@ -430,6 +435,166 @@ test bench-12.6 {a resistance that is not positive fails} -body {
     list [catch {bench::cascode_gate_text $cascode_netlist 0} one] $one \
         [catch {bench::cascode_gate_text $cascode_netlist 44ohm} two] $two
 } -result {1 {bench: '0' is not a gate resistance} 1 {bench: '44ohm' is not a gate resistance}}
+
+test bench-12.6.1 {a resistance a side that is not positive, or a side missing, fails} -body {
+    list [catch {bench::cascode_gate_text $cascode_netlist {dp 44 dn -1}} one] $one \
+        [catch {bench::cascode_gate_text $cascode_netlist {dp 44}} two] $two \
+        [catch {bench::cascode_gate_text $cascode_netlist {dp 44 xdn 20}} three] $three
+} -result {1 {bench: '-1' is not a gate resistance} 1 {bench: 'dp 44' is not a gate resistance} 1 {bench: 'dp 44 xdn 20' is not a gate resistance}}
+
+# The drawn cascode split into instances, each one device line
+set split_netlist {.subckt gain_stage dp dn xdp xdn outp outn vdd vss
+Xgain_stage_cascode_0 dp vdd xdp vss sg13_lv_nmos ad=23.1p w=105u l=0.13u ng=5 rfmode=1
+Xgain_stage_cascode_1 xdp vdd dp vss sg13_lv_nmos ad=23.1p w=105u l=0.13u ng=5 rfmode=1
+X4 xdp xdn vss rppd l=10u w=2u
+Xgain_stage_cascode_2 dn vdd xdn vss sg13_lv_nmos ad=23.1p w=105u l=0.13u ng=5 rfmode=1
+Xgain_stage_cascode_3 xdn vdd dn vss sg13_lv_nmos ad=23.1p w=105u l=0.13u ng=5 rfmode=1
+.ends gain_stage}
+
+test bench-12.7 {two instances a side, either way round, share one series node and one resistor a side} -body {
+    bench::cascode_gate_text $split_netlist 22
+} -result {.subckt gain_stage dp dn xdp xdn outp outn vdd vss
+Xgain_stage_cascode_0 dp gate_series_dp xdp vss sg13_lv_nmos ad=23.1p w=105u l=0.13u ng=5 rfmode=1
+Rgate_series_dp gate_series_dp vdd 22
+Xgain_stage_cascode_1 xdp gate_series_dp dp vss sg13_lv_nmos ad=23.1p w=105u l=0.13u ng=5 rfmode=1
+X4 xdp xdn vss rppd l=10u w=2u
+Xgain_stage_cascode_2 dn gate_series_dn xdn vss sg13_lv_nmos ad=23.1p w=105u l=0.13u ng=5 rfmode=1
+Rgate_series_dn gate_series_dn vdd 22
+Xgain_stage_cascode_3 xdn gate_series_dn dn vss sg13_lv_nmos ad=23.1p w=105u l=0.13u ng=5 rfmode=1
+.ends gain_stage}
+
+# Resistors of a rewritten netlist as {name from to ohms}, and the gates of its cascodes
+proc series_resistors {text} {
+    lmap line [regexp -all -inline -line {^R\S+ .*$} $text] { regexp -all -inline {\S+} $line }
+}
+
+proc cascode_gates {text} {
+    lmap line [regexp -all -inline -line {^Xgain_stage_cascode_\S+ .*$} $text] { lindex $line 2 }
+}
+
+test bench-12.8 {four instances a side take each side's own resistance, in either order of the sides} -body {
+    set four ""
+    foreach side {dp dn} {
+        for {set index 0} {$index < 4} {incr index} {
+            set primary x$side
+            if {$index % 2} { lassign [list $primary $side] side primary }
+            append four "Xgain_stage_cascode_${side}_$index $side vdd $primary vss sg13_lv_nmos w=52.5u l=0.13u ng=10 rfmode=1\n"
+            if {$index % 2} { lassign [list $primary $side] side primary }
+        }
+    }
+    set netlist ".subckt gain_stage dp dn xdp xdn outp outn vdd vss\n${four}.ends gain_stage"
+    set one [bench::cascode_gate_text $netlist {dp 10.5 dn 31}]
+    set other [bench::cascode_gate_text $netlist {dn 10.5 dp 31}]
+    list [series_resistors $one] [lsort -unique [cascode_gates $one]] [llength [cascode_gates $one]] \
+        [series_resistors $other]
+} -result {{{Rgate_series_dp gate_series_dp vdd 10.5} {Rgate_series_dn gate_series_dn vdd 31}} {gate_series_dn gate_series_dp} 8 {{Rgate_series_dp gate_series_dp vdd 31} {Rgate_series_dn gate_series_dn vdd 10.5}}}
+
+test bench-12.9 {cascodes of one side with their gates on two nets fail} -body {
+    bench::cascode_gate_text [string map {"_1 xdp vdd dp" "_1 xdp vcas dp"} $split_netlist] 22
+} -returnCodes error -result {bench: the cascodes on dp have their gates on vcas, vdd, not on one net}
+
+test bench-12.10 {a netlist that already holds a series node fails} -body {
+    bench::cascode_gate_text [string map {"X4 xdp xdn vss" "X4 xdp gate_series_dn vss"} $split_netlist] 22
+} -returnCodes error -result {bench: the netlist already holds a net gate_series_dn}
+
+test bench-12.11 {a cascode line that goes on over a continuation line fails} -body {
+    bench::cascode_gate_text [string map {"ng=5 rfmode=1\nX4" "ng=5\n+ rfmode=1\nX4"} $split_netlist] 22
+} -returnCodes error -result {bench: the gain stage's cascode Xgain_stage_cascode_1 goes on over a continuation line}
+
+test bench-12.12 {a finger count that is not a whole number fails} -body {
+    bench::cascode_gate_text [string map {"_3 xdn vdd dn vss sg13_lv_nmos ad=23.1p w=105u l=0.13u ng=5" "_3 xdn vdd dn vss sg13_lv_nmos ad=23.1p w=105u l=0.13u ng=2.5"} $split_netlist] 22
+} -returnCodes error -result {bench: cannot read the finger count of cascode Xgain_stage_cascode_3 from '2.5'}
+
+test bench-12.13 {two devices of one name fail} -body {
+    bench::cascode_gate_text [string map {Xgain_stage_cascode_1 Xgain_stage_cascode_0} $split_netlist] 22
+} -returnCodes error -result {bench: the gain stage holds two devices named Xgain_stage_cascode_0}
+
+# The card's gate resistance of the cascodes
+
+test bench-13.1 {each side's instances with their line's parameters, name and finger count} -body {
+    set found [bench::cascode_instances $split_netlist]
+    list [lmap instance [dict get $found dp] { dict get $instance name }] \
+        [lmap instance [dict get $found dn] { dict get $instance name }] \
+        [dict get [lindex [dict get $found dn] 1] parameters] [dict get [lindex [dict get $found dp] 0] fingers] \
+        [dict get [lindex [dict get $found dp] 0] model] [dict get [lindex [dict get $cascode_netlist_found dn] 0] fingers]
+} -setup {
+    set cascode_netlist_found [bench::cascode_instances [string map {" ng=10" ""} $cascode_netlist]]
+} -result {{Xgain_stage_cascode_0 Xgain_stage_cascode_1} {Xgain_stage_cascode_2 Xgain_stage_cascode_3} {ad=23.1p w=105u l=0.13u ng=5 rfmode=1} 5 sg13_lv_nmos 1}
+
+test bench-13.2 {resistances in parallel, in either order} -body {
+    list [bench::parallel_ohms {30 60}] [bench::parallel_ohms {60 30}] [bench::parallel_ohms {20 30 60}] [bench::parallel_ohms 44.63]
+} -match within -result {{20 20 10 44.63} 1e-9}
+
+test bench-13.3 {a resistance in parallel that is not positive, or none at all, fails} -body {
+    list [catch {bench::parallel_ohms {30 0}} one] $one [catch {bench::parallel_ohms {30 nan}} two] $two \
+        [catch {bench::parallel_ohms {}} three] $three
+} -result {1 {bench: '0' is not a resistance} 1 {bench: 'nan' is not a resistance} 1 {bench: no resistance to put in parallel}}
+
+# The log of the card's run as ngspice prints it, one rg for each instance
+proc card_log {values} {
+    set log "Circuit: inabsorb cascodes' gate resistance on the RF card\nNo. of Data Rows : 1\n"
+    foreach {instance value} $values { append log "@n.$instance.nsg13_lv_nmos\[rg\] = $value\n" }
+    return $log
+}
+
+test bench-13.4 {each side's rg in parallel, the sides kept apart} -body {
+    set cascodes [bench::cascode_instances $split_netlist]
+    set card [bench::card_gate_ohms [card_log {xcard_dp_0 3.0e+01 xcard_dp_1 6.0e+01 xcard_dn_0 4.926190e+01 xcard_dn_1 4.926190e+01}] $cascodes]
+    list [dict get $card dp] [dict get $card dn]
+} -match within -result {{20 24.63095} 1e-6}
+
+test bench-13.5 {an instance with no rg in the log fails} -body {
+    bench::card_gate_ohms [card_log {xcard_dp_0 30 xcard_dp_1 60 xcard_dn_0 49.26}] [bench::cascode_instances $split_netlist]
+} -returnCodes error -result {bench: the card's run gives no rg for cascode Xgain_stage_cascode_3 on dn}
+
+test bench-13.6 {an rg that is not a number fails} -body {
+    bench::card_gate_ohms [card_log {xcard_dp_0 30 xcard_dp_1 nan xcard_dn_0 49.26 xcard_dn_1 49.26}] [bench::cascode_instances $split_netlist]
+} -returnCodes error -result {bench: the card's run gives no rg for cascode Xgain_stage_cascode_1 on dp}
+
+test bench-13.7 {the added resistance is the card's, at least 20 ohm, and the larger side is printed, in either order} -body {
+    set cascodes [bench::cascode_instances $split_netlist]
+    set added [bench::cascode_gate_added {dp 44.63 dn 12.5}]
+    bench::print_cascode_gates $cascodes {dp 44.63 dn 12.5} $added
+    set other [bench::cascode_gate_added {dp 12.5 dn 44.63}]
+    bench::print_cascode_gates $cascodes {dp 12.5 dn 44.63} $other
+    list $added $other
+} -output {cascodes on dp: 2 instances, 44.63 ohm of the card, 44.63 ohm added
+cascodes on dn: 2 instances, 12.50 ohm of the card, 20.00 ohm added
+cascode_gate_card_ohm = 44.63
+cascode_gate_added_ohm = 44.63
+cascodes on dp: 2 instances, 12.50 ohm of the card, 20.00 ohm added
+cascodes on dn: 2 instances, 44.63 ohm of the card, 44.63 ohm added
+cascode_gate_card_ohm = 44.63
+cascode_gate_added_ohm = 44.63
+} -result {{dp 44.63 dn 20} {dp 20 dn 44.63}}
+
+# The card's run on the kit's models at tt, for the instances of a known rg
+proc card_run {netlist} {
+    set folder [new_folder]
+    write_run $folder header.spice ".lib $::kit_root/models/cornerMOSlv.lib mos_tt\n.temp 27\n" {psp103.osdi psp103_nqs.osdi}
+    set cells [file join $folder cells.spice]
+    set channel [open $cells w]
+    puts $channel $netlist
+    close $channel
+    set ::env(SIGNOFF_DIR) $folder
+    set ::env(SIGNOFF_HEADER) [file join $folder header.spice]
+    set ::env(SIGNOFF_NETLIST) $cells
+    set card [bench::cascode_gate_card $netlist]
+    list [dict get $card dp] [dict get $card dn]
+}
+
+test bench-13.8 {one instance of 10 fingers of 21 um a side has the card's 44.63 ohm} -body {
+    card_run [string map {"ng=10 rfmode=1" "ng=10 rfmode=1 pre_layout=0"} $cascode_netlist]
+} -cleanup {
+    unset -nocomplain ::env(SIGNOFF_DIR) ::env(SIGNOFF_HEADER) ::env(SIGNOFF_NETLIST)
+} -match within -result {{44.63 44.63} 0.01}
+
+test bench-13.9 {two instances of 5 fingers a side have half of 49.26 ohm, and unequal sides stay apart} -body {
+    card_run [string map {"_2 dn vdd xdn vss sg13_lv_nmos ad=23.1p w=105u l=0.13u ng=5" "_2 dn vdd xdn vss sg13_lv_nmos ad=23.1p w=52.5u l=0.13u ng=10"} \
+        [string map {"ng=5 rfmode=1" "ng=5 rfmode=1 pre_layout=0"} $split_netlist]]
+} -cleanup {
+    unset -nocomplain ::env(SIGNOFF_DIR) ::env(SIGNOFF_HEADER) ::env(SIGNOFF_NETLIST)
+} -match within -result {{24.63 22.97} 0.01}
 
 # Runs, and logs of a logic that did not load
 
