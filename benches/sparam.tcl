@@ -30,5 +30,32 @@ meas sp s11_ultra${suffix}_db max s11_db from=0.5e9 to=20e9
         lassign [bench::headroom_least $log $devices] margin device
         puts "headroom_mv = [format %.1f $margin]"
         puts "least headroom on [bench::headroom_role [bench::netlist] $device]"
+        set gain [dict get [meas::read $log gain_db] gain_db]
+
+        # gain across the band and its 1-dB bandwidth, from the table
+        set table [table::read [file join [bench::env SIGNOFF_DIR] sparam_db.dat] {frequency s21_db}]
+        set frequencies [dict get $table frequency]
+        set gains [dict get $table s21_db]
+        for {set hundredths 700} {$hundredths <= 900} {incr hundredths 25} {
+            set name [format gain_%dg%02d_db [expr {$hundredths / 100}] [expr {$hundredths % 100}]]
+            puts "$name = [format %.3f [band::at $frequencies $gains [expr {$hundredths * 1e7}]]]"
+        }
+        lassign [band::edges $frequencies $gains 1.0] low high peak at
+        puts "bw_1db_ghz = [format %.3f [expr {($high - $low) / 1e9}]]"
+        puts "bw_1db_low_ghz = [format %.3f [expr {$low / 1e9}]]"
+        puts "bw_1db_high_ghz = [format %.3f [expr {$high / 1e9}]]"
+        puts "gain_peak_ghz = [format %.2f [expr {$at / 1e9}]]"
     }
+}
+
+# The card's gate resistance of the drawn cascode added again on each side's
+# gate net, twice the card's, on the nominal draw alone
+if {[bench::env SIGNOFF_SEED] eq ""} {
+    set card [bench::cascode_gate_card [bench::netlist]]
+    puts "cascode_gate_card_ohm = [format %.2f [tcl::mathfunc::max {*}[dict values $card]]]"
+    set control "let s21_db = db(s_2_1)\nmeas sp gain_rg2_db find s21_db at=8e9"
+    set log [bench::sp_run sparam_rg2 $code 1 "lin 9 7e9 9e9" {} $control {} [bench::cascode_gate_netlist $card]]
+    set doubled [dict get [meas::read $log gain_rg2_db] gain_rg2_db]
+    puts "gain_rg2_db = [format %.3f $doubled]"
+    puts "gain_rg2_change_db = [format %.3f [expr {$doubled - $gain}]]"
 }

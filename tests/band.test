@@ -1,4 +1,4 @@
-# band::at
+# band::at, band::peak and band::edges
 
 source [file join [file dirname [file normalize [info script]]] support.tcl]
 
@@ -61,5 +61,53 @@ test band-4.6 {an infinite value fails} -body {
 test band-4.7 {lists of different length fail} -body {
     band::peak {24e9 30e9} {-1} 24e9 54e9
 } -returnCodes error -result {band::peak: 2 frequencies but 1 values}
+
+# Band within a drop of the peak
+
+set band_freqs {6e9 6.5e9 7e9 7.5e9 8e9 8.5e9 9e9 9.5e9 10e9}
+
+test band-5.1 {edges of the 1-dB band, each crossing interpolated} -body {
+    band::edges $band_freqs {8 9 10.6 11.4 12 11.8 11.5 10.5 9} 1
+} -match within -result {{7.25e9 9.25e9 12 8e9} 1e-3}
+
+test band-5.2 {the same curve mirrored gives the edges mirrored} -body {
+    band::edges $band_freqs {9 10.5 11.5 11.8 12 11.4 10.6 9 8} 1
+} -match within -result {{6.75e9 8.75e9 12 8e9} 1e-3}
+
+test band-5.3 {a second peak beyond a dip does not widen the band} -body {
+    band::edges $band_freqs {8 9 10.6 11.4 12 10.5 11.8 10 9} 1
+} -match within -result {{7.25e9 8.333333e9 12 8e9} 1e3}
+
+test band-5.4 {a point exactly 1 dB down is the edge} -body {
+    band::edges $band_freqs {8 9 11 11.5 12 11.5 11 9 8} 1
+} -match within -result {{7e9 9e9 12 8e9} 1e-3}
+
+test band-5.5 {a peak at the record's end fails} -body {
+    band::edges $band_freqs {4 5 6 7 8 9 10 11 12} 1
+} -returnCodes error -result {band::edges: the band within 1 of the peak at 10e9 reaches the record's end at 10e9, so it has no upper edge}
+
+test band-5.6 {a peak at the record's start fails} -body {
+    band::edges $band_freqs {12 11 10 9 8 7 6 5 4} 1
+} -returnCodes error -result {band::edges: the band within 1 of the peak at 6e9 reaches the record's start at 6e9, so it has no lower edge}
+
+test band-5.7 {a band that never falls 1 dB below the peak on one side fails} -body {
+    band::edges $band_freqs {11.5 11.2 11.4 11.6 12 11.8 10.5 9 8} 1
+} -returnCodes error -result {band::edges: the band within 1 of the peak at 8e9 reaches the record's start at 6e9, so it has no lower edge}
+
+test band-5.8 {a garbled value fails} -body {
+    band::edges {7e9 8e9 9e9} {10 nan 10} 1
+} -returnCodes error -result {band::edges: '8e9' 'nan' is not a pair of real numbers}
+
+test band-5.9 {frequencies that do not rise fail} -body {
+    band::edges {7e9 9e9 8e9} {10 12 10} 1
+} -returnCodes error -result {band::edges: frequencies do not rise at point 2}
+
+test band-5.10 {a drop that is not positive fails} -body {
+    list [catch {band::edges {7e9 8e9 9e9} {10 12 10} 0} one] $one [catch {band::edges {7e9 8e9 9e9} {10 12 10} 1dB} two] $two
+} -result {1 {band::edges: '0' is not a drop} 1 {band::edges: '1dB' is not a drop}}
+
+test band-5.11 {lists of different length fail} -body {
+    band::edges {7e9 8e9 9e9} {10 12} 1
+} -returnCodes error -result {band::edges: 3 frequencies but 2 values}
 
 finish

@@ -4,7 +4,7 @@ package require Tcl 8.6
 package provide inabsorb::band 1.0
 
 namespace eval ::band {
-    namespace export at peak
+    namespace export at peak edges
 }
 
 proc ::band::check_lists {caller freqs values} {
@@ -20,17 +20,22 @@ proc ::band::check_lists {caller freqs values} {
     }
 }
 
-proc ::band::at {freqs values f} {
-    check_lists band::at $freqs $values
+proc ::band::check_rising {caller freqs} {
     set count [llength $freqs]
     if {$count < 2} {
-        error "band::at: $count points, at least 2 are needed"
+        error "$caller: $count points, at least 2 are needed"
     }
     for {set index 1} {$index < $count} {incr index} {
         if {[lindex $freqs $index] <= [lindex $freqs $index-1]} {
-            error "band::at: frequencies do not rise at point $index"
+            error "$caller: frequencies do not rise at point $index"
         }
     }
+}
+
+proc ::band::at {freqs values f} {
+    check_lists band::at $freqs $values
+    check_rising band::at $freqs
+    set count [llength $freqs]
     set first [lindex $freqs 0]
     set last [lindex $freqs end]
     if {$f < $first || $f > $last} {
@@ -63,4 +68,41 @@ proc ::band::peak {freqs values low high} {
         error "band::peak: no point of the record lies from $low to $high"
     }
     return $best
+}
+
+# Edges of the contiguous band about the record's peak in which the values stay
+# within drop of the peak, each crossing interpolated linearly, as
+# {low high peak frequency}. A band that runs to an end of the record has no
+# edge there, so it fails: its width is not known.
+proc ::band::edges {freqs values drop} {
+    check_lists band::edges $freqs $values
+    check_rising band::edges $freqs
+    if {![string is double -strict $drop] || !($drop > 0) || $drop == Inf} {
+        error "band::edges: '$drop' is not a drop"
+    }
+    set top 0
+    for {set index 1} {$index < [llength $values]} {incr index} {
+        if {[lindex $values $index] > [lindex $values $top]} { set top $index }
+    }
+    set peak [lindex $values $top]
+    set floor [expr {$peak - $drop}]
+
+    set result {}
+    foreach {step end label side} {-1 0 start lower 1 end end upper} {
+        set inner $top
+        set outer [expr {$top + $step}]
+        while {$outer >= 0 && $outer < [llength $values] && [lindex $values $outer] >= $floor} {
+            set inner $outer
+            incr outer $step
+        }
+        if {$outer < 0 || $outer >= [llength $values]} {
+            error "band::edges: the band within $drop of the peak at [lindex $freqs $top] reaches the record's $label at [lindex $freqs $end], so it has no $side edge"
+        }
+        set f0 [lindex $freqs $outer]
+        set v0 [lindex $values $outer]
+        set f1 [lindex $freqs $inner]
+        set v1 [lindex $values $inner]
+        lappend result [expr {$f0 + ($floor - $v0) * ($f1 - $f0) / ($v1 - $v0)}]
+    }
+    return [list {*}$result $peak [lindex $freqs $top]]
 }

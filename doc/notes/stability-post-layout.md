@@ -149,3 +149,20 @@ The figures are from `signoff sim signoff/inabsorb.toml stab power --corner tt,s
 Two failures show. At ff_cold_wcs code 31 takes mu under 1 at 8.3 GHz, because a fast part at −40 C carries about three times its calibrated current there, and the loop through the cascodes' gate resistance grows with the pair's gm. And the margin against twice the gate resistance is gone at the calibrated code at tt, ss_cold_hv and ff_cold_wcs, where the fix chosen above kept 1.131 or more at every corner. Those figures were taken before the input ladder and the macro's routes. The undoubled margin has shrunk too: a copy of the ff_cold_wcs stab deck measured 1.102 at 8.2 GHz from 6 to 12 GHz at code 6, against 1.195 in the results above. Which of those changes took the margin was not run, and neither failure is fixed here. The ways out are those of the architecture's section "Margins on the final layout, and a release": stability with that margin at codes 0 and 31 at every corner, or override limited in the logic to a few codes around the part's own.
 
 The extra sp runs cost about 13 s of CPU a corner: the bench took 245.7 s over the five corners (`bench.cpu` in each run folder) against 181.7 s before.
+
+## Gate margin per side, for a split cascode
+
+The cascode will be drawn as several instances a side, and the post-layout netlist keeps each drawn instance one device. A margin of 44 ohm in series with each instance would then shrink with their number, so the stab bench now takes it per side. It reads the RF card's gate resistance of every cascode instance from one op run on the corner's models, each instance with its own line's parameters (PSP's operating-point `rg`, which holds RGO and the poly of its fingers), and puts the instances of a side in parallel. That resistance, at least 20 ohm for the gate straps that the capacitance-only extraction leaves out, is added again on each side. The rewrite moves the gates of every instance of a side onto one node (gate_series_dp, gate_series_dn) with one resistor to the gate net. The bench prints the card's figure and the added one as `cascode_gate_card_ohm` and `cascode_gate_added_ohm`, and holds code 16, the reset code that the pins hold while CLK is stopped, beside codes 0 and 31.
+
+A side of several devices of which one has a single finger is refused, because that is how Magic's own netlist lists the fingers of one drawn instance, and the card would give those fingers a tenth of the drawn instance's gate resistance. So the bench still stops on Magic's netlist (`-D pex=`).
+
+The card gives 44.63 ohm for one instance of 10 fingers of 21 um, 49.26 ohm for one of 5 fingers of 21 um and 43.03 ohm for one of 10 fingers of 5.25 um at tt. At tt, on the design of c38a494 (`signoff sim signoff/inabsorb.toml stab --corner tt --samples 0`), and on a copy whose post-layout netlist of the gain stage holds each cascode as two instances of 5 fingers of 21 um with half the junction areas each:
+
+| Cascode a side | Card a side (ohm) | mu, calibrated (code 11) | mu, code 0 | mu, code 16 | mu, code 31 | mu 6 to 12 GHz with the card's added, calibrated | code 0 | code 16 | code 31 |
+|---|---|---|---|---|---|---|---|---|---|
+| one instance of 10 fingers (as built) | 44.63 | 1.0090 | 1.0092 | 1.0089 | 1.0088 | 1.1461 at 6 GHz | 1.1983 at 6 GHz | 1.0878 at 7.8 GHz | 0.9382 at 7.8 GHz |
+| two instances of 5 fingers | 24.63 | 1.0084 | 1.0086 | 1.0083 | 1.0082 | 1.1796 at 6 GHz | 1.2010 at 6 GHz | 1.1781 at 6 GHz | 1.1667 at 9.6 GHz |
+
+Every mu from 0.1 to 50 GHz lies at 50 GHz. The sparam bench adds the card's figure again in the same way at the calibrated code, on the nominal draw alone, and prints the gain at 8 GHz with it. At tt that raises the gain from 11.370 to 11.735 dB as built and from 10.688 to 11.936 dB with two instances. The other corners were not run.
+
+The four extra sp runs and the card's op run take the stab bench at tt from 22.1 and 23.9 s of CPU in two runs to 29.0 to 35.3 s in three (`bench.cpu`), and the sparam bench's extra run takes it from 15.4 s to 18.1 and 19.3 s in two.
