@@ -50,7 +50,12 @@ meas sp s11_ultra${suffix}_db max s11_db from=0.5e9 to=20e9
 
 # The card's gate resistance of the drawn cascode added again on each side's
 # gate net, twice the card's, on the nominal draw alone
-if {[bench::env SIGNOFF_SEED] eq ""} {
+# Magic's netlist (-D pex=) lists the cascode's fingers as devices of their own,
+# which the rewrite refuses. The run is left out there with the reason printed,
+# so that its rows fail for want of a figure while the bench's other rows stand.
+if {[bench::env SIGNOFF_SEED] eq "" && [catch {bench::cascode_instances [bench::netlist]} problem]} {
+    puts "sparam: no gain with the cascodes' gate resistance doubled, because $problem"
+} elseif {[bench::env SIGNOFF_SEED] eq ""} {
     set card [bench::cascode_gate_card [bench::netlist]]
     puts "cascode_gate_card_ohm = [format %.2f [tcl::mathfunc::max {*}[dict values $card]]]"
     set control "let s21_db = db(s_2_1)\nmeas sp gain_rg2_db find s21_db at=8e9"
