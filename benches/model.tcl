@@ -226,7 +226,17 @@ set knee [model::fit_knee [dict get $knee_run v-sweep] [dict get $knee_run istac
 # Passive blocks: transformer and tuning capacitors of the gain stage, R_zl branch
 set gain_text [circuit gain_stage.sp]
 set transformer [model::instance $top inabsorb_analog Xtr]
-set tune [model::instance $gain_text gain_stage XCtune]
+# The gain stage may hold no MIM across the primary, and then Ctune is zero
+set tune {}
+foreach fields [model::cell_fields $gain_text gain_stage] {
+    if {[string tolower [lindex $fields 0]] eq "xctune"} { set tune [model::instance $gain_text gain_stage XCtune] }
+}
+set tune_lines ""
+set tune_vector ""
+if {[llength $tune]} {
+    set tune_lines "Vtune ct 0 dc 0 ac 1\n[lindex $tune 0] ct 0 [lrange $tune 3 end]"
+    set tune_vector " i(vtune)"
+}
 set secondary [model::instance $gain_text gain_stage XCsec]
 set damping [model::instance $gain_text gain_stage XRdamp]
 set network [model::subckt_defaults $top inabsorb_analog]
@@ -259,8 +269,7 @@ Xtransformer p1 p2 0 s1 s2 0 [lrange $transformer 7 end]
 Ipri p2 p1 dc 0 ac 1
 Isec s2 s1 dc 0 ac 0
 * tuning capacitors, driven by 1 V
-Vtune ct 0 dc 0 ac 1
-[lindex $tune 0] ct 0 [lrange $tune 3 end]
+$tune_lines
 Vsec cs 0 dc 0 ac 1
 [lindex $secondary 0] cs 0 [lrange $secondary 3 end]
 * damping resistor, one end and the substrate held
@@ -276,7 +285,7 @@ echo branch 1 \$&network_i
 set wr_singlescale
 set wr_vecnames
 ac lin 3 1e9 8e9
-wrdata model_primary.dat v(p1,p2) v(s1,s2) i(vtune) i(vsec) i(vdamp)
+wrdata model_primary.dat v(p1,p2) v(s1,s2)$tune_vector i(vsec) i(vdamp)
 alter @ipri\[acmag\] = 0
 alter @isec\[acmag\] = 1
 ac lin 3 1e9 8e9
@@ -284,14 +293,15 @@ wrdata model_secondary.dat v(s1,s2)
 $shunt_control.endc"
 set log [bench::run [own_deck model_passives "inabsorb transformer, tuning and R_zl branch" $body]]
 set branch [dict get [model::rows $log branch 1] 1]
-set primary [table::read [file join $folder model_primary.dat] {frequency v(p1,p2) v(s1,s2) i(vtune) i(vsec) i(vdamp)}]
+set primary [table::read [file join $folder model_primary.dat] [concat frequency v(p1,p2) v(s1,s2) $tune_vector i(vsec) i(vdamp)]]
 set secondary [table::read [file join $folder model_secondary.dat] {frequency v(s1,s2)}]
 foreach run [list $primary $secondary] {
     if {round([lindex [dict get $run frequency] end]) != 8000000000} { error "model: the passive runs do not end at 8 GHz" }
 }
 set winding [model::transformer [lindex [dict get $primary v(p1,p2)] end] [lindex [dict get $primary v(s1,s2)] end] \
     [lindex [dict get $secondary v(s1,s2)] end] $omega]
-set ctune [expr {-[lindex [dict get $primary i(vtune)] end 1] / $omega}]
+set ctune 0.0
+if {[llength $tune]} { set ctune [expr {-[lindex [dict get $primary i(vtune)] end 1] / $omega}] }
 set csec [expr {-[lindex [dict get $primary i(vsec)] end 1] / $omega}]
 set gdamp [expr {-[lindex [dict get $primary i(vdamp)] end 0]}]
 if {$gdamp <= 0} { error "model: the damping resistor's conductance is not positive" }

@@ -57,7 +57,7 @@ The cascode's delayed transfers g_cas·(v_d − τ_cas·dv_d/dt) and g_q·(v_q �
 | V_ov, V_t | DC sweep of that cascode's source from V(dp) − 0.35 V to V(dp) + 0.35 V, drain at V_x0 and gate at VDD, fitted by the EKV law |
 | I_0, V_floor, V_width | DC sweep of the stack of side p (the core's pair with its drain free and the gain stage's cascode) with the pair's gate at V_B, its drain swept from 0 V to V_x0 |
 | L_1, R_1, L_2, R_2, k | open-circuit Z at 8 GHz of the `Xtr` instance of `gain_stage.sp`, with the parameters that `gain_stage` gives it |
-| C_tune, C_sec, G_damp | AC of the `XCtune` and `XCsec` MIM instances and of the `XRdamp` rppd of `gain_stage.sp`, the last with one end and its substrate held |
+| C_tune, C_sec, G_damp | AC of the `XCtune` and `XCsec` MIM instances and of the `XRdamp` rppd of `gain_stage.sp`, the last with one end and its substrate held, and C_tune zero where `gain_stage.sp` holds no `XCtune` |
 | R_sh1, C_sh1, R_sh2, C_sh2 | 8 GHz admittance of the drawn `input_network` at inp and at mp, every other port held at V_B, each as the series R-C with the same admittance; both open for a cell with the ports xp xn vb vss alone |
 | R_zl | DC current of `input_network` and every coil of the analog top with 1 V across the inputs and V_B held, less the losses of L_in1, L_in2 and L_zl |
 | L_in1, L_in2, L_g, L_zl, L_s and their losses | the parameters lin1, lin2, lgate, lzl and lsdeg of `inabsorb_analog.sp` (a top with lin alone gives it as L_in1, with L_in2 = L_g = 0), losses from the coil model's Q and f0 in `coil.sp` |
