@@ -1,58 +1,74 @@
-# inabsorb gain stage: cascodes M2a and M2b, Ctune and Rdamp across the primary, Csec across the secondary
+# inabsorb gain stage: three cascode instances a side, Rdamp across the primary, Csec across the secondary
 
 source layout/draw.tcl
 
-# cascode per side, as in circuits/gain_stage.sp
-set cascode_w 210.0
+# One cascode instance, as in circuits/gain_stage.sp. Three a side make the
+# 210 um of before, and the RF card puts its 40 ohm gate contact on each
+# instance, so the side sees about 14 ohm where one instance of 21 um fingers
+# gave 44.6 ohm.
+set cascode_w 70.0
 set cascode_l 0.13
 set cascode_nf 10
+set cascode_count 3
 
-# MIM sides in um
-set ctune_side 3.56
-set csec_side 9.0
+# MIM side in um
+set csec_side 7.0
 
 # Rdamp, rppd in um, as in circuits/gain_stage.sp
 set rdamp_w 2.0
 set rdamp_l 10.0
 
-# Source strips run the whole finger on Metal1 to Metal3 and leave at both ends,
-# downward into the source plate and upward into a second plate that a source
-# bus on the centre side takes down to the first. Drain strips are Metal1 only
-# and are taken up at four Metal4 and Metal5 straps, so the drain and source
-# metal meet only on Metal1 and in short Metal2 and Metal3 pads. At the 12.3 mA
-# a side of code 31 at 105 C an inner strip carries 2.46 mA. The bus makes the
-# upper path the longer one, so about 64% of it leaves at the lower end.
-# Beside the drain pads a source strip is 0.38 um, the widest that still takes
-# the 0.21 um spacing, and the pads are 0.22 um. The pads face the source strips
-# on two levels and set most of the drain-to-source coupling, so they are only
-# 0.8 um tall, with two cuts a level, in the middle of the 1.3 um straps.
+# Strips and pads, in Magic's units of 5 nm. Source strips run the finger on
+# Metal1 and Metal2, with Metal3 outside the strap bands, and leave at both
+# ends into source collectors between the instances. Drain strips are Metal1
+# only and are taken up at two Metal5 straps an instance, at a quarter and
+# three quarters of the finger, through pads of 0.22 um on Metal2 and Metal3
+# and 0.3 um on Metal4. Each pad takes 0.41 mA at 12.3 mA a side, over the
+# 0.4 mA of one cut, and 0.71 um is the shortest pad that holds two cuts a
+# level. The pads face the source strips at 0.21 um and set most of the
+# drain-to-source coupling after the Metal1 strips themselves.
 set source_w 76
 set pad_w 44
+set island_w 60
 set source_wide 120
-set drain_straps 4
+set drain_straps 2
 set strap_h 260
-set pad_h 160
-set m3_setback 20
+set pad_h 142
+set m3_setback 100
+
+# Gate ring sides, and each instance's own p+ guard ring outside them. The
+# inner side holds two columns of Via1 to the gate feed, ten cuts in all, because
+# a cut is 9 ohm and the feed is in series with every gate of the instance.
+set side_w 100
+set inner_w 164
+set feed_h 400
+set guard_gap 48
+set guard_w 88
+
+# drain bus on the outer side and its gap to the guard ring
 set bus_w 440
 set bus_gap 60
 
-# Source plate height, set by its via count. Its via levels drop about 0.5 mV
-# at 8.6 mA a side.
-set source_plate_h 1200
+# Source collector between two instances. At 2.3 um its Metal2 alone carries
+# one instance's 4.1 mA. Its upper levels reach only the device's centre, clear
+# of the drain bus.
+set collector_h 460
+
+# Plates under and over the column, and the drain plate
+set source_plate_h 480
 set upper_plate_h 320
 set drain_plate_h 480
 
-# Gap from the upper source plate to the drain plate, which keeps Ctune's
-# bottom plate clear of the source bus
+# Gap from the upper source plate to the drain plate
 set drain_gap 160
 
-# Half gap between the two cascodes' gate rings. It holds the gate feed, and
-# the source bus over it is 3.1 um wide, because a narrower bus sends more of
-# the source current out at the strips' lower ends.
-set centre_gap 600
+# Distance of each instance's centre from the centre line. The source bus ends
+# 0.9 um from the centre line, under the macro's straps from the pair's drains.
+set centre_offset 1384
 
-# Edge of the primary's plates nearest the centre line, clear of Ctune's top plate
-set plate_inner 680
+# Bottom edge of the block, where it was with one instance a side, so that the
+# dp, dn and vdd pins stay under the macro's straps
+set block_bottom -3758
 
 # TopMetal1 over Metal5 with TopVia1 between, for the plates and buses
 proc top_stack {x1 y1 x2 y2} {
@@ -61,10 +77,17 @@ proc top_stack {x1 y1 x2 y2} {
     rect via5 [expr {$x1 + 64}] [expr {$y1 + 64}] [expr {$x2 - 64}] [expr {$y2 - 64}]
 }
 
+# x1 x2 of a side's span between two distances from the centre line, side p at sign -1
+proc span {sign near far} {
+    set a [expr {$sign * $near}]
+    set b [expr {$sign * $far}]
+    list [expr {min($a, $b)}] [expr {max($a, $b)}]
+}
+
 if {[catch {
-    # Cascode with its strips, straps and plates, origin at the device centre.
-    # The drain bus is on the left, the outer side once placed, and the source
-    # bus on the right.
+    # One cascode instance with its strips, straps, gate ring and guard ring,
+    # origin at the device centre. The straps run out to the left, the outer
+    # side once placed.
     start gain_stage_cascode
     set finger [expr {$cascode_w / $cascode_nf}]
     sg13g2::sg13_lv_nmos_draw [dict merge [sg13g2::sg13_lv_nmos_defaults] [list \
@@ -83,27 +106,32 @@ if {[catch {
     set strips [strip_centres $cx1 $cx2 $cascode_nf]
     set x_last [expr {[lindex $strips end] + 26}]
 
-    # Gate ring, its bars grown outward and its sides 1 um wide, so every gate head
-    # is fed from both ends at low resistance. The ring is Metal1 only, because the
-    # source strips cross both bars and the source bus runs over the inner side,
-    # and Metal2 on the sides added 9 fF from dp to vdd for 0.3 ohm of gate
-    # resistance. The generator's ring sides sit 0.2 um from the end strips, under
-    # the 0.22 um that a long run beside a strip needs, so their inner part is erased.
+    # Gate ring, its bars grown outward, so every gate head is fed from both
+    # ends. The generator's ring sides sit 0.2 um from the end strips, under the
+    # 0.22 um that a long run beside a strip needs, so their inner part is erased.
     set side_in [expr {$x_last + 48}]
-    set ring_out [expr {$side_in + 200}]
+    set ring_out [expr {$side_in + $side_w}]
+    set ring_in [expr {$side_in + $inner_w}]
     set bar_in [expr {$py2 - 32}]
     set bar_y [expr {$py2 + 70}]
     foreach sign {-1 1} {
         box values [expr {min($sign * $x_last, $sign * $side_in)}] -$bar_in [expr {max($sign * $x_last, $sign * $side_in)}] $bar_in
         erase m1
-        rect m1 -$ring_out [expr {$sign * $bar_in}] $ring_out [expr {$sign * $bar_y}]
+        rect m1 -$ring_out [expr {$sign * $bar_in}] $ring_in [expr {$sign * $bar_y}]
     }
     rect m1 -$ring_out -$bar_y -$side_in $bar_y
-    rect m1 $side_in -$bar_y $ring_out $bar_y
+    rect m1 $side_in -$bar_y $ring_in $bar_y
 
-    # drain straps at an eighth, three eighths, five eighths and seven eighths of the finger
+    # guard ring of the instance's own
+    set guard_out [expr {$ring_out + $guard_gap + $guard_w}]
+    set guard_in [expr {$ring_in + $guard_gap + $guard_w}]
+    set guard_y [expr {$bar_y + $guard_gap + $guard_w}]
+    ring -$guard_out -$guard_y $guard_in $guard_y
+
+    # Drain straps at a quarter and three quarters of the finger, on Metal5
+    # alone, because Metal4 over the source strips added about 2 fF of coupling
     set length [expr {$cy2 - $cy1}]
-    set drain_x2 [expr {-$ring_out - $bus_gap}]
+    set drain_x2 [expr {-$guard_out - $bus_gap}]
     set drain_x1 [expr {$drain_x2 - $bus_w}]
     set strap_x2 [expr {[lindex $strips end-1] + 26}]
     set bands {}
@@ -116,16 +144,13 @@ if {[catch {
     set pad_inset [expr {($strap_h - $pad_h) / 2}]
     foreach band $bands {
         lassign $band y1 y2
-        rect m4 $drain_x1 $y1 $strap_x2 $y2
         rect m5 $drain_x1 $y1 $strap_x2 $y2
-        rect via4 [expr {$drain_x1 + 10}] [expr {$y1 + 10}] [expr {$strap_x2 - 10}] [expr {$y2 - 10}]
     }
 
-    # Strips. An inner source strip widens to 0.6 um outside the outermost drain
-    # pads, where no pad sits beside it, because that is where it carries most of
-    # its current. The end strips carry half as much and stay narrow.
-    set plate_y1 [expr {-$bar_y - 40}]
-    set upper_y1 [expr {$bar_y + 40}]
+    # Strips. A source strip runs over the gate bar and the guard ring into the
+    # collectors. An inner one widens to 0.6 um outside the drain pads, where it
+    # carries most of its current. The end strips carry half as much.
+    set strip_end [expr {$bar_y + 40}]
     set wide_low [expr {$drain_low + $pad_inset - 48}]
     set wide_high [expr {$drain_high - $pad_inset + 48}]
     set k 0
@@ -134,18 +159,16 @@ if {[catch {
             rect via1 [expr {$sx - 20}] [expr {$cy1 + 20}] [expr {$sx + 20}] [expr {$cy2 - 20}]
             rect via2 [expr {$sx - 20}] [expr {$cy1 + 20}] [expr {$sx + 20}] [expr {$cy2 - 20}]
             foreach metal {m2 m3} {
-                rect $metal [expr {$sx - $source_w / 2}] $plate_y1 [expr {$sx + $source_w / 2}] $upper_y1
+                rect $metal [expr {$sx - $source_w / 2}] -$strip_end [expr {$sx + $source_w / 2}] $strip_end
                 if {$k > 0 && $k < $cascode_nf} {
-                    rect $metal [expr {$sx - $source_wide / 2}] $plate_y1 [expr {$sx + $source_wide / 2}] $wide_low
-                    rect $metal [expr {$sx - $source_wide / 2}] $wide_high [expr {$sx + $source_wide / 2}] $upper_y1
+                    rect $metal [expr {$sx - $source_wide / 2}] -$strip_end [expr {$sx + $source_wide / 2}] $wide_low
+                    rect $metal [expr {$sx - $source_wide / 2}] $wide_high [expr {$sx + $source_wide / 2}] $strip_end
                 }
             }
 
-            # Metal3 and Via2 stop short of the upper three drain bands. The strip
-            # carries at most about 0.7 mA there, which Metal1 and Metal2 take alone,
-            # and the Metal3 beside the pads added about 3 fF of drain-to-source
-            # coupling a band.
-            foreach band [lrange $bands 1 end] {
+            # Metal3 and Via2 stop 0.5 um short of the strap bands, away from the
+            # pads and the straps
+            foreach band $bands {
                 lassign $band y1 y2
                 box values [expr {$sx - $source_wide / 2}] [expr {$y1 - $m3_setback}] [expr {$sx + $source_wide / 2}] [expr {$y2 + $m3_setback}]
                 erase via2
@@ -158,7 +181,8 @@ if {[catch {
                 set y2 [expr {$y2 - $pad_inset}]
                 rect m2 [expr {$sx - $pad_w / 2}] $y1 [expr {$sx + $pad_w / 2}] $y2
                 rect m3 [expr {$sx - $pad_w / 2}] $y1 [expr {$sx + $pad_w / 2}] $y2
-                foreach via {via1 via2 via3} {
+                rect m4 [expr {$sx - $island_w / 2}] $y1 [expr {$sx + $island_w / 2}] $y2
+                foreach via {via1 via2 via3 via4} {
                     rect $via [expr {$sx - 20}] [expr {$y1 + 10}] [expr {$sx + 20}] [expr {$y2 - 10}]
                 }
             }
@@ -166,35 +190,9 @@ if {[catch {
         incr k
     }
 
-    # drain bus up the outer side to the drain plate above the device
-    set upper_y2 [expr {$upper_y1 + $upper_plate_h}]
-    set drain_y1 [expr {$upper_y2 + $drain_gap}]
-    set drain_y2 [expr {$drain_y1 + $drain_plate_h}]
-    rect m4 $drain_x1 $drain_low $drain_x2 $drain_y2
-    rect via4 [expr {$drain_x1 + 10}] [expr {$drain_low + 10}] [expr {$drain_x2 - 10}] [expr {$drain_y2 - 10}]
-    top_stack $drain_x1 $drain_low $drain_x2 $drain_y2
-
-    # Source plate under the device, Metal2 to TopMetal1, the upper source plate
-    # on Metal2 to Metal4, and the source bus between them down the centre side
-    # over the gate ring. The bus's Metal2 and Metal3 keep 0.24 um from the end
-    # strip and its TopMetal1 keeps 1.64 um from the drain plate and Ctune.
-    set bus_x1 $side_in
-    set bus_x2 [expr {$ring_out + $centre_gap - 180}]
-    set plate_y2 [expr {$plate_y1 - $source_plate_h}]
-    stack 2 5 $drain_x1 $plate_y2 $bus_x2 $plate_y1
-    top_stack $drain_x1 $plate_y2 $bus_x2 $plate_y1
-    stack 2 4 -$ring_out $upper_y1 $bus_x2 $upper_y2
-    stack 2 5 [expr {[lindex $strips end] + $source_w / 2 + 48}] $plate_y1 $bus_x2 $upper_y2
-    stack 4 5 $bus_x1 $plate_y2 $bus_x2 $upper_y2
-    top_stack $bus_x1 $plate_y2 $bus_x2 [expr {$drain_y1 - 360}]
-
-    # MIM capacitors, each in its own cell with the origin at its centre
-    foreach {cell side} [list gain_stage_ctune $ctune_side gain_stage_csec $csec_side] {
-        start $cell
-        sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] [list w $side l $side guard 0 doports 0]]
-    }
-    set ct_m5 [expr {[iu $ctune_side] / 2 + 120}]
-    set ct_top [expr {[iu $ctune_side] / 2 - 40}]
+    # MIM capacitor in its own cell with the origin at its centre
+    start gain_stage_csec
+    sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] [list w $csec_side l $csec_side guard 0 doports 0]]
     set cs_m5 [expr {[iu $csec_side] / 2 + 120}]
     set cs_top [expr {[iu $csec_side] / 2 - 40}]
 
@@ -207,54 +205,109 @@ if {[catch {
     select area m2
     lassign [select bbox] hx1 hy1 hx2 hy2
     select clear
+    set head_in [expr {$hy2 - 74}]
+    set head_out [expr {$hy2 + 80}]
 
-    # Floor plan: the cascodes either side of the centre line, Ctune between the
-    # drain plates, Csec above them on the centre line
+    # Floor plan: a column of three instances either side of the centre line,
+    # side n the mirror image of side p. Distances below are from the centre line.
     start gain_stage
-    set xc [expr {$ring_out + $centre_gap}]
-    place gain_stage_cascode -$xc 0
-    place gain_stage_cascode $xc 0 h
-    set x_drain [expr {$xc - $drain_x1}]
-    set x_drain_in [expr {$xc - $drain_x2}]
-    set x_source [expr {$xc - $ring_out}]
-
-    # Drain plates to the centre, then Ctune: top plate to xdp on TopMetal1, bottom
-    # plate to xdn on Metal5. Ctune's bottom plate is taller than the drain plates
-    # and starts just below them, so it clears the source buses.
-    foreach sign {-1 1} {
-        set x1 [expr {$sign * $x_drain_in}]
-        set x2 [expr {$sign * $plate_inner}]
-        top_stack [expr {min($x1, $x2)}] $drain_y1 [expr {max($x1, $x2)}] $drain_y2
+    set xc $centre_offset
+    set pitch [expr {2 * $bar_y + $collector_h}]
+    set plate_y2 [expr {$block_bottom + 88 + 200}]
+    set plate_y1 [expr {$plate_y2 + $source_plate_h}]
+    set rows {}
+    for {set k 0} {$k < $cascode_count} {incr k} {
+        lappend rows [expr {$plate_y1 + $bar_y + $k * $pitch}]
     }
-    set ct_y [expr {$drain_y1 - 60 + $ct_m5}]
-    place gain_stage_ctune 0 $ct_y
-    rect m6 -$plate_inner $drain_y1 [expr {40 - $ct_top}] $drain_y2
-    rect m5 [expr {$ct_m5 - 40}] $drain_y1 $plate_inner $drain_y2
-    if {$plate_inner - 120 < $ct_m5} {error "Ctune's bottom plate is too close to the xdp plate"}
-    if {$ct_y - $ct_top > $drain_y2 - 200} {error "Ctune's top plate overlaps the xdp plate by less than 1 um"}
+    foreach y $rows {
+        place gain_stage_cascode -$xc $y
+        place gain_stage_cascode $xc $y h
+    }
+    set x_drain_in [expr {$xc - $drain_x2}]
+    set x_drain [expr {$xc - $drain_x1}]
+    set x_bus_in 180
+    set x_bus_m3 [expr {$xc - [lindex $strips end] - $source_w / 2 - 48}]
+    set x_bus_out [expr {$xc - $side_in}]
+    set x_collector [expr {$xc - [lindex $strips 0] + $source_w / 2}]
+    set upper_y1 [expr {[lindex $rows end] + $bar_y}]
+    set upper_y2 [expr {$upper_y1 + $upper_plate_h}]
+    set drain_y1 [expr {$upper_y2 + $drain_gap}]
+    set drain_y2 [expr {$drain_y1 + $drain_plate_h}]
 
-    # Rdamp turned across the block under the drain plates and Ctune, each head
-    # taken up to its own side's plate on Metal2 to Metal5. Nothing but the plates
-    # and Ctune lies over that band, and the cascodes' poly ends about 3 um below it.
+    foreach sign {-1 1} {
+        # Drain bus up the outer side from the lowest strap to the drain plate,
+        # and the drain plate in over Rdamp's head
+        lassign [span $sign $x_drain_in $x_drain] x1 x2
+        set y1 [expr {[lindex $rows 0] + $drain_low}]
+        rect m4 $x1 $y1 $x2 $drain_y2
+        rect via4 [expr {$x1 + 10}] [expr {$y1 + 10}] [expr {$x2 - 10}] [expr {$drain_y2 - 10}]
+        top_stack $x1 $y1 $x2 $drain_y2
+        lassign [span $sign [expr {$head_in - 60}] $x_drain_in] x1 x2
+        top_stack $x1 $drain_y1 $x2 $drain_y2
+
+        # Source plate under the column, Metal2 to TopMetal1
+        lassign [span $sign $x_bus_in $x_drain] x1 x2
+        stack 2 5 $x1 $plate_y2 $x2 $plate_y1
+        top_stack $x1 $plate_y2 $x2 $plate_y1
+
+        # collectors between the instances
+        lassign [span $sign $x_bus_in $x_collector] x1 x2
+        lassign [span $sign $x_bus_in $xc] u1 u2
+        foreach lower [lrange $rows 0 end-1] upper [lrange $rows 1 end] {
+            set y1 [expr {$lower + $bar_y}]
+            set y2 [expr {$upper - $bar_y}]
+            stack 2 3 $x1 $y1 $x2 $y2
+            stack 3 5 $u1 $y1 $u2 $y2
+            top_stack $u1 $y1 $u2 $y2
+        }
+
+        # upper source plate over the column, Metal2 to Metal4
+        stack 2 4 $x1 $upper_y1 $x2 $upper_y2
+
+        # Source bus down the centre side over the gate rings and guard rings,
+        # Metal3 to TopMetal1 with Metal2 only where it joins the plates and
+        # collectors, so that the gate feeds pass under it. Its Metal3 keeps
+        # 0.24 um from the end strip, and its TopMetal1 1.64 um from the drain plate.
+        lassign [span $sign $x_bus_in $x_bus_m3] x1 x2
+        stack 3 5 $x1 $plate_y2 $x2 $upper_y2
+        lassign [span $sign $x_bus_in $x_bus_out] x1 x2
+        top_stack $x1 $plate_y2 $x2 [expr {$drain_y1 - 360}]
+
+        # guard rings tied out to the block's ring at each instance's centre
+        lassign [span $sign [expr {$xc + $guard_out}] [expr {$x_drain + 200}]] x1 x2
+        foreach y $rows {
+            rect m1 $x1 [expr {$y - 100}] $x2 [expr {$y + 100}]
+        }
+    }
+
+    # Gate feeds: each row's inner ring sides joined across the centre line on
+    # Metal2 under the source buses, and a Metal2 strap down the centre line
+    # to the vdd port
+    set x_feed [expr {$xc - $side_in - 12}]
+    set x_cut [expr {$xc - $side_in - 20}]
+    foreach y $rows {
+        set y1 [expr {$y - $feed_h / 2}]
+        set y2 [expr {$y + $feed_h / 2}]
+        rect m2 -$x_feed $y1 $x_feed $y2
+        foreach sign {-1 1} {
+            lassign [span $sign [expr {$x_cut - $inner_w + 40}] $x_cut] x1 x2
+            rect via1 $x1 [expr {$y1 + 10}] $x2 [expr {$y2 - 10}]
+        }
+    }
+
+    # Rdamp turned across the block under the drain plates, each head taken up
+    # to its own side's plate on Metal2 to Metal5. Nothing but the plates lies
+    # over that band, and the cascodes' poly ends about 3 um below it.
     set rd_y [expr {($drain_y1 + $drain_y2) / 2}]
     if {$ry2 > $x_drain_in || $rx2 > ($drain_y2 - $drain_y1) / 2} {error "Rdamp does not fit under the drain plates"}
     place gain_stage_rdamp 0 $rd_y 90
-    set head_in [expr {$hy2 - 74}]
     foreach sign {-1 1} {
-        set x1 [expr {$sign * $head_in}]
-        set x2 [expr {$sign * ($hy2 + 80)}]
-        stack 2 5 [expr {min($x1, $x2)}] [expr {$rd_y + $hx1}] [expr {max($x1, $x2)}] [expr {$rd_y + $hx2}]
+        lassign [span $sign $head_in $head_out] x1 x2
+        stack 2 5 $x1 [expr {$rd_y + $hx1}] $x2 [expr {$rd_y + $hx2}]
     }
 
-    # Gate feed: the inner ring sides joined across the centre on Metal1, and a
-    # Metal2 strap down. The feed's Metal2 stays on the centre line, clear of the
-    # source buses.
-    rect m1 -$x_source -100 $x_source 100
-    rect m2 -120 -100 120 100
-    rect via1 -100 -80 100 80
-
-    # Csec above Ctune and the drain plates
-    set cs_y [expr {max($drain_y2, $ct_y + $ct_m5) + 120 + $cs_m5}]
+    # Csec above the drain plates
+    set cs_y [expr {$drain_y2 + 120 + $cs_m5}]
     place gain_stage_csec 0 $cs_y
     set y_top [expr {$cs_y + $cs_top + 740}]
 
@@ -266,26 +319,25 @@ if {[catch {
 
     # substrate ring around the whole block
     set x_edge [expr {$x_drain + 200}]
-    set y_bottom [expr {$plate_y2 - 200}]
-    ring [expr {-$x_edge - 88}] [expr {$y_bottom - 88}] [expr {$x_edge + 88}] [expr {$y_top + 88}]
+    set yb $block_bottom
+    ring [expr {-$x_edge - 88}] $yb [expr {$x_edge + 88}] [expr {$y_top + 88}]
     set xe [expr {$x_edge + 88}]
-    set yb [expr {$y_bottom - 88}]
     set yt [expr {$y_top + 88}]
 
-    # vdd strap from the gate feed down to the bottom edge
-    rect m2 -100 $yb 100 100
+    # vdd strap from the top row's gate feed down to the bottom edge
+    rect m2 -100 $yb 100 [expr {[lindex $rows end] + 50}]
 
     # ports on TopMetal1 out over the ring to the block's edge
     foreach sign {-1 1} {
-        rect m6 [expr {$sign * $x_source}] $yb [expr {$sign * $x_drain}] $plate_y2
+        rect m6 [expr {$sign * $x_bus_in}] $yb [expr {$sign * $x_drain}] $plate_y2
         rect m6 [expr {$sign * $xe}] $drain_y1 [expr {$sign * $x_drain}] $drain_y2
     }
     rect m6 -700 $y_top -300 $yt
     rect m6 300 $y_top 700 $yt
 
     # ports in the schematic's order
-    port_label dp 1 m6 -$x_drain $yb -$x_source [expr {$yb + 200}]
-    port_label dn 2 m6 $x_source $yb $x_drain [expr {$yb + 200}]
+    port_label dp 1 m6 -$x_drain $yb -$x_bus_in [expr {$yb + 200}]
+    port_label dn 2 m6 $x_bus_in $yb $x_drain [expr {$yb + 200}]
     port_label xdp 3 m6 -$xe $drain_y1 [expr {200 - $xe}] $drain_y2
     port_label xdn 4 m6 [expr {$xe - 200}] $drain_y1 $xe $drain_y2
     port_label outp 5 m6 -700 [expr {$yt - 200}] -300 $yt
