@@ -8,7 +8,7 @@ inabsorb macro chain: start-up, calibration, then an 8 GHz tone at -30 dBm, on t
 * subcircuits come from the configuration's spice includes.
 .subckt inabsorb inp inn outp outn vdd vss iref clk en done code0 code1 code2 code3 code4
 + track ovr code_in0 code_in1 code_in2 code_in3 code_in4
-+ lin1=270p lin2=623p lgate=620p lzl=975p lsdeg=270p lp=3.3n lsec=0.8n ktr=0.7
++ lin1=270p lin2=623p lgate=620p lzl=1050p lsdeg=230p lp=4.5n lsec=1.0n ktr=0.7
 Xmacro inp inn mp mn zp zn xp xn gp gn sp sn xdp xdn outp outn vdd vss iref clk en done
 + code0 code1 code2 code3 code4 track ovr code_in0 code_in1 code_in2 code_in3 code_in4
 + clk_d cmp_en_d dec_d done_d en_d ovr_d sense_en_d track_d code0_d code1_d code2_d code3_d code4_d

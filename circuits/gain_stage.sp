@@ -11,9 +11,9 @@
 * Three instances of 10 fingers of 7 um a side, each drawn on its own with its
 * gate contacted at both ends. The RF card puts its 40 ohm gate contact (RGO) on
 * every instance, about 42.9 ohm with the poly, so three in parallel give the
-* side 14.3 ohm where one instance of 21 um fingers gave 44.6 ohm, and neither
-* the gain nor the stability rests on that parasitic (the architecture's section "The
-* cascodes' gate resistance, and the gain across the band").
+* side 14.3 ohm where one instance of 21 um fingers gave 44.6 ohm, so neither
+* the gain nor the stability rests on that parasitic (design note "Cascodes in
+* three instances").
 XM2a_0 xdp vdd dp vss sg13_lv_nmos w=70u l=0.13u ng=10 rfmode=1
 XM2a_1 xdp vdd dp vss sg13_lv_nmos w=70u l=0.13u ng=10 rfmode=1
 XM2a_2 xdp vdd dp vss sg13_lv_nmos w=70u l=0.13u ng=10 rfmode=1

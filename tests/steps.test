@@ -181,6 +181,23 @@ test steps-5.5 {the macro's chain deck holds the chain deck's gate} -body {
     expr {[gate_lines macro_chain.sp] eq [gate_lines chain.sp]}
 } -result 1
 
+# The macro's chain places the coils around the macro's pins itself
+proc coil_line {file} {
+    set text [read_text [file join $::project_root $file]]
+    if {![regexp {\n(\+ lin1=[^\n]*)\n} $text -> line]} {
+        error "$file holds no coil parameter line"
+    }
+    return $line
+}
+
+test steps-5.6 {the macro's chain deck sets the analog top's coils} -body {
+    expr {[coil_line benches/macro_chain.sp] eq [coil_line circuits/inabsorb_analog.sp]}
+} -result 1
+
+test steps-5.7 {a deck without the coil line fails} -body {
+    coil_line benches/chain.sp
+} -returnCodes error -result {benches/chain.sp holds no coil parameter line}
+
 # Windows of the chain and the calibration transient
 
 test steps-6.1 {the comparator's decisions run from 1 ns before each CLK fall that clocks the latch to 2 ns after the rise that reads it} -body {
