@@ -27,6 +27,13 @@ mixer's cases, the model's pair, CI's wall time, the input ladder and the
 macro. All five are built and name their runs. Findings 44 to 49 came from
 the review of the landed macro's routes and of the plan for a release, by
 clean-clone CI runs, calibrated runs on scratch copies and hand calculation.
+Findings 50 and 51 came from the review of the plan for the mixing cases
+against the zero-reflection termination. Findings 52, 53, 56, 57 and 60 came
+from the review of the re-centred design and of the plan's section on the
+cascodes' gate resistance, by a clean-clone CI run, its sparam tables and
+what-ifs on scratch copies, and all five are built. Findings 54, 55, 58, 59
+and 61, on the CLK range, the start-up over more seeds and the coils left to
+the integrator, are not yet built and have no row here.
 
 .. list-table::
    :header-rows: 1
@@ -592,10 +599,9 @@ clean-clone CI runs, calibrated runs on scratch copies and hand calculation.
      - With code 31 held, mu at ff_cold_wcs was 0.980 at 8.3 GHz.
      - high
      - Rdamp is 1.33 kohm, so mu stays above 1.007 at codes 0 and 31 at
-       every corner. With twice the cascodes' gate resistance the margin
-       holds at the calibrated code and at code 0, but not at the high
-       codes of the cold corners, which three recorded attempts at the
-       damping could not reach (``signoff/pending``).
+       every corner. The margin against twice the cascodes' gate
+       resistance at the high codes of the cold corners came with the
+       cascodes drawn as three instances a side (finding 52).
      - Rows stability_code0, stability_code31, stability_gate_margin and
        stability_code31_gate_margin at the five corners.
    * - 47
@@ -648,3 +654,58 @@ clean-clone CI runs, calibrated runs on scratch copies and hand calculation.
        each case.
      - The ceiling in the im3 bench's output and the im3_reference row of
        ``signoff/pending``.
+   * - 52
+     - The gain and the stability rested on the card's gate contact
+       resistance: one cascode instance of 10 fingers of 21 um carried 44.6
+       ohm a side, and with it doubled mu at code 31 was 0.718 at
+       ff_cold_wcs and the calibrated spread 2.78 dB.
+     - high
+     - Each cascode is three instances of 10 fingers of 7 um a side (14.3
+       ohm a side), with no MIM across the primary, a 7 um Csec, a 4.5 nH
+       primary with a 1 nH secondary, Ls 230 pH and L_zl 1050 pH. Two
+       instances lost the margin or met it by under 0.1 dB, and more
+       calibrated gm ran out of the DAC's range and the pair's headroom.
+     - Rows stability, stability_code0, stability_code16,
+       stability_code31 and the four gate-margin rows at the five corners,
+       the goal gain_spread_rg2_db (at most 2.2 dB), and the design note
+       "Cascodes in three instances".
+   * - 53
+     - The spread was held at 8 GHz alone, where the corners cancelled on
+       the tank's slope: 3.07 dB at 9 GHz over corners and seeds.
+     - high
+     - The tank without its MIM and the smaller secondary MIM take most of
+       the capacitors' corner out of the band's upper end, for 2.18 dB at
+       9 GHz over corners and seeds.
+     - The goal gain_band_spread_db (at most 2.5 dB at every 0.25 GHz from
+       7 to 9 GHz, over the corners and ten seeds), the recorded spreads
+       at 7, 7.5, 8, 8.5 and 9 GHz, and the rows bw_1db and gain_peak.
+   * - 56
+     - A split cascode could not buy its gain back from the tank alone
+       without spending the spread at 9 GHz.
+     - medium
+     - The lever table at 7, 8 and 9 GHz priced each lever. More
+       calibrated gm cannot be had within the DAC's 5 bits and the pair's
+       headroom at ss_hot_bcs, so the gain came from taking Ctune out,
+       the secondary re-set, Ls and L_zl, and three instances in place of
+       four. The least gain over the seeds is 9.92 dB.
+     - The goal gain_mismatch_floor_db (at least 9.5 dB) and the terms and
+       lever tables in the design note "Cascodes in three instances".
+   * - 57
+     - The stab bench stopped on a second cascode a side, and 44 ohm in
+       series with each instance would shrink with their number.
+     - high
+     - The rewrite joins every instance of a side onto one series node,
+       and the resistance added is the card's own for the side, read from
+       the model's rg of every instance, at least 20 ohm.
+     - The bench's tests with one, two and four instances a side in
+       ``tests/bench.test`` and the gate-margin rows at the five corners.
+   * - 60
+     - Metal for code 31 on the split would add drain-to-source coupling
+       and spend the stability margin.
+     - medium
+     - The split's metal is rated for the 12.3 mA a side that override's
+       window bounds, and its coupling is held at 50.6 fF a side, 0.7 fF
+       over the single instance's, with the margin taken on the drawn
+       block.
+     - The electromigration table in the design note "Gain stage layout"
+       and the gate-margin rows on the post-layout netlist.

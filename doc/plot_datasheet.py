@@ -77,6 +77,25 @@ def gain_and_match(spec, folder):
     save(fig, folder, "gain-s11.png")
 
 
+def band(spec, folder, samples=10):
+    fig, (axis,) = figure()
+    axis.axvspan(7.0, 9.0, color="0.93")
+    for corner in CORNERS:
+        for sample in range(1, samples + 1):
+            table = run_table(spec, "sparam", f"{corner}_sample_{sample}", "sparam_db.dat")
+            ghz = table["frequency"] / 1e9
+            axis.plot(ghz, table["s21_db"], color=COLOURS[corner], linewidth=0.5, alpha=0.5)
+        table = run_table(spec, "sparam", corner, "sparam_db.dat")
+        axis.plot(table["frequency"] / 1e9, table["s21_db"], color=COLOURS[corner], linewidth=1.6, label=corner)
+    axis.axhline(6, color="0.4", linestyle="--", linewidth=0.8)
+    axis.set_xlim(6, 10)
+    axis.set_ylim(4, 14)
+    axis.set_xlabel("frequency (GHz)")
+    axis.set_ylabel("S21 (dB)")
+    axis.legend(fontsize=8, ncol=3, loc="lower center")
+    save(fig, folder, "gain-band.png")
+
+
 def absorption(spec, folder):
     fig, (axis,) = figure()
     wide = run_table(spec, "noabs", "tt", "absorptive_wide.dat")
@@ -213,7 +232,7 @@ def main():
         sys.exit("usage: plot_datasheet.py SPEC_FOLDER OUTPUT_FOLDER")
     spec, folder = sys.argv[1], sys.argv[2]
     os.makedirs(folder, exist_ok=True)
-    for plot in (gain_and_match, absorption, noise, gain_code, drift, search, mixer_spectrum):
+    for plot in (gain_and_match, band, absorption, noise, gain_code, drift, search, mixer_spectrum):
         plot(spec, folder)
 
 

@@ -92,3 +92,5 @@ The added resistances for the split cascodes are estimates of the card's own per
 | 8, 1.07 | primary 3.1 nH, secondary 0.9 nH, L_g 620 pH, L_zl 950 pH | 9.34 | 0.875 |
 
 The 8 um resistor already costs a dB of gain at ss_hot and puts the least gain under the 9.5 dB floor over the seeds, and it still misses, so the row stands in `signoff/pending`.
+
+The split was then built as three instances a side of 10 fingers of 7 um, with the tank and input re-set around it, and every code now holds the margin at every corner (design note "Cascodes in three instances"). The single instance's figures above are the history.

@@ -134,7 +134,7 @@ The tt figure lies 1% under the design value of 77.694 fF, so Ctune stays at 3.5
 
 ## Margin on the macro's routes and at the ends of the code range
 
-Override can hold any code from 0 to 31, so the stab bench also prints the least mu from 0.1 to 50 GHz with code 0 and code 31 held (DONE high), and the least mu from 6 to 12 GHz with twice the cascodes' gate resistance at the calibrated code and at code 31, each with the frequency where it lies. For the doubled gate resistance the bench writes the cells' netlist again in its run folder with 44 ohm in series with each cascode's gate, as the attempts above did. The rewrite needs exactly one cascode a side, so the bench now stops on Magic's netlist (`-D pex=`), where each cascode is ten devices.
+Override can hold any code from 0 to 31, so the stab bench also prints the least mu from 0.1 to 50 GHz with code 0 and code 31 held (DONE high), and the least mu from 6 to 12 GHz with twice the cascodes' gate resistance at the calibrated code and at code 31, each with the frequency where it lies. For the doubled gate resistance the bench writes the cells' netlist again in its run folder with 44 ohm in series with each cascode's gate, as the attempts above did. That rewrite needed exactly one cascode a side. It now takes the resistance per side (section "Gate margin per side, for a split cascode").
 
 The figures are from `signoff sim signoff/inabsorb.toml stab power --corner tt,ss_hot,ss_hot_bcs,ss_cold_hv,ff_cold_wcs --samples 0 -j 2` on the design of 0a348c3, with the ladder and the macro's routes:
 
@@ -152,11 +152,11 @@ The extra sp runs cost about 13 s of CPU a corner: the bench took 245.7 s over t
 
 ## Gate margin per side, for a split cascode
 
-The cascode will be drawn as several instances a side, and the post-layout netlist keeps each drawn instance one device. A margin of 44 ohm in series with each instance would then shrink with their number, so the stab bench now takes it per side. It reads the RF card's gate resistance of every cascode instance from one op run on the corner's models, each instance with its own line's parameters (PSP's operating-point `rg`, which holds RGO and the poly of its fingers), and puts the instances of a side in parallel. That resistance, at least 20 ohm for the gate straps that the capacitance-only extraction leaves out, is added again on each side. The rewrite moves the gates of every instance of a side onto one node (gate_series_dp, gate_series_dn) with one resistor to the gate net. The bench prints the card's figure and the added one as `cascode_gate_card_ohm` and `cascode_gate_added_ohm`, and holds code 16, the reset code that the pins hold while CLK is stopped, beside codes 0 and 31.
+The cascode is now drawn as three instances a side (design note "Cascodes in three instances"), and the post-layout netlist keeps each drawn instance one device. A margin of 44 ohm in series with each instance would shrink with their number, so the stab bench takes it per side. It reads the RF card's gate resistance of every cascode instance from one op run on the corner's models, each instance with its own line's parameters (PSP's operating-point `rg`, which holds RGO and the poly of its fingers), and puts the instances of a side in parallel. That resistance, at least 20 ohm for the gate straps that the capacitance-only extraction leaves out, is added again on each side. The rewrite moves the gates of every instance of a side onto one node (gate_series_dp, gate_series_dn) with one resistor to the gate net. The bench prints the card's figure and the added one as `cascode_gate_card_ohm` and `cascode_gate_added_ohm`, and holds code 16, the reset code that the pins hold while CLK is stopped, beside codes 0 and 31.
 
 A side of several devices of which one has a single finger is refused, because that is how Magic's own netlist lists the fingers of one drawn instance, and the card would give those fingers a tenth of the drawn instance's gate resistance. So the bench still stops on Magic's netlist (`-D pex=`).
 
-The card gives 44.63 ohm for one instance of 10 fingers of 21 um, 49.26 ohm for one of 5 fingers of 21 um and 43.03 ohm for one of 10 fingers of 5.25 um at tt. At tt, on the design of c38a494 (`signoff sim signoff/inabsorb.toml stab --corner tt --samples 0`), and on a copy whose post-layout netlist of the gain stage holds each cascode as two instances of 5 fingers of 21 um with half the junction areas each:
+The card gives 44.63 ohm for one instance of 10 fingers of 21 um, 49.26 ohm for one of 5 fingers of 21 um, 42.89 ohm for one of 10 fingers of 7 um (14.3 ohm for the three of a side as drawn, so 20 ohm is added) and 43.03 ohm for one of 10 fingers of 5.25 um at tt. The figures at every corner on the drawn split are in the design note "Cascodes in three instances". Before the split, at tt, on the design of c38a494 (`signoff sim signoff/inabsorb.toml stab --corner tt --samples 0`), and on a copy whose post-layout netlist of the gain stage holds each cascode as two instances of 5 fingers of 21 um with half the junction areas each:
 
 | Cascode a side | Card a side (ohm) | mu, calibrated (code 11) | mu, code 0 | mu, code 16 | mu, code 31 | mu 6 to 12 GHz with the card's added, calibrated | code 0 | code 16 | code 31 |
 |---|---|---|---|---|---|---|---|---|---|
