@@ -948,6 +948,17 @@ proc bench::headroom_least {log devices} {
     return [list $least $worst]
 }
 
+# The least margin in mV of the pair's devices alone, which the source path's
+# IR drop comes off, and the device that has it
+proc bench::headroom_pair {log devices netlist} {
+    set pair {}
+    foreach {device kind} $devices {
+        if {[string match {*(pair M1[ab])} [bench::headroom_role $netlist $device]]} { lappend pair $device $kind }
+    }
+    if {[llength $pair] == 0} { error "bench: the headroom list holds no device of the pair" }
+    return [bench::headroom_least $log $pair]
+}
+
 # Value of a top-level .param as a deck sets it, the last setting winning as in ngspice
 proc bench::deck_param {deck name} {
     set text [bench::file_text $deck]

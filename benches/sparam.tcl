@@ -30,6 +30,8 @@ meas sp s11_ultra${suffix}_db max s11_db from=0.5e9 to=20e9
         lassign [bench::headroom_least $log $devices] margin device
         puts "headroom_mv = [format %.1f $margin]"
         puts "least headroom on [bench::headroom_role [bench::netlist] $device]"
+        lassign [bench::headroom_pair $log $devices [bench::netlist]] margin device
+        puts "headroom_pair_mv = [format %.1f $margin]"
         set gain [dict get [meas::read $log gain_db] gain_db]
 
         # gain across the band and its 1-dB bandwidth, from the table

@@ -173,6 +173,39 @@ test bench-2.13 {a bit whose unit is missing from the core fails} -body {
     bench::headroom_devices $netlist 1
 } -returnCodes error -result "bench: no device of core between dac0 and vss with its gate on nbias"
 
+# The pair's own headroom, from the same printed VDS and VDSAT
+
+set pair_devices {xcore.x7 nmos xgain.xm2a nmos xcore.x12 nmos xdac.xmpm pmos}
+
+proc pair_log {margins} {
+    set log ""
+    foreach {device kind} $::pair_devices margin $margins {
+        set sign [expr {$kind eq "pmos" ? -1 : 1}]
+        append log "@n.xdut.$device.nsg13_lv_$kind\[vds\] = [expr {$sign * (0.2 + $margin / 1000.0)}]\n"
+        append log "@n.xdut.$device.nsg13_lv_$kind\[vdss\] = [expr {$sign * 0.2}]\n"
+    }
+    return $log
+}
+
+test bench-2.16 {the pair's least margin leaves out lower margins of other devices, either side} -body {
+    set result {}
+    foreach margins {{90 40 120 30} {120 40 90 30}} {
+        lassign [bench::headroom_pair [pair_log $margins] $pair_devices $netlist] margin device
+        lappend result [format %.1f $margin] $device
+    }
+    set result
+} -result {90.0 xcore.x7 90.0 xcore.x12}
+
+test bench-2.17 {a list without the pair fails} -body {
+    bench::headroom_pair [pair_log {90 40 120 30}] {xgain.xm2a nmos xdac.xmpm pmos} $netlist
+} -returnCodes error -result "bench: the headroom list holds no device of the pair"
+
+test bench-2.18 {a pair device that printed nothing fails} -body {
+    set log [pair_log {90 40 120 30}]
+    regsub -all {[^\n]*x12[^\n]*\n} $log "" log
+    bench::headroom_pair $log $pair_devices $netlist
+} -returnCodes error -result "bench: no vds printed for xcore.x12"
+
 test bench-2.15 {a core device of the list is named by its role, any other by its instance} -body {
     list [bench::headroom_role $netlist xcore.x7] [bench::headroom_role $netlist xcore.x12] \
         [bench::headroom_role $netlist xcore.x5] [bench::headroom_role $netlist xdac.xmpm]

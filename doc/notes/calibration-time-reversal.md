@@ -99,3 +99,5 @@ Every run calibrated, with no time reversal. A faster clock needs VB and the sen
 On the macro's route loads (`make record-clock` on the circuits of 3dd0f19, beside other records) the record fails: ss_cold_hv finds 13 at 26.7 MHz where it finds 14 at 20 MHz, and every other corner keeps its code (tt 11, ss_hot 13, ss_hot_bcs 21, ff_cold_wcs 6, DONE at 711.3 to 711.8 ns and 573.8 to 574.3 ns). Every run calibrated. The extracted routes put 48 fF on VS, most of it on the strap that runs round the west corridor to the core, and 4.7 fF on VB, where the estimates had 20 fF each. The likely cause is the slower VS, with ss_cold_hv's trial of 14 close to the comparator's threshold as at 33.3 MHz before; no run separated it. The datasheet now gives 20 MHz as the clock for which every corner finds the same code, and says that up to 26.7 MHz the code may land one lower. A shorter VS route, or a search that settles longer after each step, would take the range back to 26.7 MHz. Neither was tried.
 
 On the sizes of the design note "Margins on the macro's routes" (`make record-clock` on e305f36, beside other records) the record fails in the same way: ss_cold_hv finds 13 at 26.7 MHz and 14 at 20 MHz, and tt, ss_hot, ss_hot_bcs and ff_cold_wcs keep 11, 13, 21 and 6. The bias and the sensor did not change, and a static search of the held analog top (design note "Terms of the calibrated gain spread", section "Terms on the macro's routes") puts ss_cold_hv's comparator input at code 14 only 0.32 mV on the side that keeps the bit, against 11 to 25 mV at the codes on either side. The 37.5 ns period leaves VS and the replicas less time to settle after each step than 50 ns, and a decision with 0.3 mV of margin is the one that a settling residue flips first; no run measured the residue itself. The datasheet gives 20 MHz as the clock for which every corner finds the same code.
+
+With the cascodes in three instances (`make record-clock` on e84ba39, 229 s of wall time beside other records) the record passes: every corner finds the same code at 20 and 26.7 MHz (tt 11, ss_hot 13, ss_hot_bcs 21, ss_cold_hv 14, ff_cold_wcs 6), with DONE at 711.3 to 711.8 ns and 573.8 to 574.3 ns, 11.23 to 11.31 periods after EN, and no time reversal. The bias and the sensor did not change, so ss_cold_hv's decision at trial 14 is likely still close to the comparator's threshold, but its comparator input at that bit was not measured on these sizes.

@@ -56,7 +56,7 @@ Single levers on the four-instance point (five corners, no seeds):
 | Change | Least gain at 8 GHz (dB) | Spread at 8 / 9 GHz (dB) | Worst s11_band (dB) | S11 to 40 GHz, worst (dB) | μ at code 31, margin added | Other |
 |---|---|---|---|---|---|---|
 | none | 8.70 | 1.11 / 2.05 | -16.65 | -10.82 | 1.203 | |
-| Rs 12% shorter (more calibrated gm) | 9.12 | 1.04 / 1.93 | -16.74 | -10.82 | 1.203 | ss_hot_bcs at code 29, pair headroom 34 mV there |
+| Rs 12% shorter (more calibrated gm) | 9.12 | 1.04 / 1.93 | -16.74 | -10.82 | 1.203 | ss_hot_bcs at code 29, least headroom 34 mV there |
 | Ls 240 pH | 9.16 | 1.23 / 2.15 | -16.28 | -10.82 | 1.200 | |
 | L_g 700 pH | 8.94 | 1.10 / 2.06 | -17.28 | -10.79 | 1.200 | S11 10 to 14 GHz 0.9 dB worse |
 | L_zl 1050 pH | 8.84 | 1.15 / 2.07 | -15.87 | -10.82 | 1.202 | NF 0.12 dB lower |
@@ -68,7 +68,7 @@ Single levers on the four-instance point (five corners, no seeds):
 | no Ctune, primary 4.2 nH, Rs 7% shorter, Ls 240 pH, L_g 700 pH, 10 x 6.5 um | 9.84 | 1.68 / 2.15 | -16.80 | | 1.228 | against 1.38 / 2.26 with Ctune at 3.1 nH |
 | the same with Csec 7 um and a 1 nH secondary | 9.78 | 1.59 / 2.03 | -16.86 | -10.70 | 1.260 | |
 
-More calibrated gm is the lever the plan put first, and it cut the spread at every frequency, but it cannot be had here. The DAC's range already lands ff_cold_wcs with IREF 10% high on code 3, its lowest allowed, and a 12% shorter Rs needs 17% more current at ff_cold_wcs and 26% more at ss_hot_bcs, because the hot corner runs at a lower gm/Id. No mirror ratio then keeps both ends inside codes 3 to 28, so the base units of the core's DAC would have to change, and the pair's own headroom at ss_hot_bcs falls to 67 mV with Rs 11% shorter (34 mV at code 29 on today's mirror). A wider pair needs a new core. So the gain comes from the tank and the input, in the order of their cost in spread. Taking Ctune out lets every corner's tank resonate on the cascodes' drain capacitance alone, which the MIM's corner does not move, and a smaller Csec with a longer secondary does the same on the secondary. Together they cut the spread at 9 GHz by 0.2 to 0.3 dB for each lever's gain and move it toward 8 GHz, where the goal at 8 GHz has room. Ls buys the most gain for the least out-of-band cost, and L_zl lowers the noise figure. L_g and more gm are not used.
+More calibrated gm is the lever the plan put first, and it cut the spread at every frequency, but it cannot be had here. The DAC's range already lands ff_cold_wcs with IREF 10% high on code 3, its lowest allowed, and a 12% shorter Rs needs 17% more current at ff_cold_wcs and 26% more at ss_hot_bcs, because the hot corner runs at a lower gm/Id. No mirror ratio then keeps both ends inside codes 3 to 28, so the base units of the core's DAC would have to change, and the pair's own headroom at ss_hot_bcs falls to 67 mV with Rs 11% shorter (and the least headroom of any device to 34 mV at code 29 on today's mirror). A wider pair needs a new core. So the gain comes from the tank and the input, in the order of their cost in spread. Taking Ctune out lets every corner's tank resonate on the cascodes' drain capacitance alone, which the MIM's corner does not move, and a smaller Csec with a longer secondary does the same on the secondary. Together they cut the spread at 9 GHz by 0.2 to 0.3 dB for each lever's gain and move it toward 8 GHz, where the goal at 8 GHz has room. Ls buys the most gain for the least out-of-band cost, and L_zl lowers the noise figure. L_g and more gm are not used.
 
 ### The number of instances
 
@@ -105,4 +105,4 @@ The block as drawn (design note "Gain stage layout", section "Three cascode inst
 | ss_cold_hv | 1.0170 / 1.0177 / 1.0170 / 1.0167 | 1.246 / 1.268 / 1.246 / 1.251 |
 | ff_cold_wcs | 1.0124 / 1.0127 / 1.0121 / 1.0119 | 1.223 / 1.244 / 1.218 / 1.224 |
 
-Over the corners and seeds the gain spreads by 1.47, 1.54, 1.71, 1.95 and 2.18 dB at 7, 7.5, 8, 8.5 and 9 GHz, against 1.27, 1.46, 1.90, 2.65 and 3.07 dB in the CI run of c38a494, and by 1.56 dB over the corners alone at 8 GHz. With the card's gate resistance doubled the calibrated gain spreads by 1.86 dB over the corners, and every corner gains 0.80 to 1.10 dB, where the single instance gave -0.17 to +1.24 dB. The noise figure is at most 6.16 dB, s11_band at worst -15.06 dB, S11 to 40 GHz at worst -10.81 dB, the least headroom 77.4 mV (ss_hot_bcs, seed 7), and the supply 15.17 mW at tt. Every stability row now holds with margin, so override's window stays as the routes' current rating sets it, 8 codes either side of the search's result (design note "Current at code 31"), and no longer needs to cover stability.
+Over the corners and seeds the gain spreads by 1.47, 1.54, 1.71, 1.95 and 2.18 dB at 7, 7.5, 8, 8.5 and 9 GHz, against 1.27, 1.46, 1.90, 2.65 and 3.07 dB in the CI run of c38a494, and by 1.56 dB over the corners alone at 8 GHz. With the card's gate resistance doubled the calibrated gain spreads by 1.86 dB over the corners, and every corner gains 0.80 to 1.10 dB, where the single instance gave -0.17 to +1.24 dB. The noise figure is at most 6.16 dB, s11_band at worst -15.06 dB, S11 to 40 GHz at worst -10.81 dB, the least headroom 77.4 mV on a DAC unit and 78.5 mV on the pair (both at ss_hot_bcs over its seeds, the pair's row holding the source path's whole drop of 5.30 mV at 55.30 mV), and the supply 15.17 mW at tt. Every stability row now holds with margin, so override's window stays as the routes' current rating sets it, 8 codes either side of the search's result (design note "Current at code 31"), and no longer needs to cover stability.

@@ -88,7 +88,7 @@ The macro's `[spice]` netlist has no resistance, so the drop along these paths i
 | source strap to the Ls pin, 87 um of TopMetal2 14 um wide | 91 mohm | 0.78 |
 | total from the cascode gates' VDD tie (which carries no current) to the Ls pin | | 2.80 |
 
-Side n has its rows 45.5, 42.6, 13.6 and 4.9 um from the exit (233 mA um), for 2.85 mV. The table ends at the gain stage's dp and dn pins, though, and the cascodes' own source metal from their fingers to those pins drops 2.2 to 2.5 mV more (design note "Gain stage layout", section "IR drop"). The whole source path therefore drops about 5.30 mV on side n, over the 3 mV that the route table allows. It was about 4.95 mV with the single cascode instance a side, which the table did not count. The headroom row adds the 5.30 mV to its 50 mV target (55.30 mV), so the drop comes off the headroom that the benches print, and `signoff/pending` lists the route table's line as missed (routes:source_ir_drop).
+Side n has its rows 45.5, 42.6, 13.6 and 4.9 um from the exit (233 mA um), for 2.85 mV. The table ends at the gain stage's dp and dn pins, though, and the cascodes' own source metal from their fingers to those pins drops 2.2 to 2.5 mV more (design note "Gain stage layout", section "IR drop"). The whole source path therefore drops about 5.30 mV on side n, over the 3 mV that the route table allows. It was about 4.95 mV with the single cascode instance a side, which the table did not count. The drop lies in the pair's drain and source paths, so a row of the pair's own headroom (headroom_pair) adds the whole 5.30 mV to its 50 mV target (55.30 mV) and is met at 78.5 mV over the seeds at ss_hot_bcs, while the row over every device keeps 52.85 mV. `signoff/pending` lists the route table's line as missed (routes:source_ir_drop).
 
 At code 31 with IREF at 55 uA and 105 C (12.3 mA a side) every path stays within the kit's figures for 105 C (2 mA/um on Metal2 to Metal5, 15 mA/um on TopMetal1, 1.4 mA a TopVia1 cut):
 

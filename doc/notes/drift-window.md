@@ -2,6 +2,10 @@
 
 After DONE the code and IREF are held, so the pair's current no longer follows the die. We measure how far the gain then moves with temperature and supply, and give the datasheet a window: a part keeps its gain within the calibrated range as long as the die stays within ±40 C and ±0.06 V of the point where it was calibrated. Beyond that, EN must be toggled to recalibrate, which takes under 1 µs.
 
+## The record with the cascodes in three instances
+
+`make record-drift` on e84ba39 (design note "Cascodes in three instances"), its five corners side by side in 133 s of wall time beside the im3 trace record, keeps the window at ±40 C and ±0.06 V, with every run's temperature and supply read back as asked. The edges give 10.27 to 11.50 dB over the five corners, inside the calibrated 10.06 to 11.62 dB with 0.213 dB to spare at the bottom and 0.119 dB at the top, and the far ends 9.16 to 12.22 dB. With a code held the gain falls by 1.07 to 1.21 dB from -40 C to 105 C and rises by 0.24 to 0.30 dB for each 0.1 V more supply, against 1.15 to 1.33 dB and 0.25 to 0.31 dB with one cascode instance a side. A fast part calibrated at 105 C and 1.08 V gives 10.30 dB, 0.24 dB above ss_hot.
+
 ## The record on the macro's route loads
 
 `make record-drift` on the circuits of 3dd0f19 (the analog top's route loads from the macro's extraction, design note "The IP macro"), its five corners side by side in 489 s of wall time beside other records, keeps the window at ±40 C and ±0.06 V. Every run read its temperature and supply back from ngspice as asked. The edges give 10.43 to 12.21 dB over the five corners, inside the calibrated 10.21 to 12.33 dB with 0.223 dB to spare at the bottom and 0.122 dB at the top, and the far ends 9.26 to 12.93 dB. From -40 C to 105 C the held gain falls by 1.26 to 1.35 dB, and by 0.26 to 0.32 dB for each 0.1 V less supply. The table of every corner is in the datasheet, section "Recalibration window".

@@ -245,9 +245,27 @@ The transistors' rows are `make record-im3 IM3_SETS=tt:1:n:6` on 33d556e, whose 
 
 On the transistors the ceilings of cases 1 and 2 (4.5 and 2.9 dB) lie below the reference's 6.3 and 10.7 dB, so no input can reach the reference's figures for them behind this mixer at this imbalance, and case 3's 11.7 dB lies above its 7.1 dB. What the ladder still leaves is the port's 2.4 dB over the termination in case 2, the reflection of RF2 − LO at 11.95 GHz, and the pair's own mixing of 4.4 dB in case 1. In case 1 the port lies 0.75 dB under the termination, because a line that the ladder reflects and the mixer mixes again cancels part of the direct product, so the termination is a reference and not a bound. The model's own mixing in case 1 lies 6.1 dB above the transistors', because its pair has no common-mode input.
 
+### With the cascodes in three instances
+
+`make record-im3` on e84ba39, the cascodes drawn as three instances a side with the tank and input re-set around them (design note "Cascodes in three instances"), ran its 18 folders side by side in 5638 s of wall time, 1521 to 2012 s of CPU a folder. The terms at the bench's 20 fF, in dB, and the products in dBc:
+
+| Set, case | Twin (dBc) | Ladder at the port (dBc) | Ladder at the output (dBc) | Termination (dBc) | Ceiling | Port over termination | Pair's own mixing | Improvement |
+|---|---|---|---|---|---|---|---|---|
+| tt, phase n, 1 | −53.52 | −56.35 | −57.69 | −57.70 | 4.18 | 1.35 | −1.34 | 4.17 |
+| tt, phase n, 2 | −53.00 | −53.56 | −53.86 | −56.09 | 3.09 | 2.53 | −0.30 | 0.86 |
+| tt, phase n, 3 | −50.11 | −58.82 | −59.50 | −61.42 | 11.31 | 2.60 | −0.68 | 9.39 |
+| tt, phase p, 1 | −53.57 | −56.35 | −57.73 | −57.71 | 4.14 | 1.36 | −1.38 | 4.16 |
+| tt, phase p, 2 | −52.99 | −53.62 | −53.85 | −56.09 | 3.10 | 2.47 | −0.23 | 0.86 |
+| tt, phase p, 3 | −49.95 | −58.32 | −59.38 | −61.04 | 11.09 | 2.72 | −1.06 | 9.43 |
+| ss_hot, phase n, 1 | −55.11 | −58.41 | −59.74 | −58.88 | 3.77 | 0.47 | −1.33 | 4.63 |
+| ss_hot, phase n, 2 | −52.62 | −54.31 | −54.50 | −56.53 | 3.91 | 2.22 | −0.19 | 1.88 |
+| ss_hot, phase n, 3 | −51.59 | −59.53 | −59.88 | −61.31 | 9.72 | 1.78 | −0.35 | 8.29 |
+
+Case 1 gains 3.4 dB against the single cascode instance (+0.79 dB on 33d556e), and all of it is the pair's own mixing, which falls from 4.43 to −1.34 dB at tt, while the port moves the other way, from 0.75 dB under the termination to 1.35 dB over it. The pair now adds no product of its own in any case, at either phase or at ss_hot, which meets the aim of at most 1 dB. The port over the termination, 1.35 to 2.72 dB at tt and 0.47 to 2.22 dB at ss_hot, still misses the aim of 1 dB in every case but case 1 at ss_hot. Cases 1 and 2 stay below their ceilings of 3.8 to 4.2 and 3.1 to 3.9 dB, which lie below the reference's 6.3 and 10.7 dB, and case 3 lies 1.2 to 2.3 dB above the reference's 7.1 dB. With the absorptive input the mixer and the amplifier give 1.2 to 1.5 dB of conversion gain at tt, and with the conventional input 3.1 to 3.3 dB more. Every product lies at least 14.1 dB above the floor that the separation leaves, the least being case 3 with the absorptive input at tt.
+
 ## Open
 
-- With the ladder, the macro's route loads and the re-centred sizes, the absorptive input's improvement on the transistors at tt is +0.83, +0.65 and +8.92 dB (+0.88, +0.69 and +9.05 dB with phase p, +1.04, +1.76 and +8.01 dB at ss_hot), against the reference's 6.3, 10.7 and 7.1 dB (section "On the re-centred sizes"). Case 2 is set by the mixer's product at the pins, which RF2 − LO at 11.95 GHz, reflected by the ladder at −16 dB, raises, and case 1 by the pair's own mixing of lines beside the IF (section "On the ladder and the re-centred sizes").
-- The model's improvement lies within 2 dB of the transistors' in cases 2 and 3 and 8.4 dB away in case 1.
+- With the cascodes in three instances, the absorptive input's improvement on the transistors at tt is +4.17, +0.86 and +9.39 dB (+4.16, +0.86 and +9.43 dB with phase p, +4.63, +1.88 and +8.29 dB at ss_hot), against the reference's 6.3, 10.7 and 7.1 dB (section "With the cascodes in three instances"). On the re-centred sizes with one cascode instance a side it was +0.83, +0.65 and +8.92 dB (section "On the re-centred sizes"). Case 2 is set by the mixer's product at the pins, which RF2 − LO at 11.95 GHz, reflected by the ladder, raises. In case 1 the pair's own mixing of lines beside the IF set it with one cascode instance a side (section "On the ladder and the re-centred sizes"), and with three it is gone, so the port and the ceiling set it.
+- The model's improvement (the im3 bench at tt, −5.75, +1.13 and +7.08 dB with the cascodes in three instances) lies within 0.3 dB of the transistors' in case 2, 2.3 dB away in case 3 and 9.9 dB away in case 1, where the model's pair mixes 9.90 dB of product of its own and the transistors' pair now none.
 - The trace of the lines at the pins on the ladder (section "On the ladder and the re-centred sizes") takes away only the three strongest lines out of band, which in case 1 make 1.6 of the 7.1 dB that the pair adds.
 - The improvement depends on the LO's balance (design note "A symmetric ring puts no even-LO product at its IF"). Phase p moves the absorptive input's products by at most 0.2 dB on the transistors.

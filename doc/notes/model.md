@@ -168,6 +168,8 @@ With the input ladder, `make record-p1db` on 6a4226b (circuits of b5fd5a4, post-
 
 On the macro's route loads, `make record-p1db` on the circuits of 3dd0f19 (codes 11 and 13, beside other records) gave −9.46 dBm at tt and −8.53 dBm at ss_hot on the transistors, with the model 0.10 and 0.52 dB below them (−9.56 and −9.05 dBm), and ended with its target met. The transistors' tone gain at −40 dBm was 11.446 and 10.165 dB, within 0.04 dB of their sp gain.
 
+With the cascodes in three instances, `make record-p1db` on e84ba39 (698 s of wall time beside other records, codes 11 and 13) gave −9.25 dBm at tt and −8.59 dBm at ss_hot on the transistors, with the model 0.34 and 0.73 dB below them (−9.59 and −9.32 dBm), and ended with its target met. The transistors' tone gain at −40 dBm was 11.079 and 10.060 dB, within 0.003 dB of their sp gain.
+
 On the sizes of the design note "Margins on the macro's routes", `make record-p1db` on e305f36 gave -9.41 dBm at ss_hot on the transistors with the model 0.06 dB above (-9.35 dBm). Its tt folder hit the bench's 30-minute time-out on a machine loaded with about twenty other simulations, so the target failed; the same `signoff sim signoff/inabsorb.toml model --corner tt --samples 0 --at p1db_record=1` run again alone took 669 s of CPU and gave -10.00 dBm on the transistors, with the model 0.17 dB above (-9.83 dBm). The record's 1 dB limit holds at both corners.
 
 The table's figures are from `make record-p1db` on b837f1d (post-layout netlists, codes 11 and 13), which ended with its target met, and the "before" column from `signoff sim signoff/inabsorb.toml model --corner C --samples 0 --at p1db_record=1` with the model of a14aa3e, whose transistor figures were the same to the last digit. The record took 775 CPU seconds at tt and 738 at ss_hot, nine transients of about 75 s each after the bench itself. The transistors' tone gain at −40 dBm agrees with their sp gain within 0.03 dB, and the mean of VB over the window stays at the same value to 0.1 mV at every step. The model was 2.2 dB pessimistic at both corners.
@@ -219,6 +221,8 @@ The model reads 0.07 to 0.12 dB high at every corner. After the last change to t
 The compression is set by the output knee, not by the pair. The pseudo-differential pair on the kit's card is nearly linear: at tt its DC transfer gives 94% of the small-signal gm at ±0.4 V per side and 90% at ±0.8 V, so the pair alone would not compress by 1 dB below +24 dBm. The knee comes from the cascode's own current against its drain voltage with its source held at the pair's drain bias, which leaves out the pair's own drain moving once the cascode is in triode, so p1db_dbm is an estimate.
 
 ## Records
+
+`make record-model` on e84ba39, the cascodes in three instances (design note "Cascodes in three instances"), ran its five corners side by side in 93 s of wall time beside other records and ended with its target met. The model's IIP3 at 8 GHz from two tones of -40 dBm is 0.71, 2.52, 3.83, 4.72 and 5.53 dBm at ff_cold_wcs, tt, ss_cold_hv, ss_hot and ss_hot_bcs, 10.3 to 14.6 dB above its compression point of -9.62 to -8.63 dBm.
 
 `make record-model` on e305f36 (the re-centred sizes) ran its five corners side by side in 857 s of wall time beside other records and ended with its target met. The model's IIP3 at 8 GHz from two tones of -40 dBm is -2.13, 0.06, 1.66, 3.04 and 4.01 dBm at ff_cold_wcs, tt, ss_cold_hv, ss_hot and ss_hot_bcs, and its compression point -10.71 to -8.70 dBm.
 

@@ -12,7 +12,7 @@ From `signoff sim signoff/inabsorb.toml stab power --corner tt,ss_hot,ss_hot_bcs
 | ss_cold_hv | 25.92 | 12.50 | 28.24 | 13.61 |
 | ff_cold_wcs | 29.00 | 13.95 | 31.46 | 15.13 |
 
-ss_hot_bcs and ss_cold_hv read the same, because they differ only in temperature and supply, which the bench sets. At IREF 55 uA every corner lies above the sizing, up to 15.13 mA a side and 31.46 mA in all at ff_cold_wcs, and even at 50 uA every corner exceeds 12.3 mA a side. Either the routes, the ring and the primary's ends had to be rated again for these figures, or override limited in the logic to codes near the part's own (the architecture's section "Margins on the final layout, and a release"). The logic now takes the second way.
+ss_hot_bcs and ss_cold_hv read the same, because they differ only in temperature and supply, which the bench sets. At IREF 55 uA every corner lies above the sizing, up to 15.13 mA a side and 31.46 mA in all at ff_cold_wcs, and even at 50 uA every corner exceeds 12.3 mA a side. Either the routes, the ring and the primary's ends had to be rated again for these figures, or override limited in the logic to codes near the part's own (the architecture's section "Margins on the final layout, and a release"). The logic now takes the second way. With the cascodes in three instances (`signoff sim signoff/inabsorb.toml power` at the five corners on e84ba39) the figures are 27.45, 26.37, 25.98, 25.98 and 29.13 mA at IREF 50 uA, 13.21 to 14.01 mA a side, and up to 15.20 mA a side and 31.61 mA in all at 55 uA, within 0.07 mA of these. The split's strips are rated for the same 12.3 mA a side (design note "Gain stage layout"), and every stability row now holds at every code (design note "Cascodes in three instances"), so the window of 8 codes is set by the routes' current rating alone.
 
 A second transient after `alter` of IREF in the same ngspice run started from another operating point and read 31.25 mA at ff_cold_wcs, 0.6% under a run of its own, whose operating point a 1 us transient confirmed. Each IREF therefore has a deck of its own. The two decks added about 10 s of CPU a corner: the bench took 296.9 s over the five corners against 246.0 s before.
 

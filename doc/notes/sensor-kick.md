@@ -151,6 +151,8 @@ On the macro's route loads, `make record-track-tone` on the circuits of 3dd0f19 
 
 On the sizes of the design note "Margins on the macro's routes", `make record-track-tone` on 3fd59f4 (6016 s of wall time beside other records) kept code 11 across the update, with a gain before it of 11.346 dB, a largest step of 0.028 dB at 1060.5 ns against 0.15, VB moving by 0.44 and 0.027 mV within 20 ns of the on and off edges and by 1.32 mV over the update.
 
+With the cascodes in three instances (design note "Cascodes in three instances"), `make record-track-tone` on e84ba39 (3265 s of wall time beside the im3 record) kept code 11 across the update, with a gain before it of 11.055 dB, a largest step of 0.027 dB at 1112.5 ns against 0.15, VB moving by 0.44 and 0.027 mV within 20 ns of the on and off edges and by 1.31 mV over the update.
+
 ## The bench
 
 `benches/sensor_kick.tcl` runs the analog top with the logic's outputs held by sources (`bench::held_circuit`) on the configuration's netlists, the RF card included. It first finds the code by a static search: five operating points with the sensor on, each keeping the bit under trial when cmp_p − cmp_n is negative, as the comparator reads it. A calibration transient would take most of the bench's time. The static search can end one code from the transient's search where a code sits within about a millivolt of the next (13 against 14 at ss_cold_hv), which moves VB by a few millivolts and changes nothing in the kick.

@@ -186,3 +186,5 @@ The first run of the window's checks failed 5, again every one a fault of the te
 ## The record at every corner
 
 `make record-track` on 3fd59f4 (the sizes of the design note "Margins on the macro's routes", the override window and the tracking transient at reltol=5e-4), five folders at once beside other records, ran to its end at every corner. From the far code loaded through OVR (13, 10, 17, 18 and 8 at tt, ss_hot, ss_hot_bcs, ss_cold_hv and ff_cold_wcs, every one inside the window of 8 to 24 that override has before a search) the code reached the corner's own (11, 13, 21, 14 and 6) in 1, 2, 3, 3 and 1 updates and held it to the twelfth, with final gains of 11.370, 10.340, 10.757, 11.919 and 11.577 dB, the calibrated gains of the sparam bench.
+
+With the cascodes in three instances, `make record-track` on e84ba39, five folders at once in 231 s of wall time beside other records, ran to its end at every corner. From the far codes loaded through OVR (13, 10, 17, 18 and 8 at tt, ss_hot, ss_hot_bcs, ss_cold_hv and ff_cold_wcs) the code reached the corner's own (11, 13, 21, 14 and 6) in 1, 2, 3, 3 and 1 updates and held it through the remaining updates, with the final gain at the corner's calibrated value (11.076, 10.060, 10.450, 11.617 and 11.311 dB).
