@@ -61,7 +61,7 @@ With the cascodes in three instances, `make record-range RANGE_JOBS=6` on e84ba3
 | ss_cold_hv | 15 to 17 | 11 to 12 | 11.44 to 11.62 | 149.6, a DAC bit-0 unit |
 | ff_cold_wcs | 7 to 8 | 4 to 5 | 11.03 to 11.45 | 243.3, a DAC base unit |
 
-The headroom row (52.85 mV, which CI holds at 50 uA) is missed at ss_hot with IREF 10% high on one seed, by 0.85 mV on the DAC's cascode-bias PMOS Mpy, so the target ends with an error after its table. The bias and the DAC did not change, and the same device gave 53.0 mV before. The seeds' draws follow the order of the instances, which the gain stage's six cascodes and missing Ctune changed, so each seed now draws another sample of the DAC, which is the likely cause; it was not traced further. The gain stays within 9.92 to 11.62 dB over all 110, inside the range of 9.92 to 11.62 dB over corners and seeds at 50 uA.
+The headroom row is missed at ss_hot with IREF 10% high on one seed, by the DAC's cascode-bias PMOS Mpy at 52.0 mV, so the target ends with an error after its table. The record ran while that row held 55.30 mV for every device, and 52.0 mV also misses by 0.85 mV the 52.85 mV that the row holds now, which CI takes at 50 uA. The bias and the DAC did not change, and the same device gave 53.0 mV before. The seeds' draws follow the order of the instances, which the gain stage's six cascodes and missing Ctune changed, so each seed now draws another sample of the DAC, which is the likely cause; it was not traced further. The gain stays within 9.92 to 11.62 dB over all 110, inside the range of 9.92 to 11.62 dB over corners and seeds at 50 uA.
 
 On the re-centred sizes, `make record-range RANGE_JOBS=2` on 76a5bfb (36 minutes of wall time beside other records) landed all 110 calibrations on the same codes as the table above, with the same least headroom at every corner and IREF, because the search's circuits and the DAC did not change. The gain stays within 10.15 to 12.02 dB over all of them (10.15 at ss_hot with 45 uA, 12.02 at ss_cold_hv with 45 uA), inside the range of 10.16 to 12.06 dB over corners and seeds at 50 uA of the CI run of 104894d but for 0.01 dB at ss_hot. The least headroom, 52.9 mV at ss_hot_bcs with 45 uA, lies 0.05 mV above the headroom row's 52.85 mV, which the row holds at 50 uA.
 
