@@ -214,6 +214,32 @@ Every drive run lies at least 53 dB above its floor, and the mixer's runs 13, 24
 
 With the ladder the picture differs from the single section's. In cases 2 and 3 the amplifier adds little of its own: the IF and the product's line alone give the product within 0.6 and 1.3 dB of every line driven, and taking away RF2 − LO (11.95 and 23.25 GHz, now strong in differential mode at the pins) moves it by 0.1 dB or less, so those products are set by what the mixer leaves at the pins in band, the port figure. In case 1 the lines beside the IF and the product still add 7.1 dB, but the LO's feedthrough at 16.05 GHz, common mode at −7.7 dBc, makes only 1.6 dB of it, and neither 2·LO nor LO + RF moves it. The rest of the pair's own part comes from the traced lines that this record does not take away one at a time, so the cause of case 1 given in section "Where the ladder acts", read from the single section's trace, is at most a part of it on the ladder.
 
+### With the cascodes in three instances
+
+`make record-im3-trace` on e84ba39 at tt, code held at 11, by the same method, single-run figures as above. The mixer's run gave −51.31, −53.73 and −56.23 dBc at the output and −55.23, −53.07 and −56.79 dBc at the pins.
+
+| Case | Lines driven at the pins | Line (GHz) | DM, CM at the pins (dBc) | Product at the output (dBc) | Change (dB) | Share (dBc) |
+|---|---|---|---|---|---|---|
+| 1 | every traced line | | | −51.13 | | |
+| 1 | IF and 2·LO − RF alone | 8.00, 8.05 | | −55.99 | −4.86 | −58.08 |
+| 1 | all but 2·LO | 32.10 | −59.17, +13.32 | −51.16 | −0.03 | −100.00 |
+| 1 | all but LO + RF | 40.10 | −5.25, −67.30 | −51.13 | −0.00 | −132.60 |
+| 1 | all but LO | 16.05 | −80.68, −8.13 | −50.70 | +0.43 | −76.25 |
+| 2 | every traced line | | | −53.57 | | |
+| 2 | IF and 2·LO − RF2 alone | 8.00, 8.05 | | −53.07 | +0.50 | −62.16 |
+| 2 | all but 2·LO | 40.00 | −50.80, +12.69 | −53.57 | −0.00 | −123.45 |
+| 2 | all but RF2 − LO | 11.95 | +1.67, −67.80 | −53.65 | −0.08 | −71.45 |
+| 2 | all but LO + RF2 | 51.95 | −4.95, −71.86 | −53.57 | −0.00 | −136.77 |
+| 3 | every traced line | | | −56.43 | | |
+| 3 | IF and RF2 − 2·LO alone | 8.00, 7.95 | | −57.06 | −0.63 | −61.39 |
+| 3 | all but 2·LO | 30.60 | −61.03, +12.72 | −56.44 | −0.01 | −112.70 |
+| 3 | all but RF2 − LO | 23.25 | −2.64, −69.82 | −56.66 | −0.23 | −83.79 |
+| 3 | all but LO + RF2 | 53.85 | −5.27, −72.88 | −56.43 | −0.00 | −135.56 |
+
+Every drive run lies at least 52 dB above its floor, and the mixer's runs 11, 25 and 13 dB above theirs at the output. The pins step took 947, 992 and 869 s of CPU a case, and the fifteen drive runs 375 to 429 s each, three at a time beside other records.
+
+The LO's common mode at 16.05 GHz no longer adds to case 1: taking it away raises the product by 0.43 dB, where it took 1.61 dB away with one cascode instance a side. The lines beside the IF still add 4.86 dB in this single-run figure, against 7.09 dB before, while the separated record of the same case puts the output 1.34 dB under the port (section "With the cascodes in three instances"). The trace's runs are single runs without the separation, so that 4.86 dB is not the record's own mixing, and what it holds was not traced further. Cases 2 and 3 keep the picture of the section above.
+
 ## How far the model agrees
 
 The transistors' record (section "Results on the transistors") is on the sizes of b8e82a5 and the model's figures of 004a90d are on today's, so the comparison below mixes two trees until the record is run again. Note that in case 2 the record's improvement column does not follow from its own dBc columns: −53.24 dBc with the twin less −54.46 dBc with the absorptive input is +1.22 dB, where the column gives −1.22 dB (and +2.23 against −2.23 dB at ss_hot). The port figures and the output's rise of 1.3 dB above the port with the absorptive input agree with the dBc columns, so the comparison takes the improvements from them. At tt, in dBc at the output:
