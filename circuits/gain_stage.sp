@@ -34,6 +34,8 @@ XM2b_2 xdn vdd dn vss sg13_lv_nmos w=70u l=0.13u ng=10 rfmode=1
 * macro's routes"). It is 2 um wide for the RF current at the compression point.
 XRdamp xdp xdn vss rppd w=2u l=10u
 
-* about 75 fF across the secondary
+* about 75 fF across the secondary. With the 1 nH secondary a smaller MIM
+* share tunes it, so the MIM's corner moves the band's upper end less (design
+* note "Cascodes in three instances").
 XCsec outp outn cap_cmim w=7u l=7u
 .ends gain_stage

@@ -22,7 +22,7 @@ Every analog block is drawn in Magic by its own script from the kit's generators
 
 ## Results
 
-Figures come from `.ci/run` on a clean clone of CIRUN, at the lock's five corners on the post-layout netlists. Every row of the specification was met, as were the project's goals of at most 6.7 dB of noise figure, 2.2 dB of spread at 8 GHz and 2.5 dB from 7 to 9 GHz over corners and seeds, and 2.2 dB over the corners with the cascodes' gate resistance doubled. inabsorb ends SIGNOFF OPEN on the transformer_coupling fault alone (gain_band catches it), and `--release` fails on it. The mixer, the macro, the core and the six blocks each ended SIGNOFF PASS, also with `--release`.
+Figures come from `.ci/run` on a clean clone of 8bb8330, at the lock's five corners on the post-layout netlists. Every row of the specification was met, as were the project's goals of at most 6.7 dB of noise figure, 2.2 dB of spread at 8 GHz and 2.5 dB from 7 to 9 GHz over corners and seeds, and 2.2 dB over the corners with the cascodes' gate resistance doubled. inabsorb ends SIGNOFF OPEN on the transformer_coupling fault alone (gain_band catches it), and `--release` fails on it. The mixer, the macro, the core and the six blocks each ended SIGNOFF PASS, also with `--release`.
 
 | Corner | tt | ss_hot | ss_hot_bcs | ss_cold_hv | ff_cold_wcs |
 |---|---|---|---|---|---|

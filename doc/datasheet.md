@@ -18,7 +18,7 @@ inabsorb is an 8 GHz IF amplifier for IHP SG13G2 with a constant-resistance inpu
   ladder: pin shunt ── L_in1 ── middle shunt ── L_in2, each shunt a MIM in series with rppd to VSS
 ```
 
-Each input side has two branches. The resistive branch is L_zl in series with a 50 ohm rppd resistor R_zl to the gate bias VB. The gate branch is the degenerated gate of the pair, whose real part is ωT·Ls. With ωT·Ls = R_zl and L_zl = R_zl²·Cgs the two sum to R_zl at every frequency, so the match needs no resonance. Ahead of the node where the two branches meet, each side has a ladder: a lossy shunt at the pin (40 fF in series with 79 ohm of rppd to VSS), L_in1 (254 pH), a lossy shunt at the middle node (236 fF with 22.3 ohm) and L_in2 (623 pH), and the gate branch has its own coil L_g (537 pH). Below the band the ladder is a low-pass near 50 ohm, and toward 30 GHz and above its shunts turn resistive and dissipate what a mixer ahead of the amplifier puts there, which would otherwise reach the gates and be mixed back into the band by the pair. The gain pair is a cascoded differential common-source pair of sg13_lv_nmos with inductive degeneration and a transformer load tuned at 8 GHz. The bias diode Mb and the sensor's replicas share a node of their own, VS, and the pair's gate bias VB follows VS through a 100 kohm resistor Riso, which a switch shorts until DONE rises. The charge that the replicas move when the sensor switches therefore lands on VS and reaches VB only spread over Riso's time constant.
+Each input side has two branches. The resistive branch is L_zl in series with a 50 ohm rppd resistor R_zl to the gate bias VB. The gate branch is the degenerated gate of the pair, whose real part is ωT·Ls. With ωT·Ls = R_zl and L_zl = R_zl²·Cgs the two sum to R_zl at every frequency, so the match needs no resonance. Ahead of the node where the two branches meet, each side has a ladder: a lossy shunt at the pin (40 fF in series with 79 ohm of rppd to VSS), L_in1 (270 pH), a lossy shunt at the middle node (236 fF with 22.3 ohm) and L_in2 (623 pH), and the gate branch has its own coil L_g (620 pH), with L_zl at 1050 pH. Below the band the ladder is a low-pass near 50 ohm, and toward 30 GHz and above its shunts turn resistive and dissipate what a mixer ahead of the amplifier puts there, which would otherwise reach the gates and be mixed back into the band by the pair. The gain pair is a cascoded differential common-source pair of sg13_lv_nmos with 230 pH of inductive degeneration and a transformer load (4.5 nH primary, 1 nH secondary, coupling 0.7) whose primary resonates with the cascodes' drain capacitance alone, with its peak at 8.25 GHz at tt. Each cascode is three instances a side of 10 fingers of 7 um, so the RF card's gate contact resistance is divided among them. The bias diode Mb and the sensor's replicas share a node of their own, VS, and the pair's gate bias VB follows VS through a 100 kohm resistor Riso, which a switch shorts until DONE rises. The charge that the replicas move when the sensor switches therefore lands on VS and reaches VB only spread over Riso's time constant.
 
 ## Pins
 
@@ -131,7 +131,7 @@ Each corner is calibrated twice, at its own point and at the opposite ends of bo
 
 ## Electrical characteristics
 
-Every figure below comes from `.ci/run` on a clean clone of CIRUN (`signoff run signoff/inabsorb.toml`), on the five corners above. RELEASE The transistor figures (source "extracted") are simulated with every block from its post-layout netlist, one device per drawn instance, and the coils and transformer as lumped models, and every row is taken after calibration. The typical value is the tt corner's. Where a row is also run over mismatch (10 fixed seeds at every corner), the minimum and maximum include the seeds. The noise figure is an estimate from `.noise` at the held operating point, because ngspice has no periodic noise analysis.
+Every figure below comes from `.ci/run` on a clean clone of 8bb8330 (`signoff run signoff/inabsorb.toml`), on the five corners above. `signoff run --release` in the same clone passes on the mixer, the macro, the core and the six blocks, and fails on the whole circuit on the transformer_coupling fault alone, whose halved coupling gain_band catches and gain_8g does not (`signoff/pending`), with all 44 spec items and 12 goals passed. The transistor figures (source "extracted") are simulated with every block from its post-layout netlist, one device per drawn instance, and the coils and transformer as lumped models, and every row is taken after calibration. The typical value is the tt corner's. Where a row is also run over mismatch (10 fixed seeds at every corner), the minimum and maximum include the seeds. The noise figure is an estimate from `.noise` at the held operating point, because ngspice has no periodic noise analysis.
 
 | Parameter | Limit | Minimum | Typical | Maximum | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -180,7 +180,7 @@ The calibration logic is signed off on its own:
 
 ## Curves
 
-Every curve is drawn by `doc/plot_datasheet.py` (`make datasheet-plots`) from the run folders of PLOTRUN, whose figures are those above.
+Every curve is drawn by `doc/plot_datasheet.py` (`make datasheet-plots`) from the run folders of `signoff run signoff/inabsorb.toml` in that `.ci/run` on 8bb8330, whose figures are those above.
 
 Gain and input reflection at the calibrated code at the five corners. The dashed and dotted lines are the limits of -10 dB (7 to 9 GHz) and -8 dB (0.5 to 16 GHz).
 
@@ -190,7 +190,7 @@ Gain from 6 to 10 GHz at the five corners (thick) and their ten seeds each (thin
 
 ![Gain across the band](datasheet/gain-band.png)
 
-Input reflection at tt from 0.5 to 50 GHz with the full input, with the resistive branch removed and the gates biased through 10 kohm (to 20 GHz), and with the conventional input of the mixer cases, matched at 8 GHz alone. Without the branch almost all of the signal is reflected below 7 GHz, and from 9 to 20 GHz the ladder's lossy shunts take what the branch would. With the input ladder the full input stays at or below -11.6 dB from 7 to 40 GHz, its worst being at 40 GHz, and reflects -8.0 dB at 50 GHz, where the single series section of earlier sizes reflected -5.8 and -2.2 dB. The conventional input is matched to -26.3 dB at 8 GHz and reflects almost all out of band.
+Input reflection at tt from 0.5 to 50 GHz with the full input, with the resistive branch removed and the gates biased through 10 kohm (to 20 GHz), and with the conventional input of the mixer cases, matched at 8 GHz alone. Without the branch almost all of the signal is reflected below 7 GHz, and from 9 to 20 GHz the ladder's lossy shunts take what the branch would. With the input ladder the full input stays at or below -11.6 dB from 7 to 40 GHz, its worst being at 40 GHz, and reflects -8.0 dB at 50 GHz, where the single series section of earlier sizes reflected -5.8 and -2.2 dB. The conventional input is matched to -18.2 dB at 8 GHz and reflects almost all out of band.
 
 ![Input reflection with and without the resistive branch](datasheet/s11-absorption.png)
 
@@ -268,7 +268,7 @@ Every analog block is drawn in Magic from the kit's device generators by its own
 |---|---|---|---|---|
 | Core: pair, Mb, replicas, DAC units | 51.06 x 91.45 | 4671 | 905.8 | pair-to-replica gm ratio error 2.86% at 3σ (within ±4%) |
 | Input network: R_zl, C_VB, the ladder's lossy shunts | 115.96 x 36.39 | 4229 | 67.4 | 7.15 fF at each coil port (at most 11.2), equal within 0 fF (2), 1141 fF at VB (1200); shunts within 15% of 40 fF with 79 ohm and 236 fF with 22.3 ohm at 8 and 40 GHz, least margin 0.5 ohm on a pin shunt's 40 GHz resistance at ss_hot_bcs |
-| Gain stage: cascodes (three instances a side), Csec, Rdamp | 29.92 x 50.28 | 1509 | GSWIRING | GSCAP fF across the primary at 8 GHz (52.0 to 63.5) |
+| Gain stage: cascodes (three instances a side), Csec, Rdamp | 29.92 x 50.28 | 1509 | 242.3 | 56.6 fF across the primary at 8 GHz (52.0 to 63.5) |
 | Bias DAC, with Riso and its bypass | 82.06 x 89.39 | 7343 | 446.7 | least step of Mb's current 68.3% of the mean step (above 0) |
 | gm sensor | 59.28 x 115.48 | 6856 | 529.5 | mirror ratio error 2.80% at 3σ (within ±3%) |
 | Comparator | 19.70 x 24.90 | 493 | 112.8 | input offset -2.70 mV at 3σ (within ±6 mV) |

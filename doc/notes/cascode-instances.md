@@ -87,7 +87,7 @@ Two instances of 5 fingers lose the margin at ff_cold_wcs, and two of 10 fingers
 
 The block as drawn (design note "Gain stage layout", section "Three cascode instances a side") has 57.77 fF across the primary at tt, against 59.07 fF for the what-if on the old wiring, and 50.57 fF from drain to source a side, against 49.9 fF. Held-code runs on its post-layout netlist put the peak at tt at 8.25 GHz with a 4.5 nH primary, where 4.4 and 4.6 nH gave the least gain 9.98 and 10.12 dB and the spread at 9 GHz 2.01 and 2.07 dB, so the primary is 4.5 nH.
 
-`signoff run signoff/inabsorb.toml --only spec,goals` on 80beeec, the circuits as committed, with ten seeds at every corner:
+`.ci/run` on a clean clone of 8bb8330 with an empty HOME (the same figures as `signoff run signoff/inabsorb.toml --only spec,goals` on 80beeec), with ten seeds at every corner:
 
 | Corner | Code | Gain at 8 GHz (dB) | Over the seeds (dB) | Gain at 7 / 9 GHz (dB) | 1-dB bandwidth (GHz) | NF at 8 GHz (dB) | s11_band (dB) | Gain change with RG doubled (dB) |
 |---|---|---|---|---|---|---|---|---|

@@ -290,3 +290,9 @@ A shared calibration is kept under the signoff run's own folder, which signoff e
 The machine ran these decks as slowly as on the day of 1771e87, the slowest seen (sparam's 55 runs, whose decks no cut touched, 2096 s against 2082 s there and 1624 s on e052ca5), and this run lies within the 30 minutes and 150 CPU minutes by 4 min 19 s and 4.9 CPU minutes, where 1771e87 missed both by 4 min 15 s and 9.8 CPU minutes. Scaled by the ratio of the sparam runs to the speed of the day of e052ca5, it would take about 20 minutes and 112 CPU minutes. Against the architecture's CPU table, sparam alone still takes 35 of its 30 minutes, so the next cut belongs there: every one of its 55 calibrations is its own corner or seed, and the search keeps its time steps (section "The search keeps its time steps"). The largest parts after it are the im3 cases (966 s, six transients of 25 ns on a 0.5 ps grid a case), the chain (794 s) and the track bench (628 s). A calibration shared with the im3 cases and the model bench's block runs at tt would save about 200 s more; neither is shared yet, because the im3 cases' header holds their case's parameter and the block runs write several records each.
 
 `.ci/run` on a clean clone of 33d556e, whose decks are those of c2ef253 (its changes are this note, the datasheet and the pending list), alone on eight cores with an empty HOME half an hour later, gave the same figures and verdicts with 700 of 700 unit tests in 20 min 40 s and 118.8 CPU minutes (6969 s user and 159 s system). Its bench runs sum to 5626 s and sparam's 1634 s, the speed of the day of e052ca5, so the two runs bound the cost on these decks at the slowest and the fastest speed seen here.
+
+## Cascodes in three instances
+
+The split cascode adds four RF devices to every whole-circuit run, three sp runs and the card's op run to each stab bench (codes 0 and 16 with the gate margin, code 16 alone), and one sp run to each nominal sparam bench (the gain with the card's gate resistance doubled). The band's rows read the sparam bench's own table and add no run.
+
+`.ci/run` on a clean clone of 8bb8330 with an empty HOME, alone on eight cores, ended with exit 0 in 11 min 29 s of wall time and 63.3 CPU minutes (3666 s user and 132 s system), with 733 of 733 unit tests. The spec check of the whole circuit took 378 s and its faults check 122 s. Its bench runs sum to 2953 s (`doc/notes/ci-cost-cpu-cascodes.txt`), against 5626 s on 33d556e, the fastest day seen before. The machine ran unchanged decks about twice as fast as on that day (the mixer alone, whose deck holds no amplifier, 31.2 s against 55.4 s on e052ca5 and 63.1 s on c2ef253), so scaled to the slowest day seen the run would take about 23 minutes and 128 CPU minutes, inside the 30 minutes and 150 CPU minutes. Against the architecture's CPU table on this run, sparam takes 13.7 minutes of its 30, the chain 4.9 of its 20, the drift, model, noise, stab, power and noabs benches 7.5 of their 20, the track bench 4.5 of its 15, and the im3 cases 7.8 minutes.

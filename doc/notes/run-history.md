@@ -148,3 +148,12 @@ The README's table and the datasheet's figures come from `.ci/run` on a clean cl
 The cuts of design note "Cost of CI" (section "Where the wall time went, and the cuts on it") and the drawn mixer change no circuit of the amplifier. `.ci/run` on a clean clone of 33268d8 gave the same figure in every row as e052ca5 in 27 min 32 s and 132.0 CPU minutes on a machine shared with the mixer's drawing, and on a clean clone of c2ef253, alone on eight cores with an empty HOME, in 25 min 41 s and 145.1 CPU minutes, with 700 of 700 unit tests and SIGNOFF PASS on the mixer, the macro, the core and the six blocks, and on a clean clone of 33d556e, whose decks are the same, in 20 min 40 s and 118.8 CPU minutes half an hour later. The whole circuit ends SIGNOFF OPEN on the two items of `signoff/pending` as before. That run also printed the im3 cases on the model against the zero-reflection termination, the figures of the datasheet's section "Use behind a passive mixer", and the mixer's own row on its post-layout netlist. The README's table and the datasheet's other figures still name the run of e052ca5, whose figures these runs repeat.
 
 `make record-im3 IM3_SETS=tt:1:n:6` then ran on 33d556e alone on the machine (six folders side by side, 51 minutes): the improvements at tt with LO phase n are +0.79, +0.70 and +8.87 dB, within 0.05 dB of the record on e305f36, and `records/im3_table.tcl` gives the ceilings of 4.47, 2.87 and 11.65 dB against the zero-reflection termination (design note "Mixing-product cases behind the mixer", section "Against the zero-reflection termination"). The sets at tt with phase p and at ss_hot have not run with the termination.
+
+## Cascodes in three instances
+
+The README's table and the datasheet's figures and curves come from `.ci/run` on a clean clone of 8bb8330 with an empty HOME, alone on eight cores, the first run with the cascodes drawn as three instances a side and the tank and input re-set around them (design note "Cascodes in three instances"). It ended with exit 0 in 11 min 29 s and 63.3 CPU minutes, with 733 of 733 unit tests, inabsorb at SIGNOFF OPEN on the transformer_coupling fault alone, every goal met, and the mixer, the macro, the core and the six blocks at SIGNOFF PASS. Every figure of the whole circuit equals that of `signoff run signoff/inabsorb.toml --only spec,goals` on 80beeec, whose circuits are the same, but for the pair's own headroom row that 18fea76 added. Against the CI run of c38a494's circuits, every nominal code is the same, the gain at 8 GHz fell by 0.27 to 0.31 dB (10.06 to 11.62 dB), the noise figure by 0.37 to 0.45 dB (6.16 dB at worst), s11_band improved by 0.5 to 0.9 dB to -15.06 dB at worst, the spread at 9 GHz fell from 3.07 to 2.18 dB over corners and seeds, and μ rose by 0.005 to 0.006 at the card's gate resistance and to 1.218 or more at every code with it added again.
+
+The records ran on e84ba39, whose circuits are those of 8bb8330, side by side on the machine with each other and nothing else: `make record-im3` (18 folders, 5638 s of wall time), `record-track-tone` (3265 s), `record-im3-trace`, `record-drift`, `record-model`, `record-track`, `record-clock`, `record-p1db` and `record-range` (RANGE_JOBS=6), and `signoff sim signoff/inabsorb.toml power` at the five corners for the datasheet's currents at code 31. Every target ended with its figures met but record-range, which missed the headroom row on one seed (section "Reference current range"). `record-views`, `record-mismatch`, `record-driver-load`, `record-calibration-card`, `record-replica` and `record-cost` were not run on these sizes, because neither the README nor the datasheet cites them.
+
+`signoff run --release` then ran on every configuration in the clone of 8bb8330, one after another. The mixer, the macro, the core and the six blocks ended SIGNOFF PASS with exit 0, and the whole circuit SIGNOFF FAIL with exit 1 on its faults check alone: 44 of 44 spec items and 12 of 12 goals passed, and 6 of 7 faults were caught, the miss being transformer_coupling, which transformer_coupling_band catches and which `signoff/pending` lists.
+
