@@ -24,7 +24,7 @@ Each input side has two branches. The resistive branch is L_zl in series with a 
 
 | Pin | Direction | Function |
 |---|---|---|
-| INP, INN | input | 100 ohm differential IF input, DC-coupled and floating, with its common mode at VB (0.65 to 0.85 V) set inside through R_zl. The driver must have no DC path to either rail and may add at most 5 pF per side to VSS. |
+| INP, INN | input | 100 ohm differential IF input, DC-coupled and floating, with its common mode at VB (0.65 to 0.85 V) set inside through R_zl. The driver must have no DC path to either rail and may have at most 5 pF per side to VSS behind its own 50 ohm, where it loads only the common mode at VB. Capacitance at the pins themselves shunts the 8 GHz input, and 5 pF there (about 4 ohm at 8 GHz) fails the gain and the input match. |
 | OUTP, OUTN | output | 100 ohm differential output from the transformer secondary, DC-isolated |
 | VDD, VSS | supply | 1.2 V nominal |
 | IREF | input | 50 uA reference current, within ±10%, driven into the pin, which sits at an NMOS diode voltage |
@@ -47,7 +47,7 @@ Each input pin drives one small inverter, so it sees a few fF. Every figure in t
 | Reference current IREF | 45 | 50 | 55 | uA |
 | Clock CLK | 20 | 20 | 26.7 | MHz |
 | Source and load impedance, differential | | 100 | | ohm |
-| Driver capacitance to VSS, per input side | | | 5 | pF |
+| Driver capacitance to VSS, per input side, behind the driver's 50 ohm | | | 5 | pF |
 
 The electrical characteristics below are taken at five corners of process, supply, temperature and passives. The rppd resistor that sets the calibration's gm target varies apart from the MOS, so the passives' corner is chosen on its own:
 

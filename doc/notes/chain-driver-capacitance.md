@@ -11,3 +11,5 @@ The bench put the driver's 5 pF per side from INP and INN to VSS. At 8 GHz 5 pF 
 ## Fix
 
 The 5 pF now sits at the driver's own terminals, behind its 50 ohm per side, which is where a driver with that source resistance has it. VB still charges the full 5 pF per side, now through 50 ohm more, so the settling load is no lighter, and the differential tone comes from a true 100 ohm source.
+
+The datasheet's pin table and operating conditions give the driver's 5 pF per side at the same place, behind its 50 ohm, because at the pins it would shunt the input of any user's circuit as it shunted the bench's.
